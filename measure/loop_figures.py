@@ -1,0 +1,246 @@
+#!/usr/bin/env python3
+import argparse
+import sys
+from dataclasses import dataclass
+
+import numpy as np
+
+import edges
+from edges import MeasureError
+
+LOCK_PERIODS = 20
+SPUR_FLOOR_RAD = 1e-12  # keeps an exact grid finite in dB
+
+
+@dataclass
+class Run:
+    traces: dict
+    n: int
+    vdd: float
+    ref_rise: np.ndarray
+    ref_fall: np.ndarray
+    clko_rise: np.ndarray
+    clko_fall: np.ndarray
+    source: str = "run"
+
+    def trace(self, name):
+        return edges.column(self.traces, name, self.source)
+
+
+def load_run(traces, n, vdd=edges.VDD, source="run"):
+    ref = edges.column(traces, "ref", source)
+    clko = edges.column(traces, "clko", source)
+    return Run(
+        traces=traces,
+        n=n,
+        vdd=vdd,
+        ref_rise=edges.rising_edges(ref, vdd, name="ref"),
+        ref_fall=edges.falling_edges(ref, vdd, name="ref"),
+        clko_rise=edges.rising_edges(clko, vdd, name="clko"),
+        clko_fall=edges.falling_edges(clko, vdd, name="clko"),
+        source=source,
+    )
+
+
+def read_run(path, n, vdd=edges.VDD, names=None):
+    return load_run(edges.read_wrdata(path, names), n, vdd, str(path))
+
+
+# REFERENCE PERIODS
+
+def edges_per_period(run):
+    """Rising CLKO edges in every whole reference period, REF rising to REF rising."""
+    return np.diff(np.searchsorted(run.clko_rise, run.ref_rise, side="left"))
+
+
+def injected_edges(run):
+    """First falling CLKO edge after every REF rising edge, NaN past the end."""
+    index = np.searchsorted(run.clko_fall, run.ref_rise, side="right")
+    injected = np.full(run.ref_rise.size, np.nan)
+    inside = index < run.clko_fall.size
+    injected[inside] = run.clko_fall[index[inside]]
+    return injected
+
+
+def frame_window(run, frames):
+    """REF edge indices (first, last) bounding the last frames reference periods."""
+    injected = injected_edges(run)
+    valid = np.flatnonzero(np.isfinite(injected))
+    if valid.size == 0:
+        raise MeasureError("no falling CLKO edge after any REF rising edge")
+    last = int(valid[-1])
+    first = last - frames
+    if first < 0:
+        raise MeasureError(f"{frames} reference periods wanted, {last} in the run")
+    return first, last
+
+
+# LOCK
+
+def frequency_decisions(run):
+    """DEC per reference period: +1, -1, or 0 where the period made no frequency decision."""
+    en_dist = run.trace("en_dist")
+    gate = run.trace("gate")
+    dec = run.trace("dec")
+    count = run.ref_rise.size - 1
+    decisions = np.zeros(count, dtype=int)
+
+    frequency_mode = ~edges.is_high(en_dist, run.ref_rise[:-1], run.vdd)
+    frequency_mode &= ~edges.is_high(gate, run.ref_rise[:-1], run.vdd)
+    for k in range(count):
+        start, stop = run.ref_rise[k], run.ref_rise[k + 1]
+        fall = run.ref_fall[(run.ref_fall > start) & (run.ref_fall < stop)]
+        if fall.size != 1:
+            raise MeasureError(f"reference period {k} has {fall.size} falling REF edges")
+        if frequency_mode[k]:
+            decisions[k] = 1 if edges.is_high(dec, fall, run.vdd)[0] else -1
+    return decisions
+
+
+def lock_held(run):
+    """Whether LOCK stayed above vdd/2 through every reference period."""
+    lock = run.trace("lock")
+    held = np.zeros(run.ref_rise.size - 1, dtype=bool)
+    for k in range(held.size):
+        start, stop = run.ref_rise[k], run.ref_rise[k + 1]
+        inside = lock.value[(lock.time > start) & (lock.time < stop)]
+        ends = edges.level_at(lock, [start, stop])
+        held[k] = min(inside.min(initial=np.inf), ends.min()) > run.vdd / 2
+    return held
+
+
+def lock_figures(run):
+    """Lock flag and the trailing reference periods that satisfied it.
+
+    The trailing periods are those with N rising CLKO edges and LOCK held. They
+    count as zero when the frequency decisions of the last of them, at most
+    LOCK_PERIODS, did not take both signs.
+    """
+    count = run.ref_rise.size - 1
+    if count < LOCK_PERIODS:
+        raise MeasureError(f"{LOCK_PERIODS} reference periods needed for lock, {count} in the run")
+
+    good = (edges_per_period(run) == run.n) & lock_held(run)
+    bad = np.flatnonzero(~good)
+    trailing = count - (bad[-1] + 1 if bad.size else 0)
+
+    window = min(trailing, LOCK_PERIODS)
+    decisions = frequency_decisions(run)[count - window:]
+    both_signs = np.any(decisions > 0) and np.any(decisions < 0)
+    lock_periods = trailing if both_signs else 0
+    return int(lock_periods >= LOCK_PERIODS), lock_periods
+
+
+# FRAME FIGURES
+
+def distortion_ps(run, frames):
+    first, last = frame_window(run, frames)
+    injected = injected_edges(run)
+    start, stop = injected[first], injected[last]
+
+    window = run.clko_fall[(run.clko_fall >= start) & (run.clko_fall <= stop)]
+    mean_period = (stop - start) / (window.size - 1)
+
+    following = np.searchsorted(run.clko_fall, injected[first:last], side="right")
+    after = run.clko_fall[following] - injected[first:last]
+    return abs(after.mean() - mean_period) * 1e12, mean_period
+
+
+def spur_dbc(run, frames):
+    """Reference spur and worst spur in dBc, from the rising CLKO edge pattern.
+
+    A noiseless run repeats one deterministic pattern every reference period,
+    so this is a spur from edge times and not random jitter.
+    """
+    first, last = frame_window(run, frames)
+    n = run.n
+    rise = run.clko_rise[(run.clko_rise >= run.ref_rise[first])
+                         & (run.clko_rise < run.ref_rise[last])]
+    counts = np.diff(np.searchsorted(rise, run.ref_rise[first:last + 1]))
+    if np.any(counts != n):
+        raise MeasureError(f"spur needs {n} rising CLKO edges in every reference period "
+                           f"of the frame, found {counts.min()} to {counts.max()}")
+    if frames < 2:
+        raise MeasureError("spur needs two reference periods or more")
+
+    # The grid slope comes from frame centroids. A plain line fit over every
+    # edge would take part of the pattern into the slope.
+    pattern = rise.reshape(frames, n)
+    centroid = pattern.mean(axis=1)
+    period = np.polyfit(np.arange(frames), centroid, 1)[0] / n
+    error = rise - period * np.arange(rise.size)
+    error -= error.mean()
+
+    phase = 2 * np.pi * error / period
+    average = phase.reshape(frames, n).mean(axis=0)
+    spectrum = np.abs(np.fft.fft(average)) / n
+    amplitude = 2 * spectrum[1:n]
+    if n % 2 == 0:
+        amplitude[n // 2 - 1] /= 2
+    dbc = 20 * np.log10(np.maximum(amplitude, SPUR_FLOOR_RAD) / 2)
+    return dbc[0], dbc.max()
+
+
+def power_mw(run, frames, supply="vdd"):
+    """Mean supply power, with the source current positive into its + node."""
+    first, last = frame_window(run, frames)
+    current = run.trace(f"i({supply})")
+    start, stop = run.ref_rise[first], run.ref_rise[last]
+    inside = (current.time > start) & (current.time < stop)
+    time = np.concatenate([[start], current.time[inside], [stop]])
+    value = np.concatenate([edges.level_at(current, [start]), current.value[inside],
+                            edges.level_at(current, [stop])])
+    charge = np.sum(np.diff(time) * (value[1:] + value[:-1]) / 2)
+    return run.vdd * -charge / (stop - start) * 1e3
+
+
+def figures(run, frames, supply="vdd"):
+    """Yield (name, value) in print order; raises at the first figure that cannot be taken."""
+    lock, lock_periods = lock_figures(run)
+    yield "lock", lock
+    yield "lock_periods", lock_periods
+
+    first, last = frame_window(run, frames)
+    counts = edges_per_period(run)[first:last]
+    yield "edges_per_ref_min", int(counts.min())
+    yield "edges_per_ref_max", int(counts.max())
+
+    distortion, mean_period = distortion_ps(run, frames)
+    yield "period_ps", mean_period * 1e12
+    yield "freq_mhz", 1e-6 / mean_period
+    yield "distortion_ps", distortion
+    yield "power_mw", power_mw(run, frames, supply)
+
+    spur, worst = spur_dbc(run, frames)
+    yield "spur_dbc", spur
+    yield "spur_worst_dbc", worst
+
+
+# COMMAND LINE
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Closed-loop figures from a loop wrdata file.")
+    parser.add_argument("file")
+    parser.add_argument("--n", type=int, required=True, help="multiplication factor")
+    parser.add_argument("--vdd", type=float, default=edges.VDD)
+    parser.add_argument("--frames", type=int, default=20, help="reference periods for distortion, spur and power")
+    parser.add_argument("--supply", default="vdd", help="name of the supply voltage source")
+    parser.add_argument("--columns", help="comma-separated vector names of a file without them")
+    args = parser.parse_args(argv)
+    if args.n < 2 or args.frames < 1:
+        parser.error("--n must be 2 or more and --frames 1 or more")
+
+    names = args.columns.split(",") if args.columns else None
+    try:
+        run = read_run(args.file, args.n, args.vdd, names)
+        for name, value in figures(run, args.frames, args.supply):
+            text = str(value) if isinstance(value, int) else f"{value:.6g}"
+            print(f"{name} = {text}", flush=True)
+    except MeasureError as error:
+        print(f"loop_figures: {error}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
