@@ -1,0 +1,67 @@
+`timescale 1ns/1ps
+
+// reatick_loop with flat vector ports for ngspice d_cosim.
+module reatick_loop_cosim #(
+  parameter int BAND0      = 16,
+  parameter int FINE0      = 512,
+  parameter int DIST0      = 12,
+  parameter int TRIM_FREQ0 = 64,
+  parameter int TRIM_DIST0 = 64,
+  parameter int NSEL0      = 11,
+  parameter int DECIMATION = 8
+) (
+  input  logic [3:0]  IN,
+  output logic [30:0] CODES,
+  output logic [7:0]  FLAGS
+);
+
+  // Bit order
+  //
+  // | vector | bits    | signal     |
+  // |--------|---------|------------|
+  // | IN     | 0       | REF        |
+  // | IN     | 1       | RST_N      |
+  // | IN     | 2       | DEC        |
+  // | IN     | 3       | MISS       |
+  // | CODES  | 9:0     | FINE[9:0]  |
+  // | CODES  | 14:10   | DIST[4:0]  |
+  // | CODES  | 21:15   | TRIM[6:0]  |
+  // | CODES  | 26:22   | BAND[4:0]  |
+  // | CODES  | 30:27   | NSEL[3:0]  |
+  // | FLAGS  | 0       | EN_DIST    |
+  // | FLAGS  | 1       | GATE       |
+  // | FLAGS  | 2       | ALIGN      |
+  // | FLAGS  | 3       | LOCK       |
+  // | FLAGS  | 7:4     | STATE[3:0] |
+  //
+  // d_cosim ties the first node of a vector to its most significant bit, so
+  // a deck lists IN as [MISS DEC RST_N REF] and CODES from bit 30 down.
+  // The outputs take two vectors because the Icarus shim hangs ngspice on a
+  // port wider than 32 bits.
+
+  reatick_loop #(
+    .BAND0(BAND0),
+    .FINE0(FINE0),
+    .DIST0(DIST0),
+    .TRIM_FREQ0(TRIM_FREQ0),
+    .TRIM_DIST0(TRIM_DIST0),
+    .NSEL0(NSEL0),
+    .DECIMATION(DECIMATION)
+  ) loop (
+    .REF(IN[0]),
+    .RST_N(IN[1]),
+    .DEC(IN[2]),
+    .MISS(IN[3]),
+    .BAND(CODES[26:22]),
+    .FINE(CODES[9:0]),
+    .DIST(CODES[14:10]),
+    .TRIM(CODES[21:15]),
+    .EN_DIST(FLAGS[0]),
+    .GATE(FLAGS[1]),
+    .ALIGN(FLAGS[2]),
+    .NSEL(CODES[30:27]),
+    .LOCK(FLAGS[3]),
+    .STATE(FLAGS[7:4])
+  );
+
+endmodule
