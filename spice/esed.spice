@@ -1,0 +1,22 @@
+.subckt esed CLK EN_DIST WIN TRIM[6] TRIM[5] TRIM[4] TRIM[3] TRIM[2] TRIM[1] TRIM[0] VBPD VBND E1 E1D E2 DEC VDD VSS
+
+* EDGE SELECT
+xxor CLK EN_DIST CLKX VDD VSS esed_xor
+
+* EDGE FLOPS
+xdff1 WIN CLKX E1 VDD VSS esed_dff
+xdff2 E1 CLKX E2 VDD VSS esed_dff
+
+* ONE-PERIOD DELAY
+xdcdl E1 TRIM[6] TRIM[5] TRIM[4] TRIM[3] TRIM[2] TRIM[1] TRIM[0] VBPD VBND E1D VDD VSS dcdl
+
+* DECISION
+xsa E1D E2 DEC VDD VSS esed_sa
+
+* WIRE ESTIMATES
+CwCLKX CLKX VSS 3f $ wire estimate, 15 um of Metal2 to both flop clocks
+CwE1 E1 VSS 4f $ wire estimate, 20 um to the second flop and the dcdl
+CwE1D E1D VSS 3f $ wire estimate, 15 um from the dcdl to the sense amplifier
+CwE2 E2 VSS 2f $ wire estimate, 10 um to the sense amplifier
+
+.ends
