@@ -19,3 +19,23 @@ build/netlist/%.spice: cells/%.sch
 
 clean:
 	rm -rf build
+
+# TESTS
+.PHONY: check unit logic signoff run
+check: netlists unit logic signoff
+
+unit:
+	python3 -m pytest -q tests
+
+logic:
+	bash tests/logic_smoke/run.sh
+	bash tests/logic_smoke/run_cosim.sh
+	yosys -q -c scripts/synth_check.tcl
+
+signoff: netlists
+	signoff run signoff/reatick.toml
+
+# MAIN JOB
+run: netlists
+	signoff sim signoff/reatick.toml loop --corner typ
+	cp build/signoff/reatick/spec/loop/typ/lock.png doc/img/lock_typ.png

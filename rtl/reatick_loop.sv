@@ -6,6 +6,7 @@ module reatick_loop #(
   parameter int TRIM_FREQ0 = 64,
   parameter int TRIM_DIST0 = 64,
   parameter int NSEL0      = 11,   // N - 1
+  parameter bit CALIBRATE  = 1,    // 0: trims preset, start at realignment
   parameter int DECIMATION = 8     // 2 to 8
 ) (
   input  logic       REF,
@@ -410,7 +411,7 @@ module reatick_loop #(
 
   always_ff @(negedge REF or negedge rst_n)
     if (!rst_n) begin
-      phase      <= CAL_FREQ;
+      phase      <= CALIBRATE ? CAL_FREQ : REALIGN;
       tag_now    <= TAG_NONE;
       tag_1      <= TAG_NONE;
       tag_2      <= TAG_NONE;
@@ -419,8 +420,8 @@ module reatick_loop #(
       trim_freq  <= 7'(TRIM_FREQ0);
       trim_dist  <= 7'(TRIM_DIST0);
       en_dist    <= 1'b0;
-      gate       <= 1'b1;
-      align      <= 1'b0;
+      gate       <= CALIBRATE;
+      align      <= !CALIBRATE;
       cal_count  <= 3'd0;
       cal_wait   <= 2'd0;
       cal_rail   <= 1'b0;

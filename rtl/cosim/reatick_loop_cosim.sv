@@ -8,6 +8,7 @@ module reatick_loop_cosim #(
   parameter int TRIM_FREQ0 = 64,
   parameter int TRIM_DIST0 = 64,
   parameter int NSEL0      = 11,
+  parameter bit CALIBRATE  = 1,
   parameter int DECIMATION = 8
 ) (
   input  logic [3:0]  IN,
@@ -46,6 +47,7 @@ module reatick_loop_cosim #(
     .TRIM_FREQ0(TRIM_FREQ0),
     .TRIM_DIST0(TRIM_DIST0),
     .NSEL0(NSEL0),
+    .CALIBRATE(CALIBRATE),
     .DECIMATION(DECIMATION)
   ) loop (
     .REF(IN[0]),
