@@ -1,0 +1,182 @@
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+SCRIPT = os.path.join(HERE, "..", "measure", "half_period.py")
+sys.path.insert(0, os.path.join(HERE, "..", "measure"))
+import half_period  # noqa: E402
+
+VDD = 1.2
+EDGE = 20e-12
+
+
+def square(time, edges, start_high=False):
+    """Trapezoid wave with 20 ps edges centred on the given crossing times."""
+    level = VDD if start_high else 0.0
+    points, values = [time[0]], [level]
+    for at in edges:
+        points += [at - EDGE / 2, at + EDGE / 2]
+        values += [level, VDD - level]
+        level = VDD - level
+    points.append(time[-1])
+    values.append(level)
+    return np.interp(time, points, values)
+
+
+def write(path, columns):
+    names = list(columns)
+    data = np.column_stack([columns[n] for n in names])
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        np.savetxt(handle, data, fmt="%.9e")
+
+
+def clock_edges(period, duty, count, start=1e-9):
+    edges = []
+    for k in range(count):
+        edges += [start + k * period, start + k * period + duty * period]
+    return edges
+
+
+# HALF PERIODS
+
+def test_duty_known_answer():
+    time = np.arange(0, 40e-9, 2e-12)
+    wave = square(time, clock_edges(2e-9, 0.3, 19))
+    pcts = half_period.half_period_pcts(time, wave, VDD / 2, 0.0)
+    assert min(p for p, _ in pcts) == pytest.approx(30.0, abs=0.3)
+    assert max(p for p, _ in pcts) == pytest.approx(70.0, abs=0.3)
+
+
+def test_one_short_pulse_found():
+    time = np.arange(0, 40e-9, 2e-12)
+    edges = clock_edges(2e-9, 0.5, 19)
+    edges[21] = edges[20] + 0.7e-9  # one high phase of 35 %
+    wave = square(time, edges)
+    pcts = half_period.half_period_pcts(time, wave, VDD / 2, 0.0)
+    pct, at = min(pcts)
+    assert pct == pytest.approx(35.0, abs=0.3)
+    assert at == pytest.approx(edges[20], abs=5e-12)
+
+
+def test_long_half_period_does_not_shrink_neighbours():
+    time = np.arange(0, 60e-9, 2e-12)
+    edges = clock_edges(2e-9, 0.5, 28)
+    stretch = 1.6e-9
+    edges = edges[:21] + [e + stretch for e in edges[21:]]
+    wave = square(time, edges)
+    pcts = half_period.half_period_pcts(time, wave, VDD / 2, 0.0)
+    assert min(p for p, _ in pcts) == pytest.approx(50.0, abs=0.3)
+
+
+@pytest.mark.parametrize("order", [("mx", "r1"), ("r1", "mx")])
+def test_worst_of_nodes_both_orders(order):
+    time = np.arange(0, 40e-9, 2e-12)
+    waves = {"time": time, "vdd": np.full_like(time, VDD)}
+    waves["mx"] = square(time, clock_edges(2e-9, 0.45, 19))
+    waves["r1"] = square(time, clock_edges(2e-9, 0.42, 19))
+    pct, node, _ = half_period.min_half_period(waves, order, 0.0)
+    assert node == "r1"
+    assert pct == pytest.approx(42.0, abs=0.3)
+
+
+# INJECTED PERIODS
+
+def injected_run(path, after_ps, e2_shift_ps, extra_ps=0.0):
+    """Three reference periods at DIST 0, 12, 23 with known injected periods."""
+    period = 2e-9
+    ref_period = 24e-9
+    time = np.arange(0, 5 * ref_period, 2e-12)
+    ref_edges, refg_edges, clk_edges = [], [], []
+    codes = (12, 12, 0, 23)
+    for k, code in enumerate(codes):
+        ref = 2e-9 + k * ref_period
+        ref_edges += [ref, ref + ref_period / 2]
+        refg_edges += [ref + 0.2e-9, ref + 1.5e-9]
+        e1 = ref + 0.8e-9
+        e2 = e1 + period / 2 + e2_shift_ps[code] * 1e-12
+        fall = e1 + after_ps[code] * 1e-12
+        edges = [e1, e2]
+        later_shift = fall - (e1 + period)
+        t = e1 + period
+        while t + period < ref + ref_period:
+            move = later_shift + (extra_ps * 1e-12 if code == 23 else 0.0)
+            edges += [t + move, t + period / 2 + move]
+            t += period
+        clk_edges += edges
+    ref_edges.append(2e-9 + len(codes) * ref_period)
+    waves = {"time": time, "vdd": np.full_like(time, VDD)}
+    waves["ref"] = square(time, ref_edges)
+    waves["refg"] = square(time, refg_edges)
+    waves["r4"] = square(time, sorted(clk_edges), start_high=True)
+    code_at = np.array([codes[min(int((t - 2e-9) // ref_period), 3)] if t > 2e-9 else 12 for t in time])
+    for i, bit in enumerate(half_period.DIST_BITS):
+        waves[bit] = np.where((code_at >> (4 - i)) & 1, VDD, 0.0)
+    write(path, waves)
+    return path
+
+
+def test_dist_known_answer(tmp_path):
+    after = {0: 2010.0, 12: 2030.0, 23: 2056.0}
+    shift = {0: -10.0, 12: 0.0, 23: 13.0}
+    path = injected_run(str(tmp_path / "run.txt"), after, shift)
+    waves = half_period.load(path)
+    after_e2, step, tau = half_period.dist_figures(waves)
+    assert step * 1e12 == pytest.approx((2056 - 2010) / 23, abs=0.05)
+    assert tau * 1e12 == pytest.approx(30.0, abs=0.3)
+    # DIST 23 against 0: later edges move 46 ps, E2 moves 23 ps
+    assert after_e2 * 1e12 == pytest.approx(23.0, abs=0.3)
+
+
+def test_dist_sign_of_tau(tmp_path):
+    after = {0: 1980.0, 12: 1990.0, 23: 2001.0}
+    shift = {0: 0.0, 12: 0.0, 23: 0.0}
+    path = injected_run(str(tmp_path / "run.txt"), after, shift)
+    _, step, tau = half_period.dist_figures(half_period.load(path))
+    assert tau * 1e12 == pytest.approx(-10.0, abs=0.3)
+    assert step > 0
+
+
+def test_edges_after_e2_caught(tmp_path):
+    after = {0: 2000.0, 12: 2000.0, 23: 2000.0}
+    shift = {0: 0.0, 12: 0.0, 23: 0.0}
+    path = injected_run(str(tmp_path / "run.txt"), after, shift, extra_ps=2.5)
+    after_e2, _, _ = half_period.dist_figures(half_period.load(path))
+    assert after_e2 * 1e12 == pytest.approx(2.5, abs=0.2)
+
+
+# BAD INPUT
+
+def run_script(*paths):
+    return subprocess.run([sys.executable, SCRIPT, *paths], capture_output=True, text=True)
+
+
+def test_missing_file_fails(tmp_path):
+    result = run_script(str(tmp_path / "absent.txt"))
+    assert result.returncode != 0
+    assert "=" not in result.stdout
+
+
+def test_garbled_file_fails(tmp_path):
+    path = tmp_path / "garbled.txt"
+    path.write_text("time v(r4) v(vdd)\n0 0.1 1.2\n1e-12 abc 1.2\n2e-12 0.3\n")
+    result = run_script(str(path))
+    assert result.returncode != 0
+    assert "=" not in result.stdout
+
+
+def test_missing_vector_fails(tmp_path):
+    time = np.arange(0, 40e-9, 2e-12)
+    path = str(tmp_path / "run.txt")
+    write(path, {"time": time, "vdd": np.full_like(time, VDD),
+                 "r4": square(time, clock_edges(2e-9, 0.5, 19))})
+    result = run_script(path)
+    assert result.returncode != 0
+
+
+def test_no_arguments_fails():
+    assert run_script().returncode != 0
