@@ -52,7 +52,7 @@ rsel nsel sel 1k
 rselb nselb selb 1k
 
 * DUT
-xdco b4 b3 b2 b1 b0 f9 f8 f7 f6 f5 f4 f3 f2 f1 f0 refg sel selb clk_out tap clko vbp vbn vbpd vbnd vdd 0 dco
+xdco b4 b3 b2 b1 b0 f9 f8 f7 f6 f5 f4 f3 f2 f1 f0 refg sel selb clk_out mx tap clko vbp vbn vbpd vbnd vdd 0 dco
 
 * LOADS
 .subckt load_inv a y vdd vss
@@ -71,7 +71,7 @@ cl3 l3 0 2f
 cl4 l4 0 2f
 cl5 l5 0 2f
 
-.ic v(xdco.mx)=0 v(xdco.r1)=1.1 v(tap)=0 v(xdco.r3)=1.1
+.ic v(mx)=0 v(xdco.r1)=1.1 v(tap)=0 v(xdco.r3)=1.1
 
 .control
 set num_threads=1

@@ -100,9 +100,9 @@ rgate ngate gate 1k
 rlor nlor lor 1k
 
 * DUT
-xdco b4 b3 b2 b1 b0 f9 f8 f7 f6 f5 f4 f3 f2 f1 f0 refg sel selb clk_out tap clko vbp vbn vbpd vbnd vdd 0 dco
+xdco b4 b3 b2 b1 b0 f9 f8 f7 f6 f5 f4 f3 f2 f1 f0 refg sel selb clk_out mx tap clko vbp vbn vbpd vbnd vdd 0 dco
 xeil ref win align gate lor clk_out vbp vbn refg sel selb miss vdd 0 eil
-xdiv tap align refg ns3 ns2 ns1 ns0 win vdd 0 tspc_div
+xdiv mx align refg ns3 ns2 ns1 ns0 win vdd 0 tspc_div
 xpulse refg clk_out pulse vdd 0 pulse_gen
 xdist ds4 ds3 ds2 ds1 ds0 pulse tap vdd 0 dac_dist
 
@@ -116,7 +116,7 @@ xl1 clk_out l1 vdd 0 load_inv
 xl2 win l2 vdd 0 load_inv
 cclko clko 0 200f
 
-.ic v(xdco.mx)=0 v(xdco.r1)=1.1 v(tap)=0 v(xdco.r3)=1.1
+.ic v(mx)=0 v(xdco.r1)=1.1 v(tap)=0 v(xdco.r3)=1.1
 * gmin stepping fails on the DC states of the divider and latches, so the operating point goes straight
 * to source stepping.
 .option gminsteps=0
@@ -130,7 +130,7 @@ set wr_vecnames
 tran 33p 300n
 let r2 = v(tap)
 let r4 = v(clk_out)
-wrdata inject_n12.txt v(ref) v(refg) v(xdco.mx) v(xdco.r1) r2 v(xdco.r3) r4 v(clko) v(vdd) v(ds4) v(ds3) v(ds2) v(ds1) v(ds0) v(win) v(sel) v(selb) v(pulse) v(miss)
+wrdata inject_n12.txt v(ref) v(refg) v(mx) v(xdco.r1) r2 v(xdco.r3) r4 v(clko) v(vdd) v(ds4) v(ds3) v(ds2) v(ds1) v(ds0) v(win) v(sel) v(selb) v(pulse) v(miss)
 
 * 300 MHz
 alterparam nmul=6
@@ -140,6 +140,6 @@ reset
 tran 66p 300n
 let r2 = v(tap)
 let r4 = v(clk_out)
-wrdata inject_n6.txt v(ref) v(refg) v(xdco.mx) v(xdco.r1) r2 v(xdco.r3) r4 v(clko) v(vdd) v(ds4) v(ds3) v(ds2) v(ds1) v(ds0) v(win) v(sel) v(selb) v(pulse) v(miss)
+wrdata inject_n6.txt v(ref) v(refg) v(mx) v(xdco.r1) r2 v(xdco.r3) r4 v(clko) v(vdd) v(ds4) v(ds3) v(ds2) v(ds1) v(ds0) v(win) v(sel) v(selb) v(pulse) v(miss)
 .endc
 .end

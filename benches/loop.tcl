@@ -56,9 +56,16 @@ proc preamble {title} {
         ".include \"$root/spice/dco.spice\"" \
         ".include \"$root/spice/esed.spice\"" \
         ".include \"$root/spice/reatick.spice\"" \
-        "vdd vdda 0 pwl(0 0 2n $vdd)" \
+        "vdd vdda 0 $vdd" \
         "xload clko 0 cap_cmim w=14u l=14u m=1" \
         ] "\n"]
+}
+
+# A kick on the ring nodes starts the ring from its operating point. Source
+# stepping alone settles the divider and latch states, which have several.
+proc ring_start {} {
+    global vdd
+    return ".ic v(xcore.mx)=0 v(xcore.xdco.r1)=$vdd v(xcore.tap)=0 v(xcore.xdco.r3)=$vdd"
 }
 
 proc reference_source {delay} {
@@ -79,8 +86,8 @@ proc run_ngspice {name deck} {
     set handle [open [file join $dir $name.log]]
     set log [read $handle]
     close $handle
-    foreach line [split $log "\n"] {
-        if {[regexp -nocase {^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small} $line]} {
+    foreach line [split [string map {"\r" "\n"} $log] "\n"] {
+        if {[regexp -nocase {^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector} $line]} {
             error "ngspice reported an error in $name: $line"
         }
     }
@@ -94,24 +101,35 @@ proc value {log name} {
     return $number
 }
 
-# FREE-RUNNING FREQUENCY, INJECTION GATED
+# FREE-RUNNING FREQUENCY
 
+# The oscillator alone, with its next stages as kit-sized inverters, as on the DCO bench
 proc frequency {band fine} {
     global vdd
+    set loads {}
+    foreach {node count} {clk_out 4 tap 1 mx 1} {
+        for {set k 0} {$k < $count} {incr k} {
+            lappend loads "xload_${node}_$k $node l_${node}_$k vdda 0 load_inv" "cload_${node}_$k l_${node}_$k 0 2f"
+        }
+    }
     set deck [join [list \
         [preamble "reatick free-running frequency, band $band fine $fine"] \
-        [code_sources band 5 $band] [code_sources fine 10 $fine] [code_sources dist 5 12] \
-        [code_sources trim 7 64] [code_sources nsel 4 11] \
-        "ven_dist en_dist 0 0" "vgate gate 0 $vdd" "valign align 0 0" "vlor lor 0 0" \
-        "vref ref 0 0" \
-        [core_line] \
-        ".option method=trap" \
+        [code_sources band 5 $band] [code_sources fine 10 $fine] \
+        "vrefg refg 0 0" "vsel sel 0 0" "vselb selb 0 $vdd" \
+        "xdco [nodes band 5] [nodes fine 10] refg sel selb clk_out mx tap clko vbp vbn vbpd vbnd vdda 0 dco" \
+        ".subckt load_inv a y vdd vss" \
+        "xp y a vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1" \
+        "xn y a vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1" \
+        ".ends" \
+        [join $loads "\n"] \
+        ".ic v(mx)=0 v(xdco.r1)=$vdd v(tap)=0 v(xdco.r3)=$vdd" \
+        ".option method=trap gminsteps=0" \
         ".control" \
         "set num_threads=1" \
-        "tran 20p 60n uic" \
-        "meas tran tstart when v(clko)=[expr {$vdd / 2}] rise=20" \
-        "meas tran tstop when v(clko)=[expr {$vdd / 2}] rise=30" \
-        "let freq = 10 / (tstop - tstart)" \
+        "tran 40p 60n" \
+        "meas tran tstart when v(clk_out)=[expr {$vdd / 2}] rise=3" \
+        "meas tran tstop when v(clk_out)=[expr {$vdd / 2}] rise=9" \
+        "let freq = 6 / (tstop - tstart)" \
         "print freq" \
         ".endc" \
         ".end"] "\n"]
@@ -149,41 +167,60 @@ proc tune {target} {
 
 # DCDL TRIM FROM GATED WINDOWS
 
-# E1D minus E2 in gated windows of each EN_DIST setting, at one trim
-proc detector_offsets {band fine trim} {
+# Code inputs that step once, at the same time, as the logic changes TRIM with EN_DIST
+proc stepped_sources {name width before after at} {
+    global vdd
+    set lines {}
+    foreach node [nodes $name $width] first [bits $before $width] second [bits $after $width] {
+        set low [expr {$first * $vdd}]
+        set high [expr {$second * $vdd}]
+        lappend lines "v$node ${node}_d 0 pwl(0 $low $at $low [expr {$at + 100e-12}] $high)" "r$node ${node}_d $node 1k"
+    }
+    return [join $lines "\n"]
+}
+
+# DEC of the last gated window in each ESED mode, the whole core running free
+proc decisions {band fine trim_freq trim_dist} {
     global vdd tref
-    set switch [expr {3.5 * $tref}]
+    set switch [expr {2.2 * $tref}]
     set deck [join [list \
-        [preamble "reatick detector offsets, trim $trim"] \
+        [preamble "reatick gated decisions, trims $trim_freq and $trim_dist"] \
         [code_sources band 5 $band] [code_sources fine 10 $fine] [code_sources dist 5 12] \
-        [code_sources trim 7 $trim] [code_sources nsel 4 11] \
+        [stepped_sources trim 7 $trim_freq $trim_dist $switch] [code_sources nsel 4 11] \
         "ven_dist en_dist 0 pwl(0 0 $switch 0 [expr {$switch + 100e-12}] $vdd)" \
         "vgate gate 0 $vdd" "valign align 0 0" "vlor lor 0 0" \
         [reference_source 5n] \
         [core_line] \
-        ".option method=trap" \
+        [ring_start] \
+        ".option method=trap gminsteps=0" \
         ".control" \
         "set num_threads=1" \
-        "tran 20p [expr {7 * $tref}] uic" \
-        "meas tran e1_freq when v(xcore.e1)=[expr {$vdd / 2}] rise=2" \
-        "meas tran e1d_freq when v(xcore.e1d)=[expr {$vdd / 2}] rise=2" \
-        "meas tran e2_freq when v(xcore.e2)=[expr {$vdd / 2}] rise=2" \
-        "meas tran e1_dist when v(xcore.e1)=[expr {$vdd / 2}] rise=1 from=[expr {$switch + 2 * $tref}]" \
-        "meas tran e1d_dist when v(xcore.e1d)=[expr {$vdd / 2}] rise=1 from=[expr {$switch + 2 * $tref}]" \
-        "meas tran e2_dist when v(xcore.e2)=[expr {$vdd / 2}] rise=1 from=[expr {$switch + 2 * $tref}]" \
-        "let offset_freq = e1d_freq - e2_freq" \
-        "let offset_dist = e1d_dist - e2_dist" \
-        "let span_freq = e2_freq - e1_freq" \
-        "print offset_freq offset_dist span_freq" \
+        "tran 20p [expr {4.2 * $tref}]" \
+        "meas tran dec_freq find v(dec) at=[expr {$switch - 0.1e-9}]" \
+        "meas tran dec_dist find v(dec) at=[expr {4.2 * $tref - 0.1e-9}]" \
+        "meas tran windows_freq pp v(xcore.win) from=[expr {0.7 * $tref}] to=$switch" \
+        "meas tran windows_dist pp v(xcore.win) from=[expr {$switch + 0.7 * $tref}] to=[expr {4.2 * $tref}]" \
         ".endc" \
         ".end"] "\n"]
-    set log [run_ngspice detector_$trim $deck]
-    return [list [value $log offset_freq] [value $log offset_dist]]
+    set log [run_ngspice gated_${trim_freq}_$trim_dist $deck]
+    foreach mode {freq dist} {
+        if {[value $log windows_$mode] < 0.5 * $vdd} {
+            error "no window in $mode mode of the gated run"
+        }
+    }
+    return [list [expr {[value $log dec_freq] > 0.5 * $vdd}] [expr {[value $log dec_dist] > 0.5 * $vdd}]]
 }
 
-proc trim_for {low high} {
-    set trim [expr {round(127.0 * $low / ($low - $high))}]
-    return [expr {max(0, min(127, $trim))}]
+# Binary search as the logic does it: DEC = 1 means the DCDL is longer than T_ring
+proc calibrate {band fine} {
+    set trim_freq 64
+    set trim_dist 64
+    foreach step {32 16 8 4 2 1 1} {
+        lassign [decisions $band $fine $trim_freq $trim_dist] long_freq long_dist
+        set trim_freq [expr {max(0, min(127, $trim_freq + ($long_freq ? -$step : $step)))}]
+        set trim_dist [expr {max(0, min(127, $trim_dist + ($long_dist ? -$step : $step)))}]
+    }
+    return [list $trim_freq $trim_dist]
 }
 
 # CLOSED LOOP
@@ -205,7 +242,7 @@ proc closed_loop {band fine trim_freq trim_dist} {
     foreach node $flags { lappend digital_flags ${node}_d }
     set fine_sum {}
     for {set bit 0} {$bit < 10} {incr bit} {
-        lappend fine_sum "(v(fine$bit) > [expr {$vdd / 2}]) * [expr {1 << $bit}]"
+        lappend fine_sum "(v(fine$bit) gt [expr {$vdd / 2}]) * [expr {1 << $bit}]"
     }
     set stop [expr {$cycles * $tref}]
     set deck [join [list \
@@ -221,10 +258,11 @@ proc closed_loop {band fine trim_freq trim_dist} {
         "alogic \[miss_d dec_d rst_d ref_d\] \[$digital_codes\] \[$digital_flags\] logic" \
         "acodes \[$digital_codes\] \[$codes\] from_logic" \
         "aflags \[$digital_flags\] \[$flags\] from_logic" \
-        ".option method=trap" \
+        [ring_start] \
+        ".option method=trap gminsteps=0" \
         ".control" \
         "set num_threads=1" \
-        "tran [expr {$tref / 12 / 50}] $stop uic" \
+        "tran [expr {$tref / 12 / 50}] $stop" \
         "let fine = [join $fine_sum { + }]" \
         "set wr_singlescale" \
         "set wr_vecnames" \
@@ -243,13 +281,9 @@ puts "fine_preset = $fine"
 puts "free_band_low_mhz = [format %.2f [expr {$bottom / 1e6}]]"
 puts "free_band_high_mhz = [format %.2f [expr {$top / 1e6}]]"
 
-lassign [detector_offsets $band $fine 0] freq_low dist_low
-lassign [detector_offsets $band $fine 127] freq_high dist_high
-set trim_freq [trim_for $freq_low $freq_high]
-set trim_dist [trim_for $dist_low $dist_high]
+lassign [calibrate $band $fine] trim_freq trim_dist
 puts "trim_freq_preset = $trim_freq"
 puts "trim_dist_preset = $trim_dist"
-puts "detector_span_ps = [format %.2f [expr {($freq_high - $freq_low) * 1e12}]]"
 
 set data [closed_loop $band $fine $trim_freq $trim_dist]
 exec python3 [file join $root measure plot_lock.py] $data [file join $dir lock.png] --n [expr {$nsel + 1}]

@@ -10,13 +10,12 @@ T {enable next to OUT, so an idle input never shares charge with OUT} 230 35 0 0
 T {enable next to OUT} 230 185 0 0 0.2 0.2 {}
 T {input switch} 230 335 0 0 0.2 0.2 {}
 T {current starve, mirrors the VBN diode} 230 485 0 0 0.2 0.2 {}
-T {current starve, own pair so REFG never loads RING} 690 -265 0 0 0.2 0.2 {}
+T {starved hold-high while the ring waits for REF, own pair so REFG never loads RING} 690 -265 0 0 0.2 0.2 {}
 T {input switch, away from OUT} 690 -115 0 0 0.2 0.2 {}
-T {enable next to OUT, so an idle input never shares charge with OUT} 690 35 0 0 0.2 0.2 {}
-T {enable next to OUT} 690 185 0 0 0.2 0.2 {}
-T {input switch} 690 335 0 0 0.2 0.2 {}
-T {current starve, mirrors the VBN diode} 690 485 0 0 0.2 0.2 {}
-T {wire estimate, 15 um of Metal2 to stage 1} 1150 -265 0 0 0.2 0.2 {}
+T {enable next to OUT} 690 35 0 0 0.2 0.2 {}
+T {enable next to OUT, wide for a fast injected edge} 690 185 0 0 0.2 0.2 {}
+T {unstarved pull-down: REF to MX latency sets how early REF leads the ring edge in lock} 690 335 0 0 0.2 0.2 {}
+T {wire estimate, 15 um of Metal2 to stage 1} 690 485 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 180 -240 0 0 {name=M1 l=0.5u w=36u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 200 -270 0 0 {name=l1 lab=VDD}
 C {lab_pin.sym} 200 -210 0 0 {name=l2 lab=rp1}
@@ -62,24 +61,19 @@ C {lab_pin.sym} 660 30 0 0 {name=l33 lab=gp2}
 C {lab_pin.sym} 660 90 0 0 {name=l34 lab=OUT}
 C {lab_pin.sym} 620 60 0 0 {name=l35 lab=SELB}
 C {lab_pin.sym} 660 60 0 0 {name=l36 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 210 0 0 {name=M10 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 210 0 0 {name=M10 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 180 0 0 {name=l37 lab=OUT}
 C {lab_pin.sym} 620 210 0 0 {name=l38 lab=SEL}
 C {lab_pin.sym} 660 240 0 0 {name=l39 lab=gn2}
 C {lab_pin.sym} 660 210 0 0 {name=l40 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 360 0 0 {name=M11 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 360 0 0 {name=M11 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 330 0 0 {name=l41 lab=gn2}
 C {lab_pin.sym} 620 360 0 0 {name=l42 lab=REFG}
-C {lab_pin.sym} 660 390 0 0 {name=l43 lab=gn1}
+C {lab_pin.sym} 660 390 0 0 {name=l43 lab=VSS}
 C {lab_pin.sym} 660 360 0 0 {name=l44 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 510 0 0 {name=M12 l=0.5u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 660 480 0 0 {name=l45 lab=gn1}
-C {lab_pin.sym} 620 510 0 0 {name=l46 lab=VBN}
-C {lab_pin.sym} 660 540 0 0 {name=l47 lab=VSS}
-C {lab_pin.sym} 660 510 0 0 {name=l48 lab=VSS}
-C {capa.sym} 1100 -240 0 0 {name=Cw1 m=1 value=3f}
-C {lab_pin.sym} 1100 -270 0 0 {name=l49 lab=OUT}
-C {lab_pin.sym} 1100 -210 0 0 {name=l50 lab=VSS}
+C {capa.sym} 640 510 0 0 {name=Cw1 m=1 value=3f}
+C {lab_pin.sym} 640 480 0 0 {name=l45 lab=OUT}
+C {lab_pin.sym} 640 540 0 0 {name=l46 lab=VSS}
 C {ipin.sym} -160 -200 0 0 {name=p1 lab=RING}
 C {ipin.sym} -160 -170 0 0 {name=p2 lab=REFG}
 C {ipin.sym} -160 -140 0 0 {name=p3 lab=SEL}

@@ -2,7 +2,7 @@
 
 .subckt dco BAND[4] BAND[3] BAND[2] BAND[1] BAND[0]
 + FINE[9] FINE[8] FINE[7] FINE[6] FINE[5] FINE[4] FINE[3] FINE[2] FINE[1] FINE[0]
-+ REFG SEL SELB CLK_OUT TAP CLKO VBP VBN VBPD VBND VDD VSS
++ REFG SEL SELB CLK_OUT MX TAP CLKO VBP VBN VBPD VBND VDD VSS
 
 * BIAS AND DAC
 xbias IREF VDD VSS bias
@@ -16,7 +16,6 @@ xs1 MX R1 VBP VBN VDD VSS ring_stage
 xs2 R1 TAP VBP VBN VDD VSS ring_stage
 xs3 TAP R3 VBP VBN VDD VSS ring_stage
 xs4 R3 CLK_OUT VBP VBN VDD VSS ring_stage
-* xdist DIST[4] DIST[3] DIST[2] DIST[1] DIST[0] PULSE TAP VDD VSS dac_dist
 
 * OUTPUT
 xbuf CLK_OUT CLKO VDD VSS outbuf

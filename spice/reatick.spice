@@ -11,11 +11,13 @@
 * OSCILLATOR
 xdco BAND[4] BAND[3] BAND[2] BAND[1] BAND[0]
 + FINE[9] FINE[8] FINE[7] FINE[6] FINE[5] FINE[4] FINE[3] FINE[2] FINE[1] FINE[0]
-+ REFG SEL SELB CLK_OUT TAP CLKO VBP VBN VBPD VBND VDD VSS dco
++ REFG SEL SELB CLK_OUT MX TAP CLKO VBP VBN VBPD VBND VDD VSS dco
 
 * INJECTION
 xeil REF WIN ALIGN GATE LOR CLK_OUT VBP VBN REFG SEL SELB MISS VDD VSS eil
-xdiv TAP ALIGN REFG NSEL[3] NSEL[2] NSEL[1] NSEL[0] WIN VDD VSS tspc_div
+* The divider is clocked on MX rising, half a period before the injected edge, so the
+* window is armed well ahead of REF; WIN still changes between CLK_OUT edges for the ESED.
+xdiv MX ALIGN REFG NSEL[3] NSEL[2] NSEL[1] NSEL[0] WIN VDD VSS tspc_div
 xpulse REFG CLK_OUT PULSE VDD VSS pulse_gen
 xdist DIST[4] DIST[3] DIST[2] DIST[1] DIST[0] PULSE TAP VDD VSS dac_dist
 

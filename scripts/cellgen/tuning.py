@@ -26,31 +26,36 @@ def ring_stage():
 def inj_mux():
     ports = [("i", "RING"), ("i", "REFG"), ("i", "SEL"), ("i", "SELB"), ("o", "OUT"),
              ("i", "VBP"), ("i", "VBN"), ("io", "VDD"), ("io", "VSS")]
-    dev = []
-    for path, inp, en_p, en_n in (("ring", "RING", "SEL", "SELB"), ("refg", "REFG", "SELB", "SEL")):
-        MUX = MUXR if path == "ring" else MUXG
-        k = len(dev)
-        pre = "r" if path == "ring" else "g"
-        dev += [
-            ("pmos", f"M{k + 1}", dict(w=MUX["W_SP"], l=P["L_ST"], ng=4), dict(S="VDD", G="VBP", D=f"{pre}p1", B="VDD"),
-             "current starve, same L as ring_stage" if path == "ring" else "current starve, own pair so REFG never loads RING"),
-            ("pmos", f"M{k + 2}", dict(w=MUX["W_P"], l=P["L_SW"], ng=2), dict(S=f"{pre}p1", G=inp, D=f"{pre}p2", B="VDD"),
-             "input switch, away from OUT"),
-            ("pmos", f"M{k + 3}", dict(w=MUX["W_PE"], l=P["L_SW"], ng=2), dict(S=f"{pre}p2", G=en_p, D="OUT", B="VDD"),
-             "enable next to OUT, so an idle input never shares charge with OUT"),
-            ("nmos", f"M{k + 4}", dict(w=MUX["W_NE"], l=P["L_SW"]), dict(D="OUT", G=en_n, S=f"{pre}n2", B="VSS"),
-             "enable next to OUT"),
-            ("nmos", f"M{k + 5}", dict(w=MUX["W_N"], l=P["L_SW"]), dict(D=f"{pre}n2", G=inp, S=f"{pre}n1", B="VSS"),
-             "input switch"),
-            ("nmos", f"M{k + 6}", dict(w=MUX["W_SN"], l=P["L_ST"], ng=2), dict(D=f"{pre}n1", G="VBN", S="VSS", B="VSS"),
-             "current starve, mirrors the VBN diode"),
-        ]
-    dev.append(("capa", "Cw1", dict(value="3f"), dict(P="OUT", M="VSS"), "wire estimate, 15 um of Metal2 to stage 1"))
+    dev = [
+        ("pmos", "M1", dict(w=MUXR["W_SP"], l=P["L_ST"], ng=4), dict(S="VDD", G="VBP", D="rp1", B="VDD"),
+         "current starve, same L as ring_stage"),
+        ("pmos", "M2", dict(w=MUXR["W_P"], l=P["L_SW"], ng=2), dict(S="rp1", G="RING", D="rp2", B="VDD"),
+         "input switch, away from OUT"),
+        ("pmos", "M3", dict(w=MUXR["W_PE"], l=P["L_SW"], ng=2), dict(S="rp2", G="SEL", D="OUT", B="VDD"),
+         "enable next to OUT, so an idle input never shares charge with OUT"),
+        ("nmos", "M4", dict(w=MUXR["W_NE"], l=P["L_SW"]), dict(D="OUT", G="SELB", S="rn2", B="VSS"),
+         "enable next to OUT"),
+        ("nmos", "M5", dict(w=MUXR["W_N"], l=P["L_SW"]), dict(D="rn2", G="RING", S="rn1", B="VSS"),
+         "input switch"),
+        ("nmos", "M6", dict(w=MUXR["W_SN"], l=P["L_ST"], ng=2), dict(D="rn1", G="VBN", S="VSS", B="VSS"),
+         "current starve, mirrors the VBN diode"),
+        ("pmos", "M7", dict(w=MUXG["W_SP"], l=P["L_ST"], ng=4), dict(S="VDD", G="VBP", D="gp1", B="VDD"),
+         "starved hold-high while the ring waits for REF, own pair so REFG never loads RING"),
+        ("pmos", "M8", dict(w=MUXG["W_P"], l=P["L_SW"], ng=2), dict(S="gp1", G="REFG", D="gp2", B="VDD"),
+         "input switch, away from OUT"),
+        ("pmos", "M9", dict(w=MUXG["W_PE"], l=P["L_SW"], ng=2), dict(S="gp2", G="SELB", D="OUT", B="VDD"),
+         "enable next to OUT"),
+        ("nmos", "M10", dict(w=MUXG["W_NE"], l=P["L_SW"]), dict(D="OUT", G="SEL", S="gn2", B="VSS"),
+         "enable next to OUT, wide for a fast injected edge"),
+        ("nmos", "M11", dict(w=MUXG["W_N"], l=P["L_SW"]), dict(D="gn2", G="REFG", S="VSS", B="VSS"),
+         "unstarved pull-down: REF to MX latency sets how early REF leads the ring edge in lock"),
+        ("capa", "Cw1", dict(value="3f"), dict(P="OUT", M="VSS"), "wire estimate, 15 um of Metal2 to stage 1"),
+    ]
     write(CELLS + "inj_mux.sch", ports, dev)
 
 
 MUXR = dict(W_SP="36u", W_SN="18u", W_P="6u", W_N="3u", W_PE="8u", W_NE="4u")
-MUXG = dict(W_SP="16u", W_SN="8u", W_P="4u", W_N="2u", W_PE="4u", W_NE="2u")
+MUXG = dict(W_SP="16u", W_P="4u", W_N="4u", W_PE="4u", W_NE="4u")
 
 
 
@@ -185,14 +190,14 @@ def dcdl():
         a, y = nodes[k], nodes[k + 1]
         first = k == 0
         dev += [
-            ("pmos", f"M{m + 1}", dict(w=P["W_SP"], l=P["L_ST"], ng=4), dict(S="VDD", G="VBPD", D=f"p{k}", B="VDD"),
-             "ring_stage starve, own bias lines" if first else "as stage 1"),
+            ("pmos", f"M{m + 1}", dict(w=DL["W_SP"], l=P["L_ST"], ng=4), dict(S="VDD", G="VBPD", D=f"p{k}", B="VDD"),
+             "ring_stage starve plus 6%, so TRIM 0 sits below T less the decision offset" if first else "as stage 1"),
             ("pmos", f"M{m + 2}", dict(w=P["W_P"], l=P["L_SW"], ng=2), dict(S=f"p{k}", G=a, D=y, B="VDD"),
              "ring_stage switch" if first else "as stage 1"),
             ("nmos", f"M{m + 3}", dict(w=P["W_N"], l=P["L_SW"]), dict(D=y, G=a, S=f"n{k}", B="VSS"),
              "ring_stage switch" if first else "as stage 1"),
-            ("nmos", f"M{m + 4}", dict(w=P["W_SN"], l=P["L_ST"], ng=2), dict(D=f"n{k}", G="VBND", S="VSS", B="VSS"),
-             "ring_stage starve" if first else "as stage 1"),
+            ("nmos", f"M{m + 4}", dict(w=DL["W_SN"], l=P["L_ST"], ng=2), dict(D=f"n{k}", G="VBND", S="VSS", B="VSS"),
+             "ring_stage starve plus 6%" if first else "as stage 1"),
             ("capa", f"Cw{k + 1}", dict(value="3f"), dict(P=y, M="VSS"), "wire estimate, as in ring_stage" if first else "as stage 1"),
         ]
         m += 4
@@ -215,7 +220,7 @@ def dcdl():
     write(CELLS + "dcdl.sch", ports, dev, rows=5)
 
 
-DL = dict(STAGES=12, TRIM_AT=6, CW="0.3u", CL="0.13u", LOAD_AT=3)
+DL = dict(W_SP="17u", W_SN="8.5u", STAGES=12, TRIM_AT=6, CW="0.3u", CL="0.13u", LOAD_AT=3)
 
 
 if __name__ == "__main__":

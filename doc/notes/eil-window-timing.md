@@ -38,3 +38,12 @@ The chain has to fit inside the time between the divider clock edge and the natu
 - Make the REFG leg of inj_mux as fast as its RING leg, and drive REFG from a faster flop. Together these should save about 200 ps.
 
 The slow corner stretches every gate delay in the table except the mux, so it needs both.
+
+## Fix
+
+We took both changes.
+
+- The divider is clocked on MX rising (-0.5 T) instead of TAP. WIN rises about 0.2 T after the CLK_OUT falling edge and falls about 0.1 T after the injected CLK_OUT falling edge, so the ESED flops still see WIN settled at every CLKX edge they sample.
+- The REFG flop is replaced by an edge-armed set latch. A REF-low latch is set while the window is armed with REF low, and REF rising then fires REFG through a NAND4, the REFG latch and two drivers. A REF held high through the arm fires nothing.
+- The REFG leg of inj_mux pulls MX down through unstarved devices. Its pull-up stays starved, because it only holds MX high while the ring waits.
+- The close timer is two replica stages and an inverter instead of three stages.
