@@ -38,4 +38,4 @@ signoff: netlists
 # MAIN JOB
 run: netlists
 	signoff sim signoff/reatick.toml loop --corner typ
-	cp build/signoff/reatick/spec/loop/typ/lock.png doc/img/lock_typ.png
+	cp build/signoff/reatick.sim.loop/spec/loop/typ/lock.png doc/img/lock_typ.png

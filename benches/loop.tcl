@@ -13,7 +13,7 @@ set nsel 11
 set fref 50e6
 set tref [expr {1.0 / $fref}]
 set target [expr {($nsel + 1) * $fref}]
-set cycles 90
+set cycles 66
 
 # DECK PIECES
 
@@ -136,7 +136,32 @@ proc frequency {band fine} {
     return [value [run_ngspice free_${band}_$fine $deck] freq]
 }
 
-# Band search with FINE at a quarter of its span, then FINE by interpolation
+# The whole core, injection gated: the EIL, divider and DACs load the ring nodes
+proc core_frequency {band fine} {
+    global vdd
+    set deck [join [list \
+        [preamble "reatick core free-running frequency, band $band fine $fine"] \
+        [code_sources band 5 $band] [code_sources fine 10 $fine] [code_sources dist 5 12] \
+        [code_sources trim 7 64] [code_sources nsel 4 11] \
+        "ven_dist en_dist 0 0" "vgate gate 0 $vdd" "valign align 0 0" "vlor lor 0 0" \
+        "vref ref 0 0" \
+        [core_line] \
+        [ring_start] \
+        ".option method=trap gminsteps=0" \
+        ".control" \
+        "set num_threads=1" \
+        "tran 40p 25n" \
+        "meas tran tstart when v(xcore.clk_out)=[expr {$vdd / 2}] rise=4" \
+        "meas tran tstop when v(xcore.clk_out)=[expr {$vdd / 2}] rise=10" \
+        "let freq = 6 / (tstop - tstart)" \
+        "print freq" \
+        ".endc" \
+        ".end"] "\n"]
+    return [value [run_ngspice core_${band}_$fine $deck] freq]
+}
+
+# Band search with FINE at a quarter of its span on the oscillator alone, then
+# FINE by interpolation, corrected twice against the whole core
 proc tune {target} {
     set low 0
     set high 31
@@ -149,19 +174,22 @@ proc tune {target} {
         }
     }
     set band $low
-    for {set tries 0} {$tries < 2} {incr tries} {
+    set aim $target
+    for {set pass 0} {$pass < 3} {incr pass} {
         set bottom [frequency $band 0]
         set top [frequency $band 1023]
-        set fine [expr {round(1023.0 * ($target - $bottom) / ($top - $bottom))}]
-        if {$fine < 256 && $band > 0} {
-            incr band -1
-        } elseif {$fine > 767 && $band < 31} {
-            incr band
-        } else {
+        set fine [expr {max(0, min(1023, round(1023.0 * ($aim - $bottom) / ($top - $bottom))))}]
+        if {$pass == 2} {
             break
         }
+        set ratio [expr {[core_frequency $band $fine] / [frequency $band $fine]}]
+        set aim [expr {$target / $ratio}]
+        if {$aim < $bottom + 0.25 * ($top - $bottom) && $band > 0} {
+            incr band -1
+        } elseif {$aim > $bottom + 0.75 * ($top - $bottom) && $band < 31} {
+            incr band
+        }
     }
-    set fine [expr {max(0, min(1023, $fine))}]
     return [list $band $fine $bottom $top]
 }
 
@@ -248,7 +276,7 @@ proc closed_loop {band fine trim_freq trim_dist} {
     set deck [join [list \
         [preamble "reatick closed loop"] \
         [reference_source 7.3n] \
-        "vrst rst 0 pwl(0 0 3n 0 3.1n $vdd)" \
+        "vrst rst 0 pwl(0 0 60n 0 60.1n $vdd)" \
         "vlor lor 0 0" \
         [core_line] \
         ".model to_logic adc_bridge(in_low=[expr {0.4 * $vdd}] in_high=[expr {0.6 * $vdd}] rise_delay=10p fall_delay=10p)" \

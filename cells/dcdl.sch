@@ -4,10 +4,10 @@ K {}
 V {}
 S {}
 E {}
-T {ring_stage starve plus 6%, so TRIM 0 sits below T less the decision offset} 230 -265 0 0 0.2 0.2 {}
+T {ring_stage starve plus 9%, so TRIM 0 sits below T less the decision offset} 230 -265 0 0 0.2 0.2 {}
 T {ring_stage switch} 230 -115 0 0 0.2 0.2 {}
 T {ring_stage switch} 230 35 0 0 0.2 0.2 {}
-T {ring_stage starve plus 6%} 230 185 0 0 0.2 0.2 {}
+T {ring_stage starve plus 9%} 230 185 0 0 0.2 0.2 {}
 T {wire estimate, as in ring_stage} 230 335 0 0 0.2 0.2 {}
 T {as stage 1} 690 -265 0 0 0.2 0.2 {}
 T {as stage 1} 690 -115 0 0 0.2 0.2 {}
@@ -80,7 +80,7 @@ T {32 units} 6670 35 0 0 0.2 0.2 {}
 T {switch, scaled with its cap} 6670 185 0 0 0.2 0.2 {}
 T {64 units} 6670 335 0 0 0.2 0.2 {}
 T {switch, scaled with its cap} 7130 -265 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 180 -240 0 0 {name=M1 l=0.5u w=17u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 180 -240 0 0 {name=M1 l=0.5u w=17.5u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 200 -270 0 0 {name=l1 lab=VDD}
 C {lab_pin.sym} 200 -210 0 0 {name=l2 lab=p0}
 C {lab_pin.sym} 160 -240 0 0 {name=l3 lab=VBPD}
@@ -95,7 +95,7 @@ C {lab_pin.sym} 200 30 0 0 {name=l9 lab=s1}
 C {lab_pin.sym} 160 60 0 0 {name=l10 lab=IN}
 C {lab_pin.sym} 200 90 0 0 {name=l11 lab=n0}
 C {lab_pin.sym} 200 60 0 0 {name=l12 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 180 210 0 0 {name=M4 l=0.5u w=8.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 180 210 0 0 {name=M4 l=0.5u w=8.75u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 200 180 0 0 {name=l13 lab=n0}
 C {lab_pin.sym} 160 210 0 0 {name=l14 lab=VBND}
 C {lab_pin.sym} 200 240 0 0 {name=l15 lab=VSS}
@@ -103,7 +103,7 @@ C {lab_pin.sym} 200 210 0 0 {name=l16 lab=VSS}
 C {capa.sym} 180 360 0 0 {name=Cw1 m=1 value=3f}
 C {lab_pin.sym} 180 330 0 0 {name=l17 lab=s1}
 C {lab_pin.sym} 180 390 0 0 {name=l18 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 -240 0 0 {name=M5 l=0.5u w=17u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 -240 0 0 {name=M5 l=0.5u w=17.5u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 660 -270 0 0 {name=l19 lab=VDD}
 C {lab_pin.sym} 660 -210 0 0 {name=l20 lab=p1}
 C {lab_pin.sym} 620 -240 0 0 {name=l21 lab=VBPD}
@@ -118,7 +118,7 @@ C {lab_pin.sym} 660 30 0 0 {name=l27 lab=s2}
 C {lab_pin.sym} 620 60 0 0 {name=l28 lab=s1}
 C {lab_pin.sym} 660 90 0 0 {name=l29 lab=n1}
 C {lab_pin.sym} 660 60 0 0 {name=l30 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 210 0 0 {name=M8 l=0.5u w=8.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 210 0 0 {name=M8 l=0.5u w=8.75u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 180 0 0 {name=l31 lab=n1}
 C {lab_pin.sym} 620 210 0 0 {name=l32 lab=VBND}
 C {lab_pin.sym} 660 240 0 0 {name=l33 lab=VSS}
@@ -126,7 +126,7 @@ C {lab_pin.sym} 660 210 0 0 {name=l34 lab=VSS}
 C {capa.sym} 640 360 0 0 {name=Cw2 m=1 value=3f}
 C {lab_pin.sym} 640 330 0 0 {name=l35 lab=s2}
 C {lab_pin.sym} 640 390 0 0 {name=l36 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -240 0 0 {name=M9 l=0.5u w=17u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -240 0 0 {name=M9 l=0.5u w=17.5u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1120 -270 0 0 {name=l37 lab=VDD}
 C {lab_pin.sym} 1120 -210 0 0 {name=l38 lab=p2}
 C {lab_pin.sym} 1080 -240 0 0 {name=l39 lab=VBPD}
@@ -141,7 +141,7 @@ C {lab_pin.sym} 1120 30 0 0 {name=l45 lab=s3}
 C {lab_pin.sym} 1080 60 0 0 {name=l46 lab=s2}
 C {lab_pin.sym} 1120 90 0 0 {name=l47 lab=n2}
 C {lab_pin.sym} 1120 60 0 0 {name=l48 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 210 0 0 {name=M12 l=0.5u w=8.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 210 0 0 {name=M12 l=0.5u w=8.75u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1120 180 0 0 {name=l49 lab=n2}
 C {lab_pin.sym} 1080 210 0 0 {name=l50 lab=VBND}
 C {lab_pin.sym} 1120 240 0 0 {name=l51 lab=VSS}
@@ -149,7 +149,7 @@ C {lab_pin.sym} 1120 210 0 0 {name=l52 lab=VSS}
 C {capa.sym} 1100 360 0 0 {name=Cw3 m=1 value=3f}
 C {lab_pin.sym} 1100 330 0 0 {name=l53 lab=s3}
 C {lab_pin.sym} 1100 390 0 0 {name=l54 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1560 -240 0 0 {name=M13 l=0.5u w=17u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 -240 0 0 {name=M13 l=0.5u w=17.5u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1580 -270 0 0 {name=l55 lab=VDD}
 C {lab_pin.sym} 1580 -210 0 0 {name=l56 lab=p3}
 C {lab_pin.sym} 1540 -240 0 0 {name=l57 lab=VBPD}
@@ -164,7 +164,7 @@ C {lab_pin.sym} 1580 30 0 0 {name=l63 lab=s4}
 C {lab_pin.sym} 1540 60 0 0 {name=l64 lab=s3}
 C {lab_pin.sym} 1580 90 0 0 {name=l65 lab=n3}
 C {lab_pin.sym} 1580 60 0 0 {name=l66 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 210 0 0 {name=M16 l=0.5u w=8.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 210 0 0 {name=M16 l=0.5u w=8.75u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 180 0 0 {name=l67 lab=n3}
 C {lab_pin.sym} 1540 210 0 0 {name=l68 lab=VBND}
 C {lab_pin.sym} 1580 240 0 0 {name=l69 lab=VSS}
@@ -172,7 +172,7 @@ C {lab_pin.sym} 1580 210 0 0 {name=l70 lab=VSS}
 C {capa.sym} 1560 360 0 0 {name=Cw4 m=1 value=3f}
 C {lab_pin.sym} 1560 330 0 0 {name=l71 lab=s4}
 C {lab_pin.sym} 1560 390 0 0 {name=l72 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2020 -240 0 0 {name=M17 l=0.5u w=17u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2020 -240 0 0 {name=M17 l=0.5u w=17.5u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2040 -270 0 0 {name=l73 lab=VDD}
 C {lab_pin.sym} 2040 -210 0 0 {name=l74 lab=p4}
 C {lab_pin.sym} 2000 -240 0 0 {name=l75 lab=VBPD}
@@ -187,7 +187,7 @@ C {lab_pin.sym} 2040 30 0 0 {name=l81 lab=s5}
 C {lab_pin.sym} 2000 60 0 0 {name=l82 lab=s4}
 C {lab_pin.sym} 2040 90 0 0 {name=l83 lab=n4}
 C {lab_pin.sym} 2040 60 0 0 {name=l84 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2020 210 0 0 {name=M20 l=0.5u w=8.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2020 210 0 0 {name=M20 l=0.5u w=8.75u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2040 180 0 0 {name=l85 lab=n4}
 C {lab_pin.sym} 2000 210 0 0 {name=l86 lab=VBND}
 C {lab_pin.sym} 2040 240 0 0 {name=l87 lab=VSS}
@@ -195,7 +195,7 @@ C {lab_pin.sym} 2040 210 0 0 {name=l88 lab=VSS}
 C {capa.sym} 2020 360 0 0 {name=Cw5 m=1 value=3f}
 C {lab_pin.sym} 2020 330 0 0 {name=l89 lab=s5}
 C {lab_pin.sym} 2020 390 0 0 {name=l90 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2480 -240 0 0 {name=M21 l=0.5u w=17u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2480 -240 0 0 {name=M21 l=0.5u w=17.5u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2500 -270 0 0 {name=l91 lab=VDD}
 C {lab_pin.sym} 2500 -210 0 0 {name=l92 lab=p5}
 C {lab_pin.sym} 2460 -240 0 0 {name=l93 lab=VBPD}
@@ -210,7 +210,7 @@ C {lab_pin.sym} 2500 30 0 0 {name=l99 lab=s6}
 C {lab_pin.sym} 2460 60 0 0 {name=l100 lab=s5}
 C {lab_pin.sym} 2500 90 0 0 {name=l101 lab=n5}
 C {lab_pin.sym} 2500 60 0 0 {name=l102 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2480 210 0 0 {name=M24 l=0.5u w=8.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2480 210 0 0 {name=M24 l=0.5u w=8.75u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2500 180 0 0 {name=l103 lab=n5}
 C {lab_pin.sym} 2460 210 0 0 {name=l104 lab=VBND}
 C {lab_pin.sym} 2500 240 0 0 {name=l105 lab=VSS}
@@ -218,7 +218,7 @@ C {lab_pin.sym} 2500 210 0 0 {name=l106 lab=VSS}
 C {capa.sym} 2480 360 0 0 {name=Cw6 m=1 value=3f}
 C {lab_pin.sym} 2480 330 0 0 {name=l107 lab=s6}
 C {lab_pin.sym} 2480 390 0 0 {name=l108 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2940 -240 0 0 {name=M25 l=0.5u w=17u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2940 -240 0 0 {name=M25 l=0.5u w=17.5u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2960 -270 0 0 {name=l109 lab=VDD}
 C {lab_pin.sym} 2960 -210 0 0 {name=l110 lab=p6}
 C {lab_pin.sym} 2920 -240 0 0 {name=l111 lab=VBPD}
@@ -233,7 +233,7 @@ C {lab_pin.sym} 2960 30 0 0 {name=l117 lab=s7}
 C {lab_pin.sym} 2920 60 0 0 {name=l118 lab=s6}
 C {lab_pin.sym} 2960 90 0 0 {name=l119 lab=n6}
 C {lab_pin.sym} 2960 60 0 0 {name=l120 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2940 210 0 0 {name=M28 l=0.5u w=8.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2940 210 0 0 {name=M28 l=0.5u w=8.75u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2960 180 0 0 {name=l121 lab=n6}
 C {lab_pin.sym} 2920 210 0 0 {name=l122 lab=VBND}
 C {lab_pin.sym} 2960 240 0 0 {name=l123 lab=VSS}
@@ -241,7 +241,7 @@ C {lab_pin.sym} 2960 210 0 0 {name=l124 lab=VSS}
 C {capa.sym} 2940 360 0 0 {name=Cw7 m=1 value=3f}
 C {lab_pin.sym} 2940 330 0 0 {name=l125 lab=s7}
 C {lab_pin.sym} 2940 390 0 0 {name=l126 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3400 -240 0 0 {name=M29 l=0.5u w=17u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3400 -240 0 0 {name=M29 l=0.5u w=17.5u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3420 -270 0 0 {name=l127 lab=VDD}
 C {lab_pin.sym} 3420 -210 0 0 {name=l128 lab=p7}
 C {lab_pin.sym} 3380 -240 0 0 {name=l129 lab=VBPD}
@@ -256,7 +256,7 @@ C {lab_pin.sym} 3420 30 0 0 {name=l135 lab=s8}
 C {lab_pin.sym} 3380 60 0 0 {name=l136 lab=s7}
 C {lab_pin.sym} 3420 90 0 0 {name=l137 lab=n7}
 C {lab_pin.sym} 3420 60 0 0 {name=l138 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3400 210 0 0 {name=M32 l=0.5u w=8.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3400 210 0 0 {name=M32 l=0.5u w=8.75u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3420 180 0 0 {name=l139 lab=n7}
 C {lab_pin.sym} 3380 210 0 0 {name=l140 lab=VBND}
 C {lab_pin.sym} 3420 240 0 0 {name=l141 lab=VSS}
@@ -264,7 +264,7 @@ C {lab_pin.sym} 3420 210 0 0 {name=l142 lab=VSS}
 C {capa.sym} 3400 360 0 0 {name=Cw8 m=1 value=3f}
 C {lab_pin.sym} 3400 330 0 0 {name=l143 lab=s8}
 C {lab_pin.sym} 3400 390 0 0 {name=l144 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3860 -240 0 0 {name=M33 l=0.5u w=17u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3860 -240 0 0 {name=M33 l=0.5u w=17.5u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3880 -270 0 0 {name=l145 lab=VDD}
 C {lab_pin.sym} 3880 -210 0 0 {name=l146 lab=p8}
 C {lab_pin.sym} 3840 -240 0 0 {name=l147 lab=VBPD}
@@ -279,7 +279,7 @@ C {lab_pin.sym} 3880 30 0 0 {name=l153 lab=s9}
 C {lab_pin.sym} 3840 60 0 0 {name=l154 lab=s8}
 C {lab_pin.sym} 3880 90 0 0 {name=l155 lab=n8}
 C {lab_pin.sym} 3880 60 0 0 {name=l156 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3860 210 0 0 {name=M36 l=0.5u w=8.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3860 210 0 0 {name=M36 l=0.5u w=8.75u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3880 180 0 0 {name=l157 lab=n8}
 C {lab_pin.sym} 3840 210 0 0 {name=l158 lab=VBND}
 C {lab_pin.sym} 3880 240 0 0 {name=l159 lab=VSS}
@@ -287,7 +287,7 @@ C {lab_pin.sym} 3880 210 0 0 {name=l160 lab=VSS}
 C {capa.sym} 3860 360 0 0 {name=Cw9 m=1 value=3f}
 C {lab_pin.sym} 3860 330 0 0 {name=l161 lab=s9}
 C {lab_pin.sym} 3860 390 0 0 {name=l162 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4320 -240 0 0 {name=M37 l=0.5u w=17u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4320 -240 0 0 {name=M37 l=0.5u w=17.5u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4340 -270 0 0 {name=l163 lab=VDD}
 C {lab_pin.sym} 4340 -210 0 0 {name=l164 lab=p9}
 C {lab_pin.sym} 4300 -240 0 0 {name=l165 lab=VBPD}
@@ -302,7 +302,7 @@ C {lab_pin.sym} 4340 30 0 0 {name=l171 lab=s10}
 C {lab_pin.sym} 4300 60 0 0 {name=l172 lab=s9}
 C {lab_pin.sym} 4340 90 0 0 {name=l173 lab=n9}
 C {lab_pin.sym} 4340 60 0 0 {name=l174 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4320 210 0 0 {name=M40 l=0.5u w=8.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4320 210 0 0 {name=M40 l=0.5u w=8.75u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4340 180 0 0 {name=l175 lab=n9}
 C {lab_pin.sym} 4300 210 0 0 {name=l176 lab=VBND}
 C {lab_pin.sym} 4340 240 0 0 {name=l177 lab=VSS}
@@ -310,7 +310,7 @@ C {lab_pin.sym} 4340 210 0 0 {name=l178 lab=VSS}
 C {capa.sym} 4320 360 0 0 {name=Cw10 m=1 value=3f}
 C {lab_pin.sym} 4320 330 0 0 {name=l179 lab=s10}
 C {lab_pin.sym} 4320 390 0 0 {name=l180 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4780 -240 0 0 {name=M41 l=0.5u w=17u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4780 -240 0 0 {name=M41 l=0.5u w=17.5u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 4800 -270 0 0 {name=l181 lab=VDD}
 C {lab_pin.sym} 4800 -210 0 0 {name=l182 lab=p10}
 C {lab_pin.sym} 4760 -240 0 0 {name=l183 lab=VBPD}
@@ -325,7 +325,7 @@ C {lab_pin.sym} 4800 30 0 0 {name=l189 lab=s11}
 C {lab_pin.sym} 4760 60 0 0 {name=l190 lab=s10}
 C {lab_pin.sym} 4800 90 0 0 {name=l191 lab=n10}
 C {lab_pin.sym} 4800 60 0 0 {name=l192 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4780 210 0 0 {name=M44 l=0.5u w=8.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4780 210 0 0 {name=M44 l=0.5u w=8.75u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4800 180 0 0 {name=l193 lab=n10}
 C {lab_pin.sym} 4760 210 0 0 {name=l194 lab=VBND}
 C {lab_pin.sym} 4800 240 0 0 {name=l195 lab=VSS}
@@ -333,7 +333,7 @@ C {lab_pin.sym} 4800 210 0 0 {name=l196 lab=VSS}
 C {capa.sym} 4780 360 0 0 {name=Cw11 m=1 value=3f}
 C {lab_pin.sym} 4780 330 0 0 {name=l197 lab=s11}
 C {lab_pin.sym} 4780 390 0 0 {name=l198 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5240 -240 0 0 {name=M45 l=0.5u w=17u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5240 -240 0 0 {name=M45 l=0.5u w=17.5u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 5260 -270 0 0 {name=l199 lab=VDD}
 C {lab_pin.sym} 5260 -210 0 0 {name=l200 lab=p11}
 C {lab_pin.sym} 5220 -240 0 0 {name=l201 lab=VBPD}
@@ -348,7 +348,7 @@ C {lab_pin.sym} 5260 30 0 0 {name=l207 lab=OUT}
 C {lab_pin.sym} 5220 60 0 0 {name=l208 lab=s11}
 C {lab_pin.sym} 5260 90 0 0 {name=l209 lab=n11}
 C {lab_pin.sym} 5260 60 0 0 {name=l210 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5240 210 0 0 {name=M48 l=0.5u w=8.5u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5240 210 0 0 {name=M48 l=0.5u w=8.75u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 5260 180 0 0 {name=l211 lab=n11}
 C {lab_pin.sym} 5220 210 0 0 {name=l212 lab=VBND}
 C {lab_pin.sym} 5260 240 0 0 {name=l213 lab=VSS}

@@ -270,8 +270,9 @@ module reatick_loop #(
 
       // REALIGNMENT, ALIGN HIGH FOR TWO REF CYCLES
       REALIGN: begin
-        if (cal_wait != 2'd1) begin
+        if (cal_wait != 2'd2) begin
           cal_wait_n = cal_wait + 2'd1;
+          align_n    = 1'b1;
         end else begin
           cal_wait_n   = 2'd0;
           phase_n      = ACQUIRE;
@@ -421,7 +422,7 @@ module reatick_loop #(
       trim_dist  <= 7'(TRIM_DIST0);
       en_dist    <= 1'b0;
       gate       <= CALIBRATE;
-      align      <= !CALIBRATE;
+      align      <= 1'b0;
       cal_count  <= 3'd0;
       cal_wait   <= 2'd0;
       cal_rail   <= 1'b0;

@@ -191,13 +191,13 @@ def dcdl():
         first = k == 0
         dev += [
             ("pmos", f"M{m + 1}", dict(w=DL["W_SP"], l=P["L_ST"], ng=4), dict(S="VDD", G="VBPD", D=f"p{k}", B="VDD"),
-             "ring_stage starve plus 6%, so TRIM 0 sits below T less the decision offset" if first else "as stage 1"),
+             "ring_stage starve plus 9%, so TRIM 0 sits below T less the decision offset" if first else "as stage 1"),
             ("pmos", f"M{m + 2}", dict(w=P["W_P"], l=P["L_SW"], ng=2), dict(S=f"p{k}", G=a, D=y, B="VDD"),
              "ring_stage switch" if first else "as stage 1"),
             ("nmos", f"M{m + 3}", dict(w=P["W_N"], l=P["L_SW"]), dict(D=y, G=a, S=f"n{k}", B="VSS"),
              "ring_stage switch" if first else "as stage 1"),
             ("nmos", f"M{m + 4}", dict(w=DL["W_SN"], l=P["L_ST"], ng=2), dict(D=f"n{k}", G="VBND", S="VSS", B="VSS"),
-             "ring_stage starve plus 6%" if first else "as stage 1"),
+             "ring_stage starve plus 9%" if first else "as stage 1"),
             ("capa", f"Cw{k + 1}", dict(value="3f"), dict(P=y, M="VSS"), "wire estimate, as in ring_stage" if first else "as stage 1"),
         ]
         m += 4
@@ -220,7 +220,7 @@ def dcdl():
     write(CELLS + "dcdl.sch", ports, dev, rows=5)
 
 
-DL = dict(W_SP="17u", W_SN="8.5u", STAGES=12, TRIM_AT=6, CW="0.3u", CL="0.13u", LOAD_AT=3)
+DL = dict(W_SP="17.5u", W_SN="8.75u", STAGES=12, TRIM_AT=6, CW="0.3u", CL="0.13u", LOAD_AT=3)
 
 
 if __name__ == "__main__":
