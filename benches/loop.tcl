@@ -265,12 +265,30 @@ proc closed_loop {band fine trim_freq trim_dist} {
     set codes [concat [nodes nsel 4] [nodes band 5] [nodes trim 7] [nodes dist 5] [nodes fine 10]]
     set flags [list state3 state2 state1 state0 lock align gate en_dist]
     set digital_codes {}
-    foreach node $codes { lappend digital_codes ${node}_d }
+    set driven_codes {}
+    set code_wires {}
+    foreach node $codes {
+        lappend digital_codes ${node}_d
+        lappend driven_codes ${node}_q
+        lappend code_wires "r$node ${node}_q $node 1k"
+    }
     set digital_flags {}
     foreach node $flags { lappend digital_flags ${node}_d }
     set fine_sum {}
     for {set bit 0} {$bit < 10} {incr bit} {
         lappend fine_sum "(v(fine$bit) gt [expr {$vdd / 2}]) * [expr {1 << $bit}]"
+    }
+    # The bridges drive zero during the operating point, so the preset codes are
+    # given there as initial conditions behind 1 kOhm. Without them the DAC
+    # decoupling settles from a wrong bias for hundreds of nanoseconds.
+    set preset [list [list band 5 $band] [list fine 10 $fine] [list dist 5 12] \
+        [list trim 7 $trim_freq] [list nsel 4 $nsel]]
+    set levels {}
+    foreach entry $preset {
+        lassign $entry name width code
+        foreach node [nodes $name $width] level [bits $code $width] {
+            lappend levels "v($node)=[expr {$level * $vdd}]"
+        }
     }
     set stop [expr {$cycles * $tref}]
     set deck [join [list \
@@ -284,9 +302,11 @@ proc closed_loop {band fine trim_freq trim_dist} {
         ".model logic d_cosim simulation=\"ivlng\" sim_args=\[\"$vvp\"\]" \
         "ain \[ref rst dec miss\] \[ref_d rst_d dec_d miss_d\] to_logic" \
         "alogic \[miss_d dec_d rst_d ref_d\] \[$digital_codes\] \[$digital_flags\] logic" \
-        "acodes \[$digital_codes\] \[$codes\] from_logic" \
+        "acodes \[$digital_codes\] \[$driven_codes\] from_logic" \
+        [join $code_wires "\n"] \
         "aflags \[$digital_flags\] \[$flags\] from_logic" \
         [ring_start] \
+        ".ic [join $levels { }]" \
         ".option method=trap gminsteps=0" \
         ".control" \
         "set num_threads=1" \
