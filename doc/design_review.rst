@@ -69,7 +69,7 @@ The table keeps each case, its severity, the fix now in the design, and the test
      - The mux stays on RING until REF fires, so injection can only advance an edge. A fast ring passes its own edge first and is never retimed, and its error grows every period.
      - fatal
      - In every ungated window SEL moves the mux to REFG while both inputs are low, so the ring's own edge is held at the mux until REF comes. Without a REF edge the window closes a self-timed 0.4 T later, which only lengthens a half-period.
-     - Loop run, and the DCO injection cases with REF late and early.
+     - Loop run, where windows inject in both directions once the loop tracks.
    * - S2
      - REF stopping while the ring waits in a realignment leaves the output static and LOR low until REF returns.
      - serious

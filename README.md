@@ -29,11 +29,19 @@ Two commands do all the set-up on a machine with the IHP PDK in `$PDK_ROOT`:
 
 ## Results
 
-Figures come from the schematic (leaf cells with estimated wire loads, junction areas from the kit's pre-layout model) unless a row says otherwise. The CI run of `signoff run` fills in the table below.
+Every figure below comes from the schematic: leaf cells with estimated wire loads and the kit's pre-layout junction areas. The DCO and ESED figures are from the whole `.ci/run` of commit 32878d5 in a clean clone (`signoff run`, benches `dco` and `esed`). The loop figures are from `signoff sim signoff/reatick.toml loop --corner typ,slow,fast` on the final loop bench, because the loop bench's start-up was mended after that CI run.
 
-| row | limit | figure | run |
-|---|---|---|---|
-| loop_lock_typ | 1 | see below | loop bench, typ, schematic |
+| row | limit | typ | slow | fast | run |
+|---|---|---|---|---|---|
+| dco_range | at least 10 % | 19.6 % | 9.6 % | 10.8 % | dco bench |
+| dco_fine_spare | at least 10 % | 29.4 % | 21.3 % | 1.5 % | dco bench |
+| dco_fine_step | at most 3 ps | 2.16 ps | 1.49 ps | 2.52 ps | dco bench |
+| esed_mismatch | at most 3 ps | worst of 30 samples over the three corners: 0.78 ps | | | esed bench, 10 fixed-seed mismatch samples a corner |
+LOOP_ROWS
+
+The tuning range of the DCO bench runs from 172 to 825 MHz at typ, 153 to 647 MHz at slow and 207 to 1070 MHz at fast. Rows without a figure here (dco_half_period, the model, logic and flow rows) have no bench yet and are listed in `signoff/pending` with their reasons.
+
+![Tuning curves at typ, dco bench of the CI run of commit 32878d5, schematic](doc/img/tuning.png)
 
 ## Layout of the repository
 
