@@ -38,12 +38,12 @@ Every figure below comes from the schematic: leaf cells with estimated wire load
 | dco_fine_step | at most 3 ps | 2.16 ps | 1.49 ps | 2.52 ps | dco bench |
 | esed_mismatch | at most 3 ps | worst of 30 samples over the three corners: 0.78 ps | | | esed bench, 10 fixed-seed mismatch samples a corner |
 | loop_lock_typ | 1 | 0 | | | loop bench, final |
-| loop_lock | 1 | 0 | 0 | 1 (CI run) | loop bench |
-| loop_distortion | at most 8 ps | 13.0 ps (not locked) | 103 ps (not locked) | 9.6 ps (CI run) | loop bench |
-| loop_spur | at most -35 dBc | no figure | no figure | -46.4 dBc (CI run) | loop bench, from edge times of a noiseless run |
+| loop_lock | 1 | 0 | 0 | 1 | loop bench, final |
+| loop_distortion | at most 8 ps | 13.0 ps (not locked) | 103 ps (not locked) | 9.3 ps | loop bench, final |
+| loop_spur | at most -35 dBc | no figure | no figure | -47.2 dBc | loop bench, final, from edge times of a noiseless run |
 | loop_power | at most 12 mW | 1.37 mW | | | loop bench, analog supply only |
 
-The loop bench chooses BAND and FINE for 600 MHz on the oscillator and the whole core with injection gated, finds both DCDL trims by a gated binary search, then runs 66 reference periods with the logic in d_cosim. Its wall time a corner was 56 min (typ) and 49 min (slow) in the final run, and 60, 53 and 67 min (typ, slow, fast) in the CI run, with the corners running side by side. That is over the 30-minute aim, and the fallback of the specification is not built yet. The power figure is the analog supply alone, because the logic runs in d_cosim. The spur is a deterministic figure from a noiseless run, not random jitter. The fast corner of the final run had not finished when this was written, so its column quotes the CI run of commit 32878d5, which locked at 600.0 MHz.
+The loop bench chooses BAND and FINE for 600 MHz on the oscillator and the whole core with injection gated, finds both DCDL trims by a gated binary search, then runs 66 reference periods with the logic in d_cosim. Its wall time a corner was 56, 49 and 62 min (typ, slow, fast) in the final run, and 60, 53 and 67 min (typ, slow, fast) in the CI run, with the corners running side by side. That is over the 30-minute aim, and the fallback of the specification is not built yet. The power figure is the analog supply alone, because the logic runs in d_cosim. The spur is a deterministic figure from a noiseless run, not random jitter. At the fast corner the loop locks at 600.0 MHz and holds lock over the last 32 reference periods.
 
 The tuning range of the DCO bench runs from 172 to 825 MHz at typ, 153 to 647 MHz at slow and 207 to 1070 MHz at fast. Rows without a figure here (dco_half_period, the model, logic and flow rows) have no bench yet and are listed in `signoff/pending` with their reasons.
 
