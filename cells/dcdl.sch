@@ -64,7 +64,7 @@ T {as stage 1} 5290 -115 0 0 0.2 0.2 {}
 T {as stage 1} 5290 35 0 0 0.2 0.2 {}
 T {as stage 1} 5290 185 0 0 0.2 0.2 {}
 T {as stage 1} 5290 335 0 0 0.2 0.2 {}
-T {half the gate load on CLK_OUT, so the untrimmed delay sits a few % under T} 5750 -265 0 0 0.2 0.2 {}
+T {half the gate load on CLK_OUT, like a ring node} 5750 -265 0 0 0.2 0.2 {}
 T {replica load, NMOS half} 5750 -115 0 0 0.2 0.2 {}
 T {gate cap unit, about 1 ps at 600 MHz} 5750 35 0 0 0.2 0.2 {}
 T {switch, scaled with its cap} 5750 185 0 0 0.2 0.2 {}

@@ -204,7 +204,7 @@ def dcdl():
     ln = nodes[DL["LOAD_AT"]]
     dev += [
         ("pmos", f"M{m + 1}", dict(w="2.2u", l="0.13u"), dict(S="VDD", G=ln, D="VDD", B="VDD"),
-         "half the gate load on CLK_OUT, so the untrimmed delay sits a few % under T"),
+         "half the gate load on CLK_OUT, like a ring node"),
         ("nmos", f"M{m + 2}", dict(w="1.35u", l="0.13u"), dict(D="VSS", G=ln, S="VSS", B="VSS"), "replica load, NMOS half"),
     ]
     m += 2
