@@ -138,11 +138,11 @@ proc frequency {band fine} {
 
 # The whole core, injection gated: the EIL, divider and DACs load the ring nodes
 proc core_frequency {band fine} {
-    global vdd
+    global vdd nsel target
     set deck [join [list \
         [preamble "reatick core free-running frequency, band $band fine $fine"] \
         [code_sources band 5 $band] [code_sources fine 10 $fine] [code_sources dist 5 12] \
-        [code_sources trim 7 64] [code_sources nsel 4 11] \
+        [code_sources trim 7 64] [code_sources nsel 4 $nsel] \
         "ven_dist en_dist 0 0" "vgate gate 0 $vdd" "valign align 0 0" "vlor lor 0 0" \
         "vref ref 0 0" \
         [core_line] \
@@ -150,7 +150,7 @@ proc core_frequency {band fine} {
         ".option method=trap gminsteps=0" \
         ".control" \
         "set num_threads=1" \
-        "tran 40p 25n" \
+        "tran 40p [expr {12.0 / $target + 6e-9}]" \
         "meas tran tstart when v(xcore.clk_out)=[expr {$vdd / 2}] rise=4" \
         "meas tran tstop when v(xcore.clk_out)=[expr {$vdd / 2}] rise=10" \
         "let freq = 6 / (tstop - tstart)" \
@@ -209,12 +209,12 @@ proc stepped_sources {name width before after at} {
 
 # DEC of the last gated window in each ESED mode, the whole core running free
 proc decisions {band fine trim_freq trim_dist} {
-    global vdd tref
+    global vdd tref nsel
     set switch [expr {2.2 * $tref}]
     set deck [join [list \
         [preamble "reatick gated decisions, trims $trim_freq and $trim_dist"] \
         [code_sources band 5 $band] [code_sources fine 10 $fine] [code_sources dist 5 12] \
-        [stepped_sources trim 7 $trim_freq $trim_dist $switch] [code_sources nsel 4 11] \
+        [stepped_sources trim 7 $trim_freq $trim_dist $switch] [code_sources nsel 4 $nsel] \
         "ven_dist en_dist 0 pwl(0 0 $switch 0 [expr {$switch + 100e-12}] $vdd)" \
         "vgate gate 0 $vdd" "valign align 0 0" "vlor lor 0 0" \
         [reference_source 5n] \
@@ -297,7 +297,7 @@ proc closed_loop {band fine trim_freq trim_dist} {
         "vrst rst 0 pwl(0 0 60n 0 60.1n $vdd)" \
         "vlor lor 0 0" \
         [core_line] \
-        ".model to_logic adc_bridge(in_low=[expr {0.4 * $vdd}] in_high=[expr {0.6 * $vdd}] rise_delay=10p fall_delay=10p)" \
+        "* One threshold, so that a clock crossing it never passes through X, which\n* Icarus would count as a second edge.\n.model to_logic adc_bridge(in_low=[expr {0.5 * $vdd}] in_high=[expr {0.5 * $vdd}] rise_delay=10p fall_delay=10p)" \
         ".model from_logic dac_bridge(out_low=0 out_high=$vdd out_undef=[expr {$vdd / 2}] t_rise=50p t_fall=50p)" \
         ".model logic d_cosim simulation=\"ivlng\" sim_args=\[\"$vvp\"\]" \
         "ain \[ref rst dec miss\] \[ref_d rst_d dec_d miss_d\] to_logic" \
