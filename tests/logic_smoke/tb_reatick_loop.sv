@@ -1,6 +1,6 @@
 `timescale 1ns/1ps
 
-// Behavioural ring, EIL and ESED closed around one reatick_loop
+// Behavioural ring, divider, EIL and ESED closed around one reatick_loop
 module loop_case #(
   parameter string NAME            = "case",
   parameter int    N               = 12,
@@ -9,11 +9,17 @@ module loop_case #(
   parameter real   DIST_RIGHT      = 16.4,
   parameter real   TRIM_FREQ_RIGHT = 40.3,
   parameter real   TRIM_DIST_RIGHT = 85.7,
+  parameter bit    CALIBRATE       = 1,   // 0: codes preset, trims at their right codes
   parameter bit    CAL_REACHABLE   = 1,
   parameter bit    FIXED_SIGNS     = 0,   // DEC 1 in frequency and gated windows, 0 in distortion
-  parameter int    MISS_AT         = 0,   // window with a forced MISS, 0 for none
+  parameter bit    EXPECT_SEARCH   = 0,   // a count search must follow the first acquisition
+  parameter int    MISS_AT         = 0,   // window whose REF edge is lost, 0 for none
   parameter int    RESET_AT        = 0,   // cycle of a second reset, 0 for none
+  parameter real   START_PHASE     = 7.3, // ns, ring behind REF at the first window
   parameter real   NOISE_FS        = 0.0, // rms comparison noise
+  parameter real   EARLY_NS        = 0.3, // REF accepted this far ahead of the ring
+  parameter real   LATE_FRACTION   = 0.3, // and this far behind, in ring periods
+  parameter real   TAU_NS          = 150.0, // DAC settling after a code change
   parameter int    SEED            = 1
 ) (
   input  logic REF,
@@ -28,6 +34,8 @@ module loop_case #(
   localparam real DIST_STEP  = 0.002;     // ns
   localparam real TRIM_STEP  = 0.0012;    // ns
   localparam int  FINE_START = $rtoi(FINE_RIGHT + 0.5) + FINE_OFFSET;
+  localparam int  TRIM_FREQ_START = CALIBRATE ? 64 : $rtoi(TRIM_FREQ_RIGHT + 0.5);
+  localparam int  TRIM_DIST_START = CALIBRATE ? 64 : $rtoi(TRIM_DIST_RIGHT + 0.5);
   localparam int  SETTLED    = 1000;      // last cycles checked for settling
 
   // DUT
@@ -35,6 +43,7 @@ module loop_case #(
   logic       rst_n;
   logic       dec;
   logic       miss;
+  logic       win;
   logic [4:0] band;
   logic [9:0] fine_code;
   logic [4:0] dist_code;
@@ -44,82 +53,110 @@ module loop_case #(
   logic       align;
   logic [3:0] nsel;
   logic       lock;
+  logic       cal_fail;
   logic [3:0] state;
 
   reatick_loop #(
     .FINE0(FINE_START),
-    .NSEL0(N - 1)
+    .TRIM_FREQ0(TRIM_FREQ_START),
+    .TRIM_DIST0(TRIM_DIST_START),
+    .NSEL0(N - 1),
+    .CALIBRATE(CALIBRATE)
   ) dut (
-    .REF(REF), .RST_N(rst_n), .DEC(dec), .MISS(miss),
+    .REF(REF), .RST_N(rst_n), .DEC(dec), .MISS(miss), .WIN(win),
     .BAND(band), .FINE(fine_code), .DIST(dist_code), .TRIM(trim), .EN_DIST(en_dist),
-    .GATE(gate), .ALIGN(align), .NSEL(nsel), .LOCK(lock), .STATE(state)
+    .GATE(gate), .ALIGN(align), .NSEL(nsel), .LOCK(lock), .CAL_FAIL(cal_fail), .STATE(state)
   );
 
   // RING MODEL
 
+  // lateness is how far the ring's own window edge falls after REF rising.
+  // An injected window restarts the ring on REF. A gated window runs free,
+  // and a window that misses REF also waits for the close timer, which
+  // stretches its half-period by the late end of the capture range.
   int   cycle = 0;
+  bit   missed_recent [4];   // MISS of the last windows, by cycle
   int   seed = SEED;
-  bit   aligned = 0;
-  real  offset_ns = 7.3;      // window start after REF rising while free
+  real  period;
+  real  lateness = START_PHASE;
   logic second_reset = 0;
 
   assign rst_n = RST_N && !second_reset;
 
   initial begin
-    dec  = 1'b0;
-    miss = 1'b0;
+    dec    = 1'b0;
+    miss   = 1'b0;
+    win    = 1'b0;
+    period = ring_period(FINE_START);
   end
 
   function automatic real ring_period(input int code);
     return T_REF / N * (1.0 - FINE_GAIN * (code - FINE_RIGHT));
   endfunction
 
-  task automatic window(input real start, input bit injected, input bit missed);
-    real period;
-    real interval;
-    real delay;
-    bit  decision;
+  function automatic real wrapped(input real time_ns);
+    real result;
+    result = time_ns;
+    while (result >= T_REF / 2) result = result - T_REF;
+    while (result < -T_REF / 2) result = result + T_REF;
+    return result;
+  endfunction
 
-    #(start);
-    period = ring_period(fine_code);
-    if (!injected)    interval = period;
-    else if (en_dist) interval = period - DIST_STEP * (DIST_RIGHT - dist_code);
-    else              interval = T_REF - (N - 1) * period;
-    delay = period + TRIM_STEP * (trim - (en_dist ? TRIM_DIST_RIGHT : TRIM_FREQ_RIGHT));
-    decision = interval < delay + $dist_normal(seed, 0, $rtoi(NOISE_FS)) * 1e-6;
-    if (FIXED_SIGNS) decision = !injected || !en_dist;
-
-    // Window closes, then E1D clocks the sense amplifier
-    #(0.7 * period + 0.3) miss = missed;
-    #(0.7 * period) dec = decision;
+  task automatic deliver(input real delay, input bit decision, input bit missed,
+                         input int window);
+    #(delay);
+    miss = missed;
+    dec  = decision;
+    missed_recent[window % 4] = missed;
   endtask
 
+  // Divider, free-running at N ring periods
+  always begin
+    #(N * period / 2) win = 1'b1;
+    #(N * period / 2) win = 1'b0;
+  end
+
   always @(posedge REF) begin
+    bit  captured;
     bit  injected;
-    bit  meets;
-    real period;
+    bit  missed;
+    bit  decision;
+    real interval;
+    real delay;
+    real stretch;
+    real noise;
+    real decided;
 
     cycle++;
-    period   = ring_period(fine_code);
-    injected = 0;
-    if (align || (aligned && !gate)) begin
-      aligned   = 1;
-      injected  = 1;
-      offset_ns = 0.0;
-    end else begin
-      offset_ns = offset_ns + N * period - T_REF;
-      if (offset_ns < -T_REF / 2) offset_ns = offset_ns + T_REF;
-      if (offset_ns >= T_REF / 2) offset_ns = offset_ns - T_REF;
-      meets   = offset_ns > -0.4 * period && offset_ns < 0.4 * period;
-      aligned = meets;
-      if (meets && !gate) begin
-        injected  = 1;
-        offset_ns = 0.0;
-      end
-    end
-    meets = injected || aligned;
+    period  = period + (ring_period(fine_code) - period) * (1.0 - $exp(-T_REF / TAU_NS));
+    stretch = LATE_FRACTION * period;
+
+    captured = lateness <= EARLY_NS && lateness >= -stretch && cycle != MISS_AT;
+    injected = align || (!gate && captured);
+    missed   = !align && !captured;
+
+    if (align)         interval = period + lateness;   // waits for REF
+    else if (gate)     interval = period;
+    else if (!injected) interval = period + stretch;
+    else if (en_dist)  interval = period - DIST_STEP * (DIST_RIGHT - dist_code);
+    else               interval = period - lateness;
+    delay = period + TRIM_STEP * (trim - (en_dist ? TRIM_DIST_RIGHT : TRIM_FREQ_RIGHT));
+    noise = $dist_normal(seed, 0, $rtoi(NOISE_FS)) * 1e-6;
+    decision = interval < delay + noise;
+    if (FIXED_SIGNS) decision = !injected || !en_dist;
+
+    // A gated window decides where the free ring puts it, away from REF falling
+    decided = 4.0;
+    if (gate && !align) decided = 4.0 + lateness;
+    if (decided < 0.5) decided = decided + T_REF;
+    if (decided > 9.5 && decided < 10.5) decided = 10.6;
+
+    if (injected)  lateness = N * period - T_REF;
+    else if (gate) lateness = wrapped(lateness + N * period - T_REF);
+    else           lateness = wrapped(lateness + stretch + N * period - T_REF);
+
     fork
-      window(offset_ns > 0.0 ? offset_ns : 0.0, injected, !meets || cycle == MISS_AT);
+      deliver(decided, decision, missed, cycle);
     join_none
   end
 
@@ -127,11 +164,10 @@ module loop_case #(
   always @(posedge REF)
     if (RESET_AT != 0 && cycle == RESET_AT) begin
       #3.1 second_reset = 1;
-      #0.5 check(fine_code == FINE_START && dist_code == 12 && gate && !lock && state == 4'd0,
-                 "presets asserted asynchronously by reset");
+      #0.5 check(fine_code == FINE_START && dist_code == 12 && gate && !lock && !cal_fail
+                 && state == 4'd5, "presets asserted asynchronously by reset");
       #40  second_reset = 0;
-      aligned = 0;
-      offset_ns = 11.9;
+      lateness = 11.9;
     end
 
   // CHECKS
@@ -139,6 +175,7 @@ module loop_case #(
   int   unknown = 0;
   int   lock_rise = 0;
   int   lock_falls = 0;
+  int   lock_held = 0;         // settled cycles with LOCK high
   int   track_at = 0;
   int   fine_min = 1023, fine_max = 0;
   int   dist_min = 23, dist_max = 0;
@@ -149,8 +186,16 @@ module loop_case #(
   int   wrong_way = 0;
   int   big_step = 0;
   int   miss_seen = 0;
-  bit   run_seen = 0;
+  int   searches = 0;          // count searches entered from acquisition or tracking
+  int   clamp_breaks = 0;
+  int   moved_on_miss = 0;
+  int   lock_after_miss = 0;
+  int   lock_with_fail = 0;
+  int   last_miss = -100;
+  int   anchor = -1;
+  bit   running_prev = 0;
   logic lock_prev = 0;
+  logic [3:0] state_prev = 0;
   logic [9:0] fine_prev;
   logic [4:0] dist_prev;
   logic [6:0] trim_freq_prev, trim_dist_prev;
@@ -170,7 +215,12 @@ module loop_case #(
 
   // Sampled after the falling edge has settled
   always @(negedge REF) #1 begin
-    if (^{band, fine_code, dist_code, trim, en_dist, gate, align, nsel, lock, state} === 1'bx)
+    bit running;
+
+    running = state[2:0] == 3'd3 || state[2:0] == 3'd4;
+
+    if (^{band, fine_code, dist_code, trim, en_dist, gate, align, nsel, lock, cal_fail, state}
+        === 1'bx)
       unknown++;
 
     if (lock && !lock_prev && lock_rise == 0) lock_rise = cycle;
@@ -181,8 +231,12 @@ module loop_case #(
       cal_dist = dut.trim_dist;
       cal_rail = state[3];
     end
+    if (state[2:0] == 3'd5 && (state_prev[2:0] == 3'd3 || state_prev[2:0] == 3'd4)
+        && !(RESET_AT != 0 && cycle >= RESET_AT && cycle <= RESET_AT + 4))
+      searches++;
+    if (running && state_prev[2:0] == 3'd2) anchor = fine_code;
 
-    if (run_seen && state[2:0] >= 3'd3) begin
+    if (running_prev && running) begin
       if (fine_code < fine_prev || dist_code > dist_prev || dut.trim_freq > trim_freq_prev
           || dut.trim_dist > trim_dist_prev)
         wrong_way++;
@@ -190,7 +244,17 @@ module loop_case #(
           || dist_prev > dist_code + 4)
         big_step++;
     end
-    run_seen = state[2:0] >= 3'd3;
+    if (running && (fine_code >= anchor + 32 || fine_code <= anchor - 32)) clamp_breaks++;
+
+    // The decision of window k is used at falling edge k+2
+    if (running_prev && cycle > 2 && missed_recent[(cycle - 2) % 4]) begin
+      last_miss = cycle - 2;
+      if (state[2:0] != 3'd5 && (fine_code != fine_prev || dist_code != dist_prev
+          || dut.trim_freq != trim_freq_prev || dut.trim_dist != trim_dist_prev))
+        moved_on_miss++;
+    end
+    if (lock && cycle - last_miss < 18) lock_after_miss++;
+    if (lock && cal_fail) lock_with_fail++;
 
     if (cycle > cycles - SETTLED) begin
       if (fine_code < fine_min) fine_min = fine_code;
@@ -201,12 +265,15 @@ module loop_case #(
       if (dut.trim_freq > trim_freq_max) trim_freq_max = dut.trim_freq;
       if (dut.trim_dist < trim_dist_min) trim_dist_min = dut.trim_dist;
       if (dut.trim_dist > trim_dist_max) trim_dist_max = dut.trim_dist;
+      if (lock) lock_held++;
     end
 
     // LOCK must fall at the second falling edge after the missing window
     if (MISS_AT != 0 && cycle == MISS_AT + 1 && lock) miss_seen++;
     if (MISS_AT != 0 && cycle == MISS_AT + 2 && !lock) miss_seen++;
 
+    running_prev   = running;
+    state_prev     = state;
     lock_prev      = lock;
     fine_prev      = fine_code;
     dist_prev      = dist_code;
@@ -225,11 +292,18 @@ module loop_case #(
 
     check(unknown == 0, $sformatf("%0d samples with an unknown output", unknown));
     check(nsel == N - 1, "NSEL preset");
+    check(moved_on_miss == 0, $sformatf("%0d missed windows moved a code", moved_on_miss));
+    check(clamp_breaks == 0, $sformatf("FINE left the clamp %0d times", clamp_breaks));
+    check(lock_after_miss == 0 && lock_with_fail == 0,
+          $sformatf("LOCK high within 16 windows of a miss %0d times, with CAL_FAIL %0d times",
+                    lock_after_miss, lock_with_fail));
 
     if (FIXED_SIGNS) begin
       check(cal_freq == 0 && cal_dist == 0 && cal_rail, "calibration walks both trims to 0");
       check(wrong_way == 0, $sformatf("%0d code steps against the decision's mode", wrong_way));
-      check(fine_code == 1023 && dist_code == 0, "FINE and DIST saturate without wrapping");
+      check(dist_code == 0, "DIST saturates at 0 without wrapping");
+      check(searches >= 1, "FINE reaches its clamp and re-enters the count search");
+      check(cal_fail, "CAL_FAIL high with the trims at their rail");
       check(lock == 0 && lock_rise == 0, "no LOCK with one-sided decisions");
     end else if (!CAL_REACHABLE) begin
       check(cal_freq == 127 && cal_rail, $sformatf("unreachable trim ends at 127 (got %0d)",
@@ -238,11 +312,14 @@ module loop_case #(
             "distortion trim still converges");
       check(trim_freq_min == 127, "frequency trim holds at its end in tracking");
       check(big_step == 0, "no code jump in the run");
+      check(cal_fail && !lock, "CAL_FAIL high and LOCK low at the end");
     end else begin
-      check(cal_freq >= TRIM_FREQ_RIGHT - 1 && cal_freq <= TRIM_FREQ_RIGHT + 1 && !cal_rail,
-            $sformatf("frequency trim converges (got %0d)", cal_freq));
-      check(cal_dist >= TRIM_DIST_RIGHT - 1 && cal_dist <= TRIM_DIST_RIGHT + 1,
-            $sformatf("distortion trim converges (got %0d)", cal_dist));
+      if (CALIBRATE) begin
+        check(cal_freq >= TRIM_FREQ_RIGHT - 1 && cal_freq <= TRIM_FREQ_RIGHT + 1 && !cal_rail,
+              $sformatf("frequency trim converges (got %0d)", cal_freq));
+        check(cal_dist >= TRIM_DIST_RIGHT - 1 && cal_dist <= TRIM_DIST_RIGHT + 1,
+              $sformatf("distortion trim converges (got %0d)", cal_dist));
+      end
       check(fine_min >= fine_right - 2 && fine_max <= fine_right + 2,
             $sformatf("FINE settles at %0d +-2 (%0d to %0d)", fine_right, fine_min, fine_max));
       check(dist_min >= dist_right - 2 && dist_max <= dist_right + 2,
@@ -251,17 +328,19 @@ module loop_case #(
             && trim_dist_min >= TRIM_DIST_RIGHT - 2 && trim_dist_max <= TRIM_DIST_RIGHT + 2,
             "trims stay calibrated in tracking");
       check(track_at != 0, "both loops reach tracking");
-      check(lock_rise != 0 && lock, "LOCK rises and is high at the end");
+      check(lock_rise != 0 && lock && !cal_fail, "LOCK rises and is high at the end, CAL_FAIL low");
       if (NOISE_FS == 0.0)
         check(lock_falls == falls_expected,
               $sformatf("LOCK fell %0d times, %0d expected", lock_falls, falls_expected));
       check(big_step == 0, "no code jump in the run");
       if (MISS_AT != 0) check(miss_seen == 2, "LOCK falls at once on a missed window");
+      if (EXPECT_SEARCH) check(searches >= 1, "acquisition re-enters the count search");
+      else if (MISS_AT == 0) check(searches == 0, $sformatf("%0d count searches", searches));
     end
 
-    $display("%s: trims %0d/%0d, LOCK at %0d and fell %0d times, tracking at %0d, FINE %0d..%0d (right %.1f), DIST %0d..%0d (right %.1f)",
-             NAME, cal_freq, cal_dist, lock_rise, lock_falls, track_at, fine_min, fine_max,
-             FINE_RIGHT, dist_min, dist_max, DIST_RIGHT);
+    $display("%s: trims %0d/%0d, LOCK at %0d, fell %0d times, high %0d of the last %0d cycles, tracking at %0d, %0d searches, FINE %0d..%0d (right %.1f), DIST %0d..%0d (right %.1f)",
+             NAME, cal_freq, cal_dist, lock_rise, lock_falls, lock_held, SETTLED, track_at, searches, fine_min,
+             fine_max, FINE_RIGHT, dist_min, dist_max, DIST_RIGHT);
   endtask
 
 endmodule
@@ -269,12 +348,13 @@ endmodule
 
 module tb_reatick_loop;
 
-  localparam int CYCLES = 3000;
+  localparam int CYCLES = 9000;
+  localparam int CASES = 12;
 
   logic REF = 1'b0;
   logic RST_N = 1'b1;
-  int   passed [7];
-  int   failed [7];
+  int   passed [CASES];
+  int   failed [CASES];
   int   passed_all = 0;
   int   failed_all = 0;
 
@@ -288,7 +368,7 @@ module tb_reatick_loop;
   // CASES
 
   loop_case #(.NAME("n12_fast"), .N(12), .FINE_RIGHT(523.3), .FINE_OFFSET(16),
-              .MISS_AT(2200), .SEED(11))
+              .MISS_AT(4000), .SEED(11))
     case_n12_fast (.REF(REF), .RST_N(RST_N), .cycles(CYCLES), .passed(passed[0]), .failed(failed[0]));
 
   loop_case #(.NAME("n12_slow"), .N(12), .FINE_RIGHT(611.8), .FINE_OFFSET(-16),
@@ -300,7 +380,7 @@ module tb_reatick_loop;
     case_n6_fast (.REF(REF), .RST_N(RST_N), .cycles(CYCLES), .passed(passed[2]), .failed(failed[2]));
 
   loop_case #(.NAME("n9_reset"), .N(9), .FINE_RIGHT(477.1), .FINE_OFFSET(-16),
-              .DIST_RIGHT(19.3), .RESET_AT(900), .SEED(14))
+              .DIST_RIGHT(19.3), .RESET_AT(4000), .SEED(14))
     case_n9_reset (.REF(REF), .RST_N(RST_N), .cycles(CYCLES), .passed(passed[3]), .failed(failed[3]));
 
   loop_case #(.NAME("cal_unreachable"), .N(12), .TRIM_FREQ_RIGHT(150.0), .CAL_REACHABLE(0),
@@ -317,6 +397,31 @@ module tb_reatick_loop;
               .NOISE_FS(300.0), .SEED(17))
     case_n12_noisy (.REF(REF), .RST_N(RST_N), .cycles(CYCLES), .passed(passed[6]), .failed(failed[6]));
 
+  // Preloaded codes 0.25 % slow, first window half a period off
+  loop_case #(.NAME("preload_slow"), .N(12), .FINE_RIGHT(538.6), .FINE_OFFSET(-23),
+              .CALIBRATE(0), .START_PHASE(9.0), .SEED(18))
+    case_preload_slow (.REF(REF), .RST_N(RST_N), .cycles(CYCLES), .passed(passed[7]), .failed(failed[7]));
+
+  // Preloaded codes 1 % slow, outside the clamp
+  loop_case #(.NAME("preload_far"), .N(12), .FINE_RIGHT(547.2), .FINE_OFFSET(-91),
+              .CALIBRATE(0), .EXPECT_SEARCH(1), .SEED(19))
+    case_preload_far (.REF(REF), .RST_N(RST_N), .cycles(CYCLES), .passed(passed[8]), .failed(failed[8]));
+
+  // Ring just past the early end of the capture range: every window misses
+  loop_case #(.NAME("miss_early"), .N(12), .FINE_RIGHT(566.0), .FINE_OFFSET(-142),
+              .CALIBRATE(0), .EXPECT_SEARCH(1), .SEED(20))
+    case_miss_early (.REF(REF), .RST_N(RST_N), .cycles(CYCLES), .passed(passed[9]), .failed(failed[9]));
+
+  // Ring just past the late end of the capture range
+  loop_case #(.NAME("miss_late"), .N(12), .FINE_RIGHT(488.4), .FINE_OFFSET(233),
+              .CALIBRATE(0), .EXPECT_SEARCH(1), .SEED(21))
+    case_miss_late (.REF(REF), .RST_N(RST_N), .cycles(CYCLES), .passed(passed[10]), .failed(failed[10]));
+
+  // Preloaded at N = 6, 0.25 % fast
+  loop_case #(.NAME("preload_n6_fast"), .N(6), .FINE_RIGHT(431.7), .FINE_OFFSET(23),
+              .DIST_RIGHT(10.2), .CALIBRATE(0), .START_PHASE(-4.4), .SEED(22))
+    case_preload_n6_fast (.REF(REF), .RST_N(RST_N), .cycles(CYCLES), .passed(passed[11]), .failed(failed[11]));
+
   // SUMMARY
 
   initial begin
@@ -328,6 +433,11 @@ module tb_reatick_loop;
     case_cal_unreachable.report();
     case_fixed_signs.report();
     case_n12_noisy.report();
+    case_preload_slow.report();
+    case_preload_far.report();
+    case_miss_early.report();
+    case_miss_late.report();
+    case_preload_n6_fast.report();
     foreach (passed[i]) begin
       passed_all += passed[i];
       failed_all += failed[i];
