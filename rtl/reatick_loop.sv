@@ -7,7 +7,7 @@ module reatick_loop #(
   parameter int TRIM_DIST0 = 64,
   parameter int NSEL0      = 11,   // N - 1
   parameter bit CALIBRATE  = 1,    // 0: codes preset, start at realignment
-  parameter int DECIMATION = 8     // 2 to 8
+  parameter int DECIMATION = 4     // 2 to 8
 ) (
   input  logic       REF,
   input  logic       RST_N,
@@ -139,6 +139,8 @@ module reatick_loop #(
   tag_t        tag_1;
   tag_t        tag_2;              // mode of the decision in dec_sync[1]
   logic [9:0]  fine_code;
+  logic [2:0]  fine_fraction;      // eighths of a step, dithered in tracking
+  logic [9:0]  fine_out;
   logic [4:0]  dist_code;
   logic [6:0]  trim_freq;
   logic [6:0]  trim_dist;
@@ -162,7 +164,7 @@ module reatick_loop #(
   logic        fine_seen;
   logic        fine_track;
   logic [4:0]  fine_acc;           // two's complement, -8 to 8
-  logic [1:0]  fine_blank;
+  logic [3:0]  fine_blank;
   logic [7:0]  trim_votes;         // {dist up, dist down, freq up, freq down}
   logic        dist_last;
   logic        dist_seen;
@@ -182,6 +184,8 @@ module reatick_loop #(
   phase_t      phase_n;
   tag_t        tag_now_n;
   logic [9:0]  fine_code_n;
+  logic [2:0]  fine_fraction_n;
+  logic [9:0]  fine_out_n;
   logic [4:0]  dist_code_n;
   logic [6:0]  trim_freq_n;
   logic [6:0]  trim_dist_n;
@@ -205,7 +209,7 @@ module reatick_loop #(
   logic        fine_seen_n;
   logic        fine_track_n;
   logic [4:0]  fine_acc_n;
-  logic [1:0]  fine_blank_n;
+  logic [3:0]  fine_blank_n;
   logic [7:0]  trim_votes_n;
   logic        dist_last_n;
   logic        dist_seen_n;
@@ -271,6 +275,7 @@ module reatick_loop #(
     phase_n        = phase;
     tag_now_n      = tag_now;
     fine_code_n    = fine_code;
+    fine_fraction_n = fine_fraction;
     dist_code_n    = dist_code;
     trim_freq_n    = trim_freq;
     trim_dist_n    = trim_dist;
@@ -416,11 +421,12 @@ module reatick_loop #(
           frame_n        = 2'd0;
           searched_n     = 1'b0;
           fine_anchor_n  = fine_code;
+          fine_fraction_n = 3'd0;
           fine_step_n    = searched ? 3'd4 : 3'd2;
           fine_seen_n    = 1'b0;
           fine_track_n   = 1'b0;
           fine_acc_n     = 5'd0;
-          fine_blank_n   = 2'd0;
+          fine_blank_n   = 4'd0;
           dist_seen_n    = 1'b0;
           dist_track_n   = 1'b0;
           dist_acc_n     = 5'd0;
@@ -463,13 +469,14 @@ module reatick_loop #(
         if (miss_count_n >= 5'(MISS_LIMIT)) enter_search = 1'b1;
 
         // Frequency loop
-        if (fine_blank != 2'd0) fine_blank_n = fine_blank - 2'd1;
+        if (fine_blank != 4'd0) fine_blank_n = fine_blank - 4'd1;
         if (window_missed) begin
-          fine_track_n = 1'b0;
-          fine_step_n  = 3'd2;
-          fine_seen_n  = 1'b0;
-          fine_acc_n   = 5'd0;
-        end else if (window_used && tag_2 == TAG_FREQ && fine_blank == 2'd0) begin
+          fine_track_n    = 1'b0;
+          fine_fraction_n = 3'd0;
+          fine_step_n     = 3'd2;
+          fine_seen_n     = 1'b0;
+          fine_acc_n      = 5'd0;
+        end else if (window_used && tag_2 == TAG_FREQ && fine_blank == 4'd0) begin
           if (!fine_track) begin
             fine_seen_n = 1'b1;
             fine_last_n = decision;
@@ -478,21 +485,21 @@ module reatick_loop #(
               else                   fine_step_n  = fine_step >> 1;
             end
             fine_target  = fine_move(fine_code, decision, fine_step_n);
-            fine_blank_n = 2'd2;
+            fine_blank_n = 4'd2;
           end else begin
             fine_acc_n = decision ? fine_acc + 5'd1 : fine_acc - 5'd1;
             if (fine_acc_n == 5'(DECIMATION) || fine_acc_n == 5'(-DECIMATION)) begin
-              fine_target  = fine_move(fine_code, decision, 3'd1);
               fine_acc_n   = 5'd0;
-              fine_blank_n = 2'd2;
+              fine_blank_n = 4'd2;
+              if (decision && fine_fraction != 3'd7)       fine_fraction_n = fine_fraction + 3'd1;
+              else if (!decision && fine_fraction != 3'd0) fine_fraction_n = fine_fraction - 3'd1;
+              else if (fine_target != fine_move(fine_code, decision, 3'd1)) begin
+                fine_target     = fine_move(fine_code, decision, 3'd1);
+                fine_fraction_n = decision ? 3'd0 : 3'd7;
+              end
             end
           end
         end
-        if ({1'b0, fine_target} >= {1'b0, fine_anchor} + 11'(FINE_CLAMP)
-            || {1'b0, fine_target} + 11'(FINE_CLAMP) <= {1'b0, fine_anchor})
-          enter_search = 1'b1;
-        else
-          fine_code_n = fine_target;
 
         // Distortion loop
         if (dist_blank != 2'd0) dist_blank_n = dist_blank - 2'd1;
@@ -536,6 +543,33 @@ module reatick_loop #(
           end
         end
 
+        // A frequency trim step moves the frequency loop's target by about
+        // half a fine step, so FINE is moved by half a step with it. The
+        // dither ripple alone would take longer than the lock window. The
+        // next eight windows still see the ring before the DAC settles, so
+        // their decisions are blanked.
+        if (fine_track_n && trim_freq_n != trim_freq) fine_blank_n = 4'd8;
+        if (fine_track_n && trim_freq_n > trim_freq) begin
+          if (fine_fraction_n < 3'd4) fine_fraction_n = fine_fraction_n + 3'd4;
+          else if (fine_target != 10'(FINE_MAX)) begin
+            fine_fraction_n = fine_fraction_n - 3'd4;
+            fine_target     = fine_target + 10'd1;
+          end
+        end else if (fine_track_n && trim_freq_n < trim_freq) begin
+          if (fine_fraction_n >= 3'd4) fine_fraction_n = fine_fraction_n - 3'd4;
+          else if (fine_target != 10'd0) begin
+            fine_fraction_n = fine_fraction_n + 3'd4;
+            fine_target     = fine_target - 10'd1;
+          end
+        end
+
+        // Clamp
+        if ({1'b0, fine_target} >= {1'b0, fine_anchor} + 11'(FINE_CLAMP)
+            || {1'b0, fine_target} + 11'(FINE_CLAMP) <= {1'b0, fine_anchor})
+          enter_search = 1'b1;
+        else
+          fine_code_n = fine_target;
+
         // Lock
         if (window_used) begin
           since_up_n   = (since_up   < 5'(LOCK_WINDOW)) ? since_up   + 5'd1 : since_up;
@@ -559,6 +593,7 @@ module reatick_loop #(
           gate_n         = 1'b1;
           en_dist_n      = 1'b0;
           fine_code_n    = 10'd512;
+          fine_fraction_n = 3'd0;
           fine_track_n   = 1'b0;
           dist_track_n   = 1'b0;
           search_index_n = 3'd0;
@@ -577,6 +612,19 @@ module reatick_loop #(
                  || (fine_code_n == 10'd0 && BAND0 == 0)
                  || (fine_code_n == 10'(FINE_MAX) && BAND0 == BAND_MAX);
 
+    // Tracking dither
+    // In tracking FINE spends fine_fraction of every eight cycles one step
+    // up, and one cycle in four more steps one up and then one down. The
+    // DAC's decoupling filters the dither. Its ripple, about a fifth of a
+    // step, makes the frequency decisions take both signs well within the
+    // lock window even where the right code falls close to a whole step.
+    fine_out_n = fine_code_n;
+    if (fine_track_n) begin
+      if (3'(slot_n) < fine_fraction_n && fine_out_n != 10'(FINE_MAX)) fine_out_n = fine_out_n + 10'd1;
+      if (3'(slot_n) >> 1 == 3'd0 && fine_out_n != 10'(FINE_MAX))      fine_out_n = fine_out_n + 10'd1;
+      if (3'(slot_n) >> 1 == 3'd2 && fine_out_n != 10'd0)              fine_out_n = fine_out_n - 10'd1;
+    end
+
     lock_n = (phase_n == ACQUIRE || phase_n == TRACK) && fine_track_n && dist_track_n
              && !cal_fail_n && clean_n == 5'(LOCK_WINDOW)
              && since_up_n < 5'(LOCK_WINDOW) && since_down_n < 5'(LOCK_WINDOW);
@@ -594,6 +642,8 @@ module reatick_loop #(
       tag_1        <= TAG_NONE;
       tag_2        <= TAG_NONE;
       fine_code    <= 10'(FINE0);
+      fine_fraction <= 3'd0;
+      fine_out     <= 10'(FINE0);
       dist_code    <= 5'(DIST0);
       trim_freq    <= 7'(TRIM_FREQ0);
       trim_dist    <= 7'(TRIM_DIST0);
@@ -617,7 +667,7 @@ module reatick_loop #(
       fine_seen    <= 1'b0;
       fine_track   <= 1'b0;
       fine_acc     <= 5'd0;
-      fine_blank   <= 2'd0;
+      fine_blank   <= 4'd0;
       trim_votes   <= 8'd0;
       dist_last    <= 1'b0;
       dist_seen    <= 1'b0;
@@ -638,6 +688,8 @@ module reatick_loop #(
       tag_1        <= tag_now;
       tag_2        <= tag_1;
       fine_code    <= fine_code_n;
+      fine_fraction <= fine_fraction_n;
+      fine_out     <= fine_out_n;
       dist_code    <= dist_code_n;
       trim_freq    <= trim_freq_n;
       trim_dist    <= trim_dist_n;
@@ -682,7 +734,7 @@ module reatick_loop #(
 
   assign BAND     = 5'(BAND0);
   assign NSEL     = 4'(NSEL0);
-  assign FINE     = fine_code;
+  assign FINE     = fine_out;
   assign DIST     = dist_code;
   assign EN_DIST  = en_dist;
   assign GATE     = gate;

@@ -9,7 +9,7 @@ module reatick_loop_cosim #(
   parameter int TRIM_DIST0 = 64,
   parameter int NSEL0      = 11,
   parameter bit CALIBRATE  = 1,
-  parameter int DECIMATION = 8
+  parameter int DECIMATION = 4
 ) (
   input  logic [4:0]  IN,
   output logic [30:0] CODES,

@@ -197,6 +197,7 @@ module loop_case #(
   logic lock_prev = 0;
   logic [3:0] state_prev = 0;
   logic [9:0] fine_prev;
+  logic [9:0] fine_base_prev;          // FINE without the tracking dither
   logic [4:0] dist_prev;
   logic [6:0] trim_freq_prev, trim_dist_prev;
 
@@ -249,7 +250,7 @@ module loop_case #(
     // The decision of window k is used at falling edge k+2
     if (running_prev && cycle > 2 && missed_recent[(cycle - 2) % 4]) begin
       last_miss = cycle - 2;
-      if (state[2:0] != 3'd5 && (fine_code != fine_prev || dist_code != dist_prev
+      if (state[2:0] != 3'd5 && (dut.fine_code != fine_base_prev || dist_code != dist_prev
           || dut.trim_freq != trim_freq_prev || dut.trim_dist != trim_dist_prev))
         moved_on_miss++;
     end
@@ -276,6 +277,7 @@ module loop_case #(
     state_prev     = state;
     lock_prev      = lock;
     fine_prev      = fine_code;
+    fine_base_prev = dut.fine_code;
     dist_prev      = dist_code;
     trim_freq_prev = dut.trim_freq;
     trim_dist_prev = dut.trim_dist;
