@@ -1,211 +1,14 @@
 #!/usr/bin/env tclsh
 # Closed-loop run of reatick on transistors, with the loop logic in d_cosim.
 
-set root [pwd]
-set dir $::env(SIGNOFF_DIR)
-set vdd $::env(SIGNOFF_VDD)
-set corner $::env(SIGNOFF_CORNER)
-set header $::env(SIGNOFF_HEADER)
-set netlist $::env(SIGNOFF_NETLIST)
 set started [clock milliseconds]
+source [file join [pwd] benches lib core.tcl]
 
-set nsel 11
-set fref 50e6
-set tref [expr {1.0 / $fref}]
-set target [expr {($nsel + 1) * $fref}]
+set n 12
+set nsel [expr {$n - 1}]
 set cycles 66
 
-# DECK PIECES
-
-proc bits {value width} {
-    set out {}
-    for {set bit [expr {$width - 1}]} {$bit >= 0} {incr bit -1} {
-        lappend out [expr {($value >> $bit) & 1}]
-    }
-    return $out
-}
-
-proc nodes {name width} {
-    set out {}
-    for {set bit [expr {$width - 1}]} {$bit >= 0} {incr bit -1} {
-        lappend out $name$bit
-    }
-    return $out
-}
-
-proc core_line {} {
-    return "xcore ref [nodes band 5] [nodes fine 10] [nodes dist 5] [nodes trim 7] en_dist gate align lor [nodes nsel 4] clko dec miss vdda 0 reatick_core"
-}
-
-# Static code inputs through 1 kOhm, as a register output would drive them
-proc code_sources {name width value} {
-    global vdd
-    set lines {}
-    foreach node [nodes $name $width] level [bits $value $width] {
-        lappend lines "v$node ${node}_d 0 [expr {$level * $vdd}]" "r$node ${node}_d $node 1k"
-    }
-    return [join $lines "\n"]
-}
-
-proc preamble {title} {
-    global header netlist root vdd
-    return [join [list \
-        $title \
-        ".include \"$header\"" \
-        ".include \"$netlist\"" \
-        ".include \"$root/spice/dco.spice\"" \
-        ".include \"$root/spice/esed.spice\"" \
-        ".include \"$root/spice/reatick.spice\"" \
-        "vdd vdda 0 $vdd" \
-        "xload clko 0 cap_cmim w=14u l=14u m=1" \
-        ] "\n"]
-}
-
-# A kick on the ring nodes starts the ring from its operating point. Source
-# stepping alone settles the divider and latch states, which have several.
-proc ring_start {} {
-    global vdd
-    return ".ic v(xcore.mx)=0 v(xcore.xdco.r1)=$vdd v(xcore.tap)=0 v(xcore.xdco.r3)=$vdd"
-}
-
-proc reference_source {delay} {
-    global vdd tref
-    set half [expr {$tref / 2 - 100e-12}]
-    return "vref ref_s 0 pulse(0 $vdd $delay 100p 100p $half $tref)\nrref ref_s ref 200"
-}
-
-proc run_ngspice {name deck} {
-    global dir
-    set path [file join $dir $name.sp]
-    set handle [open $path w]
-    puts $handle $deck
-    close $handle
-    if {[catch {exec ngspice -b $path >& [file join $dir $name.log]} message]} {
-        error "ngspice failed on $name: see [file join $dir $name.log]"
-    }
-    set handle [open [file join $dir $name.log]]
-    set log [read $handle]
-    close $handle
-    foreach line [split [string map {"\r" "\n"} $log] "\n"] {
-        if {[regexp -nocase {^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector} $line]} {
-            error "ngspice reported an error in $name: $line"
-        }
-    }
-    return $log
-}
-
-proc value {log name} {
-    if {![regexp -line "^\\s*$name\\s*=\\s*(\\S+)" $log -> number] || ![string is double -strict $number]} {
-        error "no value of $name in the ngspice log"
-    }
-    return $number
-}
-
-# FREE-RUNNING FREQUENCY
-
-# The oscillator alone, with its next stages as kit-sized inverters, as on the DCO bench
-proc frequency {band fine} {
-    global vdd
-    set loads {}
-    foreach {node count} {clk_out 4 tap 1 mx 1} {
-        for {set k 0} {$k < $count} {incr k} {
-            lappend loads "xload_${node}_$k $node l_${node}_$k vdda 0 load_inv" "cload_${node}_$k l_${node}_$k 0 2f"
-        }
-    }
-    set deck [join [list \
-        [preamble "reatick free-running frequency, band $band fine $fine"] \
-        [code_sources band 5 $band] [code_sources fine 10 $fine] \
-        "vrefg refg 0 0" "vsel sel 0 0" "vselb selb 0 $vdd" \
-        "xdco [nodes band 5] [nodes fine 10] refg sel selb clk_out mx tap clko vbp vbn vbpd vbnd vdda 0 dco" \
-        ".subckt load_inv a y vdd vss" \
-        "xp y a vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1 m=1" \
-        "xn y a vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 m=1" \
-        ".ends" \
-        [join $loads "\n"] \
-        ".ic v(mx)=0 v(xdco.r1)=$vdd v(tap)=0 v(xdco.r3)=$vdd" \
-        ".option method=trap gminsteps=0" \
-        ".control" \
-        "set num_threads=1" \
-        "tran 40p 60n" \
-        "meas tran tstart when v(clk_out)=[expr {$vdd / 2}] rise=3" \
-        "meas tran tstop when v(clk_out)=[expr {$vdd / 2}] rise=9" \
-        "let freq = 6 / (tstop - tstart)" \
-        "print freq" \
-        ".endc" \
-        ".end"] "\n"]
-    return [value [run_ngspice free_${band}_$fine $deck] freq]
-}
-
-# The whole core, injection gated: the EIL, divider and DACs load the ring nodes
-proc core_frequency {band fine} {
-    global vdd nsel target
-    set deck [join [list \
-        [preamble "reatick core free-running frequency, band $band fine $fine"] \
-        [code_sources band 5 $band] [code_sources fine 10 $fine] [code_sources dist 5 12] \
-        [code_sources trim 7 64] [code_sources nsel 4 $nsel] \
-        "ven_dist en_dist 0 0" "vgate gate 0 $vdd" "valign align 0 0" "vlor lor 0 0" \
-        "vref ref 0 0" \
-        [core_line] \
-        [ring_start] \
-        ".option method=trap gminsteps=0" \
-        ".control" \
-        "set num_threads=1" \
-        "tran 40p [expr {12.0 / $target + 6e-9}]" \
-        "meas tran tstart when v(xcore.clk_out)=[expr {$vdd / 2}] rise=4" \
-        "meas tran tstop when v(xcore.clk_out)=[expr {$vdd / 2}] rise=10" \
-        "let freq = 6 / (tstop - tstart)" \
-        "print freq" \
-        ".endc" \
-        ".end"] "\n"]
-    return [value [run_ngspice core_${band}_$fine $deck] freq]
-}
-
-# Band search with FINE at a quarter of its span on the oscillator alone, then
-# FINE by interpolation, corrected twice against the whole core
-proc tune {target} {
-    set low 0
-    set high 31
-    while {$low < $high} {
-        set middle [expr {($low + $high + 1) / 2}]
-        if {[frequency $middle 256] <= $target} {
-            set low $middle
-        } else {
-            set high [expr {$middle - 1}]
-        }
-    }
-    set band $low
-    set aim $target
-    for {set pass 0} {$pass < 3} {incr pass} {
-        set bottom [frequency $band 0]
-        set top [frequency $band 1023]
-        set fine [expr {max(0, min(1023, round(1023.0 * ($aim - $bottom) / ($top - $bottom))))}]
-        if {$pass == 2} {
-            break
-        }
-        set ratio [expr {[core_frequency $band $fine] / [frequency $band $fine]}]
-        set aim [expr {$target / $ratio}]
-        if {$aim < $bottom + 0.25 * ($top - $bottom) && $band > 0} {
-            incr band -1
-        } elseif {$aim > $bottom + 0.75 * ($top - $bottom) && $band < 31} {
-            incr band
-        }
-    }
-    return [list $band $fine $bottom $top]
-}
-
 # DCDL TRIM FROM GATED WINDOWS
-
-# Code inputs that step once, at the same time, as the logic changes TRIM with EN_DIST
-proc stepped_sources {name width before after at} {
-    global vdd
-    set lines {}
-    foreach node [nodes $name $width] first [bits $before $width] second [bits $after $width] {
-        set low [expr {$first * $vdd}]
-        set high [expr {$second * $vdd}]
-        lappend lines "v$node ${node}_d 0 pwl(0 $low $at $low [expr {$at + 100e-12}] $high)" "r$node ${node}_d $node 1k"
-    }
-    return [join $lines "\n"]
-}
 
 # DEC of the last gated window in each ESED mode, the whole core running free
 proc decisions {band fine trim_freq trim_dist} {
@@ -254,7 +57,7 @@ proc calibrate {band fine} {
 # CLOSED LOOP
 
 proc closed_loop {band fine trim_freq trim_dist} {
-    global vdd tref cycles root dir nsel
+    global vdd tref cycles root dir nsel n
     set vvp [file join $dir loop.vvp]
     exec iverilog -g2012 -o $vvp \
         -P reatick_loop_cosim.BAND0=$band -P reatick_loop_cosim.FINE0=$fine \
@@ -310,11 +113,11 @@ proc closed_loop {band fine trim_freq trim_dist} {
         ".option method=trap gminsteps=0" \
         ".control" \
         "set num_threads=1" \
-        "tran [expr {$tref / 12 / 50}] $stop" \
+        "tran [expr {$tref / $n / 50}] $stop" \
         "let fine = [join $fine_sum { + }]" \
         "set wr_singlescale" \
         "set wr_vecnames" \
-        "wrdata [file join $dir loop.txt] v(ref) v(clko) v(lock) v(dec) v(en_dist) v(gate) i(vdd) fine" \
+        "wrdata [file join $dir loop.txt] v(ref) v(clko) v(xcore.refg) v(xcore.mx) v(lock) v(dec) v(en_dist) v(gate) i(vdd) fine" \
         ".endc" \
         ".end"] "\n"]
     run_ngspice loop $deck
@@ -323,22 +126,22 @@ proc closed_loop {band fine trim_freq trim_dist} {
 
 # RUN
 
-lassign [tune $target] band fine bottom top
+lassign [tune_core $n] band fine rate
 puts "band = $band"
 puts "fine_preset = $fine"
-puts "free_band_low_mhz = [format %.2f [expr {$bottom / 1e6}]]"
-puts "free_band_high_mhz = [format %.2f [expr {$top / 1e6}]]"
+puts "preset_mhz = [format %.3f [expr {$rate / 1e6}]]"
+puts "preset_error_pct = [format %.3f [expr {100 * ($rate / ($n * $fref) - 1)}]]"
 
 lassign [calibrate $band $fine] trim_freq trim_dist
 puts "trim_freq_preset = $trim_freq"
 puts "trim_dist_preset = $trim_dist"
 
 set data [closed_loop $band $fine $trim_freq $trim_dist]
-exec python3 [file join $root measure plot_lock.py] $data [file join $dir lock.png] --n [expr {$nsel + 1}]
+exec python3 [file join $root measure plot_lock.py] $data [file join $dir lock.png] --n $n
 
 # A run that did not lock still reports its lock figure. The figures it
 # could not measure are then missing, and their rows fail on that.
-if {[catch {exec python3 [file join $root measure loop_figures.py] $data --n [expr {$nsel + 1}] --vdd $vdd --frames 20} figures]} {
+if {[catch {exec python3 [file join $root measure loop_figures.py] $data --n $n --vdd $vdd --frames 20} figures]} {
     regsub {child process exited abnormally$} $figures {} figures
     if {![regexp -line {^lock = } $figures]} {
         error "loop figures failed: $figures"

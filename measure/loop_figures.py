@@ -54,18 +54,37 @@ def edges_per_period(run):
 
 
 def injected_edges(run):
-    """First falling CLKO edge after every REF rising edge, NaN past the end."""
-    index = np.searchsorted(run.clko_fall, run.ref_rise, side="right")
+    """Injected CLKO falling edge of every reference period, NaN where none was injected.
+
+    A period injected when REFG rose inside it with GATE low at its REF edge.
+    The injected edge is the first CLKO fall after the first MX fall that
+    follows REFG, so a REF to CLKO delay longer than a ring period is still
+    read right.
+    """
+    refg_rise = edges.rising_edges(run.trace("xcore.refg"), run.vdd, name="refg")
+    mx_fall = edges.falling_edges(run.trace("xcore.mx"), run.vdd, name="mx")
+    gated = edges.is_high(run.trace("gate"), run.ref_rise, run.vdd)
     injected = np.full(run.ref_rise.size, np.nan)
-    inside = index < run.clko_fall.size
-    injected[inside] = run.clko_fall[index[inside]]
+    bounds = np.append(run.ref_rise, np.inf)
+    for k in range(run.ref_rise.size):
+        if gated[k]:
+            continue
+        fired = refg_rise[(refg_rise >= bounds[k]) & (refg_rise < bounds[k + 1])]
+        if fired.size == 0:
+            continue
+        mx_index = np.searchsorted(mx_fall, fired[0], side="right")
+        if mx_index >= mx_fall.size:
+            continue
+        clko_index = np.searchsorted(run.clko_fall, mx_fall[mx_index], side="right")
+        if clko_index < run.clko_fall.size:
+            injected[k] = run.clko_fall[clko_index]
     return injected
 
 
 def frame_window(run, frames):
     """REF edge indices (first, last) bounding the last frames reference periods."""
-    injected = injected_edges(run)
-    valid = np.flatnonzero(np.isfinite(injected))
+    valid = np.flatnonzero(np.searchsorted(run.clko_fall, run.ref_rise, side="right")
+                           < run.clko_fall.size)
     if valid.size == 0:
         raise MeasureError("no falling CLKO edge after any REF rising edge")
     last = int(valid[-1])
@@ -134,15 +153,23 @@ def lock_figures(run):
 # FRAME FIGURES
 
 def distortion_ps(run, frames):
+    """Period after injection less the mean period, over injected periods with N edges.
+
+    Gated periods, periods that did not inject and periods with another count
+    are left out. The mean period is that of the reference over N.
+    """
     first, last = frame_window(run, frames)
-    injected = injected_edges(run)
-    start, stop = injected[first], injected[last]
+    injected = injected_edges(run)[first:last]
+    counts = edges_per_period(run)[first:last]
+    usable = np.isfinite(injected) & (counts == run.n)
+    if not np.any(usable):
+        raise MeasureError("no injected period with N edges in the frame")
+    mean_period = (run.ref_rise[last] - run.ref_rise[first]) / (last - first) / run.n
 
-    window = run.clko_fall[(run.clko_fall >= start) & (run.clko_fall <= stop)]
-    mean_period = (stop - start) / (window.size - 1)
-
-    following = np.searchsorted(run.clko_fall, injected[first:last], side="right")
-    after = run.clko_fall[following] - injected[first:last]
+    following = np.searchsorted(run.clko_fall, injected[usable], side="right")
+    if following[-1] >= run.clko_fall.size:
+        raise MeasureError("no falling CLKO edge after the last injected edge")
+    after = run.clko_fall[following] - injected[usable]
     return abs(after.mean() - mean_period) * 1e12, mean_period
 
 
@@ -204,6 +231,8 @@ def figures(run, frames, supply="vdd"):
     counts = edges_per_period(run)[first:last]
     yield "edges_per_ref_min", int(counts.min())
     yield "edges_per_ref_max", int(counts.max())
+    if not lock:
+        raise MeasureError("the run did not lock, so it gives no distortion, power or spur")
 
     distortion, mean_period = distortion_ps(run, frames)
     yield "period_ps", mean_period * 1e12

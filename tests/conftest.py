@@ -13,6 +13,8 @@ RAMP = 40e-12       # 10-90 edges of about 30 ps
 START = 2e-9        # first REF rising edge
 GRID = 100e-12      # coarse time step between breakpoints
 INJECTION = 0.4     # injected CLKO edge after REF, in ring periods
+REFG_DELAY = 60e-12  # REF rising to REFG rising
+MX_LEAD = 0.3       # MX falling edge before the CLKO edge it makes, in ring periods
 
 
 def digital(changes, levels, initial, stop, vdd=VDD):
@@ -88,6 +90,8 @@ class LoopRun:
         self.counts = np.full(periods + 1, n)
         self.after = 0.0
         self.before = 0.0
+        self.injection = INJECTION
+        self.fired = np.ones(periods + 1, dtype=bool)
         self.rise_offset = None
         self.lock_dips = []
         self.en_dist = np.zeros(periods + 1)
@@ -105,11 +109,12 @@ class LoopRun:
         for k, start in enumerate(self.ref_rise):
             count = self.counts[k]
             spacing = self.t_ref / count
-            rest = (self.t_ref - self.after - self.before) / count
+            after = np.broadcast_to(self.after, self.counts.shape)[k]
+            rest = (self.t_ref - after - self.before) / count
             lengths = np.full(count, rest)
-            lengths[0] += self.after
+            lengths[0] += after
             lengths[-1] += self.before
-            injected = start + INJECTION * ring
+            injected = start + self.injection * ring
             fall.extend(injected + np.concatenate([[0.0], np.cumsum(lengths[:-1])]))
             for j in range(count):
                 offset = self.rise_offset(k, j) if self.rise_offset else 0.0
@@ -120,7 +125,13 @@ class LoopRun:
         stop, t_ref = self.stop, self.t_ref
         ref_fall = self.ref_rise + t_ref / 2
         columns = {"v(ref)": clock(self.ref_rise, ref_fall, stop, self.vdd)}
-        columns["v(clko)"] = clock(*self.clko_edges(), stop, self.vdd)
+        rise, fall = self.clko_edges()
+        columns["v(clko)"] = clock(rise, fall, stop, self.vdd)
+        ring = t_ref / self.n
+        columns["v(xcore.mx)"] = clock(rise - MX_LEAD * ring, fall - MX_LEAD * ring, stop, self.vdd)
+        fired = self.fired & (self.gate < 0.5)
+        refg_rise = self.ref_rise[fired] + REFG_DELAY
+        columns["v(xcore.refg)"] = clock(refg_rise, refg_rise + 0.5 * ring, stop, self.vdd)
 
         changes, levels = [], []
         for begin, end in self.lock_dips:

@@ -16,9 +16,16 @@ RING = T_REF / N
 
 
 def measure(run, path, frames=20, supply="vdd", **options):
+    """Every figure taken, and the message that stopped the rest, if any."""
     run.write(path, **options)
     loaded = loop_figures.read_run(path, run.n, run.vdd)
-    return dict(loop_figures.figures(loaded, frames, supply))
+    values = {}
+    try:
+        for name, value in loop_figures.figures(loaded, frames, supply):
+            values[name] = value
+    except MeasureError as error:
+        values["stopped"] = str(error)
+    return values
 
 
 def spur(amplitude):
@@ -106,8 +113,8 @@ def test_dec_sampled_on_ref_falling(loop_run, tmp_path):
 
 
 def test_too_few_periods_for_lock(loop_run, tmp_path):
-    with pytest.raises(MeasureError, match="20 reference periods needed"):
-        measure(loop_run(periods=15), tmp_path / "loop.txt", frames=5)
+    figures = measure(loop_run(periods=15), tmp_path / "loop.txt", frames=5)
+    assert figures == {"stopped": "20 reference periods needed for lock, 15 in the run"}
 
 
 # EDGE COUNT
@@ -122,8 +129,18 @@ def test_edges_per_ref_extremes(loop_run, tmp_path, first, second):
     values = dict(next(figures) for _ in range(4))
     assert values["edges_per_ref_min"] == 11
     assert values["edges_per_ref_max"] == 13
-    with pytest.raises(MeasureError, match="spur needs 12 rising CLKO edges"):
+    with pytest.raises(MeasureError, match="did not lock"):
         list(figures)
+
+
+def test_no_figures_without_lock(loop_run, tmp_path):
+    run = loop_run()
+    run.dec[:] = 1
+    run.after = 10e-12
+    figures = measure(run, tmp_path / "loop.txt")
+    assert figures["lock"] == 0
+    assert "distortion_ps" not in figures and "spur_dbc" not in figures
+    assert "did not lock" in figures["stopped"]
 
 
 # DISTORTION
@@ -155,6 +172,47 @@ def test_distortion_other_n(loop_run, tmp_path, n):
     figures = measure(run, tmp_path / "loop.txt")
     assert figures["distortion_ps"] == pytest.approx(10 * (n - 1) / n, abs=0.01)
     assert figures["freq_mhz"] == pytest.approx(50 * n, abs=1e-3)
+
+
+def test_distortion_with_late_injected_edge(loop_run, tmp_path):
+    # REF to CLKO longer than a ring period: the first CLKO fall after REF is
+    # the ring's own edge, and the injected one comes later
+    run = loop_run()
+    run.injection = 1.3
+    run.after = 10e-12
+    figures = measure(run, tmp_path / "loop.txt")
+    assert figures["distortion_ps"] == pytest.approx(10 * (N - 1) / N, abs=0.01)
+
+
+# The period after injection is after + (T_ref - after) / N in every period,
+# so only the kept periods' after shows in the figure.
+@pytest.mark.parametrize("normal, other", [(10e-12, 50e-12), (50e-12, 10e-12)])
+def test_distortion_skips_gated_periods(loop_run, tmp_path, normal, other):
+    run = loop_run()
+    gated = np.arange(run.periods + 1) % 8 == 3
+    run.gate = gated.astype(float)
+    run.after = np.where(gated, other, normal)
+    figures = measure(run, tmp_path / "loop.txt")
+    assert figures["distortion_ps"] == pytest.approx(normal * (N - 1) / N * 1e12, abs=0.01)
+
+
+@pytest.mark.parametrize("normal, other", [(10e-12, 50e-12), (50e-12, 10e-12)])
+def test_distortion_skips_periods_without_injection(loop_run, tmp_path, normal, other):
+    run = loop_run()
+    missed = np.arange(run.periods + 1) % 7 == 2
+    run.fired = ~missed
+    run.after = np.where(missed, other, normal)
+    figures = measure(run, tmp_path / "loop.txt")
+    assert figures["distortion_ps"] == pytest.approx(normal * (N - 1) / N * 1e12, abs=0.01)
+
+
+def test_distortion_needs_refg(loop_run, tmp_path):
+    run = loop_run()
+    run.skip = ("v(xcore.refg)",)
+    run.write(tmp_path / "loop.txt")
+    loaded = loop_figures.read_run(tmp_path / "loop.txt", N, VDD)
+    with pytest.raises(MeasureError, match="refg"):
+        loop_figures.distortion_ps(loaded, 20)
 
 
 # SPUR

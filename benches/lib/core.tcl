@@ -1,0 +1,194 @@
+# Deck pieces shared by the command benches. Every deck includes the corner's
+# header and the listed leaf netlists that signoff writes.
+
+set root [pwd]
+set dir $::env(SIGNOFF_DIR)
+set vdd $::env(SIGNOFF_VDD)
+set corner $::env(SIGNOFF_CORNER)
+set header $::env(SIGNOFF_HEADER)
+set netlist $::env(SIGNOFF_NETLIST)
+set fref 50e6
+set tref [expr {1.0 / $fref}]
+
+# CODES
+
+proc bits {value width} {
+    set out {}
+    for {set bit [expr {$width - 1}]} {$bit >= 0} {incr bit -1} {
+        lappend out [expr {($value >> $bit) & 1}]
+    }
+    return $out
+}
+
+proc nodes {name width} {
+    set out {}
+    for {set bit [expr {$width - 1}]} {$bit >= 0} {incr bit -1} {
+        lappend out $name$bit
+    }
+    return $out
+}
+
+# Static code inputs through 1 kOhm, as a register output would drive them
+proc code_sources {name width value} {
+    global vdd
+    set lines {}
+    foreach node [nodes $name $width] level [bits $value $width] {
+        lappend lines "v$node ${node}_d 0 [expr {$level * $vdd}]" "r$node ${node}_d $node 1k"
+    }
+    return [join $lines "\n"]
+}
+
+# Code inputs that step once, as the logic changes a code on REF falling
+proc stepped_sources {name width before after at} {
+    global vdd
+    set lines {}
+    foreach node [nodes $name $width] first [bits $before $width] second [bits $after $width] {
+        set low [expr {$first * $vdd}]
+        set high [expr {$second * $vdd}]
+        lappend lines "v$node ${node}_d 0 pwl(0 $low $at $low [expr {$at + 100e-12}] $high)" "r$node ${node}_d $node 1k"
+    }
+    return [join $lines "\n"]
+}
+
+# DECKS
+
+proc core_line {} {
+    return "xcore ref [nodes band 5] [nodes fine 10] [nodes dist 5] [nodes trim 7] en_dist gate align lor [nodes nsel 4] clko dec miss vdda 0 reatick_core"
+}
+
+proc preamble {title} {
+    global header netlist root vdd
+    return [join [list \
+        $title \
+        ".include \"$header\"" \
+        ".include \"$netlist\"" \
+        ".include \"$root/spice/dco.spice\"" \
+        ".include \"$root/spice/esed.spice\"" \
+        ".include \"$root/spice/reatick.spice\"" \
+        "vdd vdda 0 $vdd" \
+        "* tile clock load" \
+        "xload clko 0 cap_cmim w=11.5u l=11.5u m=1" \
+        ] "\n"]
+}
+
+# A kick on the ring nodes starts the ring from its operating point. Source
+# stepping alone settles the divider and latch states, which have several.
+proc ring_start {} {
+    global vdd
+    return ".ic v(xcore.mx)=0 v(xcore.xdco.r1)=$vdd v(xcore.tap)=0 v(xcore.xdco.r3)=$vdd"
+}
+
+# REF through 200 Ohm with 100 ps edges
+proc reference_source {delay} {
+    global vdd tref
+    set half [expr {$tref / 2 - 100e-12}]
+    return "vref ref_s 0 pulse(0 $vdd $delay 100p 100p $half $tref)\nrref ref_s ref 200"
+}
+
+proc run_ngspice {name deck} {
+    global dir
+    set path [file join $dir $name.sp]
+    set handle [open $path w]
+    puts $handle $deck
+    close $handle
+    if {[catch {exec ngspice -b $path >& [file join $dir $name.log]} message]} {
+        error "ngspice failed on $name: see [file join $dir $name.log]"
+    }
+    set handle [open [file join $dir $name.log]]
+    set log [read $handle]
+    close $handle
+    foreach line [split [string map {"\r" "\n"} $log] "\n"] {
+        if {[regexp -nocase {^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector} $line]} {
+            error "ngspice reported an error in $name: $line"
+        }
+    }
+    return $log
+}
+
+proc value {log name} {
+    if {![regexp -line "^\\s*$name\\s*=\\s*(\\S+)" $log -> number] || ![string is double -strict $number]} {
+        error "no value of $name in the ngspice log"
+    }
+    return $number
+}
+
+# FREE-RUNNING FREQUENCY OF THE WHOLE CORE
+
+# Injection gated, so the EIL, divider, pulse generator, dac_dist and ESED
+# load the ring nodes as they do in the loop
+proc core_frequency {band fine nsel} {
+    global vdd
+    set target [expr {($nsel + 1) * 50e6}]
+    set deck [join [list \
+        [preamble "reatick core free-running frequency, band $band fine $fine"] \
+        [code_sources band 5 $band] [code_sources fine 10 $fine] [code_sources dist 5 12] \
+        [code_sources trim 7 64] [code_sources nsel 4 $nsel] \
+        "ven_dist en_dist 0 0" "vgate gate 0 $vdd" "valign align 0 0" "vlor lor 0 0" \
+        "vref ref 0 0" \
+        [core_line] \
+        [ring_start] \
+        ".option method=trap gminsteps=0" \
+        ".control" \
+        "set num_threads=1" \
+        "tran 40p [expr {12.0 / $target + 6e-9}]" \
+        "meas tran tstart when v(xcore.clk_out)=[expr {$vdd / 2}] rise=4" \
+        "meas tran tstop when v(xcore.clk_out)=[expr {$vdd / 2}] rise=10" \
+        "let freq = 6 / (tstop - tstart)" \
+        "print freq" \
+        ".endc" \
+        ".end"] "\n"]
+    return [value [run_ngspice core_${nsel}_${band}_$fine $deck] freq]
+}
+
+# Codes for N x 50 MHz by the sequencer's rule, all on the whole core: BAND
+# with FINE at a quarter of its span, then FINE by secant steps to within
+# 0.2%, moving one band if FINE ends outside a quarter of either end.
+proc tune_core {n} {
+    set nsel [expr {$n - 1}]
+    set target [expr {$n * 50e6}]
+    set low 0
+    set high 31
+    while {$low < $high} {
+        set middle [expr {($low + $high + 1) / 2}]
+        if {[core_frequency $middle 256 $nsel] <= $target} {
+            set low $middle
+        } else {
+            set high [expr {$middle - 1}]
+        }
+    }
+    set band $low
+    for {set move 0} {$move < 2} {incr move} {
+        set codes [list 256 768]
+        set rates [list [core_frequency $band 256 $nsel] [core_frequency $band 768 $nsel]]
+        for {set pass 0} {$pass < 4} {incr pass} {
+            lassign [lrange $codes end-1 end] code_a code_b
+            lassign [lrange $rates end-1 end] rate_a rate_b
+            set slope [expr {($rate_b - $rate_a) / double($code_b - $code_a)}]
+            if {$slope <= 0} {
+                error "fine code does not raise the frequency in band $band"
+            }
+            set fine [expr {max(0, min(1023, round($code_b + ($target - $rate_b) / $slope)))}]
+            if {$fine == $code_b} {
+                break
+            }
+            lappend codes $fine
+            lappend rates [core_frequency $band $fine $nsel]
+            if {abs([lindex $rates end] / $target - 1) < 0.002} {
+                break
+            }
+        }
+        set fine [lindex $codes end]
+        set rate [lindex $rates end]
+        if {$fine < 256 && $band > 0} {
+            incr band -1
+        } elseif {$fine > 767 && $band < 31} {
+            incr band
+        } else {
+            break
+        }
+    }
+    if {abs($rate / $target - 1) >= 0.002} {
+        error "no code within 0.2% of [expr {$target / 1e6}] MHz: band $band fine $fine gives [format %.2f [expr {$rate / 1e6}]] MHz"
+    }
+    return [list $band $fine $rate]
+}
