@@ -4,6 +4,7 @@
 module loop_case #(
   parameter string NAME            = "case",
   parameter int    N               = 12,
+  parameter int    BAND            = 16,
   parameter real   FINE_RIGHT      = 523.3,
   parameter int    FINE_OFFSET     = 16,
   parameter real   DIST_RIGHT      = 16.4,
@@ -11,6 +12,7 @@ module loop_case #(
   parameter real   TRIM_DIST_RIGHT = 85.7,
   parameter bit    CALIBRATE       = 1,   // 0: codes preset, trims at their right codes
   parameter bit    CAL_REACHABLE   = 1,
+  parameter bit    FINE_REACHABLE  = 1,
   parameter bit    FIXED_SIGNS     = 0,   // DEC 1 in frequency and gated windows, 0 in distortion
   parameter bit    EXPECT_SEARCH   = 0,   // a count search must follow the first acquisition
   parameter int    MISS_AT         = 0,   // window whose REF edge is lost, 0 for none
@@ -57,6 +59,7 @@ module loop_case #(
   logic [3:0] state;
 
   reatick_loop #(
+    .BAND0(BAND),
     .FINE0(FINE_START),
     .TRIM_FREQ0(TRIM_FREQ_START),
     .TRIM_DIST0(TRIM_DIST_START),
@@ -307,6 +310,11 @@ module loop_case #(
       check(searches >= 1, "FINE reaches its clamp and re-enters the count search");
       check(cal_fail, "CAL_FAIL high with the trims at their rail");
       check(lock == 0 && lock_rise == 0, "no LOCK with one-sided decisions");
+    end else if (!FINE_REACHABLE) begin
+      check(fine_code == 1023 && cal_fail && !lock,
+            $sformatf("FINE ends at its rail (%0d) with BAND at its end, CAL_FAIL high, LOCK low",
+                      fine_code));
+      check(lock_rise == 0, "LOCK never rises");
     end else if (!CAL_REACHABLE) begin
       check(cal_freq == 127 && cal_rail, $sformatf("unreachable trim ends at 127 (got %0d)",
             cal_freq));
@@ -351,7 +359,7 @@ endmodule
 module tb_reatick_loop;
 
   localparam int CYCLES = 9000;
-  localparam int CASES = 12;
+  localparam int CASES = 13;
 
   logic REF = 1'b0;
   logic RST_N = 1'b1;
@@ -424,6 +432,11 @@ module tb_reatick_loop;
               .DIST_RIGHT(10.2), .CALIBRATE(0), .START_PHASE(-4.4), .SEED(22))
     case_preload_n6_fast (.REF(REF), .RST_N(RST_N), .cycles(CYCLES), .passed(passed[11]), .failed(failed[11]));
 
+  // Right code beyond FINE's span in the top band
+  loop_case #(.NAME("fine_unreachable"), .N(12), .BAND(31), .FINE_RIGHT(1100.0),
+              .FINE_REACHABLE(0), .FINE_OFFSET(-77), .SEED(23))
+    case_fine_unreachable (.REF(REF), .RST_N(RST_N), .cycles(CYCLES), .passed(passed[12]), .failed(failed[12]));
+
   // SUMMARY
 
   initial begin
@@ -440,6 +453,7 @@ module tb_reatick_loop;
     case_miss_early.report();
     case_miss_late.report();
     case_preload_n6_fast.report();
+    case_fine_unreachable.report();
     foreach (passed[i]) begin
       passed_all += passed[i];
       failed_all += failed[i];

@@ -28,8 +28,10 @@ The plant in `tests/logic_smoke/tb_reatick_loop.sv` now follows the transistors 
 | DAC settling | the ring period follows FINE with a first-order time constant of 150 ns | `TAU_NS` |
 | divider | WIN runs free at N ring periods | |
 
-New cases start from preloaded codes 0.25 % off with a phase error larger than the window (N = 12 and N = 6), 1 % off, and just beyond each end of the capture range. The forced miss in `n12_fast` is now a lost REF edge, so the stretch makes the following windows miss as well and the loop goes through a count search before it locks again.
+New cases start from preloaded codes 0.25 % off with a phase error larger than the window (N = 12 and N = 6), 1 % off, and just beyond each end of the capture range. One more case puts the right code beyond FINE's span with BAND at its top, where CAL_FAIL must rise and LOCK stay low. The forced miss in `n12_fast` is now a lost REF edge, so the stretch makes the following windows miss as well and the loop goes through a count search before it locks again.
+
+The case `fixed_signs` used to check that FINE saturates at 1023. FINE now stops at its clamp and re-enters the count search, so the case checks that instead, and still checks that DIST saturates at 0 without wrapping.
 
 ## Results
 
-All 12 cases pass (161 checks) with the present logic. A copy of the logic in which MISS is ignored again fails 7 checks in `n12_fast`, `miss_early` and `miss_late`, among them "missed windows moved a code" and "LOCK high within 16 windows of a miss". These are Icarus runs of the behavioural plant, not of the schematic.
+All 13 cases pass (168 checks) with the present logic. A copy of the logic in which MISS is ignored again fails 7 checks in `n12_fast`, `miss_early` and `miss_late`, among them "missed windows moved a code" and "LOCK high within 16 windows of a miss". These are Icarus runs of the behavioural plant, not of the schematic.
