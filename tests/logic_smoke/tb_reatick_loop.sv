@@ -80,7 +80,7 @@ module loop_case #(
   int   cycle = 0;
   bit   missed_recent [4];   // MISS of the last windows, by cycle
   int   seed = SEED;
-  real  period;
+  real  period = T_REF / N;
   real  lateness = START_PHASE;
   logic second_reset = 0;
 
