@@ -66,7 +66,7 @@ proc closed_loop {band fine trim_freq trim_dist} {
         [file join $root rtl cosim reatick_loop_cosim.sv] [file join $root rtl reatick_loop.sv]
 
     set codes [concat [nodes nsel 4] [nodes band 5] [nodes trim 7] [nodes dist 5] [nodes fine 10]]
-    set flags [list state3 state2 state1 state0 lock align gate en_dist]
+    set flags [list ref_tick cal_fail state3 state2 state1 state0 lock align gate en_dist]
     set digital_codes {}
     set driven_codes {}
     set code_wires {}
@@ -103,8 +103,8 @@ proc closed_loop {band fine trim_freq trim_dist} {
         "* One threshold, so that a clock crossing it never passes through X, which\n* Icarus would count as a second edge.\n.model to_logic adc_bridge(in_low=[expr {0.5 * $vdd}] in_high=[expr {0.5 * $vdd}] rise_delay=10p fall_delay=10p)" \
         ".model from_logic dac_bridge(out_low=0 out_high=$vdd out_undef=[expr {$vdd / 2}] t_rise=50p t_fall=50p)" \
         ".model logic d_cosim simulation=\"ivlng\" sim_args=\[\"$vvp\"\]" \
-        "ain \[ref rst dec miss\] \[ref_d rst_d dec_d miss_d\] to_logic" \
-        "alogic \[miss_d dec_d rst_d ref_d\] \[$digital_codes\] \[$digital_flags\] logic" \
+        "ain \[ref rst dec miss win\] \[ref_d rst_d dec_d miss_d win_d\] to_logic" \
+        "alogic \[win_d miss_d dec_d rst_d ref_d\] \[$digital_codes\] \[$digital_flags\] logic" \
         "acodes \[$digital_codes\] \[$driven_codes\] from_logic" \
         [join $code_wires "\n"] \
         "aflags \[$digital_flags\] \[$flags\] from_logic" \
@@ -117,7 +117,7 @@ proc closed_loop {band fine trim_freq trim_dist} {
         "let fine = [join $fine_sum { + }]" \
         "set wr_singlescale" \
         "set wr_vecnames" \
-        "wrdata [file join $dir loop.txt] v(ref) v(clko) v(xcore.refg) v(xcore.mx) v(lock) v(dec) v(en_dist) v(gate) i(vdd) fine" \
+        "wrdata [file join $dir loop.txt] v(ref) v(clko) v(xcore.refg) v(xcore.mx) v(lock) v(cal_fail) v(ref_tick) v(dec) v(miss) v(en_dist) v(gate) i(vdd) fine" \
         ".endc" \
         ".end"] "\n"]
     run_ngspice loop $deck
