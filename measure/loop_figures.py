@@ -231,14 +231,14 @@ def figures(run, frames, supply="vdd"):
     counts = edges_per_period(run)[first:last]
     yield "edges_per_ref_min", int(counts.min())
     yield "edges_per_ref_max", int(counts.max())
+    yield "power_mw", power_mw(run, frames, supply)
     if not lock:
-        raise MeasureError("the run did not lock, so it gives no distortion, power or spur")
+        raise MeasureError("the run did not lock, so it gives no distortion or spur")
 
     distortion, mean_period = distortion_ps(run, frames)
     yield "period_ps", mean_period * 1e12
     yield "freq_mhz", 1e-6 / mean_period
     yield "distortion_ps", distortion
-    yield "power_mw", power_mw(run, frames, supply)
 
     spur, worst = spur_dbc(run, frames)
     yield "spur_dbc", spur

@@ -126,7 +126,7 @@ def test_edges_per_ref_extremes(loop_run, tmp_path, first, second):
     run.write(tmp_path / "loop.txt")
     loaded = loop_figures.read_run(tmp_path / "loop.txt", N, VDD)
     figures = loop_figures.figures(loaded, 20)
-    values = dict(next(figures) for _ in range(4))
+    values = dict(next(figures) for _ in range(5))
     assert values["edges_per_ref_min"] == 11
     assert values["edges_per_ref_max"] == 13
     with pytest.raises(MeasureError, match="did not lock"):
@@ -140,6 +140,7 @@ def test_no_figures_without_lock(loop_run, tmp_path):
     figures = measure(run, tmp_path / "loop.txt")
     assert figures["lock"] == 0
     assert "distortion_ps" not in figures and "spur_dbc" not in figures
+    assert figures["power_mw"] == pytest.approx(4.8, rel=1e-6)
     assert "did not lock" in figures["stopped"]
 
 
@@ -320,7 +321,7 @@ def test_command_line(loop_run, tmp_path):
     assert result.returncode == 0, result.stderr
     figures = printed(result)
     assert list(figures) == ["lock", "lock_periods", "edges_per_ref_min", "edges_per_ref_max",
-                             "period_ps", "freq_mhz", "distortion_ps", "power_mw",
+                             "power_mw", "period_ps", "freq_mhz", "distortion_ps",
                              "spur_dbc", "spur_worst_dbc"]
     assert figures["lock"] == 1
     assert figures["distortion_ps"] == pytest.approx(10 * 11 / 12, abs=0.01)
@@ -338,7 +339,8 @@ def test_command_line_headerless(loop_run, tmp_path):
 
 
 @pytest.mark.parametrize("column", ["v(ref)", "v(clko)", "v(lock)", "v(dec)",
-                                    "v(en_dist)", "v(gate)", "i(vdd)"])
+                                    "v(en_dist)", "v(gate)", "i(vdd)", "v(xcore.refg)",
+                                    "v(xcore.mx)"])
 def test_command_line_missing_column(loop_run, tmp_path, column):
     run = loop_run()
     run.skip = (column,)
