@@ -4,55 +4,78 @@ K {}
 V {}
 S {}
 E {}
-T {small input, light load on CLK_OUT} 230 -265 0 0 0.2 0.2 {}
-T {Wp/Wn 2} 230 -115 0 0 0.2 0.2 {}
-T {taper 3} 230 35 0 0 0.2 0.2 {}
-T {Wp/Wn 2} 230 185 0 0 0.2 0.2 {}
-T {taper 3} 690 -265 0 0 0.2 0.2 {}
-T {Wp/Wn 2} 690 -115 0 0 0.2 0.2 {}
-T {taper 3 into 200 fF of tile load} 690 35 0 0 0.2 0.2 {}
-T {Wp/Wn 2} 690 185 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 180 -240 0 0 {name=M1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 200 -270 0 0 {name=l1 lab=VDD}
-C {lab_pin.sym} 200 -210 0 0 {name=l2 lab=o1}
-C {lab_pin.sym} 160 -240 0 0 {name=l3 lab=IN}
-C {lab_pin.sym} 200 -240 0 0 {name=l4 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 180 -90 0 0 {name=M2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 200 -120 0 0 {name=l5 lab=o1}
-C {lab_pin.sym} 160 -90 0 0 {name=l6 lab=IN}
-C {lab_pin.sym} 200 -60 0 0 {name=l7 lab=VSS}
-C {lab_pin.sym} 200 -90 0 0 {name=l8 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 180 60 0 0 {name=M3 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 200 30 0 0 {name=l9 lab=VDD}
-C {lab_pin.sym} 200 90 0 0 {name=l10 lab=o2}
-C {lab_pin.sym} 160 60 0 0 {name=l11 lab=o1}
-C {lab_pin.sym} 200 60 0 0 {name=l12 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 180 210 0 0 {name=M4 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 200 180 0 0 {name=l13 lab=o2}
-C {lab_pin.sym} 160 210 0 0 {name=l14 lab=o1}
-C {lab_pin.sym} 200 240 0 0 {name=l15 lab=VSS}
-C {lab_pin.sym} 200 210 0 0 {name=l16 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 -240 0 0 {name=M5 l=0.13u w=9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 660 -270 0 0 {name=l17 lab=VDD}
-C {lab_pin.sym} 660 -210 0 0 {name=l18 lab=o3}
-C {lab_pin.sym} 620 -240 0 0 {name=l19 lab=o2}
-C {lab_pin.sym} 660 -240 0 0 {name=l20 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 -90 0 0 {name=M6 l=0.13u w=4.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 660 -120 0 0 {name=l21 lab=o3}
-C {lab_pin.sym} 620 -90 0 0 {name=l22 lab=o2}
-C {lab_pin.sym} 660 -60 0 0 {name=l23 lab=VSS}
-C {lab_pin.sym} 660 -90 0 0 {name=l24 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 60 0 0 {name=M7 l=0.13u w=27u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 660 30 0 0 {name=l25 lab=VDD}
-C {lab_pin.sym} 660 90 0 0 {name=l26 lab=OUT}
-C {lab_pin.sym} 620 60 0 0 {name=l27 lab=o3}
-C {lab_pin.sym} 660 60 0 0 {name=l28 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 210 0 0 {name=M8 l=0.13u w=13.5u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 660 180 0 0 {name=l29 lab=OUT}
-C {lab_pin.sym} 620 210 0 0 {name=l30 lab=o3}
-C {lab_pin.sym} 660 240 0 0 {name=l31 lab=VSS}
-C {lab_pin.sym} 660 210 0 0 {name=l32 lab=VSS}
-C {ipin.sym} -160 -200 0 0 {name=p1 lab=IN}
-C {opin.sym} -200 -170 0 0 {name=p2 lab=OUT}
-C {iopin.sym} -160 -140 0 0 {name=p3 lab=VDD}
-C {iopin.sym} -160 -110 0 0 {name=p4 lab=VSS}
+T {1.5 um of gate, about 2 fF
+on CLK_OUT} 160 -230 0 0 0.2 0.2 {}
+T {taper 3} 380 -230 0 0 0.2 0.2 {}
+T {taper 3} 580 -230 0 0 0.2 0.2 {}
+T {40 um of gate, fan-out about 3
+into 200 fF of tile clock load} 780 -230 0 0 0.2 0.2 {}
+T {wire estimate, 20 um of Metal2
+to the three fingers of the last stage} 720 160 0 0 0.2 0.2 {}
+T {Wp/Wn 2 in every stage
+for equal rise and fall} 160 180 0 0 0.2 0.2 {}
+N 100 -130 860 -130 {lab=VDD}
+N 100 130 860 130 {lab=VSS}
+N 220 -130 220 -90 {lab=VDD}
+N 420 -130 420 -90 {lab=VDD}
+N 620 -130 620 -90 {lab=VDD}
+N 820 -130 820 -90 {lab=VDD}
+N 220 90 220 130 {lab=VSS}
+N 420 90 420 130 {lab=VSS}
+N 620 90 620 130 {lab=VSS}
+N 820 90 820 130 {lab=VSS}
+N 60 0 160 0 {lab=IN}
+N 160 -60 160 0 {lab=IN}
+N 160 0 160 60 {lab=IN}
+N 160 -60 180 -60 {lab=IN}
+N 160 60 180 60 {lab=IN}
+N 220 -30 220 0 {lab=o1}
+N 220 0 220 30 {lab=o1}
+N 220 0 360 0 {lab=o1}
+N 360 -60 360 0 {lab=o1}
+N 360 0 360 60 {lab=o1}
+N 360 -60 380 -60 {lab=o1}
+N 360 60 380 60 {lab=o1}
+N 420 -30 420 0 {lab=o2}
+N 420 0 420 30 {lab=o2}
+N 420 0 560 0 {lab=o2}
+N 560 -60 560 0 {lab=o2}
+N 560 0 560 60 {lab=o2}
+N 560 -60 580 -60 {lab=o2}
+N 560 60 580 60 {lab=o2}
+N 620 -30 620 0 {lab=o3}
+N 620 0 620 30 {lab=o3}
+N 620 0 760 0 {lab=o3}
+N 700 0 700 20 {lab=o3}
+N 700 80 700 130 {lab=VSS}
+N 760 -60 760 0 {lab=o3}
+N 760 0 760 60 {lab=o3}
+N 760 -60 780 -60 {lab=o3}
+N 760 60 780 60 {lab=o3}
+N 820 -30 820 0 {lab=OUT}
+N 820 0 820 30 {lab=OUT}
+N 820 0 940 0 {lab=OUT}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -60 0 0 {name=M1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 60 0 0 {name=M2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -60 0 0 {name=M3 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 60 0 0 {name=M4 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -60 0 0 {name=M5 l=0.13u w=9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 60 0 0 {name=M6 l=0.13u w=4.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -60 0 0 {name=M7 l=0.13u w=27u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 60 0 0 {name=M8 l=0.13u w=13.5u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 -60 0 1 {name=l1 lab=VDD}
+C {lab_pin.sym} 220 60 0 1 {name=l2 lab=VSS}
+C {lab_pin.sym} 420 -60 0 1 {name=l3 lab=VDD}
+C {lab_pin.sym} 420 60 0 1 {name=l4 lab=VSS}
+C {lab_pin.sym} 620 -60 0 1 {name=l5 lab=VDD}
+C {lab_pin.sym} 620 60 0 1 {name=l6 lab=VSS}
+C {lab_pin.sym} 820 -60 0 1 {name=l7 lab=VDD}
+C {lab_pin.sym} 820 60 0 1 {name=l8 lab=VSS}
+C {lab_pin.sym} 300 0 0 1 {name=l9 lab=o1}
+C {lab_pin.sym} 500 0 0 1 {name=l10 lab=o2}
+C {lab_pin.sym} 700 0 0 1 {name=l11 lab=o3}
+C {capa.sym} 700 50 0 0 {name=Cw1 m=1 value=4f}
+C {ipin.sym} 60 0 0 0 {name=p1 lab=IN}
+C {opin.sym} 940 0 0 0 {name=p2 lab=OUT}
+C {iopin.sym} 100 -130 0 1 {name=p3 lab=VDD}
+C {iopin.sym} 100 130 0 1 {name=p4 lab=VSS}
