@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Plot DCO tuning curves from the table that benches/dco.sp writes."""
+"""Plot DCO tuning curves from the tables that benches/dco_tuning.tcl writes, one run folder a corner."""
 
 import pathlib
 import sys
@@ -10,33 +10,37 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-from dco_tuning import BANDS, TableError, read_table  # noqa: E402
+from dco_tuning import BANDS, FINE_MAX, TableError, Tuning, read_currents, read_frequencies  # noqa: E402
 
 
 def main(argv):
-    if len(argv) < 2:
-        print("usage: plot_tuning.py TABLE [PNG]", file=sys.stderr)
+    if len(argv) < 3:
+        print("usage: plot_tuning.py PNG RUN_FOLDER...", file=sys.stderr)
         return 2
-    out = argv[2] if len(argv) > 2 else "doc/img/tuning.png"
-    try:
-        table = read_table(argv[1])
-    except TableError as error:
-        print(f"plot_tuning: {error}", file=sys.stderr)
-        return 1
-    codes = table[0][0]
-    fig, ax = plt.subplots(figsize=(5, 3.4), dpi=120)
-    for k, code in enumerate(codes):
-        freqs = [table[band][1][k] / 1e6 for band in range(BANDS)]
-        ax.plot(range(BANDS), freqs, marker=".", label=f"FINE {int(code)}")
+    fig, ax = plt.subplots(figsize=(5.5, 3.6), dpi=120)
+    for folder, color in zip(argv[2:], ("tab:blue", "tab:red", "tab:green", "tab:purple")):
+        folder = pathlib.Path(folder)
+        try:
+            points = read_frequencies(folder / "dco_frequencies.txt")
+            tuning = Tuning(read_currents(folder / "dco_currents.txt"), points)
+        except TableError as error:
+            print(f"plot_tuning: {error}", file=sys.stderr)
+            return 1
+        for code, style in ((0, ":"), (FINE_MAX, "-")):
+            freqs = [tuning.frequency(band, code) / 1e6 for band in range(BANDS)]
+            label = f"{folder.name}, FINE {code}"
+            ax.plot(range(BANDS), freqs, style, color=color, linewidth=1, label=label)
+        ax.plot([band for band, _, _ in points], [freq / 1e6 for _, _, freq in points], "o",
+                color=color, markersize=3)
     for level in (300, 600):
         ax.axhline(level, color="grey", linewidth=0.6, linestyle="--")
     ax.set_xlabel("BAND")
     ax.set_ylabel("frequency (MHz)")
     ax.set_yscale("log")
-    ax.legend(frameon=False)
+    ax.legend(frameon=False, fontsize=6)
     ax.grid(True, which="both", linewidth=0.3)
     fig.tight_layout()
-    fig.savefig(out)
+    fig.savefig(argv[1])
     return 0
 
 
