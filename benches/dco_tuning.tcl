@@ -59,8 +59,8 @@ proc tuning::currents {} {
 
 # CORE FREQUENCY, INJECTION GATED
 
-# Eight periods after four, at 50 steps a period. The guess must not be above
-# the true frequency, or the window ends before the last edge.
+# Six periods after two, at 50 steps a period. The guess must not be above the
+# true frequency, or the window ends before the last edge.
 proc tuning::core_frequency {band fine guess} {
     variable vdd
     set period [expr {1.0 / $guess}]
@@ -74,10 +74,10 @@ proc tuning::core_frequency {band fine guess} {
         ".option method=trap gminsteps=0" \
         ".control" \
         "set num_threads=1" \
-        "tran [expr {$period / 50}] [expr {13.5 * $period}]" \
-        "meas tran edge_first when v(xcore.clk_out)=[expr {$vdd / 2}] rise=4" \
-        "meas tran edge_last when v(xcore.clk_out)=[expr {$vdd / 2}] rise=12" \
-        "let freq = 8 / (edge_last - edge_first)" \
+        "tran [expr {$period / 50}] [expr {10.5 * $period}]" \
+        "meas tran edge_first when v(xcore.clk_out)=[expr {$vdd / 2}] rise=3" \
+        "meas tran edge_last when v(xcore.clk_out)=[expr {$vdd / 2}] rise=9" \
+        "let freq = 6 / (edge_last - edge_first)" \
         "print freq" \
         ".endc" \
         ".end"] "\n"]
@@ -86,13 +86,14 @@ proc tuning::core_frequency {band fine guess} {
 
 # ANCHORS ACROSS THE RANGE
 
-# Each guess scales the last frequency with the square root of the current
-# ratio, below the ring's own slope over the whole range.
+# The first guess sits below the slowest corner's 149 MHz. Each later guess
+# scales the last frequency with the square root of the current ratio, below
+# the ring's own slope over the whole range.
 proc tuning::anchors {currents} {
     variable dir
     variable anchors
     variable frequencies
-    set guess 100e6
+    set guess 130e6
     set previous {}
     foreach anchor $anchors {
         lassign $anchor band fine
