@@ -4,11 +4,11 @@ K {}
 V {}
 S {}
 E {}
-T {1.5 um of gate, about 2 fF
+T {1.5 um of gate, about 3 fF
 on CLK_OUT} 160 -230 0 0 0.2 0.2 {}
 T {taper 3} 380 -230 0 0 0.2 0.2 {}
 T {taper 3} 580 -230 0 0 0.2 0.2 {}
-T {40 um of gate, fan-out about 3
+T {40 um of gate, about 80 fF: fan-out 2.5
 into 200 fF of tile clock load} 780 -230 0 0 0.2 0.2 {}
 T {wire estimate, 20 um of Metal2
 to the three fingers of the last stage} 720 160 0 0 0.2 0.2 {}
