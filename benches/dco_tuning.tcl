@@ -20,6 +20,10 @@ proc tuning::currents {} {
     variable dir
     variable vdd
     variable fine_codes
+    # Solver notes on stderr can split a printed line in the log, so the
+    # values go to a file of their own.
+    set values [file join $dir dco_currents.values]
+    file delete $values
     set lines [list "reatick DCO probe current" \
         ".include \"$::env(SIGNOFF_HEADER)\"" ".include \"$::env(SIGNOFF_NETLIST)\"" \
         "vdd vdda 0 $vdd" \
@@ -37,11 +41,17 @@ proc tuning::currents {} {
             foreach node [::nodes fine 10] level [::bits $code 10] {
                 lappend lines "alter v$node dc=[expr {$level * $vdd}]"
             }
-            lappend lines "op" "let current_${band}_$code = i(vprobe)" "print current_${band}_$code" "destroy all"
+            lappend lines "op" "let current_${band}_$code = i(vprobe)" \
+                "print current_${band}_$code >> $values" "destroy all"
         }
     }
     lappend lines ".endc" ".end"
-    set log [::run_ngspice dco_currents [join $lines "\n"]]
+    ::run_ngspice dco_currents [join $lines "\n"]
+    if {[catch {open $values} handle]} {
+        error "ngspice wrote no probe currents: $handle"
+    }
+    set log [read $handle]
+    close $handle
 
     set handle [open [file join $dir dco_currents.txt] w]
     puts $handle "band fine current"
@@ -63,7 +73,10 @@ proc tuning::currents {} {
 # true frequency, or the window ends before the last edge.
 proc tuning::core_frequency {band fine guess} {
     variable vdd
+    variable dir
     set period [expr {1.0 / $guess}]
+    set values [file join $dir core_${band}_$fine.values]
+    file delete $values
     set deck [join [list \
         [::preamble "reatick core tuning, band $band fine $fine"] \
         [::code_sources band 5 $band] [::code_sources fine 10 $fine] [::code_sources dist 5 12] \
@@ -78,10 +91,17 @@ proc tuning::core_frequency {band fine guess} {
         "meas tran edge_first when v(xcore.clk_out)=[expr {$vdd / 2}] rise=3" \
         "meas tran edge_last when v(xcore.clk_out)=[expr {$vdd / 2}] rise=9" \
         "let freq = 6 / (edge_last - edge_first)" \
-        "print freq" \
+        "set numdgt=12" \
+        "print freq >> $values" \
         ".endc" \
         ".end"] "\n"]
-    return [::value [::run_ngspice core_${band}_$fine $deck] freq]
+    ::run_ngspice core_${band}_$fine $deck
+    if {[catch {open $values} handle]} {
+        error "ngspice wrote no frequency for band $band fine $fine: $handle"
+    }
+    set log [read $handle]
+    close $handle
+    return [::value $log freq]
 }
 
 # ANCHORS ACROSS THE RANGE
