@@ -69,7 +69,7 @@ proc tuning::currents {} {
 
 # CORE FREQUENCY, INJECTION GATED
 
-# Six periods after two, at 50 steps a period. The guess must not be above the
+# Six periods after four, at 50 steps a period. The guess must not be above the
 # true frequency, or the window ends before the last edge.
 proc tuning::core_frequency {band fine guess} {
     variable vdd
@@ -87,9 +87,9 @@ proc tuning::core_frequency {band fine guess} {
         ".option method=trap gminsteps=0" \
         ".control" \
         "set num_threads=1" \
-        "tran [expr {$period / 50}] [expr {10.5 * $period}]" \
-        "meas tran edge_first when v(xcore.clk_out)=[expr {$vdd / 2}] rise=3" \
-        "meas tran edge_last when v(xcore.clk_out)=[expr {$vdd / 2}] rise=9" \
+        "tran [expr {$period / 50}] [expr {12.5 * $period}]" \
+        "meas tran edge_first when v(xcore.clk_out)=[expr {$vdd / 2}] rise=5" \
+        "meas tran edge_last when v(xcore.clk_out)=[expr {$vdd / 2}] rise=11" \
         "let freq = 6 / (edge_last - edge_first)" \
         "set numdgt=12" \
         "print freq >> $values" \
