@@ -11,6 +11,6 @@ At the slow corner the whole core with injection gated reached only 608 MHz at b
 
 ## Fix
 
-We kept the second. Each figure is from one transient of the whole core (every leaf in transistors, schematic) at band 31, FINE 1023, slow corner. The tuning bench then gave 148.8 to 661.2 MHz at slow and 166.1 to 840.7 MHz at typ.
+We kept the second. Each figure is from one transient of the whole core (every leaf in transistors, schematic) at band 31, FINE 1023, slow corner. The dco bench (`signoff sim`, schematic) then gave 149.2 to 660.9 MHz at slow, 166.9 to 840.9 MHz at typ and 197.6 to 1102 MHz at fast.
 
 The mux and the EIL replicas still take VBP and VBN with their first-cut widths, so at a given ring current they now carry half their former current. Their starve devices must double as well (inj_mux 72 um and 36 um, EIL replicas 32 um and 16 um) to keep their delay ratio to the ring stages. The DCDL leg of the DAC is unchanged, so the dcdl still gets its first-cut current, but its stages no longer match the wider ring starve devices.
