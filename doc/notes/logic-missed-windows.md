@@ -35,3 +35,9 @@ The case `fixed_signs` used to check that FINE saturates at 1023. FINE now stops
 ## Results
 
 All 13 cases pass (168 checks) with the present logic. A copy of the logic in which MISS is ignored again fails 7 checks in `n12_fast`, `miss_early` and `miss_late`, among them "missed windows moved a code" and "LOCK high within 16 windows of a miss". These are Icarus runs of the behavioural plant, not of the schematic.
+
+## Loop run at typ
+
+We ran the loop bench at typ (`signoff sim signoff/reatick.toml loop --corner typ`, schematic, 54 min) with this logic and the deck wired for the new WIN, CAL_FAIL and REF_TICK bits. The preset was band 25, FINE 482 (0.048 % fast on the whole core), trims 72 and 72. Every reference period after the realignment held 12 output edges, so injection was kept through the run. DEC read 0 in all 60 windows after the realignment, and FINE walked down at step 2, one step every four windows, from 482 to 454, which is 0.3 % slow. LOCK never rose. The run ended 4 codes short of the clamp, which would have started a count search.
+
+Twenty-eight codes move the injected edge by about 60 ps at N = 12, so the frequency decision in injected windows carries an offset larger than that against the trim found in gated windows. This matches the shift between injected and gated cycles that the design review lists for the DCDL bias. The logic no longer walks out of capture on it, but it can't lock until that offset is removed.
