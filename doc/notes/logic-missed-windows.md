@@ -38,6 +38,6 @@ All 13 cases pass (168 checks) with the present logic. A copy of the logic in wh
 
 ## Loop run at typ
 
-We ran the loop bench at typ (`signoff sim signoff/reatick.toml loop --corner typ`, schematic, 54 min) with this logic and the deck wired for the new WIN, CAL_FAIL and REF_TICK bits. The preset was band 25, FINE 482 (0.048 % fast on the whole core), trims 72 and 72. Every reference period after the realignment held 12 output edges, so injection was kept through the run. DEC read 0 in all 60 windows after the realignment, and FINE walked down at step 2, one step every four windows, from 482 to 454, which is 0.3 % slow. LOCK never rose. The run ended 4 codes short of the clamp, which would have started a count search.
+We ran the loop bench at typ (`signoff sim signoff/reatick.toml loop --corner typ`, schematic, 54 min) with this logic and the deck wired for the new WIN, CAL_FAIL and REF_TICK bits. The preset was band 25, FINE 482 (0.048 % fast on the whole core), trims 72 and 72. Every reference period after the realignment held 12 output edges, so injection was kept through the run. DEC read 0 at every REF fall after the realignment, and FINE walked down at step 2, one step every four windows, from 482 to 454, which is 0.3 % slow. LOCK never rose. The run ended 4 codes short of the clamp, which would have started a count search.
 
 Twenty-eight codes move the injected edge by about 60 ps at N = 12, so the frequency decision in injected windows carries an offset larger than that against the trim found in gated windows. This matches the shift between injected and gated cycles that the design review lists for the DCDL bias. The logic no longer walks out of capture on it, but it can't lock until that offset is removed.
