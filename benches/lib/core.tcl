@@ -85,7 +85,9 @@ proc reference_source {delay} {
     return "vref ref_s 0 pulse(0 $vdd $delay 100p 100p $half $tref)\nrref ref_s ref 200"
 }
 
-proc run_ngspice {name deck} {
+# A measure named in may_fail may fail without failing the run; the deck
+# must then test for its value itself.
+proc run_ngspice {name deck {may_fail {}}} {
     global dir
     set path [file join $dir $name.sp]
     set handle [open $path w]
@@ -98,6 +100,9 @@ proc run_ngspice {name deck} {
     set log [read $handle]
     close $handle
     foreach line [split [string map {"\r" "\n"} $log] "\n"] {
+        if {[regexp {^\s*Error: measure\s+(\S+)} $line -> measure] && $measure in $may_fail} {
+            continue
+        }
         if {[regexp -nocase {^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector} $line]} {
             error "ngspice reported an error in $name: $line"
         }
@@ -119,25 +124,38 @@ proc value {log name} {
 proc core_frequency {band fine nsel} {
     global vdd
     set target [expr {($nsel + 1) * 50e6}]
-    set deck [join [list \
-        [preamble "reatick core free-running frequency, band $band fine $fine"] \
-        [code_sources band 5 $band] [code_sources fine 10 $fine] [code_sources dist 5 12] \
-        [code_sources trim 7 64] [code_sources nsel 4 $nsel] \
-        "ven_dist en_dist 0 0" "vgate gate 0 $vdd" "valign align 0 0" "vlor lor 0 0" \
-        "vref ref 0 0" \
-        [core_line] \
-        [ring_start] \
-        ".option method=trap gminsteps=0" \
-        ".control" \
-        "set num_threads=1" \
-        "tran 40p [expr {12.0 / $target + 6e-9}]" \
-        "meas tran tstart when v(xcore.clk_out)=[expr {$vdd / 2}] rise=4" \
-        "meas tran tstop when v(xcore.clk_out)=[expr {$vdd / 2}] rise=10" \
-        "let freq = 6 / (tstop - tstart)" \
-        "print freq" \
-        ".endc" \
-        ".end"] "\n"]
-    return [value [run_ngspice core_${nsel}_${band}_$fine $deck] freq]
+
+    # A band far below the target needs a longer run, tried only when the
+    # short one ends before its tenth rising edge
+    foreach span {1 2 4} {
+        set deck [join [list \
+            [preamble "reatick core free-running frequency, band $band fine $fine"] \
+            [code_sources band 5 $band] [code_sources fine 10 $fine] [code_sources dist 5 12] \
+            [code_sources trim 7 64] [code_sources nsel 4 $nsel] \
+            "ven_dist en_dist 0 0" "vgate gate 0 $vdd" "valign align 0 0" "vlor lor 0 0" \
+            "vref ref 0 0" \
+            [core_line] \
+            [ring_start] \
+            ".option method=trap gminsteps=0" \
+            ".control" \
+            "set num_threads=1" \
+            "tran 40p [expr {$span * 12.0 / $target + 6e-9}]" \
+            "meas tran tstart when v(xcore.clk_out)=[expr {$vdd / 2}] rise=4" \
+            "meas tran tstop when v(xcore.clk_out)=[expr {$vdd / 2}] rise=10" \
+            "if tstop > 0" \
+            "let freq = 6 / (tstop - tstart)" \
+            "else" \
+            "let freq = 0" \
+            "end" \
+            "print freq" \
+            ".endc" \
+            ".end"] "\n"]
+        set rate [value [run_ngspice core_${nsel}_${band}_$fine $deck tstop] freq]
+        if {$rate > 0} {
+            return $rate
+        }
+    }
+    error "core at band $band fine $fine made fewer than ten rising edges in [expr {4 * 12.0 / $target + 6e-9}] s"
 }
 
 # Codes for N x 50 MHz by the sequencer's rule, all on the whole core: BAND
