@@ -4,82 +4,113 @@ K {}
 V {}
 S {}
 E {}
-T {input stage, transparent while CLK low} 290 -260 0 0 0.2 0.2 {}
-T {input stage clock} 290 -120 0 0 0.2 0.2 {}
-T {input stage pull-down} 290 20 0 0 0.2 0.2 {}
-T {precharge of n2 while CLK low} 290 160 0 0 0.2 0.2 {}
-T {2u: n2 must fall before qb dips (D low)} 290 300 0 0 0.2 0.2 {}
-T {evaluate, 2u as M5} 290 440 0 0 0.2 0.2 {}
-T {output stage pull-up} 630 -260 0 0 0.2 0.2 {}
-T {n2 on top keeps z charged and halves the qb glitch} 630 -120 0 0 0.2 0.2 {}
-T {output stage clock} 630 20 0 0 0.2 0.2 {}
-T {output inverter} 630 160 0 0 0.2 0.2 {}
-T {output inverter, strong: tcq must not follow the load (dcdl or sa)} 630 300 0 0 0.2 0.2 {}
-T {wire estimate, n2} 970 -260 0 0 0.2 0.2 {}
-T {wire estimate, qb} 970 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 180 -240 0 0 {name=M1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 180 -100 0 0 {name=M2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 180 40 0 0 {name=M3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 180 180 0 0 {name=M4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 180 320 0 0 {name=M5 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 180 460 0 0 {name=M6 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 -240 0 0 {name=M7 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 -100 0 0 {name=M8 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 40 0 0 {name=M9 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 180 0 0 {name=M10 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 320 0 0 {name=M11 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {capa.sym} 860 -240 0 0 {name=Cw1 m=1 value=0.5f}
-C {capa.sym} 860 -100 0 0 {name=Cw2 m=1 value=0.5f}
-C {lab_pin.sym} 160 -240 0 0 {name=l1 lab=D}
-C {lab_pin.sym} 200 -270 0 1 {name=l2 lab=VDD}
-C {lab_pin.sym} 200 -240 0 1 {name=l3 lab=VDD}
-C {lab_pin.sym} 200 -210 0 1 {name=l4 lab=x}
-C {lab_pin.sym} 160 -100 0 0 {name=l5 lab=CLK}
-C {lab_pin.sym} 200 -130 0 1 {name=l6 lab=x}
-C {lab_pin.sym} 200 -100 0 1 {name=l7 lab=VDD}
-C {lab_pin.sym} 200 -70 0 1 {name=l8 lab=n1}
-C {lab_pin.sym} 160 40 0 0 {name=l9 lab=D}
-C {lab_pin.sym} 200 10 0 1 {name=l10 lab=n1}
-C {lab_pin.sym} 200 40 0 1 {name=l11 lab=VSS}
-C {lab_pin.sym} 200 70 0 1 {name=l12 lab=VSS}
-C {lab_pin.sym} 160 180 0 0 {name=l13 lab=CLK}
-C {lab_pin.sym} 200 150 0 1 {name=l14 lab=VDD}
-C {lab_pin.sym} 200 180 0 1 {name=l15 lab=VDD}
-C {lab_pin.sym} 200 210 0 1 {name=l16 lab=n2}
-C {lab_pin.sym} 160 320 0 0 {name=l17 lab=n1}
-C {lab_pin.sym} 200 290 0 1 {name=l18 lab=n2}
-C {lab_pin.sym} 200 320 0 1 {name=l19 lab=VSS}
-C {lab_pin.sym} 200 350 0 1 {name=l20 lab=y}
-C {lab_pin.sym} 160 460 0 0 {name=l21 lab=CLK}
-C {lab_pin.sym} 200 430 0 1 {name=l22 lab=y}
-C {lab_pin.sym} 200 460 0 1 {name=l23 lab=VSS}
-C {lab_pin.sym} 200 490 0 1 {name=l24 lab=VSS}
-C {lab_pin.sym} 500 -240 0 0 {name=l25 lab=n2}
-C {lab_pin.sym} 540 -270 0 1 {name=l26 lab=VDD}
-C {lab_pin.sym} 540 -240 0 1 {name=l27 lab=VDD}
-C {lab_pin.sym} 540 -210 0 1 {name=l28 lab=qb}
-C {lab_pin.sym} 500 -100 0 0 {name=l29 lab=n2}
-C {lab_pin.sym} 540 -130 0 1 {name=l30 lab=qb}
-C {lab_pin.sym} 540 -100 0 1 {name=l31 lab=VSS}
-C {lab_pin.sym} 540 -70 0 1 {name=l32 lab=z}
-C {lab_pin.sym} 500 40 0 0 {name=l33 lab=CLK}
-C {lab_pin.sym} 540 10 0 1 {name=l34 lab=z}
-C {lab_pin.sym} 540 40 0 1 {name=l35 lab=VSS}
-C {lab_pin.sym} 540 70 0 1 {name=l36 lab=VSS}
-C {lab_pin.sym} 500 180 0 0 {name=l37 lab=qb}
-C {lab_pin.sym} 540 150 0 1 {name=l38 lab=Q}
-C {lab_pin.sym} 540 180 0 1 {name=l39 lab=VSS}
-C {lab_pin.sym} 540 210 0 1 {name=l40 lab=VSS}
-C {lab_pin.sym} 500 320 0 0 {name=l41 lab=qb}
-C {lab_pin.sym} 540 290 0 1 {name=l42 lab=VDD}
-C {lab_pin.sym} 540 320 0 1 {name=l43 lab=VDD}
-C {lab_pin.sym} 540 350 0 1 {name=l44 lab=Q}
-C {lab_pin.sym} 860 -270 0 1 {name=l45 lab=n2}
-C {lab_pin.sym} 860 -210 0 1 {name=l46 lab=VSS}
-C {lab_pin.sym} 860 -130 0 1 {name=l47 lab=qb}
-C {lab_pin.sym} 860 -70 0 1 {name=l48 lab=VSS}
-C {ipin.sym} 40 -420 0 0 {name=p1 lab=D}
-C {ipin.sym} 40 -390 0 0 {name=p2 lab=CLK}
-C {opin.sym} 120 -360 0 0 {name=p3 lab=Q}
-C {iopin.sym} 40 -330 0 0 {name=p4 lab=VDD}
-C {iopin.sym} 40 -300 0 0 {name=p5 lab=VSS}
+T {input stage, transparent while CLK
+is low: 1 um PMOS in a stack of
+two against one 0.5 um NMOS} 20 130 0 0 0.2 0.2 {}
+T {precharge of n2, 1 um} 340 -230 0 0 0.2 0.2 {}
+T {evaluate, 2 um: n2 must fall
+before qb dips with D low} 250 130 0 0 0.2 0.2 {}
+T {output stage, 3/1.5 um, n2 above
+the clocked device so z stays charged
+and the qb glitch halves} 470 130 0 0 0.2 0.2 {}
+T {wire estimate} 410 -30 0 0 0.2 0.2 {}
+T {wire estimate} 610 -30 0 0 0.2 0.2 {}
+T {output inverter, 2/4 um: clock-to-Q
+must not follow the load (dcdl or
+sense amplifier)} 690 -20 0 0 0.2 0.2 {}
+N 20 -150 40 -150 {lab=D}
+N 40 -150 80 -150 {lab=D}
+N 40 -150 40 60 {lab=D}
+N 40 60 80 60 {lab=D}
+N 60 -60 80 -60 {lab=CLK}
+N 120 -120 120 -105 {lab=x}
+N 120 -105 120 -90 {lab=x}
+N 120 -30 120 0 {lab=n1}
+N 120 0 120 30 {lab=n1}
+N 120 0 240 0 {lab=n1}
+N 120 -150 140 -150 {lab=VDD}
+N 120 -60 140 -60 {lab=VDD}
+N 120 60 140 60 {lab=VSS}
+N 240 0 240 -40 {lab=n1}
+N 240 -40 280 -40 {lab=n1}
+N 260 -150 280 -150 {lab=CLK}
+N 260 60 280 60 {lab=CLK}
+N 320 -120 320 -95 {lab=n2}
+N 320 -95 320 -70 {lab=n2}
+N 320 -10 320 10 {lab=y}
+N 320 10 320 30 {lab=y}
+N 320 -95 400 -95 {lab=n2}
+N 400 -95 440 -95 {lab=n2}
+N 440 -95 460 -95 {lab=n2}
+N 320 -150 340 -150 {lab=VDD}
+N 320 -40 340 -40 {lab=VSS}
+N 320 60 340 60 {lab=VSS}
+N 460 -150 460 -95 {lab=n2}
+N 460 -95 460 -40 {lab=n2}
+N 460 -150 480 -150 {lab=n2}
+N 460 -40 480 -40 {lab=n2}
+N 460 60 480 60 {lab=CLK}
+N 520 -120 520 -95 {lab=qb}
+N 520 -95 520 -70 {lab=qb}
+N 520 -10 520 10 {lab=z}
+N 520 10 520 30 {lab=z}
+N 520 -95 600 -95 {lab=qb}
+N 600 -95 640 -95 {lab=qb}
+N 640 -95 680 -95 {lab=qb}
+N 520 -150 540 -150 {lab=VDD}
+N 520 -40 540 -40 {lab=VSS}
+N 520 60 540 60 {lab=VSS}
+N 680 -125 680 -95 {lab=qb}
+N 680 -95 680 -65 {lab=qb}
+N 720 -95 800 -95 {lab=Q}
+N 720 -125 740 -125 {lab=VDD}
+N 720 -65 740 -65 {lab=VSS}
+C {ipin.sym} 20 -150 0 0 {name=p1 lab=D}
+C {ipin.sym} 20 -260 0 0 {name=p2 lab=CLK}
+C {opin.sym} 800 -95 0 0 {name=p3 lab=Q}
+C {iopin.sym} 20 -320 0 1 {name=p4 lab=VDD}
+C {iopin.sym} 20 -290 0 1 {name=p5 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -150 0 0 {name=M1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -60 0 0 {name=M2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 60 0 0 {name=M3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 -180 0 1 {name=l1 lab=VDD}
+C {lab_pin.sym} 140 -150 0 1 {name=l2 lab=VDD}
+C {lab_pin.sym} 140 -60 0 1 {name=l3 lab=VDD}
+C {lab_pin.sym} 120 90 0 1 {name=l4 lab=VSS}
+C {lab_pin.sym} 140 60 0 1 {name=l5 lab=VSS}
+C {lab_pin.sym} 60 -60 0 0 {name=l6 lab=CLK}
+C {lab_pin.sym} 120 -105 0 1 {name=l7 lab=x}
+C {lab_pin.sym} 240 0 0 1 {name=l8 lab=n1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -150 0 0 {name=M4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -40 0 0 {name=M5 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 60 0 0 {name=M6 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 260 -150 0 0 {name=l9 lab=CLK}
+C {lab_pin.sym} 260 60 0 0 {name=l10 lab=CLK}
+C {lab_pin.sym} 320 -180 0 1 {name=l11 lab=VDD}
+C {lab_pin.sym} 340 -150 0 1 {name=l12 lab=VDD}
+C {lab_pin.sym} 340 -40 0 1 {name=l13 lab=VSS}
+C {lab_pin.sym} 340 60 0 1 {name=l14 lab=VSS}
+C {lab_pin.sym} 320 90 0 1 {name=l15 lab=VSS}
+C {lab_pin.sym} 320 10 0 1 {name=l16 lab=y}
+C {capa.sym} 400 -65 0 0 {name=Cw1 m=1 value=0.5f}
+C {lab_pin.sym} 400 -35 0 1 {name=l17 lab=VSS}
+C {lab_pin.sym} 440 -95 0 1 {name=l18 lab=n2}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -150 0 0 {name=M7 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 -40 0 0 {name=M8 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 60 0 0 {name=M9 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 460 60 0 0 {name=l19 lab=CLK}
+C {lab_pin.sym} 520 -180 0 1 {name=l20 lab=VDD}
+C {lab_pin.sym} 540 -150 0 1 {name=l21 lab=VDD}
+C {lab_pin.sym} 540 -40 0 1 {name=l22 lab=VSS}
+C {lab_pin.sym} 540 60 0 1 {name=l23 lab=VSS}
+C {lab_pin.sym} 520 90 0 1 {name=l24 lab=VSS}
+C {lab_pin.sym} 520 10 0 1 {name=l25 lab=z}
+C {capa.sym} 600 -65 0 0 {name=Cw2 m=1 value=0.5f}
+C {lab_pin.sym} 600 -35 0 1 {name=l26 lab=VSS}
+C {lab_pin.sym} 640 -95 0 1 {name=l27 lab=qb}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 -125 0 0 {name=M11 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 -65 0 0 {name=M10 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 720 -155 0 1 {name=l28 lab=VDD}
+C {lab_pin.sym} 740 -125 0 1 {name=l29 lab=VDD}
+C {lab_pin.sym} 720 -35 0 1 {name=l30 lab=VSS}
+C {lab_pin.sym} 740 -65 0 1 {name=l31 lab=VSS}

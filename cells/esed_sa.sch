@@ -4,174 +4,230 @@ K {}
 V {}
 S {}
 E {}
-T {clock buffer, low threshold: CK is a slow starved edge} 290 -260 0 0 0.2 0.2 {}
-T {clock buffer, weak side (reset only)} 290 -120 0 0 0.2 0.2 {}
-T {clock buffer, weak side (reset only)} 290 20 0 0 0.2 0.2 {}
-T {clock buffer, sharp rising cki for the tail} 290 160 0 0 0.2 0.2 {}
-T {reference, weak and long: sets vref near 0.7 V (8 uA)} 290 300 0 0 0.2 0.2 {}
-T {reference, strong side of the self-biased inverter} 290 440 0 0 0.2 0.2 {}
-T {tail} 290 580 0 0 0.2 0.2 {}
-T {input, D side} 630 -260 0 0 0.2 0.2 {}
-T {input, reference side; always conducts, so the latch always resolves} 630 -120 0 0 0.2 0.2 {}
-T {latch} 630 20 0 0 0.2 0.2 {}
-T {latch} 630 160 0 0 0.2 0.2 {}
-T {latch} 630 300 0 0 0.2 0.2 {}
-T {latch} 630 440 0 0 0.2 0.2 {}
-T {reset} 630 580 0 0 0.2 0.2 {}
-T {reset} 970 -260 0 0 0.2 0.2 {}
-T {reset of the inner node} 970 -120 0 0 0.2 0.2 {}
-T {reset of the inner node} 970 20 0 0 0.2 0.2 {}
-T {set: outa low (D high) gives DEC high} 970 160 0 0 0.2 0.2 {}
-T {nand latch} 970 300 0 0 0.2 0.2 {}
-T {nand latch} 970 440 0 0 0.2 0.2 {}
-T {nand latch} 970 580 0 0 0.2 0.2 {}
-T {reset side; same load on outa and outb} 1310 -260 0 0 0.2 0.2 {}
-T {nand latch} 1310 -120 0 0 0.2 0.2 {}
-T {nand latch} 1310 20 0 0 0.2 0.2 {}
-T {nand latch} 1310 160 0 0 0.2 0.2 {}
-T {about 100 fF, holds vref against the kick of each decision} 1650 -260 0 0 0.2 0.2 {}
-T {wire estimate, latch node to nand} 1650 -120 0 0 0.2 0.2 {}
-T {wire estimate, matches Cw1} 1650 20 0 0 0.2 0.2 {}
-T {wire estimate, tail and reset gates} 1650 160 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 180 -240 0 0 {name=MB1 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 180 -100 0 0 {name=MB2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 180 40 0 0 {name=MB3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 180 180 0 0 {name=MB4 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 180 320 0 0 {name=MR1 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 180 460 0 0 {name=MR2 l=0.3u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 180 600 0 0 {name=M1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 -240 0 0 {name=M2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 -100 0 0 {name=M3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 40 0 0 {name=M4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 180 0 0 {name=M5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 320 0 0 {name=M6 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 460 0 0 {name=M7 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 600 0 0 {name=M8 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 860 -240 0 0 {name=M9 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 860 -100 0 0 {name=M10 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 860 40 0 0 {name=M11 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 860 180 0 0 {name=M12 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 860 320 0 0 {name=M13 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 860 460 0 0 {name=M14 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 860 600 0 0 {name=M15 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -240 0 0 {name=M16 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -100 0 0 {name=M17 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 40 0 0 {name=M18 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 180 0 0 {name=M19 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 1540 -240 0 0 {name=C1 model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
-C {capa.sym} 1540 -100 0 0 {name=Cw1 m=1 value=1f}
-C {capa.sym} 1540 40 0 0 {name=Cw2 m=1 value=1f}
-C {capa.sym} 1540 180 0 0 {name=Cw3 m=1 value=1f}
-C {lab_pin.sym} 160 -240 0 0 {name=l1 lab=CK}
-C {lab_pin.sym} 200 -270 0 1 {name=l2 lab=ckb}
-C {lab_pin.sym} 200 -240 0 1 {name=l3 lab=VSS}
-C {lab_pin.sym} 200 -210 0 1 {name=l4 lab=VSS}
-C {lab_pin.sym} 160 -100 0 0 {name=l5 lab=CK}
-C {lab_pin.sym} 200 -130 0 1 {name=l6 lab=VDD}
-C {lab_pin.sym} 200 -100 0 1 {name=l7 lab=VDD}
-C {lab_pin.sym} 200 -70 0 1 {name=l8 lab=ckb}
-C {lab_pin.sym} 160 40 0 0 {name=l9 lab=ckb}
-C {lab_pin.sym} 200 10 0 1 {name=l10 lab=cki}
-C {lab_pin.sym} 200 40 0 1 {name=l11 lab=VSS}
-C {lab_pin.sym} 200 70 0 1 {name=l12 lab=VSS}
-C {lab_pin.sym} 160 180 0 0 {name=l13 lab=ckb}
-C {lab_pin.sym} 200 150 0 1 {name=l14 lab=VDD}
-C {lab_pin.sym} 200 180 0 1 {name=l15 lab=VDD}
-C {lab_pin.sym} 200 210 0 1 {name=l16 lab=cki}
-C {lab_pin.sym} 160 320 0 0 {name=l17 lab=vref}
-C {lab_pin.sym} 200 290 0 1 {name=l18 lab=vref}
-C {lab_pin.sym} 200 320 0 1 {name=l19 lab=VSS}
-C {lab_pin.sym} 200 350 0 1 {name=l20 lab=VSS}
-C {lab_pin.sym} 160 460 0 0 {name=l21 lab=vref}
-C {lab_pin.sym} 200 430 0 1 {name=l22 lab=VDD}
-C {lab_pin.sym} 200 460 0 1 {name=l23 lab=VDD}
-C {lab_pin.sym} 200 490 0 1 {name=l24 lab=vref}
-C {lab_pin.sym} 160 600 0 0 {name=l25 lab=cki}
-C {lab_pin.sym} 200 570 0 1 {name=l26 lab=t}
-C {lab_pin.sym} 200 600 0 1 {name=l27 lab=VSS}
-C {lab_pin.sym} 200 630 0 1 {name=l28 lab=VSS}
-C {lab_pin.sym} 500 -240 0 0 {name=l29 lab=D}
-C {lab_pin.sym} 540 -270 0 1 {name=l30 lab=p}
-C {lab_pin.sym} 540 -240 0 1 {name=l31 lab=VSS}
-C {lab_pin.sym} 540 -210 0 1 {name=l32 lab=t}
-C {lab_pin.sym} 500 -100 0 0 {name=l33 lab=vref}
-C {lab_pin.sym} 540 -130 0 1 {name=l34 lab=n}
-C {lab_pin.sym} 540 -100 0 1 {name=l35 lab=VSS}
-C {lab_pin.sym} 540 -70 0 1 {name=l36 lab=t}
-C {lab_pin.sym} 500 40 0 0 {name=l37 lab=outb}
-C {lab_pin.sym} 540 10 0 1 {name=l38 lab=outa}
-C {lab_pin.sym} 540 40 0 1 {name=l39 lab=VSS}
-C {lab_pin.sym} 540 70 0 1 {name=l40 lab=p}
-C {lab_pin.sym} 500 180 0 0 {name=l41 lab=outa}
-C {lab_pin.sym} 540 150 0 1 {name=l42 lab=outb}
-C {lab_pin.sym} 540 180 0 1 {name=l43 lab=VSS}
-C {lab_pin.sym} 540 210 0 1 {name=l44 lab=n}
-C {lab_pin.sym} 500 320 0 0 {name=l45 lab=outb}
-C {lab_pin.sym} 540 290 0 1 {name=l46 lab=VDD}
-C {lab_pin.sym} 540 320 0 1 {name=l47 lab=VDD}
-C {lab_pin.sym} 540 350 0 1 {name=l48 lab=outa}
-C {lab_pin.sym} 500 460 0 0 {name=l49 lab=outa}
-C {lab_pin.sym} 540 430 0 1 {name=l50 lab=VDD}
-C {lab_pin.sym} 540 460 0 1 {name=l51 lab=VDD}
-C {lab_pin.sym} 540 490 0 1 {name=l52 lab=outb}
-C {lab_pin.sym} 500 600 0 0 {name=l53 lab=cki}
-C {lab_pin.sym} 540 570 0 1 {name=l54 lab=VDD}
-C {lab_pin.sym} 540 600 0 1 {name=l55 lab=VDD}
-C {lab_pin.sym} 540 630 0 1 {name=l56 lab=outa}
-C {lab_pin.sym} 840 -240 0 0 {name=l57 lab=cki}
-C {lab_pin.sym} 880 -270 0 1 {name=l58 lab=VDD}
-C {lab_pin.sym} 880 -240 0 1 {name=l59 lab=VDD}
-C {lab_pin.sym} 880 -210 0 1 {name=l60 lab=outb}
-C {lab_pin.sym} 840 -100 0 0 {name=l61 lab=cki}
-C {lab_pin.sym} 880 -130 0 1 {name=l62 lab=VDD}
-C {lab_pin.sym} 880 -100 0 1 {name=l63 lab=VDD}
-C {lab_pin.sym} 880 -70 0 1 {name=l64 lab=p}
-C {lab_pin.sym} 840 40 0 0 {name=l65 lab=cki}
-C {lab_pin.sym} 880 10 0 1 {name=l66 lab=VDD}
-C {lab_pin.sym} 880 40 0 1 {name=l67 lab=VDD}
-C {lab_pin.sym} 880 70 0 1 {name=l68 lab=n}
-C {lab_pin.sym} 840 180 0 0 {name=l69 lab=outa}
-C {lab_pin.sym} 880 150 0 1 {name=l70 lab=VDD}
-C {lab_pin.sym} 880 180 0 1 {name=l71 lab=VDD}
-C {lab_pin.sym} 880 210 0 1 {name=l72 lab=DEC}
-C {lab_pin.sym} 840 320 0 0 {name=l73 lab=decb}
-C {lab_pin.sym} 880 290 0 1 {name=l74 lab=VDD}
-C {lab_pin.sym} 880 320 0 1 {name=l75 lab=VDD}
-C {lab_pin.sym} 880 350 0 1 {name=l76 lab=DEC}
-C {lab_pin.sym} 840 460 0 0 {name=l77 lab=outa}
-C {lab_pin.sym} 880 430 0 1 {name=l78 lab=DEC}
-C {lab_pin.sym} 880 460 0 1 {name=l79 lab=VSS}
-C {lab_pin.sym} 880 490 0 1 {name=l80 lab=s1}
-C {lab_pin.sym} 840 600 0 0 {name=l81 lab=decb}
-C {lab_pin.sym} 880 570 0 1 {name=l82 lab=s1}
-C {lab_pin.sym} 880 600 0 1 {name=l83 lab=VSS}
-C {lab_pin.sym} 880 630 0 1 {name=l84 lab=VSS}
-C {lab_pin.sym} 1180 -240 0 0 {name=l85 lab=outb}
-C {lab_pin.sym} 1220 -270 0 1 {name=l86 lab=VDD}
-C {lab_pin.sym} 1220 -240 0 1 {name=l87 lab=VDD}
-C {lab_pin.sym} 1220 -210 0 1 {name=l88 lab=decb}
-C {lab_pin.sym} 1180 -100 0 0 {name=l89 lab=DEC}
-C {lab_pin.sym} 1220 -130 0 1 {name=l90 lab=VDD}
-C {lab_pin.sym} 1220 -100 0 1 {name=l91 lab=VDD}
-C {lab_pin.sym} 1220 -70 0 1 {name=l92 lab=decb}
-C {lab_pin.sym} 1180 40 0 0 {name=l93 lab=outb}
-C {lab_pin.sym} 1220 10 0 1 {name=l94 lab=decb}
-C {lab_pin.sym} 1220 40 0 1 {name=l95 lab=VSS}
-C {lab_pin.sym} 1220 70 0 1 {name=l96 lab=s2}
-C {lab_pin.sym} 1180 180 0 0 {name=l97 lab=DEC}
-C {lab_pin.sym} 1220 150 0 1 {name=l98 lab=s2}
-C {lab_pin.sym} 1220 180 0 1 {name=l99 lab=VSS}
-C {lab_pin.sym} 1220 210 0 1 {name=l100 lab=VSS}
-C {lab_pin.sym} 1540 -270 0 1 {name=l101 lab=vref}
-C {lab_pin.sym} 1540 -210 0 1 {name=l102 lab=VSS}
-C {lab_pin.sym} 1540 -130 0 1 {name=l103 lab=outa}
-C {lab_pin.sym} 1540 -70 0 1 {name=l104 lab=VSS}
-C {lab_pin.sym} 1540 10 0 1 {name=l105 lab=outb}
-C {lab_pin.sym} 1540 70 0 1 {name=l106 lab=VSS}
-C {lab_pin.sym} 1540 150 0 1 {name=l107 lab=cki}
-C {lab_pin.sym} 1540 210 0 1 {name=l108 lab=VSS}
-C {ipin.sym} 40 -420 0 0 {name=p1 lab=CK}
-C {ipin.sym} 40 -390 0 0 {name=p2 lab=D}
-C {opin.sym} 120 -360 0 0 {name=p3 lab=DEC}
-C {iopin.sym} 40 -330 0 0 {name=p4 lab=VDD}
-C {iopin.sym} 40 -300 0 0 {name=p5 lab=VSS}
+T {clock buffer, 1.5/0.5 um: low threshold,
+because CK is a slow starved edge} 20 100 0 0 0.2 0.2 {}
+T {0.5/3 um: sharp rising
+cki for the tail} 200 100 0 0 0.2 0.2 {}
+T {wire estimate, tail
+and reset gates} 330 60 0 0 0.2 0.2 {}
+T {reference, PMOS 4/0.3 um against
+NMOS 0.5/2 um: vref near 0.7 V at 8 uA} 20 400 0 0 0.2 0.2 {}
+T {about 100 fF, holds vref
+against the kick of each decision} 220 370 0 0 0.2 0.2 {}
+T {reset, 0.5 um} 330 -120 0 0 0.2 0.2 {}
+T {latch, 1 um on both sides} 560 -120 0 0 0.2 0.2 {}
+T {inputs, 1 um: the reference side always
+conducts, so the latch always resolves} 540 180 0 0 0.2 0.2 {}
+T {tail, 2 um: two inputs' worth} 640 330 0 0 0.2 0.2 {}
+T {wire estimate, latch node to the NAND latch,
+the same on outa and outb} 860 280 0 0 0.2 0.2 {}
+T {NAND latch, 0.5 um: outa low (E2 first) sets DEC} 960 -120 0 0 0.2 0.2 {}
+N 20 0 80 0 {lab=CK}
+N 80 -60 80 0 {lab=CK}
+N 80 0 80 60 {lab=CK}
+N 120 -30 120 0 {lab=ckb}
+N 120 0 120 30 {lab=ckb}
+N 120 0 200 0 {lab=ckb}
+N 200 0 220 0 {lab=ckb}
+N 220 -60 220 0 {lab=ckb}
+N 220 0 220 60 {lab=ckb}
+N 260 -30 260 0 {lab=cki}
+N 260 0 260 30 {lab=cki}
+N 260 0 320 0 {lab=cki}
+N 120 -60 140 -60 {lab=VDD}
+N 120 60 140 60 {lab=VSS}
+N 260 -60 280 -60 {lab=VDD}
+N 260 60 280 60 {lab=VSS}
+N 80 250 80 300 {lab=vref}
+N 80 300 80 350 {lab=vref}
+N 80 300 120 300 {lab=vref}
+N 120 280 120 300 {lab=vref}
+N 120 300 120 320 {lab=vref}
+N 120 300 200 300 {lab=vref}
+N 200 300 260 300 {lab=vref}
+N 120 250 140 250 {lab=VDD}
+N 120 350 140 350 {lab=VSS}
+N 360 -20 380 -20 {lab=cki}
+N 360 120 380 120 {lab=cki}
+N 420 10 520 10 {lab=outa}
+N 420 150 520 150 {lab=p}
+N 420 -20 440 -20 {lab=VDD}
+N 420 120 440 120 {lab=VDD}
+N 460 -20 480 -20 {lab=outb}
+N 460 100 480 100 {lab=outb}
+N 520 10 520 40 {lab=outa}
+N 520 40 520 70 {lab=outa}
+N 520 130 520 150 {lab=p}
+N 520 150 520 170 {lab=p}
+N 520 230 520 250 {lab=t}
+N 520 250 620 250 {lab=t}
+N 620 250 760 250 {lab=t}
+N 620 250 620 270 {lab=t}
+N 760 230 760 250 {lab=t}
+N 340 200 480 200 {lab=D}
+N 520 -20 540 -20 {lab=VDD}
+N 520 100 540 100 {lab=VSS}
+N 520 200 540 200 {lab=VSS}
+N 560 300 580 300 {lab=cki}
+N 620 300 640 300 {lab=VSS}
+N 700 -20 720 -20 {lab=outa}
+N 700 100 720 100 {lab=outa}
+N 700 200 720 200 {lab=vref}
+N 760 10 760 40 {lab=outb}
+N 760 40 760 70 {lab=outb}
+N 760 130 760 150 {lab=n}
+N 760 150 760 170 {lab=n}
+N 760 10 860 10 {lab=outb}
+N 760 150 860 150 {lab=n}
+N 760 -20 780 -20 {lab=VDD}
+N 760 100 780 100 {lab=VSS}
+N 760 200 780 200 {lab=VSS}
+N 820 -20 840 -20 {lab=cki}
+N 820 120 840 120 {lab=cki}
+N 860 -20 880 -20 {lab=VDD}
+N 860 120 880 120 {lab=VDD}
+N 900 40 960 40 {lab=outa}
+N 960 -20 960 40 {lab=outa}
+N 960 40 960 100 {lab=outa}
+N 960 -20 980 -20 {lab=outa}
+N 960 100 980 100 {lab=outa}
+N 1020 10 1020 40 {lab=DEC}
+N 1020 40 1020 70 {lab=DEC}
+N 1020 40 1120 40 {lab=DEC}
+N 1120 10 1120 40 {lab=DEC}
+N 1120 40 1150 40 {lab=DEC}
+N 1020 130 1020 150 {lab=s1}
+N 1020 150 1020 170 {lab=s1}
+N 960 200 980 200 {lab=decb}
+N 1060 -20 1080 -20 {lab=decb}
+N 1020 -20 1040 -20 {lab=VDD}
+N 1120 -20 1140 -20 {lab=VDD}
+N 1020 100 1040 100 {lab=VSS}
+N 1020 200 1040 200 {lab=VSS}
+N 1190 40 1210 40 {lab=outb}
+N 1210 -20 1210 40 {lab=outb}
+N 1210 40 1210 100 {lab=outb}
+N 1210 -20 1230 -20 {lab=outb}
+N 1210 100 1230 100 {lab=outb}
+N 1270 10 1270 40 {lab=decb}
+N 1270 40 1270 70 {lab=decb}
+N 1270 40 1370 40 {lab=decb}
+N 1370 10 1370 40 {lab=decb}
+N 1370 40 1420 40 {lab=decb}
+N 1270 130 1270 150 {lab=s2}
+N 1270 150 1270 170 {lab=s2}
+N 1210 200 1230 200 {lab=DEC}
+N 1310 -20 1330 -20 {lab=DEC}
+N 1270 -20 1290 -20 {lab=VDD}
+N 1370 -20 1390 -20 {lab=VDD}
+N 1270 100 1290 100 {lab=VSS}
+N 1270 200 1290 200 {lab=VSS}
+C {ipin.sym} 20 0 0 0 {name=p1 lab=CK}
+C {ipin.sym} 340 200 0 0 {name=p2 lab=D}
+C {opin.sym} 1150 40 0 0 {name=p3 lab=DEC}
+C {iopin.sym} 20 -220 0 1 {name=p4 lab=VDD}
+C {iopin.sym} 20 -190 0 1 {name=p5 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -60 0 0 {name=MB2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 60 0 0 {name=MB1 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 240 -60 0 0 {name=MB4 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 240 60 0 0 {name=MB3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 -90 0 1 {name=l1 lab=VDD}
+C {lab_pin.sym} 140 -60 0 1 {name=l2 lab=VDD}
+C {lab_pin.sym} 120 90 0 1 {name=l3 lab=VSS}
+C {lab_pin.sym} 140 60 0 1 {name=l4 lab=VSS}
+C {lab_pin.sym} 200 0 0 1 {name=l5 lab=ckb}
+C {lab_pin.sym} 260 -90 0 1 {name=l6 lab=VDD}
+C {lab_pin.sym} 280 -60 0 1 {name=l7 lab=VDD}
+C {lab_pin.sym} 260 90 0 1 {name=l8 lab=VSS}
+C {lab_pin.sym} 280 60 0 1 {name=l9 lab=VSS}
+C {capa.sym} 320 30 0 0 {name=Cw3 m=1 value=1f}
+C {lab_pin.sym} 320 60 0 1 {name=l10 lab=VSS}
+C {lab_pin.sym} 320 0 0 1 {name=l11 lab=cki}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 250 0 0 {name=MR2 l=0.3u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 350 0 0 {name=MR1 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 220 0 1 {name=l12 lab=VDD}
+C {lab_pin.sym} 140 250 0 1 {name=l13 lab=VDD}
+C {lab_pin.sym} 120 380 0 1 {name=l14 lab=VSS}
+C {lab_pin.sym} 140 350 0 1 {name=l15 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 200 330 0 0 {name=C1 model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
+C {lab_pin.sym} 200 360 0 1 {name=l16 lab=VSS}
+C {lab_pin.sym} 260 300 0 1 {name=l17 lab=vref}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -20 0 0 {name=M8 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 120 0 0 {name=M10 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 360 -20 0 0 {name=l18 lab=cki}
+C {lab_pin.sym} 360 120 0 0 {name=l19 lab=cki}
+C {lab_pin.sym} 420 -50 0 1 {name=l20 lab=VDD}
+C {lab_pin.sym} 420 90 0 1 {name=l21 lab=VDD}
+C {lab_pin.sym} 440 -20 0 1 {name=l22 lab=VDD}
+C {lab_pin.sym} 440 120 0 1 {name=l23 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -20 0 0 {name=M6 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 100 0 0 {name=M4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 200 0 0 {name=M2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 460 -20 0 0 {name=l24 lab=outb}
+C {lab_pin.sym} 460 100 0 0 {name=l25 lab=outb}
+C {lab_pin.sym} 520 -50 0 1 {name=l26 lab=VDD}
+C {lab_pin.sym} 540 -20 0 1 {name=l27 lab=VDD}
+C {lab_pin.sym} 540 100 0 1 {name=l28 lab=VSS}
+C {lab_pin.sym} 540 200 0 1 {name=l29 lab=VSS}
+C {lab_pin.sym} 520 40 0 1 {name=l30 lab=outa}
+C {lab_pin.sym} 520 150 0 1 {name=l31 lab=p}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 300 0 0 {name=M1 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 560 300 0 0 {name=l32 lab=cki}
+C {lab_pin.sym} 620 330 0 1 {name=l33 lab=VSS}
+C {lab_pin.sym} 640 300 0 1 {name=l34 lab=VSS}
+C {lab_pin.sym} 620 250 0 1 {name=l35 lab=t}
+C {sg13g2_pr/sg13_lv_pmos.sym} 740 -20 0 0 {name=M7 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 740 100 0 0 {name=M5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 740 200 0 0 {name=M3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 700 -20 0 0 {name=l36 lab=outa}
+C {lab_pin.sym} 700 100 0 0 {name=l37 lab=outa}
+C {lab_pin.sym} 700 200 0 0 {name=l38 lab=vref}
+C {lab_pin.sym} 760 -50 0 1 {name=l39 lab=VDD}
+C {lab_pin.sym} 780 -20 0 1 {name=l40 lab=VDD}
+C {lab_pin.sym} 780 100 0 1 {name=l41 lab=VSS}
+C {lab_pin.sym} 780 200 0 1 {name=l42 lab=VSS}
+C {lab_pin.sym} 760 40 0 1 {name=l43 lab=outb}
+C {lab_pin.sym} 760 150 0 1 {name=l44 lab=n}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 -20 0 0 {name=M9 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 120 0 0 {name=M11 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 -20 0 0 {name=l45 lab=cki}
+C {lab_pin.sym} 820 120 0 0 {name=l46 lab=cki}
+C {lab_pin.sym} 860 -50 0 1 {name=l47 lab=VDD}
+C {lab_pin.sym} 860 90 0 1 {name=l48 lab=VDD}
+C {lab_pin.sym} 880 -20 0 1 {name=l49 lab=VDD}
+C {lab_pin.sym} 880 120 0 1 {name=l50 lab=VDD}
+C {lab_pin.sym} 900 40 0 0 {name=l51 lab=outa}
+C {capa.sym} 900 70 0 0 {name=Cw1 m=1 value=1f}
+C {lab_pin.sym} 900 100 0 1 {name=l52 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -20 0 0 {name=M12 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -20 0 0 {name=M13 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 100 0 0 {name=M14 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 200 0 0 {name=M15 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 -50 0 1 {name=l53 lab=VDD}
+C {lab_pin.sym} 1120 -50 0 1 {name=l54 lab=VDD}
+C {lab_pin.sym} 1040 -20 0 1 {name=l55 lab=VDD}
+C {lab_pin.sym} 1140 -20 0 1 {name=l56 lab=VDD}
+C {lab_pin.sym} 1040 100 0 1 {name=l57 lab=VSS}
+C {lab_pin.sym} 1040 200 0 1 {name=l58 lab=VSS}
+C {lab_pin.sym} 1020 230 0 1 {name=l59 lab=VSS}
+C {lab_pin.sym} 1060 -20 0 0 {name=l60 lab=decb}
+C {lab_pin.sym} 960 200 0 0 {name=l61 lab=decb}
+C {lab_pin.sym} 1020 150 0 1 {name=l62 lab=s1}
+C {lab_pin.sym} 1190 40 0 0 {name=l63 lab=outb}
+C {capa.sym} 1190 70 0 0 {name=Cw2 m=1 value=1f}
+C {lab_pin.sym} 1190 100 0 1 {name=l64 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1250 -20 0 0 {name=M16 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1350 -20 0 0 {name=M17 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1250 100 0 0 {name=M18 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1250 200 0 0 {name=M19 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1270 -50 0 1 {name=l65 lab=VDD}
+C {lab_pin.sym} 1370 -50 0 1 {name=l66 lab=VDD}
+C {lab_pin.sym} 1290 -20 0 1 {name=l67 lab=VDD}
+C {lab_pin.sym} 1390 -20 0 1 {name=l68 lab=VDD}
+C {lab_pin.sym} 1290 100 0 1 {name=l69 lab=VSS}
+C {lab_pin.sym} 1290 200 0 1 {name=l70 lab=VSS}
+C {lab_pin.sym} 1270 230 0 1 {name=l71 lab=VSS}
+C {lab_pin.sym} 1310 -20 0 0 {name=l72 lab=DEC}
+C {lab_pin.sym} 1210 200 0 0 {name=l73 lab=DEC}
+C {lab_pin.sym} 1270 150 0 1 {name=l74 lab=s2}
+C {lab_pin.sym} 1420 40 0 1 {name=l75 lab=decb}

@@ -4,112 +4,160 @@ K {}
 V {}
 S {}
 E {}
-T {mode inverter, static} 290 -260 0 0 0.2 0.2 {}
-T {mode inverter, static} 290 -120 0 0 0.2 0.2 {}
-T {mode buffer, full levels for the gates} 290 20 0 0 0.2 0.2 {}
-T {mode buffer} 290 160 0 0 0.2 0.2 {}
-T {input, about 5 fF on the ring node} 290 300 0 0 0.2 0.2 {}
-T {input, Wp/Wn 2 for a mid-supply threshold} 290 440 0 0 0.2 0.2 {}
-T {inverting branch} 630 -260 0 0 0.2 0.2 {}
-T {inverting branch} 630 -120 0 0 0.2 0.2 {}
-T {always-on pass gate, matches the M3/M4 delay} 630 20 0 0 0.2 0.2 {}
-T {always-on pass gate} 630 160 0 0 0.2 0.2 {}
-T {select a when EN_DIST high} 630 300 0 0 0.2 0.2 {}
-T {select a} 630 440 0 0 0.2 0.2 {}
-T {select b when EN_DIST low} 970 -260 0 0 0.2 0.2 {}
-T {select b} 970 -120 0 0 0.2 0.2 {}
-T {output, drives two flop clocks (about 15 fF)} 970 20 0 0 0.2 0.2 {}
-T {output; strong, so flop state barely moves the CLKX edge} 970 160 0 0 0.2 0.2 {}
-T {wire estimate, n1 to both branches} 1310 -260 0 0 0.2 0.2 {}
-T {wire estimate, mux node} 1310 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 180 -240 0 0 {name=ME1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 180 -100 0 0 {name=ME2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 180 40 0 0 {name=ME3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 180 180 0 0 {name=ME4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 180 320 0 0 {name=M1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 180 460 0 0 {name=M2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 -240 0 0 {name=M3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 -100 0 0 {name=M4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 40 0 0 {name=M5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 180 0 0 {name=M6 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 320 0 0 {name=M7 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 460 0 0 {name=M8 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 860 -240 0 0 {name=M9 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 860 -100 0 0 {name=M10 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 860 40 0 0 {name=M11 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 860 180 0 0 {name=M12 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {capa.sym} 1200 -240 0 0 {name=Cw1 m=1 value=1f}
-C {capa.sym} 1200 -100 0 0 {name=Cw2 m=1 value=1f}
-C {lab_pin.sym} 160 -240 0 0 {name=l1 lab=EN_DIST}
-C {lab_pin.sym} 200 -270 0 1 {name=l2 lab=enb}
-C {lab_pin.sym} 200 -240 0 1 {name=l3 lab=VSS}
-C {lab_pin.sym} 200 -210 0 1 {name=l4 lab=VSS}
-C {lab_pin.sym} 160 -100 0 0 {name=l5 lab=EN_DIST}
-C {lab_pin.sym} 200 -130 0 1 {name=l6 lab=VDD}
-C {lab_pin.sym} 200 -100 0 1 {name=l7 lab=VDD}
-C {lab_pin.sym} 200 -70 0 1 {name=l8 lab=enb}
-C {lab_pin.sym} 160 40 0 0 {name=l9 lab=enb}
-C {lab_pin.sym} 200 10 0 1 {name=l10 lab=en}
-C {lab_pin.sym} 200 40 0 1 {name=l11 lab=VSS}
-C {lab_pin.sym} 200 70 0 1 {name=l12 lab=VSS}
-C {lab_pin.sym} 160 180 0 0 {name=l13 lab=enb}
-C {lab_pin.sym} 200 150 0 1 {name=l14 lab=VDD}
-C {lab_pin.sym} 200 180 0 1 {name=l15 lab=VDD}
-C {lab_pin.sym} 200 210 0 1 {name=l16 lab=en}
-C {lab_pin.sym} 160 320 0 0 {name=l17 lab=CLK}
-C {lab_pin.sym} 200 290 0 1 {name=l18 lab=n1}
-C {lab_pin.sym} 200 320 0 1 {name=l19 lab=VSS}
-C {lab_pin.sym} 200 350 0 1 {name=l20 lab=VSS}
-C {lab_pin.sym} 160 460 0 0 {name=l21 lab=CLK}
-C {lab_pin.sym} 200 430 0 1 {name=l22 lab=VDD}
-C {lab_pin.sym} 200 460 0 1 {name=l23 lab=VDD}
-C {lab_pin.sym} 200 490 0 1 {name=l24 lab=n1}
-C {lab_pin.sym} 500 -240 0 0 {name=l25 lab=n1}
-C {lab_pin.sym} 540 -270 0 1 {name=l26 lab=a}
-C {lab_pin.sym} 540 -240 0 1 {name=l27 lab=VSS}
-C {lab_pin.sym} 540 -210 0 1 {name=l28 lab=VSS}
-C {lab_pin.sym} 500 -100 0 0 {name=l29 lab=n1}
-C {lab_pin.sym} 540 -130 0 1 {name=l30 lab=VDD}
-C {lab_pin.sym} 540 -100 0 1 {name=l31 lab=VDD}
-C {lab_pin.sym} 540 -70 0 1 {name=l32 lab=a}
-C {lab_pin.sym} 500 40 0 0 {name=l33 lab=VDD}
-C {lab_pin.sym} 540 10 0 1 {name=l34 lab=b}
-C {lab_pin.sym} 540 40 0 1 {name=l35 lab=VSS}
-C {lab_pin.sym} 540 70 0 1 {name=l36 lab=n1}
-C {lab_pin.sym} 500 180 0 0 {name=l37 lab=VSS}
-C {lab_pin.sym} 540 150 0 1 {name=l38 lab=n1}
-C {lab_pin.sym} 540 180 0 1 {name=l39 lab=VDD}
-C {lab_pin.sym} 540 210 0 1 {name=l40 lab=b}
-C {lab_pin.sym} 500 320 0 0 {name=l41 lab=en}
-C {lab_pin.sym} 540 290 0 1 {name=l42 lab=m}
-C {lab_pin.sym} 540 320 0 1 {name=l43 lab=VSS}
-C {lab_pin.sym} 540 350 0 1 {name=l44 lab=a}
-C {lab_pin.sym} 500 460 0 0 {name=l45 lab=enb}
-C {lab_pin.sym} 540 430 0 1 {name=l46 lab=a}
-C {lab_pin.sym} 540 460 0 1 {name=l47 lab=VDD}
-C {lab_pin.sym} 540 490 0 1 {name=l48 lab=m}
-C {lab_pin.sym} 840 -240 0 0 {name=l49 lab=enb}
-C {lab_pin.sym} 880 -270 0 1 {name=l50 lab=m}
-C {lab_pin.sym} 880 -240 0 1 {name=l51 lab=VSS}
-C {lab_pin.sym} 880 -210 0 1 {name=l52 lab=b}
-C {lab_pin.sym} 840 -100 0 0 {name=l53 lab=en}
-C {lab_pin.sym} 880 -130 0 1 {name=l54 lab=b}
-C {lab_pin.sym} 880 -100 0 1 {name=l55 lab=VDD}
-C {lab_pin.sym} 880 -70 0 1 {name=l56 lab=m}
-C {lab_pin.sym} 840 40 0 0 {name=l57 lab=m}
-C {lab_pin.sym} 880 10 0 1 {name=l58 lab=CLKX}
-C {lab_pin.sym} 880 40 0 1 {name=l59 lab=VSS}
-C {lab_pin.sym} 880 70 0 1 {name=l60 lab=VSS}
-C {lab_pin.sym} 840 180 0 0 {name=l61 lab=m}
-C {lab_pin.sym} 880 150 0 1 {name=l62 lab=VDD}
-C {lab_pin.sym} 880 180 0 1 {name=l63 lab=VDD}
-C {lab_pin.sym} 880 210 0 1 {name=l64 lab=CLKX}
-C {lab_pin.sym} 1200 -270 0 1 {name=l65 lab=n1}
-C {lab_pin.sym} 1200 -210 0 1 {name=l66 lab=VSS}
-C {lab_pin.sym} 1200 -130 0 1 {name=l67 lab=m}
-C {lab_pin.sym} 1200 -70 0 1 {name=l68 lab=VSS}
-C {ipin.sym} 40 -420 0 0 {name=p1 lab=CLK}
-C {ipin.sym} 40 -390 0 0 {name=p2 lab=EN_DIST}
-C {opin.sym} 120 -360 0 0 {name=p3 lab=CLKX}
-C {iopin.sym} 40 -330 0 0 {name=p4 lab=VDD}
-C {iopin.sym} 40 -300 0 0 {name=p5 lab=VSS}
+T {input, 1/2 um: about 5 fF on CLK_OUT, strong
+enough that CLKX rises before WIN falls
+in the distortion mode} 20 100 0 0 0.2 0.2 {}
+T {inverting branch, 1/2 um} 340 -290 0 0 0.2 0.2 {}
+T {always-on pass gate, 1/2 um:
+same widths as M3 and M4, so a
+and b reach the mux together} 340 260 0 0 0.2 0.2 {}
+T {mux, 1/2 um in both branches:
+either edge sees the same gate} 430 -330 0 0 0.2 0.2 {}
+T {wire estimate} 650 70 0 0 0.2 0.2 {}
+T {wire estimate} 170 70 0 0 0.2 0.2 {}
+T {output, 2/4 um: strong, so the
+flops' state barely moves the CLKX edge} 720 100 0 0 0.2 0.2 {}
+T {mode inverters, 0.5/1 um: static,
+they settle between windows} 160 530 0 0 0.2 0.2 {}
+N 20 0 80 0 {lab=CLK}
+N 80 -60 80 0 {lab=CLK}
+N 80 0 80 60 {lab=CLK}
+N 120 -30 120 0 {lab=n1}
+N 120 0 120 30 {lab=n1}
+N 120 0 200 0 {lab=n1}
+N 200 0 240 0 {lab=n1}
+N 120 -60 140 -60 {lab=VDD}
+N 120 60 140 60 {lab=VSS}
+N 240 0 240 -160 {lab=n1}
+N 240 0 240 160 {lab=n1}
+N 240 -160 280 -160 {lab=n1}
+N 280 -210 280 -160 {lab=n1}
+N 280 -160 280 -110 {lab=n1}
+N 320 -180 320 -160 {lab=a}
+N 320 -160 320 -140 {lab=a}
+N 320 -160 440 -160 {lab=a}
+N 320 -210 340 -210 {lab=VDD}
+N 320 -110 340 -110 {lab=VSS}
+N 240 160 320 160 {lab=n1}
+N 320 140 320 160 {lab=n1}
+N 320 160 320 180 {lab=n1}
+N 320 80 380 80 {lab=b}
+N 320 240 380 240 {lab=b}
+N 380 80 380 160 {lab=b}
+N 380 160 380 240 {lab=b}
+N 380 160 440 160 {lab=b}
+N 260 110 280 110 {lab=VDD}
+N 260 210 280 210 {lab=VSS}
+N 320 110 340 110 {lab=VSS}
+N 320 210 340 210 {lab=VDD}
+N 440 -160 520 -160 {lab=a}
+N 520 -170 520 -160 {lab=a}
+N 520 -160 520 -150 {lab=a}
+N 520 -230 600 -230 {lab=m}
+N 520 -90 600 -90 {lab=m}
+N 600 -230 600 -90 {lab=m}
+N 600 -90 600 0 {lab=m}
+N 600 0 600 90 {lab=m}
+N 600 90 600 230 {lab=m}
+N 440 160 520 160 {lab=b}
+N 520 150 520 160 {lab=b}
+N 520 160 520 170 {lab=b}
+N 520 90 600 90 {lab=m}
+N 520 230 600 230 {lab=m}
+N 460 -200 480 -200 {lab=en}
+N 460 -120 480 -120 {lab=enb}
+N 460 120 480 120 {lab=enb}
+N 460 200 480 200 {lab=en}
+N 520 -200 540 -200 {lab=VSS}
+N 520 -120 540 -120 {lab=VDD}
+N 520 120 540 120 {lab=VSS}
+N 520 200 540 200 {lab=VDD}
+N 600 0 640 0 {lab=m}
+N 640 0 700 0 {lab=m}
+N 700 0 740 0 {lab=m}
+N 740 -60 740 0 {lab=m}
+N 740 0 740 60 {lab=m}
+N 780 -30 780 0 {lab=CLKX}
+N 780 0 780 30 {lab=CLKX}
+N 780 0 860 0 {lab=CLKX}
+N 780 -60 800 -60 {lab=VDD}
+N 780 60 800 60 {lab=VSS}
+N 20 430 80 430 {lab=EN_DIST}
+N 80 380 80 430 {lab=EN_DIST}
+N 80 430 80 480 {lab=EN_DIST}
+N 120 410 120 430 {lab=enb}
+N 120 430 120 450 {lab=enb}
+N 120 430 200 430 {lab=enb}
+N 200 430 240 430 {lab=enb}
+N 240 380 240 430 {lab=enb}
+N 240 430 240 480 {lab=enb}
+N 280 410 280 430 {lab=en}
+N 280 430 280 450 {lab=en}
+N 280 430 340 430 {lab=en}
+N 120 380 140 380 {lab=VDD}
+N 120 480 140 480 {lab=VSS}
+N 280 380 300 380 {lab=VDD}
+N 280 480 300 480 {lab=VSS}
+C {ipin.sym} 20 0 0 0 {name=p1 lab=CLK}
+C {ipin.sym} 20 430 0 0 {name=p2 lab=EN_DIST}
+C {opin.sym} 860 0 0 0 {name=p3 lab=CLKX}
+C {iopin.sym} 20 -380 0 1 {name=p4 lab=VDD}
+C {iopin.sym} 20 -350 0 1 {name=p5 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -60 0 0 {name=M2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 60 0 0 {name=M1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 -90 0 1 {name=l1 lab=VDD}
+C {lab_pin.sym} 140 -60 0 1 {name=l2 lab=VDD}
+C {lab_pin.sym} 120 90 0 1 {name=l3 lab=VSS}
+C {lab_pin.sym} 140 60 0 1 {name=l4 lab=VSS}
+C {capa.sym} 200 30 0 0 {name=Cw1 m=1 value=1f}
+C {lab_pin.sym} 200 60 0 1 {name=l5 lab=VSS}
+C {lab_pin.sym} 200 0 0 1 {name=l6 lab=n1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -210 0 0 {name=M4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 -110 0 0 {name=M3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 -240 0 1 {name=l7 lab=VDD}
+C {lab_pin.sym} 340 -210 0 1 {name=l8 lab=VDD}
+C {lab_pin.sym} 320 -80 0 1 {name=l9 lab=VSS}
+C {lab_pin.sym} 340 -110 0 1 {name=l10 lab=VSS}
+C {lab_pin.sym} 440 -160 0 1 {name=l11 lab=a}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 110 0 0 {name=M5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 210 0 0 {name=M6 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 260 110 0 0 {name=l12 lab=VDD}
+C {lab_pin.sym} 260 210 0 0 {name=l13 lab=VSS}
+C {lab_pin.sym} 340 110 0 1 {name=l14 lab=VSS}
+C {lab_pin.sym} 340 210 0 1 {name=l15 lab=VDD}
+C {lab_pin.sym} 440 160 0 1 {name=l16 lab=b}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 -200 0 0 {name=M7 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -120 0 0 {name=M8 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 120 0 0 {name=M9 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 200 0 0 {name=M10 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 460 -200 0 0 {name=l17 lab=en}
+C {lab_pin.sym} 460 -120 0 0 {name=l18 lab=enb}
+C {lab_pin.sym} 460 120 0 0 {name=l19 lab=enb}
+C {lab_pin.sym} 460 200 0 0 {name=l20 lab=en}
+C {lab_pin.sym} 540 -200 0 1 {name=l21 lab=VSS}
+C {lab_pin.sym} 540 -120 0 1 {name=l22 lab=VDD}
+C {lab_pin.sym} 540 120 0 1 {name=l23 lab=VSS}
+C {lab_pin.sym} 540 200 0 1 {name=l24 lab=VDD}
+C {capa.sym} 640 30 0 0 {name=Cw2 m=1 value=1f}
+C {lab_pin.sym} 640 60 0 1 {name=l25 lab=VSS}
+C {lab_pin.sym} 700 0 0 1 {name=l26 lab=m}
+C {sg13g2_pr/sg13_lv_pmos.sym} 760 -60 0 0 {name=M12 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 760 60 0 0 {name=M11 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 780 -90 0 1 {name=l27 lab=VDD}
+C {lab_pin.sym} 800 -60 0 1 {name=l28 lab=VDD}
+C {lab_pin.sym} 780 90 0 1 {name=l29 lab=VSS}
+C {lab_pin.sym} 800 60 0 1 {name=l30 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 380 0 0 {name=ME2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 480 0 0 {name=ME1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 380 0 0 {name=ME4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 480 0 0 {name=ME3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 350 0 1 {name=l31 lab=VDD}
+C {lab_pin.sym} 140 380 0 1 {name=l32 lab=VDD}
+C {lab_pin.sym} 120 510 0 1 {name=l33 lab=VSS}
+C {lab_pin.sym} 140 480 0 1 {name=l34 lab=VSS}
+C {lab_pin.sym} 280 350 0 1 {name=l35 lab=VDD}
+C {lab_pin.sym} 300 380 0 1 {name=l36 lab=VDD}
+C {lab_pin.sym} 280 510 0 1 {name=l37 lab=VSS}
+C {lab_pin.sym} 300 480 0 1 {name=l38 lab=VSS}
+C {lab_pin.sym} 200 430 0 1 {name=l39 lab=enb}
+C {lab_pin.sym} 340 430 0 1 {name=l40 lab=en}
