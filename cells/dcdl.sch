@@ -4,442 +4,293 @@ K {}
 V {}
 S {}
 E {}
-T {ring_stage starve plus 9%, so TRIM 0 sits below T less the decision offset} 230 -265 0 0 0.2 0.2 {}
-T {ring_stage switch} 230 -115 0 0 0.2 0.2 {}
-T {ring_stage switch} 230 35 0 0 0.2 0.2 {}
-T {ring_stage starve plus 9%} 230 185 0 0 0.2 0.2 {}
-T {wire estimate, as in ring_stage} 230 335 0 0 0.2 0.2 {}
-T {as stage 1} 690 -265 0 0 0.2 0.2 {}
-T {as stage 1} 690 -115 0 0 0.2 0.2 {}
-T {as stage 1} 690 35 0 0 0.2 0.2 {}
-T {as stage 1} 690 185 0 0 0.2 0.2 {}
-T {as stage 1} 690 335 0 0 0.2 0.2 {}
-T {as stage 1} 1150 -265 0 0 0.2 0.2 {}
-T {as stage 1} 1150 -115 0 0 0.2 0.2 {}
-T {as stage 1} 1150 35 0 0 0.2 0.2 {}
-T {as stage 1} 1150 185 0 0 0.2 0.2 {}
-T {as stage 1} 1150 335 0 0 0.2 0.2 {}
-T {as stage 1} 1610 -265 0 0 0.2 0.2 {}
-T {as stage 1} 1610 -115 0 0 0.2 0.2 {}
-T {as stage 1} 1610 35 0 0 0.2 0.2 {}
-T {as stage 1} 1610 185 0 0 0.2 0.2 {}
-T {as stage 1} 1610 335 0 0 0.2 0.2 {}
-T {as stage 1} 2070 -265 0 0 0.2 0.2 {}
-T {as stage 1} 2070 -115 0 0 0.2 0.2 {}
-T {as stage 1} 2070 35 0 0 0.2 0.2 {}
-T {as stage 1} 2070 185 0 0 0.2 0.2 {}
-T {as stage 1} 2070 335 0 0 0.2 0.2 {}
-T {as stage 1} 2530 -265 0 0 0.2 0.2 {}
-T {as stage 1} 2530 -115 0 0 0.2 0.2 {}
-T {as stage 1} 2530 35 0 0 0.2 0.2 {}
-T {as stage 1} 2530 185 0 0 0.2 0.2 {}
-T {as stage 1} 2530 335 0 0 0.2 0.2 {}
-T {as stage 1} 2990 -265 0 0 0.2 0.2 {}
-T {as stage 1} 2990 -115 0 0 0.2 0.2 {}
-T {as stage 1} 2990 35 0 0 0.2 0.2 {}
-T {as stage 1} 2990 185 0 0 0.2 0.2 {}
-T {as stage 1} 2990 335 0 0 0.2 0.2 {}
-T {as stage 1} 3450 -265 0 0 0.2 0.2 {}
-T {as stage 1} 3450 -115 0 0 0.2 0.2 {}
-T {as stage 1} 3450 35 0 0 0.2 0.2 {}
-T {as stage 1} 3450 185 0 0 0.2 0.2 {}
-T {as stage 1} 3450 335 0 0 0.2 0.2 {}
-T {as stage 1} 3910 -265 0 0 0.2 0.2 {}
-T {as stage 1} 3910 -115 0 0 0.2 0.2 {}
-T {as stage 1} 3910 35 0 0 0.2 0.2 {}
-T {as stage 1} 3910 185 0 0 0.2 0.2 {}
-T {as stage 1} 3910 335 0 0 0.2 0.2 {}
-T {as stage 1} 4370 -265 0 0 0.2 0.2 {}
-T {as stage 1} 4370 -115 0 0 0.2 0.2 {}
-T {as stage 1} 4370 35 0 0 0.2 0.2 {}
-T {as stage 1} 4370 185 0 0 0.2 0.2 {}
-T {as stage 1} 4370 335 0 0 0.2 0.2 {}
-T {as stage 1} 4830 -265 0 0 0.2 0.2 {}
-T {as stage 1} 4830 -115 0 0 0.2 0.2 {}
-T {as stage 1} 4830 35 0 0 0.2 0.2 {}
-T {as stage 1} 4830 185 0 0 0.2 0.2 {}
-T {as stage 1} 4830 335 0 0 0.2 0.2 {}
-T {as stage 1} 5290 -265 0 0 0.2 0.2 {}
-T {as stage 1} 5290 -115 0 0 0.2 0.2 {}
-T {as stage 1} 5290 35 0 0 0.2 0.2 {}
-T {as stage 1} 5290 185 0 0 0.2 0.2 {}
-T {as stage 1} 5290 335 0 0 0.2 0.2 {}
-T {half the gate load on CLK_OUT, like a ring node} 5750 -265 0 0 0.2 0.2 {}
-T {replica load, NMOS half} 5750 -115 0 0 0.2 0.2 {}
-T {gate cap unit, about 1 ps at 600 MHz} 5750 35 0 0 0.2 0.2 {}
-T {switch, scaled with its cap} 5750 185 0 0 0.2 0.2 {}
-T {2 units} 5750 335 0 0 0.2 0.2 {}
-T {switch, scaled with its cap} 6210 -265 0 0 0.2 0.2 {}
-T {4 units} 6210 -115 0 0 0.2 0.2 {}
-T {switch, scaled with its cap} 6210 35 0 0 0.2 0.2 {}
-T {8 units} 6210 185 0 0 0.2 0.2 {}
-T {switch, scaled with its cap} 6210 335 0 0 0.2 0.2 {}
-T {16 units} 6670 -265 0 0 0.2 0.2 {}
-T {switch, scaled with its cap} 6670 -115 0 0 0.2 0.2 {}
-T {32 units} 6670 35 0 0 0.2 0.2 {}
-T {switch, scaled with its cap} 6670 185 0 0 0.2 0.2 {}
-T {64 units} 6670 335 0 0 0.2 0.2 {}
-T {switch, scaled with its cap} 7130 -265 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 180 -240 0 0 {name=M1 l=0.5u w=17.5u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 200 -270 0 0 {name=l1 lab=VDD}
-C {lab_pin.sym} 200 -210 0 0 {name=l2 lab=p0}
-C {lab_pin.sym} 160 -240 0 0 {name=l3 lab=VBPD}
-C {lab_pin.sym} 200 -240 0 0 {name=l4 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 180 -90 0 0 {name=M2 l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 200 -120 0 0 {name=l5 lab=p0}
-C {lab_pin.sym} 200 -60 0 0 {name=l6 lab=s1}
-C {lab_pin.sym} 160 -90 0 0 {name=l7 lab=IN}
-C {lab_pin.sym} 200 -90 0 0 {name=l8 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 180 60 0 0 {name=M3 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 200 30 0 0 {name=l9 lab=s1}
-C {lab_pin.sym} 160 60 0 0 {name=l10 lab=IN}
-C {lab_pin.sym} 200 90 0 0 {name=l11 lab=n0}
-C {lab_pin.sym} 200 60 0 0 {name=l12 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 180 210 0 0 {name=M4 l=0.5u w=8.75u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 200 180 0 0 {name=l13 lab=n0}
-C {lab_pin.sym} 160 210 0 0 {name=l14 lab=VBND}
-C {lab_pin.sym} 200 240 0 0 {name=l15 lab=VSS}
-C {lab_pin.sym} 200 210 0 0 {name=l16 lab=VSS}
-C {capa.sym} 180 360 0 0 {name=Cw1 m=1 value=3f}
-C {lab_pin.sym} 180 330 0 0 {name=l17 lab=s1}
-C {lab_pin.sym} 180 390 0 0 {name=l18 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 -240 0 0 {name=M5 l=0.5u w=17.5u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 660 -270 0 0 {name=l19 lab=VDD}
-C {lab_pin.sym} 660 -210 0 0 {name=l20 lab=p1}
-C {lab_pin.sym} 620 -240 0 0 {name=l21 lab=VBPD}
-C {lab_pin.sym} 660 -240 0 0 {name=l22 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 -90 0 0 {name=M6 l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 660 -120 0 0 {name=l23 lab=p1}
-C {lab_pin.sym} 660 -60 0 0 {name=l24 lab=s2}
-C {lab_pin.sym} 620 -90 0 0 {name=l25 lab=s1}
-C {lab_pin.sym} 660 -90 0 0 {name=l26 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 60 0 0 {name=M7 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 660 30 0 0 {name=l27 lab=s2}
-C {lab_pin.sym} 620 60 0 0 {name=l28 lab=s1}
-C {lab_pin.sym} 660 90 0 0 {name=l29 lab=n1}
-C {lab_pin.sym} 660 60 0 0 {name=l30 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 210 0 0 {name=M8 l=0.5u w=8.75u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 660 180 0 0 {name=l31 lab=n1}
-C {lab_pin.sym} 620 210 0 0 {name=l32 lab=VBND}
-C {lab_pin.sym} 660 240 0 0 {name=l33 lab=VSS}
-C {lab_pin.sym} 660 210 0 0 {name=l34 lab=VSS}
-C {capa.sym} 640 360 0 0 {name=Cw2 m=1 value=3f}
-C {lab_pin.sym} 640 330 0 0 {name=l35 lab=s2}
-C {lab_pin.sym} 640 390 0 0 {name=l36 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -240 0 0 {name=M9 l=0.5u w=17.5u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1120 -270 0 0 {name=l37 lab=VDD}
-C {lab_pin.sym} 1120 -210 0 0 {name=l38 lab=p2}
-C {lab_pin.sym} 1080 -240 0 0 {name=l39 lab=VBPD}
-C {lab_pin.sym} 1120 -240 0 0 {name=l40 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -90 0 0 {name=M10 l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1120 -120 0 0 {name=l41 lab=p2}
-C {lab_pin.sym} 1120 -60 0 0 {name=l42 lab=s3}
-C {lab_pin.sym} 1080 -90 0 0 {name=l43 lab=s2}
-C {lab_pin.sym} 1120 -90 0 0 {name=l44 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 60 0 0 {name=M11 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1120 30 0 0 {name=l45 lab=s3}
-C {lab_pin.sym} 1080 60 0 0 {name=l46 lab=s2}
-C {lab_pin.sym} 1120 90 0 0 {name=l47 lab=n2}
-C {lab_pin.sym} 1120 60 0 0 {name=l48 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 210 0 0 {name=M12 l=0.5u w=8.75u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1120 180 0 0 {name=l49 lab=n2}
-C {lab_pin.sym} 1080 210 0 0 {name=l50 lab=VBND}
-C {lab_pin.sym} 1120 240 0 0 {name=l51 lab=VSS}
-C {lab_pin.sym} 1120 210 0 0 {name=l52 lab=VSS}
-C {capa.sym} 1100 360 0 0 {name=Cw3 m=1 value=3f}
-C {lab_pin.sym} 1100 330 0 0 {name=l53 lab=s3}
-C {lab_pin.sym} 1100 390 0 0 {name=l54 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1560 -240 0 0 {name=M13 l=0.5u w=17.5u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1580 -270 0 0 {name=l55 lab=VDD}
-C {lab_pin.sym} 1580 -210 0 0 {name=l56 lab=p3}
-C {lab_pin.sym} 1540 -240 0 0 {name=l57 lab=VBPD}
-C {lab_pin.sym} 1580 -240 0 0 {name=l58 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1560 -90 0 0 {name=M14 l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1580 -120 0 0 {name=l59 lab=p3}
-C {lab_pin.sym} 1580 -60 0 0 {name=l60 lab=s4}
-C {lab_pin.sym} 1540 -90 0 0 {name=l61 lab=s3}
-C {lab_pin.sym} 1580 -90 0 0 {name=l62 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 60 0 0 {name=M15 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1580 30 0 0 {name=l63 lab=s4}
-C {lab_pin.sym} 1540 60 0 0 {name=l64 lab=s3}
-C {lab_pin.sym} 1580 90 0 0 {name=l65 lab=n3}
-C {lab_pin.sym} 1580 60 0 0 {name=l66 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 210 0 0 {name=M16 l=0.5u w=8.75u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1580 180 0 0 {name=l67 lab=n3}
-C {lab_pin.sym} 1540 210 0 0 {name=l68 lab=VBND}
-C {lab_pin.sym} 1580 240 0 0 {name=l69 lab=VSS}
-C {lab_pin.sym} 1580 210 0 0 {name=l70 lab=VSS}
-C {capa.sym} 1560 360 0 0 {name=Cw4 m=1 value=3f}
-C {lab_pin.sym} 1560 330 0 0 {name=l71 lab=s4}
-C {lab_pin.sym} 1560 390 0 0 {name=l72 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2020 -240 0 0 {name=M17 l=0.5u w=17.5u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2040 -270 0 0 {name=l73 lab=VDD}
-C {lab_pin.sym} 2040 -210 0 0 {name=l74 lab=p4}
-C {lab_pin.sym} 2000 -240 0 0 {name=l75 lab=VBPD}
-C {lab_pin.sym} 2040 -240 0 0 {name=l76 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2020 -90 0 0 {name=M18 l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2040 -120 0 0 {name=l77 lab=p4}
-C {lab_pin.sym} 2040 -60 0 0 {name=l78 lab=s5}
-C {lab_pin.sym} 2000 -90 0 0 {name=l79 lab=s4}
-C {lab_pin.sym} 2040 -90 0 0 {name=l80 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2020 60 0 0 {name=M19 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2040 30 0 0 {name=l81 lab=s5}
-C {lab_pin.sym} 2000 60 0 0 {name=l82 lab=s4}
-C {lab_pin.sym} 2040 90 0 0 {name=l83 lab=n4}
-C {lab_pin.sym} 2040 60 0 0 {name=l84 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2020 210 0 0 {name=M20 l=0.5u w=8.75u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2040 180 0 0 {name=l85 lab=n4}
-C {lab_pin.sym} 2000 210 0 0 {name=l86 lab=VBND}
-C {lab_pin.sym} 2040 240 0 0 {name=l87 lab=VSS}
-C {lab_pin.sym} 2040 210 0 0 {name=l88 lab=VSS}
-C {capa.sym} 2020 360 0 0 {name=Cw5 m=1 value=3f}
-C {lab_pin.sym} 2020 330 0 0 {name=l89 lab=s5}
-C {lab_pin.sym} 2020 390 0 0 {name=l90 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2480 -240 0 0 {name=M21 l=0.5u w=17.5u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2500 -270 0 0 {name=l91 lab=VDD}
-C {lab_pin.sym} 2500 -210 0 0 {name=l92 lab=p5}
-C {lab_pin.sym} 2460 -240 0 0 {name=l93 lab=VBPD}
-C {lab_pin.sym} 2500 -240 0 0 {name=l94 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2480 -90 0 0 {name=M22 l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2500 -120 0 0 {name=l95 lab=p5}
-C {lab_pin.sym} 2500 -60 0 0 {name=l96 lab=s6}
-C {lab_pin.sym} 2460 -90 0 0 {name=l97 lab=s5}
-C {lab_pin.sym} 2500 -90 0 0 {name=l98 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2480 60 0 0 {name=M23 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2500 30 0 0 {name=l99 lab=s6}
-C {lab_pin.sym} 2460 60 0 0 {name=l100 lab=s5}
-C {lab_pin.sym} 2500 90 0 0 {name=l101 lab=n5}
-C {lab_pin.sym} 2500 60 0 0 {name=l102 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2480 210 0 0 {name=M24 l=0.5u w=8.75u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2500 180 0 0 {name=l103 lab=n5}
-C {lab_pin.sym} 2460 210 0 0 {name=l104 lab=VBND}
-C {lab_pin.sym} 2500 240 0 0 {name=l105 lab=VSS}
-C {lab_pin.sym} 2500 210 0 0 {name=l106 lab=VSS}
-C {capa.sym} 2480 360 0 0 {name=Cw6 m=1 value=3f}
-C {lab_pin.sym} 2480 330 0 0 {name=l107 lab=s6}
-C {lab_pin.sym} 2480 390 0 0 {name=l108 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2940 -240 0 0 {name=M25 l=0.5u w=17.5u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2960 -270 0 0 {name=l109 lab=VDD}
-C {lab_pin.sym} 2960 -210 0 0 {name=l110 lab=p6}
-C {lab_pin.sym} 2920 -240 0 0 {name=l111 lab=VBPD}
-C {lab_pin.sym} 2960 -240 0 0 {name=l112 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2940 -90 0 0 {name=M26 l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2960 -120 0 0 {name=l113 lab=p6}
-C {lab_pin.sym} 2960 -60 0 0 {name=l114 lab=s7}
-C {lab_pin.sym} 2920 -90 0 0 {name=l115 lab=s6}
-C {lab_pin.sym} 2960 -90 0 0 {name=l116 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2940 60 0 0 {name=M27 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2960 30 0 0 {name=l117 lab=s7}
-C {lab_pin.sym} 2920 60 0 0 {name=l118 lab=s6}
-C {lab_pin.sym} 2960 90 0 0 {name=l119 lab=n6}
-C {lab_pin.sym} 2960 60 0 0 {name=l120 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2940 210 0 0 {name=M28 l=0.5u w=8.75u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2960 180 0 0 {name=l121 lab=n6}
-C {lab_pin.sym} 2920 210 0 0 {name=l122 lab=VBND}
-C {lab_pin.sym} 2960 240 0 0 {name=l123 lab=VSS}
-C {lab_pin.sym} 2960 210 0 0 {name=l124 lab=VSS}
-C {capa.sym} 2940 360 0 0 {name=Cw7 m=1 value=3f}
-C {lab_pin.sym} 2940 330 0 0 {name=l125 lab=s7}
-C {lab_pin.sym} 2940 390 0 0 {name=l126 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3400 -240 0 0 {name=M29 l=0.5u w=17.5u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3420 -270 0 0 {name=l127 lab=VDD}
-C {lab_pin.sym} 3420 -210 0 0 {name=l128 lab=p7}
-C {lab_pin.sym} 3380 -240 0 0 {name=l129 lab=VBPD}
-C {lab_pin.sym} 3420 -240 0 0 {name=l130 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3400 -90 0 0 {name=M30 l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3420 -120 0 0 {name=l131 lab=p7}
-C {lab_pin.sym} 3420 -60 0 0 {name=l132 lab=s8}
-C {lab_pin.sym} 3380 -90 0 0 {name=l133 lab=s7}
-C {lab_pin.sym} 3420 -90 0 0 {name=l134 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3400 60 0 0 {name=M31 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3420 30 0 0 {name=l135 lab=s8}
-C {lab_pin.sym} 3380 60 0 0 {name=l136 lab=s7}
-C {lab_pin.sym} 3420 90 0 0 {name=l137 lab=n7}
-C {lab_pin.sym} 3420 60 0 0 {name=l138 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3400 210 0 0 {name=M32 l=0.5u w=8.75u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3420 180 0 0 {name=l139 lab=n7}
-C {lab_pin.sym} 3380 210 0 0 {name=l140 lab=VBND}
-C {lab_pin.sym} 3420 240 0 0 {name=l141 lab=VSS}
-C {lab_pin.sym} 3420 210 0 0 {name=l142 lab=VSS}
-C {capa.sym} 3400 360 0 0 {name=Cw8 m=1 value=3f}
-C {lab_pin.sym} 3400 330 0 0 {name=l143 lab=s8}
-C {lab_pin.sym} 3400 390 0 0 {name=l144 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3860 -240 0 0 {name=M33 l=0.5u w=17.5u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3880 -270 0 0 {name=l145 lab=VDD}
-C {lab_pin.sym} 3880 -210 0 0 {name=l146 lab=p8}
-C {lab_pin.sym} 3840 -240 0 0 {name=l147 lab=VBPD}
-C {lab_pin.sym} 3880 -240 0 0 {name=l148 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3860 -90 0 0 {name=M34 l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 3880 -120 0 0 {name=l149 lab=p8}
-C {lab_pin.sym} 3880 -60 0 0 {name=l150 lab=s9}
-C {lab_pin.sym} 3840 -90 0 0 {name=l151 lab=s8}
-C {lab_pin.sym} 3880 -90 0 0 {name=l152 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3860 60 0 0 {name=M35 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3880 30 0 0 {name=l153 lab=s9}
-C {lab_pin.sym} 3840 60 0 0 {name=l154 lab=s8}
-C {lab_pin.sym} 3880 90 0 0 {name=l155 lab=n8}
-C {lab_pin.sym} 3880 60 0 0 {name=l156 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3860 210 0 0 {name=M36 l=0.5u w=8.75u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 3880 180 0 0 {name=l157 lab=n8}
-C {lab_pin.sym} 3840 210 0 0 {name=l158 lab=VBND}
-C {lab_pin.sym} 3880 240 0 0 {name=l159 lab=VSS}
-C {lab_pin.sym} 3880 210 0 0 {name=l160 lab=VSS}
-C {capa.sym} 3860 360 0 0 {name=Cw9 m=1 value=3f}
-C {lab_pin.sym} 3860 330 0 0 {name=l161 lab=s9}
-C {lab_pin.sym} 3860 390 0 0 {name=l162 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4320 -240 0 0 {name=M37 l=0.5u w=17.5u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4340 -270 0 0 {name=l163 lab=VDD}
-C {lab_pin.sym} 4340 -210 0 0 {name=l164 lab=p9}
-C {lab_pin.sym} 4300 -240 0 0 {name=l165 lab=VBPD}
-C {lab_pin.sym} 4340 -240 0 0 {name=l166 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4320 -90 0 0 {name=M38 l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4340 -120 0 0 {name=l167 lab=p9}
-C {lab_pin.sym} 4340 -60 0 0 {name=l168 lab=s10}
-C {lab_pin.sym} 4300 -90 0 0 {name=l169 lab=s9}
-C {lab_pin.sym} 4340 -90 0 0 {name=l170 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4320 60 0 0 {name=M39 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4340 30 0 0 {name=l171 lab=s10}
-C {lab_pin.sym} 4300 60 0 0 {name=l172 lab=s9}
-C {lab_pin.sym} 4340 90 0 0 {name=l173 lab=n9}
-C {lab_pin.sym} 4340 60 0 0 {name=l174 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4320 210 0 0 {name=M40 l=0.5u w=8.75u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4340 180 0 0 {name=l175 lab=n9}
-C {lab_pin.sym} 4300 210 0 0 {name=l176 lab=VBND}
-C {lab_pin.sym} 4340 240 0 0 {name=l177 lab=VSS}
-C {lab_pin.sym} 4340 210 0 0 {name=l178 lab=VSS}
-C {capa.sym} 4320 360 0 0 {name=Cw10 m=1 value=3f}
-C {lab_pin.sym} 4320 330 0 0 {name=l179 lab=s10}
-C {lab_pin.sym} 4320 390 0 0 {name=l180 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4780 -240 0 0 {name=M41 l=0.5u w=17.5u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4800 -270 0 0 {name=l181 lab=VDD}
-C {lab_pin.sym} 4800 -210 0 0 {name=l182 lab=p10}
-C {lab_pin.sym} 4760 -240 0 0 {name=l183 lab=VBPD}
-C {lab_pin.sym} 4800 -240 0 0 {name=l184 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4780 -90 0 0 {name=M42 l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 4800 -120 0 0 {name=l185 lab=p10}
-C {lab_pin.sym} 4800 -60 0 0 {name=l186 lab=s11}
-C {lab_pin.sym} 4760 -90 0 0 {name=l187 lab=s10}
-C {lab_pin.sym} 4800 -90 0 0 {name=l188 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4780 60 0 0 {name=M43 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4800 30 0 0 {name=l189 lab=s11}
-C {lab_pin.sym} 4760 60 0 0 {name=l190 lab=s10}
-C {lab_pin.sym} 4800 90 0 0 {name=l191 lab=n10}
-C {lab_pin.sym} 4800 60 0 0 {name=l192 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4780 210 0 0 {name=M44 l=0.5u w=8.75u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 4800 180 0 0 {name=l193 lab=n10}
-C {lab_pin.sym} 4760 210 0 0 {name=l194 lab=VBND}
-C {lab_pin.sym} 4800 240 0 0 {name=l195 lab=VSS}
-C {lab_pin.sym} 4800 210 0 0 {name=l196 lab=VSS}
-C {capa.sym} 4780 360 0 0 {name=Cw11 m=1 value=3f}
-C {lab_pin.sym} 4780 330 0 0 {name=l197 lab=s11}
-C {lab_pin.sym} 4780 390 0 0 {name=l198 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5240 -240 0 0 {name=M45 l=0.5u w=17.5u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 5260 -270 0 0 {name=l199 lab=VDD}
-C {lab_pin.sym} 5260 -210 0 0 {name=l200 lab=p11}
-C {lab_pin.sym} 5220 -240 0 0 {name=l201 lab=VBPD}
-C {lab_pin.sym} 5260 -240 0 0 {name=l202 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5240 -90 0 0 {name=M46 l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 5260 -120 0 0 {name=l203 lab=p11}
-C {lab_pin.sym} 5260 -60 0 0 {name=l204 lab=OUT}
-C {lab_pin.sym} 5220 -90 0 0 {name=l205 lab=s11}
-C {lab_pin.sym} 5260 -90 0 0 {name=l206 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5240 60 0 0 {name=M47 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 5260 30 0 0 {name=l207 lab=OUT}
-C {lab_pin.sym} 5220 60 0 0 {name=l208 lab=s11}
-C {lab_pin.sym} 5260 90 0 0 {name=l209 lab=n11}
-C {lab_pin.sym} 5260 60 0 0 {name=l210 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5240 210 0 0 {name=M48 l=0.5u w=8.75u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 5260 180 0 0 {name=l211 lab=n11}
-C {lab_pin.sym} 5220 210 0 0 {name=l212 lab=VBND}
-C {lab_pin.sym} 5260 240 0 0 {name=l213 lab=VSS}
-C {lab_pin.sym} 5260 210 0 0 {name=l214 lab=VSS}
-C {capa.sym} 5240 360 0 0 {name=Cw12 m=1 value=3f}
-C {lab_pin.sym} 5240 330 0 0 {name=l215 lab=OUT}
-C {lab_pin.sym} 5240 390 0 0 {name=l216 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5700 -240 0 0 {name=M49 l=0.13u w=2.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 5720 -270 0 0 {name=l217 lab=VDD}
-C {lab_pin.sym} 5720 -210 0 0 {name=l218 lab=VDD}
-C {lab_pin.sym} 5680 -240 0 0 {name=l219 lab=s3}
-C {lab_pin.sym} 5720 -240 0 0 {name=l220 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5700 -90 0 0 {name=M50 l=0.13u w=1.35u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 5720 -120 0 0 {name=l221 lab=VSS}
-C {lab_pin.sym} 5680 -90 0 0 {name=l222 lab=s3}
-C {lab_pin.sym} 5720 -60 0 0 {name=l223 lab=VSS}
-C {lab_pin.sym} 5720 -90 0 0 {name=l224 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5700 60 0 0 {name=M51 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 5720 30 0 0 {name=l225 lab=t0}
-C {lab_pin.sym} 5680 60 0 0 {name=l226 lab=s6}
-C {lab_pin.sym} 5720 90 0 0 {name=l227 lab=t0}
-C {lab_pin.sym} 5720 60 0 0 {name=l228 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5700 210 0 0 {name=M52 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 5720 180 0 0 {name=l229 lab=t0}
-C {lab_pin.sym} 5680 210 0 0 {name=l230 lab=TRIM[0]}
-C {lab_pin.sym} 5720 240 0 0 {name=l231 lab=VSS}
-C {lab_pin.sym} 5720 210 0 0 {name=l232 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5700 360 0 0 {name=M53 l=0.13u w=0.3u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 5720 330 0 0 {name=l233 lab=t1}
-C {lab_pin.sym} 5680 360 0 0 {name=l234 lab=s6}
-C {lab_pin.sym} 5720 390 0 0 {name=l235 lab=t1}
-C {lab_pin.sym} 5720 360 0 0 {name=l236 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 6160 -240 0 0 {name=M54 l=0.13u w=0.15u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 6180 -270 0 0 {name=l237 lab=t1}
-C {lab_pin.sym} 6140 -240 0 0 {name=l238 lab=TRIM[1]}
-C {lab_pin.sym} 6180 -210 0 0 {name=l239 lab=VSS}
-C {lab_pin.sym} 6180 -240 0 0 {name=l240 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 6160 -90 0 0 {name=M55 l=0.13u w=0.3u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 6180 -120 0 0 {name=l241 lab=t2}
-C {lab_pin.sym} 6140 -90 0 0 {name=l242 lab=s6}
-C {lab_pin.sym} 6180 -60 0 0 {name=l243 lab=t2}
-C {lab_pin.sym} 6180 -90 0 0 {name=l244 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 6160 60 0 0 {name=M56 l=0.13u w=0.15u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 6180 30 0 0 {name=l245 lab=t2}
-C {lab_pin.sym} 6140 60 0 0 {name=l246 lab=TRIM[2]}
-C {lab_pin.sym} 6180 90 0 0 {name=l247 lab=VSS}
-C {lab_pin.sym} 6180 60 0 0 {name=l248 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 6160 210 0 0 {name=M57 l=0.13u w=0.3u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 6180 180 0 0 {name=l249 lab=t3}
-C {lab_pin.sym} 6140 210 0 0 {name=l250 lab=s6}
-C {lab_pin.sym} 6180 240 0 0 {name=l251 lab=t3}
-C {lab_pin.sym} 6180 210 0 0 {name=l252 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 6160 360 0 0 {name=M58 l=0.13u w=0.15u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 6180 330 0 0 {name=l253 lab=t3}
-C {lab_pin.sym} 6140 360 0 0 {name=l254 lab=TRIM[3]}
-C {lab_pin.sym} 6180 390 0 0 {name=l255 lab=VSS}
-C {lab_pin.sym} 6180 360 0 0 {name=l256 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 6620 -240 0 0 {name=M59 l=0.13u w=0.3u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 6640 -270 0 0 {name=l257 lab=t4}
-C {lab_pin.sym} 6600 -240 0 0 {name=l258 lab=s6}
-C {lab_pin.sym} 6640 -210 0 0 {name=l259 lab=t4}
-C {lab_pin.sym} 6640 -240 0 0 {name=l260 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 6620 -90 0 0 {name=M60 l=0.13u w=0.15u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 6640 -120 0 0 {name=l261 lab=t4}
-C {lab_pin.sym} 6600 -90 0 0 {name=l262 lab=TRIM[4]}
-C {lab_pin.sym} 6640 -60 0 0 {name=l263 lab=VSS}
-C {lab_pin.sym} 6640 -90 0 0 {name=l264 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 6620 60 0 0 {name=M61 l=0.13u w=0.3u ng=1 m=32 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 6640 30 0 0 {name=l265 lab=t5}
-C {lab_pin.sym} 6600 60 0 0 {name=l266 lab=s6}
-C {lab_pin.sym} 6640 90 0 0 {name=l267 lab=t5}
-C {lab_pin.sym} 6640 60 0 0 {name=l268 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 6620 210 0 0 {name=M62 l=0.13u w=0.15u ng=1 m=32 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 6640 180 0 0 {name=l269 lab=t5}
-C {lab_pin.sym} 6600 210 0 0 {name=l270 lab=TRIM[5]}
-C {lab_pin.sym} 6640 240 0 0 {name=l271 lab=VSS}
-C {lab_pin.sym} 6640 210 0 0 {name=l272 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 6620 360 0 0 {name=M63 l=0.13u w=0.3u ng=1 m=64 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 6640 330 0 0 {name=l273 lab=t6}
-C {lab_pin.sym} 6600 360 0 0 {name=l274 lab=s6}
-C {lab_pin.sym} 6640 390 0 0 {name=l275 lab=t6}
-C {lab_pin.sym} 6640 360 0 0 {name=l276 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 7080 -240 0 0 {name=M64 l=0.13u w=0.15u ng=1 m=64 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 7100 -270 0 0 {name=l277 lab=t6}
-C {lab_pin.sym} 7060 -240 0 0 {name=l278 lab=TRIM[6]}
-C {lab_pin.sym} 7100 -210 0 0 {name=l279 lab=VSS}
-C {lab_pin.sym} 7100 -240 0 0 {name=l280 lab=VSS}
-C {ipin.sym} -160 -200 0 0 {name=p1 lab=IN}
-C {ipin.sym} -160 -170 0 0 {name=p2 lab=TRIM[6:0]}
-C {ipin.sym} -160 -140 0 0 {name=p3 lab=VBPD}
-C {ipin.sym} -160 -110 0 0 {name=p4 lab=VBND}
-C {opin.sym} -200 -80 0 0 {name=p5 lab=OUT}
-C {iopin.sym} -160 -50 0 0 {name=p6 lab=VDD}
-C {iopin.sym} -160 -20 0 0 {name=p7 lab=VSS}
+T {twelve starved stages, element 0 first} 60 -350 0 0 0.3 0.3 {}
+T {starve, 16.6/8.3 um at L 0.5 um: 4% above
+ring_stage, which puts the balance code
+mid-trim at both N = 6 and N = 12} 250 -270 0 0 0.2 0.2 {}
+T {switch, 6/0.13 um as in ring_stage} 250 -150 0 0 0.2 0.2 {}
+T {switch, 3/0.13 um: Wp/Wn 2} 250 -50 0 0 0.2 0.2 {}
+T {3 fF each, wire estimate
+of 15 um between stages} 320 -10 0 0 0.2 0.2 {}
+T {replica of the extra gate load on CLK_OUT
+(EIL, pulse_gen, ESED, buffer), on s3} 440 -260 0 0 0.2 0.2 {}
+T {binary trim on s6: 0.3/0.13 um MOS cap
+per unit, 1.2 ps at 600 MHz; switch
+0.15/0.13 um per unit, scaled with its cap} 700 -250 0 0 0.2 0.2 {}
+T {fixed-time section on E2, biased from IFIX of the constant-gm bias} 1700 -350 0 0 0.3 0.3 {}
+T {diode, 2/1 um, 5 uA} 1700 100 0 0 0.2 0.2 {}
+T {150 fF: E2 edges kick
+only this line} 1860 100 0 0 0.2 0.2 {}
+T {starve, 60/1 um: 30x IFIX,
+so the section gives the
+64 ps that the trim centring needs} 2020 100 0 0 0.2 0.2 {}
+T {only the falling f1 is timed,
+so the pull-up is unstarved} 1900 -250 0 0 0.2 0.2 {}
+T {smallest cap_cmim (1.14 um),
+with the gates about 6 fF} 2080 -20 0 0 0.2 0.2 {}
+T {sharp E2D edge for
+the sense amplifier} 2180 -250 0 0 0.2 0.2 {}
+T {wire estimate, 10 um} 2320 -10 0 0 0.2 0.2 {}
+N 20 -280 220 -280 {lab=VDD}
+N 220 -280 240 -280 {lab=VDD}
+N 240 -280 520 -280 {lab=VDD}
+N 520 -280 540 -280 {lab=VDD}
+N 540 -280 2020 -280 {lab=VDD}
+N 2020 -280 2040 -280 {lab=VDD}
+N 2040 -280 2220 -280 {lab=VDD}
+N 2220 -280 2240 -280 {lab=VDD}
+N 20 120 220 120 {lab=VSS}
+N 220 120 240 120 {lab=VSS}
+N 240 120 300 120 {lab=VSS}
+N 300 120 520 120 {lab=VSS}
+N 520 120 540 120 {lab=VSS}
+N 540 120 720 120 {lab=VSS}
+N 720 120 740 120 {lab=VSS}
+N 740 120 860 120 {lab=VSS}
+N 860 120 880 120 {lab=VSS}
+N 880 120 1000 120 {lab=VSS}
+N 1000 120 1020 120 {lab=VSS}
+N 1020 120 1140 120 {lab=VSS}
+N 1140 120 1160 120 {lab=VSS}
+N 1160 120 1280 120 {lab=VSS}
+N 1280 120 1300 120 {lab=VSS}
+N 1300 120 1420 120 {lab=VSS}
+N 1420 120 1440 120 {lab=VSS}
+N 1440 120 1560 120 {lab=VSS}
+N 1560 120 1580 120 {lab=VSS}
+N 1580 120 1820 120 {lab=VSS}
+N 1820 120 1840 120 {lab=VSS}
+N 1840 120 1880 120 {lab=VSS}
+N 1880 120 2020 120 {lab=VSS}
+N 2020 120 2040 120 {lab=VSS}
+N 2040 120 2100 120 {lab=VSS}
+N 2100 120 2220 120 {lab=VSS}
+N 2220 120 2240 120 {lab=VSS}
+N 2240 120 2300 120 {lab=VSS}
+N 220 -240 220 -280 {lab=VDD}
+N 220 -210 240 -210 {lab=VDD}
+N 240 -130 240 -210 {lab=VDD}
+N 240 -210 240 -280 {lab=VDD}
+N 220 -130 240 -130 {lab=VDD}
+N 120 -210 180 -210 {lab=VBPD}
+N 220 -180 220 -170 {lab=p[11:0]}
+N 220 -170 220 -160 {lab=p[11:0]}
+N 120 -80 180 -80 {lab=s[11:1],IN}
+N 180 -130 180 -80 {lab=s[11:1],IN}
+N 180 -80 180 -30 {lab=s[11:1],IN}
+N 220 -100 220 -80 {lab=OUT,s[11:1]}
+N 220 -80 220 -60 {lab=OUT,s[11:1]}
+N 220 -80 300 -80 {lab=OUT,s[11:1]}
+N 300 -80 360 -80 {lab=OUT,s[11:1]}
+N 300 -20 300 120 {lab=VSS}
+N 220 0 220 10 {lab=n[11:0]}
+N 220 10 220 20 {lab=n[11:0]}
+N 220 -30 240 -30 {lab=VSS}
+N 240 -30 240 50 {lab=VSS}
+N 240 50 240 120 {lab=VSS}
+N 220 50 240 50 {lab=VSS}
+N 120 50 180 50 {lab=VBND}
+N 220 80 220 120 {lab=VSS}
+N 460 -200 480 -200 {lab=s[3]}
+N 520 -230 520 -280 {lab=VDD}
+N 520 -200 540 -200 {lab=VDD}
+N 520 -170 540 -170 {lab=VDD}
+N 540 -170 540 -200 {lab=VDD}
+N 540 -200 540 -280 {lab=VDD}
+N 460 40 480 40 {lab=s[3]}
+N 520 70 520 120 {lab=VSS}
+N 520 10 540 10 {lab=VSS}
+N 540 10 540 40 {lab=VSS}
+N 540 40 540 120 {lab=VSS}
+N 520 40 540 40 {lab=VSS}
+N 600 -130 680 -130 {lab=s[6]}
+N 680 -130 820 -130 {lab=s[6]}
+N 820 -130 960 -130 {lab=s[6]}
+N 960 -130 1100 -130 {lab=s[6]}
+N 1100 -130 1240 -130 {lab=s[6]}
+N 1240 -130 1380 -130 {lab=s[6]}
+N 1380 -130 1520 -130 {lab=s[6]}
+N 680 -60 680 -130 {lab=s[6]}
+N 720 -90 760 -90 {lab=t0}
+N 760 -90 760 -30 {lab=t0}
+N 720 -30 760 -30 {lab=t0}
+N 720 -30 720 20 {lab=t0}
+N 720 -60 740 -60 {lab=VSS}
+N 660 50 680 50 {lab=TRIM[0]}
+N 720 80 720 120 {lab=VSS}
+N 720 50 740 50 {lab=VSS}
+N 740 50 740 120 {lab=VSS}
+N 820 -60 820 -130 {lab=s[6]}
+N 860 -90 900 -90 {lab=t1}
+N 900 -90 900 -30 {lab=t1}
+N 860 -30 900 -30 {lab=t1}
+N 860 -30 860 20 {lab=t1}
+N 860 -60 880 -60 {lab=VSS}
+N 800 50 820 50 {lab=TRIM[1]}
+N 860 80 860 120 {lab=VSS}
+N 860 50 880 50 {lab=VSS}
+N 880 50 880 120 {lab=VSS}
+N 960 -60 960 -130 {lab=s[6]}
+N 1000 -90 1040 -90 {lab=t2}
+N 1040 -90 1040 -30 {lab=t2}
+N 1000 -30 1040 -30 {lab=t2}
+N 1000 -30 1000 20 {lab=t2}
+N 1000 -60 1020 -60 {lab=VSS}
+N 940 50 960 50 {lab=TRIM[2]}
+N 1000 80 1000 120 {lab=VSS}
+N 1000 50 1020 50 {lab=VSS}
+N 1020 50 1020 120 {lab=VSS}
+N 1100 -60 1100 -130 {lab=s[6]}
+N 1140 -90 1180 -90 {lab=t3}
+N 1180 -90 1180 -30 {lab=t3}
+N 1140 -30 1180 -30 {lab=t3}
+N 1140 -30 1140 20 {lab=t3}
+N 1140 -60 1160 -60 {lab=VSS}
+N 1080 50 1100 50 {lab=TRIM[3]}
+N 1140 80 1140 120 {lab=VSS}
+N 1140 50 1160 50 {lab=VSS}
+N 1160 50 1160 120 {lab=VSS}
+N 1240 -60 1240 -130 {lab=s[6]}
+N 1280 -90 1320 -90 {lab=t4}
+N 1320 -90 1320 -30 {lab=t4}
+N 1280 -30 1320 -30 {lab=t4}
+N 1280 -30 1280 20 {lab=t4}
+N 1280 -60 1300 -60 {lab=VSS}
+N 1220 50 1240 50 {lab=TRIM[4]}
+N 1280 80 1280 120 {lab=VSS}
+N 1280 50 1300 50 {lab=VSS}
+N 1300 50 1300 120 {lab=VSS}
+N 1380 -60 1380 -130 {lab=s[6]}
+N 1420 -90 1460 -90 {lab=t5}
+N 1460 -90 1460 -30 {lab=t5}
+N 1420 -30 1460 -30 {lab=t5}
+N 1420 -30 1420 20 {lab=t5}
+N 1420 -60 1440 -60 {lab=VSS}
+N 1360 50 1380 50 {lab=TRIM[5]}
+N 1420 80 1420 120 {lab=VSS}
+N 1420 50 1440 50 {lab=VSS}
+N 1440 50 1440 120 {lab=VSS}
+N 1520 -60 1520 -130 {lab=s[6]}
+N 1560 -90 1600 -90 {lab=t6}
+N 1600 -90 1600 -30 {lab=t6}
+N 1560 -30 1600 -30 {lab=t6}
+N 1560 -30 1560 20 {lab=t6}
+N 1560 -60 1580 -60 {lab=VSS}
+N 1500 50 1520 50 {lab=TRIM[6]}
+N 1560 80 1560 120 {lab=VSS}
+N 1560 50 1580 50 {lab=VSS}
+N 1580 50 1580 120 {lab=VSS}
+N 1700 -10 1780 -10 {lab=IFIX}
+N 1780 -10 1820 -10 {lab=IFIX}
+N 1820 -10 1880 -10 {lab=IFIX}
+N 1880 -10 1960 -10 {lab=IFIX}
+N 1820 -10 1820 20 {lab=IFIX}
+N 1780 50 1780 -10 {lab=IFIX}
+N 1820 80 1820 120 {lab=VSS}
+N 1820 50 1840 50 {lab=VSS}
+N 1840 50 1840 120 {lab=VSS}
+N 1880 -10 1880 20 {lab=IFIX}
+N 1880 80 1880 120 {lab=VSS}
+N 1960 -10 1960 50 {lab=IFIX}
+N 1960 50 1980 50 {lab=IFIX}
+N 2020 80 2020 120 {lab=VSS}
+N 2020 0 2020 10 {lab=fs}
+N 2020 10 2020 20 {lab=fs}
+N 1900 -80 1980 -80 {lab=IN_FIXED}
+N 1980 -130 1980 -80 {lab=IN_FIXED}
+N 1980 -80 1980 -30 {lab=IN_FIXED}
+N 2020 -160 2020 -280 {lab=VDD}
+N 2020 -130 2040 -130 {lab=VDD}
+N 2040 -130 2040 -280 {lab=VDD}
+N 2020 -100 2020 -80 {lab=f1}
+N 2020 -80 2020 -60 {lab=f1}
+N 2020 -30 2040 -30 {lab=VSS}
+N 2040 -30 2040 50 {lab=VSS}
+N 2040 50 2040 120 {lab=VSS}
+N 2020 50 2040 50 {lab=VSS}
+N 2020 -80 2100 -80 {lab=f1}
+N 2100 -80 2180 -80 {lab=f1}
+N 2100 -20 2100 120 {lab=VSS}
+N 2180 -130 2180 -80 {lab=f1}
+N 2180 -80 2180 -30 {lab=f1}
+N 2220 -160 2220 -280 {lab=VDD}
+N 2220 -130 2240 -130 {lab=VDD}
+N 2240 -130 2240 -280 {lab=VDD}
+N 2220 -100 2220 -80 {lab=OUT_FIXED}
+N 2220 -80 2220 -60 {lab=OUT_FIXED}
+N 2220 0 2220 120 {lab=VSS}
+N 2220 -30 2240 -30 {lab=VSS}
+N 2240 -30 2240 120 {lab=VSS}
+N 2220 -80 2300 -80 {lab=OUT_FIXED}
+N 2300 -80 2360 -80 {lab=OUT_FIXED}
+N 2300 -20 2300 120 {lab=VSS}
+C {ipin.sym} 60 -400 0 0 {name=p5 lab=IN}
+C {ipin.sym} 1900 -80 0 0 {name=p9 lab=IN_FIXED}
+C {ipin.sym} 60 -430 0 0 {name=p7 lab=TRIM[6:0]}
+C {ipin.sym} 120 -210 0 0 {name=p3 lab=VBPD}
+C {ipin.sym} 120 50 0 0 {name=p4 lab=VBND}
+C {ipin.sym} 1700 -10 0 0 {name=p8 lab=IFIX}
+C {opin.sym} 140 -400 0 0 {name=p6 lab=OUT}
+C {opin.sym} 2360 -80 0 0 {name=p10 lab=OUT_FIXED}
+C {iopin.sym} 20 -280 0 1 {name=p1 lab=VDD}
+C {iopin.sym} 20 120 0 1 {name=p2 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -210 0 0 {name=MP1[11:0] l=0.5u w=16.6u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -130 0 0 {name=MP2[11:0] l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 -30 0 0 {name=MN2[11:0] l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 50 0 0 {name=MN1[11:0] l=0.5u w=8.3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 -170 0 1 {name=l1 lab=p[11:0]}
+C {lab_pin.sym} 220 10 0 1 {name=l2 lab=n[11:0]}
+C {lab_pin.sym} 120 -80 0 0 {name=l3 lab=s[11:1],IN}
+C {lab_pin.sym} 360 -80 0 1 {name=l4 lab=OUT,s[11:1]}
+C {capa.sym} 300 -50 0 0 {name=Cw[11:0] m=1 value=3f}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 -200 0 0 {name=ML1 l=0.13u w=2.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 500 40 0 0 {name=ML2 l=0.13u w=1.35u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 460 -200 0 0 {name=l5 lab=s[3]}
+C {lab_pin.sym} 460 40 0 0 {name=l6 lab=s[3]}
+C {lab_pin.sym} 600 -130 0 0 {name=l7 lab=s[6]}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 -60 0 0 {name=MC0 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 50 0 0 {name=MS0 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 760 -30 0 1 {name=l8 lab=t0}
+C {lab_pin.sym} 740 -60 0 1 {name=l9 lab=VSS}
+C {lab_pin.sym} 660 50 0 0 {name=l10 lab=TRIM[0]}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 -60 0 0 {name=MC1 l=0.13u w=0.3u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 50 0 0 {name=MS1 l=0.13u w=0.15u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 900 -30 0 1 {name=l11 lab=t1}
+C {lab_pin.sym} 880 -60 0 1 {name=l12 lab=VSS}
+C {lab_pin.sym} 800 50 0 0 {name=l13 lab=TRIM[1]}
+C {sg13g2_pr/sg13_lv_nmos.sym} 980 -60 0 0 {name=MC2 l=0.13u w=0.3u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 980 50 0 0 {name=MS2 l=0.13u w=0.15u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1040 -30 0 1 {name=l14 lab=t2}
+C {lab_pin.sym} 1020 -60 0 1 {name=l15 lab=VSS}
+C {lab_pin.sym} 940 50 0 0 {name=l16 lab=TRIM[2]}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1120 -60 0 0 {name=MC3 l=0.13u w=0.3u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1120 50 0 0 {name=MS3 l=0.13u w=0.15u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1180 -30 0 1 {name=l17 lab=t3}
+C {lab_pin.sym} 1160 -60 0 1 {name=l18 lab=VSS}
+C {lab_pin.sym} 1080 50 0 0 {name=l19 lab=TRIM[3]}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 -60 0 0 {name=MC4 l=0.13u w=0.3u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 50 0 0 {name=MS4 l=0.13u w=0.15u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1320 -30 0 1 {name=l20 lab=t4}
+C {lab_pin.sym} 1300 -60 0 1 {name=l21 lab=VSS}
+C {lab_pin.sym} 1220 50 0 0 {name=l22 lab=TRIM[4]}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -60 0 0 {name=MC5 l=0.13u w=0.3u ng=1 m=32 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 50 0 0 {name=MS5 l=0.13u w=0.15u ng=1 m=32 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1460 -30 0 1 {name=l23 lab=t5}
+C {lab_pin.sym} 1440 -60 0 1 {name=l24 lab=VSS}
+C {lab_pin.sym} 1360 50 0 0 {name=l25 lab=TRIM[5]}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1540 -60 0 0 {name=MC6 l=0.13u w=0.3u ng=1 m=64 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1540 50 0 0 {name=MS6 l=0.13u w=0.15u ng=1 m=64 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1600 -30 0 1 {name=l26 lab=t6}
+C {lab_pin.sym} 1580 -60 0 1 {name=l27 lab=VSS}
+C {lab_pin.sym} 1500 50 0 0 {name=l28 lab=TRIM[6]}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 50 0 0 {name=MF1 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1880 50 0 0 {name=CF1 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 50 0 0 {name=MF2 l=1u w=60u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 10 0 1 {name=l29 lab=fs}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -30 0 0 {name=MF3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -130 0 0 {name=MF4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2100 -80 0 1 {name=l30 lab=f1}
+C {sg13g2_pr/cap_cmim.sym} 2100 -50 0 0 {name=CF2 model=cap_cmim w=1.14u l=1.14u m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 -130 0 0 {name=MF6 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 -30 0 0 {name=MF5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {capa.sym} 2300 -50 0 0 {name=Cwf m=1 value=2f}

@@ -2,10 +2,10 @@
 
 .subckt dco BAND[4] BAND[3] BAND[2] BAND[1] BAND[0]
 + FINE[9] FINE[8] FINE[7] FINE[6] FINE[5] FINE[4] FINE[3] FINE[2] FINE[1] FINE[0]
-+ REFG SEL SELB CLK_OUT MX TAP CLKO VBP VBN VBPD VBND VDD VSS
++ REFG SEL SELB CLK_OUT MX TAP CLKO VBP VBN VBPD VBND IFIX VDD VSS
 
 * BIAS AND DAC
-xbias IREF VDD VSS bias
+xbias IREF IFIX VDD VSS bias
 xdac BAND[4] BAND[3] BAND[2] BAND[1] BAND[0]
 + FINE[9] FINE[8] FINE[7] FINE[6] FINE[5] FINE[4] FINE[3] FINE[2] FINE[1] FINE[0]
 + IREF VBP VBN VBPD VBND VDD VSS dac_starve

@@ -11,7 +11,7 @@
 * OSCILLATOR
 xdco BAND[4] BAND[3] BAND[2] BAND[1] BAND[0]
 + FINE[9] FINE[8] FINE[7] FINE[6] FINE[5] FINE[4] FINE[3] FINE[2] FINE[1] FINE[0]
-+ REFG SEL SELB CLK_OUT MX TAP CLKO VBP VBN VBPD VBND VDD VSS dco
++ REFG SEL SELB CLK_OUT MX TAP CLKO VBP VBN VBPD VBND IFIX VDD VSS dco
 
 * INJECTION
 xeil REF WIN ALIGN GATE LOR CLK_OUT VBP VBN REFG SEL SELB MISS VDD VSS eil
@@ -23,7 +23,7 @@ xdist DIST[4] DIST[3] DIST[2] DIST[1] DIST[0] PULSE TAP VDD VSS dac_dist
 
 * DETECTOR
 xesed CLK_OUT EN_DIST WIN TRIM[6] TRIM[5] TRIM[4] TRIM[3] TRIM[2] TRIM[1] TRIM[0]
-+ VBPD VBND E1 E1D E2 DEC VDD VSS esed
++ VBPD VBND IFIX E1 E1D E2 DEC VDD VSS esed
 
 * WIRES
 * wire estimates, 40 um of Metal2 from the ring to the EIL, divider and ESED
