@@ -264,7 +264,23 @@ puts "offset_rise_ps = [format %.3f $offset_rise]"
 puts "offset_fall_ps = [format %.3f $offset_fall]"
 puts "mismatch_ps = [format %.3f $mismatch_ps]"
 
+# The trim, balance and window figures describe the design, so the first
+# sample runs them on the corner's plain models: its own header with every
+# mismatch library swapped for the plain one. A mismatch sample moves the ring
+# by a few percent at fixed codes, which the tuning would take up.
 if {$seed == 1} {
+    set handle [open $header]
+    set text [read $handle]
+    close $handle
+    set count [regsub -all -line {^(\.lib\s+\S+\s+\S+)_mismatch\s*$} $text {\1} text]
+    if {$count == 0} {
+        error "no mismatch library in $header"
+    }
+    set header [file join $dir nominal_header.spice]
+    set handle [open $header w]
+    puts $handle $text
+    close $handle
+
     foreach n {12 6} {
         lassign [codes_for $n] band fine
         set rate [core_frequency $band $fine [expr {$n - 1}]]

@@ -25,6 +25,8 @@ T {IREF leg, 1:1 of the core,
 into the dac_starve diode} 850 -330 0 0 0.2 0.2 {}
 T {IFIX leg, 1:1: own output, so
 IREF is the same as without it} 1050 -330 0 0 0.2 0.2 {}
+T {wire estimate, about 60 um
+of Metal2 to the dcdl} 1080 0 0 0 0.2 0.2 {}
 N 20 -340 120 -340 {lab=VDD}
 N 120 -340 140 -340 {lab=VDD}
 N 140 -340 420 -340 {lab=VDD}
@@ -44,6 +46,7 @@ N 300 340 420 340 {lab=VSS}
 N 420 340 440 340 {lab=VSS}
 N 440 340 620 340 {lab=VSS}
 N 620 340 640 340 {lab=VSS}
+N 640 340 1060 340 {lab=VSS}
 N 120 -290 120 -340 {lab=VDD}
 N 120 -260 140 -260 {lab=VDD}
 N 140 -260 140 -340 {lab=VDD}
@@ -103,7 +106,9 @@ N 1020 -260 1040 -260 {lab=VDD}
 N 1040 -260 1040 -340 {lab=VDD}
 N 980 -260 980 -180 {lab=nx}
 N 1020 -230 1020 -60 {lab=IFIX}
-N 1020 -60 1100 -60 {lab=IFIX}
+N 1020 -60 1060 -60 {lab=IFIX}
+N 1060 -60 1100 -60 {lab=IFIX}
+N 1060 0 1060 340 {lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 -260 0 0 {name=M6 l=40u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 60 -260 0 0 {name=l1 lab=VSS}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 260 0 0 {name=M7 l=1u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -118,6 +123,7 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 800 -260 0 0 {name=M5 l=2u w=4u ng=1 m=1 model=sg
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -260 0 0 {name=M9 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {opin.sym} 900 -100 0 0 {name=p1 lab=IREF}
 C {opin.sym} 1100 -60 0 0 {name=p2 lab=IFIX}
+C {capa.sym} 1060 -30 0 0 {name=Cw1 m=1 value=10f}
 C {iopin.sym} 20 -340 0 1 {name=p3 lab=VDD}
 C {iopin.sym} 20 340 0 1 {name=p4 lab=VSS}
 C {lab_pin.sym} 120 0 0 0 {name=l2 lab=st}
