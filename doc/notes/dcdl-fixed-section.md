@@ -17,7 +17,7 @@ We set the two sizes from three runs at typ (starve 16 um with a 104 ps section,
 
 ## Results
 
-Design runs of the ESED bench procedures on the corner's plain models, on the schematic with estimated wire loads, with the DAC codes that the whole-core tuning picked at each corner (gated windows, frequency mode then distortion mode):
+From the ESED bench, first sample of each corner, which runs these figures on the corner's plain models. All are from the schematic with estimated wire loads, with the DAC codes that the whole-core tuning picked at each corner (gated windows, frequency mode then distortion mode):
 
 | corner | N | codes (band, fine) | E2 to E2D | trim step | trim span | balance, frequency | balance, distortion |
 |---|---|---|---|---|---|---|---|
@@ -25,7 +25,7 @@ Design runs of the ESED bench procedures on the corner's plain models, on the sc
 | typ | 6 | 10, 539 | 64 ps | 2.56 ps | 9.8% T | 68 | 66 |
 | slow | 12 | 31, 813 | 91 ps | 0.94 ps | 7.1% T | 78 | 78 |
 | slow | 6 | 14, 392 | 91 ps | 2.21 ps | 8.4% T | 82 | 74 |
-| fast | 12 | 19, 583 | 46 ps | 1.41 ps | 10.8% T | 78 | 72 |
+| fast | 12 | 19, 583 | 46 ps | 1.41 ps | 10.8% T | 78 | 74 |
 | fast | 6 | 6, 488 | 46 ps | 2.98 ps | 11.4% T | 68 | 60 |
 
-Every balance code lies between 60 and 82, inside 10 to 117. The trim step is 1.5 ps or less at 600 MHz and the span 5% of T or more at every corner. The binary search ends on the code above the last flip, as the logic's does. The typ and slow rows were repeated by the whole bench (first sample, plain models) with the same codes and figures.
+Every balance code lies between 60 and 82, inside 10 to 117. The trim step is 1.5 ps or less at 600 MHz and the span 5% of T or more at every corner. The binary search ends on the code above the last flip, as the logic's does.

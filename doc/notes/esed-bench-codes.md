@@ -16,5 +16,16 @@ The E1 to E1D delay on the whole core drifts slowly after the realignment that s
 |---|---|---|---|---|
 | typ | -0.14 ps | -0.03 ps | +0.06 ps | 0.14 ps |
 | slow | -0.05 ps | -0.08 ps | +0.05 ps | 0.08 ps |
+| fast | -0.25 ps | -0.19 ps | -0.25 ps | 0.25 ps |
 
-These are injected minus gated delays from the first sample of each corner, schematic, at 10 ps maximum step. The budget is 0.3 ps.
+These are injected minus gated delays from the first sample of each corner, schematic, at 10 ps maximum step. The budget is 0.3 ps. At the fast corner the injected windows read 0.2 to 0.25 ps shorter than the gated one on both sides of it, so that shift is not drift and leaves little margin.
+
+## Untrimmed path mismatch
+
+Worst of the ten fixed-seed mismatch samples at each corner, schematic, from the same bench (limit 3 ps):
+
+| corner | worst | sample |
+|---|---|---|
+| typ | 0.42 ps | 4 |
+| slow | 0.80 ps | 10 |
+| fast | 0.86 ps | 4 |
