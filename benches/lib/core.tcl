@@ -125,8 +125,10 @@ proc core_frequency {band fine nsel} {
     global vdd
     set target [expr {($nsel + 1) * 50e6}]
 
-    # A band far below the target needs a longer run, tried only when the
-    # short one ends before its tenth rising edge
+    # The first cycles run up to 0.3% off while the DAC lines settle to the
+    # ring's switching, so the count starts at the tenth rising edge. A band
+    # far below the target needs a longer run, tried only when the short one
+    # ends too soon.
     foreach span {1 2 4} {
         set deck [join [list \
             [preamble "reatick core free-running frequency, band $band fine $fine"] \
@@ -139,11 +141,11 @@ proc core_frequency {band fine nsel} {
             ".option method=trap gminsteps=0" \
             ".control" \
             "set num_threads=1" \
-            "tran 40p [expr {$span * 12.0 / $target + 6e-9}]" \
-            "meas tran tstart when v(xcore.clk_out)=[expr {$vdd / 2}] rise=4" \
-            "meas tran tstop when v(xcore.clk_out)=[expr {$vdd / 2}] rise=10" \
+            "tran 40p [expr {$span * 24.0 / $target + 6e-9}]" \
+            "meas tran tstart when v(xcore.clk_out)=[expr {$vdd / 2}] rise=10" \
+            "meas tran tstop when v(xcore.clk_out)=[expr {$vdd / 2}] rise=22" \
             "if tstop > 0" \
-            "let freq = 6 / (tstop - tstart)" \
+            "let freq = 12 / (tstop - tstart)" \
             "else" \
             "let freq = 0" \
             "end" \
@@ -155,7 +157,7 @@ proc core_frequency {band fine nsel} {
             return $rate
         }
     }
-    error "core at band $band fine $fine made fewer than ten rising edges in [expr {4 * 12.0 / $target + 6e-9}] s"
+    error "core at band $band fine $fine made fewer than 22 rising edges in [expr {4 * 24.0 / $target + 6e-9}] s"
 }
 
 # Codes for N x 50 MHz by the sequencer's rule, all on the whole core: BAND
