@@ -4,236 +4,103 @@ K {}
 V {}
 S {}
 E {}
-T {CLK input, small load on CLK_OUT, Wp 2x Wn} 270 -260 0 0 0.2 0.2 {}
-T {CLK input, small load on CLK_OUT} 690 -260 0 0 0.2 0.2 {}
-T {held latch set} 1110 -260 0 0 0.2 0.2 {}
-T {held latch hold, 2 in series} 1530 -260 0 0 0.2 0.2 {}
-T {held latch hold, 2 in series} 1950 -260 0 0 0.2 0.2 {}
-T {held latch, 2 in series} 2370 -260 0 0 0.2 0.2 {}
-T {held latch, 2 in series} 270 -120 0 0 0.2 0.2 {}
-T {held latch, 2 in series} 690 -120 0 0 0.2 0.2 {}
-T {held latch, Wp 2x Wn} 1110 -120 0 0 0.2 0.2 {}
-T {held latch} 1530 -120 0 0 0.2 0.2 {}
-T {hi latch set} 1950 -120 0 0 0.2 0.2 {}
-T {hi latch hold} 2370 -120 0 0 0.2 0.2 {}
-T {hi latch, 2 in series} 270 20 0 0 0.2 0.2 {}
-T {hi latch, 2 in series} 690 20 0 0 0.2 0.2 {}
-T {hi latch, 2 in series} 1110 20 0 0 0.2 0.2 {}
-T {hi latch clear} 1530 20 0 0 0.2 0.2 {}
-T {hi latch, Wp 2x Wn} 1950 20 0 0 0.2 0.2 {}
-T {hi latch} 2370 20 0 0 0.2 0.2 {}
-T {fell latch, 3 in series} 270 160 0 0 0.2 0.2 {}
-T {fell latch set, 3 in series} 690 160 0 0 0.2 0.2 {}
-T {fell latch set, 3 in series} 1110 160 0 0 0.2 0.2 {}
-T {fell latch hold} 1530 160 0 0 0.2 0.2 {}
-T {fell latch clear} 1950 160 0 0 0.2 0.2 {}
-T {fell latch, 2 in series} 2370 160 0 0 0.2 0.2 {}
-T {fell latch, 2 in series} 270 300 0 0 0.2 0.2 {}
-T {fell latch, 2 in series} 690 300 0 0 0.2 0.2 {}
-T {fell latch, Wp 2x Wn} 1110 300 0 0 0.2 0.2 {}
-T {fell latch} 1530 300 0 0 0.2 0.2 {}
-T {CLK rising after the fall pull-up} 1950 300 0 0 0.2 0.2 {}
-T {CLK rising after the fall pull-up} 2370 300 0 0 0.2 0.2 {}
-T {CLK rising after the fall, 2 in series} 270 440 0 0 0.2 0.2 {}
-T {CLK rising after the fall, 2 in series} 690 440 0 0 0.2 0.2 {}
-T {PULSE driver, dac_dist load} 1110 440 0 0 0.2 0.2 {}
-T {PULSE driver, 2 in series} 1530 440 0 0 0.2 0.2 {}
-T {PULSE driver, 2 in series} 1950 440 0 0 0.2 0.2 {}
-T {PULSE driver, 2 in series} 2370 440 0 0 0.2 0.2 {}
-T {PULSE driver, 2 in series} 270 580 0 0 0.2 0.2 {}
-T {PULSE driver, 2 in series} 690 580 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 180 -240 0 0 {name=M1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 200 -270 0 0 {name=l1 lab=VDD}
-C {lab_pin.sym} 160 -240 0 0 {name=l2 lab=CLK}
-C {lab_pin.sym} 200 -210 0 0 {name=l3 lab=clkb}
-C {lab_pin.sym} 200 -240 0 0 {name=l4 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 -240 0 0 {name=M2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 -270 0 0 {name=l5 lab=clkb}
-C {lab_pin.sym} 580 -240 0 0 {name=l6 lab=CLK}
-C {lab_pin.sym} 620 -210 0 0 {name=l7 lab=VSS}
-C {lab_pin.sym} 620 -240 0 0 {name=l8 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1020 -240 0 0 {name=M3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1040 -270 0 0 {name=l9 lab=held_b}
-C {lab_pin.sym} 1000 -240 0 0 {name=l10 lab=INJ}
-C {lab_pin.sym} 1040 -210 0 0 {name=l11 lab=VSS}
-C {lab_pin.sym} 1040 -240 0 0 {name=l12 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1440 -240 0 0 {name=M4 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1460 -270 0 0 {name=l13 lab=held_b}
-C {lab_pin.sym} 1420 -240 0 0 {name=l14 lab=done_b}
-C {lab_pin.sym} 1460 -210 0 0 {name=l15 lab=hk}
-C {lab_pin.sym} 1460 -240 0 0 {name=l16 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1860 -240 0 0 {name=M5 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1880 -270 0 0 {name=l17 lab=hk}
-C {lab_pin.sym} 1840 -240 0 0 {name=l18 lab=held}
-C {lab_pin.sym} 1880 -210 0 0 {name=l19 lab=VSS}
-C {lab_pin.sym} 1880 -240 0 0 {name=l20 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2280 -240 0 0 {name=M6 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2300 -270 0 0 {name=l21 lab=VDD}
-C {lab_pin.sym} 2260 -240 0 0 {name=l22 lab=INJ}
-C {lab_pin.sym} 2300 -210 0 0 {name=l23 lab=hp}
-C {lab_pin.sym} 2300 -240 0 0 {name=l24 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 180 -100 0 0 {name=M7 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 200 -130 0 0 {name=l25 lab=hp}
-C {lab_pin.sym} 160 -100 0 0 {name=l26 lab=done_b}
-C {lab_pin.sym} 200 -70 0 0 {name=l27 lab=held_b}
-C {lab_pin.sym} 200 -100 0 0 {name=l28 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -100 0 0 {name=M8 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 -130 0 0 {name=l29 lab=hp}
-C {lab_pin.sym} 580 -100 0 0 {name=l30 lab=held}
-C {lab_pin.sym} 620 -70 0 0 {name=l31 lab=held_b}
-C {lab_pin.sym} 620 -100 0 0 {name=l32 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1020 -100 0 0 {name=M9 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1040 -130 0 0 {name=l33 lab=VDD}
-C {lab_pin.sym} 1000 -100 0 0 {name=l34 lab=held_b}
-C {lab_pin.sym} 1040 -70 0 0 {name=l35 lab=held}
-C {lab_pin.sym} 1040 -100 0 0 {name=l36 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1440 -100 0 0 {name=M10 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1460 -130 0 0 {name=l37 lab=held}
-C {lab_pin.sym} 1420 -100 0 0 {name=l38 lab=held_b}
-C {lab_pin.sym} 1460 -70 0 0 {name=l39 lab=VSS}
-C {lab_pin.sym} 1460 -100 0 0 {name=l40 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1860 -100 0 0 {name=M11 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1880 -130 0 0 {name=l41 lab=hi_b}
-C {lab_pin.sym} 1840 -100 0 0 {name=l42 lab=CLK}
-C {lab_pin.sym} 1880 -70 0 0 {name=l43 lab=hn}
-C {lab_pin.sym} 1880 -100 0 0 {name=l44 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2280 -100 0 0 {name=M12 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2300 -130 0 0 {name=l45 lab=hi_b}
-C {lab_pin.sym} 2260 -100 0 0 {name=l46 lab=hi}
-C {lab_pin.sym} 2300 -70 0 0 {name=l47 lab=hn}
-C {lab_pin.sym} 2300 -100 0 0 {name=l48 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 180 40 0 0 {name=M13 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 200 10 0 0 {name=l49 lab=hn}
-C {lab_pin.sym} 160 40 0 0 {name=l50 lab=held}
-C {lab_pin.sym} 200 70 0 0 {name=l51 lab=VSS}
-C {lab_pin.sym} 200 40 0 0 {name=l52 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 40 0 0 {name=M14 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 10 0 0 {name=l53 lab=VDD}
-C {lab_pin.sym} 580 40 0 0 {name=l54 lab=CLK}
-C {lab_pin.sym} 620 70 0 0 {name=l55 lab=hp2}
-C {lab_pin.sym} 620 40 0 0 {name=l56 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1020 40 0 0 {name=M15 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1040 10 0 0 {name=l57 lab=hp2}
-C {lab_pin.sym} 1000 40 0 0 {name=l58 lab=hi}
-C {lab_pin.sym} 1040 70 0 0 {name=l59 lab=hi_b}
-C {lab_pin.sym} 1040 40 0 0 {name=l60 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1440 40 0 0 {name=M16 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1460 10 0 0 {name=l61 lab=VDD}
-C {lab_pin.sym} 1420 40 0 0 {name=l62 lab=held}
-C {lab_pin.sym} 1460 70 0 0 {name=l63 lab=hi_b}
-C {lab_pin.sym} 1460 40 0 0 {name=l64 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1860 40 0 0 {name=M17 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1880 10 0 0 {name=l65 lab=VDD}
-C {lab_pin.sym} 1840 40 0 0 {name=l66 lab=hi_b}
-C {lab_pin.sym} 1880 70 0 0 {name=l67 lab=hi}
-C {lab_pin.sym} 1880 40 0 0 {name=l68 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2280 40 0 0 {name=M18 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2300 10 0 0 {name=l69 lab=hi}
-C {lab_pin.sym} 2260 40 0 0 {name=l70 lab=hi_b}
-C {lab_pin.sym} 2300 70 0 0 {name=l71 lab=VSS}
-C {lab_pin.sym} 2300 40 0 0 {name=l72 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 180 180 0 0 {name=M19 l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 200 150 0 0 {name=l73 lab=fell_b}
-C {lab_pin.sym} 160 180 0 0 {name=l74 lab=held}
-C {lab_pin.sym} 200 210 0 0 {name=l75 lab=fk}
-C {lab_pin.sym} 200 180 0 0 {name=l76 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 180 0 0 {name=M20 l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 150 0 0 {name=l77 lab=fk}
-C {lab_pin.sym} 580 180 0 0 {name=l78 lab=hi}
-C {lab_pin.sym} 620 210 0 0 {name=l79 lab=fk2}
-C {lab_pin.sym} 620 180 0 0 {name=l80 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1020 180 0 0 {name=M21 l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1040 150 0 0 {name=l81 lab=fk2}
-C {lab_pin.sym} 1000 180 0 0 {name=l82 lab=clkb}
-C {lab_pin.sym} 1040 210 0 0 {name=l83 lab=VSS}
-C {lab_pin.sym} 1040 180 0 0 {name=l84 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1440 180 0 0 {name=M22 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1460 150 0 0 {name=l85 lab=fk}
-C {lab_pin.sym} 1420 180 0 0 {name=l86 lab=fell}
-C {lab_pin.sym} 1460 210 0 0 {name=l87 lab=VSS}
-C {lab_pin.sym} 1460 180 0 0 {name=l88 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1860 180 0 0 {name=M23 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1880 150 0 0 {name=l89 lab=VDD}
-C {lab_pin.sym} 1840 180 0 0 {name=l90 lab=held}
-C {lab_pin.sym} 1880 210 0 0 {name=l91 lab=fell_b}
-C {lab_pin.sym} 1880 180 0 0 {name=l92 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2280 180 0 0 {name=M24 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2300 150 0 0 {name=l93 lab=VDD}
-C {lab_pin.sym} 2260 180 0 0 {name=l94 lab=hi}
-C {lab_pin.sym} 2300 210 0 0 {name=l95 lab=fp}
-C {lab_pin.sym} 2300 180 0 0 {name=l96 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 180 320 0 0 {name=M25 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 200 290 0 0 {name=l97 lab=VDD}
-C {lab_pin.sym} 160 320 0 0 {name=l98 lab=clkb}
-C {lab_pin.sym} 200 350 0 0 {name=l99 lab=fp}
-C {lab_pin.sym} 200 320 0 0 {name=l100 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 320 0 0 {name=M26 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 290 0 0 {name=l101 lab=fp}
-C {lab_pin.sym} 580 320 0 0 {name=l102 lab=fell}
-C {lab_pin.sym} 620 350 0 0 {name=l103 lab=fell_b}
-C {lab_pin.sym} 620 320 0 0 {name=l104 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1020 320 0 0 {name=M27 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1040 290 0 0 {name=l105 lab=VDD}
-C {lab_pin.sym} 1000 320 0 0 {name=l106 lab=fell_b}
-C {lab_pin.sym} 1040 350 0 0 {name=l107 lab=fell}
-C {lab_pin.sym} 1040 320 0 0 {name=l108 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1440 320 0 0 {name=M28 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1460 290 0 0 {name=l109 lab=fell}
-C {lab_pin.sym} 1420 320 0 0 {name=l110 lab=fell_b}
-C {lab_pin.sym} 1460 350 0 0 {name=l111 lab=VSS}
-C {lab_pin.sym} 1460 320 0 0 {name=l112 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1860 320 0 0 {name=M29 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1880 290 0 0 {name=l113 lab=VDD}
-C {lab_pin.sym} 1840 320 0 0 {name=l114 lab=fell}
-C {lab_pin.sym} 1880 350 0 0 {name=l115 lab=done_b}
-C {lab_pin.sym} 1880 320 0 0 {name=l116 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2280 320 0 0 {name=M30 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2300 290 0 0 {name=l117 lab=VDD}
-C {lab_pin.sym} 2260 320 0 0 {name=l118 lab=CLK}
-C {lab_pin.sym} 2300 350 0 0 {name=l119 lab=done_b}
-C {lab_pin.sym} 2300 320 0 0 {name=l120 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 180 460 0 0 {name=M31 l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 200 430 0 0 {name=l121 lab=done_b}
-C {lab_pin.sym} 160 460 0 0 {name=l122 lab=fell}
-C {lab_pin.sym} 200 490 0 0 {name=l123 lab=ns1}
-C {lab_pin.sym} 200 460 0 0 {name=l124 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 460 0 0 {name=M32 l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 620 430 0 0 {name=l125 lab=ns1}
-C {lab_pin.sym} 580 460 0 0 {name=l126 lab=CLK}
-C {lab_pin.sym} 620 490 0 0 {name=l127 lab=VSS}
-C {lab_pin.sym} 620 460 0 0 {name=l128 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1020 460 0 0 {name=M33 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1040 430 0 0 {name=l129 lab=PULSE}
-C {lab_pin.sym} 1000 460 0 0 {name=l130 lab=held_b}
-C {lab_pin.sym} 1040 490 0 0 {name=l131 lab=VSS}
-C {lab_pin.sym} 1040 460 0 0 {name=l132 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1440 460 0 0 {name=M34 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1460 430 0 0 {name=l133 lab=PULSE}
-C {lab_pin.sym} 1420 460 0 0 {name=l134 lab=fell}
-C {lab_pin.sym} 1460 490 0 0 {name=l135 lab=pk}
-C {lab_pin.sym} 1460 460 0 0 {name=l136 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1860 460 0 0 {name=M35 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1880 430 0 0 {name=l137 lab=pk}
-C {lab_pin.sym} 1840 460 0 0 {name=l138 lab=CLK}
-C {lab_pin.sym} 1880 490 0 0 {name=l139 lab=VSS}
-C {lab_pin.sym} 1880 460 0 0 {name=l140 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2280 460 0 0 {name=M36 l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2300 430 0 0 {name=l141 lab=VDD}
-C {lab_pin.sym} 2260 460 0 0 {name=l142 lab=held_b}
-C {lab_pin.sym} 2300 490 0 0 {name=l143 lab=pp}
-C {lab_pin.sym} 2300 460 0 0 {name=l144 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 180 600 0 0 {name=M37 l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 200 570 0 0 {name=l145 lab=pp}
-C {lab_pin.sym} 160 600 0 0 {name=l146 lab=fell}
-C {lab_pin.sym} 200 630 0 0 {name=l147 lab=PULSE}
-C {lab_pin.sym} 200 600 0 0 {name=l148 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 600 0 0 {name=M38 l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 570 0 0 {name=l149 lab=pp}
-C {lab_pin.sym} 580 600 0 0 {name=l150 lab=CLK}
-C {lab_pin.sym} 620 630 0 0 {name=l151 lab=PULSE}
-C {lab_pin.sym} 620 600 0 0 {name=l152 lab=VDD}
-C {ipin.sym} -300 -240 0 0 {name=p1 lab=INJ}
-C {ipin.sym} -300 -210 0 0 {name=p2 lab=CLK}
-C {opin.sym} -300 -180 0 0 {name=p3 lab=PULSE}
-C {iopin.sym} -300 -150 0 0 {name=p4 lab=VDD}
-C {iopin.sym} -300 -120 0 0 {name=p5 lab=VSS}
+T {P 0.6u N 0.3u: 0.9 um of
+gate on CLK_OUT, under
+1 fF of its 15 fF} -60 -140 0 0 0.15 0.15 {}
+T {clear: CLK high with WIN low,
+which first happens at E2 because
+WIN falls 0.1 T after the injected
+CLK_OUT edge. Series P 1.2u, N 0.3u} 140 -140 0 0 0.15 0.15 {}
+T {SR latch set by INJ. Series P 1.2u,
+N 0.6u: two gates from INJ to PULSE,
+three from the clear} 390 -140 0 0 0.15 0.15 {}
+T {P 2u N 1u: dac_dist
+input gates and wire,
+about 8 fF} 890 -140 0 0 0.15 0.15 {}
+C {ipin.sym} -300 -100 0 0 {name=p1 lab=INJ}
+C {ipin.sym} -300 -70 0 0 {name=p2 lab=CLK}
+C {ipin.sym} -300 -40 0 0 {name=p3 lab=WIN}
+C {opin.sym} -340 -10 0 0 {name=p4 lab=PULSE}
+C {iopin.sym} -300 20 0 0 {name=p5 lab=VDD}
+C {iopin.sym} -300 50 0 0 {name=p6 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=M2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N -20 0 -20 50 {lab=CLK}
+N -20 50 -20 100 {lab=CLK}
+N 20 30 20 50 {lab=ckb}
+N 20 50 20 70 {lab=ckb}
+C {lab_pin.sym} -20 50 0 0 {name=l1 lab=CLK}
+C {lab_pin.sym} 20 50 0 1 {name=l2 lab=ckb}
+C {lab_pin.sym} 20 -30 0 1 {name=l3 lab=VDD}
+C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VDD}
+C {lab_pin.sym} 20 100 0 1 {name=l5 lab=VSS}
+C {lab_pin.sym} 20 130 0 1 {name=l6 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 0 0 0 {name=M3 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 60 0 0 {name=M4 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 190 0 0 {name=M5 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 280 190 0 0 {name=M6 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 220 90 220 160 {lab=clr}
+N 220 160 300 160 {lab=clr}
+C {lab_pin.sym} 180 0 0 0 {name=l7 lab=ckb}
+C {lab_pin.sym} 180 60 0 0 {name=l8 lab=WIN}
+C {lab_pin.sym} 180 190 0 0 {name=l9 lab=ckb}
+C {lab_pin.sym} 260 190 0 0 {name=l10 lab=WIN}
+C {lab_pin.sym} 300 160 0 1 {name=l11 lab=clr}
+C {lab_pin.sym} 220 30 0 1 {name=l12 lab=cp}
+C {lab_pin.sym} 220 -30 0 1 {name=l13 lab=VDD}
+C {lab_pin.sym} 220 0 0 1 {name=l14 lab=VDD}
+C {lab_pin.sym} 220 60 0 1 {name=l15 lab=VDD}
+C {lab_pin.sym} 220 190 0 1 {name=l16 lab=VSS}
+C {lab_pin.sym} 220 220 0 1 {name=l17 lab=VSS}
+C {lab_pin.sym} 300 190 0 1 {name=l18 lab=VSS}
+C {lab_pin.sym} 300 220 0 1 {name=l19 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 450 0 0 0 {name=M7 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 450 60 0 0 {name=M8 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 450 190 0 0 {name=M9 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 530 190 0 0 {name=M10 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 470 90 470 160 {lab=q}
+N 470 160 550 160 {lab=q}
+C {lab_pin.sym} 430 0 0 0 {name=l20 lab=clr}
+C {lab_pin.sym} 430 60 0 0 {name=l21 lab=qb}
+C {lab_pin.sym} 430 190 0 0 {name=l22 lab=clr}
+C {lab_pin.sym} 510 190 0 0 {name=l23 lab=qb}
+C {lab_pin.sym} 550 160 0 1 {name=l24 lab=q}
+C {lab_pin.sym} 470 30 0 1 {name=l25 lab=qp}
+C {lab_pin.sym} 470 -30 0 1 {name=l26 lab=VDD}
+C {lab_pin.sym} 470 0 0 1 {name=l27 lab=VDD}
+C {lab_pin.sym} 470 60 0 1 {name=l28 lab=VDD}
+C {lab_pin.sym} 470 190 0 1 {name=l29 lab=VSS}
+C {lab_pin.sym} 470 220 0 1 {name=l30 lab=VSS}
+C {lab_pin.sym} 550 190 0 1 {name=l31 lab=VSS}
+C {lab_pin.sym} 550 220 0 1 {name=l32 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 0 0 0 {name=M11 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 60 0 0 {name=M12 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 190 0 0 {name=M13 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 190 0 0 {name=M14 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 720 90 720 160 {lab=qb}
+N 720 160 800 160 {lab=qb}
+C {lab_pin.sym} 680 0 0 0 {name=l33 lab=q}
+C {lab_pin.sym} 680 60 0 0 {name=l34 lab=INJ}
+C {lab_pin.sym} 680 190 0 0 {name=l35 lab=q}
+C {lab_pin.sym} 760 190 0 0 {name=l36 lab=INJ}
+C {lab_pin.sym} 800 160 0 1 {name=l37 lab=qb}
+C {lab_pin.sym} 720 30 0 1 {name=l38 lab=sp}
+C {lab_pin.sym} 720 -30 0 1 {name=l39 lab=VDD}
+C {lab_pin.sym} 720 0 0 1 {name=l40 lab=VDD}
+C {lab_pin.sym} 720 60 0 1 {name=l41 lab=VDD}
+C {lab_pin.sym} 720 190 0 1 {name=l42 lab=VSS}
+C {lab_pin.sym} 720 220 0 1 {name=l43 lab=VSS}
+C {lab_pin.sym} 800 190 0 1 {name=l44 lab=VSS}
+C {lab_pin.sym} 800 220 0 1 {name=l45 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 950 0 0 0 {name=M15 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 950 100 0 0 {name=M16 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 930 0 930 50 {lab=qb}
+N 930 50 930 100 {lab=qb}
+N 970 30 970 50 {lab=PULSE}
+N 970 50 970 70 {lab=PULSE}
+C {lab_pin.sym} 930 50 0 0 {name=l46 lab=qb}
+C {lab_pin.sym} 970 50 0 1 {name=l47 lab=PULSE}
+C {lab_pin.sym} 970 -30 0 1 {name=l48 lab=VDD}
+C {lab_pin.sym} 970 0 0 1 {name=l49 lab=VDD}
+C {lab_pin.sym} 970 100 0 1 {name=l50 lab=VSS}
+C {lab_pin.sym} 970 130 0 1 {name=l51 lab=VSS}

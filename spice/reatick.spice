@@ -18,7 +18,7 @@ xeil REF WIN ALIGN GATE LOR CLK_OUT VBP VBN REFG SEL SELB MISS VDD VSS eil
 * The divider is clocked on MX rising, half a period before the injected edge, so the
 * window is armed well ahead of REF; WIN still changes between CLK_OUT edges for the ESED.
 xdiv MX ALIGN REFG NSEL[3] NSEL[2] NSEL[1] NSEL[0] WIN VDD VSS tspc_div
-xpulse REFG CLK_OUT PULSE VDD VSS pulse_gen
+xpulse REFG CLK_OUT WIN PULSE VDD VSS pulse_gen
 xdist DIST[4] DIST[3] DIST[2] DIST[1] DIST[0] PULSE TAP VDD VSS dac_dist
 
 * DETECTOR
