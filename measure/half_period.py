@@ -4,9 +4,12 @@ import sys
 import numpy as np
 
 NODES = ("mx", "r1", "r2", "r3", "r4", "clko")
-DIST_BITS = ("ds4", "ds3", "ds2", "ds1", "ds0")
+DIST_BITS = ("dist4", "dist3", "dist2", "dist1", "dist0")
 DIST_CODES = (0, 12, 23)
 NEIGHBOURS = 4  # full periods each side that set the local period
+FLOOR_PCT = 40.0  # shortest half-period a captured edge may leave
+CAPTURE_KINDS = ("lock", "dist", "early", "late")
+STOP_KINDS = ("high", "low", "held", "gate", "lor")
 
 
 class InputError(Exception):
@@ -66,11 +69,11 @@ def crossings(time, wave, level):
     return at[rising], at[~rising]
 
 
-def half_period_pcts(time, wave, level, start):
-    """Every half-period after start, in percent of the median full period around it."""
+def half_period_pcts(time, wave, level, start, stop=np.inf):
+    """Every half-period between start and stop, in percent of the median full period around it."""
     rising, falling = crossings(time, wave, level)
     edges = np.sort(np.concatenate([rising, falling]))
-    edges = edges[edges >= start]
+    edges = edges[(edges >= start) & (edges <= stop)]
     if len(edges) < 2 * NEIGHBOURS + 3:
         raise InputError("too few edges after %.3g s" % start)
     halves = np.diff(edges)
@@ -83,13 +86,13 @@ def half_period_pcts(time, wave, level, start):
     return pcts
 
 
-def min_half_period(waves, nodes, start):
+def min_half_period(waves, nodes, start, stop=np.inf):
     """Shortest half-period over all nodes: (percent, node, time)."""
     level = np.median(column(waves, "vdd")) / 2
     time = column(waves, "time")
     worst = None
     for node in nodes:
-        for pct, at in half_period_pcts(time, column(waves, node), level, start):
+        for pct, at in half_period_pcts(time, column(waves, node), level, start, stop):
             if worst is None or pct < worst[0]:
                 worst = (pct, node, at)
     return worst
@@ -160,37 +163,160 @@ def dist_figures(waves):
     return worst, step, tau
 
 
+# CASES
+
+def load_cases(path):
+    """Case table of the bench: kind, value, start, stop and nominal REF edge, one a line."""
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise InputError("%s: %s" % (path, error.strerror))
+    cases = []
+    for fields in lines:
+        if len(fields) != 5:
+            raise InputError("%s: case line of %d fields" % (path, len(fields)))
+        try:
+            value, start, stop, edge = (float(f) for f in fields[1:])
+        except ValueError:
+            raise InputError("%s: case line that is not numbers" % path)
+        cases.append({"kind": fields[0], "value": value, "start": start, "stop": stop, "edge": edge})
+    if not cases:
+        raise InputError("%s: no cases" % path)
+    return cases
+
+
+def all_half_periods(waves, nodes, start):
+    level = np.median(column(waves, "vdd")) / 2
+    time = column(waves, "time")
+    found = []
+    for node in nodes:
+        found += [(pct, node, at) for pct, at in half_period_pcts(time, column(waves, node), level, start)]
+    return found
+
+
+def shortest_between(halves, start, stop):
+    inside = [h for h in halves if start <= h[2] < stop]
+    if not inside:
+        raise InputError("no half-period between %.4g s and %.4g s" % (start, stop))
+    return min(inside)
+
+
+# CAPTURE
+
+def ref_offsets(waves, cases, halves):
+    """For every REF edge of a capture case: (early offset, injected as REF says, shortest half-period).
+
+    The offset is how far REF leads the edge that the free-running ring would
+    have made, less the REF-to-MX latency in lock, so it is positive for an
+    early REF and negative for a late one."""
+    level = np.median(column(waves, "vdd")) / 2
+    time = column(waves, "time")
+    refs, _ = crossings(time, column(waves, "ref"), level)
+    fires, _ = crossings(time, column(waves, "refg"), level)
+    _, mx_falls = crossings(time, column(waves, "mx"), level)
+
+    edges = []
+    for case in cases:
+        if case["kind"] not in CAPTURE_KINDS:
+            continue
+        inside = refs[(refs >= case["start"]) & (refs < case["stop"])]
+        if len(inside) != 1:
+            raise InputError("%d REF edges in the %s case at %.4g s" % (len(inside), case["kind"], case["start"]))
+        edges.append((case["kind"], inside[0]))
+
+    latencies = []
+    for kind, ref in edges[1:]:
+        after = mx_falls[mx_falls > ref]
+        if kind in ("lock", "dist") and len(after):
+            latencies.append(after[0] - ref)
+    if len(latencies) < 3:
+        raise InputError("fewer than three lock cases")
+    latency = float(np.median(latencies))
+
+    found = []
+    for kind, ref in edges[1:]:
+        before = mx_falls[mx_falls < ref + latency - 0.5 * mx_period(mx_falls, ref)]
+        if len(before) < 4:
+            raise InputError("too few ring edges before the REF edge at %.4g s" % ref)
+        period = float(np.median(np.diff(before[-4:])))
+        natural = before[-1] + period
+        offset = natural - latency - ref
+        after = mx_falls[mx_falls > ref]
+        fired = fires[(fires > ref) & (fires < ref + period)]
+        tolerance = max(15e-12, 0.015 * period)
+        injected = len(after) > 0 and len(fired) > 0 and abs(after[0] - ref - latency) < tolerance
+        pct = shortest_between(halves, ref - 2 * period, ref + 3 * period)[0]
+        found.append((offset, injected, pct, period))
+    return latency, found
+
+
+def mx_period(mx_falls, at):
+    before = mx_falls[mx_falls < at]
+    if len(before) < 3:
+        raise InputError("too few ring edges before %.4g s" % at)
+    return float(np.median(np.diff(before[-3:])))
+
+
+def capture_limits(found):
+    """Earliest and latest REF offsets up to which every edge injected with half-periods of 40% or more."""
+    good = lambda item: item[1] and item[2] >= FLOOR_PCT
+    early = sorted((item for item in found if item[0] >= 0), key=lambda item: item[0])
+    late = sorted((item for item in found if item[0] < 0), key=lambda item: -item[0])
+    limits = []
+    for side in (early, late):
+        reach = 0.0
+        for item in side:
+            if not good(item):
+                break
+            reach = abs(item[0]) / (1.0 if side is early else item[3])
+        limits.append(reach)
+    return limits[0], 100.0 * limits[1]
+
+
 # REPORT
 
-def shortest(path):
-    waves = load(path)
-    injections, _ = crossings(column(waves, "time"), column(waves, "refg"),
-                              np.median(column(waves, "vdd")) / 2)
-    if len(injections) == 0:
-        raise InputError("%s: no injection" % path)
-    return waves, min_half_period(waves, NODES, injections[0])
+def run_figures(waves_path, cases_path):
+    waves = load(waves_path)
+    cases = load_cases(cases_path)
+    halves = all_half_periods(waves, NODES, cases[1]["start"])
+    latency, found = ref_offsets(waves, cases, halves)
+    early_s, late_pct = capture_limits(found)
+    stops = [c for c in cases if c["kind"] in STOP_KINDS]
+    if not stops:
+        raise InputError("%s: no stopped-REF, GATE or LOR case" % cases_path)
+    worst = shortest_between(halves, stops[0]["start"], stops[-1]["stop"] + (stops[-1]["stop"] - stops[-1]["start"]))
+    after_e2, step, tau = dist_figures(waves)
+    return {"latency": latency, "found": found, "early_s": early_s, "late_pct": late_pct,
+            "worst": worst, "after_e2": after_e2, "step": step, "tau": tau}
 
 
 def main(argv):
-    """The first run gives the DIST figures, every run gives half-periods."""
-    if len(argv) < 2:
-        print("usage: half_period.py RUN.txt [RUN.txt ...]", file=sys.stderr)
+    """Arguments: N, waves and case table for each run."""
+    if len(argv) < 4 or (len(argv) - 1) % 3:
+        print("usage: half_period.py N WAVES CASES [N WAVES CASES ...]", file=sys.stderr)
         return 2
+    results = {}
     try:
-        worst = None
-        for i, path in enumerate(argv[1:]):
-            waves, (pct, node, at) = shortest(path)
-            print("# %s: shortest half-period at %s, %.3f ns" % (path, node, at * 1e9))
-            worst = pct if worst is None else min(worst, pct)
-            if i == 0:
-                after_e2, step, tau = dist_figures(waves)
-    except InputError as error:
+        for i in range(1, len(argv), 3):
+            n = int(argv[i])
+            results[n] = run_figures(argv[i + 1], argv[i + 2])
+    except (InputError, ValueError) as error:
         print("half_period: %s" % error, file=sys.stderr)
         return 1
-    print("min_half_period_pct = %.4g" % worst)
-    print("dist_after_e2_ps = %.4g" % (after_e2 * 1e12))
-    print("dist_step_ps = %.4g" % (step * 1e12))
-    print("untrimmed_tau_ps = %.4g" % (tau * 1e12))
+    for n, figures in sorted(results.items(), reverse=True):
+        pct, node, at = figures["worst"]
+        print("# N %d: REF to MX in lock %.1f ps; shortest half-period at %s, %.3f ns" % (
+            n, figures["latency"] * 1e12, node, at * 1e9))
+        for offset, injected, case_pct, period in sorted(figures["found"]):
+            print("#   REF %+7.1f ps (%+5.1f %% of T): %s, shortest half-period %.1f %%" % (
+                offset * 1e12, 100 * offset / period, "injected" if injected else "not as REF says", case_pct))
+        print("capture_early_ps_n%d = %.4g" % (n, figures["early_s"] * 1e12))
+        print("capture_late_pct_n%d = %.4g" % (n, figures["late_pct"]))
+        print("dist_after_e2_ps_n%d = %.4g" % (n, figures["after_e2"] * 1e12))
+        print("dist_step_ps_n%d = %.4g" % (n, figures["step"] * 1e12))
+        print("untrimmed_tau_ps_n%d = %.4g" % (n, figures["tau"] * 1e12))
+    print("min_half_period_pct = %.4g" % min(f["worst"][0] for f in results.values()))
     return 0
 
 

@@ -149,14 +149,91 @@ def test_edges_after_e2_caught(tmp_path):
     assert after_e2 * 1e12 == pytest.approx(2.5, abs=0.2)
 
 
+# CAPTURE
+
+def test_capture_limits_known_answer():
+    period = 1.6e-9
+    found = [(50e-12, True, 45.0, period), (100e-12, True, 44.0, period),
+             (150e-12, False, 47.0, period), (200e-12, True, 45.0, period),
+             (-0.1 * period, True, 50.0, period), (-0.3 * period, True, 48.0, period),
+             (-0.4 * period, True, 35.0, period), (-0.45 * period, True, 60.0, period)]
+    early, late = half_period.capture_limits(found)
+    assert early * 1e12 == pytest.approx(100.0)
+    assert late == pytest.approx(30.0)
+
+
+def test_capture_limits_any_order():
+    period = 1.6e-9
+    found = [(-0.2 * period, True, 50.0, period), (80e-12, True, 41.0, period),
+             (40e-12, True, 45.0, period), (-0.1 * period, True, 50.0, period),
+             (120e-12, True, 39.0, period)]
+    first = half_period.capture_limits(found)
+    second = half_period.capture_limits(list(reversed(found)))
+    assert first == second
+    assert first[0] * 1e12 == pytest.approx(80.0)
+    assert first[1] == pytest.approx(20.0)
+
+
+def locked_ring(offsets_ps, latency=100e-12, period=1.6e-9, n=12):
+    """MX of a ring injected by every REF edge, with REF moved from the lock phase by the given offsets."""
+    ref_period = n * period
+    time = np.arange(0, (len(offsets_ps) + 1) * ref_period + 4e-9, 2e-12)
+    refs, falls = [], []
+    inject = 2e-9 + latency
+    for k, early in enumerate(offsets_ps):
+        natural = inject + n * period if k else inject
+        ref = natural - latency - early * 1e-12
+        inject = ref + latency
+        refs.append(ref)
+        falls += [inject + i * period for i in range(n)]
+    mx_edges = sorted(falls + [f + period / 2 for f in falls])
+    waves = {"time": time, "vdd": np.full_like(time, VDD)}
+    waves["mx"] = square(time, mx_edges, start_high=True)
+    waves["ref"] = square(time, sorted(refs + [r + ref_period / 2 for r in refs]))
+    waves["refg"] = square(time, sorted([r + 30e-12 for r in refs] + [r + 0.6 * period for r in refs]))
+    cases = [{"kind": "lock", "start": r - ref_period / 2, "stop": r + ref_period / 2} for r in refs]
+    return waves, cases
+
+
+def test_ref_offsets_sign_and_size():
+    waves, cases = locked_ring([0, 0, 0, 0, 60, 0, -300, 0])
+    cases[4]["kind"] = "early"
+    cases[6]["kind"] = "late"
+    halves = half_period.all_half_periods(waves, ["mx"], 0.0)
+    latency, found = half_period.ref_offsets(waves, cases, halves)
+    assert latency * 1e12 == pytest.approx(100.0, abs=1.0)
+    offsets = [item[0] * 1e12 for item in found]
+    assert offsets[3] == pytest.approx(60.0, abs=2.0)
+    assert offsets[5] == pytest.approx(-300.0, abs=2.0)
+    assert all(item[1] for item in found)
+
+
+def test_case_table_garbled(tmp_path):
+    path = tmp_path / "run.cases"
+    path.write_text("lock 0 1e-9 2e-9\n")
+    with pytest.raises(half_period.InputError):
+        half_period.load_cases(str(path))
+    path.write_text("lock zero 1e-9 2e-9 3e-9\n")
+    with pytest.raises(half_period.InputError):
+        half_period.load_cases(str(path))
+    with pytest.raises(half_period.InputError):
+        half_period.load_cases(str(tmp_path / "absent.cases"))
+
+
 # BAD INPUT
 
 def run_script(*paths):
     return subprocess.run([sys.executable, SCRIPT, *paths], capture_output=True, text=True)
 
 
+def cases_file(tmp_path):
+    path = tmp_path / "run.cases"
+    path.write_text("align 0 0 2e-8 1e-8\nlock 0 2e-8 4e-8 3e-8\n")
+    return str(path)
+
+
 def test_missing_file_fails(tmp_path):
-    result = run_script(str(tmp_path / "absent.txt"))
+    result = run_script("12", str(tmp_path / "absent.txt"), cases_file(tmp_path))
     assert result.returncode != 0
     assert "=" not in result.stdout
 
@@ -164,8 +241,8 @@ def test_missing_file_fails(tmp_path):
 def test_garbled_file_fails(tmp_path):
     path = tmp_path / "garbled.txt"
     path.write_text("time v(r4) v(vdd)\n0 0.1 1.2\n1e-12 abc 1.2\n2e-12 0.3\n")
-    result = run_script(str(path))
-    assert result.returncode != 0
+    result = run_script("12", str(path), cases_file(tmp_path))
+    assert result.returncode == 1
     assert "=" not in result.stdout
 
 
@@ -174,8 +251,8 @@ def test_missing_vector_fails(tmp_path):
     path = str(tmp_path / "run.txt")
     write(path, {"time": time, "vdd": np.full_like(time, VDD),
                  "r4": square(time, clock_edges(2e-9, 0.5, 19))})
-    result = run_script(path)
-    assert result.returncode != 0
+    result = run_script("12", path, cases_file(tmp_path))
+    assert result.returncode == 1
 
 
 def test_no_arguments_fails():

@@ -1,0 +1,213 @@
+# Injection cases on the whole loaded core: capture range, stopped reference,
+# GATE and LOR mid-window, and edges after E2 against DIST. Sourced after
+# benches/lib/core.tcl, which sets the corner, the deck pieces and tune_core.
+
+set injection_started [clock milliseconds]
+
+# SCHEDULE
+
+# Piecewise-linear levels from a list of (time level) changes, 100 ps edges
+proc levels {changes start} {
+    global vdd
+    set points [list 0 [expr {$start * $vdd}]]
+    set level $start
+    set last 0
+    foreach {at next} $changes {
+        if {$at < $last} {
+            error "source changes out of order at $at s"
+        }
+        set last [expr {$at + 100e-12}]
+        if {$next == $level} {
+            continue
+        }
+        lappend points $at [expr {$level * $vdd}] [expr {$at + 100e-12}] [expr {$next * $vdd}]
+        set level $next
+    }
+    return "pwl([join $points { }])"
+}
+
+# Every REF period is one case. Times are offsets from the nominal REF edge,
+# in ring periods. The lock phase follows every phase step, so a capture case
+# moves one edge alone.
+proc injection_cases {} {
+    set cases {}
+
+    # The divider starts anywhere in its count of up to 16 at 300 MHz, so ALIGN
+    # holds for four reference periods before the ring runs locked.
+    lappend cases {align 0} {align 0} {align 0} {align 0} {lock 0} {lock 0} {dist 0} {dist 12} {dist 23} {lock 0}
+
+    # capture: early steps, then late steps
+    foreach step {0.02 0.04 0.06 0.08 0.10 0.12 0.15 0.18} {
+        lappend cases [list early $step]
+    }
+    foreach step {0.10 0.20 0.25 0.30 0.35 0.40 0.45} {
+        lappend cases [list late $step]
+    }
+
+    # REF stopped high for one window after an edge at each phase, four inside the window
+    foreach phase {-2.0 -1.0 -0.30 -0.10 0.10 0.30 1.0 2.0} {
+        lappend cases [list high $phase] [list held [expr {abs($phase) < 0.5 ? max($phase, 0) : 0}]]
+    }
+
+    # REF stopped low: last falling edge at each phase after the rising edge
+    foreach phase {0.05 0.15 0.30 0.45 0.8 1.5 3.0 5.0} {
+        lappend cases [list low $phase] {held 0}
+    }
+
+    # GATE and LOR: one change a window, eight phases each
+    foreach signal {gate lor} {
+        foreach phase {-0.45 -0.30 -0.15 0.0 0.15 0.30 0.45 0.60} {
+            lappend cases [list $signal $phase]
+        }
+    }
+    lappend cases {lock 0} {lock 0}
+    return $cases
+}
+
+# Source lines and the case table for ring period tring
+proc injection_sources {tring tref cases} {
+    set first 5e-9
+    set phase 0.0
+    set ref {}
+    set align {}
+    set gate {}
+    set lor {}
+    set dist {}
+    set gate_level 0
+    set lor_level 0
+    set table {}
+    set align_end 0
+    set k 0
+    foreach case $cases {
+        lassign $case kind value
+        set nominal [expr {$first + $k * $tref}]
+        switch -- $kind {
+            early { set phase [expr {$phase - $value * $tring}] }
+            late { set phase [expr {$phase + $value * $tring}] }
+            held { set resume [expr {($value + 0.1) * $tring}] }
+        }
+        set edge [expr {$nominal + $phase}]
+        set start [expr {$edge - 0.5 * $tref}]
+        set stop [expr {$edge + 0.5 * $tref}]
+        if {$kind ne "dist" && [llength $dist] && [lindex $dist end] != 12} {
+            lappend dist $start 12
+        }
+        switch -- $kind {
+            high {
+                set edge [expr {$edge + $value * $tring}]
+                lappend ref $edge 1
+            }
+            held {
+                # REF falls far from any window. The next edge comes late by
+                # 0.1 T plus any shift that the stopped edge injected, so it
+                # lands inside the wide late side whatever the ring did.
+                lappend ref [expr {$edge + 0.5 * $tref}] 0
+                set phase [expr {$phase + $resume}]
+            }
+            low {
+                lappend ref $edge 1 [expr {$edge + $value * $tring}] 0
+            }
+            gate {
+                set gate_level [expr {1 - $gate_level}]
+                lappend gate [expr {$edge + $value * $tring}] $gate_level
+                lappend ref $edge 1 [expr {$edge + 0.5 * $tref}] 0
+            }
+            lor {
+                set lor_level [expr {1 - $lor_level}]
+                lappend lor [expr {$edge + $value * $tring}] $lor_level
+                lappend ref $edge 1 [expr {$edge + 0.5 * $tref}] 0
+            }
+            align {
+                set align_end [expr {$edge + 0.5 * $tref}]
+                lappend ref $edge 1 [expr {$edge + 0.5 * $tref}] 0
+            }
+            dist {
+                lappend dist $start $value
+                lappend ref $edge 1 [expr {$edge + 0.5 * $tref}] 0
+            }
+            default {
+                lappend ref $edge 1 [expr {$edge + 0.5 * $tref}] 0
+            }
+        }
+        lappend table [format "%s %.6g %.6g %.6g %.6g" $kind $value $start $stop $edge]
+        incr k
+    }
+
+    set align [linsert $align 0 $align_end 0]
+    set lines [list "vref ref_s 0 [levels $ref 0]" "rref ref_s ref 200"]
+    # ALIGN is high from the start, so the first REF edge realigns the ring
+    lappend lines "valign align_s 0 [levels [lsort -real -stride 2 -index 0 $align] 1]" "ralign align_s align 1k"
+    lappend lines "vgate gate_s 0 [levels $gate 0]" "rgate gate_s gate 1k"
+    lappend lines "vlor lor_s 0 [levels $lor 0]" "rlor lor_s lor 1k"
+    foreach bit {4 3 2 1 0} {
+        set changes {}
+        foreach {at code} $dist {
+            lappend changes $at [expr {($code >> $bit) & 1}]
+        }
+        lappend lines "vdist$bit dist${bit}_d 0 [levels $changes [expr {(12 >> $bit) & 1}]]" "rdist$bit dist${bit}_d dist$bit 1k"
+    }
+    return [list [join $lines "\n"] [join $table "\n"] $stop]
+}
+
+# RUN
+
+# The reference period is N free-running periods plus 0.3%, as if the ring
+# ran 0.3% fast. The search leaves the ring up to 0.2% either way, and a
+# ring that is slow by more than the early side corrects loses lock.
+proc injection_run {n band fine rate} {
+    global vdd dir
+    set nsel [expr {$n - 1}]
+    set tring [expr {1.0 / $rate}]
+    set tref [expr {1.003 * $n * $tring}]
+    set cases [injection_cases]
+    lassign [injection_sources $tring $tref $cases] sources table stop
+    set waves [file join $dir injection_n$n.txt]
+    set handle [open [file join $dir injection_n$n.cases] w]
+    puts $handle $table
+    close $handle
+
+    set deck [join [list \
+        [preamble "reatick injection cases, N $n, band $band fine $fine"] \
+        [code_sources band 5 $band] [code_sources fine 10 $fine] \
+        [code_sources trim 7 64] [code_sources nsel 4 $nsel] \
+        "ven_dist en_dist 0 0" \
+        $sources \
+        [core_line] \
+        [ring_start] \
+        ".option method=trap gminsteps=0" \
+        ".control" \
+        "set num_threads=1" \
+        "set wr_singlescale" \
+        "set wr_vecnames" \
+        "tran [expr {$tring / 50}] $stop" \
+        "let r1 = v(xcore.xdco.r1)" \
+        "let r2 = v(xcore.tap)" \
+        "let r3 = v(xcore.xdco.r3)" \
+        "let r4 = v(xcore.clk_out)" \
+        "let mx = v(xcore.mx)" \
+        "let refg = v(xcore.refg)" \
+        "let vdd = v(vdda)" \
+        "wrdata $waves v(ref) refg mx r1 r2 r3 r4 v(clko) vdd v(dist4) v(dist3) v(dist2) v(dist1) v(dist0) v(xcore.win) v(xcore.sel) v(xcore.pulse) v(miss)" \
+        ".endc" \
+        ".end"] "\n"]
+    run_ngspice injection_n$n $deck
+    return [list $waves [file join $dir injection_n$n.cases]]
+}
+
+# Codes found by the tuning part of the same bench are used when it has set them
+set injection_files {}
+foreach n {12 6} {
+    if {[info exists dco_codes($n)]} {
+        lassign $dco_codes($n) band fine rate
+    } else {
+        lassign [tune_core $n] band fine rate
+    }
+    puts [format "# injection N %d: band %d fine %d, %.2f MHz free-running" $n $band $fine [expr {$rate / 1e6}]]
+    lappend injection_files $n {*}[injection_run $n $band $fine $rate]
+}
+
+if {[catch {exec python3 [file join $root measure half_period.py] {*}$injection_files} report]} {
+    error "half_period.py failed: $report"
+}
+puts $report
+puts [format "injection bench wall time: %.0f s" [expr {([clock milliseconds] - $injection_started) / 1000.0}]]
