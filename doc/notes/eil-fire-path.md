@@ -1,0 +1,23 @@
+# EIL: fire path, ALIGN race and the late close
+
+## What failed
+
+In the typ loop run a ring only about 0.25% slow already lost its injections. Once REF led the ring's own edge by 35 to 50 ps, the window no longer caught it, and 11-edge periods followed. The REF to REFG path was five gates, including a NAND4, and the mux's REFG leg added about 190 ps. Under ALIGN the latch armed only once CLK_OUT was high, so a REF edge within about 0.1 ns of that moment was missed, and the ring waited a further reference period. The window could also close on its timer before a REF edge 0.3 T late.
+
+## Cause
+
+- Everything between REF and MX falling adds to the time by which REF must lead the ring's edge in lock. With 460 ps of latency at typ, the window opened only about 70 ps before REF.
+- The REF-low latch, which keeps a REF held high from firing, was set only after the arm. A REF rising just after the arm found the latch still clear.
+
+## Fix
+
+- REF drives the fire gate directly. The gate pulls `x` low through three NMOS in series (REF next to `x`, then the REF-low latch, then `ck`), and one 4u/2u inverter drives REFG. REF to REFG is two gates.
+- The REF-low latch is set as soon as the ungated window opens with REF low, and it is cleared by the close. A REF edge at any time after the window opens therefore fires, in ALIGN as well, and the ring waits at most one reference period after the window opens.
+- Fire needs `ck` (CLK_OUT through two inverters) high in every mode. A REF that comes before CLK_OUT rises waits for it, so MX stays high for at least four ring stages before an injected edge. Without this, a REF stopped high early in the window fired at once and left a half-period of about 10% of T.
+- REFG is held by itself until the window closes, so a REF that falls inside the window changes nothing.
+- The close timer starts from CLK_OUT rising in an open window, through two starved stages of a quarter of ring_stage's current. It is off in ALIGN.
+- GATE and LOR pass through a latch that is transparent only while WIN is low.
+
+## The early side against the 40% floor
+
+An injected edge that comes ε early shortens the half-period before it to 0.5 T - ε. The specification's 40% floor therefore caps the early side at 0.1 T, which is 167 ps at N = 12, whatever the window does. The plan's 300 ps at N = 12 cannot be met together with the floor. We chose the floor: the `ck` gate limits how early an edge can be injected, and a REF that comes earlier than that is injected late by the difference, so the frequency loop must keep the ring within that margin.
