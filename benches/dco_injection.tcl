@@ -36,13 +36,15 @@ proc injection_cases {} {
     # holds for four reference periods before the ring runs locked.
     lappend cases {align 0} {align 0} {align 0} {align 0} {lock 0} {lock 0} {dist 0} {dist 12} {dist 23} {lock 0}
 
-    # capture: early steps, then late steps
-    foreach step {0.02 0.04 0.06 0.08 0.10 0.12 0.15 0.18} {
-        lappend cases [list early $step]
+    # Capture. An early edge moves alone, so the next edge is late by as much
+    # and is caught on the wide late side. A late step moves every later edge.
+    foreach step {0.02 0.04 0.06 0.08 0.10 0.12 0.15} {
+        lappend cases [list early $step] {lock 0}
     }
-    foreach step {0.10 0.20 0.25 0.30 0.35 0.40 0.45} {
+    foreach step {0.10 0.10 0.10 0.05 0.05 0.05} {
         lappend cases [list late $step]
     }
+    lappend cases {realign 0}
 
     # REF stopped high for one window after an edge at each phase, four inside the window
     foreach phase {-2.0 -1.0 -0.30 -0.10 0.10 0.30 1.0 2.0} {
@@ -55,6 +57,7 @@ proc injection_cases {} {
     }
 
     # GATE and LOR: one change a window, eight phases each
+    lappend cases {realign 0}
     foreach signal {gate lor} {
         foreach phase {-0.45 -0.30 -0.15 0.0 0.15 0.30 0.45 0.60} {
             lappend cases [list $signal $phase]
@@ -82,13 +85,15 @@ proc injection_sources {tring tref cases} {
         lassign $case kind value
         set nominal [expr {$first + $k * $tref}]
         switch -- $kind {
-            early { set phase [expr {$phase - $value * $tring}] }
             late { set phase [expr {$phase + $value * $tring}] }
-            held { set resume [expr {($value + 0.1) * $tring}] }
+            held { set resume [expr {($value + 0.2) * $tring}] }
         }
         set edge [expr {$nominal + $phase}]
         set start [expr {$edge - 0.5 * $tref}]
         set stop [expr {$edge + 0.5 * $tref}]
+        if {$kind eq "early"} {
+            set edge [expr {$edge - $value * $tring}]
+        }
         if {$kind ne "dist" && [llength $dist] && [lindex $dist end] != 12} {
             lappend dist $start 12
         }
@@ -99,7 +104,7 @@ proc injection_sources {tring tref cases} {
             }
             held {
                 # REF falls far from any window. The next edge comes late by
-                # 0.1 T plus any shift that the stopped edge injected, so it
+                # 0.2 T plus any shift that the stopped edge injected, so it
                 # lands inside the wide late side whatever the ring did.
                 lappend ref [expr {$edge + 0.5 * $tref}] 0
                 set phase [expr {$phase + $resume}]
@@ -115,6 +120,10 @@ proc injection_sources {tring tref cases} {
             lor {
                 set lor_level [expr {1 - $lor_level}]
                 lappend lor [expr {$edge + $value * $tring}] $lor_level
+                lappend ref $edge 1 [expr {$edge + 0.5 * $tref}] 0
+            }
+            realign {
+                lappend align $start 1 $stop 0
                 lappend ref $edge 1 [expr {$edge + 0.5 * $tref}] 0
             }
             align {

@@ -37,13 +37,11 @@ T {FIRE PATH} -40 240 0 0 0.4 0.4 {}
 T {REF seen low in the open window,
 cleared by the close so a REF after
 the timer fires nothing. N 0.6u, series P 1.2u} -40 280 0 0 0.15 0.15 {}
-T {x: REF fires through REF 2u, rl 2u and CLK 1.5u in series
-(REF next to x), held by REFG until winen falls. CLK_OUT
-itself gates the fire, so an early REF waits for it: the mux
-takes 0.1 T from CLK_OUT to MX, which caps the injected edge
-at 0.1 T early and the half-period before it at 40%.
-P 0.3u on CLK: 1.8 um on CLK_OUT in all. P and hold N
-small: x only rises at window close} 440 250 0 0 0.15 0.15 {}
+T {x: REF fires through REF, rl and arm, 2u each in series
+(REF next to x), held by REFG until winen falls. An early
+REF waits for arm, so the injected edge is at most about
+0.1 T early and MX stays high for 40% of T or more.
+P and hold N small: x only rises at window close} 440 250 0 0 0.15 0.15 {}
 T {REFG P 4u N 2u: 8 um of
 mux gates, pulse, divider
 and wire, about 20 fF} 790 280 0 0 0.15 0.15 {}
@@ -59,6 +57,7 @@ C {ipin.sym} -300 -640 0 0 {name=p3 lab=ALIGN}
 C {ipin.sym} -300 -610 0 0 {name=p4 lab=GATE}
 C {ipin.sym} -300 -580 0 0 {name=p5 lab=LOR}
 C {ipin.sym} -300 -550 0 0 {name=p6 lab=CLK}
+C {ipin.sym} -240 -535 0 0 {name=p15 lab=TAP}
 C {ipin.sym} -300 -520 0 0 {name=p7 lab=VBP}
 C {ipin.sym} -300 -490 0 0 {name=p8 lab=VBN}
 C {opin.sym} -340 -460 0 0 {name=p9 lab=REFG}
@@ -413,12 +412,12 @@ C {lab_pin.sym} 320 500 0 1 {name=l195 lab=VSS}
 C {lab_pin.sym} 320 530 0 1 {name=l196 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 550 400 0 0 {name=M65 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 630 400 0 0 {name=M66 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 710 460 0 0 {name=M68 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 710 460 0 0 {name=M68 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 550 520 0 0 {name=M69 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 470 520 0 0 {name=M70 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 550 610 0 0 {name=M71 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 550 670 0 0 {name=M72 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 630 730 0 0 {name=M74 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 630 730 0 0 {name=M74 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 470 610 0 0 {name=M75 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 470 670 0 0 {name=M76 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 570 430 650 430 {lab=xp1}
@@ -432,12 +431,12 @@ N 490 550 490 580 {lab=x}
 N 570 700 650 700 {lab=xn2}
 C {lab_pin.sym} 530 400 0 0 {name=l197 lab=REF}
 C {lab_pin.sym} 610 400 0 0 {name=l198 lab=rl}
-C {lab_pin.sym} 690 460 0 0 {name=l200 lab=CLK}
+C {lab_pin.sym} 690 460 0 0 {name=l200 lab=arm}
 C {lab_pin.sym} 530 520 0 0 {name=l201 lab=REFG}
 C {lab_pin.sym} 450 520 0 0 {name=l202 lab=winen}
 C {lab_pin.sym} 530 610 0 0 {name=l203 lab=REF}
 C {lab_pin.sym} 530 670 0 0 {name=l204 lab=rl}
-C {lab_pin.sym} 610 730 0 0 {name=l206 lab=CLK}
+C {lab_pin.sym} 610 730 0 0 {name=l206 lab=arm}
 C {lab_pin.sym} 450 610 0 0 {name=l207 lab=REFG}
 C {lab_pin.sym} 450 670 0 0 {name=l208 lab=winen}
 C {lab_pin.sym} 570 550 0 1 {name=l209 lab=x}
@@ -571,6 +570,46 @@ C {lab_pin.sym} 2420 370 0 1 {name=l291 lab=VDD}
 C {lab_pin.sym} 2420 400 0 1 {name=l292 lab=VDD}
 C {lab_pin.sym} 2420 500 0 1 {name=l293 lab=VSS}
 C {lab_pin.sym} 2420 530 0 1 {name=l294 lab=VSS}
+T {ARM, from TAP through one starved stage
+Starve P 4u N 2u at L 0.5u and switches P 1.5u
+N 0.75u, a quarter of ring_stage: about 1.5 ring
+stages, so arm rises about 0.15 T before the ring's
+own edge, and the fire path adds the rest of 0.1 T.
+TAP sees 2.25 um of gate. Inverter P 2u N 1u drives
+the fire gate} 2060 -320 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -200 0 0 {name=M97 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -140 0 0 {name=M98 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 -50 0 0 {name=M99 l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 10 0 0 {name=M100 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 2120 -110 2120 -80 {lab=ar}
+N 2120 -80 2200 -80 {lab=ar}
+C {capa.sym} 2200 -50 0 0 {name=C6 m=1 value=1f}
+C {lab_pin.sym} 2080 -200 0 0 {name=l302 lab=VBP}
+C {lab_pin.sym} 2080 -140 0 0 {name=l303 lab=TAP}
+C {lab_pin.sym} 2080 -50 0 0 {name=l304 lab=TAP}
+C {lab_pin.sym} 2080 10 0 0 {name=l305 lab=VBN}
+C {lab_pin.sym} 2120 -110 0 0 {name=l306 lab=ar}
+C {lab_pin.sym} 2120 -170 0 1 {name=l307 lab=ap}
+C {lab_pin.sym} 2120 -20 0 1 {name=l308 lab=an}
+C {lab_pin.sym} 2120 -230 0 1 {name=l309 lab=VDD}
+C {lab_pin.sym} 2120 -200 0 1 {name=l310 lab=VDD}
+C {lab_pin.sym} 2120 -140 0 1 {name=l311 lab=VDD}
+C {lab_pin.sym} 2120 -50 0 1 {name=l312 lab=VSS}
+C {lab_pin.sym} 2120 10 0 1 {name=l313 lab=VSS}
+C {lab_pin.sym} 2120 40 0 1 {name=l314 lab=VSS}
+C {lab_pin.sym} 2200 -20 0 1 {name=l315 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2350 -200 0 0 {name=M101 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2350 -100 0 0 {name=M102 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 2330 -200 2330 -150 {lab=ar}
+N 2330 -150 2330 -100 {lab=ar}
+N 2370 -170 2370 -150 {lab=arm}
+N 2370 -150 2370 -130 {lab=arm}
+C {lab_pin.sym} 2330 -150 0 0 {name=l316 lab=ar}
+C {lab_pin.sym} 2370 -150 0 1 {name=l317 lab=arm}
+C {lab_pin.sym} 2370 -230 0 1 {name=l318 lab=VDD}
+C {lab_pin.sym} 2370 -200 0 1 {name=l319 lab=VDD}
+C {lab_pin.sym} 2370 -100 0 1 {name=l320 lab=VSS}
+C {lab_pin.sym} 2370 -70 0 1 {name=l321 lab=VSS}
 C {capa.sym} 350 -650 0 0 {name=C5 m=1 value=2f}
 C {lab_pin.sym} 350 -680 0 1 {name=l295 lab=ck}
 C {lab_pin.sym} 350 -620 0 1 {name=l296 lab=VSS}

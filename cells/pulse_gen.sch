@@ -14,9 +14,12 @@ CLK_OUT edge. Series P 1.2u, N 0.3u} 140 -140 0 0 0.15 0.15 {}
 T {SR latch set by INJ. Series P 1.2u,
 N 0.6u: two gates from INJ to PULSE,
 three from the clear} 390 -140 0 0 0.15 0.15 {}
-T {P 2u N 1u: dac_dist
-input gates and wire,
-about 8 fF} 890 -140 0 0 0.15 0.15 {}
+T {PULSE: AOI of qb and CLK with WIN low, so E2 ends
+it in one gate. N 2u, P 2u on qb and winb: dac_dist
+inputs and wire, about 8 fF. CLK P 0.3u, only a
+parallel pull-up: CLK_OUT sees 2.9 um in all} 890 -160 0 0 0.15 0.15 {}
+T {P 0.6u N 0.3u: winb
+drives two gates} 1290 -140 0 0 0.15 0.15 {}
 C {ipin.sym} -300 -100 0 0 {name=p1 lab=INJ}
 C {ipin.sym} -300 -70 0 0 {name=p2 lab=CLK}
 C {ipin.sym} -300 -40 0 0 {name=p3 lab=WIN}
@@ -93,14 +96,42 @@ C {lab_pin.sym} 720 220 0 1 {name=l43 lab=VSS}
 C {lab_pin.sym} 800 190 0 1 {name=l44 lab=VSS}
 C {lab_pin.sym} 800 220 0 1 {name=l45 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 950 0 0 0 {name=M15 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 950 100 0 0 {name=M16 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 930 0 930 50 {lab=qb}
-N 930 50 930 100 {lab=qb}
-N 970 30 970 50 {lab=PULSE}
-N 970 50 970 70 {lab=PULSE}
-C {lab_pin.sym} 930 50 0 0 {name=l46 lab=qb}
-C {lab_pin.sym} 970 50 0 1 {name=l47 lab=PULSE}
-C {lab_pin.sym} 970 -30 0 1 {name=l48 lab=VDD}
-C {lab_pin.sym} 970 0 0 1 {name=l49 lab=VDD}
-C {lab_pin.sym} 970 100 0 1 {name=l50 lab=VSS}
-C {lab_pin.sym} 970 130 0 1 {name=l51 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 950 60 0 0 {name=M16 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1030 60 0 0 {name=M17 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 950 160 0 0 {name=M18 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 950 220 0 0 {name=M19 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1030 160 0 0 {name=M20 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 970 30 1050 30 {lab=pp}
+N 970 90 1050 90 {lab=PULSE}
+N 970 90 970 130 {lab=PULSE}
+N 970 130 1050 130 {lab=PULSE}
+C {lab_pin.sym} 930 0 0 0 {name=l52 lab=qb}
+C {lab_pin.sym} 930 60 0 0 {name=l53 lab=CLK}
+C {lab_pin.sym} 1010 60 0 0 {name=l54 lab=winb}
+C {lab_pin.sym} 930 160 0 0 {name=l55 lab=CLK}
+C {lab_pin.sym} 930 220 0 0 {name=l56 lab=winb}
+C {lab_pin.sym} 1010 160 0 0 {name=l57 lab=qb}
+C {lab_pin.sym} 1050 90 0 1 {name=l58 lab=PULSE}
+C {lab_pin.sym} 1050 30 0 1 {name=l59 lab=pp}
+C {lab_pin.sym} 970 190 0 1 {name=l60 lab=pn}
+C {lab_pin.sym} 970 -30 0 1 {name=l61 lab=VDD}
+C {lab_pin.sym} 970 0 0 1 {name=l62 lab=VDD}
+C {lab_pin.sym} 970 60 0 1 {name=l63 lab=VDD}
+C {lab_pin.sym} 1050 60 0 1 {name=l64 lab=VDD}
+C {lab_pin.sym} 970 160 0 1 {name=l65 lab=VSS}
+C {lab_pin.sym} 970 220 0 1 {name=l66 lab=VSS}
+C {lab_pin.sym} 970 250 0 1 {name=l67 lab=VSS}
+C {lab_pin.sym} 1050 160 0 1 {name=l68 lab=VSS}
+C {lab_pin.sym} 1050 190 0 1 {name=l69 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 0 0 0 {name=M21 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 100 0 0 {name=M22 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1280 0 1280 50 {lab=WIN}
+N 1280 50 1280 100 {lab=WIN}
+N 1320 30 1320 50 {lab=winb}
+N 1320 50 1320 70 {lab=winb}
+C {lab_pin.sym} 1280 50 0 0 {name=l70 lab=WIN}
+C {lab_pin.sym} 1320 50 0 1 {name=l71 lab=winb}
+C {lab_pin.sym} 1320 -30 0 1 {name=l72 lab=VDD}
+C {lab_pin.sym} 1320 0 0 1 {name=l73 lab=VDD}
+C {lab_pin.sym} 1320 100 0 1 {name=l74 lab=VSS}
+C {lab_pin.sym} 1320 130 0 1 {name=l75 lab=VSS}

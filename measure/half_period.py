@@ -127,14 +127,16 @@ def injection(waves, inject_at, next_ref, level):
     return {"e1": e1, "e2": e2, "later": later, "after": periods[0], "free": np.mean(periods[1:])}
 
 
-def dist_figures(waves):
-    """Injected periods at DIST 0, 12 and 23, each taken from a locked reference period."""
+def dist_figures(waves, start=0.0):
+    """Injected periods at DIST 0, 12 and 23, each taken from a locked reference period after start."""
     level = np.median(column(waves, "vdd")) / 2
     time = column(waves, "time")
     ref_edges, _ = crossings(time, column(waves, "ref"), level)
     injections, _ = crossings(time, column(waves, "refg"), level)
     found = {}
     for i in range(1, len(injections)):
+        if injections[i - 1] < start:
+            continue
         ref = ref_edges[ref_edges < injections[i]]
         following = ref_edges[ref_edges > injections[i]]
         if len(ref) == 0 or len(following) == 0:
@@ -218,6 +220,8 @@ def ref_offsets(waves, cases, halves):
 
     edges = []
     for case in cases:
+        if case["kind"] in STOP_KINDS:
+            break
         if case["kind"] not in CAPTURE_KINDS:
             continue
         inside = refs[(refs >= case["start"]) & (refs < case["stop"])]
@@ -286,7 +290,8 @@ def run_figures(waves_path, cases_path):
     if not stops:
         raise InputError("%s: no stopped-REF, GATE or LOR case" % cases_path)
     worst = shortest_between(halves, stops[0]["start"], stops[-1]["stop"] + (stops[-1]["stop"] - stops[-1]["start"]))
-    after_e2, step, tau = dist_figures(waves)
+    locked = [c for c in cases if c["kind"] in ("lock", "dist")]
+    after_e2, step, tau = dist_figures(waves, locked[0]["start"])
     return {"latency": latency, "found": found, "early_s": early_s, "late_pct": late_pct,
             "worst": worst, "after_e2": after_e2, "step": step, "tau": tau}
 

@@ -11,13 +11,16 @@ In the typ loop run a ring only about 0.25% slow already lost its injections. On
 
 ## Fix
 
-- REF drives the fire gate directly. The gate pulls `x` low through three NMOS in series (REF next to `x`, then the REF-low latch, then `ck`), and one 4u/2u inverter drives REFG. REF to REFG is two gates.
+- REF drives the fire gate directly. The gate pulls `x` low through three NMOS in series (REF next to `x`, then the REF-low latch, then `arm`), and one 4u/2u inverter drives REFG. REF to REFG is two gates.
 - The REF-low latch is set as soon as the ungated window opens with REF low, and it is cleared by the close. A REF edge at any time after the window opens therefore fires, in ALIGN as well, and the ring waits at most one reference period after the window opens.
-- Fire needs `ck` (CLK_OUT through two inverters) high in every mode. A REF that comes before CLK_OUT rises waits for it, so MX stays high for at least four ring stages before an injected edge. Without this, a REF stopped high early in the window fired at once and left a half-period of about 10% of T.
 - REFG is held by itself until the window closes, so a REF that falls inside the window changes nothing.
 - The close timer starts from CLK_OUT rising in an open window, through two starved stages of a quarter of ring_stage's current. It is off in ALIGN.
 - GATE and LOR pass through a latch that is transparent only while WIN is low.
 
-## The early side against the 40% floor
+## How early an edge may be injected
 
-An injected edge that comes ε early shortens the half-period before it to 0.5 T - ε. The specification's 40% floor therefore caps the early side at 0.1 T, which is 167 ps at N = 12, whatever the window does. The plan's 300 ps at N = 12 cannot be met together with the floor. We chose the floor: the `ck` gate limits how early an edge can be injected, and a REF that comes earlier than that is injected late by the difference, so the frequency loop must keep the ring within that margin.
+An injected edge that comes ε early shortens the MX half-period before it to 0.5 T - ε, so the specification's 40% floor allows 0.1 T at most (167 ps at N = 12). The plan's 300 ps at N = 12 cannot be met together with the floor, and we keep the floor. A REF that comes before `arm` waits for it.
+
+We first gated the fire on CLK_OUT. That failed the other way: with the mux on REFG the ring's own edge is blocked, and the injected edge then came from CLK_OUT through the fire gate, REFG and the REFG leg, about 80 ps later than the ring's own edge would have come at N = 12 (typ). The injected period was never shorter than the free-running one, so a ring slower than REF by any amount slipped out of lock.
+
+`arm` now comes from TAP through one starved stage of a quarter of ring_stage's size (about 1.5 ring stages) and an inverter. It rises about 0.15 T before the ring's own edge, and the fire path adds its fixed delay to that. Because the fire path is fixed in time while T scales with N, the limit moves with N and corner.
