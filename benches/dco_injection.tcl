@@ -38,10 +38,12 @@ proc injection_cases {} {
 
     # Capture. An early edge moves alone, so the next edge is late by as much
     # and is caught on the wide late side. A late step moves every later edge.
-    foreach step {0.02 0.04 0.06 0.08 0.10 0.12 0.15} {
+    # Each REF period is 0.3% long, so an edge comes 0.036 T late at N = 12
+    # before any step, and the measurement takes the offsets from the ring.
+    foreach step {0.06 0.08 0.10 0.12 0.14 0.17 0.20} {
         lappend cases [list early $step] {lock 0}
     }
-    foreach step {0.10 0.10 0.10 0.05 0.05 0.05} {
+    foreach step {0.10 0.20 0.25 0.30 0.35 0.40 0.45} {
         lappend cases [list late $step]
     }
     lappend cases {realign 0}

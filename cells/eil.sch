@@ -571,12 +571,12 @@ C {lab_pin.sym} 2420 400 0 1 {name=l292 lab=VDD}
 C {lab_pin.sym} 2420 500 0 1 {name=l293 lab=VSS}
 C {lab_pin.sym} 2420 530 0 1 {name=l294 lab=VSS}
 T {ARM, from TAP through one starved stage
-Starve P 4u N 2u at L 0.5u and switches P 1.5u
-N 0.75u, a quarter of ring_stage: about 1.5 ring
-stages, so arm rises about 0.15 T before the ring's
-own edge, and the fire path adds the rest of 0.1 T.
-TAP sees 2.25 um of gate. Inverter P 2u N 1u drives
-the fire gate} 2060 -320 0 0 0.15 0.15 {}
+Starve P 4u N 2u at L 0.5u and switches P 1.5u N 0.75u,
+a quarter of ring_stage: about 1.5 ring stages, so arm
+rises about 0.15 T before the ring's own edge. At one
+stage (P 6u N 3u) REF held high inside the window left
+a 31% half-period at N = 6. TAP sees 2.25 um of gate.
+Inverter P 2u N 1u drives the fire gate} 2060 -340 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -200 0 0 {name=M97 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -140 0 0 {name=M98 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 -50 0 0 {name=M99 l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
