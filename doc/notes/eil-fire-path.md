@@ -24,3 +24,16 @@ An injected edge that comes ε early shortens the MX half-period before it to 0.
 We first gated the fire on CLK_OUT. That failed the other way: with the mux on REFG the ring's own edge is blocked, and the injected edge then came from CLK_OUT through the fire gate, REFG and the REFG leg, about 80 ps later than the ring's own edge would have come at N = 12 (typ). The injected period was never shorter than the free-running one, so a ring slower than REF by any amount slipped out of lock.
 
 `arm` now comes from TAP through one starved stage of a quarter of ring_stage's size (about 1.5 ring stages) and an inverter. It rises about 0.15 T before the ring's own edge, and the fire path adds its fixed delay to that. Because the fire path is fixed in time while T scales with N, the limit moves with N and corner.
+
+## Results so far
+
+Schematic runs of the injection bench with a shortened case list (scratch runs, codes from one gated core run at each corner, REF period 0.3% longer than N free-running periods):
+
+| corner, N | REF to MX in lock | early side | late side | shortest half-period |
+|---|---|---|---|---|
+| typ, 12 | 173 ps | 56 ps | 21% of T or more (largest step tried) | 47.4% |
+| typ, 6 | 177 ps | 106 ps | 41% of T | 37.7% at CLKO, from a REF 0.1 T early |
+| slow, 12 | 245 ps | none | none measured, lock lost | 47.3% |
+
+- At N = 6 the arm lets an edge in up to about 0.1 T early, and CLKO, whose own duty cycle is about 48%, then has a 37.7% half-period. An arm one stage long gave 31%. The arm delay has to depend on N to meet the floor at N = 6 and keep an early side at N = 12.
+- At the slow corner the window itself opens only 100 to 140 ps before REF in lock, because the divider's WIN edge and the four gates from WIN to SEL and to the REF-low latch are slow there. A REF 0.1 T early then comes before the window, and the bench loses lock. Setting the REF-low latch from WIN directly, with GATE and LOR moved into the fire gate, would save two of those gates.
