@@ -34,6 +34,8 @@ Schematic runs of the injection bench with a shortened case list (scratch runs, 
 | typ, 12 | 173 ps | 56 ps | 21% of T or more (largest step tried) | 47.4% |
 | typ, 6 | 177 ps | 106 ps | 41% of T | 37.7% at CLKO, from a REF 0.1 T early |
 | slow, 12 | 245 ps | none | none measured, lock lost | 47.3% |
+| slow, 6 | 237 ps | 150 ps | 38% of T | 48.1% |
+| fast, 12 | 137 ps | 90 ps or more (largest step tried) | 44% of T | 39.8% at CLKO |
 
 - At N = 6 the arm lets an edge in up to about 0.1 T early, and CLKO, whose own duty cycle is about 48%, then has a 37.7% half-period. An arm one stage long gave 31%. The arm delay has to depend on N to meet the floor at N = 6 and keep an early side at N = 12.
 - At the slow corner the window itself opens only 100 to 140 ps before REF in lock, because the divider's WIN edge and the four gates from WIN to SEL and to the REF-low latch are slow there. A REF 0.1 T early then comes before the window, and the bench loses lock. Setting the REF-low latch from WIN directly, with GATE and LOR moved into the fire gate, would save two of those gates.
