@@ -198,7 +198,7 @@ proc injection_run {n band fine rate} {
         "let mx = v(xcore.mx)" \
         "let refg = v(xcore.refg)" \
         "let vdd = v(vdda)" \
-        "wrdata $waves v(ref) refg mx r1 r2 r3 r4 v(clko) vdd v(dist4) v(dist3) v(dist2) v(dist1) v(dist0) v(xcore.win) v(xcore.sel) v(xcore.pulse) v(miss)" \
+        "wrdata $waves v(ref) refg mx r1 r2 r3 r4 v(clko) vdd v(dist4) v(dist3) v(dist2) v(dist1) v(dist0) v(win) v(xcore.sel) v(xcore.pulse) v(miss)" \
         ".endc" \
         ".end"] "\n"]
     run_ngspice injection_n$n $deck

@@ -29,8 +29,8 @@ proc decisions {band fine trim_freq trim_dist} {
         "tran 20p [expr {4.2 * $tref}]" \
         "meas tran dec_freq find v(dec) at=[expr {$switch - 0.1e-9}]" \
         "meas tran dec_dist find v(dec) at=[expr {4.2 * $tref - 0.1e-9}]" \
-        "meas tran windows_freq pp v(xcore.win) from=[expr {0.7 * $tref}] to=$switch" \
-        "meas tran windows_dist pp v(xcore.win) from=[expr {$switch + 0.7 * $tref}] to=[expr {4.2 * $tref}]" \
+        "meas tran windows_freq pp v(win) from=[expr {0.7 * $tref}] to=$switch" \
+        "meas tran windows_dist pp v(win) from=[expr {$switch + 0.7 * $tref}] to=[expr {4.2 * $tref}]" \
         ".endc" \
         ".end"] "\n"]
     set log [run_ngspice gated_${trim_freq}_$trim_dist $deck]

@@ -29,7 +29,7 @@ set by REFG with CLK high (both mux
 inputs high) or by the timer.
 N 0.6u, three-high P 1.2u: 0.4 T of slack} 460 -320 0 0 0.15 0.15 {}
 T {TIMER, runs from CLK rising in an open window, off in ALIGN
-NAND3 three-high N 0.9u. Starve P 4u N 2u at L 0.5u is a
+NAND3 three-high N 0.9u. Starve P 8u N 4u at L 0.5u is a
 quarter of ring_stage, switches 3u and 1.5u half of it: each
 stage is about two ring stages, so the close comes about
 0.45 T after CLK rises, past a REF 0.3 T late} 1080 -320 0 0 0.15 0.15 {}
@@ -304,10 +304,10 @@ C {lab_pin.sym} 1120 -100 0 1 {name=l130 lab=VSS}
 C {lab_pin.sym} 1120 -40 0 1 {name=l131 lab=VSS}
 C {lab_pin.sym} 1120 20 0 1 {name=l132 lab=VSS}
 C {lab_pin.sym} 1120 50 0 1 {name=l133 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1450 -200 0 0 {name=M45 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1450 -200 0 0 {name=M45 l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1450 -140 0 0 {name=M46 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1450 -50 0 0 {name=M47 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1450 10 0 0 {name=M48 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1450 10 0 0 {name=M48 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1470 -110 1470 -80 {lab=t1}
 N 1470 -80 1550 -80 {lab=t1}
 C {capa.sym} 1550 -50 0 0 {name=C2 m=1 value=2f}
@@ -325,10 +325,10 @@ C {lab_pin.sym} 1470 -50 0 1 {name=l144 lab=VSS}
 C {lab_pin.sym} 1470 10 0 1 {name=l145 lab=VSS}
 C {lab_pin.sym} 1470 40 0 1 {name=l146 lab=VSS}
 C {lab_pin.sym} 1550 -20 0 1 {name=l147 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1650 -200 0 0 {name=M49 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1650 -200 0 0 {name=M49 l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1650 -140 0 0 {name=M50 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1650 -50 0 0 {name=M51 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1650 10 0 0 {name=M52 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1650 10 0 0 {name=M52 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1670 -110 1670 -80 {lab=t2}
 N 1670 -80 1750 -80 {lab=t2}
 C {capa.sym} 1750 -50 0 0 {name=C3 m=1 value=2f}
@@ -571,16 +571,16 @@ C {lab_pin.sym} 2420 400 0 1 {name=l292 lab=VDD}
 C {lab_pin.sym} 2420 500 0 1 {name=l293 lab=VSS}
 C {lab_pin.sym} 2420 530 0 1 {name=l294 lab=VSS}
 T {ARM, from TAP through one starved stage
-Starve P 4u N 2u at L 0.5u and switches P 1.5u N 0.75u,
+Starve P 8u N 4u at L 0.5u and switches P 1.5u N 0.75u,
 a quarter of ring_stage: about 1.5 ring stages, so arm
 rises about 0.15 T before the ring's own edge. At one
 stage (P 6u N 3u) REF held high inside the window left
 a 31% half-period at N = 6. TAP sees 2.25 um of gate.
 Inverter P 2u N 1u drives the fire gate} 2060 -340 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -200 0 0 {name=M97 l=0.5u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -200 0 0 {name=M97 l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2100 -140 0 0 {name=M98 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2100 -50 0 0 {name=M99 l=0.13u w=0.75u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2100 10 0 0 {name=M100 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2100 10 0 0 {name=M100 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 2120 -110 2120 -80 {lab=ar}
 N 2120 -80 2200 -80 {lab=ar}
 C {capa.sym} 2200 -50 0 0 {name=C6 m=1 value=1f}

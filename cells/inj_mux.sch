@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {RING LEG} -60 -260 0 0 0.4 0.4 {}
-T {starve P 36u/0.5u and N 18u/0.5u, 2.25x
+T {starve P 72u/0.5u and N 36u/0.5u, 2.25x
 ring_stage: the three-high stack then
 matches a loaded ring stage within 15%} 60 -200 0 0 0.15 0.15 {}
 T {switches 6u and 3u as ring_stage, so
@@ -14,7 +14,7 @@ T {enables P 8u N 4u next to OUT,
 so an idle input never shares
 charge with OUT} 60 -20 0 0 0.15 0.15 {}
 T {REFG LEG} 240 -260 0 0 0.4 0.4 {}
-T {starved pull-up P 16u/0.5u with
+T {starved pull-up P 32u/0.5u with
 switch and enable 4u: only holds MX
 high while the ring waits for REF} 360 -200 0 0 0.15 0.15 {}
 T {unstarved pull-down, enable and
@@ -32,12 +32,12 @@ C {ipin.sym} -300 -50 0 0 {name=p6 lab=VBP}
 C {ipin.sym} -300 -20 0 0 {name=p7 lab=VBN}
 C {iopin.sym} -300 10 0 0 {name=p8 lab=VDD}
 C {iopin.sym} -300 40 0 0 {name=p9 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -150 0 0 {name=M1 l=0.5u w=36u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -150 0 0 {name=M1 l=0.5u w=72u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -90 0 0 {name=M2 l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -30 0 0 {name=M3 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 60 0 0 {name=M4 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 120 0 0 {name=M5 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 180 0 0 {name=M6 l=0.5u w=18u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 180 0 0 {name=M6 l=0.5u w=36u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 20 0 20 15 {lab=OUT}
 N 20 15 20 30 {lab=OUT}
 N 20 15 320 15 {lab=OUT}
@@ -59,7 +59,7 @@ C {lab_pin.sym} 20 120 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} 20 150 0 1 {name=l16 lab=rn1}
 C {lab_pin.sym} 20 180 0 1 {name=l17 lab=VSS}
 C {lab_pin.sym} 20 210 0 1 {name=l18 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -150 0 0 {name=M7 l=0.5u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -150 0 0 {name=M7 l=0.5u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -90 0 0 {name=M8 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -30 0 0 {name=M9 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 60 0 0 {name=M10 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}

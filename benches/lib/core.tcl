@@ -53,7 +53,7 @@ proc stepped_sources {name width before after at} {
 # DECKS
 
 proc core_line {} {
-    return "xcore ref [nodes band 5] [nodes fine 10] [nodes dist 5] [nodes trim 7] en_dist gate align lor [nodes nsel 4] clko dec miss vdda 0 reatick_core"
+    return "xcore ref [nodes band 5] [nodes fine 10] [nodes dist 5] [nodes trim 7] en_dist gate align lor [nodes nsel 4] clko dec miss win vdda 0 reatick_core"
 }
 
 proc preamble {title} {
@@ -162,7 +162,7 @@ proc core_frequency {band fine nsel} {
 
 # Codes for N x 50 MHz by the sequencer's rule, all on the whole core: BAND
 # with FINE at a quarter of its span, then FINE by secant steps to within
-# 0.2%, moving one band if FINE ends outside a quarter of either end.
+# 0.1%, moving one band if FINE ends outside a quarter of either end.
 proc tune_core {n} {
     set nsel [expr {$n - 1}]
     set target [expr {$n * 50e6}]
@@ -193,7 +193,7 @@ proc tune_core {n} {
             }
             lappend codes $fine
             lappend rates [core_frequency $band $fine $nsel]
-            if {abs([lindex $rates end] / $target - 1) < 0.002} {
+            if {abs([lindex $rates end] / $target - 1) < 0.001} {
                 break
             }
         }
@@ -207,8 +207,8 @@ proc tune_core {n} {
             break
         }
     }
-    if {abs($rate / $target - 1) >= 0.002} {
-        error "no code within 0.2% of [expr {$target / 1e6}] MHz: band $band fine $fine gives [format %.2f [expr {$rate / 1e6}]] MHz"
+    if {abs($rate / $target - 1) >= 0.001} {
+        error "no code within 0.1% of [expr {$target / 1e6}] MHz: band $band fine $fine gives [format %.2f [expr {$rate / 1e6}]] MHz"
     }
     return [list $band $fine $rate]
 }
