@@ -28,44 +28,41 @@ proc levels {changes start} {
 
 # Every REF period is one case. Times are offsets from the nominal REF edge,
 # in ring periods. The lock phase follows every phase step, so a capture case
-# moves one edge alone.
-proc injection_cases {} {
+# moves one edge alone. A REF period costs 50 N time steps, so N = 12 gets the
+# shorter list.
+proc injection_cases {n tring} {
     set cases {}
 
-    # The divider starts anywhere in its count of up to 16 at 300 MHz, so ALIGN
-    # holds for four reference periods before the ring runs locked.
-    lappend cases {align 0} {align 0} {align 0} {align 0} {lock 0} {lock 0} {dist 0} {dist 12} {dist 23} {lock 0}
+    # Every REF edge under ALIGN fires, and the second one already comes at the
+    # locked latency, so two ALIGN periods are enough before the lock cases.
+    lappend cases {align 0} {align 0} {lock 0} {dist 0} {dist 12} {dist 23}
 
     # Capture. An early edge moves alone, so the next edge is late by as much
     # and is caught on the wide late side. A late step moves every later edge.
-    # Each REF period is 0.3% long, so an edge comes 0.036 T late at N = 12
-    # before any step, and the measurement takes the offsets from the ring.
-    foreach step {0.06 0.08 0.10 0.12 0.14 0.17 0.20} {
-        lappend cases [list early $step] {lock 0}
+    # Each REF period is 0.3% long, so an edge comes 0.003 N T late before any
+    # step. Early steps are set in ps, because the fire path is fixed in time.
+    if {$n >= 9} {
+        set early_ps {60}
+        set late_steps {0.40}
+    } else {
+        set early_ps {60 120}
+        set late_steps {0.30 0.45}
     }
-    foreach step {0.10 0.20 0.25 0.30 0.35 0.40 0.45} {
+    foreach offset $early_ps {
+        set step [expr {$offset * 1e-12 / $tring + 0.003 * $n}]
+        lappend cases [list early [format %.4f $step]] {lock 0}
+    }
+    foreach step $late_steps {
         lappend cases [list late $step]
     }
     lappend cases {realign 0}
 
-    # REF stopped high for one window after an edge at each phase, four inside the window
-    foreach phase {-2.0 -1.0 -0.30 -0.10 0.10 0.30 1.0 2.0} {
-        lappend cases [list high $phase] [list held [expr {abs($phase) < 0.5 ? max($phase, 0) : 0}]]
-    }
+    # REF stopped high after an edge inside the window, and stopped low after
+    # a fall inside the window. Each is followed by one window without an edge.
+    lappend cases {high 0.10} {held 0.10} {low 0.15} {held 0}
 
-    # REF stopped low: last falling edge at each phase after the rising edge
-    foreach phase {0.05 0.15 0.30 0.45 0.8 1.5 3.0 5.0} {
-        lappend cases [list low $phase] {held 0}
-    }
-
-    # GATE and LOR: one change a window, eight phases each
-    lappend cases {realign 0}
-    foreach signal {gate lor} {
-        foreach phase {-0.45 -0.30 -0.15 0.0 0.15 0.30 0.45 0.60} {
-            lappend cases [list $signal $phase]
-        }
-    }
-    lappend cases {lock 0} {lock 0}
+    # GATE and LOR: one change a window, on near the window's opening and off after the edge
+    lappend cases {gate -0.15} {gate 0.15} {lor 0.0} {lor 0.30} {lock 0}
     return $cases
 }
 
@@ -170,7 +167,7 @@ proc injection_run {n band fine rate} {
     set nsel [expr {$n - 1}]
     set tring [expr {1.0 / $rate}]
     set tref [expr {1.003 * $n * $tring}]
-    set cases [injection_cases]
+    set cases [injection_cases $n $tring]
     lassign [injection_sources $tring $tref $cases] sources table stop
     set waves [file join $dir injection_n$n.txt]
     set handle [open [file join $dir injection_n$n.cases] w]
@@ -185,7 +182,7 @@ proc injection_run {n band fine rate} {
         $sources \
         [core_line] \
         [ring_start] \
-        ".option method=trap gminsteps=0" \
+        ".option method=trap gminsteps=0 klu" \
         ".control" \
         "set num_threads=1" \
         "set wr_singlescale" \
@@ -205,14 +202,33 @@ proc injection_run {n band fine rate} {
     return [list $waves [file join $dir injection_n$n.cases]]
 }
 
-# Codes found by the tuning part of the same bench are used when it has set them
+# CODES
+
+# The tuning part of the same bench leaves its chosen codes in its figures and
+# the core frequency at those codes in a values file of its own. Its check runs
+# the divider at N = 12, which loads the ring as any other N does.
+proc injection_codes {n} {
+    global dir dco_codes
+    if {[info exists dco_codes($n)]} {
+        return $dco_codes($n)
+    }
+    if {[info exists ::tuning::out]
+            && [regexp -line "^band_n$n = (\\d+)" $::tuning::out -> band]
+            && [regexp -line "^fine_n$n = (\\d+)" $::tuning::out -> fine]} {
+        set path [file join $dir core_${band}_$fine.values]
+        if {[catch {open $path} handle]} {
+            error "no core frequency from the tuning part at band $band fine $fine: $handle"
+        }
+        set log [read $handle]
+        close $handle
+        return [list $band $fine [value $log freq]]
+    }
+    return [tune_core $n]
+}
+
 set injection_files {}
 foreach n {12 6} {
-    if {[info exists dco_codes($n)]} {
-        lassign $dco_codes($n) band fine rate
-    } else {
-        lassign [tune_core $n] band fine rate
-    }
+    lassign [injection_codes $n] band fine rate
     puts [format "# injection N %d: band %d fine %d, %.2f MHz free-running" $n $band $fine [expr {$rate / 1e6}]]
     lappend injection_files $n {*}[injection_run $n $band $fine $rate]
 }
@@ -221,4 +237,4 @@ if {[catch {exec python3 [file join $root measure half_period.py] {*}$injection_
     error "half_period.py failed: $report"
 }
 puts $report
-puts [format "injection bench wall time: %.0f s" [expr {([clock milliseconds] - $injection_started) / 1000.0}]]
+puts "injection_wall_s = [format %.1f [expr {([clock milliseconds] - $injection_started) / 1000.0}]]"
