@@ -33,14 +33,17 @@ proc levels {changes start} {
 proc injection_cases {n tring} {
     set cases {}
 
-    # Every REF edge under ALIGN fires, and the second one already comes at the
-    # locked latency, so two ALIGN periods are enough before the lock cases.
-    lappend cases {align 0} {align 0} {lock 0} {dist 0} {dist 12} {dist 23}
+    # The divider starts anywhere in its count of up to 16, so ALIGN holds
+    # until a REF edge comes at least 16 ring periods after the start.
+    for {set k 0} {$k < 1 + int(ceil(16.0 / $n))} {incr k} {
+        lappend cases {align 0}
+    }
+    lappend cases {dist 0} {dist 12} {dist 23}
 
-    # Capture. An early edge moves alone, so the next edge is late by as much
-    # and is caught on the wide late side. A late step moves every later edge.
-    # Each REF period is 0.3% long, so an edge comes 0.003 N T late before any
-    # step. Early steps are set in ps, because the fire path is fixed in time.
+    # Early capture. The edge moves alone, so the next edge is late by as much
+    # and is caught on the wide late side. Each REF period is 0.3% long, so an
+    # edge comes 0.003 N T late before any step. The steps are set in ps,
+    # because the fire path is fixed in time.
     if {$n >= 9} {
         set early_ps {60}
         set late_steps {0.40}
@@ -52,10 +55,6 @@ proc injection_cases {n tring} {
         set step [expr {$offset * 1e-12 / $tring + 0.003 * $n}]
         lappend cases [list early [format %.4f $step]] {lock 0}
     }
-    foreach step $late_steps {
-        lappend cases [list late $step]
-    }
-    lappend cases {realign 0}
 
     # REF stopped high after an edge inside the window, and stopped low after
     # a fall inside the window. Each is followed by one window without an edge.
@@ -63,6 +62,11 @@ proc injection_cases {n tring} {
 
     # GATE and LOR: one change a window, on near the window's opening and off after the edge
     lappend cases {gate -0.15} {gate 0.15} {lor 0.0} {lor 0.30} {lock 0}
+
+    # Late capture last, because a late step that misses leaves the ring unlocked
+    foreach step $late_steps {
+        lappend cases [list late $step]
+    }
     return $cases
 }
 

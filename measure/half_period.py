@@ -218,11 +218,14 @@ def ref_offsets(waves, cases, halves):
     fires, _ = crossings(time, column(waves, "refg"), level)
     _, mx_falls = crossings(time, column(waves, "mx"), level)
 
+    # A case right after a stopped or gated window recaptures a ring that ran
+    # free, so it is no capture test of its own.
     edges = []
+    previous = None
     for case in cases:
-        if case["kind"] in STOP_KINDS:
-            break
-        if case["kind"] not in CAPTURE_KINDS:
+        follows_stop = previous in STOP_KINDS
+        previous = case["kind"]
+        if case["kind"] not in CAPTURE_KINDS or follows_stop:
             continue
         inside = refs[(refs >= case["start"]) & (refs < case["stop"])]
         if len(inside) != 1:
@@ -290,8 +293,12 @@ def run_figures(waves_path, cases_path):
     if not stops:
         raise InputError("%s: no stopped-REF, GATE or LOR case" % cases_path)
     worst = shortest_between(halves, stops[0]["start"], stops[-1]["stop"] + (stops[-1]["stop"] - stops[-1]["start"]))
-    locked = [c for c in cases if c["kind"] in ("lock", "dist")]
-    after_e2, step, tau = dist_figures(waves, locked[0]["start"])
+    # The DIST cases may follow ALIGN directly, so the injection before the
+    # first of them belongs to the case before it.
+    first = next((i for i, c in enumerate(cases) if c["kind"] in ("lock", "dist")), None)
+    if first is None:
+        raise InputError("%s: no lock or DIST case" % cases_path)
+    after_e2, step, tau = dist_figures(waves, cases[max(first - 1, 0)]["start"])
     return {"latency": latency, "found": found, "early_s": early_s, "late_pct": late_pct,
             "worst": worst, "after_e2": after_e2, "step": step, "tau": tau}
 

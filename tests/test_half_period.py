@@ -208,6 +208,17 @@ def test_ref_offsets_sign_and_size():
     assert all(item[1] for item in found)
 
 
+def test_capture_case_after_stop_skipped():
+    waves, cases = locked_ring([0, 0, 0, 0, 0, -300, 0, 0])
+    cases[4]["kind"] = "gate"
+    cases[7]["kind"] = "late"
+    halves = half_period.all_half_periods(waves, ["mx"], 0.0)
+    _, found = half_period.ref_offsets(waves, cases, halves)
+    offsets = [item[0] * 1e12 for item in found]
+    assert len(found) == 5
+    assert min(offsets) > -50.0
+
+
 def test_case_table_garbled(tmp_path):
     path = tmp_path / "run.cases"
     path.write_text("lock 0 1e-9 2e-9\n")
