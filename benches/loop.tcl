@@ -81,6 +81,10 @@ proc closed_loop {band fine trim_freq trim_dist} {
     for {set bit 0} {$bit < 10} {incr bit} {
         lappend fine_sum "(v(fine$bit) gt [expr {$vdd / 2}]) * [expr {1 << $bit}]"
     }
+    set dist_sum {}
+    for {set bit 0} {$bit < 5} {incr bit} {
+        lappend dist_sum "(v(dist$bit) gt [expr {$vdd / 2}]) * [expr {1 << $bit}]"
+    }
     # The bridges drive zero during the operating point, so the preset codes are
     # given there as initial conditions behind 1 kOhm. Without them the DAC
     # decoupling settles from a wrong bias for hundreds of nanoseconds.
@@ -115,9 +119,10 @@ proc closed_loop {band fine trim_freq trim_dist} {
         "set num_threads=1" \
         "tran [expr {$tref / $n / 50}] $stop" \
         "let fine = [join $fine_sum { + }]" \
+        "let dist = [join $dist_sum { + }]" \
         "set wr_singlescale" \
         "set wr_vecnames" \
-        "wrdata [file join $dir loop.txt] v(ref) v(clko) v(xcore.refg) v(xcore.mx) v(lock) v(cal_fail) v(ref_tick) v(dec) v(miss) v(en_dist) v(gate) i(vdd) fine" \
+        "wrdata [file join $dir loop.txt] v(ref) v(clko) v(xcore.refg) v(xcore.mx) v(lock) v(cal_fail) v(ref_tick) v(dec) v(miss) v(en_dist) v(gate) i(vdd) fine dist" \
         ".endc" \
         ".end"] "\n"]
     run_ngspice loop $deck

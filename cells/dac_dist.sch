@@ -16,11 +16,14 @@ T {MOS CAPS on NODE (TAP), 0.15u/0.13u units,
 1, 2, 4, 8 and 16 of them. The smallest unit
 sets the step. Channel at VDD while the bit is
 on, so TAP low inverts it and loads the edge} 1040 -200 0 0 0.15 0.15 {}
-T {12 units switched by PULSE
-low, so DIST 12 loads TAP
-the same in every cycle} 1640 -200 0 0 0.15 0.15 {}
-T {P 1.2u N 0.6u: pb drives
-12 units and the wire} 1640 140 0 0 0.15 0.15 {}
+T {36 units on while PULSE is high:
+the period after injection runs
+11 to 13 ps short without them,
+more than the code's 23 units span.
+36 puts the balance near DIST 17
+at typ and 6 at fast} 1640 -200 0 0 0.15 0.15 {}
+T {P 1.2u N 0.6u, then P 2u N 1u:
+pd drives 36 units and the wire} 1640 140 0 0 0.15 0.15 {}
 C {ipin.sym} -300 -100 0 0 {name=p1 lab=DIST[4:0]}
 C {ipin.sym} -300 -70 0 0 {name=p2 lab=PULSE}
 C {iopin.sym} -300 -40 0 0 {name=p3 lab=NODE}
@@ -110,7 +113,7 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 1220 0 0 0 {name=M16 l=0.13u w=0.15u ng=1 m=2 mod
 C {sg13g2_pr/sg13_lv_pmos.sym} 1340 0 0 0 {name=M17 l=0.13u w=0.15u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1460 0 0 0 {name=M18 l=0.13u w=0.15u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1580 0 0 0 {name=M19 l=0.13u w=0.15u ng=1 m=16 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1720 0 0 0 {name=M20 l=0.13u w=0.15u ng=1 m=12 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1720 0 0 0 {name=M20 l=0.13u w=0.15u ng=1 m=36 model=sg13_lv_pmos spiceprefix=X}
 N 1080 0 1080 -60 {lab=NODE}
 N 1080 -60 1200 -60 {lab=NODE}
 N 1200 -60 1200 0 {lab=NODE}
@@ -137,16 +140,15 @@ N 1480 30 1510 30 {lab=ctl3}
 N 1600 -30 1630 -30 {lab=ctl4}
 N 1630 -30 1630 30 {lab=ctl4}
 N 1600 30 1630 30 {lab=ctl4}
-N 1740 -30 1770 -30 {lab=pb}
-N 1770 -30 1770 30 {lab=pb}
-N 1740 30 1770 30 {lab=pb}
+N 1740 -30 1770 -30 {lab=pd}
+N 1770 -30 1770 30 {lab=pd}
+N 1740 30 1770 30 {lab=pd}
 C {lab_pin.sym} 1080 -60 0 0 {name=l44 lab=NODE}
 C {lab_pin.sym} 1150 30 0 1 {name=l45 lab=ctl0}
 C {lab_pin.sym} 1270 30 0 1 {name=l46 lab=ctl1}
 C {lab_pin.sym} 1390 30 0 1 {name=l47 lab=ctl2}
 C {lab_pin.sym} 1510 30 0 1 {name=l48 lab=ctl3}
 C {lab_pin.sym} 1630 30 0 1 {name=l49 lab=ctl4}
-C {lab_pin.sym} 1770 30 0 1 {name=l50 lab=pb}
 C {lab_pin.sym} 1120 0 0 1 {name=l51 lab=VDD}
 C {lab_pin.sym} 1240 0 0 1 {name=l52 lab=VDD}
 C {lab_pin.sym} 1360 0 0 1 {name=l53 lab=VDD}
@@ -165,3 +167,18 @@ C {lab_pin.sym} 1720 220 0 1 {name=l59 lab=VDD}
 C {lab_pin.sym} 1720 250 0 1 {name=l60 lab=VDD}
 C {lab_pin.sym} 1720 350 0 1 {name=l61 lab=VSS}
 C {lab_pin.sym} 1720 380 0 1 {name=l62 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 250 0 0 {name=M23 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 350 0 0 {name=M24 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1880 250 1880 300 {lab=pb}
+N 1880 300 1880 350 {lab=pb}
+N 1720 300 1880 300 {lab=pb}
+N 1920 280 1920 300 {lab=pd}
+N 1920 300 1920 320 {lab=pd}
+N 1920 300 1960 300 {lab=pd}
+N 1960 300 1960 30 {lab=pd}
+N 1960 30 1770 30 {lab=pd}
+C {lab_pin.sym} 1920 220 0 1 {name=l70 lab=VDD}
+C {lab_pin.sym} 1920 250 0 1 {name=l71 lab=VDD}
+C {lab_pin.sym} 1920 350 0 1 {name=l72 lab=VSS}
+C {lab_pin.sym} 1920 380 0 1 {name=l73 lab=VSS}
+C {lab_pin.sym} 1960 300 0 1 {name=l74 lab=pd}

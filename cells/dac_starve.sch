@@ -26,7 +26,7 @@ the first cut's 8 um diode left 0.14 V across the cascode
 at band 31, slow; 16 um leaves 0.26 V} 4600 -480 0 0 0.2 0.2 {}
 T {M49 half the ring's 16 um NMOS starve} 4600 340 0 0 0.2 0.2 {}
 T {decoupling, 0.6 pF} 5000 180 0 0 0.2 0.2 {}
-T {DCDL LEG: its own copy, 8 um and 4 um diodes against the 17.5 um and 8.75 um dcdl starve devices} 5400 -520 0 0 0.25 0.25 {}
+T {DCDL LEG: its own copy, 16 um and 8 um diodes as on the ring leg, so the dcdl starve devices scale as the ring's} 5400 -520 0 0 0.25 0.25 {}
 T {wire estimate, 50 um of Metal2
 from the ten sum switches} 3620 280 0 0 0.2 0.2 {}
 N 40 400 640 400 {lab=VSS}
@@ -391,11 +391,11 @@ C {lab_pin.sym} 4920 100 0 1 {name=l95 lab=VSS}
 C {lab_pin.sym} 4680 100 0 0 {name=l96 lab=nc}
 C {lab_pin.sym} 4680 200 0 0 {name=l97 lab=ns}
 C {lab_pin.sym} 4720 150 0 1 {name=l98 lab=cr}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5500 -200 0 0 {name=M52 l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5700 -200 0 0 {name=M53 l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5500 -200 0 0 {name=M52 l=0.5u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5700 -200 0 0 {name=M53 l=0.5u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 5500 100 0 0 {name=M50 l=1u w=40u ng=4 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 5500 200 0 0 {name=M51 l=1u w=40u ng=4 m=2 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5700 100 0 0 {name=M54 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5700 100 0 0 {name=M54 l=0.5u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 5850 100 0 0 {name=C3 model=cap_cmim w=20.0e-6 l=20.0e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 5850 -200 0 0 {name=C4 model=cap_cmim w=20.0e-6 l=20.0e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 5520 -200 0 1 {name=l99 lab=VDD}

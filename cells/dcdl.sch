@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {twelve starved stages, element 0 first} 60 -350 0 0 0.3 0.3 {}
-T {starve, 16.6/8.3 um at L 0.5 um: 4% above
+T {starve, 33.2/16.6 um at L 0.5 um: 4% above
 ring_stage, which puts the balance code
 mid-trim at both N = 6 and N = 12} 250 -270 0 0 0.2 0.2 {}
 T {switch, 6/0.13 um as in ring_stage} 250 -150 0 0 0.2 0.2 {}
@@ -234,10 +234,10 @@ C {opin.sym} 140 -400 0 0 {name=p6 lab=OUT}
 C {opin.sym} 2360 -80 0 0 {name=p10 lab=OUT_FIXED}
 C {iopin.sym} 20 -280 0 1 {name=p1 lab=VDD}
 C {iopin.sym} 20 120 0 1 {name=p2 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -210 0 0 {name=MP1[11:0] l=0.5u w=16.6u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -210 0 0 {name=MP1[11:0] l=0.5u w=33.2u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -130 0 0 {name=MP2[11:0] l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 -30 0 0 {name=MN2[11:0] l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 50 0 0 {name=MN1[11:0] l=0.5u w=8.3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 50 0 0 {name=MN1[11:0] l=0.5u w=16.6u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -170 0 1 {name=l1 lab=p[11:0]}
 C {lab_pin.sym} 220 10 0 1 {name=l2 lab=n[11:0]}
 C {lab_pin.sym} 120 -80 0 0 {name=l3 lab=s[11:1],IN}

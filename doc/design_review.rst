@@ -2,7 +2,7 @@ Design review
 =============
 
 The plan was reviewed before design by reading and arithmetic only, with every fault backed by a failing case.
-A second reading of the plan against the specification added cases S1 to S5.
+A second reading of the plan against the specification added cases S1 to S5. The review of the first closed loop added L0 to L12, and a review of the plan as changed after it added P1 to P5.
 The table keeps each case, its severity, the fix now in the design, and the test or run that covers it.
 "Not built yet" marks a covering test whose part does not exist yet. Each of those parts is on ``signoff/pending``.
 
@@ -90,3 +90,93 @@ The table keeps each case, its severity, the fix now in the design, and the test
      - serious
      - The drift is to be converted to one combined code with the measured band spacing, added to the target entry, and split again into BAND and an in-range FINE.
      - Not built yet.
+   * - L0
+     - In the loop deck the REF bridge gave X between its thresholds, and Icarus took both 1 to X and X to 0 as a falling edge, so the logic was clocked twice on every REF fall. FINE moved two steps a period and EN_DIST, the synchroniser and the lock window ran at twice their rate.
+     - fatal
+     - The loop deck's input bridges have one threshold, and the d_cosim wrapper holds the last known level of a clock input, so X never makes an edge. The gated calibration and core-frequency runs follow N.
+     - Cosim test in ``make logic``: 99 REF falls through a two-threshold bridge must give 99 loop clock edges (the old wrapper gave 199). Loop bench.
+   * - L1
+     - A missed window still moved FINE, DIST, the trim votes and LOCK's counters, with a decision that reflects only the trim. Once the ring left the capture range the misses held it there.
+     - fatal
+     - A missed window moves nothing. Every acquisition step blanks the next two decisions, acquisition starts at step 4 after a count search and at step 2 after a preload and returns to step 2 after a miss, FINE is clamped to 32 codes around the code held at realignment, and reaching the clamp or eight misses in 16 windows re-enters the FINE count search.
+     - Logic smoke bench cases ``n12_fast``, ``miss_early``, ``miss_late`` and the preloads 0.25% and 1% off. A copy of the logic that ignores MISS fails 7 checks there. Loop bench.
+   * - L2
+     - The smoke bench's plant injected every window once aligned, with a symmetric capture range, no bias settling and starts within 16 codes, so it passed with L1 present.
+     - serious
+     - The plant captures from the accumulated phase against an asymmetric range, stretches a missed half-period and settles its frequency with the DAC's time constant.
+     - Logic smoke bench, plant parameters ``EARLY_NS``, ``LATE_FRACTION`` and ``TAU_NS``. The logic bench around the model is not built yet.
+   * - L3
+     - LOCK rose with calibration failed (trim at 127, FINE 13 codes off), and there was no CAL_FAIL output.
+     - serious
+     - CAL_FAIL is set while a trim or DIST sits at its rail, or FINE does with BAND at its end. LOCK needs CAL_FAIL low and both loops tracking.
+     - Logic smoke bench cases ``cal_unreachable`` and ``fine_unreachable`` end with CAL_FAIL high and LOCK low.
+   * - L4
+     - The loop preset came from a straight line between the band's end codes on the bare oscillator, never checked on the whole core, against a capture range of about 2%.
+     - serious
+     - The loop bench searches BAND and FINE on the whole core with injection gated, to within 0.2%, and prints the preset and its error.
+     - Loop bench prints ``preset_mhz`` and ``preset_error_pct``.
+   * - L5
+     - The distortion figure was printed from runs that did not lock, took the first CLKO fall after REF as the injected edge and kept gated periods.
+     - serious
+     - Distortion is taken only from injected, ungated periods with N edges, the injected edge is found from REFG and MX, and a run that did not lock gives no distortion, spur or power.
+     - Unit tests of the loop measurement (late injected edge, gated and missed periods in both orders, no figure without lock).
+   * - L6
+     - At the slow corner the loaded oscillator barely reached 600 MHz, because the DCO bench left out the divider, dac_dist and pulse_gen loads, and the DAC's output cascode had about 0.14 V across it.
+     - serious
+     - Ring starve devices twice as wide, and the DAC output diodes rebalanced so the output cascode keeps 0.26 V at band 31, slow. The mux and EIL starve devices follow the ring. The range is measured on the whole loaded core.
+     - DCO bench, row dco_range at every corner.
+   * - L7
+     - The DCDL trim could not reach balance at N = 6, because the sense amplifier's offset is fixed in time while the trim is proportional.
+     - serious
+     - A fixed-time section on the E2 side of the DCDL, biased from a new IFIX leg of the constant-gm bias.
+     - ESED bench prints the trim step, span and balance code at N = 6 and 12 at every corner.
+   * - L8
+     - The fine DAC was flat at its MSB carry, the carry into band 16 was 9 to 10% against a 5% spacing, and the fast-corner fine step was 126 ppm against 120. The DCO bench simulated only the ends of FINE.
+     - serious
+     - Not fixed. Five changes to the ladder were tried and none brought the carries inside half to twice the mean step (see the note on the fine carries). The carry into band 16 stays at 10 to 11%, because closing it takes the slow corner below its range spare.
+     - DCO bench prints the steps at the three carries from a DC table of the DAC at every corner. Open.
+   * - L9
+     - The injection window was narrow and untested. At typ a ring 0.25% slow already missed, the REF to REFG path was five gates, the REFG leg of the mux pulled down unstarved, and under ALIGN a REF edge close to ARM was missed.
+     - serious
+     - REF reaches REFG through two gates, the REF-low latch is set as the window opens (closing the ALIGN race), and the fire is armed from TAP through one starved stage. The early side reaches 56 ps at N = 12, typ, against the budget of 300 ps, and nothing at slow. Note that an edge injected early by e shortens the half-period before it to 0.5 T - e, so the 40% floor of dco_half_period allows at most 0.1 T (167 ps at N = 12) early. Open.
+     - DCO bench prints the capture range at N = 6 and 12 and runs the stop, gate and LOR cases (row dco_half_period).
+   * - L10
+     - The ESED bench fed the DCDL from ideal current sources with an ideal clock.
+     - serious
+     - Logic smoke bench cases ``n12_fast``, ``miss_early``, ``miss_late`` and the preloads 0.25% and 1% off. A copy of the logic that ignores MISS fails 7 checks there. Loop bench.0_FIX
+     - Logic smoke bench cases ``n12_fast``, ``miss_early``, ``miss_late`` and the preloads 0.25% and 1% off. A copy of the logic that ignores MISS fails 7 checks there. Loop bench.0
+   * - L11
+     - The leaf schematics were written by generators, had no wires and carried boilerplate reasons, and the EIL, divider and pulse generator were far larger than their function.
+     - serious
+     - Logic smoke bench cases ``n12_fast``, ``miss_early``, ``miss_late`` and the preloads 0.25% and 1% off. A copy of the logic that ignores MISS fails 7 checks there. Loop bench.1_FIX
+     - Logic smoke bench cases ``n12_fast``, ``miss_early``, ``miss_late`` and the preloads 0.25% and 1% off. A copy of the logic that ignores MISS fails 7 checks there. Loop bench.1
+   * - L12
+     - An empty stray file at the root, header comments on the SPICE levels, no wire estimates on SEL, SELB and MX to the divider, and 0.29 pF of CLKO load instead of 200 fF.
+     - minor
+     - Stray file removed, headers dropped, wire estimates added, CLKO loaded with a 200 fF cap_cmim.
+     - Loop and DCO benches.
+   * - P1
+     - With two decisions blanked after every step, an N step walks 12 steps in 36 cycles, and LOCK also waits for DIST restarting at step 8, so every N step passes the 64-cycle time-out. A DIST code four steps from its rail hits it on the first step.
+     - serious
+     - After a preload FINE starts at step 2 and DIST at step 1 from its stored code, DIST takes one decision in four windows during acquisition, and the time-out is 128 cycles.
+     - Logic smoke bench (preloads at N = 12 and 6). Model relock over all N pairs: not built yet.
+   * - P2
+     - Drift shifts applied in codes break across a band hop and can reach the clamp.
+     - serious
+     - Drift is carried as a frequency ratio and converted with the target N's own fine step and band spacing. Every band hop rewrites the current N's entry.
+     - Not built yet (DVFS sequencer, model relock after a band hop).
+   * - P3
+     - A settling run started 1% off lies outside the 32-code clamp and re-enters the count search, far past 15 minutes a corner.
+     - serious
+     - The settling run starts 0.25% off. The 1% case belongs to the model and logic benches.
+     - The loop bench starts from a preset within 0.1%. The two-run settling bench is not built yet.
+   * - P4
+     - REF stopping while the ring waits in a realignment leaves CLKO static with no WIN, no MISS and no watchdog clock.
+     - serious
+     - A self-timed timer of about 1.5 reference periods in the EIL returns SEL to the ring at the quiet level and sets LOR.
+     - Not built yet (pending item realign-timeout).
+   * - P5
+     - The sense amplifier's fixed offset moves the balance point by 4.5% of T between N = 12 and N = 6, more than the trim's span between codes 10 and 117.
+     - serious
+     - A fixed-time offset section of the DCDL, biased from the constant-gm bias, cancels the offset at every N.
+     - ESED bench balance codes at N = 6 and 12 at every corner.
