@@ -15,7 +15,10 @@ set codes {
 }
 
 proc codes_for {n} {
-    global codes corner
+    global codes corner retuned
+    if {[info exists retuned($n)]} {
+        return $retuned($n)
+    }
     foreach {size band fine} [dict get $codes $corner] {
         if {$size == $n} {
             return [list $band $fine]
@@ -286,8 +289,15 @@ if {$seed == 1} {
         set rate [core_frequency $band $fine [expr {$n - 1}]]
         set error_pct [expr {100 * ($rate / ($n * 50e6) - 1)}]
         puts "code_error_n${n}_pct = [format %.3f $error_pct]"
-        if {abs($error_pct) >= 0.2} {
-            error "recorded codes band $band fine $fine are [format %.3f $error_pct]% off at N = $n"
+        # A stale entry is searched again here, which costs a few minutes,
+        # and reported so that the table can be renewed with `make codes`
+        set stale [expr {abs($error_pct) >= 0.2}]
+        puts "code_stale_n$n = $stale"
+        if {$stale} {
+            lassign [tune_core $n] band fine rate
+            set retuned($n) [list $band $fine]
+            puts "code_retuned_n${n}_band = $band"
+            puts "code_retuned_n${n}_fine = $fine"
         }
 
         set period_ps [expr {1e12 / ($n * 50e6)}]
