@@ -6,8 +6,12 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: all netlists clean
-all: netlists
+.PHONY: help netlists clean codes
+help:
+	@echo "make netlists   leaf netlists from the xschem drawings"
+	@echo "make run        closed loop at typ, lock transient in doc/img/lock_typ.png"
+	@echo "make check      unit tests, logic benches, synthesis check and signoff run"
+	@echo "make codes      BAND and FINE for N = 6 and 12 at every corner, for the ESED bench's table"
 
 netlists: $(NETLISTS)
 
@@ -19,6 +23,9 @@ build/netlist/%.spice: cells/%.sch
 
 clean:
 	rm -rf build
+
+codes: netlists
+	signoff sim benches/codes.toml codes --corner typ,slow,fast
 
 # TESTS
 .PHONY: check unit logic signoff run
