@@ -20,8 +20,9 @@ T {36 units on while PULSE is high:
 the period after injection runs
 11 to 13 ps short without them,
 more than the code's 23 units span.
-36 puts the balance near DIST 17
-at typ and 6 at fast} 1640 -200 0 0 0.15 0.15 {}
+From the 30-unit runs, 36 should
+put the balance near DIST 17 at
+typ and 6 at fast} 1640 -200 0 0 0.15 0.15 {}
 T {P 1.2u N 0.6u, then P 2u N 1u:
 pd drives 36 units and the wire} 1640 140 0 0 0.15 0.15 {}
 C {ipin.sym} -300 -100 0 0 {name=p1 lab=DIST[4:0]}
