@@ -28,7 +28,9 @@ proc tuning::currents {} {
         ".include \"$::env(SIGNOFF_HEADER)\"" ".include \"$::env(SIGNOFF_NETLIST)\"" \
         "vdd vdda 0 $vdd" \
         [::code_sources band 5 0] [::code_sources fine 10 0] \
-        "xbias iref vdda 0 bias" \
+        "xbias iref ifix vdda 0 bias" \
+        "* the dcdl's fixed-section diode on IFIX" \
+        "xifix ifix ifix 0 0 sg13_lv_nmos w=2u l=1u ng=1 m=1" \
         "xdac [::nodes band 5] [::nodes fine 10] iref vbp vbn vbpd vbnd vdda 0 dac_starve" \
         "xprobe drain vbp vdda vdda sg13_lv_pmos w=32u l=0.5u ng=8 m=1" \
         "vprobe drain 0 [expr {$vdd - 0.3}]" \
