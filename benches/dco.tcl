@@ -5,6 +5,12 @@ set started [clock milliseconds]
 source [file join [pwd] benches lib core.tcl]
 
 source [file join $root benches dco_tuning.tcl]
-source [file join $root benches dco_injection.tcl]
+
+# A failure of the injection cases leaves their figures unprinted, so their
+# rows fail as not measured, and the tuning figures above still count
+if {[catch {source [file join $root benches dco_injection.tcl]} message]} {
+    puts "# injection cases failed, no capture, half-period or DIST figures: [lindex [split $message \n] 0]"
+    puts stderr "dco injection cases failed: $message"
+}
 
 puts "wall_min = [format %.2f [expr {([clock milliseconds] - $started) / 60000.0}]]"

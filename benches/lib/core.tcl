@@ -90,15 +90,31 @@ proc reference_source {delay} {
 proc run_ngspice {name deck {may_fail {}}} {
     global dir
     set path [file join $dir $name.sp]
+    set log_path [file join $dir $name.log]
     set handle [open $path w]
     puts $handle $deck
     close $handle
-    if {[catch {exec ngspice -b $path >& [file join $dir $name.log]} message]} {
-        error "ngspice failed on $name: see [file join $dir $name.log]"
-    }
-    set handle [open [file join $dir $name.log]]
+    set failed [catch {exec ngspice -b $path >& $log_path}]
+    set handle [open $log_path]
     set log [read $handle]
     close $handle
+
+    # Source stepping alone settles the divider and latches fastest, but it
+    # fails at some corners and codes, where the default gmin steps succeed
+    if {[regexp {operating point could not be simulated|Transient op failed} $log]
+            && [string match "*gminsteps=0*" $deck]} {
+        set handle [open $path w]
+        puts $handle [string map {" gminsteps=0" ""} $deck]
+        close $handle
+        set failed [catch {exec ngspice -b $path >& $log_path}]
+        set handle [open $log_path]
+        set log [read $handle]
+        close $handle
+    }
+
+    if {$failed} {
+        error "ngspice failed on $name: see $log_path"
+    }
     foreach line [split [string map {"\r" "\n"} $log] "\n"] {
         if {[regexp {^\s*Error: measure\s+(\S+)} $line -> measure] && $measure in $may_fail} {
             continue
