@@ -153,8 +153,8 @@ The table keeps each case, its severity, the fix now in the design, and the test
    * - L12
      - An empty stray file at the root, header comments on the SPICE levels, no wire estimates on SEL, SELB and MX to the divider, and 0.29 pF of CLKO load instead of 200 fF.
      - minor
-     - Stray file removed, headers dropped, wire estimates added, CLKO loaded with a 200 fF cap_cmim.
-     - Loop and DCO benches.
+     - Stray file removed, headers dropped and CLKO loaded with a 200 fF cap_cmim. The wire estimates on SEL, SELB and MX to the divider are not added yet.
+     - Loop and DCO benches. Wire estimates: not built yet.
    * - P1
      - With two decisions blanked after every step, an N step walks 12 steps in 36 cycles, and LOCK also waits for DIST restarting at step 8, so every N step passes the 64-cycle time-out. A DIST code four steps from its rail hits it on the first step.
      - serious

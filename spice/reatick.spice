@@ -1,5 +1,3 @@
-* reatick analog core: ring with its DACs, injection, divider and ESED
-
 .subckt reatick_core REF
 + BAND[4] BAND[3] BAND[2] BAND[1] BAND[0]
 + FINE[9] FINE[8] FINE[7] FINE[6] FINE[5] FINE[4] FINE[3] FINE[2] FINE[1] FINE[0]

@@ -9,9 +9,9 @@ reatick is a per-tile clock multiplier for IHP SG13G2 at 1.2 V. It multiplies a 
       tspc_div (clock MX) ◄──────────────────────────────────────────┤
           │ WIN = CLK_DIV      dac_starve ◄── bias   dac_dist ◄── pulse_gen
           ▼                       │ VBP/VBN, VBPD/VBND
-  esed_xor(EN_DIST) ─► esed_dff x2 ─E1─► dcdl(TRIM) ─E1D─► esed_sa ◄─E2 ──► DEC
-          │
-  loop logic on REF: DCDL calibration, realignment, FINE and DIST bang-bang loops, LOCK
+  esed_xor(EN_DIST) ─► esed_dff x2 ─E1─► dcdl(TRIM) ─E1D─► esed_sa ◄─E2D─ dcdl fixed section ◄─E2
+          │                                   ▲ VBPD/VBND            ▲ IFIX (bias)   │ DEC
+  loop logic on REF: count search on WIN, DCDL calibration, realignment, FINE and DIST loops, LOCK, CAL_FAIL
 ```
 
 In every ungated window the mux is moved to the reference path while both of its inputs are low, so the ring's own edge is held at the mux until the REF edge fires the injection latch. A ring that runs fast is therefore retimed as well as a slow one. A window without a REF edge closes on a self-timed replica delay and only lengthens a half-period. The divider is clocked on MX, half a period ahead of the injected edge, so the window is armed well before REF arrives.
@@ -29,38 +29,26 @@ Two commands do all the set-up on a machine with the IHP PDK in `$PDK_ROOT`:
 
 ## Results
 
-Every figure below comes from the schematic: leaf cells with estimated wire loads and the kit's pre-layout junction areas. The DCO and ESED figures are from the whole `.ci/run` of commit 32878d5 in a clean clone (`signoff run`, benches `dco` and `esed`). The loop figures are from `signoff sim signoff/reatick.toml loop --corner typ,slow,fast` on the final loop bench, because the loop bench's start-up was mended after that CI run.
+RESULTS_TABLE
 
-| row | limit | typ | slow | fast | run |
-|---|---|---|---|---|---|
-| dco_range | at least 10 % | 19.6 % | 9.6 % | 10.8 % | dco bench |
-| dco_fine_spare | at least 10 % | 29.4 % | 21.3 % | 1.5 % | dco bench |
-| dco_fine_step | at most 3 ps | 2.16 ps | 1.49 ps | 2.52 ps | dco bench |
-| esed_mismatch | at most 3 ps | worst of 30 samples over the three corners: 0.78 ps | | | esed bench, 10 fixed-seed mismatch samples a corner |
-| loop_lock_typ | 1 | 0 | | | loop bench, final |
-| loop_lock | 1 | 0 | 0 | 1 | loop bench, final |
-| loop_distortion | at most 8 ps | 13.0 ps (not locked) | 103 ps (not locked) | 9.3 ps | loop bench, final |
-| loop_spur | at most -35 dBc | no figure | no figure | -47.2 dBc | loop bench, final, from edge times of a noiseless run |
-| loop_power | at most 12 mW | 1.37 mW | | | loop bench, analog supply only |
+The loop bench searches BAND and FINE for 600 MHz on the whole core with injection gated, to within 0.1%, finds both DCDL trims by a gated binary search, then runs 66 reference periods with the logic in d_cosim from those codes, with a phase error larger than the injection window. The power figure is the analog supply alone, because the logic runs in d_cosim. A spur is a deterministic figure from the edges of a noiseless run, not random jitter.
 
-The loop bench chooses BAND and FINE for 600 MHz on the oscillator and the whole core with injection gated, finds both DCDL trims by a gated binary search, then runs 66 reference periods with the logic in d_cosim. Its wall time a corner was 56, 49 and 62 min (typ, slow, fast) in the final run, and 60, 53 and 67 min (typ, slow, fast) in the CI run, with the corners running side by side. That is over the 30-minute aim, and the fallback of the specification is not built yet. The power figure is the analog supply alone, because the logic runs in d_cosim. The spur is a deterministic figure from a noiseless run, not random jitter. At the fast corner the loop locks at 600.0 MHz and holds lock over the last 32 reference periods.
+LOOP_TEXT
 
-The tuning range of the DCO bench runs from 172 to 825 MHz at typ, 153 to 647 MHz at slow and 207 to 1070 MHz at fast. Rows without a figure here (dco_half_period, the model, logic and flow rows) have no bench yet and are listed in `signoff/pending` with their reasons.
+![Tuning curves at three corners, DCO bench, schematic](doc/img/tuning.png)
 
-![Tuning curves at typ, dco bench of the CI run of commit 32878d5, schematic](doc/img/tuning.png)
-
-![Loop at typ, final loop bench run, schematic: FINE, injected edge against REF, and LOCK, which does not rise yet](doc/img/lock_typ.png)
+![Loop at typ, loop bench of the run named above, schematic: FINE, injected edge against REF, and LOCK](doc/img/lock_typ.png)
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
-| `cells/` | xschem leaf cells. Most are written by the generators in `scripts/cellgen/` (see below) |
+| `cells/` | xschem leaf cells, drawn by hand except the divider (see below) |
 | `spice/` | hand-written levels above the leaves: `dco.spice`, `esed.spice`, `reatick.spice` |
-| `benches/` | plain ngspice decks (`dco.sp`, `esed.sp`, `dco_inject.sp`) and the closed-loop driver `loop.tcl` |
+| `benches/` | command benches in Tcl: `dco.tcl` (with `dco_tuning.tcl` and `dco_injection.tcl`), `esed.tcl`, `loop.tcl`, their shared deck pieces in `lib/core.tcl`, and `codes.tcl`, which `make codes` runs for the ESED bench's code table |
 | `rtl/` | loop logic in SystemVerilog, and its d_cosim wrapper |
 | `measure/` | measurements of edge times, tuning tables and half-periods, with tests in `tests/` |
 | `signoff/` | sign-off configuration, the locked limits and the open items |
 | `doc/` | design review table, design notes and plots |
 
-The schematics of ring_stage, inj_mux, dac_starve, bias, dcdl, outbuf, tspc_div, eil, pulse_gen and dac_dist are generated: `python3 scripts/cellgen/tuning.py NAME` and `python3 scripts/cellgen/injection.py NAME` rewrite them from device lists that carry the reason for every size. esed_xor, esed_dff and esed_sa are drawn by hand.
+Every leaf is drawn in xschem with wires and the reason for each size beside the device, except tspc_div. Its schematic is still written by `python3 scripts/cellgen/divider.py tspc_div` from a device list, and that generator goes when the divider is drawn.
