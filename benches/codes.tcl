@@ -2,6 +2,7 @@
 # Codes by the sequencer's rule on the whole core, for the table the ESED bench reads
 
 source [file join [pwd] benches lib core.tcl]
+set core_op_options ""
 
 foreach n {6 12} {
     lassign [tune_core $n] band fine rate

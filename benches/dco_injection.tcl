@@ -186,7 +186,7 @@ proc injection_run {n band fine rate} {
         $sources \
         [core_line] \
         [ring_start] \
-        ".option method=trap gminsteps=0 klu" \
+        ".option method=trap klu" \
         ".control" \
         "set num_threads=1" \
         "set wr_singlescale" \

@@ -86,7 +86,7 @@ proc tuning::core_frequency {band fine guess} {
         "ven_dist en_dist 0 0" "vgate gate 0 $vdd" "valign align 0 0" "vlor lor 0 0" "vref ref 0 0" \
         [::core_line] \
         [::ring_start] \
-        ".option method=trap gminsteps=0" \
+        ".option method=trap" \
         ".control" \
         "set num_threads=1" \
         "tran [expr {$period / 50}] [expr {12.5 * $period}]" \

@@ -3,6 +3,7 @@
 
 set started [clock milliseconds]
 source [file join [pwd] benches lib core.tcl]
+set core_op_options ""
 set seed $::env(SIGNOFF_SEED)
 
 # Codes that tune_core picks on the whole core at each corner (N, band, fine).
@@ -241,7 +242,7 @@ proc window_delays {band fine} {
         [reference_source 5n] \
         [core_line] \
         [ring_start] \
-        ".option method=trap gminsteps=0" \
+        ".option method=trap" \
         ".control" \
         "set num_threads=1" \
         "tran 10p $stop" \

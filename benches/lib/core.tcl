@@ -10,6 +10,12 @@ set netlist $::env(SIGNOFF_NETLIST)
 set fref 50e6
 set tref [expr {1.0 / $fref}]
 
+# Operating point of the free-running core decks. Source stepping alone is
+# fastest, but at some codes of the fast corner it falls into a transient op
+# that does not finish, so benches that tune across many codes use the
+# default gmin steps.
+set core_op_options "gminsteps=0"
+
 # CODES
 
 proc bits {value width} {
@@ -138,7 +144,7 @@ proc value {log name} {
 # Injection gated, so the EIL, divider, pulse generator, dac_dist and ESED
 # load the ring nodes as they do in the loop
 proc core_frequency {band fine nsel} {
-    global vdd
+    global vdd core_op_options
     set target [expr {($nsel + 1) * 50e6}]
 
     # The first cycles run up to 0.3% off while the DAC lines settle to the
@@ -154,7 +160,7 @@ proc core_frequency {band fine nsel} {
             "vref ref 0 0" \
             [core_line] \
             [ring_start] \
-            ".option method=trap gminsteps=0" \
+            ".option method=trap $core_op_options" \
             ".control" \
             "set num_threads=1" \
             "tran 40p [expr {$span * 24.0 / $target + 6e-9}]" \
