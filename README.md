@@ -29,11 +29,31 @@ Two commands do all the set-up on a machine with the IHP PDK in `$PDK_ROOT`:
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic: leaf cells with estimated wire loads and the kit's default junction areas. The loop and ESED figures are from the whole `.ci/run` of commit ef53bbe in a clean clone. That run's DCO bench stopped on a port change of the bias, so the DCO figures are from `signoff sim signoff/reatick.toml dco --corner typ,slow,fast` on commit DCO_COMMIT, after the bench was mended. The circuits are the same in both.
+
+| row | limit | typ | slow | fast | run |
+|---|---|---|---|---|---|
+| dco_range | at least 10 % | 15.2 % | 19.8 % | 7.3 % | DCO bench |
+| dco_fine_spare | at least 10 % | 4.6 % | 27.1 % | 27.0 % | DCO bench |
+| dco_fine_step | at most 3 ps | 2.26 ps | 1.69 ps | 2.54 ps | DCO bench |
+| dco_half_period | at least 40 % | no figure | no figure | no figure | DCO bench, injection cases (see below) |
+| esed_mismatch | at most 3 ps | 0.91 ps | 0.48 ps | 1.44 ps | ESED bench, worst of 10 fixed-seed mismatch samples |
+| loop_lock_typ | 1 | 1 | | | loop bench |
+| loop_lock | 1 | 1 | 0 | 0 | loop bench |
+| loop_distortion | at most 8 ps | 1.38 ps | no figure (no lock) | no figure (no lock) | loop bench |
+| loop_spur | at most -35 dBc | -43.4 dBc | no figure (no lock) | no figure (no lock) | loop bench, edge times of a noiseless run |
+| loop_power | at most 12 mW | 1.21 mW | | | loop bench, analog supply only |
+
+The model, logic and flow rows have no bench yet. They and every row above that is missed are listed in `signoff/pending` with their reasons.
+
 
 The loop bench searches BAND and FINE for 600 MHz on the whole core with injection gated, to within 0.1%, finds both DCDL trims by a gated binary search, then runs 66 reference periods with the logic in d_cosim from those codes, with a phase error larger than the injection window. The power figure is the analog supply alone, because the logic runs in d_cosim. A spur is a deterministic figure from the edges of a noiseless run, not random jitter.
 
-LOOP_TEXT
+At typ the loop presets BAND 21, FINE 616 (599.90 MHz on the gated core), calibrates TRIM to 90 and 100, realigns, and asserts LOCK after 0.84 us. It then holds 12 edges in every reference period and LOCK over the last 23 periods. At slow and fast the presets come within 0.02% as well, but LOCK does not rise in the 66 periods. At slow the windows miss (some periods hold 13 edges), and the logic leaves for its FINE count search. At fast every period holds 12 edges, but the distortion loop walks DIST down to 0, where CAL_FAIL holds LOCK low. The wall time of the loop bench was 59, 52 and 64 min (typ, slow, fast) with the corners and the other benches running side by side. That is over the 15-minute budget, and the two-run fallback of the specification is not built yet.
+
+The DCO bench measures the whole loaded core with injection gated: a DC table of the starve DAC over every band at 12 fine codes, whole-core transients at codes spread over the range, and the codes the sequencer's rule picks for every N. The tuning range runs from 193 to 900 MHz at typ, 171 to 706 MHz at slow and 230 to 1183 MHz at fast, so the fast corner has too little room below 300 MHz. At typ N = 9 lands at the bottom of band 16, because the carry into band 16 is 9.5% against a fine span of about one band. The injection cases of the DCO bench stopped before giving their figures at every corner in this run (see `doc/notes/injection-bench.md`).
+
+The ESED bench feeds the DCDL from the IP's own bias and DAC. On the nominal models its balance codes at N = 12 were 98 and 98 (typ), 118 and 114 (slow) and 102 and 96 (fast), for the frequency and distortion modes.
 
 ![Tuning curves at three corners, DCO bench, schematic](doc/img/tuning.png)
 
