@@ -8,15 +8,12 @@ set seed $::env(SIGNOFF_SEED)
 
 # Codes that tune_core picks on the whole core at each corner (N, band, fine),
 # as `make codes` prints them.
-# The first sample checks them on the whole core, so a stale entry fails the
-# bench instead of biasing the DCDL for the wrong period.
+# The first sample checks them on the whole core and searches a stale entry
+# again, so the DCDL is never biased for the wrong period.
 set codes {
     typ  {12 21 616 6 7 530}
     slow {12 27 419 6 10 564}
     fast {12 16 411 6 3 580}
-}
-    slow {12 31 813 6 14 392}
-    fast {12 19 583 6 6 488}
 }
 
 proc codes_for {n} {
