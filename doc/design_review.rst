@@ -114,7 +114,7 @@ The table keeps each case, its severity, the fix now in the design, and the test
      - The loop preset came from a straight line between the band's end codes on the bare oscillator, never checked on the whole core, against a capture range of about 2%.
      - serious
      - The loop bench searches BAND and FINE on the whole core with injection gated, to within 0.2%, and prints the preset and its error.
-     - Loop bench prints ``preset_mhz`` and ``preset_error_pct``.
+     - Loop bench prints ``preset_mhz`` and ``preset_error_pct`` (within 0.02% at every corner). The core frequency is now counted after the DAC lines settle, which had biased the first presets by 0.3%.
    * - L5
      - The distortion figure was printed from runs that did not lock, took the first CLKO fall after REF as the injected edge and kept gated periods.
      - serious
@@ -124,12 +124,12 @@ The table keeps each case, its severity, the fix now in the design, and the test
      - At the slow corner the loaded oscillator barely reached 600 MHz, because the DCO bench left out the divider, dac_dist and pulse_gen loads, and the DAC's output cascode had about 0.14 V across it.
      - serious
      - Ring starve devices twice as wide, and the DAC output diodes rebalanced so the output cascode keeps 0.26 V at band 31, slow. The mux and EIL starve devices follow the ring. The range is measured on the whole loaded core.
-     - DCO bench, row dco_range at every corner.
+     - DCO bench, row dco_range: 15.2, 19.8 and 7.3% (typ, slow, fast). Slow now has room above 600 MHz, but band 0 at fast runs at 230 MHz, so the row is still open.
    * - L7
      - The DCDL trim could not reach balance at N = 6, because the sense amplifier's offset is fixed in time while the trim is proportional.
      - serious
      - A fixed-time section on the E2 side of the DCDL, biased from a new IFIX leg of the constant-gm bias.
-     - ESED bench prints the trim step, span and balance code at N = 6 and 12 at every corner.
+     - ESED bench prints the trim step, span and balance code at N = 6 and 12 at every corner. After the ring's starve devices were widened, the DCDL's were scaled with them (see the note on the typ loop's rails).
    * - L8
      - The fine DAC was flat at its MSB carry, the carry into band 16 was 9 to 10% against a 5% spacing, and the fast-corner fine step was 126 ppm against 120. The DCO bench simulated only the ends of FINE.
      - serious
