@@ -29,7 +29,7 @@ Two commands do all the set-up on a machine with the IHP PDK in `$PDK_ROOT`:
 
 ## Results
 
-Every figure below comes from the schematic: leaf cells with estimated wire loads and the kit's default junction areas. The loop and ESED figures are from the whole `.ci/run` of commit ef53bbe in a clean clone. That run's DCO bench stopped on a port change of the bias, so the DCO figures are from `signoff sim signoff/reatick.toml dco --corner typ,slow,fast` on commit DCO_COMMIT, after the bench was mended. The circuits are the same in both.
+Every figure below comes from the schematic: leaf cells with estimated wire loads and the kit's default junction areas. The loop and ESED figures are from the whole `.ci/run` of commit ef53bbe in a clean clone. That run's DCO bench stopped on a port change of the bias, so the DCO figures are from `signoff sim signoff/reatick.toml dco --corner typ,slow,fast` on commit fbeccf6, after the bench was mended. The circuits are the same in both.
 
 | row | limit | typ | slow | fast | run |
 |---|---|---|---|---|---|
@@ -55,9 +55,9 @@ The DCO bench measures the whole loaded core with injection gated: a DC table of
 
 The ESED bench feeds the DCDL from the IP's own bias and DAC. On the nominal models its balance codes at N = 12 were 98 and 98 (typ), 118 and 114 (slow) and 102 and 96 (fast), for the frequency and distortion modes.
 
-![Tuning curves at three corners, DCO bench, schematic](doc/img/tuning.png)
+![Tuning curves at three corners, DCO bench on commit fbeccf6, schematic: lines from the DAC's DC table, dots from whole-core transients](doc/img/tuning.png)
 
-![Loop at typ, loop bench of the run named above, schematic: FINE, injected edge against REF, and LOCK](doc/img/lock_typ.png)
+![Loop at typ, loop bench of the whole run of commit ef53bbe, schematic: FINE, CLKO fall after REF, and LOCK](doc/img/lock_typ.png)
 
 ## Layout of the repository
 
