@@ -133,6 +133,16 @@ def test_edges_per_ref_extremes(loop_run, tmp_path, first, second):
         list(figures)
 
 
+@pytest.mark.parametrize("count", [11, 13])
+def test_spur_needs_n_edges(loop_run, tmp_path, count):
+    run = loop_run()
+    run.counts[25] = count
+    run.write(tmp_path / "loop.txt")
+    loaded = loop_figures.read_run(tmp_path / "loop.txt", N, VDD)
+    with pytest.raises(MeasureError, match="spur needs 12 rising CLKO edges"):
+        loop_figures.spur_dbc(loaded, 20)
+
+
 def test_no_figures_without_lock(loop_run, tmp_path):
     run = loop_run()
     run.dec[:] = 1
