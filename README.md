@@ -29,7 +29,7 @@ Two commands do all the set-up on a machine with the IHP PDK in `$PDK_ROOT`:
 
 ## Results
 
-Every figure below comes from the schematic: leaf cells with estimated wire loads and the kit's default junction areas. The loop and ESED figures are from the whole `.ci/run` of commit ef53bbe in a clean clone. That run's DCO bench stopped on a port change of the bias, so the DCO figures are from `signoff sim signoff/reatick.toml dco --corner typ,slow,fast` on commit fbeccf6, after the bench was mended. The circuits are the same in both.
+Every figure below comes from the schematic: leaf cells with estimated wire loads and the kit's default junction areas. The loop figures are from the whole `.ci/run` of commit ef53bbe in a clean clone. In that run the DCO bench stopped on a port change of the bias, and the first ESED sample at each corner timed out while it searched stale codes again. The DCO figures are therefore from `signoff sim signoff/reatick.toml dco --corner typ,slow,fast` on commit fbeccf6, after the bench was mended, and the ESED figures from `signoff sim signoff/reatick.toml esed --corner typ,slow,fast` on commit d8beb15, with the code table renewed. The circuits are the same in all three runs.
 
 | row | limit | typ | slow | fast | run |
 |---|---|---|---|---|---|
@@ -37,7 +37,7 @@ Every figure below comes from the schematic: leaf cells with estimated wire load
 | dco_fine_spare | at least 10 % | 4.6 % | 27.1 % | 27.0 % | DCO bench |
 | dco_fine_step | at most 3 ps | 2.26 ps | 1.69 ps | 2.54 ps | DCO bench |
 | dco_half_period | at least 40 % | no figure | no figure | no figure | DCO bench, injection cases (see below) |
-| esed_mismatch | at most 3 ps | 0.91 ps | 0.48 ps | 1.44 ps | ESED bench, worst of 10 fixed-seed mismatch samples |
+| esed_mismatch | at most 3 ps | 1.54 ps | 0.82 ps | 2.06 ps | ESED bench, worst of 10 fixed-seed mismatch samples |
 | loop_lock_typ | 1 | 1 | | | loop bench |
 | loop_lock | 1 | 1 | 0 | 0 | loop bench |
 | loop_distortion | at most 8 ps | 1.38 ps | no figure (no lock) | no figure (no lock) | loop bench |
@@ -53,7 +53,7 @@ At typ the loop presets BAND 21, FINE 616 (599.90 MHz on the gated core), calibr
 
 The DCO bench measures the whole loaded core with injection gated: a DC table of the starve DAC over every band at 12 fine codes, whole-core transients at codes spread over the range, and the codes the sequencer's rule picks for every N. The tuning range runs from 193 to 900 MHz at typ, 171 to 706 MHz at slow and 230 to 1183 MHz at fast, so the fast corner has too little room below 300 MHz. At typ N = 9 lands at the bottom of band 16, because the carry into band 16 is 9.5% against a fine span of about one band. The injection cases of the DCO bench stopped before giving their figures at every corner in this run (see `doc/notes/injection-bench.md`).
 
-The ESED bench feeds the DCDL from the IP's own bias and DAC. On the nominal models its balance codes at N = 12 were 98 and 98 (typ), 118 and 114 (slow) and 102 and 96 (fast), for the frequency and distortion modes.
+The ESED bench feeds the DCDL from the IP's own bias and DAC. On the nominal models its balance codes at N = 12 were 98 and 98 (typ), 118 and 114 (slow) and 102 and 96 (fast), for the frequency and distortion modes, with a trim step of 1.39, 1.11 and 1.68 ps. The slow corner's balance lies just outside the 10 to 117 the plan allows.
 
 ![Tuning curves at three corners, DCO bench on commit fbeccf6, schematic: lines from the DAC's DC table, dots from whole-core transients](doc/img/tuning.png)
 
