@@ -53,7 +53,7 @@ At typ the loop presets BAND 21, FINE 616 (599.90 MHz on the gated core), calibr
 
 The DCO bench measures the whole loaded core with injection gated: a DC table of the starve DAC over every band at 12 fine codes, whole-core transients at codes spread over the range, and the codes the sequencer's rule picks for every N. The tuning range runs from 193 to 900 MHz at typ, 171 to 706 MHz at slow and 230 to 1183 MHz at fast, so the fast corner has too little room below 300 MHz. At typ N = 9 lands at the bottom of band 16, because the carry into band 16 is 9.5% against a fine span of about one band. The injection cases of the DCO bench stopped before giving their figures at every corner in this run (see `doc/notes/injection-bench.md`).
 
-The ESED bench feeds the DCDL from the IP's own bias and DAC. On the nominal models its balance codes at N = 12 were 98 and 98 (typ), 118 and 114 (slow) and 102 and 96 (fast), for the frequency and distortion modes, with a trim step of 1.39, 1.11 and 1.68 ps. The slow corner's balance lies just outside the 10 to 117 the plan allows.
+The ESED bench feeds the DCDL from the IP's own bias and DAC. On the nominal models its balance codes at N = 12 were 98 and 98 (typ), 118 and 114 (slow) and 102 and 96 (fast), for the frequency and distortion modes, with a trim step of 1.39, 1.11 and 1.68 ps. At N = 6 the balance codes were 102 and 94, 116 and 102, and 104 and 96. The slow corner's balance at N = 12 lies one code outside the 10 to 117 the plan allows. E1 to E1D differs between injected and gated windows by 0.17, 0.15 and 0.53 ps, against a budget of 0.3 ps.
 
 ![Tuning curves at three corners, DCO bench on commit fbeccf6, schematic: lines from the DAC's DC table, dots from whole-core transients](doc/img/tuning.png)
 
