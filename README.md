@@ -46,7 +46,6 @@ Every figure below comes from the schematic: leaf cells with estimated wire load
 
 The model, logic and flow rows have no bench yet. They and every row above that is missed are listed in `signoff/pending` with their reasons.
 
-
 The loop bench searches BAND and FINE for 600 MHz on the whole core with injection gated, to within 0.1%, finds both DCDL trims by a gated binary search, then runs 66 reference periods with the logic in d_cosim from those codes, with a phase error larger than the injection window. The power figure is the analog supply alone, because the logic runs in d_cosim. A spur is a deterministic figure from the edges of a noiseless run, not random jitter.
 
 At typ the loop presets BAND 21, FINE 616 (599.90 MHz on the gated core), calibrates TRIM to 90 and 100, realigns, and asserts LOCK after 0.84 us. It then holds 12 edges in every reference period and LOCK over the last 23 periods. At slow and fast the presets come within 0.02% as well, but LOCK does not rise in the 66 periods. At slow the windows miss (some periods hold 13 edges), and the logic leaves for its FINE count search. At fast every period holds 12 edges, but the distortion loop walks DIST down to 0, where CAL_FAIL holds LOCK low. The wall time of the loop bench was 59, 52 and 64 min (typ, slow, fast) with the corners and the other benches running side by side. That is over the 15-minute budget, and the two-run fallback of the specification is not built yet.
