@@ -5,9 +5,10 @@ V {}
 S {}
 E {}
 T {twelve starved stages, element 0 first} 60 -350 0 0 0.3 0.3 {}
-T {starve, 33.2/16.6 um at L 0.5 um: 4% above
-ring_stage, which puts the balance code
-mid-trim at both N = 6 and N = 12} 250 -270 0 0 0.2 0.2 {}
+T {starve, 33.2/16.6 um at L 0.5 um: ring_stage's
+sizes and 4% more current. The ESED bench puts
+the balance at codes 94 to 118 over N = 6 and
+12 and the three corners} 250 -270 0 0 0.2 0.2 {}
 T {switch, 6/0.13 um as in ring_stage} 250 -150 0 0 0.2 0.2 {}
 T {switch, 3/0.13 um: Wp/Wn 2} 250 -50 0 0 0.2 0.2 {}
 T {3 fF each, wire estimate
