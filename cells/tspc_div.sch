@@ -42,7 +42,7 @@ within 4 to 15} 1140 720 0 0 0.2 0.2 {}
 T {WIN next: count at 15, or held under
 ALIGN until INJ. The count term takes the
 flops directly, not the carry gate, and
-its 0.9 um stack falls 170 ps before TAP
+its 0.9 um stack falls 270 ps before TAP
 rises at slow and 600 MHz; the hold term
 is not timed, 0.6 um} 1560 940 0 0 0.2 0.2 {}
 T {WIN FLOP} 1840 420 0 0 0.3 0.3 {}
