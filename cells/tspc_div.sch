@@ -5,8 +5,10 @@ V {}
 S {}
 E {}
 T {CLOCK AND INPUTS} 40 -560 0 0 0.3 0.3 {}
-T {0.6/0.3 um, the only
-count-path gate on TAP} 60 -250 0 0 0.2 0.2 {}
+T {0.3/0.15 um, the only count-path
+gate on TAP. At 0.6/0.3 um the clock
+source moved 2 % more charge than
+with the previous cell} 60 -250 0 0 0.2 0.2 {}
 T {0.6/0.3 um} 280 -250 0 0 0.2 0.2 {}
 T {1.2/0.6 um: drives 9.6 um
 of flop clock gates, edge
@@ -212,8 +214,8 @@ C {opin.sym} 2290 545 0 0 {name=p5 lab=WIN}
 C {iopin.sym} 0 -520 0 1 {name=p6 lab=VDD}
 C {iopin.sym} 0 -490 0 1 {name=p7 lab=VSS}
 C {lab_pin.sym} 60 -200 0 1 {name=l1 lab=ALIGN}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 -400 0 0 {name=M1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 -300 0 0 {name=M2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -400 0 0 {name=M1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 -300 0 0 {name=M2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 -430 0 1 {name=l2 lab=VDD}
 C {lab_pin.sym} 120 -400 0 1 {name=l3 lab=VDD}
 C {lab_pin.sym} 120 -300 0 1 {name=l4 lab=VSS}
