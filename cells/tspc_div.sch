@@ -11,8 +11,9 @@ source moved 2 % more charge than
 with the previous cell} 60 -250 0 0 0.2 0.2 {}
 T {0.6/0.3 um} 280 -250 0 0 0.2 0.2 {}
 T {1.2/0.6 um: drives 9.6 um
-of flop clock gates, edge
-near 40 ps at typ} 480 -250 0 0 0.2 0.2 {}
+of flop clock gates; TAP
+falling to ck rising is
+220 ps at slow} 480 -250 0 0 0.2 0.2 {}
 T {0.6/0.3 um, each drives
 one 0.6/0.6 um gate pair} 680 -250 0 0 0.2 0.2 {}
 T {wire estimate} 1040 -230 0 0 0.2 0.2 {}
@@ -44,7 +45,7 @@ within 4 to 15} 1140 720 0 0 0.2 0.2 {}
 T {WIN next: count at 15, or held under
 ALIGN until INJ. The count term takes the
 flops directly, not the carry gate, and
-its 0.9 um stack falls 270 ps before TAP
+its 0.9 um stack falls 250 ps before TAP
 rises at slow and 600 MHz; the hold term
 is not timed, 0.6 um} 1560 940 0 0 0.2 0.2 {}
 T {WIN FLOP} 1840 420 0 0 0.3 0.3 {}

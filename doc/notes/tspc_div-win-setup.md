@@ -16,4 +16,4 @@ In the second draft, the count term of the WIN flop input went through the carry
 ## Fix
 
 - WIN drives a single 0.3/0.15 um inverter, and a second inverter drives the load mux and the hold term.
-- The count term takes c[3:0] directly in a four-high 0.9 um NMOS stack. That takes two gate delays out of the half period. At slow and 600 MHz the WIN flop input now falls 270 ps before TAP rises, and the first stage is up 180 ps before it. The WIN figures after both fixes are in the note on the hand-drawn divider.
+- The count term takes c[3:0] directly in a four-high 0.9 um NMOS stack. That takes two gate delays out of the half period. At slow and 600 MHz the WIN flop input now falls 250 ps before TAP rises, and the first stage is up 160 ps before it (with the final 0.3/0.15 um TAP inverter). The WIN figures after both fixes are in the note on the hand-drawn divider.
