@@ -49,11 +49,14 @@ its 0.9 um stack falls 250 ps before TAP
 rises at slow and 600 MHz; the hold term
 is not timed, 0.6 um} 1560 940 0 0 0.2 0.2 {}
 T {WIN FLOP} 1840 420 0 0 0.3 0.3 {}
-T {same devices as the cell it replaces,
-so TAP load and WIN edges stay: input
+T {clock devices of the cell it replaces,
+so TAP sees the same gates: input
 0.6/0.3 um, evaluate 1.2 um, output
-2.4/1.8 um for the 6 fF WIN wire and
-the EIL, ESED and pulse loads} 1840 740 0 0 0.2 0.2 {}
+NMOS 1.8 um for the 6 fF WIN wire and
+the EIL, ESED and pulse loads. Output
+PMOS 2.0 um, not 2.4: with 2.4 um WIN
+rose 22 ps ahead of the previous cell
+on the whole core at slow} 1840 740 0 0 0.2 0.2 {}
 N 0 -350 60 -350 {lab=TAP}
 N 0 -200 60 -200 {lab=ALIGN}
 N 620 -350 660 -350 {lab=INJ}
@@ -478,7 +481,7 @@ C {lab_pin.sym} 2030 620 0 1 {name=l177 lab=ws2}
 C {lab_pin.sym} 2030 650 0 1 {name=l178 lab=VSS}
 C {lab_pin.sym} 2030 680 0 1 {name=l179 lab=VSS}
 C {lab_pin.sym} 2110 545 0 1 {name=l180 lab=wy}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2170 500 0 0 {name=M64 l=0.13u w=2.4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2170 500 0 0 {name=M64 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2170 590 0 0 {name=M65 l=0.13u w=1.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2170 650 0 0 {name=M66 l=0.13u w=1.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2150 590 0 0 {name=l181 lab=TAP}
