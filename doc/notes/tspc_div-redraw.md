@@ -47,6 +47,7 @@ These runs used `benches/lib/core.tcl` with the leaf netlists of a typical-corne
 | typ, injected, band 21, FINE 440, after realignment | 186.1 ps | 189.8 ps | -3.6 ps | 100.7 ps | 99.1 ps | +1.6 ps |
 | slow, gated, band 25, FINE 482 (578 MHz) | 229.8 ps | 251.7 ps | -21.9 ps | 124.0 ps | 121.7 ps | +2.3 ps |
 | fast, gated, band 25, FINE 482 (922 MHz) | 127.1 ps | 130.5 ps | -3.4 ps | 70.1 ps | 68.8 ps | +1.3 ps |
+| typ, gated, band 25, FINE 482, 2.0 um output PMOS | 179.4 ps | 185.1 ps | -5.7 ps | 91.3 ps | 91.2 ps | +0.1 ps |
 
 The slow figure of -21.9 ps was outside the 20 ps we allow, so the WIN output PMOS went from 2.4 um to 2.0 um, which delays only the rising edge. The whole-core slow run with the 2.0 um PMOS had not finished when this note was written. Its operating point fell back to a transient start after source stepping failed, so there is no whole-core figure for the final cell at slow. In the old cell the count flops and the WIN flop share the TAP rising edge, and the WIN flop input changes while that flop is still evaluating. We think this race slows the old cell's WIN rising edge when MX edges are slow, which is why the gap is largest on the whole core at slow, but we have not probed the old cell to show it.
 
