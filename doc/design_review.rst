@@ -143,13 +143,13 @@ The table keeps each case, its severity, the fix now in the design, and the test
    * - L10
      - The ESED bench fed the DCDL from ideal current sources with an ideal clock.
      - serious
-     - Logic smoke bench cases ``n12_fast``, ``miss_early``, ``miss_late`` and the preloads 0.25% and 1% off. A copy of the logic that ignores MISS fails 7 checks there. Loop bench.0_FIX
-     - Logic smoke bench cases ``n12_fast``, ``miss_early``, ``miss_late`` and the preloads 0.25% and 1% off. A copy of the logic that ignores MISS fails 7 checks there. Loop bench.0
+     - The ESED bench feeds the DCDL and its clock stage from the IP's own bias and dac_starve leg at the codes the tuning picks at each corner (a code table the bench checks and searches again when stale).
+     - ESED bench prints the trim step, span and balance code at N = 6 and 12 and the E1 to E1D delay in injected against gated windows at every corner.
    * - L11
      - The leaf schematics were written by generators, had no wires and carried boilerplate reasons, and the EIL, divider and pulse generator were far larger than their function.
      - serious
-     - Logic smoke bench cases ``n12_fast``, ``miss_early``, ``miss_late`` and the preloads 0.25% and 1% off. A copy of the logic that ignores MISS fails 7 checks there. Loop bench.1_FIX
-     - Logic smoke bench cases ``n12_fast``, ``miss_early``, ``miss_late`` and the preloads 0.25% and 1% off. A copy of the logic that ignores MISS fails 7 checks there. Loop bench.1
+     - Every leaf is drawn by hand in xschem with wires and a reason beside each size, and the generators are deleted. The EIL has 100 transistors, the pulse generator 22 and the divider 109.
+     - ``make netlists`` builds every leaf from its drawing. The divider's WIN timing against the previous cell is in the note on its redraw (standalone at every corner, whole core at typ, slow and fast).
    * - L12
      - An empty stray file at the root, header comments on the SPICE levels, no wire estimates on SEL, SELB and MX to the divider, and 0.29 pF of CLKO load instead of 200 fF.
      - minor

@@ -70,4 +70,4 @@ The ESED bench feeds the DCDL from the IP's own bias and DAC. On the nominal mod
 | `signoff/` | sign-off configuration, the locked limits and the open items |
 | `doc/` | design review table, design notes and plots |
 
-Every leaf is drawn in xschem with wires and the reason for each size beside the device, except tspc_div. Its schematic is still written by `python3 scripts/cellgen/divider.py tspc_div` from a device list, and that generator goes when the divider is drawn.
+Every leaf is drawn in xschem with wires and the reason for each size beside the device.
