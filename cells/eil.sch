@@ -23,20 +23,24 @@ pass gate N 0.3u P 0.6u, keeper L 0.8u
 so the pass gate overwrites it} 1240 -820 0 0 0.15 0.15 {}
 T {WINDOW AND CLOSE} -40 -360 0 0 0.4 0.4 {}
 T {NAND 0.6u, then P 2u N 1u:
-winen drives eight gates, 10 fF} -40 -320 0 0 0.15 0.15 {}
+winen drives six gates, 8 fF} -40 -320 0 0 0.15 0.15 {}
 T {close latch, cleared as winen falls:
 set by REFG with CLK high (both mux
-inputs high) or by the timer.
-N 0.6u, three-high P 1.2u: 0.4 T of slack} 460 -320 0 0 0.15 0.15 {}
+inputs high), by the timer or by the
+time-out. N 0.6u, four-high P 1.2u:
+0.4 T of slack} 460 -440 0 0 0.15 0.15 {}
 T {TIMER, runs from CLK rising in an open window, off in ALIGN
 NAND3 three-high N 0.9u. Starve P 8u N 4u at L 0.5u is a
 quarter of ring_stage, switches 3u and 1.5u half of it: each
 stage is about two ring stages, so the close comes about
 0.45 T after CLK rises, past a REF 0.3 T late} 1080 -320 0 0 0.15 0.15 {}
-T {FIRE PATH} -40 240 0 0 0.4 0.4 {}
-T {REF seen low in the open window,
-cleared by the close so a REF after
-the timer fires nothing. N 0.6u, series P 1.2u} -40 280 0 0 0.15 0.15 {}
+T {FIRE PATH} -40 120 0 0 0.4 0.4 {}
+T {REF seen low once WIN rises with en set,
+cleared by the close so a REF after the timer
+fires nothing. Taken from WIN, not winen, to
+open the window two gates earlier. Four-high
+N 1.5u with WIN next to the latched pair,
+series P 1.2u. Inverter P 2u: rl drives 4.4 um} -40 170 0 0 0.15 0.15 {}
 T {x: REF fires through REF, rl and arm, 2u each in series
 (REF next to x), held by REFG until winen falls. An early
 REF waits for arm, so the injected edge is at most about
@@ -47,7 +51,9 @@ mux gates, pulse, divider
 and wire, about 20 fF} 790 280 0 0 0.15 0.15 {}
 T {SEL P 4u N 2u, SELB the same:
 8u P and 4u N of mux enables,
-about 14 fF each} 1040 280 0 0 0.15 0.15 {}
+about 14 fF each. sel_b is a NAND3
+of WIN, en and c_b (N 1.5u, WIN
+next to sel_b), two gates from WIN} 1040 280 0 0 0.15 0.15 {}
 T {MISS: en and no REFG, held from WIN falling.
 NAND 0.3u keeps x lightly loaded, pass gate
 N 0.3u P 0.6u, keeper L 0.8u} 1640 280 0 0 0.15 0.15 {}
@@ -60,10 +66,12 @@ C {ipin.sym} -300 -550 0 0 {name=p6 lab=CLK}
 C {ipin.sym} -240 -535 0 0 {name=p15 lab=TAP}
 C {ipin.sym} -300 -520 0 0 {name=p7 lab=VBP}
 C {ipin.sym} -300 -490 0 0 {name=p8 lab=VBN}
+C {ipin.sym} -240 -475 0 0 {name=p16 lab=IFIX}
 C {opin.sym} -340 -460 0 0 {name=p9 lab=REFG}
 C {opin.sym} -340 -430 0 0 {name=p10 lab=SEL}
 C {opin.sym} -340 -400 0 0 {name=p11 lab=SELB}
 C {opin.sym} -340 -370 0 0 {name=p12 lab=MISS}
+C {opin.sym} -280 -355 0 0 {name=p17 lab=TIMEOUT}
 C {iopin.sym} -300 -340 0 0 {name=p13 lab=VDD}
 C {iopin.sym} -300 -310 0 0 {name=p14 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -700 0 0 {name=M1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -238,6 +246,17 @@ N 620 120 720 120 {lab=cn0}
 N 720 90 720 120 {lab=cn0}
 N 720 120 800 120 {lab=cn0}
 N 800 90 800 120 {lab=cn0}
+N 800 0 880 0 {lab=c_b}
+N 880 0 880 30 {lab=c_b}
+N 800 120 880 120 {lab=cn0}
+N 880 90 880 120 {lab=cn0}
+C {sg13g2_pr/sg13_lv_nmos.sym} 860 60 0 0 {name=M109 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 840 60 0 0 {name=l334 lab=ti}
+C {lab_pin.sym} 880 60 0 1 {name=l335 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -260 0 0 {name=M110 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 580 -260 0 0 {name=l336 lab=ti}
+C {lab_pin.sym} 620 -290 0 1 {name=l337 lab=VDD}
+C {lab_pin.sym} 620 -260 0 1 {name=l338 lab=VDD}
 C {lab_pin.sym} 480 -200 0 0 {name=l83 lab=winen}
 C {lab_pin.sym} 580 -200 0 0 {name=l84 lab=tmo}
 C {lab_pin.sym} 580 -140 0 0 {name=l85 lab=closed}
@@ -253,7 +272,7 @@ C {lab_pin.sym} 620 -170 0 1 {name=l94 lab=cp1}
 C {lab_pin.sym} 620 60 0 1 {name=l95 lab=cn1}
 C {lab_pin.sym} 520 -230 0 1 {name=l96 lab=VDD}
 C {lab_pin.sym} 520 -200 0 1 {name=l97 lab=VDD}
-C {lab_pin.sym} 620 -230 0 1 {name=l98 lab=VDD}
+C {lab_pin.sym} 620 -230 0 1 {name=l98 lab=cp0}
 C {lab_pin.sym} 620 -200 0 1 {name=l99 lab=VDD}
 C {lab_pin.sym} 620 -140 0 1 {name=l100 lab=VDD}
 C {lab_pin.sym} 620 -80 0 1 {name=l101 lab=VDD}
@@ -365,24 +384,24 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=M55 l=0.13u w=0.6u ng=1 m=1 model
 C {sg13g2_pr/sg13_lv_pmos.sym} 80 400 0 0 {name=M56 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 160 400 0 0 {name=M57 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 160 460 0 0 {name=M58 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 80 560 0 0 {name=M59 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 80 560 0 0 {name=M59 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 160 560 0 0 {name=M60 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 80 620 0 0 {name=M61 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 80 680 0 0 {name=M62 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 80 620 0 0 {name=M61 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 80 680 0 0 {name=M62 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 20 430 100 430 {lab=rl_b}
 N 100 430 100 490 {lab=rl_b}
 N 100 490 180 490 {lab=rl_b}
 N 100 490 100 530 {lab=rl_b}
 N 100 530 180 530 {lab=rl_b}
 N 100 590 180 590 {lab=rn1}
-C {lab_pin.sym} -20 400 0 0 {name=l168 lab=winen}
+C {lab_pin.sym} -20 400 0 0 {name=l168 lab=WIN}
 C {lab_pin.sym} 60 400 0 0 {name=l169 lab=c_b}
 C {lab_pin.sym} 140 400 0 0 {name=l170 lab=refb}
 C {lab_pin.sym} 140 460 0 0 {name=l171 lab=rl}
 C {lab_pin.sym} 60 560 0 0 {name=l172 lab=refb}
 C {lab_pin.sym} 140 560 0 0 {name=l173 lab=rl}
-C {lab_pin.sym} 60 620 0 0 {name=l174 lab=c_b}
-C {lab_pin.sym} 60 680 0 0 {name=l175 lab=winen}
+C {lab_pin.sym} 60 620 0 0 {name=l174 lab=WIN}
+C {lab_pin.sym} 60 680 0 0 {name=l175 lab=c_b}
 C {lab_pin.sym} 180 490 0 1 {name=l176 lab=rl_b}
 C {lab_pin.sym} 180 430 0 1 {name=l177 lab=rp1}
 C {lab_pin.sym} 100 650 0 1 {name=l178 lab=rn2}
@@ -397,9 +416,9 @@ C {lab_pin.sym} 100 560 0 1 {name=l186 lab=VSS}
 C {lab_pin.sym} 180 560 0 1 {name=l187 lab=VSS}
 C {lab_pin.sym} 100 620 0 1 {name=l188 lab=VSS}
 C {lab_pin.sym} 100 680 0 1 {name=l189 lab=VSS}
-C {lab_pin.sym} 100 710 0 1 {name=l190 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 400 0 0 {name=M63 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 500 0 0 {name=M64 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 100 710 0 1 {name=l190 lab=rn3}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 400 0 0 {name=M63 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 500 0 0 {name=M64 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 280 400 280 450 {lab=rl_b}
 N 280 450 280 500 {lab=rl_b}
 N 320 430 320 450 {lab=rl}
@@ -476,13 +495,13 @@ T {wire estimate,
 x 5 um} 970 490 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 400 0 0 {name=M79 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1180 400 0 0 {name=M80 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 500 0 0 {name=M81 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 560 0 0 {name=M82 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 500 0 0 {name=M81 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 560 0 0 {name=M82 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1120 430 1200 430 {lab=sel_b}
 N 1120 430 1120 470 {lab=sel_b}
-C {lab_pin.sym} 1080 400 0 0 {name=l239 lab=winen}
+C {lab_pin.sym} 1080 400 0 0 {name=l239 lab=WIN}
 C {lab_pin.sym} 1160 400 0 0 {name=l240 lab=c_b}
-C {lab_pin.sym} 1080 500 0 0 {name=l241 lab=winen}
+C {lab_pin.sym} 1080 500 0 0 {name=l241 lab=WIN}
 C {lab_pin.sym} 1080 560 0 0 {name=l242 lab=c_b}
 C {lab_pin.sym} 1200 430 0 1 {name=l243 lab=sel_b}
 C {lab_pin.sym} 1120 530 0 1 {name=l244 lab=sn1}
@@ -492,7 +511,7 @@ C {lab_pin.sym} 1200 370 0 1 {name=l247 lab=VDD}
 C {lab_pin.sym} 1200 400 0 1 {name=l248 lab=VDD}
 C {lab_pin.sym} 1120 500 0 1 {name=l249 lab=VSS}
 C {lab_pin.sym} 1120 560 0 1 {name=l250 lab=VSS}
-C {lab_pin.sym} 1120 590 0 1 {name=l251 lab=VSS}
+C {lab_pin.sym} 1120 590 0 1 {name=l251 lab=sn2}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 400 0 0 {name=M83 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 500 0 0 {name=M84 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1280 400 1280 450 {lab=sel_b}
@@ -620,3 +639,121 @@ C {lab_pin.sym} 800 120 0 1 {name=l298 lab=cn0}
 C {lab_pin.sym} 180 590 0 1 {name=l299 lab=rn1}
 C {lab_pin.sym} 730 490 0 1 {name=l300 lab=xp1}
 C {lab_pin.sym} 650 700 0 1 {name=l301 lab=xn2}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1020 400 0 0 {name=M105 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 1040 430 1120 430 {lab=sel_b}
+C {lab_pin.sym} 1000 400 0 0 {name=l322 lab=en}
+C {lab_pin.sym} 1040 370 0 1 {name=l323 lab=VDD}
+C {lab_pin.sym} 1040 400 0 1 {name=l324 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 620 0 0 {name=M106 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1080 620 0 0 {name=l325 lab=en}
+C {lab_pin.sym} 1120 620 0 1 {name=l326 lab=VSS}
+C {lab_pin.sym} 1120 650 0 1 {name=l327 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} -80 400 0 0 {name=M108 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N -60 430 20 430 {lab=rl_b}
+C {lab_pin.sym} -100 400 0 0 {name=l328 lab=en}
+C {lab_pin.sym} -60 370 0 1 {name=l329 lab=VDD}
+C {lab_pin.sym} -60 400 0 1 {name=l330 lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 80 740 0 0 {name=M107 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 60 740 0 0 {name=l331 lab=en}
+C {lab_pin.sym} 100 740 0 1 {name=l332 lab=VSS}
+C {lab_pin.sym} 100 770 0 1 {name=l333 lab=VSS}
+T {TIME-OUT} 2600 -400 0 0 0.4 0.4 {}
+T {tc is precharged while SEL is low and drained by
+half the DCDL's IFIX leg (1u/1u, 3.5 uA) while SEL
+is high. Otherwise the leg is steered to VDD, so
+IFIX sees no switching. M127 gate oxide 3.3u x 3.3u
+puts the time-out near 30 ns: it tracks IFIX over
+the corners within 26 to 33 ns, a MIM cap 24 to 42} 2560 -380 0 0 0.15 0.15 {}
+T {threshold P 0.6u N 0.3u:
+tc falls slowly, so
+small devices} 2860 -300 0 0 0.15 0.15 {}
+T {TIMEOUT latch: set by the time-out,
+cleared by the next REFG. NOR P 0.6u
+N 0.3u, output P 1u N 0.5u to the logic} 3080 -300 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2700 -200 0 0 {name=M112 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 -100 0 0 {name=M113 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 -40 0 0 {name=M111 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2620 -100 0 0 {name=M126 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 2640 -70 2720 -70 {lab=tm}
+C {lab_pin.sym} 2600 -100 0 0 {name=l389 lab=SELB}
+C {lab_pin.sym} 2640 -130 0 1 {name=l390 lab=VDD}
+C {lab_pin.sym} 2640 -100 0 1 {name=l391 lab=VSS}
+N 2720 -170 2720 -150 {lab=tc}
+N 2720 -150 2720 -130 {lab=tc}
+C {lab_pin.sym} 2720 -150 0 1 {name=l388 lab=tc}
+C {lab_pin.sym} 2680 -200 0 0 {name=l339 lab=SEL}
+C {lab_pin.sym} 2680 -100 0 0 {name=l340 lab=SEL}
+C {lab_pin.sym} 2680 -40 0 0 {name=l341 lab=IFIX}
+C {lab_pin.sym} 2720 -230 0 1 {name=l342 lab=VDD}
+C {lab_pin.sym} 2720 -200 0 1 {name=l343 lab=VDD}
+C {lab_pin.sym} 2720 -100 0 1 {name=l344 lab=VSS}
+C {lab_pin.sym} 2720 -70 0 1 {name=l345 lab=tm}
+C {lab_pin.sym} 2720 -40 0 1 {name=l346 lab=VSS}
+C {lab_pin.sym} 2720 -10 0 1 {name=l347 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2780 -100 0 0 {name=M127 l=3.3u w=3.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2760 -100 0 0 {name=l348 lab=tc}
+C {lab_pin.sym} 2800 -130 0 1 {name=l349 lab=VSS}
+C {lab_pin.sym} 2800 -100 0 1 {name=l392 lab=VSS}
+C {lab_pin.sym} 2800 -70 0 1 {name=l393 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2900 -200 0 0 {name=M114 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2900 -100 0 0 {name=M115 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 2880 -200 2880 -150 {lab=tc}
+N 2880 -150 2880 -100 {lab=tc}
+N 2920 -170 2920 -150 {lab=ti}
+N 2920 -150 2920 -130 {lab=ti}
+C {lab_pin.sym} 2880 -150 0 0 {name=l350 lab=tc}
+C {lab_pin.sym} 2920 -150 0 1 {name=l351 lab=ti}
+C {lab_pin.sym} 2920 -230 0 1 {name=l352 lab=VDD}
+C {lab_pin.sym} 2920 -200 0 1 {name=l353 lab=VDD}
+C {lab_pin.sym} 2920 -100 0 1 {name=l354 lab=VSS}
+C {lab_pin.sym} 2920 -70 0 1 {name=l355 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3100 -200 0 0 {name=M116 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3100 -140 0 0 {name=M117 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3100 -50 0 0 {name=M118 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3180 -50 0 0 {name=M119 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 3120 -110 3120 -80 {lab=q}
+N 3120 -80 3200 -80 {lab=q}
+C {lab_pin.sym} 3080 -200 0 0 {name=l356 lab=REFG}
+C {lab_pin.sym} 3080 -140 0 0 {name=l357 lab=qb}
+C {lab_pin.sym} 3080 -50 0 0 {name=l358 lab=REFG}
+C {lab_pin.sym} 3160 -50 0 0 {name=l359 lab=qb}
+C {lab_pin.sym} 3120 -170 0 1 {name=l360 lab=qp}
+C {lab_pin.sym} 3200 -80 0 1 {name=l361 lab=q}
+C {lab_pin.sym} 3120 -230 0 1 {name=l362 lab=VDD}
+C {lab_pin.sym} 3120 -200 0 1 {name=l363 lab=VDD}
+C {lab_pin.sym} 3120 -140 0 1 {name=l364 lab=VDD}
+C {lab_pin.sym} 3120 -50 0 1 {name=l365 lab=VSS}
+C {lab_pin.sym} 3120 -20 0 1 {name=l366 lab=VSS}
+C {lab_pin.sym} 3200 -50 0 1 {name=l367 lab=VSS}
+C {lab_pin.sym} 3200 -20 0 1 {name=l368 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3350 -200 0 0 {name=M120 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3350 -140 0 0 {name=M121 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3350 -50 0 0 {name=M122 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3430 -50 0 0 {name=M123 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 3370 -110 3370 -80 {lab=qb}
+N 3370 -80 3450 -80 {lab=qb}
+C {lab_pin.sym} 3330 -200 0 0 {name=l369 lab=ti}
+C {lab_pin.sym} 3330 -140 0 0 {name=l370 lab=q}
+C {lab_pin.sym} 3330 -50 0 0 {name=l371 lab=ti}
+C {lab_pin.sym} 3410 -50 0 0 {name=l372 lab=q}
+C {lab_pin.sym} 3370 -170 0 1 {name=l373 lab=qbp}
+C {lab_pin.sym} 3450 -80 0 1 {name=l374 lab=qb}
+C {lab_pin.sym} 3370 -230 0 1 {name=l375 lab=VDD}
+C {lab_pin.sym} 3370 -200 0 1 {name=l376 lab=VDD}
+C {lab_pin.sym} 3370 -140 0 1 {name=l377 lab=VDD}
+C {lab_pin.sym} 3370 -50 0 1 {name=l378 lab=VSS}
+C {lab_pin.sym} 3370 -20 0 1 {name=l379 lab=VSS}
+C {lab_pin.sym} 3450 -50 0 1 {name=l380 lab=VSS}
+C {lab_pin.sym} 3450 -20 0 1 {name=l381 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3600 -200 0 0 {name=M124 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3600 -100 0 0 {name=M125 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 3580 -200 3580 -150 {lab=qb}
+N 3580 -150 3580 -100 {lab=qb}
+N 3620 -170 3620 -150 {lab=TIMEOUT}
+N 3620 -150 3620 -130 {lab=TIMEOUT}
+C {lab_pin.sym} 3580 -150 0 0 {name=l382 lab=qb}
+C {lab_pin.sym} 3620 -150 0 1 {name=l383 lab=TIMEOUT}
+C {lab_pin.sym} 3620 -230 0 1 {name=l384 lab=VDD}
+C {lab_pin.sym} 3620 -200 0 1 {name=l385 lab=VDD}
+C {lab_pin.sym} 3620 -100 0 1 {name=l386 lab=VSS}
+C {lab_pin.sym} 3620 -70 0 1 {name=l387 lab=VSS}

@@ -12,7 +12,7 @@ xdco BAND[4] BAND[3] BAND[2] BAND[1] BAND[0]
 + REFG SEL SELB CLK_OUT MX TAP CLKO VBP VBN VBPD VBND IFIX VDD VSS dco
 
 * INJECTION
-xeil REF WIN ALIGN GATE LOR CLK_OUT TAP VBP VBN REFG SEL SELB MISS VDD VSS eil
+xeil REF WIN ALIGN GATE LOR CLK_OUT TAP VBP VBN IFIX REFG SEL SELB MISS TIMEOUT VDD VSS eil
 * The divider is clocked on MX rising, half a period before the injected edge, so the
 * window is armed well ahead of REF; WIN still changes between CLK_OUT edges for the ESED.
 xdiv MX ALIGN REFG NSEL[3] NSEL[2] NSEL[1] NSEL[0] WIN VDD VSS tspc_div
