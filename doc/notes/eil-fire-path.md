@@ -39,3 +39,5 @@ Schematic runs of the injection bench with a shortened case list (scratch runs, 
 
 - At N = 6 the arm lets an edge in up to about 0.1 T early, and CLKO, whose own duty cycle is about 48%, then has a 37.7% half-period. An arm one stage long gave 31%. The arm delay has to depend on N to meet the floor at N = 6 and keep an early side at N = 12.
 - At the slow corner the window itself opens only 100 to 140 ps before REF in lock, because the divider's WIN edge and the four gates from WIN to SEL and to the REF-low latch are slow there. A REF 0.1 T early then comes before the window, and the bench loses lock. Setting the REF-low latch from WIN directly, with GATE and LOR moved into the fire gate, would save two of those gates.
+
+The window has since been opened two gates earlier, and the figures at every corner and at N = 6 and 12 are in the note on the early capture range.

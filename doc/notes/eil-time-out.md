@@ -7,7 +7,7 @@ In a realignment the divider holds WIN high, SEL selects REFG and the ring waits
 - The timer runs while SEL is high. A 1u/1u NMOS with its gate on IFIX, half the DCDL's fixed-section diode, drains a precharged node `tc`. While SEL is low, `tc` is precharged and the same current is steered to VDD, so IFIX sees a constant load and no switching in injected windows.
 - A small inverter on `tc` gives `ti`. `ti` sets the close latch, so SEL returns to the ring exactly as after an injection. The ring has stopped with CLK_OUT high, so MX falls once and the ring runs free.
 - `ti` also sets the TIMEOUT latch, which holds until the next REFG. Because WIN stays high while ALIGN is held, the close latch keeps SEL on the ring until ALIGN falls and the divider counts again.
-- Every injection closes the window and lowers SEL, so the realigning injection resets the timer. In a normal window SEL is high for well under one ring period, and `tc` moves by a few tens of millivolts.
+- Every injection closes the window and lowers SEL, so the realigning injection resets the timer. In a normal window at N = 12, SEL is high for 0.85 to 0.95 ns (1.4 ns with a missed edge at slow), and `tc` falls by less than 40 mV.
 
 The charge is held on the gate oxide of a 3.3u x 3.3u NMOS. With a MIM capacitor the delay spread 24 to 42 ns over the corners, because IFIX comes from the constant-gm bias and moves against the MIM capacitance. The gate capacitance moves with IFIX, and the spread fell to 26 to 33 ns.
 
