@@ -43,4 +43,6 @@ The whole core (leaf netlists of this branch, `reatick_core`, codes for N = 12 f
 | fast | high | 26.35 ns | 1.32 | 97.48 ns | 14 rising edges, 1650.6 ps |
 | fast | low | 26.35 ns | 1.32 | 97.49 ns | 14 rising edges, 1651.0 ps |
 
+In an injected run at typ and N = 12 (same core and codes, REF at its lock phase), IFIX moved by 0.21 mV from 0.3 ns before to 0.5 ns after each SEL edge, where the steered node swings by 0.3 V. We did not run the ESED bench's injected-against-gated DCDL delay with this EIL.
+
 In every run the ring restarted with one long half-period and no short one. The shortest CLKO half-period over the whole run was 775 ps (typ), 786 ps (slow) and 746 ps (fast). TIMEOUT came up high from the operating point and fell with the first REFG, at 32.2 to 32.4 ns.
