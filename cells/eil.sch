@@ -662,8 +662,8 @@ T {tc is precharged while SEL is low and drained by
 half the DCDL's IFIX leg (1u/1u, 3.5 uA) while SEL
 is high. Otherwise the leg is steered to VDD, so
 IFIX sees no switching. M127 gate oxide 3.3u x 3.3u
-puts the time-out near 30 ns: it tracks IFIX over
-the corners within 26 to 33 ns, a MIM cap 24 to 42} 2560 -380 0 0 0.15 0.15 {}
+puts the time-out near 30 ns: 26 to 33 ns over
+the corners, where a MIM cap gave 24 to 42 ns} 2560 -380 0 0 0.15 0.15 {}
 T {threshold P 0.6u N 0.3u:
 tc falls slowly, so
 small devices} 2860 -300 0 0 0.15 0.15 {}

@@ -22,7 +22,7 @@ We first gated the arm with `en` instead of putting `en` in the latch. The serie
 
 Acceptance and the injected edge are set by different parts. The window (`rl`) decides whether an early REF is accepted at all. `arm`, one starved stage after TAP, decides how early the injected edge can be, and an early REF waits for it. So a REF that comes well ahead of its lock phase is still injected, but only a few tens of picoseconds ahead of the ring's own edge at N = 12.
 
-The earliest injected edge cannot be set to 0.1 T at every N with this arm. It is `arm` plus the fixed fire path (about 180 ps at typ), while `arm` scales with T. Edges 120 ps early at N = 12 would then be about 0.13 T early at N = 6, where CLKO, with its own 48% duty cycle, would fall below the 40% floor. The arm would have to depend on N.
+The earliest injected edge cannot reach 120 ps at N = 12 without breaking the 40% floor at N = 6. It is `arm` plus a fixed delay, while `arm` scales with T. At typ the edge comes 38 ps early at N = 12 and 170 ps (0.05 T) early at N = 6, where CLKO already falls to 38.9%. Moving it to 120 ps at N = 12 would put it 250 to 330 ps (0.076 to 0.1 T) early at N = 6, depending on whether the fixed or the scaled part of the arm is shortened. The arm would have to depend on N, or CLKO's own duty error would have to shrink.
 
 ## Results
 

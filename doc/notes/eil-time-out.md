@@ -9,7 +9,7 @@ In a realignment the divider holds WIN high, SEL selects REFG and the ring waits
 - `ti` also sets the TIMEOUT latch, which holds until the next REFG. Because WIN stays high while ALIGN is held, the close latch keeps SEL on the ring until ALIGN falls and the divider counts again.
 - Every injection closes the window and lowers SEL, so the realigning injection resets the timer. In a normal window at N = 12, SEL is high for 0.85 to 0.95 ns (1.4 ns with a missed edge at slow), and `tc` falls by less than 40 mV.
 
-The charge is held on the gate oxide of a 3.3u x 3.3u NMOS. With a MIM capacitor the delay spread 24 to 42 ns over the corners, because IFIX comes from the constant-gm bias and moves against the MIM capacitance. The gate capacitance moves with IFIX, and the spread fell to 26 to 33 ns.
+The charge is held on the gate oxide of a 3.3u x 3.3u NMOS. With a MIM capacitor the delay spread 24 to 42 ns over the corners, which leaves almost no margin against the 22 to 40 ns we need. With the gate capacitance it spread 26 to 33 ns. We did not separate how much of this comes from IFIX, the capacitance and the threshold.
 
 ## Ports
 
@@ -26,9 +26,9 @@ Every figure comes from the schematic, with the kit's pre-layout junctions and t
 
 The timer alone was first run from the bias cell, with IFIX loaded by the DCDL's diode and capacitor and SEL driven by an inverter. The delay runs from SEL rising to the buffered threshold output.
 
-| corner | IFIX | MIM cap, sized for 30 ns at typ | gate cap, 3.3u x 3.3u |
+| corner | IFIX | MIM cap, 10u x 10u | gate cap, 3.3u x 3.3u |
 |---|---|---|---|
-| typ | 7.0 uA | 33.6 ns (10u x 10u) | 30.2 ns |
+| typ | 7.0 uA | 33.6 ns | 30.2 ns |
 | slow | 5.8 uA | 42.3 ns | 32.7 ns |
 | fast | 8.8 uA | 24.5 ns | 25.6 ns |
 
