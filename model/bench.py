@@ -1,0 +1,249 @@
+import argparse
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "measure"))
+
+import ring_noise                                   # noqa: E402
+from edges import MeasureError                      # noqa: E402
+from model import realigned, sequencer, spectrum    # noqa: E402
+
+F_REF = 50e6
+N = 12
+# Reference edge jitter: the 1 ps rms that the jitter budget allows for the
+# reference, taken as white. It is a budget figure, not a measured oscillator.
+REFERENCE_SIGMA = 1e-12
+# Loop figures that the model bench does not simulate, from the budgets
+DIST_STEP = 2e-12            # distortion step, at most
+TRIM_STEP = 1.5e-12          # DCDL trim step, at most
+CAPTURE_EARLY = 300e-12      # REF accepted this early at N = 12
+CAPTURE_LATE = 0.3           # and this late, in ring periods
+DECIMATION = 8
+AGE_KELVIN = 10
+AGE_SUPPLY = 0.03
+DRIFT_CODES = 154            # 15% of the fine span, where BAND hops
+PERIODS = 2 ** 20 // N
+BAND = (1e4, 25e6)
+
+
+# BLOCK FIGURES
+
+def read_isf(path):
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise MeasureError(f"{path}: {error.strerror}") from None
+    period = None
+    phase, shift = [], []
+    for line in lines:
+        fields = line.split()
+        if fields[:1] == ["period"] and len(fields) == 2:
+            period = float(fields[1])
+        elif fields[:1] == ["isf"] and len(fields) == 3:
+            phase.append(float(fields[1]))
+            shift.append(float(fields[2]))
+        elif fields:
+            raise MeasureError(f"{path}: unexpected line {line!r}")
+    if period is None or len(phase) < 8:
+        raise MeasureError(f"{path}: needs the period and eight ISF points or more")
+    return np.array(phase), np.array(shift), period
+
+
+def read_currents(path):
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise MeasureError(f"{path}: {error.strerror}") from None
+    values = {}
+    for name, number in re.findall(r"abs\(i\(v(up|down)\S*\)\)\s*=\s*(\S+)", text):
+        values[name] = float(number)
+    if set(values) != {"up", "down"} or min(values.values()) <= 0:
+        raise MeasureError(f"{path}: no charging and discharging current")
+    return values["up"], values["down"]
+
+
+def ring_rate(folder, condition, tag, supply=1.0):
+    """Relative ring frequency: a starved stage's delay goes as 1/I per edge
+    and with the swing, which is the supply."""
+    up, down = read_currents(Path(folder) / f"current_{condition}_{tag}.txt")
+    return 1 / (1 / up + 1 / down) / supply
+
+
+def sensitivities(folder):
+    rate = {tag: ring_rate(folder, "nominal", tag)
+            for tag in ("n12_0", "n12_16", "n12_m16", "n12_154", "n12_m154", "n6_0", "n6_16", "n6_m16")}
+    step12 = (rate["n12_16"] / rate["n12_m16"]) ** (1 / 32) - 1
+    step6 = (rate["n6_16"] / rate["n6_m16"]) ** (1 / 32) - 1
+    if step12 <= 0 or step6 <= 0:
+        raise MeasureError("FINE up does not raise the stage current")
+    supply = ring_rate(folder, "supply", "n12_0", 1 + AGE_SUPPLY) / rate["n12_0"] - 1
+    temperature = ring_rate(folder, "temperature", "n12_0") / rate["n12_0"] - 1
+    # the drift is carried with the local fine step, and the DAC's curve over
+    # 154 codes, carries included, leaves the rest
+    residual = max(abs(np.log(rate[f"n12_{sign}154"] / rate["n12_0"]) / np.log1p(step12) - size)
+                   for sign, size in (("", DRIFT_CODES), ("m", -DRIFT_CODES)))
+    aged = (abs(supply) + abs(temperature)) / step12
+    return {
+        "step12": step12, "step6": step6, "supply": supply, "temperature": temperature,
+        "drift_residual": residual, "aged_codes": aged,
+        "aged_residual": aged * residual / DRIFT_CODES,
+    }
+
+
+def ring_noise_figures(folder, points):
+    phase, shift, period = read_isf(Path(folder) / "isf_table.txt")
+    bias = ring_noise.read_bias_points(Path(folder) / "bias.txt")
+    if bias.size != points:
+        raise MeasureError(f"{bias.size} bias points, expected {points}")
+    spectra = [ring_noise.read_spectrum(Path(folder) / f"noise_{index}.txt") for index in range(points)]
+    return ring_noise.combine(phase, shift, period, bias, spectra), period
+
+
+# MODEL FIGURES
+
+def fine_step_at(n, sense):
+    return sense["step6"] + (sense["step12"] - sense["step6"]) * (n - 6) / 6
+
+
+def relock(sense):
+    offsets = {
+        "exact": [0],
+        "offset16": [16, -16],
+        "drift154": [round(sense["drift_residual"]) or 1, -(round(sense["drift_residual"]) or 1)],
+        "aged": [round(sense["aged_residual"]) or 1, -(round(sense["aged_residual"]) or 1)],
+    }
+    worst = {}
+    for name, choices in offsets.items():
+        cycles = 0
+        for n_from in range(6, 13):
+            for n_to in range(6, 13):
+                if n_from == n_to:
+                    continue
+                target = sequencer.Target(F_REF, n_to, fine_step_at(n_to, sense),
+                                          CAPTURE_EARLY, CAPTURE_LATE)
+                for offset in choices:
+                    result = sequencer.relock_cycles(target, 512 - offset, 512, realign=2)
+                    cycles = max(cycles, result.cycles)
+        worst[name] = cycles
+    return worst
+
+
+def lor(sense):
+    worst = 0.0
+    for n in range(6, 13):
+        delay, _ = sequencer.lor_periods(n, CAPTURE_EARLY, CAPTURE_LATE, F_REF)
+        worst = max(worst, delay)
+    return worst
+
+
+def jitter_run(noise, sense, seed=1):
+    loops = realigned.Loops(fine_step=sense["step12"], dist_step=DIST_STEP,
+                            trim_error_frequency=TRIM_STEP / 2, trim_error_distortion=TRIM_STEP / 2,
+                            decimation=DECIMATION)
+    return realigned.simulate(N, F_REF, noise, loops, PERIODS, seed)
+
+
+def plot(run, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    labels = {"ring_white": "ring, white", "ring_flicker": "ring, flicker and bias",
+              "reference": "reference (1 ps budget)", "codes": "FINE and DIST dither"}
+    figure, axes = plt.subplots(figsize=(6, 3.6), dpi=100)
+    for name, label in labels.items():
+        frequency, density = spectrum.jitter_psd(run.jitter[name], run.rate)
+        keep = frequency >= 1e4
+        axes.semilogx(frequency[keep], spectrum.phase_noise_dbc(frequency[keep], density[keep], run.rate),
+                      label=label, linewidth=0.8)
+    frequency, density = spectrum.jitter_psd(realigned.total(run), run.rate)
+    keep = frequency >= 1e4
+    axes.semilogx(frequency[keep], spectrum.phase_noise_dbc(frequency[keep], density[keep], run.rate),
+                  color="black", linewidth=1.0, label="total")
+    axes.axvline(BAND[1], color="grey", linestyle=":", linewidth=0.8)
+    axes.set_xlabel("offset from 600 MHz (Hz)")
+    axes.set_ylabel("L(f) (dBc/Hz)")
+    axes.set_ylim(-170, -80)
+    axes.grid(True, which="both", linewidth=0.3)
+    axes.legend(fontsize=7, loc="lower left")
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="phase-domain model from the block runs of one corner")
+    parser.add_argument("--dir", required=True)
+    parser.add_argument("--points", type=int, required=True)
+    parser.add_argument("--corner", default="")
+    parser.add_argument("--plot")
+    args = parser.parse_args(argv)
+
+    try:
+        ring, period = ring_noise_figures(args.dir, args.points)
+        sense = sensitivities(args.dir)
+    except (MeasureError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
+    frequency_error = (1 / period) / (N * F_REF) - 1
+    if abs(frequency_error) > 0.01:
+        print(f"error: the ring runs {frequency_error * 100:.2f}% from 600 MHz at the codes used", file=sys.stderr)
+        return 1
+
+    print("# block figures, schematic")
+    print(f"ring_mhz = {1e-6 / period:.2f}")
+    print(f"ring_white_fs_per_cycle = {np.sqrt(ring.white_variance) * 1e15:.1f}")
+    at = np.argmin(np.abs(ring.frequency - 1e5))
+    print(f"ring_flicker_at_100khz = {ring.colored[at]:.3e}")
+    print(f"fine_step_ppm = {sense['step12'] * 1e6:.1f}")
+    print(f"fine_step_n6_ppm = {sense['step6'] * 1e6:.1f}")
+    print(f"supply_pct_per_3pct = {sense['supply'] * 100:.3f}")
+    print(f"temperature_pct_per_10k = {sense['temperature'] * 100:.3f}")
+    print(f"aged_drift_codes = {sense['aged_codes']:.1f}")
+    print(f"drift154_residual_codes = {sense['drift_residual']:.1f}")
+
+    noise = realigned.Noise(REFERENCE_SIGMA, ring.white_variance, ring.frequency, ring.colored)
+    run = jitter_run(noise, sense)
+    print("# model figures, estimates from simulated sensitivities and device noise")
+    frequency, density = spectrum.jitter_psd(realigned.total(run), run.rate)
+    jitter = spectrum.integrated_jitter(frequency, density, *BAND)
+    for name, sequence in run.jitter.items():
+        part_frequency, part_density = spectrum.jitter_psd(sequence, run.rate)
+        print(f"jitter_{name}_ps = {spectrum.integrated_jitter(part_frequency, part_density, *BAND) * 1e12:.3f}")
+    print(f"jitter_ps = {jitter * 1e12:.3f}")
+
+    corner = spectrum.corner_from_sequence(run.jitter["ring_white"], N, run.rate)
+    closed = spectrum.corner_closed_form(N, run.rate)
+    print(f"hp_corner_mhz = {corner / 1e6:.3f}")
+    print(f"hp_corner_closed_form_mhz = {closed / 1e6:.3f}")
+    print(f"hp_corner_error_pct = {abs(corner / closed - 1) * 100:.2f}")
+
+    slots = realigned.Loops(0, 0)
+    frequency_decisions = slots.frequency_slots / slots.frame
+    distortion_decisions = slots.distortion_slots / slots.frame
+    fine_bandwidth = sequencer.bang_bang_bandwidth(sense["step12"] / F_REF, run.frequency_noise,
+                                                   frequency_decisions, DECIMATION, F_REF)
+    dist_bandwidth = sequencer.bang_bang_bandwidth(DIST_STEP, run.distortion_noise,
+                                                   distortion_decisions, DECIMATION, F_REF)
+    print(f"fine_bw_mhz = {fine_bandwidth / 1e6:.3f}")
+    print(f"dist_bw_mhz = {dist_bandwidth / 1e6:.3f}")
+    print(f"tracking_bw_mhz = {max(fine_bandwidth, dist_bandwidth) / 1e6:.3f}")
+
+    worst = relock(sense)
+    for name, cycles in worst.items():
+        print(f"relock_{name}_cycles = {cycles}")
+    print(f"relock_us = {max(worst.values()) / F_REF * 1e6:.3f}")
+    print(f"lor_periods = {lor(sense):.3f}")
+
+    if args.plot:
+        plot(run, args.plot)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
