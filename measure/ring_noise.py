@@ -79,8 +79,10 @@ def combine(isf_phase, isf_shift, period, point_phase, spectra, stages=5):
     the integral of h(t)^2 S(t) / 2 over one cycle, h being the shift per
     coulomb. The excess below the white level moves slowly, so it acts
     through the cycle's mean of h(t) sqrt(S(f, t)). Each of the stages is
-    taken to have the kicked node's ISF and noise, uncorrelated between
-    stages.
+    taken to have the kicked node's ISF and noise. The white parts add as
+    uncorrelated. The slow parts add in amplitude, which is right for the
+    noise of the shared bias lines and pessimistic by up to the number of
+    stages for each transistor's own flicker.
     """
     if len(spectra) != len(point_phase):
         raise MeasureError("one noise spectrum is needed for every bias point")
@@ -102,5 +104,5 @@ def combine(isf_phase, isf_shift, period, point_phase, spectra, stages=5):
         excess = np.array([max(spectrum.density[index] ** 2 - level, 0.0)
                            for spectrum, level in zip(spectra, white)])
         amplitude = sample_periodic(point_phase, np.sqrt(excess), grid)
-        colored[position] = stages * (period * float(np.mean(shift * amplitude))) ** 2
+        colored[position] = (stages * period * float(np.mean(shift * amplitude))) ** 2
     return RingNoise(white_variance, frequency[low], colored, stages)

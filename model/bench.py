@@ -109,13 +109,25 @@ def fine_step_at(n, sense):
     return sense["step6"] + (sense["step12"] - sense["step6"]) * (n - 6) / 6
 
 
-def relock(sense):
-    offsets = {
-        "exact": [0],
-        "offset16": [16, -16],
-        "drift154": [round(sense["drift_residual"]) or 1, -(round(sense["drift_residual"]) or 1)],
-        "aged": [round(sense["aged_residual"]) or 1, -(round(sense["aged_residual"]) or 1)],
-    }
+def relock(sense, aged_only=False):
+    """Worst reference cycles from the N write to LOCK over the 42 ordered
+    pairs, for each kind of preload error. A drift of the current N is
+    carried into the target's code as a frequency ratio, and what the DAC's
+    curve leaves of it is the error. With aged_only the aged drift is taken
+    whole, as if it were not carried."""
+    def both(codes):
+        codes = max(1, round(codes))
+        return [codes, -codes]
+
+    if aged_only:
+        offsets = {"aged": both(sense["aged_codes"])}
+    else:
+        offsets = {
+            "exact": [0],
+            "offset16": [16, -16],
+            "drift154": both(sense["drift_residual"]),
+            "aged": both(sense["aged_residual"]),
+        }
     worst = {}
     for name, choices in offsets.items():
         cycles = 0
@@ -152,8 +164,8 @@ def plot(run, path):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    labels = {"ring_white": "ring, white", "ring_flicker": "ring, flicker and bias",
-              "reference": "reference (1 ps budget)", "codes": "FINE and DIST dither"}
+    labels = {"ring_white": "ring, white", "ring_flicker": "ring, flicker and bias lines, untracked",
+              "reference": "reference, 1 ps budget", "codes": "FINE and DIST codes, tracking and dither"}
     figure, axes = plt.subplots(figsize=(6, 3.6), dpi=100)
     for name, label in labels.items():
         frequency, density = spectrum.jitter_psd(run.jitter[name], run.rate)
@@ -214,7 +226,7 @@ def main(argv=None):
     jitter = spectrum.integrated_jitter(frequency, density, *BAND)
     for name, sequence in run.jitter.items():
         part_frequency, part_density = spectrum.jitter_psd(sequence, run.rate)
-        print(f"jitter_{name}_ps = {spectrum.integrated_jitter(part_frequency, part_density, *BAND) * 1e12:.3f}")
+        print(f"jitter_part_{name}_ps = {spectrum.integrated_jitter(part_frequency, part_density, *BAND) * 1e12:.3f}")
     print(f"jitter_ps = {jitter * 1e12:.3f}")
 
     corner = spectrum.corner_from_sequence(run.jitter["ring_white"], N, run.rate)
@@ -238,6 +250,8 @@ def main(argv=None):
     for name, cycles in worst.items():
         print(f"relock_{name}_cycles = {cycles}")
     print(f"relock_us = {max(worst.values()) / F_REF * 1e6:.3f}")
+    unconverted = relock(sense, aged_only=True)["aged"]
+    print(f"relock_aged_unconverted_us = {unconverted / F_REF * 1e6:.3f}")
     print(f"lor_periods = {lor(sense):.3f}")
 
     if args.plot:

@@ -44,43 +44,71 @@ def captured(target, offset):
     return -late <= offset <= target.capture_early
 
 
-def walk(target, start, lock, first_cycle, step, deadline):
+def walk(target, start, lock, first_cycle, step, deadline, fraction=0.25):
     """Bang-bang acquisition from start towards lock, one decision every
     window, two blanked after every step, the step halved at each reversal.
-    Returns the cycle after the last step's blanking, or None with the
-    reason when the walk leaves for the FINE search."""
+
+    The ideal code lies fraction of a code above lock, so decisions at lock
+    still have a sign. Returns the cycle after the step that first reaches
+    lock, the cycle where a reversal at step 1 starts tracking, the cycles
+    of the frequency decisions with their signs, and the misses, or a
+    reason when the walk leaves for the FINE search.
+    """
     code = start
     cycle = first_cycle
     slipped = 0
     misses = []
     last = 0
-    steps = 0
+    reached = first_cycle if start == lock else None
+    decisions = []
     while cycle < deadline:
-        error = lock - code
-        if error == 0:
-            return cycle, steps, sum(misses), None
+        error = lock + fraction - code
         offset = window_offset(target, error, slipped)
         if not captured(target, offset):
             slipped += 1
             misses.append(1)
             step = PRELOAD_STEP
             last = 0
+            reached = None
             if sum(misses[-16:]) >= MISS_LIMIT:
-                return cycle + 1, steps, sum(misses), "misses"
+                return Walk(None, None, decisions, sum(misses), "misses", cycle + 1)
             cycle += 1
             continue
         slipped = 0
         misses.append(0)
         direction = 1 if error > 0 else -1
+        decisions.append((cycle, direction))
         if last and direction != last:
+            if step == 1:
+                return Walk(reached, cycle, decisions, sum(misses), None, cycle)
             step = max(1, step // 2)
         last = direction
         code += direction * step
-        steps += 1
         if abs(code - start) > CLAMP:
-            return cycle + 1, steps, sum(misses), "clamp"
+            return Walk(None, None, decisions, sum(misses), "clamp", cycle + 1)
         cycle += 3
-    return deadline, steps, sum(misses), "timeout"
+        if code == lock and reached is None:
+            reached = cycle
+    return Walk(None, None, decisions, sum(misses), "timeout", deadline)
+
+
+@dataclass
+class Walk:
+    reached: int
+    tracking: int
+    decisions: list
+    misses: int
+    reason: str
+    ended: int
+
+
+def lock_cycle(found):
+    """First cycle where the last LOCK_WINDOW windows since the code reached
+    its lock value injected, the loop was tracking, and the frequency
+    decisions took both signs. In tracking the decision noise, a few ps,
+    is far above the error of a fraction of a code, so two tracking windows
+    give both signs."""
+    return max(found.reached + LOCK_WINDOW, found.tracking + 2)
 
 
 def relock_cycles(target, start, lock, realign=1):
@@ -88,21 +116,20 @@ def relock_cycles(target, start, lock, realign=1):
 
     Gate one cycle, realign (one cycle, two when ALIGN races REF), walk at
     step 2, then the 16-cycle lock window. A walk that misses too often,
-    reaches the clamp or runs past the time-out goes to the FINE count
-    search, which ends 0.1% off, and acquires again at step 4.
+    reaches the clamp or can't lock before the time-out goes to the FINE
+    count search, which ends 0.1% off, and acquires again at step 4.
     """
     first = GATE_CYCLES + realign
-    end, steps, misses, reason = walk(target, start, lock, first, PRELOAD_STEP,
-                                      TIMEOUT - LOCK_WINDOW)
-    if reason is None:
-        return Relock(end + LOCK_WINDOW, False, misses, steps)
+    found = walk(target, start, lock, first, PRELOAD_STEP, TIMEOUT)
+    if found.reason is None and lock_cycle(found) <= TIMEOUT:
+        return Relock(lock_cycle(found), False, found.misses, len(found.decisions))
 
-    restart = (min(end, TIMEOUT) if reason != "timeout" else TIMEOUT) + SEARCH_CYCLES + realign
-    again, more, extra, reason = walk(target, lock - SEARCH_RESIDUAL, lock, restart, SEARCH_STEP,
-                                      restart + 10 * TIMEOUT)
-    if reason is not None:
-        raise RuntimeError(f"no lock after the FINE search: {reason}")
-    return Relock(again + LOCK_WINDOW, True, misses + extra, steps + more)
+    restart = min(found.ended, TIMEOUT) + SEARCH_CYCLES + realign
+    again = walk(target, lock - SEARCH_RESIDUAL, lock, restart, SEARCH_STEP, restart + 10 * TIMEOUT)
+    if again.reason is not None:
+        raise RuntimeError(f"no lock after the FINE search: {again.reason}")
+    return Relock(lock_cycle(again), True, found.misses + again.misses,
+                  len(found.decisions) + len(again.decisions))
 
 
 # LOSS OF REFERENCE

@@ -29,6 +29,9 @@ def test_flicker_goes_through_the_mean_sensitivity():
     result = ring_noise.combine(phase, shift, PERIOD, np.array([0.0, 0.3, 0.6]), spectra, stages=1)
     expected = (PERIOD * 1e3) ** 2 * 1e-16 / result.frequency
     assert result.colored == pytest.approx(expected, rel=1e-3)
+    five = ring_noise.combine(phase, shift, PERIOD, np.array([0.0, 0.3, 0.6]), spectra, stages=5)
+    assert five.colored == pytest.approx(25 * expected, rel=1e-3)
+    assert five.white_variance == pytest.approx(5 * result.white_variance, rel=1e-6)
 
 
 def test_noise_only_where_sensitive():
