@@ -1,12 +1,7 @@
 #!/usr/bin/env tclsh
-# Ring noise from an impulse-sensitivity run and .noise at the cycle's bias
-# points, then the phase-domain model. Jitter is an estimate from simulated
-# sensitivities and device noise, because ngspice devices are silent in
-# transient.
-
 source [file join [pwd] benches lib core.tcl]
 set started [clock milliseconds]
-set python [expr {[info exists ::env(PYTHON)] ? $::env(PYTHON) : "python3"}]
+set python python3
 
 # Codes for N = 12 and N = 6 that tune_core picks on the whole core
 set codes {
@@ -79,11 +74,11 @@ proc isf_deck {band fine period} {
 
 # STAGE NOISE AND STARVE CURRENT
 
-# One ring stage on the DAC's bias at the code, its input held by a source
-# and its output held through 1 Ohm, loaded by the next stage. The output
-# noise voltage across the 1 Ohm is the stage's short-circuit current noise
-# in A/sqrt(Hz). The same deck gives the starve current at the switching
-# point for the fine step and the temperature and supply sensitivities.
+# One ring stage on the DAC's bias at the code, loaded by the next stage,
+# with its input and output held by sources at one bias point of the cycle.
+# The output source's current, copied to a voltage by a unity CCVS, is the
+# stage's short-circuit current noise in A/sqrt(Hz). A resistor in its place
+# would add its own thermal noise, far above the stage's.
 proc noise_deck {band fine points} {
     global vdd dir
     set lines [list \

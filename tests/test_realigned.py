@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from model import realigned, sequencer, spectrum
+from model import realigned, spectrum
 
 N = 12
 F_REF = 50e6
