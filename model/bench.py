@@ -155,7 +155,7 @@ def lor(sense):
 def jitter_run(noise, sense, seed=1):
     loops = realigned.Loops(fine_step=sense["step12"], dist_step=DIST_STEP,
                             trim_error_frequency=TRIM_STEP / 2, trim_error_distortion=TRIM_STEP / 2,
-                            decimation=DECIMATION)
+                            decimation=DECIMATION, capture_early=CAPTURE_EARLY, capture_late=CAPTURE_LATE)
     return realigned.simulate(N, F_REF, noise, loops, PERIODS, seed)
 
 
@@ -211,7 +211,7 @@ def main(argv=None):
     print(f"ring_mhz = {1e-6 / period:.2f}")
     print(f"ring_white_fs_per_cycle = {np.sqrt(ring.white_variance) * 1e15:.1f}")
     at = np.argmin(np.abs(ring.frequency - 1e5))
-    print(f"ring_flicker_at_100khz = {ring.colored[at]:.3e}")
+    print(f"ring_flicker_s2_per_hz_at_100khz = {ring.colored[at]:.3e}")
     print(f"fine_step_ppm = {sense['step12'] * 1e6:.1f}")
     print(f"fine_step_n6_ppm = {sense['step6'] * 1e6:.1f}")
     print(f"supply_pct_per_3pct = {sense['supply'] * 100:.3f}")
@@ -228,6 +228,7 @@ def main(argv=None):
         part_frequency, part_density = spectrum.jitter_psd(sequence, run.rate)
         print(f"jitter_part_{name}_ps = {spectrum.integrated_jitter(part_frequency, part_density, *BAND) * 1e12:.3f}")
     print(f"jitter_ps = {jitter * 1e12:.3f}")
+    print(f"windows_missed = {run.missed}")
 
     corner = spectrum.corner_from_sequence(run.jitter["ring_white"], N, run.rate)
     closed = spectrum.corner_closed_form(N, run.rate)

@@ -27,6 +27,8 @@ class Loops:
     frequency_slots: int = 12
     distortion_slots: int = 3
     gated_every: int = 4              # frames between gated calibration cycles
+    capture_early: float = 300e-12    # s
+    capture_late: float = 0.3         # of a ring period
     enabled: bool = True
 
 
@@ -38,6 +40,7 @@ class Run:
     frequency_noise: float            # rms noise at the frequency decisions, s
     distortion_noise: float
     gated: int
+    missed: int
     rate: float
 
 
@@ -72,7 +75,8 @@ def simulate(n, f_ref, noise, loops, periods, seed=1):
     The injected edge is the reference edge. Each of the N - 1 free-running
     edges after it adds one ring increment and the period error of the FINE
     code held, and the period after injection is short by the distortion of
-    the DIST code held. A gated calibration cycle skips the injection, so the
+    the DIST code held. A gated calibration cycle skips the injection, and
+    so does a window whose REF edge falls outside the capture range, so the
     ring runs on from its own edge. The FINE and DIST bang-bang loops take
     their decisions from the same edges, with two decisions blanked after
     every step because those windows ran on the old code.
@@ -100,7 +104,8 @@ def simulate(n, f_ref, noise, loops, periods, seed=1):
     fine_count = dist_count = 0
     fine_blank = dist_blank = 0
     free = np.zeros(4)
-    gated_periods = 0
+    gated_periods = missed_periods = 0
+    late = loops.capture_late * t_ring
 
     for period in range(periods):
         while fine_pending and fine_pending[0][0] <= period:
@@ -116,36 +121,20 @@ def simulate(n, f_ref, noise, loops, periods, seed=1):
                  and frame % loops.gated_every == loops.gated_every - 1)
         gated_periods += gated
 
-        # period error of the code held: FINE up makes the ring faster
-        slow = -loops.fine_step * (fine - loops.fine_fraction) * t_ring
-        short = loops.dist_step * (loops.dist_fraction - dist)
+        # REF against the ring's own edge, positive when REF is early
+        early = free.sum() - reference[:, period].sum() if period else 0.0
+        missed = not gated and not -late <= early <= loops.capture_early
+        missed_periods += missed
+        injected = not gated and not missed
 
-        start = free.copy() if gated else reference[:, period]
-        steps = increments[:, period, :].copy()
-        steps[:, 0] = 0.0
-        steps[3, 1:] += slow
-        if not gated:
-            steps[3, 1] -= short
-        row = start[:, None] + np.cumsum(steps, axis=1)
-        jitter[:, period, :] = row
+        # a missed window carries no frequency or distortion information
+        if missed:
+            fine_count = dist_count = 0
 
-        # the ring's own edge where the next injection lands
-        following = period + 1
-        if following < periods:
-            free = row[:, -1] + increments[:, following, 0]
-            free[3] += slow
-
-        if not loops.enabled:
-            continue
-
-        # frequency decision of the next window: REF early means a slow ring
-        next_slot = (period + 1) % loops.frame
-        next_gated = (next_slot == loops.frame - 1
-                      and ((period + 1) // loops.frame) % loops.gated_every == loops.gated_every - 1)
-        if following < periods and next_slot < loops.frequency_slots and not next_gated:
-            error = free.sum() - reference[:, following].sum()
-            frequency_errors.append(error - free[3])
-            up = error + loops.trim_error_frequency > 0
+        # frequency decision: REF early means a slow ring, FINE up
+        if loops.enabled and period and injected and slot < loops.frequency_slots:
+            frequency_errors.append(early - free[3])
+            up = early + loops.trim_error_frequency > 0
             if fine_blank:
                 fine_blank -= 1
             else:
@@ -155,9 +144,28 @@ def simulate(n, f_ref, noise, loops, periods, seed=1):
                     fine_count = 0
                     fine_blank = loops.blanked
 
-        # distortion decision of this window: the period after injection
-        # against the DCDL, which follows the ring's own period
-        if (not gated and loops.frequency_slots <= slot < loops.frequency_slots + loops.distortion_slots):
+        # period error of the code held: FINE up makes the ring faster
+        slow = -loops.fine_step * (fine - loops.fine_fraction) * t_ring
+        short = loops.dist_step * (loops.dist_fraction - dist)
+
+        start = reference[:, period] if injected else free.copy()
+        steps = increments[:, period, :].copy()
+        steps[:, 0] = 0.0
+        steps[3, 1:] += slow
+        if injected:
+            steps[3, 1] -= short
+        row = start[:, None] + np.cumsum(steps, axis=1)
+        jitter[:, period, :] = row
+
+        # the ring's own edge where the next injection lands
+        if period + 1 < periods:
+            free = row[:, -1] + increments[:, period + 1, 0]
+            free[3] += slow
+
+        # distortion decision: the period after injection against the
+        # DCDL, which follows the ring's own period
+        distortion_slot = loops.frequency_slots <= slot < loops.frequency_slots + loops.distortion_slots
+        if loops.enabled and injected and distortion_slot:
             after = steps[:, 1].sum() - slow
             distortion_errors.append(after + short)
             longer = after + loops.trim_error_distortion < 0
@@ -174,7 +182,7 @@ def simulate(n, f_ref, noise, loops, periods, seed=1):
     return Run(sequences, fine_codes, dist_codes,
                float(np.std(frequency_errors)) if frequency_errors else 0.0,
                float(np.std(distortion_errors)) if distortion_errors else 0.0,
-               gated_periods, rate)
+               gated_periods, missed_periods, rate)
 
 
 def total(run):

@@ -61,3 +61,19 @@ def test_flicker_increments_follow_their_psd():
     frequency, density = spectrum.jitter_psd(increments, rate)
     at = (frequency > 9e4) & (frequency < 1.1e5)
     assert np.mean(density[at]) == pytest.approx(1e-32, rel=0.15)
+
+
+def test_window_outside_capture_misses():
+    # 40 codes of 100 ppm slow put REF 80 ps early against a 50 ps capture range
+    noise = realigned.Noise(0.0, 0.0)
+    loops = realigned.Loops(fine_step=100e-6, dist_step=2e-12, fine_fraction=40.0, dist_fraction=0.0,
+                            capture_early=50e-12, enabled=False)
+    run = realigned.simulate(N, F_REF, noise, loops, 5)
+    assert run.missed == 4
+    edges = run.jitter["codes"]
+    period = 1 / (N * F_REF)
+    assert edges == pytest.approx(np.arange(edges.size) * 40 * 100e-6 * period, rel=1e-9)
+
+    # a fast ring puts REF late, inside 0.3 of a period
+    loops.fine_fraction = -40.0
+    assert realigned.simulate(N, F_REF, noise, loops, 5).missed == 0
