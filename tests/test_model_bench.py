@@ -56,3 +56,14 @@ def test_missing_or_garbled_inputs_fail(tmp_path):
     isf.write_text("period 1.66e-9\nisf 0.1 200\n")
     with pytest.raises(MeasureError):
         bench.read_isf(isf)
+
+
+@pytest.mark.parametrize("drift, worst", [(2.0, "offset16"), (20.0, "drift154")])
+def test_relock_worst_case_either_way(drift, worst):
+    sense = {"step12": 113e-6, "step6": 113e-6, "drift_residual": drift, "aged_residual": 0.4}
+    cycles = bench.relock(sense)
+    assert max(cycles, key=cycles.get) == worst
+    assert cycles["offset16"] == 43
+    assert cycles["exact"] == 19
+    # one code: a step of 2 past the code, one back, then the lock window
+    assert cycles["aged"] == 25

@@ -14,7 +14,7 @@ Edge j of reference period m (j = 0 is the injected edge) lies x(m, j) from its 
 - e(m) T is the period error of the FINE code held, e(m) = -s (FINE(m) - FINE*), with s the fine step as a fraction of the frequency and FINE* the ideal code, which lies 0.3 of a code above a whole code.
 - tau(m) is the distortion, the period after injection being short by tau(m) = d (DIST* - DIST(m)), with d the DIST step.
 
-A gated calibration cycle (one in 64 reference cycles) injects nothing, so x(m, 0) is the ring's own edge, x(m-1, N-1) + z + e T, and the noise goes on accumulating for another period.
+A gated calibration cycle (one in 64 reference cycles) injects nothing, so x(m, 0) is the ring's own edge, x(m-1, N-1) + z + e T, and the noise goes on accumulating for another period. A window whose REF edge falls outside the capture range does the same and gives no decision. No window missed in the runs below.
 
 The loops take their decisions from the same edges. A frequency window compares the ring's own edge at the next injection with the reference edge, and a DIST window compares the period after injection with the DCDL, which follows the ring's own period. The DCDL trim remainder (half a trim step) enters both as a fixed offset. A decision acts three cycles later (two-flop synchroniser, code change on REF falling), and the two decisions after a step are blanked, because their windows ran on the old code. In tracking an up-down count to plus or minus 8 moves the code by one. A frame of 16 cycles holds 12 frequency windows, 3 DIST windows and a calibration slot. Residual frequency error and distortion stay in x as the deterministic pattern of each period, so they appear as lines at multiples of 50 MHz, outside the 10 kHz to 25 MHz band.
 
