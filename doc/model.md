@@ -77,21 +77,21 @@ The fine step and the drift sensitivities come from the DC currents of a stage o
 
 ## Results
 
-From `signoff sim signoff/reatick.toml model` at each corner, schematic block runs and the model on them:
+From `signoff sim signoff/reatick.toml model` at each corner on commit 5f2cffe, schematic block runs and the model on them, one corner at a time:
 
 | figure | typ | slow | fast | limit |
 |---|---|---|---|---|
-| jitter_ps, 10 kHz to 25 MHz | 3.31 | 3.51 | 2.51 | 8 at typ (6 stretch) |
+| jitter_ps, 10 kHz to 25 MHz | 3.33 | 3.53 | 2.52 | 8 at typ (6 stretch) |
 | relock_us | 0.86 | 0.86 | 0.86 | 4 |
 | lor_periods | 2.22 | 2.22 | 2.22 | 4 |
 | hp_corner_error_pct | 5.2 | 5.2 | 5.2 | 10 |
 | tracking_bw_mhz | 0.33 | 0.32 | 0.35 | 1 |
 | relock, aged drift not carried over (us) | 57.4 | 57.4 | 57.4 | information |
-| bench wall time (s) | 169 | 140 | 162 | 300 |
+| bench wall time (s) | 142 | 139 | 126 | 300 |
 
 The worst relock is the 16-code offset at N = 12 with ALIGN racing REF, 43 cycles. The aged drift is 35, 93 and 36 codes (typ, slow, fast). Carried over as the plan's DVFS sequence carries drift, it leaves one to three codes, but taken whole it passes the clamp at every corner and relock goes through the FINE search, about 57 us. The relock figure therefore depends on the drift conversion, which the logic does not have yet. The corner error is the same at every corner because the white ring sequence is the same random sequence scaled, and the corner does not depend on the scale.
 
-![Phase noise by source at typ, model bench on the schematic block runs](img/phase_noise.png)
+![Phase noise by source at typ, model bench on commit 5f2cffe, model on schematic block runs](img/phase_noise.png)
 
 The ring's slow noise, untracked, lies above the total below about 300 kHz. The FINE loop follows it there, so the codes' own contribution carries the same noise with the opposite sign, and the parts do not add in power. The lines at 50 MHz and its multiples are the deterministic pattern of the residual frequency error and distortion.
 
