@@ -73,7 +73,7 @@ The tracking bandwidth is that of each decimated loop linearised by its decision
 | DCDL trim step | 1.5 ps | 1.5 ps | 1.5 ps | trim step budget |
 | capture range | 300 ps early, 0.3 T late | same | same | capture range budget |
 
-The fine step and the drift sensitivities come from the DC currents of a stage on the DAC's bias, not from the ring's frequency, so the fine step reads about 20% above the DCO bench's transient figure. The DIST step, trim step and capture range are budget figures. The capture range measured on the present circuits is far short of the budget (about 56 ps early at typ, none at slow). At slow, with no early capture, every relock that starts with a slow ring would miss and go to the FINE search.
+The fine step and the drift sensitivities come from the DC currents of a stage on the DAC's bias, not from the ring's frequency, so the fine step reads 10 to 60% above the DCO bench's figures from held-edge shifts (113, 85 and 127 ppm at typ, slow and fast). The DIST step, trim step and capture range are budget figures. The capture range measured on the present circuits is far short of the budget (about 56 ps early at typ, none at slow). At slow, with no early capture, every relock that starts with a slow ring would miss and go to the FINE search.
 
 ## Results
 
@@ -89,7 +89,7 @@ From `signoff sim signoff/reatick.toml model` at each corner on commit 5f2cffe, 
 | relock, aged drift not carried over (us) | 57.4 | 57.4 | 57.4 | information |
 | bench wall time (s) | 142 | 139 | 126 | 300 |
 
-The worst relock is the 16-code offset at N = 12 with ALIGN racing REF, 43 cycles. The aged drift is 35, 93 and 36 codes (typ, slow, fast). Carried over as the plan's DVFS sequence carries drift, it leaves one to three codes, but taken whole it passes the clamp at every corner and relock goes through the FINE search, about 57 us. The relock figure therefore depends on the drift conversion, which the logic does not have yet. The corner error is the same at every corner because the white ring sequence is the same random sequence scaled, and the corner does not depend on the scale.
+The worst relock is the 16-code offset with ALIGN racing REF, 43 cycles at every N. The aged drift is 35, 93 and 36 codes (typ, slow, fast). Carried over as the plan's DVFS sequence carries drift, it leaves one to three codes, but taken whole it passes the clamp at every corner and relock goes through the FINE search, about 57 us. The relock figure therefore depends on the drift conversion, which the logic does not have yet. The corner error is the same at every corner because the white ring sequence is the same random sequence scaled, and the corner does not depend on the scale.
 
 ![Phase noise by source at typ, model bench on commit 5f2cffe, model on schematic block runs](img/phase_noise.png)
 
