@@ -182,6 +182,13 @@ foreach offset {0 16 -16} {
 }
 run_ngspice currents [current_deck $entries 10]
 
+# fine step of the whole core, 32 codes either side of the 600 MHz code
+set handle [open [file join $dir core_step.txt] w]
+foreach offset {-32 32} {
+    puts $handle "$offset [core_frequency $band12 [expr {$fine12 + $offset}] 11]"
+}
+close $handle
+
 puts [python -m model.bench --dir $dir --points $noise_points --corner $corner \
     --plot [file join $dir phase_noise.png]]
 puts "wall_s = [format %.1f [expr {([clock milliseconds] - $started) / 1000.0}]]"

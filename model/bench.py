@@ -73,22 +73,39 @@ def ring_rate(folder, condition, tag, supply=1.0):
     return 1 / (1 / up + 1 / down) / supply
 
 
+def read_core_step(path):
+    """Fine step of the whole core from its frequencies 32 codes either side."""
+    try:
+        rows = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"{path}: {error}") from None
+    if rows.shape != (2, 2) or list(rows[:, 0]) != [-32, 32] or np.any(rows[:, 1] <= 0):
+        raise MeasureError(f"{path}: expected the frequencies at -32 and +32 codes")
+    return (rows[1, 1] / rows[0, 1]) ** (1 / 64) - 1
+
+
 def sensitivities(folder):
     rate = {tag: ring_rate(folder, "nominal", tag)
             for tag in ("n12_0", "n12_16", "n12_m16", "n12_154", "n12_m154", "n6_0", "n6_16", "n6_m16")}
-    step12 = (rate["n12_16"] / rate["n12_m16"]) ** (1 / 32) - 1
-    step6 = (rate["n6_16"] / rate["n6_m16"]) ** (1 / 32) - 1
-    if step12 <= 0 or step6 <= 0:
-        raise MeasureError("FINE up does not raise the stage current")
+    current12 = (rate["n12_16"] / rate["n12_m16"]) ** (1 / 32) - 1
+    current6 = (rate["n6_16"] / rate["n6_m16"]) ** (1 / 32) - 1
+    step12 = read_core_step(Path(folder) / "core_step.txt")
+    if step12 <= 0 or current12 <= 0 or current6 <= 0:
+        raise MeasureError("FINE up does not raise the frequency or the stage current")
+
+    # the ring's frequency moves less than the stage current, so the step at
+    # N = 6 is the current's step scaled by the ratio found at N = 12
+    step6 = current6 * step12 / current12
     supply = ring_rate(folder, "supply", "n12_0", 1 + AGE_SUPPLY) / rate["n12_0"] - 1
     temperature = ring_rate(folder, "temperature", "n12_0") / rate["n12_0"] - 1
     # the drift is carried with the local fine step, and the DAC's curve over
     # 154 codes, carries included, leaves the rest
-    residual = max(abs(np.log(rate[f"n12_{sign}154"] / rate["n12_0"]) / np.log1p(step12) - size)
+    residual = max(abs(np.log(rate[f"n12_{sign}154"] / rate["n12_0"]) / np.log1p(current12) - size)
                    for sign, size in (("", DRIFT_CODES), ("m", -DRIFT_CODES)))
-    aged = (abs(supply) + abs(temperature)) / step12
+    aged = (abs(supply) + abs(temperature)) / current12
     return {
-        "step12": step12, "step6": step6, "supply": supply, "temperature": temperature,
+        "step12": step12, "step6": step6, "current_step12": current12,
+        "supply": supply, "temperature": temperature,
         "drift_residual": residual, "aged_codes": aged,
         "aged_residual": aged * residual / DRIFT_CODES,
     }
@@ -213,6 +230,7 @@ def main(argv=None):
     at = np.argmin(np.abs(ring.frequency - 1e5))
     print(f"ring_flicker_s2_per_hz_at_100khz = {ring.colored[at]:.3e}")
     print(f"fine_step_ppm = {sense['step12'] * 1e6:.1f}")
+    print(f"fine_step_current_ppm = {sense['current_step12'] * 1e6:.1f}")
     print(f"fine_step_n6_ppm = {sense['step6'] * 1e6:.1f}")
     print(f"supply_pct_per_3pct = {sense['supply'] * 100:.3f}")
     print(f"temperature_pct_per_10k = {sense['temperature'] * 100:.3f}")

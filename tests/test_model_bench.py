@@ -7,8 +7,11 @@ TAGS = {"n12_0": 0, "n12_16": 16, "n12_m16": -16, "n12_154": 154, "n12_m154": -1
         "n6_0": 0, "n6_16": 16, "n6_m16": -16}
 
 
-def write_currents(folder, step=100e-6, supply=1.02, heat=0.995, bend=0.0):
-    """Stage currents that grow by step a code, with bend added at +154 codes."""
+def write_currents(folder, step=100e-6, supply=1.02, heat=0.995, bend=0.0, core=80e-6):
+    """Stage currents that grow by step a code, with bend added at +154
+    codes, and core frequencies that grow by core a code."""
+    (folder / "core_step.txt").write_text(
+        f"-32 {600e6 * (1 + core) ** -32:.12e}\n32 {600e6 * (1 + core) ** 32:.12e}\n")
     for condition, scale in (("nominal", 1.0), ("supply", supply), ("temperature", heat)):
         for tag, offset in TAGS.items():
             current = 1e-4 * scale * (1 + step) ** offset
@@ -21,8 +24,9 @@ def write_currents(folder, step=100e-6, supply=1.02, heat=0.995, bend=0.0):
 def test_fine_step_and_sensitivities(tmp_path):
     write_currents(tmp_path)
     sense = bench.sensitivities(tmp_path)
-    assert sense["step12"] == pytest.approx(100e-6, rel=1e-3)
-    assert sense["step6"] == pytest.approx(100e-6, rel=1e-3)
+    assert sense["step12"] == pytest.approx(80e-6, rel=1e-3)
+    assert sense["current_step12"] == pytest.approx(100e-6, rel=1e-3)
+    assert sense["step6"] == pytest.approx(80e-6, rel=1e-3)
     # frequency goes as current over supply
     assert sense["supply"] == pytest.approx(1.02 / 1.03 - 1, rel=1e-6)
     assert sense["temperature"] == pytest.approx(-0.005, rel=1e-6)
@@ -40,6 +44,9 @@ def test_fine_down_fails(tmp_path):
     write_currents(tmp_path, step=-100e-6)
     with pytest.raises(MeasureError):
         bench.sensitivities(tmp_path)
+    write_currents(tmp_path, core=-80e-6)
+    with pytest.raises(MeasureError):
+        bench.sensitivities(tmp_path)
 
 
 def test_missing_or_garbled_inputs_fail(tmp_path):
@@ -47,6 +54,10 @@ def test_missing_or_garbled_inputs_fail(tmp_path):
         bench.sensitivities(tmp_path)
     write_currents(tmp_path)
     (tmp_path / "current_nominal_n12_0.txt").write_text("abs(i(vupn12_0)) = \n")
+    with pytest.raises(MeasureError):
+        bench.sensitivities(tmp_path)
+    write_currents(tmp_path)
+    (tmp_path / "core_step.txt").write_text("32 6.0e8\n-32 5.9e8\n")
     with pytest.raises(MeasureError):
         bench.sensitivities(tmp_path)
     isf = tmp_path / "isf_table.txt"
