@@ -20,7 +20,7 @@ The loops take their decisions from the same edges. A frequency window compares 
 
 ## Ring noise from the transistors
 
-The ring's noise comes from two runs at the 600 MHz code (N = 12) of the corner's code table:
+The ring's noise comes from two runs at the 600 MHz code (N = 12) of the corner's code table, and the fine step from two more runs of the whole core 32 codes either side of it:
 
 - Impulse sensitivity. Thirty kicks of 3 fC, each a 20 ps triangle, are put onto R1 of the whole loaded core with injection gated, 2 + 1/30 ring cycles apart, so that they sweep one cycle. Every crossing of the five ring nodes is fitted to its own offset, a common period, a cubic drift and the shifts of the kicks before it. The shift per coulomb h(phi), with phi counted from R1's rising crossing, is Hajimiri's Gamma(phi) / (omega0 q_max).
 - Stage noise. One ring stage on the DAC's bias at the same code (bias and dac_starve in transistors) is held at the input and output voltages of ten phases of the cycle, read from the kick run before the first kick, and loaded by the next stage. `.noise` from 1 kHz to 10 GHz gives the output short-circuit current noise S(f, phi), which includes the noise of the bias lines.
@@ -65,7 +65,8 @@ The tracking bandwidth is that of each decimated loop linearised by its decision
 | BAND, FINE for 600 MHz | 21, 616 | 27, 419 | 16, 411 | code table of the ESED bench |
 | ring frequency in the kick run | 602.1 MHz | 602.6 MHz | 602.7 MHz | kick run |
 | white ring jitter per cycle | 0.76 ps | 0.77 ps | 0.82 ps | kick run and `.noise` |
-| fine step | 136 ppm | 133 ppm | 139 ppm | stage currents at FINE plus and minus 16 |
+| fine step at N = 12 | 114 ppm | 92 ppm | 128 ppm | whole core, injection gated, at FINE plus and minus 32 |
+| fine step at N = 6 | 115 ppm | 94 ppm | 125 ppm | the N = 12 step, scaled by the stage currents' ratio between the two codes |
 | supply, +3% | +0.09% | -0.25% | +0.23% | stage currents, frequency as current over supply |
 | temperature, +10 K | +0.38% | +0.99% | -0.28% | stage currents |
 | reference jitter | 1 ps rms | 1 ps rms | 1 ps rms | the jitter budget's share for the reference, white; not a measured oscillator |
@@ -73,25 +74,25 @@ The tracking bandwidth is that of each decimated loop linearised by its decision
 | DCDL trim step | 1.5 ps | 1.5 ps | 1.5 ps | trim step budget |
 | capture range | 300 ps early, 0.3 T late | same | same | capture range budget |
 
-The fine step and the drift sensitivities come from the DC currents of a stage on the DAC's bias, not from the ring's frequency, so the fine step reads 10 to 60% above the DCO bench's figures from held-edge shifts (113, 85 and 127 ppm at typ, slow and fast). The DIST step, trim step and capture range are budget figures. The capture range measured on the present circuits is far short of the budget (about 56 ps early at typ, none at slow). At slow, with no early capture, every relock that starts with a slow ring would miss and go to the FINE search.
+The drift sensitivities, the DAC's curve over 154 codes and the step at N = 6 come from the DC currents of a stage on the DAC's bias, not from the ring's frequency. The currents move 10 to 45% more than the frequency for one code (136, 133 and 139 ppm), so the aged drift is counted in the currents' own codes. The DIST step, trim step and capture range are budget figures. The capture range measured on the present circuits is far short of the budget (about 56 ps early at typ, none at slow). At slow, with no early capture, every relock that starts with a slow ring would miss and go to the FINE search.
 
 ## Results
 
-From `signoff sim signoff/reatick.toml model` at each corner on commit 5f2cffe, schematic block runs and the model on them, one corner at a time:
+From `signoff sim signoff/reatick.toml model` at each corner on commit e0ab746, schematic block runs and the model on them, one corner at a time:
 
 | figure | typ | slow | fast | limit |
 |---|---|---|---|---|
-| jitter_ps, 10 kHz to 25 MHz | 3.33 | 3.53 | 2.52 | 8 at typ (6 stretch) |
+| jitter_ps, 10 kHz to 25 MHz | 3.31 | 3.50 | 2.51 | 8 at typ (6 stretch) |
 | relock_us | 0.86 | 0.86 | 0.86 | 4 |
 | lor_periods | 2.22 | 2.22 | 2.22 | 4 |
 | hp_corner_error_pct | 5.2 | 5.2 | 5.2 | 10 |
 | tracking_bw_mhz | 0.33 | 0.32 | 0.35 | 1 |
 | relock, aged drift not carried over (us) | 57.4 | 57.4 | 57.4 | information |
-| bench wall time (s) | 142 | 139 | 126 | 300 |
+| bench wall time (s) | 215 | 199 | 243 | 300 |
 
 The worst relock is the 16-code offset with ALIGN racing REF, 43 cycles at every N. The aged drift is 35, 93 and 36 codes (typ, slow, fast). Carried over as the plan's DVFS sequence carries drift, it leaves one to three codes, but taken whole it passes the clamp at every corner and relock goes through the FINE search, about 57 us. The relock figure therefore depends on the drift conversion, which the logic does not have yet. The corner error is the same at every corner because the white ring sequence is the same random sequence scaled, and the corner does not depend on the scale.
 
-![Phase noise by source at typ, model bench on commit 5f2cffe, model on schematic block runs](img/phase_noise.png)
+![Phase noise by source at typ, model bench on commit e0ab746, model on schematic block runs](img/phase_noise.png)
 
 The ring's slow noise, untracked, lies above the total below about 300 kHz. The FINE loop follows it there, so the codes' own contribution carries the same noise with the opposite sign, and the parts do not add in power. The lines at 50 MHz and its multiples are the deterministic pattern of the residual frequency error and distortion.
 
