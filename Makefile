@@ -6,12 +6,13 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: help netlists clean codes
+.PHONY: help netlists clean codes crossings
 help:
 	@echo "make netlists   leaf netlists from the xschem drawings"
 	@echo "make run        closed loop at typ, lock transient in doc/img/lock_typ.png"
 	@echo "make check      unit tests, logic benches, synthesis check and signoff run"
 	@echo "make codes      BAND and FINE for N = 6 and 12 at every corner, for the ESED bench's table"
+	@echo "make crossings  DCO and ESED benches at the crossings of process, supply, temperature and passives"
 
 netlists: $(NETLISTS)
 
@@ -26,6 +27,11 @@ clean:
 
 codes: netlists
 	signoff sim benches/codes.toml codes --corner typ,slow,fast
+
+crossings: netlists
+	status=0; for bench in dco esed; do \
+	  signoff sim benches/crossings.toml $$bench --corner slow_cold,fast_hot,slow_rc_fast,fast_rc_slow --samples 0 || status=1; \
+	done; exit $$status
 
 # TESTS
 .PHONY: check unit logic signoff run
