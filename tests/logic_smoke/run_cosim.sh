@@ -3,7 +3,7 @@
 #   iverilog -g2012 -o reatick_loop_cosim.vvp [-P reatick_loop_cosim.FINE0=528 ...] \
 #     rtl/cosim/reatick_loop_cosim.sv rtl/reatick_loop.sv
 #   .model loop d_cosim simulation="ivlng" sim_args=["reatick_loop_cosim.vvp"]
-#   aloop [win miss dec rst_n ref] [codes30 .. codes0] [flags9 .. flags0] loop
+#   aloop [timeout clk_ring win miss dec rst_n ref] [codes30 .. codes0] [flags14 .. flags0] loop
 # with the inputs through adc_bridge and the outputs through dac_bridge, each
 # bridge given a delay of its own. The deck runs 2 us from preset codes with
 # DEC toggling out of step with REF. REF falls slowly through an adc_bridge
@@ -26,7 +26,7 @@ iverilog -g2012 -o reatick_loop_cosim.vvp -P reatick_loop_cosim.CALIBRATE=0 \
 codes=""
 for bit in $(seq 30 -1 0); do codes="$codes codes$bit"; done
 flags=""
-for bit in $(seq 9 -1 0); do flags="$flags flags$bit"; done
+for bit in $(seq 14 -1 0); do flags="$flags flags$bit"; done
 
 iverilog -g2012 -o search.vvp \
   "$root/rtl/cosim/reatick_loop_cosim.sv" "$root/rtl/reatick_loop.sv"
@@ -38,14 +38,16 @@ vref ref 0 pulse(0 1.2 10n 1n 1n 9n 20n)
 vrst rst 0 pwl(0 0 100n 0 100.05n 1.2)
 vdec dec 0 pulse(0 1.2 37n 50p 50p 85n 170n)
 vmiss miss 0 0
+vring ring 0 0
+vtimeout timeout 0 0
 vwin win 0 pulse(0 1.2 13n 100p 100p 9.9n 20.1n)
 
 .model adc adc_bridge(in_low=0.5 in_high=0.7 rise_delay=1p fall_delay=1p)
 .model dac dac_bridge(out_low=0 out_high=1.2 out_undef=0.6 t_rise=20p t_fall=20p)
 .model loop d_cosim simulation="ivlng" sim_args=["reatick_loop_cosim.vvp"]
 
-ain [ref rst dec miss win] [ref_d rst_n dec_d miss_d win_d] adc
-aloop [win_d miss_d dec_d rst_n ref_d] [$codes] [$flags] loop
+ain [ref rst dec miss win ring timeout] [ref_d rst_n dec_d miss_d win_d ring_d timeout_d] adc
+aloop [timeout_d ring_d win_d miss_d dec_d rst_n ref_d] [$codes] [$flags] loop
 aout [codes0 codes1 codes2 codes3 codes4 codes5 codes6 codes7 codes8 codes9 flags1 flags9]
 + [fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9 gate tick] dac
 
@@ -96,14 +98,16 @@ vref ref 0 pulse(0 1.2 10n 1n 1n 9n 20n)
 vrst rst 0 pwl(0 0 100n 0 100.05n 1.2)
 vdec dec 0 0
 vmiss miss 0 0
+vring ring 0 0
+vtimeout timeout 0 0
 vwin win 0 pulse(0 1.2 13n 1n 1n 8.95n 19.9n)
 
 .model adc adc_bridge(in_low=0.5 in_high=0.7 rise_delay=1p fall_delay=1p)
 .model dac dac_bridge(out_low=0 out_high=1.2 out_undef=0.6 t_rise=20p t_fall=20p)
 .model loop d_cosim simulation="ivlng" sim_args=["search.vvp"]
 
-ain [ref rst dec miss win] [ref_d rst_n dec_d miss_d win_d] adc
-aloop [win_d miss_d dec_d rst_n ref_d] [$codes] [$flags] loop
+ain [ref rst dec miss win ring timeout] [ref_d rst_n dec_d miss_d win_d ring_d timeout_d] adc
+aloop [timeout_d ring_d win_d miss_d dec_d rst_n ref_d] [$codes] [$flags] loop
 aout [codes0 codes1 codes2 codes3 codes4 codes5 codes6 codes7 codes8 codes9]
 + [fine0 fine1 fine2 fine3 fine4 fine5 fine6 fine7 fine8 fine9] dac
 

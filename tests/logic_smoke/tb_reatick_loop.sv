@@ -64,11 +64,14 @@ module loop_case #(
     .TRIM_FREQ0(TRIM_FREQ_START),
     .TRIM_DIST0(TRIM_DIST_START),
     .NSEL0(N - 1),
-    .CALIBRATE(CALIBRATE)
+    .CALIBRATE(CALIBRATE),
+    .START(1)
   ) dut (
-    .REF(REF), .RST_N(rst_n), .DEC(dec), .MISS(miss), .WIN(win),
+    .REF(REF), .RST_N(rst_n), .DEC(dec), .MISS(miss), .WIN(win), .CLK_RING(1'b0),
+    .TIMEOUT(1'b0), .REG_ADDR(4'd0), .REG_WDATA(16'd0), .REG_WE(1'b0), .REG_RDATA(),
     .BAND(band), .FINE(fine_code), .DIST(dist_code), .TRIM(trim), .EN_DIST(en_dist),
-    .GATE(gate), .ALIGN(align), .NSEL(nsel), .LOCK(lock), .CAL_FAIL(cal_fail), .STATE(state)
+    .GATE(gate), .ALIGN(align), .NSEL(nsel), .LOCK(lock), .READY(), .LOR(), .CAL_FAIL(cal_fail),
+    .N_ERROR(), .RELOCK_SEARCH(), .STATE(state)
   );
 
   // RING MODEL
@@ -221,7 +224,7 @@ module loop_case #(
   always @(negedge REF) #1 begin
     bit running;
 
-    running = state[2:0] == 3'd3 || state[2:0] == 3'd4;
+    running = state == 4'd3 || state == 4'd4;
 
     if (^{band, fine_code, dist_code, trim, en_dist, gate, align, nsel, lock, cal_fail, state}
         === 1'bx)
@@ -229,16 +232,16 @@ module loop_case #(
 
     if (lock && !lock_prev && lock_rise == 0) lock_rise = cycle;
     if (!lock && lock_prev) lock_falls++;
-    if (state[2:0] == 3'd4 && track_at == 0) track_at = cycle;
-    if (state[2:0] == 3'd2 && cal_freq < 0) begin
+    if (state == 4'd4 && track_at == 0) track_at = cycle;
+    if (state == 4'd2 && cal_freq < 0) begin
       cal_freq = dut.trim_freq;
       cal_dist = dut.trim_dist;
-      cal_rail = state[3];
+      cal_rail = dut.cal_rail;
     end
-    if (state[2:0] == 3'd5 && (state_prev[2:0] == 3'd3 || state_prev[2:0] == 3'd4)
+    if (state == 4'd5 && (state_prev == 4'd3 || state_prev == 4'd4)
         && !(RESET_AT != 0 && cycle >= RESET_AT && cycle <= RESET_AT + 4))
       searches++;
-    if (running && state_prev[2:0] == 3'd2) anchor = fine_code;
+    if (running && state_prev == 4'd2) anchor = fine_code;
 
     if (running_prev && running) begin
       if (fine_code < fine_prev || dist_code > dist_prev || dut.trim_freq > trim_freq_prev
@@ -253,7 +256,7 @@ module loop_case #(
     // The decision of window k is used at falling edge k+2
     if (running_prev && cycle > 2 && missed_recent[(cycle - 2) % 4]) begin
       last_miss = cycle - 2;
-      if (state[2:0] != 3'd5 && (dut.fine_code != fine_base_prev || dist_code != dist_prev
+      if (state != 4'd5 && (dut.fine_code != fine_base_prev || dist_code != dist_prev
           || dut.trim_freq != trim_freq_prev || dut.trim_dist != trim_dist_prev))
         moved_on_miss++;
     end
