@@ -69,6 +69,7 @@ module reatick_loop #(
   localparam int MULTIPLY_STEPS = 8;
   localparam int DIVIDE_STEPS = 21;
   localparam int CLEAN_PERIODS = 4;
+  localparam int LOAD_SETTLE = 16;     // REF cycles, the shifted FINE settles to an eighth
 
   // One count in 1024 cycles is about 9 fine steps of 110 ppm
   localparam int FINE_PER_COUNT = 9;
@@ -195,8 +196,8 @@ module reatick_loop #(
 
   // A flop toggled by REF falling is watched from ring_half. The period of
   // the toggle in ring_half cycles is measured all the time, and a gap of
-  // twice the last clean period plus two sets LOR, about two reference
-  // periods after the first missing edge. In tracking the watchdog defers to
+  // twice the last period plus two sets LOR, about two reference periods
+  // after the first missing edge. In tracking the watchdog defers to
   // MISS, sampled one ring_half cycle after CLK_DIV falls, while the EIL
   // latch holds it.
   logic       ref_toggle;
@@ -207,7 +208,7 @@ module reatick_loop #(
   logic [2:0] timeout_sync;
   logic [7:0] period_count;
   logic [7:0] period_last;
-  logic [8:0] period_limit;
+  logic [9:0] period_limit;
   logic [1:0] miss_run;
   logic [2:0] clean_periods;
   logic       lor;
@@ -219,7 +220,7 @@ module reatick_loop #(
     if (!rst_n) ref_toggle <= 1'b0;
     else        ref_toggle <= !ref_toggle;
 
-  assign period_limit  = {period_last, 1'b0} + 9'd2;
+  assign period_limit  = {1'b0, period_last, 1'b0} + 10'd2;
   assign toggle_seen   = toggle_sync[2] != toggle_sync[1];
   assign window_closed = win_sync[3] && !win_sync[2];
 
@@ -246,9 +247,11 @@ module reatick_loop #(
       else if (period_count != 8'd255) period_count <= period_count + 8'd1;
 
       // Periods
+      // The last period is kept even when it was long, so a ring that slowed
+      // while REF was gone still finds four clean periods.
       if (toggle_seen) begin
-        if ({1'b0, period_count} <= period_limit) begin
-          period_last <= period_count;
+        if (period_count != 8'd255) period_last <= period_count;
+        if ({2'b00, period_count} <= period_limit) begin
           if (lor && clean_periods == 3'(CLEAN_PERIODS - 1)) begin
             lor           <= 1'b0;
             clean_periods <= 3'd0;
@@ -263,7 +266,7 @@ module reatick_loop #(
       // Missed windows in tracking
       if (window_closed) miss_run <= miss_sync[1] ? ((miss_run == 2'd2) ? miss_run : miss_run + 2'd1) : 2'd0;
 
-      if ((!tracking_sync[1] && {1'b0, period_count} > period_limit)
+      if ((!tracking_sync[1] && {2'b00, period_count} > period_limit)
           || (tracking_sync[1] && window_closed && miss_sync[1] && miss_run != 2'd0)
           || (timeout_sync[2] != timeout_sync[1] && timeout_sync[1])) begin
         lor           <= 1'b1;
@@ -358,6 +361,7 @@ module reatick_loop #(
   logic [3:0]  frame;
   logic [1:0]  cal_turn;           // {probe, EN_DIST} of the next tracking calibration
   logic [9:0]  fine_anchor;        // FINE held at realignment
+  logic [9:0]  fine_turn;          // FINE at the last reversal in acquisition
   logic [2:0]  fine_step;
   logic        fine_last;
   logic        fine_seen;
@@ -375,6 +379,7 @@ module reatick_loop #(
   logic [4:0]  since_up;
   logic [4:0]  since_down;
   logic [4:0]  clean;
+  logic [3:0]  sign_blank;         // windows after tracking starts that LOCK ignores
   logic        lock;
   logic        cal_fail;
   logic [3:0]  gating;             // frames between gated calibrations, less one
@@ -445,6 +450,7 @@ module reatick_loop #(
   logic [3:0]  frame_n;
   logic [1:0]  cal_turn_n;
   logic [9:0]  fine_anchor_n;
+  logic [9:0]  fine_turn_n;
   logic [2:0]  fine_step_n;
   logic        fine_last_n;
   logic        fine_seen_n;
@@ -462,6 +468,7 @@ module reatick_loop #(
   logic [4:0]  since_up_n;
   logic [4:0]  since_down_n;
   logic [4:0]  clean_n;
+  logic [3:0]  sign_blank_n;
   logic        lock_n;
   logic        cal_fail_n;
   logic [3:0]  gating_n;
@@ -592,6 +599,7 @@ module reatick_loop #(
     frame_n           = frame;
     cal_turn_n        = cal_turn;
     fine_anchor_n     = fine_anchor;
+    fine_turn_n       = fine_turn;
     fine_step_n       = fine_step;
     fine_last_n       = fine_last;
     fine_seen_n       = fine_seen;
@@ -609,6 +617,7 @@ module reatick_loop #(
     since_up_n        = since_up;
     since_down_n      = since_down;
     clean_n           = clean;
+    sign_blank_n      = sign_blank;
     gating_n          = gating;
     decimation_n      = decimation;
     table_n_n         = table_n;
@@ -798,10 +807,15 @@ module reatick_loop #(
       // The ring runs free here, so a window has no fixed phase to REF. A
       // decision is taken only on the fourth falling edge after a trim
       // step, which is the first one sure to come from a window that
-      // started after the step.
+      // started after the step. Each mode starts from mid-range, so the
+      // binary steps reach both rails whatever the trim was before.
       CAL_FREQ, CAL_DIST: begin
         if (cal_wait != 2'd3) begin
           cal_wait_n = cal_wait + 2'd1;
+          if (cal_count == 3'd0 && cal_wait == 2'd0) begin
+            if (phase == CAL_FREQ) trim_freq_n = 7'd64;
+            else                   trim_dist_n = 7'd64;
+          end
         end else begin
           cal_wait_n = 2'd0;
           if (phase == CAL_FREQ) trim_freq_n = trim_move(trim_freq, !decision, cal_step);
@@ -875,11 +889,13 @@ module reatick_loop #(
       end
 
       // DVFS LOAD, INJECTION GATED
-      // The drift of the live N since its entry was written, in its own
-      // fine codes, is scaled by its fine step and divided by the target's
-      // to give the same frequency ratio in the target's codes. Whole band
-      // spacings are then folded into BAND, moving the target's entry with
-      // them.
+      // The target's entry goes to the DACs at once, so they settle while
+      // the drift is converted. The drift of the live N since its entry was
+      // written, in its own fine codes, is scaled by its fine step and
+      // divided by the target's to give the same frequency ratio in the
+      // target's codes. Whole band spacings are then folded into BAND,
+      // moving the target's entry with them, and the shifted FINE settles
+      // before the realignment.
       LOAD: begin
         arith_count_n = arith_count + 5'd1;
         case (load_step)
@@ -887,6 +903,13 @@ module reatick_loop #(
             arith_acc_n = (arith_acc << 1)
                           + (fine_step_count[3'(MULTIPLY_STEPS - 1) - 3'(arith_count)]
                              ? {9'd0, drift_magnitude} : 21'd0);
+            if (arith_count == 5'd0) begin
+              band_code_n = row_band;
+              fine_code_n = row_fine[11] ? 10'd0 : (row_fine > 12'd1023) ? 10'(FINE_MAX) : row_fine[9:0];
+              dist_code_n = table_dist[row];
+              trim_freq_n = table_trim_freq[row];
+              trim_dist_n = table_trim_dist[row];
+            end
             if (arith_count == 5'(MULTIPLY_STEPS - 1)) begin
               load_step_n   = 2'd1;
               arith_count_n = 5'd0;
@@ -930,19 +953,21 @@ module reatick_loop #(
             if (fine_loaded < 14'sd0)         fine_code_n = 10'd0;
             else if (fine_loaded > 14'sd1023) fine_code_n = 10'(FINE_MAX);
             else                              fine_code_n = 10'(fine_loaded);
-            band_code_n       = table_band[entry_target];
-            dist_code_n       = table_dist[entry_target];
-            trim_freq_n       = table_trim_freq[entry_target];
-            trim_dist_n       = table_trim_dist[entry_target];
+            band_code_n       = row_band;
             fine_step_count_n = row_step;
-            spacing_n         = table_spacing[entry_target];
-            nsel_n            = target;
-            phase_n           = REALIGN;
-            align_n           = 1'b1;
-            gate_n            = 1'b0;
-            cal_wait_n        = 2'd0;
-            searched_n        = 1'b0;
-            relock_pending_n  = 1'b1;
+            spacing_n         = row_spacing;
+            arith_count_n     = arith_count;
+            search_timer_n    = search_timer + 11'd1;
+            if (search_timer == 11'(LOAD_SETTLE - 1)) begin
+              search_timer_n   = 11'd0;
+              nsel_n           = target;
+              phase_n          = REALIGN;
+              align_n          = 1'b1;
+              gate_n           = 1'b0;
+              cal_wait_n       = 2'd0;
+              searched_n       = 1'b0;
+              relock_pending_n = 1'b1;
+            end
           end
         endcase
       end
@@ -1010,11 +1035,17 @@ module reatick_loop #(
             fine_seen_n = 1'b1;
             fine_last_n = decision;
             if (fine_seen && decision != fine_last) begin
+              fine_turn_n = fine_code;
               if (fine_step == 3'd1) fine_track_n = 1'b1;
               else                   fine_step_n  = fine_step >> 1;
             end
             fine_target  = fine_move(fine_code, decision, fine_step_n);
             fine_blank_n = 4'd2;
+
+            // The DAC lags each step, so every reversal overshoots. Tracking
+            // starts from the middle of the last two reversals.
+            if (fine_track_n)
+              fine_target = 10'(({1'b0, fine_turn} + {1'b0, fine_code} + 11'd1) >> 1);
           end else begin
             fine_acc_n = decision ? fine_acc + 5'd1 : fine_acc - 5'd1;
             if (fine_acc_n == {1'b0, decimation} || fine_acc_n == -{1'b0, decimation}) begin
@@ -1130,24 +1161,31 @@ module reatick_loop #(
         end
 
         // Lock
+        if (sign_blank != 4'd0) sign_blank_n = sign_blank - 4'd1;
         if (window_used) begin
           since_up_n   = (since_up   < 5'(LOCK_WINDOW)) ? since_up   + 5'd1 : since_up;
           since_down_n = (since_down < 5'(LOCK_WINDOW)) ? since_down + 5'd1 : since_down;
           clean_n      = (clean      < 5'(LOCK_WINDOW)) ? clean      + 5'd1 : clean;
-          if (tag_2 == TAG_FREQ &&  decision) since_up_n   = 5'd0;
-          if (tag_2 == TAG_FREQ && !decision) since_down_n = 5'd0;
+          if (tag_2 == TAG_FREQ &&  decision && sign_blank == 4'd0) since_up_n   = 5'd0;
+          if (tag_2 == TAG_FREQ && !decision && sign_blank == 4'd0) since_down_n = 5'd0;
         end
         if (window_missed) clean_n = 5'd0;
         // Acquisition overshoots at each reversal and takes both signs long
         // before FINE has settled, so LOCK counts signs from the start of
-        // tracking only.
+        // tracking only. The first 15 windows of tracking count for no sign
+        // either, because the dither alone gives both signs while the
+        // fraction is still far off.
         if (fine_track_n && !fine_track) begin
           since_up_n   = 5'(LOCK_WINDOW);
           since_down_n = 5'(LOCK_WINDOW);
+          sign_blank_n = 4'd15;
         end
 
         // DVFS time-out into a search from the loaded band
-        if (relock_pending && wait_timer == 10'(RELOCK_CYCLES - 1)) begin
+        // Loops that track by the time-out are given as long again for LOCK,
+        // because their code is already inside the capture range.
+        if (relock_pending && ((wait_timer == 10'(RELOCK_CYCLES - 1) && !both_track)
+                               || wait_timer == 10'(2 * RELOCK_CYCLES - 1))) begin
           enter_search    = 1'b1;
           relock_search_n = 1'b1;
         end
@@ -1195,7 +1233,7 @@ module reatick_loop #(
       row_write     = 1'b1;
       row_write_all = 1'b1;
       row_band_n    = band_code_n;
-      row_fine_n    = {2'b00, fine_code_n};
+      row_fine_n    = {2'b00, fine_code_n} + 12'(fine_fraction_n >= 3'd4 && fine_code_n != 10'(FINE_MAX));
       if (nsel == 4'd10) begin
         filling_n = 1'b0;
         ready_n   = 1'b1;
@@ -1260,6 +1298,7 @@ module reatick_loop #(
                           : (drift_codes < 0) ? 12'(-drift_codes) : 12'(drift_codes);
       phase_n          = LOAD;
       load_step_n      = 2'd0;
+      search_timer_n   = 11'd0;
       arith_acc_n      = 21'd0;
       arith_count_n    = 5'd0;
       gate_n           = 1'b1;
@@ -1357,6 +1396,7 @@ module reatick_loop #(
       frame           <= 4'd0;
       cal_turn        <= 2'd0;
       fine_anchor     <= (START == 0) ? 10'd512 : 10'(FINE0);
+      fine_turn       <= (START == 0) ? 10'd512 : 10'(FINE0);
       fine_step       <= 3'd2;
       fine_last       <= 1'b0;
       fine_seen       <= 1'b0;
@@ -1374,6 +1414,7 @@ module reatick_loop #(
       since_up        <= (START == 2) ? 5'd0 : 5'(LOCK_WINDOW);
       since_down      <= (START == 2) ? 5'd0 : 5'(LOCK_WINDOW);
       clean           <= (START == 2) ? 5'(LOCK_WINDOW) : 5'd0;
+      sign_blank      <= 4'd0;
       lock            <= START == 2;
       cal_fail        <= 1'b0;
       gating          <= 4'd3;
@@ -1442,6 +1483,7 @@ module reatick_loop #(
       frame           <= frame_n;
       cal_turn        <= cal_turn_n;
       fine_anchor     <= fine_anchor_n;
+      fine_turn       <= fine_turn_n;
       fine_step       <= fine_step_n;
       fine_last       <= fine_last_n;
       fine_seen       <= fine_seen_n;
@@ -1459,6 +1501,7 @@ module reatick_loop #(
       since_up        <= since_up_n;
       since_down      <= since_down_n;
       clean           <= clean_n;
+      sign_blank      <= sign_blank_n;
       lock            <= lock_n;
       cal_fail        <= cal_fail_n;
       gating          <= gating_n;

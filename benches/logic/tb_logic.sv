@@ -1,0 +1,809 @@
+`timescale 1ns/1ps
+
+// Behavioural ring, divider, EIL and ESED closed around one reatick_loop.
+module logic_case #(
+  parameter int START      = 0,
+  parameter bit CALIBRATE  = 1,
+  parameter int N0         = 12,
+  parameter int BAND0      = 16,
+  parameter int FINE0      = 512,
+  parameter int DIST0      = 12,
+  parameter int TRIM_FREQ0 = 64,
+  parameter int TRIM_DIST0 = 64
+) (
+  input  int  follow,
+  input  int  follow_n,
+  input  real ref_phase,          // ns, first REF rising edge
+  input  real frequency_error,    // ring against the model, relative
+  input  real trim_freq_shift,    // added to the right frequency trim
+  input  real stop_phase,         // ns after a REF falling edge
+  input  bit  stop_level,
+  output int  failures,
+  output bit  finished,
+  output int  ready_at,           // REF cycle of READY
+  output int  step_worst,         // REF cycles from an N write to LOCK
+  output int  lor_latency,        // ps from the first missing REF edge to LOR
+  output int  lor_clear           // ps from REF's return to LOR low
+);
+
+  // PLANT CONSTANTS
+  // Ring frequency is F_BASE (1 + SPACING)^BAND + FINE_HZ (FINE - 512): bands
+  // of 4.6 %, inside the 5 % budget, and a fine DAC whose step is 110 ppm at
+  // 600 MHz and 220 ppm at 300 MHz, so the N = 6 and N = 12 entries differ by
+  // two in fine step. Capture takes REF from EARLY ahead of the ring's own
+  // edge to LATE_FRACTION of a period behind it, the capture range budget at
+  // N = 12 (the schematic EIL accepted only 56 ps early at typ). A missed
+  // window waits for the close timer, so its half-period stretches by the
+  // late end. The DAC settles with a first-order time constant of 150 ns, as
+  // in the smoke bench, until the DCO bench measures it. The EIL's
+  // realignment timer frees the ring 1.5 reference periods after the window
+  // opens.
+  localparam real F_BASE        = 186e6;
+  localparam real SPACING       = 0.046;
+  localparam real FINE_HZ       = 66e3;
+  localparam real EARLY         = 0.3;     // ns
+  localparam real LATE_FRACTION = 0.3;
+  localparam real TAU           = 150.0;   // ns
+  localparam real TIMEOUT_DELAY = 30.0;    // ns
+  localparam real T_REF         = 20.0;
+  localparam real DIST_STEP     = 0.002;   // ns
+  localparam real TRIM_STEP     = 0.0012;  // ns
+  localparam real DECISION_DELAY = 2.0;    // ns after the window's edge
+
+  localparam int F_STARTUP     = 0;   // every N, then every ordered step, drift and a stale entry
+  localparam int F_ALIGN       = 1;   // preloaded codes realigned from a phase
+  localparam int F_LOR         = 2;
+  localparam int F_LOR_REALIGN = 3;
+  localparam int F_LOR_GATED   = 4;
+  localparam int F_LOR_SEARCH  = 5;
+  localparam int F_LOCKED      = 6;
+  localparam int F_MISS        = 7;
+  localparam int F_CAL_FAIL    = 8;
+
+  // DUT
+
+  logic        REF = 1'b0;
+  logic        rst_n = 1'b1;
+  logic        dec = 1'b0;
+  logic        miss = 1'b0;
+  logic        win = 1'b0;
+  logic        clk_ring = 1'b0;
+  logic        timeout = 1'b0;
+  logic [3:0]  reg_addr = 4'd0;
+  logic [15:0] reg_wdata = 16'd0;
+  logic        reg_we = 1'b0;
+  logic [15:0] reg_rdata;
+  logic [4:0]  band;
+  logic [9:0]  fine_code;
+  logic [4:0]  dist_code;
+  logic [6:0]  trim;
+  logic        en_dist;
+  logic        gate;
+  logic        align;
+  logic [3:0]  nsel;
+  logic        lock;
+  logic        ready;
+  logic        lor;
+  logic        cal_fail;
+  logic        n_error;
+  logic        relock_search;
+  logic [3:0]  state;
+
+  reatick_loop #(
+    .START(START), .CALIBRATE(CALIBRATE), .NSEL0(N0 - 1), .BAND0(BAND0), .FINE0(FINE0),
+    .DIST0(DIST0), .TRIM_FREQ0(TRIM_FREQ0), .TRIM_DIST0(TRIM_DIST0)
+  ) dut (
+    .REF(REF), .RST_N(rst_n), .DEC(dec), .MISS(miss), .WIN(win), .CLK_RING(clk_ring),
+    .TIMEOUT(timeout), .REG_ADDR(reg_addr), .REG_WDATA(reg_wdata), .REG_WE(reg_we),
+    .REG_RDATA(reg_rdata), .BAND(band), .FINE(fine_code), .DIST(dist_code), .TRIM(trim),
+    .EN_DIST(en_dist), .GATE(gate), .ALIGN(align), .NSEL(nsel), .LOCK(lock), .READY(ready),
+    .LOR(lor), .CAL_FAIL(cal_fail), .N_ERROR(n_error), .RELOCK_SEARCH(relock_search), .STATE(state)
+  );
+
+  // RIGHT CODES OF THE PLANT
+  function automatic real dist_right(input int n);
+    return 16.4 - 0.9 * (12 - n);
+  endfunction
+
+  function automatic real trim_freq_right(input int n);
+    return 40.3 + 2.1 * (12 - n) + trim_freq_shift;
+  endfunction
+
+  function automatic real trim_dist_right(input int n);
+    return 85.7 - 1.7 * (12 - n);
+  endfunction
+
+  function automatic real band_frequency(input int band_code);
+    return F_BASE * (1.0 + SPACING) ** band_code;
+  endfunction
+
+  real drift = 0.0;                 // relative ring frequency change, temperature
+  real ring_error;                  // frequency_error, then any step the scenario applies
+  real skew = 0.0;                  // ns, CLK_DIV after the ring's edge
+
+  function automatic real code_frequency(input int band_code, input int fine);
+    return (band_frequency(band_code) + FINE_HZ * (fine - 512)) * (1.0 + ring_error + drift);
+  endfunction
+
+  // REFERENCE
+  // Grid edges every 10 ns from ref_phase. A stop holds stop_level from
+  // stop_time until the falling grid edge resume_edge.
+  realtime stop_time = 1e18;
+  int      resume_edge = -1;
+  bit      stopped = 0;
+  bit      stop_armed = 0;
+
+  // Settings are read after time zero, once the top has set them
+  initial begin
+    int edge_index;
+    edge_index = 0;
+    #0.001;
+    #(ref_phase - 0.001);
+    forever begin
+      if (finished) wait (!finished);
+      #(ref_phase + edge_index * 10.0 - $realtime);
+      if (stopped && edge_index == resume_edge) begin
+        stopped    = 0;
+        stop_armed = 0;
+      end
+      if (!stopped) REF = (edge_index % 2) == 0;
+      edge_index++;
+    end
+  end
+
+  always @(posedge stop_armed) begin
+    #(stop_time - $realtime);
+    stopped = 1;
+    REF     = stop_level;
+  end
+
+  function automatic realtime grid_rise(input realtime after);
+    longint index;
+    index = longint'($ceil((after - ref_phase) / T_REF - 1e-9));
+    if (index < 0) index = 0;
+    return ref_phase + index * T_REF;
+  endfunction
+
+  // Next REF rising edge at or after a time, with the stop taken in
+  function automatic realtime next_rise(input realtime after);
+    realtime rise;
+    realtime resume;
+    real     offset;
+    rise = grid_rise(after);
+    if (!stop_armed || rise < stop_time) return rise;
+    offset = (stop_time - ref_phase) - T_REF * $floor((stop_time - ref_phase) / T_REF);
+    if (stop_level && after <= stop_time && offset >= 10.0) return stop_time;
+    resume = ref_phase + resume_edge * 10.0;
+    return grid_rise(after > resume ? after : resume);
+  endfunction
+
+  // RING, DIVIDER AND EIL
+  real     frequency = 400e6;       // Hz, follows the codes through the DAC
+  realtime last_update = 0;
+  int      divide = N0;
+  bit      waiting = 0;             // ring held by a realignment
+  int      windows = 0;
+  int      injected_windows = 0;
+  int      cycle = 0;               // REF falling edges after reset
+
+  function automatic real period_ns();
+    return 1e9 / frequency;
+  endfunction
+
+  task automatic settle();
+    real target;
+    target = code_frequency(band, fine_code);
+    frequency = frequency + (target - frequency) * (1.0 - $exp(-($realtime - last_update) / TAU));
+    last_update = $realtime;
+  endtask
+
+  // The ring clock runs at the ring's own period and stops while the ring
+  // waits for a realigning REF edge. Injection does not move its phase, so
+  // against REF it slides across the whole period in a long locked run.
+  always begin
+    if (finished) wait (!finished);
+    if (waiting) wait (!waiting);
+    #(period_ns() / 2.0) clk_ring = !clk_ring;
+  end
+
+  task automatic deliver(input real delay, input bit decision);
+    #(delay);
+    dec = decision;
+  endtask
+
+  task automatic close_window(input real delay, input bit missed);
+    #(delay);
+    win  = 1'b0;
+    miss = missed;
+  endtask
+
+  task automatic open_window(input real delay);
+    #(delay);
+    win = 1'b1;
+  endtask
+
+  initial begin
+    realtime edge_time;
+    #0.001;
+    ring_error = frequency_error;
+    frequency  = START == 0 ? code_frequency(16, 512) : code_frequency(BAND0, FINE0);
+    // A run preloaded in lock starts with the ring on a REF edge
+    #(START == 2 ? ref_phase - 0.001 : ref_phase + 3.7 - 0.001);
+    edge_time = $realtime;
+    forever begin
+      realtime own;
+      realtime opened;
+      realtime reference;
+      realtime when;
+      real     period;
+      bit      gate_seen;
+      bit      align_seen;
+      bit      lor_seen;
+      bit      en_seen;
+      bit      injected;
+      bit      missed;
+      bit      decision;
+      real     interval;
+      real     delay;
+      real     lateness;
+      int      n_seen;
+
+      if (finished) wait (!finished);
+      settle();
+      period = period_ns();
+      own    = edge_time + divide * period;
+      opened = own - period;
+      if (opened > $realtime) #(opened - $realtime);
+      fork open_window(skew); join_none
+      settle();
+      period     = period_ns();
+      gate_seen  = gate;
+      align_seen = align;
+      lor_seen   = lor;
+      en_seen    = en_dist;
+      n_seen     = nsel + 1;
+      injected   = 0;
+      missed     = 0;
+
+      if (align_seen && !lor_seen) begin
+        reference = next_rise($realtime);
+        waiting   = 1;
+        if (reference - $realtime <= TIMEOUT_DELAY) begin
+          when     = reference;
+          injected = 1;
+        end else begin
+          when = $realtime + TIMEOUT_DELAY;
+          missed = 1;
+        end
+      end else begin
+        reference = next_rise((own - EARLY > opened) ? own - EARLY : opened);
+        if (!gate_seen && !lor_seen && reference <= own + LATE_FRACTION * period) begin
+          when     = reference;
+          injected = 1;
+        end else if (gate_seen || lor_seen) begin
+          when = own;
+        end else begin
+          when   = own + LATE_FRACTION * period;
+          missed = 1;
+        end
+      end
+      if (when > $realtime) #(when - $realtime);
+      waiting = 0;
+      windows++;
+      if (injected) injected_windows++;
+
+      if (align_seen && !lor_seen) begin
+        if (injected) begin
+          divide  = n_seen;
+          timeout = 0;
+        end else begin
+          timeout = 1;
+        end
+      end else if (injected) begin
+        timeout = 0;
+      end
+
+      // Decision
+      lateness = own - when;
+      if (align_seen)    interval = period + lateness;
+      else if (!injected) interval = missed ? period + LATE_FRACTION * period : period;
+      else if (en_seen)  interval = period - DIST_STEP * (dist_right(divide) - dist_code);
+      else               interval = period - lateness;
+      delay    = period + TRIM_STEP * (trim - (en_seen ? trim_dist_right(divide) : trim_freq_right(divide)));
+      decision = interval < delay;
+
+      fork
+        close_window(0.5 * period + skew, missed && !gate_seen && !lor_seen);
+        deliver(decision_time(when) - $realtime, decision);
+      join_none
+      edge_time = when;
+    end
+  end
+
+  // A decision that would change within 0.5 ns of REF falling waits 1 ns more
+  function automatic realtime decision_time(input realtime edge_at);
+    realtime at;
+    real     offset;
+    at = edge_at + DECISION_DELAY;
+    offset = (at - ref_phase - 10.0) - T_REF * $floor((at - ref_phase - 10.0) / T_REF);
+    if (offset < 0.5 || offset > T_REF - 0.5) at = at + 1.0;
+    return at;
+  endfunction
+
+  // REGISTER PORT
+  task automatic write_register(input logic [3:0] address, input logic [15:0] data);
+    @(negedge REF) #1;
+    reg_addr  = address;
+    reg_wdata = data;
+    reg_we    = 1'b1;
+    @(negedge REF) #1;
+    reg_we    = 1'b0;
+  endtask
+
+  task automatic read_register(input logic [3:0] address, output logic [15:0] data);
+    @(negedge REF) #1;
+    reg_addr = address;
+    #0.5 data = reg_rdata;
+  endtask
+
+  task automatic wait_cycles(input int count);
+    repeat (count) @(negedge REF);
+  endtask
+
+  // CHECKS
+
+  task automatic check(input bit ok, input string what);
+    if (!ok) begin
+      failures++;
+      $display("FAIL %s: %s", case_name(), what);
+    end
+  endtask
+
+  function automatic string case_name();
+    return $sformatf("follow %0d N %0d, REF phase %0.2f, error %0.0e, stop %0.2f %0d", follow, follow_n,
+                     ref_phase, frequency_error, stop_phase, stop_level);
+  endfunction
+
+  int      lor_rises = 0;
+  realtime lor_rise_time = 0;
+  realtime lor_fall_time = 0;
+  bit      lor_prev = 0;
+  int      lock_falls = 0;
+  bit      lock_prev = 0;
+  int      lock_with_fail = 0;
+  int      searches_from_track = 0;
+  int      hops = 0;
+  logic [3:0] state_prev = 0;
+  logic [4:0] band_prev = 0;
+  bit      held_broken = 0;
+  logic [30:0] codes_at_lor;
+
+  always @(posedge lor) begin
+    lor_rises++;
+    lor_rise_time = $realtime;
+    codes_at_lor  = {nsel, band, trim, dist_code, fine_code};
+  end
+
+  always @(negedge lor) lor_fall_time = $realtime;
+
+  always @(negedge REF) #1 begin
+    if (rst_n) cycle++;
+    if (lock && !lock_prev) ;
+    if (!lock && lock_prev) lock_falls++;
+    if (lock && cal_fail) lock_with_fail++;
+    if (state == 4'd5 && (state_prev == 4'd3 || state_prev == 4'd4)) searches_from_track++;
+    if (state == 4'd4 && state_prev == 4'd4 && band != band_prev) hops++;
+    lock_prev  = lock;
+    state_prev = state;
+    band_prev  = band;
+  end
+
+  // Codes must hold while REF is gone
+  always @(fine_code or band or dist_code or trim or nsel)
+    if (lor && stopped && codes_at_lor != {nsel, band, trim, dist_code, fine_code}) held_broken = 1;
+
+  // SCENARIOS
+
+  task automatic reset();
+    #1.1 rst_n = 1'b0;
+    #(ref_phase + 95.0) rst_n = 1'b1;
+  endtask
+
+  task automatic wait_ready(input int limit);
+    int waited;
+    waited = 0;
+    while (!ready && waited < limit) begin
+      @(negedge REF);
+      waited++;
+    end
+    ready_at = cycle;
+  endtask
+
+  // Lock within a number of REF cycles, 0 when it does not come
+  task automatic wait_lock(input int limit, output int taken);
+    taken = 0;
+    for (int count = 1; count <= limit; count++) begin
+      @(negedge REF);
+      if (lock) begin
+        taken = count;
+        break;
+      end
+    end
+  endtask
+
+  // Every entry must sit within 0.1 % of its frequency, and its fine step
+  // and spacing within 15 % of the plant's
+  task automatic check_table();
+    logic [15:0] word;
+    int   entry_band;
+    int   entry_fine;
+    int   entry_step;
+    int   entry_spacing;
+    real  error;
+    real  step_true;
+    real  spacing_true;
+    for (int n = 6; n <= 12; n++) begin
+      write_register(4'd7, 16'(n));
+      read_register(4'd8, word);
+      entry_fine = $signed(word);
+      read_register(4'd9, word);
+      entry_band = word[12:8];
+      read_register(4'd11, word);
+      entry_step = word[7:0];
+      read_register(4'd12, word);
+      entry_spacing = word[9:0];
+      error = code_frequency(entry_band, entry_fine) / (n * 50e6) - 1.0;
+      step_true    = FINE_HZ * 512.0 * 1024.0 / (n * 50e6);
+      spacing_true = band_frequency(entry_band) * SPACING / FINE_HZ;
+      check(error < 1e-3 && error > -1e-3,
+            $sformatf("entry of N = %0d at %.3f %% (band %0d, FINE %0d)", n, error * 100.0, entry_band, entry_fine));
+      check(entry_step > 0.85 * step_true && entry_step < 1.15 * step_true,
+            $sformatf("fine step of N = %0d is %0d against %.1f", n, entry_step, step_true));
+      check(entry_spacing > 0.85 * spacing_true && entry_spacing < 1.15 * spacing_true,
+            $sformatf("spacing of N = %0d is %0d against %.1f", n, entry_spacing, spacing_true));
+    end
+  endtask
+
+  // One step of N, which must lock within 4 us (200 REF cycles)
+  int steps_done = 0;
+
+  task automatic step_n(input int n);
+    int taken;
+    logic [15:0] word;
+    write_register(4'd1, 16'h0070);
+    write_register(4'd0, 16'(n));
+    wait_lock(200, taken);
+    steps_done++;
+    if (taken > step_worst) step_worst = taken;
+    read_register(4'd0, word);
+    check(taken != 0 && word == 16'(n) && !relock_search && !n_error,
+          $sformatf("step to N = %0d: LOCK after %0d cycles, N reads %0d, time-out flag %b, error %b",
+                    n, taken, word, relock_search, n_error));
+    wait_cycles(20);
+  endtask
+
+  // Stop REF stop_phase after the next REF fall, for twelve periods
+  realtime first_missing;
+  realtime resume_time;
+
+  task automatic stop_reference(input real phase);
+    @(negedge REF);
+    stop_time     = $realtime + phase;
+    first_missing = grid_rise(stop_time + 1e-3);
+    resume_edge   = 2 * int'($ceil((stop_time - ref_phase) / T_REF)) + 2 * 12 + 1;
+    stop_armed    = 1;
+    wait (stopped);
+    wait (!stopped);
+    resume_time = $realtime;
+  endtask
+
+  task automatic check_lor(input int relock_limit);
+    int taken;
+    check(lor_rises >= 1 && lor_rise_time <= first_missing + 4.0 * T_REF,
+          $sformatf("LOR %.1f ns after the first missing edge", lor_rise_time - first_missing));
+    if (lor_rises >= 1) lor_latency = int'((lor_rise_time - first_missing) * 1000.0);
+    check(!held_broken, "codes held while REF is gone");
+    for (int count = 0; count < 20 && lor; count++) @(negedge REF);
+    check(!lor, "LOR clears once REF returns");
+    if (!lor) lor_clear = int'((lor_fall_time - resume_time) * 1000.0);
+    wait_lock(relock_limit, taken);
+    check(taken != 0, $sformatf("LOCK returns after REF (N = %0d)", nsel + 1));
+    check(lor_rises == 1, $sformatf("LOR rose %0d times", lor_rises));
+  endtask
+
+  initial begin
+    int taken;
+    int searches_before;
+    int lock_falls_before;
+    logic [4:0] band_before;
+    logic [15:0] status;
+    logic [15:0] word;
+
+    failures    = 0;
+    finished    = 0;
+    ready_at    = 0;
+    step_worst  = 0;
+    lor_latency = 0;
+    lor_clear   = 0;
+    reset();
+
+    case (follow)
+
+      // START-UP OVER EVERY N
+      F_STARTUP: begin
+        int current;
+        wait_ready(90000);
+        check(ready, $sformatf("READY after %0d cycles", cycle));
+        wait_lock(400, taken);
+        check(taken != 0 && nsel == 4'd11, "LOCK at N = 12 after READY");
+        read_register(4'd1, status);
+        check(!status[7] && !relock_search, "every N locked in its start-up visit");
+        check_table();
+
+        // Every ordered pair: seven cycles of stride 1 to 6 from N = 12
+        current = 6;
+        for (int stride = 1; stride <= 6; stride++)
+          for (int count = 0; count < 7; count++) begin
+            current = (current + stride) % 7;
+            step_n(current + 6);
+          end
+        check(steps_done == 42, "42 ordered steps");
+
+        band_before = band;
+        write_register(4'd0, 16'd5);
+        wait_cycles(3);
+        check(n_error && band == band_before && nsel == 4'd11 && state != 4'd8, "N = 5 refused, nothing changes");
+        write_register(4'd1, 16'h0030);
+        write_register(4'd0, 16'd13);
+        wait_cycles(3);
+        check(n_error && band == band_before && nsel == 4'd11 && state != 4'd8, "N = 13 refused, nothing changes");
+        write_register(4'd1, 16'h0030);
+        wait_cycles(2);
+        check(!n_error, "error bit cleared");
+
+        // The ring slows by 4 % over 800 us, which walks FINE up past 85 %
+        // and hops BAND, and leaves the entry of N = 6 stale by 4 %.
+        searches_before = searches_from_track;
+        for (int count = 0; count < 40000; count++) begin
+          @(negedge REF);
+          drift = -0.04 * (count + 1) / 40000.0;
+        end
+        wait_cycles(200);
+        check(hops >= 1, $sformatf("%0d band hops during the drift", hops));
+        check(searches_from_track == searches_before, "no count search during the drift");
+        check(lock, "LOCK held after the drift");
+        step_n(6);
+        step_n(12);
+        step_n(9);
+        wait_cycles(100);
+      end
+
+      F_ALIGN: begin
+        wait_lock(300, taken);
+        check(taken != 0, "LOCK within 300 cycles of reset from a preload");
+        wait_cycles(200);
+        check(searches_from_track == 0, "no count search");
+      end
+
+      // LOSS OF REFERENCE
+      F_LOR: begin
+        wait_cycles(300);
+        stop_reference(stop_phase);
+        check_lor(2500);
+      end
+
+      // REF stops while the preload realigns after reset
+      F_LOR_REALIGN: begin
+        wait (align);
+        stop_reference(stop_phase);
+        check_lor(2500);
+      end
+
+      F_LOR_GATED: begin
+        wait_cycles(100);
+        @(posedge gate);
+        stop_reference(stop_phase);
+        check_lor(2500);
+      end
+
+      // REF stops during the count search after reset, outside tracking
+      F_LOR_SEARCH: begin
+        wait_cycles(300);
+        stop_reference(stop_phase);
+        check_lor(6000);
+      end
+
+      // 10^4 locked cycles, CLK_DIV delayed by 0 to 0.3 ns, counted once
+      // the trims have left the rounded preload for their balance
+      F_LOCKED: begin
+        skew = (N0 - 6) * 0.05;
+        wait_cycles(1000);
+        lock_falls = 0;
+        wait_cycles(10000);
+        check(lock_falls == 0 && lock && searches_from_track == 0,
+              $sformatf("LOCK fell %0d times in 10^4 cycles", lock_falls));
+      end
+
+      // Preloaded just beyond an end of the capture range
+      F_MISS: begin
+        wait_cycles(5000);
+        check(searches_from_track >= 1, "misses lead to a count search");
+      end
+
+      F_CAL_FAIL: begin
+        wait_cycles(5000);
+        read_register(4'd3, word);
+        check(cal_fail && !lock, $sformatf("CAL_FAIL %b and LOCK %b", cal_fail, lock));
+        check(word[14:8] == 7'd127, $sformatf("frequency trim at its rail (%0d)", word[14:8]));
+      end
+
+      default: check(0, "unknown scenario");
+    endcase
+
+    check(follow == F_CAL_FAIL || lock, "LOCK at the end");
+    check(follow == F_LOR || follow == F_LOR_REALIGN || follow == F_LOR_GATED || follow == F_LOR_SEARCH
+          || lor_rises == 0, $sformatf("%0d LOR with REF running", lor_rises));
+    check(lock_with_fail == 0, "LOCK never with CAL_FAIL");
+    finished = 1;
+  end
+
+endmodule
+
+
+module tb_logic;
+
+  localparam int CASES = 97;
+
+  int failures [CASES];
+  bit finished [CASES];
+  int ready_at [CASES];
+  int step_worst [CASES];
+  int lor_latency [CASES];
+  int lor_clear [CASES];
+
+  // Right codes of the plant at N = 6 to 12, from its frequency model
+  function automatic int band_right(input int n);
+    case (n) 6: return 11; 7: return 15; 8: return 17; 9: return 20; 10: return 22; 11: return 24; default: return 26; endcase
+  endfunction
+
+  function automatic int fine_right(input int n);
+    case (n) 6: return 436; 7: return 282; 8: return 519; 9: return 402; 10: return 508; 11: return 552; default: return 529; endcase
+  endfunction
+
+  function automatic int dist_right(input int n);
+    return (164 - 9 * (12 - n) + 5) / 10;
+  endfunction
+
+  function automatic int trim_freq_right(input int n);
+    return (403 + 21 * (12 - n) + 5) / 10;
+  endfunction
+
+  function automatic int trim_dist_right(input int n);
+    return (857 - 17 * (12 - n) + 5) / 10;
+  endfunction
+
+  `define CASE_PORTS(index) \
+    .failures(failures[index]), .finished(finished[index]), .ready_at(ready_at[index]), \
+    .step_worst(step_worst[index]), .lor_latency(lor_latency[index]), .lor_clear(lor_clear[index])
+
+  `define RIGHT(n) \
+    .N0(n), .BAND0(band_right(n)), .FINE0(fine_right(n)), .DIST0(dist_right(n)), \
+    .TRIM_FREQ0(trim_freq_right(n)), .TRIM_DIST0(trim_dist_right(n))
+
+  // FULL START-UP, THEN EVERY ORDERED N STEP, DRIFT WITH A BAND HOP AND STALE ENTRIES
+  logic_case #(.START(0)) startup (
+    .follow(0), .follow_n(12), .ref_phase(1.0), .frequency_error(0.0), .trim_freq_shift(0.0),
+    .stop_phase(0.0), .stop_level(1'b0), `CASE_PORTS(0));
+
+  // REALIGNMENT OF PRELOADED CODES FROM 16 PHASES, FREQUENCY ERRORS 0 AND +-0.01 %
+  for (genvar phase_index = 0; phase_index < 16; phase_index++) begin : align
+    for (genvar error_index = 0; error_index < 3; error_index++) begin : error
+      localparam int INDEX = 1 + phase_index * 3 + error_index;
+      logic_case #(.START(1), .CALIBRATE(0), `RIGHT(12)) run (
+        .follow(1), .follow_n(12), .ref_phase(1.0 + phase_index * 1.25),
+        .frequency_error((error_index - 1) * 1e-4), .trim_freq_shift(0.0), .stop_phase(0.0),
+        .stop_level(1'b0), `CASE_PORTS(INDEX));
+    end
+  end
+
+  // 10^4 LOCKED CYCLES AT EVERY N, CLK_DIV SKEW SWEPT
+  for (genvar n = 6; n <= 12; n++) begin : locked
+    localparam int INDEX = 49 + n - 6;
+    logic_case #(.START(2), `RIGHT(n)) run (
+      .follow(6), .follow_n(INDEX - 43), .ref_phase(2.0), .frequency_error(0.0), .trim_freq_shift(0.0),
+      .stop_phase(0.0), .stop_level(1'b0), `CASE_PORTS(INDEX));
+  end
+
+  // LOSS OF REFERENCE IN TRACKING, EIGHT PHASES, HIGH AND LOW, N = 12 AND 6
+  for (genvar phase_index = 0; phase_index < 8; phase_index++) begin : lor
+    for (genvar level = 0; level < 2; level++) begin : stop
+      localparam int INDEX = 56 + phase_index * 4 + level * 2;
+      logic_case #(.START(2), `RIGHT(12)) n12 (
+        .follow(2), .follow_n(12), .ref_phase(2.0), .frequency_error(0.0), .trim_freq_shift(0.0),
+        .stop_phase(0.37 + phase_index * 2.5), .stop_level(level[0]),
+        `CASE_PORTS(INDEX));
+      logic_case #(.START(2), `RIGHT(6)) n6 (
+        .follow(2), .follow_n(6), .ref_phase(2.0), .frequency_error(0.0), .trim_freq_shift(0.0),
+        .stop_phase(0.37 + phase_index * 2.5), .stop_level(level[0]),
+        `CASE_PORTS(INDEX + 1));
+    end
+  end
+
+  // LOSS OF REFERENCE DURING A REALIGNMENT, A GATED CYCLE AND A COUNT SEARCH
+  for (genvar level = 0; level < 2; level++) begin : lor_special
+    localparam int INDEX = 88 + level;
+    logic_case #(.START(1), .CALIBRATE(0), `RIGHT(12)) realign (
+      .follow(3), .follow_n(12), .ref_phase(2.0), .frequency_error(0.0), .trim_freq_shift(0.0),
+      .stop_phase(3.3), .stop_level(level[0]), `CASE_PORTS(INDEX));
+    logic_case #(.START(2), `RIGHT(12)) gated (
+      .follow(4), .follow_n(12), .ref_phase(2.0), .frequency_error(0.0), .trim_freq_shift(0.0),
+      .stop_phase(0.2), .stop_level(level[0]), `CASE_PORTS(INDEX + 2));
+    logic_case #(.START(1), .CALIBRATE(1), `RIGHT(12)) search (
+      .follow(5), .follow_n(12), .ref_phase(2.0), .frequency_error(0.0), .trim_freq_shift(0.0),
+      .stop_phase(7.3), .stop_level(level[0]), `CASE_PORTS(INDEX + 4));
+  end
+
+  // CALIBRATION THAT CANNOT SUCCEED
+  // The right frequency trim sits at 150, past the top of the 7-bit trim.
+  logic_case #(.START(1), .CALIBRATE(1), `RIGHT(12)) cal_fail (
+    .follow(8), .follow_n(12), .ref_phase(2.0), .frequency_error(0.0), .trim_freq_shift(110.0),
+    .stop_phase(0.0), .stop_level(1'b0), `CASE_PORTS(94));
+
+  // MISSES JUST BEYOND EACH END OF THE CAPTURE RANGE
+  // The ring 1.56 % slow puts REF 0.31 ns ahead of its edge, 2.6 % fast
+  // puts REF 0.31 T behind it.
+  logic_case #(.START(1), .CALIBRATE(0), `RIGHT(12)) miss_early (
+    .follow(7), .follow_n(12), .ref_phase(2.0), .frequency_error(-0.0156), .trim_freq_shift(0.0),
+    .stop_phase(0.0), .stop_level(1'b0), `CASE_PORTS(95));
+
+  logic_case #(.START(1), .CALIBRATE(0), `RIGHT(12)) miss_late (
+    .follow(7), .follow_n(12), .ref_phase(2.0), .frequency_error(0.026), .trim_freq_shift(0.0),
+    .stop_phase(0.0), .stop_level(1'b0), `CASE_PORTS(96));
+
+  // SUMMARY
+  // A case that has not finished by the limit counts as a failure.
+  localparam int LIMIT_CYCLES = 120000;
+
+  initial begin
+    int total;
+    int unfinished;
+    int ready_worst;
+    int steps_worst;
+    int latency_worst;
+    int clear_worst;
+    bit all_done;
+
+    for (int count = 0; count < LIMIT_CYCLES / 1000; count++) begin
+      #(1000 * 20.0);
+      all_done = 1;
+      foreach (finished[index]) all_done &= finished[index];
+      if (all_done) break;
+    end
+
+    total = 0;
+    unfinished = 0;
+    ready_worst = 0;
+    steps_worst = 0;
+    latency_worst = 0;
+    clear_worst = 0;
+    foreach (failures[index]) begin
+      total += failures[index];
+      if (!finished[index]) begin
+        unfinished++;
+        $display("FAIL case %0d did not finish", index);
+      end
+      if (ready_at[index] > ready_worst)      ready_worst = ready_at[index];
+      if (step_worst[index] > steps_worst)    steps_worst = step_worst[index];
+      if (lor_latency[index] > latency_worst) latency_worst = lor_latency[index];
+      if (lor_clear[index] > clear_worst)     clear_worst = lor_clear[index];
+    end
+    $display("cases = %0d", CASES);
+    $display("ready_cycles = %0d", ready_worst);
+    $display("relock_cycles_max = %0d", steps_worst);
+    $display("lor_delay_ns_max = %0.2f", latency_worst / 1000.0);
+    $display("lor_clear_ns_max = %0.2f", clear_worst / 1000.0);
+    $display("failures = %0d", total + unfinished);
+    $finish;
+  end
+
+endmodule

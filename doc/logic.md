@@ -1,0 +1,138 @@
+# Loop logic
+
+The logic (`rtl/reatick_loop.sv`) runs on the falling edge of REF. It holds the start-up sequencer, the code table, the DVFS sequencer, the two bang-bang ESED loops, LOCK and CAL_FAIL, and the register block. Two small parts run on other clocks:
+
+- the divider edge counter on CLK_DIV (WIN), read in the REF domain through a Gray-coded two-flop crossing,
+- the loss-of-reference watchdog on a divide-by-two of the ring clock, which keeps running while REF is gone.
+
+Codes, EN_DIST, GATE and ALIGN change on REF falling, ten nanoseconds after injection, while CLK_DIV is low.
+
+## Ports
+
+| port | direction | function |
+|---|---|---|
+| REF | in | 50 MHz reference, clock of the logic |
+| RST_N | in | asynchronous assert, synchronous release in each clock domain |
+| DEC | in | ESED decision, two-flop synchroniser |
+| MISS | in | EIL: the last window was not gated and saw no REF edge |
+| WIN | in | CLK_DIV from the divider |
+| CLK_RING | in | ring clock for the watchdog |
+| TIMEOUT | in | EIL: its realignment timer freed the ring, taken on its rising edge |
+| REG_ADDR[3:0], REG_WDATA[15:0], REG_WE | in | register write on REF falling |
+| REG_RDATA[15:0] | out | register read, combinational from REG_ADDR |
+| BAND[4:0], FINE[9:0] | out | DCO codes |
+| DIST[4:0] | out | distortion DAC code |
+| TRIM[6:0] | out | DCDL trim of the mode in EN_DIST |
+| EN_DIST, GATE, ALIGN | out | ESED mode, injection gate, realignment |
+| NSEL[3:0] | out | N - 1, taken by the divider at the realigning injection |
+| LOCK, READY, LOR, CAL_FAIL | out | status |
+| N_ERROR | out | a write of N was refused |
+| RELOCK_SEARCH | out | a DVFS step timed out into a FINE search |
+| STATE[3:0] | out | sequencer phase, table below |
+
+| STATE | phase |
+|---|---|
+| 0 | DCDL calibration, frequency mode |
+| 1 | DCDL calibration, distortion mode |
+| 2 | realignment |
+| 3 | acquisition |
+| 4 | tracking |
+| 5 | FINE count search |
+| 6 | band search |
+| 7 | fine step and band spacing count |
+| 8 | DVFS load |
+| 9 | loss of reference, codes held |
+
+## Registers
+
+Writes take effect on the REF falling edge that samples REG_WE. Error bits stay set until a 1 is written to them.
+
+| address | name | bits | access | content |
+|---|---|---|---|---|
+| 0 | N | 3:0 | read, write | N, 6 to 12. A write starts a DVFS step. |
+| 1 | STATUS | 0 | read | LOCK |
+| | | 1 | read | READY |
+| | | 2 | read | LOR |
+| | | 3 | read | CAL_FAIL |
+| | | 4 | read, write 1 to clear | N refused, out of range (or TABLE_N out of range) |
+| | | 5 | read, write 1 to clear | N refused, sequencer busy (start-up, search, load, loss of reference) |
+| | | 6 | read, write 1 to clear | DVFS time-out led to a FINE search |
+| | | 7 | read, write 1 to clear | a start-up visit wrote its entry without LOCK |
+| | | 8 | read | a trim ended a calibration at its rail |
+| | | 15:12 | read | STATE |
+| 2 | CODES | 9:0, 14:10 | read | FINE without dither, BAND |
+| 3 | DIST_TRIM | 4:0, 14:8 | read | DIST, frequency trim |
+| 4 | TRIM_DIST | 6:0 | read | distortion trim |
+| 5 | GATING | 3:0 | read, write | frames of 16 windows per gated calibration, less one (reset 3) |
+| 6 | DECIMATION | 3:0 | read, write | tracking decimation, held to 2 to 8 (reset 4) |
+| 7 | TABLE_N | 3:0 | read, write | N of the entry read at 8 to 12 (reset 12) |
+| 8 | TABLE_FINE | 15:0 | read | FINE of the entry, two's complement |
+| 9 | TABLE_BAND | 4:0, 12:8 | read | DIST, BAND of the entry |
+| 10 | TABLE_TRIM | 6:0, 14:8 | read | distortion trim, frequency trim of the entry |
+| 11 | TABLE_STEP | 7:0 | read | fine step of the entry, counts per 512 codes in 1024 cycles |
+| 12 | TABLE_SPACING | 9:0 | read | band spacing of the entry, fine codes |
+
+An entry's FINE can lie outside 0 to 1023, because every band hop moves the entry by one spacing with the live code (see Drift).
+
+## Start-up
+
+Reset holds BAND 16, FINE 512, DIST 12, both trims 64 and N = 12, with injection enabled only for the first realignment. The sequencer then visits N = 12, 6, 7, 8, 9, 10 and 11, each the same way:
+
+| step | injection | REF cycles |
+|---|---|---|
+| realignment with the new N, so the divider takes it | aligned | 3 |
+| band search, FINE at 256, five steps of 32 to settle and 256 to count | gated | 1440 |
+| FINE search from 512, steps 256 to 8, then a count over 1024 cycles that corrects FINE by 9 codes a count | gated | 2784 |
+| band move: FINE outside 256 to 767 moves BAND by one and the FINE search runs again, once | gated | 0 or 2784 |
+| fine step: counts at FINE 256 and 768, then spacing: a count at FINE 256 in the next band, each 32 plus 1024 cycles, and a 21-cycle division | gated | 3189 |
+| DCDL calibration, seven decisions a mode | gated | 56 |
+| realignment | aligned | 3 |
+| acquisition and lock | on | about 100 |
+
+The band search keeps the highest band that is not fast at FINE 256, so the FINE search ends in the upper part of the span. At LOCK the entry of that N is written with BAND, FINE (rounded with its tracking fraction), DIST, both trims, the fine step and the spacing. A visit that has not locked within 1023 cycles of acquisition writes its entry anyway and sets STATUS bit 7. After N = 11, READY is set and a DVFS step returns to N = 12. The whole start-up takes about 53,000 REF cycles (1.06 ms) without band moves.
+
+## Normal operation
+
+After a realignment FINE acquires undecimated from step 2 (step 4 after a count search), halving at each reversal, and every step blanks the next two decisions. DIST restarts from its code at step 1 and takes one window in four. FINE enters tracking from the middle of its last two reversals, because the DAC lags each step and every reversal overshoots. In tracking FINE moves in eighths of a step with the dither described in the note on lock dropping as the DAC settles.
+
+Locked, a frame of 16 windows holds 12 frequency decisions, 3 distortion decisions and, every GATING + 1 frames, one gated calibration window that alternates between the two trims and their probes.
+
+LOCK needs, over the last 16 windows, no missed window, both frequency signs, both loops tracking and CAL_FAIL low. Signs count only from the 16th window of tracking, because the dither alone gives both signs while the fraction still settles. CAL_FAIL is set while a trim or DIST is at its rail, or FINE is at its rail with BAND at its own end. LOCK is also held low while LOR is high.
+
+FINE is clamped to 32 codes either side of the code held at realignment, and in tracking the clamp follows FINE. Reaching the clamp, or eight missed windows in 16, starts a FINE count search from the present band.
+
+## Drift
+
+When FINE in tracking passes 869 (85 %) or 154 (15 %), BAND moves by one and FINE by the spacing measured at start-up, and the frequency loop acquires again from step 2 after eight blanked windows. The entry of the live N moves by the same band and spacing, so the drift since the entry was written is still the difference between the live FINE and the entry's FINE.
+
+## DVFS
+
+A write of N (address 0) is accepted only with READY set and the sequencer in acquisition or tracking. N outside 6 to 12 sets STATUS bit 4 and a write while busy sets bit 5 (both drive N_ERROR), and nothing else changes. A write of the present N does nothing.
+
+| step | REF cycles after the write |
+|---|---|
+| GATE high, the target's BAND, FINE, DIST and trims go to the DACs | 1 |
+| drift of the live N since its entry, in its fine codes, times its fine step | 8 |
+| divided by the target's fine step, giving the same frequency ratio in the target's codes | 21 |
+| whole spacings folded into BAND while FINE lies outside 154 to 869, the target's entry moved with them | 1 or more |
+| shifted FINE applied and settled | 16 |
+| realignment with the new N | 3 |
+| acquisition from step 2 and lock | about 50 to 100 |
+
+If both loops are not tracking 128 cycles after the realignment, or LOCK has not returned after 256, the sequencer runs a FINE count search from the loaded band and sets RELOCK_SEARCH (STATUS bit 6). Loops that track at 128 cycles already hold a code inside the capture range, and only the last fraction of a step is left.
+
+## Loss of reference
+
+The watchdog runs on a divide-by-two of CLK_RING, independent of N and of the divider's reset. A flop toggled by REF falling is synchronised into it, and the length of every REF period is counted in ring_half cycles.
+
+- In tracking, MISS is sampled one ring_half cycle after CLK_DIV falls, while the EIL holds it. Two missed windows in a row set LOR, about two reference periods after the first missing edge.
+- Outside tracking, a gap longer than twice the last period plus two ring_half cycles sets LOR. At 300 to 600 MHz this is 2.3 to 2.7 reference periods after the last REF fall.
+- A rising edge of TIMEOUT sets LOR. The EIL raises it when REF stops while the ring waits in a realignment, because the ring clock itself stops then.
+
+LOR gates injection in the EIL. The REF-domain logic stops with REF and holds every code. LOR clears after four REF periods within the limit. The REF domain then sees LOR through two flops, enters the hold state, and once LOR is low it runs the final count over 1056 cycles with the held codes and realigns. An N whose start-up visit was not finished starts that visit again.
+
+## Simulation parameters
+
+The parameters preload the logic for benches. START 0 is the product. START 1 loads BAND0, FINE0, DIST0, TRIM_FREQ0, TRIM_DIST0 and NSEL0 and realigns (with CALIBRATE set it first searches FINE and calibrates). START 2 starts in tracking with LOCK's history full. With START 1 or 2 the entry of NSEL0 + 1 holds the preload, the entry of TABLE_N holds TABLE_BAND to TABLE_TRIM_DIST, every other entry holds the reset codes, and every entry has the fine step FINE_STEP0 and the spacing SPACING0.
+
+`rtl/cosim/reatick_loop_cosim.sv` wraps the logic for ngspice d_cosim, with its bit order in a table at the top. Its STEP_CYCLE and STEP_N parameters write N through the register port at that REF fall.
