@@ -1,4 +1,3 @@
-# Self-checking logic bench in Verilator and the reset test in Icarus.
 set started [clock milliseconds]
 set root [file normalize [file join [file dirname [info script]] ..]]
 if {[info exists ::env(SIGNOFF_DIR)]} {
@@ -52,15 +51,14 @@ if {[catch {exec vvp -n $reset_vvp > $reset_log 2>@1}]} {
 }
 figures $reset_log {unknown_outputs}
 
-# CLOSED-LOOP BENCH, VERILATOR
-# Verilator is two-state, so the reset test above is the one that sees X.
-set object [file join $dir obj]
-if {[catch {exec verilator --binary --timing -Wno-fatal -Wno-lint -Wno-style --top-module tb_logic \
-               -Mdir $object $bench $rtl >& [file join $dir build.log]}]} {
-    fail "verilator failed, see [file join $dir build.log]"
-}
+# CLOSED-LOOP BENCH, ICARUS
+set vvp [file join $dir bench.vvp]
 set run_log [file join $dir run.log]
-if {[catch {exec [file join $object Vtb_logic] > $run_log 2>@1}]} {
+if {[catch {exec iverilog -g2012 -Wno-timescale -s tb_logic -o $vvp $bench $rtl \
+               >& [file join $dir build.log]}]} {
+    fail "iverilog failed, see [file join $dir build.log]"
+}
+if {[catch {exec vvp -n $vvp > $run_log 2>@1}]} {
     fail "bench simulation failed, see $run_log"
 }
 figures $run_log {cases failures ready_cycles relock_cycles_max lor_delay_ns_max lor_clear_ns_max}

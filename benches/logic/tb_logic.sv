@@ -392,7 +392,7 @@ module logic_case #(
     if (!lock && lock_prev) lock_falls++;
     if (lock && cal_fail) lock_with_fail++;
     if (state == 4'd5 && (state_prev == 4'd3 || state_prev == 4'd4)) searches_from_track++;
-    if (state == 4'd4 && state_prev == 4'd4 && band != band_prev) hops++;
+    if (state_prev == 4'd4 && band != band_prev) hops++;
     lock_prev  = lock;
     state_prev = state;
     band_prev  = band;
