@@ -136,3 +136,35 @@ LOR gates injection in the EIL. The REF-domain logic stops with REF and holds ev
 The parameters preload the logic for benches. START 0 is the product. START 1 loads BAND0, FINE0, DIST0, TRIM_FREQ0, TRIM_DIST0 and NSEL0 and realigns (with CALIBRATE set it first searches FINE and calibrates). START 2 starts in tracking with LOCK's history full. With START 1 or 2 the entry of NSEL0 + 1 holds the preload, the entry of TABLE_N holds TABLE_BAND to TABLE_TRIM_DIST, every other entry holds the reset codes, and every entry has the fine step FINE_STEP0 and the spacing SPACING0.
 
 `rtl/cosim/reatick_loop_cosim.sv` wraps the logic for ngspice d_cosim, with its bit order in a table at the top. Its STEP_CYCLE and STEP_N parameters write N through the register port at that REF fall.
+
+## Testbench
+
+`benches/logic.tcl` is the `logic` command bench. It runs two Icarus simulations and prints their figures and its wall time.
+
+- `benches/logic/tb_reset.sv` holds the logic in its product configuration and the cosim wrapper preloaded (START 1) and in lock (START 2, with a step of N), and counts every output bit that is unknown at any sample from the assertion of reset on (`unknown_outputs`).
+- `benches/logic/tb_logic.sv` closes the logic around a behavioural plant. Each case checks itself and the bench prints the sum of failed checks (`failures`), with every failed check printed on a line of its own. A case that does not finish counts as a failure.
+
+The plant's ring runs at F_BASE (1.046)^BAND + 66 kHz (FINE - 512), so its fine step is 110 ppm at 600 MHz and 220 ppm at 300 MHz and the fine step and spacing of the N = 6 and N = 12 entries differ by two. REF is captured from 0.3 ns ahead of the ring's own edge to 0.3 of a period behind it, judged on the phase accumulated since the last injection, a missed window stretches by the late end, the DAC settles with 150 ns, and the EIL's realignment timer frees the ring 30 ns after the window opens. The ring clock runs at the ring's period without being moved by injection, so its phase to REF slides across the period in a long run.
+
+| case | start | count |
+|---|---|---|
+| full start-up, every ordered N step (42), N = 5 and 13 refused, drift of 4 % with a band hop, steps from stale entries | reset | 1 |
+| realignment of preloaded codes from 16 REF phases, frequency errors 0 and +-0.01 % | START 1 | 48 |
+| 10^4 locked cycles at every N after 1000 to settle, CLK_DIV delayed by 0 to 0.3 ns | START 2 | 7 |
+| REF stopped high and low at eight phases, N = 12 and 6, in tracking | START 2 | 32 |
+| REF stopped high and low during a realignment, a gated cycle and a count search | START 1 or 2 | 6 |
+| frequency trim unreachable (right code 150) | START 1 | 1 |
+| preload 1.56 % slow and 2.6 % fast, just beyond each end of the capture range | START 1 | 2 |
+
+Results of the run on the present logic (Icarus, behavioural plant, 94 s on one shared core):
+
+| figure | value | requirement |
+|---|---|---|
+| unknown_outputs | 0 | 0 |
+| failures | 13 | 0 |
+| ready_cycles (start-up to READY) | 53,310 | |
+| relock_cycles_max, steps that locked | 198 | 200 (4 us) |
+| lor_delay_ns_max, first missing REF edge to LOR | 48.1 | 80 (four periods) |
+| lor_clear_ns_max, REF back to LOR low | 117.2 | |
+
+The failures are listed misses. In 13 of the 45 steps of N, LOCK came later than 200 REF cycles after the write, so the 4 us relock of the specification is not met in this plant. A step spends about 50 cycles loading and settling the DACs and realigning, about 45 in acquisition, and 60 to 120 from the start of tracking to LOCK while the fraction settles. Every other check passes, among them the band hop during the drift and the three steps from the stale entries after it.
