@@ -869,9 +869,13 @@ module reatick_loop #(
           frame_n         = 4'd0;
           searched_n      = 1'b0;
           wait_timer_n    = 10'd0;
+          // A DVFS load brings an entry written at LOCK, so its acquisition
+          // starts at step 1, with the loaded code standing in for the first
+          // reversal.
           fine_anchor_n   = fine_code;
+          fine_turn_n     = fine_code;
           fine_fraction_n = 3'd0;
-          fine_step_n     = searched ? 3'd4 : 3'd2;
+          fine_step_n     = searched ? 3'd4 : relock_pending ? 3'd1 : 3'd2;
           fine_seen_n     = 1'b0;
           fine_track_n    = 1'b0;
           fine_acc_n      = 5'd0;

@@ -472,11 +472,11 @@ module logic_case #(
     logic [15:0] word;
     write_register(4'd1, 16'h0070);
     write_register(4'd0, 16'(n));
-    wait_lock(200, taken);
+    wait_lock(400, taken);
     steps_done++;
     if (taken > step_worst) step_worst = taken;
     read_register(4'd0, word);
-    check(taken != 0 && word == 16'(n) && !relock_search && !n_error,
+    check(taken != 0 && taken <= 200 && word == 16'(n) && !relock_search && !n_error,
           $sformatf("step to N = %0d: LOCK after %0d cycles, N reads %0d, time-out flag %b, error %b",
                     n, taken, word, relock_search, n_error));
     wait_cycles(20);
