@@ -93,7 +93,7 @@ The band search keeps the highest band that is not fast at FINE 256, so the FINE
 
 ## Normal operation
 
-After a realignment FINE acquires undecimated from step 2 (step 4 after a count search), halving at each reversal, and every step blanks the next two decisions. DIST restarts from its code at step 1 and takes one window in four. FINE enters tracking from the middle of its last two reversals, because the DAC lags each step and every reversal overshoots. In tracking FINE moves in eighths of a step with the dither described in the note on lock dropping as the DAC settles.
+After a realignment FINE acquires undecimated from step 2 (step 4 after a count search, step 1 after a DVFS load, whose entry was written at LOCK), halving at each reversal, and every step blanks the next two decisions. DIST restarts from its code at step 1 and takes one window in four. FINE enters tracking from the middle of its last two reversals, because the DAC lags each step and every reversal overshoots. In tracking FINE moves in eighths of a step, with a dither of one step that the DAC's decoupling filters (see the note "LOCK dropping once the DAC settles slowly").
 
 Locked, a frame of 16 windows holds 12 frequency decisions, 3 distortion decisions and, every GATING + 1 frames, one gated calibration window that alternates between the two trims and their probes.
 
@@ -109,7 +109,7 @@ When FINE in tracking passes 869 (85 %) or 154 (15 %), BAND moves by one and FIN
 
 A write of N (address 0) is accepted only with READY set and the sequencer in acquisition or tracking. N outside 6 to 12 sets STATUS bit 4 and a write while busy sets bit 5 (both drive N_ERROR), and nothing else changes. A write of the present N does nothing.
 
-| step | REF cycles after the write |
+| step | REF cycles |
 |---|---|
 | GATE high, the target's BAND, FINE, DIST and trims go to the DACs | 1 |
 | drift of the live N since its entry, in its fine codes, times its fine step | 8 |
@@ -117,7 +117,7 @@ A write of N (address 0) is accepted only with READY set and the sequencer in ac
 | whole spacings folded into BAND while FINE lies outside 154 to 869, the target's entry moved with them | 1 or more |
 | shifted FINE applied and settled | 16 |
 | realignment with the new N | 3 |
-| acquisition from step 2 and lock | about 50 to 100 |
+| acquisition from step 1, from the loaded code, and lock | 80 to 160 |
 
 If both loops are not tracking 128 cycles after the realignment, or LOCK has not returned after 256, the sequencer runs a FINE count search from the loaded band and sets RELOCK_SEARCH (STATUS bit 6). Loops that track at 128 cycles already hold a code inside the capture range, and only the last fraction of a step is left.
 
@@ -156,15 +156,15 @@ The plant's ring runs at F_BASE (1.046)^BAND + 66 kHz (FINE - 512), so its fine 
 | frequency trim unreachable (right code 150) | START 1 | 1 |
 | preload 1.56 % slow and 2.6 % fast, just beyond each end of the capture range | START 1 | 2 |
 
-Results of the run on the present logic (Icarus, behavioural plant, 94 s on one shared core):
+Results of the run on the present logic (Icarus, behavioural plant, 92 s on one shared core):
 
 | figure | value | requirement |
 |---|---|---|
 | unknown_outputs | 0 | 0 |
-| failures | 13 | 0 |
+| failures | 5 | 0 |
 | ready_cycles (start-up to READY) | 53,310 | |
-| relock_cycles_max, steps that locked | 198 | 200 (4 us) |
+| relock_cycles_max, write to LOCK over 45 steps | 212 | 200 (4 us) |
 | lor_delay_ns_max, first missing REF edge to LOR | 48.1 | 80 (four periods) |
 | lor_clear_ns_max, REF back to LOR low | 117.2 | |
 
-The failures are listed misses. In 13 of the 45 steps of N, LOCK came later than 200 REF cycles after the write, so the 4 us relock of the specification is not met in this plant. A step spends about 50 cycles loading and settling the DACs and realigning, about 45 in acquisition, and 60 to 120 from the start of tracking to LOCK while the fraction settles. Every other check passes, among them the band hop during the drift and the three steps from the stale entries after it.
+The failures are listed misses. In 5 of the 45 steps of N, LOCK came 203 to 212 REF cycles after the write, so the 4 us relock of the specification is missed by up to 6 % in this plant. A step spends 50 cycles loading and settling the DACs and realigning, 15 to 50 in acquisition, and 60 to 140 from the start of tracking to LOCK while the tracking fraction settles. Every other check passes, among them the band hop during the drift and the three steps from the stale entries after it.

@@ -12,11 +12,28 @@ Once that was fixed, the next steps locked but took up to 150 cycles. Acquisitio
 
 ## Fix
 
-- The target's BAND, FINE, DIST and trims go to the DACs one cycle after the write, and settle while the drift conversion runs (30 cycles). The shifted FINE is applied and given 16 more cycles before the realignment.
+- The target's BAND, FINE, DIST and trims go to the DACs one cycle after the write, and settle while the drift conversion runs (30 cycles). The shifted FINE is applied and given 16 more cycles before the realignment. Skipping those 16 cycles when the shift was small made 12 of 45 steps late instead of 5, because a band step of N = 12 to 6 doubles the frequency and still has 1 % left after 34 cycles.
 - FINE enters tracking from the middle of its last two reversals.
+- After a DVFS load acquisition starts at step 1, with the loaded code as the first reversal, because the entry was written at LOCK.
 - LOCK ignores the frequency signs of the first 15 windows of tracking. With the middle start, LOCK otherwise rose on the dither's sign changes while the fraction was still settling, and fell again about 15 cycles later. This was seen in the smoke bench (`n12_fast`, `n6_fast`, and the preloaded cases).
+- A DVFS time-out fires at 128 cycles after the realignment only if the loops are not tracking. Tracking loops get until 256 cycles for LOCK.
 - A calibration starts each trim from 64, so its binary steps reach both rails. Started from a preloaded 40, the frequency trim could not rise above 104.
 
 ## Runs
 
-Icarus, behavioural plant of the logic bench. Relock after the 42 ordered steps from the table that the start-up filled: at most 118 REF cycles from the write to LOCK before the LOCK change (the bench prints the present figure as `relock_cycles_max`). The smoke bench passes all 168 checks with these changes.
+Icarus, behavioural plant of the logic bench, 45 steps of N from the table that the full start-up filled. Write to LOCK in REF cycles:
+
+| logic | worst | steps over 200 |
+|---|---|---|
+| load and realign together | no lock, count search | all |
+| settle before the realignment, LOCK signs from the start of tracking | 158 and more, time-outs | cascade of time-outs |
+| same, time-out only for loops not tracking, acquisition from step 2 | 222 | 11 |
+| same, decimation 2 during the first 15 windows of tracking | 222 | 11 |
+| acquisition from step 1 after a load | 212 | 5 |
+| same, four blanked windows after each step of 1 | 219 | 6 |
+
+The last row but one is the logic as committed. The smoke bench passes all 168 checks with it.
+
+## Open
+
+The relock misses the 4 us of the specification by up to 6 % in this plant. The time from the start of tracking to LOCK, 60 to 140 cycles, is the largest part, and it depends on the DAC's time constant, which the plant takes as 150 ns until the DCO bench measures it.
