@@ -362,6 +362,7 @@ module reatick_loop #(
   logic [1:0]  cal_turn;           // {probe, EN_DIST} of the next tracking calibration
   logic [9:0]  fine_anchor;        // FINE held at realignment
   logic [9:0]  fine_turn;          // FINE at the last reversal in acquisition
+  logic [2:0]  anchor_fraction;    // fraction of a DVFS entry loaded with fine_anchor
   logic [2:0]  fine_step;
   logic        fine_last;
   logic        fine_seen;
@@ -393,6 +394,7 @@ module reatick_loop #(
   // CODE TABLE, ENTRY N - 6
   logic [6:0][4:0]  table_band;
   logic [6:0][11:0] table_fine;    // two's complement, moved with every band hop
+  logic [6:0][2:0]  table_fraction; // tracking fraction at LOCK
   logic [6:0][4:0]  table_dist;
   logic [6:0][6:0]  table_trim_freq;
   logic [6:0][6:0]  table_trim_dist;
@@ -451,6 +453,7 @@ module reatick_loop #(
   logic [1:0]  cal_turn_n;
   logic [9:0]  fine_anchor_n;
   logic [9:0]  fine_turn_n;
+  logic [2:0]  anchor_fraction_n;
   logic [2:0]  fine_step_n;
   logic        fine_last_n;
   logic        fine_seen_n;
@@ -600,6 +603,7 @@ module reatick_loop #(
     cal_turn_n        = cal_turn;
     fine_anchor_n     = fine_anchor;
     fine_turn_n       = fine_turn;
+    anchor_fraction_n = anchor_fraction;
     fine_step_n       = fine_step;
     fine_last_n       = fine_last;
     fine_seen_n       = fine_seen;
@@ -960,6 +964,7 @@ module reatick_loop #(
             band_code_n       = row_band;
             fine_step_count_n = row_step;
             spacing_n         = row_spacing;
+            anchor_fraction_n = (drift_shift == 12'd0) ? table_fraction[row] : 3'd0;
             arith_count_n     = arith_count;
             search_timer_n    = search_timer + 11'd1;
             if (search_timer == 11'(LOAD_SETTLE - 1)) begin
@@ -1050,6 +1055,15 @@ module reatick_loop #(
             // starts from the middle of the last two reversals.
             if (fine_track_n)
               fine_target = 10'(({1'b0, fine_turn} + {1'b0, fine_code} + 11'd1) >> 1);
+
+            // After a DVFS load the entry's own code and fraction win where
+            // acquisition ends within two codes of them.
+            if (fine_track_n && relock_pending
+                && {1'b0, fine_target} <= {1'b0, fine_anchor} + 11'd2
+                && {1'b0, fine_target} + 11'd2 >= {1'b0, fine_anchor}) begin
+              fine_target     = fine_anchor;
+              fine_fraction_n = anchor_fraction;
+            end
           end else begin
             fine_acc_n = decision ? fine_acc + 5'd1 : fine_acc - 5'd1;
             if (fine_acc_n == {1'b0, decimation} || fine_acc_n == -{1'b0, decimation}) begin
@@ -1237,7 +1251,7 @@ module reatick_loop #(
       row_write     = 1'b1;
       row_write_all = 1'b1;
       row_band_n    = band_code_n;
-      row_fine_n    = {2'b00, fine_code_n} + 12'(fine_fraction_n >= 3'd4 && fine_code_n != 10'(FINE_MAX));
+      row_fine_n    = {2'b00, fine_code_n};
       if (nsel == 4'd10) begin
         filling_n = 1'b0;
         ready_n   = 1'b1;
@@ -1401,6 +1415,7 @@ module reatick_loop #(
       cal_turn        <= 2'd0;
       fine_anchor     <= (START == 0) ? 10'd512 : 10'(FINE0);
       fine_turn       <= (START == 0) ? 10'd512 : 10'(FINE0);
+      anchor_fraction <= 3'd0;
       fine_step       <= 3'd2;
       fine_last       <= 1'b0;
       fine_seen       <= 1'b0;
@@ -1435,6 +1450,7 @@ module reatick_loop #(
       table_trim_dist <= trim_table_reset(1'b1);
       table_step      <= {7{8'(FINE_STEP0)}};
       table_spacing   <= {7{10'(SPACING0)}};
+      table_fraction  <= '0;
     end else begin
       phase           <= phase_n;
       tag_now         <= tag_now_n;
@@ -1488,6 +1504,7 @@ module reatick_loop #(
       cal_turn        <= cal_turn_n;
       fine_anchor     <= fine_anchor_n;
       fine_turn       <= fine_turn_n;
+      anchor_fraction <= anchor_fraction_n;
       fine_step       <= fine_step_n;
       fine_last       <= fine_last_n;
       fine_seen       <= fine_seen_n;
@@ -1527,6 +1544,7 @@ module reatick_loop #(
             table_trim_dist[index] <= trim_dist_n;
             table_step[index]      <= fine_step_count;
             table_spacing[index]   <= spacing;
+            table_fraction[index]  <= fine_fraction_n;
           end
         end
     end
