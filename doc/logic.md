@@ -89,11 +89,11 @@ Reset holds BAND 16, FINE 512, DIST 12, both trims 64 and N = 12, with injection
 | realignment | aligned | 3 |
 | acquisition and lock | on | about 100 |
 
-The band search keeps the highest band that is not fast at FINE 256, so the FINE search ends in the upper part of the span. At LOCK the entry of that N is written with BAND, FINE (rounded with its tracking fraction), DIST, both trims, the fine step and the spacing. A visit that has not locked within 1023 cycles of acquisition writes its entry anyway and sets STATUS bit 7. After N = 11, READY is set and a DVFS step returns to N = 12. The whole start-up takes about 53,000 REF cycles (1.06 ms) without band moves.
+The band search keeps the highest band that is not fast at FINE 256, so the FINE search ends in the upper part of the span. At LOCK the entry of that N is written with BAND, FINE and its tracking fraction, DIST, both trims, the fine step and the spacing. A visit that has not locked within 1023 cycles of acquisition writes its entry anyway and sets STATUS bit 7. After N = 11, READY is set and a DVFS step returns to N = 12. The whole start-up takes about 53,000 REF cycles (1.06 ms) without band moves.
 
 ## Normal operation
 
-After a realignment FINE acquires undecimated from step 2 (step 4 after a count search, step 1 after a DVFS load, whose entry was written at LOCK), halving at each reversal, and every step blanks the next two decisions. DIST restarts from its code at step 1 and takes one window in four. FINE enters tracking from the middle of its last two reversals, because the DAC lags each step and every reversal overshoots. In tracking FINE moves in eighths of a step, with a dither of one step that the DAC's decoupling filters (see the note "LOCK dropping once the DAC settles slowly").
+After a realignment FINE acquires undecimated from step 2 (step 4 after a count search, step 1 after a DVFS load, whose entry was written at LOCK), halving at each reversal, and every step blanks the next two decisions. DIST restarts from its code at step 1 and takes one window in four. FINE enters tracking from the middle of its last two reversals, because the DAC lags each step and every reversal overshoots. After a DVFS load that middle is replaced by the loaded code and the entry's fraction, where the two lie within two codes. In tracking FINE moves in eighths of a step, with a dither of one step that the DAC's decoupling filters (see the note "LOCK dropping once the DAC settles slowly").
 
 Locked, a frame of 16 windows holds 12 frequency decisions, 3 distortion decisions and, every GATING + 1 frames, one gated calibration window that alternates between the two trims and their probes.
 
@@ -117,7 +117,7 @@ A write of N (address 0) is accepted only with READY set and the sequencer in ac
 | whole spacings folded into BAND while FINE lies outside 154 to 869, the target's entry moved with them | 1 or more |
 | shifted FINE applied and settled | 16 |
 | realignment with the new N | 3 |
-| acquisition from step 1, from the loaded code, and lock | 80 to 160 |
+| acquisition from step 1, from the loaded code, and lock | 25 to 140 |
 
 If both loops are not tracking 128 cycles after the realignment, or LOCK has not returned after 256, the sequencer runs a FINE count search from the loaded band and sets RELOCK_SEARCH (STATUS bit 6). Loops that track at 128 cycles already hold a code inside the capture range, and only the last fraction of a step is left.
 
@@ -156,15 +156,15 @@ The plant's ring runs at F_BASE (1.046)^BAND + 66 kHz (FINE - 512), so its fine 
 | frequency trim unreachable (right code 150) | START 1 | 1 |
 | preload 1.56 % slow and 2.6 % fast, just beyond each end of the capture range | START 1 | 2 |
 
-Results of the run on the present logic (Icarus, behavioural plant, 92 s on one shared core):
+Results of the run on the present logic (Icarus, behavioural plant, 82.5 s on one shared core):
 
 | figure | value | requirement |
 |---|---|---|
 | unknown_outputs | 0 | 0 |
-| failures | 5 | 0 |
+| failures | 0 | 0 |
 | ready_cycles (start-up to READY) | 53,310 | |
-| relock_cycles_max, write to LOCK over 45 steps | 212 | 200 (4 us) |
+| relock_cycles_max, write to LOCK over 45 steps | 187 | 200 (4 us) |
 | lor_delay_ns_max, first missing REF edge to LOR | 48.1 | 80 (four periods) |
 | lor_clear_ns_max, REF back to LOR low | 117.2 | |
 
-The failures are listed misses. In 5 of the 45 steps of N, LOCK came 203 to 212 REF cycles after the write, so the 4 us relock of the specification is missed by up to 6 % in this plant. A step spends 50 cycles loading and settling the DACs and realigning, 15 to 50 in acquisition, and 60 to 140 from the start of tracking to LOCK while the tracking fraction settles. Every other check passes, among them the band hop during the drift and the three steps from the stale entries after it.
+Steps from an entry that the start-up wrote lock 74 to 91 REF cycles after the write (a single start-up run with its steps printed). The worst, 187 cycles, is a step from an entry that the 4 % drift made stale, where the converted shift is applied and acquisition walks from it.
