@@ -89,7 +89,7 @@ Reset holds BAND 16, FINE 512, DIST 12, both trims 64 and N = 12, with injection
 | realignment | aligned | 3 |
 | acquisition and lock | on | about 100 |
 
-The band search keeps the highest band that is not fast at FINE 256, so the FINE search ends in the upper part of the span. At LOCK the entry of that N is written with BAND, FINE and its tracking fraction, DIST, both trims, the fine step and the spacing. A visit that has not locked within 1023 cycles of acquisition writes its entry anyway and sets STATUS bit 7. After N = 11, READY is set and a DVFS step returns to N = 12. The whole start-up takes about 53,000 REF cycles (1.06 ms) without band moves.
+The band search keeps the highest band that is not fast at FINE 256, so the FINE search ends between 256 and 256 plus one band spacing. At LOCK the entry of that N is written with BAND, FINE and its tracking fraction, DIST, both trims, the fine step and the spacing. A visit that has not locked within 1023 cycles of acquisition writes its entry anyway and sets STATUS bit 7. After N = 11, READY is set and a DVFS step returns to N = 12. The whole start-up takes about 53,000 REF cycles (1.06 ms) without band moves.
 
 ## Normal operation
 

@@ -14,4 +14,4 @@ The logic costs about 120 us of CPU a REF cycle in Icarus (8000 cycles of the lo
 - the locked runs and the loss-of-reference cases start in lock,
 - the cases of the capture range and of the failing calibration start from a preload.
 
-Every loss-of-reference case ends with the 1056-cycle counting check, and the locked runs need 7 x 11,000 cycles, so these two groups take most of the time. The bench prints its wall time.
+Every loss-of-reference case ends with the 1056-cycle counting check, and the locked runs need 7 x 11,000 cycles, so these two groups take most of the time. The bench prints its wall time, which was 72 to 115 s on one core shared with other simulations (the last 115 s under `signoff sim`).
