@@ -661,7 +661,7 @@ module reatick_loop #(
       // BAND SEARCH, INJECTION GATED
       // Successive approximation from the top bit with FINE at a quarter of
       // its span. It keeps the highest band that is not fast there, so the
-      // FINE search that follows ends in the upper part of its span.
+      // FINE search that follows ends within one spacing above 256.
       BAND_SEARCH: begin
         search_timer_n = search_timer + 11'd1;
         if (search_timer == 11'(SEARCH_SETTLE - 1)) count_start_n = edges_seen;
