@@ -12,19 +12,21 @@ T {DRIVERS, P 0.6u to 1.8u with N
 half of P: each drives its own
 MOS caps plus wire, 1 to 4 fF,
 in about the same time} 340 -200 0 0 0.15 0.15 {}
-T {MOS CAPS on NODE (TAP), 0.15u/0.13u units,
-1, 2, 4, 8 and 16 of them. The smallest unit
-sets the step. Channel at VDD while the bit is
-on, so TAP low inverts it and loads the edge} 1040 -200 0 0 0.15 0.15 {}
-T {36 units on while PULSE is high:
-the period after injection runs
-11 to 13 ps short without them,
-more than the code's 23 units span.
-From the 30-unit runs, 36 should
-put the balance near DIST 17 at
-typ and 6 at fast} 1640 -200 0 0 0.15 0.15 {}
-T {P 1.2u N 0.6u, then P 2u N 1u:
-pd drives 36 units and the wire} 1640 140 0 0 0.15 0.15 {}
+T {MOS CAPS on NODE (TAP), W 0.15u: L 0.25u,
+0.36u, 0.58u, then 2 and 4 of 0.58u. Channel
+at VDD while the bit is on, so TAP low inverts
+it and loads the rising edge before E2. Length
+sets the step and W stays at the minimum,
+because the overlap on W loads the ring in
+every cycle. A code unit is 0.11 um of length
+over the dummy's share, 0.9 ps at typ} 1040 -260 0 0 0.15 0.15 {}
+T {DUMMIES, N 0.15u/0.13u, one per cap: their
+overlap on ctlb cancels the caps' overlap on ctl,
+so the end of PULSE moves no edge after E2.
+Each inverts while its bit is off and TAP is
+low, which takes about 0.14 um off each cap's
+length, so the cap lengths are 0.14 um plus a
+binary 0.11, 0.22 and 0.44 um} 1040 230 0 0 0.15 0.15 {}
 C {ipin.sym} -300 -100 0 0 {name=p1 lab=DIST[4:0]}
 C {ipin.sym} -300 -70 0 0 {name=p2 lab=PULSE}
 C {iopin.sym} -300 -40 0 0 {name=p3 lab=NODE}
@@ -109,12 +111,11 @@ C {lab_pin.sym} 900 -30 0 1 {name=l40 lab=VDD}
 C {lab_pin.sym} 900 0 0 1 {name=l41 lab=VDD}
 C {lab_pin.sym} 900 100 0 1 {name=l42 lab=VSS}
 C {lab_pin.sym} 900 130 0 1 {name=l43 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 0 0 0 {name=M15 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1220 0 0 0 {name=M16 l=0.13u w=0.15u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1340 0 0 0 {name=M17 l=0.13u w=0.15u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1460 0 0 0 {name=M18 l=0.13u w=0.15u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1580 0 0 0 {name=M19 l=0.13u w=0.15u ng=1 m=16 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1720 0 0 0 {name=M20 l=0.13u w=0.15u ng=1 m=36 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 0 0 0 {name=M15 l=0.25u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1220 0 0 0 {name=M16 l=0.36u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1340 0 0 0 {name=M17 l=0.58u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1460 0 0 0 {name=M18 l=0.58u w=0.15u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1580 0 0 0 {name=M19 l=0.58u w=0.15u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
 N 1080 0 1080 -60 {lab=NODE}
 N 1080 -60 1200 -60 {lab=NODE}
 N 1200 -60 1200 0 {lab=NODE}
@@ -124,8 +125,6 @@ N 1320 -60 1440 -60 {lab=NODE}
 N 1440 -60 1440 0 {lab=NODE}
 N 1440 -60 1560 -60 {lab=NODE}
 N 1560 -60 1560 0 {lab=NODE}
-N 1560 -60 1700 -60 {lab=NODE}
-N 1700 -60 1700 0 {lab=NODE}
 N 1120 -30 1150 -30 {lab=ctl0}
 N 1150 -30 1150 30 {lab=ctl0}
 N 1120 30 1150 30 {lab=ctl0}
@@ -141,9 +140,6 @@ N 1480 30 1510 30 {lab=ctl3}
 N 1600 -30 1630 -30 {lab=ctl4}
 N 1630 -30 1630 30 {lab=ctl4}
 N 1600 30 1630 30 {lab=ctl4}
-N 1740 -30 1770 -30 {lab=pd}
-N 1770 -30 1770 30 {lab=pd}
-N 1740 30 1770 30 {lab=pd}
 C {lab_pin.sym} 1080 -60 0 0 {name=l44 lab=NODE}
 C {lab_pin.sym} 1150 30 0 1 {name=l45 lab=ctl0}
 C {lab_pin.sym} 1270 30 0 1 {name=l46 lab=ctl1}
@@ -155,31 +151,38 @@ C {lab_pin.sym} 1240 0 0 1 {name=l52 lab=VDD}
 C {lab_pin.sym} 1360 0 0 1 {name=l53 lab=VDD}
 C {lab_pin.sym} 1480 0 0 1 {name=l54 lab=VDD}
 C {lab_pin.sym} 1600 0 0 1 {name=l55 lab=VDD}
-C {lab_pin.sym} 1740 0 0 1 {name=l56 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1700 250 0 0 {name=M21 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 350 0 0 {name=M22 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 1680 250 1680 300 {lab=PULSE}
-N 1680 300 1680 350 {lab=PULSE}
-N 1720 280 1720 300 {lab=pb}
-N 1720 300 1720 320 {lab=pb}
-C {lab_pin.sym} 1680 300 0 0 {name=l57 lab=PULSE}
-C {lab_pin.sym} 1720 300 0 1 {name=l58 lab=pb}
-C {lab_pin.sym} 1720 220 0 1 {name=l59 lab=VDD}
-C {lab_pin.sym} 1720 250 0 1 {name=l60 lab=VDD}
-C {lab_pin.sym} 1720 350 0 1 {name=l61 lab=VSS}
-C {lab_pin.sym} 1720 380 0 1 {name=l62 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1900 250 0 0 {name=M23 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1900 350 0 0 {name=M24 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 1880 250 1880 300 {lab=pb}
-N 1880 300 1880 350 {lab=pb}
-N 1720 300 1880 300 {lab=pb}
-N 1920 280 1920 300 {lab=pd}
-N 1920 300 1920 320 {lab=pd}
-N 1920 300 1960 300 {lab=pd}
-N 1960 300 1960 30 {lab=pd}
-N 1960 30 1770 30 {lab=pd}
-C {lab_pin.sym} 1920 220 0 1 {name=l70 lab=VDD}
-C {lab_pin.sym} 1920 250 0 1 {name=l71 lab=VDD}
-C {lab_pin.sym} 1920 350 0 1 {name=l72 lab=VSS}
-C {lab_pin.sym} 1920 380 0 1 {name=l73 lab=VSS}
-C {lab_pin.sym} 1960 300 0 1 {name=l74 lab=pd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 160 0 0 {name=M20 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1220 160 0 0 {name=M21 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1340 160 0 0 {name=M22 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1460 160 0 0 {name=M23 l=0.13u w=0.15u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1580 160 0 0 {name=M24 l=0.13u w=0.15u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+N 1120 130 1150 130 {lab=NODE}
+N 1150 130 1150 190 {lab=NODE}
+N 1120 190 1150 190 {lab=NODE}
+N 1240 130 1270 130 {lab=NODE}
+N 1270 130 1270 190 {lab=NODE}
+N 1240 190 1270 190 {lab=NODE}
+N 1360 130 1390 130 {lab=NODE}
+N 1390 130 1390 190 {lab=NODE}
+N 1360 190 1390 190 {lab=NODE}
+N 1480 130 1510 130 {lab=NODE}
+N 1510 130 1510 190 {lab=NODE}
+N 1480 190 1510 190 {lab=NODE}
+N 1600 130 1630 130 {lab=NODE}
+N 1630 130 1630 190 {lab=NODE}
+N 1600 190 1630 190 {lab=NODE}
+C {lab_pin.sym} 1080 160 0 0 {name=l57 lab=ctlb[0]}
+C {lab_pin.sym} 1200 160 0 0 {name=l58 lab=ctlb[1]}
+C {lab_pin.sym} 1320 160 0 0 {name=l59 lab=ctlb[2]}
+C {lab_pin.sym} 1440 160 0 0 {name=l60 lab=ctlb[3]}
+C {lab_pin.sym} 1560 160 0 0 {name=l61 lab=ctlb[4]}
+C {lab_pin.sym} 1150 190 0 1 {name=l62 lab=NODE}
+C {lab_pin.sym} 1270 190 0 1 {name=l63 lab=NODE}
+C {lab_pin.sym} 1390 190 0 1 {name=l64 lab=NODE}
+C {lab_pin.sym} 1510 190 0 1 {name=l65 lab=NODE}
+C {lab_pin.sym} 1630 190 0 1 {name=l66 lab=NODE}
+C {lab_pin.sym} 1120 160 0 1 {name=l67 lab=VSS}
+C {lab_pin.sym} 1240 160 0 1 {name=l68 lab=VSS}
+C {lab_pin.sym} 1360 160 0 1 {name=l69 lab=VSS}
+C {lab_pin.sym} 1480 160 0 1 {name=l70 lab=VSS}
+C {lab_pin.sym} 1600 160 0 1 {name=l71 lab=VSS}
