@@ -11,9 +11,9 @@ set seed $::env(SIGNOFF_SEED)
 # The first sample checks them on the whole core and searches a stale entry
 # again, so the DCDL is never biased for the wrong period.
 set codes {
-    typ  {12 21 616 6 7 530}
-    slow {12 27 419 6 10 564}
-    fast {12 16 411 6 3 580}
+    typ  {12 21 353 6 7 292}
+    slow {12 26 471 6 10 311}
+    fast {12 16 172 6 3 366}
 }
 
 proc codes_for {n} {

@@ -5,9 +5,9 @@ V {}
 S {}
 E {}
 T {twelve starved stages, element 0 first} 60 -350 0 0 0.3 0.3 {}
-T {starve, 33.2/16.6 um at L 0.5 um: ring_stage's
-sizes and 4% more current. The ESED bench puts
-the balance at codes 94 to 118 over N = 6 and
+T {starve, 32.1/16.05 um at L 0.5 um: 0.3% over
+ring_stage's, which puts the balance near code
+64 with the 0.24 um trim unit, over N = 6 and
 12 and the three corners} 250 -270 0 0 0.2 0.2 {}
 T {switch, 6/0.13 um as in ring_stage} 250 -150 0 0 0.2 0.2 {}
 T {switch, 3/0.13 um: Wp/Wn 2} 250 -50 0 0 0.2 0.2 {}
@@ -15,9 +15,10 @@ T {3 fF each, wire estimate
 of 15 um between stages} 320 -10 0 0 0.2 0.2 {}
 T {replica of the extra gate load on CLK_OUT
 (EIL, pulse_gen, ESED, buffer), on s3} 440 -260 0 0 0.2 0.2 {}
-T {binary trim on s6: 0.3/0.13 um MOS cap
-per unit, 1.2 ps at 600 MHz; switch
-0.15/0.13 um per unit, scaled with its cap} 700 -250 0 0 0.2 0.2 {}
+T {binary trim on s6: 0.24/0.13 um MOS cap
+per unit, 1.4 ps at 600 MHz and fast, under
+the 1.5 ps that the injected edge allows;
+switch 0.15/0.13 um per unit} 700 -250 0 0 0.2 0.2 {}
 T {fixed-time section on E2, biased from IFIX of the constant-gm bias} 1700 -350 0 0 0.3 0.3 {}
 T {diode, 2/1 um, 5 uA} 1700 100 0 0 0.2 0.2 {}
 T {150 fF: E2 edges kick
@@ -235,10 +236,10 @@ C {opin.sym} 140 -400 0 0 {name=p6 lab=OUT}
 C {opin.sym} 2360 -80 0 0 {name=p10 lab=OUT_FIXED}
 C {iopin.sym} 20 -280 0 1 {name=p1 lab=VDD}
 C {iopin.sym} 20 120 0 1 {name=p2 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -210 0 0 {name=MP1[11:0] l=0.5u w=33.2u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -210 0 0 {name=MP1[11:0] l=0.5u w=32.1u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -130 0 0 {name=MP2[11:0] l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 -30 0 0 {name=MN2[11:0] l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 50 0 0 {name=MN1[11:0] l=0.5u w=16.6u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 50 0 0 {name=MN1[11:0] l=0.5u w=16.05u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -170 0 1 {name=l1 lab=p[11:0]}
 C {lab_pin.sym} 220 10 0 1 {name=l2 lab=n[11:0]}
 C {lab_pin.sym} 120 -80 0 0 {name=l3 lab=s[11:1],IN}
@@ -249,37 +250,37 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 500 40 0 0 {name=ML2 l=0.13u w=1.35u ng=1 m=1 mod
 C {lab_pin.sym} 460 -200 0 0 {name=l5 lab=s[3]}
 C {lab_pin.sym} 460 40 0 0 {name=l6 lab=s[3]}
 C {lab_pin.sym} 600 -130 0 0 {name=l7 lab=s[6]}
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 -60 0 0 {name=MC0 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 -60 0 0 {name=MC0 l=0.13u w=0.24u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 50 0 0 {name=MS0 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 760 -30 0 1 {name=l8 lab=t0}
 C {lab_pin.sym} 740 -60 0 1 {name=l9 lab=VSS}
 C {lab_pin.sym} 660 50 0 0 {name=l10 lab=TRIM[0]}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 -60 0 0 {name=MC1 l=0.13u w=0.3u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 -60 0 0 {name=MC1 l=0.13u w=0.24u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 840 50 0 0 {name=MS1 l=0.13u w=0.15u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 900 -30 0 1 {name=l11 lab=t1}
 C {lab_pin.sym} 880 -60 0 1 {name=l12 lab=VSS}
 C {lab_pin.sym} 800 50 0 0 {name=l13 lab=TRIM[1]}
-C {sg13g2_pr/sg13_lv_nmos.sym} 980 -60 0 0 {name=MC2 l=0.13u w=0.3u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 980 -60 0 0 {name=MC2 l=0.13u w=0.24u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 980 50 0 0 {name=MS2 l=0.13u w=0.15u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1040 -30 0 1 {name=l14 lab=t2}
 C {lab_pin.sym} 1020 -60 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} 940 50 0 0 {name=l16 lab=TRIM[2]}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1120 -60 0 0 {name=MC3 l=0.13u w=0.3u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1120 -60 0 0 {name=MC3 l=0.13u w=0.24u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1120 50 0 0 {name=MS3 l=0.13u w=0.15u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1180 -30 0 1 {name=l17 lab=t3}
 C {lab_pin.sym} 1160 -60 0 1 {name=l18 lab=VSS}
 C {lab_pin.sym} 1080 50 0 0 {name=l19 lab=TRIM[3]}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1260 -60 0 0 {name=MC4 l=0.13u w=0.3u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1260 -60 0 0 {name=MC4 l=0.13u w=0.24u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1260 50 0 0 {name=MS4 l=0.13u w=0.15u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 -30 0 1 {name=l20 lab=t4}
 C {lab_pin.sym} 1300 -60 0 1 {name=l21 lab=VSS}
 C {lab_pin.sym} 1220 50 0 0 {name=l22 lab=TRIM[4]}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -60 0 0 {name=MC5 l=0.13u w=0.3u ng=1 m=32 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -60 0 0 {name=MC5 l=0.13u w=0.24u ng=1 m=32 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 50 0 0 {name=MS5 l=0.13u w=0.15u ng=1 m=32 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1460 -30 0 1 {name=l23 lab=t5}
 C {lab_pin.sym} 1440 -60 0 1 {name=l24 lab=VSS}
 C {lab_pin.sym} 1360 50 0 0 {name=l25 lab=TRIM[5]}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1540 -60 0 0 {name=MC6 l=0.13u w=0.3u ng=1 m=64 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1540 -60 0 0 {name=MC6 l=0.13u w=0.24u ng=1 m=64 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1540 50 0 0 {name=MS6 l=0.13u w=0.15u ng=1 m=64 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1600 -30 0 1 {name=l26 lab=t6}
 C {lab_pin.sym} 1580 -60 0 1 {name=l27 lab=VSS}
