@@ -197,23 +197,27 @@ proc balance {n} {
 
 # INJECTED AGAINST GATED
 
-# E1 to E1D delay of five windows on the whole core, all in the frequency mode.
-# ALIGN is held over the first REF edge, as the logic does at a realignment, so
-# the windows after it inject unless GATE is high. The first window settles the
-# realignment and is not compared. The gated window sits between the injected
-# ones, so a slow drift of the bias does not read as an injection shift. DIST
-# and GATE change on REF falling edges, as the logic changes them.
+# E1 to E1D delay of six windows on the whole core, all in the frequency mode.
+# ALIGN is held over the first two REF edges, as the logic holds it through a
+# realignment, so the windows after it inject unless GATE is high. ALIGN rises
+# after the operating point, because an EIL solved with ALIGN high could miss
+# both edges. The bias lines settle for two windows after the realignment
+# (1.4 ps at typ), so the first two windows are not compared. The gated window
+# sits between the injected ones, so a slow drift of the bias does not read as
+# an injection shift. DIST and GATE change on REF falling edges, as the logic
+# changes them.
 proc window_delays {band fine} {
     global vdd tref
     set half [expr {$vdd / 2}]
     set first [expr {5e-9 + $tref}]
-    set stop [expr {$first + 4 * $tref + 8e-9}]
-    set plan {{0 0} {0 0} {12 0} {12 1} {23 0}}
+    set stop [expr {$first + 5 * $tref + 8e-9}]
+    set plan {{0 0} {0 0} {0 0} {12 0} {12 1} {23 0}}
+    set windows [llength $plan]
     set dist_lines {}
     foreach node [nodes dist 5] bit {4 3 2 1 0} {
         set level [expr {(([lindex $plan 0 0] >> $bit) & 1) * $vdd}]
         set points "0 $level"
-        for {set k 1} {$k < 5} {incr k} {
+        for {set k 1} {$k < $windows} {incr k} {
             set at [expr {$first + ($k - 0.5) * $tref}]
             set next [expr {(([lindex $plan $k 0] >> $bit) & 1) * $vdd}]
             append points " $at $level [expr {$at + 100e-12}] $next"
@@ -221,10 +225,10 @@ proc window_delays {band fine} {
         }
         lappend dist_lines "v$node ${node}_d 0 pwl($points)" "r$node ${node}_d $node 1k"
     }
-    set gate_on [expr {$first + 2.5 * $tref}]
-    set gate_off [expr {$first + 3.5 * $tref}]
+    set gate_on [expr {$first + 3.5 * $tref}]
+    set gate_off [expr {$first + 4.5 * $tref}]
     set measures {}
-    for {set k 1} {$k <= 5} {incr k} {
+    for {set k 1} {$k <= $windows} {incr k} {
         set centre [expr {$first + ($k - 1) * $tref}]
         lappend measures \
             "meas tran e1_$k when v(xcore.e1)=$half rise=1 from=[expr {$centre - 0.4 * $tref}]" \
@@ -239,7 +243,7 @@ proc window_delays {band fine} {
         [code_sources trim 7 64] [code_sources nsel 4 11] \
         "ven_dist en_dist 0 0" "vlor lor 0 0" \
         "vgate gate 0 pwl(0 0 $gate_on 0 [expr {$gate_on + 100e-12}] $vdd $gate_off $vdd [expr {$gate_off + 100e-12}] 0)" \
-        "valign align 0 pwl(0 $vdd 15n $vdd 15.1n 0)" \
+        "valign align 0 pwl(0 0 0.5n 0 0.6n $vdd 35n $vdd 35.1n 0)" \
         [reference_source 5n] \
         [core_line] \
         [ring_start] \
@@ -252,7 +256,7 @@ proc window_delays {band fine} {
         ".end"] "\n"]
     set log [run_ngspice windows $deck]
     set delays {}
-    for {set k 1} {$k <= 5} {incr k} {
+    for {set k 1} {$k <= $windows} {incr k} {
         set gated [lindex $plan [expr {$k - 1}] 1]
         if {([value $log sel_$k] > $half) == $gated} {
             error "window $k [expr {$gated ? {was not gated} : {did not inject}}]"
@@ -315,7 +319,7 @@ if {$seed == 1} {
     }
 
     lassign [codes_for 12] band fine
-    lassign [window_delays $band $fine] settling dist0 dist12 gated dist23
+    lassign [window_delays $band $fine] realignment settling dist0 dist12 gated dist23
     set worst 0
     foreach dist {0 12 23} {
         set shift [expr {[set dist$dist] - $gated}]
