@@ -29,4 +29,4 @@ Open-loop probe of the whole core from the schematic with estimated wire loads (
 
 The untrimmed error is 8.1 to 8.3 ps short at every corner, and its balance lies 7.9 to 11 steps from code 0 and 12 to 15 steps from code 23. The low half-period after E2 stays within 0.5 ps of its DIST 0 value at every corner and code, and so does the period after it.
 
-The lighter TAP runs the ring about 2.9% faster at a fixed code. The injected 600 MHz code at typ moved from band 21, fine 616 to fine 326. At slow (fine 90) and fast (fine 145) the sequencer's rule now takes the band below.
+The lighter TAP runs the ring about 2.9% faster at a fixed code. With injection gated, the 600 MHz code on the whole core moved from band 21, fine 616 to fine 353 at typ (599.99 MHz), from band 27, fine 419 to band 26, fine 471 at slow, and from band 16, fine 411 to fine 172 at fast. The slow and fast entries were set by hand from two runs each and do not follow the sequencer's band rule, and the fast one sits below 25% of FINE.
