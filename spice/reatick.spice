@@ -28,4 +28,9 @@ xesed CLK_OUT EN_DIST WIN TRIM[6] TRIM[5] TRIM[4] TRIM[3] TRIM[2] TRIM[1] TRIM[0
 cw_win WIN VSS 6f
 cw_refg REFG VSS 4f
 cw_pulse PULSE VSS 4f
+* wire estimates, 30 um of Metal2 from the EIL to the mux
+cw_sel SEL VSS 4f
+cw_selb SELB VSS 4f
+* wire estimate, 40 um of Metal2 from the mux to the divider
+cw_mx MX VSS 6f
 .ends reatick_core
