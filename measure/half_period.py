@@ -155,10 +155,13 @@ def dist_figures(waves, start=0.0):
         for b in DIST_CODES:
             ref_a, inj_a = found[a]
             ref_b, inj_b = found[b]
-            if len(inj_a["later"]) != len(inj_b["later"]):
+            # The next case may move its REF edge early, which can cut the last
+            # edge before it from one window alone. Two or more extra edges are a runt.
+            count = min(len(inj_a["later"]), len(inj_b["later"]))
+            if abs(len(inj_a["later"]) - len(inj_b["later"])) > 1 or count == 0:
                 raise InputError("DIST %d and %d give different edge counts after E2" % (a, b))
             shift_e2 = (inj_a["e2"] - ref_a) - (inj_b["e2"] - ref_b)
-            shift_later = (inj_a["later"] - ref_a) - (inj_b["later"] - ref_b)
+            shift_later = (inj_a["later"][:count] - ref_a) - (inj_b["later"][:count] - ref_b)
             worst = max(worst, float(np.max(np.abs(shift_later - shift_e2))))
     step = (found[23][1]["after"] - found[0][1]["after"]) / 23
     tau = found[12][1]["after"] - found[12][1]["free"]

@@ -86,7 +86,7 @@ def test_worst_of_nodes_both_orders(order):
 
 # INJECTED PERIODS
 
-def injected_run(path, after_ps, e2_shift_ps, extra_ps=0.0):
+def injected_run(path, after_ps, e2_shift_ps, extra_ps=0.0, next_ref_shift=0.0, runt=False, tail=0.0):
     """Three reference periods at DIST 0, 12, 23 with known injected periods."""
     period = 2e-9
     ref_period = 24e-9
@@ -103,12 +103,14 @@ def injected_run(path, after_ps, e2_shift_ps, extra_ps=0.0):
         edges = [e1, e2]
         later_shift = fall - (e1 + period)
         t = e1 + period
-        while t + period < ref + ref_period:
+        while t + period - tail < ref + ref_period:
             move = later_shift + (extra_ps * 1e-12 if code == 23 else 0.0)
             edges += [t + move, t + period / 2 + move]
             t += period
+        if runt and code == 23:
+            edges += [edges[6] + 0.2 * period, edges[6] + 0.3 * period]
         clk_edges += edges
-    ref_edges.append(2e-9 + len(codes) * ref_period)
+    ref_edges.append(2e-9 + len(codes) * ref_period + next_ref_shift)
     waves = {"time": time, "vdd": np.full_like(time, VDD)}
     waves["ref"] = square(time, ref_edges)
     waves["refg"] = square(time, refg_edges)
@@ -139,6 +141,23 @@ def test_dist_sign_of_tau(tmp_path):
     _, step, tau = half_period.dist_figures(half_period.load(path))
     assert tau * 1e12 == pytest.approx(-10.0, abs=0.3)
     assert step > 0
+
+
+def test_early_next_ref_cuts_one_edge(tmp_path):
+    after = {0: 2010.0, 12: 2030.0, 23: 2056.0}
+    shift = {0: -10.0, 12: 0.0, 23: 13.0}
+    path = injected_run(str(tmp_path / "run.txt"), after, shift, next_ref_shift=-0.5e-9, tail=1.5e-9)
+    after_e2, step, _ = half_period.dist_figures(half_period.load(path))
+    assert step * 1e12 == pytest.approx((2056 - 2010) / 23, abs=0.05)
+    assert after_e2 * 1e12 == pytest.approx(23.0, abs=0.3)
+
+
+def test_runt_after_e2_fails(tmp_path):
+    after = {0: 2000.0, 12: 2000.0, 23: 2000.0}
+    shift = {0: 0.0, 12: 0.0, 23: 0.0}
+    path = injected_run(str(tmp_path / "run.txt"), after, shift, runt=True)
+    with pytest.raises(half_period.InputError):
+        half_period.dist_figures(half_period.load(path))
 
 
 def test_edges_after_e2_caught(tmp_path):
