@@ -71,8 +71,10 @@ proc tuning::currents {} {
 
 # CORE FREQUENCY, INJECTION GATED
 
-# Six periods after four, at 50 steps a period. The guess must not be above the
-# true frequency, or the window ends before the last edge.
+# Ten periods from the tenth rising edge, at 50 steps a period. The first
+# cycles run up to 0.3% slow while the DAC lines settle to the ring's
+# switching. The guess must not be above the true frequency, or the window
+# ends before the last edge.
 proc tuning::core_frequency {band fine guess} {
     variable vdd
     variable dir
@@ -89,10 +91,10 @@ proc tuning::core_frequency {band fine guess} {
         ".option method=trap" \
         ".control" \
         "set num_threads=1" \
-        "tran [expr {$period / 50}] [expr {12.5 * $period}]" \
-        "meas tran edge_first when v(xcore.clk_out)=[expr {$vdd / 2}] rise=5" \
-        "meas tran edge_last when v(xcore.clk_out)=[expr {$vdd / 2}] rise=11" \
-        "let freq = 6 / (edge_last - edge_first)" \
+        "tran [expr {$period / 50}] [expr {21.5 * $period}]" \
+        "meas tran edge_first when v(xcore.clk_out)=[expr {$vdd / 2}] rise=10" \
+        "meas tran edge_last when v(xcore.clk_out)=[expr {$vdd / 2}] rise=20" \
+        "let freq = 10 / (edge_last - edge_first)" \
         "set numdgt=12" \
         "print freq >> $values" \
         ".endc" \
