@@ -29,8 +29,10 @@ proc levels {changes start} {
 # Every REF period is one case. Times are offsets from the nominal REF edge,
 # in ring periods. The lock phase follows every phase step, so a capture case
 # moves one edge alone. A REF period costs 50 N time steps, so N = 12 gets the
-# shorter list.
-proc injection_cases {n tring} {
+# shorter list. The stop, GATE and LOR cases run at two phases each, or at
+# DCO_STOP_PHASES phases across the window, which takes about 15 minutes of
+# simulation a corner for eight.
+proc injection_cases {n tring {phases 2}} {
     set cases {}
 
     # The divider starts anywhere in its count of up to 16, so ALIGN holds
@@ -58,10 +60,36 @@ proc injection_cases {n tring} {
 
     # REF stopped high after an edge inside the window, and stopped low after
     # a fall inside the window. Each is followed by one window without an edge.
-    lappend cases {high 0.10} {held 0.10} {low 0.15} {held 0}
+    if {$phases == 2} {
+        lappend cases {high 0.10} {held 0.10} {low 0.15} {held 0}
+        lappend cases {gate -0.15} {gate 0.15} {lor 0.0} {lor 0.30} {lock 0}
+        return [concat $cases [late_cases $late_steps]]
+    }
 
-    # GATE and LOR: one change a window, on near the window's opening and off after the edge
-    lappend cases {gate -0.15} {gate 0.15} {lor 0.0} {lor 0.30} {lock 0}
+    # Phases across the window, in ring periods from the nominal REF edge. A
+    # late REF edge that the window may or may not take leaves the ring's
+    # phase unknown, so every stop high ends in a realignment.
+    set step [expr {0.8 / $phases}]
+    for {set k 0} {$k < $phases} {incr k} {
+        set late [format %.3f [expr {$k * 0.4 / $phases}]]
+        set fall [format %.3f [expr {0.1 + $k * 0.4 / $phases}]]
+        lappend cases [list high $late] [list held $late] {realign 0}
+        lappend cases [list low $fall] {held 0}
+    }
+
+    # GATE and LOR: one change a window, on and off in turn
+    for {set k 0} {$k < $phases} {incr k} {
+        lappend cases [list gate [format %.3f [expr {-0.35 + $k * $step}]]]
+    }
+    for {set k 0} {$k < $phases} {incr k} {
+        lappend cases [list lor [format %.3f [expr {-0.35 + $k * $step}]]]
+    }
+    lappend cases {realign 0} {lock 0}
+    return [concat $cases [late_cases $late_steps]]
+}
+
+proc late_cases {late_steps} {
+    set cases {}
 
     # Late capture last, because a late step that misses leaves the ring unlocked
     foreach step $late_steps {
@@ -145,10 +173,12 @@ proc injection_sources {tring tref cases} {
         incr k
     }
 
-    set align [linsert $align 0 $align_end 0]
+    # ALIGN rises half a reference period in, as the logic raises it on a
+    # running divider. A divider that starts under ALIGN settles with WIN held
+    # high, and the EIL never opens.
+    set align [linsert $align 0 [expr {$first + 0.5 * $tref}] 1 $align_end 0]
     set lines [list "vref ref_s 0 [levels $ref 0]" "rref ref_s ref 200"]
-    # ALIGN is high from the start, so the first REF edge realigns the ring
-    lappend lines "valign align_s 0 [levels [lsort -real -stride 2 -index 0 $align] 1]" "ralign align_s align 1k"
+    lappend lines "valign align_s 0 [levels [lsort -real -stride 2 -index 0 $align] 0]" "ralign align_s align 1k"
     lappend lines "vgate gate_s 0 [levels $gate 0]" "rgate gate_s gate 1k"
     lappend lines "vlor lor_s 0 [levels $lor 0]" "rlor lor_s lor 1k"
     foreach bit {4 3 2 1 0} {
@@ -171,7 +201,11 @@ proc injection_run {n band fine rate} {
     set nsel [expr {$n - 1}]
     set tring [expr {1.0 / $rate}]
     set tref [expr {1.003 * $n * $tring}]
-    set cases [injection_cases $n $tring]
+    set phases 2
+    if {[info exists ::env(DCO_STOP_PHASES)]} {
+        set phases $::env(DCO_STOP_PHASES)
+    }
+    set cases [injection_cases $n $tring $phases]
     lassign [injection_sources $tring $tref $cases] sources table stop
     set waves [file join $dir injection_n$n.txt]
     set handle [open [file join $dir injection_n$n.cases] w]
