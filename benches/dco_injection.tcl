@@ -42,6 +42,10 @@ proc injection_cases {n tring {phases 2}} {
     }
     lappend cases {dist 0} {dist 12} {dist 23}
 
+    # A DIST step can lose lock where the window opens close to REF (slow
+    # corner), so every section after it starts from a realignment.
+    lappend cases {realign 0}
+
     # Early capture. The edge moves alone, so the next edge is late by as much
     # and is caught on the wide late side. Each REF period is 0.3% long, so an
     # edge comes 0.003 N T late before any step. The steps are set in ps,
@@ -61,7 +65,7 @@ proc injection_cases {n tring {phases 2}} {
     # REF stopped high after an edge inside the window, and stopped low after
     # a fall inside the window. Each is followed by one window without an edge.
     if {$phases == 2} {
-        lappend cases {high 0.10} {held 0.10} {low 0.15} {held 0}
+        lappend cases {realign 0} {high 0.10} {held 0.10} {low 0.15} {held 0}
         lappend cases {gate -0.15} {gate 0.15} {lor 0.0} {lor 0.30} {lock 0}
         return [concat $cases [late_cases $late_steps]]
     }
@@ -70,6 +74,7 @@ proc injection_cases {n tring {phases 2}} {
     # late REF edge that the window may or may not take leaves the ring's
     # phase unknown, so every stop high ends in a realignment.
     set step [expr {0.8 / $phases}]
+    lappend cases {realign 0}
     for {set k 0} {$k < $phases} {incr k} {
         set late [format %.3f [expr {$k * 0.4 / $phases}]]
         set fall [format %.3f [expr {0.1 + $k * 0.4 / $phases}]]

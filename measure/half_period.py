@@ -301,9 +301,16 @@ def run_figures(waves_path, cases_path):
     first = next((i for i, c in enumerate(cases) if c["kind"] in ("lock", "dist")), None)
     if first is None:
         raise InputError("%s: no lock or DIST case" % cases_path)
-    after_e2, step, tau = dist_figures(waves, cases[max(first - 1, 0)]["start"])
+    # The DIST figures gate no row, so a run whose DIST windows lost lock
+    # still gives its half-period and capture figures, and says why DIST has none.
+    try:
+        after_e2, step, tau = dist_figures(waves, cases[max(first - 1, 0)]["start"])
+        missing = None
+    except InputError as error:
+        after_e2 = step = tau = None
+        missing = str(error)
     return {"latency": latency, "found": found, "early_s": early_s, "late_pct": late_pct,
-            "worst": worst, "after_e2": after_e2, "step": step, "tau": tau}
+            "worst": worst, "after_e2": after_e2, "step": step, "tau": tau, "dist_missing": missing}
 
 
 def main(argv):
@@ -328,6 +335,9 @@ def main(argv):
                 offset * 1e12, 100 * offset / period, "injected" if injected else "not as REF says", case_pct))
         print("capture_early_ps_n%d = %.4g" % (n, figures["early_s"] * 1e12))
         print("capture_late_pct_n%d = %.4g" % (n, figures["late_pct"]))
+        if figures["dist_missing"]:
+            print("# N %d: no DIST figures: %s" % (n, figures["dist_missing"]))
+            continue
         print("dist_after_e2_ps_n%d = %.4g" % (n, figures["after_e2"] * 1e12))
         print("dist_step_ps_n%d = %.4g" % (n, figures["step"] * 1e12))
         print("untrimmed_tau_ps_n%d = %.4g" % (n, figures["tau"] * 1e12))

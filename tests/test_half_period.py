@@ -238,6 +238,24 @@ def test_capture_case_after_stop_skipped():
     assert min(offsets) > -50.0
 
 
+def test_dist_loss_keeps_half_period(tmp_path, monkeypatch):
+    waves, cases = locked_ring([0, 0, 0, 0, 0, 0, 0, 0])
+    for node in ("r1", "r2", "r3", "r4", "clko"):
+        waves[node] = waves["mx"]
+    cases[5]["kind"] = "gate"
+    cases[6]["kind"] = "gate"
+    lines = ["%s 0 %.9e %.9e %.9e" % (c["kind"], c["start"], c["stop"], c["start"] + 9.6e-9) for c in cases]
+    (tmp_path / "run.cases").write_text("\n".join(lines) + "\n")
+    write(str(tmp_path / "run.txt"), waves)
+
+    def lost(*args):
+        raise half_period.InputError("no locked injection at DIST 23")
+    monkeypatch.setattr(half_period, "dist_figures", lost)
+    figures = half_period.run_figures(str(tmp_path / "run.txt"), str(tmp_path / "run.cases"))
+    assert figures["dist_missing"] == "no locked injection at DIST 23"
+    assert figures["worst"][0] == pytest.approx(50.0, abs=0.5)
+
+
 def test_case_table_garbled(tmp_path):
     path = tmp_path / "run.cases"
     path.write_text("lock 0 1e-9 2e-9\n")
