@@ -201,6 +201,10 @@ proc injection_sources {tring tref cases} {
 # The reference period is N free-running periods plus 0.3%, as if the ring
 # ran 0.3% fast. The search leaves the ring up to 0.2% either way, and a
 # ring that is slow by more than the early side corrects loses lock.
+#
+# The operating point of the whole core can settle with WIN at mid-rail and
+# REFG and SEL high (fast, N = 6), which holds MX low for good, so the deck
+# starts with the window closed.
 proc injection_run {n band fine rate} {
     global vdd dir
     set nsel [expr {$n - 1}]
@@ -225,6 +229,7 @@ proc injection_run {n band fine rate} {
         $sources \
         [core_line] \
         [ring_start] \
+        ".ic v(win)=0 v(xcore.sel)=0 v(xcore.refg)=0" \
         ".option method=trap klu" \
         ".control" \
         "set num_threads=1" \
