@@ -59,3 +59,5 @@ The capture figures come from one early and one or two late steps at each N, so 
 At fast the row fails. At N = 6 REF came back after the window of the stop high without an edge, 0.2 T late on the reference's own schedule. The missed window had held the ring until the EIL's timer closed it, so the returning edge led the ring's own edge by 0.9 ns (0.27 T). SEL was open, the edge was injected (REFG 0.48 ns after REF), MX was high for 39% of the period, and CLKO for 33.1%. The LOR case gave 33.5% and the following lock case 36.2% by the same route. A run of the injection part alone at the same codes, with the ring rate counted over edges 10 to 22 instead of 10 to 20 (301.23 against 300.59 MHz), put the returning edge elsewhere and gave 46.5%, so the figure depends on where REF returns. A REF edge that returns at any phase after a stop can meet the ring this way, so this is a fault of the EIL's acceptance after a missed window, not of the bench.
 
 With eight phases at typ (the injection part alone, at the codes of the typ tuning run, commit bd7bb9f), the shortest half-period was 35.5% at R1, N = 6. It comes from the realignments that follow each stop high, and from the case right after each of them, not from a stop itself. In the worst one MX rose at 265.23 ns, SEL opened at 265.70 ns, REF rose 14 ps later, REFG followed 0.8 ns after REF, and MX fell at 266.59 ns, 0.3 ns before the ring's own edge. MX was high for 41% of the period, and R1 low for 35.6%. A realignment whose REF edge lands just after SEL opens is therefore an early injection. At N = 12 the shortest was 41.2%, in a stop high 0.2 T late.
+
+With eight phases at slow (the injection part alone at the codes of the slow tuning run, commit 45fc6b1), the shortest half-period was 38.2% at R1, N = 6, in the stop high 0.2 T late, and 38.2% in the early capture 0.054 T early. At N = 12 every case stayed at 42% or more. The eight-phase lists took 26 minutes (typ) and 21 minutes (slow) for the injection part alone.
