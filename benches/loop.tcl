@@ -59,14 +59,14 @@ proc calibrate {band fine} {
 proc closed_loop {band fine trim_freq trim_dist} {
     global vdd tref cycles root dir nsel n
     set vvp [file join $dir loop.vvp]
-    exec iverilog -g2012 -o $vvp \
+    exec -ignorestderr iverilog -g2012 -o $vvp \
         -P reatick_loop_cosim.BAND0=$band -P reatick_loop_cosim.FINE0=$fine \
         -P reatick_loop_cosim.TRIM_FREQ0=$trim_freq -P reatick_loop_cosim.TRIM_DIST0=$trim_dist \
         -P reatick_loop_cosim.NSEL0=$nsel -P reatick_loop_cosim.CALIBRATE=0 \
         [file join $root rtl cosim reatick_loop_cosim.sv] [file join $root rtl reatick_loop.sv]
 
     set codes [concat [nodes nsel 4] [nodes band 5] [nodes trim 7] [nodes dist 5] [nodes fine 10]]
-    set flags [list ref_tick cal_fail state3 state2 state1 state0 lock align gate en_dist]
+    set flags [list n_written relock_search n_error ready lor_flag ref_tick cal_fail state3 state2 state1 state0 lock align gate en_dist]
     set digital_codes {}
     set driven_codes {}
     set code_wires {}
@@ -107,8 +107,10 @@ proc closed_loop {band fine trim_freq trim_dist} {
         "* One threshold, so that a clock crossing it never passes through X, which\n* Icarus would count as a second edge.\n.model to_logic adc_bridge(in_low=[expr {0.5 * $vdd}] in_high=[expr {0.5 * $vdd}] rise_delay=10p fall_delay=10p)" \
         ".model from_logic dac_bridge(out_low=0 out_high=$vdd out_undef=[expr {$vdd / 2}] t_rise=50p t_fall=50p)" \
         ".model logic d_cosim simulation=\"ivlng\" sim_args=\[\"$vvp\"\]" \
-        "ain \[ref rst dec miss win\] \[ref_d rst_d dec_d miss_d win_d\] to_logic" \
-        "alogic \[win_d miss_d dec_d rst_d ref_d\] \[$digital_codes\] \[$digital_flags\] logic" \
+        "* The watchdog's ring clock and the EIL's TIMEOUT are held low, so LOR stays low." \
+        "vtie tie 0 0" \
+        "ain \[tie tie ref rst dec miss win\] \[timeout_d ring_d ref_d rst_d dec_d miss_d win_d\] to_logic" \
+        "alogic \[timeout_d ring_d win_d miss_d dec_d rst_d ref_d\] \[$digital_codes\] \[$digital_flags\] logic" \
         "acodes \[$digital_codes\] \[$driven_codes\] from_logic" \
         [join $code_wires "\n"] \
         "aflags \[$digital_flags\] \[$flags\] from_logic" \
