@@ -61,3 +61,5 @@ At fast the row fails. At N = 6 REF came back after the window of the stop high 
 With eight phases at typ (the injection part alone, at the codes of the typ tuning run, commit bd7bb9f), the shortest half-period was 35.5% at R1, N = 6. It comes from the realignments that follow each stop high, and from the case right after each of them, not from a stop itself. In the worst one MX rose at 265.23 ns, SEL opened at 265.70 ns, REF rose 14 ps later, REFG followed 0.8 ns after REF, and MX fell at 266.59 ns, 0.3 ns before the ring's own edge. MX was high for 41% of the period, and R1 low for 35.6%. A realignment whose REF edge lands just after SEL opens is therefore an early injection. At N = 12 the shortest was 41.2%, in a stop high 0.2 T late.
 
 With eight phases at slow (the injection part alone at the codes of the slow tuning run, commit 45fc6b1), the shortest half-period was 38.2% at R1, N = 6, in the stop high 0.2 T late, and 38.2% in the early capture 0.054 T early. At N = 12 every case stayed at 42% or more. The eight-phase lists took 26 minutes (typ) and 21 minutes (slow) for the injection part alone.
+
+After the EIL with the time-out was merged (commit f28e858), the default list gave 46.9% at typ and 33.4% at fast (DCO bench), and 47.2% at slow (the same bench script run outside signoff). The fast figure again comes from N = 6.
