@@ -11,7 +11,7 @@ help:
 	@echo "make netlists   leaf netlists from the xschem drawings"
 	@echo "make run        closed loop at typ, lock transient in doc/img/lock_typ.png"
 	@echo "make check      unit tests, logic benches, synthesis check and signoff run"
-	@echo "make codes      BAND and FINE for N = 6 and 12 at every corner, for the ESED bench's table"
+	@echo "make codes      BAND and FINE for N = 6 and 12 at every corner, written to benches/lib/codes.tcl"
 	@echo "make crossings  DCO and ESED benches at the crossings of process, supply, temperature and passives"
 
 netlists: $(NETLISTS)
@@ -27,6 +27,7 @@ clean:
 
 codes: netlists
 	signoff sim benches/codes.toml codes --corner typ,slow,fast
+	python3 scripts/code_table.py build/signoff/codes.sim.codes > benches/lib/codes.tcl
 
 crossings: netlists
 	status=0; for bench in dco esed; do \

@@ -6,15 +6,9 @@ source [file join [pwd] benches lib core.tcl]
 set core_op_options ""
 set seed $::env(SIGNOFF_SEED)
 
-# Codes that tune_core picks on the whole core at each corner (N, band, fine),
-# as `make codes` prints them.
-# The first sample checks them on the whole core and searches a stale entry
-# again, so the DCDL is never biased for the wrong period.
-set codes {
-    typ  {12 21 353 6 7 292}
-    slow {12 26 471 6 10 311}
-    fast {12 16 172 6 3 366}
-}
+# The first sample checks the code table on the whole core and searches a
+# stale entry again, so the DCDL is never biased for the wrong period.
+source [file join [pwd] benches lib codes.tcl]
 
 proc codes_for {n} {
     global codes corner retuned

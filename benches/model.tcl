@@ -3,12 +3,7 @@ source [file join [pwd] benches lib core.tcl]
 set started [clock milliseconds]
 set python python3
 
-# Codes for N = 12 and N = 6 that tune_core picks on the whole core
-set codes {
-    typ  {12 21 616 6 7 530}
-    slow {12 27 419 6 10 564}
-    fast {12 16 411 6 3 580}
-}
+source [file join [pwd] benches lib codes.tcl]
 
 proc codes_for {n} {
     global codes corner

@@ -124,21 +124,21 @@ The table keeps each case, its severity, the fix now in the design, and the test
      - At the slow corner the loaded oscillator barely reached 600 MHz, because the DCO bench left out the divider, dac_dist and pulse_gen loads, and the DAC's output cascode had about 0.14 V across it.
      - serious
      - Ring starve devices twice as wide, and the DAC output diodes rebalanced so the output cascode keeps 0.26 V at band 31, slow. The mux and EIL starve devices follow the ring. The range is measured on the whole loaded core.
-     - DCO bench, row dco_range: 15.2, 19.8 and 7.3% (typ, slow, fast). Slow now has room above 600 MHz, but band 0 at fast runs at 230 MHz, so the row is still open.
+     - DCO bench, row dco_range: 19.7, 13.0 and 11.1% (typ, slow, fast) after the starve DAC's band ratios were rebalanced and the whole range set 14% lower, so band 0 at fast runs near 200 MHz (note on the binary fine array).
    * - L7
      - The DCDL trim could not reach balance at N = 6, because the sense amplifier's offset is fixed in time while the trim is proportional.
      - serious
      - A fixed-time section on the E2 side of the DCDL, biased from a new IFIX leg of the constant-gm bias.
-     - ESED bench prints the trim step, span and balance code at N = 6 and 12 at every corner. After the ring's starve devices were widened, the DCDL's were scaled with them (see the note on the typ loop's rails).
+     - ESED bench prints the trim step, span and balance code at N = 6 and 12 at every corner. With a 0.24 um trim unit the step is 1.15, 0.92 and 1.42 ps and the balance codes lie between 32 and 72 (typ, slow, fast; note on the DCDL trim step).
    * - L8
      - The fine DAC was flat at its MSB carry, the carry into band 16 was 9 to 10% against a 5% spacing, and the fast-corner fine step was 126 ppm against 120. The DCO bench simulated only the ends of FINE.
      - serious
-     - Not fixed. Five changes to the ladder were tried and none brought the carries inside half to twice the mean step (see the note on the fine carries). The carry into band 16 stays at 10 to 11%, because closing it takes the slow corner below its range spare.
-     - DCO bench prints the steps at the three carries from a DC table of the DAC at every corner. Open.
+     - The MOS R-2R ladder is replaced by a binary array of matched PMOS units fed from one reference diode, so each bit carries exactly its share (note on the binary fine array). Every carry step lies at 0.94 to 1.06 mean steps and dco_fine_spare is 34.2, 26.8 and 31.4%. The widest band spacing is still 6.0 to 6.7% against 5%, and the fine step 89 ppm at slow and 125 ppm at fast against 100 to 120, because the probe current at one code spreads 1.58:1 between fast and slow.
+     - DCO bench prints the steps at the three carries from a DC table of the DAC at every corner. Spacing and fine step open (pending item dac-fine-carries).
    * - L9
      - The injection window was narrow and untested. At typ a ring 0.25% slow already missed, the REF to REFG path was five gates, the REFG leg of the mux pulled down unstarved, and under ALIGN a REF edge close to ARM was missed.
      - serious
-     - REF reaches REFG through two gates, the REF-low latch is set as the window opens (closing the ALIGN race), and the fire is armed from TAP through one starved stage. The early side reaches 56 ps at N = 12, typ, against the budget of 300 ps, and nothing at slow. Note that an edge injected early by e shortens the half-period before it to 0.5 T - e, so the 40% floor of dco_half_period allows at most 0.1 T (167 ps at N = 12) early. Open.
+     - REF reaches REFG through two gates, the REF-low latch is set as the window opens (closing the ALIGN race), and the fire is armed from TAP through one starved stage. The REF-low latch now takes WIN directly and SEL is a NAND3 two gates from WIN, so REF is accepted from 0.2 T early (0.15 T at slow) to 0.4 T late at N = 12 in open-loop runs (note on the EIL capture range). The injected edge still leads the ring's own by only 35 to 90 ps at N = 12, and an early REF at N = 6 leaves a CLKO half-period of 38.9% at typ and 34.1% at fast. Note that an edge injected early by e shortens the half-period before it to 0.5 T - e, so the 40% floor of dco_half_period allows at most 0.1 T (167 ps at N = 12) early. Open.
      - DCO bench prints the capture range at N = 6 and 12 and runs the stop, gate and LOR cases (row dco_half_period).
    * - L10
      - The ESED bench fed the DCDL from ideal current sources with an ideal clock.
@@ -153,8 +153,8 @@ The table keeps each case, its severity, the fix now in the design, and the test
    * - L12
      - An empty stray file at the root, header comments on the SPICE levels, no wire estimates on SEL, SELB and MX to the divider, and 0.29 pF of CLKO load instead of 200 fF.
      - minor
-     - Stray file removed, headers dropped and CLKO loaded with a 200 fF cap_cmim. The wire estimates on SEL, SELB and MX to the divider are not added yet.
-     - Loop and DCO benches. Wire estimates: not built yet.
+     - Stray file removed, headers dropped, CLKO loaded with a 200 fF cap_cmim, and wire estimates of 4 fF on SEL and SELB and 6 fF on MX at the core level. The MX estimate slows the ring by about 2.4%.
+     - Loop and DCO benches.
    * - P1
      - With two decisions blanked after every step, an N step walks 12 steps in 36 cycles, and LOCK also waits for DIST restarting at step 8, so every N step passes the 64-cycle time-out. A DIST code four steps from its rail hits it on the first step.
      - serious
@@ -173,8 +173,8 @@ The table keeps each case, its severity, the fix now in the design, and the test
    * - P4
      - REF stopping while the ring waits in a realignment leaves CLKO static with no WIN, no MISS and no watchdog clock.
      - serious
-     - A self-timed timer of about 1.5 reference periods in the EIL returns SEL to the ring at the quiet level and sets LOR.
-     - Not built yet (pending item realign-timeout).
+     - A self-timed timer in the EIL (IFIX current on a gate capacitor, read by an inverter) returns SEL to the ring at the quiet level and raises TIMEOUT, from which the logic sets LOR.
+     - Open-loop runs with REF stopped high and low during a realignment: 1.56, 1.71 and 1.32 reference periods (typ, slow, fast), the ring free afterwards (note on the EIL time-out). TIMEOUT is not yet a port of the core (pending item realign-timeout).
    * - P5
      - The sense amplifier's fixed offset moves the balance point by 4.5% of T between N = 12 and N = 6, more than the trim's span between codes 10 and 117.
      - serious
