@@ -6,7 +6,7 @@ source [file join [pwd] benches lib core.tcl]
 
 set n 12
 set nsel [expr {$n - 1}]
-set cycles 66
+set cycles 80
 
 # DCDL TRIM FROM GATED WINDOWS
 

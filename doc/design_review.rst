@@ -19,12 +19,12 @@ The table keeps each case, its severity, the fix now in the design, and the test
      - Injection enabled with the divider at a random phase to REF. The window never meets REF, and LOCK can rise with no injection.
      - fatal
      - Every enable of injection is a realignment. The divider holds its window open (ALIGN) and the ring waits at the mux for the next REF edge, which restarts the count with the new N.
-     - Loop run, preset with a phase error larger than the window. Step of N in the loop run and relock over all N pairs in the model: not built yet.
+     - Loop run, preset with a phase error larger than the window. Logic bench (every ordered step of N) and model relock over all N pairs. Step of N in a transistor loop run: not built yet (pending item loop-step-of-n).
    * - R2
      - A loss-of-reference watchdog sampling REF on CLK_DIV reads one level forever in lock and sets LOR after three periods.
      - fatal
      - In tracking, two MISS windows in a row set LOR. Outside tracking, a REF toggle is watched from the ring side.
-     - MISS is built into the EIL and printed by the DCO injection cases. LOR logic and row model_lor: not built yet.
+     - MISS is built into the EIL and printed by the DCO injection cases. Logic bench cases with REF stopped high and low at eight phases (LOR within 48 ns of the first missing edge), and row model_lor.
    * - R3
      - A level-passing mux lets a REF stopped high, a late REF edge, or GATE and LOR acting mid-window make half-periods of 30% to 38%.
      - fatal
@@ -34,12 +34,12 @@ The table keeps each case, its severity, the fix now in the design, and the test
      - The band search with FINE at mid-code leaves FINE at 50% to 100% of its span, and drift then saturates it.
      - fatal
      - Band searched with FINE at a quarter of its span, FINE searched, one band moved if FINE ends outside 25% to 75%. Background band hop at 15% and 85%.
-     - DCO bench computes the fine spare with the sequencer's rule at every N (row dco_fine_spare). Sequencer and band hop: not built yet.
+     - DCO bench computes the fine spare with the sequencer's rule at every N (row dco_fine_spare). Logic bench: start-up over every N and a drift band hop.
    * - R5
      - The DCDL shares its bias with blocks that switch only in injected cycles, so gated-cycle calibration misses a 5 to 150 ps shift.
      - fatal
      - The DCDL has its own mirror leg of dac_starve (VBPD, VBND) with its own decoupling. dac_dist switches at the source.
-     - ESED bench figure of E1 to E1D delay in injected against gated cycles: not built yet. Row loop_distortion.
+     - ESED bench figure of E1 to E1D delay in injected against gated cycles (0.26 ps or less at every corner and DIST code). Row loop_distortion.
    * - R6
      - PULSE lasting the whole cycle after injection puts part of the distortion correction after E2, which leaves a sawtooth and a -34 to -40 dBc spur.
      - serious
@@ -49,7 +49,7 @@ The table keeps each case, its severity, the fix now in the design, and the test
      - Relock from a preloaded code leaves out the decimated walk, an unvisited N, and codes gone stale with temperature.
      - serious
      - Code table filled for every N at start-up. Preload shifted by the live drift. Undecimated steps 8, 4, 2, 1 after a realignment. Time-out into a FINE search.
-     - Undecimated steps are in the loop logic and its smoke bench. Code table, time-out and row model_relock: not built yet.
+     - Logic bench (code table filled at start-up, every ordered step, stale entries, the time-out into a FINE search) and row model_relock.
    * - R8
      - The loop run as first planned needs 23 to 51 minutes a corner against the 30-minute aim.
      - serious
@@ -73,23 +73,23 @@ The table keeps each case, its severity, the fix now in the design, and the test
    * - S2
      - REF stopping while the ring waits in a realignment leaves the output static and LOR low until REF returns.
      - serious
-     - A self-timed time-out longer than one and shorter than four reference periods is to return the mux to RING and set LOR.
-     - Not built yet.
+     - A self-timed time-out longer than one and shorter than four reference periods returns the mux to RING and raises TIMEOUT, from which the logic sets LOR.
+     - Open-loop EIL runs with REF stopped high and low (1.32 to 1.71 reference periods). Logic bench LOR cases during a realignment. TIMEOUT is not yet a port of the core (pending item realign-timeout).
    * - S3
      - REF stopping during a gated calibration cycle freezes GATE high, so no MISS is ever reported and LOR stays low.
      - serious
      - The EIL watches REF in gated windows too and reports MISS for every window without a REF edge.
-     - MISS in gated windows is built into the EIL. Row model_lor: not built yet.
+     - MISS in gated windows is built into the EIL. Logic bench LOR case during a gated cycle, and row model_lor.
    * - S4
      - A start-up watchdog sampling REF's toggle at CLK_DIV rates aliases at the slow corner and sets a false LOR.
      - serious
-     - The watchdog is to be clocked from a fixed ring divide-by-two, independent of N and of the divider reset.
-     - Not built yet.
+     - The watchdog is clocked from a fixed ring divide-by-two in the logic, independent of N and of the divider reset.
+     - Logic bench start-up and LOR cases, and 10^4 locked cycles at every N with CLK_DIV skew swept and no false LOR.
    * - S5
      - After a drift band hop, shifting BAND and FINE of another N's entry field by field can leave FINE out of range or wrap it.
      - serious
-     - The drift is to be converted to one combined code with the measured band spacing, added to the target entry, and split again into BAND and an in-range FINE.
-     - Not built yet.
+     - The drift is carried as a frequency ratio, converted with the target N's own fine step and band spacing, and split again into BAND and an in-range FINE.
+     - Logic bench cases with a stale code and a band hop before a DVFS step.
    * - L0
      - In the loop deck the REF bridge gave X between its thresholds, and Icarus took both 1 to X and X to 0 as a falling edge, so the logic was clocked twice on every REF fall. FINE moved two steps a period and EN_DIST, the synchroniser and the lock window ran at twice their rate.
      - fatal
@@ -104,7 +104,7 @@ The table keeps each case, its severity, the fix now in the design, and the test
      - The smoke bench's plant injected every window once aligned, with a symmetric capture range, no bias settling and starts within 16 codes, so it passed with L1 present.
      - serious
      - The plant captures from the accumulated phase against an asymmetric range, stretches a missed half-period and settles its frequency with the DAC's time constant.
-     - Logic smoke bench, plant parameters ``EARLY_NS``, ``LATE_FRACTION`` and ``TAU_NS``. The logic bench around the model is not built yet.
+     - Logic smoke bench, plant parameters ``EARLY_NS``, ``LATE_FRACTION`` and ``TAU_NS``, and the logic bench around the same plant.
    * - L3
      - LOCK rose with calibration failed (trim at 127, FINE 13 codes off), and there was no CAL_FAIL output.
      - serious
@@ -129,7 +129,7 @@ The table keeps each case, its severity, the fix now in the design, and the test
      - The DCDL trim could not reach balance at N = 6, because the sense amplifier's offset is fixed in time while the trim is proportional.
      - serious
      - A fixed-time section on the E2 side of the DCDL, biased from a new IFIX leg of the constant-gm bias.
-     - ESED bench prints the trim step, span and balance code at N = 6 and 12 at every corner. With a 0.24 um trim unit the step is 1.15, 0.92 and 1.42 ps and the balance codes lie between 32 and 72 (typ, slow, fast; note on the DCDL trim step).
+     - ESED bench prints the trim step, span and balance code at N = 6 and 12 at every corner. With a 0.24 um trim unit the step is 1.12, 0.89 and 1.38 ps at N = 12 (typ, slow, fast), but the balance codes at slow, N = 12, are 118 and 114 against 10 to 117 (ESED bench in the whole CI run of 1ac071f; pending item dcdl-trim).
    * - L8
      - The fine DAC was flat at its MSB carry, the carry into band 16 was 9 to 10% against a 5% spacing, and the fast-corner fine step was 126 ppm against 120. The DCO bench simulated only the ends of FINE.
      - serious
@@ -159,17 +159,17 @@ The table keeps each case, its severity, the fix now in the design, and the test
      - With two decisions blanked after every step, an N step walks 12 steps in 36 cycles, and LOCK also waits for DIST restarting at step 8, so every N step passes the 64-cycle time-out. A DIST code four steps from its rail hits it on the first step.
      - serious
      - After a preload FINE starts at step 2 and DIST at step 1 from its stored code, DIST takes one decision in four windows during acquisition, and the time-out is 128 cycles.
-     - Logic smoke bench (preloads at N = 12 and 6). Model relock over all N pairs: not built yet.
+     - Logic smoke bench (preloads at N = 12 and 6). Logic bench: all 42 ordered steps of N, 74 to 91 cycles from fresh entries and 187 from the worst stale one. Model bench: relock over all 42 pairs with exact, offset, drifted and aged codes (0.86 us), which still follows the plan's shorter sequence (pending item model-dvfs-sequence).
    * - P2
      - Drift shifts applied in codes break across a band hop and can reach the clamp.
      - serious
      - Drift is carried as a frequency ratio and converted with the target N's own fine step and band spacing. Every band hop rewrites the current N's entry.
-     - Not built yet (DVFS sequencer, model relock after a band hop).
+     - Logic bench cases with a stale code and a band hop before a DVFS step. Model bench relock with 154 codes of drift carried over as a frequency ratio.
    * - P3
      - A settling run started 1% off lies outside the 32-code clamp and re-enters the count search, far past 15 minutes a corner.
      - serious
      - The settling run starts 0.25% off. The 1% case belongs to the model and logic benches.
-     - The loop bench starts from a preset within 0.1%. The two-run settling bench is not built yet.
+     - The loop bench starts from a preset within 0.1%. A first two-run settling bench took 75 to 85 minutes a corner and did not lock with its stand-ins, so it is not in CI yet (pending item loop-two-run).
    * - P4
      - REF stopping while the ring waits in a realignment leaves CLKO static with no WIN, no MISS and no watchdog clock.
      - serious

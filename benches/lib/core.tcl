@@ -106,11 +106,20 @@ proc run_ngspice {name deck {may_fail {}}} {
     close $handle
 
     # Source stepping alone settles the divider and latches fastest, but it
-    # fails at some corners and codes, where the default gmin steps succeed
-    if {[regexp {operating point could not be simulated|Transient op failed} $log]
-            && [string match "*gminsteps=0*" $deck]} {
+    # fails at some corners and codes, where the default gmin steps succeed.
+    # Where both fail (band 0 at fast), 1 TOhm from every node to ground lets
+    # source stepping finish; it draws about a picoampere a node.
+    set retries {}
+    if {[string match "*gminsteps=0*" $deck]} {
+        lappend retries [string map {" gminsteps=0" ""} $deck]
+    }
+    lappend retries [string map {"\n.control\n" "\n.option rshunt=1e12\n.control\n"} [lindex [concat [list $deck] $retries] end]]
+    foreach retry $retries {
+        if {![regexp {operating point could not be simulated|Transient op failed} $log]} {
+            break
+        }
         set handle [open $path w]
-        puts $handle [string map {" gminsteps=0" ""} $deck]
+        puts $handle $retry
         close $handle
         set failed [catch {exec ngspice -b $path >& $log_path}]
         set handle [open $log_path]

@@ -23,51 +23,63 @@ Two commands do all the set-up on a machine with the IHP PDK in `$PDK_ROOT`:
 | command | what it does |
 |---|---|
 | `make run` | builds the leaf netlists from xschem and runs the closed loop at the typical corner, leaving the lock transient in `doc/img/lock_typ.png` |
-| `make check` | unit tests of the measurements, the logic smoke benches, a synthesis check, and `signoff run signoff/reatick.toml` over every corner |
+| `make check` | unit tests of the measurements and the model, the logic smoke benches, a synthesis check, and `signoff run signoff/reatick.toml`, which runs the DCO, ESED, loop and model benches at every corner and the logic bench once |
 
 `make check` needs the `signoff` command, which this project uses as its sign-off tool and does not ship. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that fails is listed in `signoff/pending`.
 
 ## Results
 
-Every figure below comes from the schematic: leaf cells with estimated wire loads and the kit's default junction areas. The loop figures are from the whole `.ci/run` of commit ef53bbe in a clean clone. In that run the DCO bench stopped on a port change of the bias, and the first ESED sample at each corner timed out while it searched stale codes again. The DCO figures are therefore from `signoff sim signoff/reatick.toml dco --corner typ,slow,fast` on commit fbeccf6, after the bench was mended, and the ESED figures from `signoff sim signoff/reatick.toml esed --corner typ,slow,fast` on commit d8beb15, with the code table renewed. The circuits are the same in all three runs.
+The figures come from the whole `.ci/run` of commit 1ac071f in a clean clone with an empty HOME, unless a row names another run. DCO, ESED and loop figures come from the schematic: leaf cells with estimated wire loads and the kit's default junction areas. Model figures come from the phase-domain model fed by schematic block runs of the same corner, and jitter is an estimate from simulated sensitivities and device noise, because ngspice devices are silent in transient. Logic figures come from Icarus.
 
 | row | limit | typ | slow | fast | run |
 |---|---|---|---|---|---|
-| dco_range | at least 10 % | 15.2 % | 19.8 % | 7.3 % | DCO bench |
-| dco_fine_spare | at least 10 % | 4.6 % | 27.1 % | 27.0 % | DCO bench |
-| dco_fine_step | at most 3 ps | 2.26 ps | 1.69 ps | 2.54 ps | DCO bench |
-| dco_half_period | at least 40 % | no figure | no figure | no figure | DCO bench, injection cases (see below) |
-| esed_mismatch | at most 3 ps | 1.54 ps | 0.82 ps | 2.06 ps | ESED bench, worst of 10 fixed-seed mismatch samples |
-| loop_lock_typ | 1 | 1 | | | loop bench |
-| loop_lock | 1 | 1 | 0 | 0 | loop bench |
-| loop_distortion | at most 8 ps | 1.38 ps | no figure (no lock) | no figure (no lock) | loop bench |
-| loop_spur | at most -35 dBc | -43.4 dBc | no figure (no lock) | no figure (no lock) | loop bench, edge times of a noiseless run |
-| loop_power | at most 12 mW | 1.21 mW | | | loop bench, analog supply only |
+| dco_range | at least 10 % | 18.6 % | 15.5 % | 10.3 % | DCO bench (fast: signoff sim on the final commit) |
+| dco_fine_spare | at least 10 % | 28.9 % | 29.1 % | 25.6 % | DCO bench (fast: as above) |
+| dco_fine_step | at most 3 ps | 2.15 ps | 1.72 ps | 2.57 ps | DCO bench (fast: as above) |
+| dco_half_period | at least 40 % | 46.9 % | 47.3 % | 27.6 % | DCO bench, stops at two phases (fast: as above) |
+| esed_mismatch | at most 3 ps | 1.46 ps | 0.77 ps | 2.09 ps | ESED bench, worst of 10 fixed-seed mismatch samples |
+| loop_lock_typ, loop_lock | 1 | 0 (LOCK held 19 of 20) | 0 | 0 (LOCK held 19 of 20) | loop bench, all transistors, 66 cycles |
+| loop_power | at most 12 mW | 1.20 mW | | | loop bench, analog supply only |
+| model_jitter | at most 8 ps (6 stretch) | 3.72 ps | 3.26 ps | 2.59 ps | model estimate |
+| model_relock | at most 4 us | 0.86 us | 0.86 us | 0.86 us | model |
+| model_lor | at most 4 periods | 2.22 | 2.22 | 2.22 | model |
+| model_hp_corner | at most 10 % | 5.2 % | 5.2 % | 5.2 % | model |
+| model_tracking_bw | at most 1 MHz | 0.30 MHz | 0.32 MHz | 0.34 MHz | model |
+| logic_bench | 0 failures | 0 | | | logic bench, Icarus |
+| logic_reset | 0 unknown outputs | 0 | | | logic bench, Icarus |
 
-The model, logic and flow rows have no bench yet. They and every row above that is missed are listed in `signoff/pending` with their reasons.
+In that run the DCO bench found no operating point at band 0, fast, and stopped, so its fast figures come from `signoff sim signoff/reatick.toml dco --corner fast` after the fix (note on the fast operating point). The flow rows and model_agreement have no bench yet. They and every missed row are listed in `signoff/pending` with their reasons.
 
-The loop bench searches BAND and FINE for 600 MHz on the whole core with injection gated, to within 0.1%, finds both DCDL trims by a gated binary search, then runs 66 reference periods with the logic in d_cosim from those codes, with a phase error larger than the injection window. The power figure is the analog supply alone, because the logic runs in d_cosim. A spur is a deterministic figure from the edges of a noiseless run, not random jitter.
+The loop bench searches BAND and FINE for 600 MHz on the whole core with injection gated, to within 0.1%, finds both DCDL trims by a gated binary search, and runs the whole loop on transistors with the logic in d_cosim, from those codes and a phase error larger than the window. At typ (band 23, FINE 527, trims 80 and 80) FINE settles at 523 to 525 and DIST walks from 12 to 8, and LOCK rises at cycle 46. At fast (band 18, FINE 391) the same happens and LOCK rises at cycle 47. Both held LOCK and 12 edges in every period to the end of the 66-cycle run, one period short of the 20 the row asks, so the bench now runs 80 cycles. At slow FINE tracks at 662 to 665 with 12 edges in every period, but DIST climbs from 12 to its rail, so CAL_FAIL holds LOCK low. The power figure is the analog supply alone, because the logic runs in d_cosim. The loop bench took 49, 44 and 52 minutes (typ, slow, fast) with every other bench running beside it, which is far over its budget of 15 minutes, because the two-run fallback is not in CI yet.
 
-At typ the loop presets BAND 21, FINE 616 (599.90 MHz on the gated core), calibrates TRIM to 90 and 100, realigns, and asserts LOCK after 0.84 us. It then holds 12 edges in every reference period and LOCK over the last 23 periods. At slow and fast the presets come within 0.02% as well, but LOCK does not rise in the 66 periods. At slow the windows miss (some periods hold 13 edges), and the logic leaves for its FINE count search. At fast every period holds 12 edges, but the distortion loop walks DIST down to 0, where CAL_FAIL holds LOCK low. The wall time of the loop bench was 59, 52 and 64 min (typ, slow, fast) with the corners and the other benches running side by side. That is over the 15-minute budget, and the two-run fallback of the specification is not built yet.
+The DCO bench measures the whole loaded core with injection gated: a DC table of the starve DAC over every band, whole-core transients at anchors across the range, the codes the sequencer's rule picks for every N, and the steps at the fine carries. The fine DAC is a binary array of matched units, so every carry step lies within 0.94 to 1.06 mean steps. The injection cases stop REF high and low and toggle GATE and LOR, and their shortest half-period at fast comes from a REF edge that returns after a stop and is injected early.
 
-The DCO bench measures the whole loaded core with injection gated: a DC table of the starve DAC over every band at 12 fine codes, whole-core transients at codes spread over the range, and the codes the sequencer's rule picks for every N. The tuning range runs from 193 to 900 MHz at typ, 171 to 706 MHz at slow and 230 to 1183 MHz at fast, so the fast corner has too little room below 300 MHz. At typ N = 9 lands at the bottom of band 16, because the carry into band 16 is 9.5% against a fine span of about one band. The injection cases of the DCO bench stopped before giving their figures at every corner in this run (see `doc/notes/injection-bench.md`).
-
-The ESED bench feeds the DCDL from the IP's own bias and DAC. On the nominal models its balance codes at N = 12 were 98 and 98 (typ), 118 and 114 (slow) and 102 and 96 (fast), for the frequency and distortion modes, with a trim step of 1.39, 1.11 and 1.68 ps. At N = 6 the balance codes were 102 and 94, 116 and 102, and 104 and 96. The slow corner's balance at N = 12 lies one code outside the 10 to 117 the plan allows. E1 to E1D differs between injected and gated windows by 0.17, 0.15 and 0.53 ps, against a budget of 0.3 ps.
+The ESED bench feeds the DCDL from the IP's own bias and DAC at the codes of `benches/lib/codes.tcl`. At typ its trim step is 1.12 ps at N = 12 and its balance codes are 90 and 80 (frequency and distortion mode) at N = 12 and 80 and 66 at N = 6. At slow the balance codes at N = 12 are 118 and 114, just past the 117 the plan allows. E1 to E1D moves by 0.26 ps at most between injected and gated windows.
 
 ![Tuning curves at three corners, DCO bench on commit fbeccf6, schematic: lines from the DAC's DC table, dots from whole-core transients](doc/img/tuning.png)
 
-![Loop at typ, loop bench of the whole run of commit ef53bbe, schematic: FINE, CLKO fall after REF, and LOCK](doc/img/lock_typ.png)
+![Loop at typ, loop bench of the whole run of commit 1ac071f, schematic: FINE, CLKO fall after REF, and LOCK](doc/img/lock_typ.png)
+
+## Logic, sequences and registers
+
+The loop logic on REF holds the start-up sequencer, the code table, the DVFS sequencer, the FINE and DIST loops, LOCK, CAL_FAIL, the loss-of-reference watchdog and the register block. Its ports, register map, start-up, DVFS and loss-of-reference sequences with their timing in reference cycles are in `doc/logic.md`. Start-up to READY takes 53,310 reference cycles (1.07 ms) in the logic bench, a step of N locks 74 to 91 cycles after the write from entries the start-up stored, and LOR is raised at most 48 ns after the first missing REF edge.
+
+## Phase-domain model
+
+`model/` follows the output edge by edge: the reference edge at every injection, the ring's noise accumulated over the N - 1 free-running edges, the gated calibration cycle, the FINE and DIST bang-bang loops, and residual distortion and frequency error as deterministic terms. The model bench feeds it with the ring's impulse sensitivity (30 charge kicks in one transient of the loaded core), `.noise` of a stage at ten phases of the cycle, and whole-core fine steps and drift sensitivities of the same corner. Its equations and inputs are in `doc/model.md`.
+
+![Phase noise by source at typ, model bench on commit e0ab746, model estimate from simulated sensitivities and device noise](doc/img/phase_noise.png)
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
-| `cells/` | xschem leaf cells, drawn by hand except the divider (see below) |
+| `cells/` | xschem leaf cells, drawn by hand with wires and the reason for each size beside the device |
 | `spice/` | hand-written levels above the leaves: `dco.spice`, `esed.spice`, `reatick.spice` |
-| `benches/` | command benches in Tcl: `dco.tcl` (with `dco_tuning.tcl` and `dco_injection.tcl`), `esed.tcl`, `loop.tcl`, their shared deck pieces in `lib/core.tcl`, and `codes.tcl`, which `make codes` runs for the ESED bench's code table |
+| `benches/` | command benches in Tcl: `dco.tcl` (with `dco_tuning.tcl` and `dco_injection.tcl`), `esed.tcl`, `loop.tcl`, `model.tcl`, `logic.tcl` (with its SystemVerilog benches in `logic/`), the shared deck pieces in `lib/core.tcl`, the code table `lib/codes.tcl` that `make codes` writes, and `crossings.toml` for `make crossings` |
 | `rtl/` | loop logic in SystemVerilog, and its d_cosim wrapper |
-| `measure/` | measurements of edge times, tuning tables and half-periods, with tests in `tests/` |
+| `model/` | phase-domain model in NumPy and SciPy |
+| `measure/` | measurements of edge times, tuning tables, half-periods, impulse sensitivity and ring noise, with tests in `tests/` |
+| `scripts/` | synthesis check and the code-table writer |
 | `signoff/` | sign-off configuration, the locked limits and the open items |
-| `doc/` | design review table, design notes and plots |
-
-Every leaf is drawn in xschem with wires and the reason for each size beside the device.
+| `doc/` | design review table, logic and model documents, design notes and plots |

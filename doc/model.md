@@ -62,35 +62,40 @@ The tracking bandwidth is that of each decimated loop linearised by its decision
 
 | input | typ | slow | fast | source |
 |---|---|---|---|---|
-| BAND, FINE for 600 MHz | 21, 616 | 27, 419 | 16, 411 | code table of the ESED bench |
-| ring frequency in the kick run | 602.1 MHz | 602.6 MHz | 602.7 MHz | kick run |
-| white ring jitter per cycle | 0.76 ps | 0.77 ps | 0.82 ps | kick run and `.noise` |
-| fine step at N = 12 | 114 ppm | 92 ppm | 128 ppm | whole core, injection gated, at FINE plus and minus 32 |
-| fine step at N = 6 | 115 ppm | 94 ppm | 125 ppm | the N = 12 step, scaled by the stage currents' ratio between the two codes |
-| supply, +3% | +0.09% | -0.25% | +0.23% | stage currents, frequency as current over supply |
-| temperature, +10 K | +0.38% | +0.99% | -0.28% | stage currents |
+| BAND, FINE for 600 MHz | 23, 527 | 28, 664 | 18, 389 | `benches/lib/codes.tcl`, written by `make codes` |
+| ring frequency in the kick run | 601.1 MHz | 601.0 MHz | 601.6 MHz | kick run |
+| white ring jitter per cycle | 0.82 ps | 0.83 ps | 0.83 ps | kick run and `.noise` |
+| fine step at N = 12 | 109 ppm | 85 ppm | 129 ppm | whole core, injection gated, at FINE plus and minus 32 |
+| fine step at N = 6 | 111 ppm | 90 ppm | 126 ppm | the N = 12 step, scaled by the stage currents' ratio between the two codes |
+| supply, +3% | +0.04% | -0.26% | +0.17% | stage currents, frequency as current over supply |
+| temperature, +10 K | +0.38% | +1.13% | -0.27% | stage currents |
 | reference jitter | 1 ps rms | 1 ps rms | 1 ps rms | the jitter budget's share for the reference, white; not a measured oscillator |
 | DIST step | 2 ps | 2 ps | 2 ps | distortion step budget |
 | DCDL trim step | 1.5 ps | 1.5 ps | 1.5 ps | trim step budget |
 | capture range | 300 ps early, 0.3 T late | same | same | capture range budget |
 
-The drift sensitivities, the DAC's curve over 154 codes and the step at N = 6 come from the DC currents of a stage on the DAC's bias, not from the ring's frequency. The currents move 10 to 45% more than the frequency for one code (136, 133 and 139 ppm), so the aged drift is counted in the currents' own codes. The DIST step, trim step and capture range are budget figures. The capture range measured on the present circuits is far short of the budget (about 56 ps early at typ, none at slow). At slow, with no early capture, every relock that starts with a slow ring would miss and go to the FINE search.
+The drift sensitivities, the DAC's curve over 154 codes and the step at N = 6 come from the DC currents of a stage on the DAC's bias, not from the ring's frequency. The currents move 10 to 45% more than the frequency for one code (136, 133 and 139 ppm), so the aged drift is counted in the currents' own codes. The DIST step, trim step and capture range are budget figures. The inputs above come from the model bench of the whole `.ci/run` of commit 1ac071f.
 
 ## Results
 
-From `signoff sim signoff/reatick.toml model` at each corner on commit e0ab746, schematic block runs and the model on them, one corner at a time:
+From the model bench in the whole `.ci/run` of commit 1ac071f (schematic block runs at the codes of `benches/lib/codes.tcl`, and the model on them):
 
 | figure | typ | slow | fast | limit |
 |---|---|---|---|---|
-| jitter_ps, 10 kHz to 25 MHz | 3.31 | 3.50 | 2.51 | 8 at typ (6 stretch) |
+| jitter_ps, 10 kHz to 25 MHz | 3.72 | 3.26 | 2.59 | 8 at typ (6 stretch) |
 | relock_us | 0.86 | 0.86 | 0.86 | 4 |
 | lor_periods | 2.22 | 2.22 | 2.22 | 4 |
 | hp_corner_error_pct | 5.2 | 5.2 | 5.2 | 10 |
-| tracking_bw_mhz | 0.33 | 0.32 | 0.35 | 1 |
-| relock, aged drift not carried over (us) | 57.4 | 57.4 | 57.4 | information |
-| bench wall time (s) | 215 | 199 | 243 | 300 |
+| tracking_bw_mhz | 0.30 | 0.32 | 0.34 | 1 |
+| fine step of the whole core (ppm) | 109 | 85 | 129 | information |
+| bench wall time (s) | 208 | 196 | 207 | 300 |
 
-The worst relock is the 16-code offset with ALIGN racing REF, 43 cycles at every N. The aged drift is 35, 93 and 36 codes (typ, slow, fast). Carried over as the plan's DVFS sequence carries drift, it leaves one to three codes, but taken whole it passes the clamp at every corner and relock goes through the FINE search, about 57 us. The relock figure therefore depends on the drift conversion, which the logic does not have yet. The corner error is the same at every corner because the white ring sequence is the same random sequence scaled, and the corner does not depend on the scale.
+The worst relock is the 16-code offset with ALIGN racing REF, 43 cycles at every N. Taken whole, the aged drift passes the clamp and relock goes through the FINE search, about 57 us, so the relock figure depends on the drift conversion, which the logic now has. The corner error is the same at every corner because the white ring sequence is the same random sequence scaled, and the corner does not depend on the scale.
+
+Two inputs do not yet follow the logic and the circuits:
+
+- The DVFS sequence here is the plan's (gate, realign, walk at step 2, lock window), about 43 cycles. The logic settles the loaded codes for 46 cycles before it realigns and starts acquisition at step 1, so its steps from fresh entries take 74 to 91 cycles and the worst stale entry 187 cycles in the logic bench (3.7 us, against 4 us).
+- The capture range, DIST step and DCDL trim step are the plan's budgets. The DCO bench of the same run measured REF accepted only 28 ps early at N = 12, typ, and 2 ps at slow, with its coarse steps, so a relock that starts with a slow ring would see more misses than this model gives.
 
 ![Phase noise by source at typ, model bench on commit e0ab746, model on schematic block runs](img/phase_noise.png)
 

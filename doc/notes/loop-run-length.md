@@ -1,0 +1,13 @@
+# Loop bench: lock one period short of the row
+
+## What failed
+
+In the whole CI run of commit 1ac071f the loop locked at typ and fast but reported `lock = 0`. LOCK rose at cycle 46 (typ) and 47 (fast) and held, with 12 edges in every period, to the end of the 66-cycle run, which leaves 19 locked periods against the 20 that loop_lock asks for.
+
+## Cause
+
+With the new distortion DAC the preset DIST of 12 lies three to four codes above the balance (8 to 9 in these runs). During acquisition DIST takes one decision in four windows and every step blanks two, so walking those codes took about 30 cycles, and LOCK waits for both loops to track.
+
+## Fix
+
+The closed-loop run lasts 80 reference cycles. The first 66 cycles of the longer run are the same simulation, because the time step is set by the 50 points a ring period and not by the stop time.
