@@ -38,8 +38,10 @@ The figures come from the whole `.ci/run` of commit 1ac071f in a clean clone wit
 | dco_fine_step | at most 3 ps | 2.15 ps | 1.72 ps | 2.57 ps | DCO bench (fast: as above) |
 | dco_half_period | at least 40 % | 46.9 % | 47.3 % | 27.6 % | DCO bench, stops at two phases (fast: as above) |
 | esed_mismatch | at most 3 ps | 1.46 ps | 0.77 ps | 2.09 ps | ESED bench, worst of 10 fixed-seed mismatch samples |
-| loop_lock_typ, loop_lock | 1 | 0 (LOCK held 19 of 20) | 0 | 0 (LOCK held 19 of 20) | loop bench, all transistors, 66 cycles |
-| loop_power | at most 12 mW | 1.20 mW | | | loop bench, analog supply only |
+| loop_lock_typ, loop_lock | 1 | 1 | 0 | 1 | loop bench, all transistors (typ and fast: 80-cycle runs at the CI presets) |
+| loop_distortion | at most 8 ps | 3.56 ps | no lock | 5.57 ps | as above |
+| loop_spur | at most -35 dBc | -35.1 dBc | no lock | -32.1 dBc | as above, edge times of a noiseless run |
+| loop_power | at most 12 mW | 1.19 mW | | | as above, analog supply only |
 | model_jitter | at most 8 ps (6 stretch) | 3.72 ps | 3.26 ps | 2.59 ps | model estimate |
 | model_relock | at most 4 us | 0.86 us | 0.86 us | 0.86 us | model |
 | model_lor | at most 4 periods | 2.22 | 2.22 | 2.22 | model |
@@ -50,7 +52,7 @@ The figures come from the whole `.ci/run` of commit 1ac071f in a clean clone wit
 
 In that run the DCO bench found no operating point at band 0, fast, and stopped, so its fast figures come from `signoff sim signoff/reatick.toml dco --corner fast` after the fix (note on the fast operating point). The flow rows and model_agreement have no bench yet. They and every missed row are listed in `signoff/pending` with their reasons.
 
-The loop bench searches BAND and FINE for 600 MHz on the whole core with injection gated, to within 0.1%, finds both DCDL trims by a gated binary search, and runs the whole loop on transistors with the logic in d_cosim, from those codes and a phase error larger than the window. At typ (band 23, FINE 527, trims 80 and 80) FINE settles at 523 to 525 and DIST walks from 12 to 8, and LOCK rises at cycle 46. At fast (band 18, FINE 391) the same happens and LOCK rises at cycle 47. Both held LOCK and 12 edges in every period to the end of the 66-cycle run, one period short of the 20 the row asks, so the bench now runs 80 cycles. At slow FINE tracks at 662 to 665 with 12 edges in every period, but DIST climbs from 12 to its rail, so CAL_FAIL holds LOCK low. The power figure is the analog supply alone, because the logic runs in d_cosim. The loop bench took 49, 44 and 52 minutes (typ, slow, fast) with every other bench running beside it, which is far over its budget of 15 minutes, because the two-run fallback is not in CI yet.
+The loop bench searches BAND and FINE for 600 MHz on the whole core with injection gated, to within 0.1%, finds both DCDL trims by a gated binary search, and runs the whole loop on transistors with the logic in d_cosim, from those codes and a phase error larger than the window. At typ (band 23, FINE 527, trims 80 and 80) FINE settles at 523 to 525 and DIST walks from 12 to 8, and LOCK rises at cycle 46. At fast (band 18, FINE 391) the same happens and LOCK rises at cycle 47. Both held LOCK and 12 edges in every period to the end of the 66-cycle run, one period short of the 20 the row asks, so the bench now runs 80 cycles. The closed-loop deck of the bench, run by hand for 80 cycles at the CI run's presets and trims, held LOCK over the last 33 periods at typ and fast (35 and 38 minutes). At slow FINE tracks at 662 to 665 with 12 edges in every period, but DIST climbs from 12 to its rail, so CAL_FAIL holds LOCK low. The power figure is the analog supply alone, because the logic runs in d_cosim. The loop bench took 49, 44 and 52 minutes (typ, slow, fast) with every other bench running beside it, which is far over its budget of 15 minutes, because the two-run fallback is not in CI yet.
 
 The DCO bench measures the whole loaded core with injection gated: a DC table of the starve DAC over every band, whole-core transients at anchors across the range, the codes the sequencer's rule picks for every N, and the steps at the fine carries. The fine DAC is a binary array of matched units, so every carry step lies within 0.94 to 1.06 mean steps. The injection cases stop REF high and low and toggle GATE and LOR, and their shortest half-period at fast comes from a REF edge that returns after a stop and is injected early.
 
