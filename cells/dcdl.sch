@@ -6,9 +6,9 @@ S {}
 E {}
 T {twelve starved stages, element 0 first} 60 -350 0 0 0.3 0.3 {}
 T {starve, 32.1/16.05 um at L 0.5 um: 0.3% over
-ring_stage's, which puts the balance near code
-64 with the 0.24 um trim unit, over N = 6 and
-12 and the three corners} 250 -270 0 0 0.2 0.2 {}
+ring_stage's; with the 0.24 um trim unit the
+balance lies at 66 to 118 over N = 6 and 12
+and the three corners, 118 at slow} 250 -270 0 0 0.2 0.2 {}
 T {switch, 6/0.13 um as in ring_stage} 250 -150 0 0 0.2 0.2 {}
 T {switch, 3/0.13 um: Wp/Wn 2} 250 -50 0 0 0.2 0.2 {}
 T {3 fF each, wire estimate

@@ -30,3 +30,7 @@ E1 to E1D, injected windows against the gated one on the whole core (DIST 0, 12 
 The fast row comes from the five-window deck, whose realignment took the first REF edge. The 0.53 ps reported before at fast was the bias still settling after the realignment, not an injection shift, and the deck now lets two windows settle (see the note on the ESED window deck).
 
 The untrimmed path mismatch of the two worst fast samples of the last full run went from 2.06 to 2.19 ps (sample 4) and from 2.02 to 2.13 ps (sample 3) with the new codes. The other samples were not rerun.
+
+## Balance in the whole CI run
+
+The ESED bench of the whole CI run of commit 1ac071f, at the codes of `benches/lib/codes.tcl`, put the balance codes at N = 12 at 90 and 80 (typ), 118 and 114 (slow) and 88 and 72 (fast), frequency and distortion mode, far above the 32 to 72 of the probe runs above, which used older codes. The slow frequency-mode code lies one past the 117 the plan allows (pending item dcdl-trim).
