@@ -107,9 +107,7 @@ proc closed_loop {band fine trim_freq trim_dist} {
         "* One threshold, so that a clock crossing it never passes through X, which\n* Icarus would count as a second edge.\n.model to_logic adc_bridge(in_low=[expr {0.5 * $vdd}] in_high=[expr {0.5 * $vdd}] rise_delay=10p fall_delay=10p)" \
         ".model from_logic dac_bridge(out_low=0 out_high=$vdd out_undef=[expr {$vdd / 2}] t_rise=50p t_fall=50p)" \
         ".model logic d_cosim simulation=\"ivlng\" sim_args=\[\"$vvp\"\]" \
-        "* The watchdog's ring clock and the EIL's TIMEOUT are held low, so LOR stays low." \
-        "vtie tie 0 0" \
-        "ain \[tie tie ref rst dec miss win\] \[timeout_d ring_d ref_d rst_d dec_d miss_d win_d\] to_logic" \
+        "ain \[timeout clko ref rst dec miss win\] \[timeout_d ring_d ref_d rst_d dec_d miss_d win_d\] to_logic" \
         "alogic \[timeout_d ring_d win_d miss_d dec_d rst_d ref_d\] \[$digital_codes\] \[$digital_flags\] logic" \
         "acodes \[$digital_codes\] \[$driven_codes\] from_logic" \
         [join $code_wires "\n"] \

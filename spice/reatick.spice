@@ -4,7 +4,7 @@
 + DIST[4] DIST[3] DIST[2] DIST[1] DIST[0]
 + TRIM[6] TRIM[5] TRIM[4] TRIM[3] TRIM[2] TRIM[1] TRIM[0]
 + EN_DIST GATE ALIGN LOR NSEL[3] NSEL[2] NSEL[1] NSEL[0]
-+ CLKO DEC MISS WIN VDD VSS
++ CLKO DEC MISS WIN TIMEOUT VDD VSS
 
 * OSCILLATOR
 xdco BAND[4] BAND[3] BAND[2] BAND[1] BAND[0]

@@ -59,7 +59,7 @@ proc stepped_sources {name width before after at} {
 # DECKS
 
 proc core_line {} {
-    return "xcore ref [nodes band 5] [nodes fine 10] [nodes dist 5] [nodes trim 7] en_dist gate align lor [nodes nsel 4] clko dec miss win vdda 0 reatick_core"
+    return "xcore ref [nodes band 5] [nodes fine 10] [nodes dist 5] [nodes trim 7] en_dist gate align lor [nodes nsel 4] clko dec miss win timeout vdda 0 reatick_core"
 }
 
 proc preamble {title} {
