@@ -5,10 +5,11 @@ V {}
 S {}
 E {}
 T {twelve starved stages, element 0 first} 60 -350 0 0 0.3 0.3 {}
-T {starve, 32.1/16.05 um at L 0.5 um: 0.3% over
-ring_stage's; with the 0.24 um trim unit the
-balance lies at 66 to 118 over N = 6 and 12
-and the three corners, 118 at slow} 250 -270 0 0 0.2 0.2 {}
+T {starve, 31.7/15.85 um at L 0.5 um: 1% under
+ring_stage's. 32.1 um put the balance codes
+at 77 to 119 (N = 6 and 12, three corners)
+and 31.6 um the N = 12 codes at 45 to 74;
+31.7 um gives 47 to 80} 250 -270 0 0 0.2 0.2 {}
 T {switch, 6/0.13 um as in ring_stage} 250 -150 0 0 0.2 0.2 {}
 T {switch, 3/0.13 um: Wp/Wn 2} 250 -50 0 0 0.2 0.2 {}
 T {3 fF each, wire estimate
@@ -23,9 +24,12 @@ T {fixed-time section on E2, biased from IFIX of the constant-gm bias} 1700 -350
 T {diode, 2/1 um, 5 uA} 1700 100 0 0 0.2 0.2 {}
 T {150 fF: E2 edges kick
 only this line} 1860 100 0 0 0.2 0.2 {}
-T {starve, 60/1 um: 30x IFIX,
-so the section gives the
-64 ps that the trim centring needs} 2020 100 0 0 0.2 0.2 {}
+T {starve, 60/1 um: 30x IFIX; twice the
+width takes under 2 ps off, so the
+switch and f1's load set the delay} 2020 100 0 0 0.2 0.2 {}
+T {switch, 2/0.13 um: 53 ps for the section
+at typ against 63 ps at 1 um, which lowers
+the N = 12 balance more than N = 6's} 1700 -170 0 0 0.2 0.2 {}
 T {only the falling f1 is timed,
 so the pull-up is unstarved} 1900 -250 0 0 0.2 0.2 {}
 T {smallest cap_cmim (1.14 um),
@@ -236,10 +240,10 @@ C {opin.sym} 140 -400 0 0 {name=p6 lab=OUT}
 C {opin.sym} 2360 -80 0 0 {name=p10 lab=OUT_FIXED}
 C {iopin.sym} 20 -280 0 1 {name=p1 lab=VDD}
 C {iopin.sym} 20 120 0 1 {name=p2 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 200 -210 0 0 {name=MP1[11:0] l=0.5u w=32.1u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 -210 0 0 {name=MP1[11:0] l=0.5u w=31.7u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -130 0 0 {name=MP2[11:0] l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 -30 0 0 {name=MN2[11:0] l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 50 0 0 {name=MN1[11:0] l=0.5u w=16.05u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 50 0 0 {name=MN1[11:0] l=0.5u w=15.85u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -170 0 1 {name=l1 lab=p[11:0]}
 C {lab_pin.sym} 220 10 0 1 {name=l2 lab=n[11:0]}
 C {lab_pin.sym} 120 -80 0 0 {name=l3 lab=s[11:1],IN}
@@ -289,7 +293,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1800 50 0 0 {name=MF1 l=1u w=2u ng=1 m=1 model=sg
 C {sg13g2_pr/cap_cmim.sym} 1880 50 0 0 {name=CF1 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 50 0 0 {name=MF2 l=1u w=60u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 10 0 1 {name=l29 lab=fs}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -30 0 0 {name=MF3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 -30 0 0 {name=MF3 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -130 0 0 {name=MF4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2100 -80 0 1 {name=l30 lab=f1}
 C {sg13g2_pr/cap_cmim.sym} 2100 -50 0 0 {name=CF2 model=cap_cmim w=1.14u l=1.14u m=1 spiceprefix=X}
