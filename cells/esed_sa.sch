@@ -19,8 +19,14 @@ T {latch, 1 um on both sides} 560 -120 0 0 0.2 0.2 {}
 T {inputs, 1 um: the reference side always
 conducts, so the latch always resolves} 540 180 0 0 0.2 0.2 {}
 T {tail, 2 um: two inputs' worth} 640 330 0 0 0.2 0.2 {}
-T {wire estimate, latch node to the NAND latch,
-the same on outa and outb} 860 280 0 0 0.2 0.2 {}
+T {wire estimate, buffer to the NAND latch,
+the same on ba and bb} 860 280 0 0 0.2 0.2 {}
+T {wire estimates, latch
+node to its buffer} 760 540 0 0 0.2 0.2 {}
+T {buffers, 0.5/0.3 um then 1/0.5 um. Driven straight from outa and outb,
+the NAND latch loaded the losing side with the Miller charge of its own
+flip, so a decision repeated more easily than it changed: 8 ps of
+hysteresis at typ. Every decision now sees the same small load.} 860 570 0 0 0.2 0.2 {}
 T {NAND latch, 0.5 um: outa low (E2 first) sets DEC} 960 -120 0 0 0.2 0.2 {}
 N 20 0 80 0 {lab=CK}
 N 80 -60 80 0 {lab=CK}
@@ -86,11 +92,11 @@ N 820 -20 840 -20 {lab=cki}
 N 820 120 840 120 {lab=cki}
 N 860 -20 880 -20 {lab=VDD}
 N 860 120 880 120 {lab=VDD}
-N 900 40 960 40 {lab=outa}
-N 960 -20 960 40 {lab=outa}
-N 960 40 960 100 {lab=outa}
-N 960 -20 980 -20 {lab=outa}
-N 960 100 980 100 {lab=outa}
+N 900 40 960 40 {lab=ba}
+N 960 -20 960 40 {lab=ba}
+N 960 40 960 100 {lab=ba}
+N 960 -20 980 -20 {lab=ba}
+N 960 100 980 100 {lab=ba}
 N 1020 10 1020 40 {lab=DEC}
 N 1020 40 1020 70 {lab=DEC}
 N 1020 40 1120 40 {lab=DEC}
@@ -104,11 +110,49 @@ N 1020 -20 1040 -20 {lab=VDD}
 N 1120 -20 1140 -20 {lab=VDD}
 N 1020 100 1040 100 {lab=VSS}
 N 1020 200 1040 200 {lab=VSS}
-N 1190 40 1210 40 {lab=outb}
-N 1210 -20 1210 40 {lab=outb}
-N 1210 40 1210 100 {lab=outb}
-N 1210 -20 1230 -20 {lab=outb}
-N 1210 100 1230 100 {lab=outb}
+N 1190 40 1210 40 {lab=bb}
+N 1210 -20 1210 40 {lab=bb}
+N 1210 40 1210 100 {lab=bb}
+N 1210 -20 1230 -20 {lab=bb}
+N 1210 100 1230 100 {lab=bb}
+N 800 460 820 460 {lab=outa}
+N 820 460 860 460 {lab=outa}
+N 860 420 860 460 {lab=outa}
+N 860 460 860 500 {lab=outa}
+N 860 420 880 420 {lab=outa}
+N 860 500 880 500 {lab=outa}
+N 920 450 920 460 {lab=ia}
+N 920 460 920 470 {lab=ia}
+N 920 460 980 460 {lab=ia}
+N 920 420 940 420 {lab=VDD}
+N 920 500 940 500 {lab=VSS}
+N 980 420 980 460 {lab=ia}
+N 980 460 980 500 {lab=ia}
+N 980 420 1000 420 {lab=ia}
+N 980 500 1000 500 {lab=ia}
+N 1040 450 1040 460 {lab=ba}
+N 1040 460 1040 470 {lab=ba}
+N 1040 420 1060 420 {lab=VDD}
+N 1040 500 1060 500 {lab=VSS}
+N 1140 460 1160 460 {lab=outb}
+N 1160 460 1200 460 {lab=outb}
+N 1200 420 1200 460 {lab=outb}
+N 1200 460 1200 500 {lab=outb}
+N 1200 420 1220 420 {lab=outb}
+N 1200 500 1220 500 {lab=outb}
+N 1260 450 1260 460 {lab=ib}
+N 1260 460 1260 470 {lab=ib}
+N 1260 460 1320 460 {lab=ib}
+N 1260 420 1280 420 {lab=VDD}
+N 1260 500 1280 500 {lab=VSS}
+N 1320 420 1320 460 {lab=ib}
+N 1320 460 1320 500 {lab=ib}
+N 1320 420 1340 420 {lab=ib}
+N 1320 500 1340 500 {lab=ib}
+N 1380 450 1380 460 {lab=bb}
+N 1380 460 1380 470 {lab=bb}
+N 1380 420 1400 420 {lab=VDD}
+N 1380 500 1400 500 {lab=VSS}
 N 1270 10 1270 40 {lab=decb}
 N 1270 40 1270 70 {lab=decb}
 N 1270 40 1370 40 {lab=decb}
@@ -196,7 +240,7 @@ C {lab_pin.sym} 860 -50 0 1 {name=l47 lab=VDD}
 C {lab_pin.sym} 860 90 0 1 {name=l48 lab=VDD}
 C {lab_pin.sym} 880 -20 0 1 {name=l49 lab=VDD}
 C {lab_pin.sym} 880 120 0 1 {name=l50 lab=VDD}
-C {lab_pin.sym} 900 40 0 0 {name=l51 lab=outa}
+C {lab_pin.sym} 900 40 0 0 {name=l51 lab=ba}
 C {capa.sym} 900 70 0 0 {name=Cw1 m=1 value=1f}
 C {lab_pin.sym} 900 100 0 1 {name=l52 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -20 0 0 {name=M12 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -213,7 +257,7 @@ C {lab_pin.sym} 1020 230 0 1 {name=l59 lab=VSS}
 C {lab_pin.sym} 1060 -20 0 0 {name=l60 lab=decb}
 C {lab_pin.sym} 960 200 0 0 {name=l61 lab=decb}
 C {lab_pin.sym} 1020 150 0 1 {name=l62 lab=s1}
-C {lab_pin.sym} 1190 40 0 0 {name=l63 lab=outb}
+C {lab_pin.sym} 1190 40 0 0 {name=l63 lab=bb}
 C {capa.sym} 1190 70 0 0 {name=Cw2 m=1 value=1f}
 C {lab_pin.sym} 1190 100 0 1 {name=l64 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1250 -20 0 0 {name=M16 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -231,3 +275,37 @@ C {lab_pin.sym} 1310 -20 0 0 {name=l72 lab=DEC}
 C {lab_pin.sym} 1210 200 0 0 {name=l73 lab=DEC}
 C {lab_pin.sym} 1270 150 0 1 {name=l74 lab=s2}
 C {lab_pin.sym} 1420 40 0 1 {name=l75 lab=decb}
+C {lab_pin.sym} 800 460 0 0 {name=l76 lab=outa}
+C {capa.sym} 820 490 0 0 {name=Cw4 m=1 value=1f}
+C {lab_pin.sym} 820 520 0 1 {name=l77 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 420 0 0 {name=M20 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 500 0 0 {name=M21 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 920 390 0 1 {name=l78 lab=VDD}
+C {lab_pin.sym} 940 420 0 1 {name=l79 lab=VDD}
+C {lab_pin.sym} 940 500 0 1 {name=l80 lab=VSS}
+C {lab_pin.sym} 920 530 0 1 {name=l81 lab=VSS}
+C {lab_pin.sym} 920 460 0 1 {name=l82 lab=ia}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1020 420 0 0 {name=M22 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1020 500 0 0 {name=M23 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1040 390 0 1 {name=l83 lab=VDD}
+C {lab_pin.sym} 1060 420 0 1 {name=l84 lab=VDD}
+C {lab_pin.sym} 1060 500 0 1 {name=l85 lab=VSS}
+C {lab_pin.sym} 1040 530 0 1 {name=l86 lab=VSS}
+C {lab_pin.sym} 1040 460 0 1 {name=l87 lab=ba}
+C {lab_pin.sym} 1140 460 0 0 {name=l88 lab=outb}
+C {capa.sym} 1160 490 0 0 {name=Cw5 m=1 value=1f}
+C {lab_pin.sym} 1160 520 0 1 {name=l89 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1240 420 0 0 {name=M24 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1240 500 0 0 {name=M25 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1260 390 0 1 {name=l90 lab=VDD}
+C {lab_pin.sym} 1280 420 0 1 {name=l91 lab=VDD}
+C {lab_pin.sym} 1280 500 0 1 {name=l92 lab=VSS}
+C {lab_pin.sym} 1260 530 0 1 {name=l93 lab=VSS}
+C {lab_pin.sym} 1260 460 0 1 {name=l94 lab=ib}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1360 420 0 0 {name=M26 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1360 500 0 0 {name=M27 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1380 390 0 1 {name=l95 lab=VDD}
+C {lab_pin.sym} 1400 420 0 1 {name=l96 lab=VDD}
+C {lab_pin.sym} 1400 500 0 1 {name=l97 lab=VSS}
+C {lab_pin.sym} 1380 530 0 1 {name=l98 lab=VSS}
+C {lab_pin.sym} 1380 460 0 1 {name=l99 lab=bb}
