@@ -9,7 +9,7 @@ T {starve, 31.7/15.85 um at L 0.5 um: 1% under
 ring_stage's. 32.1 um put the balance codes
 at 77 to 119 (N = 6 and 12, three corners)
 and 31.6 um the N = 12 codes at 45 to 74;
-31.7 um gives 47 to 80} 250 -270 0 0 0.2 0.2 {}
+31.7 um gives 47 to 76} 250 -270 0 0 0.2 0.2 {}
 T {switch, 6/0.13 um as in ring_stage} 250 -150 0 0 0.2 0.2 {}
 T {switch, 3/0.13 um: Wp/Wn 2} 250 -50 0 0 0.2 0.2 {}
 T {3 fF each, wire estimate

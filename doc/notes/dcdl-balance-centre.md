@@ -19,15 +19,19 @@ Two widths were run at every corner before the last one. At 31.6 um (with the 2 
 
 ## Results
 
-Schematic with estimated wire loads, plain models of each corner, the ESED bench's trim deck and balance search run outside signoff, at the codes of `benches/lib/codes.tcl`. The balance is the code at which the search ends, frequency / distortion mode.
+Schematic with estimated wire loads, plain models of each corner, the ESED bench's trim deck and balance search run outside signoff, at the codes of `benches/lib/codes.tcl`, with the buffered sense amplifier (see the note on its hysteresis). The balance is the code at which the search ends, frequency / distortion mode.
 
 | corner | N | trim step | span | TRIM 0 delay | fixed section | balance |
 |---|---|---|---|---|---|---|
-| typ | 12 | 1.132 ps | 8.63% T | 0.894 T | 53.4 ps | 59 / 50 |
-| typ | 6 | 2.542 ps | 9.69% T | 0.925 T | 53.3 ps | 51 / 47 |
-| slow | 12 | 0.899 ps | 6.85% T | 0.880 T | 75.1 ps | 80 / 71 |
-| slow | 6 | 2.139 ps | 8.15% T | 0.917 T | 75.1 ps | 62 / 57 |
-| fast | 12 | 1.399 ps | 10.66% T | 0.906 T | 38.5 ps | 61 / 61 |
+| typ | 12 | 1.132 ps | 8.63% T | 0.894 T | 53.4 ps | 57 / 56 |
+| typ | 6 | 2.542 ps | 9.69% T | 0.925 T | 53.3 ps | 49 / 47 |
+| slow | 12 | 0.899 ps | 6.85% T | 0.880 T | 75.1 ps | 76 / 76 |
+| slow | 6 | 2.139 ps | 8.15% T | 0.917 T | 75.1 ps | 62 / 59 |
+| fast | 12 | 1.399 ps | 10.66% T | 0.906 T | 38.5 ps | 59 / 59 |
 | fast | 6 | 2.960 ps | 11.28% T | 0.926 T | 38.7 ps | 58 / 56 |
 
-Every balance code lies between 47 and 80, inside 10 to 117, and the step at 600 MHz is at most 1.40 ps (fast). The distortion mode balances 0 to 9 codes below the frequency mode at every corner.
+Every balance code lies between 47 and 76, inside 10 to 117, and the step at 600 MHz is at most 1.40 ps (fast). Before the sense amplifier was buffered the same DCDL gave 59 / 50, 80 / 71 and 61 / 61 at N = 12 and 51 / 47, 62 / 57 and 58 / 56 at N = 6.
+
+## First window after the operating point
+
+Each decision deck of the bench decides in the first window after the operating point. In that window the DCDL is 8 to 9 ps faster than in the windows that follow, because its bias lines are still settling to the switching (typ, N = 12, three gated windows 10 ns apart at TRIM 0 and 52: E1 to E1D 1490.0, 1498.2 and 1499.9 ps, and 1544.9, 1553.9 and 1555.7 ps). A decision taken in the second of two windows at the same code balanced at TRIM 48 in both modes, where the first-window search gave 57 and 56. The balance that the loop calibrates in running windows may therefore lie up to about 9 codes below the bench figures, which would still leave every code above 38.
