@@ -13,9 +13,9 @@ six gates, about 5 fF} 140 -820 0 0 0.15 0.15 {}
 T {P 0.6u N 0.3u: REF-low
 sense only, off the
 fire path} 340 -820 0 0 0.15 0.15 {}
-T {0.6u/0.3u: ALIGN and
-WIN change once a
-window} 540 -820 0 0 0.15 0.15 {}
+T {0.6u/0.3u: WIN
+changes once a
+window} 740 -820 0 0 0.15 0.15 {}
 T {GATE and LOR settle between
 windows: series P 1.2u, N 0.3u} 940 -820 0 0 0.15 0.15 {}
 T {GATE/LOR SAMPLE, transparent while WIN is low
@@ -29,13 +29,13 @@ set by REFG with CLK high (both mux
 inputs high), by the timer or by the
 time-out. N 0.6u, four-high P 1.2u:
 0.4 T of slack} 460 -440 0 0 0.15 0.15 {}
-T {TIMER, runs from CLK rising in an open window, off in ALIGN
-NAND3 three-high N 0.9u. Starve P 8u N 4u at L 0.5u is a
+T {TIMER, runs from CLK rising in an open window
+NAND2 N 0.9u. Starve P 8u N 4u at L 0.5u is a
 quarter of ring_stage, switches 3u and 1.5u half of it: each
 stage is about two ring stages, so the close comes about
 0.45 T after CLK rises, past a REF 0.3 T late} 1080 -320 0 0 0.15 0.15 {}
 T {FIRE PATH} -40 120 0 0 0.4 0.4 {}
-T {REF seen low once WIN rises with en set,
+T {REF seen low once WIN rises with enr set,
 cleared by the close so a REF after the timer
 fires nothing. Taken from WIN, not winen, to
 open the window two gates earlier. Four-high
@@ -110,18 +110,6 @@ C {lab_pin.sym} 420 -730 0 1 {name=l15 lab=VDD}
 C {lab_pin.sym} 420 -700 0 1 {name=l16 lab=VDD}
 C {lab_pin.sym} 420 -600 0 1 {name=l17 lab=VSS}
 C {lab_pin.sym} 420 -570 0 1 {name=l18 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -700 0 0 {name=M7 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 -600 0 0 {name=M8 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 580 -700 580 -650 {lab=ALIGN}
-N 580 -650 580 -600 {lab=ALIGN}
-N 620 -670 620 -650 {lab=alb}
-N 620 -650 620 -630 {lab=alb}
-C {lab_pin.sym} 580 -650 0 0 {name=l19 lab=ALIGN}
-C {lab_pin.sym} 620 -650 0 1 {name=l20 lab=alb}
-C {lab_pin.sym} 620 -730 0 1 {name=l21 lab=VDD}
-C {lab_pin.sym} 620 -700 0 1 {name=l22 lab=VDD}
-C {lab_pin.sym} 620 -600 0 1 {name=l23 lab=VSS}
-C {lab_pin.sym} 620 -570 0 1 {name=l24 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 -700 0 0 {name=M9 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 -600 0 0 {name=M10 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 780 -700 780 -650 {lab=WIN}
@@ -297,32 +285,23 @@ C {lab_pin.sym} 920 -100 0 1 {name=l113 lab=VSS}
 C {lab_pin.sym} 920 -70 0 1 {name=l114 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 -200 0 0 {name=M39 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1180 -200 0 0 {name=M40 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1260 -200 0 0 {name=M41 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -100 0 0 {name=M42 l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 -40 0 0 {name=M43 l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1100 20 0 0 {name=M44 l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1120 -170 1200 -170 {lab=tin_b}
-N 1200 -170 1280 -170 {lab=tin_b}
 N 1120 -170 1120 -130 {lab=tin_b}
 C {lab_pin.sym} 1080 -200 0 0 {name=l115 lab=ck}
 C {lab_pin.sym} 1160 -200 0 0 {name=l116 lab=winen}
-C {lab_pin.sym} 1240 -200 0 0 {name=l117 lab=alb}
 C {lab_pin.sym} 1080 -100 0 0 {name=l118 lab=ck}
 C {lab_pin.sym} 1080 -40 0 0 {name=l119 lab=winen}
-C {lab_pin.sym} 1080 20 0 0 {name=l120 lab=alb}
-C {lab_pin.sym} 1280 -170 0 1 {name=l121 lab=tin_b}
+C {lab_pin.sym} 1200 -170 0 1 {name=l121 lab=tin_b}
 C {lab_pin.sym} 1120 -70 0 1 {name=l122 lab=tn1}
-C {lab_pin.sym} 1120 -10 0 1 {name=l123 lab=tn2}
+C {lab_pin.sym} 1120 -10 0 1 {name=l123 lab=VSS}
 C {lab_pin.sym} 1120 -230 0 1 {name=l124 lab=VDD}
 C {lab_pin.sym} 1120 -200 0 1 {name=l125 lab=VDD}
 C {lab_pin.sym} 1200 -230 0 1 {name=l126 lab=VDD}
 C {lab_pin.sym} 1200 -200 0 1 {name=l127 lab=VDD}
-C {lab_pin.sym} 1280 -230 0 1 {name=l128 lab=VDD}
-C {lab_pin.sym} 1280 -200 0 1 {name=l129 lab=VDD}
 C {lab_pin.sym} 1120 -100 0 1 {name=l130 lab=VSS}
 C {lab_pin.sym} 1120 -40 0 1 {name=l131 lab=VSS}
-C {lab_pin.sym} 1120 20 0 1 {name=l132 lab=VSS}
-C {lab_pin.sym} 1120 50 0 1 {name=l133 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1450 -200 0 0 {name=M45 l=0.5u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1450 -140 0 0 {name=M46 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1450 -50 0 0 {name=M47 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -368,18 +347,40 @@ C {lab_pin.sym} 1750 -20 0 1 {name=l161 lab=VSS}
 T {wire estimates,
 t1 and t2 as a
 ring node} 1770 -60 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -200 0 0 {name=M53 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1900 -100 0 0 {name=M54 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 1880 -200 1880 -150 {lab=t2}
-N 1880 -150 1880 -100 {lab=t2}
-N 1920 -170 1920 -150 {lab=tmo}
-N 1920 -150 1920 -130 {lab=tmo}
-C {lab_pin.sym} 1880 -150 0 0 {name=l162 lab=t2}
-C {lab_pin.sym} 1920 -150 0 1 {name=l163 lab=tmo}
-C {lab_pin.sym} 1920 -230 0 1 {name=l164 lab=VDD}
-C {lab_pin.sym} 1920 -200 0 1 {name=l165 lab=VDD}
-C {lab_pin.sym} 1920 -100 0 1 {name=l166 lab=VSS}
-C {lab_pin.sym} 1920 -70 0 1 {name=l167 lab=VSS}
+T {tmo: NOR3 of t2, ALIGN and lost,
+so the timer never closes a
+realigning window. Three-high
+P 1.2u, N 0.3u: the close
+has 0.4 T of slack} 1960 -300 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -260 0 0 {name=M53 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -200 0 0 {name=M128 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -140 0 0 {name=M129 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 -40 0 0 {name=M54 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 40 0 0 {name=M130 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 120 0 0 {name=M131 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 1920 -110 1920 -90 {lab=tmo}
+N 1920 -90 1920 -70 {lab=tmo}
+C {lab_pin.sym} 1880 -260 0 0 {name=l162 lab=t2}
+C {lab_pin.sym} 1880 -200 0 0 {name=l394 lab=ALIGN}
+C {lab_pin.sym} 1880 -140 0 0 {name=l395 lab=lost}
+C {lab_pin.sym} 1880 -40 0 0 {name=l396 lab=t2}
+C {lab_pin.sym} 1880 40 0 0 {name=l397 lab=ALIGN}
+C {lab_pin.sym} 1880 120 0 0 {name=l398 lab=lost}
+C {lab_pin.sym} 1920 -290 0 1 {name=l164 lab=VDD}
+C {lab_pin.sym} 1920 -260 0 1 {name=l165 lab=VDD}
+C {lab_pin.sym} 1920 -230 0 1 {name=l399 lab=tpa}
+C {lab_pin.sym} 1920 -200 0 1 {name=l400 lab=VDD}
+C {lab_pin.sym} 1920 -170 0 1 {name=l401 lab=tpb}
+C {lab_pin.sym} 1920 -140 0 1 {name=l402 lab=VDD}
+C {lab_pin.sym} 1920 -90 0 1 {name=l163 lab=tmo}
+C {lab_pin.sym} 1920 -40 0 1 {name=l166 lab=VSS}
+C {lab_pin.sym} 1920 -10 0 1 {name=l167 lab=VSS}
+C {lab_pin.sym} 1920 10 0 1 {name=l403 lab=tmo}
+C {lab_pin.sym} 1920 40 0 1 {name=l404 lab=VSS}
+C {lab_pin.sym} 1920 70 0 1 {name=l405 lab=VSS}
+C {lab_pin.sym} 1920 90 0 1 {name=l406 lab=tmo}
+C {lab_pin.sym} 1920 120 0 1 {name=l407 lab=VSS}
+C {lab_pin.sym} 1920 150 0 1 {name=l408 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=M55 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 80 400 0 0 {name=M56 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 160 400 0 0 {name=M57 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -650,11 +651,11 @@ C {lab_pin.sym} 1120 620 0 1 {name=l326 lab=VSS}
 C {lab_pin.sym} 1120 650 0 1 {name=l327 lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} -80 400 0 0 {name=M108 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 N -60 430 20 430 {lab=rl_b}
-C {lab_pin.sym} -100 400 0 0 {name=l328 lab=en}
+C {lab_pin.sym} -100 400 0 0 {name=l328 lab=enr}
 C {lab_pin.sym} -60 370 0 1 {name=l329 lab=VDD}
 C {lab_pin.sym} -60 400 0 1 {name=l330 lab=VDD}
 C {sg13g2_pr/sg13_lv_nmos.sym} 80 740 0 0 {name=M107 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 60 740 0 0 {name=l331 lab=en}
+C {lab_pin.sym} 60 740 0 0 {name=l331 lab=enr}
 C {lab_pin.sym} 100 740 0 1 {name=l332 lab=VSS}
 C {lab_pin.sym} 100 770 0 1 {name=l333 lab=VSS}
 T {TIME-OUT} 2600 -400 0 0 0.4 0.4 {}
@@ -757,3 +758,108 @@ C {lab_pin.sym} 3620 -230 0 1 {name=l384 lab=VDD}
 C {lab_pin.sym} 3620 -200 0 1 {name=l385 lab=VDD}
 C {lab_pin.sym} 3620 -100 0 1 {name=l386 lab=VSS}
 C {lab_pin.sym} 3620 -70 0 1 {name=l387 lab=VSS}
+T {REALIGN AFTER A MISS} 2600 160 0 0 0.4 0.4 {}
+T {lost: set when the window closes without REFG (timer
+or time-out), cleared by the next REFG. Set stack N 0.6u
+with x at 0.3u to keep the fire node light, reset P 0.3u,
+keeper L 0.8u so both overwrite it} 2600 220 0 0 0.15 0.15 {}
+T {enr is en, and while lost also t1. A missed window holds
+the ring, so the next REF can come well ahead of the ring's
+own edge. It now counts only if it rises after t1, past that
+edge, and otherwise the ring waits for the following REF.
+OAI 0.6u, t1 inputs N 0.3u P 0.6u to keep t1 light,
+inverter P 1.2u N 0.6u for 2.1 um of the REF-low latch} 3260 220 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2700 400 0 0 {name=M135 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 500 0 0 {name=M132 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 560 0 0 {name=M133 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 620 0 0 {name=M134 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 2720 430 2720 450 {lab=lost_b}
+N 2720 450 2720 470 {lab=lost_b}
+C {lab_pin.sym} 2680 400 0 0 {name=l409 lab=x}
+C {lab_pin.sym} 2680 500 0 0 {name=l410 lab=winen}
+C {lab_pin.sym} 2680 560 0 0 {name=l411 lab=closed}
+C {lab_pin.sym} 2680 620 0 0 {name=l412 lab=x}
+C {lab_pin.sym} 2720 370 0 1 {name=l413 lab=VDD}
+C {lab_pin.sym} 2720 400 0 1 {name=l414 lab=VDD}
+C {lab_pin.sym} 2720 450 0 1 {name=l415 lab=lost_b}
+C {lab_pin.sym} 2720 500 0 1 {name=l416 lab=VSS}
+C {lab_pin.sym} 2720 530 0 1 {name=l417 lab=ln1}
+C {lab_pin.sym} 2720 560 0 1 {name=l418 lab=VSS}
+C {lab_pin.sym} 2720 590 0 1 {name=l419 lab=ln2}
+C {lab_pin.sym} 2720 620 0 1 {name=l420 lab=VSS}
+C {lab_pin.sym} 2720 650 0 1 {name=l421 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2900 400 0 0 {name=M136 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2900 500 0 0 {name=M137 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 2880 400 2880 450 {lab=lost_b}
+N 2880 450 2880 500 {lab=lost_b}
+N 2920 430 2920 450 {lab=lost}
+N 2920 450 2920 470 {lab=lost}
+C {lab_pin.sym} 2880 450 0 0 {name=l422 lab=lost_b}
+C {lab_pin.sym} 2920 450 0 1 {name=l423 lab=lost}
+C {lab_pin.sym} 2920 370 0 1 {name=l424 lab=VDD}
+C {lab_pin.sym} 2920 400 0 1 {name=l425 lab=VDD}
+C {lab_pin.sym} 2920 500 0 1 {name=l426 lab=VSS}
+C {lab_pin.sym} 2920 530 0 1 {name=l427 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3100 400 0 0 {name=M138 l=0.8u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3100 500 0 0 {name=M139 l=0.8u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 3080 400 3080 450 {lab=lost}
+N 3080 450 3080 500 {lab=lost}
+N 3120 430 3120 450 {lab=lost_b}
+N 3120 450 3120 470 {lab=lost_b}
+C {lab_pin.sym} 3080 450 0 0 {name=l428 lab=lost}
+C {lab_pin.sym} 3120 450 0 1 {name=l429 lab=lost_b}
+C {lab_pin.sym} 3120 370 0 1 {name=l430 lab=VDD}
+C {lab_pin.sym} 3120 400 0 1 {name=l431 lab=VDD}
+C {lab_pin.sym} 3120 500 0 1 {name=l432 lab=VSS}
+C {lab_pin.sym} 3120 530 0 1 {name=l433 lab=VSS}
+C {capa.sym} 3000 620 0 0 {name=C8 m=1 value=1f}
+C {lab_pin.sym} 3000 590 0 1 {name=l434 lab=lost}
+C {lab_pin.sym} 3000 650 0 1 {name=l435 lab=VSS}
+T {wire estimate,
+lost 5 um} 3020 610 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3300 400 0 0 {name=M147 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3400 400 0 0 {name=M148 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3400 460 0 0 {name=M149 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3400 560 0 0 {name=M144 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3400 620 0 0 {name=M145 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3480 620 0 0 {name=M146 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 3320 430 3320 490 {lab=enr_b}
+N 3320 490 3420 490 {lab=enr_b}
+N 3420 490 3420 530 {lab=enr_b}
+N 3420 590 3500 590 {lab=en1}
+C {lab_pin.sym} 3280 400 0 0 {name=l436 lab=en}
+C {lab_pin.sym} 3380 400 0 0 {name=l437 lab=t1}
+C {lab_pin.sym} 3380 460 0 0 {name=l438 lab=lost_b}
+C {lab_pin.sym} 3380 560 0 0 {name=l439 lab=en}
+C {lab_pin.sym} 3380 620 0 0 {name=l440 lab=t1}
+C {lab_pin.sym} 3460 620 0 0 {name=l441 lab=lost_b}
+C {lab_pin.sym} 3320 370 0 1 {name=l442 lab=VDD}
+C {lab_pin.sym} 3320 400 0 1 {name=l443 lab=VDD}
+C {lab_pin.sym} 3420 370 0 1 {name=l444 lab=VDD}
+C {lab_pin.sym} 3420 400 0 1 {name=l445 lab=VDD}
+C {lab_pin.sym} 3420 430 0 1 {name=l446 lab=ep}
+C {lab_pin.sym} 3420 460 0 1 {name=l447 lab=VDD}
+C {lab_pin.sym} 3320 490 0 0 {name=l448 lab=enr_b}
+C {lab_pin.sym} 3420 560 0 1 {name=l449 lab=VSS}
+C {lab_pin.sym} 3500 590 0 1 {name=l450 lab=en1}
+C {lab_pin.sym} 3420 620 0 1 {name=l451 lab=VSS}
+C {lab_pin.sym} 3420 650 0 1 {name=l452 lab=VSS}
+C {lab_pin.sym} 3500 620 0 1 {name=l453 lab=VSS}
+C {lab_pin.sym} 3500 650 0 1 {name=l454 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3650 400 0 0 {name=M150 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3650 500 0 0 {name=M151 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 3630 400 3630 450 {lab=enr_b}
+N 3630 450 3630 500 {lab=enr_b}
+N 3670 430 3670 450 {lab=enr}
+N 3670 450 3670 470 {lab=enr}
+C {lab_pin.sym} 3630 450 0 0 {name=l455 lab=enr_b}
+C {lab_pin.sym} 3670 450 0 1 {name=l456 lab=enr}
+C {lab_pin.sym} 3670 370 0 1 {name=l457 lab=VDD}
+C {lab_pin.sym} 3670 400 0 1 {name=l458 lab=VDD}
+C {lab_pin.sym} 3670 500 0 1 {name=l459 lab=VSS}
+C {lab_pin.sym} 3670 530 0 1 {name=l460 lab=VSS}
+C {capa.sym} 3780 500 0 0 {name=C7 m=1 value=1f}
+C {lab_pin.sym} 3780 470 0 1 {name=l461 lab=enr}
+C {lab_pin.sym} 3780 530 0 1 {name=l462 lab=VSS}
+T {wire estimate,
+enr 5 um} 3800 490 0 0 0.15 0.15 {}
