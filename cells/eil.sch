@@ -32,8 +32,8 @@ time-out. N 0.6u, four-high P 1.2u:
 T {TIMER, runs from CLK rising in an open window
 NAND2 N 0.9u. Starve P 8u N 4u at L 0.5u is a
 quarter of ring_stage, switches 3u and 1.5u half of it: each
-stage is about two ring stages, so the close comes about
-0.45 T after CLK rises, past a REF 0.3 T late} 1080 -320 0 0 0.15 0.15 {}
+stage is about three ring stages: t1 rises about 0.3 T and
+SEL falls 0.6 to 0.75 T after CLK, past a REF 0.4 T late} 1080 -320 0 0 0.15 0.15 {}
 T {FIRE PATH} -40 120 0 0 0.4 0.4 {}
 T {REF seen low once WIN rises with enr set,
 cleared by the close so a REF after the timer
