@@ -75,6 +75,10 @@ proc tuning::currents {} {
 # cycles run up to 0.3% slow while the DAC lines settle to the ring's
 # switching. The guess must not be above the true frequency, or the window
 # ends before the last edge.
+#
+# Source stepping alone finds the operating point in about a second, where
+# the default gmin steps take about ten. run_ngspice falls back to gmin steps
+# if it fails.
 proc tuning::core_frequency {band fine guess} {
     variable vdd
     variable dir
@@ -88,7 +92,7 @@ proc tuning::core_frequency {band fine guess} {
         "ven_dist en_dist 0 0" "vgate gate 0 $vdd" "valign align 0 0" "vlor lor 0 0" "vref ref 0 0" \
         [::core_line] \
         [::ring_start] \
-        ".option method=trap" \
+        ".option method=trap gminsteps=0" \
         ".control" \
         "set num_threads=1" \
         "tran [expr {$period / 50}] [expr {21.5 * $period}]" \
