@@ -46,3 +46,18 @@ WIN and PULSE keep the timing the ESED needs. In every run WIN rose at least 0.1
 ## Still open
 
 At N = 6 an early REF gives CLKO a half-period under 40%: 38.9% at typ and 34.1% at fast. At fast it is injected 0.088 T ahead of the ring, MX is high for 39.5% of the period before it, and CLKO, whose own half-periods at that corner go down to 44.5%, loses another 5%. This is the arm limit described above, and the arm is unchanged.
+
+## Capture range with the realignment after a miss
+
+We measured the capture range again once the EIL realigned after a missed window. Each run is the injection part of the DCO bench with its own case list, on the schematic, at the codes and free-running rates that the tuning part chose in the last whole CI run (REF period 0.3% longer than N free-running periods). After the aligning start, single REF edges came 0.05, 0.1, 0.15, 0.2 and 0.25 T early against the lock phase, each followed by two edges at the lock phase. The lock phase then moved late by 0.3, 0.4, 0.45 and 0.5 T in turn, each step followed by two edges. The offsets below are measured against the ring's own edge, less the REF-to-MX latency in lock, so they differ a little from the steps.
+
+| corner, N | REF to MX in lock | early, accepted | early, injected as REF says | lead of the injected edge, largest | early with CLKO at 40% or more | late, injected as REF says |
+|---|---|---|---|---|---|---|
+| typ, 12 | 183 ps | 0.181 T (0.232 T missed) | 0.032 T | 0.045 T (75 ps) | 0.181 T (41.2%) | 0.55 T (largest tried) |
+| fast, 12 | 142 ps | 0.235 T (largest tried) | 0.037 T | 0.077 T (126 ps) | 0.037 T (0.085 T gave 37.3%) | 0.55 T (largest tried) |
+| fast, 6 | 144 ps | 0.245 T (largest tried) | 0.097 T | 0.126 T (419 ps) | none (0.049 T gave 39.5%) | 0.47 T (0.52 T injected 0.005 T late) |
+| slow, 6 | 248 ps | 0.237 T (largest tried) | 0.038 T | 0.079 T (262 ps) | 0.038 T (0.087 T gave 36.5%) | 0.53 T (largest tried) |
+
+An edge that is accepted but comes before `arm` waits for it, so the injected edge leads by at most the figure in the fifth column. The same run at fast and N = 12 with the EIL before the change gave the same early side (lead 0.077 to 0.079 T, CLKO 36.2 to 36.9%) and accepted 0.55 T late with the injected edge 0.04 T later than REF said. The typ, N = 6 and slow, N = 12 runs were not made. For them the DCO bench's own capture steps are the only figures.
+
+The floor still limits the early side at both N. At fast and N = 12 an edge 0.085 T early already leaves CLKO at 37.3%, so the early REF that the plan allows cannot be met at fast with the present arm.
