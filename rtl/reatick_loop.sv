@@ -310,86 +310,175 @@ module reatick_loop #(
 
   // STATE REGISTERS
 
-  phase_t      phase;
-  tag_t        tag_now;            // mode presented to the next window
-  tag_t        tag_1;
-  tag_t        tag_2;              // mode of the decision in dec_sync[1]
-  logic [4:0]  band_code;
-  logic [3:0]  nsel;
-  logic [9:0]  fine_code;
-  logic [2:0]  fine_fraction;      // eighths of a step, dithered in tracking
-  logic [9:0]  fine_out;
-  logic [4:0]  dist_code;
-  logic [6:0]  trim_freq;
-  logic [6:0]  trim_dist;
-  logic [6:0]  trim_out;
-  logic        en_dist;
-  logic        gate;
-  logic        align;
-  logic        calibrated;
-  logic        searched;           // next acquisition follows a count search
-  logic        search_next;        // next realignment leads into a band search
-  logic        full_search;
-  logic        band_moved;
-  logic [2:0]  search_index;
-  logic [10:0] search_timer;
-  logic [COUNT_BITS-1:0] count_start;
-  logic [2:0]  band_bit;
-  logic [1:0]  measure_step;
-  logic [COUNT_BITS-1:0] measure_count;
-  logic [4:0]  band_found;
-  logic [9:0]  fine_found;
-  logic [7:0]  fine_step_count;    // live N: counts per 512 codes in 1024 cycles
-  logic [9:0]  spacing;            // live N: fine codes per band
-  logic [1:0]  load_step;
-  logic [3:0]  target;             // N - 1 being loaded
-  logic        drift_negative;
-  logic [11:0] drift_magnitude;
-  logic [11:0] drift_shift;        // two's complement, target N's codes
-  logic [20:0] arith_acc;
-  logic [8:0]  arith_rem;
-  logic [4:0]  arith_count;
-  logic        filling;            // start-up is filling the code table
-  logic        go_home;
-  logic        ready;
-  logic        relock_pending;
-  logic [9:0]  wait_timer;
-  logic [2:0]  cal_count;
-  logic [1:0]  cal_wait;
-  logic        cal_rail;
-  logic [3:0]  slot;
-  logic [3:0]  frame;
-  logic [1:0]  cal_turn;           // {probe, EN_DIST} of the next tracking calibration
-  logic [9:0]  fine_anchor;        // FINE held at realignment
-  logic [9:0]  fine_turn;          // FINE at the last reversal in acquisition
-  logic [2:0]  anchor_fraction;    // fraction of a DVFS entry loaded with fine_anchor
-  logic [2:0]  fine_step;
-  logic        fine_last;
-  logic        fine_seen;
-  logic        fine_track;
-  logic [4:0]  fine_acc;           // two's complement, -8 to 8
-  logic [3:0]  fine_blank;
-  logic [7:0]  trim_votes;         // {dist up, dist down, freq up, freq down}
-  logic        dist_last;
-  logic        dist_seen;
-  logic        dist_track;
-  logic [4:0]  dist_acc;
-  logic [1:0]  dist_blank;
-  logic [15:0] miss_history;
-  logic [4:0]  miss_count;
-  logic [4:0]  since_up;
-  logic [4:0]  since_down;
-  logic [4:0]  clean;
-  logic [3:0]  sign_blank;         // windows after tracking starts that LOCK ignores
-  logic        lock;
-  logic        cal_fail;
-  logic [3:0]  gating;             // frames between gated calibrations, less one
-  logic [3:0]  decimation;
-  logic [3:0]  table_n;
-  logic        error_range;
-  logic        error_busy;
-  logic        relock_search;
-  logic        visit_fail;
+  typedef struct packed {
+    phase_t      phase;
+    tag_t        tag_now;                // mode presented to the next window
+    tag_t        tag_1;
+    tag_t        tag_2;                  // mode of the decision in dec_sync[1]
+    logic [4:0]  band_code;
+    logic [3:0]  nsel;
+    logic [9:0]  fine_code;
+    logic [2:0]  fine_fraction;          // eighths of a step, dithered in tracking
+    logic [9:0]  fine_out;
+    logic [4:0]  dist_code;
+    logic [6:0]  trim_freq;
+    logic [6:0]  trim_dist;
+    logic [6:0]  trim_out;
+    logic        en_dist;
+    logic        gate;
+    logic        align;
+    logic        calibrated;
+    logic        searched;               // next acquisition follows a count search
+    logic        search_next;            // next realignment leads into a band search
+    logic        full_search;
+    logic        band_moved;
+    logic [2:0]  search_index;
+    logic [10:0] search_timer;
+    logic [COUNT_BITS-1:0] count_start;
+    logic [2:0]  band_bit;
+    logic [1:0]  measure_step;
+    logic [COUNT_BITS-1:0] measure_count;
+    logic [4:0]  band_found;
+    logic [9:0]  fine_found;
+    logic [7:0]  fine_step_count;        // live N: counts per 512 codes in 1024 cycles
+    logic [9:0]  spacing;                // live N: fine codes per band
+    logic [1:0]  load_step;
+    logic [3:0]  target;                 // N - 1 being loaded
+    logic        drift_negative;
+    logic [11:0] drift_magnitude;
+    logic [11:0] drift_shift;            // two's complement, target N's codes
+    logic [20:0] arith_acc;
+    logic [8:0]  arith_rem;
+    logic [4:0]  arith_count;
+    logic        filling;                // start-up is filling the code table
+    logic        go_home;
+    logic        ready;
+    logic        relock_pending;
+    logic [9:0]  wait_timer;
+    logic [2:0]  cal_count;
+    logic [1:0]  cal_wait;
+    logic        cal_rail;
+    logic [3:0]  slot;
+    logic [3:0]  frame;
+    logic [1:0]  cal_turn;               // {probe, EN_DIST} of the next tracking calibration
+    logic [9:0]  fine_anchor;            // FINE held at realignment
+    logic [9:0]  fine_turn;              // FINE at the last reversal in acquisition
+    logic [2:0]  anchor_fraction;        // fraction of a DVFS entry loaded with fine_anchor
+    logic [2:0]  fine_step;
+    logic        fine_last;
+    logic        fine_seen;
+    logic        fine_track;
+    logic [4:0]  fine_acc;               // two's complement, -8 to 8
+    logic [3:0]  fine_blank;
+    logic [7:0]  trim_votes;             // {dist up, dist down, freq up, freq down}
+    logic        dist_last;
+    logic        dist_seen;
+    logic        dist_track;
+    logic [4:0]  dist_acc;
+    logic [1:0]  dist_blank;
+    logic [15:0] miss_history;
+    logic [4:0]  miss_count;
+    logic [4:0]  since_up;
+    logic [4:0]  since_down;
+    logic [4:0]  clean;
+    logic [3:0]  sign_blank;             // windows after tracking starts that LOCK ignores
+    logic        lock;
+    logic        cal_fail;
+    logic [3:0]  gating;                 // frames between gated calibrations, less one
+    logic [3:0]  decimation;
+    logic [3:0]  table_n;
+    logic        error_range;
+    logic        error_busy;
+    logic        relock_search;
+    logic        visit_fail;
+  } loop_state_t;
+
+  loop_state_t q;                  // flop outputs
+
+  function automatic loop_state_t state_reset();
+    loop_state_t start;
+    start.phase           = (START == 0) ? REALIGN : (START == 2) ? TRACK : CALIBRATE ? SEARCH : REALIGN;
+    start.tag_now         = (START == 2) ? TAG_FREQ : TAG_NONE;
+    start.tag_1           = TAG_NONE;
+    start.tag_2           = TAG_NONE;
+    start.band_code       = (START == 0) ? 5'd16 : 5'(BAND0);
+    start.nsel            = (START == 0) ? 4'd11 : 4'(NSEL0);
+    start.fine_code       = (START == 0) ? 10'd512 : 10'(FINE0);
+    start.fine_fraction   = 3'd0;
+    start.fine_out        = (START == 0) ? 10'd512 : 10'(FINE0);
+    start.dist_code       = (START == 0) ? 5'd12 : 5'(DIST0);
+    start.trim_freq       = (START == 0) ? 7'd64 : 7'(TRIM_FREQ0);
+    start.trim_dist       = (START == 0) ? 7'd64 : 7'(TRIM_DIST0);
+    start.trim_out        = (START == 0) ? 7'd64 : 7'(TRIM_FREQ0);
+    start.en_dist         = 1'b0;
+    start.gate            = START == 1 && CALIBRATE;
+    start.align           = START == 0 || (START == 1 && !CALIBRATE);
+    start.calibrated      = START == 2 || (START == 1 && !CALIBRATE);
+    start.searched        = 1'b0;
+    start.search_next     = START == 0;
+    start.full_search     = 1'b1;
+    start.band_moved      = 1'b0;
+    start.search_index    = 3'd0;
+    start.search_timer    = 11'd0;
+    start.count_start     = '0;
+    start.band_bit        = 3'd4;
+    start.measure_step    = 2'd0;
+    start.measure_count   = '0;
+    start.band_found      = 5'd16;
+    start.fine_found      = 10'd512;
+    start.fine_step_count = 8'(FINE_STEP0);
+    start.spacing         = 10'(SPACING0);
+    start.load_step       = 2'd0;
+    start.target          = 4'd11;
+    start.drift_negative  = 1'b0;
+    start.drift_magnitude = 12'd0;
+    start.drift_shift     = 12'd0;
+    start.arith_acc       = 21'd0;
+    start.arith_rem       = 9'd0;
+    start.arith_count     = 5'd0;
+    start.filling         = START == 0;
+    start.go_home         = 1'b0;
+    start.ready           = START != 0;
+    start.relock_pending  = 1'b0;
+    start.wait_timer      = 10'd0;
+    start.cal_count       = 3'd0;
+    start.cal_wait        = 2'd0;
+    start.cal_rail        = 1'b0;
+    start.slot            = 4'd0;
+    start.frame           = 4'd0;
+    start.cal_turn        = 2'd0;
+    start.fine_anchor     = (START == 0) ? 10'd512 : 10'(FINE0);
+    start.fine_turn       = (START == 0) ? 10'd512 : 10'(FINE0);
+    start.anchor_fraction = 3'd0;
+    start.fine_step       = 3'd2;
+    start.fine_last       = 1'b0;
+    start.fine_seen       = 1'b0;
+    start.fine_track      = START == 2;
+    start.fine_acc        = 5'd0;
+    start.fine_blank      = 4'd0;
+    start.trim_votes      = 8'd0;
+    start.dist_last       = 1'b0;
+    start.dist_seen       = 1'b0;
+    start.dist_track      = START == 2;
+    start.dist_acc        = 5'd0;
+    start.dist_blank      = 2'd0;
+    start.miss_history    = 16'd0;
+    start.miss_count      = 5'd0;
+    start.since_up        = (START == 2) ? 5'd0 : 5'(LOCK_WINDOW);
+    start.since_down      = (START == 2) ? 5'd0 : 5'(LOCK_WINDOW);
+    start.clean           = (START == 2) ? 5'(LOCK_WINDOW) : 5'd0;
+    start.sign_blank      = 4'd0;
+    start.lock            = START == 2;
+    start.cal_fail        = 1'b0;
+    start.gating          = 4'd3;
+    start.decimation      = 4'(DECIMATION);
+    start.table_n         = 4'd12;
+    start.error_range     = 1'b0;
+    start.error_busy      = 1'b0;
+    start.relock_search   = 1'b0;
+    start.visit_fail      = 1'b0;
+    return start;
+  endfunction
 
   // CODE TABLE, ENTRY N - 6
   logic [6:0][4:0]  table_band;
@@ -401,103 +490,8 @@ module reatick_loop #(
   logic [6:0][7:0]  table_step;
   logic [6:0][9:0]  table_spacing;
 
-  // NEXT STATE
-
-  phase_t      phase_n;
-  tag_t        tag_now_n;
-  logic [4:0]  band_code_n;
-  logic [3:0]  nsel_n;
-  logic [9:0]  fine_code_n;
-  logic [2:0]  fine_fraction_n;
-  logic [9:0]  fine_out_n;
-  logic [6:0]  trim_out_n;
-  logic [4:0]  dist_code_n;
-  logic [6:0]  trim_freq_n;
-  logic [6:0]  trim_dist_n;
-  logic        en_dist_n;
-  logic        gate_n;
-  logic        align_n;
-  logic        calibrated_n;
-  logic        searched_n;
-  logic        search_next_n;
-  logic        full_search_n;
-  logic        band_moved_n;
-  logic [2:0]  search_index_n;
-  logic [10:0] search_timer_n;
-  logic [COUNT_BITS-1:0] count_start_n;
-  logic [2:0]  band_bit_n;
-  logic [1:0]  measure_step_n;
-  logic [COUNT_BITS-1:0] measure_count_n;
-  logic [4:0]  band_found_n;
-  logic [9:0]  fine_found_n;
-  logic [7:0]  fine_step_count_n;
-  logic [9:0]  spacing_n;
-  logic [1:0]  load_step_n;
-  logic [3:0]  target_n;
-  logic        drift_negative_n;
-  logic [11:0] drift_magnitude_n;
-  logic [11:0] drift_shift_n;
-  logic [20:0] arith_acc_n;
-  logic [8:0]  arith_rem_n;
-  logic [4:0]  arith_count_n;
-  logic        filling_n;
-  logic        go_home_n;
-  logic        ready_n;
-  logic        relock_pending_n;
-  logic [9:0]  wait_timer_n;
-  logic [2:0]  cal_count_n;
-  logic [1:0]  cal_wait_n;
-  logic        cal_rail_n;
-  logic [3:0]  slot_n;
-  logic [3:0]  frame_n;
-  logic [1:0]  cal_turn_n;
-  logic [9:0]  fine_anchor_n;
-  logic [9:0]  fine_turn_n;
-  logic [2:0]  anchor_fraction_n;
-  logic [2:0]  fine_step_n;
-  logic        fine_last_n;
-  logic        fine_seen_n;
-  logic        fine_track_n;
-  logic [4:0]  fine_acc_n;
-  logic [3:0]  fine_blank_n;
-  logic [7:0]  trim_votes_n;
-  logic        dist_last_n;
-  logic        dist_seen_n;
-  logic        dist_track_n;
-  logic [4:0]  dist_acc_n;
-  logic [1:0]  dist_blank_n;
-  logic [15:0] miss_history_n;
-  logic [4:0]  miss_count_n;
-  logic [4:0]  since_up_n;
-  logic [4:0]  since_down_n;
-  logic [4:0]  clean_n;
-  logic [3:0]  sign_blank_n;
-  logic        lock_n;
-  logic        cal_fail_n;
-  logic [3:0]  gating_n;
-  logic [3:0]  decimation_n;
-  logic [3:0]  table_n_n;
-  logic        error_range_n;
-  logic        error_busy_n;
-  logic        relock_search_n;
-  logic        visit_fail_n;
-
   logic        decision;
   logic        missed;
-  logic        window_used;
-  logic        window_missed;
-  logic        enter_search;
-  logic        start_load;
-  logic        count_done;
-  logic [9:0]  fine_target;
-  logic [10:0] search_end;
-  logic [9:0]  search_delta;
-  logic [COUNT_BITS-1:0] counted;
-  logic signed [COUNT_BITS:0] count_error;
-  logic signed [15:0] fine_corrected;
-  logic signed [13:0] drift_codes;
-  logic signed [13:0] fine_loaded;
-  logic [9:0]  remainder_shift;
   logic [2:0]  entry;
   logic [2:0]  entry_target;
   logic [2:0]  row;                // table entry read and written this cycle
@@ -505,32 +499,21 @@ module reatick_loop #(
   logic [11:0] row_fine;
   logic [7:0]  row_step;
   logic [9:0]  row_spacing;
-  logic        row_write;          // BAND and FINE of the entry
-  logic        row_write_all;
-  logic [4:0]  row_band_n;
-  logic [11:0] row_fine_n;
   logic [6:0]  cal_step;
-  logic [6:0]  trim_sel;
-  logic        both_track;
   logic        turn_dist;
   logic        turn_probe;
-  logic        vote_probe;
-  logic        vote_dist;
-  logic        vote_move;
-  logic [1:0]  vote_count;
-  logic        cal_slot;
   logic [3:0]  write_n;
 
   assign decision     = dec_sync[1];
   assign missed       = miss_ref_sync[1];
-  assign turn_dist    = cal_turn[0];
-  assign turn_probe   = cal_turn[1];
-  assign cal_step     = (cal_count < 3'd6) ? (7'd32 >> cal_count) : 7'd1;
-  assign entry        = 3'(nsel - 4'd5);
-  assign entry_target = 3'(target - 4'd5);
-  assign tracking     = phase == TRACK;
+  assign turn_dist    = q.cal_turn[0];
+  assign turn_probe   = q.cal_turn[1];
+  assign cal_step     = (q.cal_count < 3'd6) ? (7'd32 >> q.cal_count) : 7'd1;
+  assign entry        = 3'(q.nsel - 4'd5);
+  assign entry_target = 3'(q.target - 4'd5);
+  assign tracking     = q.phase == TRACK;
   assign write_n      = REG_WDATA[3:0];
-  assign row          = (phase == LOAD) ? entry_target : entry;
+  assign row          = (q.phase == LOAD) ? entry_target : entry;
   assign row_band     = table_band[row];
   assign row_fine     = table_fine[row];
   assign row_step     = table_step[row];
@@ -554,895 +537,39 @@ module reatick_loop #(
     else    trim_move = (code < step) ? 7'd0 : code - step;
   endfunction
 
-  always_comb begin
-    phase_n           = phase;
-    tag_now_n         = tag_now;
-    band_code_n       = band_code;
-    nsel_n            = nsel;
-    fine_code_n       = fine_code;
-    fine_fraction_n   = fine_fraction;
-    dist_code_n       = dist_code;
-    trim_freq_n       = trim_freq;
-    trim_dist_n       = trim_dist;
-    en_dist_n         = en_dist;
-    gate_n            = gate;
-    align_n           = align;
-    calibrated_n      = calibrated;
-    searched_n        = searched;
-    search_next_n     = search_next;
-    full_search_n     = full_search;
-    band_moved_n      = band_moved;
-    search_index_n    = search_index;
-    search_timer_n    = search_timer;
-    count_start_n     = count_start;
-    band_bit_n        = band_bit;
-    measure_step_n    = measure_step;
-    measure_count_n   = measure_count;
-    band_found_n      = band_found;
-    fine_found_n      = fine_found;
-    fine_step_count_n = fine_step_count;
-    spacing_n         = spacing;
-    load_step_n       = load_step;
-    target_n          = target;
-    drift_negative_n  = drift_negative;
-    drift_magnitude_n = drift_magnitude;
-    drift_shift_n     = drift_shift;
-    arith_acc_n       = arith_acc;
-    arith_rem_n       = arith_rem;
-    arith_count_n     = arith_count;
-    filling_n         = filling;
-    go_home_n         = go_home;
-    ready_n           = ready;
-    relock_pending_n  = relock_pending;
-    wait_timer_n      = wait_timer;
-    cal_count_n       = cal_count;
-    cal_wait_n        = cal_wait;
-    cal_rail_n        = cal_rail;
-    slot_n            = slot;
-    frame_n           = frame;
-    cal_turn_n        = cal_turn;
-    fine_anchor_n     = fine_anchor;
-    fine_turn_n       = fine_turn;
-    anchor_fraction_n = anchor_fraction;
-    fine_step_n       = fine_step;
-    fine_last_n       = fine_last;
-    fine_seen_n       = fine_seen;
-    fine_track_n      = fine_track;
-    fine_acc_n        = fine_acc;
-    fine_blank_n      = fine_blank;
-    trim_votes_n      = trim_votes;
-    dist_last_n       = dist_last;
-    dist_seen_n       = dist_seen;
-    dist_track_n      = dist_track;
-    dist_acc_n        = dist_acc;
-    dist_blank_n      = dist_blank;
-    miss_history_n    = miss_history;
-    miss_count_n      = miss_count;
-    since_up_n        = since_up;
-    since_down_n      = since_down;
-    clean_n           = clean;
-    sign_blank_n      = sign_blank;
-    gating_n          = gating;
-    decimation_n      = decimation;
-    table_n_n         = table_n;
-    error_range_n     = error_range;
-    error_busy_n      = error_busy;
-    relock_search_n   = relock_search;
-    visit_fail_n      = visit_fail;
-    row_write         = 1'b0;
-    row_write_all     = 1'b0;
-    row_band_n        = row_band;
-    row_fine_n        = row_fine;
-    lock_n            = 1'b0;
-    both_track        = fine_track && dist_track;
-    window_used       = 1'b0;
-    window_missed     = 1'b0;
-    enter_search      = 1'b0;
-    start_load        = 1'b0;
-    count_done        = 1'b0;
-    fine_target       = fine_code;
-    search_end        = 11'd0;
-    search_delta      = 10'd0;
-    counted           = edges_seen - count_start;
-    count_error       = '0;
-    fine_corrected    = '0;
-    drift_codes       = '0;
-    fine_loaded       = '0;
-    remainder_shift   = '0;
-    cal_slot          = 1'b0;
-    trim_sel          = trim_freq;
-    vote_probe        = 1'b0;
-    vote_dist         = 1'b0;
-    vote_move         = 1'b0;
-    vote_count        = 2'd0;
+  // NEXT STATE AND REGISTERS, ALL ON REF FALLING
 
-    case (phase)
+  always_ff @(negedge REF or negedge rst_n) begin : registers
+    loop_state_t d;                // next state
+    logic        window_used;
+    logic        window_missed;
+    logic        enter_search;
+    logic        start_load;
+    logic        count_done;
+    logic [9:0]  fine_target;
+    logic [10:0] search_end;
+    logic [9:0]  search_delta;
+    logic [COUNT_BITS-1:0] counted;
+    logic signed [COUNT_BITS:0] count_error;
+    logic signed [15:0] fine_corrected;
+    logic signed [13:0] drift_codes;
+    logic signed [13:0] fine_loaded;
+    logic [9:0]  remainder_shift;
+    logic        row_write;         // BAND and FINE of the entry
+    logic        row_write_all;
+    logic [4:0]  row_band_n;
+    logic [11:0] row_fine_n;
+    logic [6:0]  trim_sel;
+    logic        both_track;
+    logic        vote_probe;
+    logic        vote_dist;
+    logic        vote_move;
+    logic [1:0]  vote_count;
+    logic [2:0]  vote_shift;
+    logic        cal_slot;
 
-      // BAND SEARCH, INJECTION GATED
-      // Successive approximation from the top bit with FINE at a quarter of
-      // its span. It keeps the highest band that is not fast there, so the
-      // FINE search that follows ends within one spacing above 256.
-      BAND_SEARCH: begin
-        search_timer_n = search_timer + 11'd1;
-        if (search_timer == 11'(SEARCH_SETTLE - 1)) count_start_n = edges_seen;
-        if (search_timer == 11'(SEARCH_SETTLE - 1 + SEARCH_CYCLES)) begin
-          search_timer_n = 11'd0;
-          if (counted > COUNT_BITS'(SEARCH_CYCLES)) band_code_n[band_bit] = 1'b0;
-          if (band_bit != 3'd0) begin
-            band_bit_n = band_bit - 3'd1;
-            band_code_n[band_bit - 3'd1] = 1'b1;
-          end else begin
-            phase_n        = SEARCH;
-            fine_code_n    = 10'd512;
-            search_index_n = 3'd0;
-            full_search_n  = 1'b1;
-            band_moved_n   = 1'b0;
-          end
-        end
-      end
-
-      // FINE COUNT SEARCH, INJECTION GATED
-      // Each step waits for the DAC to settle, then counts divider edges
-      // over 256 REF cycles. The final count over 1024 cycles corrects FINE
-      // by the remaining error.
-      SEARCH: begin
-        search_delta   = 10'd256 >> search_index;
-        search_end     = (search_index == 3'(SEARCH_STEPS)) ? 11'(SEARCH_SETTLE - 1 + FINAL_CYCLES)
-                                                            : 11'(SEARCH_SETTLE - 1 + SEARCH_CYCLES);
-        search_timer_n = search_timer + 11'd1;
-        if (search_index == 3'd0 && search_timer == 11'd0) fine_code_n = 10'd512;
-        if (search_timer == 11'(SEARCH_SETTLE - 1)) count_start_n = edges_seen;
-
-        if (search_timer == search_end) begin
-          search_timer_n = 11'd0;
-          if (search_index != 3'(SEARCH_STEPS)) begin
-            search_index_n = search_index + 3'd1;
-            if (counted > COUNT_BITS'(SEARCH_CYCLES)) fine_code_n = fine_code - search_delta;
-            else                                      fine_code_n = fine_code + search_delta;
-          end else begin
-            count_error = $signed({1'b0, counted}) - $signed((COUNT_BITS+1)'(FINAL_CYCLES));
-            if (count_error > 13'sd56)  count_error = 13'sd56;
-            if (count_error < -13'sd56) count_error = -13'sd56;
-            fine_corrected = $signed({6'd0, fine_code}) - count_error * FINE_PER_COUNT;
-            if (fine_corrected < 16'sd0)              fine_code_n = 10'd0;
-            else if (fine_corrected > 16'sd1023)      fine_code_n = 10'(FINE_MAX);
-            else                                      fine_code_n = 10'(fine_corrected);
-            search_index_n = 3'd0;
-            cal_count_n    = 3'd0;
-            cal_wait_n     = 2'd0;
-
-            // Band move rule, once a search
-            if (full_search && !band_moved && fine_code_n > 10'(FINE_HIGH)
-                && band_code != 5'(BAND_MAX)) begin
-              band_code_n            = band_code + 5'd1;
-              band_moved_n           = 1'b1;
-              row_write              = 1'b1;
-              row_band_n             = row_band + 5'd1;
-              row_fine_n             = row_fine - {2'b00, spacing};
-            end else if (full_search && !band_moved && fine_code_n < 10'(FINE_LOW)
-                         && band_code != 5'd0) begin
-              band_code_n            = band_code - 5'd1;
-              band_moved_n           = 1'b1;
-              row_write              = 1'b1;
-              row_band_n             = row_band - 5'd1;
-              row_fine_n             = row_fine + {2'b00, spacing};
-            end else begin
-              searched_n     = 1'b1;
-              full_search_n  = 1'b0;
-              fine_found_n   = fine_code_n;
-              band_found_n   = band_code;
-              if (filling && measure_step == 2'd0) begin
-                phase_n        = MEASURE;
-                fine_code_n    = 10'(FINE_LOW);
-              end else if (calibrated) begin
-                phase_n = REALIGN;
-                gate_n  = 1'b0;
-                align_n = 1'b1;
-              end else begin
-                phase_n = CAL_FREQ;
-              end
-            end
-          end
-        end
-      end
-
-      // FINE STEP AND BAND SPACING, INJECTION GATED
-      // Counts over 1024 cycles at FINE 256 and 768 give the fine step, and
-      // one at FINE 256 in the next band gives the spacing in counts. The
-      // spacing in fine codes is their ratio times 512.
-      MEASURE: begin
-        search_timer_n = search_timer + 11'd1;
-        if (search_timer == 11'(SEARCH_SETTLE - 1)) count_start_n = edges_seen;
-        count_done = search_timer == 11'(SEARCH_SETTLE - 1 + FINAL_CYCLES);
-        if (count_done) search_timer_n = 11'd0;
-
-        case (measure_step)
-          2'd0: if (count_done) begin
-            measure_count_n = counted;
-            measure_step_n  = 2'd1;
-            fine_code_n     = 10'(FINE_HIGH + 1);
-          end
-          2'd1: if (count_done) begin
-            counted = counted - measure_count;
-            if (counted[COUNT_BITS-1] || counted == '0) fine_step_count_n = 8'd1;
-            else if (counted > COUNT_BITS'(255))       fine_step_count_n = 8'd255;
-            else                                       fine_step_count_n = 8'(counted);
-            measure_step_n = 2'd2;
-            fine_code_n    = 10'(FINE_LOW);
-            band_code_n    = (band_found == 5'(BAND_MAX)) ? band_found - 5'd1 : band_found + 5'd1;
-          end
-          2'd2: if (count_done) begin
-            counted = (band_found == 5'(BAND_MAX)) ? measure_count - counted : counted - measure_count;
-            if (counted[COUNT_BITS-1])           counted = '0;
-            else if (counted > COUNT_BITS'(255)) counted = COUNT_BITS'(255);
-            arith_acc_n    = {4'd0, counted[7:0], 9'd0};
-            arith_rem_n    = 9'd0;
-            arith_count_n  = 5'd0;
-            measure_step_n = 2'd3;
-            fine_code_n    = fine_found;
-            band_code_n    = band_found;
-            search_timer_n = 11'd0;
-          end
-          default: begin
-            search_timer_n  = 11'd0;
-            remainder_shift = {arith_rem, arith_acc[20]};
-            arith_acc_n     = arith_acc << 1;
-            if (remainder_shift >= {2'b00, fine_step_count}) begin
-              arith_rem_n    = 9'(remainder_shift - {2'b00, fine_step_count});
-              arith_acc_n[0] = 1'b1;
-            end else begin
-              arith_rem_n    = 9'(remainder_shift);
-            end
-            arith_count_n = arith_count + 5'd1;
-            if (arith_count == 5'(DIVIDE_STEPS - 1)) begin
-              spacing_n   = (arith_acc_n > 21'd1023) ? 10'd1023 : 10'(arith_acc_n);
-              if (calibrated) phase_n = REALIGN;
-              else            phase_n = CAL_FREQ;
-              gate_n      = !calibrated;
-              align_n     = calibrated;
-              cal_count_n = 3'd0;
-              cal_wait_n  = 2'd0;
-            end
-          end
-        endcase
-      end
-
-      // DCDL CALIBRATION, INJECTION GATED
-      // The ring runs free here, so a window has no fixed phase to REF. A
-      // decision is taken only on the fourth falling edge after a trim
-      // step, which is the first one sure to come from a window that
-      // started after the step. Each mode starts from mid-range, so the
-      // binary steps reach both rails whatever the trim was before.
-      CAL_FREQ, CAL_DIST: begin
-        if (cal_wait != 2'd3) begin
-          cal_wait_n = cal_wait + 2'd1;
-          if (cal_count == 3'd0 && cal_wait == 2'd0) begin
-            if (phase == CAL_FREQ) trim_freq_n = 7'd64;
-            else                   trim_dist_n = 7'd64;
-          end
-        end else begin
-          cal_wait_n = 2'd0;
-          if (phase == CAL_FREQ) trim_freq_n = trim_move(trim_freq, !decision, cal_step);
-          else                   trim_dist_n = trim_move(trim_dist, !decision, cal_step);
-
-          if (cal_count != CAL_DECISIONS - 1) begin
-            cal_count_n = cal_count + 3'd1;
-          end else begin
-            cal_count_n = 3'd0;
-            trim_sel = (phase == CAL_FREQ) ? trim_freq_n : trim_dist_n;
-            if (trim_sel == 7'd0 || trim_sel == 7'(TRIM_MAX)) cal_rail_n = 1'b1;
-            if (phase == CAL_FREQ) begin
-              phase_n   = CAL_DIST;
-              en_dist_n = 1'b1;
-            end else begin
-              phase_n      = REALIGN;
-              calibrated_n = 1'b1;
-              en_dist_n    = 1'b0;
-              gate_n       = 1'b0;
-              align_n      = 1'b1;
-            end
-          end
-        end
-      end
-
-      // REALIGNMENT, ALIGN HIGH FOR TWO REF CYCLES
-      // The divider takes NSEL at the realigning injection, so a new N
-      // always passes through here before its band search.
-      REALIGN: begin
-        if (cal_wait != 2'd2) begin
-          cal_wait_n = cal_wait + 2'd1;
-          align_n    = 1'b1;
-          gate_n     = 1'b0;
-        end else if (search_next) begin
-          cal_wait_n     = 2'd0;
-          align_n        = 1'b0;
-          gate_n         = 1'b1;
-          search_next_n  = 1'b0;
-          phase_n        = BAND_SEARCH;
-          band_code_n    = 5'd16;
-          band_bit_n     = 3'd4;
-          fine_code_n    = 10'(FINE_LOW);
-          search_timer_n = 11'd0;
-          measure_step_n = 2'd0;
-        end else begin
-          cal_wait_n      = 2'd0;
-          phase_n         = ACQUIRE;
-          align_n         = 1'b0;
-          tag_now_n       = TAG_FREQ;
-          slot_n          = 4'd1;
-          frame_n         = 4'd0;
-          searched_n      = 1'b0;
-          wait_timer_n    = 10'd0;
-          // A DVFS load brings an entry written at LOCK, so its acquisition
-          // starts at step 1, with the loaded code standing in for the first
-          // reversal.
-          fine_anchor_n   = fine_code;
-          fine_turn_n     = fine_code;
-          fine_fraction_n = 3'd0;
-          fine_step_n     = searched ? 3'd4 : relock_pending ? 3'd1 : 3'd2;
-          fine_seen_n     = 1'b0;
-          fine_track_n    = 1'b0;
-          fine_acc_n      = 5'd0;
-          fine_blank_n    = 4'd0;
-          dist_seen_n     = 1'b0;
-          dist_track_n    = 1'b0;
-          dist_acc_n      = 5'd0;
-          dist_blank_n    = 2'd0;
-          miss_history_n  = 16'd0;
-          miss_count_n    = 5'd0;
-          since_up_n      = 5'(LOCK_WINDOW);
-          since_down_n    = 5'(LOCK_WINDOW);
-          clean_n         = 5'd0;
-        end
-      end
-
-      // DVFS LOAD, INJECTION GATED
-      // The target's entry goes to the DACs at once, so they settle while
-      // the drift is converted. The drift of the live N since its entry was
-      // written, in its own fine codes, is scaled by its fine step and
-      // divided by the target's to give the same frequency ratio in the
-      // target's codes. Whole band spacings are then folded into BAND,
-      // moving the target's entry with them, and the shifted FINE settles
-      // before the realignment.
-      LOAD: begin
-        arith_count_n = arith_count + 5'd1;
-        case (load_step)
-          2'd0: begin
-            arith_acc_n = (arith_acc << 1)
-                          + (fine_step_count[3'(MULTIPLY_STEPS - 1) - 3'(arith_count)]
-                             ? {9'd0, drift_magnitude} : 21'd0);
-            if (arith_count == 5'd0) begin
-              band_code_n = row_band;
-              fine_code_n = row_fine[11] ? 10'd0 : (row_fine > 12'd1023) ? 10'(FINE_MAX) : row_fine[9:0];
-              dist_code_n = table_dist[row];
-              trim_freq_n = table_trim_freq[row];
-              trim_dist_n = table_trim_dist[row];
-            end
-            if (arith_count == 5'(MULTIPLY_STEPS - 1)) begin
-              load_step_n   = 2'd1;
-              arith_count_n = 5'd0;
-              arith_rem_n   = 9'd0;
-            end
-          end
-          2'd1: begin
-            remainder_shift = {arith_rem, arith_acc[20]};
-            arith_acc_n     = arith_acc << 1;
-            if (remainder_shift >= {2'b00, row_step}) begin
-              arith_rem_n    = 9'(remainder_shift - {2'b00, row_step});
-              arith_acc_n[0] = 1'b1;
-            end else begin
-              arith_rem_n    = 9'(remainder_shift);
-            end
-            if (arith_count == 5'(DIVIDE_STEPS - 1)) begin
-              load_step_n   = 2'd2;
-              arith_count_n = 5'd0;
-              if (arith_acc_n > 21'd2047) drift_shift_n = drift_negative ? -12'sd2047 : 12'sd2047;
-              else drift_shift_n = drift_negative ? -arith_acc_n[11:0] : arith_acc_n[11:0];
-            end
-          end
-          2'd2: begin
-            fine_loaded = $signed({{2{row_fine[11]}}, row_fine})
-                          + $signed({{2{drift_shift[11]}}, drift_shift});
-            if (fine_loaded > 14'(HOP_HIGH) && row_band != 5'(BAND_MAX)) begin
-              row_write  = 1'b1;
-              row_band_n = row_band + 5'd1;
-              row_fine_n = row_fine - {2'b00, row_spacing};
-            end else if (fine_loaded < 14'(HOP_LOW) && row_band != 5'd0) begin
-              row_write  = 1'b1;
-              row_band_n = row_band - 5'd1;
-              row_fine_n = row_fine + {2'b00, row_spacing};
-            end else begin
-              load_step_n = 2'd3;
-            end
-          end
-          default: begin
-            fine_loaded = $signed({{2{row_fine[11]}}, row_fine})
-                          + $signed({{2{drift_shift[11]}}, drift_shift});
-            if (fine_loaded < 14'sd0)         fine_code_n = 10'd0;
-            else if (fine_loaded > 14'sd1023) fine_code_n = 10'(FINE_MAX);
-            else                              fine_code_n = 10'(fine_loaded);
-            band_code_n       = row_band;
-            fine_step_count_n = row_step;
-            spacing_n         = row_spacing;
-            anchor_fraction_n = (drift_shift == 12'd0) ? table_fraction[row] : 3'd0;
-            arith_count_n     = arith_count;
-            search_timer_n    = search_timer + 11'd1;
-            if (search_timer == 11'(LOAD_SETTLE - 1)) begin
-              search_timer_n   = 11'd0;
-              nsel_n           = target;
-              phase_n          = REALIGN;
-              align_n          = 1'b1;
-              gate_n           = 1'b0;
-              cal_wait_n       = 2'd0;
-              searched_n       = 1'b0;
-              relock_pending_n = 1'b1;
-            end
-          end
-        endcase
-      end
-
-      // LOSS OF REFERENCE
-      // Codes are held. Once LOR clears, a calibrated N goes back to the
-      // final count and realigns, and an N still in its start-up begins again.
-      HOLD: begin
-        if (!lor_sync[1]) begin
-          if (calibrated) begin
-            phase_n        = SEARCH;
-            search_index_n = 3'(SEARCH_STEPS);
-            search_timer_n = 11'd0;
-            full_search_n  = 1'b0;
-          end else begin
-            phase_n       = REALIGN;
-            search_next_n = 1'b1;
-            cal_wait_n    = 2'd0;
-            align_n       = 1'b1;
-            gate_n        = 1'b0;
-          end
-        end
-      end
-
-      // ACQUISITION AND TRACKING
-      default: begin
-
-        // Frame of 16 windows, or one distortion window in four while acquiring
-        cal_slot  = both_track && slot == 4'd15 && frame == gating;
-        gate_n    = cal_slot;
-        if (both_track) en_dist_n = (slot >= 4'd12 && slot <= 4'd14) || (cal_slot && turn_dist);
-        else            en_dist_n = (slot & 4'd3) == 4'd3;
-        if (!cal_slot && en_dist_n) tag_now_n = TAG_DIST;
-        else if (!cal_slot)         tag_now_n = TAG_FREQ;
-        else case (cal_turn)
-          2'b00:   tag_now_n = TAG_CAL_FREQ;
-          2'b01:   tag_now_n = TAG_CAL_DIST;
-          2'b10:   tag_now_n = TAG_PRB_FREQ;
-          default: tag_now_n = TAG_PRB_DIST;
-        endcase
-        if (cal_slot) cal_turn_n = cal_turn + 2'd1;
-        slot_n = slot + 4'd1;
-        if (slot == 4'd15) frame_n = (frame >= gating) ? 4'd0 : frame + 4'd1;
-        if (wait_timer != 10'(VISIT_CYCLES)) wait_timer_n = wait_timer + 10'd1;
-
-        // Missed windows
-        // A window that did not inject measured only T_ring, so its
-        // decision is dropped everywhere below.
-        window_used    = tag_2 != TAG_NONE && !missed;
-        window_missed  = tag_2 != TAG_NONE && missed;
-        miss_history_n = (miss_history << 1) | 16'(window_missed);
-        miss_count_n   = miss_count + 5'(window_missed) - 5'(miss_history >> 15);
-        if (miss_count_n >= 5'(MISS_LIMIT)) enter_search = 1'b1;
-
-        // Frequency loop
-        if (fine_blank != 4'd0) fine_blank_n = fine_blank - 4'd1;
-        if (window_missed) begin
-          fine_track_n    = 1'b0;
-          fine_fraction_n = 3'd0;
-          fine_step_n     = 3'd2;
-          fine_seen_n     = 1'b0;
-          fine_acc_n      = 5'd0;
-        end else if (window_used && tag_2 == TAG_FREQ && fine_blank == 4'd0) begin
-          if (!fine_track) begin
-            fine_seen_n = 1'b1;
-            fine_last_n = decision;
-            if (fine_seen && decision != fine_last) begin
-              fine_turn_n = fine_code;
-              if (fine_step == 3'd1) fine_track_n = 1'b1;
-              else                   fine_step_n  = fine_step >> 1;
-            end
-            fine_target  = fine_move(fine_code, decision, fine_step_n);
-            fine_blank_n = 4'd2;
-
-            // The DAC lags each step, so every reversal overshoots. Tracking
-            // starts from the middle of the last two reversals.
-            if (fine_track_n)
-              fine_target = 10'(({1'b0, fine_turn} + {1'b0, fine_code} + 11'd1) >> 1);
-
-            // After a DVFS load the entry's own code and fraction win where
-            // acquisition ends within two codes of them.
-            if (fine_track_n && relock_pending
-                && {1'b0, fine_target} <= {1'b0, fine_anchor} + 11'd2
-                && {1'b0, fine_target} + 11'd2 >= {1'b0, fine_anchor}) begin
-              fine_target     = fine_anchor;
-              fine_fraction_n = anchor_fraction;
-            end
-          end else begin
-            fine_acc_n = decision ? fine_acc + 5'd1 : fine_acc - 5'd1;
-            if (fine_acc_n == {1'b0, decimation} || fine_acc_n == -{1'b0, decimation}) begin
-              fine_acc_n   = 5'd0;
-              fine_blank_n = 4'd2;
-              if (decision && fine_fraction != 3'd7)       fine_fraction_n = fine_fraction + 3'd1;
-              else if (!decision && fine_fraction != 3'd0) fine_fraction_n = fine_fraction - 3'd1;
-              else if (fine_target != fine_move(fine_code, decision, 3'd1)) begin
-                fine_target     = fine_move(fine_code, decision, 3'd1);
-                fine_fraction_n = decision ? 3'd0 : 3'd7;
-              end
-            end
-          end
-        end
-
-        // Distortion loop
-        if (dist_blank != 2'd0) dist_blank_n = dist_blank - 2'd1;
-        if (window_used && tag_2 == TAG_DIST && dist_blank == 2'd0) begin
-          if (!dist_track) begin
-            dist_seen_n = 1'b1;
-            dist_last_n = decision;
-            if (dist_seen && decision != dist_last) dist_track_n = 1'b1;
-            dist_code_n  = dist_move(dist_code, decision);
-            dist_blank_n = 2'd2;
-          end else begin
-            dist_acc_n = decision ? dist_acc + 5'd1 : dist_acc - 5'd1;
-            if (dist_acc_n == {1'b0, decimation} || dist_acc_n == -{1'b0, decimation}) begin
-              dist_code_n  = dist_move(dist_code, decision);
-              dist_acc_n   = 5'd0;
-              dist_blank_n = 2'd2;
-            end
-          end
-        end
-
-        // Trim tracking
-        // Calibrations test the trim and the trim plus one in turn, and the
-        // trim moves only after four calls in a row to leave that pair. A
-        // dithering trim would shift the frequency loop's target by about
-        // half a fine step each time, and FINE would then walk two codes in
-        // one direction, which takes longer than the lock window.
-        if (window_used && (tag_2 == TAG_CAL_FREQ || tag_2 == TAG_PRB_FREQ
-                            || tag_2 == TAG_CAL_DIST || tag_2 == TAG_PRB_DIST)) begin
-          vote_probe = tag_2 == TAG_PRB_FREQ || tag_2 == TAG_PRB_DIST;
-          vote_dist  = tag_2 == TAG_CAL_DIST || tag_2 == TAG_PRB_DIST;
-          vote_move  = vote_probe ? !decision : decision;
-          vote_count = trim_votes[{vote_dist, vote_probe, 1'b0} +: 2];
-          if (!vote_move) begin
-            trim_votes_n[{vote_dist, vote_probe, 1'b0} +: 2] = 2'd0;
-          end else if (vote_count != TRIM_VOTES - 1) begin
-            trim_votes_n[{vote_dist, vote_probe, 1'b0} +: 2] = vote_count + 2'd1;
-          end else begin
-            trim_votes_n[{vote_dist, 2'b00} +: 4] = 4'd0;
-            if (vote_dist) trim_dist_n = trim_move(trim_dist, vote_probe, 7'd1);
-            else           trim_freq_n = trim_move(trim_freq, vote_probe, 7'd1);
-          end
-        end
-
-        // A frequency trim step moves the frequency loop's target by about
-        // half a fine step, so FINE is moved by half a step with it. The
-        // dither ripple alone would take longer than the lock window. The
-        // next eight windows still see the ring before the DAC settles, so
-        // their decisions are blanked.
-        if (fine_track_n && trim_freq_n != trim_freq) fine_blank_n = 4'd8;
-        if (fine_track_n && trim_freq_n > trim_freq) begin
-          if (fine_fraction_n < 3'd4) fine_fraction_n = fine_fraction_n + 3'd4;
-          else if (fine_target != 10'(FINE_MAX)) begin
-            fine_fraction_n = fine_fraction_n - 3'd4;
-            fine_target     = fine_target + 10'd1;
-          end
-        end else if (fine_track_n && trim_freq_n < trim_freq) begin
-          if (fine_fraction_n >= 3'd4) fine_fraction_n = fine_fraction_n - 3'd4;
-          else if (fine_target != 10'd0) begin
-            fine_fraction_n = fine_fraction_n + 3'd4;
-            fine_target     = fine_target - 10'd1;
-          end
-        end
-
-        // Clamp, around the code held at realignment and following FINE
-        // once it tracks, so slow drift reaches the band hop instead
-        if ({1'b0, fine_target} >= {1'b0, fine_anchor} + 11'(FINE_CLAMP)
-            || {1'b0, fine_target} + 11'(FINE_CLAMP) <= {1'b0, fine_anchor})
-          enter_search = 1'b1;
-        else
-          fine_code_n = fine_target;
-        if (fine_track_n) fine_anchor_n = fine_code_n;
-
-        // Drift band hop
-        // The spacing measured at start-up keeps the frequency within a
-        // fraction of the window, so injection goes on. FINE acquires
-        // again at step 2 after the DAC settles.
-        if (fine_track && fine_code_n > 10'(HOP_HIGH) && band_code != 5'(BAND_MAX)) begin
-          band_code_n         = band_code + 5'd1;
-          fine_code_n         = (fine_code_n > spacing) ? fine_code_n - spacing : 10'd0;
-          row_write           = 1'b1;
-          row_band_n          = row_band + 5'd1;
-          row_fine_n          = row_fine - {2'b00, spacing};
-        end else if (fine_track && fine_code_n < 10'(HOP_LOW) && band_code != 5'd0) begin
-          band_code_n         = band_code - 5'd1;
-          fine_code_n         = ({1'b0, fine_code_n} + {1'b0, spacing} > 11'd1023) ? 10'(FINE_MAX)
-                                : fine_code_n + spacing;
-          row_write           = 1'b1;
-          row_band_n          = row_band - 5'd1;
-          row_fine_n          = row_fine + {2'b00, spacing};
-        end
-        if (band_code_n != band_code) begin
-          fine_anchor_n   = fine_code_n;
-          fine_track_n    = 1'b0;
-          fine_fraction_n = 3'd0;
-          fine_step_n     = 3'd2;
-          fine_seen_n     = 1'b0;
-          fine_acc_n      = 5'd0;
-          fine_blank_n    = 4'd8;
-        end
-
-        // Lock
-        if (sign_blank != 4'd0) sign_blank_n = sign_blank - 4'd1;
-        if (window_used) begin
-          since_up_n   = (since_up   < 5'(LOCK_WINDOW)) ? since_up   + 5'd1 : since_up;
-          since_down_n = (since_down < 5'(LOCK_WINDOW)) ? since_down + 5'd1 : since_down;
-          clean_n      = (clean      < 5'(LOCK_WINDOW)) ? clean      + 5'd1 : clean;
-          if (tag_2 == TAG_FREQ &&  decision && sign_blank == 4'd0) since_up_n   = 5'd0;
-          if (tag_2 == TAG_FREQ && !decision && sign_blank == 4'd0) since_down_n = 5'd0;
-        end
-        if (window_missed) clean_n = 5'd0;
-        // Acquisition overshoots at each reversal and takes both signs long
-        // before FINE has settled, so LOCK counts signs from the start of
-        // tracking only. The first 15 windows of tracking count for no sign
-        // either, because the dither alone gives both signs while the
-        // fraction is still far off.
-        if (fine_track_n && !fine_track) begin
-          since_up_n   = 5'(LOCK_WINDOW);
-          since_down_n = 5'(LOCK_WINDOW);
-          sign_blank_n = 4'd15;
-        end
-
-        // DVFS time-out into a search from the loaded band
-        // Loops that track by the time-out are given as long again for LOCK,
-        // because their code is already inside the capture range.
-        if (relock_pending && ((wait_timer == 10'(RELOCK_CYCLES - 1) && !both_track)
-                               || wait_timer == 10'(2 * RELOCK_CYCLES - 1))) begin
-          enter_search    = 1'b1;
-          relock_search_n = 1'b1;
-        end
-
-        if (enter_search) begin
-          phase_n          = SEARCH;
-          tag_now_n        = TAG_NONE;
-          gate_n           = 1'b1;
-          en_dist_n        = 1'b0;
-          fine_code_n      = 10'd512;
-          fine_fraction_n  = 3'd0;
-          fine_track_n     = 1'b0;
-          dist_track_n     = 1'b0;
-          search_index_n   = 3'd0;
-          search_timer_n   = 11'd0;
-          full_search_n    = 1'b1;
-          band_moved_n     = 1'b0;
-          relock_pending_n = 1'b0;
-        end else if (fine_track_n && dist_track_n) begin
-          phase_n = TRACK;
-        end else begin
-          phase_n = ACQUIRE;
-        end
-      end
-    endcase
-
-    cal_fail_n = trim_freq_n == 7'd0 || trim_freq_n == 7'(TRIM_MAX)
-                 || trim_dist_n == 7'd0 || trim_dist_n == 7'(TRIM_MAX)
-                 || dist_code_n == 5'd0 || dist_code_n == 5'(DIST_MAX)
-                 || (fine_code_n == 10'd0 && band_code_n == 5'd0)
-                 || (fine_code_n == 10'(FINE_MAX) && band_code_n == 5'(BAND_MAX));
-
-    lock_n = (phase_n == ACQUIRE || phase_n == TRACK) && fine_track_n && dist_track_n
-             && !cal_fail_n && clean_n == 5'(LOCK_WINDOW)
-             && since_up_n < 5'(LOCK_WINDOW) && since_down_n < 5'(LOCK_WINDOW);
-    if (lock_n) relock_pending_n = 1'b0;
-
-    // START-UP, ONE N AFTER ANOTHER
-    // Each N is entered through a realignment, so the divider takes it
-    // before the band search. Its entry is written once it locks, or after
-    // a fixed wait with a sticky flag.
-    if (filling && (phase == ACQUIRE || phase == TRACK)
-        && (lock_n || wait_timer == 10'(VISIT_CYCLES))) begin
-      if (!lock_n) visit_fail_n = 1'b1;
-      row_write     = 1'b1;
-      row_write_all = 1'b1;
-      row_band_n    = band_code_n;
-      row_fine_n    = {2'b00, fine_code_n};
-      if (nsel == 4'd10) begin
-        filling_n = 1'b0;
-        ready_n   = 1'b1;
-        go_home_n = 1'b1;
-      end else begin
-        nsel_n        = (nsel == 4'd11) ? 4'd5 : nsel + 4'd1;
-        phase_n       = REALIGN;
-        search_next_n = 1'b1;
-        calibrated_n  = 1'b0;
-        cal_rail_n    = 1'b0;
-        cal_wait_n    = 2'd0;
-        align_n       = 1'b1;
-        gate_n        = 1'b0;
-        en_dist_n     = 1'b0;
-        tag_now_n     = TAG_NONE;
-        fine_track_n  = 1'b0;
-        dist_track_n  = 1'b0;
-        lock_n        = 1'b0;
-      end
-    end
-
-    // REGISTER WRITES
-    if (REG_WE) begin
-      case (REG_ADDR)
-        ADDR_N: begin
-          if (write_n < 4'd6 || write_n > 4'd12) error_range_n = 1'b1;
-          else if (!ready || !(phase == ACQUIRE || phase == TRACK) || go_home) error_busy_n = 1'b1;
-          else if (write_n != nsel + 4'd1) begin
-            start_load = 1'b1;
-            target_n   = write_n - 4'd1;
-          end
-        end
-        ADDR_STATUS: begin
-          if (REG_WDATA[4]) error_range_n   = 1'b0;
-          if (REG_WDATA[5]) error_busy_n    = 1'b0;
-          if (REG_WDATA[6]) relock_search_n = 1'b0;
-          if (REG_WDATA[7]) visit_fail_n    = 1'b0;
-        end
-        ADDR_GATING:     gating_n = REG_WDATA[3:0];
-        ADDR_DECIMATION: decimation_n = (REG_WDATA[3:0] < 4'd2) ? 4'd2
-                                        : (REG_WDATA[3:0] > 4'd8) ? 4'd8 : REG_WDATA[3:0];
-        ADDR_TABLE_N: begin
-          if (write_n < 4'd6 || write_n > 4'd12) error_range_n = 1'b1;
-          else table_n_n = write_n;
-        end
-        default: ;
-      endcase
-    end
-
-    // The start-up returns to N = 12 through the DVFS load
-    if (go_home && (phase == ACQUIRE || phase == TRACK)) begin
-      go_home_n  = 1'b0;
-      start_load = 1'b1;
-      target_n   = 4'd11;
-    end
-
-    // DVFS
-    if (start_load) begin
-      drift_codes       = $signed({4'd0, fine_code}) - $signed({{2{row_fine[11]}}, row_fine});
-      drift_negative_n  = drift_codes < 0;
-      drift_magnitude_n = (drift_codes > 14'sd4095 || drift_codes < -14'sd4095) ? 12'd4095
-                          : (drift_codes < 0) ? 12'(-drift_codes) : 12'(drift_codes);
-      phase_n          = LOAD;
-      load_step_n      = 2'd0;
-      search_timer_n   = 11'd0;
-      arith_acc_n      = 21'd0;
-      arith_count_n    = 5'd0;
-      gate_n           = 1'b1;
-      align_n          = 1'b0;
-      en_dist_n        = 1'b0;
-      tag_now_n        = TAG_NONE;
-      fine_track_n     = 1'b0;
-      dist_track_n     = 1'b0;
-      relock_pending_n = 1'b0;
-      lock_n           = 1'b0;
-    end
-
-    // Loss of reference wins over everything
-    if (lor_sync[1]) begin
-      phase_n          = HOLD;
-      gate_n           = 1'b1;
-      align_n          = 1'b0;
-      en_dist_n        = 1'b0;
-      tag_now_n        = TAG_NONE;
-      fine_track_n     = 1'b0;
-      dist_track_n     = 1'b0;
-      relock_pending_n = 1'b0;
-      lock_n           = 1'b0;
-    end
-
-    // Tracking dither
-    // In tracking FINE spends fine_fraction of every eight cycles one step
-    // up, and one cycle in four more steps one up and then one down. The
-    // DAC's decoupling filters the dither. Its ripple, about a fifth of a
-    // step, makes the frequency decisions take both signs well within the
-    // lock window even where the right code falls close to a whole step.
-    fine_out_n = fine_code_n;
-    if (fine_track_n) begin
-      if (3'(slot_n) < fine_fraction_n && fine_out_n != 10'(FINE_MAX)) fine_out_n = fine_out_n + 10'd1;
-      if (3'(slot_n) >> 1 == 3'd0 && fine_out_n != 10'(FINE_MAX))      fine_out_n = fine_out_n + 10'd1;
-      if (3'(slot_n) >> 1 == 3'd2 && fine_out_n != 10'd0)              fine_out_n = fine_out_n - 10'd1;
-    end
-
-    trim_out_n = en_dist_n ? trim_dist_n : trim_freq_n;
-    if (cal_slot && turn_probe) trim_out_n = trim_move(trim_out_n, 1'b1, 7'd1);
-  end
-
-  // REGISTERS, ALL ON REF FALLING
-
-  always_ff @(negedge REF or negedge rst_n)
     if (!rst_n) begin
-      phase           <= (START == 0) ? REALIGN : (START == 2) ? TRACK : CALIBRATE ? SEARCH : REALIGN;
-      tag_now         <= (START == 2) ? TAG_FREQ : TAG_NONE;
-      tag_1           <= TAG_NONE;
-      tag_2           <= TAG_NONE;
-      band_code       <= (START == 0) ? 5'd16 : 5'(BAND0);
-      nsel            <= (START == 0) ? 4'd11 : 4'(NSEL0);
-      fine_code       <= (START == 0) ? 10'd512 : 10'(FINE0);
-      fine_fraction   <= 3'd0;
-      fine_out        <= (START == 0) ? 10'd512 : 10'(FINE0);
-      dist_code       <= (START == 0) ? 5'd12 : 5'(DIST0);
-      trim_freq       <= (START == 0) ? 7'd64 : 7'(TRIM_FREQ0);
-      trim_dist       <= (START == 0) ? 7'd64 : 7'(TRIM_DIST0);
-      trim_out        <= (START == 0) ? 7'd64 : 7'(TRIM_FREQ0);
-      en_dist         <= 1'b0;
-      gate            <= START == 1 && CALIBRATE;
-      align           <= START == 0 || (START == 1 && !CALIBRATE);
-      calibrated      <= START == 2 || (START == 1 && !CALIBRATE);
-      searched        <= 1'b0;
-      search_next     <= START == 0;
-      full_search     <= 1'b1;
-      band_moved      <= 1'b0;
-      search_index    <= 3'd0;
-      search_timer    <= 11'd0;
-      count_start     <= '0;
-      band_bit        <= 3'd4;
-      measure_step    <= 2'd0;
-      measure_count   <= '0;
-      band_found      <= 5'd16;
-      fine_found      <= 10'd512;
-      fine_step_count <= 8'(FINE_STEP0);
-      spacing         <= 10'(SPACING0);
-      load_step       <= 2'd0;
-      target          <= 4'd11;
-      drift_negative  <= 1'b0;
-      drift_magnitude <= 12'd0;
-      drift_shift     <= 12'd0;
-      arith_acc       <= 21'd0;
-      arith_rem       <= 9'd0;
-      arith_count     <= 5'd0;
-      filling         <= START == 0;
-      go_home         <= 1'b0;
-      ready           <= START != 0;
-      relock_pending  <= 1'b0;
-      wait_timer      <= 10'd0;
-      cal_count       <= 3'd0;
-      cal_wait        <= 2'd0;
-      cal_rail        <= 1'b0;
-      slot            <= 4'd0;
-      frame           <= 4'd0;
-      cal_turn        <= 2'd0;
-      fine_anchor     <= (START == 0) ? 10'd512 : 10'(FINE0);
-      fine_turn       <= (START == 0) ? 10'd512 : 10'(FINE0);
-      anchor_fraction <= 3'd0;
-      fine_step       <= 3'd2;
-      fine_last       <= 1'b0;
-      fine_seen       <= 1'b0;
-      fine_track      <= START == 2;
-      fine_acc        <= 5'd0;
-      fine_blank      <= 4'd0;
-      trim_votes      <= 8'd0;
-      dist_last       <= 1'b0;
-      dist_seen       <= 1'b0;
-      dist_track      <= START == 2;
-      dist_acc        <= 5'd0;
-      dist_blank      <= 2'd0;
-      miss_history    <= 16'd0;
-      miss_count      <= 5'd0;
-      since_up        <= (START == 2) ? 5'd0 : 5'(LOCK_WINDOW);
-      since_down      <= (START == 2) ? 5'd0 : 5'(LOCK_WINDOW);
-      clean           <= (START == 2) ? 5'(LOCK_WINDOW) : 5'd0;
-      sign_blank      <= 4'd0;
-      lock            <= START == 2;
-      cal_fail        <= 1'b0;
-      gating          <= 4'd3;
-      decimation      <= 4'(DECIMATION);
-      table_n         <= 4'd12;
-      error_range     <= 1'b0;
-      error_busy      <= 1'b0;
-      relock_search   <= 1'b0;
-      visit_fail      <= 1'b0;
+      q               <= state_reset();
       table_band      <= band_table_reset();
       table_fine      <= fine_table_reset();
       table_dist      <= dist_table_reset();
@@ -1452,86 +579,741 @@ module reatick_loop #(
       table_spacing   <= {7{10'(SPACING0)}};
       table_fraction  <= '0;
     end else begin
-      phase           <= phase_n;
-      tag_now         <= tag_now_n;
-      tag_1           <= tag_now;
-      tag_2           <= tag_1;
-      band_code       <= band_code_n;
-      nsel            <= nsel_n;
-      fine_code       <= fine_code_n;
-      fine_fraction   <= fine_fraction_n;
-      fine_out        <= fine_out_n;
-      dist_code       <= dist_code_n;
-      trim_freq       <= trim_freq_n;
-      trim_dist       <= trim_dist_n;
-      trim_out        <= trim_out_n;
-      en_dist         <= en_dist_n;
-      gate            <= gate_n;
-      align           <= align_n;
-      calibrated      <= calibrated_n;
-      searched        <= searched_n;
-      search_next     <= search_next_n;
-      full_search     <= full_search_n;
-      band_moved      <= band_moved_n;
-      search_index    <= search_index_n;
-      search_timer    <= search_timer_n;
-      count_start     <= count_start_n;
-      band_bit        <= band_bit_n;
-      measure_step    <= measure_step_n;
-      measure_count   <= measure_count_n;
-      band_found      <= band_found_n;
-      fine_found      <= fine_found_n;
-      fine_step_count <= fine_step_count_n;
-      spacing         <= spacing_n;
-      load_step       <= load_step_n;
-      target          <= target_n;
-      drift_negative  <= drift_negative_n;
-      drift_magnitude <= drift_magnitude_n;
-      drift_shift     <= drift_shift_n;
-      arith_acc       <= arith_acc_n;
-      arith_rem       <= arith_rem_n;
-      arith_count     <= arith_count_n;
-      filling         <= filling_n;
-      go_home         <= go_home_n;
-      ready           <= ready_n;
-      relock_pending  <= relock_pending_n;
-      wait_timer      <= wait_timer_n;
-      cal_count       <= cal_count_n;
-      cal_wait        <= cal_wait_n;
-      cal_rail        <= cal_rail_n;
-      slot            <= slot_n;
-      frame           <= frame_n;
-      cal_turn        <= cal_turn_n;
-      fine_anchor     <= fine_anchor_n;
-      fine_turn       <= fine_turn_n;
-      anchor_fraction <= anchor_fraction_n;
-      fine_step       <= fine_step_n;
-      fine_last       <= fine_last_n;
-      fine_seen       <= fine_seen_n;
-      fine_track      <= fine_track_n;
-      fine_acc        <= fine_acc_n;
-      fine_blank      <= fine_blank_n;
-      trim_votes      <= trim_votes_n;
-      dist_last       <= dist_last_n;
-      dist_seen       <= dist_seen_n;
-      dist_track      <= dist_track_n;
-      dist_acc        <= dist_acc_n;
-      dist_blank      <= dist_blank_n;
-      miss_history    <= miss_history_n;
-      miss_count      <= miss_count_n;
-      since_up        <= since_up_n;
-      since_down      <= since_down_n;
-      clean           <= clean_n;
-      sign_blank      <= sign_blank_n;
-      lock            <= lock_n;
-      cal_fail        <= cal_fail_n;
-      gating          <= gating_n;
-      decimation      <= decimation_n;
-      table_n         <= table_n_n;
-      error_range     <= error_range_n;
-      error_busy      <= error_busy_n;
-      relock_search   <= relock_search_n;
-      visit_fail      <= visit_fail_n;
+      d       = q;
+      d.tag_1 = q.tag_now;
+      d.tag_2 = q.tag_1;
+      row_write         = 1'b0;
+      row_write_all     = 1'b0;
+      row_band_n        = row_band;
+      row_fine_n        = row_fine;
+      d.lock            = 1'b0;
+      both_track        = q.fine_track && q.dist_track;
+      window_used       = 1'b0;
+      window_missed     = 1'b0;
+      enter_search      = 1'b0;
+      start_load        = 1'b0;
+      count_done        = 1'b0;
+      fine_target       = q.fine_code;
+      search_end        = 11'd0;
+      search_delta      = 10'd0;
+      counted           = edges_seen - q.count_start;
+      count_error       = '0;
+      fine_corrected    = '0;
+      drift_codes       = '0;
+      fine_loaded       = '0;
+      remainder_shift   = '0;
+      cal_slot          = 1'b0;
+      trim_sel          = q.trim_freq;
+      vote_probe        = 1'b0;
+      vote_dist         = 1'b0;
+      vote_move         = 1'b0;
+      vote_count        = 2'd0;
+      vote_shift        = 3'd0;
+
+      case (q.phase)
+
+        // BAND SEARCH, INJECTION GATED
+        // Successive approximation from the top bit with FINE at a quarter of
+        // its span. It keeps the highest band that is not fast there, so the
+        // FINE search that follows ends within one spacing above 256.
+        BAND_SEARCH: begin
+          d.search_timer = q.search_timer + 11'd1;
+          if (q.search_timer == 11'(SEARCH_SETTLE - 1)) d.count_start = edges_seen;
+          if (q.search_timer == 11'(SEARCH_SETTLE - 1 + SEARCH_CYCLES)) begin
+            d.search_timer = 11'd0;
+            if (counted > COUNT_BITS'(SEARCH_CYCLES)) d.band_code = d.band_code & ~(5'd1 << q.band_bit);
+            if (q.band_bit != 3'd0) begin
+              d.band_bit = q.band_bit - 3'd1;
+              d.band_code = d.band_code | (5'd1 << (q.band_bit - 3'd1));
+            end else begin
+              d.phase        = SEARCH;
+              d.fine_code    = 10'd512;
+              d.search_index = 3'd0;
+              d.full_search  = 1'b1;
+              d.band_moved   = 1'b0;
+            end
+          end
+        end
+
+        // FINE COUNT SEARCH, INJECTION GATED
+        // Each step waits for the DAC to settle, then counts divider edges
+        // over 256 REF cycles. The final count over 1024 cycles corrects FINE
+        // by the remaining error.
+        SEARCH: begin
+          search_delta   = 10'd256 >> q.search_index;
+          search_end     = (q.search_index == 3'(SEARCH_STEPS)) ? 11'(SEARCH_SETTLE - 1 + FINAL_CYCLES)
+                                                              : 11'(SEARCH_SETTLE - 1 + SEARCH_CYCLES);
+          d.search_timer = q.search_timer + 11'd1;
+          if (q.search_index == 3'd0 && q.search_timer == 11'd0) d.fine_code = 10'd512;
+          if (q.search_timer == 11'(SEARCH_SETTLE - 1)) d.count_start = edges_seen;
+
+          if (q.search_timer == search_end) begin
+            d.search_timer = 11'd0;
+            if (q.search_index != 3'(SEARCH_STEPS)) begin
+              d.search_index = q.search_index + 3'd1;
+              if (counted > COUNT_BITS'(SEARCH_CYCLES)) d.fine_code = q.fine_code - search_delta;
+              else                                      d.fine_code = q.fine_code + search_delta;
+            end else begin
+              count_error = $signed({1'b0, counted}) - $signed((COUNT_BITS+1)'(FINAL_CYCLES));
+              if (count_error > 13'sd56)  count_error = 13'sd56;
+              if (count_error < -13'sd56) count_error = -13'sd56;
+              fine_corrected = $signed({6'd0, q.fine_code}) - count_error * FINE_PER_COUNT;
+              if (fine_corrected < 16'sd0)              d.fine_code = 10'd0;
+              else if (fine_corrected > 16'sd1023)      d.fine_code = 10'(FINE_MAX);
+              else                                      d.fine_code = 10'(fine_corrected);
+              d.search_index = 3'd0;
+              d.cal_count    = 3'd0;
+              d.cal_wait     = 2'd0;
+
+              // Band move rule, once a search
+              if (q.full_search && !q.band_moved && d.fine_code > 10'(FINE_HIGH)
+                  && q.band_code != 5'(BAND_MAX)) begin
+                d.band_code            = q.band_code + 5'd1;
+                d.band_moved           = 1'b1;
+                row_write              = 1'b1;
+                row_band_n             = row_band + 5'd1;
+                row_fine_n             = row_fine - {2'b00, q.spacing};
+              end else if (q.full_search && !q.band_moved && d.fine_code < 10'(FINE_LOW)
+                           && q.band_code != 5'd0) begin
+                d.band_code            = q.band_code - 5'd1;
+                d.band_moved           = 1'b1;
+                row_write              = 1'b1;
+                row_band_n             = row_band - 5'd1;
+                row_fine_n             = row_fine + {2'b00, q.spacing};
+              end else begin
+                d.searched     = 1'b1;
+                d.full_search  = 1'b0;
+                d.fine_found   = d.fine_code;
+                d.band_found   = q.band_code;
+                if (q.filling && q.measure_step == 2'd0) begin
+                  d.phase        = MEASURE;
+                  d.fine_code    = 10'(FINE_LOW);
+                end else if (q.calibrated) begin
+                  d.phase = REALIGN;
+                  d.gate  = 1'b0;
+                  d.align = 1'b1;
+                end else begin
+                  d.phase = CAL_FREQ;
+                end
+              end
+            end
+          end
+        end
+
+        // FINE STEP AND BAND SPACING, INJECTION GATED
+        // Counts over 1024 cycles at FINE 256 and 768 give the fine step, and
+        // one at FINE 256 in the next band gives the spacing in counts. The
+        // spacing in fine codes is their ratio times 512.
+        MEASURE: begin
+          d.search_timer = q.search_timer + 11'd1;
+          if (q.search_timer == 11'(SEARCH_SETTLE - 1)) d.count_start = edges_seen;
+          count_done = q.search_timer == 11'(SEARCH_SETTLE - 1 + FINAL_CYCLES);
+          if (count_done) d.search_timer = 11'd0;
+
+          case (q.measure_step)
+            2'd0: if (count_done) begin
+              d.measure_count = counted;
+              d.measure_step  = 2'd1;
+              d.fine_code     = 10'(FINE_HIGH + 1);
+            end
+            2'd1: if (count_done) begin
+              counted = counted - q.measure_count;
+              if (counted[COUNT_BITS-1] || counted == '0) d.fine_step_count = 8'd1;
+              else if (counted > COUNT_BITS'(255))       d.fine_step_count = 8'd255;
+              else                                       d.fine_step_count = 8'(counted);
+              d.measure_step = 2'd2;
+              d.fine_code    = 10'(FINE_LOW);
+              d.band_code    = (q.band_found == 5'(BAND_MAX)) ? q.band_found - 5'd1 : q.band_found + 5'd1;
+            end
+            2'd2: if (count_done) begin
+              counted = (q.band_found == 5'(BAND_MAX)) ? q.measure_count - counted : counted - q.measure_count;
+              if (counted[COUNT_BITS-1])           counted = '0;
+              else if (counted > COUNT_BITS'(255)) counted = COUNT_BITS'(255);
+              d.arith_acc    = {4'd0, counted[7:0], 9'd0};
+              d.arith_rem    = 9'd0;
+              d.arith_count  = 5'd0;
+              d.measure_step = 2'd3;
+              d.fine_code    = q.fine_found;
+              d.band_code    = q.band_found;
+              d.search_timer = 11'd0;
+            end
+            default: begin
+              d.search_timer  = 11'd0;
+              remainder_shift = {q.arith_rem, q.arith_acc[20]};
+              d.arith_acc     = q.arith_acc << 1;
+              if (remainder_shift >= {2'b00, q.fine_step_count}) begin
+                d.arith_rem    = 9'(remainder_shift - {2'b00, q.fine_step_count});
+                d.arith_acc[0] = 1'b1;
+              end else begin
+                d.arith_rem    = 9'(remainder_shift);
+              end
+              d.arith_count = q.arith_count + 5'd1;
+              if (q.arith_count == 5'(DIVIDE_STEPS - 1)) begin
+                d.spacing   = (d.arith_acc > 21'd1023) ? 10'd1023 : 10'(d.arith_acc);
+                if (q.calibrated) d.phase = REALIGN;
+                else            d.phase = CAL_FREQ;
+                d.gate      = !q.calibrated;
+                d.align     = q.calibrated;
+                d.cal_count = 3'd0;
+                d.cal_wait  = 2'd0;
+              end
+            end
+          endcase
+        end
+
+        // DCDL CALIBRATION, INJECTION GATED
+        // The ring runs free here, so a window has no fixed phase to REF. A
+        // decision is taken only on the fourth falling edge after a trim
+        // step, which is the first one sure to come from a window that
+        // started after the step. Each mode starts from mid-range, so the
+        // binary steps reach both rails whatever the trim was before.
+        CAL_FREQ, CAL_DIST: begin
+          if (q.cal_wait != 2'd3) begin
+            d.cal_wait = q.cal_wait + 2'd1;
+            if (q.cal_count == 3'd0 && q.cal_wait == 2'd0) begin
+              if (q.phase == CAL_FREQ) d.trim_freq = 7'd64;
+              else                   d.trim_dist = 7'd64;
+            end
+          end else begin
+            d.cal_wait = 2'd0;
+            if (q.phase == CAL_FREQ) d.trim_freq = trim_move(q.trim_freq, !decision, cal_step);
+            else                   d.trim_dist = trim_move(q.trim_dist, !decision, cal_step);
+
+            if (q.cal_count != CAL_DECISIONS - 1) begin
+              d.cal_count = q.cal_count + 3'd1;
+            end else begin
+              d.cal_count = 3'd0;
+              trim_sel = (q.phase == CAL_FREQ) ? d.trim_freq : d.trim_dist;
+              if (trim_sel == 7'd0 || trim_sel == 7'(TRIM_MAX)) d.cal_rail = 1'b1;
+              if (q.phase == CAL_FREQ) begin
+                d.phase   = CAL_DIST;
+                d.en_dist = 1'b1;
+              end else begin
+                d.phase      = REALIGN;
+                d.calibrated = 1'b1;
+                d.en_dist    = 1'b0;
+                d.gate       = 1'b0;
+                d.align      = 1'b1;
+              end
+            end
+          end
+        end
+
+        // REALIGNMENT, ALIGN HIGH FOR TWO REF CYCLES
+        // The divider takes NSEL at the realigning injection, so a new N
+        // always passes through here before its band search.
+        REALIGN: begin
+          if (q.cal_wait != 2'd2) begin
+            d.cal_wait = q.cal_wait + 2'd1;
+            d.align    = 1'b1;
+            d.gate     = 1'b0;
+          end else if (q.search_next) begin
+            d.cal_wait     = 2'd0;
+            d.align        = 1'b0;
+            d.gate         = 1'b1;
+            d.search_next  = 1'b0;
+            d.phase        = BAND_SEARCH;
+            d.band_code    = 5'd16;
+            d.band_bit     = 3'd4;
+            d.fine_code    = 10'(FINE_LOW);
+            d.search_timer = 11'd0;
+            d.measure_step = 2'd0;
+          end else begin
+            d.cal_wait      = 2'd0;
+            d.phase         = ACQUIRE;
+            d.align         = 1'b0;
+            d.tag_now       = TAG_FREQ;
+            d.slot          = 4'd1;
+            d.frame         = 4'd0;
+            d.searched      = 1'b0;
+            d.wait_timer    = 10'd0;
+            // A DVFS load brings an entry written at LOCK, so its acquisition
+            // starts at step 1, with the loaded code standing in for the first
+            // reversal.
+            d.fine_anchor   = q.fine_code;
+            d.fine_turn     = q.fine_code;
+            d.fine_fraction = 3'd0;
+            d.fine_step     = q.searched ? 3'd4 : q.relock_pending ? 3'd1 : 3'd2;
+            d.fine_seen     = 1'b0;
+            d.fine_track    = 1'b0;
+            d.fine_acc      = 5'd0;
+            d.fine_blank    = 4'd0;
+            d.dist_seen     = 1'b0;
+            d.dist_track    = 1'b0;
+            d.dist_acc      = 5'd0;
+            d.dist_blank    = 2'd0;
+            d.miss_history  = 16'd0;
+            d.miss_count    = 5'd0;
+            d.since_up      = 5'(LOCK_WINDOW);
+            d.since_down    = 5'(LOCK_WINDOW);
+            d.clean         = 5'd0;
+          end
+        end
+
+        // DVFS LOAD, INJECTION GATED
+        // The target's entry goes to the DACs at once, so they settle while
+        // the drift is converted. The drift of the live N since its entry was
+        // written, in its own fine codes, is scaled by its fine step and
+        // divided by the target's to give the same frequency ratio in the
+        // target's codes. Whole band spacings are then folded into BAND,
+        // moving the target's entry with them, and the shifted FINE settles
+        // before the realignment.
+        LOAD: begin
+          d.arith_count = q.arith_count + 5'd1;
+          case (q.load_step)
+            2'd0: begin
+              d.arith_acc = (q.arith_acc << 1)
+                            + (1'(q.fine_step_count >> (3'(MULTIPLY_STEPS - 1) - 3'(q.arith_count)))
+                               ? {9'd0, q.drift_magnitude} : 21'd0);
+              if (q.arith_count == 5'd0) begin
+                d.band_code = row_band;
+                d.fine_code = row_fine[11] ? 10'd0 : (row_fine > 12'd1023) ? 10'(FINE_MAX) : row_fine[9:0];
+                d.dist_code = table_dist[row];
+                d.trim_freq = table_trim_freq[row];
+                d.trim_dist = table_trim_dist[row];
+              end
+              if (q.arith_count == 5'(MULTIPLY_STEPS - 1)) begin
+                d.load_step   = 2'd1;
+                d.arith_count = 5'd0;
+                d.arith_rem   = 9'd0;
+              end
+            end
+            2'd1: begin
+              remainder_shift = {q.arith_rem, q.arith_acc[20]};
+              d.arith_acc     = q.arith_acc << 1;
+              if (remainder_shift >= {2'b00, row_step}) begin
+                d.arith_rem    = 9'(remainder_shift - {2'b00, row_step});
+                d.arith_acc[0] = 1'b1;
+              end else begin
+                d.arith_rem    = 9'(remainder_shift);
+              end
+              if (q.arith_count == 5'(DIVIDE_STEPS - 1)) begin
+                d.load_step   = 2'd2;
+                d.arith_count = 5'd0;
+                if (d.arith_acc > 21'd2047) d.drift_shift = q.drift_negative ? -12'sd2047 : 12'sd2047;
+                else d.drift_shift = q.drift_negative ? -d.arith_acc[11:0] : d.arith_acc[11:0];
+              end
+            end
+            2'd2: begin
+              fine_loaded = $signed({{2{row_fine[11]}}, row_fine})
+                            + $signed({{2{q.drift_shift[11]}}, q.drift_shift});
+              if (fine_loaded > 14'(HOP_HIGH) && row_band != 5'(BAND_MAX)) begin
+                row_write  = 1'b1;
+                row_band_n = row_band + 5'd1;
+                row_fine_n = row_fine - {2'b00, row_spacing};
+              end else if (fine_loaded < 14'(HOP_LOW) && row_band != 5'd0) begin
+                row_write  = 1'b1;
+                row_band_n = row_band - 5'd1;
+                row_fine_n = row_fine + {2'b00, row_spacing};
+              end else begin
+                d.load_step = 2'd3;
+              end
+            end
+            default: begin
+              fine_loaded = $signed({{2{row_fine[11]}}, row_fine})
+                            + $signed({{2{q.drift_shift[11]}}, q.drift_shift});
+              if (fine_loaded < 14'sd0)         d.fine_code = 10'd0;
+              else if (fine_loaded > 14'sd1023) d.fine_code = 10'(FINE_MAX);
+              else                              d.fine_code = 10'(fine_loaded);
+              d.band_code       = row_band;
+              d.fine_step_count = row_step;
+              d.spacing         = row_spacing;
+              d.anchor_fraction = (q.drift_shift == 12'd0) ? table_fraction[row] : 3'd0;
+              d.arith_count     = q.arith_count;
+              d.search_timer    = q.search_timer + 11'd1;
+              if (q.search_timer == 11'(LOAD_SETTLE - 1)) begin
+                d.search_timer   = 11'd0;
+                d.nsel           = q.target;
+                d.phase          = REALIGN;
+                d.align          = 1'b1;
+                d.gate           = 1'b0;
+                d.cal_wait       = 2'd0;
+                d.searched       = 1'b0;
+                d.relock_pending = 1'b1;
+              end
+            end
+          endcase
+        end
+
+        // LOSS OF REFERENCE
+        // Codes are held. Once LOR clears, a calibrated N goes back to the
+        // final count and realigns, and an N still in its start-up begins again.
+        HOLD: begin
+          if (!lor_sync[1]) begin
+            if (q.calibrated) begin
+              d.phase        = SEARCH;
+              d.search_index = 3'(SEARCH_STEPS);
+              d.search_timer = 11'd0;
+              d.full_search  = 1'b0;
+            end else begin
+              d.phase       = REALIGN;
+              d.search_next = 1'b1;
+              d.cal_wait    = 2'd0;
+              d.align       = 1'b1;
+              d.gate        = 1'b0;
+            end
+          end
+        end
+
+        // ACQUISITION AND TRACKING
+        default: begin
+
+          // Frame of 16 windows, or one distortion window in four while acquiring
+          cal_slot  = both_track && q.slot == 4'd15 && q.frame == q.gating;
+          d.gate    = cal_slot;
+          if (both_track) d.en_dist = (q.slot >= 4'd12 && q.slot <= 4'd14) || (cal_slot && turn_dist);
+          else            d.en_dist = (q.slot & 4'd3) == 4'd3;
+          if (!cal_slot && d.en_dist) d.tag_now = TAG_DIST;
+          else if (!cal_slot)         d.tag_now = TAG_FREQ;
+          else case (q.cal_turn)
+            2'b00:   d.tag_now = TAG_CAL_FREQ;
+            2'b01:   d.tag_now = TAG_CAL_DIST;
+            2'b10:   d.tag_now = TAG_PRB_FREQ;
+            default: d.tag_now = TAG_PRB_DIST;
+          endcase
+          if (cal_slot) d.cal_turn = q.cal_turn + 2'd1;
+          d.slot = q.slot + 4'd1;
+          if (q.slot == 4'd15) d.frame = (q.frame >= q.gating) ? 4'd0 : q.frame + 4'd1;
+          if (q.wait_timer != 10'(VISIT_CYCLES)) d.wait_timer = q.wait_timer + 10'd1;
+
+          // Missed windows
+          // A window that did not inject measured only T_ring, so its
+          // decision is dropped everywhere below.
+          window_used    = q.tag_2 != TAG_NONE && !missed;
+          window_missed  = q.tag_2 != TAG_NONE && missed;
+          d.miss_history = (q.miss_history << 1) | 16'(window_missed);
+          d.miss_count   = q.miss_count + 5'(window_missed) - 5'(q.miss_history >> 15);
+          if (d.miss_count >= 5'(MISS_LIMIT)) enter_search = 1'b1;
+
+          // Frequency loop
+          if (q.fine_blank != 4'd0) d.fine_blank = q.fine_blank - 4'd1;
+          if (window_missed) begin
+            d.fine_track    = 1'b0;
+            d.fine_fraction = 3'd0;
+            d.fine_step     = 3'd2;
+            d.fine_seen     = 1'b0;
+            d.fine_acc      = 5'd0;
+          end else if (window_used && q.tag_2 == TAG_FREQ && q.fine_blank == 4'd0) begin
+            if (!q.fine_track) begin
+              d.fine_seen = 1'b1;
+              d.fine_last = decision;
+              if (q.fine_seen && decision != q.fine_last) begin
+                d.fine_turn = q.fine_code;
+                if (q.fine_step == 3'd1) d.fine_track = 1'b1;
+                else                   d.fine_step  = q.fine_step >> 1;
+              end
+              fine_target  = fine_move(q.fine_code, decision, d.fine_step);
+              d.fine_blank = 4'd2;
+
+              // The DAC lags each step, so every reversal overshoots. Tracking
+              // starts from the middle of the last two reversals.
+              if (d.fine_track)
+                fine_target = 10'(({1'b0, q.fine_turn} + {1'b0, q.fine_code} + 11'd1) >> 1);
+
+              // After a DVFS load the entry's own code and fraction win where
+              // acquisition ends within two codes of them.
+              if (d.fine_track && q.relock_pending
+                  && {1'b0, fine_target} <= {1'b0, q.fine_anchor} + 11'd2
+                  && {1'b0, fine_target} + 11'd2 >= {1'b0, q.fine_anchor}) begin
+                fine_target     = q.fine_anchor;
+                d.fine_fraction = q.anchor_fraction;
+              end
+            end else begin
+              d.fine_acc = decision ? q.fine_acc + 5'd1 : q.fine_acc - 5'd1;
+              if (d.fine_acc == {1'b0, q.decimation} || d.fine_acc == -{1'b0, q.decimation}) begin
+                d.fine_acc   = 5'd0;
+                d.fine_blank = 4'd2;
+                if (decision && q.fine_fraction != 3'd7)       d.fine_fraction = q.fine_fraction + 3'd1;
+                else if (!decision && q.fine_fraction != 3'd0) d.fine_fraction = q.fine_fraction - 3'd1;
+                else if (fine_target != fine_move(q.fine_code, decision, 3'd1)) begin
+                  fine_target     = fine_move(q.fine_code, decision, 3'd1);
+                  d.fine_fraction = decision ? 3'd0 : 3'd7;
+                end
+              end
+            end
+          end
+
+          // Distortion loop
+          if (q.dist_blank != 2'd0) d.dist_blank = q.dist_blank - 2'd1;
+          if (window_used && q.tag_2 == TAG_DIST && q.dist_blank == 2'd0) begin
+            if (!q.dist_track) begin
+              d.dist_seen = 1'b1;
+              d.dist_last = decision;
+              if (q.dist_seen && decision != q.dist_last) d.dist_track = 1'b1;
+              d.dist_code  = dist_move(q.dist_code, decision);
+              d.dist_blank = 2'd2;
+            end else begin
+              d.dist_acc = decision ? q.dist_acc + 5'd1 : q.dist_acc - 5'd1;
+              if (d.dist_acc == {1'b0, q.decimation} || d.dist_acc == -{1'b0, q.decimation}) begin
+                d.dist_code  = dist_move(q.dist_code, decision);
+                d.dist_acc   = 5'd0;
+                d.dist_blank = 2'd2;
+              end
+            end
+          end
+
+          // Trim tracking
+          // Calibrations test the trim and the trim plus one in turn, and the
+          // trim moves only after four calls in a row to leave that pair. A
+          // dithering trim would shift the frequency loop's target by about
+          // half a fine step each time, and FINE would then walk two codes in
+          // one direction, which takes longer than the lock window.
+          if (window_used && (q.tag_2 == TAG_CAL_FREQ || q.tag_2 == TAG_PRB_FREQ
+                              || q.tag_2 == TAG_CAL_DIST || q.tag_2 == TAG_PRB_DIST)) begin
+            vote_probe = q.tag_2 == TAG_PRB_FREQ || q.tag_2 == TAG_PRB_DIST;
+            vote_dist  = q.tag_2 == TAG_CAL_DIST || q.tag_2 == TAG_PRB_DIST;
+            vote_move  = vote_probe ? !decision : decision;
+            vote_shift = {vote_dist, vote_probe, 1'b0};
+            vote_count = 2'(q.trim_votes >> vote_shift);
+            if (!vote_move) begin
+              d.trim_votes = q.trim_votes & ~(8'd3 << vote_shift);
+            end else if (vote_count != TRIM_VOTES - 1) begin
+              d.trim_votes = (q.trim_votes & ~(8'd3 << vote_shift)) | (8'(vote_count + 2'd1) << vote_shift);
+            end else begin
+              d.trim_votes = q.trim_votes & ~(8'hf << {vote_dist, 2'b00});
+              if (vote_dist) d.trim_dist = trim_move(q.trim_dist, vote_probe, 7'd1);
+              else           d.trim_freq = trim_move(q.trim_freq, vote_probe, 7'd1);
+            end
+          end
+
+          // A frequency trim step moves the frequency loop's target by about
+          // half a fine step, so FINE is moved by half a step with it. The
+          // dither ripple alone would take longer than the lock window. The
+          // next eight windows still see the ring before the DAC settles, so
+          // their decisions are blanked.
+          if (d.fine_track && d.trim_freq != q.trim_freq) d.fine_blank = 4'd8;
+          if (d.fine_track && d.trim_freq > q.trim_freq) begin
+            if (d.fine_fraction < 3'd4) d.fine_fraction = d.fine_fraction + 3'd4;
+            else if (fine_target != 10'(FINE_MAX)) begin
+              d.fine_fraction = d.fine_fraction - 3'd4;
+              fine_target     = fine_target + 10'd1;
+            end
+          end else if (d.fine_track && d.trim_freq < q.trim_freq) begin
+            if (d.fine_fraction >= 3'd4) d.fine_fraction = d.fine_fraction - 3'd4;
+            else if (fine_target != 10'd0) begin
+              d.fine_fraction = d.fine_fraction + 3'd4;
+              fine_target     = fine_target - 10'd1;
+            end
+          end
+
+          // Clamp, around the code held at realignment and following FINE
+          // once it tracks, so slow drift reaches the band hop instead
+          if ({1'b0, fine_target} >= {1'b0, q.fine_anchor} + 11'(FINE_CLAMP)
+              || {1'b0, fine_target} + 11'(FINE_CLAMP) <= {1'b0, q.fine_anchor})
+            enter_search = 1'b1;
+          else
+            d.fine_code = fine_target;
+          if (d.fine_track) d.fine_anchor = d.fine_code;
+
+          // Drift band hop
+          // The spacing measured at start-up keeps the frequency within a
+          // fraction of the window, so injection goes on. FINE acquires
+          // again at step 2 after the DAC settles.
+          if (q.fine_track && d.fine_code > 10'(HOP_HIGH) && q.band_code != 5'(BAND_MAX)) begin
+            d.band_code         = q.band_code + 5'd1;
+            d.fine_code         = (d.fine_code > q.spacing) ? d.fine_code - q.spacing : 10'd0;
+            row_write           = 1'b1;
+            row_band_n          = row_band + 5'd1;
+            row_fine_n          = row_fine - {2'b00, q.spacing};
+          end else if (q.fine_track && d.fine_code < 10'(HOP_LOW) && q.band_code != 5'd0) begin
+            d.band_code         = q.band_code - 5'd1;
+            d.fine_code         = ({1'b0, d.fine_code} + {1'b0, q.spacing} > 11'd1023) ? 10'(FINE_MAX)
+                                  : d.fine_code + q.spacing;
+            row_write           = 1'b1;
+            row_band_n          = row_band - 5'd1;
+            row_fine_n          = row_fine + {2'b00, q.spacing};
+          end
+          if (d.band_code != q.band_code) begin
+            d.fine_anchor   = d.fine_code;
+            d.fine_track    = 1'b0;
+            d.fine_fraction = 3'd0;
+            d.fine_step     = 3'd2;
+            d.fine_seen     = 1'b0;
+            d.fine_acc      = 5'd0;
+            d.fine_blank    = 4'd8;
+          end
+
+          // Lock
+          if (q.sign_blank != 4'd0) d.sign_blank = q.sign_blank - 4'd1;
+          if (window_used) begin
+            d.since_up   = (q.since_up   < 5'(LOCK_WINDOW)) ? q.since_up   + 5'd1 : q.since_up;
+            d.since_down = (q.since_down < 5'(LOCK_WINDOW)) ? q.since_down + 5'd1 : q.since_down;
+            d.clean      = (q.clean      < 5'(LOCK_WINDOW)) ? q.clean      + 5'd1 : q.clean;
+            if (q.tag_2 == TAG_FREQ &&  decision && q.sign_blank == 4'd0) d.since_up   = 5'd0;
+            if (q.tag_2 == TAG_FREQ && !decision && q.sign_blank == 4'd0) d.since_down = 5'd0;
+          end
+          if (window_missed) d.clean = 5'd0;
+          // Acquisition overshoots at each reversal and takes both signs long
+          // before FINE has settled, so LOCK counts signs from the start of
+          // tracking only. The first 15 windows of tracking count for no sign
+          // either, because the dither alone gives both signs while the
+          // fraction is still far off.
+          if (d.fine_track && !q.fine_track) begin
+            d.since_up   = 5'(LOCK_WINDOW);
+            d.since_down = 5'(LOCK_WINDOW);
+            d.sign_blank = 4'd15;
+          end
+
+          // DVFS time-out into a search from the loaded band
+          // Loops that track by the time-out are given as long again for LOCK,
+          // because their code is already inside the capture range.
+          if (q.relock_pending && ((q.wait_timer == 10'(RELOCK_CYCLES - 1) && !both_track)
+                                 || q.wait_timer == 10'(2 * RELOCK_CYCLES - 1))) begin
+            enter_search    = 1'b1;
+            d.relock_search = 1'b1;
+          end
+
+          if (enter_search) begin
+            d.phase          = SEARCH;
+            d.tag_now        = TAG_NONE;
+            d.gate           = 1'b1;
+            d.en_dist        = 1'b0;
+            d.fine_code      = 10'd512;
+            d.fine_fraction  = 3'd0;
+            d.fine_track     = 1'b0;
+            d.dist_track     = 1'b0;
+            d.search_index   = 3'd0;
+            d.search_timer   = 11'd0;
+            d.full_search    = 1'b1;
+            d.band_moved     = 1'b0;
+            d.relock_pending = 1'b0;
+          end else if (d.fine_track && d.dist_track) begin
+            d.phase = TRACK;
+          end else begin
+            d.phase = ACQUIRE;
+          end
+        end
+      endcase
+
+      d.cal_fail = d.trim_freq == 7'd0 || d.trim_freq == 7'(TRIM_MAX)
+                   || d.trim_dist == 7'd0 || d.trim_dist == 7'(TRIM_MAX)
+                   || d.dist_code == 5'd0 || d.dist_code == 5'(DIST_MAX)
+                   || (d.fine_code == 10'd0 && d.band_code == 5'd0)
+                   || (d.fine_code == 10'(FINE_MAX) && d.band_code == 5'(BAND_MAX));
+
+      d.lock = (d.phase == ACQUIRE || d.phase == TRACK) && d.fine_track && d.dist_track
+               && !d.cal_fail && d.clean == 5'(LOCK_WINDOW)
+               && d.since_up < 5'(LOCK_WINDOW) && d.since_down < 5'(LOCK_WINDOW);
+      if (d.lock) d.relock_pending = 1'b0;
+
+      // START-UP, ONE N AFTER ANOTHER
+      // Each N is entered through a realignment, so the divider takes it
+      // before the band search. Its entry is written once it locks, or after
+      // a fixed wait with a sticky flag.
+      if (q.filling && (q.phase == ACQUIRE || q.phase == TRACK)
+          && (d.lock || q.wait_timer == 10'(VISIT_CYCLES))) begin
+        if (!d.lock) d.visit_fail = 1'b1;
+        row_write     = 1'b1;
+        row_write_all = 1'b1;
+        row_band_n    = d.band_code;
+        row_fine_n    = {2'b00, d.fine_code};
+        if (q.nsel == 4'd10) begin
+          d.filling = 1'b0;
+          d.ready   = 1'b1;
+          d.go_home = 1'b1;
+        end else begin
+          d.nsel        = (q.nsel == 4'd11) ? 4'd5 : q.nsel + 4'd1;
+          d.phase       = REALIGN;
+          d.search_next = 1'b1;
+          d.calibrated  = 1'b0;
+          d.cal_rail    = 1'b0;
+          d.cal_wait    = 2'd0;
+          d.align       = 1'b1;
+          d.gate        = 1'b0;
+          d.en_dist     = 1'b0;
+          d.tag_now     = TAG_NONE;
+          d.fine_track  = 1'b0;
+          d.dist_track  = 1'b0;
+          d.lock        = 1'b0;
+        end
+      end
+
+      // REGISTER WRITES
+      if (REG_WE) begin
+        case (REG_ADDR)
+          ADDR_N: begin
+            if (write_n < 4'd6 || write_n > 4'd12) d.error_range = 1'b1;
+            else if (!q.ready || !(q.phase == ACQUIRE || q.phase == TRACK) || q.go_home) d.error_busy = 1'b1;
+            else if (write_n != q.nsel + 4'd1) begin
+              start_load = 1'b1;
+              d.target   = write_n - 4'd1;
+            end
+          end
+          ADDR_STATUS: begin
+            if (REG_WDATA[4]) d.error_range   = 1'b0;
+            if (REG_WDATA[5]) d.error_busy    = 1'b0;
+            if (REG_WDATA[6]) d.relock_search = 1'b0;
+            if (REG_WDATA[7]) d.visit_fail    = 1'b0;
+          end
+          ADDR_GATING:     d.gating = REG_WDATA[3:0];
+          ADDR_DECIMATION: d.decimation = (REG_WDATA[3:0] < 4'd2) ? 4'd2
+                                          : (REG_WDATA[3:0] > 4'd8) ? 4'd8 : REG_WDATA[3:0];
+          ADDR_TABLE_N: begin
+            if (write_n < 4'd6 || write_n > 4'd12) d.error_range = 1'b1;
+            else d.table_n = write_n;
+          end
+          default: ;
+        endcase
+      end
+
+      // The start-up returns to N = 12 through the DVFS load
+      if (q.go_home && (q.phase == ACQUIRE || q.phase == TRACK)) begin
+        d.go_home  = 1'b0;
+        start_load = 1'b1;
+        d.target   = 4'd11;
+      end
+
+      // DVFS
+      if (start_load) begin
+        drift_codes       = $signed({4'd0, q.fine_code}) - $signed({{2{row_fine[11]}}, row_fine});
+        d.drift_negative  = drift_codes < 0;
+        d.drift_magnitude = (drift_codes > 14'sd4095 || drift_codes < -14'sd4095) ? 12'd4095
+                            : (drift_codes < 0) ? 12'(-drift_codes) : 12'(drift_codes);
+        d.phase          = LOAD;
+        d.load_step      = 2'd0;
+        d.search_timer   = 11'd0;
+        d.arith_acc      = 21'd0;
+        d.arith_count    = 5'd0;
+        d.gate           = 1'b1;
+        d.align          = 1'b0;
+        d.en_dist        = 1'b0;
+        d.tag_now        = TAG_NONE;
+        d.fine_track     = 1'b0;
+        d.dist_track     = 1'b0;
+        d.relock_pending = 1'b0;
+        d.lock           = 1'b0;
+      end
+
+      // Loss of reference wins over everything
+      if (lor_sync[1]) begin
+        d.phase          = HOLD;
+        d.gate           = 1'b1;
+        d.align          = 1'b0;
+        d.en_dist        = 1'b0;
+        d.tag_now        = TAG_NONE;
+        d.fine_track     = 1'b0;
+        d.dist_track     = 1'b0;
+        d.relock_pending = 1'b0;
+        d.lock           = 1'b0;
+      end
+
+      // Tracking dither
+      // In tracking FINE spends fine_fraction of every eight cycles one step
+      // up, and one cycle in four more steps one up and then one down. The
+      // DAC's decoupling filters the dither. Its ripple, about a fifth of a
+      // step, makes the frequency decisions take both signs well within the
+      // lock window even where the right code falls close to a whole step.
+      d.fine_out = d.fine_code;
+      if (d.fine_track) begin
+        if (3'(d.slot) < d.fine_fraction && d.fine_out != 10'(FINE_MAX)) d.fine_out = d.fine_out + 10'd1;
+        if (3'(d.slot) >> 1 == 3'd0 && d.fine_out != 10'(FINE_MAX))      d.fine_out = d.fine_out + 10'd1;
+        if (3'(d.slot) >> 1 == 3'd2 && d.fine_out != 10'd0)              d.fine_out = d.fine_out - 10'd1;
+      end
+
+      d.trim_out = d.en_dist ? d.trim_dist : d.trim_freq;
+      if (cal_slot && turn_probe) d.trim_out = trim_move(d.trim_out, 1'b1, 7'd1);
+
+      q <= d;
       for (int index = 0; index < 7; index++)
         if (row == 3'(index)) begin
           if (row_write) begin
@@ -1539,35 +1321,36 @@ module reatick_loop #(
             table_fine[index] <= row_fine_n;
           end
           if (row_write_all) begin
-            table_dist[index]      <= dist_code_n;
-            table_trim_freq[index] <= trim_freq_n;
-            table_trim_dist[index] <= trim_dist_n;
-            table_step[index]      <= fine_step_count;
-            table_spacing[index]   <= spacing;
-            table_fraction[index]  <= fine_fraction_n;
+            table_dist[index]      <= d.dist_code;
+            table_trim_freq[index] <= d.trim_freq;
+            table_trim_dist[index] <= d.trim_dist;
+            table_step[index]      <= q.fine_step_count;
+            table_spacing[index]   <= q.spacing;
+            table_fraction[index]  <= d.fine_fraction;
           end
         end
     end
+  end
 
   // REGISTER READ
 
   logic [2:0]  read_entry;
   logic [11:0] read_fine;
 
-  assign read_entry = 3'(table_n - 4'd6);
+  assign read_entry = 3'(q.table_n - 4'd6);
   assign read_fine  = table_fine[read_entry];
 
-  always_comb
+  always @*
     case (REG_ADDR)
-      ADDR_N:             REG_RDATA = {12'd0, nsel + 4'd1};
-      ADDR_STATUS:        REG_RDATA = {phase, 3'd0, cal_rail, visit_fail, relock_search, error_busy,
-                                       error_range, cal_fail, lor, ready, LOCK};
-      ADDR_BAND_FINE:     REG_RDATA = {1'b0, band_code, fine_code};
-      ADDR_DIST_TRIM:     REG_RDATA = {1'b0, trim_freq, 3'd0, dist_code};
-      ADDR_TRIM_DIST:     REG_RDATA = {9'd0, trim_dist};
-      ADDR_GATING:        REG_RDATA = {12'd0, gating};
-      ADDR_DECIMATION:    REG_RDATA = {12'd0, decimation};
-      ADDR_TABLE_N:       REG_RDATA = {12'd0, table_n};
+      ADDR_N:             REG_RDATA = {12'd0, q.nsel + 4'd1};
+      ADDR_STATUS:        REG_RDATA = {q.phase, 3'd0, q.cal_rail, q.visit_fail, q.relock_search, q.error_busy,
+                                       q.error_range, q.cal_fail, lor, q.ready, LOCK};
+      ADDR_BAND_FINE:     REG_RDATA = {1'b0, q.band_code, q.fine_code};
+      ADDR_DIST_TRIM:     REG_RDATA = {1'b0, q.trim_freq, 3'd0, q.dist_code};
+      ADDR_TRIM_DIST:     REG_RDATA = {9'd0, q.trim_dist};
+      ADDR_GATING:        REG_RDATA = {12'd0, q.gating};
+      ADDR_DECIMATION:    REG_RDATA = {12'd0, q.decimation};
+      ADDR_TABLE_N:       REG_RDATA = {12'd0, q.table_n};
       ADDR_TABLE_FINE:    REG_RDATA = {{4{read_fine[11]}}, read_fine};
       ADDR_TABLE_BAND:    REG_RDATA = {3'd0, table_band[read_entry], 3'd0, table_dist[read_entry]};
       ADDR_TABLE_TRIM:    REG_RDATA = {1'b0, table_trim_freq[read_entry], 1'b0, table_trim_dist[read_entry]};
@@ -1578,20 +1361,20 @@ module reatick_loop #(
 
   // OUTPUTS
 
-  assign BAND          = band_code;
-  assign NSEL          = nsel;
-  assign FINE          = fine_out;
-  assign DIST          = dist_code;
-  assign TRIM          = trim_out;
-  assign EN_DIST       = en_dist;
-  assign GATE          = gate;
-  assign ALIGN         = align;
-  assign LOCK          = lock && !lor;   // the REF-domain flop holds while REF is gone
-  assign READY         = ready;
+  assign BAND          = q.band_code;
+  assign NSEL          = q.nsel;
+  assign FINE          = q.fine_out;
+  assign DIST          = q.dist_code;
+  assign TRIM          = q.trim_out;
+  assign EN_DIST       = q.en_dist;
+  assign GATE          = q.gate;
+  assign ALIGN         = q.align;
+  assign LOCK          = q.lock && !lor;   // the REF-domain flop holds while REF is gone
+  assign READY         = q.ready;
   assign LOR           = lor;
-  assign CAL_FAIL      = cal_fail;
-  assign N_ERROR       = error_range || error_busy;
-  assign RELOCK_SEARCH = relock_search;
-  assign STATE         = phase;
+  assign CAL_FAIL      = q.cal_fail;
+  assign N_ERROR       = q.error_range || q.error_busy;
+  assign RELOCK_SEARCH = q.relock_search;
+  assign STATE         = q.phase;
 
 endmodule

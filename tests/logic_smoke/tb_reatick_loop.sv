@@ -234,9 +234,9 @@ module loop_case #(
     if (!lock && lock_prev) lock_falls++;
     if (state == 4'd4 && track_at == 0) track_at = cycle;
     if (state == 4'd2 && cal_freq < 0) begin
-      cal_freq = dut.trim_freq;
-      cal_dist = dut.trim_dist;
-      cal_rail = dut.cal_rail;
+      cal_freq = dut.q.trim_freq;
+      cal_dist = dut.q.trim_dist;
+      cal_rail = dut.q.cal_rail;
     end
     if (state == 4'd5 && (state_prev == 4'd3 || state_prev == 4'd4)
         && !(RESET_AT != 0 && cycle >= RESET_AT && cycle <= RESET_AT + 4))
@@ -244,8 +244,8 @@ module loop_case #(
     if (running && state_prev == 4'd2) anchor = fine_code;
 
     if (running_prev && running) begin
-      if (fine_code < fine_prev || dist_code > dist_prev || dut.trim_freq > trim_freq_prev
-          || dut.trim_dist > trim_dist_prev)
+      if (fine_code < fine_prev || dist_code > dist_prev || dut.q.trim_freq > trim_freq_prev
+          || dut.q.trim_dist > trim_dist_prev)
         wrong_way++;
       if (fine_code > fine_prev + 8 || fine_prev > fine_code + 8 || dist_code > dist_prev + 4
           || dist_prev > dist_code + 4)
@@ -256,8 +256,8 @@ module loop_case #(
     // The decision of window k is used at falling edge k+2
     if (running_prev && cycle > 2 && missed_recent[(cycle - 2) % 4]) begin
       last_miss = cycle - 2;
-      if (state != 4'd5 && (dut.fine_code != fine_base_prev || dist_code != dist_prev
-          || dut.trim_freq != trim_freq_prev || dut.trim_dist != trim_dist_prev))
+      if (state != 4'd5 && (dut.q.fine_code != fine_base_prev || dist_code != dist_prev
+          || dut.q.trim_freq != trim_freq_prev || dut.q.trim_dist != trim_dist_prev))
         moved_on_miss++;
     end
     if (lock && cycle - last_miss < 18) lock_after_miss++;
@@ -268,10 +268,10 @@ module loop_case #(
       if (fine_code > fine_max) fine_max = fine_code;
       if (dist_code < dist_min) dist_min = dist_code;
       if (dist_code > dist_max) dist_max = dist_code;
-      if (dut.trim_freq < trim_freq_min) trim_freq_min = dut.trim_freq;
-      if (dut.trim_freq > trim_freq_max) trim_freq_max = dut.trim_freq;
-      if (dut.trim_dist < trim_dist_min) trim_dist_min = dut.trim_dist;
-      if (dut.trim_dist > trim_dist_max) trim_dist_max = dut.trim_dist;
+      if (dut.q.trim_freq < trim_freq_min) trim_freq_min = dut.q.trim_freq;
+      if (dut.q.trim_freq > trim_freq_max) trim_freq_max = dut.q.trim_freq;
+      if (dut.q.trim_dist < trim_dist_min) trim_dist_min = dut.q.trim_dist;
+      if (dut.q.trim_dist > trim_dist_max) trim_dist_max = dut.q.trim_dist;
       if (lock) lock_held++;
     end
 
@@ -283,10 +283,10 @@ module loop_case #(
     state_prev     = state;
     lock_prev      = lock;
     fine_prev      = fine_code;
-    fine_base_prev = dut.fine_code;
+    fine_base_prev = dut.q.fine_code;
     dist_prev      = dist_code;
-    trim_freq_prev = dut.trim_freq;
-    trim_dist_prev = dut.trim_dist;
+    trim_freq_prev = dut.q.trim_freq;
+    trim_dist_prev = dut.q.trim_dist;
   end
 
   task automatic report();
