@@ -6,13 +6,14 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: help netlists clean codes crossings
+.PHONY: help netlists clean codes crossings dac-settling
 help:
 	@echo "make netlists   leaf netlists from the xschem drawings"
 	@echo "make run        closed loop at typ, lock transient in doc/img/lock_typ.png"
 	@echo "make check      unit tests, logic benches, synthesis check and signoff run"
 	@echo "make codes      BAND and FINE for N = 6 and 12 at every corner, written to benches/lib/codes.tcl"
 	@echo "make crossings  DCO and ESED benches at the crossings of process, supply, temperature and passives"
+	@echo "make dac-settling  starve DAC settling at typ, slow and fast (CORE=1 adds the whole-core runs)"
 
 netlists: $(NETLISTS)
 
@@ -33,6 +34,12 @@ crossings: netlists
 	status=0; for bench in dco esed; do \
 	  signoff sim benches/crossings.toml $$bench --corner slow_cold,fast_hot,slow_rc_fast,fast_rc_slow --samples 0 || status=1; \
 	done; exit $$status
+
+# One corner at a time, because each run is one ngspice process
+dac-settling: netlists
+	for corner in typ slow fast; do \
+	  DAC_SETTLING_CORE=$(CORE) signoff sim benches/dac_settling.toml dac_settling --corner $$corner || exit 1; \
+	done
 
 # TESTS
 .PHONY: check unit logic signoff run
