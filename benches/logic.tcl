@@ -10,6 +10,7 @@ file mkdir $dir
 set rtl [file join $root rtl reatick_loop.sv]
 set wrapper [file join $root rtl cosim reatick_loop_cosim.sv]
 set bench [file join $root benches logic tb_logic.sv]
+set plant [file join $root benches logic plant.sv]
 set reset_bench [file join $root benches logic tb_reset.sv]
 
 proc fail {message} {
@@ -39,28 +40,26 @@ proc figures {log wanted} {
     }
 }
 
+# Build and run one Icarus bench, then pass its figures on
+proc simulate {name top sources wanted} {
+    global dir
+    set vvp [file join $dir $name.vvp]
+    set build_log [file join $dir ${name}_build.log]
+    set log [file join $dir $name.log]
+    if {[catch {exec iverilog -g2012 -Wno-timescale -s $top -o $vvp {*}$sources >& $build_log}]} {
+        fail "iverilog failed, see $build_log"
+    }
+    if {[catch {exec vvp -n $vvp > $log 2>@1}]} {
+        fail "$name simulation failed, see $log"
+    }
+    figures $log $wanted
+}
+
 # RESET TEST, ICARUS
-set reset_vvp [file join $dir reset.vvp]
-set reset_log [file join $dir reset.log]
-if {[catch {exec iverilog -g2012 -Wno-timescale -s tb_reset -o $reset_vvp $reset_bench $wrapper $rtl \
-               >& [file join $dir reset_build.log]}]} {
-    fail "iverilog failed, see [file join $dir reset_build.log]"
-}
-if {[catch {exec vvp -n $reset_vvp > $reset_log 2>@1}]} {
-    fail "reset simulation failed, see $reset_log"
-}
-figures $reset_log {unknown_outputs}
+simulate reset tb_reset [list $reset_bench $wrapper $rtl] {unknown_outputs}
 
 # CLOSED-LOOP BENCH, ICARUS
-set vvp [file join $dir bench.vvp]
-set run_log [file join $dir run.log]
-if {[catch {exec iverilog -g2012 -Wno-timescale -s tb_logic -o $vvp $bench $rtl \
-               >& [file join $dir build.log]}]} {
-    fail "iverilog failed, see [file join $dir build.log]"
-}
-if {[catch {exec vvp -n $vvp > $run_log 2>@1}]} {
-    fail "bench simulation failed, see $run_log"
-}
-figures $run_log {cases failures ready_cycles relock_cycles_max lor_delay_ns_max lor_clear_ns_max}
+simulate bench tb_logic [list $bench $plant $rtl] \
+    {cases failures ready_cycles relock_cycles_fresh_min relock_cycles_fresh_max relock_cycles_max lor_delay_ns_max lor_clear_ns_max}
 
 puts "wall_s = [format %.1f [expr {([clock milliseconds] - $started) / 1000.0}]]"

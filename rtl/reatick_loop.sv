@@ -55,7 +55,7 @@ module reatick_loop #(
   localparam int TRIM_VOTES = 4;
   localparam int FINE_CLAMP = 32;      // worst preload error plus 8
   localparam int MISS_LIMIT = 8;       // of the last 16 windows
-  localparam int SEARCH_SETTLE = 32;   // REF cycles, about four DAC time constants
+  localparam int SEARCH_SETTLE = 32;   // REF cycles, the DAC tail left in a count is under a count
   localparam int SEARCH_CYCLES = 256;
   localparam int FINAL_CYCLES = 1024;
   localparam int SEARCH_STEPS = 6;     // 256 down to 8
@@ -66,10 +66,12 @@ module reatick_loop #(
   localparam int HOP_HIGH = 869;
   localparam int RELOCK_CYCLES = 128;
   localparam int VISIT_CYCLES = 1023;  // start-up wait for LOCK at one N
-  localparam int MULTIPLY_STEPS = 8;
-  localparam int DIVIDE_STEPS = 21;
+  localparam int MULTIPLY_STEPS = 4;   // two multiplier bits a cycle
+  localparam int CONVERT_STEPS = 6;    // two quotient bits a cycle, 12 in all
+  localparam int DIVIDE_STEPS = 21;    // spacing at start-up, one bit a cycle
   localparam int CLEAN_PERIODS = 4;
-  localparam int LOAD_SETTLE = 16;     // REF cycles, the shifted FINE settles to an eighth
+  localparam int LOAD_SETTLE = 70;     // REF cycles after the shifted codes, band step of one
+  localparam int LOAD_OCTAVE = 20;     // more for each doubling of the band step
 
   // One count in 1024 cycles is about 9 fine steps of 110 ppm
   localparam int FINE_PER_COUNT = 9;
@@ -116,29 +118,11 @@ module reatick_loop #(
   localparam int ENTRY0 = NSEL0 - 5;
   localparam int ENTRY1 = TABLE_N - 6;
 
-  function automatic logic [6:0][4:0] band_table_reset();
-    for (int entry = 0; entry < 7; entry++) band_table_reset[entry] = 5'd16;
-    if (START != 0) band_table_reset[ENTRY0] = 5'(BAND0);
-    if (START != 0 && TABLE_N >= 6 && TABLE_N <= 12) band_table_reset[ENTRY1] = 5'(TABLE_BAND);
-  endfunction
-
-  function automatic logic [6:0][11:0] fine_table_reset();
-    for (int entry = 0; entry < 7; entry++) fine_table_reset[entry] = 12'd512;
-    if (START != 0) fine_table_reset[ENTRY0] = 12'(FINE0);
-    if (START != 0 && TABLE_N >= 6 && TABLE_N <= 12) fine_table_reset[ENTRY1] = 12'(TABLE_FINE);
-  endfunction
-
-  function automatic logic [6:0][4:0] dist_table_reset();
-    for (int entry = 0; entry < 7; entry++) dist_table_reset[entry] = 5'd12;
-    if (START != 0) dist_table_reset[ENTRY0] = 5'(DIST0);
-    if (START != 0 && TABLE_N >= 6 && TABLE_N <= 12) dist_table_reset[ENTRY1] = 5'(TABLE_DIST);
-  endfunction
-
-  function automatic logic [6:0][6:0] trim_table_reset(input bit distortion);
-    for (int entry = 0; entry < 7; entry++) trim_table_reset[entry] = 7'd64;
-    if (START != 0) trim_table_reset[ENTRY0] = distortion ? 7'(TRIM_DIST0) : 7'(TRIM_FREQ0);
-    if (START != 0 && TABLE_N >= 6 && TABLE_N <= 12)
-      trim_table_reset[ENTRY1] = distortion ? 7'(TABLE_TRIM_DIST) : 7'(TABLE_TRIM_FREQ);
+  // Reset value of one table entry: the second preload, the first, or the default
+  function automatic int preloaded(input int entry, input int default_value, input int first, input int second);
+    if (START != 0 && TABLE_N >= 6 && TABLE_N <= 12 && entry == ENTRY1) return second;
+    if (START != 0 && entry == ENTRY0) return first;
+    return default_value;
   endfunction
 
   // RESET SYNCHRONISERS
@@ -344,6 +328,7 @@ module reatick_loop #(
     logic [9:0]  spacing;                // live N: fine codes per band
     logic [1:0]  load_step;
     logic [3:0]  target;                 // N - 1 being loaded
+    logic [4:0]  band_from;              // BAND when the load started
     logic        drift_negative;
     logic [11:0] drift_magnitude;
     logic [11:0] drift_shift;            // two's complement, target N's codes
@@ -430,6 +415,7 @@ module reatick_loop #(
     start.spacing         = 10'(SPACING0);
     start.load_step       = 2'd0;
     start.target          = 4'd11;
+    start.band_from       = 5'd16;
     start.drift_negative  = 1'b0;
     start.drift_magnitude = 12'd0;
     start.drift_shift     = 12'd0;
@@ -537,6 +523,15 @@ module reatick_loop #(
     else    trim_move = (code < step) ? 7'd0 : code - step;
   endfunction
 
+  // One restoring division step on {remainder, dividend}. The dividend
+  // shifts out at the top and the quotient bit shifts in at the bottom.
+  function automatic logic [29:0] divide_step(input logic [29:0] partial, input logic [7:0] divisor);
+    logic [9:0] trial;
+    trial = partial[29:20];
+    if (trial >= {2'b00, divisor}) divide_step = {9'(trial - {2'b00, divisor}), partial[19:0], 1'b1};
+    else                           divide_step = {trial[8:0], partial[19:0], 1'b0};
+  endfunction
+
   // NEXT STATE AND REGISTERS, ALL ON REF FALLING
 
   always_ff @(negedge REF or negedge rst_n) begin : registers
@@ -554,7 +549,7 @@ module reatick_loop #(
     logic signed [15:0] fine_corrected;
     logic signed [13:0] drift_codes;
     logic signed [13:0] fine_loaded;
-    logic [9:0]  remainder_shift;
+    logic [1:0]  multiplier_bits;
     logic        row_write;         // BAND and FINE of the entry
     logic        row_write_all;
     logic [4:0]  row_band_n;
@@ -567,14 +562,18 @@ module reatick_loop #(
     logic [1:0]  vote_count;
     logic [2:0]  vote_shift;
     logic        cal_slot;
+    logic [4:0]  band_step;
+    logic [10:0] load_wait;
 
     if (!rst_n) begin
       q               <= state_reset();
-      table_band      <= band_table_reset();
-      table_fine      <= fine_table_reset();
-      table_dist      <= dist_table_reset();
-      table_trim_freq <= trim_table_reset(1'b0);
-      table_trim_dist <= trim_table_reset(1'b1);
+      for (int entry = 0; entry < 7; entry++) begin
+        table_band[entry]      <= 5'(preloaded(entry, 16, BAND0, TABLE_BAND));
+        table_fine[entry]      <= 12'(preloaded(entry, 512, FINE0, TABLE_FINE));
+        table_dist[entry]      <= 5'(preloaded(entry, 12, DIST0, TABLE_DIST));
+        table_trim_freq[entry] <= 7'(preloaded(entry, 64, TRIM_FREQ0, TABLE_TRIM_FREQ));
+        table_trim_dist[entry] <= 7'(preloaded(entry, 64, TRIM_DIST0, TABLE_TRIM_DIST));
+      end
       table_step      <= {7{8'(FINE_STEP0)}};
       table_spacing   <= {7{10'(SPACING0)}};
       table_fraction  <= '0;
@@ -601,8 +600,10 @@ module reatick_loop #(
       fine_corrected    = '0;
       drift_codes       = '0;
       fine_loaded       = '0;
-      remainder_shift   = '0;
+      multiplier_bits   = 2'd0;
       cal_slot          = 1'b0;
+      band_step         = 5'd0;
+      load_wait         = 11'd0;
       trim_sel          = q.trim_freq;
       vote_probe        = 1'b0;
       vote_dist         = 1'b0;
@@ -738,15 +739,8 @@ module reatick_loop #(
               d.search_timer = 11'd0;
             end
             default: begin
-              d.search_timer  = 11'd0;
-              remainder_shift = {q.arith_rem, q.arith_acc[20]};
-              d.arith_acc     = q.arith_acc << 1;
-              if (remainder_shift >= {2'b00, q.fine_step_count}) begin
-                d.arith_rem    = 9'(remainder_shift - {2'b00, q.fine_step_count});
-                d.arith_acc[0] = 1'b1;
-              end else begin
-                d.arith_rem    = 9'(remainder_shift);
-              end
+              d.search_timer = 11'd0;
+              {d.arith_rem, d.arith_acc} = divide_step({q.arith_rem, q.arith_acc}, q.fine_step_count);
               d.arith_count = q.arith_count + 5'd1;
               if (q.arith_count == 5'(DIVIDE_STEPS - 1)) begin
                 d.spacing   = (d.arith_acc > 21'd1023) ? 10'd1023 : 10'(d.arith_acc);
@@ -855,16 +849,17 @@ module reatick_loop #(
         // the drift is converted. The drift of the live N since its entry was
         // written, in its own fine codes, is scaled by its fine step and
         // divided by the target's to give the same frequency ratio in the
-        // target's codes. Whole band spacings are then folded into BAND,
-        // moving the target's entry with them, and the shifted FINE settles
-        // before the realignment.
+        // target's codes, two bits a cycle. Whole band spacings are then
+        // folded into BAND, moving the target's entry with them, and the
+        // shifted FINE settles before the realignment.
         LOAD: begin
           d.arith_count = q.arith_count + 5'd1;
           case (q.load_step)
             2'd0: begin
-              d.arith_acc = (q.arith_acc << 1)
-                            + (1'(q.fine_step_count >> (3'(MULTIPLY_STEPS - 1) - 3'(q.arith_count)))
-                               ? {9'd0, q.drift_magnitude} : 21'd0);
+              multiplier_bits = 2'(q.fine_step_count >> {~q.arith_count[1:0], 1'b0});
+              d.arith_acc     = (q.arith_acc << 2)
+                                + (multiplier_bits[1] ? {8'd0, q.drift_magnitude, 1'b0} : 21'd0)
+                                + (multiplier_bits[0] ? {9'd0, q.drift_magnitude} : 21'd0);
               if (q.arith_count == 5'd0) begin
                 d.band_code = row_band;
                 d.fine_code = row_fine[11] ? 10'd0 : (row_fine > 12'd1023) ? 10'(FINE_MAX) : row_fine[9:0];
@@ -872,25 +867,27 @@ module reatick_loop #(
                 d.trim_freq = table_trim_freq[row];
                 d.trim_dist = table_trim_dist[row];
               end
+
+              // The division keeps only the 12 low quotient bits, so a
+              // product of 4096 divisors or more saturates here.
               if (q.arith_count == 5'(MULTIPLY_STEPS - 1)) begin
-                d.load_step   = 2'd1;
                 d.arith_count = 5'd0;
-                d.arith_rem   = 9'd0;
+                if (d.arith_acc[20:12] >= {1'b0, row_step}) begin
+                  d.load_step   = 2'd2;
+                  d.drift_shift = q.drift_negative ? -12'sd2047 : 12'sd2047;
+                end else begin
+                  d.load_step   = 2'd1;
+                  d.arith_rem   = d.arith_acc[20:12];
+                  d.arith_acc   = d.arith_acc << 9;
+                end
               end
             end
             2'd1: begin
-              remainder_shift = {q.arith_rem, q.arith_acc[20]};
-              d.arith_acc     = q.arith_acc << 1;
-              if (remainder_shift >= {2'b00, row_step}) begin
-                d.arith_rem    = 9'(remainder_shift - {2'b00, row_step});
-                d.arith_acc[0] = 1'b1;
-              end else begin
-                d.arith_rem    = 9'(remainder_shift);
-              end
-              if (q.arith_count == 5'(DIVIDE_STEPS - 1)) begin
+              {d.arith_rem, d.arith_acc} = divide_step(divide_step({q.arith_rem, q.arith_acc}, row_step), row_step);
+              if (q.arith_count == 5'(CONVERT_STEPS - 1)) begin
                 d.load_step   = 2'd2;
                 d.arith_count = 5'd0;
-                if (d.arith_acc > 21'd2047) d.drift_shift = q.drift_negative ? -12'sd2047 : 12'sd2047;
+                if (d.arith_acc[11:0] > 12'd2047) d.drift_shift = q.drift_negative ? -12'sd2047 : 12'sd2047;
                 else d.drift_shift = q.drift_negative ? -d.arith_acc[11:0] : d.arith_acc[11:0];
               end
             end
@@ -921,7 +918,14 @@ module reatick_loop #(
               d.anchor_fraction = (q.drift_shift == 12'd0) ? table_fraction[row] : 3'd0;
               d.arith_count     = q.arith_count;
               d.search_timer    = q.search_timer + 11'd1;
-              if (q.search_timer == 11'(LOAD_SETTLE - 1)) begin
+
+              // The DAC's slow tail holds a fixed share of the step, so the
+              // wait grows with the logarithm of the band step.
+              band_step = (row_band > q.band_from) ? row_band - q.band_from : q.band_from - row_band;
+              load_wait = 11'(LOAD_SETTLE);
+              for (int octave = 1; octave < 5; octave++)
+                if (band_step >= 5'(1 << octave)) load_wait = load_wait + 11'(LOAD_OCTAVE);
+              if (q.search_timer == load_wait - 11'd1) begin
                 d.search_timer   = 11'd0;
                 d.nsel           = q.target;
                 d.phase          = REALIGN;
@@ -1079,8 +1083,8 @@ module reatick_loop #(
           // A frequency trim step moves the frequency loop's target by about
           // half a fine step, so FINE is moved by half a step with it. The
           // dither ripple alone would take longer than the lock window. The
-          // next eight windows still see the ring before the DAC settles, so
-          // their decisions are blanked.
+          // next eight windows are blanked, which covers the two in flight
+          // and the DAC's glitch on the code change.
           if (d.fine_track && d.trim_freq != q.trim_freq) d.fine_blank = 4'd8;
           if (d.fine_track && d.trim_freq > q.trim_freq) begin
             if (d.fine_fraction < 3'd4) d.fine_fraction = d.fine_fraction + 3'd4;
@@ -1270,6 +1274,7 @@ module reatick_loop #(
         d.drift_magnitude = (drift_codes > 14'sd4095 || drift_codes < -14'sd4095) ? 12'd4095
                             : (drift_codes < 0) ? 12'(-drift_codes) : 12'(drift_codes);
         d.phase          = LOAD;
+        d.band_from      = q.band_code;
         d.load_step      = 2'd0;
         d.search_timer   = 11'd0;
         d.arith_acc      = 21'd0;
@@ -1300,9 +1305,10 @@ module reatick_loop #(
       // Tracking dither
       // In tracking FINE spends fine_fraction of every eight cycles one step
       // up, and one cycle in four more steps one up and then one down. The
-      // DAC's decoupling filters the dither. Its ripple, about a fifth of a
-      // step, makes the frequency decisions take both signs well within the
-      // lock window even where the right code falls close to a whole step.
+      // DAC passes all but its slow tail of each step within a nanosecond,
+      // so the dither moves the ring by nearly a whole step and the
+      // frequency decisions take both signs well within the lock window
+      // even where the right code falls close to a whole step.
       d.fine_out = d.fine_code;
       if (d.fine_track) begin
         if (3'(d.slot) < d.fine_fraction && d.fine_out != 10'(FINE_MAX)) d.fine_out = d.fine_out + 10'd1;

@@ -31,9 +31,12 @@ def reached(fraction):
     return elapsed[np.argmax(rest <= 1 - fraction)]
 
 
-def write_replica(path, before, after):
+def write_replica(path, before, after, glitch=None):
+    """Replica currents of the two-pole step, with the current forced to glitch for 20 ns after it."""
     time = np.arange(0.0, AT + HOLD + 10e-9, 0.5e-9)
     current = two_pole(time, before, after)
+    if glitch is not None:
+        current[(time > AT) & (time < AT + 20e-9)] = glitch
     with open(path, "w") as handle:
         handle.write("time i(vsn) i(vsp)\n")
         for instant, value in zip(time, current):
@@ -92,13 +95,7 @@ def test_clock_step(tmp_path):
 
 def test_glitch(tmp_path):
     path = tmp_path / "lines.txt"
-    time = np.arange(0.0, AT + HOLD + 10e-9, 0.5e-9)
-    current = two_pole(time, 100e-6, 101e-6)
-    current[(time > AT) & (time < AT + 20e-9)] = 90e-6
-    with open(path, "w") as handle:
-        handle.write("time i(vsn) i(vsp)\n")
-        for instant, value in zip(time, current):
-            handle.write(f"{instant:.6e} {-value:.9e} {value:.9e}\n")
+    write_replica(path, 100e-6, 101e-6, glitch=90e-6)
     code, figures, _ = run(path, "--replica", "i(vsn)", "i(vsp)", "--step", "up", AT, HOLD)
     assert code == 0
     assert figures["up_glitch_pct"] == pytest.approx(100 * 10 / 101, rel=1e-3)

@@ -1,6 +1,6 @@
 `timescale 1ns/1ps
 
-// Behavioural ring, divider, EIL and ESED closed around one reatick_loop.
+// One case of the logic bench: reatick_loop in the behavioural plant, a scenario and its checks.
 module logic_case #(
   parameter int START      = 0,
   parameter bit CALIBRATE  = 1,
@@ -26,29 +26,7 @@ module logic_case #(
   output int  lor_clear           // ps from REF's return to LOR low
 );
 
-  // PLANT CONSTANTS
-  // Ring frequency is F_BASE (1 + SPACING)^BAND + FINE_HZ (FINE - 512): bands
-  // of 4.6 %, inside the 5 % budget, and a fine DAC whose step is 110 ppm at
-  // 600 MHz and 220 ppm at 300 MHz, so the N = 6 and N = 12 entries differ by
-  // two in fine step. Capture takes REF from EARLY ahead of the ring's own
-  // edge to LATE_FRACTION of a period behind it, the capture range budget at
-  // N = 12 (the schematic EIL accepted only 56 ps early at typ). A missed
-  // window waits for the close timer, so its half-period stretches by the
-  // late end. The DAC settles with a first-order time constant of 150 ns, as
-  // in the smoke bench, until the DCO bench measures it. The EIL's
-  // realignment timer frees the ring 1.5 reference periods after the window
-  // opens.
-  localparam real F_BASE        = 186e6;
-  localparam real SPACING       = 0.046;
-  localparam real FINE_HZ       = 66e3;
-  localparam real EARLY         = 0.3;     // ns
-  localparam real LATE_FRACTION = 0.3;
-  localparam real TAU           = 150.0;   // ns
-  localparam real TIMEOUT_DELAY = 30.0;    // ns
-  localparam real T_REF         = 20.0;
-  localparam real DIST_STEP     = 0.002;   // ns
-  localparam real TRIM_STEP     = 0.0012;  // ns
-  localparam real DECISION_DELAY = 2.0;    // ns after the window's edge
+  localparam real T_REF = 20.0;
 
   localparam int F_STARTUP     = 0;   // every N, then every ordered step, drift and a stale entry
   localparam int F_ALIGN       = 1;   // preloaded codes realigned from a phase
@@ -62,13 +40,13 @@ module logic_case #(
 
   // DUT
 
-  logic        REF = 1'b0;
+  logic        REF;
   logic        rst_n = 1'b1;
-  logic        dec = 1'b0;
-  logic        miss = 1'b0;
-  logic        win = 1'b0;
-  logic        clk_ring = 1'b0;
-  logic        timeout = 1'b0;
+  logic        dec;
+  logic        miss;
+  logic        win;
+  logic        clk_ring;
+  logic        timeout;
   logic [3:0]  reg_addr = 4'd0;
   logic [15:0] reg_wdata = 16'd0;
   logic        reg_we = 1'b0;
@@ -100,235 +78,15 @@ module logic_case #(
     .LOR(lor), .CAL_FAIL(cal_fail), .N_ERROR(n_error), .RELOCK_SEARCH(relock_search), .STATE(state)
   );
 
-  // RIGHT CODES OF THE PLANT
-  function automatic real dist_right(input int n);
-    return 16.4 - 0.9 * (12 - n);
-  endfunction
+  // PLANT
 
-  function automatic real trim_freq_right(input int n);
-    return 40.3 + 2.1 * (12 - n) + trim_freq_shift;
-  endfunction
-
-  function automatic real trim_dist_right(input int n);
-    return 85.7 - 1.7 * (12 - n);
-  endfunction
-
-  function automatic real band_frequency(input int band_code);
-    return F_BASE * (1.0 + SPACING) ** band_code;
-  endfunction
-
-  real drift = 0.0;                 // relative ring frequency change, temperature
-  real ring_error;                  // frequency_error, then any step the scenario applies
-  real skew = 0.0;                  // ns, CLK_DIV after the ring's edge
-
-  function automatic real code_frequency(input int band_code, input int fine);
-    return (band_frequency(band_code) + FINE_HZ * (fine - 512)) * (1.0 + ring_error + drift);
-  endfunction
-
-  // REFERENCE
-  // Grid edges every 10 ns from ref_phase. A stop holds stop_level from
-  // stop_time until the falling grid edge resume_edge.
-  realtime stop_time = 1e18;
-  int      resume_edge = -1;
-  bit      stopped = 0;
-  bit      stop_armed = 0;
-
-  // Settings are read after time zero, once the top has set them
-  initial begin
-    int edge_index;
-    edge_index = 0;
-    #0.001;
-    #(ref_phase - 0.001);
-    forever begin
-      if (finished) wait (!finished);
-      #(ref_phase + edge_index * 10.0 - $realtime);
-      if (stopped && edge_index == resume_edge) begin
-        stopped    = 0;
-        stop_armed = 0;
-      end
-      if (!stopped) REF = (edge_index % 2) == 0;
-      edge_index++;
-    end
-  end
-
-  always @(posedge stop_armed) begin
-    #(stop_time - $realtime);
-    stopped = 1;
-    REF     = stop_level;
-  end
-
-  function automatic realtime grid_rise(input realtime after);
-    longint index;
-    index = longint'($ceil((after - ref_phase) / T_REF - 1e-9));
-    if (index < 0) index = 0;
-    return ref_phase + index * T_REF;
-  endfunction
-
-  // Next REF rising edge at or after a time, with the stop taken in
-  function automatic realtime next_rise(input realtime after);
-    realtime rise;
-    realtime resume;
-    real     offset;
-    rise = grid_rise(after);
-    if (!stop_armed || rise < stop_time) return rise;
-    offset = (stop_time - ref_phase) - T_REF * $floor((stop_time - ref_phase) / T_REF);
-    if (stop_level && after <= stop_time && offset >= 10.0) return stop_time;
-    resume = ref_phase + resume_edge * 10.0;
-    return grid_rise(after > resume ? after : resume);
-  endfunction
-
-  // RING, DIVIDER AND EIL
-  real     frequency = 400e6;       // Hz, follows the codes through the DAC
-  realtime last_update = 0;
-  int      divide = N0;
-  bit      waiting = 0;             // ring held by a realignment
-  int      windows = 0;
-  int      injected_windows = 0;
-  int      cycle = 0;               // REF falling edges after reset
-
-  function automatic real period_ns();
-    return 1e9 / frequency;
-  endfunction
-
-  task automatic settle();
-    real target;
-    target = code_frequency(band, fine_code);
-    frequency = frequency + (target - frequency) * (1.0 - $exp(-($realtime - last_update) / TAU));
-    last_update = $realtime;
-  endtask
-
-  // The ring clock runs at the ring's own period and stops while the ring
-  // waits for a realigning REF edge. Injection does not move its phase, so
-  // against REF it slides across the whole period in a long locked run.
-  always begin
-    if (finished) wait (!finished);
-    if (waiting) wait (!waiting);
-    #(period_ns() / 2.0) clk_ring = !clk_ring;
-  end
-
-  task automatic deliver(input real delay, input bit decision);
-    #(delay);
-    dec = decision;
-  endtask
-
-  task automatic close_window(input real delay, input bit missed);
-    #(delay);
-    win  = 1'b0;
-    miss = missed;
-  endtask
-
-  task automatic open_window(input real delay);
-    #(delay);
-    win = 1'b1;
-  endtask
-
-  initial begin
-    realtime edge_time;
-    #0.001;
-    ring_error = frequency_error;
-    frequency  = START == 0 ? code_frequency(16, 512) : code_frequency(BAND0, FINE0);
-    // A run preloaded in lock starts with the ring on a REF edge
-    #(START == 2 ? ref_phase - 0.001 : ref_phase + 3.7 - 0.001);
-    edge_time = $realtime;
-    forever begin
-      realtime own;
-      realtime opened;
-      realtime reference;
-      realtime when;
-      real     period;
-      bit      gate_seen;
-      bit      align_seen;
-      bit      lor_seen;
-      bit      en_seen;
-      bit      injected;
-      bit      missed;
-      bit      decision;
-      real     interval;
-      real     delay;
-      real     lateness;
-      int      n_seen;
-
-      if (finished) wait (!finished);
-      settle();
-      period = period_ns();
-      own    = edge_time + divide * period;
-      opened = own - period;
-      if (opened > $realtime) #(opened - $realtime);
-      fork open_window(skew); join_none
-      settle();
-      period     = period_ns();
-      gate_seen  = gate;
-      align_seen = align;
-      lor_seen   = lor;
-      en_seen    = en_dist;
-      n_seen     = nsel + 1;
-      injected   = 0;
-      missed     = 0;
-
-      if (align_seen && !lor_seen) begin
-        reference = next_rise($realtime);
-        waiting   = 1;
-        if (reference - $realtime <= TIMEOUT_DELAY) begin
-          when     = reference;
-          injected = 1;
-        end else begin
-          when = $realtime + TIMEOUT_DELAY;
-          missed = 1;
-        end
-      end else begin
-        reference = next_rise((own - EARLY > opened) ? own - EARLY : opened);
-        if (!gate_seen && !lor_seen && reference <= own + LATE_FRACTION * period) begin
-          when     = reference;
-          injected = 1;
-        end else if (gate_seen || lor_seen) begin
-          when = own;
-        end else begin
-          when   = own + LATE_FRACTION * period;
-          missed = 1;
-        end
-      end
-      if (when > $realtime) #(when - $realtime);
-      waiting = 0;
-      windows++;
-      if (injected) injected_windows++;
-
-      if (align_seen && !lor_seen) begin
-        if (injected) begin
-          divide  = n_seen;
-          timeout = 0;
-        end else begin
-          timeout = 1;
-        end
-      end else if (injected) begin
-        timeout = 0;
-      end
-
-      // Decision
-      lateness = own - when;
-      if (align_seen)    interval = period + lateness;
-      else if (!injected) interval = missed ? period + LATE_FRACTION * period : period;
-      else if (en_seen)  interval = period - DIST_STEP * (dist_right(divide) - dist_code);
-      else               interval = period - lateness;
-      delay    = period + TRIM_STEP * (trim - (en_seen ? trim_dist_right(divide) : trim_freq_right(divide)));
-      decision = interval < delay;
-
-      fork
-        close_window(0.5 * period + skew, missed && !gate_seen && !lor_seen);
-        deliver(decision_time(when) - $realtime, decision);
-      join_none
-      edge_time = when;
-    end
-  end
-
-  // A decision that would change within 0.5 ns of REF falling waits 1 ns more
-  function automatic realtime decision_time(input realtime edge_at);
-    realtime at;
-    real     offset;
-    at = edge_at + DECISION_DELAY;
-    offset = (at - ref_phase - 10.0) - T_REF * $floor((at - ref_phase - 10.0) / T_REF);
-    if (offset < 0.5 || offset > T_REF - 0.5) at = at + 1.0;
-    return at;
-  endfunction
+  loop_plant #(.START(START), .N0(N0), .BAND0(BAND0), .FINE0(FINE0)) plant (
+    .band(band), .fine_code(fine_code), .dist_code(dist_code), .trim(trim), .en_dist(en_dist),
+    .gate(gate), .align(align), .lor(lor), .nsel(nsel), .finished(finished), .ref_phase(ref_phase),
+    .frequency_error(frequency_error), .dist_at_12(16.4), .trim_freq_at_12(40.3 + trim_freq_shift),
+    .trim_dist_at_12(85.7), .lost_window(0), .fixed_signs(1'b0), .noise_ps(0.0), .seed(1),
+    .REF(REF), .dec(dec), .miss(miss), .win(win), .clk_ring(clk_ring), .timeout(timeout)
+  );
 
   // REGISTER PORT
   task automatic write_register(input logic [3:0] address, input logic [15:0] data);
@@ -364,6 +122,7 @@ module logic_case #(
                      ref_phase, frequency_error, stop_phase, stop_level);
   endfunction
 
+  int      cycle = 0;                // REF falling edges after reset
   int      lor_rises = 0;
   realtime lor_rise_time = 0;
   realtime lor_fall_time = 0;
@@ -400,7 +159,7 @@ module logic_case #(
 
   // Codes must hold while REF is gone
   always @(fine_code or band or dist_code or trim or nsel)
-    if (lor && stopped && codes_at_lor != {nsel, band, trim, dist_code, fine_code}) held_broken = 1;
+    if (lor && plant.stopped && codes_at_lor != {nsel, band, trim, dist_code, fine_code}) held_broken = 1;
 
   // SCENARIOS
 
@@ -452,9 +211,9 @@ module logic_case #(
       entry_step = word[7:0];
       read_register(4'd12, word);
       entry_spacing = word[9:0];
-      error = code_frequency(entry_band, entry_fine) / (n * 50e6) - 1.0;
-      step_true    = FINE_HZ * 512.0 * 1024.0 / (n * 50e6);
-      spacing_true = band_frequency(entry_band) * SPACING / FINE_HZ;
+      error = plant.code_frequency(entry_band, entry_fine) / (n * 50e6) - 1.0;
+      step_true    = plant.FINE_HZ * 512.0 * 1024.0 / (n * 50e6);
+      spacing_true = plant.band_frequency(entry_band) * plant.SPACING / plant.FINE_HZ;
       check(error < 1e-3 && error > -1e-3,
             $sformatf("entry of N = %0d at %.3f %% (band %0d, FINE %0d)", n, error * 100.0, entry_band, entry_fine));
       check(entry_step > 0.85 * step_true && entry_step < 1.15 * step_true,
@@ -466,15 +225,22 @@ module logic_case #(
 
   // One step of N, which must lock within 4 us (200 REF cycles)
   int steps_done = 0;
+  int step_fastest = 1000;
+  int step_slowest = 0;
 
   task automatic step_n(input int n);
     int taken;
+    int from;
     logic [15:0] word;
+    from = nsel + 1;
     write_register(4'd1, 16'h0070);
     write_register(4'd0, 16'(n));
     wait_lock(400, taken);
     steps_done++;
+    $display("step from N = %0d to %0d: LOCK after %0d cycles", from, n, taken);
     if (taken > step_worst) step_worst = taken;
+    if (taken > step_slowest) step_slowest = taken;
+    if (taken < step_fastest) step_fastest = taken;
     read_register(4'd0, word);
     check(taken != 0 && taken <= 200 && word == 16'(n) && !relock_search && !n_error,
           $sformatf("step to N = %0d: LOCK after %0d cycles, N reads %0d, time-out flag %b, error %b",
@@ -488,12 +254,13 @@ module logic_case #(
 
   task automatic stop_reference(input real phase);
     @(negedge REF);
-    stop_time     = $realtime + phase;
-    first_missing = grid_rise(stop_time + 1e-3);
-    resume_edge   = 2 * int'($ceil((stop_time - ref_phase) / T_REF)) + 2 * 12 + 1;
-    stop_armed    = 1;
-    wait (stopped);
-    wait (!stopped);
+    plant.stop_time   = $realtime + phase;
+    plant.stop_level  = stop_level;
+    first_missing     = plant.grid_rise(plant.stop_time + 1e-3);
+    plant.resume_edge = 2 * int'($ceil((plant.stop_time - ref_phase) / T_REF)) + 2 * 12 + 1;
+    plant.stop_armed  = 1;
+    wait (plant.stopped);
+    wait (!plant.stopped);
     resume_time = $realtime;
   endtask
 
@@ -548,6 +315,8 @@ module logic_case #(
             step_n(current + 6);
           end
         check(steps_done == 42, "42 ordered steps");
+        $display("relock_cycles_fresh_min = %0d", step_fastest);
+        $display("relock_cycles_fresh_max = %0d", step_slowest);
 
         band_before = band;
         write_register(4'd0, 16'd5);
@@ -566,7 +335,7 @@ module logic_case #(
         searches_before = searches_from_track;
         for (int count = 0; count < 40000; count++) begin
           @(negedge REF);
-          drift = -0.04 * (count + 1) / 40000.0;
+          plant.drift = -0.04 * (count + 1) / 40000.0;
         end
         wait_cycles(200);
         check(hops >= 1, $sformatf("%0d band hops during the drift", hops));
@@ -616,7 +385,7 @@ module logic_case #(
       // 10^4 locked cycles, CLK_DIV delayed by 0 to 0.3 ns, counted once
       // the trims have left the rounded preload for their balance
       F_LOCKED: begin
-        skew = (N0 - 6) * 0.05;
+        plant.skew = (N0 - 6) * 0.05;
         wait_cycles(1000);
         lock_falls = 0;
         wait_cycles(10000);
@@ -765,12 +534,12 @@ module tb_logic;
   localparam int LIMIT_CYCLES = 120000;
 
   initial begin
-    int total;
-    int unfinished;
-    int ready_worst;
-    int steps_worst;
-    int latency_worst;
-    int clear_worst;
+    int total = 0;
+    int unfinished = 0;
+    int ready_worst = 0;
+    int steps_worst = 0;
+    int latency_worst = 0;
+    int clear_worst = 0;
     bit all_done;
 
     for (int count = 0; count < LIMIT_CYCLES / 1000; count++) begin
@@ -780,12 +549,6 @@ module tb_logic;
       if (all_done) break;
     end
 
-    total = 0;
-    unfinished = 0;
-    ready_worst = 0;
-    steps_worst = 0;
-    latency_worst = 0;
-    clear_worst = 0;
     foreach (failures[index]) begin
       total += failures[index];
       if (!finished[index]) begin

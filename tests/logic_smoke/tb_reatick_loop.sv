@@ -1,10 +1,10 @@
 `timescale 1ns/1ps
 
-// Behavioural ring, divider, EIL and ESED closed around one reatick_loop
+// One smoke case: reatick_loop preloaded at one N in the behavioural plant of the logic bench.
 module loop_case #(
   parameter string NAME            = "case",
   parameter int    N               = 12,
-  parameter int    BAND            = 16,
+  parameter int    BAND            = 26,
   parameter real   FINE_RIGHT      = 523.3,
   parameter int    FINE_OFFSET     = 16,
   parameter real   DIST_RIGHT      = 16.4,
@@ -16,25 +16,16 @@ module loop_case #(
   parameter bit    FIXED_SIGNS     = 0,   // DEC 1 in frequency and gated windows, 0 in distortion
   parameter bit    EXPECT_SEARCH   = 0,   // a count search must follow the first acquisition
   parameter int    MISS_AT         = 0,   // window whose REF edge is lost, 0 for none
-  parameter int    RESET_AT        = 0,   // cycle of a second reset, 0 for none
-  parameter real   START_PHASE     = 7.3, // ns, ring behind REF at the first window
-  parameter real   NOISE_FS        = 0.0, // rms comparison noise
-  parameter real   EARLY_NS        = 0.3, // REF accepted this far ahead of the ring
-  parameter real   LATE_FRACTION   = 0.3, // and this far behind, in ring periods
-  parameter real   TAU_NS          = 150.0, // DAC settling after a code change
+  parameter int    RESET_AT        = 0,   // REF cycle of a second reset, 0 for none
+  parameter real   NOISE_PS        = 0.0, // rms comparison noise
   parameter int    SEED            = 1
 ) (
-  input  logic REF,
   input  logic RST_N,
   input  int   cycles,
   output int   passed,
   output int   failed
 );
 
-  localparam real T_REF      = 20.0;
-  localparam real FINE_GAIN  = 110e-6;    // period change a fine code
-  localparam real DIST_STEP  = 0.002;     // ns
-  localparam real TRIM_STEP  = 0.0012;    // ns
   localparam int  FINE_START = $rtoi(FINE_RIGHT + 0.5) + FINE_OFFSET;
   localparam int  TRIM_FREQ_START = CALIBRATE ? 64 : $rtoi(TRIM_FREQ_RIGHT + 0.5);
   localparam int  TRIM_DIST_START = CALIBRATE ? 64 : $rtoi(TRIM_DIST_RIGHT + 0.5);
@@ -42,10 +33,13 @@ module loop_case #(
 
   // DUT
 
+  logic       REF;
   logic       rst_n;
   logic       dec;
   logic       miss;
   logic       win;
+  logic       clk_ring;
+  logic       timeout;
   logic [4:0] band;
   logic [9:0] fine_code;
   logic [4:0] dist_code;
@@ -58,6 +52,8 @@ module loop_case #(
   logic       cal_fail;
   logic [3:0] state;
 
+  // CLK_RING stays low, so the watchdog is off and a lost edge leads to
+  // misses and a count search instead of LOR.
   reatick_loop #(
     .BAND0(BAND),
     .FINE0(FINE_START),
@@ -68,112 +64,40 @@ module loop_case #(
     .START(1)
   ) dut (
     .REF(REF), .RST_N(rst_n), .DEC(dec), .MISS(miss), .WIN(win), .CLK_RING(1'b0),
-    .TIMEOUT(1'b0), .REG_ADDR(4'd0), .REG_WDATA(16'd0), .REG_WE(1'b0), .REG_RDATA(),
+    .TIMEOUT(timeout), .REG_ADDR(4'd0), .REG_WDATA(16'd0), .REG_WE(1'b0), .REG_RDATA(),
     .BAND(band), .FINE(fine_code), .DIST(dist_code), .TRIM(trim), .EN_DIST(en_dist),
     .GATE(gate), .ALIGN(align), .NSEL(nsel), .LOCK(lock), .READY(), .LOR(), .CAL_FAIL(cal_fail),
     .N_ERROR(), .RELOCK_SEARCH(), .STATE(state)
   );
 
-  // RING MODEL
+  // PLANT
+  // The ring error puts the right code of this band at FINE_RIGHT, and the
+  // right DIST and trims at N are moved to the plant's N = 12 values.
+  real frequency_error = 0.0;
 
-  // lateness is how far the ring's own window edge falls after REF rising.
-  // An injected window restarts the ring on REF. A gated window runs free,
-  // and a window that misses REF also waits for the close timer, which
-  // stretches its half-period by the late end of the capture range.
-  int   cycle = 0;
-  bit   missed_recent [4];   // MISS of the last windows, by cycle
-  int   seed = SEED;
-  real  period = T_REF / N;
-  real  lateness = START_PHASE;
+  loop_plant #(.START(1), .N0(N), .BAND0(BAND), .FINE0(FINE_START)) plant (
+    .band(band), .fine_code(fine_code), .dist_code(dist_code), .trim(trim), .en_dist(en_dist),
+    .gate(gate), .align(align), .lor(1'b0), .nsel(nsel), .finished(1'b0), .ref_phase(10.0),
+    .frequency_error(frequency_error), .dist_at_12(DIST_RIGHT + 0.9 * (12 - N)),
+    .trim_freq_at_12(TRIM_FREQ_RIGHT - 2.1 * (12 - N)), .trim_dist_at_12(TRIM_DIST_RIGHT + 1.7 * (12 - N)),
+    .lost_window(MISS_AT), .fixed_signs(FIXED_SIGNS), .noise_ps(NOISE_PS), .seed(SEED),
+    .REF(REF), .dec(dec), .miss(miss), .win(win), .clk_ring(clk_ring), .timeout(timeout)
+  );
+
+  initial frequency_error = N * 50e6 / (plant.band_frequency(BAND) + plant.FINE_HZ * (FINE_RIGHT - 512)) - 1.0;
+
+  // Second reset, asserted between REF edges
+  int   cycle = 0;             // REF falling edges
   logic second_reset = 0;
 
   assign rst_n = RST_N && !second_reset;
 
-  initial begin
-    dec    = 1'b0;
-    miss   = 1'b0;
-    win    = 1'b0;
-    period = ring_period(FINE_START);
-  end
-
-  function automatic real ring_period(input int code);
-    return T_REF / N * (1.0 - FINE_GAIN * (code - FINE_RIGHT));
-  endfunction
-
-  function automatic real wrapped(input real time_ns);
-    real result;
-    result = time_ns;
-    while (result >= T_REF / 2) result = result - T_REF;
-    while (result < -T_REF / 2) result = result + T_REF;
-    return result;
-  endfunction
-
-  task automatic deliver(input real delay, input bit decision, input bit missed,
-                         input int window);
-    #(delay);
-    miss = missed;
-    dec  = decision;
-    missed_recent[window % 4] = missed;
-  endtask
-
-  // Divider, free-running at N ring periods
-  always begin
-    #(N * period / 2) win = 1'b1;
-    #(N * period / 2) win = 1'b0;
-  end
-
-  always @(posedge REF) begin
-    bit  captured;
-    bit  injected;
-    bit  missed;
-    bit  decision;
-    real interval;
-    real delay;
-    real stretch;
-    real noise;
-    real decided;
-
-    cycle++;
-    period  = period + (ring_period(fine_code) - period) * (1.0 - $exp(-T_REF / TAU_NS));
-    stretch = LATE_FRACTION * period;
-
-    captured = lateness <= EARLY_NS && lateness >= -stretch && cycle != MISS_AT;
-    injected = align || (!gate && captured);
-    missed   = !align && !captured;
-
-    if (align)         interval = period + lateness;   // waits for REF
-    else if (gate)     interval = period;
-    else if (!injected) interval = period + stretch;
-    else if (en_dist)  interval = period - DIST_STEP * (DIST_RIGHT - dist_code);
-    else               interval = period - lateness;
-    delay = period + TRIM_STEP * (trim - (en_dist ? TRIM_DIST_RIGHT : TRIM_FREQ_RIGHT));
-    noise = $dist_normal(seed, 0, $rtoi(NOISE_FS)) * 1e-6;
-    decision = interval < delay + noise;
-    if (FIXED_SIGNS) decision = !injected || !en_dist;
-
-    // A gated window decides where the free ring puts it, away from REF falling
-    decided = 4.0;
-    if (gate && !align) decided = 4.0 + lateness;
-    if (decided < 0.5) decided = decided + T_REF;
-    if (decided > 9.5 && decided < 10.5) decided = 10.6;
-
-    if (injected)  lateness = N * period - T_REF;
-    else if (gate) lateness = wrapped(lateness + N * period - T_REF);
-    else           lateness = wrapped(lateness + stretch + N * period - T_REF);
-
-    fork
-      deliver(decided, decision, missed, cycle);
-    join_none
-  end
-
-  // Second reset, asserted between REF edges
   always @(posedge REF)
     if (RESET_AT != 0 && cycle == RESET_AT) begin
       #3.1 second_reset = 1;
       #0.5 check(fine_code == FINE_START && dist_code == 12 && gate && !lock && !cal_fail
                  && state == 4'd5, "presets asserted asynchronously by reset");
       #40  second_reset = 0;
-      lateness = 11.9;
     end
 
   // CHECKS
@@ -198,6 +122,8 @@ module loop_case #(
   int   lock_after_miss = 0;
   int   lock_with_fail = 0;
   int   last_miss = -100;
+  int   miss_fall = -100;      // REF falls before the lost window's MISS
+  bit   missed_prev = 0;       // the loop's own flag for the decision of the next fall
   int   anchor = -1;
   bit   running_prev = 0;
   logic lock_prev = 0;
@@ -220,10 +146,13 @@ module loop_case #(
     failed = 0;
   end
 
+  always @(posedge miss) if (MISS_AT != 0 && plant.windows == MISS_AT) miss_fall = cycle;
+
   // Sampled after the falling edge has settled
   always @(negedge REF) #1 begin
     bit running;
 
+    cycle++;
     running = state == 4'd3 || state == 4'd4;
 
     if (^{band, fine_code, dist_code, trim, en_dist, gate, align, nsel, lock, cal_fail, state}
@@ -254,7 +183,7 @@ module loop_case #(
     if (running && (fine_code >= anchor + 32 || fine_code <= anchor - 32)) clamp_breaks++;
 
     // The decision of window k is used at falling edge k+2
-    if (running_prev && cycle > 2 && missed_recent[(cycle - 2) % 4]) begin
+    if (running_prev && missed_prev) begin
       last_miss = cycle - 2;
       if (state != 4'd5 && (dut.q.fine_code != fine_base_prev || dist_code != dist_prev
           || dut.q.trim_freq != trim_freq_prev || dut.q.trim_dist != trim_dist_prev))
@@ -276,8 +205,8 @@ module loop_case #(
     end
 
     // LOCK must fall at the second falling edge after the missing window
-    if (MISS_AT != 0 && cycle == MISS_AT + 1 && lock) miss_seen++;
-    if (MISS_AT != 0 && cycle == MISS_AT + 2 && !lock) miss_seen++;
+    if (MISS_AT != 0 && cycle == miss_fall + 2 && lock) miss_seen++;
+    if (MISS_AT != 0 && cycle == miss_fall + 3 && !lock) miss_seen++;
 
     running_prev   = running;
     state_prev     = state;
@@ -287,6 +216,7 @@ module loop_case #(
     dist_prev      = dist_code;
     trim_freq_prev = dut.q.trim_freq;
     trim_dist_prev = dut.q.trim_dist;
+    missed_prev    = dut.missed && dut.q.tag_2 != 3'd0;
   end
 
   task automatic report();
@@ -342,7 +272,7 @@ module loop_case #(
             "trims stay calibrated in tracking");
       check(track_at != 0, "both loops reach tracking");
       check(lock_rise != 0 && lock && !cal_fail, "LOCK rises and is high at the end, CAL_FAIL low");
-      if (NOISE_FS == 0.0)
+      if (NOISE_PS == 0.0)
         check(lock_falls == falls_expected,
               $sformatf("LOCK fell %0d times, %0d expected", lock_falls, falls_expected));
       check(big_step == 0, "no code jump in the run");
@@ -364,14 +294,11 @@ module tb_reatick_loop;
   localparam int CYCLES = 9000;
   localparam int CASES = 13;
 
-  logic REF = 1'b0;
   logic RST_N = 1'b1;
   int   passed [CASES];
   int   failed [CASES];
   int   passed_all = 0;
   int   failed_all = 0;
-
-  always #10 REF = !REF;
 
   initial begin
     #1.3 RST_N = 1'b0;
@@ -382,63 +309,63 @@ module tb_reatick_loop;
 
   loop_case #(.NAME("n12_fast"), .N(12), .FINE_RIGHT(523.3), .FINE_OFFSET(16),
               .MISS_AT(4000), .SEED(11))
-    case_n12_fast (.REF(REF), .RST_N(RST_N), .cycles(CYCLES), .passed(passed[0]), .failed(failed[0]));
+    case_n12_fast (.RST_N(RST_N), .cycles(CYCLES), .passed(passed[0]), .failed(failed[0]));
 
   loop_case #(.NAME("n12_slow"), .N(12), .FINE_RIGHT(611.8), .FINE_OFFSET(-16),
               .DIST_RIGHT(8.6), .TRIM_FREQ_RIGHT(90.5), .TRIM_DIST_RIGHT(22.2), .SEED(12))
-    case_n12_slow (.REF(REF), .RST_N(RST_N), .cycles(CYCLES), .passed(passed[1]), .failed(failed[1]));
+    case_n12_slow (.RST_N(RST_N), .cycles(CYCLES), .passed(passed[1]), .failed(failed[1]));
 
-  loop_case #(.NAME("n6_fast"), .N(6), .FINE_RIGHT(402.5), .FINE_OFFSET(16),
+  loop_case #(.NAME("n6_fast"), .N(6), .BAND(11), .FINE_RIGHT(402.5), .FINE_OFFSET(16),
               .DIST_RIGHT(12.0), .TRIM_FREQ_RIGHT(63.9), .TRIM_DIST_RIGHT(64.4), .SEED(13))
-    case_n6_fast (.REF(REF), .RST_N(RST_N), .cycles(CYCLES), .passed(passed[2]), .failed(failed[2]));
+    case_n6_fast (.RST_N(RST_N), .cycles(CYCLES), .passed(passed[2]), .failed(failed[2]));
 
-  loop_case #(.NAME("n9_reset"), .N(9), .FINE_RIGHT(477.1), .FINE_OFFSET(-16),
+  loop_case #(.NAME("n9_reset"), .N(9), .BAND(20), .FINE_RIGHT(477.1), .FINE_OFFSET(-16),
               .DIST_RIGHT(19.3), .RESET_AT(4000), .SEED(14))
-    case_n9_reset (.REF(REF), .RST_N(RST_N), .cycles(CYCLES), .passed(passed[3]), .failed(failed[3]));
+    case_n9_reset (.RST_N(RST_N), .cycles(CYCLES), .passed(passed[3]), .failed(failed[3]));
 
   loop_case #(.NAME("cal_unreachable"), .N(12), .TRIM_FREQ_RIGHT(150.0), .CAL_REACHABLE(0),
               .SEED(15))
-    case_cal_unreachable (.REF(REF), .RST_N(RST_N), .cycles(CYCLES), .passed(passed[4]), .failed(failed[4]));
+    case_cal_unreachable (.RST_N(RST_N), .cycles(CYCLES), .passed(passed[4]), .failed(failed[4]));
 
   loop_case #(.NAME("fixed_signs"), .N(12), .FIXED_SIGNS(1), .SEED(16))
-    case_fixed_signs (.REF(REF), .RST_N(RST_N), .cycles(CYCLES), .passed(passed[5]), .failed(failed[5]));
+    case_fixed_signs (.RST_N(RST_N), .cycles(CYCLES), .passed(passed[5]), .failed(failed[5]));
 
   // With comparator noise LOCK drops now and then, so this case checks
   // settling only and reports the drops.
   loop_case #(.NAME("n12_noisy"), .N(12), .FINE_RIGHT(557.6), .FINE_OFFSET(16),
               .DIST_RIGHT(6.2), .TRIM_FREQ_RIGHT(33.5), .TRIM_DIST_RIGHT(70.1),
-              .NOISE_FS(300.0), .SEED(17))
-    case_n12_noisy (.REF(REF), .RST_N(RST_N), .cycles(CYCLES), .passed(passed[6]), .failed(failed[6]));
+              .NOISE_PS(0.3), .SEED(17))
+    case_n12_noisy (.RST_N(RST_N), .cycles(CYCLES), .passed(passed[6]), .failed(failed[6]));
 
-  // Preloaded codes 0.25 % slow, first window half a period off
+  // Preloaded codes 0.25 % slow
   loop_case #(.NAME("preload_slow"), .N(12), .FINE_RIGHT(538.6), .FINE_OFFSET(-23),
-              .CALIBRATE(0), .START_PHASE(9.0), .SEED(18))
-    case_preload_slow (.REF(REF), .RST_N(RST_N), .cycles(CYCLES), .passed(passed[7]), .failed(failed[7]));
+              .CALIBRATE(0), .SEED(18))
+    case_preload_slow (.RST_N(RST_N), .cycles(CYCLES), .passed(passed[7]), .failed(failed[7]));
 
   // Preloaded codes 1 % slow, outside the clamp
   loop_case #(.NAME("preload_far"), .N(12), .FINE_RIGHT(547.2), .FINE_OFFSET(-91),
               .CALIBRATE(0), .EXPECT_SEARCH(1), .SEED(19))
-    case_preload_far (.REF(REF), .RST_N(RST_N), .cycles(CYCLES), .passed(passed[8]), .failed(failed[8]));
+    case_preload_far (.RST_N(RST_N), .cycles(CYCLES), .passed(passed[8]), .failed(failed[8]));
 
   // Ring just past the early end of the capture range: every window misses
   loop_case #(.NAME("miss_early"), .N(12), .FINE_RIGHT(566.0), .FINE_OFFSET(-142),
               .CALIBRATE(0), .EXPECT_SEARCH(1), .SEED(20))
-    case_miss_early (.REF(REF), .RST_N(RST_N), .cycles(CYCLES), .passed(passed[9]), .failed(failed[9]));
+    case_miss_early (.RST_N(RST_N), .cycles(CYCLES), .passed(passed[9]), .failed(failed[9]));
 
   // Ring just past the late end of the capture range
   loop_case #(.NAME("miss_late"), .N(12), .FINE_RIGHT(488.4), .FINE_OFFSET(233),
               .CALIBRATE(0), .EXPECT_SEARCH(1), .SEED(21))
-    case_miss_late (.REF(REF), .RST_N(RST_N), .cycles(CYCLES), .passed(passed[10]), .failed(failed[10]));
+    case_miss_late (.RST_N(RST_N), .cycles(CYCLES), .passed(passed[10]), .failed(failed[10]));
 
   // Preloaded at N = 6, 0.25 % fast
-  loop_case #(.NAME("preload_n6_fast"), .N(6), .FINE_RIGHT(431.7), .FINE_OFFSET(23),
-              .DIST_RIGHT(10.2), .CALIBRATE(0), .START_PHASE(-4.4), .SEED(22))
-    case_preload_n6_fast (.REF(REF), .RST_N(RST_N), .cycles(CYCLES), .passed(passed[11]), .failed(failed[11]));
+  loop_case #(.NAME("preload_n6_fast"), .N(6), .BAND(11), .FINE_RIGHT(431.7), .FINE_OFFSET(23),
+              .DIST_RIGHT(10.2), .CALIBRATE(0), .SEED(22))
+    case_preload_n6_fast (.RST_N(RST_N), .cycles(CYCLES), .passed(passed[11]), .failed(failed[11]));
 
   // Right code beyond FINE's span in the top band
   loop_case #(.NAME("fine_unreachable"), .N(12), .BAND(31), .FINE_RIGHT(1100.0),
               .FINE_REACHABLE(0), .FINE_OFFSET(-77), .SEED(23))
-    case_fine_unreachable (.REF(REF), .RST_N(RST_N), .cycles(CYCLES), .passed(passed[12]), .failed(failed[12]));
+    case_fine_unreachable (.RST_N(RST_N), .cycles(CYCLES), .passed(passed[12]), .failed(failed[12]));
 
   // SUMMARY
 

@@ -93,7 +93,7 @@ The band search keeps the highest band that is not fast at FINE 256, so the FINE
 
 ## Normal operation
 
-After a realignment FINE acquires undecimated from step 2 (step 4 after a count search, step 1 after a DVFS load, whose entry was written at LOCK), halving at each reversal, and every step blanks the next two decisions. DIST restarts from its code at step 1 and takes one window in four. FINE enters tracking from the middle of its last two reversals, because the DAC lags each step and every reversal overshoots. After a DVFS load that middle is replaced by the loaded code and the entry's fraction, where the two lie within two codes. In tracking FINE moves in eighths of a step, with a dither of one step that the DAC's decoupling filters (see the note "LOCK dropping once the DAC settles slowly").
+After a realignment FINE acquires undecimated from step 2 (step 4 after a count search, step 1 after a DVFS load, whose entry was written at LOCK), halving at each reversal, and every step blanks the next two decisions. DIST restarts from its code at step 1 and takes one window in four. FINE enters tracking from the middle of its last two reversals, because the decisions lag each step and every reversal overshoots. After a DVFS load that middle is replaced by the loaded code and the entry's fraction, where the two lie within two codes. In tracking FINE moves in eighths of a step, with a dither of one step. The DAC passes all but the slow tail of a step within a nanosecond, so the dither is not filtered (see the note "DAC settling on the transistors").
 
 Locked, a frame of 16 windows holds 12 frequency decisions, 3 distortion decisions and, every GATING + 1 frames, one gated calibration window that alternates between the two trims and their probes.
 
@@ -112,12 +112,14 @@ A write of N (address 0) is accepted only with READY set and the sequencer in ac
 | step | REF cycles |
 |---|---|
 | GATE high, the target's BAND, FINE, DIST and trims go to the DACs | 1 |
-| drift of the live N since its entry, in its fine codes, times its fine step | 8 |
-| divided by the target's fine step, giving the same frequency ratio in the target's codes | 21 |
+| drift of the live N since its entry, in its fine codes, times its fine step, two bits a cycle | 4 |
+| divided by the target's fine step, giving the same frequency ratio in the target's codes, two bits a cycle | 6 |
 | whole spacings folded into BAND while FINE lies outside 154 to 869, the target's entry moved with them | 1 or more |
-| shifted FINE applied and settled | 16 |
+| shifted FINE applied, then a wait for the DAC's slow tail | 70, and 20 more for each doubling of the band step (2, 4, 8 and 16 bands) |
 | realignment with the new N | 3 |
-| acquisition from step 1, from the loaded code, and lock | 25 to 140 |
+| acquisition from step 1, from the loaded code, and lock | 30 to 60 |
+
+About an eighth of every DAC step arrives with a time constant of about half a microsecond, and the wait lets that tail fall to a few fine steps before injection returns. A product of 4096 target fine steps or more saturates the shift at 2047 codes.
 
 If both loops are not tracking 128 cycles after the realignment, or LOCK has not returned after 256, the sequencer runs a FINE count search from the loaded band and sets RELOCK_SEARCH (STATUS bit 6). Loops that track at 128 cycles already hold a code inside the capture range, and only the last fraction of a step is left.
 
@@ -142,9 +144,13 @@ The parameters preload the logic for benches. START 0 is the product. START 1 lo
 `benches/logic.tcl` is the `logic` command bench. It runs two Icarus simulations and prints their figures and its wall time.
 
 - `benches/logic/tb_reset.sv` holds the logic in its product configuration and the cosim wrapper preloaded (START 1) and in lock (START 2, with a step of N), and counts every output bit that is unknown at any sample from the assertion of reset on (`unknown_outputs`).
-- `benches/logic/tb_logic.sv` closes the logic around a behavioural plant. Each case checks itself and the bench prints the sum of failed checks (`failures`), with every failed check printed on a line of its own. A case that does not finish counts as a failure.
+- `benches/logic/tb_logic.sv` closes the logic around the behavioural plant in `benches/logic/plant.sv`. Each case checks itself and the bench prints the sum of failed checks (`failures`), with every failed check printed on a line of its own. A case that does not finish counts as a failure.
 
-The plant's ring runs at F_BASE (1.046)^BAND + 66 kHz (FINE - 512), so its fine step is 110 ppm at 600 MHz and 220 ppm at 300 MHz and the fine step and spacing of the N = 6 and N = 12 entries differ by two. REF is captured from 0.3 ns ahead of the ring's own edge to 0.3 of a period behind it, judged on the phase accumulated since the last injection, a missed window stretches by the late end, the DAC settles with 150 ns, and the EIL's realignment timer frees the ring 30 ns after the window opens. The ring clock runs at the ring's period without being moved by injection, so its phase to REF slides across the period in a long run.
+The plant's ring runs at F_BASE (1.046)^BAND + 66 kHz (FINE - 512), so its fine step is 110 ppm at 600 MHz and 220 ppm at 300 MHz and the fine step and spacing of the N = 6 and N = 12 entries differ by two. REF is captured from 0.3 ns ahead of the ring's own edge to 0.3 of a period behind it, judged on the phase accumulated since the last injection, a missed window stretches by the late end, and the EIL's realignment timer frees the ring 30 ns after the window opens. The ring clock runs at the ring's period without being moved by injection, so its phase to REF slides across the period in a long run.
+
+The plant's DAC follows a code change in two parts, taken from the slow corner of the DAC settling deck: 85 % of the step with a time constant of 5 ns, and a tail of 15 % with 570 ns. Both parts are brought up to date at every code change. The DAC's glitch on a code change is not modelled.
+
+`tests/logic_smoke/tb_reatick_loop.sv` runs 13 cases of 9000 REF cycles on the same plant, each preloaded at one N, and checks every REF cycle for codes that move on a missed window, steps against a decision, FINE outside its clamp and LOCK with CAL_FAIL or within 16 windows of a miss. Its cases cover a second reset, one-sided decisions, comparator noise, a preload 1 % off and a right code beyond FINE's span, which the logic bench does not. `make logic` runs it, the d_cosim test and the synthesis check.
 
 | case | start | count |
 |---|---|---|
