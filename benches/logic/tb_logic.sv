@@ -534,12 +534,12 @@ module tb_logic;
   localparam int LIMIT_CYCLES = 120000;
 
   initial begin
-    int total = 0;
-    int unfinished = 0;
-    int ready_worst = 0;
-    int steps_worst = 0;
-    int latency_worst = 0;
-    int clear_worst = 0;
+    static int total = 0;
+    static int unfinished = 0;
+    static int ready_worst = 0;
+    static int steps_worst = 0;
+    static int latency_worst = 0;
+    static int clear_worst = 0;
     bit all_done;
 
     for (int count = 0; count < LIMIT_CYCLES / 1000; count++) begin
