@@ -16,15 +16,23 @@ sits at 2.50, a carry of 7% in current (DC, every corner).
 M2 and M8 at 13 units put band 0 at fast near 195 MHz on the core,
 and this ratio holds the top of the slow range above 640 MHz} 1790 -560 0 0 0.2 0.2 {}
 T {SPLIT: band share 34/36 to the sum} 2490 -520 0 0 0.25 0.25 {}
-T {FINE REFERENCE: M25 takes 1/17 of the band current into
-375 units of the array's size, so full scale is 16% of the sum at every band} 3200 -520 0 0 0.2 0.2 {}
+T {FINE REFERENCE: M25 takes 4/17 of the band current into
+1500 units of the array's size, so full scale is 16% of the sum at every band.
+Four times the current on a tenth of the gate area a unit cut the vf line's
+tail after a band step from 410 ns to under 40 ns (typ)} 3200 -560 0 0 0.2 0.2 {}
+T {M28 as M27, so nd carries the sum's band current} 3060 -180 0 0 0.2 0.2 {}
 T {SUM: 40/1 um ng=4, weak inversion, 0.26 V at band 31 slow, so the fine units stay saturated} 3440 460 0 0 0.25 0.25 {}
 T {M32 stacked on the sum diode gives the cascode gate} 3440 500 0 0 0.2 0.2 {}
 T {FINE inverters} 4240 -100 0 0 0.25 0.25 {}
-T {FINE ARRAY: binary, 1/4 um PMOS units with m = 2^k, and each bit's switches scaled with its units.
+T {FINE ARRAY: binary, 0.3/1.2 um PMOS units with m = 2^k, the W/L of the first 1/4 um unit on a tenth of its area.
+Each bit's switches are scaled with its units at 0.15/0.13 um a unit, the smallest, because the charge
+a switch dumps into ns at a code change grows with its area. Dumped units go to nd, held at the sum
+voltage, so a unit's drain stays put when it is switched and kicks neither vf nor ns.
 Only units steered to the sum count, all at the sum's drain voltage, so every carry step is
-0.94 to 1.06 of the mean step (DC, every corner). The MOS R-2R ladder it replaces was off by
--3.7 to 2.8 steps at the carries, because its division moved with the band current} 3840 430 0 0 0.2 0.2 {}
+0.98 to 1.03 of the mean step at bands 0, 12, 24 and 31 (DC, every corner)} 3840 430 0 0 0.2 0.2 {}
+T {DUMP: M34 as M33, so nd sits at the sum voltage at every code} 3780 170 0 0 0.2 0.2 {}
+T {wire estimate, 50 um of Metal2
+from the ten dump switches} 3990 280 0 0 0.2 0.2 {}
 T {RING LEG: copy of the sum, cascoded so its drain sits at the sum voltage} 4600 -520 0 0 0.25 0.25 {}
 T {M47, M48 16/0.5 um ng=4, half the ring's 32 um starve:
 the first cut's 8 um diode left 0.14 V across the cascode
@@ -159,6 +167,17 @@ N 3570 330 3570 400 {lab=VSS}
 N 3570 250 3700 250 {lab=ns}
 N 3700 250 3700 270 {lab=ns}
 N 3700 330 3700 400 {lab=VSS}
+N 3170 -330 3170 -400 {lab=VDD}
+N 3170 -270 3170 -240 {lab=nd}
+N 3870 270 3870 250 {lab=nd}
+N 3830 300 3810 300 {lab=nd}
+N 3810 300 3810 250 {lab=nd}
+N 3810 250 3870 250 {lab=nd}
+N 3870 250 3960 250 {lab=nd}
+N 3960 250 3960 270 {lab=nd}
+N 3870 330 3870 400 {lab=VSS}
+N 3960 330 3960 400 {lab=VSS}
+N 3700 400 3960 400 {lab=VSS}
 N 4320 10 4320 30 {lab=fb[9:0]}
 N 4320 30 4320 50 {lab=fb[9:0]}
 N 4280 -20 4260 -20 {lab=FINE[9:0]}
@@ -305,10 +324,10 @@ C {lab_pin.sym} 2130 -200 0 0 {name=l48 lab=b4n}
 C {lab_pin.sym} 2170 -140 0 1 {name=l49 lab=n4}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2550 300 0 0 {name=M23 l=8u w=1u ng=1 m=17 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2700 300 0 0 {name=M24 l=8u w=1u ng=1 m=17 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3300 300 0 0 {name=M25 l=8u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3300 300 0 0 {name=M25 l=8u w=1u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2850 -300 0 0 {name=M26 l=2u w=4u ng=1 m=36 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3000 -300 0 0 {name=M27 l=2u w=4u ng=1 m=34 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3300 -300 0 0 {name=M31 l=4u w=1u ng=1 m=375 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3300 -300 0 0 {name=M31 l=1.2u w=0.3u ng=1 m=1500 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2570 300 0 1 {name=l50 lab=VSS}
 C {lab_pin.sym} 2720 300 0 1 {name=l51 lab=VSS}
 C {lab_pin.sym} 3320 300 0 1 {name=l52 lab=VSS}
@@ -327,6 +346,14 @@ C {lab_pin.sym} 3570 200 0 1 {name=l65 lab=VSS}
 C {lab_pin.sym} 3570 300 0 1 {name=l66 lab=VSS}
 C {lab_pin.sym} 3570 140 0 1 {name=l67 lab=nc}
 C {lab_pin.sym} 3570 250 0 1 {name=l68 lab=ns}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3150 -300 0 0 {name=M28 l=2u w=4u ng=1 m=34 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3130 -300 0 0 {name=l114 lab=p5}
+C {lab_pin.sym} 3170 -300 0 1 {name=l115 lab=VDD}
+C {lab_pin.sym} 3170 -240 0 1 {name=l116 lab=nd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3850 300 0 0 {name=M34 l=1u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3870 300 0 1 {name=l117 lab=VSS}
+C {lab_pin.sym} 3870 250 0 1 {name=l118 lab=nd}
+C {capa.sym} 3960 300 0 0 {name=Cw2 m=1 value=5f}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4300 -20 0 0 {name=M39[9:0] l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4300 80 0 0 {name=M40[9:0] l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 3860 560 6600 560 {lab=VDD}
@@ -339,9 +366,9 @@ N 3880 700 3880 730 {lab=d[9]}
 N 3880 700 4020 700 {lab=d[9]}
 N 4020 700 4020 730 {lab=d[9]}
 N 3880 790 3880 840 {lab=ns}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3860 640 0 0 {name=MU9 l=4u w=1u ng=1 m=512 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3860 760 0 0 {name=MS9 l=0.13u w=0.5u ng=1 m=512 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4000 760 0 0 {name=MD9 l=0.13u w=0.5u ng=1 m=512 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3860 640 0 0 {name=MU9 l=1.2u w=0.3u ng=1 m=512 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3860 760 0 0 {name=MS9 l=0.13u w=0.15u ng=1 m=512 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4000 760 0 0 {name=MD9 l=0.13u w=0.15u ng=1 m=512 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3840 640 0 0 {name=lu9 lab=vf}
 C {lab_pin.sym} 3880 640 0 1 {name=lub9 lab=VDD}
 C {lab_pin.sym} 4020 700 0 1 {name=ld9 lab=d[9]}
@@ -349,16 +376,16 @@ C {lab_pin.sym} 3840 760 0 0 {name=ls9 lab=FINE[9]}
 C {lab_pin.sym} 3880 760 0 1 {name=lsb9 lab=VSS}
 C {lab_pin.sym} 3980 760 0 0 {name=lg9 lab=fb[9]}
 C {lab_pin.sym} 4020 760 0 1 {name=ldb9 lab=VSS}
-C {lab_pin.sym} 4020 790 0 1 {name=lds9 lab=VSS}
+C {lab_pin.sym} 4020 790 0 1 {name=lds9 lab=nd}
 N 4180 610 4180 560 {lab=VDD}
 N 4180 670 4180 700 {lab=d[8]}
 N 4180 700 4180 730 {lab=d[8]}
 N 4180 700 4320 700 {lab=d[8]}
 N 4320 700 4320 730 {lab=d[8]}
 N 4180 790 4180 840 {lab=ns}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4160 640 0 0 {name=MU8 l=4u w=1u ng=1 m=256 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4160 760 0 0 {name=MS8 l=0.13u w=0.5u ng=1 m=256 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4300 760 0 0 {name=MD8 l=0.13u w=0.5u ng=1 m=256 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4160 640 0 0 {name=MU8 l=1.2u w=0.3u ng=1 m=256 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4160 760 0 0 {name=MS8 l=0.13u w=0.15u ng=1 m=256 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4300 760 0 0 {name=MD8 l=0.13u w=0.15u ng=1 m=256 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4140 640 0 0 {name=lu8 lab=vf}
 C {lab_pin.sym} 4180 640 0 1 {name=lub8 lab=VDD}
 C {lab_pin.sym} 4320 700 0 1 {name=ld8 lab=d[8]}
@@ -366,16 +393,16 @@ C {lab_pin.sym} 4140 760 0 0 {name=ls8 lab=FINE[8]}
 C {lab_pin.sym} 4180 760 0 1 {name=lsb8 lab=VSS}
 C {lab_pin.sym} 4280 760 0 0 {name=lg8 lab=fb[8]}
 C {lab_pin.sym} 4320 760 0 1 {name=ldb8 lab=VSS}
-C {lab_pin.sym} 4320 790 0 1 {name=lds8 lab=VSS}
+C {lab_pin.sym} 4320 790 0 1 {name=lds8 lab=nd}
 N 4480 610 4480 560 {lab=VDD}
 N 4480 670 4480 700 {lab=d[7]}
 N 4480 700 4480 730 {lab=d[7]}
 N 4480 700 4620 700 {lab=d[7]}
 N 4620 700 4620 730 {lab=d[7]}
 N 4480 790 4480 840 {lab=ns}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4460 640 0 0 {name=MU7 l=4u w=1u ng=1 m=128 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4460 760 0 0 {name=MS7 l=0.13u w=0.5u ng=1 m=128 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4600 760 0 0 {name=MD7 l=0.13u w=0.5u ng=1 m=128 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4460 640 0 0 {name=MU7 l=1.2u w=0.3u ng=1 m=128 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4460 760 0 0 {name=MS7 l=0.13u w=0.15u ng=1 m=128 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4600 760 0 0 {name=MD7 l=0.13u w=0.15u ng=1 m=128 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4440 640 0 0 {name=lu7 lab=vf}
 C {lab_pin.sym} 4480 640 0 1 {name=lub7 lab=VDD}
 C {lab_pin.sym} 4620 700 0 1 {name=ld7 lab=d[7]}
@@ -383,16 +410,16 @@ C {lab_pin.sym} 4440 760 0 0 {name=ls7 lab=FINE[7]}
 C {lab_pin.sym} 4480 760 0 1 {name=lsb7 lab=VSS}
 C {lab_pin.sym} 4580 760 0 0 {name=lg7 lab=fb[7]}
 C {lab_pin.sym} 4620 760 0 1 {name=ldb7 lab=VSS}
-C {lab_pin.sym} 4620 790 0 1 {name=lds7 lab=VSS}
+C {lab_pin.sym} 4620 790 0 1 {name=lds7 lab=nd}
 N 4780 610 4780 560 {lab=VDD}
 N 4780 670 4780 700 {lab=d[6]}
 N 4780 700 4780 730 {lab=d[6]}
 N 4780 700 4920 700 {lab=d[6]}
 N 4920 700 4920 730 {lab=d[6]}
 N 4780 790 4780 840 {lab=ns}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4760 640 0 0 {name=MU6 l=4u w=1u ng=1 m=64 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4760 760 0 0 {name=MS6 l=0.13u w=0.5u ng=1 m=64 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4900 760 0 0 {name=MD6 l=0.13u w=0.5u ng=1 m=64 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4760 640 0 0 {name=MU6 l=1.2u w=0.3u ng=1 m=64 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4760 760 0 0 {name=MS6 l=0.13u w=0.15u ng=1 m=64 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4900 760 0 0 {name=MD6 l=0.13u w=0.15u ng=1 m=64 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4740 640 0 0 {name=lu6 lab=vf}
 C {lab_pin.sym} 4780 640 0 1 {name=lub6 lab=VDD}
 C {lab_pin.sym} 4920 700 0 1 {name=ld6 lab=d[6]}
@@ -400,16 +427,16 @@ C {lab_pin.sym} 4740 760 0 0 {name=ls6 lab=FINE[6]}
 C {lab_pin.sym} 4780 760 0 1 {name=lsb6 lab=VSS}
 C {lab_pin.sym} 4880 760 0 0 {name=lg6 lab=fb[6]}
 C {lab_pin.sym} 4920 760 0 1 {name=ldb6 lab=VSS}
-C {lab_pin.sym} 4920 790 0 1 {name=lds6 lab=VSS}
+C {lab_pin.sym} 4920 790 0 1 {name=lds6 lab=nd}
 N 5080 610 5080 560 {lab=VDD}
 N 5080 670 5080 700 {lab=d[5]}
 N 5080 700 5080 730 {lab=d[5]}
 N 5080 700 5220 700 {lab=d[5]}
 N 5220 700 5220 730 {lab=d[5]}
 N 5080 790 5080 840 {lab=ns}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5060 640 0 0 {name=MU5 l=4u w=1u ng=1 m=32 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5060 760 0 0 {name=MS5 l=0.13u w=0.5u ng=1 m=32 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5200 760 0 0 {name=MD5 l=0.13u w=0.5u ng=1 m=32 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5060 640 0 0 {name=MU5 l=1.2u w=0.3u ng=1 m=32 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5060 760 0 0 {name=MS5 l=0.13u w=0.15u ng=1 m=32 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5200 760 0 0 {name=MD5 l=0.13u w=0.15u ng=1 m=32 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 5040 640 0 0 {name=lu5 lab=vf}
 C {lab_pin.sym} 5080 640 0 1 {name=lub5 lab=VDD}
 C {lab_pin.sym} 5220 700 0 1 {name=ld5 lab=d[5]}
@@ -417,16 +444,16 @@ C {lab_pin.sym} 5040 760 0 0 {name=ls5 lab=FINE[5]}
 C {lab_pin.sym} 5080 760 0 1 {name=lsb5 lab=VSS}
 C {lab_pin.sym} 5180 760 0 0 {name=lg5 lab=fb[5]}
 C {lab_pin.sym} 5220 760 0 1 {name=ldb5 lab=VSS}
-C {lab_pin.sym} 5220 790 0 1 {name=lds5 lab=VSS}
+C {lab_pin.sym} 5220 790 0 1 {name=lds5 lab=nd}
 N 5380 610 5380 560 {lab=VDD}
 N 5380 670 5380 700 {lab=d[4]}
 N 5380 700 5380 730 {lab=d[4]}
 N 5380 700 5520 700 {lab=d[4]}
 N 5520 700 5520 730 {lab=d[4]}
 N 5380 790 5380 840 {lab=ns}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5360 640 0 0 {name=MU4 l=4u w=1u ng=1 m=16 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5360 760 0 0 {name=MS4 l=0.13u w=0.5u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5500 760 0 0 {name=MD4 l=0.13u w=0.5u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5360 640 0 0 {name=MU4 l=1.2u w=0.3u ng=1 m=16 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5360 760 0 0 {name=MS4 l=0.13u w=0.15u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5500 760 0 0 {name=MD4 l=0.13u w=0.15u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 5340 640 0 0 {name=lu4 lab=vf}
 C {lab_pin.sym} 5380 640 0 1 {name=lub4 lab=VDD}
 C {lab_pin.sym} 5520 700 0 1 {name=ld4 lab=d[4]}
@@ -434,16 +461,16 @@ C {lab_pin.sym} 5340 760 0 0 {name=ls4 lab=FINE[4]}
 C {lab_pin.sym} 5380 760 0 1 {name=lsb4 lab=VSS}
 C {lab_pin.sym} 5480 760 0 0 {name=lg4 lab=fb[4]}
 C {lab_pin.sym} 5520 760 0 1 {name=ldb4 lab=VSS}
-C {lab_pin.sym} 5520 790 0 1 {name=lds4 lab=VSS}
+C {lab_pin.sym} 5520 790 0 1 {name=lds4 lab=nd}
 N 5680 610 5680 560 {lab=VDD}
 N 5680 670 5680 700 {lab=d[3]}
 N 5680 700 5680 730 {lab=d[3]}
 N 5680 700 5820 700 {lab=d[3]}
 N 5820 700 5820 730 {lab=d[3]}
 N 5680 790 5680 840 {lab=ns}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5660 640 0 0 {name=MU3 l=4u w=1u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5660 760 0 0 {name=MS3 l=0.13u w=0.5u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5800 760 0 0 {name=MD3 l=0.13u w=0.5u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5660 640 0 0 {name=MU3 l=1.2u w=0.3u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5660 760 0 0 {name=MS3 l=0.13u w=0.15u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5800 760 0 0 {name=MD3 l=0.13u w=0.15u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 5640 640 0 0 {name=lu3 lab=vf}
 C {lab_pin.sym} 5680 640 0 1 {name=lub3 lab=VDD}
 C {lab_pin.sym} 5820 700 0 1 {name=ld3 lab=d[3]}
@@ -451,16 +478,16 @@ C {lab_pin.sym} 5640 760 0 0 {name=ls3 lab=FINE[3]}
 C {lab_pin.sym} 5680 760 0 1 {name=lsb3 lab=VSS}
 C {lab_pin.sym} 5780 760 0 0 {name=lg3 lab=fb[3]}
 C {lab_pin.sym} 5820 760 0 1 {name=ldb3 lab=VSS}
-C {lab_pin.sym} 5820 790 0 1 {name=lds3 lab=VSS}
+C {lab_pin.sym} 5820 790 0 1 {name=lds3 lab=nd}
 N 5980 610 5980 560 {lab=VDD}
 N 5980 670 5980 700 {lab=d[2]}
 N 5980 700 5980 730 {lab=d[2]}
 N 5980 700 6120 700 {lab=d[2]}
 N 6120 700 6120 730 {lab=d[2]}
 N 5980 790 5980 840 {lab=ns}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5960 640 0 0 {name=MU2 l=4u w=1u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5960 760 0 0 {name=MS2 l=0.13u w=0.5u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 6100 760 0 0 {name=MD2 l=0.13u w=0.5u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5960 640 0 0 {name=MU2 l=1.2u w=0.3u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5960 760 0 0 {name=MS2 l=0.13u w=0.15u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6100 760 0 0 {name=MD2 l=0.13u w=0.15u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 5940 640 0 0 {name=lu2 lab=vf}
 C {lab_pin.sym} 5980 640 0 1 {name=lub2 lab=VDD}
 C {lab_pin.sym} 6120 700 0 1 {name=ld2 lab=d[2]}
@@ -468,16 +495,16 @@ C {lab_pin.sym} 5940 760 0 0 {name=ls2 lab=FINE[2]}
 C {lab_pin.sym} 5980 760 0 1 {name=lsb2 lab=VSS}
 C {lab_pin.sym} 6080 760 0 0 {name=lg2 lab=fb[2]}
 C {lab_pin.sym} 6120 760 0 1 {name=ldb2 lab=VSS}
-C {lab_pin.sym} 6120 790 0 1 {name=lds2 lab=VSS}
+C {lab_pin.sym} 6120 790 0 1 {name=lds2 lab=nd}
 N 6280 610 6280 560 {lab=VDD}
 N 6280 670 6280 700 {lab=d[1]}
 N 6280 700 6280 730 {lab=d[1]}
 N 6280 700 6420 700 {lab=d[1]}
 N 6420 700 6420 730 {lab=d[1]}
 N 6280 790 6280 840 {lab=ns}
-C {sg13g2_pr/sg13_lv_pmos.sym} 6260 640 0 0 {name=MU1 l=4u w=1u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 6260 760 0 0 {name=MS1 l=0.13u w=0.5u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 6400 760 0 0 {name=MD1 l=0.13u w=0.5u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 6260 640 0 0 {name=MU1 l=1.2u w=0.3u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6260 760 0 0 {name=MS1 l=0.13u w=0.15u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6400 760 0 0 {name=MD1 l=0.13u w=0.15u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 6240 640 0 0 {name=lu1 lab=vf}
 C {lab_pin.sym} 6280 640 0 1 {name=lub1 lab=VDD}
 C {lab_pin.sym} 6420 700 0 1 {name=ld1 lab=d[1]}
@@ -485,16 +512,16 @@ C {lab_pin.sym} 6240 760 0 0 {name=ls1 lab=FINE[1]}
 C {lab_pin.sym} 6280 760 0 1 {name=lsb1 lab=VSS}
 C {lab_pin.sym} 6380 760 0 0 {name=lg1 lab=fb[1]}
 C {lab_pin.sym} 6420 760 0 1 {name=ldb1 lab=VSS}
-C {lab_pin.sym} 6420 790 0 1 {name=lds1 lab=VSS}
+C {lab_pin.sym} 6420 790 0 1 {name=lds1 lab=nd}
 N 6580 610 6580 560 {lab=VDD}
 N 6580 670 6580 700 {lab=d[0]}
 N 6580 700 6580 730 {lab=d[0]}
 N 6580 700 6720 700 {lab=d[0]}
 N 6720 700 6720 730 {lab=d[0]}
 N 6580 790 6580 840 {lab=ns}
-C {sg13g2_pr/sg13_lv_pmos.sym} 6560 640 0 0 {name=MU0 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 6560 760 0 0 {name=MS0 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 6700 760 0 0 {name=MD0 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 6560 640 0 0 {name=MU0 l=1.2u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6560 760 0 0 {name=MS0 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6700 760 0 0 {name=MD0 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 6540 640 0 0 {name=lu0 lab=vf}
 C {lab_pin.sym} 6580 640 0 1 {name=lub0 lab=VDD}
 C {lab_pin.sym} 6720 700 0 1 {name=ld0 lab=d[0]}
@@ -502,7 +529,7 @@ C {lab_pin.sym} 6540 760 0 0 {name=ls0 lab=FINE[0]}
 C {lab_pin.sym} 6580 760 0 1 {name=lsb0 lab=VSS}
 C {lab_pin.sym} 6680 760 0 0 {name=lg0 lab=fb[0]}
 C {lab_pin.sym} 6720 760 0 1 {name=ldb0 lab=VSS}
-C {lab_pin.sym} 6720 790 0 1 {name=lds0 lab=VSS}
+C {lab_pin.sym} 6720 790 0 1 {name=lds0 lab=nd}
 C {lab_pin.sym} 4320 -50 0 1 {name=l85 lab=VDD}
 C {lab_pin.sym} 4320 -20 0 1 {name=l86 lab=VDD}
 C {lab_pin.sym} 4320 110 0 1 {name=l87 lab=VSS}
