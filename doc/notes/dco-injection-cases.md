@@ -63,3 +63,13 @@ With eight phases at typ (the injection part alone, at the codes of the typ tuni
 With eight phases at slow (the injection part alone at the codes of the slow tuning run, commit 45fc6b1), the shortest half-period was 38.2% at R1, N = 6, in the stop high 0.2 T late, and 38.2% in the early capture 0.054 T early. At N = 12 every case stayed at 42% or more. The eight-phase lists took 26 minutes (typ) and 21 minutes (slow) for the injection part alone.
 
 After the EIL with the time-out was merged (commit f28e858), the default list gave 46.9% at typ and 33.4% at fast (DCO bench), and 47.2% at slow (the same bench script run outside signoff). The fast figure again comes from N = 6.
+
+The fast failure came from the EIL taking the returning REF edge early into a ring that the missed window had held (see the note on the realignment after a missed window). With the EIL that realigns after a miss, the default list gave these figures (DCO bench on the schematic, `signoff sim`, typ and fast on commit 28e7b6b, slow on 6d7b9bf, which adds the re-centred DCDL):
+
+| corner | shortest half-period | capture_early_ps, N = 12 / 6 | capture_late_pct, N = 12 / 6 | bench wall time |
+|---|---|---|---|---|
+| typ | 45.25% | 27.7 / 101.2 ps | 45.6 / 48.2% | 13.5 min |
+| fast | 44.25% | 37.3 / 112.4 ps | 45.5 / 33.4% | 14.4 min |
+| slow | 46.15% | 0.5 / 90.4 ps | 46.9 / 48.4% | 11.8 min |
+
+At fast the 0.45 T late step at N = 6 landed 0.49 T late and was injected after the REF-timed point, so capture_late_pct_n6 reads the 0.33 T step. The wall times are for typ and fast run side by side and slow alone, next to other simulations.

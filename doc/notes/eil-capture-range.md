@@ -54,10 +54,12 @@ We measured the capture range again once the EIL realigned after a missed window
 | corner, N | REF to MX in lock | early, accepted | early, injected as REF says | lead of the injected edge, largest | early with CLKO at 40% or more | late, injected as REF says |
 |---|---|---|---|---|---|---|
 | typ, 12 | 183 ps | 0.181 T (0.232 T missed) | 0.032 T | 0.045 T (75 ps) | 0.181 T (41.2%) | 0.55 T (largest tried) |
+| typ, 6 | 182 ps | 0.243 T (largest tried) | 0.093 T | 0.103 T (344 ps) | 0.044 T (0.093 T gave 34.1%) | 0.48 T (0.53 T injected 0.03 T late) |
 | fast, 12 | 142 ps | 0.235 T (largest tried) | 0.037 T | 0.077 T (126 ps) | 0.037 T (0.085 T gave 37.3%) | 0.55 T (largest tried) |
 | fast, 6 | 144 ps | 0.245 T (largest tried) | 0.097 T | 0.126 T (419 ps) | none (0.049 T gave 39.5%) | 0.47 T (0.52 T injected 0.005 T late) |
+| slow, 12 | 245 ps | 0.114 T (0.164 T missed) | none | 0.003 T (5.5 ps) | 0.114 T (45.8%) | 0.57 T (largest tried) |
 | slow, 6 | 248 ps | 0.237 T (largest tried) | 0.038 T | 0.079 T (262 ps) | 0.038 T (0.087 T gave 36.5%) | 0.53 T (largest tried) |
 
-An edge that is accepted but comes before `arm` waits for it, so the injected edge leads by at most the figure in the fifth column. The same run at fast and N = 12 with the EIL before the change gave the same early side (lead 0.077 to 0.079 T, CLKO 36.2 to 36.9%) and accepted 0.55 T late with the injected edge 0.04 T later than REF said. The typ, N = 6 and slow, N = 12 runs were not made. For them the DCO bench's own capture steps are the only figures.
+An edge that is accepted but comes before `arm` waits for it, so the injected edge leads by at most the figure in the fifth column. The same run at fast and N = 12 with the EIL before the change gave the same early side (lead 0.077 to 0.079 T, CLKO 36.2 to 36.9%) and accepted 0.55 T late with the injected edge 0.04 T later than REF said. At slow and N = 12 `arm` comes no earlier than the ring's own edge, so an early REF is accepted but moves the ring by 5.5 ps at most. This was so before the change as well (the DCO bench's 60 ps step read 2 ps).
 
 The floor still limits the early side at both N. At fast and N = 12 an edge 0.085 T early already leaves CLKO at 37.3%, so the early REF that the plan allows cannot be met at fast with the present arm.
