@@ -45,3 +45,5 @@ Every figure comes from the schematic. The injection part of the DCO bench (defa
 | fast | 6 | 44.2% | CLKO, the first period after a time-out | 27.6% over both N |
 
 The stop-low case at N = 6 now ends in the time-out. REF falls inside the window that follows the miss, before `t1`, and then stays low for a whole window, so the ring waits 26 ns (fast) and restarts free. The next window is still `lost` and takes the returning REF edge.
+
+The whole DCO bench (`signoff sim`, schematic) then gave a shortest half-period of 45.25% at typ and 44.25% at fast on commit 28e7b6b, and 46.15% at slow on 6d7b9bf.
