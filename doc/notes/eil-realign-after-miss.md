@@ -8,7 +8,7 @@ In the last whole CI run the DCO bench gave a shortest half-period of 27.6% at f
 
 A window without a REF edge holds the ring with MX high until the close timer, because it waits for a late REF. The ring then runs about half a period late against the reference. The next REF edge comes on its own schedule, so it arrives well ahead of the ring's edge. REF is low when the window opens, so the edge is accepted, waits for `arm` and fires at the earliest point that `arm` allows, which at N = 6 and fast is 0.12 T early.
 
-CLKO loses about 1.7 times the early amount, not once. The injected MX edge overtook the ring's own edge still in flight (CLK_OUT had crossed VDD/2 only 50 ps before MX fell), so the stages after MX switched from a partial swing.
+CLKO lost about 1.7 times as much of its half-period as MX did. The injected MX edge overtook the ring's own edge still in flight (CLK_OUT had crossed VDD/2 only 50 ps before MX fell), so the stages after MX switched from a partial swing.
 
 ## Fix
 
