@@ -22,7 +22,7 @@ The anchor and check transients now find their operating point by source steppin
 |---|---|---|
 | source stepping in the DC table | 42 s to 28 s (typ) | currents moved by up to 1.1e-5, and the 255/256 step by up to 6% of itself, because the operating points converge less tightly |
 | 1 TOhm shunt on every node of the DC table | within run-to-run scatter | currents moved by up to 4.6e-6 |
-| injection at 25 steps a ring period (N = 12, typ) | 12835 to 7699 time points, but still six iterations a point, and 244 s | the ring's phase moved: capture offsets by up to 100 ps, DIST after E2 45.7 ps against 1.6 ps |
+| injection at 25 steps a ring period (N = 12, typ) | 12835 to 7699 time points, but still six iterations a point, and 244 s | the ring's phase moved: capture offsets by up to 140 ps, DIST after E2 45.7 ps against 1.6 ps |
 | KLU in an anchor | transient 32.6 s to 29.3 s | the operating point landed elsewhere and the frequency moved by 0.05% |
 | five counted periods instead of ten | about 30% of each anchor | the count wobbles by 0.025% over the divider's twelve-period pattern, and five periods read 0.025% off ten |
 | fewer ALIGN periods at the start | one reference period a deck | the divider can need 16 ring periods to open its first window under ALIGN, which the present count just covers |
@@ -31,14 +31,15 @@ The anchor and check transients now find their operating point by source steppin
 
 DCO bench on the schematic (`signoff sim`), typ and fast side by side on commit 28e7b6b, slow alone on 6d7b9bf, each next to four to six other ngspice processes:
 
-| corner | tuning | injection | whole bench | last whole CI run, for comparison |
+| corner | tuning | injection | whole bench | last whole CI run |
 |---|---|---|---|---|
 | typ | 314 s | 498 s | 13.5 min | 27.6 min |
 | fast | 339 s | 522 s | 14.4 min | 17.8 min |
 | slow | 300 s | 411 s | 11.8 min | 26.1 min |
 
+Most of the gap to the last whole CI run is load, because that run had every bench going at once. Source stepping accounts for about 80 s a corner.
+
 The injection decks alone take about 8 minutes a corner here, so the bench cannot reach 5 or even 10 minutes without a change of what it covers. The choices are the same as before:
 
 - injection cases at N = 12 only, with N = 6 as a recorded run outside CI;
-- a reduced core for the injection cases, with the ESED replaced by the input stages that load CLK_OUT and WIN (136 of the 590 devices), which needs its own core netlist;
-- the eight-phase stop cases (DCO_STOP_PHASES=8), which take about four times the default list, kept outside CI.
+- a reduced core for the injection cases, with the ESED replaced by the input stages that load CLK_OUT and WIN (136 of the 590 devices), which needs its own core netlist.
