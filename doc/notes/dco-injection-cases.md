@@ -73,3 +73,5 @@ The fast failure came from the EIL taking the returning REF edge early into a ri
 | slow | 46.15% | 0.5 / 90.4 ps | 46.9 / 48.4% | 11.8 min |
 
 At fast the 0.45 T late step at N = 6 landed 0.49 T late and was injected after the REF-timed point, so capture_late_pct_n6 reads the 0.33 T step. The wall times are for typ and fast run side by side and slow alone, next to other simulations.
+
+With eight phases (DCO_STOP_PHASES=8, the injection part alone at N = 6 and the codes of the last whole CI run, EIL of commit 28e7b6b), the shortest half-period was 45.08% at typ (35.5% before) and 44.21% at fast. The N = 6 deck took 10.0 and 11.0 minutes.
