@@ -47,3 +47,5 @@ Every figure comes from the schematic. The injection part of the DCO bench (defa
 The stop-low case at N = 6 now ends in the time-out. REF falls inside the window that follows the miss, before `t1`, and then stays low for a whole window, so the ring waits 26 ns (fast) and restarts free. The next window is still `lost` and takes the returning REF edge.
 
 The whole DCO bench (`signoff sim`, schematic) then gave a shortest half-period of 45.25% at typ and 44.25% at fast on commit 28e7b6b, and 46.15% at slow on 6d7b9bf.
+
+The injected-against-gated window deck of the ESED bench (typ, N = 12, run alone from a copy of its procedure) injected and gated the same windows with both EILs. The injected windows moved against the gated one by -0.03, +0.06 and +0.10 ps (DIST 0, 12, 23), against -0.06, +0.01 and 0.00 ps with the EIL before the change.
