@@ -8,7 +8,7 @@ In the last whole CI run the DCO bench gave a shortest half-period of 27.6% at f
 
 A window without a REF edge holds the ring with MX high until the close timer, because it waits for a late REF. The ring then runs about half a period late against the reference. The next REF edge comes on its own schedule, so it arrives well ahead of the ring's edge. REF is low when the window opens, so the edge is accepted, waits for `arm` and fires at the earliest point that `arm` allows, which at N = 6 and fast is 0.12 T early.
 
-CLKO loses about 1.7 times the early amount, not once. The injected MX edge overtook the ring's own edge still in flight (CLK_OUT had crossed VDD/2 only 50 ps before MX fell), so the stages after MX switched from a partial swing.
+CLKO lost about 1.7 times as much of its half-period as MX did. The injected MX edge overtook the ring's own edge still in flight (CLK_OUT had crossed VDD/2 only 50 ps before MX fell), so the stages after MX switched from a partial swing.
 
 ## Fix
 
@@ -45,3 +45,7 @@ Every figure comes from the schematic. The injection part of the DCO bench (defa
 | fast | 6 | 44.2% | CLKO, the first period after a time-out | 27.6% over both N |
 
 The stop-low case at N = 6 now ends in the time-out. REF falls inside the window that follows the miss, before `t1`, and then stays low for a whole window, so the ring waits 26 ns (fast) and restarts free. The next window is still `lost` and takes the returning REF edge.
+
+The whole DCO bench (`signoff sim`, schematic) then gave a shortest half-period of 45.25% at typ and 44.25% at fast on commit 28e7b6b, and 46.15% at slow on 6d7b9bf.
+
+The injected-against-gated window deck of the ESED bench (typ, N = 12, run alone from a copy of its procedure) injected and gated the same windows with both EILs. The injected windows moved against the gated one by -0.03, +0.06 and +0.10 ps (DIST 0, 12, 23), against -0.06, +0.01 and 0.00 ps with the EIL before the change.
