@@ -93,8 +93,10 @@ def step_figures(time, value, reach, end, name, at, length):
     stop = at + length
     if end < stop:
         raise MeasureError(f"step {name}: the run ends at {end * 1e9:.1f} ns, before {stop * 1e9:.1f} ns")
-    # A sample counts before the step only if its whole window ends before it
+    # A sample counts for a step only if its whole window lies on that side
+    # of the step's ends
     before = mean_between(time + reach, value, at - 20e-9, at - 1e-12)
+    time, value = time[time + reach <= stop], value[time + reach <= stop]
     final = mean_between(time, value, stop - FINAL_SHARE * length, stop)
     if abs(final / before - 1) < 2e-5:
         raise MeasureError(f"step {name}: the response moved by less than 20 ppm")

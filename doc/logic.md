@@ -162,15 +162,16 @@ The plant's DAC follows a code change in two parts, taken from the slow corner o
 | frequency trim unreachable (right code 150) | START 1 | 1 |
 | preload 1.56 % slow and 2.6 % fast, just beyond each end of the capture range | START 1 | 2 |
 
-Results of the run on the present logic (Icarus, behavioural plant, 82.5 s on one shared core):
+Results of the run on the present logic (Icarus, behavioural plant, 84 s on one shared core):
 
 | figure | value | requirement |
 |---|---|---|
 | unknown_outputs | 0 | 0 |
 | failures | 0 | 0 |
-| ready_cycles (start-up to READY) | 53,310 | |
-| relock_cycles_max, write to LOCK over 45 steps | 187 | 200 (4 us) |
-| lor_delay_ns_max, first missing REF edge to LOR | 48.1 | 80 (four periods) |
-| lor_clear_ns_max, REF back to LOR low | 117.2 | |
+| ready_cycles (start-up to READY) | 52,630 | |
+| relock_cycles_fresh_min and relock_cycles_fresh_max, write to LOCK over the 42 ordered steps from start-up entries | 135 and 200 | |
+| relock_cycles_max, write to LOCK over 45 steps, stale entries included | 200 | 200 (4 us) |
+| lor_delay_ns_max, first missing REF edge to LOR | 55.4 | 80 (four periods) |
+| lor_clear_ns_max, REF back to LOR low | 116.1 | |
 
-Steps from an entry that the start-up wrote lock 74 to 91 REF cycles after the write (a single start-up run with its steps printed). The worst, 187 cycles, is a step from an entry that the 4 % drift made stale, where the converted shift is applied and acquisition walks from it.
+Steps up and down in N take 167 and 172 cycles on average. The steps of 12 to 6 and 12 to 8 and the stale step of 6 to 12 take 200 cycles, so the plant's DAC tail leaves no margin on the relock limit (see the note "DAC settling on the transistors").
