@@ -84,6 +84,19 @@ Icarus logic bench with the plant above (`benches/logic.tcl`, 84 s):
 
 The down steps of 12 to 6 and 12 to 8 and the stale step of 6 to 12 take the full 200 cycles. The smoke bench passes its 168 checks on the same plant.
 
+The result is not monotonic in the wait. Runs of the same bench with other waits each put two to four steps over 200 cycles:
+
+| LOAD_SETTLE, LOAD_OCTAVE | worst write to LOCK | steps over 200 |
+|---|---|---|
+| 60, 28 | 216 | 2 |
+| 65, 24 | 207 | 3 |
+| 70, 20 | 200 | 0 |
+| 70, 24 | 248 | 4 |
+| 75, 20 | 205 | 3 |
+| 80, 20 | 246 | 4 |
+
+Whether tracking starts on the right code or one off depends on where acquisition stands when the tail passes, and each code that tracking has to walk in eighths costs about 40 REF cycles. The committed pair passes, but by chance as much as by margin.
+
 ## Open
 
 - The tail, not the logic, now sets the DVFS relock. Steps at the edge of the 4 us row leave no margin at the slow corner, and the model's relock figure will follow the same tail. A faster tail in dac_starve (its low-current internal nodes) is the fix. The logic's waits are two localparams, LOAD_SETTLE and LOAD_OCTAVE, which can come down with the tail.
