@@ -60,6 +60,7 @@ simulate reset tb_reset [list $reset_bench $wrapper $rtl] {unknown_outputs}
 
 # CLOSED-LOOP BENCH, ICARUS
 simulate bench tb_logic [list $bench $plant $rtl] \
-    {cases failures ready_cycles relock_cycles_fresh_min relock_cycles_fresh_max relock_cycles_max lor_delay_ns_max lor_clear_ns_max}
+    {cases failures ready_cycles relock_cycles_fresh_min relock_cycles_fresh_max relock_cycles_drift_slow_max
+     relock_cycles_drift_fast_max relock_cycles_offset_max relock_cycles_max lor_delay_ns_max lor_clear_ns_max}
 
 puts "wall_s = [format %.1f [expr {([clock milliseconds] - $started) / 1000.0}]]"

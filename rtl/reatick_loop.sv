@@ -189,13 +189,17 @@ module reatick_loop #(
   logic [3:0] win_sync;
   logic [1:0] miss_sync;
   logic [1:0] tracking_sync;
+  logic       timeout_toggle;
   logic [2:0] timeout_sync;
+  logic       timeout_ack;
+  logic       timeout_pending;
   logic [7:0] period_count;
   logic [7:0] period_last;
   logic [9:0] period_limit;
   logic [1:0] miss_run;
   logic [2:0] clean_periods;
   logic       lor;
+  logic       lor_out;
   logic       tracking;
   logic       toggle_seen;
   logic       window_closed;
@@ -208,6 +212,18 @@ module reatick_loop #(
   assign toggle_seen   = toggle_sync[2] != toggle_sync[1];
   assign window_closed = win_sync[3] && !win_sync[2];
 
+  // The ring clock stands still while the ring waits for a REF edge, and
+  // after a missed window it waits up to the EIL's time-out in every
+  // window, so a synchroniser on ring_half alone could see TIMEOUT too late.
+  // Its rising edge is caught by a flop of its own and drives LOR at once
+  // until the ring domain has taken it into lor.
+  always_ff @(posedge TIMEOUT or negedge ring_rst_n)
+    if (!ring_rst_n) timeout_toggle <= 1'b0;
+    else             timeout_toggle <= !timeout_toggle;
+
+  assign timeout_pending = timeout_toggle != timeout_ack;
+  assign lor_out         = lor || timeout_pending;
+
   always_ff @(posedge ring_half or negedge ring_rst_n)
     if (!ring_rst_n) begin
       toggle_sync   <= 3'b000;
@@ -215,6 +231,7 @@ module reatick_loop #(
       miss_sync     <= 2'b00;
       tracking_sync <= 2'b00;
       timeout_sync  <= 3'b000;
+      timeout_ack   <= 1'b0;
       period_count  <= 8'd0;
       period_last   <= 8'd255;
       miss_run      <= 2'd0;
@@ -225,7 +242,8 @@ module reatick_loop #(
       win_sync      <= {win_sync[2:0], WIN};
       miss_sync     <= {miss_sync[0], MISS};
       tracking_sync <= {tracking_sync[0], tracking};
-      timeout_sync  <= {timeout_sync[1:0], TIMEOUT};
+      timeout_sync  <= {timeout_sync[1:0], timeout_toggle};
+      timeout_ack   <= timeout_sync[2];
 
       if (toggle_seen) period_count <= 8'd1;
       else if (period_count != 8'd255) period_count <= period_count + 8'd1;
@@ -252,7 +270,7 @@ module reatick_loop #(
 
       if ((!tracking_sync[1] && {2'b00, period_count} > period_limit)
           || (tracking_sync[1] && window_closed && miss_sync[1] && miss_run != 2'd0)
-          || (timeout_sync[2] != timeout_sync[1] && timeout_sync[1])) begin
+          || timeout_sync[2] != timeout_sync[1]) begin
         lor           <= 1'b1;
         clean_periods <= 3'd0;
       end
@@ -283,7 +301,7 @@ module reatick_loop #(
     end else begin
       dec_sync      <= {dec_sync[0], DEC};
       miss_ref_sync <= {miss_ref_sync[0], MISS};
-      lor_sync      <= {lor_sync[0], lor};
+      lor_sync      <= {lor_sync[0], lor_out};
       gray_meta     <= edge_gray;
       gray_sync     <= gray_meta;
     end
@@ -352,6 +370,7 @@ module reatick_loop #(
     logic [2:0]  fine_step;
     logic        fine_last;
     logic        fine_seen;
+    logic        fine_first;             // no reversal yet after a DVFS load
     logic        fine_track;
     logic [4:0]  fine_acc;               // two's complement, -8 to 8
     logic [3:0]  fine_blank;
@@ -361,6 +380,7 @@ module reatick_loop #(
     logic        dist_track;
     logic [4:0]  dist_acc;
     logic [1:0]  dist_blank;
+    logic        miss_last;              // last tagged window missed, the next one realigns
     logic [15:0] miss_history;
     logic [4:0]  miss_count;
     logic [4:0]  since_up;
@@ -439,6 +459,7 @@ module reatick_loop #(
     start.fine_step       = 3'd2;
     start.fine_last       = 1'b0;
     start.fine_seen       = 1'b0;
+    start.fine_first      = 1'b0;
     start.fine_track      = START == 2;
     start.fine_acc        = 5'd0;
     start.fine_blank      = 4'd0;
@@ -448,6 +469,7 @@ module reatick_loop #(
     start.dist_track      = START == 2;
     start.dist_acc        = 5'd0;
     start.dist_blank      = 2'd0;
+    start.miss_last       = 1'b0;
     start.miss_history    = 16'd0;
     start.miss_count      = 5'd0;
     start.since_up        = (START == 2) ? 5'd0 : 5'(LOCK_WINDOW);
@@ -537,11 +559,14 @@ module reatick_loop #(
   always_ff @(negedge REF or negedge rst_n) begin : registers
     loop_state_t d;                // next state
     logic        window_used;
+    logic        window_open;       // not gated, so it can miss and realign
     logic        window_missed;
     logic        enter_search;
     logic        start_load;
     logic        count_done;
     logic [9:0]  fine_target;
+    logic [9:0]  fine_middle;
+    logic        fine_near;
     logic [10:0] search_end;
     logic [9:0]  search_delta;
     logic [COUNT_BITS-1:0] counted;
@@ -588,11 +613,14 @@ module reatick_loop #(
       d.lock            = 1'b0;
       both_track        = q.fine_track && q.dist_track;
       window_used       = 1'b0;
+      window_open       = 1'b0;
       window_missed     = 1'b0;
       enter_search      = 1'b0;
       start_load        = 1'b0;
       count_done        = 1'b0;
       fine_target       = q.fine_code;
+      fine_middle       = q.fine_code;
+      fine_near         = 1'b0;
       search_end        = 11'd0;
       search_delta      = 10'd0;
       counted           = edges_seen - q.count_start;
@@ -829,6 +857,7 @@ module reatick_loop #(
             d.fine_fraction = 3'd0;
             d.fine_step     = q.searched ? 3'd4 : q.relock_pending ? 3'd1 : 3'd2;
             d.fine_seen     = 1'b0;
+            d.fine_first    = q.relock_pending;
             d.fine_track    = 1'b0;
             d.fine_acc      = 5'd0;
             d.fine_blank    = 4'd0;
@@ -836,6 +865,7 @@ module reatick_loop #(
             d.dist_track    = 1'b0;
             d.dist_acc      = 5'd0;
             d.dist_blank    = 2'd0;
+            d.miss_last     = 1'b0;
             d.miss_history  = 16'd0;
             d.miss_count    = 5'd0;
             d.since_up      = 5'(LOCK_WINDOW);
@@ -982,9 +1012,13 @@ module reatick_loop #(
 
           // Missed windows
           // A window that did not inject measured only T_ring, so its
-          // decision is dropped everywhere below.
-          window_used    = q.tag_2 != TAG_NONE && !missed;
+          // decision is dropped everywhere below. The EIL realigns the ring
+          // in the next window it does not gate, which injects without MISS,
+          // and that decision is dropped too, as after a realignment.
+          window_open    = q.tag_2 == TAG_FREQ || q.tag_2 == TAG_DIST;
+          window_used    = q.tag_2 != TAG_NONE && !missed && !(q.miss_last && window_open);
           window_missed  = q.tag_2 != TAG_NONE && missed;
+          if (window_open) d.miss_last = missed;
           d.miss_history = (q.miss_history << 1) | 16'(window_missed);
           d.miss_count   = q.miss_count + 5'(window_missed) - 5'(q.miss_history >> 15);
           if (d.miss_count >= 5'(MISS_LIMIT)) enter_search = 1'b1;
@@ -1002,7 +1036,8 @@ module reatick_loop #(
               d.fine_seen = 1'b1;
               d.fine_last = decision;
               if (q.fine_seen && decision != q.fine_last) begin
-                d.fine_turn = q.fine_code;
+                d.fine_turn  = q.fine_code;
+                d.fine_first = 1'b0;
                 if (q.fine_step == 3'd1) d.fine_track = 1'b1;
                 else                   d.fine_step  = q.fine_step >> 1;
               end
@@ -1011,16 +1046,22 @@ module reatick_loop #(
 
               // The DAC lags each step, so every reversal overshoots. Tracking
               // starts from the middle of the last two reversals.
-              if (d.fine_track)
-                fine_target = 10'(({1'b0, q.fine_turn} + {1'b0, q.fine_code} + 11'd1) >> 1);
+              fine_middle = 10'(({1'b0, q.fine_turn} + {1'b0, q.fine_code} + 11'd1) >> 1);
+              fine_near   = {1'b0, fine_middle} <= {1'b0, q.fine_anchor} + 11'd2
+                            && {1'b0, fine_middle} + 11'd2 >= {1'b0, q.fine_anchor};
 
               // After a DVFS load the entry's own code and fraction win where
-              // acquisition ends within two codes of them.
-              if (d.fine_track && q.relock_pending
-                  && {1'b0, fine_target} <= {1'b0, q.fine_anchor} + 11'd2
-                  && {1'b0, fine_target} + 11'd2 >= {1'b0, q.fine_anchor}) begin
+              // acquisition ends within two codes of them. A first reversal
+              // further out shows a stale entry, and the loaded code is no
+              // reversal to take a middle with, so acquisition goes on at
+              // step 1 to a second reversal.
+              if (d.fine_track && q.relock_pending && fine_near) begin
                 fine_target     = q.fine_anchor;
                 d.fine_fraction = q.anchor_fraction;
+              end else if (d.fine_track && q.fine_first) begin
+                d.fine_track = 1'b0;
+              end else if (d.fine_track) begin
+                fine_target = fine_middle;
               end
             end else begin
               d.fine_acc = decision ? q.fine_acc + 5'd1 : q.fine_acc - 5'd1;
@@ -1350,7 +1391,7 @@ module reatick_loop #(
     case (REG_ADDR)
       ADDR_N:             REG_RDATA = {12'd0, q.nsel + 4'd1};
       ADDR_STATUS:        REG_RDATA = {q.phase, 3'd0, q.cal_rail, q.visit_fail, q.relock_search, q.error_busy,
-                                       q.error_range, q.cal_fail, lor, q.ready, LOCK};
+                                       q.error_range, q.cal_fail, lor_out, q.ready, LOCK};
       ADDR_BAND_FINE:     REG_RDATA = {1'b0, q.band_code, q.fine_code};
       ADDR_DIST_TRIM:     REG_RDATA = {1'b0, q.trim_freq, 3'd0, q.dist_code};
       ADDR_TRIM_DIST:     REG_RDATA = {9'd0, q.trim_dist};
@@ -1375,9 +1416,9 @@ module reatick_loop #(
   assign EN_DIST       = q.en_dist;
   assign GATE          = q.gate;
   assign ALIGN         = q.align;
-  assign LOCK          = q.lock && !lor;   // the REF-domain flop holds while REF is gone
+  assign LOCK          = q.lock && !lor_out;   // the REF-domain flop holds while REF is gone
   assign READY         = q.ready;
-  assign LOR           = lor;
+  assign LOR           = lor_out;
   assign CAL_FAIL      = q.cal_fail;
   assign N_ERROR       = q.error_range || q.error_busy;
   assign RELOCK_SEARCH = q.relock_search;

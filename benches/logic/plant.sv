@@ -43,7 +43,10 @@ module loop_plant #(
   // N = 12 (the schematic EIL accepted only 56 ps early at typ). A missed
   // window waits for the close timer, so its half-period stretches by the
   // late end. The EIL's realignment timer frees the ring 1.5 reference
-  // periods after the window opens.
+  // periods after the window opens. After a missed window the EIL takes a
+  // REF edge only once its close timer has passed the late end, and holds
+  // the ring for it, so the next window realigns with one long half-period
+  // and reports no MISS.
   localparam real F_BASE         = 186e6;
   localparam real SPACING        = 0.046;
   localparam real FINE_HZ        = 66e3;
@@ -166,8 +169,10 @@ module loop_plant #(
   // RING, DIVIDER AND EIL
   int  divide = N0;
   bit  waiting = 0;                 // ring held by a realignment
+  bit  lost = 0;                    // last window not gated and without a REF edge
   int  windows = 0;
   int  injected_windows = 0;
+  int  missed_windows = 0;
   int  noise_seed;
 
   function automatic real period_ns();
@@ -228,6 +233,7 @@ module loop_plant #(
       bit      injected;
       bit      missed;
       bit      decision;
+      bit      realigned;
       real     interval;
       real     delay;
       real     lateness;
@@ -261,6 +267,16 @@ module loop_plant #(
           when = $realtime + TIMEOUT_DELAY;
           missed = 1;
         end
+      end else if (lost && !gate_seen && !lor_seen) begin
+        reference = next_rise(own + LATE_FRACTION * period);
+        waiting   = 1;
+        if (reference - $realtime <= TIMEOUT_DELAY) begin
+          when     = reference;
+          injected = 1;
+        end else begin
+          when   = $realtime + TIMEOUT_DELAY;
+          missed = 1;
+        end
       end else begin
         reference = next_rise((own - EARLY > opened) ? own - EARLY : opened);
         if (!gate_seen && !lor_seen && reference <= own + LATE_FRACTION * period
@@ -279,6 +295,7 @@ module loop_plant #(
       windows++;
       if (injected) injected_windows++;
 
+      realigned = align_seen || (lost && !gate_seen && !lor_seen);
       if (align_seen && !lor_seen) begin
         if (injected) begin
           divide  = n_seen;
@@ -288,11 +305,18 @@ module loop_plant #(
         end
       end else if (injected) begin
         timeout = 0;
+      end else if (realigned && missed) begin
+        timeout = 1;
+      end
+      if (injected) lost = 0;
+      else if (missed && !gate_seen && !lor_seen) begin
+        lost = 1;
+        missed_windows++;
       end
 
       // Decision
       lateness = own - when;
-      if (align_seen)     interval = period + lateness;
+      if (realigned)      interval = period + lateness;
       else if (!injected) interval = missed ? period + LATE_FRACTION * period : period;
       else if (en_seen)   interval = period - DIST_STEP * (dist_right(divide) - dist_code);
       else                interval = period - lateness;

@@ -9,15 +9,23 @@ module logic_case #(
   parameter int FINE0      = 512,
   parameter int DIST0      = 12,
   parameter int TRIM_FREQ0 = 64,
-  parameter int TRIM_DIST0 = 64
+  parameter int TRIM_DIST0 = 64,
+  parameter int TABLE_N    = 0,     // START 2: entry of the N stepped to
+  parameter int TABLE_BAND = 16,
+  parameter int TABLE_FINE = 512,
+  parameter int TABLE_DIST = 12,
+  parameter int TABLE_TRIM_FREQ = 64,
+  parameter int TABLE_TRIM_DIST = 64
 ) (
   input  int  follow,
   input  int  follow_n,
   input  real ref_phase,          // ns, first REF rising edge
   input  real frequency_error,    // ring against the model, relative
+  input  real drift,              // F_DRIFT: relative drift of the ring after READY
   input  real trim_freq_shift,    // added to the right frequency trim
   input  real stop_phase,         // ns after a REF falling edge
   input  bit  stop_level,
+  input  int  lost_window,        // window whose REF edge the EIL misses, 0 for none
   output int  failures,
   output bit  finished,
   output int  ready_at,           // REF cycle of READY
@@ -37,6 +45,9 @@ module logic_case #(
   localparam int F_LOCKED      = 6;
   localparam int F_MISS        = 7;
   localparam int F_CAL_FAIL    = 8;
+  localparam int F_OFFSET      = 9;   // one step of N to an entry 16 codes off
+  localparam int F_LOST        = 10;  // one REF edge missed in lock
+  localparam int F_DRIFT       = 11;  // every N, a drift of 154 codes at N = 12, every ordered step
 
   // DUT
 
@@ -69,7 +80,9 @@ module logic_case #(
 
   reatick_loop #(
     .START(START), .CALIBRATE(CALIBRATE), .NSEL0(N0 - 1), .BAND0(BAND0), .FINE0(FINE0),
-    .DIST0(DIST0), .TRIM_FREQ0(TRIM_FREQ0), .TRIM_DIST0(TRIM_DIST0)
+    .DIST0(DIST0), .TRIM_FREQ0(TRIM_FREQ0), .TRIM_DIST0(TRIM_DIST0), .TABLE_N(TABLE_N),
+    .TABLE_BAND(TABLE_BAND), .TABLE_FINE(TABLE_FINE), .TABLE_DIST(TABLE_DIST),
+    .TABLE_TRIM_FREQ(TABLE_TRIM_FREQ), .TABLE_TRIM_DIST(TABLE_TRIM_DIST)
   ) dut (
     .REF(REF), .RST_N(rst_n), .DEC(dec), .MISS(miss), .WIN(win), .CLK_RING(clk_ring),
     .TIMEOUT(timeout), .REG_ADDR(reg_addr), .REG_WDATA(reg_wdata), .REG_WE(reg_we),
@@ -84,7 +97,7 @@ module logic_case #(
     .band(band), .fine_code(fine_code), .dist_code(dist_code), .trim(trim), .en_dist(en_dist),
     .gate(gate), .align(align), .lor(lor), .nsel(nsel), .finished(finished), .ref_phase(ref_phase),
     .frequency_error(frequency_error), .dist_at_12(16.4), .trim_freq_at_12(40.3 + trim_freq_shift),
-    .trim_dist_at_12(85.7), .lost_window(0), .fixed_signs(1'b0), .noise_ps(0.0), .seed(1),
+    .trim_dist_at_12(85.7), .lost_window(lost_window), .fixed_signs(1'b0), .noise_ps(0.0), .seed(1),
     .REF(REF), .dec(dec), .miss(miss), .win(win), .clk_ring(clk_ring), .timeout(timeout)
   );
 
@@ -228,6 +241,36 @@ module logic_case #(
   int step_fastest = 1000;
   int step_slowest = 0;
 
+  // Every ordered pair: seven cycles of stride 1 to 6 from N = 12
+  task automatic every_step();
+    int current;
+    int done;
+    current = 6;
+    done    = steps_done;
+    for (int stride = 1; stride <= 6; stride++)
+      for (int count = 0; count < 7; count++) begin
+        current = (current + stride) % 7;
+        step_n(current + 6);
+      end
+    check(steps_done == done + 42, "42 ordered steps");
+  endtask
+
+  // The ring's frequency moves by a fraction over a number of REF cycles,
+  // slowly enough for tracking to follow
+  task automatic ramp_drift(input real change, input int count);
+    real start;
+    int  searches_before;
+    start = plant.drift;
+    searches_before = searches_from_track;
+    for (int index = 0; index < count; index++) begin
+      @(negedge REF);
+      plant.drift = start + change * (index + 1) / count;
+    end
+    wait_cycles(200);
+    check(searches_from_track == searches_before, "no count search during the drift");
+    check(lock, "LOCK held after the drift");
+  endtask
+
   task automatic step_n(input int n);
     int taken;
     int from;
@@ -297,8 +340,7 @@ module logic_case #(
     case (follow)
 
       // START-UP OVER EVERY N
-      F_STARTUP: begin
-        int current;
+      F_STARTUP, F_DRIFT: begin
         wait_ready(90000);
         check(ready, $sformatf("READY after %0d cycles", cycle));
         wait_lock(400, taken);
@@ -307,16 +349,18 @@ module logic_case #(
         check(!status[7] && !relock_search, "every N locked in its start-up visit");
         check_table();
 
-        // Every ordered pair: seven cycles of stride 1 to 6 from N = 12
-        current = 6;
-        for (int stride = 1; stride <= 6; stride++)
-          for (int count = 0; count < 7; count++) begin
-            current = (current + stride) % 7;
-            step_n(current + 6);
-          end
-        check(steps_done == 42, "42 ordered steps");
-        $display("relock_cycles_fresh_min = %0d", step_fastest);
-        $display("relock_cycles_fresh_max = %0d", step_slowest);
+        // A drift of 154 fine steps at N = 12 (1.69 %, 77 steps at N = 6)
+        // leaves every entry stale by as much, and each step converts the
+        // live N's drift
+        if (follow == F_DRIFT) begin
+          ramp_drift(drift, 16940);
+          every_step();
+          $display("relock_cycles_drift_%s_max = %0d", drift > 0.0 ? "fast" : "slow", step_slowest);
+        end else begin
+          every_step();
+          $display("relock_cycles_fresh_min = %0d", step_fastest);
+          $display("relock_cycles_fresh_max = %0d", step_slowest);
+        end
 
         band_before = band;
         write_register(4'd0, 16'd5);
@@ -331,20 +375,37 @@ module logic_case #(
         check(!n_error, "error bit cleared");
 
         // The ring slows by 4 % over 800 us, which walks FINE up past 85 %
-        // and hops BAND, and leaves the entry of N = 6 stale by 4 %.
-        searches_before = searches_from_track;
-        for (int count = 0; count < 40000; count++) begin
-          @(negedge REF);
-          plant.drift = -0.04 * (count + 1) / 40000.0;
+        // and hops BAND, and leaves the entry of N = 6 stale by 4 %
+        if (follow == F_STARTUP) begin
+          ramp_drift(-0.04, 40000);
+          check(hops >= 1, $sformatf("%0d band hops during the drift", hops));
+          step_n(6);
+          step_n(12);
+          step_n(9);
         end
-        wait_cycles(200);
-        check(hops >= 1, $sformatf("%0d band hops during the drift", hops));
-        check(searches_from_track == searches_before, "no count search during the drift");
-        check(lock, "LOCK held after the drift");
-        step_n(6);
-        step_n(12);
-        step_n(9);
         wait_cycles(100);
+      end
+
+      F_OFFSET: begin
+        wait_cycles(300);
+        check(lock, "LOCK before the step");
+        step_n(follow_n);
+        wait_cycles(100);
+      end
+
+      // The EIL realigns the ring in the window after the miss, which
+      // injects without MISS, and LOCK returns without a search
+      F_LOST: begin
+        logic [9:0] fine_before;
+        wait_cycles(1000);
+        fine_before = dut.q.fine_code;
+        lock_falls  = 0;
+        wait_cycles(4000);
+        check(lock_falls == 1, $sformatf("LOCK fell %0d times for one missed edge", lock_falls));
+        check(searches_from_track == 0, "no count search after one missed edge");
+        check(dut.q.fine_code <= fine_before + 10'd2 && dut.q.fine_code + 10'd2 >= fine_before,
+              $sformatf("FINE %0d after the miss, %0d before", dut.q.fine_code, fine_before));
+        check(plant.missed_windows == 1, $sformatf("%0d windows missed for one missed edge", plant.missed_windows));
       end
 
       F_ALIGN: begin
@@ -421,7 +482,9 @@ endmodule
 
 module tb_logic;
 
-  localparam int CASES = 97;
+  localparam int CASES = 185;
+  localparam int OFFSET_FIRST = 98;
+  localparam int OFFSET_LAST = 181;
 
   int failures [CASES];
   bit finished [CASES];
@@ -461,8 +524,8 @@ module tb_logic;
 
   // FULL START-UP, THEN EVERY ORDERED N STEP, DRIFT WITH A BAND HOP AND STALE ENTRIES
   logic_case #(.START(0)) startup (
-    .follow(0), .follow_n(12), .ref_phase(1.0), .frequency_error(0.0), .trim_freq_shift(0.0),
-    .stop_phase(0.0), .stop_level(1'b0), `CASE_PORTS(0));
+    .follow(0), .follow_n(12), .ref_phase(1.0), .frequency_error(0.0), .drift(0.0), .trim_freq_shift(0.0),
+    .stop_phase(0.0), .stop_level(1'b0), .lost_window(0), `CASE_PORTS(0));
 
   // REALIGNMENT OF PRELOADED CODES FROM 16 PHASES, FREQUENCY ERRORS 0 AND +-0.01 %
   for (genvar phase_index = 0; phase_index < 16; phase_index++) begin : align
@@ -470,8 +533,8 @@ module tb_logic;
       localparam int INDEX = 1 + phase_index * 3 + error_index;
       logic_case #(.START(1), .CALIBRATE(0), `RIGHT(12)) run (
         .follow(1), .follow_n(12), .ref_phase(1.0 + phase_index * 1.25),
-        .frequency_error((error_index - 1) * 1e-4), .trim_freq_shift(0.0), .stop_phase(0.0),
-        .stop_level(1'b0), `CASE_PORTS(INDEX));
+        .frequency_error((error_index - 1) * 1e-4), .drift(0.0), .trim_freq_shift(0.0), .stop_phase(0.0),
+        .stop_level(1'b0), .lost_window(0), `CASE_PORTS(INDEX));
     end
   end
 
@@ -479,8 +542,8 @@ module tb_logic;
   for (genvar n = 6; n <= 12; n++) begin : locked
     localparam int INDEX = 49 + n - 6;
     logic_case #(.START(2), `RIGHT(n)) run (
-      .follow(6), .follow_n(INDEX - 43), .ref_phase(2.0), .frequency_error(0.0), .trim_freq_shift(0.0),
-      .stop_phase(0.0), .stop_level(1'b0), `CASE_PORTS(INDEX));
+      .follow(6), .follow_n(INDEX - 43), .ref_phase(2.0), .frequency_error(0.0), .drift(0.0), .trim_freq_shift(0.0),
+      .stop_phase(0.0), .stop_level(1'b0), .lost_window(0), `CASE_PORTS(INDEX));
   end
 
   // LOSS OF REFERENCE IN TRACKING, EIGHT PHASES, HIGH AND LOW, N = 12 AND 6
@@ -488,13 +551,13 @@ module tb_logic;
     for (genvar level = 0; level < 2; level++) begin : stop
       localparam int INDEX = 56 + phase_index * 4 + level * 2;
       logic_case #(.START(2), `RIGHT(12)) n12 (
-        .follow(2), .follow_n(12), .ref_phase(2.0), .frequency_error(0.0), .trim_freq_shift(0.0),
+        .follow(2), .follow_n(12), .ref_phase(2.0), .frequency_error(0.0), .drift(0.0), .trim_freq_shift(0.0),
         .stop_phase(0.37 + phase_index * 2.5), .stop_level(level[0]),
-        `CASE_PORTS(INDEX));
+        .lost_window(0), `CASE_PORTS(INDEX));
       logic_case #(.START(2), `RIGHT(6)) n6 (
-        .follow(2), .follow_n(6), .ref_phase(2.0), .frequency_error(0.0), .trim_freq_shift(0.0),
+        .follow(2), .follow_n(6), .ref_phase(2.0), .frequency_error(0.0), .drift(0.0), .trim_freq_shift(0.0),
         .stop_phase(0.37 + phase_index * 2.5), .stop_level(level[0]),
-        `CASE_PORTS(INDEX + 1));
+        .lost_window(0), `CASE_PORTS(INDEX + 1));
     end
   end
 
@@ -502,42 +565,78 @@ module tb_logic;
   for (genvar level = 0; level < 2; level++) begin : lor_special
     localparam int INDEX = 88 + level;
     logic_case #(.START(1), .CALIBRATE(0), `RIGHT(12)) realign (
-      .follow(3), .follow_n(12), .ref_phase(2.0), .frequency_error(0.0), .trim_freq_shift(0.0),
-      .stop_phase(3.3), .stop_level(level[0]), `CASE_PORTS(INDEX));
+      .follow(3), .follow_n(12), .ref_phase(2.0), .frequency_error(0.0), .drift(0.0), .trim_freq_shift(0.0),
+      .stop_phase(3.3), .stop_level(level[0]), .lost_window(0), `CASE_PORTS(INDEX));
     logic_case #(.START(2), `RIGHT(12)) gated (
-      .follow(4), .follow_n(12), .ref_phase(2.0), .frequency_error(0.0), .trim_freq_shift(0.0),
-      .stop_phase(0.2), .stop_level(level[0]), `CASE_PORTS(INDEX + 2));
+      .follow(4), .follow_n(12), .ref_phase(2.0), .frequency_error(0.0), .drift(0.0), .trim_freq_shift(0.0),
+      .stop_phase(0.2), .stop_level(level[0]), .lost_window(0), `CASE_PORTS(INDEX + 2));
     logic_case #(.START(1), .CALIBRATE(1), `RIGHT(12)) search (
-      .follow(5), .follow_n(12), .ref_phase(2.0), .frequency_error(0.0), .trim_freq_shift(0.0),
-      .stop_phase(7.3), .stop_level(level[0]), `CASE_PORTS(INDEX + 4));
+      .follow(5), .follow_n(12), .ref_phase(2.0), .frequency_error(0.0), .drift(0.0), .trim_freq_shift(0.0),
+      .stop_phase(7.3), .stop_level(level[0]), .lost_window(0), `CASE_PORTS(INDEX + 4));
   end
 
   // CALIBRATION THAT CANNOT SUCCEED
   // The right frequency trim sits at 150, past the top of the 7-bit trim.
   logic_case #(.START(1), .CALIBRATE(1), `RIGHT(12)) cal_fail (
-    .follow(8), .follow_n(12), .ref_phase(2.0), .frequency_error(0.0), .trim_freq_shift(110.0),
-    .stop_phase(0.0), .stop_level(1'b0), `CASE_PORTS(94));
+    .follow(8), .follow_n(12), .ref_phase(2.0), .frequency_error(0.0), .drift(0.0), .trim_freq_shift(110.0),
+    .stop_phase(0.0), .stop_level(1'b0), .lost_window(0), `CASE_PORTS(94));
 
   // MISSES JUST BEYOND EACH END OF THE CAPTURE RANGE
   // The ring 1.56 % slow puts REF 0.31 ns ahead of its edge, 2.6 % fast
   // puts REF 0.31 T behind it.
   logic_case #(.START(1), .CALIBRATE(0), `RIGHT(12)) miss_early (
-    .follow(7), .follow_n(12), .ref_phase(2.0), .frequency_error(-0.0156), .trim_freq_shift(0.0),
-    .stop_phase(0.0), .stop_level(1'b0), `CASE_PORTS(95));
+    .follow(7), .follow_n(12), .ref_phase(2.0), .frequency_error(-0.0156), .drift(0.0), .trim_freq_shift(0.0),
+    .stop_phase(0.0), .stop_level(1'b0), .lost_window(0), `CASE_PORTS(95));
 
   logic_case #(.START(1), .CALIBRATE(0), `RIGHT(12)) miss_late (
-    .follow(7), .follow_n(12), .ref_phase(2.0), .frequency_error(0.026), .trim_freq_shift(0.0),
-    .stop_phase(0.0), .stop_level(1'b0), `CASE_PORTS(96));
+    .follow(7), .follow_n(12), .ref_phase(2.0), .frequency_error(0.026), .drift(0.0), .trim_freq_shift(0.0),
+    .stop_phase(0.0), .stop_level(1'b0), .lost_window(0), `CASE_PORTS(96));
+
+  // START-UP, A DRIFT OF 154 FINE STEPS AT N = 12 EACH WAY, EVERY ORDERED STEP
+  logic_case #(.START(0)) drift_fast (
+    .follow(11), .follow_n(12), .ref_phase(1.0), .frequency_error(0.0), .drift(0.01694), .trim_freq_shift(0.0),
+    .stop_phase(0.0), .stop_level(1'b0), .lost_window(0), `CASE_PORTS(97));
+
+  logic_case #(.START(0)) drift_slow (
+    .follow(11), .follow_n(12), .ref_phase(1.0), .frequency_error(0.0), .drift(-0.01694), .trim_freq_shift(0.0),
+    .stop_phase(0.0), .stop_level(1'b0), .lost_window(0), `CASE_PORTS(184));
+
+  // EVERY ORDERED STEP TO AN ENTRY 16 CODES LOW AND HIGH
+  for (genvar from = 6; from <= 12; from++) begin : offset
+    for (genvar to = 6; to <= 12; to++) begin : step
+      if (to != from) begin : pair
+        for (genvar sign = 0; sign < 2; sign++) begin : side
+          localparam int INDEX = OFFSET_FIRST + 2 * ((from - 6) * 6 + (to < from ? to - 6 : to - 7)) + sign;
+          localparam int TARGET = to;
+          logic_case #(.START(2), `RIGHT(from), .TABLE_N(to), .TABLE_BAND(band_right(to)),
+                       .TABLE_FINE(fine_right(to) + (sign ? 16 : -16)), .TABLE_DIST(dist_right(to)),
+                       .TABLE_TRIM_FREQ(trim_freq_right(to)), .TABLE_TRIM_DIST(trim_dist_right(to))) run (
+            .follow(9), .follow_n(TARGET), .ref_phase(2.0), .frequency_error(0.0), .drift(0.0), .trim_freq_shift(0.0),
+            .stop_phase(0.0), .stop_level(1'b0), .lost_window(0), `CASE_PORTS(INDEX));
+        end
+      end
+    end
+  end
+
+  // ONE MISSED REF EDGE IN LOCK, N = 12 AND 6
+  logic_case #(.START(2), `RIGHT(12)) lost_12 (
+    .follow(10), .follow_n(12), .ref_phase(2.0), .frequency_error(0.0), .drift(0.0), .trim_freq_shift(0.0),
+    .stop_phase(0.0), .stop_level(1'b0), .lost_window(3000), `CASE_PORTS(182));
+
+  logic_case #(.START(2), `RIGHT(6)) lost_6 (
+    .follow(10), .follow_n(6), .ref_phase(2.0), .frequency_error(0.0), .drift(0.0), .trim_freq_shift(0.0),
+    .stop_phase(0.0), .stop_level(1'b0), .lost_window(3000), `CASE_PORTS(183));
 
   // SUMMARY
   // A case that has not finished by the limit counts as a failure.
-  localparam int LIMIT_CYCLES = 120000;
+  localparam int LIMIT_CYCLES = 160000;
 
   initial begin
     static int total = 0;
     static int unfinished = 0;
     static int ready_worst = 0;
     static int steps_worst = 0;
+    static int offset_worst = 0;
     static int latency_worst = 0;
     static int clear_worst = 0;
     bit all_done;
@@ -557,11 +656,14 @@ module tb_logic;
       end
       if (ready_at[index] > ready_worst)      ready_worst = ready_at[index];
       if (step_worst[index] > steps_worst)    steps_worst = step_worst[index];
+      if (index >= OFFSET_FIRST && index <= OFFSET_LAST && step_worst[index] > offset_worst)
+        offset_worst = step_worst[index];
       if (lor_latency[index] > latency_worst) latency_worst = lor_latency[index];
       if (lor_clear[index] > clear_worst)     clear_worst = lor_clear[index];
     end
     $display("cases = %0d", CASES);
     $display("ready_cycles = %0d", ready_worst);
+    $display("relock_cycles_offset_max = %0d", offset_worst);
     $display("relock_cycles_max = %0d", steps_worst);
     $display("lor_delay_ns_max = %0.2f", latency_worst / 1000.0);
     $display("lor_clear_ns_max = %0.2f", clear_worst / 1000.0);
