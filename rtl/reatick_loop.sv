@@ -70,8 +70,8 @@ module reatick_loop #(
   localparam int CONVERT_STEPS = 6;    // two quotient bits a cycle, 12 in all
   localparam int DIVIDE_STEPS = 21;    // spacing at start-up, one bit a cycle
   localparam int CLEAN_PERIODS = 4;
-  localparam int LOAD_SETTLE = 70;     // REF cycles after the shifted codes, band step of one
-  localparam int LOAD_OCTAVE = 20;     // more for each doubling of the band step
+  localparam int LOAD_SETTLE = 21;     // REF cycles after the shifted codes, band step of one
+  localparam int LOAD_OCTAVE = 2;      // more for each doubling of the band step
 
   // One count in 1024 cycles is about 9 fine steps of 110 ppm
   localparam int FINE_PER_COUNT = 9;
@@ -565,8 +565,8 @@ module reatick_loop #(
     logic        start_load;
     logic        count_done;
     logic [9:0]  fine_target;
-    logic [9:0]  fine_middle;
-    logic        fine_near;
+    logic [9:0]  fine_middle;            // lower code of the first reversal after a load
+    logic        fine_near;              // the entry's code is one of its two codes
     logic [10:0] search_end;
     logic [9:0]  search_delta;
     logic [COUNT_BITS-1:0] counted;
@@ -1031,6 +1031,11 @@ module reatick_loop #(
             d.fine_step     = 3'd2;
             d.fine_seen     = 1'b0;
             d.fine_acc      = 5'd0;
+
+            // A miss on the way from a stale DVFS entry comes from phase that
+            // built up while the early REF pulled the ring only part of the
+            // way, and the EIL's realignment clears it, so step 1 goes on.
+            if (q.fine_first) d.fine_step = 3'd1;
           end else if (window_used && q.tag_2 == TAG_FREQ && q.fine_blank == 4'd0) begin
             if (!q.fine_track) begin
               d.fine_seen = 1'b1;
@@ -1044,24 +1049,24 @@ module reatick_loop #(
               fine_target  = fine_move(q.fine_code, decision, d.fine_step);
               d.fine_blank = 4'd2;
 
-              // The DAC lags each step, so every reversal overshoots. Tracking
-              // starts from the middle of the last two reversals.
-              fine_middle = 10'(({1'b0, q.fine_turn} + {1'b0, q.fine_code} + 11'd1) >> 1);
-              fine_near   = {1'b0, fine_middle} <= {1'b0, q.fine_anchor} + 11'd2
-                            && {1'b0, fine_middle} + 11'd2 >= {1'b0, q.fine_anchor};
-
-              // After a DVFS load the entry's own code and fraction win where
-              // acquisition ends within two codes of them. A first reversal
-              // further out shows a stale entry, and the loaded code is no
-              // reversal to take a middle with, so acquisition goes on at
-              // step 1 to a second reversal.
-              if (d.fine_track && q.relock_pending && fine_near) begin
+              // The decisions lag each step of 2 or more, so those reversals
+              // overshoot, and tracking starts from the middle of the last two.
+              // After a DVFS load acquisition runs at step 1 from the start,
+              // and its first reversal brackets the right code between the
+              // last two codes. Tracking starts halfway between them, or from
+              // the entry's own code and fraction where the entry was loaded
+              // without a drift and is one of the two.
+              fine_middle = (fine_target < q.fine_code) ? fine_target : q.fine_code;
+              fine_near   = q.drift_shift == 12'd0
+                            && (q.fine_anchor == q.fine_code || q.fine_anchor == fine_target);
+              if (d.fine_track && q.fine_first && fine_near) begin
                 fine_target     = q.fine_anchor;
                 d.fine_fraction = q.anchor_fraction;
               end else if (d.fine_track && q.fine_first) begin
-                d.fine_track = 1'b0;
+                fine_target     = fine_middle;
+                d.fine_fraction = 3'd4;
               end else if (d.fine_track) begin
-                fine_target = fine_middle;
+                fine_target = 10'(({1'b0, q.fine_turn} + {1'b0, q.fine_code} + 11'd1) >> 1);
               end
             end else begin
               d.fine_acc = decision ? q.fine_acc + 5'd1 : q.fine_acc - 5'd1;

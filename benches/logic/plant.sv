@@ -58,11 +58,11 @@ module loop_plant #(
   localparam real TRIM_STEP      = 0.0012;  // ns
   localparam real DECISION_DELAY = 2.0;     // ns after the window's edge
 
-  // DAC settling in two parts, a fast one and a slow tail that holds a fixed
-  // share of every step, from the settling deck at the slow corner
-  localparam real TAU_FAST       = 5.0;     // ns
-  localparam real TAU_SLOW       = 570.0;   // ns
-  localparam real SLOW_SHARE     = 0.15;
+  // DAC settling in two parts, from the settling deck's worst corner: the
+  // part of a step that BAND makes follows the band chain, and the part
+  // that FINE makes follows the fine array
+  localparam real TAU_BAND       = 46.0;    // ns
+  localparam real TAU_FINE       = 5.1;     // ns
 
   // RIGHT CODES
   function automatic real dist_right(input int n);
@@ -148,20 +148,24 @@ module loop_plant #(
   // change, so a change between two windows counts from its own time.
   real     frequency = 400e6;       // Hz
   real     target = 400e6;
-  real     fast_offset = 0.0;       // Hz, frequency less target, by part
-  real     slow_offset = 0.0;
+  real     band_offset = 0.0;       // Hz, frequency less target, by part
+  real     fine_offset = 0.0;
+  int      fine_last = 512;
   realtime last_update = 0;
 
   task automatic settle();
+    real band_target;
     real next_target;
-    fast_offset = fast_offset * $exp(-($realtime - last_update) / TAU_FAST);
-    slow_offset = slow_offset * $exp(-($realtime - last_update) / TAU_SLOW);
+    band_offset = band_offset * $exp(-($realtime - last_update) / TAU_BAND);
+    fine_offset = fine_offset * $exp(-($realtime - last_update) / TAU_FINE);
     last_update = $realtime;
+    band_target = code_frequency(band, fine_last);
     next_target = code_frequency(band, fine_code);
-    fast_offset = fast_offset + (1.0 - SLOW_SHARE) * (target - next_target);
-    slow_offset = slow_offset + SLOW_SHARE * (target - next_target);
+    band_offset = band_offset + target - band_target;
+    fine_offset = fine_offset + band_target - next_target;
+    fine_last   = fine_code;
     target      = next_target;
-    frequency   = target + fast_offset + slow_offset;
+    frequency   = target + band_offset + fine_offset;
   endtask
 
   always @(band or fine_code) settle();
@@ -216,6 +220,7 @@ module loop_plant #(
     noise_seed  = seed;
     frequency   = START == 0 ? code_frequency(16, 512) : code_frequency(BAND0, FINE0);
     target      = frequency;
+    fine_last   = START == 0 ? 512 : FINE0;
     last_update = $realtime;
     // A run preloaded in lock starts with the ring on a REF edge
     #(START == 2 ? ref_phase - 0.001 : ref_phase + 3.7 - 0.001);
