@@ -280,7 +280,7 @@ module logic_case #(
     write_register(4'd0, 16'(n));
     wait_lock(400, taken);
     steps_done++;
-    $display("step from N = %0d to %0d: LOCK after %0d cycles", from, n, taken);
+    $display("step from N = %0d to %0d, scenario %0d: LOCK after %0d cycles", from, n, follow, taken);
     if (taken > step_worst) step_worst = taken;
     if (taken > step_slowest) step_slowest = taken;
     if (taken < step_fastest) step_fastest = taken;

@@ -93,7 +93,11 @@ The band search keeps the highest band that is not fast at FINE 256, so the FINE
 
 ## Normal operation
 
-After a realignment FINE acquires undecimated from step 2 (step 4 after a count search, step 1 after a DVFS load, whose entry was written at LOCK), halving at each reversal, and every step blanks the next two decisions. DIST restarts from its code at step 1 and takes one window in four. FINE enters tracking from the middle of its last two reversals, because the decisions lag each step and every reversal overshoots. After a DVFS load that middle is replaced by the loaded code and the entry's fraction, where the two lie within two codes. In tracking FINE moves in eighths of a step, with a dither of one step. The DAC passes all but the slow tail of a step within a nanosecond, so the dither is not filtered (see the note "DAC settling on the transistors").
+After a realignment FINE acquires undecimated from step 2 (step 4 after a count search), halving at each reversal, and every step blanks the next two decisions. DIST restarts from its code at step 1 and takes one window in four. FINE enters tracking from the middle of its last two reversals, because the decisions lag a step of two or more and those reversals overshoot. In tracking FINE moves in eighths of a step, with a dither of one step. A FINE step settles to 0.1 % within 35 ns, so the dither is not filtered (see the note "DAC settling on the transistors").
+
+After a DVFS load FINE acquires at step 1 from the loaded code until its first reversal. At step 1 every decision comes from the code in use, so that reversal brackets the right code between the last two codes. Tracking starts halfway between them (fraction 4), or from the loaded code and the entry's fraction where the entry was loaded without a drift and its code is one of the two. An entry that is off by some codes costs about four REF cycles a code and no time-out (see the note "Relock from a stale DVFS entry").
+
+A missed window moves no code, and its decision is dropped. The EIL then realigns the ring in the next window that is not gated. It takes a REF edge only after its close timer has passed the late end of the capture range and holds the ring for it, so that window injects without MISS. Its decision comes from a realigned ring and is dropped as well, as after a realignment. A miss returns FINE to step 2, except during the step-1 walk after a DVFS load, which goes on at step 1.
 
 Locked, a frame of 16 windows holds 12 frequency decisions, 3 distortion decisions and, every GATING + 1 frames, one gated calibration window that alternates between the two trims and their probes.
 
@@ -115,11 +119,11 @@ A write of N (address 0) is accepted only with READY set and the sequencer in ac
 | drift of the live N since its entry, in its fine codes, times its fine step, two bits a cycle | 4 |
 | divided by the target's fine step, giving the same frequency ratio in the target's codes, two bits a cycle | 6 |
 | whole spacings folded into BAND while FINE lies outside 154 to 869, the target's entry moved with them | 1 or more |
-| shifted FINE applied, then a wait for the DAC's slow tail | 70, and 20 more for each doubling of the band step (2, 4, 8 and 16 bands) |
+| shifted FINE applied, then a wait for the band chain of the DAC | 21, and 2 more for each doubling of the band step (2, 4, 8 and 16 bands) |
 | realignment with the new N | 3 |
-| acquisition from step 1, from the loaded code, and lock | 30 to 60 |
+| acquisition at step 1 from the loaded code, and lock | 25 to 40 for a fresh entry, about 4 more for each code the entry is off |
 
-About an eighth of every DAC step arrives with a time constant of about half a microsecond, and the wait lets that tail fall to a few fine steps before injection returns. A product of 4096 target fine steps or more saturates the shift at 2047 codes.
+The starve DAC settles a BAND or DVFS step to 0.1 % within 315 ns at every corner, limited by its band chain, and a FINE step within 35 ns. The new BAND reaches the DAC in the first cycle of the load, so the realignment comes at least 32 cycles (640 ns) after it, twice the worst time to 0.1 %. Each doubling of the band step needs about 32 ns more to reach the same error in codes, hence the 2 cycles (see the note "DAC settling on the transistors"). A product of 4096 target fine steps or more saturates the shift at 2047 codes.
 
 If both loops are not tracking 128 cycles after the realignment, or LOCK has not returned after 256, the sequencer runs a FINE count search from the loaded band and sets RELOCK_SEARCH (STATUS bit 6). Loops that track at 128 cycles already hold a code inside the capture range, and only the last fraction of a step is left.
 
@@ -127,9 +131,11 @@ If both loops are not tracking 128 cycles after the realignment, or LOCK has not
 
 The watchdog runs on a divide-by-two of CLK_RING, independent of N and of the divider's reset. A flop toggled by REF falling is synchronised into it, and the length of every REF period is counted in ring_half cycles.
 
-- In tracking, MISS is sampled one ring_half cycle after CLK_DIV falls, while the EIL holds it. Two missed windows in a row set LOR, about two reference periods after the first missing edge.
+- A rising edge of TIMEOUT sets LOR at once. The EIL raises it when no REF edge comes while the ring waits, in a realignment or in the window after a miss. With REF stopped in tracking this is the window after the first missed one, about 2.4 reference periods after the first missing edge.
+- In tracking, MISS is sampled one ring_half cycle after CLK_DIV falls, while the EIL holds it. Two missed windows in a row set LOR.
 - Outside tracking, a gap longer than twice the last period plus two ring_half cycles sets LOR. At 300 to 600 MHz this is 2.3 to 2.7 reference periods after the last REF fall.
-- A rising edge of TIMEOUT sets LOR. The EIL raises it when REF stops while the ring waits in a realignment, because the ring clock itself stops then.
+
+The ring clock stops during every wait of the EIL, up to 30 ns. Once REF has stopped, the ring runs only about one reference period between two waits, and a synchroniser on ring_half sees TIMEOUT too late at 300 MHz. TIMEOUT therefore toggles a flop of its own, and LOR follows that toggle at once until the ring domain has taken it into its own flag (see the note "LOR after the EIL's realignment after a miss").
 
 LOR gates injection in the EIL. The REF-domain logic stops with REF and holds every code. LOR clears after four REF periods within the limit. The REF domain then sees LOR through two flops, enters the hold state, and once LOR is low it runs the final count over 1056 cycles with the held codes and realigns. An N whose start-up visit was not finished starts that visit again.
 
@@ -146,15 +152,18 @@ The parameters preload the logic for benches. START 0 is the product. START 1 lo
 - `benches/logic/tb_reset.sv` holds the logic in its product configuration and the cosim wrapper preloaded (START 1) and in lock (START 2, with a step of N), and counts every output bit that is unknown at any sample from the assertion of reset on (`unknown_outputs`).
 - `benches/logic/tb_logic.sv` closes the logic around the behavioural plant in `benches/logic/plant.sv`. Each case checks itself and the bench prints the sum of failed checks (`failures`), with every failed check printed on a line of its own. A case that does not finish counts as a failure.
 
-The plant's ring runs at F_BASE (1.046)^BAND + 66 kHz (FINE - 512), so its fine step is 110 ppm at 600 MHz and 220 ppm at 300 MHz and the fine step and spacing of the N = 6 and N = 12 entries differ by two. REF is captured from 0.3 ns ahead of the ring's own edge to 0.3 of a period behind it, judged on the phase accumulated since the last injection, a missed window stretches by the late end, and the EIL's realignment timer frees the ring 30 ns after the window opens. The ring clock runs at the ring's period without being moved by injection, so its phase to REF slides across the period in a long run.
+The plant's ring runs at F_BASE (1.046)^BAND + 66 kHz (FINE - 512), so its fine step is 110 ppm at 600 MHz and 220 ppm at 300 MHz and the fine step and spacing of the N = 6 and N = 12 entries differ by two. REF is captured from 0.3 ns ahead of the ring's own edge to 0.3 of a period behind it, judged on the phase accumulated since the last injection, a missed window stretches by the late end, and the EIL's realignment timer frees the ring 30 ns after the window opens. After a missed window the next window that is not gated takes only a REF edge after the late end, holds the ring for it and injects without MISS, or ends in the time-out with MISS and TIMEOUT. The ring clock runs at the ring's period without being moved by injection, and stops while the ring is held, so its phase to REF slides across the period in a long run.
 
-The plant's DAC follows a code change in two parts, taken from the slow corner of the DAC settling deck: 85 % of the step with a time constant of 5 ns, and a tail of 15 % with 570 ns. Both parts are brought up to date at every code change. The DAC's glitch on a code change is not modelled.
+The plant's DAC follows a code change in two parts, taken from the worst corner of the DAC settling bench: the part of the step that BAND makes with a time constant of 46 ns, and the part that FINE makes with 5.1 ns. Both parts are brought up to date at every code change. The DAC's glitch on a code change is not modelled.
 
 `tests/logic_smoke/tb_reatick_loop.sv` runs 13 cases of 9000 REF cycles on the same plant, each preloaded at one N, and checks every REF cycle for codes that move on a missed window, steps against a decision, FINE outside its clamp and LOCK with CAL_FAIL or within 16 windows of a miss. Its cases cover a second reset, one-sided decisions, comparator noise, a preload 1 % off and a right code beyond FINE's span, which the logic bench does not. `make logic` runs it, the d_cosim test and the synthesis check.
 
 | case | start | count |
 |---|---|---|
 | full start-up, every ordered N step (42), N = 5 and 13 refused, drift of 4 % with a band hop, steps from stale entries | reset | 1 |
+| full start-up, a drift of 154 fine steps at N = 12 (1.69 %, ring fast and ring slow), every ordered N step from the stale entries | reset | 2 |
+| every ordered N step from lock to an entry 16 codes low and 16 codes high | START 2 | 84 |
+| one REF edge missed in lock, N = 12 and 6 | START 2 | 2 |
 | realignment of preloaded codes from 16 REF phases, frequency errors 0 and +-0.01 % | START 1 | 48 |
 | 10^4 locked cycles at every N after 1000 to settle, CLK_DIV delayed by 0 to 0.3 ns | START 2 | 7 |
 | REF stopped high and low at eight phases, N = 12 and 6, in tracking | START 2 | 32 |
@@ -162,16 +171,20 @@ The plant's DAC follows a code change in two parts, taken from the slow corner o
 | frequency trim unreachable (right code 150) | START 1 | 1 |
 | preload 1.56 % slow and 2.6 % fast, just beyond each end of the capture range | START 1 | 2 |
 
-Results of the run on the present logic (Icarus, behavioural plant, 84 s on one shared core):
+Every step of N is checked against 200 cycles (4 us). The case that misses an edge checks that LOCK falls once, that only the one window misses, that no count search follows and that FINE ends within two codes of where it was.
+
+Results of the run on the present logic (Icarus, behavioural plant, 133 s on one shared core):
 
 | figure | value | requirement |
 |---|---|---|
 | unknown_outputs | 0 | 0 |
 | failures | 0 | 0 |
-| ready_cycles (start-up to READY) | 52,630 | |
-| relock_cycles_fresh_min and relock_cycles_fresh_max, write to LOCK over the 42 ordered steps from start-up entries | 135 and 200 | |
-| relock_cycles_max, write to LOCK over 45 steps, stale entries included | 200 | 200 (4 us) |
-| lor_delay_ns_max, first missing REF edge to LOR | 55.4 | 80 (four periods) |
-| lor_clear_ns_max, REF back to LOR low | 116.1 | |
+| ready_cycles (start-up to READY) | 55,464 | |
+| relock_cycles_fresh_min and relock_cycles_fresh_max, write to LOCK over the 42 ordered steps from start-up entries | 63 and 81 | |
+| relock_cycles_drift_fast_max and relock_cycles_drift_slow_max, 42 steps each after the drift of 154 fine steps | 81 and 83 | |
+| relock_cycles_offset_max, 84 steps to an entry 16 codes off | 145 | |
+| relock_cycles_max, every step of N | 145 | 200 (4 us) |
+| lor_delay_ns_max, first missing REF edge to LOR | 48.8 | 80 (four periods) |
+| lor_clear_ns_max, REF back to LOR low | 117.7 | |
 
-Steps up and down in N take 167 and 172 cycles on average. The steps of 12 to 6 and 12 to 8 and the stale step of 6 to 12 take 200 cycles, so the plant's DAC tail leaves no margin on the relock limit (see the note "DAC settling on the transistors").
+Steps from fresh entries take 71 cycles on average. Steps to an entry 16 codes off take 123 to 145 cycles, 130 on average, and the worst is 6 to 12, whose band step of 15 adds 6 cycles of wait. The 3 steps from entries stale by 4 % take no longer than the fresh ones.
