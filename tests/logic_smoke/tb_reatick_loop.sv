@@ -124,6 +124,8 @@ module loop_case #(
   int   last_miss = -100;
   int   miss_fall = -100;      // REF falls before the lost window's MISS
   bit   missed_prev = 0;       // the loop's own flag for the decision of the next fall
+  bit   realigned_prev = 0;    // the next fall takes the decision of the window after a miss
+  int   moved_on_realign = 0;
   int   anchor = -1;
   bit   running_prev = 0;
   logic lock_prev = 0;
@@ -189,6 +191,10 @@ module loop_case #(
           || dut.q.trim_freq != trim_freq_prev || dut.q.trim_dist != trim_dist_prev))
         moved_on_miss++;
     end
+    // The EIL realigns the ring in the window after a miss, and that decision is dropped too
+    if (running_prev && realigned_prev && state != 4'd5
+        && (dut.q.fine_code != fine_base_prev || dist_code != dist_prev))
+      moved_on_realign++;
     if (lock && cycle - last_miss < 18) lock_after_miss++;
     if (lock && cal_fail) lock_with_fail++;
 
@@ -216,6 +222,7 @@ module loop_case #(
     dist_prev      = dist_code;
     trim_freq_prev = dut.q.trim_freq;
     trim_dist_prev = dut.q.trim_dist;
+    realigned_prev = missed_prev && !dut.missed && (dut.q.tag_2 == 3'd1 || dut.q.tag_2 == 3'd2);
     missed_prev    = dut.missed && dut.q.tag_2 != 3'd0;
   end
 
@@ -231,6 +238,7 @@ module loop_case #(
     check(unknown == 0, $sformatf("%0d samples with an unknown output", unknown));
     check(nsel == N - 1, "NSEL preset");
     check(moved_on_miss == 0, $sformatf("%0d missed windows moved a code", moved_on_miss));
+    check(moved_on_realign == 0, $sformatf("%0d windows realigned after a miss moved a code", moved_on_realign));
     check(clamp_breaks == 0, $sformatf("FINE left the clamp %0d times", clamp_breaks));
     check(lock_after_miss == 0 && lock_with_fail == 0,
           $sformatf("LOCK high within 16 windows of a miss %0d times, with CAL_FAIL %0d times",

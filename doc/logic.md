@@ -156,7 +156,7 @@ The plant's ring runs at F_BASE (1.046)^BAND + 66 kHz (FINE - 512), so its fine 
 
 The plant's DAC follows a code change in two parts, taken from the worst corner of the DAC settling bench: the part of the step that BAND makes with a time constant of 46 ns, and the part that FINE makes with 5.1 ns. Both parts are brought up to date at every code change. The DAC's glitch on a code change is not modelled.
 
-`tests/logic_smoke/tb_reatick_loop.sv` runs 13 cases of 9000 REF cycles on the same plant, each preloaded at one N, and checks every REF cycle for codes that move on a missed window, steps against a decision, FINE outside its clamp and LOCK with CAL_FAIL or within 16 windows of a miss. Its cases cover a second reset, one-sided decisions, comparator noise, a preload 1 % off and a right code beyond FINE's span, which the logic bench does not. `make logic` runs it, the d_cosim test and the synthesis check.
+`tests/logic_smoke/tb_reatick_loop.sv` runs 13 cases of 9000 REF cycles on the same plant, each preloaded at one N, and checks every REF cycle for codes that move on a missed window or on the realigned window after it, steps against a decision, FINE outside its clamp and LOCK with CAL_FAIL or within 16 windows of a miss. Its cases cover a second reset, one-sided decisions, comparator noise, a preload 1 % off and a right code beyond FINE's span, which the logic bench does not. `make logic` runs it, the d_cosim test and the synthesis check.
 
 | case | start | count |
 |---|---|---|
@@ -171,7 +171,7 @@ The plant's DAC follows a code change in two parts, taken from the worst corner 
 | frequency trim unreachable (right code 150) | START 1 | 1 |
 | preload 1.56 % slow and 2.6 % fast, just beyond each end of the capture range | START 1 | 2 |
 
-Every step of N is checked against 200 cycles (4 us). The case that misses an edge checks that LOCK falls once, that only the one window misses, that no count search follows and that FINE ends within two codes of where it was.
+Every step of N is checked against 200 cycles (4 us). The smoke bench passes its 181 checks on the same plant, and a copy of the logic that uses the decision of the realigned window fails 3 of them. The case that misses an edge checks that LOCK falls once, that only the one window misses, that no count search follows and that FINE ends within two codes of where it was.
 
 Results of the run on the present logic (Icarus, behavioural plant, 133 s on one shared core):
 
