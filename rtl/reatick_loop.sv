@@ -370,7 +370,8 @@ module reatick_loop #(
     logic [2:0]  fine_step;
     logic        fine_last;
     logic        fine_seen;
-    logic        fine_first;             // no reversal yet after a DVFS load
+    logic        fine_first;             // no reversal at step 1 yet after a DVFS load
+    logic [1:0]  fine_run;               // agreeing decisions of the step-1 walk, 3 once spent
     logic        fine_track;
     logic [4:0]  fine_acc;               // two's complement, -8 to 8
     logic [3:0]  fine_blank;
@@ -460,6 +461,7 @@ module reatick_loop #(
     start.fine_last       = 1'b0;
     start.fine_seen       = 1'b0;
     start.fine_first      = 1'b0;
+    start.fine_run        = 2'd0;
     start.fine_track      = START == 2;
     start.fine_acc        = 5'd0;
     start.fine_blank      = 4'd0;
@@ -858,6 +860,7 @@ module reatick_loop #(
             d.fine_step     = q.searched ? 3'd4 : q.relock_pending ? 3'd1 : 3'd2;
             d.fine_seen     = 1'b0;
             d.fine_first    = q.relock_pending;
+            d.fine_run      = 2'd0;
             d.fine_track    = 1'b0;
             d.fine_acc      = 5'd0;
             d.fine_blank    = 4'd0;
@@ -1040,25 +1043,33 @@ module reatick_loop #(
             if (!q.fine_track) begin
               d.fine_seen = 1'b1;
               d.fine_last = decision;
+              // A walk from a DVFS load that agrees with itself for four
+              // decisions goes on at step 2, once, because the entry is then
+              // stale by four codes or more.
               if (q.fine_seen && decision != q.fine_last) begin
-                d.fine_turn  = q.fine_code;
-                d.fine_first = 1'b0;
+                d.fine_turn = q.fine_code;
+                d.fine_run  = 2'd3;
                 if (q.fine_step == 3'd1) d.fine_track = 1'b1;
                 else                   d.fine_step  = q.fine_step >> 1;
+              end else if (q.fine_first && q.fine_seen && q.fine_run == 2'd2) begin
+                d.fine_step = 3'd2;
+                d.fine_run  = 2'd3;
+              end else if (q.fine_first && q.fine_seen && q.fine_run != 2'd3) begin
+                d.fine_run = q.fine_run + 2'd1;
               end
               fine_target  = fine_move(q.fine_code, decision, d.fine_step);
               d.fine_blank = 4'd2;
 
-              // The decisions lag each step of 2 or more, so those reversals
-              // overshoot, and tracking starts from the middle of the last two.
-              // After a DVFS load acquisition runs at step 1 from the start,
-              // and its first reversal brackets the right code between the
-              // last two codes. Tracking starts halfway between them, or from
-              // the entry's own code and fraction where the entry was loaded
-              // without a drift and is one of the two.
+              // Tracking starts from the middle of the last two reversals.
+              // After a DVFS load the first reversal at step 1 already
+              // brackets the right code between the last two codes, and
+              // tracking starts halfway between them. Where the entry was
+              // loaded without a drift and its code is one of the two, the
+              // entry's own code and fraction are taken instead.
               fine_middle = (fine_target < q.fine_code) ? fine_target : q.fine_code;
               fine_near   = q.drift_shift == 12'd0
                             && (q.fine_anchor == q.fine_code || q.fine_anchor == fine_target);
+              if (d.fine_track) d.fine_first = 1'b0;
               if (d.fine_track && q.fine_first && fine_near) begin
                 fine_target     = q.fine_anchor;
                 d.fine_fraction = q.anchor_fraction;

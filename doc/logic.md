@@ -93,9 +93,9 @@ The band search keeps the highest band that is not fast at FINE 256, so the FINE
 
 ## Normal operation
 
-After a realignment FINE acquires undecimated from step 2 (step 4 after a count search), halving at each reversal, and every step blanks the next two decisions. DIST restarts from its code at step 1 and takes one window in four. FINE enters tracking from the middle of its last two reversals, because the decisions lag a step of two or more and those reversals overshoot. In tracking FINE moves in eighths of a step, with a dither of one step. A FINE step settles to 0.1 % within 35 ns, so the dither is not filtered (see the note "DAC settling on the transistors").
+After a realignment FINE acquires undecimated from step 2 (step 4 after a count search), halving at each reversal, and every step blanks the next two decisions. DIST restarts from its code at step 1 and takes one window in four. FINE enters tracking from the middle of its last two reversals. In tracking FINE moves in eighths of a step, with a dither of one step. A FINE step settles to 0.1 % within 35 ns, so the dither is not filtered (see the note "DAC settling on the transistors").
 
-After a DVFS load FINE acquires at step 1 from the loaded code until its first reversal. At step 1 every decision comes from the code in use, so that reversal brackets the right code between the last two codes. Tracking starts halfway between them (fraction 4), or from the loaded code and the entry's fraction where the entry was loaded without a drift and its code is one of the two. An entry that is off by some codes costs about four REF cycles a code and no time-out (see the note "Relock from a stale DVFS entry").
+After a DVFS load FINE acquires at step 1 from the loaded code. At step 1 every decision comes from the code in use, so the first reversal brackets the right code between the last two codes. Tracking starts halfway between them (fraction 4), or from the loaded code and the entry's fraction where the entry was loaded without a drift and its code is one of the two. A walk that agrees with itself for four decisions goes on at step 2, once, and halves back to step 1 at its first reversal. An entry 16 codes off then costs about 40 REF cycles more than a fresh one and no time-out (see the note "Relock from a stale DVFS entry").
 
 A missed window moves no code, and its decision is dropped. The EIL then realigns the ring in the next window that is not gated. It takes a REF edge only after its close timer has passed the late end of the capture range and holds the ring for it, so that window injects without MISS. Its decision comes from a realigned ring and is dropped as well, as after a realignment. A miss returns FINE to step 2, except during the step-1 walk after a DVFS load, which goes on at step 1.
 
@@ -121,7 +121,7 @@ A write of N (address 0) is accepted only with READY set and the sequencer in ac
 | whole spacings folded into BAND while FINE lies outside 154 to 869, the target's entry moved with them | 1 or more |
 | shifted FINE applied, then a wait for the band chain of the DAC | 21, and 2 more for each doubling of the band step (2, 4, 8 and 16 bands) |
 | realignment with the new N | 3 |
-| acquisition at step 1 from the loaded code, and lock | 25 to 40 for a fresh entry, about 4 more for each code the entry is off |
+| acquisition at step 1 from the loaded code, and lock | 25 to 40 for a fresh entry, about 40 more for an entry 16 codes off |
 
 The starve DAC settles a BAND or DVFS step to 0.1 % within 315 ns at every corner, limited by its band chain, and a FINE step within 35 ns. The new BAND reaches the DAC in the first cycle of the load, so the realignment comes at least 32 cycles (640 ns) after it, twice the worst time to 0.1 %. Each doubling of the band step needs about 32 ns more to reach the same error in codes, hence the 2 cycles (see the note "DAC settling on the transistors"). A product of 4096 target fine steps or more saturates the shift at 2047 codes.
 
@@ -173,7 +173,7 @@ The plant's DAC follows a code change in two parts, taken from the worst corner 
 
 Every step of N is checked against 200 cycles (4 us). The smoke bench passes its 181 checks on the same plant, and a copy of the logic that uses the decision of the realigned window fails 3 of them. The case that misses an edge checks that LOCK falls once, that only the one window misses, that no count search follows and that FINE ends within two codes of where it was.
 
-Results of the run on the present logic (Icarus, behavioural plant, 133 s on one shared core):
+Results of the run on the present logic (Icarus, behavioural plant, 157 s on one shared core):
 
 | figure | value | requirement |
 |---|---|---|
@@ -181,10 +181,10 @@ Results of the run on the present logic (Icarus, behavioural plant, 133 s on one
 | failures | 0 | 0 |
 | ready_cycles (start-up to READY) | 55,464 | |
 | relock_cycles_fresh_min and relock_cycles_fresh_max, write to LOCK over the 42 ordered steps from start-up entries | 63 and 81 | |
-| relock_cycles_drift_fast_max and relock_cycles_drift_slow_max, 42 steps each after the drift of 154 fine steps | 81 and 83 | |
-| relock_cycles_offset_max, 84 steps to an entry 16 codes off | 145 | |
-| relock_cycles_max, every step of N | 145 | 200 (4 us) |
+| relock_cycles_drift_fast_max and relock_cycles_drift_slow_max, 42 steps each after the drift of 154 fine steps | 95 and 92 | |
+| relock_cycles_offset_max, 84 steps to an entry 16 codes off | 124 | |
+| relock_cycles_max, every step of N | 124 | 200 (4 us) |
 | lor_delay_ns_max, first missing REF edge to LOR | 48.8 | 80 (four periods) |
 | lor_clear_ns_max, REF back to LOR low | 117.7 | |
 
-Steps from fresh entries take 71 cycles on average. Steps to an entry 16 codes off take 123 to 145 cycles, 130 on average, and the worst is 6 to 12, whose band step of 15 adds 6 cycles of wait. The 3 steps from entries stale by 4 % take no longer than the fresh ones.
+Steps from fresh entries take 71 cycles on average. Steps to an entry 16 codes off take 106 to 124 cycles, 112 on average, and the worst are 6 to 11 and 6 to 12, whose band steps of 13 and 15 add 6 cycles of wait. After the drift of 154 fine steps the steps take 72 cycles on average and 95 at worst. The 3 steps from entries stale by 4 % take no longer than the fresh ones.

@@ -108,7 +108,7 @@ Icarus logic bench with the plant above (`benches/logic.tcl`), write to LOCK in 
 |---|---|---|
 | failures | 0 | 0 |
 | 42 steps from fresh entries | 135 to 200 | 63 to 81 |
-| worst over every step, offsets and drifts included | 200 | 145 |
+| worst over every step, offsets and drifts included | 200 | 124 |
 | ready_cycles | 52,630 | 55,464 |
 
 ## Open
