@@ -58,8 +58,8 @@ module loop_plant #(
   localparam real TRIM_STEP      = 0.0012;  // ns
   localparam real DECISION_DELAY = 2.0;     // ns after the window's edge
 
-  // DAC settling in two parts, from the settling deck's worst corner: the
-  // part of a step that BAND makes follows the band chain, and the part
+  // DAC settling in two parts, from the settling bench at its worst corner:
+  // the part of a step that BAND makes follows the band chain, and the part
   // that FINE makes follows the fine array
   localparam real TAU_BAND       = 46.0;    // ns
   localparam real TAU_FINE       = 5.1;     // ns
@@ -172,7 +172,7 @@ module loop_plant #(
 
   // RING, DIVIDER AND EIL
   int  divide = N0;
-  bit  waiting = 0;                 // ring held by a realignment
+  bit  waiting = 0;                 // ring held for a realigning REF edge
   bit  lost = 0;                    // last window not gated and without a REF edge
   int  windows = 0;
   int  injected_windows = 0;
