@@ -43,7 +43,10 @@ module loop_plant #(
   // N = 12 (the schematic EIL accepted only 56 ps early at typ). A missed
   // window waits for the close timer, so its half-period stretches by the
   // late end. The EIL's realignment timer frees the ring 1.5 reference
-  // periods after the window opens.
+  // periods after the window opens. After a missed window the EIL takes a
+  // REF edge only once its close timer has passed the late end, and holds
+  // the ring for it, so the next window realigns with one long half-period
+  // and reports no MISS.
   localparam real F_BASE         = 186e6;
   localparam real SPACING        = 0.046;
   localparam real FINE_HZ        = 66e3;
@@ -55,11 +58,11 @@ module loop_plant #(
   localparam real TRIM_STEP      = 0.0012;  // ns
   localparam real DECISION_DELAY = 2.0;     // ns after the window's edge
 
-  // DAC settling in two parts, a fast one and a slow tail that holds a fixed
-  // share of every step, from the settling deck at the slow corner
-  localparam real TAU_FAST       = 5.0;     // ns
-  localparam real TAU_SLOW       = 570.0;   // ns
-  localparam real SLOW_SHARE     = 0.15;
+  // DAC settling in two parts, from the settling bench at its worst corner:
+  // the part of a step that BAND makes follows the band chain, and the part
+  // that FINE makes follows the fine array
+  localparam real TAU_BAND       = 46.0;    // ns
+  localparam real TAU_FINE       = 5.1;     // ns
 
   // RIGHT CODES
   function automatic real dist_right(input int n);
@@ -145,29 +148,35 @@ module loop_plant #(
   // change, so a change between two windows counts from its own time.
   real     frequency = 400e6;       // Hz
   real     target = 400e6;
-  real     fast_offset = 0.0;       // Hz, frequency less target, by part
-  real     slow_offset = 0.0;
+  real     band_offset = 0.0;       // Hz, frequency less target, by part
+  real     fine_offset = 0.0;
+  int      fine_last = 512;
   realtime last_update = 0;
 
   task automatic settle();
+    real band_target;
     real next_target;
-    fast_offset = fast_offset * $exp(-($realtime - last_update) / TAU_FAST);
-    slow_offset = slow_offset * $exp(-($realtime - last_update) / TAU_SLOW);
+    band_offset = band_offset * $exp(-($realtime - last_update) / TAU_BAND);
+    fine_offset = fine_offset * $exp(-($realtime - last_update) / TAU_FINE);
     last_update = $realtime;
+    band_target = code_frequency(band, fine_last);
     next_target = code_frequency(band, fine_code);
-    fast_offset = fast_offset + (1.0 - SLOW_SHARE) * (target - next_target);
-    slow_offset = slow_offset + SLOW_SHARE * (target - next_target);
+    band_offset = band_offset + target - band_target;
+    fine_offset = fine_offset + band_target - next_target;
+    fine_last   = fine_code;
     target      = next_target;
-    frequency   = target + fast_offset + slow_offset;
+    frequency   = target + band_offset + fine_offset;
   endtask
 
   always @(band or fine_code) settle();
 
   // RING, DIVIDER AND EIL
   int  divide = N0;
-  bit  waiting = 0;                 // ring held by a realignment
+  bit  waiting = 0;                 // ring held for a realigning REF edge
+  bit  lost = 0;                    // last window not gated and without a REF edge
   int  windows = 0;
   int  injected_windows = 0;
+  int  missed_windows = 0;
   int  noise_seed;
 
   function automatic real period_ns();
@@ -211,6 +220,7 @@ module loop_plant #(
     noise_seed  = seed;
     frequency   = START == 0 ? code_frequency(16, 512) : code_frequency(BAND0, FINE0);
     target      = frequency;
+    fine_last   = START == 0 ? 512 : FINE0;
     last_update = $realtime;
     // A run preloaded in lock starts with the ring on a REF edge
     #(START == 2 ? ref_phase - 0.001 : ref_phase + 3.7 - 0.001);
@@ -228,6 +238,7 @@ module loop_plant #(
       bit      injected;
       bit      missed;
       bit      decision;
+      bit      realigned;
       real     interval;
       real     delay;
       real     lateness;
@@ -261,6 +272,16 @@ module loop_plant #(
           when = $realtime + TIMEOUT_DELAY;
           missed = 1;
         end
+      end else if (lost && !gate_seen && !lor_seen) begin
+        reference = next_rise(own + LATE_FRACTION * period);
+        waiting   = 1;
+        if (reference - $realtime <= TIMEOUT_DELAY) begin
+          when     = reference;
+          injected = 1;
+        end else begin
+          when   = $realtime + TIMEOUT_DELAY;
+          missed = 1;
+        end
       end else begin
         reference = next_rise((own - EARLY > opened) ? own - EARLY : opened);
         if (!gate_seen && !lor_seen && reference <= own + LATE_FRACTION * period
@@ -279,6 +300,7 @@ module loop_plant #(
       windows++;
       if (injected) injected_windows++;
 
+      realigned = align_seen || (lost && !gate_seen && !lor_seen);
       if (align_seen && !lor_seen) begin
         if (injected) begin
           divide  = n_seen;
@@ -288,11 +310,18 @@ module loop_plant #(
         end
       end else if (injected) begin
         timeout = 0;
+      end else if (realigned && missed) begin
+        timeout = 1;
+      end
+      if (injected) lost = 0;
+      else if (missed && !gate_seen && !lor_seen) begin
+        lost = 1;
+        missed_windows++;
       end
 
       // Decision
       lateness = own - when;
-      if (align_seen)     interval = period + lateness;
+      if (realigned)      interval = period + lateness;
       else if (!injected) interval = missed ? period + LATE_FRACTION * period : period;
       else if (en_seen)   interval = period - DIST_STEP * (dist_right(divide) - dist_code);
       else                interval = period - lateness;
