@@ -140,6 +140,145 @@ proc current_deck {entries shift} {
     return [join $lines "\n"]
 }
 
+# CAPTURE RANGE AND DIST STEP
+
+# Open-loop run of the whole core at the 600 MHz code. ALIGN rises after the
+# operating point and holds over the REF edges at 5 and 25 ns, because the
+# divider can take up to 16 ring periods to reach the realignment. Each later
+# REF edge is placed against the edge that the ring would make on its own
+# after the injection before it, and the offsets that count are measured in
+# the run. The ring runs up to 60 ps a period fast for about ten periods
+# after the long wait of the realignment (typ), so the first window is set
+# late, where it injects whatever that costs. A late REF holds the ring until
+# it comes, so the two late windows start their periods after injection
+# alike and give the DIST step.
+set capture_windows {
+    {0 late 0.1}
+    {12 early 200e-12}
+    {23 late 0.35}
+}
+# The N periods after an injection fall short of N free periods by about
+# this much (typ), after a late and after an early REF
+set capture_lead {late -40e-12 early -110e-12}
+set capture_pull 60e-12     ;# an early REF injects at most about this far ahead of the ring's own edge
+set capture_dist 0.9e-12    ;# change of the period after injection for one DIST code
+
+proc levels {changes start} {
+    global vdd
+    set points [list 0 [expr {$start * $vdd}]]
+    set level $start
+    foreach {at next} $changes {
+        if {$next == $level} {
+            continue
+        }
+        lappend points $at [expr {$level * $vdd}] [expr {$at + 100e-12}] [expr {$next * $vdd}]
+        set level $next
+    }
+    return "pwl([join $points { }])"
+}
+
+proc capture_deck {band fine period} {
+    global vdd dir tref capture_windows capture_lead capture_pull capture_dist
+    set ref [list 5e-9 1 [expr {5e-9 + $tref / 2}] 0 25e-9 1 [expr {25e-9 + $tref / 2}] 0]
+    set edge 25e-9
+    set injected $edge
+    set lead 0
+    set dist 12
+    set dist_changes {}
+    set schedule [list "window align $dist $edge 0"]
+
+    # REF times stand for the injected MX edges less the latency
+    foreach window $capture_windows {
+        lassign $window code side amount
+        set target [expr {$side eq "late" ? -$amount * $period : $amount}]
+        set own [expr {$injected + 12 * $period + $lead + $capture_dist * ($dist - 12)}]
+        lappend dist_changes [expr {$edge + $tref / 2}] $code
+        set dist $code
+        set edge [expr {$own - $target}]
+        set injected [expr {$target > $capture_pull ? $own - $capture_pull : $edge}]
+        set lead [dict get $capture_lead $side]
+        lappend ref $edge 1 [expr {$edge + $tref / 2}] 0
+        lappend schedule "window test $code $edge $target"
+    }
+    set stop [expr {$edge + 2.5 * $period}]
+
+    set handle [open [file join $dir capture.schedule] w]
+    puts $handle [join $schedule "\n"]
+    close $handle
+
+    set sources {}
+    foreach bit {4 3 2 1 0} {
+        set changes {}
+        foreach {at code} $dist_changes {
+            lappend changes $at [expr {($code >> $bit) & 1}]
+        }
+        lappend sources "vdist$bit dist${bit}_d 0 [levels $changes [expr {(12 >> $bit) & 1}]]" "rdist$bit dist${bit}_d dist$bit 1k"
+    }
+
+    # The operating point can settle with WIN at mid-rail and REFG and SEL
+    # high, which holds MX low, so the deck starts with the window closed.
+    return [join [list \
+        [preamble "reatick capture range and DIST step, band $band fine $fine"] \
+        [code_sources band 5 $band] [code_sources fine 10 $fine] {*}$sources \
+        [code_sources trim 7 64] [code_sources nsel 4 11] \
+        "ven_dist en_dist 0 0" "vgate gate 0 0" "vlor lor 0 0" \
+        "vref ref_s 0 [levels $ref 0]" "rref ref_s ref 200" \
+        "valign align_s 0 [levels [list 0.6e-9 1 [expr {25e-9 + $tref / 2}] 0] 0]" "ralign align_s align 1k" \
+        [core_line] \
+        [ring_start] \
+        ".ic v(win)=0 v(xcore.sel)=0 v(xcore.refg)=0" \
+        ".option method=trap klu" \
+        ".control" \
+        "set num_threads=1" \
+        "set wr_singlescale" \
+        "set wr_vecnames" \
+        "tran [expr {$period / 50}] $stop" \
+        "wrdata [file join $dir capture.txt] v(ref) v(xcore.refg) v(xcore.mx) v(xcore.clk_out) v(win) v(miss) v(vdda)" \
+        ".endc" \
+        ".end"] "\n"]
+}
+
+# DCDL TRIM STEP
+
+# The DCDL on the DAC's own leg at the 600 MHz code, fed from the bias and
+# loaded by the sense amplifier as in the ESED. E1 rises through 200 Ohm with
+# 40 ps edges at TRIM 0, then again at TRIM 127, and E2 follows each one a
+# ring period later.
+proc trim_deck {band fine period} {
+    global vdd dir
+    set trims {}
+    foreach node [nodes trim 7] {
+        lappend trims "v$node ${node}_d 0 pwl(0 0 4n 0 4.1n $vdd)" "r$node ${node}_d $node 1k"
+    }
+    set high [expr {$period / 2}]
+    return [join [list \
+        "reatick DCDL trim step, band $band fine $fine" \
+        ".include \"$::header\"" ".include \"$::netlist\"" \
+        "vdd vdda 0 $vdd" \
+        [code_sources band 5 $band] [code_sources fine 10 $fine] {*}$trims \
+        "xbias iref ifix vdda 0 bias" \
+        "xdac [nodes band 5] [nodes fine 10] iref vbp vbn vbpd vbnd vdda 0 dac_starve" \
+        "ve1 e1_s 0 pulse(0 $vdd 1n 40p 40p $high 6n)" "re1 e1_s e1 200" \
+        "ve2 e2_s 0 pulse(0 $vdd [expr {1e-9 + $period}] 40p 40p $high 6n)" "re2 e2_s e2 200" \
+        "xdcdl e1 e2 [nodes trim 7] vbpd vbnd ifix e1d e2d vdda 0 dcdl" \
+        "xsa e1d e2d dec vdda 0 esed_sa" \
+        "* wire estimates of the ESED" \
+        "cwe1 e1 0 4f" "cwe1d e1d 0 3f" "cwe2 e2 0 2f" "cwe2d e2d 0 2f" \
+        ".option method=trap" \
+        ".control" \
+        "set num_threads=1" \
+        "tran 10p 10n" \
+        "meas tran e1_a when v(e1)=[expr {$vdd / 2}] rise=1" \
+        "meas tran e1d_a when v(e1d)=[expr {$vdd / 2}] rise=1" \
+        "meas tran e1_b when v(e1)=[expr {$vdd / 2}] rise=2" \
+        "meas tran e1d_b when v(e1d)=[expr {$vdd / 2}] rise=2" \
+        "let delay_low = (e1d_a - e1_a) * 1e12" \
+        "let delay_high = (e1d_b - e1_b) * 1e12" \
+        "print delay_low delay_high" \
+        ".endc" \
+        ".end"] "\n"]
+}
+
 # RUNS
 
 proc python {args} {
@@ -157,8 +296,28 @@ puts "band = $band12"
 puts "fine = $fine12"
 
 run_ngspice isf [isf_deck $band12 $fine12 $period]
-puts [python [file join $root measure isf.py] [file join $dir isf.txt] [file join $dir isf_kicks.txt] \
+set isf [python [file join $root measure isf.py] [file join $dir isf.txt] [file join $dir isf_kicks.txt] \
     --vdd $vdd --points $noise_points --table [file join $dir isf_table.txt] --bias [file join $dir bias.txt]]
+puts $isf
+if {![regexp -line {^isf_period_ps = (\S+)} $isf -> ring_ps]} {
+    error "no ring period from the kick run"
+}
+set ring_period [expr {$ring_ps * 1e-12}]
+
+run_ngspice capture [capture_deck $band12 $fine12 $ring_period]
+puts [python [file join $root measure capture.py] [file join $dir capture.txt] [file join $dir capture.schedule] \
+    --out [file join $dir capture_figures.txt]]
+
+set log [run_ngspice trim [trim_deck $band12 $fine12 $ring_period]]
+set trim_step [expr {([value $log delay_high] - [value $log delay_low]) / 127}]
+if {$trim_step <= 0} {
+    error "TRIM 127 does not lengthen the DCDL: [format %.2f [value $log delay_low]] ps at 0,\
+        [format %.2f [value $log delay_high]] ps at 127"
+}
+puts "trim_step_ps = [format %.3f $trim_step]"
+set handle [open [file join $dir trim_step.txt] w]
+puts $handle "step_s [expr {$trim_step * 1e-12}]"
+close $handle
 
 set points {}
 set handle [open [file join $dir bias.txt]]
@@ -184,6 +343,10 @@ foreach offset {-32 32} {
 }
 close $handle
 
-puts [python -m model.bench --dir $dir --points $noise_points --corner $corner \
-    --plot [file join $dir phase_noise.png]]
+# The plot takes about 10 s, so it is drawn on request only
+set plot {}
+if {[info exists ::env(MODEL_PLOT)]} {
+    set plot [list --plot [file join $dir phase_noise.png]]
+}
+puts [python -m model.bench --dir $dir --points $noise_points --corner $corner {*}$plot]
 puts "wall_s = [format %.1f [expr {([clock milliseconds] - $started) / 1000.0}]]"

@@ -10,19 +10,14 @@ sys.path.insert(0, str(ROOT / "measure"))
 
 import ring_noise                                   # noqa: E402
 from edges import MeasureError                      # noqa: E402
-from model import realigned, sequencer, spectrum    # noqa: E402
+from model import realigned, rtl, sequencer, spectrum    # noqa: E402
 
 F_REF = 50e6
 N = 12
 # Reference edge jitter: the 1 ps rms that the jitter budget allows for the
-# reference, taken as white. It is a budget figure, not a measured oscillator.
+# reference, taken as white. No reference oscillator is simulated, so this
+# stays a budget figure.
 REFERENCE_SIGMA = 1e-12
-# Loop figures that the model bench does not simulate, from the budgets
-DIST_STEP = 2e-12            # distortion step, at most
-TRIM_STEP = 1.5e-12          # DCDL trim step, at most
-CAPTURE_EARLY = 300e-12      # REF accepted this early at N = 12
-CAPTURE_LATE = 0.3           # and this late, in ring periods
-DECIMATION = 8
 AGE_KELVIN = 10
 AGE_SUPPLY = 0.03
 DRIFT_CODES = 154            # 15% of the fine span, where BAND hops
@@ -111,6 +106,42 @@ def sensitivities(folder):
     }
 
 
+def read_figures(path, names):
+    """name value lines, each name once, every value finite and positive."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise MeasureError(f"{path}: {error.strerror}") from None
+    values = {}
+    for line in lines:
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != 2 or fields[0] not in names or fields[0] in values:
+            raise MeasureError(f"{path}: unexpected line {line!r}")
+        try:
+            value = float(fields[1])
+        except ValueError:
+            raise MeasureError(f"{path}: unexpected line {line!r}") from None
+        if not np.isfinite(value) or value <= 0:
+            raise MeasureError(f"{path}: {fields[0]} must be a positive number")
+        values[fields[0]] = value
+    missing = sorted(set(names) - set(values))
+    if missing:
+        raise MeasureError(f"{path}: no {', '.join(missing)}")
+    return values
+
+
+def loop_inputs(folder):
+    """Capture range, DIST step and DCDL trim step from this corner's runs."""
+    capture = read_figures(Path(folder) / "capture_figures.txt",
+                           ("early_s", "pull_s", "late_fraction", "dist_step_s"))
+    trim = read_figures(Path(folder) / "trim_step.txt", ("step_s",))
+    return {"capture_early": capture["early_s"], "capture_pull": capture["pull_s"],
+            "capture_late": capture["late_fraction"], "dist_step": capture["dist_step_s"],
+            "trim_step": trim["step_s"]}
+
+
 def ring_noise_figures(folder, points):
     phase, shift, period = read_isf(Path(folder) / "isf_table.txt")
     bias = ring_noise.read_bias_points(Path(folder) / "bias.txt")
@@ -126,12 +157,13 @@ def fine_step_at(n, sense):
     return sense["step6"] + (sense["step12"] - sense["step6"]) * (n - 6) / 6
 
 
-def relock(sense, aged_only=False):
-    """Worst reference cycles from the N write to LOCK over the 42 ordered
-    pairs, for each kind of preload error. A drift of the current N is
-    carried into the target's code as a frequency ratio, and what the DAC's
-    curve leaves of it is the error. With aged_only the aged drift is taken
-    whole, as if it were not carried."""
+def relock(sense, inputs, sequence, aged_only=False):
+    """Worst REF cycles from the N write to LOCK for each kind of preload
+    error, over the target N (the model's relock does not depend on the N
+    it leaves). A drift of the current N is carried into the target's code
+    as a frequency ratio, and what the DAC's curve leaves of it is the
+    error. An exact entry keeps the tracking fraction it was written with.
+    With aged_only the aged drift is taken whole, as if it were not carried."""
     def both(codes):
         codes = max(1, round(codes))
         return [codes, -codes]
@@ -145,34 +177,42 @@ def relock(sense, aged_only=False):
             "drift154": both(sense["drift_residual"]),
             "aged": both(sense["aged_residual"]),
         }
+    entry_fraction = round(8 * sequencer.FRACTION)
     worst = {}
     for name, choices in offsets.items():
-        cycles = 0
-        for n_from in range(6, 13):
-            for n_to in range(6, 13):
-                if n_from == n_to:
-                    continue
-                target = sequencer.Target(F_REF, n_to, fine_step_at(n_to, sense),
-                                          CAPTURE_EARLY, CAPTURE_LATE)
-                for offset in choices:
-                    result = sequencer.relock_cycles(target, 512 - offset, 512, realign=2)
-                    cycles = max(cycles, result.cycles)
-        worst[name] = cycles
+        cycles, searched = 0, False
+        for n_to in range(6, 13):
+            target = sequencer.Target(F_REF, n_to, fine_step_at(n_to, sense), inputs["capture_early"],
+                                      inputs["capture_late"], inputs["capture_pull"])
+            for offset in choices:
+                try:
+                    result = sequencer.relock_cycles(target, 512 - offset, 512, sequence,
+                                                     entry_fraction=entry_fraction if offset == 0 else 0)
+                except RuntimeError:
+                    cycles = None
+                    break
+                cycles = max(cycles, result.cycles)
+                searched = searched or result.searched
+            if cycles is None:
+                break
+        worst[name] = (cycles, searched)
     return worst
 
 
-def lor(sense):
+def lor(inputs):
     worst = 0.0
     for n in range(6, 13):
-        delay, _ = sequencer.lor_periods(n, CAPTURE_EARLY, CAPTURE_LATE, F_REF)
+        delay, _ = sequencer.lor_periods(n, inputs["capture_early"], inputs["capture_late"], F_REF)
         worst = max(worst, delay)
     return worst
 
 
-def jitter_run(noise, sense, seed=1):
-    loops = realigned.Loops(fine_step=sense["step12"], dist_step=DIST_STEP,
-                            trim_error_frequency=TRIM_STEP / 2, trim_error_distortion=TRIM_STEP / 2,
-                            decimation=DECIMATION, capture_early=CAPTURE_EARLY, capture_late=CAPTURE_LATE)
+def jitter_run(noise, sense, inputs, decimation, seed=1):
+    trim_error = inputs["trim_step"] / 2
+    loops = realigned.Loops(fine_step=sense["step12"], dist_step=inputs["dist_step"],
+                            trim_error_frequency=trim_error, trim_error_distortion=trim_error,
+                            decimation=decimation, capture_early=inputs["capture_early"],
+                            capture_late=inputs["capture_late"])
     return realigned.simulate(N, F_REF, noise, loops, PERIODS, seed)
 
 
@@ -215,7 +255,9 @@ def main(argv=None):
     try:
         ring, period = ring_noise_figures(args.dir, args.points)
         sense = sensitivities(args.dir)
-    except (MeasureError, ValueError) as error:
+        inputs = loop_inputs(args.dir)
+        logic = rtl.read()
+    except (MeasureError, rtl.RtlError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 
@@ -236,9 +278,23 @@ def main(argv=None):
     print(f"temperature_pct_per_10k = {sense['temperature'] * 100:.3f}")
     print(f"aged_drift_codes = {sense['aged_codes']:.1f}")
     print(f"drift154_residual_codes = {sense['drift_residual']:.1f}")
+    print("# loop inputs, schematic: capture range and DIST step from the open-loop core run,"
+          " trim step from the DCDL run")
+    print(f"capture_early_ps = {inputs['capture_early'] * 1e12:.1f}")
+    print(f"capture_pull_ps = {inputs['capture_pull'] * 1e12:.1f}")
+    print(f"capture_late_pct = {inputs['capture_late'] * 100:.2f}")
+    print(f"dist_step_ps = {inputs['dist_step'] * 1e12:.3f}")
+    print(f"trim_step_ps = {inputs['trim_step'] * 1e12:.3f}")
+    print("# reference jitter: the budget's share for the reference, white, no simulated oscillator")
+    print(f"reference_jitter_ps = {REFERENCE_SIGMA * 1e12:.3f}")
+    print("# logic sequence, from rtl/reatick_loop.sv")
+    print(f"load_cycles = {logic.load_cycles}")
+    print(f"realign_cycles = {logic.realign_cycles}")
+    print(f"relock_timeout_cycles = {logic.relock_cycles}")
+    print(f"decimation = {logic.decimation}")
 
     noise = realigned.Noise(REFERENCE_SIGMA, ring.white_variance, ring.frequency, ring.colored)
-    run = jitter_run(noise, sense)
+    run = jitter_run(noise, sense, inputs, logic.decimation)
     print("# model figures, estimates from simulated sensitivities and device noise")
     frequency, density = spectrum.jitter_psd(realigned.total(run), run.rate)
     jitter = spectrum.integrated_jitter(frequency, density, *BAND)
@@ -258,20 +314,27 @@ def main(argv=None):
     frequency_decisions = slots.frequency_slots / slots.frame
     distortion_decisions = slots.distortion_slots / slots.frame
     fine_bandwidth = sequencer.bang_bang_bandwidth(sense["step12"] / F_REF, run.frequency_noise,
-                                                   frequency_decisions, DECIMATION, F_REF)
-    dist_bandwidth = sequencer.bang_bang_bandwidth(DIST_STEP, run.distortion_noise,
-                                                   distortion_decisions, DECIMATION, F_REF)
+                                                   frequency_decisions, logic.decimation, F_REF)
+    dist_bandwidth = sequencer.bang_bang_bandwidth(inputs["dist_step"], run.distortion_noise,
+                                                   distortion_decisions, logic.decimation, F_REF)
     print(f"fine_bw_mhz = {fine_bandwidth / 1e6:.3f}")
     print(f"dist_bw_mhz = {dist_bandwidth / 1e6:.3f}")
     print(f"tracking_bw_mhz = {max(fine_bandwidth, dist_bandwidth) / 1e6:.3f}")
 
-    worst = relock(sense)
-    for name, cycles in worst.items():
+    # A case that never locks leaves relock_us out, so its row fails as missing
+    worst = relock(sense, inputs, logic)
+    for name, (cycles, searched) in worst.items():
+        if cycles is None:
+            print(f"# relock_{name}: no lock, even after the FINE count search")
+            continue
         print(f"relock_{name}_cycles = {cycles}")
-    print(f"relock_us = {max(worst.values()) / F_REF * 1e6:.3f}")
-    unconverted = relock(sense, aged_only=True)["aged"]
-    print(f"relock_aged_unconverted_us = {unconverted / F_REF * 1e6:.3f}")
-    print(f"lor_periods = {lor(sense):.3f}")
+        print(f"relock_{name}_search = {int(searched)}")
+    if all(cycles is not None for cycles, _ in worst.values()):
+        print(f"relock_us = {max(cycles for cycles, _ in worst.values()) / F_REF * 1e6:.3f}")
+    unconverted, _ = relock(sense, inputs, logic, aged_only=True)["aged"]
+    if unconverted is not None:
+        print(f"relock_aged_unconverted_us = {unconverted / F_REF * 1e6:.3f}")
+    print(f"lor_periods = {lor(inputs):.3f}")
 
     if args.plot:
         plot(run, args.plot)

@@ -2,15 +2,10 @@ from dataclasses import dataclass
 
 import numpy as np
 
-GATE_CYCLES = 1
-LOCK_WINDOW = 16
-TIMEOUT = 128           # reference cycles from the N write to the FINE search
-CLAMP = 32              # codes either side of the code held at realignment
-MISS_LIMIT = 8          # misses in the last 16 windows that end acquisition
-PRELOAD_STEP = 2
-SEARCH_STEP = 4
-SEARCH_RESIDUAL = 9     # codes, one count in 1024 cycles
-SEARCH_CYCLES = 6 * (32 + 256) + 32 + 1024   # six count steps and the final count
+from model import rtl
+
+FRACTION = 0.3          # the right FINE and DIST lie this far above a whole code
+FREQUENCY, DISTORTION, CALIBRATION = "frequency", "distortion", "calibration"
 
 
 @dataclass
@@ -26,110 +21,297 @@ class Target:
     f_ref: float
     n: int
     fine_step: float             # fractional frequency of one code
-    capture_early: float         # s
+    capture_early: float         # s, earliest REF that injects
     capture_late: float          # fraction of the ring period
+    pull: float = None           # s, furthest ahead of the ring's own edge an early REF injects; None for capture_early
+    dac_tau: float = 0.0         # REF cycles, first-order lag of the ring's frequency behind FINE
 
 
-def window_offset(target, error_codes, slipped):
-    """REF against the ring's own edge, s; positive when REF is early.
+# ACQUISITION AND TRACKING
 
-    error_codes is the lock code less the code held, so a positive value is
-    a slow ring. Each missed window lets the ring run one more period free.
+class Loops:
+    """The FINE and DIST loops, miss count, lock flags and DVFS time-out of
+    the logic, one REF falling edge at a time, around a ring whose REF
+    offset follows FINE.
+
+    Window w runs between falling edges w and w + 1 on the codes and mode
+    registered at edge w, and its decision reaches the loops at edge w + 3.
+    Its REF offset is the phase left by the window before plus the period
+    error of the reference period before it, which sees the FINE of edge
+    w - 1 for its first half and that of edge w for its second.
     """
-    return (slipped + 1) / target.f_ref * target.fine_step * error_codes
+
+    def __init__(self, sequence, target, start, lock, edge, step, relock_pending,
+                 decimation, dist_error=0, entry_fraction=0, fraction=FRACTION):
+        self.sequence = sequence
+        self.decimation = decimation
+        self.target = target
+        self.ideal = lock + fraction
+        self.dist_ideal = fraction - dist_error
+        self.edge = edge
+        self.relock_pending = relock_pending
+        self.timeout = relock_pending
+
+        self.tags = {edge: FREQUENCY}
+        self.outcomes = {}
+        self.slot = 1
+        self.frame = 0
+        self.wait = 0
+        self.code = start
+        self.out = start
+        self.effective = float(start)
+        self.previous = start
+        self.residual = 0.0
+        self.anchor = start
+        self.entry_fraction = entry_fraction
+        self.turn = start
+        self.fraction = 0
+        self.step = step
+        self.last = False
+        self.seen = False
+        self.track = False
+        self.accumulator = 0
+        self.blank = 0
+        self.dist = 0
+        self.dist_last = False
+        self.dist_seen = False
+        self.dist_track = False
+        self.dist_accumulator = 0
+        self.dist_blank = 0
+        self.history = [0] * 16
+        self.since_up = sequence.lock_window
+        self.since_down = sequence.lock_window
+        self.clean = 0
+        self.sign_blank = 0
+        self.lock = False
+        self.misses = 0
+        self.decisions = []
+        self.reason = None
+
+        # windows after the realigning injection, before the first one the loops use
+        for window in (edge - 2, edge - 1):
+            self.run_window(window, None)
+
+    # RING
+
+    def offset(self):
+        """REF against the ring's own edge, s; positive when REF is early."""
+        tau = self.target.dac_tau
+        if tau > 0:
+            before = self.effective
+            self.effective = self.out + (before - self.out) * np.exp(-1 / tau)
+            mean = 0.5 * (before + self.effective)
+        else:
+            mean = 0.5 * (self.previous + self.out)
+        self.previous = self.out
+        return self.residual + self.target.fine_step * (self.ideal - mean) / self.target.f_ref
+
+    def run_window(self, window, tag):
+        offset = self.offset()
+        target = self.target
+        late = target.capture_late / (target.n * target.f_ref)
+        pull = target.capture_early if target.pull is None else target.pull
+        if tag == CALIBRATION:
+            self.residual = offset
+            self.outcomes[window] = (False, False)
+            return
+        if not -late <= offset <= target.capture_early:
+            self.residual = offset
+            self.outcomes[window] = (True, False)
+            return
+        self.residual = max(0.0, offset - pull)
+        if tag == DISTORTION:
+            decision = self.dist_ideal > self.dist
+        else:
+            decision = offset > 0
+        self.outcomes[window] = (False, decision)
+
+    # LOGIC
+
+    def clock(self):
+        """One REF falling edge. Returns True once LOCK is registered."""
+        sequence = self.sequence
+        edge = self.edge
+        self.run_window(edge, self.tags[edge])
+        tag = self.tags.get(edge - 2)
+        missed, decision = self.outcomes[edge - 2]
+        used = tag is not None and not missed
+        window_missed = tag is not None and missed
+        both = self.track and self.dist_track
+        enter_search = False
+
+        # frame
+        cal_slot = both and self.slot == 15 and self.frame == 3
+        if both:
+            dist_mode = 12 <= self.slot <= 14
+        else:
+            dist_mode = self.slot % sequence.dist_every == sequence.dist_every - 1
+        next_tag = CALIBRATION if cal_slot else DISTORTION if dist_mode else FREQUENCY
+        slot = (self.slot + 1) % 16
+        frame = (self.frame + 1) % 4 if self.slot == 15 else self.frame
+        self.wait += 1
+
+        # misses
+        self.history = self.history[1:] + [int(window_missed)]
+        self.misses += int(window_missed)
+        if sum(self.history) >= sequence.miss_limit:
+            enter_search = True
+            self.reason = "misses"
+
+        # frequency loop
+        code, target_code = self.code, self.code
+        blank = max(0, self.blank - 1)
+        step, last, seen, track = self.step, self.last, self.seen, self.track
+        fraction, accumulator, turn = self.fraction, self.accumulator, self.turn
+        if window_missed:
+            track, fraction, step, seen, accumulator = False, 0, sequence.miss_step, False, 0
+        elif used and tag == FREQUENCY and self.blank == 0:
+            self.decisions.append((edge, 1 if decision else -1))
+            if not self.track:
+                seen, last = True, decision
+                if self.seen and decision != self.last:
+                    turn = code
+                    if self.step == 1:
+                        track = True
+                    else:
+                        step = self.step // 2
+                target_code = move(code, decision, step)
+                blank = sequence.fine_blank
+                if track:
+                    target_code = (self.turn + code + 1) // 2
+                    if self.relock_pending and abs(target_code - self.anchor) <= 2:
+                        target_code, fraction = self.anchor, self.entry_fraction
+            else:
+                accumulator += 1 if decision else -1
+                if abs(accumulator) == self.decimation:
+                    accumulator, blank = 0, sequence.fine_blank
+                    if decision and fraction != 7:
+                        fraction += 1
+                    elif not decision and fraction != 0:
+                        fraction -= 1
+                    else:
+                        target_code = move(code, decision, 1)
+                        fraction = 0 if decision else 7
+
+        # distortion loop
+        dist = self.dist
+        dist_blank = max(0, self.dist_blank - 1)
+        dist_seen, dist_last, dist_track = self.dist_seen, self.dist_last, self.dist_track
+        dist_accumulator = self.dist_accumulator
+        if used and tag == DISTORTION and self.dist_blank == 0:
+            if not self.dist_track:
+                dist_seen, dist_last = True, decision
+                if self.dist_seen and decision != self.dist_last:
+                    dist_track = True
+                dist, dist_blank = dist + (1 if decision else -1), sequence.dist_blank
+            else:
+                dist_accumulator += 1 if decision else -1
+                if abs(dist_accumulator) == self.decimation:
+                    dist += 1 if decision else -1
+                    dist_accumulator, dist_blank = 0, sequence.dist_blank
+
+        # clamp around the code held at realignment
+        if abs(target_code - self.anchor) >= sequence.clamp:
+            enter_search = True
+            self.reason = self.reason or "clamp"
+        else:
+            code = target_code
+        anchor = code if track else self.anchor
+
+        # lock
+        window = sequence.lock_window
+        sign_blank = max(0, self.sign_blank - 1)
+        since_up, since_down, clean = self.since_up, self.since_down, self.clean
+        if used:
+            since_up, since_down, clean = min(window, since_up + 1), min(window, since_down + 1), min(window, clean + 1)
+            if tag == FREQUENCY and self.sign_blank == 0:
+                if decision:
+                    since_up = 0
+                else:
+                    since_down = 0
+        if window_missed:
+            clean = 0
+        if track and not self.track:
+            since_up, since_down, sign_blank = window, window, sequence.sign_blank
+
+        # DVFS time-out
+        if self.timeout and ((self.wait == sequence.relock_cycles and not both)
+                             or self.wait == 2 * sequence.relock_cycles):
+            enter_search = True
+            self.reason = self.reason or "timeout"
+
+        lock = (not enter_search and track and dist_track and clean == window
+                and since_up < window and since_down < window)
+
+        # registers
+        self.slot, self.frame = slot, frame
+        self.code, self.step, self.last, self.seen, self.track = code, step, last, seen, track
+        self.fraction, self.accumulator, self.turn, self.anchor, self.blank = fraction, accumulator, turn, anchor, blank
+        self.dist, self.dist_blank, self.dist_accumulator = dist, dist_blank, dist_accumulator
+        self.dist_seen, self.dist_last, self.dist_track = dist_seen, dist_last, dist_track
+        self.since_up, self.since_down, self.clean, self.sign_blank = since_up, since_down, clean, sign_blank
+        self.lock = lock
+        self.edge = edge + 1
+        self.tags[self.edge] = next_tag
+        self.out = dithered(code, fraction, slot) if track else code
+        if enter_search:
+            return "search"
+        return "lock" if lock else None
 
 
-def captured(target, offset):
-    late = target.capture_late / (target.n * target.f_ref)
-    return -late <= offset <= target.capture_early
+def move(code, up, step):
+    return min(1023, code + step) if up else max(0, code - step)
 
 
-def walk(target, start, lock, first_cycle, step, deadline, fraction=0.25):
-    """Bang-bang acquisition from start towards lock, one decision every
-    window, two blanked after every step, the step halved at each reversal.
-
-    The ideal code lies fraction of a code above lock, so decisions at lock
-    still have a sign. Returns the cycle after the step that first reaches
-    lock, the cycle where a reversal at step 1 starts tracking, the cycles
-    of the frequency decisions with their signs, and the misses, or a
-    reason when the walk leaves for the FINE search.
-    """
-    code = start
-    cycle = first_cycle
-    slipped = 0
-    misses = []
-    last = 0
-    reached = first_cycle if start == lock else None
-    decisions = []
-    while cycle < deadline:
-        error = lock + fraction - code
-        offset = window_offset(target, error, slipped)
-        if not captured(target, offset):
-            slipped += 1
-            misses.append(1)
-            step = PRELOAD_STEP
-            last = 0
-            reached = None
-            if sum(misses[-16:]) >= MISS_LIMIT:
-                return Walk(None, None, decisions, sum(misses), "misses", cycle + 1)
-            cycle += 1
-            continue
-        slipped = 0
-        misses.append(0)
-        direction = 1 if error > 0 else -1
-        decisions.append((cycle, direction))
-        if last and direction != last:
-            if step == 1:
-                return Walk(reached, cycle, decisions, sum(misses), None, cycle)
-            step = max(1, step // 2)
-        last = direction
-        code += direction * step
-        if abs(code - start) > CLAMP:
-            return Walk(None, None, decisions, sum(misses), "clamp", cycle + 1)
-        cycle += 3
-        if code == lock and reached is None:
-            reached = cycle
-    return Walk(None, None, decisions, sum(misses), "timeout", deadline)
+def dithered(code, fraction, slot):
+    """FINE in tracking: one step up for fraction of every eight cycles,
+    and a dither of one step up for two cycles and down for two."""
+    phase = slot % 8
+    out = code
+    if phase < fraction:
+        out = min(1023, out + 1)
+    if phase // 2 == 0:
+        out = min(1023, out + 1)
+    if phase // 2 == 2:
+        out = max(0, out - 1)
+    return out
 
 
-@dataclass
-class Walk:
-    reached: int
-    tracking: int
-    decisions: list
-    misses: int
-    reason: str
-    ended: int
+def acquire(sequence, target, start, lock, edge, step, relock_pending, deadline, decimation,
+            dist_error=0, entry_fraction=0):
+    loops = Loops(sequence, target, start, lock, edge, step, relock_pending, decimation, dist_error, entry_fraction)
+    while loops.edge < deadline:
+        state = loops.clock()
+        if state == "lock":
+            return loops, loops.edge
+        if state == "search":
+            return loops, None
+    loops.reason = "deadline"
+    return loops, None
 
 
-def lock_cycle(found):
-    """First cycle where the last LOCK_WINDOW windows since the code reached
-    its lock value injected, the loop was tracking, and the frequency
-    decisions took both signs. In tracking the decision noise, a few ps,
-    is far above the error of a fraction of a code, so two tracking windows
-    give both signs."""
-    return max(found.reached + LOCK_WINDOW, found.tracking + 2)
+def relock_cycles(target, start, lock, sequence=None, decimation=None, dist_error=0, entry_fraction=0):
+    """REF cycles from the N write to LOCK after a DVFS load, by the logic's
+    own sequence: the load and its DAC settling, the realignment, acquisition
+    from step 1 and the lock rules. A walk that misses too often, reaches the
+    clamp or times out goes to the FINE count search, which ends one count
+    (FINE_PER_COUNT codes) off, and acquires again after a realignment."""
+    sequence = sequence or rtl.read()
+    decimation = decimation or sequence.decimation
+    first = sequence.load_cycles + sequence.realign_cycles
+    limit = first + 2 * sequence.relock_cycles + 1
+    found, locked = acquire(sequence, target, start, lock, first, sequence.load_step, True,
+                            limit, decimation, dist_error, entry_fraction)
+    if locked is not None:
+        return Relock(locked, False, found.misses, len(found.decisions))
 
-
-def relock_cycles(target, start, lock, realign=1):
-    """Reference cycles from the N write to LOCK after a preload.
-
-    Gate one cycle, realign (one cycle, two when ALIGN races REF), walk at
-    step 2, then the 16-cycle lock window. A walk that misses too often,
-    reaches the clamp or can't lock before the time-out goes to the FINE
-    count search, which ends 0.1% off, and acquires again at step 4.
-    """
-    first = GATE_CYCLES + realign
-    found = walk(target, start, lock, first, PRELOAD_STEP, TIMEOUT)
-    if found.reason is None and lock_cycle(found) <= TIMEOUT:
-        return Relock(lock_cycle(found), False, found.misses, len(found.decisions))
-
-    restart = min(found.ended, TIMEOUT) + SEARCH_CYCLES + realign
-    again = walk(target, lock - SEARCH_RESIDUAL, lock, restart, SEARCH_STEP, restart + 10 * TIMEOUT)
-    if again.reason is not None:
-        raise RuntimeError(f"no lock after the FINE search: {again.reason}")
-    return Relock(lock_cycle(again), True, found.misses + again.misses,
-                  len(found.decisions) + len(again.decisions))
+    restart = found.edge + sequence.search_total + sequence.realign_cycles
+    again, locked = acquire(sequence, target, lock - sequence.fine_per_count, lock, restart,
+                            sequence.search_step, False, restart + 10 * sequence.relock_cycles,
+                            decimation, dist_error)
+    if locked is None:
+        raise RuntimeError(f"no lock after the FINE count search: {again.reason}")
+    return Relock(locked, True, found.misses + again.misses, len(found.decisions) + len(again.decisions))
 
 
 # LOSS OF REFERENCE

@@ -2,6 +2,7 @@ import json
 import math
 import sys
 
+from model.rtl import RtlError
 from model.sequencer import Target, relock_cycles
 
 FIELDS = {
@@ -68,7 +69,7 @@ def read_case(path):
 def settling(case):
     target = Target(case["f_ref_hz"], case["n_to"], case["fine_step_ppm"] * 1e-6,
                     case["capture_early_s"], case["capture_late_frac"])
-    return relock_cycles(target, case["fine_start"], case["fine_lock"])
+    return relock_cycles(target, case["fine_start"], case["fine_lock"], decimation=case["decimation"])
 
 
 def main(argv=None):
@@ -81,7 +82,11 @@ def main(argv=None):
     except CaseError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    result = settling(case)
+    try:
+        result = settling(case)
+    except RtlError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
     print(f"settling_cycles = {result.cycles}")
     print(f"settling_us = {result.cycles / case['f_ref_hz'] * 1e6:.3f}")
     print(f"fine_search = {int(result.searched)}")

@@ -2,6 +2,7 @@ import pytest
 
 from edges import MeasureError
 from model import bench
+from test_sequencer import SEQUENCE
 
 TAGS = {"n12_0": 0, "n12_16": 16, "n12_m16": -16, "n12_154": 154, "n12_m154": -154,
         "n6_0": 0, "n6_16": 16, "n6_m16": -16}
@@ -69,12 +70,53 @@ def test_missing_or_garbled_inputs_fail(tmp_path):
         bench.read_isf(isf)
 
 
-@pytest.mark.parametrize("drift, worst", [(2.0, "offset16"), (20.0, "drift154")])
-def test_relock_worst_case_either_way(drift, worst):
-    sense = {"step12": 113e-6, "step6": 113e-6, "drift_residual": drift, "aged_residual": 0.4}
-    cycles = bench.relock(sense)
-    assert max(cycles, key=cycles.get) == worst
-    assert cycles["offset16"] == 43
-    assert cycles["exact"] == 19
-    # one code: a step of 2 past the code, one back, then the lock window
-    assert cycles["aged"] == 25
+INPUTS = {"capture_early": 200e-12, "capture_pull": 60e-12, "capture_late": 0.3,
+          "dist_step": 0.9e-12, "trim_step": 1.1e-12}
+
+
+@pytest.mark.parametrize("drift, aged", [(2.0, 0.4), (0.4, 2.0)])
+def test_relock_worst_case_either_way(drift, aged):
+    sense = {"step12": 110e-6, "step6": 110e-6, "drift_residual": drift, "aged_residual": aged}
+    cycles = bench.relock(sense, INPUTS, SEQUENCE)
+    # an exact entry with its fraction, and two codes off either way
+    assert cycles["exact"] == (75, False)
+    two = "drift154" if drift > aged else "aged"
+    one = "aged" if drift > aged else "drift154"
+    assert cycles[two][0] > cycles[one][0] > cycles["exact"][0]
+    assert cycles["offset16"][1]
+
+
+def test_relock_without_lock_is_reported():
+    sense = {"step12": 110e-6, "step6": 110e-6, "drift_residual": 6, "aged_residual": 1}
+    cycles = bench.relock(sense, {**INPUTS, "capture_early": 60e-12, "capture_pull": 2e-12}, SEQUENCE)
+    assert cycles["drift154"][0] is None
+    assert cycles["exact"] == (75, False)
+
+
+def write_inputs(folder, capture=None, trim="step_s 1.1e-12\n"):
+    (folder / "capture_figures.txt").write_text(
+        capture if capture is not None
+        else "early_s 2.0e-10\npull_s 6.0e-11\nlate_fraction 0.3\ndist_step_s 9.0e-13\n")
+    (folder / "trim_step.txt").write_text(trim)
+
+
+def test_loop_inputs_known_answer(tmp_path):
+    write_inputs(tmp_path)
+    assert bench.loop_inputs(tmp_path) == pytest.approx(INPUTS)
+
+
+@pytest.mark.parametrize("capture, trim", [
+    ("early_s 2.0e-10\npull_s 6.0e-11\nlate_fraction 0.3\n", "step_s 1.1e-12\n"),
+    ("early_s 2.0e-10\npull_s 6.0e-11\nlate_fraction 0.3\ndist_step_s -9.0e-13\n", "step_s 1.1e-12\n"),
+    ("early_s 2.0e-10\npull_s 6.0e-11\nlate_fraction 0.3\ndist_step_s 9.0e-13\n", "step_s nan\n"),
+    ("early_s 2.0e-10\nearly_s 3.0e-10\npull_s 6.0e-11\nlate_fraction 0.3\ndist_step_s 9.0e-13\n",
+     "step_s 1.1e-12\n"),
+    ("early_s 2.0e-10 ps\npull_s 6.0e-11\nlate_fraction 0.3\ndist_step_s 9.0e-13\n", "step_s 1.1e-12\n"),
+])
+def test_missing_or_garbled_loop_inputs_fail(tmp_path, capture, trim):
+    write_inputs(tmp_path, capture, trim)
+    with pytest.raises(MeasureError):
+        bench.loop_inputs(tmp_path)
+    (tmp_path / "trim_step.txt").unlink()
+    with pytest.raises(MeasureError):
+        bench.loop_inputs(tmp_path)

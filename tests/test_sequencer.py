@@ -1,3 +1,4 @@
+import dataclasses
 import json
 import subprocess
 import sys
@@ -6,15 +7,24 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model import sequencer
+from model import rtl, sequencer
 from model.sequencer import Target
 
 ROOT = Path(__file__).resolve().parents[1]
 CASE = ROOT / "tests" / "cases" / "step_of_n_11_12.json"
 
 
-def target(early=300e-12, late=0.3, step=113e-6, n=12):
-    return Target(50e6, n, step, early, late)
+# The logic's counts at the time of writing, so that the known answers below
+# do not move when the logic does
+SEQUENCE = rtl.Sequence(lock_window=16, clamp=32, miss_limit=8, search_settle=32, search_cycles=256,
+                        final_cycles=1024, search_steps=6, fine_per_count=9, relock_cycles=128,
+                        multiply_steps=8, divide_steps=21, load_settle=16, decimation=4,
+                        realign_cycles=3, fine_blank=2, dist_blank=2, sign_blank=15, miss_step=2,
+                        search_step=4, load_step=1, preload_step=2, dist_every=4)
+
+
+def target(early=200e-12, late=0.3, step=110e-6, n=12, pull=60e-12, tau=0.0):
+    return Target(50e6, n, step, early, late, pull, tau)
 
 
 def step_of_n(path):
@@ -24,36 +34,59 @@ def step_of_n(path):
 
 # RELOCK
 
-def test_case_file_known_answer():
-    # 16 codes at step 2, three cycles a step: 24, with gate 1, realign 1, lock window 16
+def test_exact_entry_known_answer():
+    # 46 cycles of load and 3 of realignment; the first decision acts 3
+    # cycles later and the reversal 4 after that (a DIST window between),
+    # tracking ignores 15 cycles of signs, and both signs come by cycle 75
+    result = sequencer.relock_cycles(target(), 512, 512, SEQUENCE, entry_fraction=2)
+    assert (result.cycles, result.searched, result.misses) == (75, False, 0)
+    assert sequencer.relock_cycles(target(), 511, 512, SEQUENCE).cycles == 77
+
+
+def test_waits_add_cycle_for_cycle():
+    longer = dataclasses.replace(SEQUENCE, load_settle=32, realign_cycles=4)
+    assert sequencer.relock_cycles(target(), 512, 512, longer).cycles == 75 + 16 + 1
+
+
+def test_dac_lag_slows_the_lock():
+    # the lag holds the code's effect back, and the entry's own fraction
+    # saves most of what the lag costs
+    assert sequencer.relock_cycles(target(tau=7.5), 512, 512, SEQUENCE, entry_fraction=2).cycles == 79
+    assert sequencer.relock_cycles(target(tau=7.5), 512, 512, SEQUENCE).cycles == 100
+
+
+@pytest.mark.parametrize("start", [496, 528])
+def test_sixteen_codes_end_in_the_search(start):
+    # tracking starts halfway between the loaded code and the first
+    # reversal, eight codes off, and eighths of a step can't close that
+    # before the time-out at twice 128 cycles
+    result = sequencer.relock_cycles(target(), start, 512, SEQUENCE)
+    assert result.searched
+    assert result.cycles > SEQUENCE.load_cycles + 2 * SEQUENCE.relock_cycles + SEQUENCE.search_total
+
+
+def test_late_misses_end_in_the_search():
+    # a ring 6 codes fast puts REF 13 ps late each period, outside 0.5% of T
+    result = sequencer.relock_cycles(target(late=0.005), 518, 512, SEQUENCE)
+    assert result.searched
+    assert result.misses == SEQUENCE.miss_limit
+    assert not sequencer.relock_cycles(target(), 518, 512, SEQUENCE).searched
+
+
+def test_short_pull_lets_the_phase_run_away():
+    # 6 codes slow is 13 ps a period, which a pull of 2 ps can't take out
+    assert not sequencer.relock_cycles(target(early=60e-12, pull=None), 506, 512, SEQUENCE).searched
+    with pytest.raises(RuntimeError):
+        sequencer.relock_cycles(target(early=60e-12, pull=2e-12), 506, 512, SEQUENCE)
+
+
+def test_case_file_follows_the_logic():
     result = step_of_n(CASE)
     assert result.returncode == 0, result.stderr
-    assert "settling_cycles = 42\n" in result.stdout
-
-
-@pytest.mark.parametrize("start, cycles", [(496, 42), (528, 42), (512, 18), (497, 45), (508, 24)])
-def test_walk_lengths(start, cycles):
-    # 15 codes: seven steps, an overshoot and a halved step back
-    assert sequencer.relock_cycles(target(), start, 512).cycles == cycles
-
-
-def test_late_align_adds_a_cycle():
-    assert sequencer.relock_cycles(target(), 496, 512, realign=2).cycles == 43
-
-
-def test_missed_windows_end_in_the_search():
-    # 16 codes of 113 ppm put REF 36 ps early, outside a 30 ps capture range,
-    # and the search's 9 codes put it 20 ps early
-    result = sequencer.relock_cycles(target(early=30e-12), 496, 512)
-    assert result.searched
-    assert result.cycles > sequencer.SEARCH_CYCLES
-    # a fast ring puts REF late, which the late limit accepts
-    assert not sequencer.relock_cycles(target(early=30e-12), 528, 512).searched
-
-
-def test_clamp_ends_in_the_search():
-    result = sequencer.relock_cycles(target(), 512 - 40, 512)
-    assert result.searched
+    expected = sequencer.relock_cycles(target(early=300e-12, pull=None, step=113e-6), 600, 616,
+                                       rtl.read(), decimation=8)
+    assert f"settling_cycles = {expected.cycles}\n" in result.stdout
+    assert f"fine_search = {int(expected.searched)}\n" in result.stdout
 
 
 def test_garbled_and_incomplete_cases_fail(tmp_path):

@@ -1,0 +1,111 @@
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+RTL = Path(__file__).resolve().parents[1] / "rtl" / "reatick_loop.sv"
+
+NAMED = {
+    "lock_window": "LOCK_WINDOW",
+    "clamp": "FINE_CLAMP",
+    "miss_limit": "MISS_LIMIT",
+    "search_settle": "SEARCH_SETTLE",
+    "search_cycles": "SEARCH_CYCLES",
+    "final_cycles": "FINAL_CYCLES",
+    "search_steps": "SEARCH_STEPS",
+    "fine_per_count": "FINE_PER_COUNT",
+    "relock_cycles": "RELOCK_CYCLES",
+    "multiply_steps": "MULTIPLY_STEPS",
+    "divide_steps": "DIVIDE_STEPS",
+    "load_settle": "LOAD_SETTLE",
+    "decimation": "DECIMATION",
+}
+
+# Counts that the logic writes as literals, each found by the one statement
+# that sets it. A pattern that no longer matches fails the parse, so a change
+# to the logic can't pass into the model unseen.
+LITERAL = {
+    "realign_cycles": r"REALIGN:\s*begin\s*if\s*\(cal_wait\s*!=\s*2'd(\d+)\)",
+    "fine_blank": r"fine_target\s*=\s*fine_move\(fine_code,\s*decision,\s*fine_step_n\);\s*fine_blank_n\s*=\s*4'd(\d+);",
+    "dist_blank": r"dist_code_n\s*=\s*dist_move\(dist_code,\s*decision\);\s*dist_blank_n\s*=\s*2'd(\d+);",
+    "sign_blank": r"sign_blank_n\s*=\s*4'd(\d+);",
+    "miss_step": r"if\s*\(window_missed\)\s*begin\s*fine_track_n\s*=\s*1'b0;\s*fine_fraction_n\s*=\s*3'd0;\s*fine_step_n\s*=\s*3'd(\d+);",
+    "search_step": r"fine_step_n\s*=\s*searched\s*\?\s*3'd(\d+)",
+    "load_step": r"relock_pending\s*\?\s*3'd(\d+)\s*:",
+    "preload_step": r"relock_pending\s*\?\s*3'd\d+\s*:\s*3'd(\d+);",
+    "dist_every": r"else\s+en_dist_n\s*=\s*\(slot\s*&\s*4'd(\d+)\)\s*==\s*4'd\d+;",
+}
+
+
+class RtlError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Sequence:
+    lock_window: int
+    clamp: int
+    miss_limit: int
+    search_settle: int
+    search_cycles: int
+    final_cycles: int
+    search_steps: int
+    fine_per_count: int
+    relock_cycles: int          # DVFS time-out, from the end of the realignment
+    multiply_steps: int
+    divide_steps: int
+    load_settle: int            # shifted FINE settling before the realignment
+    decimation: int             # reset value of the register
+    realign_cycles: int
+    fine_blank: int             # decisions blanked after an acquisition step
+    dist_blank: int
+    sign_blank: int             # tracking windows whose signs LOCK ignores
+    miss_step: int              # acquisition step after a missed window
+    search_step: int            # acquisition step after a count search
+    load_step: int              # after a DVFS load
+    preload_step: int           # after any other realignment
+    dist_every: int             # acquisition windows a DIST window comes in
+
+    @property
+    def load_cycles(self):
+        """REF cycles from the N write to the realignment, with no band hop."""
+        return self.multiply_steps + self.divide_steps + 1 + self.load_settle
+
+    @property
+    def search_total(self):
+        """Count search from its first step to its final count."""
+        return (self.search_steps * (self.search_settle + self.search_cycles)
+                + self.search_settle + self.final_cycles)
+
+
+def _integer(text, name):
+    value = int(text)
+    if value <= 0:
+        raise RtlError(f"{name} is {value}, expected a positive count")
+    return value
+
+
+def read(path=RTL):
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise RtlError(f"{path}: {error.strerror}") from None
+    # comments go first, so that a constant named in a comment can't stand in
+    text = re.sub(r"//[^\n]*", "", text)
+    text = re.sub(r"/\*.*?\*/", "", text, flags=re.S)
+
+    values = {}
+    for field, name in NAMED.items():
+        found = re.findall(rf"\b(?:localparam|parameter)\s+int\s+{name}\s*=\s*(\d+)\s*[,;)]", text)
+        if len(found) != 1:
+            raise RtlError(f"{path}: {name} is {'missing' if not found else 'defined twice'}")
+        values[field] = _integer(found[0], name)
+    for field, pattern in LITERAL.items():
+        found = re.findall(pattern, text)
+        if len(found) != 1:
+            raise RtlError(f"{path}: the statement that sets {field} is "
+                           f"{'missing' if not found else 'not unique'}")
+        values[field] = _integer(found[0], field)
+    # the mask of the slot count, and the wait count before the last cycle
+    values["dist_every"] += 1
+    values["realign_cycles"] += 1
+    return Sequence(**values)
