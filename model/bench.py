@@ -278,13 +278,8 @@ def main(argv=None):
     print(f"temperature_pct_per_10k = {sense['temperature'] * 100:.3f}")
     print(f"aged_drift_codes = {sense['aged_codes']:.1f}")
     print(f"drift154_residual_codes = {sense['drift_residual']:.1f}")
-    print("# loop inputs, schematic: capture range and DIST step from the open-loop core run,"
-          " trim step from the DCDL run")
-    print(f"capture_early_ps = {inputs['capture_early'] * 1e12:.1f}")
-    print(f"capture_pull_ps = {inputs['capture_pull'] * 1e12:.1f}")
-    print(f"capture_late_pct = {inputs['capture_late'] * 100:.2f}")
-    print(f"dist_step_ps = {inputs['dist_step'] * 1e12:.3f}")
-    print(f"trim_step_ps = {inputs['trim_step'] * 1e12:.3f}")
+    print("# loop inputs, schematic: capture range and DIST step from the open-loop core run and"
+          " trim step from the DCDL run, as printed above")
     print("# reference jitter: the budget's share for the reference, white, no simulated oscillator")
     print(f"reference_jitter_ps = {REFERENCE_SIGMA * 1e12:.3f}")
     print("# logic sequence, from rtl/reatick_loop.sv")

@@ -92,6 +92,10 @@ def read(path=RTL):
     # comments go first, so that a constant named in a comment can't stand in
     text = re.sub(r"//[^\n]*", "", text)
     text = re.sub(r"/\*.*?\*/", "", text, flags=re.S)
+    # registers and their next values as one struct each (q.x and d.x) read
+    # as the separate x and x_n
+    text = re.sub(r"\bd\.(\w+)", r"\1_n", text)
+    text = re.sub(r"\bq\.(\w+)", r"\1", text)
 
     values = {}
     for field, name in NAMED.items():

@@ -17,18 +17,27 @@ def edited(tmp_path, pattern, replacement):
 
 def test_every_count_follows_the_file(tmp_path):
     path = edited(tmp_path, r"LOAD_SETTLE = \d+;", "LOAD_SETTLE = 5;")
-    path.write_text(re.sub(r"RELOCK_CYCLES = \d+;", "RELOCK_CYCLES = 100;", path.read_text()))
-    path.write_text(re.sub(r"sign_blank_n = 4'd\d+;", "sign_blank_n = 4'd9;", path.read_text()))
-    path.write_text(path.read_text().replace("if (cal_wait != 2'd2) begin\n          cal_wait_n = cal_wait + 2'd1;\n"
-                                             "          align_n",
-                                             "if (cal_wait != 2'd1) begin\n          cal_wait_n = cal_wait + 2'd1;\n"
-                                             "          align_n"))
+    for pattern, replacement in ((r"RELOCK_CYCLES = \d+;", "RELOCK_CYCLES = 100;"),
+                                 (r"(sign_blank(?:_n)?\s*=\s*4'd)15;", r"\g<1>9;"),
+                                 (r"(cal_wait\s*!=\s*2'd)2\)", r"\g<1>1)")):
+        text, count = re.subn(pattern, replacement, path.read_text())
+        assert count == 1, pattern
+        path.write_text(text)
     sequence = rtl.read(path)
     assert sequence.load_settle == 5
     assert sequence.load_cycles == sequence.multiply_steps + sequence.divide_steps + 1 + 5
     assert sequence.relock_cycles == 100
     assert sequence.sign_blank == 9
     assert sequence.realign_cycles == 2
+
+
+def test_struct_registers_read_alike(tmp_path):
+    # the same statements with the registers in structs q and d
+    text = re.sub(r"\b(sign_blank|fine_blank|fine_step|cal_wait)_n\b", r"d.\1", TEXT)
+    text = re.sub(r"\bif \(cal_wait\b", "if (q.cal_wait", text)
+    path = tmp_path / "struct.sv"
+    path.write_text(text)
+    assert rtl.read(path) == rtl.read()
 
 
 def test_present_logic_parses():
@@ -49,9 +58,8 @@ def test_relock_moves_with_the_settling_wait(tmp_path):
 @pytest.mark.parametrize("pattern, replacement", [
     (r"localparam int LOAD_SETTLE = ", "localparam int LOAD_WAIT = "),
     (r"localparam int LOCK_WINDOW = \d+;", ""),
-    (r"sign_blank_n = 4'd15;", "sign_blank_n = SIGN_BLANK;"),
-    (r"fine_step_n     = searched \? 3'd4 : relock_pending \? 3'd1 : 3'd2;",
-     "fine_step_n     = searched ? 3'd4 : 3'd2;"),
+    (r"(sign_blank(?:_n)?\s*=\s*)4'd15;", r"\g<1>SIGN_BLANK;"),
+    (r"relock_pending \? 3'd1 : ", ""),
 ])
 def test_missing_or_renamed_count_fails(tmp_path, pattern, replacement):
     with pytest.raises(rtl.RtlError):
