@@ -155,7 +155,7 @@ proc current_deck {entries shift} {
 set capture_windows {
     {0 late 0.1}
     {12 early 200e-12}
-    {23 late 0.35}
+    {23 late 0.38}
 }
 # The N periods after an injection fall short of N free periods by about
 # this much (typ), after a late and after an early REF
@@ -279,6 +279,36 @@ proc trim_deck {band fine period} {
         ".end"] "\n"]
 }
 
+# FINE STEP
+
+# Free-running frequency of the whole core with injection gated, over eight
+# periods from the tenth rising edge. This is the count of core_frequency
+# four periods shorter, which saves about a quarter of each run. The two runs
+# only set a ratio, and the DAC lines settle alike in both.
+proc core_rate {band fine} {
+    global vdd core_op_options
+    set half [expr {$vdd / 2}]
+    set deck [join [list \
+        [preamble "reatick core free-running frequency, band $band fine $fine"] \
+        [code_sources band 5 $band] [code_sources fine 10 $fine] [code_sources dist 5 12] \
+        [code_sources trim 7 64] [code_sources nsel 4 11] \
+        "ven_dist en_dist 0 0" "vgate gate 0 $vdd" "valign align 0 0" "vlor lor 0 0" \
+        "vref ref 0 0" \
+        [core_line] \
+        [ring_start] \
+        ".option method=trap $core_op_options" \
+        ".control" \
+        "set num_threads=1" \
+        "tran 40p [expr {18.0 / 600e6 + 4e-9}]" \
+        "meas tran tstart when v(xcore.clk_out)=$half rise=10" \
+        "meas tran tstop when v(xcore.clk_out)=$half rise=18" \
+        "let freq = 8 / (tstop - tstart)" \
+        "print freq" \
+        ".endc" \
+        ".end"] "\n"]
+    return [value [run_ngspice core_${band}_$fine $deck] freq]
+}
+
 # RUNS
 
 proc python {args} {
@@ -339,7 +369,7 @@ run_ngspice currents [current_deck $entries 10]
 # fine step of the whole core, 32 codes either side of the 600 MHz code
 set handle [open [file join $dir core_step.txt] w]
 foreach offset {-32 32} {
-    puts $handle "$offset [core_frequency $band12 [expr {$fine12 + $offset}] 11]"
+    puts $handle "$offset [core_rate $band12 [expr {$fine12 + $offset}]]"
 }
 close $handle
 
