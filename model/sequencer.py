@@ -42,15 +42,14 @@ class Loops:
     """
 
     def __init__(self, sequence, target, start, lock, edge, step, relock_pending,
-                 decimation, dist_error=0, entry_fraction=0, fraction=FRACTION):
+                 decimation, entry_fraction=0, fraction=FRACTION):
         self.sequence = sequence
         self.decimation = decimation
         self.target = target
         self.ideal = lock + fraction
-        self.dist_ideal = fraction - dist_error
+        self.dist_ideal = fraction
         self.edge = edge
         self.relock_pending = relock_pending
-        self.timeout = relock_pending
 
         self.tags = {edge: FREQUENCY}
         self.outcomes = {}
@@ -83,7 +82,6 @@ class Loops:
         self.since_down = sequence.lock_window
         self.clean = 0
         self.sign_blank = 0
-        self.lock = False
         self.misses = 0
         self.decisions = []
         self.reason = None
@@ -115,8 +113,9 @@ class Loops:
             self.residual = offset
             self.outcomes[window] = (False, False)
             return
+        # A window that misses holds the ring until it closes, at the late limit
         if not -late <= offset <= target.capture_early:
-            self.residual = offset
+            self.residual = offset + late
             self.outcomes[window] = (True, False)
             return
         self.residual = max(0.0, offset - pull)
@@ -129,7 +128,8 @@ class Loops:
     # LOGIC
 
     def clock(self):
-        """One REF falling edge. Returns True once LOCK is registered."""
+        """One REF falling edge. Returns "lock" once LOCK is registered and
+        "search" when the logic leaves for the FINE count search."""
         sequence = self.sequence
         edge = self.edge
         self.run_window(edge, self.tags[edge])
@@ -235,7 +235,7 @@ class Loops:
             since_up, since_down, sign_blank = window, window, sequence.sign_blank
 
         # DVFS time-out
-        if self.timeout and ((self.wait == sequence.relock_cycles and not both)
+        if self.relock_pending and ((self.wait == sequence.relock_cycles and not both)
                              or self.wait == 2 * sequence.relock_cycles):
             enter_search = True
             self.reason = self.reason or "timeout"
@@ -250,7 +250,6 @@ class Loops:
         self.dist, self.dist_blank, self.dist_accumulator = dist, dist_blank, dist_accumulator
         self.dist_seen, self.dist_last, self.dist_track = dist_seen, dist_last, dist_track
         self.since_up, self.since_down, self.clean, self.sign_blank = since_up, since_down, clean, sign_blank
-        self.lock = lock
         self.edge = edge + 1
         self.tags[self.edge] = next_tag
         self.out = dithered(code, fraction, slot) if track else code
@@ -277,9 +276,8 @@ def dithered(code, fraction, slot):
     return out
 
 
-def acquire(sequence, target, start, lock, edge, step, relock_pending, deadline, decimation,
-            dist_error=0, entry_fraction=0):
-    loops = Loops(sequence, target, start, lock, edge, step, relock_pending, decimation, dist_error, entry_fraction)
+def acquire(sequence, target, start, lock, edge, step, relock_pending, deadline, decimation, entry_fraction=0):
+    loops = Loops(sequence, target, start, lock, edge, step, relock_pending, decimation, entry_fraction)
     while loops.edge < deadline:
         state = loops.clock()
         if state == "lock":
@@ -290,7 +288,7 @@ def acquire(sequence, target, start, lock, edge, step, relock_pending, deadline,
     return loops, None
 
 
-def relock_cycles(target, start, lock, sequence=None, decimation=None, dist_error=0, entry_fraction=0):
+def relock_cycles(target, start, lock, sequence=None, decimation=None, entry_fraction=0):
     """REF cycles from the N write to LOCK after a DVFS load, by the logic's
     own sequence: the load and its DAC settling, the realignment, acquisition
     from step 1 and the lock rules. A walk that misses too often, reaches the
@@ -301,14 +299,14 @@ def relock_cycles(target, start, lock, sequence=None, decimation=None, dist_erro
     first = sequence.load_cycles + sequence.realign_cycles
     limit = first + 2 * sequence.relock_cycles + 1
     found, locked = acquire(sequence, target, start, lock, first, sequence.load_step, True,
-                            limit, decimation, dist_error, entry_fraction)
+                            limit, decimation, entry_fraction)
     if locked is not None:
         return Relock(locked, False, found.misses, len(found.decisions))
 
     restart = found.edge + sequence.search_total + sequence.realign_cycles
     again, locked = acquire(sequence, target, lock - sequence.fine_per_count, lock, restart,
                             sequence.search_step, False, restart + 10 * sequence.relock_cycles,
-                            decimation, dist_error)
+                            decimation)
     if locked is None:
         raise RuntimeError(f"no lock after the FINE count search: {again.reason}")
     return Relock(locked, True, found.misses + again.misses, len(found.decisions) + len(again.decisions))
