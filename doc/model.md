@@ -1,6 +1,6 @@
 # Phase-domain model
 
-The model follows the output edge by edge. With an injection strength of one the injected edge is the reference edge, so the ring's accumulated noise is cleared once every reference period and the ring adds noise only over the N - 1 free-running edges that follow. The model takes its ring noise, fine step and drift sensitivities from transistor runs of the same corner, made by the `model` bench, and runs the FINE and DIST bang-bang loops of the plan on the edges it makes. Every jitter figure below is an estimate from simulated sensitivities and device noise. ngspice devices are silent in transient, so no figure here is the jitter of a simulated waveform.
+The model follows the output edge by edge. With an injection strength of one the injected edge is the reference edge, so the ring's accumulated noise is cleared once every reference period and the ring adds noise only over the N - 1 free-running edges that follow. The model takes its ring noise, fine step, drift sensitivities, capture range, DIST step and DCDL trim step from transistor runs of the same corner, made by the `model` bench, reads the logic's cycle counts from `rtl/reatick_loop.sv`, and runs the FINE and DIST bang-bang loops on the edges it makes. Every jitter figure below is an estimate from simulated sensitivities and device noise. ngspice devices are silent in transient, so no figure here is the jitter of a simulated waveform.
 
 ## Jitter sequence
 
@@ -16,7 +16,7 @@ Edge j of reference period m (j = 0 is the injected edge) lies x(m, j) from its 
 
 A gated calibration cycle (one in 64 reference cycles) injects nothing, so x(m, 0) is the ring's own edge, x(m-1, N-1) + z + e T, and the noise goes on accumulating for another period. A window whose REF edge falls outside the capture range does the same and gives no decision. No window missed in the runs below.
 
-The loops take their decisions from the same edges. A frequency window compares the ring's own edge at the next injection with the reference edge, and a DIST window compares the period after injection with the DCDL, which follows the ring's own period. The DCDL trim remainder (half a trim step) enters both as a fixed offset. A decision acts three cycles later (two-flop synchroniser, code change on REF falling), and the two decisions after a step are blanked, because their windows ran on the old code. In tracking an up-down count to plus or minus 8 moves the code by one. A frame of 16 cycles holds 12 frequency windows, 3 DIST windows and a calibration slot. Residual frequency error and distortion stay in x as the deterministic pattern of each period, so they appear as lines at multiples of 50 MHz, outside the 10 kHz to 25 MHz band.
+The loops take their decisions from the same edges. A frequency window compares the ring's own edge at the next injection with the reference edge, and a DIST window compares the period after injection with the DCDL, which follows the ring's own period. The DCDL trim remainder (half a trim step) enters both as a fixed offset. A decision acts three cycles later (two-flop synchroniser, code change on REF falling), and the two decisions after a step are blanked, because their windows ran on the old code. In tracking an up-down count to the logic's decimation (DECIMATION, 4) moves the code by one. The logic moves FINE in eighths of a step with a dither instead, so the jitter sequence overstates the codes' own contribution and the tracking bandwidth. A frame of 16 cycles holds 12 frequency windows, 3 DIST windows and a calibration slot. Residual frequency error and distortion stay in x as the deterministic pattern of each period, so they appear as lines at multiples of 50 MHz, outside the 10 kHz to 25 MHz band.
 
 ## Ring noise from the transistors
 
@@ -45,18 +45,43 @@ The ring term rises as f^2 from a plateau of sigma_z^2 (N-1)(2N-1)/6 and then fo
 
 ## Relock, loss of reference and bandwidth
 
-Relock follows the plan's DVFS sequence: gate one cycle, realign in two (ALIGN racing REF), walk at step 2 with one decision every three cycles, halving the step at each reversal, and LOCK once the last 16 windows injected since the code reached its lock value, the loop is tracking (a reversal at step 1) and the frequency decisions took both signs. A window whose REF edge falls outside the capture range misses, moves nothing and returns the step to 2. Eight misses in 16 windows, the clamp at 32 codes from the code held, or no LOCK by cycle 128 start the FINE count search (about 2,800 cycles), which ends 9 codes off and acquires again at step 4. The worst over all 42 ordered pairs of N is taken for these preload errors:
+Relock follows the logic one REF falling edge at a time, from the edge that takes the N write. `model/rtl.py` reads the counts from `rtl/reatick_loop.sv` (parameters, localparams, and the few counts the logic writes as literals, each by the statement that sets it) and fails when one is missing or renamed, so the model moves with the logic:
+
+| step | REF cycles | from |
+|---|---|---|
+| load, drift conversion and the shifted FINE settling | 8 + 21 + 1 + 16 = 46 | MULTIPLY_STEPS, DIVIDE_STEPS, LOAD_SETTLE, no band hop |
+| realignment | 3 | the wait count of the REALIGN state |
+| acquisition and lock | 26 for an exact entry | the rules below |
+| time-out into the FINE count search | 128 without both loops tracking, 256 in any case | RELOCK_CYCLES |
+| FINE count search | 6 (32 + 256) + 32 + 1024 = 2784, then a realignment | SEARCH_STEPS, SEARCH_SETTLE, SEARCH_CYCLES, FINAL_CYCLES |
+
+In acquisition the model runs the logic's rules. FINE starts at step 1 after a load (step 2 after a miss, step 4 after a count search) and halves at each reversal, every step blanks the next two decisions, and one window in four is a DIST window. FINE tracks from the middle of the loaded code and its first reversal, or from the loaded code and the entry's fraction where the two lie within two codes. DIST tracks after its first reversal. In tracking both loops count to the decimation with the frame of 16, FINE in eighths of a step with the dither. LOCK needs 16 used windows with no miss, both loops tracking and a frequency decision of each sign, with signs counted from the 16th window of tracking. The decision of a window acts three falling edges after the edge that set its mode.
+
+Each window's REF offset is the phase the window before left plus the frequency error of the FINE held over the reference period, half of it at the code before the falling edge and half at the code after. A window injects when its offset lies inside the measured capture range. An early REF beyond the measured pull injects only that far ahead of the ring's own edge, and the rest stays as phase for the next window. A window outside the range misses, moves no code and returns FINE to step 2. Eight misses in 16 windows, the clamp at 32 codes from the code held, or the time-out start the count search, which ends one count (FINE_PER_COUNT, 9 codes) off. The DAC is taken as instant (note model-dac-step). The worst over the target N is taken for these preload errors, and the N the step leaves does not enter the model:
 
 | case | error at the target N |
 |---|---|
-| exact | 0 |
-| offset | 16 codes either way |
+| exact | 0, with the entry's tracking fraction (0.3 of a step) |
+| offset | 16 codes either way, the plan's relock budget |
 | drift | 154 codes (15% of the span, where BAND hops) of the current N carried over as a frequency ratio with the local fine step; the error is what the DAC's curve over 154 codes leaves |
 | aged | 10 K and 3% of supply, converted with the fitted sensitivities and carried over the same way |
 
-LOR is set by the watchdog on the divider's clock, one ring period after the second of two windows in a row closes with no REF rising edge. The delay is counted from the moment REF stops, at eight phases across a period, stopped high and stopped low, for every N. REF stopping high after its falling edge makes a rising edge, which injects only if it falls inside a window.
+### Against the logic bench
 
-The tracking bandwidth is that of each decimated loop linearised by its decision noise. A sign detector with Gaussian noise sigma has a gain of sqrt(2/pi) / sigma, and an up-down count to 8 moves the code by the mean decision over 8, so the loop gain per reference cycle is g = r q sqrt(2/pi) / (8 sigma), with r the decisions per cycle (12/16 for FINE, 3/16 for DIST) and q the detector's change for one code (s T_ref for FINE, d for DIST). The bandwidth is -ln(1 - g) f_ref / (2 pi). sigma is taken from the decisions of the jitter run itself. The bench uses a decimation of 8. A decimation of 4 would about double both bandwidths, to about 0.7 MHz at most on these runs.
+The logic bench closes the same RTL around a behavioural plant whose fine step is 110 ppm at 600 MHz, which injects REF from 0.3 ns early to 0.3 T late and whose DAC settles with 150 ns (7.5 REF cycles). We ran the model with those figures, with an instant DAC as in the bench and with the plant's lag, and compared the cycles from the N write to LOCK:
+
+| preload | logic bench | model, instant DAC | model, 7.5-cycle lag |
+|---|---|---|---|
+| entry written at LOCK | 74 to 91 | 75 | 79 |
+| one to four codes off | | 75 to 232 | 117 to 248 |
+| entry made stale by a 4% drift, converted | 187 | | |
+| 16 codes off | | 3145, count search | 3272, count search |
+
+The model's exact entry lands at the logic bench's fastest step. The logic bench's spread to 91 cycles comes from what the model leaves out: trim moves during acquisition and the phase of the dither when tracking starts. The stale entry of the logic bench is not a case of the model, but its 187 cycles lie inside the model's range for two to four codes. The logic bench's figures are those given in the logic's own document (section Testbench), and we did not run that bench for this table. The 16-code case, which the plan's relock budget allows, ends in the count search because the logic tracks from the middle of the loaded code and its first reversal (note model-relock-offset).
+
+LOR is set by the watchdog on the divider's clock, with the windows at the measured capture range, one ring period after the second of two windows in a row closes with no REF rising edge. The delay is counted from the moment REF stops, at eight phases across a period, stopped high and stopped low, for every N. REF stopping high after its falling edge makes a rising edge, which injects only if it falls inside a window.
+
+The tracking bandwidth is that of each decimated loop linearised by its decision noise. A sign detector with Gaussian noise sigma has a gain of sqrt(2/pi) / sigma, and an up-down count to the decimation D moves the code by the mean decision over D, so the loop gain per reference cycle is g = r q sqrt(2/pi) / (D sigma), with r the decisions per cycle (12/16 for FINE, 3/16 for DIST) and q the detector's change for one code (s T_ref for FINE, d for DIST). The bandwidth is -ln(1 - g) f_ref / (2 pi). sigma is taken from the decisions of the jitter run itself, and D is the logic's reset decimation (4). The logic moves FINE by an eighth of a step per count, with a dither whose ripple also sets the sign's gain. The jitter sequence carries neither, so the figure is that of a loop moving whole steps.
 
 ## Inputs
 
@@ -65,45 +90,47 @@ The tracking bandwidth is that of each decimated loop linearised by its decision
 | BAND, FINE for 600 MHz | 23, 527 | 28, 664 | 18, 389 | `benches/lib/codes.tcl`, written by `make codes` |
 | ring frequency in the kick run | 601.1 MHz | 601.0 MHz | 601.6 MHz | kick run |
 | white ring jitter per cycle | 0.82 ps | 0.83 ps | 0.83 ps | kick run and `.noise` |
-| fine step at N = 12 | 109 ppm | 85 ppm | 129 ppm | whole core, injection gated, at FINE plus and minus 32 |
-| fine step at N = 6 | 111 ppm | 90 ppm | 126 ppm | the N = 12 step, scaled by the stage currents' ratio between the two codes |
+| fine step at N = 12 | 110 ppm | 84 ppm | 125 ppm | whole core, injection gated, at FINE plus and minus 32, eight periods each |
+| fine step at N = 6 | 112 ppm | 89 ppm | 123 ppm | the N = 12 step, scaled by the stage currents' ratio between the two codes |
 | supply, +3% | +0.04% | -0.26% | +0.17% | stage currents, frequency as current over supply |
 | temperature, +10 K | +0.38% | +1.13% | -0.27% | stage currents |
-| reference jitter | 1 ps rms | 1 ps rms | 1 ps rms | the jitter budget's share for the reference, white; not a measured oscillator |
-| DIST step | 2 ps | 2 ps | 2 ps | distortion step budget |
-| DCDL trim step | 1.5 ps | 1.5 ps | 1.5 ps | trim step budget |
-| capture range | 300 ps early, 0.3 T late | same | same | capture range budget |
+| earliest REF that injects | 210 ps | 198 ps | 228 ps | capture run, lower bound (no early window was refused) |
+| pull, furthest an early REF moves the injected edge ahead of the ring's own | 76 ps | 10 ps | 127 ps | capture run |
+| latest REF that injects | 34.8% of T | 32.5% of T | 36.4% of T | capture run, lower bound (no late window was refused) |
+| DIST step, period after injection | 0.92 ps | 1.02 ps | 1.00 ps | capture run, late windows at DIST 0 and 23 |
+| DCDL trim step at 600 MHz | 1.10 ps | 0.88 ps | 1.36 ps | DCDL run, TRIM 0 and 127 |
+| reference jitter | 1 ps rms | 1 ps rms | 1 ps rms | the jitter budget's share for the reference, white; no reference oscillator is simulated |
+| logic counts | load 46, realignment 3, time-out 128, decimation 4 | same | same | `rtl/reatick_loop.sv` |
 
-The drift sensitivities, the DAC's curve over 154 codes and the step at N = 6 come from the DC currents of a stage on the DAC's bias, not from the ring's frequency. The currents move 10 to 45% more than the frequency for one code (136, 133 and 139 ppm), so the aged drift is counted in the currents' own codes. The DIST step, trim step and capture range are budget figures. The inputs above come from the model bench of the whole `.ci/run` of commit 1ac071f.
+The drift sensitivities, the DAC's curve over 154 codes and the step at N = 6 come from the DC currents of a stage on the DAC's bias, not from the ring's frequency. The currents move 12 to 60% more than the frequency for one code (137, 134 and 140 ppm), so the aged drift is counted in the currents' own codes.
+
+The capture run is an open-loop transient of the whole core at N = 12 and the 600 MHz code. ALIGN holds over the REF edges at 5 and 25 ns, and three test windows follow, each REF edge placed against the edge the ring would make on its own after the injection before it: 0.1 T late at DIST 0, 200 ps early at DIST 12 and 0.38 T late at DIST 23 (note model-capture-run). The offsets that count are measured in the run, the ring's own edge being the last free MX edge plus the median of the four periods before it, and the latency that of the aligning edge, where the ring waits for REF. A window injects when REFG fires and MISS is low after WIN falls. The pull is how far ahead of the ring's own edge the injected MX edge came, exact where that edge fell more than 15 ps behind REF plus the latency. The DIST step is the change of the first CLK_OUT period after injection between the two late windows, whose REF holds the ring until it comes, and is good to about 10% because the two are not held equally long. `measure/capture.py` makes these figures and prints every window. The DCDL run puts the DCDL on the DAC's own leg at the same code, fed from the bias and loaded by the sense amplifier, and steps TRIM from 0 to 127 between two E1 edges.
+
+With one window on each side the capture limits are lower bounds. The exact, drift and aged cases ask a few picoseconds a period of them, and an early REF is pulled only 10 to 127 ps ahead of the ring's own edge, so the pull is the figure that bounds acquisition from a slow ring. At slow a REF 200 ps early fires REFG and is injected only 10 ps ahead of the ring's own edge.
 
 ## Results
 
-From the model bench in the whole `.ci/run` of commit 1ac071f (schematic block runs at the codes of `benches/lib/codes.tcl`, and the model on them):
+From `signoff sim signoff/reatick.toml model`, one corner after another on commit d19ccc3 (schematic block runs at the codes of `benches/lib/codes.tcl`, and the model on them):
 
 | figure | typ | slow | fast | limit |
 |---|---|---|---|---|
-| jitter_ps, 10 kHz to 25 MHz | 3.72 | 3.26 | 2.59 | 8 at typ (6 stretch) |
-| relock_us | 0.86 | 0.86 | 0.86 | 4 |
-| lor_periods | 2.22 | 2.22 | 2.22 | 4 |
+| jitter_ps, 10 kHz to 25 MHz | 3.70 | 3.22 | 2.58 | 8 at typ (6 stretch) |
+| relock_us | 62.9 | 62.9 | 62.9 | 4 |
+| relock without the 16-code case (us) | 2.80 | 2.80 | 2.80 | information |
+| lor_periods | 2.23 | 2.22 | 2.23 | 4 |
 | hp_corner_error_pct | 5.2 | 5.2 | 5.2 | 10 |
-| tracking_bw_mhz | 0.30 | 0.32 | 0.34 | 1 |
-| fine step of the whole core (ppm) | 109 | 85 | 129 | information |
-| bench wall time (s) | 208 | 196 | 207 | 300 |
+| tracking_bw_mhz | 0.35 | 0.32 | 0.62 | 1 |
+| bench wall time (s) | 268 | 254 | 216 | 300 |
 
-The worst relock is the 16-code offset with ALIGN racing REF, 43 cycles at every N. Taken whole, the aged drift passes the clamp and relock goes through the FINE search, about 57 us, so the relock figure depends on the drift conversion, which the logic now has. The corner error is the same at every corner because the white ring sequence is the same random sequence scaled, and the corner does not depend on the scale.
+Relock fails at every corner, because the 16-code case ends in the count search (63 us, note model-relock-offset). The exact entry locks in 75 cycles, the aged drift, converted, in 77 and the drift of 154 codes, converted, in 140 (2.8 us). Taken whole, the aged drift goes through the count search as well. The corner error is the same at every corner because the white ring sequence is the same random sequence scaled, and the corner does not depend on the scale. The machine ran eight simulations on eight cores during these runs, and the typ run also drew the plot (about 10 s). The model of commit 1b3ef7d, whose only change holds the ring to the late limit in a missed window, gives the same figures on the same block runs.
 
-Two inputs do not yet follow the logic and the circuits:
-
-- The DVFS sequence here is the plan's (gate, realign, walk at step 2, lock window), about 43 cycles. The logic settles the loaded codes for 46 cycles before it realigns and starts acquisition at step 1, so its steps from fresh entries take 74 to 91 cycles and the worst stale entry 187 cycles in the logic bench (3.7 us, against 4 us).
-- The capture range, DIST step and DCDL trim step are the plan's budgets. The DCO bench of the same run measured REF accepted only 28 ps early at N = 12, typ, and 2 ps at slow, with its coarse steps, so a relock that starts with a slow ring would see more misses than this model gives.
-
-![Phase noise by source at typ, model bench on commit e0ab746, model on schematic block runs](img/phase_noise.png)
+![Phase noise by source at typ, model bench on commit d19ccc3, model on schematic block runs](img/phase_noise.png)
 
 The ring's slow noise, untracked, lies above the total below about 300 kHz. The FINE loop follows it there, so the codes' own contribution carries the same noise with the opposite sign, and the parts do not add in power. The lines at 50 MHz and its multiples are the deterministic pattern of the residual frequency error and distortion.
 
 ## Step of N for the loop bench
 
-`python3 -m model.step_of_n FILE.json` prints `settling_cycles`, the reference cycles from the N write to LOCK by the relock rules above with one realignment cycle, and `fine_search` (1 when the walk left for the FINE search). The file holds:
+`python3 -m model.step_of_n FILE.json` prints `settling_cycles`, the reference cycles from the N write to LOCK by the relock rules above (load and realignment included), and `fine_search` (1 when acquisition left for the FINE count search). The file holds:
 
 | key | meaning |
 |---|---|
@@ -118,4 +145,4 @@ The ring's slow noise, untracked, lies above the total below about 300 kHz. The 
 | capture_late_frac | latest REF that injects, in ring periods |
 | decimation | tracking decimation |
 
-BAND, the band spacing and the decimation are checked but do not change the settling, because the walk stays in its band and ends before tracking decimates. `tests/cases/step_of_n_11_12.json` is the 16-code case: 8 steps of 2, 24 cycles, with gate 1, realign 1 and the lock window of 16, 42 cycles.
+BAND and the band spacing are checked but do not change the settling, because acquisition stays in its band. The early capture limit also stands for the pull, so an early REF inside the range is injected on time. `tests/cases/step_of_n_11_12.json` is the loop bench's 16-code case. With the logic's sequence it times out at 256 cycles after the realignment and locks after the count search, 3145 cycles (63 us) from the write (note model-relock-offset), so the loop bench's settling run has to cover the count search to compare with it.

@@ -15,7 +15,8 @@ The ring waits up to a reference period in the realignment, and for about ten pe
 - The first window after the realignment is set 0.1 of a period late. The ring's fast start makes it later still (0.26 T at typ, 0.13 T at slow), which the late side takes.
 - The later windows are placed with the shortfall of the window kind before them, and the offsets that count are measured in the run.
 - The DIST step comes from two late windows, at DIST 0 and 23, because a late REF holds the ring and both windows then start the period after injection alike. The first of them is still in the ring's fast start. At typ its period after injection agreed within 0.5 ps with a late window two windows further on, and the DIST step from the two pairs differed by 4% (0.889 and 0.930 ps).
-- With three test windows the run ends 92 ns in and takes 46 to 64 s a corner, against 76 s with four.
+- The two late windows are not held equally long (0.26 and 0.35 T at typ, 0.13 and 0.33 T at slow). Moving the second 0.03 T later left the step at typ unchanged (0.917 and 0.916 ps) and moved it at slow from 0.911 to 1.020 ps, so we take the step as good to about 10%.
+- With three test windows the run ends 92 ns in and took 46 to 70 s a corner, depending on the machine's load, against 76 s with four.
 
 ## Accepted and pulled
 
