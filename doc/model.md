@@ -77,7 +77,7 @@ The logic bench closes the same RTL around a behavioural plant whose fine step i
 | entry made stale by a 4% drift, converted | 187 | | |
 | 16 codes off | | 3145, count search | 3272, count search |
 
-The model's exact entry lands at the logic bench's fastest step. The logic bench's spread to 91 cycles comes from what the model leaves out: trim moves during acquisition and the phase of the dither when tracking starts. The stale entry of the logic bench is not a case of the model, but its 187 cycles lie inside the model's range for two to four codes. The logic bench's figures are those given in the logic's own document (section Testbench), and we did not run that bench for this table. The 16-code case, which the plan's relock budget allows, ends in the count search because the logic tracks from the middle of the loaded code and its first reversal (note model-relock-offset).
+The model's exact entry lands at the logic bench's fastest step. The model carries no trim move during acquisition and starts its dither at one phase, and either may account for the logic bench's spread to 91 cycles. We did not check which. The stale entry of the logic bench is not a case of the model, but its 187 cycles lie inside the model's range for two to four codes. The logic bench's figures are those given in the logic's own document (section Testbench), and we did not run that bench for this table. The 16-code case, which the plan's relock budget allows, ends in the count search because the logic tracks from the middle of the loaded code and its first reversal (note model-relock-offset).
 
 LOR is set by the watchdog on the divider's clock, with the windows at the measured capture range, one ring period after the second of two windows in a row closes with no REF rising edge. The delay is counted from the moment REF stops, at eight phases across a period, stopped high and stopped low, for every N. REF stopping high after its falling edge makes a rising edge, which injects only if it falls inside a window.
 
