@@ -378,5 +378,5 @@ set plot {}
 if {[info exists ::env(MODEL_PLOT)]} {
     set plot [list --plot [file join $dir phase_noise.png]]
 }
-puts [python -m model.bench --dir $dir --points $noise_points --corner $corner {*}$plot]
+puts [python -m model.bench --dir $dir --points $noise_points --corner $corner --bands $band6 $band12 {*}$plot]
 puts "wall_s = [format %.1f [expr {([clock milliseconds] - $started) / 1000.0}]]"

@@ -157,13 +157,21 @@ def fine_step_at(n, sense):
     return sense["step6"] + (sense["step12"] - sense["step6"]) * (n - 6) / 6
 
 
-def relock(sense, inputs, sequence, aged_only=False):
-    """Worst REF cycles from the N write to LOCK for each kind of preload
-    error, over the target N (the model's relock does not depend on the N
-    it leaves). A drift of the current N is carried into the target's code
-    as a frequency ratio, and what the DAC's curve leaves of it is the
+def band_of(n, bands):
+    """BAND of an N from the code table's N = 6 and N = 12 entries, the bands
+    being spaced evenly in frequency."""
+    band6, band12 = bands
+    return round(band6 + (band12 - band6) * np.log(n / 6) / np.log(2))
+
+
+def relock(sense, inputs, sequence, bands, aged_only=False):
+    """Worst REF cycles from the N write to LOCK over the 42 ordered pairs,
+    for each kind of preload error, and whether the worst went through the
+    count search. A drift of the current N is carried into the target's
+    code as a frequency ratio, and what the DAC's curve leaves of it is the
     error. An exact entry keeps the tracking fraction it was written with.
-    With aged_only the aged drift is taken whole, as if it were not carried."""
+    With aged_only the aged drift is taken whole, as if it were not carried.
+    A case that never locks gives None."""
     def both(codes):
         codes = max(1, round(codes))
         return [codes, -codes]
@@ -181,20 +189,22 @@ def relock(sense, inputs, sequence, aged_only=False):
     worst = {}
     for name, choices in offsets.items():
         cycles, searched = 0, False
-        for n_to in range(6, 13):
-            target = sequencer.Target(F_REF, n_to, fine_step_at(n_to, sense), inputs["capture_early"],
-                                      inputs["capture_late"], inputs["capture_pull"])
-            for offset in choices:
-                try:
-                    result = sequencer.relock_cycles(target, 512 - offset, 512, sequence,
-                                                     entry_fraction=entry_fraction if offset == 0 else 0)
-                except RuntimeError:
-                    cycles = None
-                    break
-                cycles = max(cycles, result.cycles)
-                searched = searched or result.searched
-            if cycles is None:
-                break
+        for n_from in range(6, 13):
+            for n_to in range(6, 13):
+                if n_from == n_to or cycles is None:
+                    continue
+                target = sequencer.Target(F_REF, n_to, fine_step_at(n_to, sense), inputs["capture_early"],
+                                          inputs["capture_late"], inputs["capture_pull"])
+                step = abs(band_of(n_to, bands) - band_of(n_from, bands))
+                for offset in choices:
+                    try:
+                        result = sequencer.relock_cycles(target, 512 - offset, 512, sequence, band_step=step,
+                                                         entry_fraction=entry_fraction if offset == 0 else 0)
+                    except RuntimeError:
+                        cycles = None
+                        break
+                    if result.cycles > cycles:
+                        cycles, searched = result.cycles, result.searched
         worst[name] = (cycles, searched)
     return worst
 
@@ -249,6 +259,8 @@ def main(argv=None):
     parser.add_argument("--dir", required=True)
     parser.add_argument("--points", type=int, required=True)
     parser.add_argument("--corner", default="")
+    parser.add_argument("--bands", type=int, nargs=2, required=True, metavar=("N6", "N12"),
+                        help="BAND of the N = 6 and N = 12 entries")
     parser.add_argument("--plot")
     args = parser.parse_args(argv)
 
@@ -283,7 +295,8 @@ def main(argv=None):
     print("# reference jitter: the budget's share for the reference, white, no simulated oscillator")
     print(f"reference_jitter_ps = {REFERENCE_SIGMA * 1e12:.3f}")
     print("# logic sequence, from rtl/reatick_loop.sv")
-    print(f"load_cycles = {logic.load_cycles}")
+    print(f"load_cycles = {logic.load_cycles()}")
+    print(f"load_cycles_n6_to_n12 = {logic.load_cycles(abs(args.bands[1] - args.bands[0]))}")
     print(f"realign_cycles = {logic.realign_cycles}")
     print(f"relock_timeout_cycles = {logic.relock_cycles}")
     print(f"decimation = {logic.decimation}")
@@ -317,7 +330,7 @@ def main(argv=None):
     print(f"tracking_bw_mhz = {max(fine_bandwidth, dist_bandwidth) / 1e6:.3f}")
 
     # A case that never locks leaves relock_us out, so its row fails as missing
-    worst = relock(sense, inputs, logic)
+    worst = relock(sense, inputs, logic, args.bands)
     for name, (cycles, searched) in worst.items():
         if cycles is None:
             print(f"# relock_{name}: no lock, even after the FINE count search")
@@ -326,7 +339,7 @@ def main(argv=None):
         print(f"relock_{name}_search = {int(searched)}")
     if all(cycles is not None for cycles, _ in worst.values()):
         print(f"relock_us = {max(cycles for cycles, _ in worst.values()) / F_REF * 1e6:.3f}")
-    unconverted, _ = relock(sense, inputs, logic, aged_only=True)["aged"]
+    unconverted, _ = relock(sense, inputs, logic, args.bands, aged_only=True)["aged"]
     if unconverted is not None:
         print(f"relock_aged_unconverted_us = {unconverted / F_REF * 1e6:.3f}")
     print(f"lor_periods = {lor(inputs):.3f}")

@@ -14,9 +14,6 @@ NAMED = {
     "search_steps": "SEARCH_STEPS",
     "fine_per_count": "FINE_PER_COUNT",
     "relock_cycles": "RELOCK_CYCLES",
-    "multiply_steps": "MULTIPLY_STEPS",
-    "divide_steps": "DIVIDE_STEPS",
-    "load_settle": "LOAD_SETTLE",
     "decimation": "DECIMATION",
 }
 
@@ -51,9 +48,10 @@ class Sequence:
     search_steps: int
     fine_per_count: int
     relock_cycles: int          # DVFS time-out, from the end of the realignment
-    multiply_steps: int
-    divide_steps: int
+    convert_cycles: int         # drift conversion and the band hop check, with no hop
     load_settle: int            # shifted FINE settling before the realignment
+    octave_cycles: int          # more settling for each doubling of the band step
+    octaves: int                # doublings counted, from 2 bands up
     decimation: int             # reset value of the register
     realign_cycles: int
     fine_blank: int             # decisions blanked after an acquisition step
@@ -65,10 +63,11 @@ class Sequence:
     preload_step: int           # after any other realignment
     dist_every: int             # acquisition windows a DIST window comes in
 
-    @property
-    def load_cycles(self):
-        """REF cycles from the N write to the realignment, with no band hop."""
-        return self.multiply_steps + self.divide_steps + 1 + self.load_settle
+    def load_cycles(self, band_step=0):
+        """REF cycles from the N write to the realignment, for a step of
+        band_step bands between the two entries and no drift band hop."""
+        doublings = sum(band_step >= 2 ** octave for octave in range(1, self.octaves + 1))
+        return self.convert_cycles + self.load_settle + self.octave_cycles * doublings
 
     @property
     def search_total(self):
@@ -84,6 +83,36 @@ def _integer(text, name):
     return value
 
 
+def load_sequence(text, constant, path):
+    """Cycles of the DVFS load, read from the LOAD state: the arithmetic
+    steps, each ended by its count, one cycle for the band hop check, and
+    the settling wait, fixed or growing with the band step."""
+    block = re.search(r"\bLOAD:\s*begin(.*?)\n\s*HOLD:\s*begin", text, flags=re.S)
+    if block is None:
+        raise RtlError(f"{path}: no LOAD state ahead of the HOLD state")
+    block = block.group(1)
+    steps = re.findall(r"arith_count\s*==\s*5'\((\w+)\s*-\s*1\)", block)
+    if len(steps) != 2:
+        raise RtlError(f"{path}: the LOAD state ends {len(steps)} arithmetic steps by a count, expected 2")
+    if not re.search(r"\bload_step_n\s*=\s*2'd3;", block):
+        raise RtlError(f"{path}: the LOAD state has no single-cycle band hop check")
+    convert = sum(constant(name) for name in steps) + 1
+
+    fixed = re.findall(r"search_timer\s*==\s*11'\((\w+)\s*-\s*1\)", block)
+    growing = re.findall(r"load_wait\s*=\s*11'\((\w+)\);", block)
+    octave = re.findall(r"for\s*\(int\s+octave\s*=\s*1;\s*octave\s*<\s*(\d+);\s*octave\+\+\)\s*"
+                        r"if\s*\(band_step\s*>=\s*5'\(1\s*<<\s*octave\)\)\s*"
+                        r"load_wait\s*=\s*load_wait\s*\+\s*11'\((\w+)\);", block)
+    if len(fixed) == 1 and not growing and not octave:
+        return {"convert_cycles": convert, "load_settle": constant(fixed[0]), "octave_cycles": 0, "octaves": 0}
+    if not fixed and len(growing) == 1 and len(octave) == 1 \
+            and re.search(r"search_timer\s*==\s*load_wait\s*-\s*11'd1\)", block):
+        limit, name = octave[0]
+        return {"convert_cycles": convert, "load_settle": constant(growing[0]),
+                "octave_cycles": constant(name), "octaves": int(limit) - 1}
+    raise RtlError(f"{path}: the settling wait of the LOAD state is neither fixed nor by octaves of the band step")
+
+
 def read(path=RTL):
     try:
         text = Path(path).read_text()
@@ -97,12 +126,14 @@ def read(path=RTL):
     text = re.sub(r"\bd\.(\w+)", r"\1_n", text)
     text = re.sub(r"\bq\.(\w+)", r"\1", text)
 
-    values = {}
-    for field, name in NAMED.items():
+    def constant(name):
         found = re.findall(rf"\b(?:localparam|parameter)\s+int\s+{name}\s*=\s*(\d+)\s*[,;)]", text)
         if len(found) != 1:
             raise RtlError(f"{path}: {name} is {'missing' if not found else 'defined twice'}")
-        values[field] = _integer(found[0], name)
+        return _integer(found[0], name)
+
+    values = {field: constant(name) for field, name in NAMED.items()}
+    values.update(load_sequence(text, constant, path))
     for field, pattern in LITERAL.items():
         found = re.findall(pattern, text)
         if len(found) != 1:

@@ -288,15 +288,16 @@ def acquire(sequence, target, start, lock, edge, step, relock_pending, deadline,
     return loops, None
 
 
-def relock_cycles(target, start, lock, sequence=None, decimation=None, entry_fraction=0):
+def relock_cycles(target, start, lock, sequence=None, decimation=None, entry_fraction=0, band_step=0):
     """REF cycles from the N write to LOCK after a DVFS load, by the logic's
-    own sequence: the load and its DAC settling, the realignment, acquisition
-    from step 1 and the lock rules. A walk that misses too often, reaches the
+    own sequence: the load and its DAC settling, which may grow with the
+    band_step between the two entries, the realignment, acquisition from
+    step 1 and the lock rules. A walk that misses too often, reaches the
     clamp or times out goes to the FINE count search, which ends one count
     (FINE_PER_COUNT codes) off, and acquires again after a realignment."""
     sequence = sequence or rtl.read()
     decimation = decimation or sequence.decimation
-    first = sequence.load_cycles + sequence.realign_cycles
+    first = sequence.load_cycles(band_step) + sequence.realign_cycles
     limit = first + 2 * sequence.relock_cycles + 1
     found, locked = acquire(sequence, target, start, lock, first, sequence.load_step, True,
                             limit, decimation, entry_fraction)

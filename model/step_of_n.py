@@ -66,10 +66,17 @@ def read_case(path):
     return values
 
 
+def band_step(case):
+    """Bands between the two entries, from the frequency ratio and the band spacing."""
+    ratio = math.log(max(case["n_from"], case["n_to"]) / min(case["n_from"], case["n_to"]))
+    return round(ratio / math.log1p(case["band_spacing_pct"] / 100))
+
+
 def settling(case):
     target = Target(case["f_ref_hz"], case["n_to"], case["fine_step_ppm"] * 1e-6,
                     case["capture_early_s"], case["capture_late_frac"])
-    return relock_cycles(target, case["fine_start"], case["fine_lock"], decimation=case["decimation"])
+    return relock_cycles(target, case["fine_start"], case["fine_lock"], decimation=case["decimation"],
+                         band_step=band_step(case))
 
 
 def main(argv=None):

@@ -1,3 +1,5 @@
+import dataclasses
+
 import pytest
 
 from edges import MeasureError
@@ -77,7 +79,7 @@ INPUTS = {"capture_early": 200e-12, "capture_pull": 60e-12, "capture_late": 0.3,
 @pytest.mark.parametrize("drift, aged", [(2.0, 0.4), (0.4, 2.0)])
 def test_relock_worst_case_either_way(drift, aged):
     sense = {"step12": 110e-6, "step6": 110e-6, "drift_residual": drift, "aged_residual": aged}
-    cycles = bench.relock(sense, INPUTS, SEQUENCE)
+    cycles = bench.relock(sense, INPUTS, SEQUENCE, (9, 23))
     # an exact entry with its fraction, and two codes off either way
     assert cycles["exact"] == (75, False)
     two = "drift154" if drift > aged else "aged"
@@ -86,9 +88,18 @@ def test_relock_worst_case_either_way(drift, aged):
     assert cycles["offset16"][1]
 
 
+def test_relock_takes_the_widest_band_step():
+    octaves = dataclasses.replace(SEQUENCE, octave_cycles=20, octaves=4)
+    sense = {"step12": 110e-6, "step6": 110e-6, "drift_residual": 1, "aged_residual": 1}
+    # N = 6 to 12 spans 14 bands (three doublings), 11 to 12 about one
+    assert bench.relock(sense, INPUTS, octaves, (9, 23))["exact"] == (75 + 60, False)
+    assert bench.relock(sense, INPUTS, octaves, (23, 9))["exact"] == (75 + 60, False)
+    assert [bench.band_of(n, (9, 23)) for n in (6, 9, 11, 12)] == [9, 17, 21, 23]
+
+
 def test_relock_without_lock_is_reported():
     sense = {"step12": 110e-6, "step6": 110e-6, "drift_residual": 6, "aged_residual": 1}
-    cycles = bench.relock(sense, {**INPUTS, "capture_early": 60e-12, "capture_pull": 2e-12}, SEQUENCE)
+    cycles = bench.relock(sense, {**INPUTS, "capture_early": 60e-12, "capture_pull": 2e-12}, SEQUENCE, (9, 23))
     assert cycles["drift154"][0] is None
     assert cycles["exact"] == (75, False)
 

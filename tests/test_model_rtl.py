@@ -18,6 +18,9 @@ def edited(tmp_path, pattern, replacement):
 def test_every_count_follows_the_file(tmp_path):
     path = edited(tmp_path, r"LOAD_SETTLE = \d+;", "LOAD_SETTLE = 5;")
     for pattern, replacement in ((r"RELOCK_CYCLES = \d+;", "RELOCK_CYCLES = 100;"),
+                                 (r"LOAD_OCTAVE = \d+;", "LOAD_OCTAVE = 7;"),
+                                 (r"MULTIPLY_STEPS = \d+;", "MULTIPLY_STEPS = 3;"),
+                                 (r"CONVERT_STEPS = \d+;", "CONVERT_STEPS = 9;"),
                                  (r"(sign_blank(?:_n)?\s*=\s*4'd)15;", r"\g<1>9;"),
                                  (r"(cal_wait\s*!=\s*2'd)2\)", r"\g<1>1)")):
         text, count = re.subn(pattern, replacement, path.read_text())
@@ -25,19 +28,26 @@ def test_every_count_follows_the_file(tmp_path):
         path.write_text(text)
     sequence = rtl.read(path)
     assert sequence.load_settle == 5
-    assert sequence.load_cycles == sequence.multiply_steps + sequence.divide_steps + 1 + 5
+    # three and nine arithmetic steps, the band hop check, then the wait
+    assert sequence.load_cycles() == 3 + 9 + 1 + 5
+    assert sequence.load_cycles(16) == 3 + 9 + 1 + 5 + 4 * 7
     assert sequence.relock_cycles == 100
     assert sequence.sign_blank == 9
     assert sequence.realign_cycles == 2
 
 
-def test_struct_registers_read_alike(tmp_path):
-    # the same statements with the registers in structs q and d
-    text = re.sub(r"\b(sign_blank|fine_blank|fine_step|cal_wait)_n\b", r"d.\1", TEXT)
-    text = re.sub(r"\bif \(cal_wait\b", "if (q.cal_wait", text)
-    path = tmp_path / "struct.sv"
+def test_fixed_settling_wait_reads_too(tmp_path):
+    # the LOAD state's wait as one count, with no octaves of the band step
+    text, count = re.subn(r"load_wait = 11'\(LOAD_SETTLE\);\s*for \(int octave[^;]*;[^;]*;[^)]*\)\s*"
+                          r"if \([^)]*\)\)\s*load_wait = load_wait \+ 11'\(LOAD_OCTAVE\);",
+                          "", TEXT)
+    assert count == 1
+    text = text.replace("search_timer == load_wait - 11'd1", "search_timer == 11'(LOAD_SETTLE - 1)")
+    path = tmp_path / "fixed.sv"
     path.write_text(text)
-    assert rtl.read(path) == rtl.read()
+    sequence = rtl.read(path)
+    assert sequence.octave_cycles == 0
+    assert sequence.load_cycles(16) == sequence.load_cycles(0) == rtl.read().load_cycles(0)
 
 
 def test_present_logic_parses():
@@ -57,6 +67,8 @@ def test_relock_moves_with_the_settling_wait(tmp_path):
 
 @pytest.mark.parametrize("pattern, replacement", [
     (r"localparam int LOAD_SETTLE = ", "localparam int LOAD_WAIT = "),
+    (r"5'\(CONVERT_STEPS - 1\)", "5'(CONVERT_STEPS)"),
+    (r"octave < 5; octave\+\+\)", "octave < 5; octave += 2)"),
     (r"localparam int LOCK_WINDOW = \d+;", ""),
     (r"(sign_blank(?:_n)?\s*=\s*)4'd15;", r"\g<1>SIGN_BLANK;"),
     (r"relock_pending \? 3'd1 : ", ""),

@@ -18,7 +18,7 @@ CASE = ROOT / "tests" / "cases" / "step_of_n_11_12.json"
 # do not move when the logic does
 SEQUENCE = rtl.Sequence(lock_window=16, clamp=32, miss_limit=8, search_settle=32, search_cycles=256,
                         final_cycles=1024, search_steps=6, fine_per_count=9, relock_cycles=128,
-                        multiply_steps=8, divide_steps=21, load_settle=16, decimation=4,
+                        convert_cycles=30, load_settle=16, octave_cycles=0, octaves=0, decimation=4,
                         realign_cycles=3, fine_blank=2, dist_blank=2, sign_blank=15, miss_step=2,
                         search_step=4, load_step=1, preload_step=2, dist_every=4)
 
@@ -48,6 +48,15 @@ def test_waits_add_cycle_for_cycle():
     assert sequencer.relock_cycles(target(), 512, 512, longer).cycles == 75 + 16 + 1
 
 
+def test_settling_grows_by_octaves_of_the_band_step():
+    octaves = dataclasses.replace(SEQUENCE, load_settle=70, octave_cycles=20, octaves=4)
+    base = sequencer.relock_cycles(target(), 512, 512, octaves).cycles
+    assert base == 75 + 70 - 16
+    # 2, 4, 8 and 16 bands each add 20 cycles, and 3 bands count as 2
+    for step, more in ((1, 0), (2, 20), (3, 20), (4, 40), (15, 60), (16, 80), (25, 80)):
+        assert sequencer.relock_cycles(target(), 512, 512, octaves, band_step=step).cycles == base + more
+
+
 def test_dac_lag_slows_the_lock():
     # the lag holds the code's effect back, and the entry's own fraction
     # saves most of what the lag costs
@@ -62,7 +71,7 @@ def test_sixteen_codes_end_in_the_search(start):
     # before the time-out at twice 128 cycles
     result = sequencer.relock_cycles(target(), start, 512, SEQUENCE)
     assert result.searched
-    assert result.cycles > SEQUENCE.load_cycles + 2 * SEQUENCE.relock_cycles + SEQUENCE.search_total
+    assert result.cycles > SEQUENCE.load_cycles() + 2 * SEQUENCE.relock_cycles + SEQUENCE.search_total
 
 
 def test_late_misses_end_in_the_search():
@@ -83,8 +92,9 @@ def test_short_pull_lets_the_phase_run_away():
 def test_case_file_follows_the_logic():
     result = step_of_n(CASE)
     assert result.returncode == 0, result.stderr
+    # 11 to 12 is two bands at a spacing of 4.5%
     expected = sequencer.relock_cycles(target(early=300e-12, pull=None, step=113e-6), 600, 616,
-                                       rtl.read(), decimation=8)
+                                       rtl.read(), decimation=8, band_step=2)
     assert f"settling_cycles = {expected.cycles}\n" in result.stdout
     assert f"fine_search = {int(expected.searched)}\n" in result.stdout
 
