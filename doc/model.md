@@ -49,15 +49,19 @@ Relock follows the logic one REF falling edge at a time, from the edge that take
 
 | step | REF cycles | from |
 |---|---|---|
-| load, drift conversion and the shifted FINE settling | 8 + 21 + 1 + 16 = 46 | MULTIPLY_STEPS, DIVIDE_STEPS, LOAD_SETTLE, no band hop |
+| load and drift conversion | 4 + 6 = 10 | the two counts that end the arithmetic steps of the LOAD state (MULTIPLY_STEPS, CONVERT_STEPS) |
+| band hop check | 1 | no drift band hop |
+| shifted FINE settling | 70, and 20 more for each of 2, 4, 8 and 16 bands or more between the two entries | LOAD_SETTLE, LOAD_OCTAVE |
 | realignment | 3 | the wait count of the REALIGN state |
 | acquisition and lock | 26 for an exact entry | the rules below |
 | time-out into the FINE count search | 128 without both loops tracking, 256 in any case | RELOCK_CYCLES |
 | FINE count search | 6 (32 + 256) + 32 + 1024 = 2784, then a realignment | SEARCH_STEPS, SEARCH_SETTLE, SEARCH_CYCLES, FINAL_CYCLES |
 
+The reader takes the settling wait either as one count or by octaves of the band step, and fails on any other form. The BAND of each N is interpolated in frequency between the code table's entries for N = 6 and 12, so a step from 6 to 12 spans 14 bands at typ (three doublings) and a step between neighbours one or two.
+
 In acquisition the model runs the logic's rules. FINE starts at step 1 after a load (step 2 after a miss, step 4 after a count search) and halves at each reversal, every step blanks the next two decisions, and one window in four is a DIST window. FINE tracks from the middle of the loaded code and its first reversal, or from the loaded code and the entry's fraction where the two lie within two codes. DIST tracks after its first reversal. In tracking both loops count to the decimation with the frame of 16, FINE in eighths of a step with the dither. LOCK needs 16 used windows with no miss, both loops tracking and a frequency decision of each sign, with signs counted from the 16th window of tracking. The decision of a window acts three falling edges after the edge that set its mode.
 
-Each window's REF offset is the phase the window before left plus the frequency error of the FINE held over the reference period, half of it at the code before the falling edge and half at the code after. A window injects when its offset lies inside the measured capture range. An early REF beyond the measured pull injects only that far ahead of the ring's own edge, and the rest stays as phase for the next window. A window outside the range misses, moves no code and returns FINE to step 2. Eight misses in 16 windows, the clamp at 32 codes from the code held, or the time-out start the count search, which ends one count (FINE_PER_COUNT, 9 codes) off. The DAC is taken as instant (note model-dac-step). The worst over the target N is taken for these preload errors, and the N the step leaves does not enter the model:
+Each window's REF offset is the phase the window before left plus the frequency error of the FINE held over the reference period, half of it at the code before the falling edge and half at the code after. A window injects when its offset lies inside the measured capture range. An early REF beyond the measured pull injects only that far ahead of the ring's own edge, and the rest stays as phase for the next window. A window outside the range misses, moves no code and returns FINE to step 2. Eight misses in 16 windows, the clamp at 32 codes from the code held, or the time-out start the count search, which ends one count (FINE_PER_COUNT, 9 codes) off. The DAC is taken as instant (note model-dac-step). The worst over the 42 ordered pairs of N is taken for these preload errors:
 
 | case | error at the target N |
 |---|---|
@@ -68,16 +72,16 @@ Each window's REF offset is the phase the window before left plus the frequency 
 
 ### Against the logic bench
 
-The logic bench closes the same RTL around a behavioural plant whose fine step is 110 ppm at 600 MHz, which injects REF from 0.3 ns early to 0.3 T late and whose DAC settles with 150 ns (7.5 REF cycles). We ran the model with those figures, with an instant DAC as in the bench and with the plant's lag, and compared the cycles from the N write to LOCK:
+The logic bench closes the RTL around a behavioural plant whose fine step is 110 ppm at 600 MHz, which injects REF from 0.3 ns early to 0.3 T late and whose DAC settled with 150 ns (7.5 REF cycles) in the run that the logic's document reports. That run used the RTL with a fixed wait of 46 cycles before the realignment. We ran the model with the plant's figures on that RTL and on the present one, with an instant DAC as in the model bench and with the plant's lag, and compared the cycles from the N write to LOCK:
 
-| preload | logic bench | model, instant DAC | model, 7.5-cycle lag |
-|---|---|---|---|
-| entry written at LOCK | 74 to 91 | 75 | 79 |
-| one to four codes off | | 75 to 232 | 117 to 248 |
-| entry made stale by a 4% drift, converted | 187 | | |
-| 16 codes off | | 3145, count search | 3272, count search |
+| preload | logic bench, 46-cycle load | model, 46-cycle load, instant DAC | same, 7.5-cycle lag | model, present RTL, instant DAC, band step 1 / 15 |
+|---|---|---|---|---|
+| entry written at LOCK | 74 to 91 | 75 | 79 | 110 / 170 |
+| one to four codes off | | 75 to 232 | 117 to 248 | 110 to 267 / 170 to 327 |
+| entry made stale by a 4% drift, converted | 187 | | | |
+| 16 codes off | | 3145, count search | 3272, count search | 3180 / 3240, count search |
 
-The model's exact entry lands at the logic bench's fastest step. The model carries no trim move during acquisition and starts its dither at one phase, and either may account for the logic bench's spread to 91 cycles. We did not check which. The stale entry of the logic bench is not a case of the model, but its 187 cycles lie inside the model's range for two to four codes. The logic bench's figures are those given in the logic's own document (section Testbench), and we did not run that bench for this table. The 16-code case, which the plan's relock budget allows, ends in the count search because the logic tracks from the middle of the loaded code and its first reversal (note model-relock-offset).
+The model's exact entry lands at the logic bench's fastest step. The model carries no trim move during acquisition and starts its dither at one phase, and either may account for the logic bench's spread to 91 cycles. We did not check which. The stale entry of the logic bench is not a case of the model, but its 187 cycles lie inside the model's range for two to four codes. The logic bench's figures are those given in the logic's own document (section Testbench), and we did not run that bench for this table. The present RTL waits 35 to 115 cycles longer before the realignment, so an exact entry takes 110 to 170 cycles and an entry two codes off up to 235 at typ (4.7 us). The 16-code case, which the plan's relock budget allows, ends in the count search on either RTL, because the logic tracks from the middle of the loaded code and its first reversal (note model-relock-offset).
 
 LOR is set by the watchdog on the divider's clock, with the windows at the measured capture range, one ring period after the second of two windows in a row closes with no REF rising edge. The delay is counted from the moment REF stops, at eight phases across a period, stopped high and stopped low, for every N. REF stopping high after its falling edge makes a rising edge, which injects only if it falls inside a window.
 
@@ -145,4 +149,4 @@ The ring's slow noise, untracked, lies above the total below about 300 kHz. The 
 | capture_late_frac | latest REF that injects, in ring periods |
 | decimation | tracking decimation |
 
-BAND and the band spacing are checked but do not change the settling, because acquisition stays in its band. The early capture limit also stands for the pull, so an early REF inside the range is injected on time. `tests/cases/step_of_n_11_12.json` is the loop bench's 16-code case. With the logic's sequence it times out at 256 cycles after the realignment and locks after the count search, 3145 cycles (63 us) from the write (note model-relock-offset), so the loop bench's settling run has to cover the count search to compare with it.
+BAND and the band spacing are checked but do not change the settling, because acquisition stays in its band. The early capture limit also stands for the pull, so an early REF inside the range is injected on time. The band step between the two entries is taken from their frequency ratio and the band spacing (two bands for 11 to 12 at 4.5%). `tests/cases/step_of_n_11_12.json` is the loop bench's 16-code case. With the logic's sequence it times out at 256 cycles after the realignment and locks after the count search, 3200 cycles (64 us) from the write (note model-relock-offset), so the loop bench's settling run has to cover the count search to compare with it.
