@@ -8,6 +8,7 @@ import numpy as np
 import pytest
 
 from model import rtl, sequencer
+from model import step_of_n as step_of_n_module
 from model.sequencer import Target
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -97,6 +98,13 @@ def test_case_file_follows_the_logic():
                                        rtl.read(), decimation=8, band_step=2)
     assert f"settling_cycles = {expected.cycles}\n" in result.stdout
     assert f"fine_search = {int(expected.searched)}\n" in result.stdout
+
+
+@pytest.mark.parametrize("n_from, n_to, spacing, bands", [(11, 12, 4.5, 2), (12, 11, 4.5, 2), (6, 12, 4.5, 16),
+                                                         (12, 6, 9.0, 8)])
+def test_band_step_of_a_case(n_from, n_to, spacing, bands):
+    case = {"n_from": n_from, "n_to": n_to, "band_spacing_pct": spacing}
+    assert step_of_n_module.band_step(case) == bands
 
 
 def test_garbled_and_incomplete_cases_fail(tmp_path):

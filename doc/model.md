@@ -152,4 +152,4 @@ The ring's slow noise, untracked, lies above the total below about 300 kHz. The 
 | capture_late_frac | latest REF that injects, in ring periods |
 | decimation | tracking decimation |
 
-BAND and the band spacing are checked but do not change the settling, because acquisition stays in its band. The early capture limit also stands for the pull, so an early REF inside the range is injected on time. The band step between the two entries is taken from their frequency ratio and the band spacing (two bands for 11 to 12 at 4.5%). `tests/cases/step_of_n_11_12.json` is the loop bench's 16-code case. With the logic's sequence it times out at 256 cycles after the realignment and locks after the count search, 3200 cycles (64 us) from the write (note model-relock-offset), so the loop bench's settling run has to cover the count search to compare with it.
+BAND is checked but does not change the settling, because acquisition stays in its band. The band step between the two entries, which sets the logic's wait before the realignment, is taken from their frequency ratio and the band spacing (two bands for 11 to 12 at 4.5%). The early capture limit also stands for the pull, so an early REF inside the range is injected on time. `tests/cases/step_of_n_11_12.json` is the loop bench's 16-code case. With the logic's sequence it times out at 256 cycles after the realignment and locks after the count search, 3200 cycles (64 us) from the write (note model-relock-offset), so the loop bench's settling run has to cover the count search to compare with it.
