@@ -72,16 +72,16 @@ Each window's REF offset is the phase the window before left plus the frequency 
 
 ### Against the logic bench
 
-The logic bench closes the RTL around a behavioural plant whose fine step is 110 ppm at 600 MHz, which injects REF from 0.3 ns early to 0.3 T late and whose DAC settled with 150 ns (7.5 REF cycles) in the run that the logic's document reports. That run used the RTL with a fixed wait of 46 cycles before the realignment. We ran the model with the plant's figures on that RTL and on the present one, with an instant DAC as in the model bench and with the plant's lag, and compared the cycles from the N write to LOCK:
+The logic bench closes the RTL around a behavioural plant whose fine step is 110 ppm at 600 MHz and which injects REF from 0.3 ns early to 0.3 T late. In the run that the logic's document reports, the RTL waited a fixed 46 cycles before the realignment and the plant's DAC settled with 150 ns (7.5 REF cycles). In the present bench the RTL waits 70 cycles and more by the band step, and the plant's DAC settles 85% of a step with 5 ns and the rest with 570 ns. We ran the model with the plant's figures on both RTLs, with an instant DAC as in the model bench and, on the older RTL, with the plant's 7.5-cycle lag, and ran the present logic bench once on commit 516856a (Icarus, 70 s). Cycles from the N write to LOCK:
 
-| preload | logic bench, 46-cycle load | model, 46-cycle load, instant DAC | same, 7.5-cycle lag | model, present RTL, instant DAC, band step 1 / 15 |
-|---|---|---|---|---|
-| entry written at LOCK | 74 to 91 | 75 | 79 | 110 / 170 |
-| one to four codes off | | 75 to 232 | 117 to 248 | 110 to 267 / 170 to 327 |
-| entry made stale by a 4% drift, converted | 187 | | | |
-| 16 codes off | | 3145, count search | 3272, count search | 3180 / 3240, count search |
+| preload | logic bench, 46-cycle load | model, same RTL | same, 7.5-cycle lag | logic bench, present RTL | model, present RTL, band step 1 / 15 |
+|---|---|---|---|---|---|
+| entry written at LOCK | 74 to 91 | 75 | 79 | 135 to 200 | 110 / 170 |
+| one to four codes off | | 75 to 232 | 117 to 248 | | 110 to 267 / 170 to 327 |
+| entry made stale by a 4% drift, converted | 187 | | | | |
+| 16 codes off | | 3145, count search | 3272, count search | | 3180 / 3240, count search |
 
-The model's exact entry lands at the logic bench's fastest step. The model carries no trim move during acquisition and starts its dither at one phase, and either may account for the logic bench's spread to 91 cycles. We did not check which. The stale entry of the logic bench is not a case of the model, but its 187 cycles lie inside the model's range for two to four codes. The logic bench's figures are those given in the logic's own document (section Testbench), and we did not run that bench for this table. The present RTL waits 35 to 115 cycles longer before the realignment, so an exact entry takes 110 to 170 cycles and an entry two codes off up to 235 at typ (4.7 us). The 16-code case, which the plan's relock budget allows, ends in the count search on either RTL, because the logic tracks from the middle of the loaded code and its first reversal (note model-relock-offset).
+On the older RTL the model's exact entry lands at the logic bench's fastest step. The model carries no trim move during acquisition and starts its dither at one phase, and either may account for the logic bench's spread to 91 cycles. We did not check which. The stale entry of the logic bench is not a case of the model, but its 187 cycles lie inside the model's range for two to four codes. On the present RTL the model locks an exact entry 25 to 30 cycles sooner than the logic bench. The plant's slow tail, which the model leaves out, still moves the ring after the wait, and the loops follow it, so we take it as the likely cause without having checked. The older logic bench figures are those given in the logic's own document (section Testbench). The present RTL waits 35 to 115 cycles longer before the realignment than the older one, so in the model bench an entry two codes off takes up to 235 cycles at typ (4.7 us). The 16-code case, which the plan's relock budget allows, ends in the count search on either RTL, because the logic tracks from the middle of the loaded code and its first reversal (note model-relock-offset).
 
 LOR is set by the watchdog on the divider's clock, with the windows at the measured capture range, one ring period after the second of two windows in a row closes with no REF rising edge. The delay is counted from the moment REF stops, at eight phases across a period, stopped high and stopped low, for every N. REF stopping high after its falling edge makes a rising edge, which injects only if it falls inside a window.
 
