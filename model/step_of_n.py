@@ -2,6 +2,7 @@ import json
 import math
 import sys
 
+from model.rtl import RtlError
 from model.sequencer import Target, relock_cycles
 
 FIELDS = {
@@ -65,10 +66,17 @@ def read_case(path):
     return values
 
 
+def band_step(case):
+    """Bands between the two entries, from the frequency ratio and the band spacing."""
+    ratio = math.log(max(case["n_from"], case["n_to"]) / min(case["n_from"], case["n_to"]))
+    return round(ratio / math.log1p(case["band_spacing_pct"] / 100))
+
+
 def settling(case):
     target = Target(case["f_ref_hz"], case["n_to"], case["fine_step_ppm"] * 1e-6,
                     case["capture_early_s"], case["capture_late_frac"])
-    return relock_cycles(target, case["fine_start"], case["fine_lock"])
+    return relock_cycles(target, case["fine_start"], case["fine_lock"], decimation=case["decimation"],
+                         band_step=band_step(case))
 
 
 def main(argv=None):
@@ -81,7 +89,11 @@ def main(argv=None):
     except CaseError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    result = settling(case)
+    try:
+        result = settling(case)
+    except RtlError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
     print(f"settling_cycles = {result.cycles}")
     print(f"settling_us = {result.cycles / case['f_ref_hz'] * 1e6:.3f}")
     print(f"fine_search = {int(result.searched)}")
