@@ -18,14 +18,30 @@ T {wire estimate} 170 70 0 0 0.2 0.2 {}
 T {output, 2/4 um: strong, so the
 flops' state barely moves the CLKX edge} 720 100 0 0 0.2 0.2 {}
 T {mode inverters, 0.5/1 um: static,
-they settle between windows} 160 530 0 0 0.2 0.2 {}
+they settle between windows; en is
+EN_DIST inverted, because the buffer
+turns CLK over once more} 160 530 0 0 0.2 0.2 {}
+T {buffer, 4/8 um. The branches load n1 unequally in the
+two modes, and through the input inverter's gate-drain
+charge that ran the ring 0.19% slower with EN_DIST high
+(slow, 1664.4 against 1667.5 ps). Behind the buffer both
+modes agree within 0.15 ps, and a load this heavy on n0
+keeps the ring within 0.06% of its speed in the old
+frequency mode, where the code table was taken} 20 620 0 0 0.2 0.2 {}
 N 20 0 80 0 {lab=CLK}
 N 80 -60 80 0 {lab=CLK}
 N 80 0 80 60 {lab=CLK}
-N 120 -30 120 0 {lab=n1}
-N 120 0 120 30 {lab=n1}
-N 120 0 200 0 {lab=n1}
-N 200 0 240 0 {lab=n1}
+N 120 -30 120 0 {lab=n0}
+N 120 0 120 30 {lab=n0}
+N 120 0 200 0 {lab=n0}
+N 40 220 80 220 {lab=n0}
+N 80 170 80 220 {lab=n0}
+N 80 220 80 270 {lab=n0}
+N 120 200 120 220 {lab=n1}
+N 120 220 120 240 {lab=n1}
+N 120 220 200 220 {lab=n1}
+N 120 170 140 170 {lab=VDD}
+N 120 270 140 270 {lab=VSS}
 N 120 -60 140 -60 {lab=VDD}
 N 120 60 140 60 {lab=VSS}
 N 240 0 240 -160 {lab=n1}
@@ -85,15 +101,15 @@ N 780 60 800 60 {lab=VSS}
 N 20 430 80 430 {lab=EN_DIST}
 N 80 380 80 430 {lab=EN_DIST}
 N 80 430 80 480 {lab=EN_DIST}
-N 120 410 120 430 {lab=enb}
-N 120 430 120 450 {lab=enb}
-N 120 430 200 430 {lab=enb}
-N 200 430 240 430 {lab=enb}
-N 240 380 240 430 {lab=enb}
-N 240 430 240 480 {lab=enb}
-N 280 410 280 430 {lab=en}
-N 280 430 280 450 {lab=en}
-N 280 430 340 430 {lab=en}
+N 120 410 120 430 {lab=en}
+N 120 430 120 450 {lab=en}
+N 120 430 200 430 {lab=en}
+N 200 430 240 430 {lab=en}
+N 240 380 240 430 {lab=en}
+N 240 430 240 480 {lab=en}
+N 280 410 280 430 {lab=enb}
+N 280 430 280 450 {lab=enb}
+N 280 430 340 430 {lab=enb}
 N 120 380 140 380 {lab=VDD}
 N 120 480 140 480 {lab=VSS}
 N 280 380 300 380 {lab=VDD}
@@ -111,7 +127,16 @@ C {lab_pin.sym} 120 90 0 1 {name=l3 lab=VSS}
 C {lab_pin.sym} 140 60 0 1 {name=l4 lab=VSS}
 C {capa.sym} 200 30 0 0 {name=Cw1 m=1 value=1f}
 C {lab_pin.sym} 200 60 0 1 {name=l5 lab=VSS}
-C {lab_pin.sym} 200 0 0 1 {name=l6 lab=n1}
+C {lab_pin.sym} 200 0 0 1 {name=l6 lab=n0}
+C {lab_pin.sym} 240 0 0 1 {name=l41 lab=n1}
+C {lab_pin.sym} 40 220 0 0 {name=l42 lab=n0}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 170 0 0 {name=M13 l=0.13u w=8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 270 0 0 {name=M14 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 120 140 0 1 {name=l43 lab=VDD}
+C {lab_pin.sym} 140 170 0 1 {name=l44 lab=VDD}
+C {lab_pin.sym} 140 270 0 1 {name=l45 lab=VSS}
+C {lab_pin.sym} 120 300 0 1 {name=l46 lab=VSS}
+C {lab_pin.sym} 200 220 0 1 {name=l47 lab=n1}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 -210 0 0 {name=M4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 -110 0 0 {name=M3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 -240 0 1 {name=l7 lab=VDD}
@@ -159,5 +184,5 @@ C {lab_pin.sym} 280 350 0 1 {name=l35 lab=VDD}
 C {lab_pin.sym} 300 380 0 1 {name=l36 lab=VDD}
 C {lab_pin.sym} 280 510 0 1 {name=l37 lab=VSS}
 C {lab_pin.sym} 300 480 0 1 {name=l38 lab=VSS}
-C {lab_pin.sym} 200 430 0 1 {name=l39 lab=enb}
-C {lab_pin.sym} 340 430 0 1 {name=l40 lab=en}
+C {lab_pin.sym} 200 430 0 1 {name=l39 lab=en}
+C {lab_pin.sym} 340 430 0 1 {name=l40 lab=enb}
