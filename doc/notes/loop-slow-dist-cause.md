@@ -42,7 +42,7 @@ Two faults in the detector made it worse. Both are fixed, and neither alone expl
 
 ## Simulation step
 
-The whole core runs faster with a finer step. Gated at slow, FINE 664, it ran at 600.15 MHz with a 40 ps maximum step (as the code table was taken) and at 602.31 MHz with 10 ps. Open-loop runs at 10 ps therefore meet REF 50 to 70 ps late at the table's codes, and a run meant to compare with the loop must use the loop's own step. The slow table above does, and its 10 ps twin at FINE 637, where the ring runs at the target, gave the same picture (-28.7 ps at DIST 0, -12.0 ps at DIST 23).
+The whole core runs faster with a finer step. Gated at slow, FINE 664, it ran at 600.15 MHz with a 40 ps maximum step (as the code table was taken) and at 602.31 MHz with 10 ps. Open-loop runs at 10 ps therefore meet REF 50 to 70 ps late at the table's codes, and a run meant to compare with the loop must use the loop's own step. The slow table above does, and its 10 ps twin at FINE 637, where the ring runs at the target, gave the same picture (-28.9 ps at DIST 0, -12.2 ps at DIST 23).
 
 ## Fix
 
