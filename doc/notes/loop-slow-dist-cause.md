@@ -19,19 +19,19 @@ Slow, band 28, FINE 664, 33.3 ps maximum step (the loop's 50 steps a cycle), bef
 | 23 | -13.9 ps | -11.8 ps | 177.0 ps | short |
 | gated | | 0 | 188.8 ps | long |
 
-Typ, band 23, FINE 527, 10 ps maximum step, TRIM 50, with the DCDL as committed but before the sense amplifier was buffered (free period 1663.9 ps, gated E2 - E1 1646.5 ps):
+Typ, band 23, FINE 527, 33.3 ps maximum step, TRIM 56, with every change below in place (free period 1664.4 ps, gated E2 - E1 1648.1 ps):
 
-| DIST | period after injection, minus free period | E2 - E1, minus gated |
-|---|---|---|
-| 0 | -9.4 ps | -6.6 ps |
-| 6 | -4.1 ps | -1.3 ps |
-| 12 | +1.4 ps | +4.1 ps |
-| 18 | +6.6 ps | +9.4 ps |
-| 23 | +10.7 ps | +13.6 ps |
+| DIST | period after injection, minus free period | E2 - E1, minus gated | DEC |
+|---|---|---|---|
+| 0 | -9.4 ps | -7.7 ps | short |
+| 6 | -4.0 ps | -2.4 ps | long |
+| 12 | +1.2 ps | +2.2 ps | long |
+| 18 | +7.0 ps | +8.7 ps | long |
+| 23 | +10.2 ps | +12.5 ps | long |
 
 ## Cause
 
-At slow the period after injection is about 30 ps short at DIST 0, and the full code adds only 17 ps (0.74 ps a code). Every injected window is therefore shorter than the gated one that set the trim, and every decision reads short whatever DIST is. At typ the same error is 9 ps and the balance lies near DIST 11. The ESED reads the period faithfully: E2 - E1 follows the CLK_OUT period within 1.4 to 3 ps at every code, E1 to E1D does not move between injected and gated windows (1540.2 to 1540.9 ps), and the gated window reads long at the bench's balance trim. The DCDL and the sense amplifier are therefore not the cause.
+At slow the period after injection is about 30 ps short at DIST 0, and the full code adds only 17 ps (0.74 ps a code). Every injected window is therefore shorter than the gated one that set the trim, and every decision reads short whatever DIST is. At typ the same error is 9 ps and the period after injection balances near DIST 11. The ESED reads the period faithfully: E2 - E1 follows the CLK_OUT period within 1 to 2.3 ps at every code, E1 to E1D does not move between injected and gated windows (1540.2 to 1540.9 ps), and the gated window reads long at the bench's balance trim. The DCDL and the sense amplifier are therefore not the cause.
 
 The dac_dist span note measured an untrimmed error of -8.1 ps at slow in an earlier open-loop probe (older codes and injection path, 20 ps step). We have not found which change since then tripled it at slow. The error depends on where REF lands against the ring's own edge, by about 0.13 ps per ps: a run at FINE 664 with 10 ps steps, where REF came 56 to 69 ps late, gave -22.5 ps at DIST 0 and -6.6 ps at DIST 23.
 
