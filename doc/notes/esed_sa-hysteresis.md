@@ -25,3 +25,7 @@ Same two-window deck, schematic with estimated wire loads, typ, N = 12, distorti
 | buffers of 0.5/0.3 um, then 1/0.5 um (drawn) | 153.4 ps | 153.3 ps | under 1 ps |
 
 The smaller first buffer keeps the decision offset close to its old value, so the DCDL balance codes move by only a few codes.
+
+## Decisions near the balance at fast
+
+With the NAND latch on outa and outb, single-window decisions at fast (N = 12, distortion mode) were not monotonic in TRIM near the balance: codes 82 and 83 read short, 84 long, 85 and 86 short and 87 long. Every one of those decks started from an operating point, where DEC could settle either way, and the hysteresis then leaned each decision towards that state. With the buffered latch, the same single-window decisions at codes 54 to 64 (the balance of the re-centred DCDL) read short up to 58 and long from 59 on, monotonic over the whole scan (schematic, plain fast models, one deck per code).
