@@ -28,4 +28,4 @@ The smaller first buffer keeps the decision offset close to its old value, so th
 
 ## Decisions near the balance at fast
 
-With the NAND latch on outa and outb, single-window decisions at fast (N = 12, distortion mode) were not monotonic in TRIM near the balance: codes 82 and 83 read short, 84 long, 85 and 86 short and 87 long. Every one of those decks started from an operating point, where DEC could settle either way, and the hysteresis then leaned each decision towards that state. With the buffered latch, the same single-window decisions at codes 54 to 64 (the balance of the re-centred DCDL) read short up to 58 and long from 59 on, monotonic over the whole scan (schematic, plain fast models, one deck per code).
+With the NAND latch on outa and outb, single-window decisions at fast (N = 12, distortion mode) were not monotonic in TRIM near the balance: codes 82 and 83 read short, 84 long, 85 and 86 short and 87 long. Every one of those decks started from an operating point, where DEC can settle either way, and with the hysteresis a decision near the balance leans towards that state. We did not rerun the old latch to confirm that this was the cause. With the buffered latch, the same single-window decisions at codes 54 to 64 (the balance of the re-centred DCDL) read short up to 58 and long from 59 on, monotonic over the whole scan (schematic, plain fast models, one deck per code).
