@@ -29,7 +29,7 @@ Each bit's switches are scaled with its units at 0.15/0.13 um a unit, the smalle
 a switch dumps into ns at a code change grows with its area. Dumped units go to nd, held at the sum
 voltage, so a unit's drain stays put when it is switched and kicks neither vf nor ns.
 Only units steered to the sum count, all at the sum's drain voltage, so every carry step is
-0.98 to 1.03 of the mean step at bands 0, 12, 24 and 31 (DC, every corner)} 3840 430 0 0 0.2 0.2 {}
+0.94 to 1.06 of the mean step over the 32 bands (DCO bench, typ and fast)} 3840 430 0 0 0.2 0.2 {}
 T {DUMP: M34 as M33, so nd sits at the sum voltage at every code} 3780 170 0 0 0.2 0.2 {}
 T {wire estimate, 50 um of Metal2
 from the ten dump switches} 3990 280 0 0 0.2 0.2 {}
