@@ -62,6 +62,20 @@ The DC transfer was compared with operating points of the bias, the DAC and one 
 
 The only change above 0.3% is band 0 at slow, where the fine span fell from 16.7% to 15.7% of the band current. The old dump node at VSS let the off sum switches leak from ns at 125 C, which lowered the current at FINE 0 most. With nd at the sum voltage that leakage is gone, and the fine span at slow now runs 15.7, 15.5, 15.1 and 14.7% over bands 0, 12, 24 and 31. The code table's codes move by less than 0.1%, so the table holds.
 
+The DCO bench (`signoff sim signoff/reatick.toml dco`, schematic, whole core at its anchor codes) was run before (commit dffe809) and after (commit f3a78b6).
+
+| figure | typ before | typ after | fast before | fast after |
+|---|---|---|---|---|
+| dco_range spare | 18.58% | 18.56% | 10.27% | 10.24% |
+| dco_fine_spare | 28.94% | 28.74% | 25.32% | 26.20% |
+| dco_fine_step | 2.155 ps | 2.156 ps | 2.563 ps | 2.569 ps |
+| lowest and highest frequency | 171.79, 861.81 MHz | 171.92, 862.09 MHz | 204.79, 1131.6 MHz | 205.07, 1132.2 MHz |
+| carry steps over the 32 bands, mean steps | 0.942 to 1.055 | 0.943 to 1.055 | 0.942 to 1.056 | 0.942 to 1.056 |
+| codes for N = 6 and 12 | 9/409, 23/520 | 9/411, 23/520 | 5/518, 18/391 | 5/522, 18/386 |
+| dco_half_period | 46.9% | 46.9% | 26.95% | 28.37% |
+
+The range moves by less than 0.15% and the bench's codes by 5 FINE codes at most. The half-period row at fast was missed before the change as well.
+
 ## Open
 
 - A one-code step across a carry of six bits (543 to 544) still moves the ring current by 1% for about 10 ns at typ, 70 times the step. The sum switches that open dump their channel charge into ns before their dump switches close, while the one that closes takes its charge mostly from nd. The net charge is a few femtocoulombs, and the one-code step is about 4 nA in the sum. Slowing the code edges to 5 ns did not change it. Keeping the disturbance below the step needs that charge balanced to about 0.1 fC, or a segmented array in which a one-code step switches one unit.
