@@ -1,95 +1,568 @@
 #!/usr/bin/env tclsh
-# Closed-loop run of reatick on transistors, with the loop logic in d_cosim.
+# Loop bench in two runs: a settling run with the oscillator and divider as
+# fitted stand-ins, then a short run with every block on transistors.
 
 set started [clock milliseconds]
 source [file join [pwd] benches lib core.tcl]
+source [file join [pwd] benches lib standin.tcl]
 
-set n 12
-set nsel [expr {$n - 1}]
-set cycles 66
+set n_from 11
+set n_to 12
+set failures {}
 
-# DCDL TRIM FROM GATED WINDOWS
+# One time step for every run of the loop, 50 to a ring period at 600 MHz.
+# The ring frequency moves by several tenths of a percent with the step, so
+# the fit runs take the same step as the loop runs.
+set time_step [expr {$tref / 12 / 50}]
 
-# DEC of the last gated window in each ESED mode, the whole core running free
-proc decisions {band fine trim_freq trim_dist} {
-    global vdd tref nsel
-    set switch [expr {2.2 * $tref}]
+set fit_span 40          ;# FINE codes either side of a preset in the fit
+set start_error 0.0025   ;# settling run starts this much fast at N = 11
+set step_offset 16       ;# stored FINE for N = 12 above its preset
+set step_cycle 100       ;# REF falling edge of the N write
+set after_step 70        ;# reference cycles run after the write
+set sign_offset 8        ;# FINE steps of the transistor sign checks
+set transistor_cycles 12
+set lock_cycles 10       ;# of the transistor run, counted from its end
+
+# Ring frequency against the replica current at the typical corner (band 21,
+# FINE 597 at 600.4 MHz, and the power of the current that the ring follows).
+# They only seed the band search.
+set seed_points {{21 597 600.4e6}}
+set gamma_guess 0.83
+set points {}
+
+# Stand-in frequency against IST, MHz/uA, at the typical corner. It only
+# places the levels of the sweep.
+set standin_gain_guess 5.96
+
+proc figure {name value {format %.6g} {run ""}} {
+    if {[string is integer -strict $value]} {
+        puts "$name = $value"
+    } else {
+        puts "$name = [format $format $value]"
+    }
+    if {$run ne ""} {
+        puts "run $name $run"
+    }
+}
+
+proc fail {message} {
+    global failures
+    lappend failures $message
+    puts stderr "loop: $message"
+}
+
+# DAC MAP
+# Current of a replica of the ring's NMOS starve device on VBN, from
+# operating points of the bias and DAC alone. It orders the bands and
+# interpolates FINE, and it drives the stand-in ring.
+
+proc dac_map {codes} {
+    global vdd
+    set control [list ".control" "set num_threads=1"]
+    set index 0
+    foreach code $codes {
+        lassign $code band fine
+        foreach node [nodes band 5] level [bits $band 5] {
+            lappend control "alter v$node = [expr {$level * $vdd}]"
+        }
+        foreach node [nodes fine 10] level [bits $fine 10] {
+            lappend control "alter v$node = [expr {$level * $vdd}]"
+        }
+        lappend control "op" "let irep = -i(vrep) * 1e6" "echo map_$index = \$&irep"
+        incr index
+    }
+    lappend control ".endc"
     set deck [join [list \
-        [preamble "reatick gated decisions, trims $trim_freq and $trim_dist"] \
-        [code_sources band 5 $band] [code_sources fine 10 $fine] [code_sources dist 5 12] \
-        [stepped_sources trim 7 $trim_freq $trim_dist $switch] [code_sources nsel 4 $nsel] \
-        "ven_dist en_dist 0 pwl(0 0 $switch 0 [expr {$switch + 100e-12}] $vdd)" \
-        "vgate gate 0 $vdd" "valign align 0 0" "vlor lor 0 0" \
-        [reference_source 5n] \
-        [core_line] \
-        [ring_start] \
-        ".option method=trap gminsteps=0" \
-        ".control" \
-        "set num_threads=1" \
-        "tran 20p [expr {4.2 * $tref}]" \
-        "meas tran dec_freq find v(dec) at=[expr {$switch - 0.1e-9}]" \
-        "meas tran dec_dist find v(dec) at=[expr {4.2 * $tref - 0.1e-9}]" \
-        "meas tran windows_freq pp v(win) from=[expr {0.7 * $tref}] to=$switch" \
-        "meas tran windows_dist pp v(win) from=[expr {$switch + 0.7 * $tref}] to=[expr {4.2 * $tref}]" \
-        ".endc" \
+        [preamble "reatick DAC replica current map"] \
+        [code_sources band 5 0] [code_sources fine 10 0] \
+        "xbias iref ifix vdda 0 bias" \
+        "xdac [nodes band 5] [nodes fine 10] iref vbp vbn vbpd vbnd vdda 0 dac_starve" \
+        "cw3 iref 0 2f" \
+        "xrep drep vbn 0 0 sg13_lv_nmos w=4u l=0.5u ng=1 m=1" \
+        "vrep drep 0 [expr {$vdd / 2}]" \
+        [join $control "\n"] \
         ".end"] "\n"]
-    set log [run_ngspice gated_${trim_freq}_$trim_dist $deck]
-    foreach mode {freq dist} {
-        if {[value $log windows_$mode] < 0.5 * $vdd} {
-            error "no window in $mode mode of the gated run"
+    set log [run_ngspice dac_map_[llength $codes]_[lindex $codes 0 0] $deck]
+    set map [dict create]
+    set index 0
+    foreach code $codes {
+        dict set map $code [value $log map_$index]
+        incr index
+    }
+    return $map
+}
+
+# Replica current at any FINE of a band, straight between the mapped codes
+proc replica {map band fine} {
+    set below {}
+    set above {}
+    dict for {code current} $map {
+        lassign $code mapped_band mapped_fine
+        if {$mapped_band != $band} {
+            continue
+        }
+        if {$mapped_fine <= $fine && ($below eq "" || $mapped_fine > [lindex $below 0])} {
+            set below [list $mapped_fine $current]
+        }
+        if {$mapped_fine >= $fine && ($above eq "" || $mapped_fine < [lindex $above 0])} {
+            set above [list $mapped_fine $current]
         }
     }
-    return [list [expr {[value $log dec_freq] > 0.5 * $vdd}] [expr {[value $log dec_dist] > 0.5 * $vdd}]]
-}
-
-# Binary search as the logic does it: DEC = 1 means the DCDL is longer than T_ring
-proc calibrate {band fine} {
-    set trim_freq 64
-    set trim_dist 64
-    foreach step {32 16 8 4 2 1 1} {
-        lassign [decisions $band $fine $trim_freq $trim_dist] long_freq long_dist
-        set trim_freq [expr {max(0, min(127, $trim_freq + ($long_freq ? -$step : $step)))}]
-        set trim_dist [expr {max(0, min(127, $trim_dist + ($long_dist ? -$step : $step)))}]
+    if {$below eq "" || $above eq ""} {
+        set points {}
+        dict for {code current} $map {
+            if {[lindex $code 0] == $band} {
+                lappend points [list [lindex $code 1] $current]
+            }
+        }
+        set points [lsort -real -index 0 $points]
+        if {[llength $points] < 2} {
+            error "band $band is not in the replica map"
+        }
+        if {$below eq ""} {
+            lassign [lrange $points 0 1] below above
+        } else {
+            lassign [lrange $points end-1 end] below above
+        }
     }
-    return [list $trim_freq $trim_dist]
+    lassign $below fine_a current_a
+    lassign $above fine_b current_b
+    if {$fine_a == $fine_b} {
+        return $current_a
+    }
+    return [expr {$current_a + ($current_b - $current_a) * ($fine - $fine_a) / double($fine_b - $fine_a)}]
 }
 
-# CLOSED LOOP
+# GATED TRANSISTOR CORE
+# Injection gated, so every block loads the ring as in the loop. The count
+# starts at the tenth rising edge, after the DAC lines have settled to the
+# ring's switching. WIN delays run from the MX rising edge before each WIN
+# edge, at VDD/2.
 
-proc closed_loop {band fine trim_freq trim_dist} {
-    global vdd tref cycles root dir nsel n
-    set vvp [file join $dir loop.vvp]
-    exec iverilog -g2012 -o $vvp \
-        -P reatick_loop_cosim.BAND0=$band -P reatick_loop_cosim.FINE0=$fine \
-        -P reatick_loop_cosim.TRIM_FREQ0=$trim_freq -P reatick_loop_cosim.TRIM_DIST0=$trim_dist \
-        -P reatick_loop_cosim.NSEL0=$nsel -P reatick_loop_cosim.CALIBRATE=0 \
-        [file join $root rtl cosim reatick_loop_cosim.sv] [file join $root rtl reatick_loop.sv]
+proc gated_measures {ring win period} {
+    global vdd
+    set half [expr {$vdd / 2}]
+    return [list \
+        "meas tran tstart when v($ring)=$half rise=10" \
+        "meas tran tstop when v($ring)=$half rise=16" \
+        "let freq = 6 / (tstop - tstart)" \
+        "print freq" \
+        {*}[win_measures $win $period]]
+}
 
+proc win_measures {win period} {
+    global vdd
+    set half [expr {$vdd / 2}]
+    set early [expr {0.9 * $period}]
+    return [list \
+        "meas tran win_up when v($win)=$half rise=1 td=3n" \
+        "let mx_from = win_up - $early" \
+        "meas tran mx_up when v(xcore.mx)=$half rise=1 td=\$&mx_from" \
+        "meas tran win_down when v($win)=$half fall=1 td=\$&win_up" \
+        "let mx_from = win_down - $early" \
+        "meas tran mx_down when v(xcore.mx)=$half rise=1 td=\$&mx_from" \
+        "let win_rise = win_up - mx_up" \
+        "let win_fall = win_down - mx_down" \
+        "print win_rise win_fall"]
+}
+
+proc gated_core {band fine nsel} {
+    global vdd time_step
+    set period [expr {1.0 / (($nsel + 1) * 50e6)}]
+    set deck [join [list \
+        [preamble "reatick gated core, band $band fine $fine"] \
+        [code_sources band 5 $band] [code_sources fine 10 $fine] [code_sources dist 5 12] \
+        [code_sources trim 7 64] [code_sources nsel 4 $nsel] \
+        "ven_dist en_dist 0 0" "vgate gate 0 $vdd" "valign align 0 0" "vlor lor 0 0" \
+        "vref ref 0 0" \
+        [core_line] \
+        [ring_start] \
+        ".option method=trap" \
+        ".control" \
+        "set num_threads=1" \
+        "tran $time_step [expr {19 * $period + 3e-9}]" \
+        {*}[gated_measures xcore.clk_out win $period] \
+        ".endc" \
+        ".end"] "\n"]
+    set log [run_ngspice gated_${nsel}_${band}_$fine $deck]
+    return [list [value $log freq] [value $log win_rise] [value $log win_fall]]
+}
+
+# CODES BY THE SEQUENCER'S RULE
+# The band is the highest whose frequency at FINE 256 lies at or below the
+# target, moved by one where FINE falls outside 256 to 767, as tune_core
+# does. Frequencies come from the replica map as a power law of the replica
+# current through the nearest transistor run, with the exponent taken from
+# the two runs furthest apart once there are two.
+
+proc predicted_rate {map band fine} {
+    global seed_points gamma_guess
+    set points [expr {[llength $::points] ? $::points : $seed_points}]
+    set current [replica $map $band $fine]
+    set nearest {}
+    foreach point $points {
+        lassign $point point_band point_fine point_rate
+        set distance [expr {abs(log([replica $map $point_band $point_fine] / $current))}]
+        if {$nearest eq "" || $distance < [lindex $nearest 0]} {
+            set nearest [list $distance [replica $map $point_band $point_fine] $point_rate]
+        }
+    }
+    set gamma $gamma_guess
+    set currents [lsort -real [lmap point $points {replica $map [lindex $point 0] [lindex $point 1]}]]
+    if {[llength $currents] > 1 && [lindex $currents end] / [lindex $currents 0] > 1.03} {
+        set low [lindex $points [lsearch -real [lmap point $points {replica $map [lindex $point 0] [lindex $point 1]}] [lindex $currents 0]]]
+        set high [lindex $points [lsearch -real [lmap point $points {replica $map [lindex $point 0] [lindex $point 1]}] [lindex $currents end]]]
+        set gamma [expr {log([lindex $high 2] / [lindex $low 2]) / log([lindex $currents end] / [lindex $currents 0])}]
+    }
+    lassign $nearest distance near_current near_rate
+    return [expr {$near_rate * pow($current / $near_current, $gamma)}]
+}
+
+proc predicted_codes {map target} {
+    set low 0
+    for {set band 0} {$band < 32} {incr band} {
+        if {[predicted_rate $map $band 256] <= $target} {
+            set low $band
+        }
+    }
+    set band $low
+    for {set move 0} {$move < 2} {incr move} {
+        set at_low [predicted_rate $map $band 256]
+        set at_high [predicted_rate $map $band 768]
+        set fine [expr {round(256 + 512 * log($target / $at_low) / log($at_high / $at_low))}]
+        if {$fine < 256 && $band > 0} {
+            incr band -1
+        } elseif {$fine > 767 && $band < 31} {
+            incr band
+        } else {
+            break
+        }
+    }
+    set fine [expr {max(0, min(1023, $fine))}]
+
+    # One pass of Newton on the interpolated map, which bends with FINE
+    set rate [predicted_rate $map $band $fine]
+    set slope [expr {([predicted_rate $map $band [expr {min(1023, $fine + 8)}]] - $rate) / 8.0}]
+    if {$slope > 0} {
+        set fine [expr {max(0, min(1023, round($fine + ($target - $rate) / $slope)))}]
+    }
+    return [list $band $fine]
+}
+
+proc search_codes {map n} {
+    global points
+    set nsel [expr {$n - 1}]
+    set target [expr {$n * 50e6}]
+    set tried {}
+    for {set pass 0} {$pass < 5} {incr pass} {
+        lassign [predicted_codes $map $target] band fine
+        if {[list $band $fine] in $tried} {
+            break
+        }
+        lappend tried [list $band $fine]
+        lassign [gated_core $band $fine $nsel] rate win_rise win_fall
+        lappend points [list $band $fine $rate]
+        if {abs($rate / $target - 1) < 0.001} {
+            return [list $band $fine $rate $win_rise $win_fall]
+        }
+    }
+    error "no code within 0.1% of [expr {$target / 1e6}] MHz: band $band fine $fine gives [format %.2f [expr {$rate / 1e6}]] MHz"
+}
+
+# DCDL TRIMS
+# One gated run at the N = 12 codes steps both trims by binary search in
+# alternate windows. The gated decision compares the DCDL with the ring
+# period alone, so the divider runs at N = 6 to give a window every six ring
+# periods.
+
+proc find_trims {band fine} {
+    global vdd root dir time_step cosim_delay
+    set period [expr {1.0 / 600e6}]
+    set vvp [file join $dir trim_search.vvp]
+    exec iverilog -g2012 -o $vvp [file join $root benches lib trim_search.sv]
+    set half [expr {$vdd / 2}]
+    set trim_nodes [nodes trim 7]
+    set driven {}
+    set wires {}
+    foreach node $trim_nodes {
+        lappend driven ${node}_q
+        lappend wires "r$node ${node}_q $node 1k"
+    }
+    set deck [join [list \
+        [preamble "reatick DCDL trims in one gated run"] \
+        [code_sources band 5 $band] [code_sources fine 10 $fine] [code_sources dist 5 12] \
+        [code_sources nsel 4 5] \
+        "vgate gate 0 $vdd" "valign align 0 0" "vlor lor 0 0" "vref ref 0 0" \
+        ".model to_search adc_bridge(in_low=$half in_high=$half rise_delay=1e-12 fall_delay=1e-12)" \
+        ".model from_search dac_bridge(out_low=0 out_high=$vdd out_undef=$half t_rise=50p t_fall=50p)" \
+        ".model search d_cosim simulation=\"ivlng\" sim_args=\[\"$vvp\"\] delay=$cosim_delay" \
+        "asearch_in \[dec clko win\] \[dec_d clk_d win_d\] to_search" \
+        "asearch \[dec_d clk_d win_d\] \[en_dist_d [join [lmap node $trim_nodes {set node ${node}_d}] { }]\] search" \
+        "asearch_out \[en_dist_d [join [lmap node $trim_nodes {set node ${node}_d}] { }]\] \[en_dist_q $driven\] from_search" \
+        "ren_dist en_dist_q en_dist 1k" \
+        [join $wires "\n"] \
+        [core_line] \
+        [ring_start] \
+        ".option method=trap" \
+        ".control" \
+        "set num_threads=1" \
+        "tran $time_step [expr {105 * $period}]" \
+        ".endc" \
+        ".end"] "\n"]
+    set log [run_ngspice trims $deck]
+    return [list [value $log trim_freq_found] [value $log trim_dist_found]]
+}
+
+# STAND-IN FIT
+# A sweep of IST on the stand-in core at the N = 12 preset gives its
+# frequency against IST. Each band's line from replica current to IST then
+# goes through the transistor frequencies at that band's codes.
+
+proc standin_deck {title control divider band fine nsel extra measures stop} {
+    global vdd time_step
+    return [join [list \
+        [preamble $title] \
+        [standin_core $control] \
+        [standin_divider {*}$divider] \
+        [code_sources band 5 $band] [code_sources fine 10 $fine] [code_sources dist 5 12] \
+        [code_sources trim 7 64] [code_sources nsel 4 $nsel] \
+        "ven_dist en_dist 0 0" "vgate gate 0 $vdd" "valign align 0 0" "vlor lor 0 0" "vref ref 0 0" \
+        $extra \
+        "xcore ref [nodes band 5] [nodes fine 10] [nodes dist 5] [nodes trim 7] en_dist gate align lor [nodes nsel 4] clko dec miss win ist vdda 0 reatick_core_standin" \
+        ".ic v(xcore.mx)=0 v(xcore.r1)=$vdd v(xcore.tap)=0 v(xcore.r3)=$vdd" \
+        ".option method=trap" \
+        ".control" \
+        "set num_threads=1" \
+        "tran $time_step $stop" \
+        {*}$measures \
+        ".endc" \
+        ".end"] "\n"]
+}
+
+proc standin_sweep {band fine divider levels n} {
+    global vdd standin_gain_guess
+    set half [expr {$vdd / 2}]
+    set pwl [list 0 [lindex $levels 0]]
+    set measures {}
+    set time 0.0
+    set index 0
+    foreach level $levels {
+        set period [expr {1.0 / ($standin_gain_guess * 1e6 * $level)}]
+        if {$index > 0} {
+            lappend pwl $time $previous [expr {$time + 50e-12}] $level
+        }
+        set from [expr {$time + 2 * $period}]
+        lappend measures \
+            "meas tran first_$index when v(xcore.mx)=$half rise=1 td=$from" \
+            "meas tran last_$index when v(xcore.mx)=$half rise=6 td=$from" \
+            "let freq_$index = 5 / (last_$index - first_$index)" \
+            "print freq_$index"
+        set time [expr {$time + 9 * $period}]
+        set previous $level
+        incr index
+    }
+    set period [expr {1.0 / ($standin_gain_guess * 1e6 * [lindex $levels 0])}]
+    lappend measures "meas tran irep_mean avg v(xcore.irep) from=[expr {2 * $period}] to=$time" "print irep_mean"
+    lappend measures {*}[win_measures win $period]
+    set deck [standin_deck "reatick stand-in sweep of IST, band $band" sweep $divider $band $fine [expr {$n - 1}] \
+        "vist ist 0 pwl([join $pwl { }])" $measures $time]
+    set log [run_ngspice standin_sweep_$band $deck]
+    set rates {}
+    for {set index 0} {$index < [llength $levels]} {incr index} {
+        lappend rates [value $log freq_$index]
+    }
+    return [list $rates [value $log irep_mean] [value $log win_rise] [value $log win_fall]]
+}
+
+proc standin_check {band fine nsel table divider} {
+    set period [expr {1.0 / (($nsel + 1) * 50e6)}]
+    set deck [standin_deck "reatick stand-in check, band $band fine $fine" [list fit $table] $divider \
+        $band $fine $nsel "" [gated_measures xcore.clk_out win $period] [expr {19 * $period + 3e-9}]]
+    set log [run_ngspice standin_${band}_$fine $deck]
+    return [list [value $log freq] [value $log win_rise] [value $log win_fall]]
+}
+
+# IST for a frequency, from the sweep as a power law between its nearest levels
+proc current_for {levels rates rate} {
+    set pairs [lsort -real -index 1 [lmap level $levels measured $rates {list $level $measured}]]
+    set lower [lindex $pairs 0]
+    set upper [lindex $pairs 1]
+    for {set index 1} {$index < [llength $pairs]} {incr index} {
+        set lower [lindex $pairs [expr {$index - 1}]]
+        set upper [lindex $pairs $index]
+        if {$rate <= [lindex $upper 1]} {
+            break
+        }
+    }
+    lassign $lower level_a rate_a
+    lassign $upper level_b rate_b
+    set power [expr {log($rate_b / $rate_a) / log($level_b / $level_a)}]
+    return [expr {$level_a * pow($rate / $rate_a, 1.0 / $power)}]
+}
+
+proc rate_for {levels rates current} {
+    set pairs [lsort -real -index 0 [lmap level $levels measured $rates {list $level $measured}]]
+    set lower [lindex $pairs 0]
+    set upper [lindex $pairs 1]
+    for {set index 1} {$index < [llength $pairs]} {incr index} {
+        set lower [lindex $pairs [expr {$index - 1}]]
+        set upper [lindex $pairs $index]
+        if {$current <= [lindex $upper 0]} {
+            break
+        }
+    }
+    lassign $lower level_a rate_a
+    lassign $upper level_b rate_b
+    set power [expr {log($rate_b / $rate_a) / log($level_b / $level_a)}]
+    return [expr {$rate_a * pow($current / $level_a, $power)}]
+}
+
+# Least-squares line through (replica current, IST)
+proc line_fit {pairs} {
+    set count [llength $pairs]
+    set sum_x 0.0
+    set sum_y 0.0
+    foreach pair $pairs {
+        lassign $pair x y
+        set sum_x [expr {$sum_x + $x}]
+        set sum_y [expr {$sum_y + $y}]
+    }
+    set mean_x [expr {$sum_x / $count}]
+    set mean_y [expr {$sum_y / $count}]
+    set sxx 0.0
+    set sxy 0.0
+    foreach pair $pairs {
+        lassign $pair x y
+        set sxx [expr {$sxx + ($x - $mean_x) ** 2}]
+        set sxy [expr {$sxy + ($x - $mean_x) * ($y - $mean_y)}]
+    }
+    if {$sxx == 0} {
+        return [list $mean_y 0.0]
+    }
+    set slope [expr {$sxy / $sxx}]
+    return [list [expr {$mean_y - $slope * $mean_x}] $slope]
+}
+
+# LOGIC IN D_COSIM
+
+# Widths of the wrapper's vectors, so that flag and input bits appended at
+# the top are carried without naming them here
+proc wrapper_widths {} {
+    global root
+    set handle [open [file join $root rtl cosim reatick_loop_cosim.sv]]
+    set text [read $handle]
+    close $handle
+    set widths {}
+    foreach port {IN CODES FLAGS} {
+        if {![regexp "(input|output)\\s+logic\\s+\\\[(\\d+):0\\\]\\s+$port\\M" $text -> direction msb]} {
+            error "no vector $port in the cosim wrapper"
+        }
+        lappend widths [expr {$msb + 1}]
+    }
+    return $widths
+}
+
+proc wrapper_parameters {} {
+    global root
+    set handle [open [file join $root rtl cosim reatick_loop_cosim.sv]]
+    set text [read $handle]
+    close $handle
+    return [regexp -all -inline {parameter\s+(?:int|bit|logic)?\s*(\w+)\s*=} $text]
+}
+
+proc logic_decimation {} {
+    global root
+    set handle [open [file join $root rtl cosim reatick_loop_cosim.sv]]
+    set text [read $handle]
+    close $handle
+    if {![regexp {parameter\s+int\s+DECIMATION\s*=\s*(\d+)} $text -> decimation]} {
+        error "no DECIMATION in the cosim wrapper"
+    }
+    return $decimation
+}
+
+# With the divider, the logic and the divider stand-in share one image, and
+# the parameters reach the logic through defparam lines in the run folder.
+proc build_logic {name settings {with_divider 0}} {
+    global root dir
+    set known [wrapper_parameters]
+    foreach {parameter setting} $settings {
+        if {$parameter ni $known} {
+            error "the cosim wrapper has no parameter $parameter, which the loop bench needs"
+        }
+    }
+    set vvp [file join $dir $name.vvp]
+    set sources [list [file join $root rtl cosim reatick_loop_cosim.sv] [file join $root rtl reatick_loop.sv]]
+    if {!$with_divider} {
+        set options {}
+        foreach {parameter setting} $settings {
+            lappend options -P reatick_loop_cosim.$parameter=$setting
+        }
+        exec iverilog -g2012 -o $vvp {*}$options {*}$sources
+        return $vvp
+    }
+    set handle [open [file join $dir loop_settings.vh] w]
+    foreach {parameter setting} $settings {
+        puts $handle "defparam loop.$parameter = $setting;"
+    }
+    close $handle
+    lassign [wrapper_widths] in_width codes_width flags_width
+    exec iverilog -g2012 -o $vvp -I $dir -DLOGIC_INPUTS=$in_width -DLOGIC_FLAGS=$flags_width \
+        -s settling_cosim [file join $root benches lib settling_cosim.sv] \
+        [file join $root benches lib divider_standin.sv] {*}$sources
+    return $vvp
+}
+
+# Bridges between the deck and the logic. The bridges drive zero during the
+# operating point, so the preset codes are given there as initial conditions
+# behind 1 kOhm. Without them the DAC decoupling settles from a wrong bias
+# for hundreds of nanoseconds.
+proc logic_lines {vvp preset {divider_delays {}}} {
+    global vdd cosim_delay
+    lassign [wrapper_widths] in_width codes_width flags_width
+    set inputs {ref rst dec miss win}
+    for {set bit 5} {$bit < $in_width} {incr bit} {
+        lappend inputs tie$bit
+    }
+    set inputs [lreverse $inputs]
     set codes [concat [nodes nsel 4] [nodes band 5] [nodes trim 7] [nodes dist 5] [nodes fine 10]]
-    set flags [list ref_tick cal_fail state3 state2 state1 state0 lock align gate en_dist]
-    set digital_codes {}
-    set driven_codes {}
-    set code_wires {}
+    if {$codes_width != 31} {
+        error "the cosim wrapper's CODES vector has $codes_width bits, the bench knows 31"
+    }
+    set flags {}
+    for {set bit [expr {$flags_width - 1}]} {$bit >= 10} {incr bit -1} {
+        lappend flags flag$bit
+    }
+    lappend flags ref_tick cal_fail state3 state2 state1 state0 lock align gate en_dist
+
+    set lines {}
+    foreach node $inputs {
+        if {[string match tie* $node]} {
+            lappend lines "v$node $node 0 0"
+        }
+    }
+    set half [expr {$vdd / 2}]
+    set digital_inputs [lmap node $inputs {set node ${node}_d}]
+    set digital_flags [lmap node $flags {set node ${node}_d}]
+    set outputs "\[[lmap node $codes {set node ${node}_d}]\] \[$digital_flags\]"
+    if {[llength $divider_delays]} {
+        lappend lines [divider_bridges {*}$divider_delays]
+        set digital_inputs [concat [divider_digital_inputs] $digital_inputs]
+        set outputs "\[[lmap node $codes {set node ${node}_d}]\] \[win_l $digital_flags\]"
+    }
+    lappend lines \
+        "* One threshold, so that a clock crossing it never passes through X, which\n* Icarus would count as a second edge." \
+        ".model to_logic adc_bridge(in_low=$half in_high=$half rise_delay=10p fall_delay=10p)" \
+        ".model from_logic dac_bridge(out_low=0 out_high=$vdd out_undef=$half t_rise=50p t_fall=50p)" \
+        ".model logic d_cosim simulation=\"ivlng\" sim_args=\[\"$vvp\"\] delay=$cosim_delay" \
+        "ain \[$inputs\] \[[lmap node $inputs {set node ${node}_d}]\] to_logic" \
+        "alogic \[$digital_inputs\] $outputs logic" \
+        "acodes \[[lmap node $codes {set node ${node}_d}]\] \[[lmap node $codes {set node ${node}_q}]\] from_logic" \
+        "aflags \[[lmap node $flags {set node ${node}_d}]\] \[$flags\] from_logic"
     foreach node $codes {
-        lappend digital_codes ${node}_d
-        lappend driven_codes ${node}_q
-        lappend code_wires "r$node ${node}_q $node 1k"
+        lappend lines "r$node ${node}_q $node 1k"
     }
-    set digital_flags {}
-    foreach node $flags { lappend digital_flags ${node}_d }
-    set fine_sum {}
-    for {set bit 0} {$bit < 10} {incr bit} {
-        lappend fine_sum "(v(fine$bit) gt [expr {$vdd / 2}]) * [expr {1 << $bit}]"
-    }
-    set dist_sum {}
-    for {set bit 0} {$bit < 5} {incr bit} {
-        lappend dist_sum "(v(dist$bit) gt [expr {$vdd / 2}]) * [expr {1 << $bit}]"
-    }
-    # The bridges drive zero during the operating point, so the preset codes are
-    # given there as initial conditions behind 1 kOhm. Without them the DAC
-    # decoupling settles from a wrong bias for hundreds of nanoseconds.
-    set preset [list [list band 5 $band] [list fine 10 $fine] [list dist 5 12] \
-        [list trim 7 $trim_freq] [list nsel 4 $nsel]]
     set levels {}
     foreach entry $preset {
         lassign $entry name width code
@@ -97,60 +570,372 @@ proc closed_loop {band fine trim_freq trim_dist} {
             lappend levels "v($node)=[expr {$level * $vdd}]"
         }
     }
-    set stop [expr {$cycles * $tref}]
+    lappend lines ".ic [join $levels { }]"
+    return [join $lines "\n"]
+}
+
+proc code_sum {name width} {
+    global vdd
+    set terms {}
+    for {set bit 0} {$bit < $width} {incr bit} {
+        lappend terms "(v($name$bit) gt [expr {$vdd / 2}]) * [expr {1 << $bit}]"
+    }
+    return "let $name = [join $terms { + }]"
+}
+
+set saved_traces {v(ref) v(clko) v(xcore.refg) v(xcore.mx) v(win) v(lock) v(cal_fail) v(ref_tick) v(dec) v(miss) v(en_dist) v(gate) i(vdd) fine dist nsel band}
+
+# SETTLING RUN
+
+proc settling_run {vvp divider_delays table preset stop} {
+    global vdd time_step dir saved_traces
     set deck [join [list \
-        [preamble "reatick closed loop"] \
+        [preamble "reatick settling run, stand-in oscillator and divider"] \
+        [standin_core [list fit $table]] \
         [reference_source 7.3n] \
         "vrst rst 0 pwl(0 0 60n 0 60.1n $vdd)" \
         "vlor lor 0 0" \
-        [core_line] \
-        "* One threshold, so that a clock crossing it never passes through X, which\n* Icarus would count as a second edge.\n.model to_logic adc_bridge(in_low=[expr {0.5 * $vdd}] in_high=[expr {0.5 * $vdd}] rise_delay=10p fall_delay=10p)" \
-        ".model from_logic dac_bridge(out_low=0 out_high=$vdd out_undef=[expr {$vdd / 2}] t_rise=50p t_fall=50p)" \
-        ".model logic d_cosim simulation=\"ivlng\" sim_args=\[\"$vvp\"\]" \
-        "ain \[ref rst dec miss win\] \[ref_d rst_d dec_d miss_d win_d\] to_logic" \
-        "alogic \[win_d miss_d dec_d rst_d ref_d\] \[$digital_codes\] \[$digital_flags\] logic" \
-        "acodes \[$digital_codes\] \[$driven_codes\] from_logic" \
-        [join $code_wires "\n"] \
-        "aflags \[$digital_flags\] \[$flags\] from_logic" \
-        [ring_start] \
-        ".ic [join $levels { }]" \
-        ".option method=trap gminsteps=0" \
+        "xcore ref [nodes band 5] [nodes fine 10] [nodes dist 5] [nodes trim 7] en_dist gate align lor [nodes nsel 4] clko dec miss win ist vdda 0 reatick_core_standin" \
+        [logic_lines $vvp $preset $divider_delays] \
+        ".ic v(xcore.mx)=0 v(xcore.r1)=$vdd v(xcore.tap)=0 v(xcore.r3)=$vdd" \
+        ".option method=trap" \
         ".control" \
         "set num_threads=1" \
-        "tran [expr {$tref / $n / 50}] $stop" \
-        "let fine = [join $fine_sum { + }]" \
-        "let dist = [join $dist_sum { + }]" \
+        "tran $time_step $stop" \
+        [code_sum fine 10] [code_sum dist 5] [code_sum nsel 4] [code_sum band 5] \
         "set wr_singlescale" \
         "set wr_vecnames" \
-        "wrdata [file join $dir loop.txt] v(ref) v(clko) v(xcore.refg) v(xcore.mx) v(lock) v(cal_fail) v(ref_tick) v(dec) v(miss) v(en_dist) v(gate) i(vdd) fine dist" \
+        "wrdata [file join $dir settling.txt] $saved_traces" \
         ".endc" \
         ".end"] "\n"]
-    run_ngspice loop $deck
-    return [file join $dir loop.txt]
+    run_ngspice settling $deck
+    return [file join $dir settling.txt]
+}
+
+# TRANSISTOR RUN
+
+proc transistor_run {vvp preset stop} {
+    global vdd time_step dir saved_traces
+    set deck [join [list \
+        [preamble "reatick transistor run, started in lock"] \
+        [reference_source 7.3n] \
+        "vrst rst 0 pwl(0 0 2n 0 2.1n $vdd)" \
+        "vlor lor 0 0" \
+        [core_line] \
+        [logic_lines $vvp $preset] \
+        [ring_start] \
+        ".option method=trap" \
+        ".control" \
+        "set num_threads=1" \
+        "tran $time_step $stop" \
+        [code_sum fine 10] [code_sum dist 5] [code_sum nsel 4] [code_sum band 5] \
+        "set wr_singlescale" \
+        "set wr_vecnames" \
+        "wrdata [file join $dir transistor.txt] $saved_traces" \
+        ".endc" \
+        ".end"] "\n"]
+    run_ngspice transistor $deck
+    return [file join $dir transistor.txt]
+}
+
+# Fixed codes, injection realigned on the first REF edge, then two windows
+# in frequency mode. DEC of the second window is read at the REF falling
+# edge that the logic would take it on.
+proc sign_piece {name band fine dist trim} {
+    global vdd time_step tref
+    set half [expr {$vdd / 2}]
+    set first_edge 5e-9
+    set align_end [expr {$first_edge + 0.6 * $tref}]
+    set stop [expr {$first_edge + 2.8 * $tref}]
+    set reads {}
+    foreach window {1 2} {
+        set at [expr {$first_edge + ($window + 0.5) * $tref + 0.2e-9}]
+        lappend reads "meas tran dec_$window find v(dec) at=$at"
+    }
+    set deck [join [list \
+        [preamble "reatick transistor sign check, FINE $fine"] \
+        [code_sources band 5 $band] [code_sources fine 10 $fine] [code_sources dist 5 $dist] \
+        [code_sources trim 7 $trim] [code_sources nsel 4 11] \
+        "ven_dist en_dist 0 0" "vgate gate 0 0" "vlor lor 0 0" \
+        "valign align_s 0 pwl(0 $vdd $align_end $vdd [expr {$align_end + 100e-12}] 0)" \
+        "ralign align_s align 1k" \
+        [reference_source $first_edge] \
+        [core_line] \
+        [ring_start] \
+        ".option method=trap" \
+        ".control" \
+        "set num_threads=1" \
+        "tran $time_step $stop" \
+        {*}$reads \
+        "meas tran miss_level max v(miss) from=[expr {$first_edge + 0.8 * $tref}] to=$stop" \
+        ".endc" \
+        ".end"] "\n"]
+    set log [run_ngspice $name $deck]
+    return [list [expr {[value $log dec_1] > $half}] [expr {[value $log dec_2] > $half}] \
+        [expr {[value $log miss_level] > $half}]]
+}
+
+# FIGURES OF A RUN
+
+proc run_figures {args} {
+    global root
+    if {[catch {exec python3 [file join $root measure loop_figures.py] {*}$args} output]} {
+        regsub {child process exited abnormally$} $output {} output
+        return [list 0 [string trim $output]]
+    }
+    return [list 1 [string trim $output]]
+}
+
+proc figure_values {text} {
+    set values [dict create]
+    foreach line [split $text "\n"] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name number]} {
+            dict set values $name $number
+        }
+    }
+    return $values
 }
 
 # RUN
 
-lassign [tune_core $n] band fine rate
-puts "band = $band"
-puts "fine_preset = $fine"
-puts "preset_mhz = [format %.3f [expr {$rate / 1e6}]]"
-puts "preset_error_pct = [format %.3f [expr {100 * ($rate / ($n * $fref) - 1)}]]"
+# 1. Fit: codes, trims and stand-ins at this corner
 
-lassign [calibrate $band $fine] trim_freq trim_dist
-puts "trim_freq_preset = $trim_freq"
-puts "trim_dist_preset = $trim_dist"
+set grid {}
+for {set band 0} {$band < 32} {incr band} {
+    lappend grid [list $band 256] [list $band 768]
+}
+set map [dac_map $grid]
 
-set data [closed_loop $band $fine $trim_freq $trim_dist]
-exec python3 [file join $root measure plot_lock.py] $data [file join $dir lock.png] --n $n
+lassign [search_codes $map $n_to] band_to fine_to rate_to rise_to fall_to
+lassign [search_codes $map $n_from] band_from fine_from rate_from rise_from fall_from
+figure band_n$n_to $band_to %d "fit"
+figure fine_n$n_to $fine_to %d "fit"
+figure band_n$n_from $band_from %d "fit"
+figure fine_n$n_from $fine_from %d "fit"
+figure preset_error_pct [expr {100 * ($rate_to / ($n_to * $fref) - 1)}] %.4f "fit"
 
-# A run that did not lock still reports its lock figure. The figures it
-# could not measure are then missing, and their rows fail on that.
-if {[catch {exec python3 [file join $root measure loop_figures.py] $data --n $n --vdd $vdd --frames 20} figures]} {
-    regsub {child process exited abnormally$} $figures {} figures
-    if {![regexp -line {^lock = } $figures]} {
-        error "loop figures failed: $figures"
+# Transistor points either side of each preset, taking a search point in
+# place of a run where one lies close enough
+foreach entry [list [list $band_to $fine_to $n_to] [list $band_from $fine_from $n_from]] {
+    lassign $entry band fine n
+    foreach offset [list -$fit_span $fit_span] {
+        set wanted [expr {$fine + $offset}]
+        set near 0
+        foreach point $points {
+            lassign $point point_band point_fine
+            if {$point_band == $band && abs($point_fine - $wanted) <= $fit_span / 2
+                    && abs($point_fine - $fine) >= $fit_span / 2} {
+                set near 1
+            }
+        }
+        if {!$near} {
+            lappend points [list $band $wanted [lindex [gated_core $band $wanted [expr {$n - 1}]] 0]]
+        }
     }
 }
-puts [string trim $figures]
+
+set exact {}
+foreach point $points {
+    lappend exact [lrange $point 0 1]
+}
+set map [dict merge $map [dac_map $exact]]
+
+lassign [find_trims $band_to $fine_to] trim_freq trim_dist
+figure trim_freq $trim_freq %d "fit"
+figure trim_dist $trim_dist %d "fit"
+
+# Stand-in sweeps at both presets. The divider first takes the transistor
+# delays, and the delay through its bridges and output resistor is then
+# taken out by what the first sweep showed.
+set divider_vvp [build_divider]
+set divider [list $divider_vvp $rise_to $fall_to]
+set gain $standin_gain_guess
+set table {}
+set fit_error 0.0
+foreach entry [list [list $band_to $fine_to $rate_to $n_to] [list $band_from $fine_from $rate_from $n_from]] {
+    lassign $entry band fine rate n
+    set ist_guess [expr {$rate / 1e6 / $gain}]
+    set levels [lmap scale {0.95 1.0 1.05} {expr {$scale * $ist_guess}}]
+    lassign [standin_sweep $band $fine $divider $levels $n] rates irep_run sweep_rise sweep_fall
+    set gain [expr {[lindex $rates 1] / 1e6 / [lindex $levels 1]}]
+    if {$band == $band_to} {
+        set divider [list $divider_vvp [expr {2 * $rise_to - $sweep_rise}] [expr {2 * $fall_to - $sweep_fall}]]
+    }
+
+    # Replica current in the run against the operating point, at the preset
+    set run_ratio [expr {$irep_run / [replica $map $band $fine]}]
+    set pairs {}
+    foreach point $points {
+        lassign $point point_band point_fine point_rate
+        if {$point_band == $band} {
+            lappend pairs [list [expr {$run_ratio * [replica $map $band $point_fine]}] \
+                [current_for $levels $rates $point_rate]]
+        }
+    }
+    lassign [line_fit $pairs] offset slope
+    lappend table [list $band $offset $slope]
+    puts "stand-in band $band: IST/uA of [format %.4f $offset] + [format %.5f $slope] x replica/uA"
+    foreach point $points {
+        lassign $point point_band point_fine point_rate
+        if {$point_band == $band} {
+            set current [expr {$offset + $slope * $run_ratio * [replica $map $band $point_fine]}]
+            set error [expr {100 * abs([rate_for $levels $rates $current] / $point_rate - 1)}]
+            set fit_error [expr {max($fit_error, $error)}]
+        }
+    }
+}
+
+# Stand-in runs at both presets, measured against the transistor runs
+set divider_error 0.0
+foreach entry [list [list $band_to $fine_to $n_to $rate_to $rise_to $fall_to] \
+                    [list $band_from $fine_from $n_from $rate_from $rise_from $fall_from]] {
+    lassign $entry band fine n rate rise fall
+    lassign [standin_check $band $fine [expr {$n - 1}] $table $divider] check_rate check_rise check_fall
+    set fit_error [expr {max($fit_error, 100 * abs($check_rate / $rate - 1))}]
+    set divider_error [expr {max($divider_error, abs($check_rise - $rise), abs($check_fall - $fall))}]
+}
+figure fit_error_pct $fit_error %.4f "fit"
+figure divider_fit_error_ps [expr {$divider_error * 1e12}] %.2f "fit"
+if {$fit_error > 0.2} {
+    fail "the stand-in oscillator is [format %.3f $fit_error]% off the transistor core, against 0.2%"
+}
+
+# Fine step and band spacing at the N = 12 code, from the transistor points
+# and the replica map
+set step_points {}
+foreach point $points {
+    if {[lindex $point 0] == $band_to} {
+        lappend step_points [list [lindex $point 1] [lindex $point 2]]
+    }
+}
+lassign [line_fit $step_points] rate_offset rate_slope
+set fine_step_ppm [expr {1e6 * $rate_slope / $rate_to}]
+set band_spacing_pct [expr {100 * ([predicted_rate $map [expr {min(31, $band_to + 1)}] $fine_to] / [predicted_rate $map $band_to $fine_to] - 1)}]
+figure fine_step_ppm $fine_step_ppm %.2f "fit"
+figure band_spacing_pct $band_spacing_pct %.3f "fit, replica map"
+
+# 2. Settling run
+
+set from_points {}
+foreach point $points {
+    if {[lindex $point 0] == $band_from} {
+        lappend from_points [list [lindex $point 1] [lindex $point 2]]
+    }
+}
+lassign [line_fit $from_points] offset_from slope_from
+set fine_start [expr {round($fine_from + $start_error * $rate_from / $slope_from)}]
+set fine_stored [expr {$fine_to + $step_offset}]
+figure fine_start $fine_start %d "settling"
+
+set logic_vvp [build_logic settling [list \
+    BAND0 $band_from FINE0 $fine_start DIST0 12 TRIM_FREQ0 $trim_freq TRIM_DIST0 $trim_dist \
+    NSEL0 [expr {$n_from - 1}] CALIBRATE 0 START 1 STEP_CYCLE $step_cycle STEP_N $n_to \
+    TABLE_BAND $band_to TABLE_FINE $fine_stored TABLE_DIST 12 \
+    TABLE_TRIM_FREQ $trim_freq TABLE_TRIM_DIST $trim_dist] 1]
+set preset [list [list band 5 $band_from] [list fine 10 $fine_start] [list dist 5 12] \
+    [list trim 7 $trim_freq] [list nsel 4 [expr {$n_from - 1}]]]
+set settling [settling_run $logic_vvp [lrange $divider 1 2] $table $preset \
+    [expr {7.3e-9 + ($step_cycle + $after_step + 0.6) * $tref}]]
+lassign [run_figures $settling --n $n_from --n-after $n_to --vdd $vdd --step-cycle $step_cycle] \
+    settled settling_text
+set settling_values [figure_values $settling_text]
+foreach name {lock_before lock_periods_before lock_after lock_periods_after settling_cycles
+              fine_lock dist_lock capture_early_ps capture_late_frac} {
+    if {[dict exists $settling_values $name]} {
+        figure $name [dict get $settling_values $name] %.6g "settling"
+    }
+}
+if {!$settled} {
+    fail "settling figures: $settling_text"
+}
+
+# Plant figures of the step for the model. The capture bounds are the WIN
+# edges around REF in the settled periods after the step (settling run, EIL
+# on transistors, divider stand-in), so they bound the capture range from
+# outside.
+set step_file [file join $dir step.json]
+file delete $step_file
+if {$settled} {
+    set handle [open $step_file w]
+    puts $handle [join [list "\{" \
+        "  \"n_from\": $n_from," \
+        "  \"n_to\": $n_to," \
+        "  \"f_ref_hz\": $fref," \
+        "  \"fine_start\": $fine_stored," \
+        "  \"fine_lock\": [dict get $settling_values fine_lock]," \
+        "  \"band\": $band_to," \
+        "  \"fine_step_ppm\": $fine_step_ppm," \
+        "  \"band_spacing_pct\": $band_spacing_pct," \
+        "  \"capture_early_s\": [expr {[dict get $settling_values capture_early_ps] * 1e-12}]," \
+        "  \"capture_late_frac\": [dict get $settling_values capture_late_frac]," \
+        "  \"decimation\": [logic_decimation]" \
+        "\}"] "\n"]
+    close $handle
+}
+
+# 3. Transistor run, started in lock at the settled N = 12 codes
+
+set fine_lock [expr {[dict exists $settling_values fine_lock] ? round([dict get $settling_values fine_lock]) : $fine_to}]
+set dist_lock [expr {[dict exists $settling_values dist_lock] ? round([dict get $settling_values dist_lock]) : 12}]
+set logic_vvp [build_logic transistor [list \
+    BAND0 $band_to FINE0 $fine_lock DIST0 $dist_lock TRIM_FREQ0 $trim_freq TRIM_DIST0 $trim_dist \
+    NSEL0 [expr {$n_to - 1}] CALIBRATE 0 START 2]]
+set preset [list [list band 5 $band_to] [list fine 10 $fine_lock] [list dist 5 $dist_lock] \
+    [list trim 7 $trim_freq] [list nsel 4 [expr {$n_to - 1}]]]
+set transistor [transistor_run $logic_vvp $preset [expr {7.3e-9 + ($transistor_cycles + 0.6) * $tref}]]
+exec python3 [file join $root measure plot_lock.py] $transistor [file join $dir lock.png] --n $n_to
+lassign [run_figures $transistor --n $n_to --vdd $vdd --frames $lock_cycles --lock-periods $lock_cycles] \
+    measured transistor_text
+set transistor_values [figure_values $transistor_text]
+foreach name {lock_periods edges_per_ref_min edges_per_ref_max power_mw period_ps freq_mhz
+              distortion_ps spur_dbc spur_worst_dbc} {
+    if {[dict exists $transistor_values $name]} {
+        figure $name [dict get $transistor_values $name] %.6g "transistor"
+    }
+}
+if {!$measured} {
+    fail "transistor figures: $transistor_text"
+}
+
+# A ring fast by a few steps must give DEC = 0 (FINE down), and slow DEC = 1
+set signs_right 1
+foreach {name offset wanted} [list sign_fast $sign_offset 0 sign_slow -$sign_offset 1] {
+    lassign [sign_piece $name $band_to [expr {$fine_lock + $offset}] $dist_lock $trim_freq] first second missed
+    figure ${name}_dec $second %d "transistor"
+    if {$missed || $second != $wanted} {
+        set signs_right 0
+    }
+}
+figure sign_right $signs_right %d "transistor"
+
+# 4. Lock in both runs
+
+set lock_settling [expr {[dict exists $settling_values lock_before] && [dict exists $settling_values lock_after]
+                         && [dict get $settling_values lock_before] == 1 && [dict get $settling_values lock_after] == 1}]
+set lock_transistor [expr {[dict exists $transistor_values lock] && [dict get $transistor_values lock] == 1}]
+figure lock [expr {$lock_settling && $lock_transistor && $signs_right}] %d "settling and transistor"
+
+# 5. Model against the settling run
+
+if {[file exists $step_file]} {
+    if {[catch {exec python3 -m model.step_of_n $step_file} model_text]} {
+        fail "model.step_of_n failed: [string trim $model_text]"
+    } elseif {![regexp -line {^settling_cycles = (\S+)$} $model_text -> model_cycles]
+              || ![string is double -strict $model_cycles]} {
+        fail "model.step_of_n printed no settling_cycles"
+    } elseif {![dict exists $settling_values settling_cycles]} {
+        fail "the settling run gave no settling_cycles to compare with the model"
+    } else {
+        set measured_cycles [dict get $settling_values settling_cycles]
+        figure model_settling_cycles $model_cycles %.6g "model"
+        figure model_error_pct [expr {100 * abs($model_cycles - $measured_cycles) / $measured_cycles}] %.3f "model and settling"
+    }
+} else {
+    fail "no step figures for the model"
+}
+
 puts "wall_min = [format %.2f [expr {([clock milliseconds] - $started) / 60000.0}]]"
+if {[llength $failures]} {
+    puts stderr "loop: [llength $failures] figure(s) failed"
+    exit 1
+}

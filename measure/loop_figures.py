@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 import argparse
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 import numpy as np
 
@@ -9,6 +9,7 @@ import edges
 from edges import MeasureError
 
 LOCK_PERIODS = 20
+LOCK_WINDOW = 16  # the logic's lock window, in reference periods
 SPUR_FLOOR_RAD = 1e-12  # keeps an exact grid finite in dB
 
 
@@ -128,26 +129,26 @@ def lock_held(run):
     return held
 
 
-def lock_figures(run):
+def lock_figures(run, periods=LOCK_PERIODS):
     """Lock flag and the trailing reference periods that satisfied it.
 
     The trailing periods are those with N rising CLKO edges and LOCK held. They
     count as zero when the frequency decisions of the last of them, at most
-    LOCK_PERIODS, did not take both signs.
+    periods, did not take both signs.
     """
     count = run.ref_rise.size - 1
-    if count < LOCK_PERIODS:
-        raise MeasureError(f"{LOCK_PERIODS} reference periods needed for lock, {count} in the run")
+    if count < periods:
+        raise MeasureError(f"{periods} reference periods needed for lock, {count} in the run")
 
     good = (edges_per_period(run) == run.n) & lock_held(run)
     bad = np.flatnonzero(~good)
     trailing = count - (bad[-1] + 1 if bad.size else 0)
 
-    window = min(trailing, LOCK_PERIODS)
+    window = min(trailing, periods)
     decisions = frequency_decisions(run)[count - window:]
     both_signs = np.any(decisions > 0) and np.any(decisions < 0)
     lock_periods = trailing if both_signs else 0
-    return int(lock_periods >= LOCK_PERIODS), lock_periods
+    return int(lock_periods >= periods), lock_periods
 
 
 # FRAME FIGURES
@@ -221,9 +222,9 @@ def power_mw(run, frames, supply="vdd"):
     return run.vdd * -charge / (stop - start) * 1e3
 
 
-def figures(run, frames, supply="vdd"):
+def figures(run, frames, supply="vdd", lock_periods=LOCK_PERIODS):
     """Yield (name, value) in print order; raises at the first figure that cannot be taken."""
-    lock, lock_periods = lock_figures(run)
+    lock, lock_periods = lock_figures(run, lock_periods)
     yield "lock", lock
     yield "lock_periods", lock_periods
 
@@ -245,6 +246,93 @@ def figures(run, frames, supply="vdd"):
     yield "spur_worst_dbc", worst
 
 
+# STEP OF N
+
+def part(run, start, stop, n):
+    """The reference periods that begin at or after start and end by stop, counted at n."""
+    keep = (run.ref_rise >= start) & (run.ref_rise <= stop)
+    if np.count_nonzero(keep) < 2:
+        raise MeasureError(f"no whole reference period between {start:.4g} s and {stop:.4g} s")
+    return replace(run, n=n, ref_rise=run.ref_rise[keep],
+                   ref_fall=run.ref_fall[(run.ref_fall >= start) & (run.ref_fall <= stop)])
+
+
+def crossings(trace, vdd, rising):
+    find = edges.rising_edges if rising else edges.falling_edges
+    return find(trace, vdd, name="lock")
+
+
+def settling_cycles(run, write):
+    """Falling REF edges after the N write up to the one that raised LOCK again.
+
+    LOCK changes on REF falling edges, so the count includes the edge that set
+    it. LOCK must first fall after the write, since the write gates injection.
+    """
+    lock = run.trace("lock")
+    falls = crossings(lock, run.vdd, False)
+    falls = falls[falls > write]
+    if falls.size == 0:
+        raise MeasureError("LOCK did not fall after the N write")
+    rises = crossings(lock, run.vdd, True)
+    rises = rises[rises > falls[0]]
+    if rises.size == 0:
+        raise MeasureError("LOCK did not return after the N write")
+    return int(np.count_nonzero((run.ref_fall > write) & (run.ref_fall <= rises[0])))
+
+
+def sampled_code(run, name, periods):
+    """Median of a code trace at the REF rising edges of the last periods."""
+    if run.ref_rise.size < periods:
+        raise MeasureError(f"{periods} REF edges needed for {name}, {run.ref_rise.size} in the run")
+    return float(np.median(edges.level_at(run.trace(name), run.ref_rise[-periods:])))
+
+
+def window_bounds(run, periods):
+    """Mean lead of WIN rising on REF rising (s) and WIN falling after REF rising (of a ring period).
+
+    Taken over the last periods. Each REF edge is paired with the WIN rise
+    before it and the WIN fall after it, so a window that did not hold the
+    REF edge fails.
+    """
+    win = run.trace("win")
+    rises = edges.rising_edges(win, run.vdd, name="win")
+    falls = edges.falling_edges(win, run.vdd, name="win")
+    ring = (run.ref_rise[-1] - run.ref_rise[-periods - 1]) / periods / run.n
+    early, late = [], []
+    for ref in run.ref_rise[-periods:]:
+        before = rises[rises <= ref]
+        after = falls[falls > ref]
+        if before.size == 0 or after.size == 0 or (after[0] - before[-1]) > 2 * ring:
+            raise MeasureError(f"REF edge at {ref:.6g} s is outside every window")
+        early.append(ref - before[-1])
+        late.append(after[0] - ref)
+    return float(np.mean(early)), float(np.mean(late)) / ring
+
+
+def step_figures(run, n_after, step_cycle, periods=LOCK_PERIODS):
+    """Yield (name, value) for a run with a write of N at REF falling edge step_cycle (1-based)."""
+    if not 1 <= step_cycle <= run.ref_fall.size:
+        raise MeasureError(f"REF falling edge {step_cycle} is not in the run")
+    write = run.ref_fall[step_cycle - 1]
+
+    before = part(run, run.ref_rise[0], write, run.n)
+    lock, lock_periods = lock_figures(before, periods)
+    yield "lock_before", lock
+    yield "lock_periods_before", lock_periods
+
+    after = part(run, write, np.inf, n_after)
+    lock, lock_periods = lock_figures(after, periods)
+    yield "lock_after", lock
+    yield "lock_periods_after", lock_periods
+    yield "settling_cycles", settling_cycles(run, write)
+    yield "fine_lock", sampled_code(after, "fine", LOCK_WINDOW)
+    yield "dist_lock", sampled_code(after, "dist", LOCK_WINDOW)
+
+    early, late = window_bounds(after, periods)
+    yield "capture_early_ps", early * 1e12
+    yield "capture_late_frac", late
+
+
 # COMMAND LINE
 
 def main(argv=None):
@@ -255,14 +343,25 @@ def main(argv=None):
     parser.add_argument("--frames", type=int, default=20, help="reference periods for distortion, spur and power")
     parser.add_argument("--supply", default="vdd", help="name of the supply voltage source")
     parser.add_argument("--columns", help="comma-separated vector names of a file without them")
+    parser.add_argument("--lock-periods", type=int, default=LOCK_PERIODS,
+                        help="trailing reference periods that lock needs")
+    parser.add_argument("--step-cycle", type=int,
+                        help="REF falling edge (1-based) of an N write; gives the step figures")
+    parser.add_argument("--n-after", type=int, help="multiplication factor after the N write")
     args = parser.parse_args(argv)
-    if args.n < 2 or args.frames < 1:
-        parser.error("--n must be 2 or more and --frames 1 or more")
+    if args.n < 2 or args.frames < 1 or args.lock_periods < 1:
+        parser.error("--n must be 2 or more, --frames and --lock-periods 1 or more")
+    if (args.step_cycle is None) != (args.n_after is None):
+        parser.error("--step-cycle and --n-after go together")
 
     names = args.columns.split(",") if args.columns else None
     try:
         run = read_run(args.file, args.n, args.vdd, names)
-        for name, value in figures(run, args.frames, args.supply):
+        if args.step_cycle is not None:
+            results = step_figures(run, args.n_after, args.step_cycle, args.lock_periods)
+        else:
+            results = figures(run, args.frames, args.supply, args.lock_periods)
+        for name, value in results:
             text = str(value) if isinstance(value, int) else f"{value:.6g}"
             print(f"{name} = {text}", flush=True)
     except MeasureError as error:
