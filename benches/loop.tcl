@@ -21,7 +21,7 @@ set step_offset 16       ;# stored FINE for N = 12 above its preset
 set step_cycle 100       ;# REF falling edge of the N write
 set after_step 70        ;# reference cycles run after the write
 set sign_offset 8        ;# FINE steps of the transistor sign checks
-set transistor_cycles 12
+set transistor_cycles 15
 set lock_cycles 10       ;# of the transistor run, counted from its end
 
 # Ring frequency against the replica current at the typical corner (band 21,
@@ -583,7 +583,7 @@ proc code_sum {name width} {
     return "let $name = [join $terms { + }]"
 }
 
-set saved_traces {v(ref) v(clko) v(xcore.refg) v(xcore.mx) v(win) v(lock) v(cal_fail) v(ref_tick) v(dec) v(miss) v(en_dist) v(gate) i(vdd) fine dist nsel band}
+set saved_traces {v(ref) v(clko) v(xcore.refg) v(xcore.mx) v(win) v(lock) v(cal_fail) v(ref_tick) v(dec) v(miss) v(en_dist) v(gate) v(align) i(vdd) fine dist nsel band}
 
 # SETTLING RUN
 
@@ -593,7 +593,7 @@ proc settling_run {vvp divider_delays table preset stop} {
         [preamble "reatick settling run, stand-in oscillator and divider"] \
         [standin_core [list fit $table]] \
         [reference_source 7.3n] \
-        "vrst rst 0 pwl(0 0 60n 0 60.1n $vdd)" \
+        "vrst rst 0 pwl(0 0 20n 0 20.1n $vdd)" \
         "vlor lor 0 0" \
         "xcore ref [nodes band 5] [nodes fine 10] [nodes dist 5] [nodes trim 7] en_dist gate align lor [nodes nsel 4] clko dec miss win ist vdda 0 reatick_core_standin" \
         [logic_lines $vvp $preset $divider_delays] \
@@ -619,7 +619,7 @@ proc transistor_run {vvp preset stop} {
     set deck [join [list \
         [preamble "reatick transistor run, started in lock"] \
         [reference_source 7.3n] \
-        "vrst rst 0 pwl(0 0 2n 0 2.1n $vdd)" \
+        "vrst rst 0 pwl(0 0 20n 0 20.1n $vdd)" \
         "vlor lor 0 0" \
         [core_line] \
         [logic_lines $vvp $preset] \
@@ -638,18 +638,18 @@ proc transistor_run {vvp preset stop} {
     return [file join $dir transistor.txt]
 }
 
-# Fixed codes, injection realigned on the first REF edge, then two windows
-# in frequency mode. DEC of the second window is read at the REF falling
-# edge that the logic would take it on.
+# Fixed codes, ALIGN held over the first two REF edges as the logic holds
+# it, then two windows in frequency mode. DEC of each is read just after
+# the REF falling edge that the logic would take it on.
 proc sign_piece {name band fine dist trim} {
     global vdd time_step tref
     set half [expr {$vdd / 2}]
     set first_edge 5e-9
-    set align_end [expr {$first_edge + 0.6 * $tref}]
-    set stop [expr {$first_edge + 2.8 * $tref}]
+    set align_end [expr {$first_edge + 1.6 * $tref}]
+    set stop [expr {$first_edge + 3.65 * $tref}]
     set reads {}
     foreach window {1 2} {
-        set at [expr {$first_edge + ($window + 0.5) * $tref + 0.2e-9}]
+        set at [expr {$first_edge + ($window + 1.5) * $tref + 0.2e-9}]
         lappend reads "meas tran dec_$window find v(dec) at=$at"
     }
     set deck [join [list \
@@ -667,7 +667,7 @@ proc sign_piece {name band fine dist trim} {
         "set num_threads=1" \
         "tran $time_step $stop" \
         {*}$reads \
-        "meas tran miss_level max v(miss) from=[expr {$first_edge + 0.8 * $tref}] to=$stop" \
+        "meas tran miss_level max v(miss) from=[expr {$align_end + 0.2 * $tref}] to=$stop" \
         ".endc" \
         ".end"] "\n"]
     set log [run_ngspice $name $deck]
@@ -836,6 +836,10 @@ set preset [list [list band 5 $band_from] [list fine 10 $fine_start] [list dist 
     [list trim 7 $trim_freq] [list nsel 4 [expr {$n_from - 1}]]]
 set settling [settling_run $logic_vvp [lrange $divider 1 2] $table $preset \
     [expr {7.3e-9 + ($step_cycle + $after_step + 0.6) * $tref}]]
+if {[catch {exec python3 [file join $root measure plot_lock.py] $settling [file join $dir settling.png] \
+        --n $n_from --n-after $n_to --step-cycle $step_cycle} message]} {
+    puts stderr "loop: no settling plot: $message"
+}
 lassign [run_figures $settling --n $n_from --n-after $n_to --vdd $vdd --step-cycle $step_cycle] \
     settled settling_text
 set settling_values [figure_values $settling_text]
@@ -883,7 +887,9 @@ set logic_vvp [build_logic transistor [list \
 set preset [list [list band 5 $band_to] [list fine 10 $fine_lock] [list dist 5 $dist_lock] \
     [list trim 7 $trim_freq] [list nsel 4 [expr {$n_to - 1}]]]
 set transistor [transistor_run $logic_vvp $preset [expr {7.3e-9 + ($transistor_cycles + 0.6) * $tref}]]
-exec python3 [file join $root measure plot_lock.py] $transistor [file join $dir lock.png] --n $n_to
+if {[catch {exec python3 [file join $root measure plot_lock.py] $transistor [file join $dir lock.png] --n $n_to} message]} {
+    puts stderr "loop: no transistor plot: $message"
+}
 lassign [run_figures $transistor --n $n_to --vdd $vdd --frames $lock_cycles --lock-periods $lock_cycles] \
     measured transistor_text
 set transistor_values [figure_values $transistor_text]

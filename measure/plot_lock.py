@@ -13,18 +13,34 @@ import loop_figures
 from edges import MeasureError
 
 
-def lock_transient(run):
-    """Per reference period: REF time, injected edge less REF, and whether it held N edges."""
+def expected_counts(run, n_after=None, write=None):
+    """N of every reference period, n_after for periods that begin after the write."""
+    expected = np.full(run.ref_rise.size - 1, run.n)
+    if n_after is not None:
+        expected[run.ref_rise[:-1] > write] = n_after
+    return expected
+
+
+def lock_transient(run, expected=None):
+    """Per reference period: REF time, injected edge less REF, and whether it held its N edges."""
+    if expected is None:
+        expected = expected_counts(run)
     injected = loop_figures.injected_edges(run)[:-1]
     counts = loop_figures.edges_per_period(run)
     keep = np.isfinite(injected)
-    return run.ref_rise[:-1][keep], (injected - run.ref_rise[:-1])[keep], (counts == run.n)[keep]
+    return run.ref_rise[:-1][keep], (injected - run.ref_rise[:-1])[keep], (counts == expected)[keep]
 
 
-def plot(run, out):
+def plot(run, out, n_after=None, step_cycle=None):
     fine = run.trace("fine")
     lock = run.trace("lock")
-    reference, phase, counted = lock_transient(run)
+    write = None
+    if n_after is not None:
+        if not 1 <= step_cycle <= run.ref_fall.size:
+            raise MeasureError(f"REF falling edge {step_cycle} is not in the run")
+        write = run.ref_fall[step_cycle - 1]
+    reference, phase, counted = lock_transient(run, expected_counts(run, n_after, write))
+    label = f"{run.n}" if n_after is None else f"{run.n} to {n_after}"
 
     figure, (top, middle, bottom) = plt.subplots(
         3, 1, sharex=True, figsize=(8, 5), dpi=100,
@@ -34,10 +50,10 @@ def plot(run, out):
     top.set_ylabel("FINE code")
 
     middle.plot(reference[counted] * 1e6, phase[counted] * 1e12, ".", markersize=4,
-                label=f"{run.n} edges")
+                label="N edges")
     if not counted.all():
         middle.plot(reference[~counted] * 1e6, phase[~counted] * 1e12, "x", markersize=5,
-                    color="tab:red", label=f"not {run.n} edges")
+                    color="tab:red", label="not N edges")
     middle.set_ylabel("CLKO fall - REF (ps)")
     middle.ticklabel_format(axis="y", useOffset=False)
     middle.legend(loc="best", fontsize="small")
@@ -51,7 +67,10 @@ def plot(run, out):
 
     for axis in (top, middle, bottom):
         axis.grid(True, linewidth=0.3)
-    top.set_title(f"Lock transient, N = {run.n}")
+    if write is not None:
+        for axis in (top, middle, bottom):
+            axis.axvline(write * 1e6, color="tab:gray", linewidth=0.8, linestyle="--")
+    top.set_title(f"Lock transient, N = {label}")
     figure.tight_layout()
     figure.savefig(out)
     plt.close(figure)
@@ -64,12 +83,16 @@ def main(argv=None):
     parser.add_argument("--n", type=int, required=True, help="multiplication factor")
     parser.add_argument("--vdd", type=float, default=edges.VDD)
     parser.add_argument("--columns", help="comma-separated vector names of a file without them")
+    parser.add_argument("--n-after", type=int, help="multiplication factor after an N write")
+    parser.add_argument("--step-cycle", type=int, help="REF falling edge (1-based) of the N write")
     args = parser.parse_args(argv)
+    if (args.step_cycle is None) != (args.n_after is None):
+        parser.error("--step-cycle and --n-after go together")
 
     names = args.columns.split(",") if args.columns else None
     try:
         run = loop_figures.read_run(args.file, args.n, args.vdd, names)
-        plot(run, args.out)
+        plot(run, args.out, args.n_after, args.step_cycle)
     except MeasureError as error:
         print(f"plot_lock: {error}", file=sys.stderr)
         return 2

@@ -99,3 +99,14 @@ def test_short_lock_window(loop_run, tmp_path):
     assert loop_figures.lock_figures(loaded, 10) == (1, 12)
     with pytest.raises(MeasureError):
         loop_figures.lock_figures(loaded, 20)
+
+
+def test_expected_counts_follow_the_write(loop_run, tmp_path):
+    import plot_lock
+
+    columns = step_run(loop_run)
+    write_wrdata(tmp_path / "step.txt", columns)
+    run = loop_figures.read_run(tmp_path / "step.txt", N_FROM, VDD)
+    expected = plot_lock.expected_counts(run, N_TO, run.ref_fall[STEP - 1])
+    assert list(expected[STEP - 2:STEP + 1]) == [N_FROM, N_FROM, N_TO]
+    assert (expected == N_FROM).sum() == STEP
