@@ -18,7 +18,7 @@ set time_step [expr {$tref / 12 / 50}]
 set fit_span 40          ;# FINE codes either side of a preset in the fit
 set start_error 0.0025   ;# settling run starts this much fast at N = 11
 set step_offset 16       ;# stored FINE for N = 12 above its preset
-set step_cycle 100       ;# REF falling edge of the N write
+set step_cycle 100       ;# REF falling edge after reset of the N write
 set after_step 70        ;# reference cycles run after the write
 set sign_offset 8        ;# FINE steps of the transistor sign checks
 set transistor_cycles 15
@@ -521,6 +521,8 @@ proc build_logic {name settings {with_divider 0}} {
 proc logic_lines {vvp preset {divider_delays {}}} {
     global vdd cosim_delay
     lassign [wrapper_widths] in_width codes_width flags_width
+    # The ring clock of the loss-of-reference watchdog (bit 5) and the EIL
+    # time-out (bit 6) are held low, which leaves the watchdog off
     set inputs {ref rst dec miss win}
     for {set bit 5} {$bit < $in_width} {incr bit} {
         lappend inputs tie$bit
@@ -530,9 +532,10 @@ proc logic_lines {vvp preset {divider_delays {}}} {
     if {$codes_width != 31} {
         error "the cosim wrapper's CODES vector has $codes_width bits, the bench knows 31"
     }
+    set named {lor ready n_error relock_search n_written}
     set flags {}
     for {set bit [expr {$flags_width - 1}]} {$bit >= 10} {incr bit -1} {
-        lappend flags flag$bit
+        lappend flags [expr {$bit < 15 ? [lindex $named [expr {$bit - 10}]] : "flag$bit"}]
     }
     lappend flags ref_tick cal_fail state3 state2 state1 state0 lock align gate en_dist
 
@@ -583,7 +586,7 @@ proc code_sum {name width} {
     return "let $name = [join $terms { + }]"
 }
 
-set saved_traces {v(ref) v(clko) v(xcore.refg) v(xcore.mx) v(win) v(lock) v(cal_fail) v(ref_tick) v(dec) v(miss) v(en_dist) v(gate) v(align) i(vdd) fine dist nsel band}
+set saved_traces {v(ref) v(clko) v(xcore.refg) v(xcore.mx) v(win) v(lock) v(cal_fail) v(ref_tick) v(dec) v(miss) v(en_dist) v(gate) v(align) v(n_written) i(vdd) fine dist nsel band}
 
 # SETTLING RUN
 
@@ -638,26 +641,29 @@ proc transistor_run {vvp preset stop} {
     return [file join $dir transistor.txt]
 }
 
-# Fixed codes, ALIGN held over the first two REF edges as the logic holds
-# it, then two windows in frequency mode. DEC of each is read just after
-# the REF falling edge that the logic would take it on.
+# Fixed codes and ALIGN as the logic drives it after reset: low at first,
+# since the divider holds WIN high from an operating point under ALIGN and
+# nothing would inject, then high over two REF edges. DEC of the next two
+# windows in frequency mode is read just after the REF falling edge that the
+# logic would take it on, and MISS with it.
 proc sign_piece {name band fine dist trim} {
     global vdd time_step tref
     set half [expr {$vdd / 2}]
     set first_edge 5e-9
-    set align_end [expr {$first_edge + 1.6 * $tref}]
-    set stop [expr {$first_edge + 3.65 * $tref}]
+    set align_start [expr {$first_edge + 0.5 * $tref}]
+    set align_end [expr {$first_edge + 2.5 * $tref}]
+    set stop [expr {$first_edge + 4.65 * $tref}]
     set reads {}
     foreach window {1 2} {
-        set at [expr {$first_edge + ($window + 1.5) * $tref + 0.2e-9}]
-        lappend reads "meas tran dec_$window find v(dec) at=$at"
+        set at [expr {$first_edge + ($window + 2.5) * $tref + 0.2e-9}]
+        lappend reads "meas tran dec_$window find v(dec) at=$at" "meas tran miss_$window find v(miss) at=$at"
     }
     set deck [join [list \
         [preamble "reatick transistor sign check, FINE $fine"] \
         [code_sources band 5 $band] [code_sources fine 10 $fine] [code_sources dist 5 $dist] \
         [code_sources trim 7 $trim] [code_sources nsel 4 11] \
         "ven_dist en_dist 0 0" "vgate gate 0 0" "vlor lor 0 0" \
-        "valign align_s 0 pwl(0 $vdd $align_end $vdd [expr {$align_end + 100e-12}] 0)" \
+        "valign align_s 0 pwl(0 0 $align_start 0 [expr {$align_start + 100e-12}] $vdd $align_end $vdd [expr {$align_end + 100e-12}] 0)" \
         "ralign align_s align 1k" \
         [reference_source $first_edge] \
         [core_line] \
@@ -667,12 +673,11 @@ proc sign_piece {name band fine dist trim} {
         "set num_threads=1" \
         "tran $time_step $stop" \
         {*}$reads \
-        "meas tran miss_level max v(miss) from=[expr {$align_end + 0.2 * $tref}] to=$stop" \
         ".endc" \
         ".end"] "\n"]
     set log [run_ngspice $name $deck]
     return [list [expr {[value $log dec_1] > $half}] [expr {[value $log dec_2] > $half}] \
-        [expr {[value $log miss_level] > $half}]]
+        [expr {[value $log miss_1] > $half || [value $log miss_2] > $half}]]
 }
 
 # FIGURES OF A RUN
@@ -837,10 +842,10 @@ set preset [list [list band 5 $band_from] [list fine 10 $fine_start] [list dist 
 set settling [settling_run $logic_vvp [lrange $divider 1 2] $table $preset \
     [expr {7.3e-9 + ($step_cycle + $after_step + 0.6) * $tref}]]
 if {[catch {exec python3 [file join $root measure plot_lock.py] $settling [file join $dir settling.png] \
-        --n $n_from --n-after $n_to --step-cycle $step_cycle} message]} {
+        --n $n_from --n-after $n_to --write-trace n_written} message]} {
     puts stderr "loop: no settling plot: $message"
 }
-lassign [run_figures $settling --n $n_from --n-after $n_to --vdd $vdd --step-cycle $step_cycle] \
+lassign [run_figures $settling --n $n_from --n-after $n_to --vdd $vdd --write-trace n_written] \
     settled settling_text
 set settling_values [figure_values $settling_text]
 foreach name {lock_before lock_periods_before lock_after lock_periods_after settling_cycles

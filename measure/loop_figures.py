@@ -309,11 +309,15 @@ def window_bounds(run, periods):
     return float(np.mean(early)), float(np.mean(late)) / ring
 
 
-def step_figures(run, n_after, step_cycle, periods=LOCK_PERIODS):
-    """Yield (name, value) for a run with a write of N at REF falling edge step_cycle (1-based)."""
-    if not 1 <= step_cycle <= run.ref_fall.size:
-        raise MeasureError(f"REF falling edge {step_cycle} is not in the run")
-    write = run.ref_fall[step_cycle - 1]
+def write_time(run, name):
+    """First rising edge of the trace that marks the write of N."""
+    return edges.rising_edges(run.trace(name), run.vdd, name=name)[0]
+
+
+def step_figures(run, n_after, write, periods=LOCK_PERIODS):
+    """Yield (name, value) for a run with a write of N at time write."""
+    if not run.ref_rise[0] < write < run.ref_rise[-1]:
+        raise MeasureError(f"the N write at {write:.6g} s is not inside the run's reference periods")
 
     before = part(run, run.ref_rise[0], write, run.n)
     lock, lock_periods = lock_figures(before, periods)
@@ -325,8 +329,8 @@ def step_figures(run, n_after, step_cycle, periods=LOCK_PERIODS):
     yield "lock_after", lock
     yield "lock_periods_after", lock_periods
     yield "settling_cycles", settling_cycles(run, write)
-    yield "fine_lock", sampled_code(after, "fine", LOCK_WINDOW)
-    yield "dist_lock", sampled_code(after, "dist", LOCK_WINDOW)
+    yield "fine_lock", round(sampled_code(after, "fine", LOCK_WINDOW))
+    yield "dist_lock", round(sampled_code(after, "dist", LOCK_WINDOW))
 
     early, late = window_bounds(after, periods)
     yield "capture_early_ps", early * 1e12
@@ -345,20 +349,21 @@ def main(argv=None):
     parser.add_argument("--columns", help="comma-separated vector names of a file without them")
     parser.add_argument("--lock-periods", type=int, default=LOCK_PERIODS,
                         help="trailing reference periods that lock needs")
-    parser.add_argument("--step-cycle", type=int,
-                        help="REF falling edge (1-based) of an N write; gives the step figures")
+    parser.add_argument("--write-trace",
+                        help="trace whose first rise marks an N write; gives the step figures")
     parser.add_argument("--n-after", type=int, help="multiplication factor after the N write")
     args = parser.parse_args(argv)
     if args.n < 2 or args.frames < 1 or args.lock_periods < 1:
         parser.error("--n must be 2 or more, --frames and --lock-periods 1 or more")
-    if (args.step_cycle is None) != (args.n_after is None):
-        parser.error("--step-cycle and --n-after go together")
+    if (args.write_trace is None) != (args.n_after is None):
+        parser.error("--write-trace and --n-after go together")
 
     names = args.columns.split(",") if args.columns else None
     try:
         run = read_run(args.file, args.n, args.vdd, names)
-        if args.step_cycle is not None:
-            results = step_figures(run, args.n_after, args.step_cycle, args.lock_periods)
+        if args.write_trace is not None:
+            write = write_time(run, args.write_trace)
+            results = step_figures(run, args.n_after, write, args.lock_periods)
         else:
             results = figures(run, args.frames, args.supply, args.lock_periods)
         for name, value in results:

@@ -31,14 +31,12 @@ def lock_transient(run, expected=None):
     return run.ref_rise[:-1][keep], (injected - run.ref_rise[:-1])[keep], (counts == expected)[keep]
 
 
-def plot(run, out, n_after=None, step_cycle=None):
+def plot(run, out, n_after=None, write_trace=None):
     fine = run.trace("fine")
     lock = run.trace("lock")
     write = None
     if n_after is not None:
-        if not 1 <= step_cycle <= run.ref_fall.size:
-            raise MeasureError(f"REF falling edge {step_cycle} is not in the run")
-        write = run.ref_fall[step_cycle - 1]
+        write = loop_figures.write_time(run, write_trace)
     reference, phase, counted = lock_transient(run, expected_counts(run, n_after, write))
     label = f"{run.n}" if n_after is None else f"{run.n} to {n_after}"
 
@@ -84,15 +82,15 @@ def main(argv=None):
     parser.add_argument("--vdd", type=float, default=edges.VDD)
     parser.add_argument("--columns", help="comma-separated vector names of a file without them")
     parser.add_argument("--n-after", type=int, help="multiplication factor after an N write")
-    parser.add_argument("--step-cycle", type=int, help="REF falling edge (1-based) of the N write")
+    parser.add_argument("--write-trace", help="trace whose first rise marks the N write")
     args = parser.parse_args(argv)
-    if (args.step_cycle is None) != (args.n_after is None):
-        parser.error("--step-cycle and --n-after go together")
+    if (args.write_trace is None) != (args.n_after is None):
+        parser.error("--write-trace and --n-after go together")
 
     names = args.columns.split(",") if args.columns else None
     try:
         run = loop_figures.read_run(args.file, args.n, args.vdd, names)
-        plot(run, args.out, args.n_after, args.step_cycle)
+        plot(run, args.out, args.n_after, args.write_trace)
     except MeasureError as error:
         print(f"plot_lock: {error}", file=sys.stderr)
         return 2

@@ -1,3 +1,7 @@
+import subprocess
+import sys
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -5,6 +9,7 @@ import loop_figures
 from conftest import T_REF, VDD, digital, write_wrdata
 from edges import MeasureError
 
+LOOP_FIGURES = Path(__file__).resolve().parents[1] / "measure" / "loop_figures.py"
 N_FROM = 11
 N_TO = 12
 PERIODS = 80
@@ -28,6 +33,7 @@ def step_run(loop_run, relock=RELOCK, early=EARLY, late=LATE, lock_returns=True)
     codes = np.where(np.arange(PERIODS + 1) % 4 == 0, 501, 500)
     columns["fine"] = digital(ref_fall, codes, 500, run.stop, 1.0)
     columns["dist"] = digital(ref_fall[:1], [9], 9, run.stop, 1.0)
+    columns["n_written"] = digital([write + 0.3e-9], [1], 0, run.stop, VDD)
 
     ring = np.where(np.arange(PERIODS + 1) < STEP, T_REF / N_FROM, T_REF / N_TO)
     rise = run.ref_rise - early
@@ -38,10 +44,11 @@ def step_run(loop_run, relock=RELOCK, early=EARLY, late=LATE, lock_returns=True)
     return columns
 
 
-def figures(columns, path, step=STEP):
+def figures(columns, path):
     write_wrdata(path, columns)
     run = loop_figures.read_run(path, N_FROM, VDD)
-    return dict(loop_figures.step_figures(run, N_TO, step))
+    write = loop_figures.write_time(run, "n_written")
+    return dict(loop_figures.step_figures(run, N_TO, write))
 
 
 def test_step_figures(loop_run, tmp_path):
@@ -80,9 +87,20 @@ def test_lock_never_returns_fails(loop_run, tmp_path):
         figures(step_run(loop_run, lock_returns=False), tmp_path / "step.txt")
 
 
-def test_step_edge_outside_run_fails(loop_run, tmp_path):
-    with pytest.raises(MeasureError, match="not in the run"):
-        figures(step_run(loop_run), tmp_path / "step.txt", step=PERIODS + 5)
+def test_write_missing_fails(loop_run, tmp_path):
+    columns = step_run(loop_run)
+    columns["n_written"] = digital([], [], 0, columns["v(ref)"][0][-1], VDD)
+    with pytest.raises(MeasureError, match="n_written never rises"):
+        figures(columns, tmp_path / "step.txt")
+
+
+def test_command_line_step(loop_run, tmp_path):
+    path = write_wrdata(tmp_path / "step.txt", step_run(loop_run))
+    printed = subprocess.run([sys.executable, str(LOOP_FIGURES), str(path), "--n", str(N_FROM),
+                              "--n-after", str(N_TO), "--write-trace", "n_written"],
+                             capture_output=True, text=True, check=True).stdout
+    assert f"settling_cycles = {RELOCK}" in printed
+    assert "fine_lock = 500" in printed
 
 
 def test_missing_window_trace_fails(loop_run, tmp_path):
@@ -107,6 +125,6 @@ def test_expected_counts_follow_the_write(loop_run, tmp_path):
     columns = step_run(loop_run)
     write_wrdata(tmp_path / "step.txt", columns)
     run = loop_figures.read_run(tmp_path / "step.txt", N_FROM, VDD)
-    expected = plot_lock.expected_counts(run, N_TO, run.ref_fall[STEP - 1])
+    expected = plot_lock.expected_counts(run, N_TO, loop_figures.write_time(run, "n_written"))
     assert list(expected[STEP - 2:STEP + 1]) == [N_FROM, N_FROM, N_TO]
     assert (expected == N_FROM).sum() == STEP
