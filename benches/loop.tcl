@@ -280,7 +280,7 @@ proc find_trims {band fine} {
     global vdd root dir time_step cosim_delay
     set period [expr {1.0 / 600e6}]
     set vvp [file join $dir trim_search.vvp]
-    exec iverilog -g2012 -o $vvp [file join $root benches lib trim_search.sv]
+    exec -ignorestderr iverilog -g2012 -o $vvp [file join $root benches lib trim_search.sv]
     set half [expr {$vdd / 2}]
     set trim_nodes [nodes trim 7]
     set driven {}
@@ -499,7 +499,7 @@ proc build_logic {name settings {with_divider 0}} {
         foreach {parameter setting} $settings {
             lappend options -P reatick_loop_cosim.$parameter=$setting
         }
-        exec iverilog -g2012 -o $vvp {*}$options {*}$sources
+        exec -ignorestderr iverilog -g2012 -o $vvp {*}$options {*}$sources
         return $vvp
     }
     set handle [open [file join $dir loop_settings.vh] w]
@@ -508,7 +508,7 @@ proc build_logic {name settings {with_divider 0}} {
     }
     close $handle
     lassign [wrapper_widths] in_width codes_width flags_width
-    exec iverilog -g2012 -o $vvp -I $dir -DLOGIC_INPUTS=$in_width -DLOGIC_FLAGS=$flags_width \
+    exec -ignorestderr iverilog -g2012 -o $vvp -I $dir -DLOGIC_INPUTS=$in_width -DLOGIC_FLAGS=$flags_width \
         -s settling_cosim [file join $root benches lib settling_cosim.sv] \
         [file join $root benches lib divider_standin.sv] {*}$sources
     return $vvp

@@ -149,6 +149,6 @@ proc standin_divider {vvp rise fall} {
 proc build_divider {} {
     global root dir
     set vvp [file join $dir divider.vvp]
-    exec iverilog -g2012 -o $vvp [file join $root benches lib divider_standin.sv]
+    exec -ignorestderr iverilog -g2012 -o $vvp [file join $root benches lib divider_standin.sv]
     return $vvp
 }
