@@ -178,7 +178,7 @@ proc gated_core {band fine nsel} {
         "vref ref 0 0" \
         [core_line] \
         [ring_start] \
-        ".option method=trap" \
+        ".option method=trap gminsteps=0" \
         ".control" \
         "set num_threads=1" \
         "tran $time_step [expr {19 * $period + 3e-9}]" \
@@ -187,6 +187,23 @@ proc gated_core {band fine nsel} {
         ".end"] "\n"]
     set log [run_ngspice gated_${nsel}_${band}_$fine $deck]
     return [list [value $log freq] [value $log win_rise] [value $log win_fall]]
+}
+
+# The operating point of the whole core fails at a few codes with every
+# stepping method, and the next code up or down then succeeds. The code that
+# ran is returned first.
+proc gated_core_near {band fine nsel} {
+    foreach move {0 1 -1} {
+        set code [expr {max(0, min(1023, $fine + $move))}]
+        if {![catch {gated_core $band $code $nsel} result]} {
+            return [list $code {*}$result]
+        }
+        if {![string match "ngspice failed*" $result]} {
+            error $result
+        }
+        puts stderr "loop: $result; trying the next code"
+    }
+    error "no operating point at band $band around FINE $fine: $result"
 }
 
 # CODES BY THE SEQUENCER'S RULE
@@ -261,7 +278,7 @@ proc search_codes {map n} {
             break
         }
         lappend tried [list $band $fine]
-        lassign [gated_core $band $fine $nsel] rate win_rise win_fall
+        lassign [gated_core_near $band $fine $nsel] fine rate win_rise win_fall
         lappend points [list $band $fine $rate]
         if {abs($rate / $target - 1) < 0.001} {
             return [list $band $fine $rate $win_rise $win_fall]
@@ -304,7 +321,7 @@ proc find_trims {band fine} {
         [join $wires "\n"] \
         [core_line] \
         [ring_start] \
-        ".option method=trap" \
+        ".option method=trap gminsteps=0" \
         ".control" \
         "set num_threads=1" \
         "tran $time_step [expr {105 * $period}]" \
@@ -331,7 +348,7 @@ proc standin_deck {title control divider band fine nsel extra measures stop} {
         $extra \
         "xcore ref [nodes band 5] [nodes fine 10] [nodes dist 5] [nodes trim 7] en_dist gate align lor [nodes nsel 4] clko dec miss win ist vdda 0 reatick_core_standin" \
         ".ic v(xcore.mx)=0 v(xcore.r1)=$vdd v(xcore.tap)=0 v(xcore.r3)=$vdd" \
-        ".option method=trap" \
+        ".option method=trap gminsteps=0" \
         ".control" \
         "set num_threads=1" \
         "tran $time_step $stop" \
@@ -586,6 +603,12 @@ proc code_sum {name width} {
     return "let $name = [join $terms { + }]"
 }
 
+# The logic drives the EIL's LOR where its wrapper gives LOR
+proc lor_source {} {
+    lassign [wrapper_widths] in_width codes_width flags_width
+    return [expr {$flags_width > 10 ? "" : "vlor lor 0 0"}]
+}
+
 set saved_traces {v(ref) v(clko) v(xcore.refg) v(xcore.mx) v(win) v(lock) v(cal_fail) v(ref_tick) v(dec) v(miss) v(en_dist) v(gate) v(align) v(n_written) i(vdd) fine dist nsel band}
 
 # SETTLING RUN
@@ -597,11 +620,11 @@ proc settling_run {vvp divider_delays table preset stop} {
         [standin_core [list fit $table]] \
         [reference_source 7.3n] \
         "vrst rst 0 pwl(0 0 20n 0 20.1n $vdd)" \
-        "vlor lor 0 0" \
+        [lor_source] \
         "xcore ref [nodes band 5] [nodes fine 10] [nodes dist 5] [nodes trim 7] en_dist gate align lor [nodes nsel 4] clko dec miss win ist vdda 0 reatick_core_standin" \
         [logic_lines $vvp $preset $divider_delays] \
         ".ic v(xcore.mx)=0 v(xcore.r1)=$vdd v(xcore.tap)=0 v(xcore.r3)=$vdd" \
-        ".option method=trap" \
+        ".option method=trap gminsteps=0" \
         ".control" \
         "set num_threads=1" \
         "tran $time_step $stop" \
@@ -623,11 +646,11 @@ proc transistor_run {vvp preset stop} {
         [preamble "reatick transistor run, started in lock"] \
         [reference_source 7.3n] \
         "vrst rst 0 pwl(0 0 20n 0 20.1n $vdd)" \
-        "vlor lor 0 0" \
+        [lor_source] \
         [core_line] \
         [logic_lines $vvp $preset] \
         [ring_start] \
-        ".option method=trap" \
+        ".option method=trap gminsteps=0" \
         ".control" \
         "set num_threads=1" \
         "tran $time_step $stop" \
@@ -668,7 +691,7 @@ proc sign_piece {name band fine dist trim} {
         [reference_source $first_edge] \
         [core_line] \
         [ring_start] \
-        ".option method=trap" \
+        ".option method=trap gminsteps=0" \
         ".control" \
         "set num_threads=1" \
         "tran $time_step $stop" \
@@ -734,7 +757,8 @@ foreach entry [list [list $band_to $fine_to $n_to] [list $band_from $fine_from $
             }
         }
         if {!$near} {
-            lappend points [list $band $wanted [lindex [gated_core $band $wanted [expr {$n - 1}]] 0]]
+            lassign [gated_core_near $band $wanted [expr {$n - 1}]] code rate
+            lappend points [list $band $code $rate]
         }
     }
 }
