@@ -640,11 +640,11 @@ proc settling_run {vvp divider_delays table preset stop} {
 
 # TRANSISTOR RUN
 
-proc transistor_run {vvp preset stop} {
-    global vdd time_step dir saved_traces
-    set deck [join [list \
-        [preamble "reatick transistor run, started in lock"] \
-        [reference_source 7.3n] \
+proc transistor_deck {title vvp preset ref_delay stop measures} {
+    global vdd time_step
+    return [join [list \
+        [preamble $title] \
+        [reference_source $ref_delay] \
         "vrst rst 0 pwl(0 0 20n 0 20.1n $vdd)" \
         [lor_source] \
         [core_line] \
@@ -654,12 +654,34 @@ proc transistor_run {vvp preset stop} {
         ".control" \
         "set num_threads=1" \
         "tran $time_step $stop" \
-        [code_sum fine 10] [code_sum dist 5] [code_sum nsel 4] [code_sum band 5] \
-        "set wr_singlescale" \
-        "set wr_vecnames" \
-        "wrdata [file join $dir transistor.txt] $saved_traces" \
+        {*}$measures \
         ".endc" \
         ".end"] "\n"]
+}
+
+# The logic starts in lock and does not realign, so REF must meet the
+# ring's first window. The deck without REF gives the CLKO falling edge that
+# the first window would inject; the operating point is the same as in the
+# run, because REF is low at time zero in both. REF then comes the injection
+# delay before that edge and a tenth of a ring period late, inside the
+# capture range on its late side.
+proc first_window {vvp preset} {
+    global vdd
+    set half [expr {$vdd / 2}]
+    set period [expr {1.0 / 600e6}]
+    set deck [transistor_deck "reatick transistor run, first window" $vvp $preset 1e-6 [expr {18 * $period + 3e-9}] \
+        [list "meas tran win_up when v(win)=$half rise=1 td=3n" \
+              "meas tran edge when v(clko)=$half fall=1 td=\$&win_up" \
+              "print edge"]]
+    return [value [run_ngspice first_window $deck] edge]
+}
+
+proc transistor_run {vvp preset ref_delay stop} {
+    global dir saved_traces
+    set deck [transistor_deck "reatick transistor run, started in lock" $vvp $preset $ref_delay $stop \
+        [list [code_sum fine 10] [code_sum dist 5] [code_sum nsel 4] [code_sum band 5] \
+              "set wr_singlescale" "set wr_vecnames" \
+              "wrdata [file join $dir transistor.txt] $saved_traces"]]
     run_ngspice transistor $deck
     return [file join $dir transistor.txt]
 }
@@ -681,6 +703,9 @@ proc sign_piece {name band fine dist trim} {
         set at [expr {$first_edge + ($window + 2.5) * $tref + 0.2e-9}]
         lappend reads "meas tran dec_$window find v(dec) at=$at" "meas tran miss_$window find v(miss) at=$at"
     }
+    set ref_edge [expr {$first_edge + 3 * $tref + 50e-12}]
+    lappend reads "meas tran injected when v(clko)=$half fall=1 td=[expr {$ref_edge + 0.3e-9}]" \
+        "let injection_delay = injected - $ref_edge" "print injection_delay"
     set deck [join [list \
         [preamble "reatick transistor sign check, FINE $fine"] \
         [code_sources band 5 $band] [code_sources fine 10 $fine] [code_sources dist 5 $dist] \
@@ -700,7 +725,7 @@ proc sign_piece {name band fine dist trim} {
         ".end"] "\n"]
     set log [run_ngspice $name $deck]
     return [list [expr {[value $log dec_1] > $half}] [expr {[value $log dec_2] > $half}] \
-        [expr {[value $log miss_1] > $half || [value $log miss_2] > $half}]]
+        [expr {[value $log miss_1] > $half || [value $log miss_2] > $half}] [value $log injection_delay]]
 }
 
 # FIGURES OF A RUN
@@ -906,16 +931,36 @@ if {$settled} {
     close $handle
 }
 
-# 3. Transistor run, started in lock at the settled N = 12 codes
+# 3. Transistor runs at the settled N = 12 codes
 
-set fine_lock [expr {[dict exists $settling_values fine_lock] ? round([dict get $settling_values fine_lock]) : $fine_to}]
-set dist_lock [expr {[dict exists $settling_values dist_lock] ? round([dict get $settling_values dist_lock]) : 12}]
+set fine_lock [expr {[dict exists $settling_values fine_lock] ? [dict get $settling_values fine_lock] : $fine_to}]
+set dist_lock [expr {[dict exists $settling_values dist_lock] ? [dict get $settling_values dist_lock] : 12}]
+
+# A ring fast by a few steps must give DEC = 0 (FINE down), and slow DEC = 1
+set signs_right 1
+set delays {}
+foreach {name offset wanted} [list sign_fast $sign_offset 0 sign_slow -$sign_offset 1] {
+    lassign [sign_piece $name $band_to [expr {$fine_lock + $offset}] $dist_lock $trim_freq] first second missed delay
+    figure ${name}_dec $second %d "transistor"
+    if {$missed || $second != $wanted} {
+        set signs_right 0
+    }
+    lappend delays $delay
+}
+figure sign_right $signs_right %d "transistor"
+set injection_delay [expr {([lindex $delays 0] + [lindex $delays 1]) / 2}]
+figure injection_delay_ps [expr {$injection_delay * 1e12}] %.1f "transistor"
+
 set logic_vvp [build_logic transistor [list \
     BAND0 $band_to FINE0 $fine_lock DIST0 $dist_lock TRIM_FREQ0 $trim_freq TRIM_DIST0 $trim_dist \
     NSEL0 [expr {$n_to - 1}] CALIBRATE 0 START 2]]
 set preset [list [list band 5 $band_to] [list fine 10 $fine_lock] [list dist 5 $dist_lock] \
     [list trim 7 $trim_freq] [list nsel 4 [expr {$n_to - 1}]]]
-set transistor [transistor_run $logic_vvp $preset [expr {7.3e-9 + ($transistor_cycles + 0.6) * $tref}]]
+set ref_delay [expr {[first_window $logic_vvp $preset] - $injection_delay + 0.1 / ($n_to * $fref) - 50e-12}]
+while {$ref_delay < 2e-9} {
+    set ref_delay [expr {$ref_delay + $tref}]
+}
+set transistor [transistor_run $logic_vvp $preset $ref_delay [expr {$ref_delay + ($transistor_cycles + 0.6) * $tref}]]
 if {[catch {exec python3 [file join $root measure plot_lock.py] $transistor [file join $dir lock.png] --n $n_to} message]} {
     puts stderr "loop: no transistor plot: $message"
 }
@@ -931,17 +976,6 @@ foreach name {lock_periods edges_per_ref_min edges_per_ref_max power_mw period_p
 if {!$measured} {
     fail "transistor figures: $transistor_text"
 }
-
-# A ring fast by a few steps must give DEC = 0 (FINE down), and slow DEC = 1
-set signs_right 1
-foreach {name offset wanted} [list sign_fast $sign_offset 0 sign_slow -$sign_offset 1] {
-    lassign [sign_piece $name $band_to [expr {$fine_lock + $offset}] $dist_lock $trim_freq] first second missed
-    figure ${name}_dec $second %d "transistor"
-    if {$missed || $second != $wanted} {
-        set signs_right 0
-    }
-}
-figure sign_right $signs_right %d "transistor"
 
 # 4. Lock in both runs
 
