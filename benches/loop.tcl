@@ -1,6 +1,4 @@
 #!/usr/bin/env tclsh
-# Loop bench in two runs: a settling run with the oscillator and divider as
-# fitted stand-ins, then a short run with every block on transistors.
 
 set started [clock milliseconds]
 source [file join [pwd] benches lib core.tcl]

@@ -1,6 +1,3 @@
-# Behavioural oscillator and divider for the loop's settling run. Every
-# other block of reatick_core stays on transistors.
-
 # STAND-IN RING
 # Five starved stages whose drive current is one control node (IST, in uA).
 # A stage pulls its output towards the rail that its input selects, with
@@ -8,7 +5,7 @@
 # edge of the ring alike, so the frequency follows IST closely, and the
 # transistor loads on the ring nodes stay as they are in the circuit.
 set standin_node_f 20e-15    ;# estimate of a ring_stage output node, next stage gates included
-set standin_ref_pull_ua 600  ;# unstarved REFG pull-down of inj_mux
+set standin_ref_pull_ua 600  ;# REFG pull-down of inj_mux, two 4 um NMOS in series fully on
 
 proc standin_stage {name in out} {
     global vdd
