@@ -165,6 +165,10 @@ proc win_measures {win period} {
         "print win_rise win_fall"]
 }
 
+# The decks without logic take the default gmin steps. Source stepping
+# alone fell into a transient operating point that did not finish at the
+# slow corner. The decks with logic start with source stepping, as the
+# whole-loop run did, and fall back on gmin steps.
 proc gated_core {band fine nsel} {
     global vdd time_step
     set period [expr {1.0 / (($nsel + 1) * 50e6)}]
@@ -176,7 +180,7 @@ proc gated_core {band fine nsel} {
         "vref ref 0 0" \
         [core_line] \
         [ring_start] \
-        ".option method=trap gminsteps=0" \
+        ".option method=trap" \
         ".control" \
         "set num_threads=1" \
         "tran $time_step [expr {19 * $period + 3e-9}]" \
@@ -319,7 +323,7 @@ proc find_trims {band fine} {
         [join $wires "\n"] \
         [core_line] \
         [ring_start] \
-        ".option method=trap gminsteps=0" \
+        ".option method=trap" \
         ".control" \
         "set num_threads=1" \
         "tran $time_step [expr {105 * $period}]" \
@@ -346,7 +350,7 @@ proc standin_deck {title control divider band fine nsel extra measures stop} {
         $extra \
         "xcore ref [nodes band 5] [nodes fine 10] [nodes dist 5] [nodes trim 7] en_dist gate align lor [nodes nsel 4] clko dec miss win ist vdda 0 reatick_core_standin" \
         ".ic v(xcore.mx)=0 v(xcore.r1)=$vdd v(xcore.tap)=0 v(xcore.r3)=$vdd" \
-        ".option method=trap gminsteps=0" \
+        ".option method=trap" \
         ".control" \
         "set num_threads=1" \
         "tran $time_step $stop" \
@@ -714,7 +718,7 @@ proc sign_piece {name band fine dist trim} {
         [reference_source $first_edge] \
         [core_line] \
         [ring_start] \
-        ".option method=trap gminsteps=0" \
+        ".option method=trap" \
         ".control" \
         "set num_threads=1" \
         "tran $time_step $stop" \
