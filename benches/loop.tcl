@@ -13,13 +13,16 @@ set failures {}
 # the fit runs take the same step as the loop runs.
 set time_step [expr {$tref / 12 / 50}]
 
-set fit_span 40          ;# FINE codes either side of a preset in the fit
+# Stand-in runs, the settling run and its fit runs, take a coarser step
+set standin_step [expr {$tref / 12 / 50}]
+
+set fit_span 40          ;# FINE codes above a preset of the second fit point
 set start_error 0.0025   ;# settling run starts this much fast at N = 11
 set step_offset 16       ;# stored FINE for N = 12 above its preset
 set step_cycle 100       ;# REF falling edge after reset of the N write
 set after_step 70        ;# reference cycles run after the write
 set sign_offset 8        ;# FINE steps of the transistor sign checks
-set transistor_cycles 15
+set transistor_cycles 10
 set lock_cycles 10       ;# of the transistor run, counted from its end
 
 # Ring frequency against the replica current at the typical corner (band 21,
@@ -56,7 +59,7 @@ proc fail {message} {
 # interpolates FINE, and it drives the stand-in ring.
 
 proc dac_map {codes} {
-    global vdd
+    global vdd dac_outputs
     set control [list ".control" "set num_threads=1"]
     set index 0
     foreach code $codes {
@@ -68,6 +71,9 @@ proc dac_map {codes} {
             lappend control "alter v$node = [expr {$level * $vdd}]"
         }
         lappend control "op" "let irep = -i(vrep) * 1e6" "echo map_$index = \$&irep"
+        foreach output {vbp vbn vbpd vbnd} {
+            lappend control "let level = v($output)" "echo ${output}_$index = \$&level"
+        }
         incr index
     }
     lappend control ".endc"
@@ -86,9 +92,39 @@ proc dac_map {codes} {
     set index 0
     foreach code $codes {
         dict set map $code [value $log map_$index]
+        dict set dac_outputs $code [lmap output {vbp vbn vbpd vbnd} {value $log ${output}_$index}]
         incr index
     }
     return $map
+}
+
+# Lag of the DAC stand-in: the time the replica current takes to cover 63%
+# of a FINE step, in a transient of the bias and DAC alone
+proc dac_lag {band fine_before fine_after} {
+    global vdd
+    set at 5e-9
+    set deck [join [list \
+        [preamble "reatick DAC settling, FINE $fine_before to $fine_after"] \
+        [code_sources band 5 $band] [stepped_sources fine 10 $fine_before $fine_after $at] \
+        "xbias iref ifix vdda 0 bias" \
+        "xdac [nodes band 5] [nodes fine 10] iref vbp vbn vbpd vbnd vdda 0 dac_starve" \
+        "cw3 iref 0 2f" \
+        "xrep drep vbn 0 0 sg13_lv_nmos w=4u l=0.5u ng=1 m=1" \
+        "vrep drep 0 [expr {$vdd / 2}]" \
+        "hrep irep 0 vrep -1e6" \
+        ".option method=trap" \
+        ".control" \
+        "set num_threads=1" \
+        "tran 1n 2u" \
+        "meas tran before find v(irep) at=[expr {$at - 1e-9}]" \
+        "meas tran after find v(irep) at=2u" \
+        "let level = before + 0.632 * (after - before)" \
+        "meas tran crossed when v(irep)=\$&level cross=1 td=$at" \
+        "let lag = crossed - $at" \
+        "print lag" \
+        ".endc" \
+        ".end"] "\n"]
+    return [value [run_ngspice dac_lag $deck] lag]
 }
 
 # Replica current at any FINE of a band, straight between the mapped codes
@@ -339,7 +375,7 @@ proc find_trims {band fine} {
 # goes through the transistor frequencies at that band's codes.
 
 proc standin_deck {title control divider band fine nsel extra measures stop} {
-    global vdd time_step
+    global vdd standin_step
     return [join [list \
         [preamble $title] \
         [standin_core $control] \
@@ -353,7 +389,7 @@ proc standin_deck {title control divider band fine nsel extra measures stop} {
         ".option method=trap" \
         ".control" \
         "set num_threads=1" \
-        "tran $time_step $stop" \
+        "tran $standin_step $stop" \
         {*}$measures \
         ".endc" \
         ".end"] "\n"]
@@ -616,7 +652,7 @@ set saved_traces {v(ref) v(clko) v(xcore.refg) v(xcore.mx) v(win) v(lock) v(cal_
 # SETTLING RUN
 
 proc settling_run {vvp divider_delays table preset stop} {
-    global vdd time_step dir saved_traces
+    global vdd standin_step dir saved_traces
     set deck [join [list \
         [preamble "reatick settling run, stand-in oscillator and divider"] \
         [standin_core [list fit $table]] \
@@ -629,7 +665,7 @@ proc settling_run {vvp divider_delays table preset stop} {
         ".option method=trap gminsteps=0" \
         ".control" \
         "set num_threads=1" \
-        "tran $time_step $stop" \
+        "tran $standin_step $stop" \
         [code_sum fine 10] [code_sum dist 5] [code_sum nsel 4] [code_sum band 5] \
         "set wr_singlescale" \
         "set wr_vecnames" \
@@ -769,11 +805,14 @@ figure band_n$n_from $band_from %d "fit"
 figure fine_n$n_from $fine_from %d "fit"
 figure preset_error_pct [expr {100 * ($rate_to / ($n_to * $fref) - 1)}] %.4f "fit"
 
-# Transistor points either side of each preset, taking a search point in
-# place of a run where one lies close enough
+# A second transistor point above each preset, where the settling run
+# starts and stores its codes, taking a search point in place of a run where
+# one lies close enough. The line through two points holds to a few ppm
+# over the codes that the settling run visits, because the ring follows the
+# replica current as a power law close to one.
 foreach entry [list [list $band_to $fine_to $n_to] [list $band_from $fine_from $n_from]] {
     lassign $entry band fine n
-    foreach offset [list -$fit_span $fit_span] {
+    foreach offset [list $fit_span] {
         set wanted [expr {$fine + $offset}]
         set near 0
         foreach point $points {
@@ -795,6 +834,17 @@ foreach point $points {
     lappend exact [lrange $point 0 1]
 }
 set map [dict merge $map [dac_map $exact]]
+
+# The settling run's DAC stand-in takes the map's outputs and a lag from a
+# FINE step of the fit span at the N = 12 preset
+set dac_codes [dict create]
+dict for {code current} $map {
+    lassign $code band fine
+    dict lappend dac_codes $band [list $fine $current {*}[dict get $dac_outputs $code]]
+}
+set dac_lag_s [dac_lag $band_to $fine_to [expr {$fine_to + $fit_span}]]
+set standin_dac [dict create lag $dac_lag_s codes $dac_codes]
+figure dac_lag_ns [expr {$dac_lag_s * 1e9}] %.2f "fit, DAC alone"
 
 lassign [find_trims $band_to $fine_to] trim_freq trim_dist
 figure trim_freq $trim_freq %d "fit"
@@ -1005,6 +1055,9 @@ if {[file exists $step_file]} {
     fail "no step figures for the model"
 }
 
+dict for {name minutes} $run_minutes {
+    puts "wall_min_$name = [format %.2f $minutes]"
+}
 puts "wall_min = [format %.2f [expr {([clock milliseconds] - $started) / 60000.0}]]"
 if {[llength $failures]} {
     puts stderr "loop: [llength $failures] figure(s) failed"

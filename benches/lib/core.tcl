@@ -91,10 +91,14 @@ proc reference_source {delay} {
     return "vref ref_s 0 pulse(0 $vdd $delay 100p 100p $half $tref)\nrref ref_s ref 200"
 }
 
+# Wall time of every ngspice run, in minutes, by run name
+set run_minutes [dict create]
+
 # A measure named in may_fail may fail without failing the run; the deck
 # must then test for its value itself.
 proc run_ngspice {name deck {may_fail {}}} {
-    global dir
+    global dir run_minutes
+    set started [clock milliseconds]
     set path [file join $dir $name.sp]
     set log_path [file join $dir $name.log]
     set handle [open $path w]
@@ -118,6 +122,7 @@ proc run_ngspice {name deck {may_fail {}}} {
         close $handle
     }
 
+    dict set run_minutes $name [expr {([clock milliseconds] - $started) / 60000.0}]
     if {$failed} {
         error "ngspice failed on $name: see $log_path"
     }

@@ -38,11 +38,7 @@ proc standin_control {control} {
     if {[lindex $control 0] eq "sweep"} {
         return ""
     }
-    set bits {}
-    for {set bit 0} {$bit < 5} {incr bit} {
-        lappend bits "(v(band$bit) > [expr {$vdd / 2}] ? [expr {1 << $bit}] : 0)"
-    }
-    set lines [list "bband bandv 0 v = [join $bits { + }]"]
+    set lines {}
     set expression ""
     set close ""
     set lines_table [lindex $control 1]
@@ -57,22 +53,71 @@ proc standin_control {control} {
     return [join $lines "\n"]
 }
 
+# DAC STAND-IN
+# The DAC's outputs at every mapped code, straight between the mapped FINE
+# codes of a band, through one first-order lag. The replica current drives
+# IST as it does behind the transistor DAC. An empty map keeps the
+# transistor DAC.
+set standin_dac {}
+
+proc standin_dac_lines {} {
+    global vdd standin_dac
+    set lag [dict get $standin_dac lag]
+    set bits {}
+    for {set bit 0} {$bit < 10} {incr bit} {
+        lappend bits "(v(fine$bit) > [expr {$vdd / 2}] ? [expr {1 << $bit}] : 0)"
+    }
+    set lines [list "bfine finev 0 v = [join $bits { + }]" "* IREF load of the DAC's input mirror" \
+        "xiref iref iref 0 0 sg13_lv_nmos w=1u l=8u ng=1 m=14"]
+    set bands [lsort -integer [dict keys [dict get $standin_dac codes]]]
+    foreach output {irep vbp vbn vbpd vbnd} index {1 2 3 4 5} {
+        set expression ""
+        set close ""
+        foreach band $bands {
+            set pairs {}
+            foreach point [lsort -real -index 0 [dict get $standin_dac codes $band]] {
+                lappend pairs [lindex $point 0] [lindex $point $index]
+            }
+            set curve "pwl(v(finev), [join $pairs {, }])"
+            if {$band == [lindex $bands end]} {
+                append expression $curve$close
+            } else {
+                append expression "(abs(v(bandv) - $band) < 0.5) ? $curve : ("
+                append close ")"
+            }
+        }
+        lappend lines "b${output}_target ${output}_target 0 v = $expression" \
+            "r${output}_lag ${output}_target $output 1k" "c${output}_lag $output 0 [expr {$lag / 1e3}]"
+    }
+    return [join $lines "\n"]
+}
+
 # reatick_core with the ring replaced and the divider left out. The ports
 # follow reatick_core, with IST added for the sweep. The divider stand-in is
 # placed at the top of the deck, beside the logic.
 proc standin_core {control} {
-    global vdd standin_node_f
+    global vdd standin_node_f standin_dac
     set ports "ref [nodes band 5] [nodes fine 10] [nodes dist 5] [nodes trim 7] en_dist gate align lor [nodes nsel 4] clko dec miss win ist vdd 0"
     set codes "[nodes band 5] [nodes fine 10]"
+    set bits {}
+    for {set bit 0} {$bit < 5} {incr bit} {
+        lappend bits "(v(band$bit) > [expr {$vdd / 2}] ? [expr {1 << $bit}] : 0)"
+    }
+    if {[llength $standin_dac]} {
+        set dac [list "* BIAS AND DAC STAND-IN" "xbias iref ifix vdd 0 bias" [standin_dac_lines]]
+    } else {
+        set dac [list "* BIAS AND DAC" \
+            "xbias iref ifix vdd 0 bias" \
+            "xdac $codes iref vbp vbn vbpd vbnd vdd 0 dac_starve" \
+            "* replica of the ring's NMOS starve device, a quarter of its width" \
+            "xrep drep vbn 0 0 sg13_lv_nmos w=4u l=0.5u ng=1 m=1" \
+            "vrep drep 0 [expr {$vdd / 2}]" \
+            "hrep irep 0 vrep -1e6"]
+    }
     set lines [list \
         ".subckt reatick_core_standin $ports" \
-        "* BIAS AND DAC" \
-        "xbias iref ifix vdd 0 bias" \
-        "xdac $codes iref vbp vbn vbpd vbnd vdd 0 dac_starve" \
-        "* replica of the ring's NMOS starve device, a quarter of its width" \
-        "xrep drep vbn 0 0 sg13_lv_nmos w=4u l=0.5u ng=1 m=1" \
-        "vrep drep 0 [expr {$vdd / 2}]" \
-        "hrep irep 0 vrep -1e6" \
+        "bband bandv 0 v = [join $bits { + }]" \
+        {*}$dac \
         [standin_control $control] \
         "* RING" \
         [standin_mux] \
@@ -90,7 +135,7 @@ proc standin_core {control} {
         "cw2 tap 0 3f" \
         "cw3 iref 0 2f" \
         "* INJECTION" \
-        "xeil ref win align gate lor clk_out tap vbp vbn refg sel selb miss vdd 0 eil" \
+        "xeil ref win align gate lor clk_out tap vbp vbn ifix refg sel selb miss timeout vdd 0 eil" \
         "xpulse refg clk_out win pulse vdd 0 pulse_gen" \
         "xdist [nodes dist 5] pulse tap vdd 0 dac_dist" \
         "* DETECTOR" \
