@@ -571,7 +571,7 @@ proc logic_lines {vvp preset {divider_delays {}}} {
     if {[llength $divider_delays]} {
         lappend lines [divider_bridges {*}$divider_delays]
         set digital_inputs [concat [divider_digital_inputs] $digital_inputs]
-        set outputs "\[[lmap node $codes {set node ${node}_d}]\] \[win_l $digital_flags\]"
+        set outputs "\[[lmap node $codes {set node ${node}_d}]\] \[div_next $digital_flags\]"
     }
     lappend lines \
         "* One threshold, so that a clock crossing it never passes through X, which\n* Icarus would count as a second edge." \

@@ -1,42 +1,46 @@
 `timescale 1ns/1fs
 
-// Behavioural tspc_div up to the WIN flop, which sits in the deck.
+// Count and WIN logic of a behavioural tspc_div; the WIN flop sits in the deck.
 module divider_standin (
-  input  logic [6:0] IN,           // {NSEL[3:0], INJ, ALIGN, MX}
+  input  logic [7:0] IN,           // {WIN, ALIGN, INJ, NSEL[3:0], MX}
   output logic [0:0] OUT           // WIN after the next MX rising edge
 );
 
   // INPUTS HELD THROUGH X
-  logic [6:0] held = 7'b0000000;
+  logic [7:0] held = 8'b00000000;
 
   always @(IN)
-    for (int bit_index = 0; bit_index < 7; bit_index++)
+    for (int bit_index = 0; bit_index < 8; bit_index++)
       if (IN[bit_index] === 1'b0 || IN[bit_index] === 1'b1) held[bit_index] = IN[bit_index];
 
   wire       mx    = held[0];
-  wire       align = held[1];
-  wire       inj   = held[2];
-  wire [3:0] nsel  = held[6:3];
+  wire [3:0] nsel  = held[4:1];
+  wire       inj   = held[5];
+  wire       align = held[6];
+  wire       win   = held[7];
 
-  // COUNT AND WINDOW
+  // COUNT AND NEXT WIN
   // The count holds the complement of the transistor cell's count flops, so
   // a load of NSEL leaves N - 1 falling edges before WIN rises again. The
-  // module gives the value that WIN takes at the next MX rising edge, half a
-  // period ahead, and a flop in the deck clocks it out with the fitted
-  // delays. d_cosim sets its outputs a fixed delay after an input event, and
-  // the half period leaves room for that delay.
+  // next WIN is ready half a period ahead of the flop, because d_cosim sets
+  // its outputs a fixed delay after an input event. Under ALIGN, WIN holds
+  // until an injection in the current MX period: INJ is a short pulse here,
+  // so it is kept from its rising edge to the next MX rising edge.
   logic [3:0] count = 4'd0;
-  logic       win = 1'b0;
-  logic       win_next = 1'b0;
+  logic       injected = 1'b0;
+  logic       next = 1'b0;
 
-  always @(posedge mx) win = win_next;
+  always @(posedge mx) injected = 1'b0;
 
-  always @(negedge mx) begin
+  always @(posedge inj) injected = 1'b1;
+
+  always @(negedge mx)
     if (win)                 count = ~nsel;
     else if (count != 4'd15) count = count + 4'd1;
-    win_next = win ? align && !inj : count == 4'd15;
-  end
 
-  assign OUT[0] = win_next;
+  always @(held or count or injected)
+    next = win ? align && !injected : count == 4'd15;
+
+  assign OUT[0] = next;
 
 endmodule

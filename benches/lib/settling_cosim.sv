@@ -2,7 +2,7 @@
 
 // Loop logic and divider stand-in in one Icarus image for the settling run.
 module settling_cosim (
-  input  logic [`LOGIC_INPUTS+6:0]  IN,     // {divider IN, loop IN}
+  input  logic [`LOGIC_INPUTS+7:0]  IN,     // {divider IN, loop IN}
   output logic [30:0]               CODES,
   output logic [`LOGIC_FLAGS:0]     FLAGS    // {WIN, loop FLAGS}
 );
@@ -17,7 +17,7 @@ module settling_cosim (
   );
 
   divider_standin divider (
-    .IN(IN[`LOGIC_INPUTS+6:`LOGIC_INPUTS]),
+    .IN(IN[`LOGIC_INPUTS+7:`LOGIC_INPUTS]),
     .OUT(FLAGS[`LOGIC_FLAGS])
   );
 

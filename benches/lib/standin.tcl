@@ -103,16 +103,17 @@ proc standin_core {control} {
 }
 
 # DIVIDER STAND-IN
-# The count runs in d_cosim and its WIN flop is an XSPICE flop on MX, whose
-# delays are fitted to the transistor divider. WIN leaves through 1 kOhm,
-# about the output PMOS of the transistor cell. The divider's inputs come
-# first in the input vector of its d_cosim, and WIN is its last output.
-set divider_inputs {nsel3 nsel2 nsel1 nsel0 xcore.refg align xcore.mx}
+# The count and the next WIN run in d_cosim. The WIN flop is an XSPICE flop
+# on MX rising with delays fitted to the transistor divider. WIN leaves
+# through 1 kOhm, about the output PMOS of the transistor cell. The
+# divider's inputs come first in the input vector of its d_cosim, and its
+# output last.
+set divider_inputs {align xcore.refg nsel3 nsel2 nsel1 nsel0 xcore.mx}
 
 # d_cosim outputs change this long after the input event. A delay of a few
 # time steps keeps the solver from stepping back past an event that Icarus
 # has already run, which the Icarus shim cannot undo. The logic's codes
-# then change 0.3 ns after REF falls, and the divider's WIN_next well
+# then change 0.3 ns after REF falls, and the divider's next WIN well
 # before the next MX rising edge.
 set cosim_delay 300e-12
 
@@ -123,15 +124,20 @@ proc divider_bridges {rise fall} {
         ".model div_in adc_bridge(in_low=$half in_high=$half rise_delay=1e-12 fall_delay=1e-12)" \
         ".model div_flop d_dff(clk_delay=1e-12 rise_delay=$rise fall_delay=$fall)" \
         ".model div_out dac_bridge(out_low=0 out_high=$vdd out_undef=$half t_rise=60p t_fall=60p)" \
-        "adiv_in \[$divider_inputs\] \[[divider_digital_inputs]\] div_in" \
-        "adiv_flop win_l div_xcore_mx NULL NULL win_d win_b div_flop" \
+        "adiv_in \[$divider_inputs\] \[[divider_analog_names]\] div_in" \
+        "adiv_flop div_next div_xcore_mx NULL NULL win_d win_b div_flop" \
         "adiv_out \[win_d\] \[win_s\] div_out" \
         "rwin win_s win 1k"] "\n"]
 }
 
-proc divider_digital_inputs {} {
+proc divider_analog_names {} {
     global divider_inputs
     return [lmap node $divider_inputs {string map {. _} div_$node}]
+}
+
+# WIN from the flop comes first
+proc divider_digital_inputs {} {
+    return [concat win_d [divider_analog_names]]
 }
 
 # The divider alone, for the decks without logic
@@ -140,7 +146,7 @@ proc standin_divider {vvp rise fall} {
     return [join [list \
         [divider_bridges $rise $fall] \
         ".model div_logic d_cosim simulation=\"ivlng\" sim_args=\[\"$vvp\"\] delay=$cosim_delay" \
-        "adiv \[[divider_digital_inputs]\] \[win_l\] div_logic"] "\n"]
+        "adiv \[[divider_digital_inputs]\] \[div_next\] div_logic"] "\n"]
 }
 
 proc build_divider {} {
