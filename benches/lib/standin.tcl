@@ -125,8 +125,8 @@ proc divider_bridges {rise fall} {
         ".model div_flop d_dff(clk_delay=1e-12 rise_delay=$rise fall_delay=$fall)" \
         ".model div_out dac_bridge(out_low=0 out_high=$vdd out_undef=$half t_rise=60p t_fall=60p)" \
         "adiv_in \[$divider_inputs\] \[[divider_analog_names]\] div_in" \
-        "adiv_flop div_next div_xcore_mx NULL NULL win_d win_b div_flop" \
-        "adiv_out \[win_d\] \[win_s\] div_out" \
+        "adiv_flop div_next div_xcore_mx NULL NULL div_win div_win_b div_flop" \
+        "adiv_out \[div_win\] \[win_s\] div_out" \
         "rwin win_s win 1k"] "\n"]
 }
 
@@ -137,7 +137,7 @@ proc divider_analog_names {} {
 
 # WIN from the flop comes first
 proc divider_digital_inputs {} {
-    return [concat win_d [divider_analog_names]]
+    return [concat div_win [divider_analog_names]]
 }
 
 # The divider alone, for the decks without logic
