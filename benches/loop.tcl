@@ -10,11 +10,10 @@ set failures {}
 
 # One time step for every run of the loop, 50 to a ring period at 600 MHz.
 # The ring frequency moves by several tenths of a percent with the step, so
-# the fit runs take the same step as the loop runs.
+# the fit runs take the same step as the loop runs. A coarser step saves
+# little in the settling run, because the truncation error already sets
+# the step on the ring's edges.
 set time_step [expr {$tref / 12 / 50}]
-
-# Stand-in runs, the settling run and its fit runs, take a coarser step
-set standin_step [expr {$tref / 12 / 50}]
 
 set fit_span 40          ;# FINE codes above a preset of the second fit point
 set start_error 0.0025   ;# settling run starts this much fast at N = 11
@@ -375,7 +374,7 @@ proc find_trims {band fine} {
 # goes through the transistor frequencies at that band's codes.
 
 proc standin_deck {title control divider band fine nsel extra measures stop} {
-    global vdd standin_step
+    global vdd time_step
     return [join [list \
         [preamble $title] \
         [standin_core $control] \
@@ -389,7 +388,7 @@ proc standin_deck {title control divider band fine nsel extra measures stop} {
         ".option method=trap" \
         ".control" \
         "set num_threads=1" \
-        "tran $standin_step $stop" \
+        "tran $time_step $stop" \
         {*}$measures \
         ".endc" \
         ".end"] "\n"]
@@ -652,7 +651,7 @@ set saved_traces {v(ref) v(clko) v(xcore.refg) v(xcore.mx) v(win) v(lock) v(cal_
 # SETTLING RUN
 
 proc settling_run {vvp divider_delays table preset stop} {
-    global vdd standin_step dir saved_traces
+    global vdd time_step dir saved_traces
     set deck [join [list \
         [preamble "reatick settling run, stand-in oscillator and divider"] \
         [standin_core [list fit $table]] \
@@ -665,7 +664,7 @@ proc settling_run {vvp divider_delays table preset stop} {
         ".option method=trap gminsteps=0" \
         ".control" \
         "set num_threads=1" \
-        "tran $standin_step $stop" \
+        "tran $time_step $stop" \
         [code_sum fine 10] [code_sum dist 5] [code_sum nsel 4] [code_sum band 5] \
         "set wr_singlescale" \
         "set wr_vecnames" \
