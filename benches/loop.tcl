@@ -57,8 +57,14 @@ proc fail {message} {
 # operating points of the bias and DAC alone. It orders the bands and
 # interpolates FINE, and it drives the stand-in ring.
 
+# The values go to a file of their own. In the log, a note that an
+# operating point prints on stderr can split a value that stdout has
+# buffered.
 proc dac_map {codes} {
-    global vdd dac_outputs
+    global vdd dac_outputs dir
+    set name dac_map_[llength $codes]_[lindex $codes 0 0]
+    set values_path [file join $dir $name.values]
+    file delete $values_path
     set control [list ".control" "set num_threads=1"]
     set index 0
     foreach code $codes {
@@ -69,9 +75,9 @@ proc dac_map {codes} {
         foreach node [nodes fine 10] level [bits $fine 10] {
             lappend control "alter v$node = [expr {$level * $vdd}]"
         }
-        lappend control "op" "let irep = -i(vrep) * 1e6" "echo map_$index = \$&irep"
+        lappend control "op" "let irep = -i(vrep) * 1e6" "echo map_$index = \$&irep >> $values_path"
         foreach output {vbp vbn vbpd vbnd} {
-            lappend control "let level = v($output)" "echo ${output}_$index = \$&level"
+            lappend control "let level = v($output)" "echo ${output}_$index = \$&level >> $values_path"
         }
         incr index
     }
@@ -86,7 +92,13 @@ proc dac_map {codes} {
         "vrep drep 0 [expr {$vdd / 2}]" \
         [join $control "\n"] \
         ".end"] "\n"]
-    set log [run_ngspice dac_map_[llength $codes]_[lindex $codes 0 0] $deck]
+    run_ngspice $name $deck
+    if {![file exists $values_path]} {
+        error "$name wrote no values"
+    }
+    set handle [open $values_path]
+    set log [read $handle]
+    close $handle
     set map [dict create]
     set index 0
     foreach code $codes {
