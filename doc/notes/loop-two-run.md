@@ -1,19 +1,22 @@
 # Loop bench in two runs
 
-The whole loop on transistors took 52 to 64 minutes a corner, so the loop bench now follows the specification's two-run fallback. A settling run carries the loop through lock, a step of N from 11 to 12 and relock, with the ring and divider as behavioural stand-ins fitted at the corner being run. Short runs with every block on transistors then start at the codes the settling run ended on. Every figure is printed with the run that made it (a line `run NAME RUN` follows it).
+The whole loop on transistors took 52 to 64 minutes a corner, so the loop bench now follows the specification's two-run fallback. A settling run carries the loop through lock, a step of N from 11 to 12 and relock, with the ring, divider and DAC as behavioural stand-ins fitted at the corner being run. Short runs with every block on transistors then start at the codes the settling run ended on. Every figure is printed with the run that made it (a line `run NAME RUN` follows it).
 
 ## Fit
 
 All fit runs are gated runs of the whole core (`reatick_core` with GATE high) at the loop's own time step, 1/50 of a 600 MHz period. The ring frequency moves by several tenths of a percent between 40 ps and 80 ps steps, so a preset found at another step would not hold in the loop runs.
 
-- **Codes.** Operating points of the bias and DAC alone give the current of a replica of the ring's NMOS starve device at FINE 256 and 768 of every band (64 operating points in one ngspice run). The ring frequency follows that current as a power law (exponent 0.83 at typ), so one transistor run at the predicted codes, seldom two, lands within 0.1% of N x 50 MHz. The band follows the sequencer's rule, as in `tune_core`. Where the whole core's operating point fails at a code, the next code up or down is taken.
-- **Fit points.** The ring is measured at each preset and 40 codes either side, and a search run close enough stands in for one of them.
+- **Codes.** Operating points of the bias and DAC alone give the current of a replica of the ring's NMOS starve device, with VBP, VBN, VBPD and VBND, at FINE 256 and 768 of every band (64 operating points in one ngspice run). The ring frequency follows that current as a power law (exponent 0.83 at typ), so one transistor run at the predicted codes, seldom two, lands within 0.1% of N x 50 MHz. The band follows the sequencer's rule, as in `tune_core`. Where the whole core's operating point fails at a code, the next code up or down is taken.
+- **Fit points.** The ring is measured at each preset and 40 codes above it, where the settling run starts and stores its codes, and a search run close enough stands in for the second point. The ring follows the replica current as a power law close to one, so a line through two points holds over the codes the settling run visits. The operating points are repeated at every measured code, so the map is exact there.
+- **DAC lag.** A transient of the bias and DAC alone with a FINE step of 40 codes at the N = 12 preset gives the time the replica current takes to cover 63% of the step (`dac_lag_ns`, 13.7 ns at typ).
 - **Trims.** One gated run at the N = 12 codes runs a binary search of both DCDL trims in alternate windows (`trim_search.sv` in d_cosim, the logic's steps 32 down to 1). The divider runs at N = 6 in this run, so a window comes every six ring periods. A gated decision compares the DCDL with one ring period, whatever N is.
-- **Stand-ins.** Each preset gets a sweep of the stand-in ring's current (three levels 5% apart) with every other block of the settling run on transistors. A straight line for each band then maps the replica current to the stand-in's current through the transistor points. A check run of the fitted stand-in at each preset is compared with the transistor run there, and `fit_error_pct` is the larger of that error and the line's own error at the fit points.
+- **Stand-ins.** Each preset gets a sweep of the stand-in ring's current (three levels 5% apart) with the DAC stand-in and every other block of the settling run on transistors. A straight line for each band then maps the replica current to the stand-in's current through the transistor points. A check run of the fitted stand-in at each preset is compared with the transistor run there, and `fit_error_pct` is the larger of that error and the line's own error at the fit points.
 
 ## Stand-ins
 
-The stand-in ring has five behavioural stages on the ring nodes of the circuit, so the EIL, pulse generator, distortion DAC, XOR and output buffer load them as they load the transistor ring. A stage drives its output towards the rail its input selects with one current, IST. The mux stage takes REFG through an unstarved pull-down while SEL is high, as `inj_mux` does. IST follows the replica's current on the real VBN line, so a FINE step reaches the ring through the DAC's own settling, and the logic's dither is filtered as in the circuit.
+The stand-in ring has five behavioural stages on the ring nodes of the circuit, so the EIL, pulse generator, distortion DAC, XOR and output buffer load them as they load the transistor ring. A stage drives its output towards the rail its input selects with one current, IST. The mux stage takes REFG through an unstarved pull-down while SEL is high, as `inj_mux` does. IST follows the replica current of the DAC stand-in, so a FINE step reaches the ring through the fitted lag, and the logic's dither is filtered by it.
+
+The DAC stand-in gives the replica current and the four bias lines at the code on its inputs, straight between the mapped FINE codes of the band, each through one first-order lag of the fitted time constant. The replica current drives the stand-in ring as before, and VBP, VBN, VBPD and VBND bias the EIL and the DCDL. A 14-finger diode keeps the bias's IREF loaded as the DAC's input mirror does. The DAC's own settling under the ring's switching is not in the lag, because it comes from the DAC alone.
 
 The divider's count runs in d_cosim, and its WIN flop is an XSPICE flop on MX with delays fitted to the transistor divider. The count module gives the next WIN level on MX falling, half a period ahead, because d_cosim sets its outputs a fixed delay after an input event. MX reaches the flop through an adc_bridge, which detects an edge at the next time point, so the stand-in's WIN delays scatter by up to one time step (33 ps).
 
@@ -23,7 +26,7 @@ The settling run starts at N = 11 with FINE 0.25% fast (about 22 codes at typ) a
 
 Two short transistor runs with fixed codes, FINE 8 steps above and below the settled code, are realigned under ALIGN as the logic does it and read DEC after the next two windows. A fast ring must give DEC = 0 and a slow one DEC = 1. They also give the delay from REF to the injected CLKO edge.
 
-The transistor run starts the logic in tracking with its lock history full (START = 2) at the settled codes. This start does not realign, so REF is placed to meet the ring's first window. A run without REF, with the same operating point, gives the CLKO falling edge that the first window would inject, and REF comes the injection delay before it and a tenth of a ring period late. The run lasts 15 reference cycles, and the last 10 give lock, distortion, spur and power.
+The transistor run starts the logic in tracking with its lock history full (START = 2) at the settled codes. This start does not realign, so REF is placed to meet the ring's first window. A run without REF, with the same operating point, gives the CLKO falling edge that the first window would inject, and REF comes the injection delay before it and a tenth of a ring period late. The run lasts 10.6 reference cycles, and the last 10 give lock, distortion, spur and power.
 
 The plant figures of the step go to `step.json` for `model.step_of_n`. The fine step comes from the transistor fit points, and the band spacing from the replica map through the power law. The capture bounds are the WIN edges around REF in the settled periods after the step, so they bound the real capture range from outside.
 
@@ -35,6 +38,9 @@ The plant figures of the step go to `step.json` for `model.step_of_n`. The fine 
 - **LOR driven twice.** The logic's wrapper now gives LOR, which the decks had tied low with a source of their own, and the operating point failed on a singular matrix. The logic now drives the EIL's LOR.
 - **Transistor run out of phase.** Started in lock without a realignment, the ring's windows missed REF for nine cycles and LOCK fell. REF is now placed on the first window as above.
 - **Sign runs at the gated preset.** At the gated 600 MHz code (typ, band 21, FINE 591) with DIST 12, both FINE 583 and FINE 599 gave DEC = 0, and the transistor run at FINE 591 gave DEC = 0 in every window. In injected operation, with the distortion loop not settled, the balance lies more than 8 codes below the gated preset. The sign runs and the transistor run therefore take FINE and DIST from the end of the settling run.
+
+- **EIL ports.** The EIL gained IFIX and TIMEOUT, and the stand-in core still placed it with the old ports, so the settling deck stopped on "too few nodes". The stand-in core now follows the EIL's ports.
+- **DAC map values cut in two.** With the bias lines added, a note that an operating point prints on stderr landed inside a value that stdout had buffered, and the value could not be read from the log. The map now echoes its values into a file of its own.
 
 ## Run time
 
