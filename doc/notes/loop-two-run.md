@@ -15,7 +15,7 @@ All fit runs are gated runs of the whole core (`reatick_core` with GATE high) at
 
 The stand-in ring has five behavioural stages on the ring nodes of the circuit, so the EIL, pulse generator, distortion DAC, XOR and output buffer load them as they load the transistor ring. A stage drives its output towards the rail its input selects with one current, IST. The mux stage takes REFG through an unstarved pull-down while SEL is high, as `inj_mux` does. IST follows the replica's current on the real VBN line, so a FINE step reaches the ring through the DAC's own settling, and the logic's dither is filtered as in the circuit.
 
-The divider's count runs in d_cosim, and its WIN flop is an XSPICE flop on MX with delays fitted to the transistor divider. The count module gives the next WIN level on MX falling, half a period ahead, because d_cosim sets its outputs a fixed delay after an input event. MX reaches the flop through an adc_bridge, which detects an edge at the next time point, so the stand-in's WIN delays scatter by up to one time step (33 ps).
+The divider's count and next WIN level run in d_cosim, half a period ahead of an XSPICE WIN flop on MX rising whose delays are fitted to the transistor divider. The lead is needed because d_cosim sets its outputs a fixed delay after an input event. Under ALIGN the stand-in releases WIN on the first MX rising edge after REFG has risen, because REFG can be back low by that edge once the EIL closes its window. MX reaches the flop through an adc_bridge, which detects an edge at the next time point, so the stand-in's WIN delays scatter by up to one time step (33 ps).
 
 ## Runs
 
@@ -32,9 +32,14 @@ The plant figures of the step go to `step.json` for `model.step_of_n`. The fine 
 - **d_cosim output delay.** d_cosim sets its outputs 1 ns after the input event unless `delay` is given, so a divider with its delays written in Verilog gave WIN 1 ns late. The divider's delays now sit in the XSPICE flop.
 - **One VVP image a process.** A second Icarus d_cosim in the same deck stops with "This VVP simulation has already run and can not be reused". The logic and the divider stand-in share one image (`settling_cosim.sv`), with the logic's parameters set by defparam lines written into the run folder. d_cosim takes at most three vectors, so WIN rides on top of the flags.
 - **Time reversal.** With an output delay of 1 ps the Icarus shim reported a time reversal at every REF falling edge, because the solver stepped back past the event after the codes jumped. An output delay of 0.3 ns keeps the solver's retries after the event.
+- **WIN driven twice.** The stand-in's WIN flop first drove the digital node that the logic's input bridge makes from WIN. Both drove it, and WIN fell one ring period late after the aligning injection, so every later window opened after its REF edge and missed. That is why the first whole typ run (below) did not lock. The flop now has nodes of its own.
 - **LOR driven twice.** The logic's wrapper now gives LOR, which the decks had tied low with a source of their own, and the operating point failed on a singular matrix. The logic now drives the EIL's LOR.
 - **Transistor run out of phase.** Started in lock without a realignment, the ring's windows missed REF for nine cycles and LOCK fell. REF is now placed on the first window as above.
 - **Sign runs at the gated preset.** At the gated 600 MHz code (typ, band 21, FINE 591) with DIST 12, both FINE 583 and FINE 599 gave DEC = 0, and the transistor run at FINE 591 gave DEC = 0 in every window. In injected operation, with the distortion loop not settled, the balance lies more than 8 codes below the gated preset. The sign runs and the transistor run therefore take FINE and DIST from the end of the settling run.
+
+## Status
+
+The whole bench ran once at typ before the last two divider fixes. Its fit gave band 21, FINE 591 for N = 12 (600.00 MHz) and band 19, FINE 562 for N = 11 (549.97 MHz), trims 76 and 88, a fit error of 0.062% and a fine step of 108.6 ppm. Its settling run missed every window after the realignment (the WIN fault above) and fell into the FINE count search, so it gave no lock and no settling figure. After the fixes a 25-cycle start of the settling run injected in every window after the realignment, with FINE walking from 584 towards the N = 11 preset and DIST from 12 to 8. The transistor run and the sign runs were run on their own at the gated preset (FINE 591, DIST 12): REF met the first window, every period held 12 edges and LOCK stayed high, but every frequency decision was DEC = 0, as above. The whole bench has not been run end to end since, at any corner. At slow the fit found band 27, FINE 369 for N = 12 and band 24, FINE 543 for N = 11 before the run was stopped.
 
 ## Run time
 
