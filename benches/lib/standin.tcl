@@ -57,9 +57,7 @@ proc standin_control {control} {
 # The DAC's outputs at every mapped code, straight between the mapped FINE
 # codes of a band, through one first-order lag. The replica current drives
 # IST as it does behind the transistor DAC. An empty map keeps the
-# transistor DAC. The outputs scale with the supply, because source
-# stepping of the operating point fails at some codes where they do not, and
-# the transient operating point that follows ran for minutes at typ.
+# transistor DAC.
 set standin_dac {}
 
 proc standin_dac_lines {} {
@@ -88,7 +86,7 @@ proc standin_dac_lines {} {
                 append close ")"
             }
         }
-        lappend lines "b${output}_target ${output}_target 0 v = v(vdd) / $vdd * ($expression)" \
+        lappend lines "b${output}_target ${output}_target 0 v = $expression" \
             "r${output}_lag ${output}_target $output 1k" "c${output}_lag $output 0 [expr {$lag / 1e3}]"
     }
     return [join $lines "\n"]
