@@ -661,6 +661,9 @@ proc lor_source {} {
 set saved_traces {v(ref) v(clko) v(xcore.refg) v(xcore.mx) v(win) v(lock) v(cal_fail) v(ref_tick) v(dec) v(miss) v(en_dist) v(gate) v(align) v(n_written) i(vdd) fine dist nsel band}
 
 # SETTLING RUN
+# The settling deck takes the default gmin steps. With the DAC stand-in,
+# source stepping failed at typ and fast, and the transient operating point
+# that followed ran for minutes without an end.
 
 proc settling_run {vvp divider_delays table preset stop} {
     global vdd time_step dir saved_traces
@@ -673,7 +676,7 @@ proc settling_run {vvp divider_delays table preset stop} {
         "xcore ref [nodes band 5] [nodes fine 10] [nodes dist 5] [nodes trim 7] en_dist gate align lor [nodes nsel 4] clko dec miss win ist vdda 0 reatick_core_standin" \
         [logic_lines $vvp $preset $divider_delays] \
         ".ic v(xcore.mx)=0 v(xcore.r1)=$vdd v(xcore.tap)=0 v(xcore.r3)=$vdd" \
-        ".option method=trap gminsteps=0" \
+        ".option method=trap" \
         ".control" \
         "set num_threads=1" \
         "tran $time_step $stop" \

@@ -42,6 +42,7 @@ The plant figures of the step go to `step.json` for `model.step_of_n`. The fine 
 
 - **EIL ports.** The EIL gained IFIX and TIMEOUT, and the stand-in core still placed it with the old ports, so the settling deck stopped on "too few nodes". The stand-in core now follows the EIL's ports.
 - **DAC map values cut in two.** With the bias lines added, a note that an operating point prints on stderr landed inside a value that stdout had buffered, and the value could not be read from the log. The map now echoes its values into a file of its own.
+- **Settling run's operating point.** With the DAC stand-in, source stepping failed at the typ and fast codes of the bench, and the transient operating point that ngspice then starts ran for five minutes at typ and seven at fast without an end. The run's own fallback waits for a failure message and never got one. The settling deck now takes the default gmin steps, which found the operating point at fast at once.
 
 ## Status
 
@@ -49,18 +50,32 @@ The whole bench ran once at typ before the last two divider fixes. Its fit gave 
 
 ## Run time
 
-Figures from the schematic at typ, on a machine with all eight cores busy.
+Figures from the schematic at typ, with seven or eight of the machine's eight cores busy. The bench prints the wall time of every ngspice run (`wall_min_NAME`) and of the whole bench (`wall_min`).
 
-| run | simulated | wall |
-|---|---|---|
-| replica map, 64 operating points | | 0.3 min |
-| gated core, each of 7 | 35 ns | 0.8 min |
-| trims | 175 ns | 5 min |
-| stand-in sweep or check, each of 4 | 35 to 50 ns | 0.7 min |
-| whole fit | | 11 min |
-| settling run | 3.4 us | about 50 min |
-| sign runs, each of 2 | 4.7 reference cycles | 1.5 min |
-| first window | 33 ns | 0.5 min |
-| transistor run | 15.6 reference cycles | 7 min |
+| run | simulated | wall before | wall now |
+|---|---|---|---|
+| replica map, 64 operating points | | 0.3 min | 0.6 min |
+| gated core | 35 ns | 7 runs, 0.8 min each | 4 runs, 0.7 to 0.8 min each |
+| DAC lag, DAC alone | 2 us | | 0.1 min |
+| trims | 175 ns | 5 min | 3.9 min |
+| stand-in sweep or check, each of 4 | 35 to 50 ns | 0.7 min | 0.3 to 0.5 min |
+| whole fit | | 11 min | 9.2 min |
+| settling run | 3.4 us | about 50 min | SETTLING_WALL |
+| sign runs, each of 2 | 4.7 reference cycles | 1.5 min | SIGN_WALL |
+| first window | 33 ns | 0.5 min | FIRST_WALL |
+| transistor run | 10.6 reference cycles (15.6 before) | 7 min | TRANSISTOR_WALL |
 
-A time point costs about 24 ms in the settling run against 30 ms on the whole core, because the blocks that stay on transistors (DAC, EIL, DCDL, distortion DAC, ESED) hold about 420 of the core's 560 devices. The settling run needs about 80 time points a ring period over about 2000 ring periods, so it alone is several times the 15 minutes a corner that the bench is allowed.
+The bench is still well over its 15 minutes a corner, and the settling run is most of it. We measured where its time goes on pieces of the run at typ (the first 20 reference cycles, 420 ns, with the logic and the divider stand-in as in the bench):
+
+| settling piece | time points | wall | a time point |
+|---|---|---|---|
+| DAC on transistors, step 1/50 | 20 200 | 5.7 min | 17 ms |
+| DAC stand-in, step 1/50 | 19 600 to 20 500 | 4.5 min | 13 ms |
+| DAC stand-in, step 1/25 | 18 100 | 4.4 min | 15 ms |
+| 10 cycles, EIL, pulse generator and distortion DAC replaced by constants | 10 700 | 1.0 min | 5.6 ms |
+| 10 cycles, ESED and DCDL replaced as well | 10 800 | 0.2 min | 1.1 ms |
+
+- The DAC stand-in saves a quarter of the settling run.
+- A coarser step saves almost nothing, because the truncation error already sets the step on the ring's edges (43 points a nanosecond at 1/25 against 47 at 1/50). Over the 20 cycles the 1/25 run gave the same DEC, FINE, DIST and LOCK at every REF falling edge except one MISS sample, so the bench keeps 1/50.
+- The pieces without the EIL, pulse generator and distortion DAC do not inject, so their figures give only the cost of a time point. With those three as stand-ins the full settling run would take about 15 minutes, and with the ESED and DCDL as stand-ins too about 3 minutes. Only the second fits the budget.
+- The settling run cannot be shortened much. Acquisition from 0.25% off walks FINE by two codes every four reference cycles at typ, and the logic's own bench gives 74 to 91 cycles from an N write to LOCK, against 70 in this run.
