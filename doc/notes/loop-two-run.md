@@ -39,7 +39,7 @@ The plant figures of the step go to `step.json` for `model.step_of_n`. The fine 
 
 ## Status
 
-The whole bench ran once at typ before the last two divider fixes. Its fit gave band 21, FINE 591 for N = 12 (600.00 MHz) and band 19, FINE 562 for N = 11 (549.97 MHz), trims 76 and 88, a fit error of 0.062% and a fine step of 108.6 ppm. Its settling run missed every window after the realignment (the WIN fault above) and fell into the FINE count search, so it gave no lock and no settling figure. After the fixes a 25-cycle start of the settling run injected in every window after the realignment, with FINE walking from 584 towards the N = 11 preset and DIST from 12 to 8. The transistor run and the sign runs were run on their own at the gated preset (FINE 591, DIST 12): REF met the first window, every period held 12 edges and LOCK stayed high, but every frequency decision was DEC = 0, as above. The whole bench has not been run end to end since, at any corner. At slow the fit found band 27, FINE 369 for N = 12 and band 24, FINE 543 for N = 11 before the run was stopped.
+The whole bench ran once at typ before the last two divider fixes. Its fit gave band 21, FINE 591 for N = 12 (600.00 MHz) and band 19, FINE 562 for N = 11 (549.97 MHz), trims 76 and 88, a fit error of 0.062% and a fine step of 108.6 ppm. Its settling run missed every window after the realignment (the WIN fault above) and fell into the FINE count search, so it gave no lock and no settling figure. After the fixes an 84-cycle start of the settling run at typ (no N write yet) injected in every window after the realignment. FINE walked from 584 to 558, four codes below the gated N = 11 preset, and tracked there between 557 and 559. DIST walked from 12 to its rail at 0 and CAL_FAIL held LOCK low from cycle 56. The stand-in is fitted to the gated frequency alone, so the period after an injected edge is its own and not the transistor ring's, and the distortion loop follows it to the rail. Fitting that period as well (the strength of the stand-in's REFG pull-down against an injected transistor run) is the next step. The transistor run and the sign runs were run on their own at the gated preset (FINE 591, DIST 12): REF met the first window, every period held 12 edges and LOCK stayed high, but every frequency decision was DEC = 0, as above. The whole bench has not been run end to end since, at any corner. At slow the fit found band 27, FINE 369 for N = 12 and band 24, FINE 543 for N = 11 before the run was stopped.
 
 ## Run time
 
