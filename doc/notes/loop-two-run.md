@@ -48,6 +48,26 @@ The plant figures of the step go to `step.json` for `model.step_of_n`. The fine 
 
 The whole bench ran once at typ before the last two divider fixes. Its fit gave band 21, FINE 591 for N = 12 (600.00 MHz) and band 19, FINE 562 for N = 11 (549.97 MHz), trims 76 and 88, a fit error of 0.062% and a fine step of 108.6 ppm. Its settling run missed every window after the realignment (the WIN fault above) and fell into the FINE count search, so it gave no lock and no settling figure. After the fixes an 84-cycle start of the settling run at typ (no N write yet) injected in every window after the realignment. FINE walked from 584 to 558, four codes below the gated N = 11 preset, and tracked there between 557 and 559. DIST walked from 12 to its rail at 0 and CAL_FAIL held LOCK low from cycle 56. The stand-in is fitted to the gated frequency alone, so the period after an injected edge is its own and not the transistor ring's, and the distortion loop follows it to the rail. Fitting that period as well (the strength of the stand-in's REFG pull-down against an injected transistor run) is the next step. The transistor run and the sign runs were run on their own at the gated preset (FINE 591, DIST 12): REF met the first window, every period held 12 edges and LOCK stayed high, but every frequency decision was DEC = 0, as above. The whole bench has not been run end to end since, at any corner. At slow the fit found band 27, FINE 369 for N = 12 and band 24, FINE 543 for N = 11 before the run was stopped.
 
+## Runs with the DAC stand-in
+
+The bench with the DAC stand-in ran at typ and fast, one corner on each of two cores. The fit ran in the bench at both corners. The settling deck that each bench wrote was then run by hand, because the bench's own settling run hung in the transient operating point described above, and the transistor runs followed from the same code on the hand run's trace.
+
+| figure | typ | fast |
+|---|---|---|
+| N = 12 preset (band, FINE) | 21, 591 | 16, 387 |
+| N = 11 preset (band, FINE) | 19, 570 | 15, 462 |
+| `preset_error_pct` | 0.0264 | 0.0009 |
+| `dac_lag_ns` | 13.70 | 11.22 |
+| trims (FREQ, DIST) | 76, 88 | 80, 90 |
+| `fit_error_pct` | 0.0943 | 0.0662 |
+| `divider_fit_error_ps` | 15.66 | 8.82 |
+| `fine_step_ppm` | 105.32 | 131.70 |
+| `band_spacing_pct` | 4.152 | 4.658 |
+| `fine_start` | 593 | 481 |
+| whole fit | 9.2 min | about 10 min |
+
+At typ the settling run did not lock. After the realignment every window injected, but every frequency decision was DEC = 0, so FINE walked down two codes every four reference cycles from 593 through the N = 11 preset to 563, and DIST rose from 12 to 23. At 1.4 us the logic left tracking for its FINE search (FINE 512, GATE high) and stayed there to the end, so the run gave no lock figure, no `settling_cycles` and no step figures for the model. This is the one-sided decision seen before in the transistor run at the gated preset, now in the settling run, where the ESED and DCDL are on transistors. It is a fault of the decision path or its trims, not of the stand-ins.
+
 ## Run time
 
 Figures from the schematic at typ, with seven or eight of the machine's eight cores busy. The bench prints the wall time of every ngspice run (`wall_min_NAME`) and of the whole bench (`wall_min`).
@@ -60,10 +80,10 @@ Figures from the schematic at typ, with seven or eight of the machine's eight co
 | trims | 175 ns | 5 min | 3.9 min |
 | stand-in sweep or check, each of 4 | 35 to 50 ns | 0.7 min | 0.3 to 0.5 min |
 | whole fit | | 11 min | 9.2 min |
-| settling run | 3.4 us | about 50 min | SETTLING_WALL |
-| sign runs, each of 2 | 4.7 reference cycles | 1.5 min | SIGN_WALL |
-| first window | 33 ns | 0.5 min | FIRST_WALL |
-| transistor run | 10.6 reference cycles (15.6 before) | 7 min | TRANSISTOR_WALL |
+| settling run | 3.4 us | about 50 min | 36 min (166 700 points, 13 ms a point) |
+| sign runs, each of 2 | 4.7 reference cycles | 1.5 min | see below |
+| first window | 33 ns | 0.5 min | see below |
+| transistor run | 10.6 reference cycles (15.6 before) | 7 min | see below |
 
 The bench is still well over its 15 minutes a corner, and the settling run is most of it. We measured where its time goes on pieces of the run at typ (the first 20 reference cycles, 420 ns, with the logic and the divider stand-in as in the bench):
 
