@@ -68,6 +68,8 @@ The bench with the DAC stand-in ran at typ and fast, one corner on each of two c
 
 At typ the settling run did not lock. After the realignment every window injected, but every frequency decision was DEC = 0, so FINE walked down two codes every four reference cycles from 593 through the N = 11 preset to 563, and DIST rose from 12 to 23. At 1.4 us the logic left tracking for its FINE search (FINE 512, GATE high) and stayed there to the end, so the run gave no lock figure, no `settling_cycles` and no step figures for the model. This is the one-sided decision seen before in the transistor run at the gated preset, now in the settling run, where the ESED and DCDL are on transistors. It is a fault of the decision path or its trims, not of the stand-ins.
 
+The transistor runs at typ then took the N = 12 preset, because the settling run gave no settled codes. Both sign runs (FINE 599 and 583, DIST 12) gave DEC = 0, so `sign_right` = 0, with an injection delay of 1173 ps. The settling run at fast was still running when this note was written.
+
 ## Run time
 
 Figures from the schematic at typ, with seven or eight of the machine's eight cores busy. The bench prints the wall time of every ngspice run (`wall_min_NAME`) and of the whole bench (`wall_min`).
@@ -81,8 +83,8 @@ Figures from the schematic at typ, with seven or eight of the machine's eight co
 | stand-in sweep or check, each of 4 | 35 to 50 ns | 0.7 min | 0.3 to 0.5 min |
 | whole fit | | 11 min | 9.2 min |
 | settling run | 3.4 us | about 50 min | 36 min (166 700 points, 13 ms a point) |
-| sign runs, each of 2 | 4.7 reference cycles | 1.5 min | see below |
-| first window | 33 ns | 0.5 min | see below |
+| sign runs, each of 2 | 4.7 reference cycles | 1.5 min | 1.5 to 1.6 min |
+| first window | 33 ns | 0.5 min | 0.9 min |
 | transistor run | 10.6 reference cycles (15.6 before) | 7 min | see below |
 
 The bench is still well over its 15 minutes a corner, and the settling run is most of it. We measured where its time goes on pieces of the run at typ (the first 20 reference cycles, 420 ns, with the logic and the divider stand-in as in the bench):
