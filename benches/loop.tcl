@@ -66,7 +66,7 @@ proc closed_loop {band fine trim_freq trim_dist} {
         [file join $root rtl cosim reatick_loop_cosim.sv] [file join $root rtl reatick_loop.sv]
 
     set codes [concat [nodes nsel 4] [nodes band 5] [nodes trim 7] [nodes dist 5] [nodes fine 10]]
-    set flags [list n_written relock_search n_error ready lor_flag ref_tick cal_fail state3 state2 state1 state0 lock align gate en_dist]
+    set flags [list n_written relock_search n_error ready lor ref_tick cal_fail state3 state2 state1 state0 lock align gate en_dist]
     set digital_codes {}
     set driven_codes {}
     set code_wires {}
@@ -102,7 +102,6 @@ proc closed_loop {band fine trim_freq trim_dist} {
         [preamble "reatick closed loop"] \
         [reference_source 7.3n] \
         "vrst rst 0 pwl(0 0 60n 0 60.1n $vdd)" \
-        "vlor lor 0 0" \
         [core_line] \
         "* One threshold, so that a clock crossing it never passes through X, which\n* Icarus would count as a second edge.\n.model to_logic adc_bridge(in_low=[expr {0.5 * $vdd}] in_high=[expr {0.5 * $vdd}] rise_delay=10p fall_delay=10p)" \
         ".model from_logic dac_bridge(out_low=0 out_high=$vdd out_undef=[expr {$vdd / 2}] t_rise=50p t_fall=50p)" \
@@ -122,7 +121,7 @@ proc closed_loop {band fine trim_freq trim_dist} {
         "let dist = [join $dist_sum { + }]" \
         "set wr_singlescale" \
         "set wr_vecnames" \
-        "wrdata [file join $dir loop.txt] v(ref) v(clko) v(xcore.refg) v(xcore.mx) v(lock) v(cal_fail) v(ref_tick) v(dec) v(miss) v(en_dist) v(gate) i(vdd) fine dist" \
+        "wrdata [file join $dir loop.txt] v(ref) v(clko) v(xcore.refg) v(xcore.mx) v(lock) v(cal_fail) v(ref_tick) v(dec) v(miss) v(en_dist) v(gate) v(lor) i(vdd) fine dist" \
         ".endc" \
         ".end"] "\n"]
     run_ngspice loop $deck
