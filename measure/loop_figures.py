@@ -222,7 +222,41 @@ def power_mw(run, frames, supply="vdd"):
     return run.vdd * -charge / (stop - start) * 1e3
 
 
-def figures(run, frames, supply="vdd", lock_periods=LOCK_PERIODS):
+def decision_signs(run, frames):
+    """Frequency decisions of the frame against FINE at their window: (right, above, below).
+
+    FINE is read at the REF rising edge that the window straddles. Every
+    decision taken above the frame's median FINE must say fast (DEC low) and
+    every one below it slow (DEC high); above and below count them.
+    """
+    first, last = frame_window(run, frames)
+    decisions = frequency_decisions(run)[first:last]
+    codes = edges.level_at(run.trace("fine"), run.ref_rise[first:last])
+    taken = decisions != 0
+    if not np.any(taken):
+        raise MeasureError("no frequency decision in the frame")
+    middle = np.median(codes[taken])
+    above = taken & (codes > middle + 0.5)
+    below = taken & (codes < middle - 0.5)
+    right = (np.all(decisions[above] < 0) and np.all(decisions[below] > 0)
+             and np.any(above) and np.any(below))
+    return int(right), int(np.count_nonzero(above)), int(np.count_nonzero(below))
+
+
+def lor_periods(run, frames):
+    """Reference periods of the frame in which LOR rose above vdd/2 at any time."""
+    first, last = frame_window(run, frames)
+    lor = run.trace("lor")
+    count = 0
+    for k in range(first, last):
+        start, stop = run.ref_rise[k], run.ref_rise[k + 1]
+        inside = lor.value[(lor.time > start) & (lor.time < stop)]
+        ends = edges.level_at(lor, [start, stop])
+        count += max(inside.max(initial=-np.inf), ends.max()) > run.vdd / 2
+    return int(count)
+
+
+def figures(run, frames, supply="vdd", lock_periods=LOCK_PERIODS, signs=False):
     """Yield (name, value) in print order; raises at the first figure that cannot be taken."""
     lock, lock_periods = lock_figures(run, lock_periods)
     yield "lock", lock
@@ -233,6 +267,13 @@ def figures(run, frames, supply="vdd", lock_periods=LOCK_PERIODS):
     yield "edges_per_ref_min", int(counts.min())
     yield "edges_per_ref_max", int(counts.max())
     yield "power_mw", power_mw(run, frames, supply)
+    if "lor" in run.traces:
+        yield "lor_periods", lor_periods(run, frames)
+    if signs:
+        right, above, below = decision_signs(run, frames)
+        yield "sign_right", right
+        yield "sign_decisions_above", above
+        yield "sign_decisions_below", below
     if not lock:
         raise MeasureError("the run did not lock, so it gives no distortion or spur")
 
@@ -352,6 +393,8 @@ def main(argv=None):
     parser.add_argument("--write-trace",
                         help="trace whose first rise marks an N write; gives the step figures")
     parser.add_argument("--n-after", type=int, help="multiplication factor after the N write")
+    parser.add_argument("--signs", action="store_true",
+                        help="check the sign of every frequency decision against FINE")
     args = parser.parse_args(argv)
     if args.n < 2 or args.frames < 1 or args.lock_periods < 1:
         parser.error("--n must be 2 or more, --frames and --lock-periods 1 or more")
@@ -365,7 +408,7 @@ def main(argv=None):
             write = write_time(run, args.write_trace)
             results = step_figures(run, args.n_after, write, args.lock_periods)
         else:
-            results = figures(run, args.frames, args.supply, args.lock_periods)
+            results = figures(run, args.frames, args.supply, args.lock_periods, args.signs)
         for name, value in results:
             text = str(value) if isinstance(value, int) else f"{value:.6g}"
             print(f"{name} = {text}", flush=True)

@@ -97,7 +97,7 @@ proc standin_dac_lines {} {
 # placed at the top of the deck, beside the logic.
 proc standin_core {control} {
     global vdd standin_node_f standin_dac
-    set ports "ref [nodes band 5] [nodes fine 10] [nodes dist 5] [nodes trim 7] en_dist gate align lor [nodes nsel 4] clko dec miss win ist vdd 0"
+    set ports "ref [nodes band 5] [nodes fine 10] [nodes dist 5] [nodes trim 7] en_dist gate align lor [nodes nsel 4] clko dec miss win timeout ist vdd 0"
     set codes "[nodes band 5] [nodes fine 10]"
     set bits {}
     for {set bit 0} {$bit < 5} {incr bit} {

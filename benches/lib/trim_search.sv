@@ -1,7 +1,9 @@
 `timescale 1ns/1fs
 
 // Binary search of both DCDL trims in alternate gated windows of one run.
-module trim_search (
+module trim_search #(
+  parameter int SKIP = 5           // windows left out while the DAC lines settle
+) (
   input  logic [2:0] IN,           // {DEC, CLKO, WIN}
   output logic [7:0] OUT           // {EN_DIST, TRIM[6:0]}
 );
@@ -14,15 +16,17 @@ module trim_search (
 
   // SEARCH
   // Each mode takes the logic's steps 32, 16, 8, 4, 2, 1, 1 from 64. The
-  // first window after the start comes from the operating point and is not
-  // used. DEC = 1 means the DCDL is longer than the ring period. DEC is read
+  // first SKIP windows are not used, because the ring runs up to 1% slow
+  // for its first 40 ns while the DAC lines settle to its switching, and a
+  // wrong first step of a binary search is never undone. DEC = 1 means the
+  // DCDL is longer than the ring period. DEC is read
   // on the third CLKO falling edge after WIN falls, when the decision has
   // resolved and the next window is two ring periods away. A delay in the
   // module would not do, because d_cosim only runs it at input events.
   logic [6:0] trim_freq = 7'd64;
   logic [6:0] trim_dist = 7'd64;
   logic       en_dist = 1'b0;
-  logic       started = 1'b0;
+  int         skipped = 0;
   int         decisions = 0;
   int         falls = 3;
 
@@ -41,8 +45,8 @@ module trim_search (
   always @(negedge held[1])
     if (falls < 3) begin
       falls = falls + 1;
-      if (falls == 3 && !started) begin
-        started = 1'b1;
+      if (falls == 3 && skipped < SKIP) begin
+        skipped = skipped + 1;
       end else if (falls == 3 && decisions < 14) begin
         if (en_dist) trim_dist = moved(trim_dist, held[2], step_of(decisions / 2));
         else         trim_freq = moved(trim_freq, held[2], step_of(decisions / 2));
