@@ -2,7 +2,7 @@
 
 // Binary search of both DCDL trims in alternate gated windows of one run.
 module trim_search #(
-  parameter int SKIP = 5           // windows left out while the DAC lines settle
+  parameter int SKIP = 1           // windows left out while the ring settles
 ) (
   input  logic [2:0] IN,           // {DEC, CLKO, WIN}
   output logic [7:0] OUT           // {EN_DIST, TRIM[6:0]}
@@ -16,12 +16,11 @@ module trim_search #(
 
   // SEARCH
   // Each mode takes the logic's steps 32, 16, 8, 4, 2, 1, 1 from 64. The
-  // first SKIP windows are not used, because the ring runs up to 1% slow
-  // for its first 40 ns while the DAC lines settle to its switching, and a
-  // wrong first step of a binary search is never undone. DEC = 1 means the
-  // DCDL is longer than the ring period. DEC is read
+  // first SKIP windows are not used: the ring is still 0.05% slow at the
+  // first one, and a wrong first step of a binary search is never undone.
+  // DEC = 1 means the DCDL is longer than the ring period. DEC is read
   // on the third CLKO falling edge after WIN falls, when the decision has
-  // resolved and the next window is two ring periods away. A delay in the
+  // resolved and well before the next window. A delay in the
   // module would not do, because d_cosim only runs it at input events.
   logic [6:0] trim_freq = 7'd64;
   logic [6:0] trim_dist = 7'd64;
