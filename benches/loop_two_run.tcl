@@ -62,7 +62,8 @@ set dac_lag_s [dac_lag $band_to $fine_to [expr {$fine_to + $fit_span}]]
 set standin_dac [dict create lag $dac_lag_s codes $dac_codes]
 figure dac_lag_ns [expr {$dac_lag_s * 1e9}] %.2f "fit, DAC alone"
 
-lassign [find_trims $band_to $fine_to] trim_freq trim_dist
+# Gated runs at N = 12, as the all-transistor bench finds its trims
+lassign [calibrate_trims $band_to $fine_to [expr {$n_to - 1}]] trim_freq trim_dist
 figure trim_freq $trim_freq %d "fit"
 figure trim_dist $trim_dist %d "fit"
 

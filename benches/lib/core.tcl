@@ -248,3 +248,49 @@ proc tune_core {n} {
     }
     return [list $band $fine $rate]
 }
+
+# DCDL TRIM FROM GATED WINDOWS
+
+# DEC of the last gated window in each ESED mode, the whole core running free
+proc gated_decisions {band fine trim_freq trim_dist nsel} {
+    global vdd tref
+    set switch [expr {2.2 * $tref}]
+    set deck [join [list \
+        [preamble "reatick gated decisions, trims $trim_freq and $trim_dist"] \
+        [code_sources band 5 $band] [code_sources fine 10 $fine] [code_sources dist 5 12] \
+        [stepped_sources trim 7 $trim_freq $trim_dist $switch] [code_sources nsel 4 $nsel] \
+        "ven_dist en_dist 0 pwl(0 0 $switch 0 [expr {$switch + 100e-12}] $vdd)" \
+        "vgate gate 0 $vdd" "valign align 0 0" "vlor lor 0 0" \
+        [reference_source 5n] \
+        [core_line] \
+        [ring_start] \
+        ".option method=trap gminsteps=0" \
+        ".control" \
+        "set num_threads=1" \
+        "tran 20p [expr {4.2 * $tref}]" \
+        "meas tran dec_freq find v(dec) at=[expr {$switch - 0.1e-9}]" \
+        "meas tran dec_dist find v(dec) at=[expr {4.2 * $tref - 0.1e-9}]" \
+        "meas tran windows_freq pp v(win) from=[expr {0.7 * $tref}] to=$switch" \
+        "meas tran windows_dist pp v(win) from=[expr {$switch + 0.7 * $tref}] to=[expr {4.2 * $tref}]" \
+        ".endc" \
+        ".end"] "\n"]
+    set log [run_ngspice gated_${trim_freq}_$trim_dist $deck]
+    foreach mode {freq dist} {
+        if {[value $log windows_$mode] < 0.5 * $vdd} {
+            error "no window in $mode mode of the gated run"
+        }
+    }
+    return [list [expr {[value $log dec_freq] > 0.5 * $vdd}] [expr {[value $log dec_dist] > 0.5 * $vdd}]]
+}
+
+# Binary search as the logic does it: DEC = 1 means the DCDL is longer than T_ring
+proc calibrate_trims {band fine nsel} {
+    set trim_freq 64
+    set trim_dist 64
+    foreach step {32 16 8 4 2 1 1} {
+        lassign [gated_decisions $band $fine $trim_freq $trim_dist $nsel] long_freq long_dist
+        set trim_freq [expr {max(0, min(127, $trim_freq + ($long_freq ? -$step : $step)))}]
+        set trim_dist [expr {max(0, min(127, $trim_dist + ($long_dist ? -$step : $step)))}]
+    }
+    return [list $trim_freq $trim_dist]
+}

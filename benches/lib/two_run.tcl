@@ -16,7 +16,6 @@ set fit_span 40          ;# FINE codes above a preset of the second fit point
 set start_error 0.0025   ;# settling run starts this much fast at N = 11
 set step_offset 16       ;# stored FINE for N = 12 above its preset
 set settling_bound 260   ;# reference cycles, if DONE never comes
-set trim_skip 1          ;# gated windows of the trim run before its search
 set sign_offset 8        ;# FINE steps of the transistor sign checks
 set transistor_cycles 10
 set lock_cycles 10       ;# of the transistor run, counted from its end
@@ -331,50 +330,6 @@ proc search_codes {map n} {
         }
     }
     error "no code within 0.1% of [expr {$target / 1e6}] MHz: band $band fine $fine gives [format %.2f [expr {$rate / 1e6}]] MHz"
-}
-
-# DCDL TRIMS
-# One gated run at the N = 12 codes steps both trims by binary search in
-# alternate windows. The divider runs at N = 12 as in the loop. At N = 6 the
-# same search found 64 and 64 at typ (band 23, FINE 527), where gated runs
-# at N = 12 find 80 and 80 and the whole loop locks.
-
-proc find_trims {band fine} {
-    global vdd root dir time_step cosim_delay trim_skip
-    set period [expr {1.0 / 600e6}]
-    set vvp [file join $dir trim_search.vvp]
-    exec -ignorestderr iverilog -g2012 -o $vvp -P trim_search.SKIP=$trim_skip [file join $root benches lib trim_search.sv]
-    set half [expr {$vdd / 2}]
-    set trim_nodes [nodes trim 7]
-    set driven {}
-    set wires {}
-    foreach node $trim_nodes {
-        lappend driven ${node}_q
-        lappend wires "r$node ${node}_q $node 1k"
-    }
-    set deck [join [list \
-        [preamble "reatick DCDL trims in one gated run"] \
-        [code_sources band 5 $band] [code_sources fine 10 $fine] [code_sources dist 5 12] \
-        [code_sources nsel 4 11] \
-        "vgate gate 0 $vdd" "valign align 0 0" "vlor lor 0 0" "vref ref 0 0" \
-        ".model to_search adc_bridge(in_low=$half in_high=$half rise_delay=1e-12 fall_delay=1e-12)" \
-        ".model from_search dac_bridge(out_low=0 out_high=$vdd out_undef=$half t_rise=50p t_fall=50p)" \
-        ".model search d_cosim simulation=\"ivlng\" sim_args=\[\"$vvp\"\] delay=$cosim_delay" \
-        "asearch_in \[dec clko win\] \[dec_d clk_d win_d\] to_search" \
-        "asearch \[dec_d clk_d win_d\] \[en_dist_d [join [lmap node $trim_nodes {set node ${node}_d}] { }]\] search" \
-        "asearch_out \[en_dist_d [join [lmap node $trim_nodes {set node ${node}_d}] { }]\] \[en_dist_q $driven\] from_search" \
-        "ren_dist en_dist_q en_dist 1k" \
-        [join $wires "\n"] \
-        [core_line] \
-        [ring_start] \
-        ".option method=trap" \
-        ".control" \
-        "set num_threads=1" \
-        "tran $time_step [expr {(12 * (14 + $trim_skip) + 15) * $period}]" \
-        ".endc" \
-        ".end"] "\n"]
-    set log [run_ngspice trims $deck]
-    return [list [value $log trim_freq_found] [value $log trim_dist_found]]
 }
 
 # STAND-IN FIT
