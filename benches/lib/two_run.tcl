@@ -106,7 +106,9 @@ proc dac_map {codes} {
 }
 
 # Lag of the DAC stand-in: the time the replica current takes to cover 63%
-# of a FINE step, in a transient of the bias and DAC alone
+# of a FINE step, in a transient of the bias and DAC alone. The last
+# crossing is taken, because the switching legs first pull the replica
+# current down by half for some 40 ns (typ, 40 codes up from FINE 519).
 proc dac_lag {band fine_before fine_after} {
     global vdd
     set at 5e-9
@@ -126,7 +128,7 @@ proc dac_lag {band fine_before fine_after} {
         "meas tran before find v(irep) at=[expr {$at - 1e-9}]" \
         "meas tran after find v(irep) at=2u" \
         "let level = before + 0.632 * (after - before)" \
-        "meas tran crossed when v(irep)=\$&level cross=1 td=$at" \
+        "meas tran crossed when v(irep)=\$&level cross=last td=$at" \
         "let lag = crossed - $at" \
         "print lag" \
         ".endc" \
