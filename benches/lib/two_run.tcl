@@ -210,12 +210,12 @@ proc win_measures {win period} {
         "print win_rise win_fall"]
 }
 
-# The decks without logic take the default gmin steps. Source stepping
-# alone fell into a transient operating point that did not finish at the
-# slow corner. The decks with logic start with source stepping, as the
-# whole-loop run did, and fall back on gmin steps.
+# The gated decks start with source stepping alone, as tune_core does, and
+# run_ngspice falls back on gmin steps. With the default gmin steps first,
+# the fast corner's operating point at band 21, FINE 591 fell into a
+# transient operating point that did not finish.
 proc gated_core {band fine nsel} {
-    global vdd time_step
+    global vdd time_step core_op_options
     set period [expr {1.0 / (($nsel + 1) * 50e6)}]
     set deck [join [list \
         [preamble "reatick gated core, band $band fine $fine"] \
@@ -225,7 +225,7 @@ proc gated_core {band fine nsel} {
         "vref ref 0 0" \
         [core_line] \
         [ring_start] \
-        ".option method=trap" \
+        ".option method=trap $core_op_options" \
         ".control" \
         "set num_threads=1" \
         "tran $time_step [expr {19 * $period + 3e-9}]" \
