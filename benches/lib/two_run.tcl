@@ -210,10 +210,11 @@ proc win_measures {win period} {
         "print win_rise win_fall"]
 }
 
-# The gated decks start with source stepping alone, as tune_core does, and
-# run_ngspice falls back on gmin steps. With the default gmin steps first,
-# the fast corner's operating point at band 21, FINE 591 fell into a
-# transient operating point that did not finish.
+# The gated decks take source stepping alone with 1 TOhm from every node
+# to ground, about a picoampere a node. At fast, band 21, FINE 591, the
+# default gmin steps and source stepping alone both failed and fell into a
+# transient operating point that did not finish, and with the shunt source
+# stepping finishes at once.
 proc gated_core {band fine nsel} {
     global vdd time_step core_op_options
     set period [expr {1.0 / (($nsel + 1) * 50e6)}]
@@ -225,7 +226,7 @@ proc gated_core {band fine nsel} {
         "vref ref 0 0" \
         [core_line] \
         [ring_start] \
-        ".option method=trap $core_op_options" \
+        ".option method=trap $core_op_options rshunt=1e12" \
         ".control" \
         "set num_threads=1" \
         "tran $time_step [expr {19 * $period + 3e-9}]" \
