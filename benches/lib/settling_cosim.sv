@@ -45,6 +45,11 @@ module settling_cosim #(
     end
   end
 
+  // Progress in the ngspice log, which is all there is of a run until it ends
+  always @(lock) $display("settling: LOCK %0d at %0.1f ns", lock, $realtime);
+  always @(posedge written) $display("settling: N written at %0.1f ns", $realtime);
+  always @(posedge done) $display("settling: DONE at %0.1f ns", $realtime);
+
   assign FLAGS[3]  = lock;
   assign FLAGS[9]  = ref_tick;
   assign FLAGS[14] = written;
