@@ -603,6 +603,14 @@ proc code_sum {name width} {
 
 set saved_traces {v(ref) v(clko) v(xcore.refg) v(xcore.mx) v(win) v(lock) v(cal_fail) v(ref_tick) v(dec) v(miss) v(en_dist) v(gate) v(align) v(n_written) v(lor) i(vdd) fine dist nsel band}
 
+# RST is released at 60 ns, after the first injection. The EIL's TIMEOUT
+# can be high from the operating point until then, and the watchdog takes a
+# TIMEOUT that is already high at reset for a time-out and raises LOR.
+proc reset_source {} {
+    global vdd
+    return "vrst rst 0 pwl(0 0 60n 0 60.1n $vdd)"
+}
+
 # SETTLING RUN
 # The run stops once the logic raises DONE, and stop is only its bound. The
 # settling deck takes the default gmin steps. With the DAC stand-in,
@@ -615,7 +623,7 @@ proc settling_run {vvp divider_delays table preset stop} {
         [preamble "reatick settling run, stand-in oscillator and divider"] \
         [standin_core [list fit $table]] \
         [reference_source 7.3n] \
-        "vrst rst 0 pwl(0 0 20n 0 20.1n $vdd)" \
+        [reset_source] \
         "xcore ref [nodes band 5] [nodes fine 10] [nodes dist 5] [nodes trim 7] en_dist gate align lor [nodes nsel 4] clko dec miss win timeout ist vdda 0 reatick_core_standin" \
         [logic_lines $vvp $preset $divider_delays] \
         ".ic v(xcore.mx)=0 v(xcore.r1)=$vdd v(xcore.tap)=0 v(xcore.r3)=$vdd" \
@@ -641,7 +649,7 @@ proc transistor_deck {title vvp preset ref_delay stop measures} {
     return [join [list \
         [preamble $title] \
         [reference_source $ref_delay] \
-        "vrst rst 0 pwl(0 0 20n 0 20.1n $vdd)" \
+        [reset_source] \
         [core_line] \
         [logic_lines $vvp $preset] \
         [ring_start] \

@@ -12,4 +12,6 @@ The watchdog's TIMEOUT synchroniser is reset to 000 and takes a rising edge of i
 
 ## Fix
 
-The logic must not take a TIMEOUT that is already high at reset as an event. Resetting the synchroniser to 111 in `rtl/reatick_loop.sv` does that (`timeout_sync <= 3'b111;` in the reset branch of the ring-domain process), so only a TIMEOUT that falls and rises again sets LOR. The two-run decks could also release RST later, but the hazard would stay in the logic. The typ and fast settling runs were repeated with the synchroniser change in a local copy of the logic, which is not in this branch.
+The two-run decks now release RST at 60 ns, after the first injection, as the all-transistor deck does. The first 300 ns of the slow settling deck with that reset and the logic as it is on this branch kept LOR low, injected in every cycle from 47 ns, and left ALIGN at 158 ns with FINE and DIST moving.
+
+The hazard stays in the logic, which must not take a TIMEOUT that is already high at reset as an event. Resetting the synchroniser to 111 in `rtl/reatick_loop.sv` does that (`timeout_sync <= 3'b111;` in the reset branch of the ring-domain process), so only a TIMEOUT that falls and rises again sets LOR. The typ and fast settling runs were repeated with RST at 20 ns and that change in a local copy of the logic, which is not in this branch.
