@@ -37,3 +37,44 @@ The plant figures of the step go to `step.json` for `python3 -m model.step_of_n`
 - **d_cosim.** d_cosim sets its outputs 1 ns after an input event unless `delay` is given, runs one VVP image in a process, and takes at most three vectors, so the divider's delays sit in an XSPICE flop, the logic and divider share one image, and WIN and DONE ride on top of the flags. With an output delay of 1 ps the Icarus shim reported a time reversal at every REF falling edge, and 0.3 ns keeps the solver's retries after the event.
 - **WIN driven twice.** The divider stand-in's WIN flop first drove the node that the logic's input bridge makes from WIN, and WIN fell one ring period late after the aligning injection. The flop now has nodes of its own.
 - **Operating point.** With the DAC stand-in, source stepping failed at typ and fast and the transient operating point ran for minutes. The settling deck takes the default gmin steps.
+
+## Status
+
+Figures from the schematic, one run of the bench at each corner (typ and fast stopped in the settling run, see the note on LOR at the start).
+
+| figure | typ | slow | fast |
+|---|---|---|---|
+| N = 12 preset (band, FINE) | 23, 519 | 28, 648 | 18, 383 |
+| N = 11 preset (band, FINE) | 21, 503 | 26, 448 | 16, 516 |
+| `preset_error_pct` | 0.0420 | -0.0174 | 0.0452 |
+| `dac_lag_ns` | 57.52 | 69.86 | 64.47 |
+| trims (FREQ, DIST) | 74, 78 | 110, 110 | 76, 80 |
+| `fit_error_pct` | 0.1137 | 0.0528 | 0.3067 |
+| `divider_fit_error_ps` | 19.12 | 32.39 | 20.38 |
+| `fine_step_ppm` | 109.60 | 89.00 | 126.70 |
+| `band_spacing_pct` | 4.278 | 4.252 | 4.424 |
+| `fine_start` | 525 | 474 | 536 |
+
+At fast the stand-in's N = 11 check ran at 551.8 MHz against 550, so `fit_error_pct` is over its 0.2% and the bench fails that figure. The N = 12 check was within 0.07%.
+
+The slow settling run raised LOR at 55 ns and never locked. The slow transistor run then started at the N = 12 preset (FINE 648, DIST 12), had LOR high in 6 of its last 10 periods and 11 to 13 edges a period, and gave `lock = 0` and 1.10 mW.
+
+## Run time
+
+Wall time of every ngspice run at slow, with two other runs of this bench and other benches beside it on the machine's eight cores. The bench prints these as `wall_min_NAME` and the whole as `wall_min`.
+
+| run | simulated | wall |
+|---|---|---|
+| replica map, 64 operating points | | 0.1 min |
+| gated core, 7 runs for codes and fit points | 35 ns each | 0.5 to 0.7 min each, 4.5 min |
+| DAC lag, DAC alone | 2 us | 0.2 min |
+| trims, 7 gated runs | 84 ns each at 20 ps | 1.4 to 2.4 min each, 13.6 min |
+| stand-in sweeps and checks, 4 runs | 35 to 50 ns | 0.4 to 0.5 min each, 1.8 min |
+| whole fit | | 20.3 min |
+| settling run, to its bound | 5.2 us | 55.8 min |
+| injection delay | 4.7 reference cycles | 2.1 min |
+| first window | 33 ns | 1.1 min |
+| transistor run | 10.6 reference cycles | 4.3 min |
+| whole bench | | 83.8 min |
+
+The bench is 69 minutes over its 15 minutes a corner. The settling run is most of it: a run that locks at about cycle 60, writes N 22 cycles later and relocks within the logic's 74 to 91 cycles ends near cycle 200, or 4 us, which is 40 to 45 minutes at these rates. The trim calibration is the largest part of the fit, and the one-run search that would take a third of its time does not give the same trims yet.
