@@ -77,4 +77,4 @@ Wall time of every ngspice run at slow, with two other runs of this bench and ot
 | transistor run | 10.6 reference cycles | 4.3 min |
 | whole bench | | 83.8 min |
 
-The bench is 69 minutes over its 15 minutes a corner. The settling run is most of it: a run that locks at about cycle 60, writes N 22 cycles later and relocks within the logic's 74 to 91 cycles ends near cycle 200, or 4 us, which is 40 to 45 minutes at these rates. The trim calibration is the largest part of the fit, and the one-run search that would take a third of its time does not give the same trims yet.
+The bench is 69 minutes over its 15 minutes a corner. The settling run is most of it: a run that locks at about cycle 60, writes N 22 cycles later and relocks within the logic's 74 to 91 cycles ends near cycle 200, or 4 us, which is 40 to 45 minutes at these rates. The trim calibration is the largest part of the fit, and the one-run search at N = 12, which took 6.5 minutes at typ, does not give the same trims yet.
