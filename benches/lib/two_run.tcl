@@ -693,9 +693,11 @@ proc transistor_run {vvp preset ref_delay stop} {
 # since the divider holds WIN high from an operating point under ALIGN and
 # nothing would inject, then high over two REF edges. DEC of the next two
 # windows in frequency mode is read just after the REF falling edge that the
-# logic would take it on, and MISS with it.
+# logic would take it on, and MISS with it. The deck takes the gated decks'
+# teraohm shunt, because its operating point at typ, band 23, FINE 519 fell
+# into a transient operating point that did not finish.
 proc sign_piece {name band fine dist trim} {
-    global vdd time_step tref
+    global vdd time_step tref core_op_options
     set half [expr {$vdd / 2}]
     set first_edge 5e-9
     set align_start [expr {$first_edge + 0.5 * $tref}]
@@ -719,7 +721,7 @@ proc sign_piece {name band fine dist trim} {
         [reference_source $first_edge] \
         [core_line] \
         [ring_start] \
-        ".option method=trap" \
+        ".option method=trap $core_op_options rshunt=1e12" \
         ".control" \
         "set num_threads=1" \
         "tran $time_step $stop" \
