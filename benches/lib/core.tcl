@@ -91,10 +91,14 @@ proc reference_source {delay} {
     return "vref ref_s 0 pulse(0 $vdd $delay 100p 100p $half $tref)\nrref ref_s ref 200"
 }
 
+# Wall time of every ngspice run, in minutes, by run name
+set run_minutes [dict create]
+
 # A measure named in may_fail may fail without failing the run; the deck
 # must then test for its value itself.
 proc run_ngspice {name deck {may_fail {}}} {
-    global dir
+    global dir run_minutes
+    set started [clock milliseconds]
     set path [file join $dir $name.sp]
     set log_path [file join $dir $name.log]
     set handle [open $path w]
@@ -127,6 +131,7 @@ proc run_ngspice {name deck {may_fail {}}} {
         close $handle
     }
 
+    dict set run_minutes $name [expr {([clock milliseconds] - $started) / 60000.0}]
     if {$failed} {
         error "ngspice failed on $name: see $log_path"
     }
@@ -242,4 +247,50 @@ proc tune_core {n} {
         error "no code within 0.1% of [expr {$target / 1e6}] MHz: band $band fine $fine gives [format %.2f [expr {$rate / 1e6}]] MHz"
     }
     return [list $band $fine $rate]
+}
+
+# DCDL TRIM FROM GATED WINDOWS
+
+# DEC of the last gated window in each ESED mode, the whole core running free
+proc gated_decisions {band fine trim_freq trim_dist nsel} {
+    global vdd tref
+    set switch [expr {2.2 * $tref}]
+    set deck [join [list \
+        [preamble "reatick gated decisions, trims $trim_freq and $trim_dist"] \
+        [code_sources band 5 $band] [code_sources fine 10 $fine] [code_sources dist 5 12] \
+        [stepped_sources trim 7 $trim_freq $trim_dist $switch] [code_sources nsel 4 $nsel] \
+        "ven_dist en_dist 0 pwl(0 0 $switch 0 [expr {$switch + 100e-12}] $vdd)" \
+        "vgate gate 0 $vdd" "valign align 0 0" "vlor lor 0 0" \
+        [reference_source 5n] \
+        [core_line] \
+        [ring_start] \
+        ".option method=trap gminsteps=0" \
+        ".control" \
+        "set num_threads=1" \
+        "tran 20p [expr {4.2 * $tref}]" \
+        "meas tran dec_freq find v(dec) at=[expr {$switch - 0.1e-9}]" \
+        "meas tran dec_dist find v(dec) at=[expr {4.2 * $tref - 0.1e-9}]" \
+        "meas tran windows_freq pp v(win) from=[expr {0.7 * $tref}] to=$switch" \
+        "meas tran windows_dist pp v(win) from=[expr {$switch + 0.7 * $tref}] to=[expr {4.2 * $tref}]" \
+        ".endc" \
+        ".end"] "\n"]
+    set log [run_ngspice gated_${trim_freq}_$trim_dist $deck]
+    foreach mode {freq dist} {
+        if {[value $log windows_$mode] < 0.5 * $vdd} {
+            error "no window in $mode mode of the gated run"
+        }
+    }
+    return [list [expr {[value $log dec_freq] > 0.5 * $vdd}] [expr {[value $log dec_dist] > 0.5 * $vdd}]]
+}
+
+# Binary search as the logic does it: DEC = 1 means the DCDL is longer than T_ring
+proc calibrate_trims {band fine nsel} {
+    set trim_freq 64
+    set trim_dist 64
+    foreach step {32 16 8 4 2 1 1} {
+        lassign [gated_decisions $band $fine $trim_freq $trim_dist $nsel] long_freq long_dist
+        set trim_freq [expr {max(0, min(127, $trim_freq + ($long_freq ? -$step : $step)))}]
+        set trim_dist [expr {max(0, min(127, $trim_dist + ($long_dist ? -$step : $step)))}]
+    }
+    return [list $trim_freq $trim_dist]
 }
