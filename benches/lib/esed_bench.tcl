@@ -192,7 +192,14 @@ proc codes_for {n} {
     if {[info exists found($n)]} {
         return $found($n)
     }
-    foreach {size band fine} [dict get $codes $corner] {
+    # The crossings have no entries of their own. They start from the
+    # entry of their process corner, which the first sample checks and
+    # searches again.
+    set entry $corner
+    if {![dict exists $codes $entry]} {
+        set entry [dict get {tt typ ss slow ff fast} $::env(SIGNOFF_PROCESS)]
+    }
+    foreach {size band fine} [dict get $codes $entry] {
         if {$size == $n} {
             return [list $band $fine]
         }
