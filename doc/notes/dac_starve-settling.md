@@ -62,19 +62,23 @@ The DC transfer was compared with operating points of the bias, the DAC and one 
 
 The only change above 0.3% is band 0 at slow, where the fine span fell from 16.7% to 15.7% of the band current. The old dump node at VSS let the off sum switches leak from ns at 125 C, which lowered the current at FINE 0 most. With nd at the sum voltage that leakage is gone, and the fine span at slow now runs 15.7, 15.5, 15.1 and 14.7% over bands 0, 12, 24 and 31. The code table's codes move by less than 0.1%, so the table holds.
 
-The DCO bench (`signoff sim signoff/reatick.toml dco`, schematic, whole core at its anchor codes) was run before (commit dffe809) and after (commit f3a78b6).
+The DCO bench (`signoff sim signoff/reatick.toml dco`, schematic, whole core at its anchor codes) was run before (commit dffe809) and after (commit f3a78b6) at every corner.
 
-| figure | typ before | typ after | fast before | fast after |
-|---|---|---|---|---|
-| dco_range spare | 18.58% | 18.56% | 10.27% | 10.24% |
-| dco_fine_spare | 28.94% | 28.74% | 25.32% | 26.20% |
-| dco_fine_step | 2.155 ps | 2.156 ps | 2.563 ps | 2.569 ps |
-| lowest and highest frequency | 171.79, 861.81 MHz | 171.92, 862.09 MHz | 204.79, 1131.6 MHz | 205.07, 1132.2 MHz |
-| carry steps over the 32 bands, mean steps | 0.942 to 1.055 | 0.943 to 1.055 | 0.942 to 1.056 | 0.942 to 1.056 |
-| codes for N = 6 and 12 | 9/409, 23/520 | 9/411, 23/520 | 5/518, 18/391 | 5/522, 18/386 |
-| dco_half_period | 46.9% | 46.9% | 26.95% | 28.37% |
+Each cell gives the figure before and after.
 
-The range moves by less than 0.15% and the bench's codes by 5 FINE codes at most. The half-period row at fast was missed before the change as well.
+| figure | typ | slow | fast |
+|---|---|---|---|
+| dco_range spare | 18.58, 18.56% | 15.53, 15.55% | 10.27, 10.24% |
+| dco_fine_spare | 28.94, 28.74% | 29.13, 28.64% | 25.32, 26.20% |
+| dco_fine_step | 2.155, 2.156 ps | 1.724, 1.711 ps | 2.563, 2.569 ps |
+| lowest frequency | 171.79, 171.92 MHz | 153.01, 153.67 MHz | 204.79, 205.07 MHz |
+| highest frequency | 861.81, 862.09 MHz | 682.17, 682.17 MHz | 1131.6, 1132.2 MHz |
+| carry steps over the 32 bands, mean steps | 0.942 to 1.055, 0.943 to 1.055 | 0.936 to 1.060, 0.938 to 1.060 | 0.942 to 1.056, 0.942 to 1.056 |
+| band/FINE for N = 6 | 9/409, 9/411 | 12/468, 12/466 | 5/518, 5/522 |
+| band/FINE for N = 12 | 23/520, 23/520 | 28/673, 28/672 | 18/391, 18/386 |
+| dco_half_period | 46.9, 46.9% | 47.24, 47.24% | 26.95, 28.37% |
+
+Each run took 12 to 18 minutes. The lowest frequency at slow rises by 0.43%, which is the band 0 change above. Elsewhere the range moves by less than 0.15% and the bench's codes by 5 FINE codes at most. The half-period row at fast was missed before the change as well.
 
 ## Open
 
