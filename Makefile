@@ -30,12 +30,13 @@ codes: netlists
 	signoff sim benches/codes.toml codes --corner typ,slow,fast
 	python3 scripts/code_table.py build/signoff/codes.sim.codes > benches/lib/codes.tcl
 
-# The ESED bench's first sample runs its design figures on the plain models.
+# The ESED bench runs its design figures in its first sample, on the plain
+# models, and signoff takes no fewer than two samples.
 CROSSINGS = slow_cold,fast_hot,slow_rc_fast,fast_rc_slow
 crossings: netlists
 	status=0; \
 	signoff sim benches/crossings.toml dco --corner $(CROSSINGS) --samples 0 || status=1; \
-	signoff sim benches/crossings.toml esed --corner $(CROSSINGS) --samples 1 || status=1; \
+	signoff sim benches/crossings.toml esed --corner $(CROSSINGS) --samples 2 || status=1; \
 	exit $$status
 
 # One corner at a time, because each run is one ngspice process
