@@ -59,6 +59,8 @@ At fast the stand-in's N = 11 check ran at 551.8 MHz against 550, so `fit_error_
 
 The slow settling run raised LOR at 55 ns and never locked. The slow transistor run then started at the N = 12 preset (FINE 648, DIST 12), had LOR high in 6 of its last 10 periods and 11 to 13 edges a period, and gave `lock = 0` and 1.10 mW.
 
+A typ transistor run with the bench's fallback codes (the N = 12 preset, FINE 519, DIST 12, trims 74 and 78, RST at 60 ns) injected 1089 to 1102 ps after REF in its first four periods. FINE then moved to 520 and back, the fifth injection came 1234 ps after REF, and from the sixth period on WIN opened 0.1 ns after REF and every window missed. Two misses in a row set LOR at 178 ns and LOCK fell, so the run gave `lock = 0`, 11 to 12 edges a period, `lor_periods = 3` and 1.17 mW. Started in lock without a realignment, the run needs the settled codes, because the gated preset is not the injected balance (see the sign runs above).
+
 ## Run time
 
 Wall time of every ngspice run at slow, with two other runs of this bench and other benches beside it on the machine's eight cores. The bench prints these as `wall_min_NAME` and the whole as `wall_min`.
