@@ -1,6 +1,6 @@
 `timescale 1ns/1ps
 
-// Behavioural ring, divider, EIL and ESED closed around one reatick_loop.
+// One case of the logic bench: reatick_loop in the behavioural plant, a scenario and its checks.
 module logic_case #(
   parameter int START      = 0,
   parameter bit CALIBRATE  = 1,
@@ -9,15 +9,23 @@ module logic_case #(
   parameter int FINE0      = 512,
   parameter int DIST0      = 12,
   parameter int TRIM_FREQ0 = 64,
-  parameter int TRIM_DIST0 = 64
+  parameter int TRIM_DIST0 = 64,
+  parameter int TABLE_N    = 0,     // START 2: entry of the N stepped to
+  parameter int TABLE_BAND = 16,
+  parameter int TABLE_FINE = 512,
+  parameter int TABLE_DIST = 12,
+  parameter int TABLE_TRIM_FREQ = 64,
+  parameter int TABLE_TRIM_DIST = 64
 ) (
   input  int  follow,
   input  int  follow_n,
   input  real ref_phase,          // ns, first REF rising edge
   input  real frequency_error,    // ring against the model, relative
+  input  real drift,              // F_DRIFT: relative drift of the ring after READY
   input  real trim_freq_shift,    // added to the right frequency trim
   input  real stop_phase,         // ns after a REF falling edge
   input  bit  stop_level,
+  input  int  lost_window,        // window whose REF edge the EIL misses, 0 for none
   output int  failures,
   output bit  finished,
   output int  ready_at,           // REF cycle of READY
@@ -26,29 +34,7 @@ module logic_case #(
   output int  lor_clear           // ps from REF's return to LOR low
 );
 
-  // PLANT CONSTANTS
-  // Ring frequency is F_BASE (1 + SPACING)^BAND + FINE_HZ (FINE - 512): bands
-  // of 4.6 %, inside the 5 % budget, and a fine DAC whose step is 110 ppm at
-  // 600 MHz and 220 ppm at 300 MHz, so the N = 6 and N = 12 entries differ by
-  // two in fine step. Capture takes REF from EARLY ahead of the ring's own
-  // edge to LATE_FRACTION of a period behind it, the capture range budget at
-  // N = 12 (the schematic EIL accepted only 56 ps early at typ). A missed
-  // window waits for the close timer, so its half-period stretches by the
-  // late end. The DAC settles with a first-order time constant of 150 ns, as
-  // in the smoke bench, until the DCO bench measures it. The EIL's
-  // realignment timer frees the ring 1.5 reference periods after the window
-  // opens.
-  localparam real F_BASE        = 186e6;
-  localparam real SPACING       = 0.046;
-  localparam real FINE_HZ       = 66e3;
-  localparam real EARLY         = 0.3;     // ns
-  localparam real LATE_FRACTION = 0.3;
-  localparam real TAU           = 150.0;   // ns
-  localparam real TIMEOUT_DELAY = 30.0;    // ns
-  localparam real T_REF         = 20.0;
-  localparam real DIST_STEP     = 0.002;   // ns
-  localparam real TRIM_STEP     = 0.0012;  // ns
-  localparam real DECISION_DELAY = 2.0;    // ns after the window's edge
+  localparam real T_REF = 20.0;
 
   localparam int F_STARTUP     = 0;   // every N, then every ordered step, drift and a stale entry
   localparam int F_ALIGN       = 1;   // preloaded codes realigned from a phase
@@ -59,16 +45,19 @@ module logic_case #(
   localparam int F_LOCKED      = 6;
   localparam int F_MISS        = 7;
   localparam int F_CAL_FAIL    = 8;
+  localparam int F_OFFSET      = 9;   // one step of N to an entry 16 codes off
+  localparam int F_LOST        = 10;  // one REF edge missed in lock
+  localparam int F_DRIFT       = 11;  // every N, a drift of 154 codes at N = 12, every ordered step
 
   // DUT
 
-  logic        REF = 1'b0;
+  logic        REF;
   logic        rst_n = 1'b1;
-  logic        dec = 1'b0;
-  logic        miss = 1'b0;
-  logic        win = 1'b0;
-  logic        clk_ring = 1'b0;
-  logic        timeout = 1'b0;
+  logic        dec;
+  logic        miss;
+  logic        win;
+  logic        clk_ring;
+  logic        timeout;
   logic [3:0]  reg_addr = 4'd0;
   logic [15:0] reg_wdata = 16'd0;
   logic        reg_we = 1'b0;
@@ -91,7 +80,9 @@ module logic_case #(
 
   reatick_loop #(
     .START(START), .CALIBRATE(CALIBRATE), .NSEL0(N0 - 1), .BAND0(BAND0), .FINE0(FINE0),
-    .DIST0(DIST0), .TRIM_FREQ0(TRIM_FREQ0), .TRIM_DIST0(TRIM_DIST0)
+    .DIST0(DIST0), .TRIM_FREQ0(TRIM_FREQ0), .TRIM_DIST0(TRIM_DIST0), .TABLE_N(TABLE_N),
+    .TABLE_BAND(TABLE_BAND), .TABLE_FINE(TABLE_FINE), .TABLE_DIST(TABLE_DIST),
+    .TABLE_TRIM_FREQ(TABLE_TRIM_FREQ), .TABLE_TRIM_DIST(TABLE_TRIM_DIST)
   ) dut (
     .REF(REF), .RST_N(rst_n), .DEC(dec), .MISS(miss), .WIN(win), .CLK_RING(clk_ring),
     .TIMEOUT(timeout), .REG_ADDR(reg_addr), .REG_WDATA(reg_wdata), .REG_WE(reg_we),
@@ -100,235 +91,15 @@ module logic_case #(
     .LOR(lor), .CAL_FAIL(cal_fail), .N_ERROR(n_error), .RELOCK_SEARCH(relock_search), .STATE(state)
   );
 
-  // RIGHT CODES OF THE PLANT
-  function automatic real dist_right(input int n);
-    return 16.4 - 0.9 * (12 - n);
-  endfunction
+  // PLANT
 
-  function automatic real trim_freq_right(input int n);
-    return 40.3 + 2.1 * (12 - n) + trim_freq_shift;
-  endfunction
-
-  function automatic real trim_dist_right(input int n);
-    return 85.7 - 1.7 * (12 - n);
-  endfunction
-
-  function automatic real band_frequency(input int band_code);
-    return F_BASE * (1.0 + SPACING) ** band_code;
-  endfunction
-
-  real drift = 0.0;                 // relative ring frequency change, temperature
-  real ring_error;                  // frequency_error, then any step the scenario applies
-  real skew = 0.0;                  // ns, CLK_DIV after the ring's edge
-
-  function automatic real code_frequency(input int band_code, input int fine);
-    return (band_frequency(band_code) + FINE_HZ * (fine - 512)) * (1.0 + ring_error + drift);
-  endfunction
-
-  // REFERENCE
-  // Grid edges every 10 ns from ref_phase. A stop holds stop_level from
-  // stop_time until the falling grid edge resume_edge.
-  realtime stop_time = 1e18;
-  int      resume_edge = -1;
-  bit      stopped = 0;
-  bit      stop_armed = 0;
-
-  // Settings are read after time zero, once the top has set them
-  initial begin
-    int edge_index;
-    edge_index = 0;
-    #0.001;
-    #(ref_phase - 0.001);
-    forever begin
-      if (finished) wait (!finished);
-      #(ref_phase + edge_index * 10.0 - $realtime);
-      if (stopped && edge_index == resume_edge) begin
-        stopped    = 0;
-        stop_armed = 0;
-      end
-      if (!stopped) REF = (edge_index % 2) == 0;
-      edge_index++;
-    end
-  end
-
-  always @(posedge stop_armed) begin
-    #(stop_time - $realtime);
-    stopped = 1;
-    REF     = stop_level;
-  end
-
-  function automatic realtime grid_rise(input realtime after);
-    longint index;
-    index = longint'($ceil((after - ref_phase) / T_REF - 1e-9));
-    if (index < 0) index = 0;
-    return ref_phase + index * T_REF;
-  endfunction
-
-  // Next REF rising edge at or after a time, with the stop taken in
-  function automatic realtime next_rise(input realtime after);
-    realtime rise;
-    realtime resume;
-    real     offset;
-    rise = grid_rise(after);
-    if (!stop_armed || rise < stop_time) return rise;
-    offset = (stop_time - ref_phase) - T_REF * $floor((stop_time - ref_phase) / T_REF);
-    if (stop_level && after <= stop_time && offset >= 10.0) return stop_time;
-    resume = ref_phase + resume_edge * 10.0;
-    return grid_rise(after > resume ? after : resume);
-  endfunction
-
-  // RING, DIVIDER AND EIL
-  real     frequency = 400e6;       // Hz, follows the codes through the DAC
-  realtime last_update = 0;
-  int      divide = N0;
-  bit      waiting = 0;             // ring held by a realignment
-  int      windows = 0;
-  int      injected_windows = 0;
-  int      cycle = 0;               // REF falling edges after reset
-
-  function automatic real period_ns();
-    return 1e9 / frequency;
-  endfunction
-
-  task automatic settle();
-    real target;
-    target = code_frequency(band, fine_code);
-    frequency = frequency + (target - frequency) * (1.0 - $exp(-($realtime - last_update) / TAU));
-    last_update = $realtime;
-  endtask
-
-  // The ring clock runs at the ring's own period and stops while the ring
-  // waits for a realigning REF edge. Injection does not move its phase, so
-  // against REF it slides across the whole period in a long locked run.
-  always begin
-    if (finished) wait (!finished);
-    if (waiting) wait (!waiting);
-    #(period_ns() / 2.0) clk_ring = !clk_ring;
-  end
-
-  task automatic deliver(input real delay, input bit decision);
-    #(delay);
-    dec = decision;
-  endtask
-
-  task automatic close_window(input real delay, input bit missed);
-    #(delay);
-    win  = 1'b0;
-    miss = missed;
-  endtask
-
-  task automatic open_window(input real delay);
-    #(delay);
-    win = 1'b1;
-  endtask
-
-  initial begin
-    realtime edge_time;
-    #0.001;
-    ring_error = frequency_error;
-    frequency  = START == 0 ? code_frequency(16, 512) : code_frequency(BAND0, FINE0);
-    // A run preloaded in lock starts with the ring on a REF edge
-    #(START == 2 ? ref_phase - 0.001 : ref_phase + 3.7 - 0.001);
-    edge_time = $realtime;
-    forever begin
-      realtime own;
-      realtime opened;
-      realtime reference;
-      realtime when;
-      real     period;
-      bit      gate_seen;
-      bit      align_seen;
-      bit      lor_seen;
-      bit      en_seen;
-      bit      injected;
-      bit      missed;
-      bit      decision;
-      real     interval;
-      real     delay;
-      real     lateness;
-      int      n_seen;
-
-      if (finished) wait (!finished);
-      settle();
-      period = period_ns();
-      own    = edge_time + divide * period;
-      opened = own - period;
-      if (opened > $realtime) #(opened - $realtime);
-      fork open_window(skew); join_none
-      settle();
-      period     = period_ns();
-      gate_seen  = gate;
-      align_seen = align;
-      lor_seen   = lor;
-      en_seen    = en_dist;
-      n_seen     = nsel + 1;
-      injected   = 0;
-      missed     = 0;
-
-      if (align_seen && !lor_seen) begin
-        reference = next_rise($realtime);
-        waiting   = 1;
-        if (reference - $realtime <= TIMEOUT_DELAY) begin
-          when     = reference;
-          injected = 1;
-        end else begin
-          when = $realtime + TIMEOUT_DELAY;
-          missed = 1;
-        end
-      end else begin
-        reference = next_rise((own - EARLY > opened) ? own - EARLY : opened);
-        if (!gate_seen && !lor_seen && reference <= own + LATE_FRACTION * period) begin
-          when     = reference;
-          injected = 1;
-        end else if (gate_seen || lor_seen) begin
-          when = own;
-        end else begin
-          when   = own + LATE_FRACTION * period;
-          missed = 1;
-        end
-      end
-      if (when > $realtime) #(when - $realtime);
-      waiting = 0;
-      windows++;
-      if (injected) injected_windows++;
-
-      if (align_seen && !lor_seen) begin
-        if (injected) begin
-          divide  = n_seen;
-          timeout = 0;
-        end else begin
-          timeout = 1;
-        end
-      end else if (injected) begin
-        timeout = 0;
-      end
-
-      // Decision
-      lateness = own - when;
-      if (align_seen)    interval = period + lateness;
-      else if (!injected) interval = missed ? period + LATE_FRACTION * period : period;
-      else if (en_seen)  interval = period - DIST_STEP * (dist_right(divide) - dist_code);
-      else               interval = period - lateness;
-      delay    = period + TRIM_STEP * (trim - (en_seen ? trim_dist_right(divide) : trim_freq_right(divide)));
-      decision = interval < delay;
-
-      fork
-        close_window(0.5 * period + skew, missed && !gate_seen && !lor_seen);
-        deliver(decision_time(when) - $realtime, decision);
-      join_none
-      edge_time = when;
-    end
-  end
-
-  // A decision that would change within 0.5 ns of REF falling waits 1 ns more
-  function automatic realtime decision_time(input realtime edge_at);
-    realtime at;
-    real     offset;
-    at = edge_at + DECISION_DELAY;
-    offset = (at - ref_phase - 10.0) - T_REF * $floor((at - ref_phase - 10.0) / T_REF);
-    if (offset < 0.5 || offset > T_REF - 0.5) at = at + 1.0;
-    return at;
-  endfunction
+  loop_plant #(.START(START), .N0(N0), .BAND0(BAND0), .FINE0(FINE0)) plant (
+    .band(band), .fine_code(fine_code), .dist_code(dist_code), .trim(trim), .en_dist(en_dist),
+    .gate(gate), .align(align), .lor(lor), .nsel(nsel), .finished(finished), .ref_phase(ref_phase),
+    .frequency_error(frequency_error), .dist_at_12(16.4), .trim_freq_at_12(40.3 + trim_freq_shift),
+    .trim_dist_at_12(85.7), .lost_window(lost_window), .fixed_signs(1'b0), .noise_ps(0.0), .seed(1),
+    .REF(REF), .dec(dec), .miss(miss), .win(win), .clk_ring(clk_ring), .timeout(timeout)
+  );
 
   // REGISTER PORT
   task automatic write_register(input logic [3:0] address, input logic [15:0] data);
@@ -364,6 +135,7 @@ module logic_case #(
                      ref_phase, frequency_error, stop_phase, stop_level);
   endfunction
 
+  int      cycle = 0;                // REF falling edges after reset
   int      lor_rises = 0;
   realtime lor_rise_time = 0;
   realtime lor_fall_time = 0;
@@ -400,7 +172,7 @@ module logic_case #(
 
   // Codes must hold while REF is gone
   always @(fine_code or band or dist_code or trim or nsel)
-    if (lor && stopped && codes_at_lor != {nsel, band, trim, dist_code, fine_code}) held_broken = 1;
+    if (lor && plant.stopped && codes_at_lor != {nsel, band, trim, dist_code, fine_code}) held_broken = 1;
 
   // SCENARIOS
 
@@ -452,9 +224,9 @@ module logic_case #(
       entry_step = word[7:0];
       read_register(4'd12, word);
       entry_spacing = word[9:0];
-      error = code_frequency(entry_band, entry_fine) / (n * 50e6) - 1.0;
-      step_true    = FINE_HZ * 512.0 * 1024.0 / (n * 50e6);
-      spacing_true = band_frequency(entry_band) * SPACING / FINE_HZ;
+      error = plant.code_frequency(entry_band, entry_fine) / (n * 50e6) - 1.0;
+      step_true    = plant.FINE_HZ * 512.0 * 1024.0 / (n * 50e6);
+      spacing_true = plant.band_frequency(entry_band) * plant.SPACING / plant.FINE_HZ;
       check(error < 1e-3 && error > -1e-3,
             $sformatf("entry of N = %0d at %.3f %% (band %0d, FINE %0d)", n, error * 100.0, entry_band, entry_fine));
       check(entry_step > 0.85 * step_true && entry_step < 1.15 * step_true,
@@ -466,15 +238,52 @@ module logic_case #(
 
   // One step of N, which must lock within 4 us (200 REF cycles)
   int steps_done = 0;
+  int step_fastest = 1000;
+  int step_slowest = 0;
+
+  // Every ordered pair: seven cycles of stride 1 to 6 from N = 12
+  task automatic every_step();
+    int current;
+    int done;
+    current = 6;
+    done    = steps_done;
+    for (int stride = 1; stride <= 6; stride++)
+      for (int count = 0; count < 7; count++) begin
+        current = (current + stride) % 7;
+        step_n(current + 6);
+      end
+    check(steps_done == done + 42, "42 ordered steps");
+  endtask
+
+  // The ring's frequency moves by a fraction over a number of REF cycles,
+  // slowly enough for tracking to follow
+  task automatic ramp_drift(input real change, input int count);
+    real start;
+    int  searches_before;
+    start = plant.drift;
+    searches_before = searches_from_track;
+    for (int index = 0; index < count; index++) begin
+      @(negedge REF);
+      plant.drift = start + change * (index + 1) / count;
+    end
+    wait_cycles(200);
+    check(searches_from_track == searches_before, "no count search during the drift");
+    check(lock, "LOCK held after the drift");
+  endtask
 
   task automatic step_n(input int n);
     int taken;
+    int from;
     logic [15:0] word;
+    from = nsel + 1;
     write_register(4'd1, 16'h0070);
     write_register(4'd0, 16'(n));
     wait_lock(400, taken);
     steps_done++;
+    $display("step from N = %0d to %0d, scenario %0d: LOCK after %0d cycles", from, n, follow, taken);
     if (taken > step_worst) step_worst = taken;
+    if (taken > step_slowest) step_slowest = taken;
+    if (taken < step_fastest) step_fastest = taken;
     read_register(4'd0, word);
     check(taken != 0 && taken <= 200 && word == 16'(n) && !relock_search && !n_error,
           $sformatf("step to N = %0d: LOCK after %0d cycles, N reads %0d, time-out flag %b, error %b",
@@ -488,12 +297,13 @@ module logic_case #(
 
   task automatic stop_reference(input real phase);
     @(negedge REF);
-    stop_time     = $realtime + phase;
-    first_missing = grid_rise(stop_time + 1e-3);
-    resume_edge   = 2 * int'($ceil((stop_time - ref_phase) / T_REF)) + 2 * 12 + 1;
-    stop_armed    = 1;
-    wait (stopped);
-    wait (!stopped);
+    plant.stop_time   = $realtime + phase;
+    plant.stop_level  = stop_level;
+    first_missing     = plant.grid_rise(plant.stop_time + 1e-3);
+    plant.resume_edge = 2 * int'($ceil((plant.stop_time - ref_phase) / T_REF)) + 2 * 12 + 1;
+    plant.stop_armed  = 1;
+    wait (plant.stopped);
+    wait (!plant.stopped);
     resume_time = $realtime;
   endtask
 
@@ -530,8 +340,7 @@ module logic_case #(
     case (follow)
 
       // START-UP OVER EVERY N
-      F_STARTUP: begin
-        int current;
+      F_STARTUP, F_DRIFT: begin
         wait_ready(90000);
         check(ready, $sformatf("READY after %0d cycles", cycle));
         wait_lock(400, taken);
@@ -540,14 +349,18 @@ module logic_case #(
         check(!status[7] && !relock_search, "every N locked in its start-up visit");
         check_table();
 
-        // Every ordered pair: seven cycles of stride 1 to 6 from N = 12
-        current = 6;
-        for (int stride = 1; stride <= 6; stride++)
-          for (int count = 0; count < 7; count++) begin
-            current = (current + stride) % 7;
-            step_n(current + 6);
-          end
-        check(steps_done == 42, "42 ordered steps");
+        // A drift of 154 fine steps at N = 12 (1.69 %, 77 steps at N = 6)
+        // leaves every entry stale by as much, and each step converts the
+        // live N's drift
+        if (follow == F_DRIFT) begin
+          ramp_drift(drift, 16940);
+          every_step();
+          $display("relock_cycles_drift_%s_max = %0d", drift > 0.0 ? "fast" : "slow", step_slowest);
+        end else begin
+          every_step();
+          $display("relock_cycles_fresh_min = %0d", step_fastest);
+          $display("relock_cycles_fresh_max = %0d", step_slowest);
+        end
 
         band_before = band;
         write_register(4'd0, 16'd5);
@@ -562,20 +375,37 @@ module logic_case #(
         check(!n_error, "error bit cleared");
 
         // The ring slows by 4 % over 800 us, which walks FINE up past 85 %
-        // and hops BAND, and leaves the entry of N = 6 stale by 4 %.
-        searches_before = searches_from_track;
-        for (int count = 0; count < 40000; count++) begin
-          @(negedge REF);
-          drift = -0.04 * (count + 1) / 40000.0;
+        // and hops BAND, and leaves the entry of N = 6 stale by 4 %
+        if (follow == F_STARTUP) begin
+          ramp_drift(-0.04, 40000);
+          check(hops >= 1, $sformatf("%0d band hops during the drift", hops));
+          step_n(6);
+          step_n(12);
+          step_n(9);
         end
-        wait_cycles(200);
-        check(hops >= 1, $sformatf("%0d band hops during the drift", hops));
-        check(searches_from_track == searches_before, "no count search during the drift");
-        check(lock, "LOCK held after the drift");
-        step_n(6);
-        step_n(12);
-        step_n(9);
         wait_cycles(100);
+      end
+
+      F_OFFSET: begin
+        wait_cycles(300);
+        check(lock, "LOCK before the step");
+        step_n(follow_n);
+        wait_cycles(100);
+      end
+
+      // The EIL realigns the ring in the window after the miss, which
+      // injects without MISS, and LOCK returns without a search
+      F_LOST: begin
+        logic [9:0] fine_before;
+        wait_cycles(1000);
+        fine_before = dut.q.fine_code;
+        lock_falls  = 0;
+        wait_cycles(4000);
+        check(lock_falls == 1, $sformatf("LOCK fell %0d times for one missed edge", lock_falls));
+        check(searches_from_track == 0, "no count search after one missed edge");
+        check(dut.q.fine_code <= fine_before + 10'd2 && dut.q.fine_code + 10'd2 >= fine_before,
+              $sformatf("FINE %0d after the miss, %0d before", dut.q.fine_code, fine_before));
+        check(plant.missed_windows == 1, $sformatf("%0d windows missed for one missed edge", plant.missed_windows));
       end
 
       F_ALIGN: begin
@@ -616,7 +446,7 @@ module logic_case #(
       // 10^4 locked cycles, CLK_DIV delayed by 0 to 0.3 ns, counted once
       // the trims have left the rounded preload for their balance
       F_LOCKED: begin
-        skew = (N0 - 6) * 0.05;
+        plant.skew = (N0 - 6) * 0.05;
         wait_cycles(1000);
         lock_falls = 0;
         wait_cycles(10000);
@@ -652,7 +482,9 @@ endmodule
 
 module tb_logic;
 
-  localparam int CASES = 97;
+  localparam int CASES = 185;
+  localparam int OFFSET_FIRST = 98;
+  localparam int OFFSET_LAST = 181;
 
   int failures [CASES];
   bit finished [CASES];
@@ -692,8 +524,8 @@ module tb_logic;
 
   // FULL START-UP, THEN EVERY ORDERED N STEP, DRIFT WITH A BAND HOP AND STALE ENTRIES
   logic_case #(.START(0)) startup (
-    .follow(0), .follow_n(12), .ref_phase(1.0), .frequency_error(0.0), .trim_freq_shift(0.0),
-    .stop_phase(0.0), .stop_level(1'b0), `CASE_PORTS(0));
+    .follow(0), .follow_n(12), .ref_phase(1.0), .frequency_error(0.0), .drift(0.0), .trim_freq_shift(0.0),
+    .stop_phase(0.0), .stop_level(1'b0), .lost_window(0), `CASE_PORTS(0));
 
   // REALIGNMENT OF PRELOADED CODES FROM 16 PHASES, FREQUENCY ERRORS 0 AND +-0.01 %
   for (genvar phase_index = 0; phase_index < 16; phase_index++) begin : align
@@ -701,8 +533,8 @@ module tb_logic;
       localparam int INDEX = 1 + phase_index * 3 + error_index;
       logic_case #(.START(1), .CALIBRATE(0), `RIGHT(12)) run (
         .follow(1), .follow_n(12), .ref_phase(1.0 + phase_index * 1.25),
-        .frequency_error((error_index - 1) * 1e-4), .trim_freq_shift(0.0), .stop_phase(0.0),
-        .stop_level(1'b0), `CASE_PORTS(INDEX));
+        .frequency_error((error_index - 1) * 1e-4), .drift(0.0), .trim_freq_shift(0.0), .stop_phase(0.0),
+        .stop_level(1'b0), .lost_window(0), `CASE_PORTS(INDEX));
     end
   end
 
@@ -710,8 +542,8 @@ module tb_logic;
   for (genvar n = 6; n <= 12; n++) begin : locked
     localparam int INDEX = 49 + n - 6;
     logic_case #(.START(2), `RIGHT(n)) run (
-      .follow(6), .follow_n(INDEX - 43), .ref_phase(2.0), .frequency_error(0.0), .trim_freq_shift(0.0),
-      .stop_phase(0.0), .stop_level(1'b0), `CASE_PORTS(INDEX));
+      .follow(6), .follow_n(INDEX - 43), .ref_phase(2.0), .frequency_error(0.0), .drift(0.0), .trim_freq_shift(0.0),
+      .stop_phase(0.0), .stop_level(1'b0), .lost_window(0), `CASE_PORTS(INDEX));
   end
 
   // LOSS OF REFERENCE IN TRACKING, EIGHT PHASES, HIGH AND LOW, N = 12 AND 6
@@ -719,13 +551,13 @@ module tb_logic;
     for (genvar level = 0; level < 2; level++) begin : stop
       localparam int INDEX = 56 + phase_index * 4 + level * 2;
       logic_case #(.START(2), `RIGHT(12)) n12 (
-        .follow(2), .follow_n(12), .ref_phase(2.0), .frequency_error(0.0), .trim_freq_shift(0.0),
+        .follow(2), .follow_n(12), .ref_phase(2.0), .frequency_error(0.0), .drift(0.0), .trim_freq_shift(0.0),
         .stop_phase(0.37 + phase_index * 2.5), .stop_level(level[0]),
-        `CASE_PORTS(INDEX));
+        .lost_window(0), `CASE_PORTS(INDEX));
       logic_case #(.START(2), `RIGHT(6)) n6 (
-        .follow(2), .follow_n(6), .ref_phase(2.0), .frequency_error(0.0), .trim_freq_shift(0.0),
+        .follow(2), .follow_n(6), .ref_phase(2.0), .frequency_error(0.0), .drift(0.0), .trim_freq_shift(0.0),
         .stop_phase(0.37 + phase_index * 2.5), .stop_level(level[0]),
-        `CASE_PORTS(INDEX + 1));
+        .lost_window(0), `CASE_PORTS(INDEX + 1));
     end
   end
 
@@ -733,44 +565,80 @@ module tb_logic;
   for (genvar level = 0; level < 2; level++) begin : lor_special
     localparam int INDEX = 88 + level;
     logic_case #(.START(1), .CALIBRATE(0), `RIGHT(12)) realign (
-      .follow(3), .follow_n(12), .ref_phase(2.0), .frequency_error(0.0), .trim_freq_shift(0.0),
-      .stop_phase(3.3), .stop_level(level[0]), `CASE_PORTS(INDEX));
+      .follow(3), .follow_n(12), .ref_phase(2.0), .frequency_error(0.0), .drift(0.0), .trim_freq_shift(0.0),
+      .stop_phase(3.3), .stop_level(level[0]), .lost_window(0), `CASE_PORTS(INDEX));
     logic_case #(.START(2), `RIGHT(12)) gated (
-      .follow(4), .follow_n(12), .ref_phase(2.0), .frequency_error(0.0), .trim_freq_shift(0.0),
-      .stop_phase(0.2), .stop_level(level[0]), `CASE_PORTS(INDEX + 2));
+      .follow(4), .follow_n(12), .ref_phase(2.0), .frequency_error(0.0), .drift(0.0), .trim_freq_shift(0.0),
+      .stop_phase(0.2), .stop_level(level[0]), .lost_window(0), `CASE_PORTS(INDEX + 2));
     logic_case #(.START(1), .CALIBRATE(1), `RIGHT(12)) search (
-      .follow(5), .follow_n(12), .ref_phase(2.0), .frequency_error(0.0), .trim_freq_shift(0.0),
-      .stop_phase(7.3), .stop_level(level[0]), `CASE_PORTS(INDEX + 4));
+      .follow(5), .follow_n(12), .ref_phase(2.0), .frequency_error(0.0), .drift(0.0), .trim_freq_shift(0.0),
+      .stop_phase(7.3), .stop_level(level[0]), .lost_window(0), `CASE_PORTS(INDEX + 4));
   end
 
   // CALIBRATION THAT CANNOT SUCCEED
   // The right frequency trim sits at 150, past the top of the 7-bit trim.
   logic_case #(.START(1), .CALIBRATE(1), `RIGHT(12)) cal_fail (
-    .follow(8), .follow_n(12), .ref_phase(2.0), .frequency_error(0.0), .trim_freq_shift(110.0),
-    .stop_phase(0.0), .stop_level(1'b0), `CASE_PORTS(94));
+    .follow(8), .follow_n(12), .ref_phase(2.0), .frequency_error(0.0), .drift(0.0), .trim_freq_shift(110.0),
+    .stop_phase(0.0), .stop_level(1'b0), .lost_window(0), `CASE_PORTS(94));
 
   // MISSES JUST BEYOND EACH END OF THE CAPTURE RANGE
   // The ring 1.56 % slow puts REF 0.31 ns ahead of its edge, 2.6 % fast
   // puts REF 0.31 T behind it.
   logic_case #(.START(1), .CALIBRATE(0), `RIGHT(12)) miss_early (
-    .follow(7), .follow_n(12), .ref_phase(2.0), .frequency_error(-0.0156), .trim_freq_shift(0.0),
-    .stop_phase(0.0), .stop_level(1'b0), `CASE_PORTS(95));
+    .follow(7), .follow_n(12), .ref_phase(2.0), .frequency_error(-0.0156), .drift(0.0), .trim_freq_shift(0.0),
+    .stop_phase(0.0), .stop_level(1'b0), .lost_window(0), `CASE_PORTS(95));
 
   logic_case #(.START(1), .CALIBRATE(0), `RIGHT(12)) miss_late (
-    .follow(7), .follow_n(12), .ref_phase(2.0), .frequency_error(0.026), .trim_freq_shift(0.0),
-    .stop_phase(0.0), .stop_level(1'b0), `CASE_PORTS(96));
+    .follow(7), .follow_n(12), .ref_phase(2.0), .frequency_error(0.026), .drift(0.0), .trim_freq_shift(0.0),
+    .stop_phase(0.0), .stop_level(1'b0), .lost_window(0), `CASE_PORTS(96));
+
+  // START-UP, A DRIFT OF 154 FINE STEPS AT N = 12 EACH WAY, EVERY ORDERED STEP
+  logic_case #(.START(0)) drift_fast (
+    .follow(11), .follow_n(12), .ref_phase(1.0), .frequency_error(0.0), .drift(0.01694), .trim_freq_shift(0.0),
+    .stop_phase(0.0), .stop_level(1'b0), .lost_window(0), `CASE_PORTS(97));
+
+  logic_case #(.START(0)) drift_slow (
+    .follow(11), .follow_n(12), .ref_phase(1.0), .frequency_error(0.0), .drift(-0.01694), .trim_freq_shift(0.0),
+    .stop_phase(0.0), .stop_level(1'b0), .lost_window(0), `CASE_PORTS(184));
+
+  // EVERY ORDERED STEP TO AN ENTRY 16 CODES LOW AND HIGH
+  for (genvar from = 6; from <= 12; from++) begin : offset
+    for (genvar to = 6; to <= 12; to++) begin : step
+      if (to != from) begin : pair
+        for (genvar sign = 0; sign < 2; sign++) begin : side
+          localparam int INDEX = OFFSET_FIRST + 2 * ((from - 6) * 6 + (to < from ? to - 6 : to - 7)) + sign;
+          localparam int TARGET = to;
+          logic_case #(.START(2), `RIGHT(from), .TABLE_N(to), .TABLE_BAND(band_right(to)),
+                       .TABLE_FINE(fine_right(to) + (sign ? 16 : -16)), .TABLE_DIST(dist_right(to)),
+                       .TABLE_TRIM_FREQ(trim_freq_right(to)), .TABLE_TRIM_DIST(trim_dist_right(to))) run (
+            .follow(9), .follow_n(TARGET), .ref_phase(2.0), .frequency_error(0.0), .drift(0.0), .trim_freq_shift(0.0),
+            .stop_phase(0.0), .stop_level(1'b0), .lost_window(0), `CASE_PORTS(INDEX));
+        end
+      end
+    end
+  end
+
+  // ONE MISSED REF EDGE IN LOCK, N = 12 AND 6
+  logic_case #(.START(2), `RIGHT(12)) lost_12 (
+    .follow(10), .follow_n(12), .ref_phase(2.0), .frequency_error(0.0), .drift(0.0), .trim_freq_shift(0.0),
+    .stop_phase(0.0), .stop_level(1'b0), .lost_window(3000), `CASE_PORTS(182));
+
+  logic_case #(.START(2), `RIGHT(6)) lost_6 (
+    .follow(10), .follow_n(6), .ref_phase(2.0), .frequency_error(0.0), .drift(0.0), .trim_freq_shift(0.0),
+    .stop_phase(0.0), .stop_level(1'b0), .lost_window(3000), `CASE_PORTS(183));
 
   // SUMMARY
   // A case that has not finished by the limit counts as a failure.
-  localparam int LIMIT_CYCLES = 120000;
+  localparam int LIMIT_CYCLES = 160000;
 
   initial begin
-    int total;
-    int unfinished;
-    int ready_worst;
-    int steps_worst;
-    int latency_worst;
-    int clear_worst;
+    static int total = 0;
+    static int unfinished = 0;
+    static int ready_worst = 0;
+    static int steps_worst = 0;
+    static int offset_worst = 0;
+    static int latency_worst = 0;
+    static int clear_worst = 0;
     bit all_done;
 
     for (int count = 0; count < LIMIT_CYCLES / 1000; count++) begin
@@ -780,12 +648,6 @@ module tb_logic;
       if (all_done) break;
     end
 
-    total = 0;
-    unfinished = 0;
-    ready_worst = 0;
-    steps_worst = 0;
-    latency_worst = 0;
-    clear_worst = 0;
     foreach (failures[index]) begin
       total += failures[index];
       if (!finished[index]) begin
@@ -794,11 +656,14 @@ module tb_logic;
       end
       if (ready_at[index] > ready_worst)      ready_worst = ready_at[index];
       if (step_worst[index] > steps_worst)    steps_worst = step_worst[index];
+      if (index >= OFFSET_FIRST && index <= OFFSET_LAST && step_worst[index] > offset_worst)
+        offset_worst = step_worst[index];
       if (lor_latency[index] > latency_worst) latency_worst = lor_latency[index];
       if (lor_clear[index] > clear_worst)     clear_worst = lor_clear[index];
     end
     $display("cases = %0d", CASES);
     $display("ready_cycles = %0d", ready_worst);
+    $display("relock_cycles_offset_max = %0d", offset_worst);
     $display("relock_cycles_max = %0d", steps_worst);
     $display("lor_delay_ns_max = %0.2f", latency_worst / 1000.0);
     $display("lor_clear_ns_max = %0.2f", clear_worst / 1000.0);
