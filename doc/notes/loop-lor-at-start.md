@@ -14,4 +14,4 @@ The watchdog's TIMEOUT synchroniser is reset to 000 and takes a rising edge of i
 
 The two-run decks now release RST at 60 ns, after the first injection, as the all-transistor deck does. The first 300 ns of the slow settling deck with that reset and the logic as it is on this branch kept LOR low, injected in every cycle from 47 ns, and left ALIGN at 158 ns with FINE and DIST moving.
 
-The hazard stays in the logic, which must not take a TIMEOUT that is already high at reset as an event. Resetting the synchroniser to 111 in `rtl/reatick_loop.sv` does that (`timeout_sync <= 3'b111;` in the reset branch of the ring-domain process), so only a TIMEOUT that falls and rises again sets LOR. The typ and fast settling runs were repeated with RST at 20 ns and that change in a local copy of the logic, which is not in this branch.
+The hazard stays in the logic, which must not take a TIMEOUT that is already high at reset as an event. Resetting the synchroniser to 111 in `rtl/reatick_loop.sv` does that (`timeout_sync <= 3'b111;` in the reset branch of the ring-domain process), so only a TIMEOUT that falls and rises again sets LOR. The typ and fast settling runs were repeated with RST at 20 ns and that change in a local copy of the logic. The logic merged from main since then catches TIMEOUT on its rising edge in a flop held in reset, so a TIMEOUT that is high from the operating point through reset no longer sets LOR. The decks have not been run with that logic yet.
