@@ -54,7 +54,7 @@ In that run the DCO bench found no operating point at band 0, fast, and stopped,
 
 The loop bench searches BAND and FINE for 600 MHz on the whole core with injection gated, to within 0.1%, finds both DCDL trims by a gated binary search, and runs the whole loop on transistors with the logic in d_cosim, from those codes and a phase error larger than the window. At typ (band 23, FINE 527, trims 80 and 80) FINE settles at 523 to 525 and DIST walks from 12 to 8, and LOCK rises at cycle 46. At fast (band 18, FINE 391) the same happens and LOCK rises at cycle 47. Both held LOCK and 12 edges in every period to the end of the 66-cycle run, one period short of the 20 the row asks, so the bench now runs 80 cycles. The closed-loop deck of the bench, run by hand for 80 cycles at the CI run's presets and trims, held LOCK over the last 33 periods at typ and fast (35 and 38 minutes). At slow FINE tracks at 662 to 665 with 12 edges in every period, but DIST climbs from 12 to its rail, so CAL_FAIL holds LOCK low. The power figure is the analog supply alone, because the logic runs in d_cosim. The loop bench took 49, 44 and 52 minutes (typ, slow, fast) with every other bench running beside it, which is far over its budget of 15 minutes, because the two-run fallback is not in CI yet.
 
-The two-run loop bench (`benches/loop_two_run.tcl`, not yet in CI) fits a stand-in ring, DAC and divider at the corner, runs the loop through lock and a step of N from 11 to 12 with every other block on transistors, and then runs every block on transistors for ten reference cycles from the settled codes. Its settling runs have not locked at any corner yet. The first runs of the current bench raised LOR at the start, because RST was released before the first injection (note on LOR at the start), and they ran to their 260-cycle bound in 56 minutes at slow. The bench's fit takes about 20 minutes at slow, 14 of them in the seven gated trim runs. The reference spur at fast comes from the injected period, which is 46 ps short on average while the free-running periods follow the FINE dither (note on the spur pattern).
+The two-run loop bench (`benches/loop_two_run.tcl`, not yet in CI) fits a stand-in ring, DAC and divider at the corner, runs the loop through lock and a step of N from 11 to 12 with every other block on transistors, and then runs every block on transistors for ten reference cycles from the settled codes. Its settling runs have not locked at any corner yet. The first runs raised LOR at the start, because RST was released before the first injection (note on LOR at the start). Without that, the typ settling run tracks FINE but its distortion decisions are one-sided and DIST rails, because the stand-in ring's period after injection is 22 ps long (note on the two-run bench). A settling run that reaches its 260-cycle bound takes 52 to 56 minutes. The bench's fit takes about 20 minutes at slow, 14 of them in the seven gated trim runs. The reference spur at fast comes from the injected period, which is 46 ps short on average while the free-running periods follow the FINE dither (note on the spur pattern).
 
 The DCO bench measures the whole loaded core with injection gated: a DC table of the starve DAC over every band, whole-core transients at anchors across the range, the codes the sequencer's rule picks for every N, and the steps at the fine carries. The fine DAC is a binary array of matched units, so every carry step lies within 0.94 to 1.06 mean steps. The injection cases stop REF high and low and toggle GATE and LOR, and their shortest half-period at fast comes from a REF edge that returns after a stop and is injected early.
 
