@@ -61,6 +61,8 @@ The slow settling run raised LOR at 55 ns and never locked. The slow transistor 
 
 The typ settling run was repeated by hand from the bench's deck, with the LOR fix of the logic in a local copy (note on LOR at the start). LOR stayed low, every period injected with 11 edges, and the frequency loop tracked: FINE moved from its start at 525 to 522 to 526 and the frequency decisions took both signs. Every distortion decision read DEC = 1, so DIST climbed from 12 to its rail at 23 by cycle 52, CAL_FAIL rose and LOCK never did. The run went to its 260-cycle bound (5.2 us, 52.5 minutes) without the N write. Over its last 20 periods the period after injection was 22 ps longer than the mean period with DIST at 23, where the transistor loop at typ holds it within 2 ps at DIST 8, and REF to the injected CLKO edge was 1176 to 1180 ps, against 1089 to 1102 ps in the transistor runs. The stand-in ring is fitted to the gated frequency alone, and its response to an injected edge is its own, so the distortion loop cannot balance it. Fitting the stand-in mux's REFG pull-down and stage shape to the period after injection of an injected transistor run is the next step. FINE settling 1 to 3 codes under its start, which is 0.25% above the gated N = 11 preset, shows the same offset between the gated and the injected balance as the sign runs.
 
+The fast settling run, repeated the same way (55.2 minutes), kept LOR low too, but every frequency decision read DEC = 1 as well as every distortion decision. FINE walked up from 536 by two codes every four cycles to 566, DIST railed at 23 by cycle 52, and at cycle 69 the logic went back to its FINE count search (FINE 512, GATE high) for the rest of the run.
+
 A typ transistor run with the bench's fallback codes (the N = 12 preset, FINE 519, DIST 12, trims 74 and 78, RST at 60 ns) injected 1089 to 1102 ps after REF in its first four periods. FINE then moved to 520 and back, the fifth injection came 1234 ps after REF, and from the sixth period on WIN opened 0.1 ns after REF and every window missed. Two misses in a row set LOR at 178 ns and LOCK fell, so the run gave `lock = 0`, 11 to 12 edges a period, `lor_periods = 3` and 1.17 mW. Started in lock without a realignment, the run needs the settled codes, because the gated preset is not the injected balance (see the sign runs above).
 
 ## Run time
