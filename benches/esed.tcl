@@ -70,8 +70,8 @@ if {$seed == 1} {
         puts "trim_step_n${n}_ps = [format %.3f $step]"
         puts "trim_span_n${n}_pct = [format %.2f [expr {100 * ($longest - $shortest) / $period_ps}]]"
         puts "delay_trim0_n${n}_t = [format %.4f [expr {$shortest / $period_ps}]]"
-        set offset_freq [dict get $sa_offset $corner freq $n]
-        set offset_dist [dict get $sa_offset $corner dist $n]
+        set offset_freq [dict get $sa_offset [table_corner $sa_offset] freq $n]
+        set offset_dist [dict get $sa_offset [table_corner $sa_offset] dist $n]
         set start_freq [expr {round(127 * ($gap_low - $offset_freq) / ($gap_low - $gap_high))}]
         set start_dist [expr {round(64 + ($gap_dist - $offset_dist) / $step)}]
         puts "balance_start_freq_n$n = $start_freq"

@@ -187,19 +187,22 @@ proc find_codes {map n} {
     error "no code within 0.1% of [expr {$target / 1e6}] MHz: band $band fine $fine gives [format %.2f [expr {$rate / 1e6}]] MHz"
 }
 
+# The crossings have no table entries of their own. They take the entry
+# of their process corner, which the first sample checks and searches again.
+proc table_corner {table} {
+    global corner
+    if {[dict exists $table $corner]} {
+        return $corner
+    }
+    return [dict get {tt typ ss slow ff fast} $::env(SIGNOFF_PROCESS)]
+}
+
 proc codes_for {n} {
     global codes corner found
     if {[info exists found($n)]} {
         return $found($n)
     }
-    # The crossings have no entries of their own. They start from the
-    # entry of their process corner, which the first sample checks and
-    # searches again.
-    set entry $corner
-    if {![dict exists $codes $entry]} {
-        set entry [dict get {tt typ ss slow ff fast} $::env(SIGNOFF_PROCESS)]
-    }
-    foreach {size band fine} [dict get $codes $entry] {
+    foreach {size band fine} [dict get $codes [table_corner $codes]] {
         if {$size == $n} {
             return [list $band $fine]
         }
