@@ -169,7 +169,8 @@ def relock(sense, inputs, sequence, bands, aged_only=False):
     for each kind of preload error, and whether the worst went through the
     count search. A drift of the current N is carried into the target's
     code as a frequency ratio, and what the DAC's curve leaves of it is the
-    error. An exact entry keeps the tracking fraction it was written with.
+    error. An entry loaded without a drift keeps the tracking fraction it
+    was written with when the first reversal brackets its code.
     With aged_only the aged drift is taken whole, as if it were not carried.
     A case that never locks gives None."""
     def both(codes):
@@ -186,6 +187,7 @@ def relock(sense, inputs, sequence, bands, aged_only=False):
             "aged": both(sense["aged_residual"]),
         }
     entry_fraction = round(8 * sequencer.FRACTION)
+    drifted = () if aged_only else ("drift154", "aged")
     worst = {}
     for name, choices in offsets.items():
         cycles, searched = 0, False
@@ -199,7 +201,8 @@ def relock(sense, inputs, sequence, bands, aged_only=False):
                 for offset in choices:
                     try:
                         result = sequencer.relock_cycles(target, 512 - offset, 512, sequence, band_step=step,
-                                                         entry_fraction=entry_fraction if offset == 0 else 0)
+                                                         entry_fraction=entry_fraction if offset == 0 else 0,
+                                                         drifted=name in drifted)
                     except RuntimeError:
                         cycles = None
                         break

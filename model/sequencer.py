@@ -42,7 +42,7 @@ class Loops:
     """
 
     def __init__(self, sequence, target, start, lock, edge, step, relock_pending,
-                 decimation, entry_fraction=0, fraction=FRACTION):
+                 decimation, entry_fraction=0, drifted=False, fraction=FRACTION):
         self.sequence = sequence
         self.decimation = decimation
         self.target = target
@@ -50,9 +50,12 @@ class Loops:
         self.dist_ideal = fraction
         self.edge = edge
         self.relock_pending = relock_pending
+        self.first = relock_pending     # no reversal at step 1 yet after a load
+        self.run = 0                    # agreeing decisions of the step-1 walk, 3 once spent
 
         self.tags = {edge: FREQUENCY}
         self.outcomes = {}
+        self.lost = False               # last window missed, the EIL realigns the next one
         self.slot = 1
         self.frame = 0
         self.wait = 0
@@ -63,6 +66,7 @@ class Loops:
         self.residual = 0.0
         self.anchor = start
         self.entry_fraction = entry_fraction
+        self.drifted = drifted          # the load converted a drift into the entry
         self.turn = start
         self.fraction = 0
         self.step = step
@@ -113,10 +117,19 @@ class Loops:
             self.residual = offset
             self.outcomes[window] = (False, False)
             return
+        # After a missed window the EIL takes REF only after the late limit
+        # and holds the ring for it, so this window realigns, reports no
+        # miss, and the logic drops its decision
+        if self.lost:
+            self.lost = False
+            self.residual = 0.0
+            self.outcomes[window] = (False, None)
+            return
         # A window that misses holds the ring until it closes, at the late limit
         if not -late <= offset <= target.capture_early:
             self.residual = offset + late
             self.outcomes[window] = (True, False)
+            self.lost = True
             return
         self.residual = max(0.0, offset - pull)
         if tag == DISTORTION:
@@ -135,7 +148,7 @@ class Loops:
         self.run_window(edge, self.tags[edge])
         tag = self.tags.get(edge - 2)
         missed, decision = self.outcomes[edge - 2]
-        used = tag is not None and not missed
+        used = tag is not None and not missed and decision is not None
         window_missed = tag is not None and missed
         both = self.track and self.dist_track
         enter_search = False
@@ -162,25 +175,38 @@ class Loops:
         code, target_code = self.code, self.code
         blank = max(0, self.blank - 1)
         step, last, seen, track = self.step, self.last, self.seen, self.track
+        first, run = self.first, self.run
         fraction, accumulator, turn = self.fraction, self.accumulator, self.turn
         if window_missed:
             track, fraction, step, seen, accumulator = False, 0, sequence.miss_step, False, 0
+            if self.first:
+                step = 1
         elif used and tag == FREQUENCY and self.blank == 0:
             self.decisions.append((edge, 1 if decision else -1))
             if not self.track:
                 seen, last = True, decision
                 if self.seen and decision != self.last:
-                    turn = code
+                    turn, run = code, 3
                     if self.step == 1:
                         track = True
                     else:
                         step = self.step // 2
+                elif self.first and self.seen and self.run == 2:
+                    step, run = 2, 3
+                elif self.first and self.seen and self.run != 3:
+                    run = self.run + 1
                 target_code = move(code, decision, step)
                 blank = sequence.fine_blank
                 if track:
-                    target_code = (self.turn + code + 1) // 2
-                    if self.relock_pending and abs(target_code - self.anchor) <= 2:
+                    first = False
+                if track and self.first:
+                    # the first reversal after a load, at step 1, brackets the right code
+                    if not self.drifted and self.anchor in (code, target_code):
                         target_code, fraction = self.anchor, self.entry_fraction
+                    else:
+                        target_code, fraction = min(code, target_code), 4
+                elif track:
+                    target_code = (self.turn + code + 1) // 2
             else:
                 accumulator += 1 if decision else -1
                 if abs(accumulator) == self.decimation:
@@ -246,6 +272,7 @@ class Loops:
         # registers
         self.slot, self.frame = slot, frame
         self.code, self.step, self.last, self.seen, self.track = code, step, last, seen, track
+        self.first, self.run = first, run
         self.fraction, self.accumulator, self.turn, self.anchor, self.blank = fraction, accumulator, turn, anchor, blank
         self.dist, self.dist_blank, self.dist_accumulator = dist, dist_blank, dist_accumulator
         self.dist_seen, self.dist_last, self.dist_track = dist_seen, dist_last, dist_track
@@ -276,8 +303,9 @@ def dithered(code, fraction, slot):
     return out
 
 
-def acquire(sequence, target, start, lock, edge, step, relock_pending, deadline, decimation, entry_fraction=0):
-    loops = Loops(sequence, target, start, lock, edge, step, relock_pending, decimation, entry_fraction)
+def acquire(sequence, target, start, lock, edge, step, relock_pending, deadline, decimation, entry_fraction=0,
+            drifted=False):
+    loops = Loops(sequence, target, start, lock, edge, step, relock_pending, decimation, entry_fraction, drifted)
     while loops.edge < deadline:
         state = loops.clock()
         if state == "lock":
@@ -288,7 +316,8 @@ def acquire(sequence, target, start, lock, edge, step, relock_pending, deadline,
     return loops, None
 
 
-def relock_cycles(target, start, lock, sequence=None, decimation=None, entry_fraction=0, band_step=0):
+def relock_cycles(target, start, lock, sequence=None, decimation=None, entry_fraction=0, band_step=0,
+                  drifted=False):
     """REF cycles from the N write to LOCK after a DVFS load, by the logic's
     own sequence: the load and its DAC settling, which may grow with the
     band_step between the two entries, the realignment, acquisition from
@@ -300,7 +329,7 @@ def relock_cycles(target, start, lock, sequence=None, decimation=None, entry_fra
     first = sequence.load_cycles(band_step) + sequence.realign_cycles
     limit = first + 2 * sequence.relock_cycles + 1
     found, locked = acquire(sequence, target, start, lock, first, sequence.load_step, True,
-                            limit, decimation, entry_fraction)
+                            limit, decimation, entry_fraction, drifted)
     if locked is not None:
         return Relock(locked, False, found.misses, len(found.decisions))
 

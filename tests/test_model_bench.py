@@ -85,7 +85,7 @@ def test_relock_worst_case_either_way(drift, aged):
     two = "drift154" if drift > aged else "aged"
     one = "aged" if drift > aged else "drift154"
     assert cycles[two][0] > cycles[one][0] > cycles["exact"][0]
-    assert cycles["offset16"][1]
+    assert cycles["offset16"] == (119, False)
 
 
 def test_relock_takes_the_widest_band_step():
@@ -98,8 +98,9 @@ def test_relock_takes_the_widest_band_step():
 
 
 def test_relock_without_lock_is_reported():
-    sense = {"step12": 110e-6, "step6": 110e-6, "drift_residual": 6, "aged_residual": 1}
-    cycles = bench.relock(sense, {**INPUTS, "capture_early": 60e-12, "capture_pull": 2e-12}, SEQUENCE, (9, 23))
+    # 12 codes misses a 20 ps capture before and after the count search
+    sense = {"step12": 110e-6, "step6": 110e-6, "drift_residual": 12, "aged_residual": 1}
+    cycles = bench.relock(sense, {**INPUTS, "capture_early": 20e-12, "capture_pull": 20e-12}, SEQUENCE, (9, 23))
     assert cycles["drift154"][0] is None
     assert cycles["exact"] == (75, False)
 

@@ -41,7 +41,18 @@ def test_exact_entry_known_answer():
     # tracking ignores 15 cycles of signs, and both signs come by cycle 75
     result = sequencer.relock_cycles(target(), 512, 512, SEQUENCE, entry_fraction=2)
     assert (result.cycles, result.searched, result.misses) == (75, False, 0)
-    assert sequencer.relock_cycles(target(), 511, 512, SEQUENCE).cycles == 77
+    # one code low walks 511, 512, 513 and reverses, so tracking starts at
+    # 512 and four eighths, one more walk step and one more fraction step
+    assert sequencer.relock_cycles(target(), 511, 512, SEQUENCE).cycles == 79
+
+
+def test_drifted_entry_keeps_no_fraction():
+    # the reversal at 513 and 512 brackets the entry's code either way, but
+    # only an entry loaded without a drift keeps its fraction
+    kept = sequencer.relock_cycles(target(), 513, 512, SEQUENCE, entry_fraction=7)
+    dropped = sequencer.relock_cycles(target(), 513, 512, SEQUENCE, entry_fraction=7, drifted=True)
+    assert (kept.cycles, dropped.cycles) == (88, 75)
+    assert sequencer.relock_cycles(target(), 513, 512, SEQUENCE, entry_fraction=1).cycles == 73
 
 
 def test_waits_add_cycle_for_cycle():
@@ -60,19 +71,21 @@ def test_settling_grows_by_octaves_of_the_band_step():
 
 def test_dac_lag_slows_the_lock():
     # the lag holds the code's effect back, and the entry's own fraction
-    # saves most of what the lag costs
-    assert sequencer.relock_cycles(target(tau=7.5), 512, 512, SEQUENCE, entry_fraction=2).cycles == 79
-    assert sequencer.relock_cycles(target(tau=7.5), 512, 512, SEQUENCE).cycles == 100
+    # saves most of what a short lag costs
+    assert sequencer.relock_cycles(target(tau=4), 512, 512, SEQUENCE, entry_fraction=2).cycles == 76
+    assert sequencer.relock_cycles(target(tau=4), 512, 512, SEQUENCE).cycles == 84
+    # a long lag lets the walk reach 514 before it reverses, so the entry's
+    # code is not bracketed and tracking walks down in eighths
+    for fraction in (0, 2):
+        assert sequencer.relock_cycles(target(tau=7.5), 512, 512, SEQUENCE, entry_fraction=fraction).cycles == 137
 
 
-@pytest.mark.parametrize("start", [496, 528])
-def test_sixteen_codes_end_in_the_search(start):
-    # tracking starts halfway between the loaded code and the first
-    # reversal, eight codes off, and eighths of a step can't close that
-    # before the time-out at twice 128 cycles
+@pytest.mark.parametrize("start, steps", [(496, 26), (528, 25)])
+def test_sixteen_codes_walk_at_step_two(start, steps):
+    # three steps of 1, then step 2 past the code, and one step of 1 back
+    # to the reversal that starts tracking
     result = sequencer.relock_cycles(target(), start, 512, SEQUENCE)
-    assert result.searched
-    assert result.cycles > SEQUENCE.load_cycles() + 2 * SEQUENCE.relock_cycles + SEQUENCE.search_total
+    assert (result.cycles, result.searched, result.misses, result.steps) == (119, False, 0, steps)
 
 
 def test_late_misses_end_in_the_search():
@@ -83,11 +96,22 @@ def test_late_misses_end_in_the_search():
     assert not sequencer.relock_cycles(target(), 518, 512, SEQUENCE).searched
 
 
-def test_short_pull_lets_the_phase_run_away():
-    # 6 codes slow is 13 ps a period, which a pull of 2 ps can't take out
-    assert not sequencer.relock_cycles(target(early=60e-12, pull=None), 506, 512, SEQUENCE).searched
+def test_short_pull_misses_and_realigns():
+    # 6 codes slow is 13 ps a period, which a pull of 2 ps can't take out,
+    # so the phase runs past 60 ps twice, and each miss is realigned with
+    # the walk kept at step 1
+    clean = sequencer.relock_cycles(target(early=60e-12, pull=None), 506, 512, SEQUENCE)
+    assert (clean.cycles, clean.searched, clean.misses) == (95, False, 0)
+    short = sequencer.relock_cycles(target(early=60e-12, pull=2e-12), 506, 512, SEQUENCE)
+    assert (short.cycles, short.searched, short.misses) == (123, False, 2)
+
+
+def test_capture_range_bounds_the_relock():
+    # 12 codes slow is 26 ps a period, over a capture of 20 ps, and the
+    # count search ends 9 codes off, still 20.5 ps
+    assert sequencer.relock_cycles(target(early=20e-12, pull=None), 506, 512, SEQUENCE).cycles == 95
     with pytest.raises(RuntimeError):
-        sequencer.relock_cycles(target(early=60e-12, pull=2e-12), 506, 512, SEQUENCE)
+        sequencer.relock_cycles(target(early=20e-12, pull=None), 500, 512, SEQUENCE)
 
 
 def test_case_file_follows_the_logic():
