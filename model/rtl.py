@@ -30,6 +30,10 @@ LITERAL = {
     "load_step": r"relock_pending\s*\?\s*3'd(\d+)\s*:",
     "preload_step": r"relock_pending\s*\?\s*3'd\d+\s*:\s*3'd(\d+);",
     "dist_every": r"else\s+en_dist_n\s*=\s*\(slot\s*&\s*4'd(\d+)\)\s*==\s*4'd\d+;",
+    "walk_miss_step": r"if\s*\(fine_first\)\s*fine_step_n\s*=\s*3'd(\d+);",
+    "walk_run": r"fine_first\s*&&\s*fine_seen\s*&&\s*fine_run\s*==\s*2'd(\d+)\)",
+    "walk_step": r"fine_run\s*==\s*2'd\d+\)\s*begin\s*fine_step_n\s*=\s*3'd(\d+);",
+    "middle_fraction": r"fine_target\s*=\s*fine_middle;\s*fine_fraction_n\s*=\s*3'd(\d+);",
 }
 
 
@@ -62,6 +66,10 @@ class Sequence:
     load_step: int              # after a DVFS load
     preload_step: int           # after any other realignment
     dist_every: int             # acquisition windows a DIST window comes in
+    walk_miss_step: int         # step after a miss in the walk from a DVFS load
+    walk_run: int               # agreeing decisions, less two, before the walk doubles its step
+    walk_step: int              # the doubled step
+    middle_fraction: int        # tracking fraction halfway between the bracketing codes
 
     def load_cycles(self, band_step=0):
         """REF cycles from the N write to the realignment, for a step of

@@ -180,7 +180,7 @@ class Loops:
         if window_missed:
             track, fraction, step, seen, accumulator = False, 0, sequence.miss_step, False, 0
             if self.first:
-                step = 1
+                step = sequence.walk_miss_step
         elif used and tag == FREQUENCY and self.blank == 0:
             self.decisions.append((edge, 1 if decision else -1))
             if not self.track:
@@ -191,8 +191,8 @@ class Loops:
                         track = True
                     else:
                         step = self.step // 2
-                elif self.first and self.seen and self.run == 2:
-                    step, run = 2, 3
+                elif self.first and self.seen and self.run == sequence.walk_run:
+                    step, run = sequence.walk_step, 3
                 elif self.first and self.seen and self.run != 3:
                     run = self.run + 1
                 target_code = move(code, decision, step)
@@ -204,7 +204,7 @@ class Loops:
                     if not self.drifted and self.anchor in (code, target_code):
                         target_code, fraction = self.anchor, self.entry_fraction
                     else:
-                        target_code, fraction = min(code, target_code), 4
+                        target_code, fraction = min(code, target_code), sequence.middle_fraction
                 elif track:
                     target_code = (self.turn + code + 1) // 2
             else:

@@ -55,6 +55,14 @@ def test_present_logic_parses():
     assert sequence.lock_window == 16
     assert sequence.dist_every == 4
     assert (sequence.load_step, sequence.preload_step, sequence.search_step) == (1, 2, 4)
+    assert (sequence.walk_miss_step, sequence.walk_run, sequence.walk_step, sequence.middle_fraction) == (1, 2, 2, 4)
+
+
+def test_walk_counts_follow_the_file(tmp_path):
+    path = edited(tmp_path, r"(fine_run\s*==\s*2'd)2\) begin\s*d\.fine_step = 3'd2;",
+                  "\\g<1>1) begin d.fine_step = 3'd4;")
+    sequence = rtl.read(path)
+    assert (sequence.walk_run, sequence.walk_step) == (1, 4)
 
 
 def test_relock_moves_with_the_settling_wait(tmp_path):
@@ -72,6 +80,8 @@ def test_relock_moves_with_the_settling_wait(tmp_path):
     (r"localparam int LOCK_WINDOW = \d+;", ""),
     (r"(sign_blank(?:_n)?\s*=\s*)4'd15;", r"\g<1>SIGN_BLANK;"),
     (r"relock_pending \? 3'd1 : ", ""),
+    (r"if \(q\.fine_first\) d\.fine_step = 3'd1;", ""),
+    (r"fine_target     = fine_middle;", "fine_target     = q.fine_code;"),
 ])
 def test_missing_or_renamed_count_fails(tmp_path, pattern, replacement):
     with pytest.raises(rtl.RtlError):
