@@ -51,7 +51,7 @@ Relock follows the logic one REF falling edge at a time, from the edge that take
 |---|---|---|
 | load and drift conversion | 4 + 6 = 10 | the two counts that end the arithmetic steps of the LOAD state (MULTIPLY_STEPS, CONVERT_STEPS) |
 | band hop check | 1 | no drift band hop |
-| shifted FINE settling | 70, and 20 more for each of 2, 4, 8 and 16 bands or more between the two entries | LOAD_SETTLE, LOAD_OCTAVE |
+| shifted FINE settling | 21, and 2 more for each of 2, 4, 8 and 16 bands or more between the two entries | LOAD_SETTLE, LOAD_OCTAVE |
 | realignment | 3 | the wait count of the REALIGN state |
 | acquisition and lock | 26 for an exact entry | the rules below |
 | time-out into the FINE count search | 128 without both loops tracking, 256 in any case | RELOCK_CYCLES |
@@ -59,29 +59,30 @@ Relock follows the logic one REF falling edge at a time, from the edge that take
 
 The reader takes the settling wait either as one count or by octaves of the band step, and fails on any other form. The BAND of each N is interpolated in frequency between the code table's entries for N = 6 and 12, so a step from 6 to 12 spans 14 bands at typ (three doublings) and a step between neighbours one or two.
 
-In acquisition the model runs the logic's rules. FINE starts at step 1 after a load (step 2 after a miss, step 4 after a count search) and halves at each reversal, every step blanks the next two decisions, and one window in four is a DIST window. FINE tracks from the middle of the loaded code and its first reversal, or from the loaded code and the entry's fraction where the two lie within two codes. DIST tracks after its first reversal. In tracking both loops count to the decimation with the frame of 16, FINE in eighths of a step with the dither. LOCK needs 16 used windows with no miss, both loops tracking and a frequency decision of each sign, with signs counted from the 16th window of tracking. The decision of a window acts three falling edges after the edge that set its mode.
+In acquisition the model runs the logic's rules. After a load FINE walks from the loaded code at step 1. A walk that agrees with itself for four decisions goes on at step 2, once, and halves back to step 1 at its first reversal. At step 1 every decision used comes from a window on the code in use, so the first reversal at step 1 brackets the right code between the last two codes. FINE tracks from halfway between them (the lower code and fraction 4), or from the entry's own code and fraction where the entry was loaded without a drift and its code is one of the two. After a count search FINE starts at step 4 and halves at each reversal, and at step 1 a reversal starts tracking from the middle of the last two reversals. Every step blanks the next two decisions, and one window in four is a DIST window. DIST tracks after its first reversal. In tracking both loops count to the decimation with the frame of 16, FINE in eighths of a step with the dither. LOCK needs 16 used windows with no miss, both loops tracking and a frequency decision of each sign, with signs counted from the 16th window of tracking. The decision of a window acts three falling edges after the edge that set its mode.
 
-Each window's REF offset is the phase the window before left plus the frequency error of the FINE held over the reference period, half of it at the code before the falling edge and half at the code after. A window injects when its offset lies inside the measured capture range. An early REF beyond the measured pull injects only that far ahead of the ring's own edge, and the rest stays as phase for the next window. A window outside the range misses, moves no code and returns FINE to step 2. Eight misses in 16 windows, the clamp at 32 codes from the code held, or the time-out start the count search, which ends one count (FINE_PER_COUNT, 9 codes) off. The DAC is taken as instant (note model-dac-step). The worst over the 42 ordered pairs of N is taken for these preload errors:
+Each window's REF offset is the phase the window before left plus the frequency error of the FINE held over the reference period, half of it at the code before the falling edge and half at the code after. A window injects when its offset lies inside the measured capture range. An early REF beyond the measured pull injects only that far ahead of the ring's own edge, and the rest stays as phase for the next window. A window outside the range misses, moves no code and returns FINE to step 2, or keeps step 1 in the walk after a load. The EIL holds the ring for REF in the next window it does not gate, so that window realigns the phase without a miss, and the logic drops its decision too. Eight misses in 16 windows, the clamp at 32 codes from the code held, or the time-out start the count search, which ends one count (FINE_PER_COUNT, 9 codes) off. The DAC is taken as instant (note model-dac-step). The worst over the 42 ordered pairs of N is taken for these preload errors:
 
 | case | error at the target N |
 |---|---|
-| exact | 0, with the entry's tracking fraction (0.3 of a step) |
-| offset | 16 codes either way, the plan's relock budget |
+| exact | 0, loaded without a drift, with the entry's tracking fraction (0.3 of a step) |
+| offset | 16 codes either way, loaded without a drift, the plan's relock budget |
 | drift | 154 codes (15% of the span, where BAND hops) of the current N carried over as a frequency ratio with the local fine step; the error is what the DAC's curve over 154 codes leaves |
 | aged | 10 K and 3% of supply, converted with the fitted sensitivities and carried over the same way |
 
+The drift and aged entries are loaded with a converted drift, so the entry's own code and fraction are never taken for them.
+
 ### Against the logic bench
 
-The logic bench closes the RTL around a behavioural plant whose fine step is 110 ppm at 600 MHz and which injects REF from 0.3 ns early to 0.3 T late. In the run that the logic's document reports, the RTL waited a fixed 46 cycles before the realignment and the plant's DAC settled with 150 ns (7.5 REF cycles). In the present bench the RTL waits 70 cycles and more by the band step, and the plant's DAC settles 85% of a step with 5 ns and the rest with 570 ns. We ran the model with the plant's figures on both RTLs, with an instant DAC as in the model bench and, on the older RTL, with the plant's 7.5-cycle lag, and ran the present logic bench once on commit 516856a (Icarus, 70 s). Cycles from the N write to LOCK:
+The logic bench closes the RTL around a behavioural plant whose fine step is 66 kHz a code (110 ppm at 600 MHz, 220 ppm at 300 MHz), whose bands are 4.6% apart, and which injects REF from 0.3 ns early to 0.3 T late. Its DAC settles within the load's wait. We ran the model on the present RTL with the plant's figures over the same 42 ordered steps (instant DAC, pull equal to the early limit, band step from the plant's spacing, 0.3 s). Cycles from the N write to LOCK:
 
-| preload | logic bench, 46-cycle load | model, same RTL | same, 7.5-cycle lag | logic bench, present RTL | model, present RTL, band step 1 / 15 |
-|---|---|---|---|---|---|
-| entry written at LOCK | 74 to 91 | 75 | 79 | 135 to 200 | 110 / 170 |
-| one to four codes off | | 75 to 232 | 117 to 248 | | 110 to 267 / 170 to 327 |
-| entry made stale by a 4% drift, converted | 187 | | | | |
-| 16 codes off | | 3145, count search | 3272, count search | | 3180 / 3240, count search |
+| preload | logic bench | model with the plant's figures |
+|---|---|---|
+| entry written at LOCK | 63 to 81 | 63 to 67 (exact entry with its fraction) |
+| after a drift of 154 fine steps, converted | 65 to 95 | 63 to 87 (one to four codes off, converted) |
+| 16 codes off | 106 to 124 | 107 to 111 |
 
-On the older RTL the model's exact entry lands at the logic bench's fastest step. The model carries no trim move during acquisition and starts its dither at one phase, and either may account for the logic bench's spread to 91 cycles. We did not check which. The stale entry of the logic bench is not a case of the model, but its 187 cycles lie inside the model's range for two to four codes. On the present RTL the model locks an exact entry 25 to 30 cycles sooner than the logic bench. The plant's slow tail, which the model leaves out, still moves the ring after the wait, and the loops follow it, so we take it as the likely cause without having checked. The older logic bench figures are those given in the logic's own document (section Testbench). The present RTL waits 35 to 115 cycles longer before the realignment than the older one, so in the model bench an entry two codes off takes up to 235 cycles at typ (4.7 us). The 16-code case, which the plan's relock budget allows, ends in the count search on either RTL, because the logic tracks from the middle of the loaded code and its first reversal (note model-relock-offset).
+The logic bench figures are those of the logic's own document (section Testbench). The model lands at the logic bench's fastest steps in every case. It takes the right code 0.3 of a step above a whole code at every N and carries no trim move during acquisition, and either may account for the logic bench's spread above it. We did not check which. We did not read the residual that the plant's conversion leaves after the drift, so that row compares ranges only.
 
 LOR is set by the watchdog on the divider's clock, with the windows at the measured capture range, one ring period after the second of two windows in a row closes with no REF rising edge. The delay is counted from the moment REF stops, at eight phases across a period, stopped high and stopped low, for every N. REF stopping high after its falling edge makes a rising edge, which injects only if it falls inside a window.
 
@@ -152,4 +153,4 @@ The ring's slow noise, untracked, lies above the total below about 300 kHz. The 
 | capture_late_frac | latest REF that injects, in ring periods |
 | decimation | tracking decimation |
 
-BAND is checked but does not change the settling, because acquisition stays in its band. The band step between the two entries, which sets the logic's wait before the realignment, is taken from their frequency ratio and the band spacing (two bands for 11 to 12 at 4.5%). The early capture limit also stands for the pull, so an early REF inside the range is injected on time. `tests/cases/step_of_n_11_12.json` is the loop bench's 16-code case. With the logic's sequence it times out at 256 cycles after the realignment and locks after the count search, 3200 cycles (64 us) from the write (note model-relock-offset), so the loop bench's settling run has to cover the count search to compare with it.
+BAND is checked but does not change the settling, because acquisition stays in its band. The band step between the two entries, which sets the logic's wait before the realignment, is taken from their frequency ratio and the band spacing (two bands for 11 to 12 at 4.5%). The early capture limit also stands for the pull, so an early REF inside the range is injected on time. `tests/cases/step_of_n_11_12.json` is the loop bench's 16-code case. With the present logic it locks 107 cycles (2.14 us) from the write, without the count search, because the walk goes on at step 2 after its first four decisions.
