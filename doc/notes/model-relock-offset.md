@@ -12,4 +12,14 @@ The same rule makes relock grow quickly with small errors. With the fine step of
 
 ## Fix
 
-None in the model, which follows the logic. The aged and drift cases, whose preload errors the drift conversion keeps to one or two codes, relock in 77 to 140 cycles with the 46-cycle load. The 16-code case stays in the relock figure, because the plan's budget includes it, so the row fails until the logic or the plan changes. A start at step 2, or the middle rule only where the first reversal lies within two codes of the loaded code, would let a large error walk at full steps.
+The fix is in the logic (note "Logic: relock from a stale DVFS entry"), and the model's sequencer now follows it:
+
+- At step 1 the first reversal after a load brackets the right code, and FINE tracks from halfway between the two codes (fraction 4). The entry's own code and fraction are kept only where the entry was loaded without a drift and its code is one of the two.
+- A walk that agrees with itself for four decisions goes on at step 2, once, and halves back to step 1 at its first reversal.
+- A miss during the walk keeps step 1. The EIL realigns in the next window, and the logic drops that window's decision.
+
+The model reads the step after a miss in the walk, the run before the doubling, the doubled step and the fraction of the middle from the statements of the logic that set them, as it reads the other counts.
+
+## Results
+
+With the sequence of the sequencer tests (46-cycle load, 110 ppm, instant DAC) an exact entry locks in 75 cycles, one code low in 79, and 16 codes either way in 119, with no count search. The logic bench gives 106 to 124 cycles for its 84 steps to an entry 16 codes off, and the model with the plant's figures gives 107 to 111 on the present RTL. The model bench results of each corner are in the model's document (section Results).
