@@ -82,7 +82,7 @@ The logic bench closes the RTL around a behavioural plant whose fine step is 66 
 | after a drift of 154 fine steps, converted | 65 to 95 | 63 to 87 (one to four codes off, converted) |
 | 16 codes off | 106 to 124 | 107 to 111 |
 
-The logic bench figures are those of the logic's own document (section Testbench). The model lands at the logic bench's fastest steps in every case. It takes the right code 0.3 of a step above a whole code at every N and carries no trim move during acquisition, and either may account for the logic bench's spread above it. We did not check which. We did not read the residual that the plant's conversion leaves after the drift, so that row compares ranges only.
+The logic bench figures are those of the logic's own document (section Testbench). The model's ranges start at or just below the logic bench's fastest steps and end below its slowest. It takes the right code 0.3 of a step above a whole code at every N and carries no trim move during acquisition, and either may account for the logic bench's spread above it. We did not check which. We did not read the residual that the plant's conversion leaves after the drift, so that row compares ranges only.
 
 LOR is set by the watchdog on the divider's clock, with the windows at the measured capture range, one ring period after the second of two windows in a row closes with no REF rising edge. The delay is counted from the moment REF stops, at eight phases across a period, stopped high and stopped low, for every N. REF stopping high after its falling edge makes a rising edge, which injects only if it falls inside a window.
 
@@ -93,46 +93,51 @@ The tracking bandwidth is that of each decimated loop linearised by its decision
 | input | typ | slow | fast | source |
 |---|---|---|---|---|
 | BAND, FINE for 600 MHz | 23, 527 | 28, 664 | 18, 389 | `benches/lib/codes.tcl`, written by `make codes` |
-| ring frequency in the kick run | 601.1 MHz | 601.0 MHz | 601.6 MHz | kick run |
-| white ring jitter per cycle | 0.82 ps | 0.83 ps | 0.84 ps | kick run and `.noise` |
-| fine step at N = 12 | 109 ppm | 81 ppm | 127 ppm | whole core, injection gated, at FINE plus and minus 32, eight periods each |
-| fine step at N = 6 | 111 ppm | 86 ppm | 125 ppm | the N = 12 step, scaled by the stage currents' ratio between the two codes |
-| supply, +3% | +0.04% | -0.26% | +0.17% | stage currents, frequency as current over supply |
-| temperature, +10 K | +0.38% | +1.13% | -0.27% | stage currents |
-| earliest REF that injects | 210 ps | 198 ps | 228 ps | capture run, lower bound (no early window was refused) |
-| pull, furthest an early REF moves the injected edge ahead of the ring's own | 76 ps | 10 ps | 128 ps | capture run |
-| latest REF that injects | 34.8% of T | 32.5% of T | 36.4% of T | capture run, lower bound (no late window was refused) |
-| DIST step, period after injection | 0.92 ps | 1.02 ps | 0.99 ps | capture run, late windows at DIST 0 and 23 |
+| ring frequency in the kick run | 601.2 MHz | 601.1 MHz | 601.7 MHz | kick run |
+| white ring jitter per cycle | 0.81 ps | 0.81 ps | 0.84 ps | kick run and `.noise` |
+| fine step at N = 12 | 109 ppm | 81 ppm | 131 ppm | whole core, injection gated, at FINE plus and minus 32, eight periods each |
+| fine step at N = 6 | 111 ppm | 84 ppm | 128 ppm | the N = 12 step, scaled by the stage currents' ratio between the two codes |
+| supply, +3% | +0.04% | -0.27% | +0.18% | stage currents, frequency as current over supply |
+| temperature, +10 K | +0.39% | +1.09% | -0.27% | stage currents |
+| earliest REF that injects | 211 ps | 198 ps | 226 ps | capture run, lower bound (no early window was refused) |
+| pull, furthest an early REF moves the injected edge ahead of the ring's own | 74 ps | 5.7 ps | 125 ps | capture run |
+| latest REF that injects | 34.4% of T | 32.4% of T | 36.4% of T | capture run, lower bound (no late window was refused) |
+| DIST step, period after injection | 0.89 ps | 0.79 ps | 1.05 ps | capture run, late windows at DIST 0 and 23 |
 | DCDL trim step at 600 MHz | 1.12 ps | 0.89 ps | 1.38 ps | DCDL run, TRIM 0 and 127 |
 | reference jitter | 1 ps rms | 1 ps rms | 1 ps rms | the jitter budget's share for the reference, white; no reference oscillator is simulated |
-| logic counts | load 81 to 141 by band step, realignment 3, time-out 128, decimation 4 | load 81 to 161 | load 81 to 141 | `rtl/reatick_loop.sv`, bands of the code table |
+| logic counts | load 32 to 38 by band step, realignment 3, time-out 128, decimation 4 | load 32 to 40 | load 32 to 38 | `rtl/reatick_loop.sv`, bands of the code table |
 
-The drift sensitivities, the DAC's curve over 154 codes and the step at N = 6 come from the DC currents of a stage on the DAC's bias, not from the ring's frequency. The currents move 10 to 65% more than the frequency for one code (137, 134 and 140 ppm), so the aged drift is counted in the currents' own codes.
+The drift sensitivities, the DAC's curve over 154 codes and the step at N = 6 come from the DC currents of a stage on the DAC's bias, not from the ring's frequency. The currents move 7 to 64% more than the frequency for one code (137, 133 and 140 ppm), so the aged drift is counted in the currents' own codes.
 
 The capture run is an open-loop transient of the whole core at N = 12 and the 600 MHz code. ALIGN holds over the REF edges at 5 and 25 ns, and three test windows follow, each REF edge placed against the edge the ring would make on its own after the injection before it: 0.1 T late at DIST 0, 200 ps early at DIST 12 and 0.38 T late at DIST 23 (note model-capture-run). The offsets that count are measured in the run, the ring's own edge being the last free MX edge plus the median of the four periods before it, and the latency that of the aligning edge, where the ring waits for REF. A window injects when REFG fires and MISS is low after WIN falls. The pull is how far ahead of the ring's own edge the injected MX edge came, exact where that edge fell more than 15 ps behind REF plus the latency. The DIST step is the change of the first CLK_OUT period after injection between the two late windows, whose REF holds the ring until it comes, and is good to about 10% because the two are not held equally long. `measure/capture.py` makes these figures and prints every window. The DCDL run puts the DCDL on the DAC's own leg at the same code, fed from the bias and loaded by the sense amplifier, and steps TRIM from 0 to 127 between two E1 edges.
 
-With one window on each side the capture limits are lower bounds. The exact, drift and aged cases ask a few picoseconds a period of them, and an early REF is pulled only 10 to 128 ps ahead of the ring's own edge, so the pull is the figure that bounds acquisition from a slow ring. At slow a REF 200 ps early fires REFG and is injected only 10 ps ahead of the ring's own edge.
+With one window on each side the capture limits are lower bounds. The exact, drift and aged cases ask a few picoseconds a period of them, and an early REF is pulled only 6 to 125 ps ahead of the ring's own edge, so the pull is the figure that bounds acquisition from a slow ring. At slow a REF 198 ps early fires REFG and is injected only 5.7 ps ahead of the ring's own edge.
 
 ## Results
 
-From `signoff sim signoff/reatick.toml model`, one corner after another on commit 8cf7c2f, which holds the present RTL (schematic block runs at the codes of `benches/lib/codes.tcl`, and the model on them):
+From `signoff sim signoff/reatick.toml model`, one corner after another (slow, fast, typ) on commit 4169cde, which holds the present RTL. The block figures come from schematic runs at the codes of `benches/lib/codes.tcl`, and the model runs on them.
 
 | figure | typ | slow | fast | limit |
 |---|---|---|---|---|
-| jitter_ps, 10 kHz to 25 MHz | 3.70 | 3.22 | 2.56 | 8 at typ (6 stretch) |
-| relock_us | 64.8 | 65.2 | 64.8 | 4 |
-| relock without the 16-code case (us) | 4.70 | 5.10 | 4.70 | information |
-| relock of an exact entry (us) | 3.40 | 3.80 | 3.40 | information |
-| lor_periods | 2.23 | 2.22 | 2.23 | 4 |
+| jitter_ps, 10 kHz to 25 MHz | 3.88 | 3.45 | 2.77 | 8 at typ (6 stretch) |
+| relock_us | 2.22 | 62.94 | 2.22 | 4 |
+| relock of an entry 16 codes off (cycles) | 111 | 3147, count search | 111 | |
+| relock after the drift of 154 codes, converted (cycles) | 79 | 81 | 79 | |
+| relock after the aged drift, converted (cycles) | 71 | 73 | 71 | |
+| relock of an exact entry (cycles) | 67 | 69 | 67 | |
+| relock after the aged drift taken whole (us) | 59.04 | 60.36 | 59.04 | information |
+| lor_periods | 2.22 | 2.22 | 2.23 | 4 |
 | hp_corner_error_pct | 5.2 | 5.2 | 5.2 | 10 |
-| tracking_bw_mhz | 0.35 | 0.32 | 0.64 | 1 |
-| bench wall time (s) | 244 | 243 | 268 | 300 |
+| tracking_bw_mhz | 0.33 | 0.28 | 0.60 | 1 |
+| bench wall time, from the bench (s) | 210 | 259 | 250 | 600 (time-out) |
 
-Relock fails at every corner. The 16-code case ends in the count search (65 us, note model-relock-offset), and without it the drift of 154 codes, converted, still takes 235 cycles at typ and fast and 255 at slow (5.1 us), because the present RTL waits 141 to 161 cycles before it realigns on a step from N = 6 to 12. An exact entry locks in 170 to 190 cycles and the converted aged drift in 172 to 192. Taken whole, the aged drift goes through the count search as well. On the RTL with the 46-cycle load (commit d19ccc3, before the logic's new waits and the DCDL change came in) the same cases gave 75, 140 and 77 cycles, and relock_us 62.9 us from the 16-code case alone.
+Relock meets its row at typ and fast, where the worst case is the entry 16 codes off. Its walk doubles to step 2 after four decisions and locks 111 cycles (2.22 us) after the write. At slow the same case goes through the count search on every step into N = 6, because an early REF is pulled only 5.7 ps a window there, and the phase that stays behind carries the walk about four codes past the right code before it reverses (note model-relock-slow-pull). Steps into N = 7 to 12 from the same entry lock at slow in 172 to 178 cycles. The result at slow turns on a fraction of a picosecond of pull, and with 5.69 ps instead of the measured 5.684 ps the worst case locks in 178 cycles. The bench also failed once at slow before this run, on the operating point of its first deck (note model-slow-operating-point).
 
-The corner error is the same at every corner because the white ring sequence is the same random sequence scaled, and the corner does not depend on the scale. The machine ran eight simulations on eight cores during these runs, and the typ run also drew the plot (about 10 s).
+The model's relock agrees with the logic bench's write-to-LOCK figures where both have the same case. With the plant's figures the model gives 63 to 67 cycles for a fresh entry and 107 to 111 for 16 codes off, against 63 to 81 and 106 to 124 on the logic bench (section Against the logic bench). On the block figures of typ and fast the model's 16-code case takes 111 cycles, inside the logic bench's range.
 
-![Phase noise by source at typ, model bench on commit 8cf7c2f, model on schematic block runs](img/phase_noise.png)
+The corner error is the same at every corner because the white ring sequence is the same random sequence scaled, and the corner does not depend on the scale. Simulations of other blocks shared the machine's eight cores during these runs. The plot below was drawn afterwards from the typ run's outputs by the model alone (5 s).
+
+![Phase noise by source at typ, model bench on commit 4169cde, model on schematic block runs](img/phase_noise.png)
 
 The ring's slow noise, untracked, lies above the total below about 300 kHz. The FINE loop follows it there, so the codes' own contribution carries the same noise with the opposite sign, and the parts do not add in power. The lines at 50 MHz and its multiples are the deterministic pattern of the residual frequency error and distortion.
 
