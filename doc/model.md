@@ -93,33 +93,33 @@ The tracking bandwidth is that of each decimated loop linearised by its decision
 | input | typ | slow | fast | source |
 |---|---|---|---|---|
 | BAND, FINE for 600 MHz | 23, 527 | 28, 664 | 18, 389 | `benches/lib/codes.tcl`, written by `make codes` |
-| ring frequency in the kick run | 601.2 MHz | 601.1 MHz | 601.7 MHz | kick run |
-| white ring jitter per cycle | 0.81 ps | 0.81 ps | 0.84 ps | kick run and `.noise` |
-| fine step at N = 12 | 109 ppm | 81 ppm | 131 ppm | whole core, injection gated, at FINE plus and minus 32, eight periods each |
-| fine step at N = 6 | 111 ppm | 84 ppm | 128 ppm | the N = 12 step, scaled by the stage currents' ratio between the two codes |
+| ring frequency in the kick run | 601.0 MHz | 600.8 MHz | 601.4 MHz | kick run |
+| white ring jitter per cycle | 0.81 ps | 0.82 ps | 0.82 ps | kick run and `.noise` |
+| fine step at N = 12 | 103 ppm | 84 ppm | 127 ppm | whole core, injection gated, at FINE plus and minus 32, eight periods each |
+| fine step at N = 6 | 104 ppm | 87 ppm | 124 ppm | the N = 12 step, scaled by the stage currents' ratio between the two codes |
 | supply, +3% | +0.04% | -0.27% | +0.18% | stage currents, frequency as current over supply |
 | temperature, +10 K | +0.39% | +1.09% | -0.27% | stage currents |
-| earliest REF that injects | 211 ps | 198 ps | 226 ps | capture run, lower bound (no early window was refused) |
-| pull, furthest an early REF moves the injected edge ahead of the ring's own | 74 ps | 5.7 ps | 125 ps | capture run |
-| latest REF that injects | 34.4% of T | 32.4% of T | 36.4% of T | capture run, lower bound (no late window was refused) |
-| DIST step, period after injection | 0.89 ps | 0.79 ps | 1.05 ps | capture run, late windows at DIST 0 and 23 |
+| earliest REF that injects | 215 ps | 191 ps | 226 ps | capture run, lower bound (no early window was refused) |
+| pull, furthest an early REF moves the injected edge ahead of the ring's own | 75 ps | 6.3 ps | 125 ps | capture run |
+| latest REF that injects | 34.2% of T | 32.8% of T | 36.3% of T | capture run, lower bound (no late window was refused) |
+| DIST step, period after injection | 0.87 ps | 0.82 ps | 1.05 ps | capture run, late windows at DIST 0 and 23 |
 | DCDL trim step at 600 MHz | 1.12 ps | 0.89 ps | 1.38 ps | DCDL run, TRIM 0 and 127 |
 | reference jitter | 1 ps rms | 1 ps rms | 1 ps rms | the jitter budget's share for the reference, white; no reference oscillator is simulated |
 | logic counts | load 32 to 38 by band step, realignment 3, time-out 128, decimation 4 | load 32 to 40 | load 32 to 38 | `rtl/reatick_loop.sv`, bands of the code table |
 
-The drift sensitivities, the DAC's curve over 154 codes and the step at N = 6 come from the DC currents of a stage on the DAC's bias, not from the ring's frequency. The currents move 7 to 64% more than the frequency for one code (137, 133 and 140 ppm), so the aged drift is counted in the currents' own codes.
+The drift sensitivities, the DAC's curve over 154 codes and the step at N = 6 come from the DC currents of a stage on the DAC's bias, not from the ring's frequency. The currents move 11 to 58% more than the frequency for one code (137, 133 and 140 ppm), so the aged drift is counted in the currents' own codes.
 
 The capture run is an open-loop transient of the whole core at N = 12 and the 600 MHz code. ALIGN holds over the REF edges at 5 and 25 ns, and three test windows follow, each REF edge placed against the edge the ring would make on its own after the injection before it: 0.1 T late at DIST 0, 200 ps early at DIST 12 and 0.38 T late at DIST 23 (note model-capture-run). The offsets that count are measured in the run, the ring's own edge being the last free MX edge plus the median of the four periods before it, and the latency that of the aligning edge, where the ring waits for REF. A window injects when REFG fires and MISS is low after WIN falls. The pull is how far ahead of the ring's own edge the injected MX edge came, exact where that edge fell more than 15 ps behind REF plus the latency. The DIST step is the change of the first CLK_OUT period after injection between the two late windows, whose REF holds the ring until it comes, and is good to about 10% because the two are not held equally long. `measure/capture.py` makes these figures and prints every window. The DCDL run puts the DCDL on the DAC's own leg at the same code, fed from the bias and loaded by the sense amplifier, and steps TRIM from 0 to 127 between two E1 edges.
 
-With one window on each side the capture limits are lower bounds. The exact, drift and aged cases ask a few picoseconds a period of them, and an early REF is pulled only 6 to 125 ps ahead of the ring's own edge, so the pull is the figure that bounds acquisition from a slow ring. At slow a REF 198 ps early fires REFG and is injected only 5.7 ps ahead of the ring's own edge.
+With one window on each side the capture limits are lower bounds. The exact, drift and aged cases ask a few picoseconds a period of them, and an early REF is pulled only 6 to 125 ps ahead of the ring's own edge, so the pull is the figure that bounds acquisition from a slow ring. At slow a REF 191 ps early fires REFG and is injected only 6.3 ps ahead of the ring's own edge.
 
 ## Results
 
-From `signoff sim signoff/reatick.toml model`, one corner after another (slow, fast, typ) on commit 4169cde, which holds the present RTL. The block figures come from schematic runs at the codes of `benches/lib/codes.tcl`, and the model runs on them.
+From `signoff sim signoff/reatick.toml model`, one corner after another (slow, fast, typ) on commit 4a9e8bb, which holds the present RTL. The block figures come from schematic runs at the codes of `benches/lib/codes.tcl`, and the model runs on them.
 
 | figure | typ | slow | fast | limit |
 |---|---|---|---|---|
-| jitter_ps, 10 kHz to 25 MHz | 3.88 | 3.45 | 2.77 | 8 at typ (6 stretch) |
+| jitter_ps, 10 kHz to 25 MHz | 3.92 | 3.34 | 2.76 | 8 at typ (6 stretch) |
 | relock_us | 2.22 | 62.94 | 2.22 | 4 |
 | relock of an entry 16 codes off (cycles) | 111 | 3147, count search | 111 | |
 | relock after the drift of 154 codes, converted (cycles) | 79 | 81 | 79 | |
@@ -128,16 +128,16 @@ From `signoff sim signoff/reatick.toml model`, one corner after another (slow, f
 | relock after the aged drift taken whole (us) | 59.04 | 60.36 | 59.04 | information |
 | lor_periods | 2.22 | 2.22 | 2.23 | 4 |
 | hp_corner_error_pct | 5.2 | 5.2 | 5.2 | 10 |
-| tracking_bw_mhz | 0.33 | 0.28 | 0.60 | 1 |
-| bench wall time, from the bench (s) | 210 | 259 | 250 | 600 (time-out) |
+| tracking_bw_mhz | 0.31 | 0.30 | 0.58 | 1 |
+| bench wall time, from the bench (s) | 329 | 204 | 227 | 600 (time-out) |
 
-Relock meets its row at typ and fast, where the worst case is the entry 16 codes off. Its walk doubles to step 2 after four decisions and locks 111 cycles (2.22 us) after the write. At slow the same case goes through the count search on every step into N = 6, because an early REF is pulled only 5.7 ps a window there, and the phase that stays behind carries the walk about four codes past the right code before it reverses (note model-relock-slow-pull). Steps into N = 7 to 12 from the same entry lock at slow in 172 to 178 cycles. The result at slow turns on a fraction of a picosecond of pull, and with 5.69 ps instead of the measured 5.684 ps the worst case locks in 178 cycles. The bench also failed once at slow before this run, on the operating point of its first deck (note model-slow-operating-point).
+Relock meets its row at typ and fast, where the worst case is the entry 16 codes off. Its walk doubles to step 2 after four decisions and locks 111 cycles (2.22 us) after the write. At slow the same case goes through the count search on every step into N = 6 with a band step of 4 or more, because an early REF is pulled only 6.3 ps a window there, and the phase that stays behind carries the walk about four codes past the right code before it reverses (note model-relock-slow-pull). Steps from the same entry into N = 7 to 11 lock at slow, but in 252 to 256 cycles, which also exceeds the row. The result at slow turns on a fraction of a picosecond of pull. With 5.0 or 8.0 ps instead of the measured 6.27 ps the worst case locks in 129 cycles. A run on commit 4169cde, before esed_xor's input buffer came in, gave a pull of 5.7 ps and the same 62.94 us. The bench also failed once at slow before these runs, on the operating point of its first deck (note model-slow-operating-point).
 
 The model's relock agrees with the logic bench's write-to-LOCK figures where both have the same case. With the plant's figures the model gives 63 to 67 cycles for a fresh entry and 107 to 111 for 16 codes off, against 63 to 81 and 106 to 124 on the logic bench (section Against the logic bench). On the block figures of typ and fast the model's 16-code case takes 111 cycles, inside the logic bench's range.
 
 The corner error is the same at every corner because the white ring sequence is the same random sequence scaled, and the corner does not depend on the scale. Simulations of other blocks shared the machine's eight cores during these runs. The plot below was drawn afterwards from the typ run's outputs by the model alone (5 s).
 
-![Phase noise by source at typ, model bench on commit 4169cde, model on schematic block runs](img/phase_noise.png)
+![Phase noise by source at typ, model bench on commit 4a9e8bb, model on schematic block runs](img/phase_noise.png)
 
 The ring's slow noise, untracked, lies above the total below about 300 kHz. The FINE loop follows it there, so the codes' own contribution carries the same noise with the opposite sign, and the parts do not add in power. The lines at 50 MHz and its multiples are the deterministic pattern of the residual frequency error and distortion.
 

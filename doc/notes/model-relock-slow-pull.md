@@ -2,7 +2,7 @@
 
 ## What failed
 
-With the sequencer on the present logic, the model bench met model_relock at typ and fast but gave 62.94 us at slow, against 4 us. The worst case is an entry 16 codes low at N = 6. Every step into N = 6 with a band step of 4 or more timed out at 256 cycles and went through the FINE count search (3143 to 3147 cycles). The exact, drift and aged cases locked in 69 to 81 cycles. This held on two runs, before and after the merge that buffered the input of esed_xor, with pulls of 5.7 and 6.3 ps.
+With the sequencer on the present logic, the model bench met model_relock at typ and fast but gave 62.94 us at slow, against 4 us. The worst case is an entry 16 codes low at N = 6. Every step into N = 6 with a band step of 4 or more timed out at 256 cycles and went through the FINE count search (3143 to 3147 cycles). After the merge, steps from the same entry into N = 7 to 11 locked in 252 to 256 cycles, also over the row. The exact, drift and aged cases locked in 69 to 81 cycles. This held on two runs, before and after the merge that buffered the input of esed_xor, with pulls of 5.7 and 6.3 ps.
 
 ## Cause
 
