@@ -51,7 +51,7 @@ Relock follows the logic one REF falling edge at a time, from the edge that take
 |---|---|---|
 | load and drift conversion | 4 + 6 = 10 | the two counts that end the arithmetic steps of the LOAD state (MULTIPLY_STEPS, CONVERT_STEPS) |
 | band hop check | 1 | no drift band hop |
-| shifted FINE settling | 70, and 20 more for each of 2, 4, 8 and 16 bands or more between the two entries | LOAD_SETTLE, LOAD_OCTAVE |
+| shifted FINE settling | 21, and 2 more for each of 2, 4, 8 and 16 bands or more between the two entries | LOAD_SETTLE, LOAD_OCTAVE |
 | realignment | 3 | the wait count of the REALIGN state |
 | acquisition and lock | 26 for an exact entry | the rules below |
 | time-out into the FINE count search | 128 without both loops tracking, 256 in any case | RELOCK_CYCLES |
@@ -59,29 +59,30 @@ Relock follows the logic one REF falling edge at a time, from the edge that take
 
 The reader takes the settling wait either as one count or by octaves of the band step, and fails on any other form. The BAND of each N is interpolated in frequency between the code table's entries for N = 6 and 12, so a step from 6 to 12 spans 14 bands at typ (three doublings) and a step between neighbours one or two.
 
-In acquisition the model runs the logic's rules. FINE starts at step 1 after a load (step 2 after a miss, step 4 after a count search) and halves at each reversal, every step blanks the next two decisions, and one window in four is a DIST window. FINE tracks from the middle of the loaded code and its first reversal, or from the loaded code and the entry's fraction where the two lie within two codes. DIST tracks after its first reversal. In tracking both loops count to the decimation with the frame of 16, FINE in eighths of a step with the dither. LOCK needs 16 used windows with no miss, both loops tracking and a frequency decision of each sign, with signs counted from the 16th window of tracking. The decision of a window acts three falling edges after the edge that set its mode.
+In acquisition the model runs the logic's rules. After a load FINE walks from the loaded code at step 1. A walk that agrees with itself for four decisions goes on at step 2, once, and halves back to step 1 at its first reversal. At step 1 every decision used comes from a window on the code in use, so the first reversal at step 1 brackets the right code between the last two codes. FINE tracks from halfway between them (the lower code and fraction 4), or from the entry's own code and fraction where the entry was loaded without a drift and its code is one of the two. After a count search FINE starts at step 4 and halves at each reversal, and at step 1 a reversal starts tracking from the middle of the last two reversals. Every step blanks the next two decisions, and one window in four is a DIST window. DIST tracks after its first reversal. In tracking both loops count to the decimation with the frame of 16, FINE in eighths of a step with the dither. LOCK needs 16 used windows with no miss, both loops tracking and a frequency decision of each sign, with signs counted from the 16th window of tracking. The decision of a window acts three falling edges after the edge that set its mode.
 
-Each window's REF offset is the phase the window before left plus the frequency error of the FINE held over the reference period, half of it at the code before the falling edge and half at the code after. A window injects when its offset lies inside the measured capture range. An early REF beyond the measured pull injects only that far ahead of the ring's own edge, and the rest stays as phase for the next window. A window outside the range misses, moves no code and returns FINE to step 2. Eight misses in 16 windows, the clamp at 32 codes from the code held, or the time-out start the count search, which ends one count (FINE_PER_COUNT, 9 codes) off. The DAC is taken as instant (note model-dac-step). The worst over the 42 ordered pairs of N is taken for these preload errors:
+Each window's REF offset is the phase the window before left plus the frequency error of the FINE held over the reference period, half of it at the code before the falling edge and half at the code after. A window injects when its offset lies inside the measured capture range. An early REF beyond the measured pull injects only that far ahead of the ring's own edge, and the rest stays as phase for the next window. A window outside the range misses, moves no code and returns FINE to step 2, or keeps step 1 in the walk after a load. The EIL holds the ring for REF in the next window it does not gate, so that window realigns the phase without a miss, and the logic drops its decision too. Eight misses in 16 windows, the clamp at 32 codes from the code held, or the time-out start the count search, which ends one count (FINE_PER_COUNT, 9 codes) off. The DAC is taken as instant (note model-dac-step). The worst over the 42 ordered pairs of N is taken for these preload errors:
 
 | case | error at the target N |
 |---|---|
-| exact | 0, with the entry's tracking fraction (0.3 of a step) |
-| offset | 16 codes either way, the plan's relock budget |
+| exact | 0, loaded without a drift, with the entry's tracking fraction (0.3 of a step) |
+| offset | 16 codes either way, loaded without a drift, the plan's relock budget |
 | drift | 154 codes (15% of the span, where BAND hops) of the current N carried over as a frequency ratio with the local fine step; the error is what the DAC's curve over 154 codes leaves |
 | aged | 10 K and 3% of supply, converted with the fitted sensitivities and carried over the same way |
 
+The drift and aged entries are loaded with a converted drift, so the entry's own code and fraction are never taken for them.
+
 ### Against the logic bench
 
-The logic bench closes the RTL around a behavioural plant whose fine step is 110 ppm at 600 MHz and which injects REF from 0.3 ns early to 0.3 T late. In the run that the logic's document reports, the RTL waited a fixed 46 cycles before the realignment and the plant's DAC settled with 150 ns (7.5 REF cycles). In the present bench the RTL waits 70 cycles and more by the band step, and the plant's DAC settles 85% of a step with 5 ns and the rest with 570 ns. We ran the model with the plant's figures on both RTLs, with an instant DAC as in the model bench and, on the older RTL, with the plant's 7.5-cycle lag, and ran the present logic bench once on commit 516856a (Icarus, 70 s). Cycles from the N write to LOCK:
+The logic bench closes the RTL around a behavioural plant whose fine step is 66 kHz a code (110 ppm at 600 MHz, 220 ppm at 300 MHz), whose bands are 4.6% apart, and which injects REF from 0.3 ns early to 0.3 T late. Its DAC settles within the load's wait. We ran the model on the present RTL with the plant's figures over the same 42 ordered steps (instant DAC, pull equal to the early limit, band step from the plant's spacing, 0.3 s). Cycles from the N write to LOCK:
 
-| preload | logic bench, 46-cycle load | model, same RTL | same, 7.5-cycle lag | logic bench, present RTL | model, present RTL, band step 1 / 15 |
-|---|---|---|---|---|---|
-| entry written at LOCK | 74 to 91 | 75 | 79 | 135 to 200 | 110 / 170 |
-| one to four codes off | | 75 to 232 | 117 to 248 | | 110 to 267 / 170 to 327 |
-| entry made stale by a 4% drift, converted | 187 | | | | |
-| 16 codes off | | 3145, count search | 3272, count search | | 3180 / 3240, count search |
+| preload | logic bench | model with the plant's figures |
+|---|---|---|
+| entry written at LOCK | 63 to 81 | 63 to 67 (exact entry with its fraction) |
+| after a drift of 154 fine steps, converted | 65 to 95 | 63 to 87 (one to four codes off, converted) |
+| 16 codes off | 106 to 124 | 107 to 111 |
 
-On the older RTL the model's exact entry lands at the logic bench's fastest step. The model carries no trim move during acquisition and starts its dither at one phase, and either may account for the logic bench's spread to 91 cycles. We did not check which. The stale entry of the logic bench is not a case of the model, but its 187 cycles lie inside the model's range for two to four codes. On the present RTL the model locks an exact entry 25 to 30 cycles sooner than the logic bench. The plant's slow tail, which the model leaves out, still moves the ring after the wait, and the loops follow it, so we take it as the likely cause without having checked. The older logic bench figures are those given in the logic's own document (section Testbench). The present RTL waits 35 to 115 cycles longer before the realignment than the older one, so in the model bench an entry two codes off takes up to 235 cycles at typ (4.7 us). The 16-code case, which the plan's relock budget allows, ends in the count search on either RTL, because the logic tracks from the middle of the loaded code and its first reversal (note model-relock-offset).
+The logic bench figures are those of the logic's own document (section Testbench). The model's ranges start at or just below the logic bench's fastest steps and end below its slowest. It takes the right code 0.3 of a step above a whole code at every N and carries no trim move during acquisition, and either may account for the logic bench's spread above it. We did not check which. We did not read the residual that the plant's conversion leaves after the drift, so that row compares ranges only.
 
 LOR is set by the watchdog on the divider's clock, with the windows at the measured capture range, one ring period after the second of two windows in a row closes with no REF rising edge. The delay is counted from the moment REF stops, at eight phases across a period, stopped high and stopped low, for every N. REF stopping high after its falling edge makes a rising edge, which injects only if it falls inside a window.
 
@@ -92,46 +93,51 @@ The tracking bandwidth is that of each decimated loop linearised by its decision
 | input | typ | slow | fast | source |
 |---|---|---|---|---|
 | BAND, FINE for 600 MHz | 23, 527 | 28, 664 | 18, 389 | `benches/lib/codes.tcl`, written by `make codes` |
-| ring frequency in the kick run | 601.1 MHz | 601.0 MHz | 601.6 MHz | kick run |
-| white ring jitter per cycle | 0.82 ps | 0.83 ps | 0.84 ps | kick run and `.noise` |
-| fine step at N = 12 | 109 ppm | 81 ppm | 127 ppm | whole core, injection gated, at FINE plus and minus 32, eight periods each |
-| fine step at N = 6 | 111 ppm | 86 ppm | 125 ppm | the N = 12 step, scaled by the stage currents' ratio between the two codes |
-| supply, +3% | +0.04% | -0.26% | +0.17% | stage currents, frequency as current over supply |
-| temperature, +10 K | +0.38% | +1.13% | -0.27% | stage currents |
-| earliest REF that injects | 210 ps | 198 ps | 228 ps | capture run, lower bound (no early window was refused) |
-| pull, furthest an early REF moves the injected edge ahead of the ring's own | 76 ps | 10 ps | 128 ps | capture run |
-| latest REF that injects | 34.8% of T | 32.5% of T | 36.4% of T | capture run, lower bound (no late window was refused) |
-| DIST step, period after injection | 0.92 ps | 1.02 ps | 0.99 ps | capture run, late windows at DIST 0 and 23 |
+| ring frequency in the kick run | 601.0 MHz | 600.8 MHz | 601.4 MHz | kick run |
+| white ring jitter per cycle | 0.81 ps | 0.82 ps | 0.82 ps | kick run and `.noise` |
+| fine step at N = 12 | 103 ppm | 84 ppm | 127 ppm | whole core, injection gated, at FINE plus and minus 32, eight periods each |
+| fine step at N = 6 | 104 ppm | 87 ppm | 124 ppm | the N = 12 step, scaled by the stage currents' ratio between the two codes |
+| supply, +3% | +0.04% | -0.27% | +0.18% | stage currents, frequency as current over supply |
+| temperature, +10 K | +0.39% | +1.09% | -0.27% | stage currents |
+| earliest REF that injects | 215 ps | 191 ps | 226 ps | capture run, lower bound (no early window was refused) |
+| pull, furthest an early REF moves the injected edge ahead of the ring's own | 75 ps | 6.3 ps | 125 ps | capture run |
+| latest REF that injects | 34.2% of T | 32.8% of T | 36.3% of T | capture run, lower bound (no late window was refused) |
+| DIST step, period after injection | 0.87 ps | 0.82 ps | 1.05 ps | capture run, late windows at DIST 0 and 23 |
 | DCDL trim step at 600 MHz | 1.12 ps | 0.89 ps | 1.38 ps | DCDL run, TRIM 0 and 127 |
 | reference jitter | 1 ps rms | 1 ps rms | 1 ps rms | the jitter budget's share for the reference, white; no reference oscillator is simulated |
-| logic counts | load 81 to 141 by band step, realignment 3, time-out 128, decimation 4 | load 81 to 161 | load 81 to 141 | `rtl/reatick_loop.sv`, bands of the code table |
+| logic counts | load 32 to 38 by band step, realignment 3, time-out 128, decimation 4 | load 32 to 40 | load 32 to 38 | `rtl/reatick_loop.sv`, bands of the code table |
 
-The drift sensitivities, the DAC's curve over 154 codes and the step at N = 6 come from the DC currents of a stage on the DAC's bias, not from the ring's frequency. The currents move 10 to 65% more than the frequency for one code (137, 134 and 140 ppm), so the aged drift is counted in the currents' own codes.
+The drift sensitivities, the DAC's curve over 154 codes and the step at N = 6 come from the DC currents of a stage on the DAC's bias, not from the ring's frequency. The currents move 11 to 58% more than the frequency for one code (137, 133 and 140 ppm), so the aged drift is counted in the currents' own codes.
 
 The capture run is an open-loop transient of the whole core at N = 12 and the 600 MHz code. ALIGN holds over the REF edges at 5 and 25 ns, and three test windows follow, each REF edge placed against the edge the ring would make on its own after the injection before it: 0.1 T late at DIST 0, 200 ps early at DIST 12 and 0.38 T late at DIST 23 (note model-capture-run). The offsets that count are measured in the run, the ring's own edge being the last free MX edge plus the median of the four periods before it, and the latency that of the aligning edge, where the ring waits for REF. A window injects when REFG fires and MISS is low after WIN falls. The pull is how far ahead of the ring's own edge the injected MX edge came, exact where that edge fell more than 15 ps behind REF plus the latency. The DIST step is the change of the first CLK_OUT period after injection between the two late windows, whose REF holds the ring until it comes, and is good to about 10% because the two are not held equally long. `measure/capture.py` makes these figures and prints every window. The DCDL run puts the DCDL on the DAC's own leg at the same code, fed from the bias and loaded by the sense amplifier, and steps TRIM from 0 to 127 between two E1 edges.
 
-With one window on each side the capture limits are lower bounds. The exact, drift and aged cases ask a few picoseconds a period of them, and an early REF is pulled only 10 to 128 ps ahead of the ring's own edge, so the pull is the figure that bounds acquisition from a slow ring. At slow a REF 200 ps early fires REFG and is injected only 10 ps ahead of the ring's own edge.
+With one window on each side the capture limits are lower bounds. The exact, drift and aged cases ask a few picoseconds a period of them, and an early REF is pulled only 6 to 125 ps ahead of the ring's own edge, so the pull is the figure that bounds acquisition from a slow ring. At slow a REF 191 ps early fires REFG and is injected only 6.3 ps ahead of the ring's own edge.
 
 ## Results
 
-From `signoff sim signoff/reatick.toml model`, one corner after another on commit 8cf7c2f, which holds the present RTL (schematic block runs at the codes of `benches/lib/codes.tcl`, and the model on them):
+From `signoff sim signoff/reatick.toml model`, one corner after another (slow, fast, typ) on commit 4a9e8bb, which holds the present RTL. The block figures come from schematic runs at the codes of `benches/lib/codes.tcl`, and the model runs on them.
 
 | figure | typ | slow | fast | limit |
 |---|---|---|---|---|
-| jitter_ps, 10 kHz to 25 MHz | 3.70 | 3.22 | 2.56 | 8 at typ (6 stretch) |
-| relock_us | 64.8 | 65.2 | 64.8 | 4 |
-| relock without the 16-code case (us) | 4.70 | 5.10 | 4.70 | information |
-| relock of an exact entry (us) | 3.40 | 3.80 | 3.40 | information |
-| lor_periods | 2.23 | 2.22 | 2.23 | 4 |
+| jitter_ps, 10 kHz to 25 MHz | 3.92 | 3.34 | 2.76 | 8 at typ (6 stretch) |
+| relock_us | 2.22 | 62.94 | 2.22 | 4 |
+| relock of an entry 16 codes off (cycles) | 111 | 3147, count search | 111 | |
+| relock after the drift of 154 codes, converted (cycles) | 79 | 81 | 79 | |
+| relock after the aged drift, converted (cycles) | 71 | 73 | 71 | |
+| relock of an exact entry (cycles) | 67 | 69 | 67 | |
+| relock after the aged drift taken whole (us) | 59.04 | 60.36 | 59.04 | information |
+| lor_periods | 2.22 | 2.22 | 2.23 | 4 |
 | hp_corner_error_pct | 5.2 | 5.2 | 5.2 | 10 |
-| tracking_bw_mhz | 0.35 | 0.32 | 0.64 | 1 |
-| bench wall time (s) | 244 | 243 | 268 | 300 |
+| tracking_bw_mhz | 0.31 | 0.30 | 0.58 | 1 |
+| bench wall time, from the bench (s) | 329 | 204 | 227 | 600 (time-out) |
 
-Relock fails at every corner. The 16-code case ends in the count search (65 us, note model-relock-offset), and without it the drift of 154 codes, converted, still takes 235 cycles at typ and fast and 255 at slow (5.1 us), because the present RTL waits 141 to 161 cycles before it realigns on a step from N = 6 to 12. An exact entry locks in 170 to 190 cycles and the converted aged drift in 172 to 192. Taken whole, the aged drift goes through the count search as well. On the RTL with the 46-cycle load (commit d19ccc3, before the logic's new waits and the DCDL change came in) the same cases gave 75, 140 and 77 cycles, and relock_us 62.9 us from the 16-code case alone.
+Relock meets its row at typ and fast, where the worst case is the entry 16 codes off. Its walk doubles to step 2 after four decisions and locks 111 cycles (2.22 us) after the write. At slow the same case goes through the count search on every step into N = 6 with a band step of 4 or more, because an early REF is pulled only 6.3 ps a window there, and the phase that stays behind carries the walk about four codes past the right code before it reverses (note model-relock-slow-pull). Steps from the same entry into N = 7 to 11 lock at slow, but in 252 to 256 cycles, which also exceeds the row. The result at slow turns on a fraction of a picosecond of pull. With 5.0 or 8.0 ps instead of the measured 6.27 ps the worst case locks in 129 cycles. A run on commit 4169cde, before esed_xor's input buffer came in, gave a pull of 5.7 ps and the same 62.94 us. The bench also failed once at slow before these runs, on the operating point of its first deck (note model-slow-operating-point).
 
-The corner error is the same at every corner because the white ring sequence is the same random sequence scaled, and the corner does not depend on the scale. The machine ran eight simulations on eight cores during these runs, and the typ run also drew the plot (about 10 s).
+The model's relock agrees with the logic bench's write-to-LOCK figures where both have the same case. With the plant's figures the model gives 63 to 67 cycles for a fresh entry and 107 to 111 for 16 codes off, against 63 to 81 and 106 to 124 on the logic bench (section Against the logic bench). On the block figures of typ and fast the model's 16-code case takes 111 cycles, inside the logic bench's range.
 
-![Phase noise by source at typ, model bench on commit 8cf7c2f, model on schematic block runs](img/phase_noise.png)
+The corner error is the same at every corner because the white ring sequence is the same random sequence scaled, and the corner does not depend on the scale. Simulations of other blocks shared the machine's eight cores during these runs. The plot below was drawn afterwards from the typ run's outputs by the model alone (5 s).
+
+![Phase noise by source at typ, model bench on commit 4a9e8bb, model on schematic block runs](img/phase_noise.png)
 
 The ring's slow noise, untracked, lies above the total below about 300 kHz. The FINE loop follows it there, so the codes' own contribution carries the same noise with the opposite sign, and the parts do not add in power. The lines at 50 MHz and its multiples are the deterministic pattern of the residual frequency error and distortion.
 
@@ -152,4 +158,4 @@ The ring's slow noise, untracked, lies above the total below about 300 kHz. The 
 | capture_late_frac | latest REF that injects, in ring periods |
 | decimation | tracking decimation |
 
-BAND is checked but does not change the settling, because acquisition stays in its band. The band step between the two entries, which sets the logic's wait before the realignment, is taken from their frequency ratio and the band spacing (two bands for 11 to 12 at 4.5%). The early capture limit also stands for the pull, so an early REF inside the range is injected on time. `tests/cases/step_of_n_11_12.json` is the loop bench's 16-code case. With the logic's sequence it times out at 256 cycles after the realignment and locks after the count search, 3200 cycles (64 us) from the write (note model-relock-offset), so the loop bench's settling run has to cover the count search to compare with it.
+BAND is checked but does not change the settling, because acquisition stays in its band. The band step between the two entries, which sets the logic's wait before the realignment, is taken from their frequency ratio and the band spacing (two bands for 11 to 12 at 4.5%). The early capture limit also stands for the pull, so an early REF inside the range is injected on time. `tests/cases/step_of_n_11_12.json` is the loop bench's 16-code case. With the present logic it locks 107 cycles (2.14 us) from the write, without the count search, because the walk goes on at step 2 after its first four decisions.
