@@ -36,6 +36,12 @@ LITERAL = {
     "middle_fraction": r"fine_target\s*=\s*fine_middle;\s*fine_fraction_n\s*=\s*3'd(\d+);",
 }
 
+# Rules of the logic that the model follows without a count to read
+RULE = {
+    "walk_realign": r"if\s*\(fine_track_n\s*&&\s*fine_first\s*&&\s*!fine_realigned\s*&&\s*fine_far\)\s*begin"
+                    r"\s*walk_realign\s*=\s*1'b1;",
+}
+
 
 class RtlError(Exception):
     pass
@@ -148,6 +154,9 @@ def read(path=RTL):
             raise RtlError(f"{path}: the statement that sets {field} is "
                            f"{'missing' if not found else 'not unique'}")
         values[field] = _integer(found[0], field)
+    for rule, pattern in RULE.items():
+        if len(re.findall(pattern, text)) != 1:
+            raise RtlError(f"{path}: the statement of the rule {rule} is missing or not unique")
     # the mask of the slot count, and the wait count before the last cycle
     values["dist_every"] += 1
     values["realign_cycles"] += 1

@@ -42,7 +42,7 @@ class Loops:
     """
 
     def __init__(self, sequence, target, start, lock, edge, step, relock_pending,
-                 decimation, entry_fraction=0, drifted=False, fraction=FRACTION):
+                 decimation, entry_fraction=0, drifted=False, fraction=FRACTION, realigned=False):
         self.sequence = sequence
         self.decimation = decimation
         self.target = target
@@ -52,6 +52,7 @@ class Loops:
         self.relock_pending = relock_pending
         self.first = relock_pending     # no reversal at step 1 yet after a load
         self.run = 0                    # agreeing decisions of the step-1 walk, 3 once spent
+        self.realigned = realigned      # the walk from this load has realigned once
 
         self.tags = {edge: FREQUENCY}
         self.outcomes = {}
@@ -177,6 +178,7 @@ class Loops:
         step, last, seen, track = self.step, self.last, self.seen, self.track
         first, run = self.first, self.run
         fraction, accumulator, turn = self.fraction, self.accumulator, self.turn
+        realign = False
         if window_missed:
             track, fraction, step, seen, accumulator = False, 0, sequence.miss_step, False, 0
             if self.first:
@@ -199,9 +201,13 @@ class Loops:
                 blank = sequence.fine_blank
                 if track:
                     first = False
-                if track and self.first:
+                far = min(abs(code - self.anchor), abs(target_code - self.anchor)) > 1
+                if track and self.first and not self.realigned and far:
+                    # a walk that went more than a code from the loaded one realigns and walks again
+                    track, first, realign, target_code = False, True, True, code
+                elif track and self.first:
                     # the first reversal after a load, at step 1, brackets the right code
-                    if not self.drifted and self.anchor in (code, target_code):
+                    if not self.drifted and not self.realigned and self.anchor in (code, target_code):
                         target_code, fraction = self.anchor, self.entry_fraction
                     else:
                         target_code, fraction = min(code, target_code), sequence.middle_fraction
@@ -282,6 +288,8 @@ class Loops:
         self.out = dithered(code, fraction, slot) if track else code
         if enter_search:
             return "search"
+        if realign:
+            return "realign"
         return "lock" if lock else None
 
 
@@ -308,9 +316,19 @@ def acquire(sequence, target, start, lock, edge, step, relock_pending, deadline,
     loops = Loops(sequence, target, start, lock, edge, step, relock_pending, decimation, entry_fraction, drifted)
     while loops.edge < deadline:
         state = loops.clock()
-        if state == "lock":
+
+        # A walk that realigns goes on from the code it held, and the
+        # realignment restarts the time-out
+        if state == "realign":
+            walked = loops
+            edge = walked.edge + sequence.realign_cycles
+            deadline = edge + 2 * sequence.relock_cycles + 1
+            loops = Loops(sequence, target, walked.code, lock, edge, sequence.load_step, True, decimation,
+                          realigned=True)
+            loops.misses, loops.decisions = walked.misses, list(walked.decisions)
+        elif state == "lock":
             return loops, loops.edge
-        if state == "search":
+        elif state == "search":
             return loops, None
     loops.reason = "deadline"
     return loops, None

@@ -372,6 +372,7 @@ module reatick_loop #(
     logic        fine_seen;
     logic        fine_first;             // no reversal at step 1 yet after a DVFS load
     logic [1:0]  fine_run;               // agreeing decisions of the step-1 walk, 3 once spent
+    logic        fine_realigned;         // the walk from this DVFS load has realigned once
     logic        fine_track;
     logic [4:0]  fine_acc;               // two's complement, -8 to 8
     logic [3:0]  fine_blank;
@@ -462,6 +463,7 @@ module reatick_loop #(
     start.fine_seen       = 1'b0;
     start.fine_first      = 1'b0;
     start.fine_run        = 2'd0;
+    start.fine_realigned  = 1'b0;
     start.fine_track      = START == 2;
     start.fine_acc        = 5'd0;
     start.fine_blank      = 4'd0;
@@ -569,6 +571,8 @@ module reatick_loop #(
     logic [9:0]  fine_target;
     logic [9:0]  fine_middle;            // lower code of the first reversal after a load
     logic        fine_near;              // the entry's code is one of its two codes
+    logic        fine_far;               // both codes more than one code from the entry's
+    logic        walk_realign;
     logic [10:0] search_end;
     logic [9:0]  search_delta;
     logic [COUNT_BITS-1:0] counted;
@@ -623,6 +627,8 @@ module reatick_loop #(
       fine_target       = q.fine_code;
       fine_middle       = q.fine_code;
       fine_near         = 1'b0;
+      fine_far          = 1'b0;
+      walk_realign      = 1'b0;
       search_end        = 11'd0;
       search_delta      = 10'd0;
       counted           = edges_seen - q.count_start;
@@ -967,6 +973,7 @@ module reatick_loop #(
                 d.cal_wait       = 2'd0;
                 d.searched       = 1'b0;
                 d.relock_pending = 1'b1;
+                d.fine_realigned = 1'b0;
               end
             end
           endcase
@@ -1069,8 +1076,25 @@ module reatick_loop #(
               fine_middle = (fine_target < q.fine_code) ? fine_target : q.fine_code;
               fine_near   = q.drift_shift == 12'd0
                             && (q.fine_anchor == q.fine_code || q.fine_anchor == fine_target);
+              fine_far    = ({1'b0, q.fine_code} > {1'b0, q.fine_anchor} + 11'd1
+                             || {1'b0, q.fine_code} + 11'd1 < {1'b0, q.fine_anchor})
+                            && ({1'b0, fine_target} > {1'b0, q.fine_anchor} + 11'd1
+                                || {1'b0, fine_target} + 11'd1 < {1'b0, q.fine_anchor});
               if (d.fine_track) d.fine_first = 1'b0;
-              if (d.fine_track && q.fine_first && fine_near) begin
+
+              // An early REF that pulls the ring only a few picoseconds a
+              // window leaves a standing phase error, and the walk follows
+              // that phase past the right code. A walk that has gone more
+              // than one code from the loaded code therefore realigns at its
+              // first reversal, holding its code, and only the reversal of
+              // its second walk brackets the right code.
+              if (d.fine_track && q.fine_first && !q.fine_realigned && fine_far) begin
+                walk_realign     = 1'b1;
+                d.fine_realigned = 1'b1;
+                d.fine_track     = 1'b0;
+                d.fine_first     = 1'b1;
+                fine_target      = q.fine_code;
+              end else if (d.fine_track && q.fine_first && fine_near && !q.fine_realigned) begin
                 fine_target     = q.fine_anchor;
                 d.fine_fraction = q.anchor_fraction;
               end else if (d.fine_track && q.fine_first) begin
@@ -1238,6 +1262,13 @@ module reatick_loop #(
             d.full_search    = 1'b1;
             d.band_moved     = 1'b0;
             d.relock_pending = 1'b0;
+          end else if (walk_realign) begin
+            d.phase    = REALIGN;
+            d.tag_now  = TAG_NONE;
+            d.align    = 1'b1;
+            d.gate     = 1'b0;
+            d.en_dist  = 1'b0;
+            d.cal_wait = 2'd0;
           end else if (d.fine_track && d.dist_track) begin
             d.phase = TRACK;
           end else begin

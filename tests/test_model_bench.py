@@ -85,7 +85,7 @@ def test_relock_worst_case_either_way(drift, aged):
     two = "drift154" if drift > aged else "aged"
     one = "aged" if drift > aged else "drift154"
     assert cycles[two][0] > cycles[one][0] > cycles["exact"][0]
-    assert cycles["offset16"] == (119, False)
+    assert cycles["offset16"] == (129, False)
 
 
 def test_relock_takes_the_widest_band_step():

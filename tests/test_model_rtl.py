@@ -82,6 +82,7 @@ def test_relock_moves_with_the_settling_wait(tmp_path):
     (r"relock_pending \? 3'd1 : ", ""),
     (r"if \(q\.fine_first\) d\.fine_step = 3'd1;", ""),
     (r"fine_target     = fine_middle;", "fine_target     = q.fine_code;"),
+    (r"!q\.fine_realigned && fine_far\) begin", "fine_far) begin"),
 ])
 def test_missing_or_renamed_count_fails(tmp_path, pattern, replacement):
     with pytest.raises(rtl.RtlError):

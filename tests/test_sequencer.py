@@ -81,12 +81,35 @@ def test_dac_lag_slows_the_lock():
         assert sequencer.relock_cycles(target(tau=7.5), 512, 512, SEQUENCE, entry_fraction=fraction).cycles == 137
 
 
-@pytest.mark.parametrize("start, steps", [(496, 26), (528, 25)])
-def test_sixteen_codes_walk_at_step_two(start, steps):
-    # three steps of 1, then step 2 past the code, and one step of 1 back
-    # to the reversal that starts tracking
+@pytest.mark.parametrize("start, cycles, steps", [(496, 125, 24), (528, 129, 25)])
+def test_sixteen_codes_walk_at_step_two(start, cycles, steps):
+    # three steps of 1, then step 2 past the code, one step of 1 back to
+    # the first reversal, a realignment, and a second walk to the reversal
+    # that starts tracking
     result = sequencer.relock_cycles(target(), start, 512, SEQUENCE)
-    assert (result.cycles, result.searched, result.misses, result.steps) == (119, False, 0, steps)
+    assert (result.cycles, result.searched, result.misses, result.steps) == (cycles, False, 0, steps)
+
+
+@pytest.mark.parametrize("pull, cycles, misses", [(2e-12, 173, 4), (6e-12, 173, 3), (8e-12, 137, 3)])
+def test_weak_pull_realigns_before_tracking(pull, cycles, misses):
+    # 16 codes slow leaves a standing phase that carries the walk past the
+    # code, and the realignment at its first reversal clears it
+    result = sequencer.relock_cycles(target(pull=pull), 496, 512, SEQUENCE)
+    assert (result.cycles, result.searched, result.misses) == (cycles, False, misses)
+
+
+def first_state(start):
+    loops = sequencer.Loops(SEQUENCE, target(), start, 512, 40, SEQUENCE.load_step, True, SEQUENCE.decimation)
+    for _ in range(200):
+        state = loops.clock()
+        if state:
+            return state, loops.code
+
+
+@pytest.mark.parametrize("start, expected", [(511, ("lock", 512)), (513, ("lock", 512)), (508, ("realign", 512)),
+                                             (516, ("realign", 513))])
+def test_walk_past_one_code_realigns_once(start, expected):
+    assert first_state(start) == expected
 
 
 def test_late_misses_end_in_the_search():
@@ -102,15 +125,15 @@ def test_short_pull_misses_and_realigns():
     # so the phase runs past 60 ps twice, and each miss is realigned with
     # the walk kept at step 1
     clean = sequencer.relock_cycles(target(early=60e-12, pull=None), 506, 512, SEQUENCE)
-    assert (clean.cycles, clean.searched, clean.misses) == (95, False, 0)
+    assert (clean.cycles, clean.searched, clean.misses) == (105, False, 0)
     short = sequencer.relock_cycles(target(early=60e-12, pull=2e-12), 506, 512, SEQUENCE)
-    assert (short.cycles, short.searched, short.misses) == (123, False, 2)
+    assert (short.cycles, short.searched, short.misses) == (133, False, 2)
 
 
 def test_capture_range_bounds_the_relock():
     # 12 codes slow is 26 ps a period, over a capture of 20 ps, and the
     # count search ends 9 codes off, still 20.5 ps
-    assert sequencer.relock_cycles(target(early=20e-12, pull=None), 506, 512, SEQUENCE).cycles == 95
+    assert sequencer.relock_cycles(target(early=20e-12, pull=None), 506, 512, SEQUENCE).cycles == 105
     with pytest.raises(RuntimeError):
         sequencer.relock_cycles(target(early=20e-12, pull=None), 500, 512, SEQUENCE)
 
