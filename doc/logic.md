@@ -97,6 +97,8 @@ After a realignment FINE acquires undecimated from step 2 (step 4 after a count 
 
 After a DVFS load FINE acquires at step 1 from the loaded code. At step 1 every decision comes from the code in use, so the first reversal brackets the right code between the last two codes. Tracking starts halfway between them (fraction 4), or from the loaded code and the entry's fraction where the entry was loaded without a drift and its code is one of the two. A walk that agrees with itself for four decisions goes on at step 2, once, and halves back to step 1 at its first reversal. An entry 16 codes off then costs about 40 REF cycles more than a fresh one and no time-out (see the note "Relock from a stale DVFS entry").
 
+When an early REF pulls the ring only a few picoseconds a window, a stale entry leaves a standing phase error, and the walk follows it past the right code. A walk whose first reversal at step 1 lies more than one code from the loaded code therefore realigns once, holding its code, which clears the phase and restarts the time-out. The first reversal at step 1 of the second walk starts tracking halfway between its two codes (see the note "Relock with a weak early pull").
+
 A missed window moves no code, and its decision is dropped. The EIL then realigns the ring in the next window that is not gated. It takes a REF edge only after its close timer has passed the late end of the capture range and holds the ring for it, so that window injects without MISS. Its decision comes from a realigned ring and is dropped as well, as after a realignment. A miss returns FINE to step 2, except during the step-1 walk after a DVFS load, which goes on at step 1.
 
 Locked, a frame of 16 windows holds 12 frequency decisions, 3 distortion decisions and, every GATING + 1 frames, one gated calibration window that alternates between the two trims and their probes.
@@ -121,7 +123,7 @@ A write of N (address 0) is accepted only with READY set and the sequencer in ac
 | whole spacings folded into BAND while FINE lies outside 154 to 869, the target's entry moved with them | 1 or more |
 | shifted FINE applied, then a wait for the band chain of the DAC | 21, and 2 more for each doubling of the band step (2, 4, 8 and 16 bands) |
 | realignment with the new N | 3 |
-| acquisition at step 1 from the loaded code, and lock | 25 to 40 for a fresh entry, about 40 more for an entry 16 codes off |
+| acquisition at step 1 from the loaded code, and lock | 25 to 40 for a fresh entry, about 60 more for an entry 16 codes off, which realigns once |
 
 The starve DAC settles a BAND or DVFS step to 0.1 % within 315 ns at every corner, limited by its band chain, and a FINE step within 35 ns. The new BAND reaches the DAC in the first cycle of the load, so the realignment comes at least 32 cycles (640 ns) after it, twice the worst time to 0.1 %. Each doubling of the band step needs about 32 ns more to reach the same error in codes, hence the 2 cycles (see the note "DAC settling on the transistors"). A product of 4096 target fine steps or more saturates the shift at 2047 codes.
 
