@@ -34,6 +34,7 @@ LITERAL = {
     "walk_run": r"fine_first\s*&&\s*fine_seen\s*&&\s*fine_run\s*==\s*2'd(\d+)\)",
     "walk_step": r"fine_run\s*==\s*2'd\d+\)\s*begin\s*fine_step_n\s*=\s*3'd(\d+);",
     "middle_fraction": r"fine_target\s*=\s*fine_middle;\s*fine_fraction_n\s*=\s*3'd(\d+);",
+    "walk_reach": r"fine_far\s*=\s*\(\{1'b0,\s*fine_code\}\s*>\s*\{1'b0,\s*fine_anchor\}\s*\+\s*11'd(\d+)",
 }
 
 # Rules of the logic that the model follows without a count to read
@@ -76,6 +77,7 @@ class Sequence:
     walk_run: int               # agreeing decisions, less two, before the walk doubles its step
     walk_step: int              # the doubled step
     middle_fraction: int        # tracking fraction halfway between the bracketing codes
+    walk_reach: int             # codes from the loaded code that a walk may reverse at without realigning
 
     def load_cycles(self, band_step=0):
         """REF cycles from the N write to the realignment, for a step of

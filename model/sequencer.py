@@ -201,9 +201,9 @@ class Loops:
                 blank = sequence.fine_blank
                 if track:
                     first = False
-                far = min(abs(code - self.anchor), abs(target_code - self.anchor)) > 1
+                far = min(abs(code - self.anchor), abs(target_code - self.anchor)) > sequence.walk_reach
                 if track and self.first and not self.realigned and far:
-                    # a walk that went more than a code from the loaded one realigns and walks again
+                    # a walk that went further than walk_reach from the loaded code realigns and walks again
                     track, first, realign, target_code = False, True, True, code
                 elif track and self.first:
                     # the first reversal after a load, at step 1, brackets the right code

@@ -571,7 +571,7 @@ module reatick_loop #(
     logic [9:0]  fine_target;
     logic [9:0]  fine_middle;            // lower code of the first reversal after a load
     logic        fine_near;              // the entry's code is one of its two codes
-    logic        fine_far;               // both codes more than one code from the entry's
+    logic        fine_far;               // both codes more than two codes from the entry's
     logic        walk_realign;
     logic [10:0] search_end;
     logic [9:0]  search_delta;
@@ -1076,16 +1076,16 @@ module reatick_loop #(
               fine_middle = (fine_target < q.fine_code) ? fine_target : q.fine_code;
               fine_near   = q.drift_shift == 12'd0
                             && (q.fine_anchor == q.fine_code || q.fine_anchor == fine_target);
-              fine_far    = ({1'b0, q.fine_code} > {1'b0, q.fine_anchor} + 11'd1
-                             || {1'b0, q.fine_code} + 11'd1 < {1'b0, q.fine_anchor})
-                            && ({1'b0, fine_target} > {1'b0, q.fine_anchor} + 11'd1
-                                || {1'b0, fine_target} + 11'd1 < {1'b0, q.fine_anchor});
+              fine_far    = ({1'b0, q.fine_code} > {1'b0, q.fine_anchor} + 11'd2
+                             || {1'b0, q.fine_code} + 11'd2 < {1'b0, q.fine_anchor})
+                            && ({1'b0, fine_target} > {1'b0, q.fine_anchor} + 11'd2
+                                || {1'b0, fine_target} + 11'd2 < {1'b0, q.fine_anchor});
               if (d.fine_track) d.fine_first = 1'b0;
 
               // An early REF that pulls the ring only a few picoseconds a
               // window leaves a standing phase error, and the walk follows
               // that phase past the right code. A walk that has gone more
-              // than one code from the loaded code therefore realigns at its
+              // than two codes from the loaded code therefore realigns at its
               // first reversal, holding its code, and only the reversal of
               // its second walk brackets the right code.
               if (d.fine_track && q.fine_first && !q.fine_realigned && fine_far) begin

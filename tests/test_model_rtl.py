@@ -56,6 +56,7 @@ def test_present_logic_parses():
     assert sequence.dist_every == 4
     assert (sequence.load_step, sequence.preload_step, sequence.search_step) == (1, 2, 4)
     assert (sequence.walk_miss_step, sequence.walk_run, sequence.walk_step, sequence.middle_fraction) == (1, 2, 2, 4)
+    assert sequence.walk_reach == 2
 
 
 def test_walk_counts_follow_the_file(tmp_path):
@@ -63,6 +64,11 @@ def test_walk_counts_follow_the_file(tmp_path):
                   "\\g<1>1) begin d.fine_step = 3'd4;")
     sequence = rtl.read(path)
     assert (sequence.walk_run, sequence.walk_step) == (1, 4)
+
+
+def test_walk_reach_follows_the_file(tmp_path):
+    path = edited(tmp_path, r"(fine_far    = \(\{1'b0, q\.fine_code\} > \{1'b0, q\.fine_anchor\} \+ 11'd)2", "\\g<1>5")
+    assert rtl.read(path).walk_reach == 5
 
 
 def test_relock_moves_with_the_settling_wait(tmp_path):
@@ -83,6 +89,7 @@ def test_relock_moves_with_the_settling_wait(tmp_path):
     (r"if \(q\.fine_first\) d\.fine_step = 3'd1;", ""),
     (r"fine_target     = fine_middle;", "fine_target     = q.fine_code;"),
     (r"!q\.fine_realigned && fine_far\) begin", "fine_far) begin"),
+    (r"fine_far    = \(\{1'b0, q\.fine_code\} > \{1'b0, q\.fine_anchor\} \+ 11'd2", "fine_far = ({1'b0, q.fine_code} > q.fine_anchor + 11'd2"),
 ])
 def test_missing_or_renamed_count_fails(tmp_path, pattern, replacement):
     with pytest.raises(rtl.RtlError):

@@ -22,7 +22,7 @@ SEQUENCE = rtl.Sequence(lock_window=16, clamp=32, miss_limit=8, search_settle=32
                         convert_cycles=30, load_settle=16, octave_cycles=0, octaves=0, decimation=4,
                         realign_cycles=3, fine_blank=2, dist_blank=2, sign_blank=15, miss_step=2,
                         search_step=4, load_step=1, preload_step=2, dist_every=4, walk_miss_step=1,
-                        walk_run=2, walk_step=2, middle_fraction=4)
+                        walk_run=2, walk_step=2, middle_fraction=4, walk_reach=2)
 
 
 def target(early=200e-12, late=0.3, step=110e-6, n=12, pull=60e-12, tau=0.0):

@@ -97,7 +97,7 @@ After a realignment FINE acquires undecimated from step 2 (step 4 after a count 
 
 After a DVFS load FINE acquires at step 1 from the loaded code. At step 1 every decision comes from the code in use, so the first reversal brackets the right code between the last two codes. Tracking starts halfway between them (fraction 4), or from the loaded code and the entry's fraction where the entry was loaded without a drift and its code is one of the two. A walk that agrees with itself for four decisions goes on at step 2, once, and halves back to step 1 at its first reversal. An entry 16 codes off then costs about 40 REF cycles more than a fresh one and no time-out (see the note "Relock from a stale DVFS entry").
 
-When an early REF pulls the ring only a few picoseconds a window, a stale entry leaves a standing phase error, and the walk follows it past the right code. A walk whose first reversal at step 1 lies more than one code from the loaded code therefore realigns once, holding its code, which clears the phase and restarts the time-out. The first reversal at step 1 of the second walk starts tracking halfway between its two codes (see the note "Relock with a weak early pull").
+When an early REF pulls the ring only a few picoseconds a window, a stale entry leaves a standing phase error, and the walk follows it past the right code. A walk whose first reversal at step 1 lies more than two codes from the loaded code therefore realigns once, holding its code, which clears the phase and restarts the time-out. The first reversal at step 1 of the second walk starts tracking halfway between its two codes (see the note "Relock with a weak early pull").
 
 A missed window moves no code, and its decision is dropped. The EIL then realigns the ring in the next window that is not gated. It takes a REF edge only after its close timer has passed the late end of the capture range and holds the ring for it, so that window injects without MISS. Its decision comes from a realigned ring and is dropped as well, as after a realignment. A miss returns FINE to step 2, except during the step-1 walk after a DVFS load, which goes on at step 1.
 

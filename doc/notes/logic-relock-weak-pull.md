@@ -10,19 +10,19 @@ At slow an early REF pulls the ring only about 6 ps a window (6.27 ps in the kep
 
 ## Fix
 
-A walk whose first reversal at step 1 lies more than one code from the loaded code (both codes of the pair) now goes through the logic's own realignment (ALIGN for two REF cycles), holding the code of the reversal. The realignment clears the standing phase and restarts the DVFS time-out. The second walk then starts from step 1, and its first reversal at step 1 starts tracking halfway between the two codes (fraction 4). A walk realigns once per load (fine_realigned), and after the realignment the entry's own fraction is no longer taken. Walks that stay within one code of the loaded code are unchanged, so exact, drifted and aged entries keep their figures.
+A walk whose first reversal at step 1 lies more than two codes from the loaded code (both codes of the pair) now goes through the logic's own realignment (ALIGN for two REF cycles), holding the code of the reversal. The realignment clears the standing phase and restarts the DVFS time-out. The second walk then starts from step 1, and its first reversal at step 1 starts tracking halfway between the two codes (fraction 4). A walk realigns once per load (fine_realigned), and after the realignment the entry's own fraction is no longer taken. Walks that stay within two codes of the loaded code are unchanged, so exact, drifted and aged entries keep their figures. A reach of one code also cleared the slow case, but it realigned some fresh and drifted steps of the logic bench and added up to 14 cycles to them.
 
-The model's sequencer follows the rule, and model/rtl.py fails the parse if the statement that starts the realignment is missing.
+The model's sequencer follows the rule. It reads the reach (walk_reach, 2 codes) from the logic, and fails the parse if the statement that starts the realignment is missing.
 
 ## Results
 
-Worst cycles from the N write to LOCK, by the model on the kept model runs of the three corners (model bench inputs from the schematic block runs, not rerun here). None went through the count search.
+Worst cycles from the N write to LOCK, by `python3 -m model.bench` on the kept model runs of the three corners (inputs from the schematic block runs, which were not rerun). None went through the count search. relock_us is 2.42 us at typ and fast (2.22 before) and 3.42 us at slow (62.94 before), against 4 us.
 
 | corner | pull (ps) | exact | 16 codes off | drift of 154 | aged |
 |---|---|---|---|---|---|
-| typ | 75.1 | 67 | 121 | 85 | 71 |
-| slow | 6.27 | 69 | 171 | 87 | 73 |
-| fast | 125.3 | 67 | 121 | 85 | 71 |
+| typ | 75.1 | 67 | 121 | 79 | 71 |
+| slow | 6.27 | 69 | 171 | 81 | 73 |
+| fast | 125.3 | 67 | 121 | 79 | 71 |
 
 With the slow inputs and only the pull changed, the 16-code case gives:
 
