@@ -183,10 +183,10 @@ Results of the run on the present logic (Icarus, behavioural plant, 157 s on one
 | failures | 0 | 0 |
 | ready_cycles (start-up to READY) | 55,464 | |
 | relock_cycles_fresh_min and relock_cycles_fresh_max, write to LOCK over the 42 ordered steps from start-up entries | 63 and 81 | |
-| relock_cycles_drift_fast_max and relock_cycles_drift_slow_max, 42 steps each after the drift of 154 fine steps | 95 and 92 | |
-| relock_cycles_offset_max, 84 steps to an entry 16 codes off | 124 | |
-| relock_cycles_max, every step of N | 124 | 200 (4 us) |
+| relock_cycles_drift_fast_max and relock_cycles_drift_slow_max, 42 steps each after the drift of 154 fine steps | 95 and 99 | |
+| relock_cycles_offset_max, 84 steps to an entry 16 codes off | 143 | |
+| relock_cycles_max, every step of N | 143 | 200 (4 us) |
 | lor_delay_ns_max, first missing REF edge to LOR | 48.8 | 80 (four periods) |
 | lor_clear_ns_max, REF back to LOR low | 117.7 | |
 
-Steps from fresh entries take 71 cycles on average. Steps to an entry 16 codes off take 106 to 124 cycles, 112 on average, and the worst are 6 to 11 and 6 to 12, whose band steps of 13 and 15 add 6 cycles of wait. After the drift of 154 fine steps the steps take 72 cycles on average and 95 at worst. The 3 steps from entries stale by 4 % take no longer than the fresh ones.
+Steps from fresh entries take 71 cycles on average. Steps to an entry 16 codes off take up to 143 cycles, because each realigns once during its walk (124 before the realigning walk). After the drift of 154 fine steps the steps take 99 cycles at worst. The 3 steps from entries stale by 4 % take no longer than the fresh ones.
