@@ -32,6 +32,6 @@ With the slow inputs and only the pull changed, the 16-code case gives:
 
 Before the fix the same sweep gave 129 to 192 cycles at 4 to 5 ps and 7.5 to 9 ps, 258 at 6.5 and 7 ps, and the count search (3147 cycles) at 5.5 to 6.27 ps. The worst, 171 cycles (3.42 us), leaves 29 cycles to the row's 200.
 
-The logic bench gives 0 failures and 0 unknown outputs. Its 84 steps to an entry 16 codes off now take up to 143 cycles (124 before), because each pays for one realignment and a second walk. The model with the sequencer tests' figures (60 ps pull, 110 ppm, instant DAC) gives 125 and 129 cycles for 16 codes low and high (119 before), and 173 cycles for 16 codes low with a pull of 2 to 6 ps.
+The logic bench gives 0 failures and 0 unknown outputs. Its 84 steps to an entry 16 codes off now take up to 143 cycles (124 before), because each pays for one realignment and a second walk. Fresh entries take 63 to 81 cycles and steps after the drift of 154 fine steps up to 99 (92 before). The model with the sequencer tests' figures (60 ps pull, 110 ppm, instant DAC) gives 125 and 129 cycles for 16 codes low and high (119 before), and 173 cycles for 16 codes low with a pull of 2 to 6 ps.
 
 The model carries no noise on the phase, and we have not run the relock bench on the transistors with this logic.
