@@ -56,9 +56,9 @@ The loop bench searches BAND and FINE for 600 MHz on the whole core with injecti
 
 The two-run loop bench (`benches/loop_two_run.tcl`, not yet in CI) fits a stand-in ring, DAC and divider at the corner, runs the loop through lock and a step of N from 11 to 12 with every other block on transistors, and then runs every block on transistors for ten reference cycles from the settled codes. Its settling runs have not locked at any corner yet. The first runs raised LOR at the start, because RST was released before the first injection (note on LOR at the start). Without that, the typ settling run tracks FINE but its distortion decisions are one-sided and DIST rails, because the stand-in ring's period after injection is 22 ps long (note on the two-run bench). A settling run that reaches its 260-cycle bound takes 52 to 56 minutes. The bench's fit takes about 20 minutes at slow, 14 of them in the seven gated trim runs. The reference spur at fast comes from the injected period, which is 46 ps short on average while the free-running periods follow the FINE dither (note on the spur pattern).
 
-The DCO bench measures the whole loaded core with injection gated: a DC table of the starve DAC over every band, whole-core transients at anchors across the range, the codes the sequencer's rule picks for every N, and the steps at the fine carries. The fine DAC is a binary array of matched units, so every carry step lies within 0.94 to 1.06 mean steps. The injection cases stop REF high and low and toggle GATE and LOR, and their shortest half-period at fast comes from a REF edge that returns after a stop and is injected early.
+The DCO bench measures the whole loaded core with injection gated: a DC table of the starve DAC over every band, whole-core transients at anchors across the range, the codes the sequencer's rule picks for every N, and the steps at the fine carries. The fine DAC is a binary array of matched units steered between the sum and a dump node held at the sum's voltage, so every carry step lies within 0.94 to 1.06 mean steps and a FINE step settles to 0.1% within 35 ns (note on the DAC's settling). The injection cases stop REF high and low and toggle GATE and LOR. After a window without a REF edge the EIL now takes the next REF edge only after the ring's own edge has passed, so a returning reference realigns the ring with one long half-period instead of being injected early (note on the realignment after a miss).
 
-The ESED bench feeds the DCDL from the IP's own bias and DAC at the codes of `benches/lib/codes.tcl`. At typ its trim step is 1.12 ps at N = 12 and its balance codes are 90 and 80 (frequency and distortion mode) at N = 12 and 80 and 66 at N = 6. At slow the balance codes at N = 12 are 118 and 114, just past the 117 the plan allows. E1 to E1D moves by 0.26 ps at most between injected and gated windows.
+The ESED bench feeds the DCDL from the IP's own bias and DAC at the codes of `benches/lib/codes.tcl`. Its first sample checks those codes with one gated run, places both balance codes from the trim line and ends with the logic's last search steps. With the re-centred DCDL and the buffered sense-amplifier latch the balance codes lie between 47 and 76 at N = 6 and 12 and every corner, and the trim step at 600 MHz is 0.90 to 1.40 ps (notes on the DCDL balance and the sense amplifier's hysteresis). E1 to E1D moves by 0.20 ps at most between injected and gated windows.
 
 ![Tuning curves at three corners, DCO bench on commit fbeccf6, schematic: lines from the DAC's DC table, dots from whole-core transients](doc/img/tuning.png)
 
@@ -66,7 +66,7 @@ The ESED bench feeds the DCDL from the IP's own bias and DAC at the codes of `be
 
 ## Logic, sequences and registers
 
-The loop logic on REF holds the start-up sequencer, the code table, the DVFS sequencer, the FINE and DIST loops, LOCK, CAL_FAIL, the loss-of-reference watchdog and the register block. Its ports, register map, start-up, DVFS and loss-of-reference sequences with their timing in reference cycles are in `doc/logic.md`. Start-up to READY takes 53,310 reference cycles (1.07 ms) in the logic bench, a step of N locks 74 to 91 cycles after the write from entries the start-up stored, and LOR is raised at most 48 ns after the first missing REF edge.
+The loop logic on REF holds the start-up sequencer, the code table, the DVFS sequencer, the FINE and DIST loops, LOCK, CAL_FAIL, the loss-of-reference watchdog and the register block. Its ports, register map, start-up, DVFS and loss-of-reference sequences with their timing in reference cycles are in `doc/logic.md`. In the logic bench (Icarus, plant with the DAC settling measured on the transistors) a step of N locks 63 to 81 cycles after the write from the entries the start-up stored and at most 143 cycles from an entry 16 fine codes off, and LOR is raised at most 49 ns after the first missing REF edge. Start-up to READY took 55,464 reference cycles (1.11 ms) in the logic bench before the realigning walk of the last change, which acts only after a DVFS load.
 
 ## Phase-domain model
 

@@ -120,8 +120,8 @@ From `signoff sim signoff/reatick.toml model`, one corner after another (slow, f
 | figure | typ | slow | fast | limit |
 |---|---|---|---|---|
 | jitter_ps, 10 kHz to 25 MHz | 3.92 | 3.34 | 2.76 | 8 at typ (6 stretch) |
-| relock_us | 2.22 | 62.94 | 2.22 | 4 |
-| relock of an entry 16 codes off (cycles) | 111 | 3147, count search | 111 | |
+| relock_us | 2.42 | 3.42 | 2.42 | 4 |
+| relock of an entry 16 codes off (cycles) | 121 | 171 | 121 | |
 | relock after the drift of 154 codes, converted (cycles) | 79 | 81 | 79 | |
 | relock after the aged drift, converted (cycles) | 71 | 73 | 71 | |
 | relock of an exact entry (cycles) | 67 | 69 | 67 | |
@@ -131,9 +131,9 @@ From `signoff sim signoff/reatick.toml model`, one corner after another (slow, f
 | tracking_bw_mhz | 0.31 | 0.30 | 0.58 | 1 |
 | bench wall time, from the bench (s) | 329 | 204 | 227 | 600 (time-out) |
 
-Relock meets its row at typ and fast, where the worst case is the entry 16 codes off. Its walk doubles to step 2 after four decisions and locks 111 cycles (2.22 us) after the write. At slow the same case goes through the count search on every step into N = 6 with a band step of 4 or more, because an early REF is pulled only 6.3 ps a window there, and the phase that stays behind carries the walk about four codes past the right code before it reverses (note model-relock-slow-pull). Steps from the same entry into N = 7 to 11 lock at slow, but in 252 to 256 cycles, which also exceeds the row. The result at slow turns on a fraction of a picosecond of pull. With 5.0 or 8.0 ps instead of the measured 6.27 ps the worst case locks in 129 cycles. A run on commit 4169cde, before esed_xor's input buffer came in, gave a pull of 5.7 ps and the same 62.94 us. The bench also failed once at slow before these runs, on the operating point of its first deck (note model-slow-operating-point).
+The relock rows above were made again by the model alone on the block figures of those runs, with the logic of commit 833f06a, which realigns once when its step-1 walk after a load ends more than two codes from the loaded code. The worst case at every corner is the entry 16 codes off. At slow an early REF is pulled only 6.3 ps a window, so the phase that stays behind carries that walk about four codes past the right code. Before the realignment was added, every step of that entry into N = 6 with a band step of 4 or more went through the count search (62.94 us at slow, notes on the slow pull and on relock with a weak pull). With it the case locks in 171 cycles (3.42 us) at slow and 121 cycles (2.42 us) at typ and fast. A sweep of the slow pull from 4 to 10 ps keeps the worst case between 135 and 171 cycles. The bench also failed once at slow before these runs, on the operating point of its first deck (note model-slow-operating-point).
 
-The model's relock agrees with the logic bench's write-to-LOCK figures where both have the same case. With the plant's figures the model gives 63 to 67 cycles for a fresh entry and 107 to 111 for 16 codes off, against 63 to 81 and 106 to 124 on the logic bench (section Against the logic bench). On the block figures of typ and fast the model's 16-code case takes 111 cycles, inside the logic bench's range.
+The model's relock agrees with the logic bench's write-to-LOCK figures where both have the same case. With the plant's figures the model gives 63 to 67 cycles for a fresh entry and 107 to 111 for 16 codes off, against 63 to 81 and 106 to 124 on the logic bench before the realigning walk (up to 143 with it) (section Against the logic bench). On the block figures of typ and fast the model's 16-code case takes 121 cycles with the realigning walk, inside the logic bench's range.
 
 The corner error is the same at every corner because the white ring sequence is the same random sequence scaled, and the corner does not depend on the scale. Simulations of other blocks shared the machine's eight cores during these runs. The plot below was drawn afterwards from the typ run's outputs by the model alone (5 s).
 

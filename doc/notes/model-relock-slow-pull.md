@@ -25,4 +25,4 @@ The relock model carries no noise on the phase, so each band of pulls is sharp. 
 
 ## Fix
 
-None in the model, which follows the logic and takes the pull as measured, so the row fails at slow. The pull is how far ahead of the ring's own edge the EIL lets an early REF inject. A larger pull at slow, or a logic that clears a standing phase error during the walk, would remove the case, but we have run neither.
+The logic now realigns once when its step-1 walk after a load ends more than two codes from the loaded code, which clears the standing phase error (note on relock with a weak pull). The model follows it and gives 171 cycles (3.42 us) for this case at slow. A larger pull at slow, from the EIL, has not been tried.
