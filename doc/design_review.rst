@@ -129,16 +129,16 @@ The table keeps each case, its severity, the fix now in the design, and the test
      - The DCDL trim could not reach balance at N = 6, because the sense amplifier's offset is fixed in time while the trim is proportional.
      - serious
      - A fixed-time section on the E2 side of the DCDL, biased from a new IFIX leg of the constant-gm bias.
-     - ESED bench prints the trim step, span and balance code at N = 6 and 12 at every corner. With a 0.24 um trim unit the step is 1.12, 0.89 and 1.38 ps at N = 12 (typ, slow, fast), but the balance codes at slow, N = 12, are 118 and 114 against 10 to 117 (ESED bench in the whole CI run of 1ac071f; pending item dcdl-trim).
+     - ESED bench prints the trim step, span and balance code at N = 6 and 12 at every corner. With the proportional section at 31.7/15.85 um, a 2 um fixed-section switch and the buffered sense-amplifier latch, every balance code lies between 47 and 76 and the step at 600 MHz is 0.90 to 1.40 ps (ESED bench, signoff sim at each corner on the final DCDL; notes on the DCDL balance and the sense amplifier's hysteresis).
    * - L8
      - The fine DAC was flat at its MSB carry, the carry into band 16 was 9 to 10% against a 5% spacing, and the fast-corner fine step was 126 ppm against 120. The DCO bench simulated only the ends of FINE.
      - serious
      - The MOS R-2R ladder is replaced by a binary array of matched PMOS units fed from one reference diode, so each bit carries exactly its share (note on the binary fine array). Every carry step lies at 0.94 to 1.06 mean steps and dco_fine_spare is 34.2, 26.8 and 31.4%. The widest band spacing is still 6.0 to 6.7% against 5%, and the fine step 89 ppm at slow and 125 ppm at fast against 100 to 120, because the probe current at one code spreads 1.58:1 between fast and slow.
-     - DCO bench prints the steps at the three carries from a DC table of the DAC at every corner. Spacing and fine step open (pending item dac-fine-carries).
+     - DCO bench prints the steps at the three carries from a DC table of the DAC at every corner. The DAC settling bench (``make dac-settling``) found a 0.4 us tail and code-change glitches of up to 90%. The fine units now steer between the sum and a dump node held at the sum's voltage, on a tenth of the gate area with four times the reference current, so FINE steps settle to 0.1% within 35 ns (note on the DAC's settling). Spacing, fine step, the six-bit carry glitch and BAND settling (165 to 315 ns) open (pending item dac-fine-carries).
    * - L9
      - The injection window was narrow and untested. At typ a ring 0.25% slow already missed, the REF to REFG path was five gates, the REFG leg of the mux pulled down unstarved, and under ALIGN a REF edge close to ARM was missed.
      - serious
-     - REF reaches REFG through two gates, the REF-low latch is set as the window opens (closing the ALIGN race), and the fire is armed from TAP through one starved stage. The REF-low latch now takes WIN directly and SEL is a NAND3 two gates from WIN, so REF is accepted from 0.2 T early (0.15 T at slow) to 0.4 T late at N = 12 in open-loop runs (note on the EIL capture range). The injected edge still leads the ring's own by only 35 to 90 ps at N = 12, and an early REF at N = 6 leaves a CLKO half-period of 38.9% at typ and 34.1% at fast. Note that an edge injected early by e shortens the half-period before it to 0.5 T - e, so the 40% floor of dco_half_period allows at most 0.1 T (167 ps at N = 12) early. Open.
+     - REF reaches REFG through two gates, the REF-low latch is set as the window opens (closing the ALIGN race), and the fire is armed from TAP through one starved stage. The REF-low latch now takes WIN directly and SEL is a NAND3 two gates from WIN, so REF is accepted from 0.2 T early (0.15 T at slow) to 0.4 T late at N = 12 in open-loop runs (note on the EIL capture range). After a window without REF the EIL takes the next REF edge only once the ring's own edge has passed, so a returning reference realigns the ring instead of being injected early (note on the realignment after a miss), and dco_half_period is 45.3, 46.2 and 44.3% (typ, slow, fast). The injected edge leads the ring's own by at most 5.5 ps at slow, N = 12, and an early REF beyond about 0.04 T leaves CLKO under 40% at N = 6. Note that an edge injected early by e shortens the half-period before it to 0.5 T - e, so the 40% floor allows at most 0.1 T (167 ps at N = 12) early. Open (pending item capture-range).
      - DCO bench prints the capture range at N = 6 and 12 and runs the stop, gate and LOR cases (row dco_half_period).
    * - L10
      - The ESED bench fed the DCDL from ideal current sources with an ideal clock.
@@ -159,7 +159,7 @@ The table keeps each case, its severity, the fix now in the design, and the test
      - With two decisions blanked after every step, an N step walks 12 steps in 36 cycles, and LOCK also waits for DIST restarting at step 8, so every N step passes the 64-cycle time-out. A DIST code four steps from its rail hits it on the first step.
      - serious
      - After a preload FINE starts at step 2 and DIST at step 1 from its stored code, DIST takes one decision in four windows during acquisition, and the time-out is 128 cycles.
-     - Logic smoke bench (preloads at N = 12 and 6). Logic bench: all 42 ordered steps of N, 74 to 91 cycles from fresh entries and 187 from the worst stale one. Model bench: relock over all 42 pairs with exact, offset, drifted and aged codes (0.86 us), which still follows the plan's shorter sequence (pending item model-dvfs-sequence).
+     - Logic smoke bench (preloads at N = 12 and 6). Logic bench: all 42 ordered steps of N from fresh entries (63 to 81 cycles), from entries 16 codes off (up to 143) and after a drift of 154 codes, with the DAC's settling measured on the transistors. Model bench: relock over all 42 pairs with exact, offset, drifted and aged codes, following the logic's own sequence read from the RTL (2.42, 3.42 and 2.42 us at typ, slow and fast, model alone on the block figures of the model bench runs; note on relock with a weak pull).
    * - P2
      - Drift shifts applied in codes break across a band hop and can reach the clamp.
      - serious
@@ -169,12 +169,12 @@ The table keeps each case, its severity, the fix now in the design, and the test
      - A settling run started 1% off lies outside the 32-code clamp and re-enters the count search, far past 15 minutes a corner.
      - serious
      - The settling run starts 0.25% off. The 1% case belongs to the model and logic benches.
-     - The loop bench starts from a preset within 0.1%. A first two-run settling bench took 75 to 85 minutes a corner and did not lock with its stand-ins, so it is not in CI yet (pending item loop-two-run).
+     - The loop bench starts from a preset within 0.1%. The two-run bench (``benches/loop_two_run.tcl``) took 84 minutes at slow and its settling runs did not lock, because the stand-in ring's period after injection stays 22 ps long, so it is not in CI yet (pending item loop-two-run).
    * - P4
      - REF stopping while the ring waits in a realignment leaves CLKO static with no WIN, no MISS and no watchdog clock.
      - serious
      - A self-timed timer in the EIL (IFIX current on a gate capacitor, read by an inverter) returns SEL to the ring at the quiet level and raises TIMEOUT, from which the logic sets LOR.
-     - Open-loop runs with REF stopped high and low during a realignment: 1.56, 1.71 and 1.32 reference periods (typ, slow, fast), the ring free afterwards (note on the EIL time-out). TIMEOUT is not yet a port of the core (pending item realign-timeout).
+     - Open-loop runs with REF stopped high and low during a realignment: 1.56, 1.71 and 1.32 reference periods (typ, slow, fast), the ring free afterwards (note on the EIL time-out). TIMEOUT is a port of the core, and the loop bench feeds it and CLKO (the watchdog's ring clock) to the logic, whose LOR drives the EIL.
    * - P5
      - The sense amplifier's fixed offset moves the balance point by 4.5% of T between N = 12 and N = 6, more than the trim's span between codes 10 and 117.
      - serious
