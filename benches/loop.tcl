@@ -67,7 +67,8 @@ proc closed_loop {band fine trim_freq trim_dist} {
         "aflags \[$digital_flags\] \[$flags\] from_logic" \
         [ring_start] \
         ".ic [join $levels { }]" \
-        ".option method=trap gminsteps=0" \
+        "* 1 TOhm a node keeps a failed source stepping out of the transient operating point" \
+        ".option method=trap gminsteps=0 rshunt=1e12" \
         ".control" \
         "set num_threads=1" \
         "tran [expr {$tref / $n / 50}] $stop" \

@@ -264,7 +264,8 @@ proc gated_decisions {band fine trim_freq trim_dist nsel} {
         [reference_source 5n] \
         [core_line] \
         [ring_start] \
-        ".option method=trap gminsteps=0" \
+        "* Where source stepping fails, ngspice falls back on a transient operating\n* point, which ran for over half an hour at typ. 1 TOhm a node lets source\n* stepping finish." \
+        ".option method=trap gminsteps=0 rshunt=1e12" \
         ".control" \
         "set num_threads=1" \
         "tran 20p [expr {4.2 * $tref}]" \
