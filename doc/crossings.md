@@ -30,20 +30,18 @@ The DCO and ESED benches were run once, outside CI, at the four crossings of `be
 
 ## ESED bench
 
-First sample, which runs the design figures on the plain models, and the path mismatch of the second sample (the fewest `signoff sim` allows).
+First sample, which runs the design figures on the plain models, and the path mismatch of the second sample (the fewest `signoff sim` allows). Both samples measure the path mismatch at the codes of the process corner's table entry, before the first sample searches its own codes, so the ring then runs off its 600 MHz by the figure in the second row.
 
-| figure | limit | slow_cold | fast_hot |
-|---|---|---|---|
-| codes for N = 12 / N = 6 found | | none at N = 12 | 17, 518 / 5, 262 |
-| path mismatch, plain models | | 1.86 ps | 1.30 ps |
-| path mismatch, second sample | at most 3 ps | 11.1 ps, at codes 15.7 % slow | 1.31 ps |
-| trim step at 600 MHz | at most 1.5 ps | | 1.35 ps |
-| balance codes N = 12, frequency / distortion | 10 to 117 | | 70 / 70 |
-| balance codes N = 6, frequency / distortion | 10 to 117 | | 52 / 50 |
-| injected against gated, worst | at most 0.3 ps | | 0.19 ps |
-| first sample wall time | | stopped | 15.5 min |
+| figure | limit | slow_cold | fast_hot | slow_rc_fast | fast_rc_slow |
+|---|---|---|---|---|---|
+| table entry's error at N = 12 | | -15.7 % | +3.2 % | +13.9 % | -18.9 % |
+| codes found, N = 12 / N = 6 (band, FINE) | | none at N = 12 | 17, 518 / 5, 262 | 24, 665 / 8, 445 | 22, 432 / 9, 561 |
+| path mismatch, plain models / second sample | at most 3 ps | 1.86 / 11.1 ps | 1.30 / 1.31 ps | 0.76 / 0.99 ps | 2.78 / 2.58 ps |
+| trim step at 600 MHz | at most 1.5 ps | | 1.35 ps | 0.90 ps | 1.40 ps |
+| balance codes N = 12, frequency / distortion | 10 to 117 | | 70 / 70 | 77 / 77 | 59 / 57 |
+| balance codes N = 6, frequency / distortion | 10 to 117 | | 52 / 50 | 66 / 65 | 54 / 53 |
+| injected against gated, worst | at most 0.3 ps | | 0.19 ps | 0.06 ps | 0.10 ps |
+| first sample wall time | | stopped | 15.5 min | 13.0 min | 12.6 min |
 
-- At slow_cold the bench stopped, because no code gives 600 MHz (the DCO limit above). Its mismatch figures come from the codes of the slow corner's table entry, where the ring runs 15.7 % slow. The second sample's 11.1 ps is therefore not a figure of the detector at its operating point, and it is not used.
-- At fast_hot every figure holds. The codes of the fast corner's table entry were 3.2 % and 3.8 % off at this crossing, and the bench searched new ones within 0.04 %.
-
-The slow_rc_fast and fast_rc_slow ESED runs are listed below once they have finished.
+- At slow_cold the bench stopped, because no code gives 600 MHz (the DCO limit above). Its second sample's 11.1 ps was taken with the ring 15.7 % slow, so it is not a figure of the detector at its operating point.
+- At the other three crossings every figure holds. The mismatch at fast_rc_slow (2.78 ps) is the closest to its limit, and it was measured with the ring 18.9 % slow, so it is not the figure at 600 MHz either. The bench would need a code table entry for each crossing to measure it there.
