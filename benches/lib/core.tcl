@@ -99,6 +99,12 @@ set run_minutes [dict create]
 proc run_ngspice {name deck {may_fail {}}} {
     global dir run_minutes
     set started [clock milliseconds]
+
+    # Where source stepping fails, ngspice falls back on a transient operating
+    # point, which ran for over half an hour on some whole-core decks. 1 TOhm
+    # a node lets source stepping finish; it moves the DC currents by a few ppm.
+    regsub -all -line {^(\.option .*gminsteps=0)$} $deck {\1 rshunt=1e12} deck
+
     set path [file join $dir $name.sp]
     set log_path [file join $dir $name.log]
     set handle [open $path w]
