@@ -29,30 +29,30 @@ Two commands do all the set-up on a machine with the IHP PDK in `$PDK_ROOT`:
 
 ## Results
 
-The figures come from the whole `.ci/run` of commit 1ac071f in a clean clone with an empty HOME, unless a row names another run. DCO, ESED and loop figures come from the schematic: leaf cells with estimated wire loads and the kit's default junction areas. Model figures come from the phase-domain model fed by schematic block runs of the same corner, and jitter is an estimate from simulated sensitivities and device noise, because ngspice devices are silent in transient. Logic figures come from Icarus.
+The figures come from the whole `.ci/run` of commit 2ff5774 in a clean clone with an empty HOME, unless a row names another run. DCO, ESED and loop figures come from the schematic: leaf cells with estimated wire loads and the kit's default junction areas. Model figures come from the phase-domain model fed by schematic block runs of the same corner, and jitter is an estimate from simulated sensitivities and device noise, because ngspice devices are silent in transient. Logic figures come from Icarus.
 
 | row | limit | typ | slow | fast | run |
 |---|---|---|---|---|---|
-| dco_range | at least 10 % | 18.6 % | 15.5 % | 10.3 % | DCO bench (fast: signoff sim on the final commit) |
-| dco_fine_spare | at least 10 % | 28.9 % | 29.1 % | 25.6 % | DCO bench (fast: as above) |
-| dco_fine_step | at most 3 ps | 2.15 ps | 1.72 ps | 2.57 ps | DCO bench (fast: as above) |
-| dco_half_period | at least 40 % | 46.9 % | 47.3 % | 27.6 % | DCO bench, stops at two phases (fast: as above) |
-| esed_mismatch | at most 3 ps | 1.46 ps | 0.77 ps | 2.09 ps | ESED bench, worst of 10 fixed-seed mismatch samples |
-| loop_lock_typ, loop_lock | 1 | 1 | 0 | 1 | loop bench, all transistors (typ and fast: 80-cycle runs at the CI presets) |
-| loop_distortion | at most 8 ps | 3.56 ps | no lock | 5.57 ps | as above |
-| loop_spur | at most -35 dBc | -35.1 dBc | no lock | -32.1 dBc | as above, edge times of a noiseless run |
-| loop_power | at most 12 mW | 1.19 mW | | | as above, analog supply only |
-| model_jitter | at most 8 ps (6 stretch) | 3.72 ps | 3.26 ps | 2.59 ps | model estimate |
-| model_relock | at most 4 us | 0.86 us | 0.86 us | 0.86 us | model |
-| model_lor | at most 4 periods | 2.22 | 2.22 | 2.22 | model |
+| dco_range | at least 10 % | 18.6 % | 15.5 % | 10.3 % | DCO bench |
+| dco_fine_spare | at least 10 % | 29.1 % | 29.0 % | 25.4 % | DCO bench |
+| dco_fine_step | at most 3 ps | 2.15 ps | 1.71 ps | 2.57 ps | DCO bench |
+| dco_half_period | at least 40 % | 45.2 % | 46.1 % | 44.3 % | DCO bench, stops at two phases |
+| esed_mismatch | at most 3 ps | 1.93 ps | 1.35 ps | 2.14 ps | ESED bench, worst of 10 fixed-seed mismatch samples |
+| loop_lock_typ, loop_lock | 1 | 0 | 0 | 1 (27 periods) | loop bench, all transistors, 80 cycles |
+| loop_distortion | at most 8 ps | no lock | no lock | 6.11 ps | as above |
+| loop_spur | at most -35 dBc | no lock | no lock | -30.0 dBc | as above, edge times of a noiseless run |
+| loop_power | at most 12 mW | 1.27 mW | 1.19 mW | 1.41 mW | as above, analog supply only |
+| model_jitter | at most 8 ps (6 stretch) | 3.92 ps | 3.34 ps | 2.76 ps | model estimate |
+| model_relock | at most 4 us | 2.42 us | 3.42 us | 2.42 us | model, following the logic's own sequence |
+| model_lor | at most 4 periods | 2.22 | 2.22 | 2.23 | model |
 | model_hp_corner | at most 10 % | 5.2 % | 5.2 % | 5.2 % | model |
-| model_tracking_bw | at most 1 MHz | 0.30 MHz | 0.32 MHz | 0.34 MHz | model |
+| model_tracking_bw | at most 1 MHz | 0.31 MHz | 0.30 MHz | 0.58 MHz | model |
 | logic_bench | 0 failures | 0 | | | logic bench, Icarus |
 | logic_reset | 0 unknown outputs | 0 | | | logic bench, Icarus |
 
-In that run the DCO bench found no operating point at band 0, fast, and stopped, so its fast figures come from `signoff sim signoff/reatick.toml dco --corner fast` after the fix (note on the fast operating point). The flow rows and model_agreement have no bench yet. They and every missed row are listed in `signoff/pending` with their reasons.
+The flow rows and model_agreement have no bench yet. They and every missed row are listed in `signoff/pending` with their reasons. The crossings of process, supply, temperature and passives are in `doc/crossings.md`.
 
-The loop bench searches BAND and FINE for 600 MHz on the whole core with injection gated, to within 0.1%, finds both DCDL trims by a gated binary search, and runs the whole loop on transistors with the logic in d_cosim, from those codes and a phase error larger than the window. At typ (band 23, FINE 527, trims 80 and 80) FINE settles at 523 to 525 and DIST walks from 12 to 8, and LOCK rises at cycle 46. At fast (band 18, FINE 391) the same happens and LOCK rises at cycle 47. Both held LOCK and 12 edges in every period to the end of the 66-cycle run, one period short of the 20 the row asks, so the bench now runs 80 cycles. The closed-loop deck of the bench, run by hand for 80 cycles at the CI run's presets and trims, held LOCK over the last 33 periods at typ and fast (35 and 38 minutes). At slow FINE tracks at 662 to 665 with 12 edges in every period, but DIST climbs from 12 to its rail, so CAL_FAIL holds LOCK low. The power figure is the analog supply alone, because the logic runs in d_cosim. The loop bench took 49, 44 and 52 minutes (typ, slow, fast) with every other bench running beside it, which is far over its budget of 15 minutes, because the two-run fallback is not in CI yet.
+The loop bench searches BAND and FINE for 600 MHz on the whole core with injection gated, to within 0.1%, finds both DCDL trims by a gated binary search, and runs the whole loop on transistors with the logic in d_cosim, from those codes and a phase error larger than the window. The deck feeds the core's TIMEOUT and CLKO (the watchdog's ring clock) to the logic, and the logic's LOR drives the EIL. In the CI run of 2ff5774 the loop held 12 edges in every period with LOR low at every corner. At typ FINE walked 24 codes from its preset of 529 and tracked at 505 to 507 from about cycle 55, so LOCK had not risen by cycle 80 (note on the long walk at typ). At slow DIST climbed to its rail and CAL_FAIL held LOCK low, because the period after injection at slow lies outside the distortion DAC's span (note on the slow DIST rail's cause). At fast the loop held LOCK for the last 27 periods with a distortion of 6.11 ps, a spur of -30.0 dBc and 1.41 mW, where a run of the same bench on commit 38d7e2f had given 2.39 ps and -40.9 dBc. The loop bench took 49, 45 and 53 minutes (typ, slow, fast) beside the other benches, far over its budget of 15 minutes, because the two-run fallback is not in CI yet.
 
 The two-run loop bench (`benches/loop_two_run.tcl`, not yet in CI) fits a stand-in ring, DAC and divider at the corner, runs the loop through lock and a step of N from 11 to 12 with every other block on transistors, and then runs every block on transistors for ten reference cycles from the settled codes. Its settling runs have not locked at any corner yet. The first runs raised LOR at the start, because RST was released before the first injection (note on LOR at the start). Without that, the typ settling run tracks FINE but its distortion decisions are one-sided and DIST rails, because the stand-in ring's period after injection is 22 ps long (note on the two-run bench). A settling run that reaches its 260-cycle bound takes 52 to 56 minutes. The bench's fit takes about 20 minutes at slow, 14 of them in the seven gated trim runs. The reference spur at fast comes from the injected period, which is 46 ps short on average while the free-running periods follow the FINE dither (note on the spur pattern).
 
@@ -66,7 +66,7 @@ The ESED bench feeds the DCDL from the IP's own bias and DAC at the codes of `be
 
 ## Logic, sequences and registers
 
-The loop logic on REF holds the start-up sequencer, the code table, the DVFS sequencer, the FINE and DIST loops, LOCK, CAL_FAIL, the loss-of-reference watchdog and the register block. Its ports, register map, start-up, DVFS and loss-of-reference sequences with their timing in reference cycles are in `doc/logic.md`. In the logic bench (Icarus, plant with the DAC settling measured on the transistors) a step of N locks 63 to 81 cycles after the write from the entries the start-up stored and at most 143 cycles from an entry 16 fine codes off, and LOR is raised at most 49 ns after the first missing REF edge. Start-up to READY took 55,464 reference cycles (1.11 ms) in the logic bench before the realigning walk of the last change, which acts only after a DVFS load.
+The loop logic on REF holds the start-up sequencer, the code table, the DVFS sequencer, the FINE and DIST loops, LOCK, CAL_FAIL, the loss-of-reference watchdog and the register block. Its ports, register map, start-up, DVFS and loss-of-reference sequences with their timing in reference cycles are in `doc/logic.md`. In the logic bench (Icarus, plant with the DAC settling measured on the transistors) a step of N locks 63 to 81 cycles after the write from the entries the start-up stored and at most 143 cycles from an entry 16 fine codes off, and LOR is raised at most 49 ns after the first missing REF edge. Start-up to READY takes 55,464 reference cycles (1.11 ms) in the logic bench of the same CI run.
 
 ## Phase-domain model
 
