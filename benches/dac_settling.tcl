@@ -60,7 +60,8 @@ proc figures {data source arguments} {
 # bias and dac_starve drive the gates of every starve device of the ring,
 # the mux and the EIL, held with their drains at the operating point. One
 # ring stage's pair is measured. Each step holds 3 us, long enough for the
-# slow tail of the DAC's low-current nodes.
+# slow tail of the DAC's low-current nodes. The last two are one-code steps
+# across the FINE MSB carry, where every bit switches.
 set hold 3e-6
 set steps [list \
     dvfs_up    0.5e-6  $band_high               $fine_high             $hold \
@@ -68,8 +69,11 @@ set steps [list \
     fine_1     5.5e-6  $band_high               [expr {$fine_small + 1}] 2e-6 \
     fine_154   7.5e-6  $band_high               $fine_large            $hold \
     band_1     10.5e-6 [expr {$band_high + 1}]  $fine_large            $hold \
-    dvfs_down  13.5e-6 $band_low                $fine_low              $hold]
-set stop [expr {16.5e-6 + 10e-9}]
+    dvfs_down  13.5e-6 $band_low                $fine_low              $hold \
+    fine_512   16.5e-6 $band_low                512                    1e-6 \
+    carry_down 17.5e-6 $band_low                511                    1e-6 \
+    carry_up   18.5e-6 $band_low                512                    1e-6]
+set stop [expr {19.5e-6 + 10e-9}]
 lassign [schedule $steps] band_lines fine_lines arguments
 set data [file join $dir lines.txt]
 set deck [join [list \

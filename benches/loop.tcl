@@ -85,7 +85,8 @@ proc closed_loop {band fine trim_freq trim_dist} {
 
 # RUN
 
-lassign [tune_core $n] band fine rate
+# The preset is tuned at the closed loop's maximum step
+lassign [tune_core $n [expr {$tref / $n / 50}]] band fine rate
 puts "band = $band"
 puts "fine_preset = $fine"
 puts "preset_mhz = [format %.3f [expr {$rate / 1e6}]]"

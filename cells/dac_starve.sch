@@ -25,11 +25,11 @@ T {SUM: 40/1 um ng=4, weak inversion, 0.26 V at band 31 slow, so the fine units 
 T {M32 stacked on the sum diode gives the cascode gate} 3440 500 0 0 0.2 0.2 {}
 T {FINE inverters} 4240 -100 0 0 0.25 0.25 {}
 T {FINE ARRAY: binary, 0.3/1.2 um PMOS units with m = 2^k, the W/L of the first 1/4 um unit on a tenth of its area.
-Each bit's switches are scaled with its units at 0.15/0.13 um a unit, the smallest, because the charge
-a switch dumps into ns at a code change grows with its area. Dumped units go to nd, held at the sum
-voltage, so a unit's drain stays put when it is switched and kicks neither vf nor ns.
-Only units steered to the sum count, all at the sum's drain voltage, so every carry step is
-0.94 to 1.06 of the mean step over the 32 bands (DCO bench, typ and fast)} 3840 430 0 0 0.2 0.2 {}
+Each bit has one pair of 0.15/0.13 um switches, the smallest, and bits 7, 8 and 9 have 2, 4 and 8:
+the charge a switch dumps into ns at a code change grows with its area, and 512 switches at the
+MSB carry dropped the ring current by 17% for 40 ns. A bit's current then crosses fewer switches, but
+the 1.2 um units hardly see the drop: the MSB carry step is 0.99 to 1.04 mean steps (settling runs).
+Dumped units go to nd, held at the sum voltage, so a unit's drain stays put when it is switched. 3840 430 0 0 0.2 0.2 {}
 T {DUMP: M34 as M33, so nd sits at the sum voltage at every code} 3780 170 0 0 0.2 0.2 {}
 T {wire estimate, 50 um of Metal2
 from the ten dump switches} 3990 280 0 0 0.2 0.2 {}
@@ -367,8 +367,8 @@ N 3880 700 4020 700 {lab=d[9]}
 N 4020 700 4020 730 {lab=d[9]}
 N 3880 790 3880 840 {lab=ns}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3860 640 0 0 {name=MU9 l=1.2u w=0.3u ng=1 m=512 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3860 760 0 0 {name=MS9 l=0.13u w=0.15u ng=1 m=512 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4000 760 0 0 {name=MD9 l=0.13u w=0.15u ng=1 m=512 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3860 760 0 0 {name=MS9 l=0.13u w=0.15u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4000 760 0 0 {name=MD9 l=0.13u w=0.15u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3840 640 0 0 {name=lu9 lab=vf}
 C {lab_pin.sym} 3880 640 0 1 {name=lub9 lab=VDD}
 C {lab_pin.sym} 4020 700 0 1 {name=ld9 lab=d[9]}
@@ -384,8 +384,8 @@ N 4180 700 4320 700 {lab=d[8]}
 N 4320 700 4320 730 {lab=d[8]}
 N 4180 790 4180 840 {lab=ns}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4160 640 0 0 {name=MU8 l=1.2u w=0.3u ng=1 m=256 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4160 760 0 0 {name=MS8 l=0.13u w=0.15u ng=1 m=256 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4300 760 0 0 {name=MD8 l=0.13u w=0.15u ng=1 m=256 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4160 760 0 0 {name=MS8 l=0.13u w=0.15u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4300 760 0 0 {name=MD8 l=0.13u w=0.15u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4140 640 0 0 {name=lu8 lab=vf}
 C {lab_pin.sym} 4180 640 0 1 {name=lub8 lab=VDD}
 C {lab_pin.sym} 4320 700 0 1 {name=ld8 lab=d[8]}
@@ -401,8 +401,8 @@ N 4480 700 4620 700 {lab=d[7]}
 N 4620 700 4620 730 {lab=d[7]}
 N 4480 790 4480 840 {lab=ns}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4460 640 0 0 {name=MU7 l=1.2u w=0.3u ng=1 m=128 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4460 760 0 0 {name=MS7 l=0.13u w=0.15u ng=1 m=128 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4600 760 0 0 {name=MD7 l=0.13u w=0.15u ng=1 m=128 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4460 760 0 0 {name=MS7 l=0.13u w=0.15u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4600 760 0 0 {name=MD7 l=0.13u w=0.15u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4440 640 0 0 {name=lu7 lab=vf}
 C {lab_pin.sym} 4480 640 0 1 {name=lub7 lab=VDD}
 C {lab_pin.sym} 4620 700 0 1 {name=ld7 lab=d[7]}
@@ -418,8 +418,8 @@ N 4780 700 4920 700 {lab=d[6]}
 N 4920 700 4920 730 {lab=d[6]}
 N 4780 790 4780 840 {lab=ns}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4760 640 0 0 {name=MU6 l=1.2u w=0.3u ng=1 m=64 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4760 760 0 0 {name=MS6 l=0.13u w=0.15u ng=1 m=64 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4900 760 0 0 {name=MD6 l=0.13u w=0.15u ng=1 m=64 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4760 760 0 0 {name=MS6 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4900 760 0 0 {name=MD6 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4740 640 0 0 {name=lu6 lab=vf}
 C {lab_pin.sym} 4780 640 0 1 {name=lub6 lab=VDD}
 C {lab_pin.sym} 4920 700 0 1 {name=ld6 lab=d[6]}
@@ -435,8 +435,8 @@ N 5080 700 5220 700 {lab=d[5]}
 N 5220 700 5220 730 {lab=d[5]}
 N 5080 790 5080 840 {lab=ns}
 C {sg13g2_pr/sg13_lv_pmos.sym} 5060 640 0 0 {name=MU5 l=1.2u w=0.3u ng=1 m=32 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5060 760 0 0 {name=MS5 l=0.13u w=0.15u ng=1 m=32 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5200 760 0 0 {name=MD5 l=0.13u w=0.15u ng=1 m=32 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5060 760 0 0 {name=MS5 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5200 760 0 0 {name=MD5 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 5040 640 0 0 {name=lu5 lab=vf}
 C {lab_pin.sym} 5080 640 0 1 {name=lub5 lab=VDD}
 C {lab_pin.sym} 5220 700 0 1 {name=ld5 lab=d[5]}
@@ -452,8 +452,8 @@ N 5380 700 5520 700 {lab=d[4]}
 N 5520 700 5520 730 {lab=d[4]}
 N 5380 790 5380 840 {lab=ns}
 C {sg13g2_pr/sg13_lv_pmos.sym} 5360 640 0 0 {name=MU4 l=1.2u w=0.3u ng=1 m=16 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5360 760 0 0 {name=MS4 l=0.13u w=0.15u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5500 760 0 0 {name=MD4 l=0.13u w=0.15u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5360 760 0 0 {name=MS4 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5500 760 0 0 {name=MD4 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 5340 640 0 0 {name=lu4 lab=vf}
 C {lab_pin.sym} 5380 640 0 1 {name=lub4 lab=VDD}
 C {lab_pin.sym} 5520 700 0 1 {name=ld4 lab=d[4]}
@@ -469,8 +469,8 @@ N 5680 700 5820 700 {lab=d[3]}
 N 5820 700 5820 730 {lab=d[3]}
 N 5680 790 5680 840 {lab=ns}
 C {sg13g2_pr/sg13_lv_pmos.sym} 5660 640 0 0 {name=MU3 l=1.2u w=0.3u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5660 760 0 0 {name=MS3 l=0.13u w=0.15u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5800 760 0 0 {name=MD3 l=0.13u w=0.15u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5660 760 0 0 {name=MS3 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5800 760 0 0 {name=MD3 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 5640 640 0 0 {name=lu3 lab=vf}
 C {lab_pin.sym} 5680 640 0 1 {name=lub3 lab=VDD}
 C {lab_pin.sym} 5820 700 0 1 {name=ld3 lab=d[3]}
@@ -486,8 +486,8 @@ N 5980 700 6120 700 {lab=d[2]}
 N 6120 700 6120 730 {lab=d[2]}
 N 5980 790 5980 840 {lab=ns}
 C {sg13g2_pr/sg13_lv_pmos.sym} 5960 640 0 0 {name=MU2 l=1.2u w=0.3u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5960 760 0 0 {name=MS2 l=0.13u w=0.15u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 6100 760 0 0 {name=MD2 l=0.13u w=0.15u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5960 760 0 0 {name=MS2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6100 760 0 0 {name=MD2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 5940 640 0 0 {name=lu2 lab=vf}
 C {lab_pin.sym} 5980 640 0 1 {name=lub2 lab=VDD}
 C {lab_pin.sym} 6120 700 0 1 {name=ld2 lab=d[2]}
@@ -503,8 +503,8 @@ N 6280 700 6420 700 {lab=d[1]}
 N 6420 700 6420 730 {lab=d[1]}
 N 6280 790 6280 840 {lab=ns}
 C {sg13g2_pr/sg13_lv_pmos.sym} 6260 640 0 0 {name=MU1 l=1.2u w=0.3u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 6260 760 0 0 {name=MS1 l=0.13u w=0.15u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 6400 760 0 0 {name=MD1 l=0.13u w=0.15u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6260 760 0 0 {name=MS1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6400 760 0 0 {name=MD1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 6240 640 0 0 {name=lu1 lab=vf}
 C {lab_pin.sym} 6280 640 0 1 {name=lub1 lab=VDD}
 C {lab_pin.sym} 6420 700 0 1 {name=ld1 lab=d[1]}

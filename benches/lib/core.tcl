@@ -162,8 +162,10 @@ proc value {log name} {
 # FREE-RUNNING FREQUENCY OF THE WHOLE CORE
 
 # Injection gated, so the EIL, divider, pulse generator, dac_dist and ESED
-# load the ring nodes as they do in the loop
-proc core_frequency {band fine nsel} {
+# load the ring nodes as they do in the loop. The ring runs about 0.1% faster
+# with a 33 ps maximum step than with 40 ps (typ, band 23), so a run that
+# presets a loop takes the loop's own step; the code table keeps 40 ps.
+proc core_frequency {band fine nsel {step 40e-12}} {
     global vdd core_op_options
     set target [expr {($nsel + 1) * 50e6}]
 
@@ -183,7 +185,7 @@ proc core_frequency {band fine nsel} {
             ".option method=trap $core_op_options" \
             ".control" \
             "set num_threads=1" \
-            "tran 40p [expr {$span * 24.0 / $target + 6e-9}]" \
+            "tran $step [expr {$span * 24.0 / $target + 6e-9}]" \
             "meas tran tstart when v(xcore.clk_out)=[expr {$vdd / 2}] rise=10" \
             "meas tran tstop when v(xcore.clk_out)=[expr {$vdd / 2}] rise=22" \
             "if tstop > 0" \
@@ -205,14 +207,14 @@ proc core_frequency {band fine nsel} {
 # Codes for N x 50 MHz by the sequencer's rule, all on the whole core: BAND
 # with FINE at a quarter of its span, then FINE by secant steps to within
 # 0.1%, moving one band if FINE ends outside a quarter of either end.
-proc tune_core {n} {
+proc tune_core {n {step 40e-12}} {
     set nsel [expr {$n - 1}]
     set target [expr {$n * 50e6}]
     set low 0
     set high 31
     while {$low < $high} {
         set middle [expr {($low + $high + 1) / 2}]
-        if {[core_frequency $middle 256 $nsel] <= $target} {
+        if {[core_frequency $middle 256 $nsel $step] <= $target} {
             set low $middle
         } else {
             set high [expr {$middle - 1}]
@@ -221,7 +223,7 @@ proc tune_core {n} {
     set band $low
     for {set move 0} {$move < 2} {incr move} {
         set codes [list 256 768]
-        set rates [list [core_frequency $band 256 $nsel] [core_frequency $band 768 $nsel]]
+        set rates [list [core_frequency $band 256 $nsel $step] [core_frequency $band 768 $nsel $step]]
         for {set pass 0} {$pass < 4} {incr pass} {
             lassign [lrange $codes end-1 end] code_a code_b
             lassign [lrange $rates end-1 end] rate_a rate_b
@@ -234,7 +236,7 @@ proc tune_core {n} {
                 break
             }
             lappend codes $fine
-            lappend rates [core_frequency $band $fine $nsel]
+            lappend rates [core_frequency $band $fine $nsel $step]
             if {abs([lindex $rates end] / $target - 1) < 0.001} {
                 break
             }
@@ -257,10 +259,13 @@ proc tune_core {n} {
 
 # DCDL TRIM FROM GATED WINDOWS
 
-# DEC of the last gated window in each ESED mode, the whole core running free
+# DEC of the last gated window in each ESED mode, the whole core running free.
+# The run takes the closed loop's maximum step, a fiftieth of the target
+# period, because the ring's period and the DCDL's delay both move with it.
 proc gated_decisions {band fine trim_freq trim_dist nsel} {
     global vdd tref
     set switch [expr {2.2 * $tref}]
+    set step [expr {$tref / ($nsel + 1) / 50}]
     set deck [join [list \
         [preamble "reatick gated decisions, trims $trim_freq and $trim_dist"] \
         [code_sources band 5 $band] [code_sources fine 10 $fine] [code_sources dist 5 12] \
@@ -274,7 +279,7 @@ proc gated_decisions {band fine trim_freq trim_dist nsel} {
         ".option method=trap gminsteps=0 rshunt=1e12" \
         ".control" \
         "set num_threads=1" \
-        "tran 20p [expr {4.2 * $tref}]" \
+        "tran $step [expr {4.2 * $tref}]" \
         "meas tran dec_freq find v(dec) at=[expr {$switch - 0.1e-9}]" \
         "meas tran dec_dist find v(dec) at=[expr {4.2 * $tref - 0.1e-9}]" \
         "meas tran windows_freq pp v(win) from=[expr {0.7 * $tref}] to=$switch" \
