@@ -6,7 +6,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: help netlists clean codes crossings dac-settling
+.PHONY: help netlists clean codes crossings dac-settling datasheet
 help:
 	@echo "make netlists   leaf netlists from the xschem drawings"
 	@echo "make run        closed loop at typ, lock transient in doc/img/lock_typ.png"
@@ -14,6 +14,7 @@ help:
 	@echo "make codes      BAND and FINE for N = 6 and 12 at every corner, written to benches/lib/codes.tcl"
 	@echo "make crossings  DCO and ESED benches at the crossings of process, supply, temperature and passives"
 	@echo "make dac-settling  starve DAC settling at typ, slow and fast (CORE=1 adds the whole-core runs)"
+	@echo "make datasheet RUN='...'  doc/results.md and the datasheet's stored codes from build/signoff/reatick/spec"
 
 netlists: $(NETLISTS)
 
@@ -44,6 +45,12 @@ dac-settling: netlists
 	for corner in typ slow fast; do \
 	  DAC_SETTLING_CORE=$(CORE) signoff sim benches/dac_settling.toml dac_settling --corner $$corner || exit 1; \
 	done
+
+# The tables name the run they come from, which the build folder does not record
+SPEC ?= build/signoff/reatick/spec
+datasheet:
+	@test -n "$(RUN)" || { echo "give the run, e.g. make datasheet RUN='whole CI run of commit 2ff5774'"; exit 1; }
+	python3 scripts/datasheet_table.py $(SPEC) --run "$(RUN)" --results doc/results.md --datasheet doc/datasheet.md
 
 # TESTS
 .PHONY: check unit logic signoff run
