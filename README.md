@@ -16,6 +16,8 @@ reatick is a per-tile clock multiplier for IHP SG13G2 at 1.2 V. It multiplies a 
 
 In every ungated window the mux is moved to the reference path while both of its inputs are low, so the ring's own edge is held at the mux until the REF edge fires the injection latch. A ring that runs fast is therefore retimed as well as a slow one. A window without a REF edge closes on a self-timed replica delay and only lengthens a half-period. The divider is clocked on MX, half a period ahead of the injected edge, so the window is armed well before REF arrives.
 
+The datasheet, `doc/datasheet.md`, gives a user of the IP its pins, registers, start-up and DVFS sequences, stored codes and results.
+
 ## Using it
 
 Two commands do all the set-up on a machine with the IHP PDK in `$PDK_ROOT`:

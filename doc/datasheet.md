@@ -49,9 +49,30 @@ After reset the logic finds the codes of every N by itself and stores them in it
 
 If REF stops, LOR is raised and injection is gated. The ring keeps running free on its held codes, so the tile never loses its clock, and the loop resumes by itself when REF returns.
 
+## Conditions
+
+| quantity | value |
+|---|---|
+| supply | 1.2 V ±5% (1.14 to 1.26 V) |
+| temperature | -40 to 125 °C |
+| reference | 50 MHz, CMOS levels, driven in the benches through 200 Ω with 100 ps edges |
+| N | 6 to 12 |
+| output | 300 to 600 MHz in 50 MHz steps |
+| output load | 200 fF of tile clock (a cap_cmim of 11.5 µm square in the benches) |
+
+Figures are given at the sign-off corners:
+
+| corner | process | supply | temperature | resistors and capacitors |
+|---|---|---|---|---|
+| typ | tt | 1.20 V | 25 °C | typical |
+| slow | ss | 1.14 V | 125 °C | worst (wcs) |
+| fast | ff | 1.26 V | -40 °C | best (bcs) |
+
+Most figures come from the whole CI run of commit 2ff5774. The starve DAC's switches were changed after that run (one switch pair a bit), and no analog figure here has been run again on the new DAC.
+
 ## Pins
 
-The analog core and the logic are two netlists. They are joined by the nets in the second table; the loop bench joins them the same way through d_cosim bridges. The logic's supply pins come with its standard-cell netlist, which is not built yet.
+The analog core and the logic are two netlists, joined by the nets of the second table. The loop bench joins them the same way through d_cosim bridges. The logic's supply pins come with its standard-cell netlist, which is not built yet.
 
 | pin | block | direction | function |
 |---|---|---|---|
@@ -64,7 +85,7 @@ The analog core and the logic are two netlists. They are joined by the nets in t
 | READY | logic | out | every N has its entry in the code table |
 | LOR | logic | out | loss of reference, injection gated |
 | CAL_FAIL | logic | out | a trim, DIST or FINE with BAND at its end sits at its rail |
-| N_ERROR | logic | out | a write of N was refused (STATUS bits 4 and 5) |
+| N_ERROR | logic | out | a write of N or TABLE_N was refused (STATUS bits 4 and 5) |
 | RELOCK_SEARCH | logic | out | a step of N timed out into a FINE search (STATUS bit 6) |
 | STATE[3:0] | logic | out | sequencer phase (section Registers) |
 | VDD, VSS | core | supply | 1.2 V ±5% analog supply |
@@ -164,7 +185,7 @@ CAL_FAIL is set while a trim or DIST is at its rail, or while FINE is at its rai
 
 ## Drift
 
-When FINE in tracking passes 869 (85% of its span) or 154 (15%), BAND moves by one and FINE by the band spacing measured at start-up, so the frequency moves far less than the capture range and injection goes on. The frequency loop then acquires again from step 2. The entry of the running N moves by the same band and spacing, so the difference between the live FINE and the entry's FINE stays the drift since the entry was written.
+When FINE in tracking passes 869 (85% of its span) or 154 (15%), BAND moves by one and FINE by the band spacing measured at start-up, so the frequency moves far less than the capture range and injection goes on. The frequency loop then acquires again from step 2, after eight blanked windows. The entry of the running N moves by the same band and spacing, so the difference between the live FINE and the entry's FINE stays the drift since the entry was written.
 
 ## Step of N (DVFS)
 
@@ -179,16 +200,16 @@ A write of N to register 0 is accepted only with READY set and the sequencer in 
 | realignment with the new N | 3 |
 | acquisition from the loaded code at step 1, and lock | 25 to 40 for a fresh entry |
 
-The load takes 32 to 40 cycles from the write to the realignment, by the band step between the two entries. The wait covers the starve DAC, which settles a BAND step to 0.1% within 315 ns and a FINE step within 35 ns at every corner (DAC settling bench, schematic). After the load FINE walks from the loaded code at step 1, and its first reversal brackets the right code. A walk whose first reversal lies more than two codes from the loaded code realigns once, which clears a standing phase error left by a stale entry.
+The load takes 32 to 40 cycles from the write to the realignment, by the band step between the two entries (read from the RTL by `model/rtl.py`). The wait covers the starve DAC, which settled a BAND step to 0.1% within 315 ns and a FINE step within 35 ns at every corner (DAC settling bench on commit f3a78b6, schematic). After the load FINE walks from the loaded code at step 1, and its first reversal brackets the right code. A walk whose first reversal lies more than two codes from the loaded code realigns once, which clears a standing phase error left by a stale entry.
 
 If both loops are not tracking 128 cycles after the realignment, or LOCK has not returned after 256, the sequencer runs a FINE count search from the loaded band and sets RELOCK_SEARCH (STATUS bit 6).
 
 | figure | value | run |
 |---|---|---|
-| write to LOCK, 42 ordered steps from the start-up entries | 63 to 81 REF cycles | logic bench, whole CI run of commit 2ff5774, Icarus |
-| write to LOCK after a drift of 154 fine steps, ring fast and ring slow | at most 95 and 99 cycles | as above |
-| write to LOCK, 84 steps to an entry 16 codes off | at most 143 cycles (2.86 us) | as above |
-| relock after any step of N from a preloaded code (model_relock) | 2.42, 3.42 and 2.42 us (typ, slow, fast) | model bench, same run, model on schematic block runs |
+| write to LOCK, 42 ordered steps from the start-up entries | 63 to 81 REF cycles | logic bench, whole CI run of 2ff5774, Icarus |
+| write to LOCK after a drift of 154 fine steps, ring fast and ring slow | at most 95 and 99 cycles | logic bench, whole CI run of 2ff5774, Icarus |
+| write to LOCK, 84 steps to an entry 16 codes off | at most 143 cycles (2.86 us) | logic bench, whole CI run of 2ff5774, Icarus |
+| relock after any step of N from a preloaded code (model_relock) | 2.42, 3.42 and 2.42 us (typ, slow, fast) | model bench, whole CI run of 2ff5774, model on schematic block runs |
 
 The worst model case at every corner is the entry 16 codes off. At slow the early REF pulls the ring only a few picoseconds a window, so that walk passes the right code and realigns once.
 
@@ -206,9 +227,9 @@ LOR clears after four REF periods within the limit. The logic then sees LOR fall
 
 | figure | value | run |
 |---|---|---|
-| first missing REF edge to LOR, REF stopped high and low at eight phases, N = 12 and 6 | at most 48.8 ns (2.44 periods) | logic bench, whole CI run of commit 2ff5774, Icarus |
-| REF back to LOR low | at most 117.7 ns | as above |
-| loss of reference flagged (model_lor) | 2.22, 2.22 and 2.23 periods (typ, slow, fast) | model bench, same run, model on schematic block runs |
+| first missing REF edge to LOR, REF stopped high and low at eight phases, N = 12 and 6 | at most 48.8 ns (2.44 periods) | logic bench, whole CI run of 2ff5774, Icarus |
+| REF back to LOR low | at most 117.7 ns | logic bench, whole CI run of 2ff5774, Icarus |
+| loss of reference flagged (model_lor) | 2.22, 2.22 and 2.23 periods (typ, slow, fast) | model bench, whole CI run of 2ff5774, model on schematic block runs |
 
 ## Stored codes
 
@@ -243,23 +264,23 @@ Whole-core search from `benches/lib/codes.tcl`, with the frequency error and bal
 
 <!-- end of stored codes -->
 
-The DCO bench's rule and the whole-core search agree within 12 codes at N = 12 and differ by 30 to 38 codes at N = 6. A whole-core transient of the same DCO bench at its own codes ran 0.17, 0.16 and 0.25% fast at N = 6 and 0.05, 0.19 and 0.10% fast at N = 12 (typ, slow, fast). The logic writes an entry at LOCK, from the code that the FINE loop tracked to, so a die's entries can differ from these by the error of either search. No run has yet given the DIST that each entry settles to on transistors. The starve DAC's switches were changed after the run of commit 2ff5774 (one switch pair a bit), and these codes have not been run again on the new DAC.
+In the runs above the DCO bench's rule and the whole-core search agree within 12 codes at N = 12 and differ by 30 to 38 codes at N = 6. A whole-core transient of the same DCO bench at its own codes ran 0.17, 0.16 and 0.25% fast at N = 6 and 0.05, 0.19 and 0.10% fast at N = 12 (typ, slow, fast). The logic writes an entry at LOCK, from the code that the FINE loop tracked to, so a die's entries can differ from both tables by the error of either search. No run has yet given the DIST that each entry settles to on transistors.
 
 ## Results
 
-`doc/results.md` holds every row of the specification from the sign-off run, written by `make datasheet` from signoff's tables. The figures below that the sign-off table does not carry come from the same run unless a row names another.
+[Results](results.md) holds every row of the specification from the sign-off run, written by `make datasheet` from signoff's tables. The table below adds figures that the sign-off table does not carry.
 
 | figure | typ | slow | fast | run |
 |---|---|---|---|---|
-| lowest and highest frequency over every code | 171.6 to 861.8 MHz | 153.5 to 681.9 MHz | 204.5 to 1132 MHz | DCO bench, whole CI run of commit 2ff5774, schematic |
-| fine step at the 600 MHz code | 107.7 ppm | 85.6 ppm | 128.6 ppm | as above |
-| widest band spacing | 6.4% | 6.0% | 6.7% | as above |
-| loop lock on transistors | no lock in 80 cycles | no lock, DIST at its rail | locked for the last 27 periods | loop bench, same run, schematic |
-| period after injection less the mean period (loop_distortion) | | | 6.11 ps | as above |
-| reference spur at 600 MHz (loop_spur) | | | -30.0 dBc | as above, edge times of a noiseless run |
-| power at 600 MHz, analog supply only | 1.27 mW | 1.19 mW | 1.41 mW | as above |
-| integrated jitter 10 kHz to 25 MHz at 600 MHz | 3.92 ps | 3.34 ps | 2.76 ps | model bench, same run, model estimate |
-| tracking bandwidth | 0.31 MHz | 0.30 MHz | 0.58 MHz | as above |
+| lowest and highest frequency over every code | 171.6 to 861.8 MHz | 153.5 to 681.9 MHz | 204.5 to 1132 MHz | DCO bench, whole CI run of 2ff5774, schematic |
+| fine step at the 600 MHz code | 107.7 ppm | 85.6 ppm | 128.6 ppm | DCO bench, whole CI run of 2ff5774, schematic |
+| widest band spacing | 6.4% | 6.0% | 6.7% | DCO bench, whole CI run of 2ff5774, schematic |
+| loop lock on transistors | no lock in 80 cycles | no lock, DIST at its rail | locked for the last 27 periods | loop bench, whole CI run of 2ff5774, schematic |
+| period after injection less the mean period (loop_distortion) | | | 6.11 ps | loop bench, whole CI run of 2ff5774, schematic |
+| reference spur at 600 MHz (loop_spur) | | | -30.0 dBc | loop bench, whole CI run of 2ff5774, schematic, edge times of a noiseless run |
+| power at 600 MHz, analog supply only | 1.27 mW | 1.19 mW | 1.41 mW | loop bench, whole CI run of 2ff5774, schematic |
+| integrated jitter 10 kHz to 25 MHz at 600 MHz | 3.92 ps | 3.34 ps | 2.76 ps | model bench, whole CI run of 2ff5774, model estimate on schematic block runs |
+| tracking bandwidth | 0.31 MHz | 0.30 MHz | 0.58 MHz | model bench, whole CI run of 2ff5774, model on schematic block runs |
 
 Jitter and phase noise are estimates of the phase-domain model from simulated sensitivities (impulse sensitivity from charge kicks on the whole core) and device noise (`.noise` of a stage at ten phases of the cycle), because ngspice devices are silent in transient. The spur is taken from the edge times of a noiseless transient. Power is that of the analog supply in the loop bench, without the logic.
 
@@ -271,12 +292,12 @@ Jitter and phase noise are estimates of the phase-domain model from simulated se
 
 ## Limitations
 
-Every figure here comes from the schematic with estimated wire loads, the phase-domain model or the RTL. Nothing has been drawn or extracted yet. The items below are open, each with its reason in `signoff/pending`:
+Every figure here comes from the schematic with estimated wire loads, the phase-domain model or the RTL. Nothing has been drawn or extracted yet. These items are open, each with its reason in `signoff/pending`:
 
-- The closed loop on transistors locked only at fast. At typ FINE walked 24 codes from its gated preset and LOCK had not risen by cycle 80, and at slow DIST reached its rail, because the period after injection lies outside the distortion DAC's span there.
-- The reference spur at fast is -30.0 dBc against -35 dBc.
+- The closed loop on transistors locked only at fast. At typ FINE walked 24 codes from its gated preset and LOCK had not risen by cycle 80. At slow DIST reached its rail, because the period after injection lies outside the distortion DAC's span there (loop bench, whole CI run of 2ff5774, schematic).
+- The reference spur at fast is -30.0 dBc against the specification's -35 dBc (same run).
 - The logic has not been through the standard-cell flow, and the ESED front end has no layout.
-- At the slow_cold crossing (ss, 1.14 V, -40 °C) the top code reaches only 592.3 MHz, so N = 12 cannot be met there (`doc/crossings.md`).
-- An early REF beyond about 0.04 T leaves CLKO under 40% of the period at N = 6 at every corner and at N = 12 at fast, and at slow, N = 12 an early REF moves the injected edge at most 5.5 ps ahead of the ring's own (capture sweeps outside CI, schematic).
-- The fine step at the 600 MHz code is 85.6 ppm at slow and 128.6 ppm at fast, outside the plan's 100 to 120 ppm, and the widest band spacing is 6.0 to 6.7% against 5%.
+- At the slow_cold crossing (ss, 1.14 V, -40 °C) the top code reaches only 592.3 MHz, so N = 12 cannot be met there (`make crossings` on commit 651b64c, schematic, `doc/crossings.md`).
+- An early REF beyond about 0.04 T leaves CLKO under 40% of the period at N = 6 at every corner and at N = 12 at fast. At slow and N = 12 an early REF moves the injected edge at most 5.5 ps ahead of the ring's own (capture sweeps of the DCO bench's injection cases outside CI, schematic).
+- The fine step at the 600 MHz code (85.6 ppm at slow, 128.6 ppm at fast) lies outside the plan's 100 to 120 ppm, and the widest band spacing (6.0 to 6.7%) exceeds its 5% (whole CI run of 2ff5774).
 - The two-run loop bench has not locked at any corner yet, and the model has not been compared with a transistor run on a step of N (model_agreement).
