@@ -1,6 +1,6 @@
 # reatick datasheet
 
-reatick is a per-tile clock multiplier for IHP SG13G2 at 1.2 V ±5% and -40 to 125 °C. It multiplies a shared 50 MHz reference by N = 6 to 12 into 300 to 600 MHz in 50 MHz steps, and a tile can change N at run time. It is a multiplying DLL: a five-stage current-starved ring is injection-locked to the reference with an injection strength of one, so every reference edge replaces one ring edge and the ring's own noise is cleared once a reference period. An edge-selective error detector (ESED) keeps the ring's free-running period at T_ref/N and trims the distortion of the period after injection, so the injected edge lands where the ring's own edge would have been.
+reatick is a per-tile clock multiplier for IHP SG13G2 at 1.2 V ±5% and -40 to 125 °C. It multiplies a shared 50 MHz reference by N = 6 to 12 into 300 to 600 MHz in 50 MHz steps, and a tile can change N at run time. It is a multiplying DLL: a five-stage current-starved ring is injection-locked to the reference with an injection strength of one, so each injected reference edge replaces one ring edge and the ring's own noise is cleared once a reference period. An edge-selective error detector (ESED) keeps the ring's free-running period at T_ref/N and trims the distortion of the period after injection, so the injected edge lands where the ring's own edge would have been.
 
 The IP has two parts:
 
@@ -45,7 +45,7 @@ The ESED takes two CLK_OUT edges around each injection (E1 and E2) on one shared
 
 ## Operation
 
-After reset the logic finds the codes of every N by itself and stores them in its code table. No code needs to be written from outside. Once READY is set the tile runs at N = 12, and a write of N to register 0 moves it to another N from its stored entry. While the tile runs, the FINE loop holds the frequency and the DIST loop the period after injection, both as bang-bang loops on REF with a tracking bandwidth under 1 MHz. The entry of the running N follows the drift, so a step back to that N starts from where it was left.
+After reset the logic finds the codes of every N by itself and stores them in its code table. No code needs to be written from outside. Once READY is set the tile runs at N = 12, and a write of N to register 0 moves it to another N from its stored entry. While the tile runs, the FINE loop holds the frequency and the DIST loop the period after injection, both as bang-bang loops on REF with a tracking bandwidth under 1 MHz. The drift of the running N since its entry was written is carried, as a frequency ratio, into the code loaded at the next step of N.
 
 If REF stops, LOR is raised and injection is gated. The ring keeps running free on its held codes, so the tile never loses its clock, and the loop resumes by itself when REF returns.
 
@@ -283,6 +283,8 @@ In the runs above the DCO bench's rule and the whole-core search agree within 12
 | tracking bandwidth | 0.31 MHz | 0.30 MHz | 0.58 MHz | model bench, whole CI run of 2ff5774, model on schematic block runs |
 
 Jitter and phase noise are estimates of the phase-domain model from simulated sensitivities (impulse sensitivity from charge kicks on the whole core) and device noise (`.noise` of a stage at ten phases of the cycle), because ngspice devices are silent in transient. The spur is taken from the edge times of a noiseless transient. Power is that of the analog supply in the loop bench, without the logic.
+
+The lock plot comes from the whole run of commit 1ac071f, before the DCDL, sense-amplifier, XOR and DAC changes, when the loop at typ locked at cycle 46.
 
 ![Tuning curves at three corners, DCO bench on commit fbeccf6, schematic: lines from the DAC's DC table, dots from whole-core transients](img/tuning.png)
 
