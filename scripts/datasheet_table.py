@@ -18,7 +18,7 @@ SOURCES = {
     "dco": "DCO bench",
     "esed": "ESED bench",
     "loop": "loop bench",
-    "model": "model bench, model on",
+    "model": "model bench",
     "logic": "logic bench, RTL in Icarus",
     "flow": "OpenROAD flow",
 }
@@ -134,12 +134,12 @@ def source_text(row, samples):
     bench = row["figure"].split(".")[0]
     if bench not in SOURCES:
         raise SheetError(f"row {row['name']}: no source known for the bench {bench!r}")
-    source = SOURCES[bench]
-    netlists = sorted({netlist for corner in samples.values() for _, netlist in corner})
+    netlists = ", ".join(sorted({netlist for corner in samples.values() for _, netlist in corner}))
     if bench == "logic" or not netlists:
-        return source
-    text = f"{source}{',' if bench != 'model' else ''} {', '.join(netlists)}"
-    return f"{text} block runs" if bench == "model" else text
+        return SOURCES[bench]
+    if bench == "model":
+        return f"{SOURCES[bench]}, model on {netlists} block runs"
+    return f"{SOURCES[bench]}, {netlists}"
 
 
 def results(table, values, limits, run):
