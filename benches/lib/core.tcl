@@ -94,6 +94,16 @@ proc reference_source {delay} {
 # Wall time of every ngspice run, in minutes, by run name
 set run_minutes [dict create]
 
+# Where every stepping fails, ngspice runs a transient operating point of
+# 10 us in 100 ns steps by default, which on a ring oscillator can run for
+# hours. One nanosecond in 10 ps steps ends it. Its first three flags
+# override the deck's own gmin and source stepping options, so they follow
+# the deck.
+proc bounded_optran {deck} {
+    set gmin [expr {[string match "*gminsteps=0*" $deck] ? 0 : 1}]
+    return [string map [list "\n.control\n" "\n.control\noptran 1 $gmin 1 10p 1n 0\n"] $deck]
+}
+
 # A measure named in may_fail may fail without failing the run; the deck
 # must then test for its value itself.
 proc run_ngspice {name deck {may_fail {}}} {
@@ -108,7 +118,7 @@ proc run_ngspice {name deck {may_fail {}}} {
     set path [file join $dir $name.sp]
     set log_path [file join $dir $name.log]
     set handle [open $path w]
-    puts $handle $deck
+    puts $handle [bounded_optran $deck]
     close $handle
     set failed [catch {exec ngspice -b $path >& $log_path}]
     set handle [open $log_path]
@@ -129,7 +139,7 @@ proc run_ngspice {name deck {may_fail {}}} {
             break
         }
         set handle [open $path w]
-        puts $handle $retry
+        puts $handle [bounded_optran $retry]
         close $handle
         set failed [catch {exec ngspice -b $path >& $log_path}]
         set handle [open $log_path]
