@@ -110,41 +110,42 @@ proc run_ngspice {name deck {may_fail {}}} {
     global dir run_minutes
     set started [clock milliseconds]
 
-    # Where source stepping fails, ngspice falls back on a transient operating
-    # point, which ran for over half an hour on some whole-core decks. 1 TOhm
-    # a node lets source stepping finish; it moves the DC currents by a few ppm.
+    # 1 TOhm a node lets source stepping finish on most whole-core decks; it
+    # moves the DC currents by a few ppm.
     regsub -all -line {^(\.option .*gminsteps=0)$} $deck {\1 rshunt=1e12} deck
 
+    # OPERATING POINT ATTEMPTS
+    # Newton's method still fails at a few codes and corners, and another
+    # node shunt or the default gmin steps then converge. A transient
+    # operating point only ends an attempt: on the whole core it leaves the
+    # bias lines far from their DC state (the ring 5% fast after 1 ns and 4%
+    # slow after 100 ns, band 18 at fast).
+    set attempts [list $deck]
+    if {[string match "*gminsteps=0*" $deck]} {
+        lappend attempts [string map {"rshunt=1e12" "rshunt=1e13"} $deck]
+        lappend attempts [string map {" gminsteps=0" ""} $deck]
+        lappend attempts [string map {"rshunt=1e12" "rshunt=1e11"} $deck]
+    } else {
+        foreach shunt {1e12 1e13 1e11} {
+            lappend attempts [string map [list "\n.control\n" "\n.option rshunt=$shunt\n.control\n"] $deck]
+        }
+    }
     set path [file join $dir $name.sp]
     set log_path [file join $dir $name.log]
-    set handle [open $path w]
-    puts $handle [bounded_optran $deck]
-    close $handle
-    set failed [catch {exec ngspice -b $path >& $log_path}]
-    set handle [open $log_path]
-    set log [read $handle]
-    close $handle
-
-    # Source stepping alone settles the divider and latches fastest, but it
-    # fails at some corners and codes, where the default gmin steps succeed.
-    # Where both fail (band 0 at fast), 1 TOhm from every node to ground lets
-    # source stepping finish; it draws about a picoampere a node.
-    set retries {}
-    if {[string match "*gminsteps=0*" $deck]} {
-        lappend retries [string map {" gminsteps=0" ""} $deck]
-    }
-    lappend retries [string map {"\n.control\n" "\n.option rshunt=1e12\n.control\n"} [lindex [concat [list $deck] $retries] end]]
-    foreach retry $retries {
-        if {![regexp {operating point could not be simulated|Transient op failed} $log]} {
-            break
-        }
+    foreach attempt $attempts {
         set handle [open $path w]
-        puts $handle [bounded_optran $retry]
+        puts $handle [bounded_optran $attempt]
         close $handle
         set failed [catch {exec ngspice -b $path >& $log_path}]
         set handle [open $log_path]
         set log [read $handle]
         close $handle
+        if {![regexp {operating point could not be simulated|Transient op (started|failed)} $log]} {
+            break
+        }
+    }
+    if {[regexp {operating point could not be simulated|Transient op (started|failed)} $log]} {
+        error "no operating point for $name in [llength $attempts] attempts: see $log_path"
     }
 
     dict set run_minutes $name [expr {([clock milliseconds] - $started) / 60000.0}]
