@@ -6,7 +6,9 @@ source [file join [pwd] benches lib core.tcl]
 
 set n 12
 set nsel [expr {$n - 1}]
-set cycles 80
+# LOCK rose at cycle 59 at typ after a walk of 14 fine codes from the gated
+# preset, and the lock figure needs 20 periods held
+set cycles 90
 
 # CLOSED LOOP
 
