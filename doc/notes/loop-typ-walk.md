@@ -6,8 +6,23 @@ In the whole CI run of commit 2ff5774 the all-transistor loop at typ (band 23, F
 
 ## Cause
 
-Not confirmed. The injected balance now lies 24 fine codes (about 0.26 %) below the gated preset, so the acquisition walk takes most of the run, and LOCK, which ignores the first 15 tracking windows and then needs a window of 16, cannot rise before about cycle 86. The ESED runs of this round found the DCDL 8 to 9 ps faster in the first window after the operating point than in the windows that follow (note on the DCDL balance), and every gated trim run of the bench decides in its first window, so the bench's trims may sit off the ones the logic would find in running windows.
+Two causes, found in the data of that run and in short runs of the whole core (typ, band 23, FINE 529, injection gated, schematic).
+
+- The walk crossed the FINE MSB carry. The step from 513 to 511 stretched the ring's periods to 1891 ps and then 3070 ps, two windows missed, and acquisition started again (note on the FINE MSB carry of the starve DAC).
+- The preset was tuned with a 40 ps maximum step, the loop runs with 33.3 ps, and the ring runs faster with a finer step. The same core gave these frequencies, counted over 12 periods from the 10th and from the 100th rising edge:
+
+| maximum step | from edge 10 | from edge 100 |
+|---|---|---|
+| 40 ps | 600.24 MHz | 600.72 MHz |
+| 33.3 ps | 600.99 MHz | 601.22 MHz |
+| 10 ps | 602.29 MHz | 602.54 MHz |
+
+The loop's own step alone moves the balance by about 0.12%, or 11 fine codes, and the bias lines' settling after the operating point by a further 0.04 to 0.08%.
 
 ## Fix
 
-None yet. The next step is gated trim runs that decide in a later window, and a check of the walk against the injected balance.
+- Each bit of the fine array has one switch pair (2, 4 and 8 for bits 7 to 9), so the MSB carry no longer disturbs the ring.
+- The loop bench tunes its preset and runs its gated trim decisions at the loop's maximum step, a fiftieth of the target period. The code table keeps the 40 ps step.
+- The loop bench runs 90 reference cycles instead of 80.
+
+With the first two changes (loop bench at typ on commit fb7584d, 80 cycles) the preset was FINE 520 at 600.36 MHz, the trims 52 and 54, and FINE walked to 506 to 508 by cycle 35 without a miss. LOCK rose at cycle 59 and held to the end, 19 periods, one short of the lock figure's 20. Hence the longer run.
