@@ -11,3 +11,11 @@ Both decks skip gmin stepping (`gminsteps=0`), because source stepping alone set
 ## Fix
 
 `run_ngspice` in `benches/lib/core.tcl` adds `rshunt=1e12` to every option line that skips gmin steps, so every node has 1 TOhm to ground. Both decks then finished source stepping at once (same decks run alone at typ). A node draws about a picoampere through its shunt, which the DCO bench measured as a change of a few ppm in the DAC's DC currents. The retries that drop `gminsteps=0` and then add the shunt stay for decks that still fail.
+
+## It came back at fast
+
+After the starve DAC's switch change, a core-frequency run of the loop bench at fast (band 18, FINE 768, 33.3 ps step) failed source stepping with the shunt, its retry without `gminsteps=0` failed gmin and source stepping as well, and the retry's transient operating point ran for 25 minutes before we stopped it. The DCO bench at fast ran into its 40-minute time-out the same way (band 5, FINE 533).
+
+A transient operating point is no cure on this circuit. Bounded to 1 ns, 20 ns and 100 ns (`optran`), it finished, but the same deck then ran at 598.2, 598.7 and 658.1 MHz, against 629.8 MHz from a converged operating point, because the bias lines and their decoupling were still far from their DC state. Newton's method itself fails only at a few codes and corners, and a small change lets it converge: the same deck converged with a shunt of 1e11 or 1e13 ohm, or with none (deck run alone).
+
+`run_ngspice` now bounds the transient operating point of every attempt to 1 ns in 10 ps steps, so that a failed attempt ends in seconds, and treats it as a failure. It tries the deck, then a shunt of 1e13 ohm, then the default gmin steps, then 1e11 ohm (decks with gmin steps try the three shunts), and fails the run when none converges. The fast deck above converged on its second attempt at 629.9 MHz.
