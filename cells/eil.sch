@@ -27,8 +27,13 @@ winen drives six gates, 8 fF} -40 -320 0 0 0.15 0.15 {}
 T {close latch, cleared as winen falls:
 set by REFG with CLK high (both mux
 inputs high), by the timer or by the
-time-out. N 0.6u, four-high P 1.2u:
-0.4 T of slack} 460 -440 0 0 0.15 0.15 {}
+time-out. Set stack N 1.5u: SEL falls
+300 ps after REFG at slow, 0.2 T before
+CLK_OUT falls. With 0.6u it fell 0.08 T
+before, and the mux's RING stack node,
+still at VDD, lifted MX and cut the
+period after injection by 25 ps.
+Other N 0.6u, four-high P 1.2u} 460 -500 0 0 0.15 0.15 {}
 T {TIMER, runs from CLK rising in an open window
 NAND2 N 0.9u. Starve P 8u N 4u at L 0.5u is a
 quarter of ring_stage, switches 3u and 1.5u half of it: each
@@ -53,7 +58,11 @@ T {SEL P 4u N 2u, SELB the same:
 8u P and 4u N of mux enables,
 about 14 fF each. sel_b is a NAND3
 of WIN, en and c_b (N 1.5u, WIN
-next to sel_b), two gates from WIN} 1040 280 0 0 0.15 0.15 {}
+next to sel_b), two gates from WIN.
+c_b pull-up P 4u: 1u took 190 ps
+to raise sel_b at slow, 4u 70 ps.
+WIN and en pull-ups stay 1u, so
+the window opens 11 ps later} 1040 280 0 0 0.15 0.15 {}
 T {MISS: en and no REFG, held from WIN falling.
 NAND 0.3u keeps x lightly loaded, pass gate
 N 0.3u P 0.6u, keeper L 0.8u} 1640 280 0 0 0.15 0.15 {}
@@ -216,11 +225,11 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 600 -200 0 0 {name=M28 l=0.13u w=1.2u ng=1 m=1 mo
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 -140 0 0 {name=M29 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 -80 0 0 {name=M30 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 680 -80 0 0 {name=M31 l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 30 0 0 {name=M32 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 90 0 0 {name=M33 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 30 0 0 {name=M32 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 90 0 0 {name=M33 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 60 0 0 {name=M34 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 780 60 0 0 {name=M35 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 150 0 0 {name=M36 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 150 0 0 {name=M36 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 620 -110 700 -110 {lab=cp2}
 N 620 -50 700 -50 {lab=c_b}
 N 520 -170 520 -50 {lab=c_b}
@@ -495,7 +504,7 @@ C {lab_pin.sym} 950 530 0 1 {name=l238 lab=VSS}
 T {wire estimate,
 x 5 um} 970 490 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 400 0 0 {name=M79 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1180 400 0 0 {name=M80 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1180 400 0 0 {name=M80 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 500 0 0 {name=M81 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 560 0 0 {name=M82 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1120 430 1200 430 {lab=sel_b}
