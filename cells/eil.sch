@@ -504,7 +504,7 @@ C {lab_pin.sym} 950 530 0 1 {name=l238 lab=VSS}
 T {wire estimate,
 x 5 um} 970 490 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 400 0 0 {name=M79 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1180 400 0 0 {name=M80 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1180 400 0 0 {name=M80 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 500 0 0 {name=M81 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 560 0 0 {name=M82 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1120 430 1200 430 {lab=sel_b}
