@@ -134,7 +134,7 @@ The table keeps each case, its severity, the fix now in the design, and the test
      - The fine DAC was flat at its MSB carry, the carry into band 16 was 9 to 10% against a 5% spacing, and the fast-corner fine step was 126 ppm against 120. The DCO bench simulated only the ends of FINE.
      - serious
      - The MOS R-2R ladder is replaced by a binary array of matched PMOS units fed from one reference diode, so each bit carries exactly its share (note on the binary fine array). Every carry step lies at 0.94 to 1.06 mean steps and dco_fine_spare is 34.2, 26.8 and 31.4%. The widest band spacing is still 6.0 to 6.7% against 5%, and the fine step 89 ppm at slow and 125 ppm at fast against 100 to 120, because the probe current at one code spreads 1.58:1 between fast and slow.
-     - DCO bench prints the steps at the three carries from a DC table of the DAC at every corner. The DAC settling bench (``make dac-settling``) found a 0.4 us tail and code-change glitches of up to 90%. The fine units now steer between the sum and a dump node held at the sum's voltage, on a tenth of the gate area with four times the reference current, so FINE steps settle to 0.1% within 35 ns (note on the DAC's settling). Spacing, fine step, the six-bit carry glitch and BAND settling (165 to 315 ns) open (pending item dac-fine-carries).
+     - DCO bench prints the steps at the three carries from a DC table of the DAC at every corner. The DAC settling bench (``make dac-settling``) found a 0.4 us tail and code-change glitches of up to 90%. The fine units now steer between the sum and a dump node held at the sum's voltage, on a tenth of the gate area with four times the reference current, so FINE steps settle to 0.1% within 35 ns (note on the DAC's settling). A one-code step across the MSB carry still dropped the ring current by 17% for 40 ns and made the typ loop miss two windows; each bit now has one switch pair (2, 4 and 8 for bits 7 to 9), and the glitch is 0.02 to 0.72% at every corner with the carry step at 0.99 to 1.04 mean steps (note on the FINE MSB carry; the settling bench now steps across that carry). Spacing, fine step and BAND settling (165 to 315 ns) open (pending item dac-fine-carries).
    * - L9
      - The injection window was narrow and untested. At typ a ring 0.25% slow already missed, the REF to REFG path was five gates, the REFG leg of the mux pulled down unstarved, and under ALIGN a REF edge close to ARM was missed.
      - serious
