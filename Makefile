@@ -6,9 +6,10 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: help netlists clean codes crossings dac-settling
+.PHONY: help netlists gds clean codes crossings dac-settling
 help:
 	@echo "make netlists   leaf netlists from the xschem drawings"
+	@echo "make gds        ESED front end layout from layout/esed_front.tcl, into build/gds"
 	@echo "make run        closed loop at typ, lock transient in doc/img/lock_typ.png"
 	@echo "make check      unit tests, logic benches, synthesis check and signoff run"
 	@echo "make codes      BAND and FINE for N = 6 and 12 at every corner, written to benches/lib/codes.tcl"
@@ -22,6 +23,27 @@ build/netlist/%.spice: cells/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' --rcfile $(XSCHEMRC) -o $(@D) -N $(@F) $<
 	@test -s $@
+
+# LAYOUT
+# Magic exits 0 after a script error, so every GDS is removed first and
+# tested for after the run.
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT_CELLS := esed_xor esed_dff esed_sa esed_front
+GDS := $(LAYOUT_CELLS:%=build/gds/%.gds)
+
+gds: $(GDS)
+
+# A drawn cell is compared without its wire estimates (the Cw capacitors),
+# which the schematic keeps for the models configuration.
+build/lvs/%.spice: build/netlist/%.spice
+	@mkdir -p $(@D)
+	sed '/^Cw/d' $< > $@
+
+$(GDS) &: layout/esed_front.tcl
+	@mkdir -p build/layout build/gds
+	rm -f $(GDS) build/layout/*.mag
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/esed_front.tcl ../gds < /dev/null > magic.log 2>&1
+	@for file in $(GDS); do test -s $$file || { echo "no $$file: see build/layout/magic.log"; exit 1; }; done
 
 clean:
 	rm -rf build
@@ -57,8 +79,11 @@ logic:
 	bash tests/logic_smoke/run_cosim.sh
 	yosys -q -c scripts/synth_check.tcl
 
-signoff: netlists
-	signoff run signoff/reatick.toml
+signoff: netlists gds build/lvs/esed_xor.spice build/lvs/esed_dff.spice build/lvs/esed_sa.spice
+	status=0; \
+	signoff run signoff/reatick.toml || status=1; \
+	signoff run signoff/esed_front.toml || status=1; \
+	exit $$status
 
 # MAIN JOB
 run: netlists
