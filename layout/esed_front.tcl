@@ -148,43 +148,51 @@ proc well {x1 x2 tallest} {
     rect nwell $x1 [expr {$top - 0.31}] $x2 [expr {$top + $tallest + 0.6}]
 }
 
-# Tracks span their pins; ports reach out to the cell edges x1 and x2 so
-# that the level above can land on them.
+# Tracks span their pins. A port track also reaches the cell's left edge
+# x1, its right edge x2 or both, where the level above lands on it. A port
+# track runs no further than that side needs, because CLK is a ring node.
 proc finish_cell {ports x1 x2} {
     global tracks pins
+    set cell [cellname list self]
     foreach net $tracks {
         set y [track_y $net]
         set xs [lsort -real $pins($net)]
         set left [expr {[lindex $xs 0] - 0.15}]
         set right [expr {[lindex $xs end] + 0.15}]
-        if {$net in $ports} {
-            set left [expr {min($left, $x1)}]
-            set right [expr {max($right, $x2)}]
+        if {[dict exists $ports $net]} {
+            set side [dict get $ports $net]
+            if {$side in {left both}} {
+                set left [expr {min($left, $x1)}]
+            }
+            if {$side in {right both}} {
+                set right [expr {max($right, $x2)}]
+            }
         }
         rect metal2 $left [expr {$y - 0.1}] $right [expr {$y + 0.1}]
-        if {$net in $ports} {
-            set ::port_y([cellname list self].$net) $y
-            box [um [expr {$x1 + 0.1}]] [um $y] [um [expr {$x1 + 0.1}]] [um $y]
+        if {[dict exists $ports $net]} {
+            set ::port_y($cell.$net) $y
+            box [um [expr {$left + 0.1}]] [um $y] [um [expr {$left + 0.1}]] [um $y]
             label $net c metal2
             port make
         }
     }
-    save [cellname list self]
+    save $cell
 }
 
 # EDGE SELECT
-# The a path (inverter M3/M4) and the b path (pass gate M5/M6) sit mirrored
-# about the n1 driver, each next to its own mux pass gate.
+# CLK is a ring node, so its inverter sits next to the port. The a path
+# (inverter M3/M4) and the b path (pass gate M5/M6) sit mirrored about the
+# n1 driver, each next to its own mux pass gate.
 
-start_cell esed_xor {VSS CLK n0 en enb EN_DIST n1 a b m CLKX VDD}
+start_cell esed_xor {VSS CLK EN_DIST en enb n0 n1 a b m CLKX VDD}
 ntap 0
 ptap 0
-mos p 1.2 1 0.13 en EN_DIST VDD
-mos n 1.2 0.5 0.13 en EN_DIST VSS
-mos p 2.4 1 0.13 enb en VDD
-mos n 2.4 0.5 0.13 enb en VSS
-mos p 3.6 2 0.13 n0 CLK VDD
-mos n 3.6 1 0.13 n0 CLK VSS
+mos p 1.2 2 0.13 n0 CLK VDD
+mos n 1.2 1 0.13 n0 CLK VSS
+mos p 2.4 1 0.13 en EN_DIST VDD
+mos n 2.4 0.5 0.13 en EN_DIST VSS
+mos p 3.6 1 0.13 enb en VDD
+mos n 3.6 0.5 0.13 enb en VSS
 mos p 4.8 2 0.13 m enb a
 mos n 4.8 1 0.13 m en a
 mos p 6.0 2 0.13 a n1 VDD
@@ -198,7 +206,7 @@ mos n 9.855 1 0.13 b enb m
 mos p 11.055 4 0.13 CLKX m VDD
 mos n 11.055 2 0.13 CLKX m VSS
 well -0.6 11.855 8
-finish_cell {CLK EN_DIST CLKX VDD VSS} -0.6 11.855
+finish_cell {CLK left EN_DIST left CLKX right VDD both VSS both} -0.6 11.855
 
 # EDGE FLOP
 start_cell esed_dff {VSS y n1 x CLK D z n2 qb Q VDD}
@@ -216,7 +224,7 @@ mos n 6.0 1.5 0.13 z CLK VSS
 mos p 7.2 4 0.13 VDD qb Q
 mos n 7.2 2 0.13 VSS qb Q
 well -0.6 8.0 4
-finish_cell {D CLK Q VDD VSS} -0.6 8.0
+finish_cell {D left CLK left Q right VDD both VSS both} -0.6 8.0
 
 # SENSE AMPLIFIER
 # The D side (M2, M4, M6, M8, M10 and buffer M20 to M23) mirrors the
@@ -284,7 +292,7 @@ stack 24.8 [track_y vref] 5
 lappend pins(vref) 24.8
 square via5 24.8 [track_y vref] 0.31
 rect metal6 23.98 [expr {[track_y vref] - 0.82}] 27.2 [expr {[track_y vref] + 0.82}]
-finish_cell {CK D DEC VDD VSS} -0.6 24.6
+finish_cell {CK left D left DEC left VDD both VSS both} -0.6 24.6
 
 # FRONT END
 # Both flops sit right of the XOR, one above the other, as drawn (no
@@ -333,16 +341,23 @@ foreach y [list $dff1_y $dff2_y] {
 square via2 $trunk $port_y(esed_xor.CLKX) 0.1
 line3 $trunk [expr {$dff1_y + $port_y(esed_dff.CLK)}] [expr {$dff2_y + $port_y(esed_dff.CLK)}]
 
-# E1 to the second flop
-set link 13.6
+# E1 to the second flop: out of the first flop's right side, back through
+# the gap between the flops and down to the second flop's D
 set e1 [expr {$dff1_y + $port_y(esed_dff.Q)}]
 set d2 [expr {$dff2_y + $port_y(esed_dff.D)}]
-line2 $link 14.0 $e1
-line2 $link 14.0 $d2
-square via2 $link $e1 0.1
+set gap 7.1 ;# between the second flop's N-well and the first flop's taps
+set column 23.0
+set link 13.6
+line2 22.6 $column $e1
+square via2 $column $e1 0.1
+line3 $column $e1 $gap
+square via2 $column $gap 0.1
+line2 $column $link $gap
+square via2 $link $gap 0.1
+line3 $link $gap $d2
 square via2 $link $d2 0.1
-line3 $link $e1 $d2
-pin E1 metal2 $link $e1
+line2 $link 14.0 $d2
+pin E1 metal2 $column $e1
 
 # Flop ports
 set win [expr {$dff1_y + $port_y(esed_dff.D)}]
@@ -397,8 +412,8 @@ foreach {net y} [list vss $strap_vss vdd $strap_vdd] {
     square via3 $left $y 0.1
     square via3 $right $y 0.1
 }
-pin VSS metal3 $left_vss $strap_vss
-pin VDD metal3 $left_vdd $strap_vdd
+pin VSS metal3 $left_vss [expr {$strap_vss + 1.0}]
+pin VDD metal3 $left_vdd [expr {$strap_vdd + 1.0}]
 save esed_front
 
 # GDS
