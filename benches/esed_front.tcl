@@ -2,6 +2,7 @@
 
 set started [clock milliseconds]
 source [file join [pwd] benches lib core.tcl]
+source [file join [pwd] benches lib codes.tcl]
 
 # TIMING
 # N = 12, as in the ESED bench: the first window opens 1.5 T in, the second
@@ -16,18 +17,30 @@ set half [expr {$vdd / 2}]
 
 # DECK
 
-# The clock comes from an inverter with the ring stage's switch devices,
-# loaded by another such stage, as the ring tap drives the XOR. The source
-# is high for T/2 - 20 ps because that inverter falls faster than it rises.
-set clock_delay [expr {$first + 0.14 * $period - $period / 2 - 35e-12}]
+# CLK comes from a starved ring stage on the IP's own bias and starve DAC at
+# the code table's 600 MHz codes, loaded by the next stage, as in the ESED
+# bench: the rising against falling mismatch follows the ring's edge shape.
+# Those blocks are the bench's fixture and stay schematic. The source is
+# high for less than half a period because the stage rises more slowly.
+foreach {size band fine} [dict get $codes $corner] {
+    if {$size == 12} {
+        break
+    }
+}
+if {$size != 12} {
+    error "no codes for N = 12 at $corner"
+}
+set clock_delay [expr {$first + 0.7 * $period - 0.15 * $period - $period}]
 set lines [list "ESED front end alone, rising against falling path" \
     ".include \"$header\"" ".include \"$netlist\"" \
+    {*}[lmap cell {bias dac_starve ring_stage} {format {.include "%s"} [file join $root build netlist $cell.spice]}] \
     "vdd vdda 0 $vdd" \
-    "vck clock_in 0 pulse(0 $vdd $clock_delay 40p 40p [expr {$period / 2 - 20e-12}] $period)" \
-    "xdp clk clock_in vdda vdda sg13_lv_pmos w=6u l=0.13u ng=2 m=1" \
-    "xdn clk clock_in 0 0 sg13_lv_nmos w=3u l=0.13u ng=1 m=1" \
-    "xnp ring_next clk vdda vdda sg13_lv_pmos w=6u l=0.13u ng=2 m=1" \
-    "xnn ring_next clk 0 0 sg13_lv_nmos w=3u l=0.13u ng=1 m=1" \
+    [code_sources band 5 $band] [code_sources fine 10 $fine] \
+    "xbias iref ifix vdda 0 bias" \
+    "xdac [nodes band 5] [nodes fine 10] iref vbp vbn vbpd vbnd vdda 0 dac_starve" \
+    "vck clock_in 0 pulse(0 $vdd $clock_delay 40p 40p [expr {$period / 2 - 95e-12}] $period)" \
+    "xdrive clock_in clk vbp vbn vdda 0 ring_stage" \
+    "xnext clk ring_next vbp vbn vdda 0 ring_stage" \
     "cwclk clk 0 5f"]
 
 # window and mode through inverters, as the divider and the logic drive them

@@ -168,6 +168,9 @@ proc finish_cell {ports x1 x2} {
                 set right [expr {max($right, $x2)}]
             }
         }
+        if {$right - $left < 0.75} {
+            set right [expr {$left + 0.75}] ;# Metal2 area
+        }
         rect metal2 $left [expr {$y - 0.1}] $right [expr {$y + 0.1}]
         if {[dict exists $ports $net]} {
             set ::port_y($cell.$net) $y
