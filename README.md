@@ -23,7 +23,7 @@ Two commands do all the set-up on a machine with the IHP PDK in `$PDK_ROOT`:
 | command | what it does |
 |---|---|
 | `make run` | builds the leaf netlists from xschem and runs the closed loop at the typical corner, leaving the lock transient in `doc/img/lock_typ.png` |
-| `make check` | unit tests of the measurements and the model, the logic smoke benches, a synthesis check, and `signoff run signoff/reatick.toml`, which runs the DCO, ESED, loop and model benches at every corner and the logic bench once |
+| `make check` | unit tests of the measurements and the model, the logic smoke benches, a synthesis check, `signoff run signoff/reatick.toml`, which runs the DCO, ESED, loop and model benches at every corner and the logic bench once, and `signoff run signoff/esed_front.toml` on the drawn ESED front end |
 
 `make check` needs the `signoff` command, which this project uses as its sign-off tool and does not ship. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that fails is listed in `signoff/pending`.
 
@@ -64,6 +64,38 @@ The ESED bench feeds the DCDL from the IP's own bias and DAC at the codes of `be
 
 ![Loop at typ, loop bench of the whole run of commit 1ac071f, schematic: FINE, CLKO fall after REF, and LOCK](doc/img/lock_typ.png)
 
+## ESED front end layout
+
+The XOR, the edge flop and the sense amplifier are drawn by `layout/esed_front.tcl`, a short Magic script that `make gds` runs into `build/gds/`. The kit's generator draws each transistor. Every cell has an NMOS row, a channel of Metal2 tracks with one net each, and a PMOS row. Gate contacts face outward, so sources and drains drop into the channel on Metal1 and gates on Metal3. The XOR's two paths sit mirrored about the n1 driver. Both flops are the same cell, placed one above the other without a mirror, with their CLK tracks 7.1 um above and below CLKX. The sense amplifier is mirrored about its tail, with the 8 um MIM to its right.
+
+| cell | size | area |
+|---|---|---|
+| esed_xor | 12.46 x 19.59 um | 244.0 um2 |
+| esed_dff | 8.65 x 13.07 um | 113.1 um2 |
+| esed_sa | 35.80 x 17.75 um | 635.5 um2 |
+| esed_front, the wired top cell | 38.95 x 46.59 um | 1815 um2 |
+
+`signoff/esed_front.toml` (kind analog) checks the three cells with the kit's KLayout DRC deck, with LVS against their xschem netlists less the wire estimates, and with the untrimmed mismatch of `benches/esed_front.tcl`, which clocks the extracted XOR and flops from a starved ring stage on the IP's bias. Its planted fault (`tests/faults/esed_dff_precharge_gate.patch`) lands the gate of the flop's precharge PMOS on the n1 track, and LVS reports it. `signoff run signoff/esed_front.toml -j 2` on commit 549faf3 passed with no DRC error and all three cells matched:
+
+| row | limit | typ | slow | fast | run |
+|---|---|---|---|---|---|
+| esed_mismatch | at most 3 ps | 0.208 ps | 1.266 ps | 0.835 ps | front-end bench, extracted, worst of 10 fixed-seed mismatch samples |
+
+The bench took 472 s of core time over the 30 samples (246 s on two cores).
+
+Extraction moves the ESED bench's figures at typ as follows (ESED bench, sample 1, layout of d3f50f1, the other blocks schematic):
+
+| figure | schematic | extracted |
+|---|---|---|
+| mismatch | 1.730 ps | 0.035 ps |
+| offset, rising and falling path | -14.10 and -15.83 ps | -16.38 and -16.41 ps |
+| sense amplifier decision offset, N = 12 | 150.6 ps | over 207.3 ps |
+| gated ring at the table's N = 12 code | +0.017 % | -0.490 % |
+
+The drawn flops remove most of the mismatch, because their dynamic node n2 carries 3.5 fF against the schematic's 0.5 fF estimate. The drawn sense amplifier decides so late that the DCDL's trim no longer reaches the balance, and the drawn XOR's CLK input slows the ring. The loop therefore stays on the schematics for now (notes on the front end's extraction, the sense amplifier's layout offset and the XOR's ring load).
+
+![ESED front end drawn in Magic, layout of commit 549faf3: XOR top left, the two flops right of it, sense amplifier and its MIM below](doc/img/esed_front.png)
+
 ## Logic, sequences and registers
 
 The loop logic on REF holds the start-up sequencer, the code table, the DVFS sequencer, the FINE and DIST loops, LOCK, CAL_FAIL, the loss-of-reference watchdog and the register block. Its ports, register map, start-up, DVFS and loss-of-reference sequences with their timing in reference cycles are in `doc/logic.md`. In the logic bench (Icarus, plant with the DAC settling measured on the transistors) a step of N locks 63 to 81 cycles after the write from the entries the start-up stored and at most 143 cycles from an entry 16 fine codes off, and LOR is raised at most 49 ns after the first missing REF edge. Start-up to READY takes 55,464 reference cycles (1.11 ms) in the logic bench of the same CI run.
@@ -84,6 +116,7 @@ The loop logic on REF holds the start-up sequencer, the code table, the DVFS seq
 | `rtl/` | loop logic in SystemVerilog, and its d_cosim wrapper |
 | `model/` | phase-domain model in NumPy and SciPy |
 | `measure/` | measurements of edge times, tuning tables, half-periods, impulse sensitivity and ring noise, with tests in `tests/` |
-| `scripts/` | synthesis check and the code-table writer |
-| `signoff/` | sign-off configuration, the locked limits and the open items |
+| `scripts/` | synthesis check, the code-table writer and the layout picture |
+| `layout/` | Magic script of the ESED front end's layout |
+| `signoff/` | sign-off configurations (models, and the drawn front end), the locked limits and the open items |
 | `doc/` | design review table, logic and model documents, design notes and plots |
