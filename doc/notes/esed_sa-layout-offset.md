@@ -6,18 +6,20 @@ With the drawn sense amplifier the ESED bench's gated balance searches ran to TR
 
 ## Cause
 
-Every net of the drawn cell crosses a channel of 20 tracks, so the nets that decide carry several times the schematic's 1 fF estimates: 8.1 and 7.5 fF on outa and outb, 9.6 fF on cki and 4.1 fF on ckb. The tail fires later (E1D to cki 105 ps against 83 ps) and the latch integrates longer. A search of the amplifier alone at typ flips 254 ps after E1D against 164 ps on the schematic. The flip also follows the balance of outa and outb: 1 fF more on outa moves it by -3 ps, on outb by +12 ps.
+Every net of the drawn cell crosses a channel of 20 tracks, so the nets that decide carry several times the schematic's 1 fF estimates: 8.1 and 7.5 fF on outa and outb, 9.6 fF on cki and 4.1 fF on ckb. The tail fires later (E1D to cki 105 ps against 83 ps) and the latch integrates longer. A search of the amplifier alone flips 254 ps after E1D against 164 ps on the schematic (typ, plain models, E1D rising in 375 ps and E2D in 100 ps, each through 200 Ohm, DEC loaded by 5 fF, run by hand outside signoff). The flip also follows the balance of outa and outb: 1 fF more on outa moves it by -3 ps, on outb by +12 ps.
 
 ## What was tried
 
-Two rearrangements that shortened cki and ckb made it worse, because each left outb heavier than outa:
+Four rearrangements were drawn and extracted, and each was searched alone as above. None beat the first, because shortening the tracks took less off the nets than the new arrangements' couplings put on, and each left outb heavier than outa. Most of what stays is coupling between neighbouring tracks and vertical runs, 1 to 2 fF for each pair (cki to outa, outb and ckb, outa to outb).
 
-| layout | cki | outa | outb | flip |
-|---|---|---|---|---|
-| as committed, clock buffer at the right end | 9.6 fF | 8.1 fF | 7.5 fF | 254 ps |
-| second buffer stage at the centre, shared track lines | 8.3 fF | 6.8 fF | 8.1 fF | 285 ps |
-| whole buffer at the centre, tracks ordered by NMOS and PMOS pins | 7.8 fF | 6.5 fF | 7.7 fF | 305 ps |
+| layout | cki | ckb | outa | outb | flip |
+|---|---|---|---|---|---|
+| as committed: clock buffer at the right end, 20 track lines | 9.6 fF | 4.1 fF | 8.1 fF | 7.5 fF | 254 ps |
+| second buffer stage at the centre, mirrored pairs sharing lines (17) | 8.3 fF | 5.5 fF | 6.8 fF | 8.1 fF | 285 ps |
+| as above, lines ordered by each net's NMOS and PMOS pins | 8.0 fF | 5.3 fF | 7.1 fF | 8.1 fF | 313 ps |
+| core from x = 2.4 to 13.2, latch nets on the core's lines (14) | 8.2 fF | 6.3 fF | 6.3 fF | 7.4 fF | 302 ps |
+| as above, MB3 moved out of the core and cki between outa and outb | 8.9 fF | 8.1 fF | 6.3 fF | 7.3 fF | 271 ps |
 
 ## Still open
 
-The committed layout keeps the first arrangement. Either the cell is drawn denser, with the input pair, the cross-coupled pair and the tail on shared diffusion so that outa, outb, p, n and t need no channel, or the schematic takes the extracted loads and the DCDL's fixed section grows by about 100 ps to match the amplifier's longer decision. Until then the loop cannot move onto the extracted sense amplifier.
+The committed layout keeps the first arrangement. A track channel gives every net several femtofarads, so either the core is drawn in another way, with the input pair, the cross-coupled pair and the tail on shared diffusion so that outa, outb, p, n and t need no channel, or the schematic takes the extracted loads and the DCDL's fixed section grows by about 100 ps to match the amplifier's longer decision. Until then the loop cannot move onto the extracted sense amplifier.
