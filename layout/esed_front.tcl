@@ -1,8 +1,3 @@
-# Every cell has an NMOS row below a routing channel and a PMOS row above it.
-# Gate contacts face outward, so source and drain leave each device inward
-# on Metal1 and gates come down on Metal3. Channel tracks are Metal2, one net
-# each, 0.52 um apart. The NMOS diffusion tops sit on y = 0.
-
 set out [lindex $argv end]
 set pitch 0.52
 
@@ -45,6 +40,10 @@ proc device_cell {type w l} {
 }
 
 # CELL FRAME
+# Every cell has an NMOS row below a routing channel and a PMOS row above it.
+# Gate contacts face outward, so source and drain leave each device inward
+# on Metal1 and gates come down on Metal3. Channel tracks are Metal2, one net
+# each, 0.52 um apart. The NMOS diffusion tops sit on y = 0.
 
 proc start_cell {name nets} {
     global tracks pins top
@@ -301,7 +300,7 @@ finish_cell {CK left D left DEC left VDD both VSS both} -0.6 24.6
 # Both flops sit right of the XOR, one above the other, as drawn (no
 # mirror), with their CLK tracks 7.1 um above and below CLKX, so the two
 # CLKX branches have the same length. Wiring outside the cells is Metal2
-# (tracks carried out of the cells) and Metal3 (verticals); the supplies
+# (tracks carried out of the cells) and Metal3 (verticals). The supplies
 # close through Metal4 straps below the flops.
 
 proc place {cell x y} {
