@@ -75,7 +75,7 @@ The XOR, the edge flop and the sense amplifier are drawn by `layout/esed_front.t
 | esed_sa | 35.80 x 17.75 um | 635.5 um2 |
 | esed_front, the wired top cell | 38.95 x 46.59 um | 1815 um2 |
 
-`signoff/esed_front.toml` (kind analog) checks the three cells with the kit's KLayout DRC deck, with LVS against their xschem netlists less the wire estimates, and with the untrimmed mismatch of `benches/esed_front.tcl`, which clocks the extracted XOR and flops from a starved ring stage on the IP's bias. Its planted fault (`tests/faults/esed_dff_precharge_gate.patch`) lands the gate of the flop's precharge PMOS on the n1 track, and LVS reports it. `signoff run signoff/esed_front.toml -j 2` on commit 549faf3 passed with no DRC error and all three cells matched:
+`signoff/esed_front.toml` (kind analog) checks the three cells with the kit's KLayout DRC deck, with LVS against their xschem netlists less the wire estimates, and with the untrimmed mismatch of `benches/esed_front.tcl`, which clocks the extracted XOR and flops from a starved ring stage on the IP's bias. Its planted fault (`tests/faults/esed_dff_precharge_gate.patch`) lands the gate of the flop's precharge PMOS on the n1 track, and LVS reports it. `signoff run signoff/esed_front.toml -j 2` passed on commit 549faf3 and again in a clean clone of a18c304, with no DRC error, all three cells matched and the same figures:
 
 | row | limit | typ | slow | fast | run |
 |---|---|---|---|---|---|

@@ -23,7 +23,7 @@ The decision offset is the gap from E1D to E2D at the balance that the bench's g
 
 ## Block bench at typ
 
-Runs: `signoff sim signoff/esed_front.toml front --corner typ --samples 10`, on the extracted cells of commit d3f50f1 and, in a scratch copy pointed at the xschem netlists, on the schematics with their wire estimates. The bench clocks the XOR and both flops from a starved ring stage on the IP's bias, as the ESED bench does. The path delay runs from the CLK edge to E1.
+Runs: `signoff sim signoff/esed_front.toml front --corner typ --samples 10` with the bench of commit 3f5e5c4, on the extracted cells of commit d3f50f1 and, in a scratch copy pointed at the xschem netlists, on the schematics with their wire estimates. The bench clocks the XOR and both flops from a starved ring stage on the IP's bias, as the ESED bench does. The path delay runs from the CLK edge to E1.
 
 | figure, worst of 10 samples | schematic | extracted |
 |---|---|---|
