@@ -4,7 +4,7 @@ We drew esed_xor, esed_dff and esed_sa in Magic (`layout/esed_front.tcl`) and co
 
 ## ESED bench at typ
 
-Runs: `signoff sim signoff/reatick.toml esed --corner typ --samples 2` on the layout of commit d3f50f1, once as committed and once in a scratch copy whose models configuration gives the three cells their layout keys. The offsets and the mismatch are sample 1 (mismatch seed 1). The codes and the balance come from the same sample's design runs on the plain models.
+Runs: `signoff sim signoff/reatick.toml esed --corner typ --samples 2` in two scratch copies of the project, one with the three cells schematic as the models configuration has them, and one whose models configuration gives them their layout keys (layout of commit d3f50f1). The offsets and the mismatch are sample 1 (mismatch seed 1). The codes and the balance come from the same sample's design runs on the plain models.
 
 | figure | schematic | extracted | moved by |
 |---|---|---|---|
