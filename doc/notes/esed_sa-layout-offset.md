@@ -10,7 +10,7 @@ Every net of the drawn cell crosses a channel of 20 tracks, so the nets that dec
 
 ## What was tried
 
-Four rearrangements were drawn and extracted, and each was searched alone as above. None beat the first, because shortening the tracks took less off the nets than the new arrangements' couplings put on, and each left outb heavier than outa. Most of what stays is coupling between neighbouring tracks and vertical runs, 1 to 2 fF for each pair (cki to outa, outb and ckb, outa to outb).
+Five rearrangements were drawn and extracted, and each was searched alone as above. None beat the first. Shortening the tracks took less off the nets than the new couplings put on, and the flip is lowest where outa is the heavier side, as in the first arrangement, which none of the others kept. Most of what stays is coupling between neighbouring tracks and vertical runs, 1 to 2 fF for each pair (cki to outa, outb and ckb, outa to outb).
 
 | layout | cki | ckb | outa | outb | flip |
 |---|---|---|---|---|---|
@@ -19,6 +19,9 @@ Four rearrangements were drawn and extracted, and each was searched alone as abo
 | as above, lines ordered by each net's NMOS and PMOS pins | 8.0 fF | 5.3 fF | 7.1 fF | 8.1 fF | 313 ps |
 | core from x = 2.4 to 13.2, latch nets on the core's lines (14) | 8.2 fF | 6.3 fF | 6.3 fF | 7.4 fF | 302 ps |
 | as above, MB3 moved out of the core and cki between outa and outb | 8.9 fF | 8.1 fF | 6.3 fF | 7.3 fF | 271 ps |
+| as committed, lines reordered so that outa and outb have matching neighbours | 8.2 fF | 4.2 fF | 6.9 fF | 7.1 fF | 262 ps |
+
+With every wiring capacitor of the committed cell scaled by 0.5 the same search flips at 188 ps, and by 0.3 at 161 ps. A drawing must therefore carry about half of the present wiring capacitance before the DCDL's trim reaches the balance again with some margin at typ.
 
 ## Still open
 
