@@ -92,7 +92,7 @@ Extraction moves the ESED bench's figures at typ as follows (ESED bench, sample 
 | sense amplifier decision offset, N = 12 | 150.6 ps | over 207.3 ps |
 | gated ring at the table's N = 12 code | +0.017 % | -0.490 % |
 
-The drawn flops remove most of the mismatch, because their dynamic node n2 carries 3.5 fF against the schematic's 0.5 fF estimate. The drawn sense amplifier decides so late that the DCDL's trim no longer reaches the balance, and the drawn XOR's CLK input slows the ring. The loop therefore stays on the schematics for now (notes on the front end's extraction, the sense amplifier's layout offset and the XOR's ring load).
+The drawn flops remove most of the mismatch, because their dynamic node n2 carries 3.5 fF against the schematic's 0.5 fF estimate. The drawn sense amplifier decides so late that the DCDL's trim no longer reaches the balance, and the drawn XOR's CLK input slows the ring. With only the XOR and flops extracted the same bench balances at codes 63 and 63 (N = 12) and 55 and 56 (N = 6), with a mismatch of 0.043 ps. The loop stays on the schematics for now (notes on the front end's extraction, the sense amplifier's layout offset and the XOR's ring load).
 
 ![ESED front end drawn in Magic, layout of commit 549faf3: XOR top left, the two flops right of it, sense amplifier and its MIM below](doc/img/esed_front.png)
 
