@@ -120,13 +120,16 @@ proc run_ngspice {name deck {may_fail {}}} {
     # operating point only ends an attempt: on the whole core it leaves the
     # bias lines far from their DC state (the ring 5% fast after 1 ns and 4%
     # slow after 100 ns, band 18 at fast).
+    # Shunts below 1e12 ohm move the DAC's weak currents: with 1e11 a DCO
+    # anchor at fast, -40 C ran 8% slow.
     set attempts [list $deck]
     if {[string match "*gminsteps=0*" $deck]} {
         lappend attempts [string map {"rshunt=1e12" "rshunt=1e13"} $deck]
+        lappend attempts [string map {" rshunt=1e12" ""} $deck]
         lappend attempts [string map {" gminsteps=0" ""} $deck]
-        lappend attempts [string map {"rshunt=1e12" "rshunt=1e11"} $deck]
+        lappend attempts [string map {"rshunt=1e12" "rshunt=1e14"} $deck]
     } else {
-        foreach shunt {1e12 1e13 1e11} {
+        foreach shunt {1e12 1e13 1e14} {
             lappend attempts [string map [list "\n.control\n" "\n.option rshunt=$shunt\n.control\n"] $deck]
         }
     }
