@@ -25,29 +25,41 @@ The first probe of dac_dist found 8 ps at every corner with an earlier EIL. Sinc
 ## Fix
 
 - The close latch's set stack (REFG, ck, winen) is 1.5u instead of 0.6u.
-- sel_b's pull-up from c_b is 4u instead of 1u. Its pull-ups from WIN and en stay 1u.
+- sel_b's pull-up from c_b is one 4u finger instead of 1u. Its pull-ups from WIN and en stay 1u.
 
-SEL now falls 247 to 306 ps after REFG at slow, 354 to 423 ps before the injected CLK_OUT edge. The window opens 11 ps later at slow (WIN rising to SEL rising, 197 ps against 186 ps) and 7 ps later at typ, because the wider pull-up loads sel_b. REF to REFG is 1 ps slower because of the wider REFG gate in the set stack.
+SEL now falls 254 to 312 ps after REFG at slow, 348 to 416 ps before the injected CLK_OUT edge, and sel_b rises 73 ps after c_b instead of 187 ps. The window opens 17 ps later at slow (WIN rising to SEL rising, 203 ps against 186 ps) and 10 ps later at typ, because the wider pull-up loads sel_b. REF to REFG is 1 ps slower because of the wider REFG gate in the set stack.
 
 Two other changes were tried and left out:
 
 - Doubling the SEL and SELB drivers as well gave a balance of 7.1 at slow, but the window opened 39 ps later.
-- With the mux's enables next to the starve devices, rp2 matches a free cycle at every edge. The RING leg then starts each rise from a node precharged to VDD, so the mux got about 50 ps faster, the ring ran 7% fast at the table's codes and lost lock. The code table and the DCO ranges would all move.
+- With the mux's enables next to the starve devices, rp2 matches a free cycle at every edge. The RING leg then starts each rise from a node precharged to VDD, so the mux got about 50 ps faster, the ring ran 7% fast at the table's codes and windows missed REF. The code table and the DCO ranges would all move.
+
+## Operating point at fast
+
+With the same pull-up drawn as two fingers, source stepping failed on the DCO bench's anchor deck at band 18, FINE 512 (fast), and ngspice's transient operating point had not finished after 11 minutes. We then ran the operating point of every whole-core deck that skips gmin steps in the DCO and loop benches of the last whole CI run, 21 at fast and 22 each at typ and slow, with each netlist. A deck that was still in the transient operating point after one minute counts as hung.
+
+| EIL | hung at fast | failed source stepping at fast, then finished | typ and slow |
+|---|---|---|---|
+| before the change | 3 (DCO band 6, FINE 512; loop gated trims 32 and 48) | 1 | all finished source stepping |
+| 4u pull-up, two fingers | 2 (DCO band 18, FINE 512 and band 5, FINE 534) | 0 | all finished source stepping |
+| 4u pull-up, one finger | 0 | 1 (DCO band 0, FINE 0) | not run |
+
+Which deck fails moves with any small change of the netlist, and the core's decks retry only once ngspice reports a failed operating point, which a hung transient operating point never does. The one-finger pull-up is drawn because it hung on none of these decks, not because it is a cure.
 
 ## Results
 
-Open-loop windows of the whole core from the schematic with estimated wire loads: N = 12, EN_DIST high, the code table's codes (band 28, FINE 664 at slow, 23/527 at typ, 18/389 at fast), the loop's 33.3 ps maximum step, and windows at DIST 12, 12, 0, 6, 12, 18 and 23 followed by one gated window at DIST 12. The period after injection runs from the injected falling CLK_OUT edge to the next one, and it is given against the same period of the gated window, which sits at the same place in the divider's cycle. The balance is interpolated between codes. Before is commit fb7584d and after is commit 2b6c0bb.
+Open-loop windows of the whole core from the schematic with estimated wire loads: N = 12, EN_DIST high, the code table's codes (band 28, FINE 664 at slow, 23/527 at typ, 18/389 at fast), the loop's 33.3 ps maximum step, and windows at DIST 12, 12, 0, 6, 12, 18 and 23 followed by one gated window at DIST 12. The period after injection runs from the injected falling CLK_OUT edge to the next one, and it is given against the same period of the gated window, which sits at the same place in the divider's cycle. The balance is interpolated between codes. Before is commit fb7584d and after is commit 442bd27.
 
 | corner | run | DIST 0 | DIST 6 | DIST 12 | DIST 18 | DIST 23 | balance | balance of E2 - E1 |
 |---|---|---|---|---|---|---|---|---|
 | slow | before | -29.7 ps | -23.2 ps | -19.7 ps | -16.0 ps | -13.0 ps | none (41 by extrapolation) | none (33) |
-| slow | after | -6.0 ps | -1.5 ps | +2.7 ps | +7.2 ps | +10.7 ps | 8.1 | 7.0 |
+| slow | after | -6.1 ps | -1.6 ps | +2.6 ps | +7.0 ps | +10.5 ps | 8.3 | 7.3 |
 | typ | before | -10.7 ps | -5.3 ps | -0.1 ps | +4.8 ps | +9.2 ps | 12.1 | 10.0 |
-| typ | after | -7.6 ps | -2.2 ps | +3.0 ps | +9.0 ps | +13.0 ps | 8.6 | 6.2 |
+| typ | after | -7.4 ps | -2.0 ps | +3.1 ps | +9.1 ps | +13.1 ps | 8.3 | 6.4 |
 | fast | before | -12.6 ps | -6.2 ps | 0.0 ps | +6.9 ps | +11.4 ps | 12.0 | 9.8 |
-| fast | after | -11.0 ps | -5.4 ps | +1.1 ps | +8.5 ps | +12.2 ps | 11.0 | 7.9 |
+| fast | after | -11.6 ps | -6.5 ps | +0.5 ps | +7.9 ps | +11.2 ps | 11.6 | 11.0 |
 
-- The mean step over the full code is 0.73 ps at slow, 0.89 ps at typ and 1.01 ps at fast. dac_dist itself did not change.
-- In the runs after the fix REF came 5 to 34 ps late against the ring's own edge, depending on the previous window's code. At slow with REF within 7 ps of that edge (FINE 644), the fix with twice-wide SEL and SELB drivers gave a balance of 8.0 against 7.1 at FINE 664, so REF's phase now moves the balance by about one code.
-- The ESED's E2 - E1 follows the period within 2 ps at slow and 3 ps at typ. At fast it reads 3 to 6 ps longer than the CLK_OUT period, so the loop should balance about three codes below the period's own balance there.
-- The error left at fast (11 ps at DIST 0) does not come from the close, which ends 500 ps before the injected edge there.
+- The mean step over the full code is 0.72 ps at slow, 0.89 ps at typ and 0.99 ps at fast. dac_dist itself did not change.
+- REF came 5 to 36 ps late against the ring's own edge in these windows, depending on the previous window's code. With the ring slowed so that REF came within about 12 ps of that edge, the balance moved by less than one code after the fix (typ, FINE 516, two-finger pull-up: 8.6 against 8.6; slow, FINE 644, with SEL and SELB drivers also doubled: 8.0 against 7.1). Before the fix the same typ run gave 11.4.
+- The ESED's E2 - E1 scatters around the CLK_OUT period by a few picoseconds from window to window, within 2 ps at slow and 3 ps at typ, and up to 6 ps at fast over two runs of nearly the same netlist. In the typ run with REF on time it read 3 to 5 ps long at DIST 0 to 18, so its balance fell at DIST 3.7 while the period's stayed at 8.6 (9.7 and 11.4 before the fix). Most of it comes from E1, whose delay from the injected CLK_OUT edge was 1 to 4.5 ps shorter than in the gated window. E2's delay from its own edge stayed within 0.8 ps of the gated window's at slow and typ, and moved by up to 4 ps at fast.
+- The error left at fast (11.6 ps at DIST 0) does not come from the close, which ends about 500 ps before the injected edge there.
