@@ -59,10 +59,10 @@ T {SEL P 4u N 2u, SELB the same:
 about 14 fF each. sel_b is a NAND3
 of WIN, en and c_b (N 1.5u, WIN
 next to sel_b), two gates from WIN.
-c_b pull-up P 4u: 1u took 190 ps
-to raise sel_b at slow, 4u 70 ps.
-WIN and en pull-ups stay 1u, so
-the window opens 11 ps later} 1040 280 0 0 0.15 0.15 {}
+c_b pull-up P 4u: 1u took 187 ps
+to raise sel_b at slow, 4u 73 ps.
+WIN and en pull-ups stay 1u: the
+window opens 17 ps later at slow} 1040 280 0 0 0.15 0.15 {}
 T {MISS: en and no REFG, held from WIN falling.
 NAND 0.3u keeps x lightly loaded, pass gate
 N 0.3u P 0.6u, keeper L 0.8u} 1640 280 0 0 0.15 0.15 {}
