@@ -42,9 +42,24 @@ With the same pull-up drawn as two fingers, source stepping failed on the DCO be
 |---|---|---|---|
 | before the change | 3 (DCO band 6, FINE 512; loop gated trims 32 and 48) | 1 | all finished source stepping |
 | 4u pull-up, two fingers | 2 (DCO band 18, FINE 512 and band 5, FINE 534) | 0 | all finished source stepping |
-| 4u pull-up, one finger | 0 | 1 (DCO band 0, FINE 0) | not run |
+| 4u pull-up, one finger | 0 | 1 (DCO band 0, FINE 0) | all finished source stepping |
 
-Which deck fails moves with any small change of the netlist, and the core's decks retry only once ngspice reports a failed operating point, which a hung transient operating point never does. The one-finger pull-up is drawn because it hung on none of these decks, not because it is a cure.
+The DCO bench at fast then picked band 5, FINE 530 for N = 6 with the one-finger pull-up, and source stepping failed on that deck too. The EIL before the change fails on the same deck in the same way, so the DCO bench at fast does not finish on either. Which deck fails moves with any small change of the netlist, and the core's decks retry only once ngspice reports a failed operating point, which a transient operating point that runs on never does. The one-finger pull-up is drawn because it failed on fewer decks, not because it is a cure.
+
+To get figures at fast we ran the DCO bench with a local change to the decks that skip gmin steps (`optran 1 0 1 10p 2n 0` in their control section), which ends the transient operating point after 2 ns. That change is not committed. It spoils the decks that need it, because the starve DAC's lines have not settled 2 ns after such a start: band 0, FINE 0 ran at 190.9 MHz against 204.4 MHz after a normal operating point, and band 6, FINE 512 at 290.9 MHz against 316.9 MHz. The range figures of these runs are therefore not used. The 600 MHz code and the top of the range came from normal operating points.
+
+| DCO bench, fast, schematic | before (fb7584d) | after (442bd27) |
+|---|---|---|
+| highest frequency (band 31, FINE 1023) | 1131.85 MHz | 1131.82 MHz |
+| code for N = 12 | band 18, FINE 390 (600.59 MHz) | band 18, FINE 392 (600.62 MHz) |
+| REF to MX in lock, N = 12 | 142.4 ps | 143.6 ps |
+| capture, N = 12 | 43.5 ps early to 45.3% of T late | 38.0 ps early to 45.5% of T late |
+| DIST step, N = 12 | 1.021 ps | 1.029 ps |
+| distortion after E2, N = 12 | 4.05 ps | 1.55 ps |
+| DIST step, N = 6 | no figure | 2.289 ps |
+| dco_half_period | 44.56 % | 44.29 % |
+
+The before run chose its N = 6 code from a spoiled deck (band 7, FINE 343, 0.57% below 300 MHz), so its capture and DIST figures at N = 6 are zero or missing, and its half-period figure is not a fair comparison at N = 6. The after run's N = 6 code (band 5, FINE 558) sits near the last CI run's (band 5, FINE 534), and its dco_half_period of 44.29% is within 0.02 points of that run's 44.27% on commit 2ff5774. The DIST step at N = 6 was 2.375 ps in that run as well, over the plan's 2 ps. The early side of the capture range at N = 12 is 5.5 ps shorter. We did not trace it, and the later window opening is one candidate.
 
 ## Results
 
