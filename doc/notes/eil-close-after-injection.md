@@ -34,13 +34,31 @@ Two other changes were tried and left out:
 - Doubling the SEL and SELB drivers as well gave a balance of 7.1 at slow, but the window opened 39 ps later.
 - With the mux's enables next to the starve devices, rp2 matches a free cycle at every edge. The RING leg then starts each rise from a node precharged to VDD, so the mux got about 50 ps faster, the ring ran 7% fast at the table's codes and windows missed REF. The code table and the DCO ranges would all move.
 
+## Results
+
+Open-loop windows of the whole core from the schematic with estimated wire loads: N = 12, EN_DIST high, the code table's codes (band 28, FINE 664 at slow, 23/527 at typ, 18/389 at fast), the loop's 33.3 ps maximum step, and windows at DIST 12, 12, 0, 6, 12, 18 and 23 followed by one gated window at DIST 12. The period after injection runs from the injected falling CLK_OUT edge to the next one, and it is given against the same period of the gated window, which sits at the same place in the divider's cycle. The balance is interpolated between codes. Before is commit fb7584d and after is commit 442bd27.
+
+| corner | run | DIST 0 | DIST 6 | DIST 12 | DIST 18 | DIST 23 | balance | balance of E2 - E1 |
+|---|---|---|---|---|---|---|---|---|
+| slow | before | -29.7 ps | -23.2 ps | -19.7 ps | -16.0 ps | -13.0 ps | none (41 by extrapolation) | none (33) |
+| slow | after | -6.1 ps | -1.6 ps | +2.6 ps | +7.0 ps | +10.5 ps | 8.3 | 7.3 |
+| typ | before | -10.7 ps | -5.3 ps | -0.1 ps | +4.8 ps | +9.2 ps | 12.1 | 10.0 |
+| typ | after | -7.4 ps | -2.0 ps | +3.1 ps | +9.1 ps | +13.1 ps | 8.3 | 6.4 |
+| fast | before | -12.6 ps | -6.2 ps | 0.0 ps | +6.9 ps | +11.4 ps | 12.0 | 9.8 |
+| fast | after | -11.6 ps | -6.5 ps | +0.5 ps | +7.9 ps | +11.2 ps | 11.6 | 11.0 |
+
+- The mean step over the full code is 0.72 ps at slow, 0.89 ps at typ and 0.99 ps at fast. dac_dist itself did not change.
+- REF came 5 to 36 ps late against the ring's own edge in these windows, depending on the previous window's code. With the ring slowed so that REF came within about 12 ps of that edge, the balance moved by less than one code after the fix (typ, FINE 516, two-finger pull-up: 8.6 against 8.6; slow, FINE 644, with SEL and SELB drivers also doubled: 8.0 against 7.1). Before the fix the same typ run gave 11.4.
+- The ESED's E2 - E1 scatters around the CLK_OUT period by a few picoseconds from window to window, within 2 ps at slow and 3 ps at typ, and up to 6 ps at fast over two runs of nearly the same netlist. In the typ run with REF on time it read 3 to 5 ps long at every code, so its balance fell at DIST 3.7 while the period's stayed at 8.6 (9.7 and 11.4 before the fix). Most of it comes from E1, whose delay from the injected CLK_OUT edge was 1 to 4.5 ps shorter than in the gated window. E2's delay from its own edge stayed within 0.8 ps of the gated window's at slow and typ, and moved by up to 4 ps at fast.
+- The error left at fast (11.6 ps at DIST 0) does not come from the close, which ends about 500 ps before the injected edge there.
+
 ## Operating point at fast
 
 With the same pull-up drawn as two fingers, source stepping failed on the DCO bench's anchor deck at band 18, FINE 512 (fast), and ngspice's transient operating point had not finished after 11 minutes. We then ran the operating point of every whole-core deck that skips gmin steps in the DCO and loop benches of the last whole CI run, 21 at fast and 22 each at typ and slow, with each netlist. A deck that was still in the transient operating point after one minute counts as hung.
 
 | EIL | hung at fast | failed source stepping at fast, then finished | typ and slow |
 |---|---|---|---|
-| before the change | 3 (DCO band 6, FINE 512; loop gated trims 32 and 48) | 1 | all finished source stepping |
+| before the change | 3 (DCO band 6, FINE 512 and the loop's gated trims 32 and 48) | 1 | all finished source stepping |
 | 4u pull-up, two fingers | 2 (DCO band 18, FINE 512 and band 5, FINE 534) | 0 | all finished source stepping |
 | 4u pull-up, one finger | 0 | 1 (DCO band 0, FINE 0) | all finished source stepping |
 
@@ -60,21 +78,3 @@ To get figures at fast we ran the DCO bench with a local change to the decks tha
 | dco_half_period | 44.56 % | 44.29 % |
 
 The before run chose its N = 6 code from a spoiled deck (band 7, FINE 343, 0.57% below 300 MHz), so its capture and DIST figures at N = 6 are zero or missing, and its half-period figure is not a fair comparison at N = 6. The after run's N = 6 code (band 5, FINE 558) sits near the last CI run's (band 5, FINE 534), and its dco_half_period of 44.29% is within 0.02 points of that run's 44.27% on commit 2ff5774. The DIST step at N = 6 was 2.375 ps in that run as well, over the plan's 2 ps. The early side of the capture range at N = 12 is 5.5 ps shorter. We did not trace it, and the later window opening is one candidate.
-
-## Results
-
-Open-loop windows of the whole core from the schematic with estimated wire loads: N = 12, EN_DIST high, the code table's codes (band 28, FINE 664 at slow, 23/527 at typ, 18/389 at fast), the loop's 33.3 ps maximum step, and windows at DIST 12, 12, 0, 6, 12, 18 and 23 followed by one gated window at DIST 12. The period after injection runs from the injected falling CLK_OUT edge to the next one, and it is given against the same period of the gated window, which sits at the same place in the divider's cycle. The balance is interpolated between codes. Before is commit fb7584d and after is commit 442bd27.
-
-| corner | run | DIST 0 | DIST 6 | DIST 12 | DIST 18 | DIST 23 | balance | balance of E2 - E1 |
-|---|---|---|---|---|---|---|---|---|
-| slow | before | -29.7 ps | -23.2 ps | -19.7 ps | -16.0 ps | -13.0 ps | none (41 by extrapolation) | none (33) |
-| slow | after | -6.1 ps | -1.6 ps | +2.6 ps | +7.0 ps | +10.5 ps | 8.3 | 7.3 |
-| typ | before | -10.7 ps | -5.3 ps | -0.1 ps | +4.8 ps | +9.2 ps | 12.1 | 10.0 |
-| typ | after | -7.4 ps | -2.0 ps | +3.1 ps | +9.1 ps | +13.1 ps | 8.3 | 6.4 |
-| fast | before | -12.6 ps | -6.2 ps | 0.0 ps | +6.9 ps | +11.4 ps | 12.0 | 9.8 |
-| fast | after | -11.6 ps | -6.5 ps | +0.5 ps | +7.9 ps | +11.2 ps | 11.6 | 11.0 |
-
-- The mean step over the full code is 0.72 ps at slow, 0.89 ps at typ and 0.99 ps at fast. dac_dist itself did not change.
-- REF came 5 to 36 ps late against the ring's own edge in these windows, depending on the previous window's code. With the ring slowed so that REF came within about 12 ps of that edge, the balance moved by less than one code after the fix (typ, FINE 516, two-finger pull-up: 8.6 against 8.6; slow, FINE 644, with SEL and SELB drivers also doubled: 8.0 against 7.1). Before the fix the same typ run gave 11.4.
-- The ESED's E2 - E1 scatters around the CLK_OUT period by a few picoseconds from window to window, within 2 ps at slow and 3 ps at typ, and up to 6 ps at fast over two runs of nearly the same netlist. In the typ run with REF on time it read 3 to 5 ps long at DIST 0 to 18, so its balance fell at DIST 3.7 while the period's stayed at 8.6 (9.7 and 11.4 before the fix). Most of it comes from E1, whose delay from the injected CLK_OUT edge was 1 to 4.5 ps shorter than in the gated window. E2's delay from its own edge stayed within 0.8 ps of the gated window's at slow and typ, and moved by up to 4 ps at fast.
-- The error left at fast (11.6 ps at DIST 0) does not come from the close, which ends about 500 ps before the injected edge there.
