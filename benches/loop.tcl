@@ -6,9 +6,9 @@ source [file join [pwd] benches lib core.tcl]
 
 set n 12
 set nsel [expr {$n - 1}]
-# LOCK rose at cycle 59 at typ after a walk of 14 fine codes from the gated
-# preset, and the lock figure needs 20 periods held
-set cycles 90
+# FINE walks 14 to 22 codes from the gated preset, LOCK rose at cycle 66 at
+# typ and 78 at slow, and the lock figure needs 20 periods held
+set cycles 105
 
 # CLOSED LOOP
 
