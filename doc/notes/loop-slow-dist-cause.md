@@ -46,4 +46,4 @@ The whole core runs faster with a finer step. Gated at slow, FINE 664, it ran at
 
 ## Fix
 
-The DCDL and ESED need no further change for this fault. The untrimmed error at slow lies outside the distortion DAC's span, so the row loop_lock stays open at slow until either the injection path's error at slow is brought back near the -8 ps that dac_dist was sized for, or dac_dist spans it. A span of 35 ps at slow (about 1.5 ps a code) would reach the balance with four steps to spare, but it would put the step near 2.1 ps at fast, over the 2 ps budget, so a wider DAC alone does not meet the plan.
+The DCDL and ESED need no further change for this fault. The untrimmed error at slow came from the EIL, which returned SEL too late after injection, and its faster close puts the balance at DIST 8.3 at slow, 8.3 at typ and 11.6 at fast in the same open-loop windows (note on the EIL's close after injection). A wider dac_dist was not needed.

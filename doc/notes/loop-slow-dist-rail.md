@@ -10,4 +10,4 @@ Not found yet. The distortion trim from the gated calibration was 110 at slow ag
 
 ## Fix
 
-None yet. The row loop_lock stays open at slow.
+The cause was the EIL's late close after injection (note on the EIL's close after injection). With the faster close, the loop bench at slow (commit ac68c56, 90 cycles, schematic) held DIST at 15 and 16 from cycle 25 on, with CAL_FAIL low. FINE walked from its preset of 655 to 633 by cycle 55, and LOCK rose at cycle 78, ten periods before the end, so the bench now runs 105 cycles.

@@ -26,3 +26,5 @@ The loop's own step alone moves the balance by about 0.12%, or 11 fine codes, an
 - The loop bench runs 90 reference cycles instead of 80.
 
 With the first two changes (loop bench at typ on commit fb7584d, 80 cycles) the preset was FINE 520 at 600.36 MHz, the trims 52 and 54, and FINE walked to 506 to 508 by cycle 35 without a miss. LOCK rose at cycle 59 and held to the end, 19 periods, one short of the lock figure's 20. Hence the longer run.
+
+With the EIL's faster close as well (loop bench at typ on commit ac68c56, 90 cycles, schematic), FINE walked from 520 to 506 and LOCK held for the last 24 periods, with a distortion of 4.91 ps and a spur of -52.8 dBc.
