@@ -133,9 +133,23 @@ proc run_ngspice {name deck {may_fail {}}} {
             lappend attempts [string map [list "\n.control\n" "\n.option rshunt=$shunt\n.control\n"] $deck]
         }
     }
+    # A failed attempt still runs its analysis and appends its figures, so
+    # every file the deck appends to is cut back before the next attempt.
+    set appended [dict create]
+    foreach {match file} [regexp -all -inline {>>\s*(\S+)} $deck] {
+        dict set appended $file [expr {[file exists $file] ? [file size $file] : 0}]
+    }
+
     set path [file join $dir $name.sp]
     set log_path [file join $dir $name.log]
     foreach attempt $attempts {
+        dict for {file size} $appended {
+            if {[file exists $file]} {
+                set handle [open $file r+]
+                chan truncate $handle $size
+                close $handle
+            }
+        }
         set handle [open $path w]
         puts $handle [bounded_optran $attempt]
         close $handle
