@@ -6,7 +6,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: help netlists clean codes crossings dac-settling
+.PHONY: help netlists clean codes crossings dac-settling flow
 help:
 	@echo "make netlists   leaf netlists from the xschem drawings"
 	@echo "make run        closed loop at typ, lock transient in doc/img/lock_typ.png"
@@ -14,6 +14,7 @@ help:
 	@echo "make codes      BAND and FINE for N = 6 and 12 at every corner, written to benches/lib/codes.tcl"
 	@echo "make crossings  DCO and ESED benches at the crossings of process, supply, temperature and passives"
 	@echo "make dac-settling  starve DAC settling at typ, slow and fast (CORE=1 adds the whole-core runs)"
+	@echo "make flow       logic through the stock OpenROAD flow, slack at slow and fast, picture in doc/img/routed_logic.png"
 
 netlists: $(NETLISTS)
 
@@ -44,6 +45,13 @@ dac-settling: netlists
 	for corner in typ slow fast; do \
 	  DAC_SETTLING_CORE=$(CORE) signoff sim benches/dac_settling.toml dac_settling --corner $$corner || exit 1; \
 	done
+
+# The bench leaves the flow's folders under build/flow/orfs.
+PYTHON_EXE ?= python3
+FLOW_RESULTS := build/flow/orfs/results/ihp-sg13g2/reatick_loop/base
+flow:
+	tclsh benches/flow.tcl
+	$(PYTHON_EXE) flow/image.py $(FLOW_RESULTS)/6_final.gds $(FLOW_HOME)/platforms/ihp-sg13g2/sg13g2.lyp doc/img/routed_logic.png
 
 # TESTS
 .PHONY: check unit logic signoff run
