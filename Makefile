@@ -51,7 +51,7 @@ PYTHON_EXE ?= python3
 FLOW_RESULTS := build/flow/orfs/results/ihp-sg13g2/reatick_loop/base
 flow:
 	tclsh benches/flow.tcl
-	$(PYTHON_EXE) flow/image.py $(FLOW_RESULTS)/6_final.gds $(FLOW_HOME)/platforms/ihp-sg13g2/sg13g2.lyp doc/img/routed_logic.png
+	$(PYTHON_EXE) flow/image.py $(FLOW_RESULTS)/6_final.gds $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp doc/img/routed_logic.png
 
 # TESTS
 .PHONY: check unit logic signoff run

@@ -24,7 +24,8 @@ set reports [file join $::env(FLOW_WORK) reports ihp-sg13g2 reatick_loop base]
 set logs [file join $::env(FLOW_WORK) logs ihp-sg13g2 reatick_loop base]
 set arguments [list --drc [file join $reports 5_route_drc.rpt] \
                    --antenna [file join $reports drt_antennas.log] \
-                   --route-log [file join $logs 5_2_route.log]]
+                   --route-log [file join $logs 5_2_route.log] \
+                   --final-log [file join $logs 6_report.log]]
 foreach corner {slow fast} {
     lappend arguments --corner $corner [file join $reports timing_$corner.rpt]
 }

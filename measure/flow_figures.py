@@ -20,15 +20,26 @@ def read(path):
 
 # ROUTING
 
-def drc_violations(path):
-    """Markers left by the detailed router, one 'violation type:' block each."""
-    count = 0
-    for line in read(path).splitlines():
+def drc_violations(report_path, log_path):
+    """Markers left by the detailed router, one 'violation type:' block each.
+
+    The router's log gives the count of its last iteration, so the two must
+    agree.
+    """
+    counts = re.findall(r"\[INFO DRT-0199\]\s+Number of violations = (\d+)", read(log_path))
+    if not counts:
+        raise FlowReportError(f"{log_path}: no detailed routing iteration")
+    logged = int(counts[-1])
+
+    markers = 0
+    for line in read(report_path).splitlines():
         if line.startswith("violation type:"):
-            count += 1
+            markers += 1
         elif line.strip() and not line[0].isspace():
-            raise FlowReportError(f"{path}: unexpected line {line!r}")
-    return count
+            raise FlowReportError(f"{report_path}: unexpected line {line!r}")
+    if markers != logged:
+        raise FlowReportError(f"{report_path}: {markers} markers against {logged} in {log_path}")
+    return logged
 
 
 def antenna_violations(report_path, log_path):
@@ -53,6 +64,22 @@ def antenna_violations(report_path, log_path):
     return logged
 
 
+# DESIGN
+
+def design(path):
+    """Placed cells without fillers, their area in um2 and the core utilization
+    in percent, from the final report."""
+    text = read(path)
+    areas = re.findall(rf"^Design area {NUMBER} um\^2 {NUMBER}% utilization\.", text, re.MULTILINE)
+    totals = re.findall(rf"^\s+Total\s+(\d+)\s+{NUMBER}\s*$", text, re.MULTILINE)
+    fillers = re.findall(rf"^\s+Fill cell\s+(\d+)\s+{NUMBER}\s*$", text, re.MULTILINE)
+    if len(areas) != 1 or len(totals) != 1 or len(fillers) > 1:
+        raise FlowReportError(f"{path}: no single design area and cell count")
+    filler_count = int(fillers[0][0]) if fillers else 0
+    return {"cells": int(totals[0][0]) - filler_count, "area_um2": float(areas[0][0]),
+            "utilization_pct": float(areas[0][1])}
+
+
 # TIMING
 
 def corner_slack(path):
@@ -74,12 +101,15 @@ def main(argv=None):
     parser.add_argument("--drc", required=True, help="detailed router's DRC report")
     parser.add_argument("--antenna", required=True, help="antenna report of the routed block")
     parser.add_argument("--route-log", required=True, help="detailed router's log")
+    parser.add_argument("--final-log", required=True, help="log of the flow's final report")
     parser.add_argument("--corner", nargs=2, action="append", required=True, metavar=("NAME", "REPORT"),
                         help="a corner's name and its timing report")
     args = parser.parse_args(argv)
 
     try:
-        figures = [("violations", drc_violations(args.drc) + antenna_violations(args.antenna, args.route_log))]
+        figures = [("violations", drc_violations(args.drc, args.route_log)
+                    + antenna_violations(args.antenna, args.route_log))]
+        figures += list(design(args.final_log).items())
         for name, report in args.corner:
             slack = corner_slack(report)
             figures += [(f"setup_slack_{name}_ns", slack["setup"]), (f"hold_slack_{name}_ns", slack["hold"]),
