@@ -13,10 +13,10 @@ args = parser.parse_args()
 
 view = lay.LayoutView()
 view.load_layout(args.gds, True)
+if view.cellview(0).layout().top_cell() is None:
+    sys.exit(f"{args.gds}: no top cell")
+
 view.load_layer_props(args.layers)
 view.max_hier()
 view.zoom_fit()
 view.save_image_with_options(args.png, args.size, args.size, 0, 1, 0, db.DBox(), False)
-
-if view.cellview(0).layout().top_cell() is None:
-    sys.exit(f"{args.gds}: no top cell")

@@ -23,7 +23,7 @@ Two commands do all the set-up on a machine with the IHP PDK in `$PDK_ROOT`:
 | command | what it does |
 |---|---|
 | `make run` | builds the leaf netlists from xschem and runs the closed loop at the typical corner, leaving the lock transient in `doc/img/lock_typ.png` |
-| `make check` | unit tests of the measurements and the model, the logic smoke benches, a synthesis check, and `signoff run signoff/reatick.toml`, which runs the DCO, ESED, loop and model benches at every corner and the logic bench once |
+| `make check` | unit tests of the measurements and the model, the logic smoke benches, a synthesis check, and `signoff run signoff/reatick.toml`, which runs the DCO, ESED, loop and model benches at every corner and the logic and flow benches once |
 
 `make check` needs the `signoff` command, which this project uses as its sign-off tool and does not ship. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that everything that fails is listed in `signoff/pending`.
 
@@ -50,7 +50,7 @@ The figures come from the whole `.ci/run` of commit 2ff5774 in a clean clone wit
 | logic_bench | 0 failures | 0 | | | logic bench, Icarus |
 | logic_reset | 0 unknown outputs | 0 | | | logic bench, Icarus |
 
-The flow rows and model_agreement have no bench yet. They and every missed row are listed in `signoff/pending` with their reasons. The crossings of process, supply, temperature and passives are in `doc/crossings.md`.
+model_agreement has no bench yet. It and every missed row, the flow's setup slack at the slow corner among them, are listed in `signoff/pending` with their reasons. The crossings of process, supply, temperature and passives are in `doc/crossings.md`.
 
 The loop bench searches BAND and FINE for 600 MHz on the whole core with injection gated, to within 0.1%, finds both DCDL trims by a gated binary search, and runs the whole loop on transistors with the logic in d_cosim, from those codes and a phase error larger than the window. The deck feeds the core's TIMEOUT and CLKO (the watchdog's ring clock) to the logic, and the logic's LOR drives the EIL. In the CI run of 2ff5774 the loop held 12 edges in every period with LOR low at every corner. At typ FINE walked 24 codes from its preset of 529 and tracked at 505 to 507 from about cycle 55, so LOCK had not risen by cycle 80 (note on the long walk at typ). At slow DIST climbed to its rail and CAL_FAIL held LOCK low, because the period after injection at slow lies outside the distortion DAC's span (note on the slow DIST rail's cause). At fast the loop held LOCK for the last 27 periods with a distortion of 6.11 ps, a spur of -30.0 dBc and 1.41 mW, where a run of the same bench on commit 38d7e2f had given 2.39 ps and -40.9 dBc. The loop bench took 49, 45 and 53 minutes (typ, slow, fast) beside the other benches, far over its budget of 15 minutes, because the two-run fallback is not in CI yet.
 
@@ -68,6 +68,35 @@ The ESED bench feeds the DCDL from the IP's own bias and DAC at the codes of `be
 
 The loop logic on REF holds the start-up sequencer, the code table, the DVFS sequencer, the FINE and DIST loops, LOCK, CAL_FAIL, the loss-of-reference watchdog and the register block. Its ports, register map, start-up, DVFS and loss-of-reference sequences with their timing in reference cycles are in `doc/logic.md`. In the logic bench (Icarus, plant with the DAC settling measured on the transistors) a step of N locks 63 to 81 cycles after the write from the entries the start-up stored and at most 143 cycles from an entry 16 fine codes off, and LOR is raised at most 49 ns after the first missing REF edge. Start-up to READY takes 55,464 reference cycles (1.11 ms) in the logic bench of the same CI run.
 
+## Routed logic
+
+`flow/run.sh` takes `rtl/reatick_loop.sv` through the kit's stock OpenROAD flow (ORFS, platform ihp-sg13g2) into `build/flow/`, with the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty as the flow's two corners. It then times the routed block once for each corner, with only that corner's Liberty loaded and the flow's own extracted parasitics. The flow bench (`benches/flow.tcl`) runs the script and reads the router's reports, and `make flow` also redraws the picture below. The constraints in `flow/constraint.sdc` are:
+
+| clock | source | period | note |
+|---|---|---|---|
+| REF | REF | 20 ns | every REF register takes the falling edge |
+| WIN | WIN | 10 ns | CLK_DIV, the top of the ring's range through N = 6 during a search |
+| CLK_RING | CLK_RING | 1.667 ns | 600 MHz ring |
+| ring_half | divide-by-two register | 3.33 ns | loss-of-reference watchdog |
+| TIMEOUT | TIMEOUT | 20 ns | EIL time-out pulse into one toggle flop |
+
+The four clock groups (REF, WIN, the ring and TIMEOUT) are asynchronous, because every crossing goes through a synchroniser. Cell and net delays are derated by 5%, early and late. The register bus is launched on REF rising, DEC and MISS are valid 6 ns after it, and every output must reach its block 4 ns ahead of the next REF rising edge. Port delays count from the mean REF arrival at the registers once the clock tree is built.
+
+| figure | result |
+|---|---|
+| cells (without fillers) | 10,477 |
+| cell area | 142,456 um2, 55% of the core |
+| routing and antenna violations | 0 |
+| setup slack, slow | -0.628 ns (TNS -2.363 ns) |
+| hold slack, slow | 0.202 ns |
+| setup slack, fast | 1.157 ns |
+| hold slack, fast | 0.054 ns |
+| wall time | 30.6 min on two threads, 49 CPU-minutes |
+
+These figures come from `flow/run.sh` on commit 50e2eef, run outside CI. Every domain meets timing at both corners except the watchdog at the slow corner, where a 20-cell compare of the gap count against twice the last period plus two misses the 3.33 ns period (note on the watchdog's slack). The detailed router alone took 40 CPU-minutes, so the flow bench is far over its 10-minute budget.
+
+![Routed loop logic, flow on commit 50e2eef: 10,477 cells in IHP SG13G2, routed on Metal2 to Metal5](doc/img/routed_logic.png)
+
 ## Phase-domain model
 
 `model/` follows the output edge by edge: the reference edge at every injection, the ring's noise accumulated over the N - 1 free-running edges, the gated calibration cycle, the FINE and DIST bang-bang loops, and residual distortion and frequency error as deterministic terms. The model bench feeds it with the ring's impulse sensitivity (30 charge kicks in one transient of the loaded core), `.noise` of a stage at ten phases of the cycle, and whole-core fine steps and drift sensitivities of the same corner. Its equations and inputs are in `doc/model.md`.
@@ -80,10 +109,11 @@ The loop logic on REF holds the start-up sequencer, the code table, the DVFS seq
 |---|---|
 | `cells/` | xschem leaf cells, drawn by hand with wires and the reason for each size beside the device |
 | `spice/` | hand-written levels above the leaves: `dco.spice`, `esed.spice`, `reatick.spice` |
-| `benches/` | command benches in Tcl: `dco.tcl` (with `dco_tuning.tcl` and `dco_injection.tcl`), `esed.tcl`, `loop.tcl`, `model.tcl`, `logic.tcl` (with its SystemVerilog benches in `logic/`), the shared deck pieces in `lib/core.tcl`, the code table `lib/codes.tcl` that `make codes` writes, and `crossings.toml` for `make crossings` |
+| `benches/` | command benches in Tcl: `dco.tcl` (with `dco_tuning.tcl` and `dco_injection.tcl`), `esed.tcl`, `loop.tcl`, `model.tcl`, `logic.tcl` (with its SystemVerilog benches in `logic/`), `flow.tcl`, the shared deck pieces in `lib/core.tcl`, the code table `lib/codes.tcl` that `make codes` writes, and `crossings.toml` for `make crossings` |
 | `rtl/` | loop logic in SystemVerilog, and its d_cosim wrapper |
 | `model/` | phase-domain model in NumPy and SciPy |
 | `measure/` | measurements of edge times, tuning tables, half-periods, impulse sensitivity and ring noise, with tests in `tests/` |
+| `flow/` | configuration, constraints and timing script of the stock OpenROAD flow for the loop logic |
 | `scripts/` | synthesis check and the code-table writer |
 | `signoff/` | sign-off configuration, the locked limits and the open items |
 | `doc/` | design review table, logic and model documents, design notes and plots |
