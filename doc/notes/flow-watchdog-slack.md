@@ -16,9 +16,9 @@ Synthesis maps the adder and the compare into one ripple chain of about 20 cells
 
 ## What the flow does about it
 
-- `SWAP_ARITH_OPERATORS` with `OPENROAD_HIERARCHICAL` lets the flow put parallel-prefix arithmetic on critical paths. The floorplan estimate of the watchdog's shortest period went from 4.82 to 3.69 ns and the block shrank from 9,603 to 8,215 cells, but the watchdog compare itself is not an arithmetic module after synthesis and stays a ripple chain.
+- `SWAP_ARITH_OPERATORS` with `OPENROAD_HIERARCHICAL` lets the flow swap parallel-prefix arithmetic onto critical paths, and it also maps the rest of the logic with the flow's other synthesis script. The floorplan estimate of the watchdog's shortest period went from 4.82 to 3.69 ns and the synthesised block shrank from 9,603 to 8,215 cells. The watchdog compare is not among the swapped modules, though, and stays a chain of about 20 cells.
 - The ring clock is kept at 600 MHz. A lower clock, a multicycle path or a smaller derate would hide a path that really runs every ring_half cycle.
 
 ## Fix needed in the RTL
 
-Take the adder out of the cycle: register `period_limit` together with `period_last` (reset 512), which gives the same limit in every cycle. A countdown loaded with the limit at each REF toggle, with LOR set on reaching zero, would also remove the compare.
+Take the adder out of the cycle: register `period_limit` together with `period_last` (reset 512), which gives the same limit in every cycle. In a trial on a copy of the RTL outside the project, run through the same flow up to the clock tree, the floorplan estimate of the watchdog's shortest period fell from 3.69 to 3.13 ns and the slack after the post-tree repair from -0.611 to -0.023 ns. Routing parasitics cost about 0.4 ns more in the routed run, so this alone is not enough. A countdown loaded with the limit at each REF toggle, with LOR set when it reaches zero, turns the compare into a zero test and should leave a margin.
