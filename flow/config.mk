@@ -9,8 +9,9 @@ export VERILOG_FILES = $(FLOW_DIR)/../rtl/reatick_loop.sv
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE = $(FLOW_DIR)/constraint.sdc
 
-# Parallel-prefix adders and comparators take 1.1 ns off the watchdog's
-# period compare at 300 MHz, and the flow swaps them only in a hierarchy.
+# Wrapped arithmetic and its synthesis script bring the watchdog's shortest
+# period from 4.8 to 3.7 ns in the floorplan estimate. The flow swaps the
+# operator modules only in a hierarchical run.
 export SWAP_ARITH_OPERATORS = 1
 export OPENROAD_HIERARCHICAL = 1
 

@@ -91,9 +91,9 @@ The four clock groups (REF, WIN, the ring and TIMEOUT) are asynchronous, because
 | hold slack, slow | 0.202 ns |
 | setup slack, fast | 1.157 ns |
 | hold slack, fast | 0.054 ns |
-| wall time | 30.6 min on two threads, 49 CPU-minutes |
+| wall time | 35 min on two threads, 51 CPU-minutes |
 
-These figures come from `flow/run.sh` on commit 50e2eef, run outside CI. Every domain meets timing at both corners except the watchdog at the slow corner, where a 20-cell compare of the gap count against twice the last period plus two misses the 3.33 ns period (note on the watchdog's slack). The detailed router alone took 40 CPU-minutes, so the flow bench is far over its 10-minute budget.
+These figures come from the flow bench in `signoff sim signoff/reatick.toml flow` on commit 37f4ef9 (routed layout, parasitics from the flow's own extraction), and an earlier run of `flow/run.sh` on commit 50e2eef gave the same slacks and counts. Every domain meets timing at both corners except the watchdog at the slow corner, where a 20-cell compare of the gap count against twice the last period plus two misses the 3.33 ns period (note on the watchdog's slack). The detailed router alone took 43 CPU-minutes, so the flow bench is far over its 10-minute budget (note on the router's time).
 
 ![Routed loop logic, flow on commit 50e2eef: 10,477 cells in IHP SG13G2, routed on Metal2 to Metal5](doc/img/routed_logic.png)
 

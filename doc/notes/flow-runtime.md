@@ -2,7 +2,7 @@
 
 ## What failed
 
-The flow bench is budgeted at 10 minutes, and CI wants under 15 minutes on one core. The whole flow on commit 50e2eef took 30.6 minutes on two threads and 49 CPU-minutes. The detailed router alone took 22.4 minutes on two threads (40 CPU-minutes), the global router 3.5 minutes, of which pin access was most, and synthesis, placement and the clock tree about 4 minutes together.
+The flow bench is budgeted at 10 minutes, and CI wants under 15 minutes on one core. The whole flow on commit 50e2eef took 30.6 minutes on two threads and 49 CPU-minutes, and the flow bench in `signoff sim` on commit 37f4ef9 took 35 minutes and 51 CPU-minutes on a loaded machine. In the first run the detailed router alone took 22.4 minutes on two threads (40 CPU-minutes), the global router 3.5 minutes, of which pin access was most, and synthesis, placement and the clock tree about 4 minutes together.
 
 ## Cause
 
