@@ -10,6 +10,8 @@ kit_lib=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
 mkdir -p "$work"
 make -C "$FLOW_HOME" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \
   NUM_CORES="${FLOW_CORES:-1}" "${@:-finish}"
+
+# A named flow target stops here
 [ $# -eq 0 ] || exit 0
 
 # TIMING AT EACH CORNER

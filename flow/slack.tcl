@@ -1,5 +1,4 @@
-# Timing of the routed block at one corner: only that corner's Liberty is
-# loaded, so no latency or slew of the other corner enters.
+# One Liberty only, so no latency or slew of the other corner enters
 read_liberty $::env(CORNER_LIB)
 read_db $::env(RESULTS)/6_final.odb
 read_spef $::env(RESULTS)/6_final.spef
