@@ -6,7 +6,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
-.PHONY: help netlists gds clean codes crossings dac-settling datasheet
+.PHONY: help netlists gds clean codes crossings dac-settling datasheet flow
 help:
 	@echo "make netlists   leaf netlists from the xschem drawings"
 	@echo "make gds        ESED front end layout from layout/esed_front.tcl, into build/gds"
@@ -16,6 +16,7 @@ help:
 	@echo "make crossings  DCO and ESED benches at the crossings of process, supply, temperature and passives"
 	@echo "make dac-settling  starve DAC settling at typ, slow and fast (CORE=1 adds the whole-core runs)"
 	@echo "make datasheet RUN='...'  doc/results.md and the datasheet's stored codes from build/signoff/reatick/spec"
+	@echo "make flow       logic through the stock OpenROAD flow, slack at slow and fast, picture in doc/img/routed_logic.png"
 
 netlists: $(NETLISTS)
 
@@ -67,6 +68,13 @@ dac-settling: netlists
 	for corner in typ slow fast; do \
 	  DAC_SETTLING_CORE=$(CORE) signoff sim benches/dac_settling.toml dac_settling --corner $$corner || exit 1; \
 	done
+
+# The bench leaves the flow's folders under build/flow/orfs.
+PYTHON_EXE ?= python3
+FLOW_RESULTS := build/flow/orfs/results/ihp-sg13g2/reatick_loop/base
+flow:
+	tclsh benches/flow.tcl
+	$(PYTHON_EXE) flow/image.py $(FLOW_RESULTS)/6_final.gds $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp doc/img/routed_logic.png
 
 # The tables name the run they come from, which the build folder does not record
 SPEC ?= build/signoff/reatick/spec
