@@ -21,4 +21,4 @@ Synthesis maps the adder and the compare into one ripple chain of about 20 cells
 
 ## Fix needed in the RTL
 
-Take the adder out of the cycle: register `period_limit` together with `period_last` (reset 512), which gives the same limit in every cycle. In a trial on a copy of the RTL outside the project, run through the same flow up to the clock tree, the floorplan estimate of the watchdog's shortest period fell from 3.69 to 3.13 ns and the slack after the post-tree repair from -0.611 to -0.023 ns. Routing parasitics cost about 0.4 ns more in the routed run, so this alone is not enough. A countdown loaded with the limit at each REF toggle, with LOR set when it reaches zero, turns the compare into a zero test and should leave a margin.
+Take the adder out of the cycle: register `period_limit` together with `period_last` (reset 512), which gives the same limit in every cycle. A trial on a copy of the RTL outside the project went through the same flow and the same per-corner timing. It routed with no violation, and the slow corner's setup slack rose from -0.628 to -0.006 ns (one endpoint, `period_count` to `clean_periods`), with hold at 0.202 ns and the fast corner at 1.160 ns setup and 0.052 ns hold. That is not quite enough. A countdown loaded with the limit at each REF toggle, with LOR set when it reaches zero, turns the compare into a zero test and should leave a margin.
