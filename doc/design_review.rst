@@ -114,7 +114,7 @@ The table keeps each case, its severity, the fix now in the design, and the test
      - The loop preset came from a straight line between the band's end codes on the bare oscillator, never checked on the whole core, against a capture range of about 2%.
      - serious
      - The loop bench searches BAND and FINE on the whole core with injection gated, to within 0.2%, and prints the preset and its error.
-     - Loop bench prints ``preset_mhz`` and ``preset_error_pct`` (within 0.02% at every corner). The core frequency is now counted after the DAC lines settle, which had biased the first presets by 0.3%.
+     - Loop bench prints ``preset_mhz`` and ``preset_error_pct`` (within 0.02% at every corner). The core frequency is now counted after the DAC lines settle, which had biased the first presets by 0.3%. The preset and the gated trim runs now take the loop's own maximum step, because the ring ran 0.12% faster at 33.3 ps than at the code table's 40 ps (note on the long walk at typ); FINE still walks 14 to 22 codes down from the preset in the loop, so the bench runs 105 cycles.
    * - L5
      - The distortion figure was printed from runs that did not lock, took the first CLKO fall after REF as the injected edge and kept gated periods.
      - serious
