@@ -104,6 +104,26 @@ proc bounded_optran {deck} {
     return [string map [list "\n.control\n" "\n.control\noptran 1 $gmin 1 10p 1n 0\n"] $deck]
 }
 
+# One ngspice run of a deck, after every file it appends to is cut back
+proc ngspice_attempt {deck path log_path appended failed_name} {
+    upvar $failed_name failed
+    dict for {file size} $appended {
+        if {[file exists $file]} {
+            set handle [open $file r+]
+            chan truncate $handle $size
+            close $handle
+        }
+    }
+    set handle [open $path w]
+    puts $handle [bounded_optran $deck]
+    close $handle
+    set failed [catch {exec ngspice -b $path >& $log_path}]
+    set handle [open $log_path]
+    set log [read $handle]
+    close $handle
+    return $log
+}
+
 # A measure named in may_fail may fail without failing the run; the deck
 # must then test for its value itself.
 proc run_ngspice {name deck {may_fail {}}} {
@@ -142,27 +162,33 @@ proc run_ngspice {name deck {may_fail {}}} {
 
     set path [file join $dir $name.sp]
     set log_path [file join $dir $name.log]
+    set pattern {operating point could not be simulated|Transient op (started|failed)}
     foreach attempt $attempts {
-        dict for {file size} $appended {
-            if {[file exists $file]} {
-                set handle [open $file r+]
-                chan truncate $handle $size
-                close $handle
-            }
-        }
-        set handle [open $path w]
-        puts $handle [bounded_optran $attempt]
-        close $handle
-        set failed [catch {exec ngspice -b $path >& $log_path}]
-        set handle [open $log_path]
-        set log [read $handle]
-        close $handle
-        if {![regexp {operating point could not be simulated|Transient op (started|failed)} $log]} {
+        set log [ngspice_attempt $attempt $path $log_path $appended failed]
+        if {![regexp $pattern $log]} {
             break
         }
     }
-    if {[regexp {operating point could not be simulated|Transient op (started|failed)} $log]} {
+    if {[regexp $pattern $log]} {
         error "no operating point for $name in [llength $attempts] attempts: see $log_path"
+    }
+
+    # TIME STEP ATTEMPTS
+    # The DCO bench's injection cases at fast (N = 6, band 5, FINE 528) stopped
+    # on a time step too small at 249 ns; the same deck ran through without
+    # KLU, or with an absolute current tolerance of 10 pA.
+    if {[regexp -nocase {timestep too small} $log]} {
+        set retries {}
+        if {[string match "* klu*" $attempt]} {
+            lappend retries [string map {" klu" ""} $attempt]
+        }
+        lappend retries [regsub -line {^(\.option .*)$} $attempt {\1 abstol=1e-11}]
+        foreach retry $retries {
+            set log [ngspice_attempt $retry $path $log_path $appended failed]
+            if {![regexp -nocase {timestep too small} $log] && ![regexp $pattern $log]} {
+                break
+            }
+        }
     }
 
     dict set run_minutes $name [expr {([clock milliseconds] - $started) / 60000.0}]
