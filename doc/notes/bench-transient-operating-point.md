@@ -21,3 +21,7 @@ A transient operating point is no cure on this circuit. Bounded to 1 ns, 20 ns a
 `run_ngspice` now bounds the transient operating point of every attempt to 1 ns in 10 ps steps, so that a failed attempt ends in seconds, and treats it as a failure. It tries the deck, then a shunt of 1e13 ohm, then no shunt, then the default gmin steps, then 1e14 ohm (decks with gmin steps try shunts of 1e12, 1e13 and 1e14 ohm), and fails the run when none converges. The fast deck above converged on its second attempt at 629.9 MHz. A first version also tried 1e11 ohm, and on the DCO bench at fast (band 6, FINE 512, -40 C) that shunt gave 291.8 MHz against 316.8 MHz in the last whole CI run: at the cold corner 10 pA a volt is no longer small against the DAC's fine currents, so no shunt below 1e12 ohm is tried.
 
 A failed attempt still runs its analysis from the transient operating point, and decks that append their figures to a file (`print ... >>`) kept the failed attempts' lines ahead of the good one. The DCO bench at fast read band 0, FINE 0 at 190.67 MHz from its first, failed attempt, where the converged third attempt gave 204.33 MHz. `run_ngspice` now cuts every file the deck appends to back to its length before the first attempt.
+
+## A time step too small at fast
+
+In the whole CI run of commit c30870c the DCO bench's injection cases at fast (N = 6, band 5, FINE 528, `method=trap klu`) stopped at 249 ns on a time step too small, at the node band3, so the bench printed no half-period, capture or DIST figures at fast. The same deck ran through without KLU (243 s), with `method=gear` (283 s) and with `abstol=1e-11` (227 s), each run alone. `run_ngspice` now retries a deck that stops on a time step too small, first without KLU and then with `abstol=1e-11`.
