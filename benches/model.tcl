@@ -156,10 +156,12 @@ proc current_deck {entries shift} {
 # after the long wait of the realignment (typ), so the first window is set
 # late, where it injects whatever that costs. A late REF holds the ring until
 # it comes, so the two late windows start their periods after injection
-# alike and give the DIST step.
+# alike and give the DIST step. The early window asks for 120 ps: at slow the
+# EIL's later close and window refused a REF 200 ps early, and the ring then
+# waited for the next one, which put the last window out of the run.
 set capture_windows {
     {0 late 0.1}
-    {12 early 200e-12}
+    {12 early 120e-12}
     {23 late 0.38}
 }
 # The N periods after an injection fall short of N free periods by about
