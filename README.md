@@ -67,7 +67,7 @@ The ESED bench feeds the DCDL from the IP's own bias and DAC at the codes of `be
 
 ![Tuning curves at three corners, DCO bench on commit fbeccf6, schematic: lines from the DAC's DC table, dots from whole-core transients](doc/img/tuning.png)
 
-![Loop at typ, loop bench of the whole run of commit 1ac071f, schematic: FINE, CLKO fall after REF, and LOCK](doc/img/lock_typ.png)
+![Loop at typ, loop bench of the whole CI run of commit c30870c, schematic: FINE, CLKO fall after REF, and LOCK](doc/img/lock_typ.png)
 
 ## ESED front end layout
 

@@ -68,7 +68,7 @@ Figures are given at the sign-off corners:
 | slow | ss | 1.14 V | 125 °C | worst (wcs) |
 | fast | ff | 1.26 V | -40 °C | best (bcs) |
 
-Most figures come from the whole CI run of commit 2ff5774. The starve DAC's switches were changed after that run (one switch pair a bit), and no analog figure here has been run again on the new DAC.
+The logic figures and the stored-code tables come from the whole CI run of commit 2ff5774. The DCO, loop and model figures of the results table come from the whole CI run of commit c30870c, after the starve DAC's switch change and the EIL's faster close; the stored codes have not been taken again on that run.
 
 ## Pins
 
@@ -209,7 +209,7 @@ If both loops are not tracking 128 cycles after the realignment, or LOCK has not
 | write to LOCK, 42 ordered steps from the start-up entries | 63 to 81 REF cycles | logic bench, whole CI run of 2ff5774, Icarus |
 | write to LOCK after a drift of 154 fine steps, ring fast and ring slow | at most 95 and 99 cycles | logic bench, whole CI run of 2ff5774, Icarus |
 | write to LOCK, 84 steps to an entry 16 codes off | at most 143 cycles (2.86 us) | logic bench, whole CI run of 2ff5774, Icarus |
-| relock after any step of N from a preloaded code (model_relock) | 2.42, 3.42 and 2.42 us (typ, slow, fast) | model bench, whole CI run of 2ff5774, model on schematic block runs |
+| relock after any step of N from a preloaded code (model_relock) | 2.42, 3.14 and 2.42 us (typ, slow, fast) | model bench, `signoff sim` on dba036e, model on schematic block runs |
 
 The worst model case at every corner is the entry 16 codes off. At slow the early REF pulls the ring only a few picoseconds a window, so that walk passes the right code and realigns once.
 
@@ -229,7 +229,7 @@ LOR clears after four REF periods within the limit. The logic then sees LOR fall
 |---|---|---|
 | first missing REF edge to LOR, REF stopped high and low at eight phases, N = 12 and 6 | at most 48.8 ns (2.44 periods) | logic bench, whole CI run of 2ff5774, Icarus |
 | REF back to LOR low | at most 117.7 ns | logic bench, whole CI run of 2ff5774, Icarus |
-| loss of reference flagged (model_lor) | 2.22, 2.22 and 2.23 periods (typ, slow, fast) | model bench, whole CI run of 2ff5774, model on schematic block runs |
+| loss of reference flagged (model_lor) | 2.22, 2.21 and 2.23 periods (typ, slow, fast) | model bench, `signoff sim` on dba036e, model on schematic block runs |
 
 ## Stored codes
 
@@ -272,15 +272,15 @@ In the runs above the DCO bench's rule and the whole-core search agree within 12
 
 | figure | typ | slow | fast | run |
 |---|---|---|---|---|
-| lowest and highest frequency over every code | 171.6 to 861.8 MHz | 153.5 to 681.9 MHz | 204.5 to 1132 MHz | DCO bench, whole CI run of 2ff5774, schematic |
-| fine step at the 600 MHz code | 107.7 ppm | 85.6 ppm | 128.6 ppm | DCO bench, whole CI run of 2ff5774, schematic |
-| widest band spacing | 6.4% | 6.0% | 6.7% | DCO bench, whole CI run of 2ff5774, schematic |
-| loop lock on transistors | no lock in 80 cycles | no lock, DIST at its rail | locked for the last 27 periods | loop bench, whole CI run of 2ff5774, schematic |
-| period after injection less the mean period (loop_distortion) | | | 6.11 ps | loop bench, whole CI run of 2ff5774, schematic |
-| reference spur at 600 MHz (loop_spur) | | | -30.0 dBc | loop bench, whole CI run of 2ff5774, schematic, edge times of a noiseless run |
-| power at 600 MHz, analog supply only | 1.27 mW | 1.19 mW | 1.41 mW | loop bench, whole CI run of 2ff5774, schematic |
-| integrated jitter 10 kHz to 25 MHz at 600 MHz | 3.92 ps | 3.34 ps | 2.76 ps | model bench, whole CI run of 2ff5774, model estimate on schematic block runs |
-| tracking bandwidth | 0.31 MHz | 0.30 MHz | 0.58 MHz | model bench, whole CI run of 2ff5774, model on schematic block runs |
+| lowest and highest frequency over every code | 171.7 to 861.8 MHz | 153.5 to 681.9 MHz | 204.3 to 1131.9 MHz | DCO bench, whole CI run of c30870c, schematic |
+| fine step at the 600 MHz code | 107.9 ppm | 85.5 ppm | 128.6 ppm | DCO bench, whole CI run of c30870c, schematic |
+| widest band spacing | 6.4% | 6.0% | 6.8% | DCO bench, whole CI run of c30870c, schematic |
+| loop lock on transistors | locked for the last 39 periods | locked for the last 25 periods | locked for the last 28 periods | loop bench, 105 cycles, whole CI run of c30870c, schematic |
+| period after injection less the mean period (loop_distortion) | 4.78 ps | 9.14 ps | 0.67 ps | loop bench, whole CI run of c30870c, schematic |
+| reference spur at 600 MHz (loop_spur) | -53.4 dBc | -64.6 dBc | -47.6 dBc | loop bench, whole CI run of c30870c, schematic, edge times of a noiseless run |
+| power at 600 MHz, analog supply only | 1.27 mW | 1.19 mW | 1.41 mW | loop bench, whole CI run of c30870c, schematic |
+| integrated jitter 10 kHz to 25 MHz at 600 MHz | 3.93 ps | 3.37 ps | 2.79 ps | model bench, `signoff sim` on dba036e, model estimate on schematic block runs |
+| tracking bandwidth | 0.31 MHz | 0.29 MHz | 0.55 MHz | model bench, `signoff sim` on dba036e, model on schematic block runs |
 
 Jitter and phase noise are estimates of the phase-domain model from simulated sensitivities (impulse sensitivity from charge kicks on the whole core) and device noise (`.noise` of a stage at ten phases of the cycle), because ngspice devices are silent in transient. The spur is taken from the edge times of a noiseless transient. Power is that of the analog supply in the loop bench, without the logic.
 
@@ -288,18 +288,17 @@ The lock plot comes from the whole run of commit 1ac071f, before the DCDL, sense
 
 ![Tuning curves at three corners, DCO bench on commit fbeccf6, schematic: lines from the DAC's DC table, dots from whole-core transients](img/tuning.png)
 
-![Loop at typ, loop bench of the whole run of commit 1ac071f, schematic: FINE, CLKO fall after REF, and LOCK](img/lock_typ.png)
+![Loop at typ, loop bench of the whole CI run of commit c30870c, schematic: FINE, CLKO fall after REF, and LOCK](img/lock_typ.png)
 
 ![Phase noise by source at typ, model bench on commit e0ab746, model estimate from simulated sensitivities and device noise](img/phase_noise.png)
 
 ## Limitations
 
-Every figure here comes from the schematic with estimated wire loads, the phase-domain model or the RTL. Nothing has been drawn or extracted yet. These items are open, each with its reason in `signoff/pending`:
+Every figure here comes from the schematic with estimated wire loads, the phase-domain model, the RTL or the routed logic. These items are open, each with its reason in `signoff/pending`:
 
-- The closed loop on transistors locked only at fast. At typ FINE walked 24 codes from its gated preset and LOCK had not risen by cycle 80. At slow DIST reached its rail, because the period after injection lies outside the distortion DAC's span there (loop bench, whole CI run of 2ff5774, schematic).
-- The reference spur at fast is -30.0 dBc against the specification's -35 dBc (same run).
-- The logic has not been through the standard-cell flow, and the ESED front end has no layout.
+- The closed loop on transistors locks at every corner, but at slow DIST settles about seven codes above the open-loop balance of the period after injection, and the distortion is 9.14 ps against 8 ps (loop bench, whole CI run of c30870c, schematic).
+- The routed logic misses setup at the slow corner by 0.628 ns in the loss-of-reference watchdog (flow bench, whole CI run of c30870c), and the loop still runs on the ESED front end's schematics, because the drawn sense amplifier decides too late for the DCDL trim (see the README's layout section).
 - At the slow_cold crossing (ss, 1.14 V, -40 °C) the top code reaches only 592.3 MHz, so N = 12 cannot be met there (`make crossings` on commit 651b64c, schematic, `doc/crossings.md`).
 - An early REF beyond about 0.04 T leaves CLKO under 40% of the period at N = 6 at every corner and at N = 12 at fast. At slow and N = 12 an early REF moves the injected edge at most 5.5 ps ahead of the ring's own (capture sweeps of the DCO bench's injection cases outside CI, schematic).
-- The fine step at the 600 MHz code (85.6 ppm at slow, 128.6 ppm at fast) lies outside the plan's 100 to 120 ppm, and the widest band spacing (6.0 to 6.7%) exceeds its 5% (whole CI run of 2ff5774).
+- The fine step at the 600 MHz code (85.5 ppm at slow, 128.6 ppm at fast) lies outside the plan's 100 to 120 ppm, and the widest band spacing (6.0 to 6.8%) exceeds its 5% (whole CI run of c30870c).
 - The two-run loop bench has not locked at any corner yet, and the model has not been compared with a transistor run on a step of N (model_agreement).
