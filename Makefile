@@ -96,8 +96,10 @@ logic:
 
 signoff: netlists gds build/lvs/esed_xor.spice build/lvs/esed_dff.spice build/lvs/esed_sa.spice
 	status=0; \
+	signoff run signoff/esed_front.toml > build/esed_front.log 2>&1 & front=$$!; \
 	signoff run signoff/reatick.toml || status=1; \
-	signoff run signoff/esed_front.toml || status=1; \
+	wait $$front || status=1; \
+	cat build/esed_front.log; \
 	exit $$status
 
 # MAIN JOB
