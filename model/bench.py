@@ -24,6 +24,11 @@ DRIFT_CODES = 154            # 15% of the fine span, where BAND hops
 PERIODS = 2 ** 20 // N
 BAND = (1e4, 25e6)
 
+# Time-out of the EIL's wait for REF, in reference periods, from the
+# whole-core open-loop runs with REF stopped in a realignment (schematic).
+# This bench does not measure it.
+EIL_TIMEOUT = {"typ": 1.56, "slow": 1.71, "fast": 1.32}
+
 
 # BLOCK FIGURES
 
@@ -212,11 +217,16 @@ def relock(sense, inputs, sequence, bands, aged_only=False):
     return worst
 
 
-def lor(inputs):
+def lor(inputs, corner):
+    if corner not in EIL_TIMEOUT:
+        raise MeasureError(f"no EIL time-out for the corner {corner!r}")
+    watchdog = rtl.watchdog()
     worst = 0.0
     for n in range(6, 13):
-        delay, _ = sequencer.lor_periods(n, inputs["capture_early"], inputs["capture_late"], F_REF)
-        worst = max(worst, delay)
+        ungated, _ = sequencer.lor_periods(n, inputs["capture_early"], inputs["capture_late"], F_REF,
+                                           EIL_TIMEOUT[corner])
+        gated, _ = sequencer.lor_gated_periods(n, watchdog)
+        worst = max(worst, ungated, gated)
     return worst
 
 
@@ -345,7 +355,7 @@ def main(argv=None):
     unconverted, _ = relock(sense, inputs, logic, args.bands, aged_only=True)["aged"]
     if unconverted is not None:
         print(f"relock_aged_unconverted_us = {unconverted / F_REF * 1e6:.3f}")
-    print(f"lor_periods = {lor(inputs):.3f}")
+    print(f"lor_periods = {lor(inputs, args.corner):.3f}")
 
     if args.plot:
         plot(run, args.plot)

@@ -129,14 +129,45 @@ def load_sequence(text, constant, path):
     raise RtlError(f"{path}: the settling wait of the LOAD state is neither fixed nor by octaves of the band step")
 
 
-def read(path=RTL):
+def _text(path):
     try:
         text = Path(path).read_text()
     except OSError as error:
         raise RtlError(f"{path}: {error.strerror}") from None
     # comments go first, so that a constant named in a comment can't stand in
     text = re.sub(r"//[^\n]*", "", text)
-    text = re.sub(r"/\*.*?\*/", "", text, flags=re.S)
+    return re.sub(r"/\*.*?\*/", "", text, flags=re.S)
+
+
+@dataclass(frozen=True)
+class Watchdog:
+    detect_edges: int           # ring_half edges from a REF fall to the restart of the gap count, at most
+    gap_margin: int             # the gap limit is twice the last period plus this, in ring_half cycles
+
+
+# The gap count must set LOR in every state, without a tracking term in front
+WATCHDOG = {
+    "detect": r"toggle_seen\s*=\s*toggle_sync\[(\d+)\]\s*!=\s*toggle_sync\[\d+\];",
+    "margin": r"period_limit\s*=\s*\{1'b0,\s*period_last,\s*1'b0\}\s*\+\s*10'd(\d+);",
+    "every_state": r"if\s*\(\{2'b00,\s*period_count\}\s*>\s*period_limit\s*\|\|",
+}
+
+
+def watchdog(path=RTL):
+    """The loss-of-reference watchdog's gap rule, read from the logic."""
+    text = _text(path)
+    found = {}
+    for name, pattern in WATCHDOG.items():
+        matches = re.findall(pattern, text)
+        if len(matches) != 1:
+            raise RtlError(f"{path}: the watchdog's {name} statement is {'missing' if not matches else 'not unique'}")
+        found[name] = matches[0]
+    # the toggle passes the synchroniser, then one more flop for the edge
+    return Watchdog(detect_edges=int(found["detect"]) + 1, gap_margin=int(found["margin"]))
+
+
+def read(path=RTL):
+    text = _text(path)
     # registers and their next values as one struct each (q.x and d.x) read
     # as the separate x and x_n
     text = re.sub(r"\bd\.(\w+)", r"\1_n", text)

@@ -361,15 +361,28 @@ def relock_cycles(target, start, lock, sequence=None, decimation=None, entry_fra
 
 
 # LOSS OF REFERENCE
+# REF rises at 0 and falls at 0.5 in reference periods, and stops at a phase
+# of that period at a level. A stop against the level REF holds makes an
+# early edge of its own. The delay to LOR counts from the first edge that
+# would have taken REF off the level it stopped at.
 
-def lor_periods(n, capture_early, capture_late, f_ref, phases=8, ring_delay=1.0):
-    """Reference periods from REF stopping to LOR, worst of phases across
-    one period with REF stopped high and stopped low.
+def missing_edge(stop, level):
+    if level == "low":
+        return 1.0
+    return 0.5 if stop < 0.5 else 1.5
+
+
+def lor_periods(n, capture_early, capture_late, f_ref, timeout, phases=8):
+    """Reference periods from the first missing REF edge to LOR in tracking
+    windows that are not gated, worst of phases across one period with REF
+    stopped high and stopped low.
 
     Windows sit at the expected REF rising edges, from capture_early before
-    to capture_late ring periods after. The watchdog on the divider's clock
-    sets LOR when two windows in a row close with no REF rising edge, one
-    ring period after the second closes.
+    to capture_late ring periods after. The first window without a REF edge
+    misses, and its edge comes at the late end. The EIL holds the ring in the
+    next window, which opens one ring period ahead of its own edge, for a REF
+    edge until its time-out (timeout reference periods), and TIMEOUT sets LOR
+    at once.
     """
     t_ref = 1 / f_ref
     early = capture_early / t_ref
@@ -379,21 +392,41 @@ def lor_periods(n, capture_early, capture_late, f_ref, phases=8, ring_delay=1.0)
     for index in range(phases):
         stop = index / phases
         for level in ("high", "low"):
-            # REF is high for the first half period after its rising edge at 0
-            rising = []
-            if level == "high" and stop >= 0.5:
-                rising.append(stop)
-            flagged = None
-            missed = 0
-            for window in range(1, 8):
-                seen = any(window - early <= edge <= window + late for edge in rising)
-                missed = 0 if seen else missed + 1
-                if missed == 2:
-                    flagged = window + late + ring_delay / n
-                    break
-            if flagged is None:
-                raise RuntimeError(f"LOR never set with REF stopped {level} at {stop}")
-            delay = flagged - stop
+            rising = [stop] if level == "high" and stop >= 0.5 else []
+            missed = next(window for window in range(1, 3)
+                          if not any(window - early <= edge <= window + late for edge in rising))
+            flagged = missed + late + 1 - 1 / n + timeout
+            delay = flagged - missing_edge(stop, level)
+            cases.append((stop, level, delay))
+            worst = max(worst, delay)
+    return worst, cases
+
+
+def lor_gated_periods(n, watchdog, phases=8):
+    """Reference periods from the first missing REF edge to LOR in a gated
+    window, worst of phases across one period with REF stopped high and
+    stopped low.
+
+    The ring runs free there, so only the watchdog's gap count finds the
+    loss. Its ring_half clock has a period of 2/N reference periods. The count
+    restarts at most detect_edges of it after the last REF fall, and LOR is
+    set one cycle after it passes twice the last period plus gap_margin. The
+    last period is the longer of the two counts that an odd N alternates
+    between.
+    """
+    half = 2 / n
+    limit = 2 * int(np.ceil(n / 2)) + watchdog.gap_margin
+    after_fall = (watchdog.detect_edges + limit + 1) * half
+    worst = 0.0
+    cases = []
+    for index in range(phases):
+        stop = index / phases
+        for level in ("high", "low"):
+            if level == "low":
+                last_fall = stop if stop < 0.5 else 0.5
+            else:
+                last_fall = -0.5 if stop < 0.5 else 0.5
+            delay = last_fall + after_fall - missing_edge(stop, level)
             cases.append((stop, level, delay))
             worst = max(worst, delay)
     return worst, cases

@@ -180,10 +180,12 @@ module reatick_loop #(
 
   // A flop toggled by REF falling is watched from ring_half. The period of
   // the toggle in ring_half cycles is measured all the time, and a gap of
-  // twice the last period plus two sets LOR, about two reference periods
-  // after the first missing edge. In tracking the watchdog defers to
-  // MISS, sampled one ring_half cycle after CLK_DIV falls, while the EIL
-  // latch holds it.
+  // twice the last period plus two sets LOR, two to four reference periods
+  // after the last REF fall. The ring stands still while the EIL waits
+  // for REF, which slows that count, so in tracking two missed windows in a
+  // row also set LOR. MISS is sampled one ring_half cycle after CLK_DIV
+  // falls, while the EIL latch holds it. A gated window neither waits nor
+  // misses, and there the gap count alone finds a lost reference.
   logic       ref_toggle;
   logic [2:0] toggle_sync;
   logic [3:0] win_sync;
@@ -268,7 +270,7 @@ module reatick_loop #(
       // Missed windows in tracking
       if (window_closed) miss_run <= miss_sync[1] ? ((miss_run == 2'd2) ? miss_run : miss_run + 2'd1) : 2'd0;
 
-      if ((!tracking_sync[1] && {2'b00, period_count} > period_limit)
+      if ({2'b00, period_count} > period_limit
           || (tracking_sync[1] && window_closed && miss_sync[1] && miss_run != 2'd0)
           || timeout_sync[2] != timeout_sync[1]) begin
         lor           <= 1'b1;
@@ -332,6 +334,7 @@ module reatick_loop #(
     logic        calibrated;
     logic        searched;               // next acquisition follows a count search
     logic        search_next;            // next realignment leads into a band search
+    logic        count_next;             // next realignment leads into the final count
     logic        full_search;
     logic        band_moved;
     logic [2:0]  search_index;
@@ -357,6 +360,7 @@ module reatick_loop #(
     logic        go_home;
     logic        ready;
     logic        relock_pending;
+    logic        load_held;              // a DVFS load waits in HOLD for REF
     logic [9:0]  wait_timer;
     logic [2:0]  cal_count;
     logic [1:0]  cal_wait;
@@ -423,6 +427,7 @@ module reatick_loop #(
     start.calibrated      = START == 2 || (START == 1 && !CALIBRATE);
     start.searched        = 1'b0;
     start.search_next     = START == 0;
+    start.count_next      = 1'b0;
     start.full_search     = 1'b1;
     start.band_moved      = 1'b0;
     start.search_index    = 3'd0;
@@ -448,6 +453,7 @@ module reatick_loop #(
     start.go_home         = 1'b0;
     start.ready           = START != 0;
     start.relock_pending  = 1'b0;
+    start.load_held       = 1'b0;
     start.wait_timer      = 10'd0;
     start.cal_count       = 3'd0;
     start.cal_wait        = 2'd0;
@@ -848,6 +854,15 @@ module reatick_loop #(
             d.fine_code    = 10'(FINE_LOW);
             d.search_timer = 11'd0;
             d.measure_step = 2'd0;
+          end else if (q.count_next) begin
+            d.cal_wait     = 2'd0;
+            d.align        = 1'b0;
+            d.gate         = 1'b1;
+            d.count_next   = 1'b0;
+            d.phase        = SEARCH;
+            d.search_index = 3'(SEARCH_STEPS);
+            d.search_timer = 11'd0;
+            d.full_search  = 1'b0;
           end else begin
             d.cal_wait      = 2'd0;
             d.phase         = ACQUIRE;
@@ -980,15 +995,22 @@ module reatick_loop #(
         end
 
         // LOSS OF REFERENCE
-        // Codes are held. Once LOR clears, a calibrated N goes back to the
-        // final count and realigns, and an N still in its start-up begins again.
+        // Codes are held. Once LOR clears, a DVFS load goes on where it
+        // stopped. A calibrated N realigns, runs the final count and realigns
+        // again, and an N still in its start-up begins again. LOR gates the
+        // realignment that loads a new N into the divider, so every way out
+        // realigns before it counts.
         HOLD: begin
           if (!lor_sync[1]) begin
-            if (q.calibrated) begin
-              d.phase        = SEARCH;
-              d.search_index = 3'(SEARCH_STEPS);
-              d.search_timer = 11'd0;
-              d.full_search  = 1'b0;
+            if (q.load_held) begin
+              d.phase     = LOAD;
+              d.load_held = 1'b0;
+            end else if (q.calibrated) begin
+              d.phase      = REALIGN;
+              d.count_next = 1'b1;
+              d.cal_wait   = 2'd0;
+              d.align      = 1'b1;
+              d.gate       = 1'b0;
             end else begin
               d.phase       = REALIGN;
               d.search_next = 1'b1;
@@ -1320,12 +1342,34 @@ module reatick_loop #(
         end
       end
 
+      // LOSS OF REFERENCE
+      // The step is dropped, so no code or entry moves once the REF domain
+      // sees LOR, and a DVFS load under way is kept for when it clears.
+      if (lor_sync[1]) begin
+        d                = q;
+        d.tag_1          = q.tag_now;
+        d.tag_2          = q.tag_1;
+        d.load_held      = q.load_held || q.phase == LOAD;
+        d.phase          = HOLD;
+        d.gate           = 1'b1;
+        d.align          = 1'b0;
+        d.en_dist        = 1'b0;
+        d.tag_now        = TAG_NONE;
+        d.fine_track     = 1'b0;
+        d.dist_track     = 1'b0;
+        d.relock_pending = 1'b0;
+        d.lock           = 1'b0;
+        row_write        = 1'b0;
+        row_write_all    = 1'b0;
+      end
+
       // REGISTER WRITES
       if (REG_WE) begin
         case (REG_ADDR)
           ADDR_N: begin
             if (write_n < 4'd6 || write_n > 4'd12) d.error_range = 1'b1;
-            else if (!q.ready || !(q.phase == ACQUIRE || q.phase == TRACK) || q.go_home) d.error_busy = 1'b1;
+            else if (!q.ready || !(q.phase == ACQUIRE || q.phase == TRACK) || q.go_home || lor_sync[1])
+              d.error_busy = 1'b1;
             else if (write_n != q.nsel + 4'd1) begin
               start_load = 1'b1;
               d.target   = write_n - 4'd1;
@@ -1349,7 +1393,7 @@ module reatick_loop #(
       end
 
       // The start-up returns to N = 12 through the DVFS load
-      if (q.go_home && (q.phase == ACQUIRE || q.phase == TRACK)) begin
+      if (q.go_home && (q.phase == ACQUIRE || q.phase == TRACK) && !lor_sync[1]) begin
         d.go_home  = 1'b0;
         start_load = 1'b1;
         d.target   = 4'd11;
@@ -1367,19 +1411,6 @@ module reatick_loop #(
         d.search_timer   = 11'd0;
         d.arith_acc      = 21'd0;
         d.arith_count    = 5'd0;
-        d.gate           = 1'b1;
-        d.align          = 1'b0;
-        d.en_dist        = 1'b0;
-        d.tag_now        = TAG_NONE;
-        d.fine_track     = 1'b0;
-        d.dist_track     = 1'b0;
-        d.relock_pending = 1'b0;
-        d.lock           = 1'b0;
-      end
-
-      // Loss of reference wins over everything
-      if (lor_sync[1]) begin
-        d.phase          = HOLD;
         d.gate           = 1'b1;
         d.align          = 1'b0;
         d.en_dist        = 1'b0;

@@ -132,3 +132,12 @@ def test_missing_or_garbled_loop_inputs_fail(tmp_path, capture, trim):
     (tmp_path / "trim_step.txt").unlink()
     with pytest.raises(MeasureError):
         bench.loop_inputs(tmp_path)
+
+
+def test_lor_worst_of_the_gated_and_ungated_windows():
+    inputs = {"capture_early": 300e-12, "capture_late": 0.3}
+    # the gated slot at N = 6 and 7, 3.5 periods, stays above the time-out
+    # path at every corner
+    assert bench.lor(inputs, "slow") == pytest.approx(3.5)
+    with pytest.raises(MeasureError):
+        bench.lor(inputs, "unknown")

@@ -106,3 +106,18 @@ def test_comment_or_double_definition_fails(tmp_path):
         rtl.read(edited(tmp_path, r"localparam int FINE_CLAMP = \d+;", "localparam int FINE_CLAMP = 0;"))
     with pytest.raises(rtl.RtlError):
         rtl.read(tmp_path / "absent.sv")
+
+
+def test_watchdog_follows_the_file(tmp_path):
+    assert rtl.watchdog() == rtl.Watchdog(detect_edges=3, gap_margin=2)
+    path = edited(tmp_path, r"period_last, 1'b0\} \+ 10'd2;", "period_last, 1'b0} + 10'd5;")
+    assert rtl.watchdog(path).gap_margin == 5
+
+
+def test_watchdog_gap_count_outside_tracking_only_fails(tmp_path):
+    path = edited(tmp_path, r"if \(\{2'b00, period_count\} > period_limit\n",
+                  "if ((!tracking_sync[1] && {2'b00, period_count} > period_limit)\n")
+    with pytest.raises(rtl.RtlError):
+        rtl.watchdog(path)
+    with pytest.raises(rtl.RtlError):
+        rtl.watchdog(tmp_path / "absent.sv")

@@ -174,23 +174,59 @@ def test_garbled_and_incomplete_cases_fail(tmp_path):
 
 # LOSS OF REFERENCE
 
-def test_lor_worst_after_an_edge():
-    worst, cases = sequencer.lor_periods(12, 300e-12, 0.3, 50e6)
-    assert worst == pytest.approx(2 + 0.3 / 12 + 1 / 12)
+def test_lor_counts_from_the_first_missing_edge():
+    worst, cases = sequencer.lor_periods(12, 300e-12, 0.3, 50e6, 1.5)
+    delays = {(stop, level): delay for stop, level, delay in cases}
+    # window 1 misses at its late end, window 2 opens one ring period ahead
+    # of its own edge and times out 1.5 periods later
+    flagged = 1 + 0.3 / 12 + 1 - 1 / 12 + 1.5
+    # stopped low, the rise at 1 is the first missing edge, stopped high the
+    # fall at 0.5, or at 1.5 after an early rise of its own
+    assert delays[(0.0, "low")] == pytest.approx(flagged - 1.0)
+    assert delays[(0.0, "high")] == pytest.approx(flagged - 0.5)
+    assert delays[(0.625, "high")] == pytest.approx(flagged - 1.5)
+    assert worst == pytest.approx(flagged - 0.5)
     assert len(cases) == 16
-    stop, level, delay = max(cases, key=lambda case: case[2])
-    assert stop == 0.0
+
+
+def test_lor_follows_the_time_out():
+    short, _ = sequencer.lor_periods(6, 300e-12, 0.3, 50e6, 1.32)
+    long, _ = sequencer.lor_periods(6, 300e-12, 0.3, 50e6, 1.71)
+    assert long - short == pytest.approx(1.71 - 1.32)
+    assert short == pytest.approx(1 + 0.3 / 6 + 1 - 1 / 6 + 1.32 - 0.5)
 
 
 def test_lor_stop_high_edge_inside_a_window():
-    # a window opening 0.2 reference periods early catches the edge of REF
-    # stopping high at 7/8, so the flag waits for windows 2 and 3, and that
-    # case is now the worst
-    worst, cases = sequencer.lor_periods(12, 4e-9, 0.3, 50e6)
+    # a window opening 0.2 reference periods early catches the early rise of
+    # REF stopping high at 7/8, so window 2 misses and window 3 times out
+    worst, cases = sequencer.lor_periods(12, 4e-9, 0.3, 50e6, 1.5)
     delays = {(stop, level): delay for stop, level, delay in cases}
-    assert delays[(0.875, "high")] == pytest.approx(3 + 0.3 / 12 + 1 / 12 - 0.875)
-    assert delays[(0.875, "low")] == pytest.approx(2 + 0.3 / 12 + 1 / 12 - 0.875)
-    assert worst == pytest.approx(delays[(0.875, "high")])
+    assert delays[(0.875, "high")] == pytest.approx(2 + 0.3 / 12 + 1 - 1 / 12 + 1.5 - 1.5)
+    assert delays[(0.625, "high")] == pytest.approx(1 + 0.3 / 12 + 1 - 1 / 12 + 1.5 - 1.5)
+    assert delays[(0.875, "low")] == pytest.approx(1 + 0.3 / 12 + 1 - 1 / 12 + 1.5 - 1.0)
+
+
+def test_lor_gated_counts_the_gap_after_the_last_fall():
+    watchdog = rtl.Watchdog(detect_edges=3, gap_margin=2)
+    worst, cases = sequencer.lor_gated_periods(6, watchdog)
+    delays = {(stop, level): delay for stop, level, delay in cases}
+    # three edges to restart the count, a limit of 2 x 3 + 2 and one more
+    # cycle, each a third of a reference period at N = 6, after the last fall
+    after_fall = 12 / 3
+    assert delays[(0.5, "low")] == pytest.approx(0.5 + after_fall - 1.0)
+    assert delays[(0.25, "low")] == pytest.approx(0.25 + after_fall - 1.0)
+    assert delays[(0.25, "high")] == pytest.approx(-0.5 + after_fall - 0.5)
+    assert delays[(0.75, "high")] == pytest.approx(0.5 + after_fall - 1.5)
+    assert worst == pytest.approx(3.5)
+    assert len(cases) == 16
+
+
+def test_lor_gated_takes_the_longer_count_of_an_odd_n():
+    watchdog = rtl.Watchdog(detect_edges=3, gap_margin=2)
+    worst, _ = sequencer.lor_gated_periods(7, watchdog)
+    assert worst == pytest.approx((3 + 2 * 4 + 2 + 1) * 2 / 7 - 0.5)
+    wider, _ = sequencer.lor_gated_periods(7, rtl.Watchdog(detect_edges=3, gap_margin=3))
+    assert wider == pytest.approx(worst + 2 / 7)
 
 
 # TRACKING BANDWIDTH

@@ -48,6 +48,8 @@ module logic_case #(
   localparam int F_OFFSET      = 9;   // one step of N to an entry 16 codes off
   localparam int F_LOST        = 10;  // one REF edge missed in lock
   localparam int F_DRIFT       = 11;  // every N, a drift of 154 codes at N = 12, every ordered step
+  localparam int F_LOR_SLOT    = 12;  // REF stopped in the gated calibration slot of tracking
+  localparam int F_LOR_LOAD    = 13;  // REF stopped in one cycle of a DVFS load to follow_n
 
   // DUT
 
@@ -148,12 +150,26 @@ module logic_case #(
   logic [3:0] state_prev = 0;
   logic [4:0] band_prev = 0;
   bit      held_broken = 0;
+  bit      entries_broken = 0;
   logic [30:0] codes_at_lor;
+  logic [6:0][56:0] entries_at_lor;
+
+  // Every field of the stored entries, entry N - 6 at index N - 6
+  function automatic logic [56:0] entry(input int index);
+    return {dut.table_band[index], dut.table_fine[index], dut.table_fraction[index], dut.table_dist[index],
+            dut.table_trim_freq[index], dut.table_trim_dist[index], dut.table_step[index],
+            dut.table_spacing[index]};
+  endfunction
+
+  function automatic logic [6:0][56:0] entries();
+    for (int index = 0; index < 7; index++) entries[index] = entry(index);
+  endfunction
 
   always @(posedge lor) begin
     lor_rises++;
-    lor_rise_time = $realtime;
-    codes_at_lor  = {nsel, band, trim, dist_code, fine_code};
+    lor_rise_time  = $realtime;
+    codes_at_lor   = {nsel, band, trim, dist_code, fine_code};
+    entries_at_lor = entries();
   end
 
   always @(negedge lor) lor_fall_time = $realtime;
@@ -170,9 +186,13 @@ module logic_case #(
     band_prev  = band;
   end
 
-  // Codes must hold while REF is gone
+  // Codes must hold while REF is gone, and the stored entries while LOR is high
   always @(fine_code or band or dist_code or trim or nsel)
     if (lor && plant.stopped && codes_at_lor != {nsel, band, trim, dist_code, fine_code}) held_broken = 1;
+
+  always @(dut.table_band or dut.table_fine or dut.table_fraction or dut.table_dist or dut.table_trim_freq
+           or dut.table_trim_dist or dut.table_step or dut.table_spacing)
+    if (lor && entries() != entries_at_lor) entries_broken = 1;
 
   // SCENARIOS
 
@@ -291,21 +311,34 @@ module logic_case #(
     wait_cycles(20);
   endtask
 
-  // Stop REF stop_phase after the next REF fall, for twelve periods
+  // Stop REF stop_phase after a REF fall, at stop_level, for a number of periods
   realtime first_missing;
   realtime resume_time;
 
-  task automatic stop_reference(input real phase);
-    @(negedge REF);
-    plant.stop_time   = $realtime + phase;
+  task automatic stop_after(input realtime fall, input real phase, input int periods);
+    plant.stop_time   = fall + phase;
     plant.stop_level  = stop_level;
-    first_missing     = plant.grid_rise(plant.stop_time + 1e-3);
-    plant.resume_edge = 2 * int'($ceil((plant.stop_time - ref_phase) / T_REF)) + 2 * 12 + 1;
+    first_missing     = missing_edge(plant.stop_time, stop_level);
+    plant.resume_edge = 2 * int'($ceil((plant.stop_time - ref_phase) / T_REF)) + 2 * periods + 1;
     plant.stop_armed  = 1;
     wait (plant.stopped);
     wait (!plant.stopped);
     resume_time = $realtime;
   endtask
+
+  task automatic stop_reference(input real phase);
+    @(negedge REF);
+    stop_after($realtime, phase, 12);
+  endtask
+
+  // The first grid edge that REF, held at level from a time, no longer makes
+  function automatic realtime missing_edge(input realtime from, input bit level);
+    realtime edge_at;
+    edge_at = plant.grid_rise(from + 1e-3);
+    if (level && edge_at - 10.0 > from) edge_at = edge_at - 10.0;
+    else if (level) edge_at = edge_at + 10.0;
+    return edge_at;
+  endfunction
 
   task automatic check_lor(input int relock_limit);
     int taken;
@@ -313,6 +346,7 @@ module logic_case #(
           $sformatf("LOR %.1f ns after the first missing edge", lor_rise_time - first_missing));
     if (lor_rises >= 1) lor_latency = int'((lor_rise_time - first_missing) * 1000.0);
     check(!held_broken, "codes held while REF is gone");
+    check(!entries_broken, "stored entries held while LOR is high");
     for (int count = 0; count < 20 && lor; count++) @(negedge REF);
     check(!lor, "LOR clears once REF returns");
     if (!lor) lor_clear = int'((lor_fall_time - resume_time) * 1000.0);
@@ -436,6 +470,44 @@ module logic_case #(
         check_lor(2500);
       end
 
+      // REF stops just after the REF fall that gates the calibration slot,
+      // so GATE stays high while it is gone
+      F_LOR_SLOT: begin
+        wait_cycles(100);
+        @(posedge gate);
+        stop_after($realtime, stop_phase, 12);
+        check_lor(2500);
+      end
+
+      // REF stops for 300 ns stop_phase after the REF fall that takes the
+      // write of N. The write completes at the new N, or is refused with its
+      // error bit, and only the target's entry may change.
+      F_LOR_LOAD: begin
+        realtime load_start;
+        logic [6:0][56:0] entries_before;
+        logic [15:0] word;
+        wait_cycles(300);
+        check(lock, "LOCK before the write");
+        entries_before = entries();
+        @(negedge REF) #1;
+        reg_addr  = 4'd0;
+        reg_wdata = 16'(follow_n);
+        reg_we    = 1'b1;
+        @(negedge REF);
+        load_start = $realtime;
+        fork #1 reg_we = 1'b0; join_none
+        stop_after(load_start, stop_phase, 15);
+        check_lor(2500);
+        read_register(4'd0, word);
+        check((word == 16'(follow_n) && !n_error && nsel == 4'(follow_n - 1))
+              || (word == 16'(N0) && n_error && nsel == 4'(N0 - 1)),
+              $sformatf("N reads %0d with N_ERROR %b after REF returns", word, n_error));
+        for (int index = 0; index < 7; index++)
+          if (index != follow_n - 6)
+            check(entry(index) == entries_before[index],
+                  $sformatf("entry of N = %0d kept through the load", index + 6));
+      end
+
       // REF stops during the count search after reset, outside tracking
       F_LOR_SEARCH: begin
         wait_cycles(300);
@@ -472,7 +544,8 @@ module logic_case #(
 
     check(follow == F_CAL_FAIL || lock, "LOCK at the end");
     check(follow == F_LOR || follow == F_LOR_REALIGN || follow == F_LOR_GATED || follow == F_LOR_SEARCH
-          || lor_rises == 0, $sformatf("%0d LOR with REF running", lor_rises));
+          || follow == F_LOR_SLOT || follow == F_LOR_LOAD || lor_rises == 0,
+          $sformatf("%0d LOR with REF running", lor_rises));
     check(lock_with_fail == 0, "LOCK never with CAL_FAIL");
     finished = 1;
   end
@@ -482,7 +555,8 @@ endmodule
 
 module tb_logic;
 
-  localparam int CASES = 185;
+  localparam int CASES = 235;
+  localparam int LOAD_CYCLES = 42;
   localparam int OFFSET_FIRST = 98;
   localparam int OFFSET_LAST = 181;
 
@@ -531,9 +605,11 @@ module tb_logic;
   for (genvar phase_index = 0; phase_index < 16; phase_index++) begin : align
     for (genvar error_index = 0; error_index < 3; error_index++) begin : error
       localparam int INDEX = 1 + phase_index * 3 + error_index;
+      localparam real PHASE = 1.0 + phase_index * 1.25;
+      localparam real ERROR = (error_index - 1) * 1e-4;
       logic_case #(.START(1), .CALIBRATE(0), `RIGHT(12)) run (
-        .follow(1), .follow_n(12), .ref_phase(1.0 + phase_index * 1.25),
-        .frequency_error((error_index - 1) * 1e-4), .drift(0.0), .trim_freq_shift(0.0), .stop_phase(0.0),
+        .follow(1), .follow_n(12), .ref_phase(PHASE),
+        .frequency_error(ERROR), .drift(0.0), .trim_freq_shift(0.0), .stop_phase(0.0),
         .stop_level(1'b0), .lost_window(0), `CASE_PORTS(INDEX));
     end
   end
@@ -550,13 +626,15 @@ module tb_logic;
   for (genvar phase_index = 0; phase_index < 8; phase_index++) begin : lor
     for (genvar level = 0; level < 2; level++) begin : stop
       localparam int INDEX = 56 + phase_index * 4 + level * 2;
+      localparam real PHASE = 0.37 + phase_index * 2.5;
+      localparam bit HIGH = level == 1;
       logic_case #(.START(2), `RIGHT(12)) n12 (
         .follow(2), .follow_n(12), .ref_phase(2.0), .frequency_error(0.0), .drift(0.0), .trim_freq_shift(0.0),
-        .stop_phase(0.37 + phase_index * 2.5), .stop_level(level[0]),
+        .stop_phase(PHASE), .stop_level(HIGH),
         .lost_window(0), `CASE_PORTS(INDEX));
       logic_case #(.START(2), `RIGHT(6)) n6 (
         .follow(2), .follow_n(6), .ref_phase(2.0), .frequency_error(0.0), .drift(0.0), .trim_freq_shift(0.0),
-        .stop_phase(0.37 + phase_index * 2.5), .stop_level(level[0]),
+        .stop_phase(PHASE), .stop_level(HIGH),
         .lost_window(0), `CASE_PORTS(INDEX + 1));
     end
   end
@@ -564,15 +642,16 @@ module tb_logic;
   // LOSS OF REFERENCE DURING A REALIGNMENT, A GATED CYCLE AND A COUNT SEARCH
   for (genvar level = 0; level < 2; level++) begin : lor_special
     localparam int INDEX = 88 + level;
+    localparam bit HIGH = level == 1;
     logic_case #(.START(1), .CALIBRATE(0), `RIGHT(12)) realign (
       .follow(3), .follow_n(12), .ref_phase(2.0), .frequency_error(0.0), .drift(0.0), .trim_freq_shift(0.0),
-      .stop_phase(3.3), .stop_level(level[0]), .lost_window(0), `CASE_PORTS(INDEX));
+      .stop_phase(3.3), .stop_level(HIGH), .lost_window(0), `CASE_PORTS(INDEX));
     logic_case #(.START(2), `RIGHT(12)) gated (
       .follow(4), .follow_n(12), .ref_phase(2.0), .frequency_error(0.0), .drift(0.0), .trim_freq_shift(0.0),
-      .stop_phase(0.2), .stop_level(level[0]), .lost_window(0), `CASE_PORTS(INDEX + 2));
+      .stop_phase(0.2), .stop_level(HIGH), .lost_window(0), `CASE_PORTS(INDEX + 2));
     logic_case #(.START(1), .CALIBRATE(1), `RIGHT(12)) search (
       .follow(5), .follow_n(12), .ref_phase(2.0), .frequency_error(0.0), .drift(0.0), .trim_freq_shift(0.0),
-      .stop_phase(7.3), .stop_level(level[0]), .lost_window(0), `CASE_PORTS(INDEX + 4));
+      .stop_phase(7.3), .stop_level(HIGH), .lost_window(0), `CASE_PORTS(INDEX + 4));
   end
 
   // CALIBRATION THAT CANNOT SUCCEED
@@ -626,6 +705,37 @@ module tb_logic;
   logic_case #(.START(2), `RIGHT(6)) lost_6 (
     .follow(10), .follow_n(6), .ref_phase(2.0), .frequency_error(0.0), .drift(0.0), .trim_freq_shift(0.0),
     .stop_phase(0.0), .stop_level(1'b0), .lost_window(3000), `CASE_PORTS(183));
+
+  // LOSS OF REFERENCE IN THE CALIBRATION SLOT, TWO PHASES, HIGH AND LOW, N = 12 AND 6
+  for (genvar phase_index = 0; phase_index < 2; phase_index++) begin : lor_slot
+    for (genvar level = 0; level < 2; level++) begin : stop
+      localparam int INDEX = 185 + phase_index * 4 + level * 2;
+      localparam real PHASE = 0.37 + level * 10.0 + phase_index * 5.0;
+      localparam bit HIGH = level == 1;
+      logic_case #(.START(2), `RIGHT(12)) n12 (
+        .follow(12), .follow_n(12), .ref_phase(2.0), .frequency_error(0.0), .drift(0.0), .trim_freq_shift(0.0),
+        .stop_phase(PHASE), .stop_level(HIGH),
+        .lost_window(0), `CASE_PORTS(INDEX));
+      logic_case #(.START(2), `RIGHT(6)) n6 (
+        .follow(12), .follow_n(6), .ref_phase(2.0), .frequency_error(0.0), .drift(0.0), .trim_freq_shift(0.0),
+        .stop_phase(PHASE), .stop_level(HIGH),
+        .lost_window(0), `CASE_PORTS(INDEX + 1));
+    end
+  end
+
+  // LOSS OF REFERENCE FOR 300 NS IN EVERY CYCLE OF A DVFS LOAD FROM N = 12 TO 8,
+  // LOW IN EVEN CYCLES AND HIGH IN ODD ONES, UP TO THE END OF THE REALIGNMENT
+  for (genvar load_cycle = 0; load_cycle < LOAD_CYCLES; load_cycle++) begin : lor_load
+    localparam int INDEX = 193 + load_cycle;
+    localparam real PHASE = 20.0 * load_cycle + 0.37 + 10.0 * (load_cycle % 2);
+    localparam bit HIGH = load_cycle % 2 == 1;
+    logic_case #(.START(2), `RIGHT(12), .TABLE_N(8), .TABLE_BAND(band_right(8)), .TABLE_FINE(fine_right(8)),
+                 .TABLE_DIST(dist_right(8)), .TABLE_TRIM_FREQ(trim_freq_right(8)),
+                 .TABLE_TRIM_DIST(trim_dist_right(8))) run (
+      .follow(13), .follow_n(8), .ref_phase(2.0), .frequency_error(0.0), .drift(0.0), .trim_freq_shift(0.0),
+      .stop_phase(PHASE), .stop_level(HIGH),
+      .lost_window(0), `CASE_PORTS(INDEX));
+  end
 
   // SUMMARY
   // A case that has not finished by the limit counts as a failure.
