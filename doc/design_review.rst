@@ -23,8 +23,8 @@ The table keeps each case, its severity, the fix now in the design, and the test
    * - R2
      - A loss-of-reference watchdog sampling REF on CLK_DIV reads one level forever in lock and sets LOR after three periods.
      - fatal
-     - In tracking, two MISS windows in a row set LOR. Outside tracking, a REF toggle is watched from the ring side.
-     - MISS is built into the EIL and printed by the DCO injection cases. Logic bench cases with REF stopped high and low at eight phases (LOR within 48 ns of the first missing edge), and row model_lor.
+     - A REF toggle is watched from the ring side in every state. In tracking, two MISS windows in a row also set LOR.
+     - MISS is built into the EIL and printed by the DCO injection cases. Logic bench cases with REF stopped high and low at eight phases (LOR within 59 ns of the first missing edge), and row model_lor.
    * - R3
      - A level-passing mux lets a REF stopped high, a late REF edge, or GATE and LOR acting mid-window make half-periods of 30% to 38%.
      - fatal
@@ -78,8 +78,8 @@ The table keeps each case, its severity, the fix now in the design, and the test
    * - S3
      - REF stopping during a gated calibration cycle freezes GATE high, so no MISS is ever reported and LOR stays low.
      - serious
-     - The EIL watches REF in gated windows too and reports MISS for every window without a REF edge.
-     - MISS in gated windows is built into the EIL. Logic bench LOR case during a gated cycle, and row model_lor.
+     - The watchdog's gap count runs in every state, gated slots included, and a DVFS load stopped by LOR resumes once it clears.
+     - Logic bench cases with REF stopped in the calibration slot and in every cycle of a DVFS load, and row model_lor.
    * - S4
      - A start-up watchdog sampling REF's toggle at CLK_DIV rates aliases at the slow corner and sets a false LOR.
      - serious

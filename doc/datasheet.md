@@ -47,7 +47,7 @@ The ESED takes two CLK_OUT edges around each injection (E1 and E2) on one shared
 
 After reset the logic finds the codes of every N by itself and stores them in its code table. No code needs to be written from outside. Once READY is set the tile runs at N = 12, and a write of N to register 0 moves it to another N from its stored entry. While the tile runs, the FINE loop holds the frequency and the DIST loop the period after injection, both as bang-bang loops on REF with a tracking bandwidth under 1 MHz. The drift of the running N since its entry was written is carried, as a frequency ratio, into the code loaded at the next step of N.
 
-If REF stops, LOR is raised and injection is gated. The ring keeps running free on its held codes, so the tile never loses its clock, and the loop resumes by itself when REF returns.
+If REF stops, LOR is raised and injection is gated. The ring keeps running free on its held codes, so the tile never loses its clock, and the loop resumes by itself when REF returns. A step of N under way when REF stops completes at the new N once REF is back.
 
 ## Conditions
 
@@ -217,19 +217,19 @@ The worst model case at every corner is the entry 16 codes off. At slow the earl
 
 The watchdog runs on a divide-by-two of CLKO, independent of N and of the divider's reset. It counts every REF period in ring cycles and sets LOR in three ways:
 
-- A rising edge of TIMEOUT sets LOR at once. The EIL raises TIMEOUT when no REF edge comes while it holds the ring for one, in a realignment or in the window after a miss. With REF stopped in tracking this is the window after the first missed one, about 2.4 REF periods after the first missing edge.
+- In every state, a gap longer than twice the last period plus two ring_half cycles sets LOR. This alone finds a REF lost in a gated window (the calibration slot of tracking, a DVFS load, a search or a calibration), because such a window neither waits for REF nor misses.
+- A rising edge of TIMEOUT sets LOR at once. The EIL raises TIMEOUT when no REF edge comes while it holds the ring for one, in a realignment or in the window after a miss. With REF stopped in an ungated window of tracking this is the window after the first missed one.
 - In tracking, two missed windows in a row set LOR.
-- Outside tracking, a gap longer than twice the last period plus two ring_half cycles sets LOR, 2.3 to 2.7 REF periods after the last REF fall at 300 to 600 MHz.
 
-LOR gates injection at the EIL and LOCK falls. The ring runs free on the codes it had, and the REF-domain logic stops with its clock and holds every code. Before LOR rises, the EIL holds the ring for up to about 30 ns in the window after the first missed one, so CLKO shows one long half-period there and never a short one (dco_half_period).
+LOR gates injection at the EIL and LOCK falls. The ring runs free on the codes it had, and the REF-domain logic stops with its clock. Before LOR rises, the EIL holds the ring for up to about 30 ns in the window after the first missed one, so CLKO shows one long half-period there and never a short one (dco_half_period).
 
-LOR clears after four REF periods within the limit. The logic then sees LOR fall through two flops, runs the final count over 1056 cycles (32 to settle and 1024 to count) with the held codes, realigns in 3 cycles and acquires from step 4. An N whose start-up visit was not finished starts that visit again.
+The logic sees LOR through two flops, so the first two REF falls after REF returns still make ordinary steps. After that no code or stored entry moves and a write of N is refused with STATUS bit 5 until LOR clears, four REF periods within the limit after REF returns. Then a step of N that LOR interrupted goes on from where it stood and relocks at the new N. Otherwise the logic realigns in 3 cycles, runs the final count over 1056 cycles (32 to settle and 1024 to count) with the held codes, realigns again and acquires from step 4. An N whose start-up visit was not finished starts that visit again.
 
 | figure | value | run |
 |---|---|---|
-| first missing REF edge to LOR, REF stopped high and low at eight phases, N = 12 and 6 | at most 48.8 ns (2.44 periods) | logic bench, whole CI run of 2ff5774, Icarus |
-| REF back to LOR low | at most 117.7 ns | logic bench, whole CI run of 2ff5774, Icarus |
-| loss of reference flagged (model_lor) | 2.22, 2.21 and 2.23 periods (typ, slow, fast) | model bench, `signoff sim` on dba036e, model on schematic block runs |
+| first missing REF edge to LOR, REF stopped high and low in tracking, in the calibration slot and in every cycle of a DVFS load, N = 12 and 6 | at most 66.8 ns (3.34 periods) | logic bench, `signoff sim` on a524845, Icarus |
+| REF back to LOR low | at most 117.7 ns | logic bench, `signoff sim` on a524845, Icarus |
+| loss of reference flagged (model_lor) | 3.50 periods at typ, slow and fast, set by a gated window at N = 6 and 7 | typ from the model bench, `signoff sim` on a524845; slow and fast from the model's gated-window rule, which does not depend on the corner |
 
 ## Stored codes
 

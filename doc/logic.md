@@ -131,15 +131,21 @@ If both loops are not tracking 128 cycles after the realignment, or LOCK has not
 
 ## Loss of reference
 
-The watchdog runs on a divide-by-two of CLK_RING, independent of N and of the divider's reset. A flop toggled by REF falling is synchronised into it, and the length of every REF period is counted in ring_half cycles.
+The watchdog runs on a divide-by-two of CLK_RING, independent of N and of the divider's reset. A flop toggled by REF falling is synchronised into it, and the length of every REF period is counted in ring_half cycles. Three events set LOR:
 
-- A rising edge of TIMEOUT sets LOR at once. The EIL raises it when no REF edge comes while the ring waits, in a realignment or in the window after a miss. With REF stopped in tracking this is the window after the first missed one, about 2.4 reference periods after the first missing edge.
-- In tracking, MISS is sampled one ring_half cycle after CLK_DIV falls, while the EIL holds it. Two missed windows in a row set LOR.
-- Outside tracking, a gap longer than twice the last period plus two ring_half cycles sets LOR. At 300 to 600 MHz this is 2.3 to 2.7 reference periods after the last REF fall.
+- In every state, a gap longer than twice the last period plus two ring_half cycles. With the ring running free this comes at most 2.5 (N = 12) to 3.5 (N = 6 and 7) reference periods after the first missing edge. It is the only way to find a reference lost in a gated window, which neither waits for REF nor misses: the calibration slot of tracking, a DVFS load, a count search or a DCDL calibration.
+- A rising edge of TIMEOUT, at once. The EIL raises it when no REF edge comes while the ring waits, in a realignment or in the window after a miss. With REF stopped in an ungated window of tracking this is the window after the first missed one, about three reference periods after the first missing edge.
+- In tracking, two missed windows in a row. MISS is sampled one ring_half cycle after CLK_DIV falls, while the EIL holds it.
 
-The ring clock stops during every wait of the EIL, up to 30 ns. Once REF has stopped, the ring runs only about one reference period between two waits, and a synchroniser on ring_half sees TIMEOUT too late at 300 MHz. TIMEOUT therefore toggles a flop of its own, and LOR follows that toggle at once until the ring domain has taken it into its own flag (see the note "LOR after the EIL's realignment after a miss").
+The ring clock stops during every wait of the EIL, up to 30 ns, which holds the gap count back. Once REF has stopped in an ungated window, the ring runs only about one reference period between two waits, and a synchroniser on ring_half sees TIMEOUT too late at 300 MHz. TIMEOUT therefore toggles a flop of its own, and LOR follows that toggle at once until the ring domain has taken it into its own flag (see the note "LOR after the EIL's realignment after a miss").
 
-LOR gates injection in the EIL. The REF-domain logic stops with REF and holds every code. LOR clears after four REF periods within the limit. The REF domain then sees LOR through two flops, enters the hold state, and once LOR is low it runs the final count over 1056 cycles with the held codes and realigns. An N whose start-up visit was not finished starts that visit again.
+LOR gates injection in the EIL. The REF-domain logic stops with REF, and it sees LOR through two flops, so the first two REF falls after REF returns still make ordinary steps. From the third on, each step is dropped: no code or stored entry moves, a write of N is refused with STATUS bit 5, and the sequencer waits in the hold state. LOR clears after four REF periods within the limit, and once the REF domain sees it low:
+
+- a DVFS load that LOR stopped goes on where it stood, and ends in the realignment with the new N,
+- a calibrated N realigns, runs the final count over 1056 cycles with the held codes and realigns again,
+- an N whose start-up visit was not finished starts that visit again.
+
+LOR gates the realignment that loads a new N into the divider, so the final count comes only after a realignment of its own.
 
 ## Simulation parameters
 
@@ -170,12 +176,14 @@ The plant's DAC follows a code change in two parts, taken from the worst corner 
 | 10^4 locked cycles at every N after 1000 to settle, CLK_DIV delayed by 0 to 0.3 ns | START 2 | 7 |
 | REF stopped high and low at eight phases, N = 12 and 6, in tracking | START 2 | 32 |
 | REF stopped high and low during a realignment, a gated cycle and a count search | START 1 or 2 | 6 |
+| REF stopped high and low just after the REF fall that gates the calibration slot of tracking, two phases each, N = 12 and 6 | START 2 | 8 |
+| REF stopped for 300 ns in each of the 42 cycles from a write of N = 8 at N = 12 to the end of its realignment, low in even cycles and high in odd ones | START 2 | 42 |
 | frequency trim unreachable (right code 150) | START 1 | 1 |
 | preload 1.56 % slow and 2.6 % fast, just beyond each end of the capture range | START 1 | 2 |
 
-Every step of N is checked against 200 cycles (4 us). The smoke bench passes its 181 checks on the same plant, and a copy of the logic that uses the decision of the realigned window fails 3 of them. The case that misses an edge checks that LOCK falls once, that only the one window misses, that no count search follows and that FINE ends within two codes of where it was.
+Every step of N is checked against 200 cycles (4 us). Every case that stops REF checks that LOR rises once, within four periods of the first missing edge (the first edge that would have taken REF off the level it stopped at), that no code moves while REF is gone, that no stored entry moves while LOR is high, that LOR clears and that LOCK returns. The cases in a DVFS load also check that register 0 then reads the new N with N_ERROR low, or the old N with N_ERROR high, and that no entry but the target's has changed. The swept phases, levels and frequency errors go to each case through localparams, because Icarus 13 evaluates a genvar expression on a port at the sweep's first value. The smoke bench passes its 181 checks on the same plant, and a copy of the logic that uses the decision of the realigned window fails 3 of them. The case that misses an edge checks that LOCK falls once, that only the one window misses, that no count search follows and that FINE ends within two codes of where it was.
 
-Results of the run on the present logic (Icarus, behavioural plant, 157 s on one shared core):
+Results of `signoff sim signoff/reatick.toml logic` on commit a524845 (Icarus, behavioural plant, 215 s on one core beside other runs):
 
 | figure | value | requirement |
 |---|---|---|
@@ -186,7 +194,7 @@ Results of the run on the present logic (Icarus, behavioural plant, 157 s on one
 | relock_cycles_drift_fast_max and relock_cycles_drift_slow_max, 42 steps each after the drift of 154 fine steps | 95 and 99 | |
 | relock_cycles_offset_max, 84 steps to an entry 16 codes off | 143 | |
 | relock_cycles_max, every step of N | 143 | 200 (4 us) |
-| lor_delay_ns_max, first missing REF edge to LOR | 48.8 | 80 (four periods) |
+| lor_delay_ns_max, first missing REF edge to LOR | 66.8 | 80 (four periods) |
 | lor_clear_ns_max, REF back to LOR low | 117.7 | |
 
-Steps from fresh entries take 71 cycles on average. Steps to an entry 16 codes off take up to 143 cycles, because each realigns once during its walk (124 before the realigning walk). After the drift of 154 fine steps the steps take 99 cycles at worst. The 3 steps from entries stale by 4 % take no longer than the fresh ones.
+LOR comes at most 66.8 ns after the first missing edge with REF stopped in a DVFS load, 65.9 ns in the calibration slot at N = 6 (46.9 ns at N = 12) and 58.8 ns in an ungated window of tracking, where the plant's 30 ns time-out of the EIL sets it. Steps from fresh entries take 71 cycles on average. Steps to an entry 16 codes off take up to 143 cycles, because each realigns once during its walk (124 before the realigning walk). After the drift of 154 fine steps the steps take 99 cycles at worst. The 3 steps from entries stale by 4 % take no longer than the fresh ones.

@@ -84,7 +84,7 @@ The logic bench closes the RTL around a behavioural plant whose fine step is 66 
 
 The logic bench figures are those of the logic's own document (section Testbench). The model's ranges start at or just below the logic bench's fastest steps and end below its slowest. It takes the right code 0.3 of a step above a whole code at every N and carries no trim move during acquisition, and either may account for the logic bench's spread above it. We did not check which. We did not read the residual that the plant's conversion leaves after the drift, so that row compares ranges only.
 
-LOR is set by the watchdog on the divider's clock, with the windows at the measured capture range, one ring period after the second of two windows in a row closes with no REF rising edge. The delay is counted from the moment REF stops, at eight phases across a period, stopped high and stopped low, for every N. REF stopping high after its falling edge makes a rising edge, which injects only if it falls inside a window.
+LOR follows the logic's watchdog in two kinds of window. In an ungated window of tracking, with the windows at the measured capture range, the first window without a REF edge misses and closes at its late end, and the EIL holds the ring in the next one until its time-out, whose TIMEOUT sets LOR at once. The time-out is 1.56, 1.71 and 1.32 reference periods at typ, slow and fast, from the whole-core open-loop runs with REF stopped in a realignment (note on the EIL's time-out, schematic), which this bench does not repeat. In a gated window, such as the calibration slot, the ring runs free and only the gap count sets LOR, one ring_half cycle after the count passes twice the last period plus two. The count restarts at most three ring_half cycles after each REF fall, and the rule is read from the RTL by `model/rtl.py`. The delay is counted from the first edge that would have taken REF off the level it stopped at, as in the logic bench, at eight phases across a period, stopped high and stopped low, for every N. REF stopping against the level it holds makes an early edge of its own, and an early rise injects only if it falls inside a window. The gated window sets the figure, 3.5 periods at N = 6 and 7.
 
 The tracking bandwidth is that of each decimated loop linearised by its decision noise. A sign detector with Gaussian noise sigma has a gain of sqrt(2/pi) / sigma, and an up-down count to the decimation D moves the code by the mean decision over D, so the loop gain per reference cycle is g = r q sqrt(2/pi) / (D sigma), with r the decisions per cycle (12/16 for FINE, 3/16 for DIST) and q the detector's change for one code (s T_ref for FINE, d for DIST). The bandwidth is -ln(1 - g) f_ref / (2 pi). sigma is taken from the decisions of the jitter run itself, and D is the logic's reset decimation (4). The logic moves FINE by an eighth of a step per count, with a dither whose ripple also sets the sign's gain. The jitter sequence carries neither, so the figure is that of a loop moving whole steps.
 
@@ -126,12 +126,12 @@ From `signoff sim signoff/reatick.toml model`, one corner after another (slow, f
 | relock after the aged drift, converted (cycles) | 71 | 73 | 71 | |
 | relock of an exact entry (cycles) | 67 | 69 | 67 | |
 | relock after the aged drift taken whole (us) | 59.04 | 60.36 | 59.04 | information |
-| lor_periods | 2.22 | 2.22 | 2.23 | 4 |
+| lor_periods | 3.50 | 3.50 | 3.50 | 4 |
 | hp_corner_error_pct | 5.2 | 5.2 | 5.2 | 10 |
 | tracking_bw_mhz | 0.31 | 0.30 | 0.58 | 1 |
 | bench wall time, from the bench (s) | 329 | 204 | 227 | 600 (time-out) |
 
-The relock rows above were made again by the model alone on the block figures of those runs, with the logic of commit 833f06a, which realigns once when its step-1 walk after a load ends more than two codes from the loaded code. The worst case at every corner is the entry 16 codes off. At slow an early REF is pulled only 6.3 ps a window, so the phase that stays behind carries that walk about four codes past the right code. Before the realignment was added, every step of that entry into N = 6 with a band step of 4 or more went through the count search (62.94 us at slow, notes on the slow pull and on relock with a weak pull). With it the case locks in 171 cycles (3.42 us) at slow and 121 cycles (2.42 us) at typ and fast. A sweep of the slow pull from 4 to 10 ps keeps the worst case between 135 and 171 cycles. The bench also failed once at slow before these runs, on the operating point of its first deck (note model-slow-operating-point).
+The lor_periods row follows the present watchdog, whose gap count also runs in tracking. At typ it comes from the model bench in `signoff sim` on commit a524845, which gave jitter 3.93 ps, relock 2.42 us, corner error 5.18 % and bandwidth 0.305 MHz in the same run. At slow and fast it comes from the model's gated-window rule alone, which sets the figure and does not depend on the corner. The relock rows above were made again by the model alone on the block figures of those runs, with the logic of commit 833f06a, which realigns once when its step-1 walk after a load ends more than two codes from the loaded code. The worst case at every corner is the entry 16 codes off. At slow an early REF is pulled only 6.3 ps a window, so the phase that stays behind carries that walk about four codes past the right code. Before the realignment was added, every step of that entry into N = 6 with a band step of 4 or more went through the count search (62.94 us at slow, notes on the slow pull and on relock with a weak pull). With it the case locks in 171 cycles (3.42 us) at slow and 121 cycles (2.42 us) at typ and fast. A sweep of the slow pull from 4 to 10 ps keeps the worst case between 135 and 171 cycles. The bench also failed once at slow before these runs, on the operating point of its first deck (note model-slow-operating-point).
 
 The model's relock agrees with the logic bench's write-to-LOCK figures where both have the same case. With the plant's figures the model gives 63 to 67 cycles for a fresh entry and 107 to 111 for 16 codes off, against 63 to 81 and 106 to 124 on the logic bench before the realigning walk (up to 143 with it) (section Against the logic bench). On the block figures of typ and fast the model's 16-code case takes 121 cycles with the realigning walk, inside the logic bench's range.
 
