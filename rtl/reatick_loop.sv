@@ -564,6 +564,19 @@ module reatick_loop #(
     else                           divide_step = {trial[8:0], partial[19:0], 1'b0};
   endfunction
 
+  // Injection gated and both loops stopped, for a DVFS load and in loss of reference
+  function automatic loop_state_t gated(input loop_state_t state);
+    gated                = state;
+    gated.gate           = 1'b1;
+    gated.align          = 1'b0;
+    gated.en_dist        = 1'b0;
+    gated.tag_now        = TAG_NONE;
+    gated.fine_track     = 1'b0;
+    gated.dist_track     = 1'b0;
+    gated.relock_pending = 1'b0;
+    gated.lock           = 1'b0;
+  endfunction
+
   // NEXT STATE AND REGISTERS, ALL ON REF FALLING
 
   always_ff @(negedge REF or negedge rst_n) begin : registers
@@ -1346,21 +1359,13 @@ module reatick_loop #(
       // The step is dropped, so no code or entry moves once the REF domain
       // sees LOR, and a DVFS load under way is kept for when it clears.
       if (lor_sync[1]) begin
-        d                = q;
-        d.tag_1          = q.tag_now;
-        d.tag_2          = q.tag_1;
-        d.load_held      = q.load_held || q.phase == LOAD;
-        d.phase          = HOLD;
-        d.gate           = 1'b1;
-        d.align          = 1'b0;
-        d.en_dist        = 1'b0;
-        d.tag_now        = TAG_NONE;
-        d.fine_track     = 1'b0;
-        d.dist_track     = 1'b0;
-        d.relock_pending = 1'b0;
-        d.lock           = 1'b0;
-        row_write        = 1'b0;
-        row_write_all    = 1'b0;
+        d             = gated(q);
+        d.tag_1       = q.tag_now;
+        d.tag_2       = q.tag_1;
+        d.load_held   = q.load_held || q.phase == LOAD;
+        d.phase       = HOLD;
+        row_write     = 1'b0;
+        row_write_all = 1'b0;
       end
 
       // REGISTER WRITES
@@ -1401,24 +1406,17 @@ module reatick_loop #(
 
       // DVFS
       if (start_load) begin
+        d                 = gated(d);
         drift_codes       = $signed({4'd0, q.fine_code}) - $signed({{2{row_fine[11]}}, row_fine});
         d.drift_negative  = drift_codes < 0;
         d.drift_magnitude = (drift_codes > 14'sd4095 || drift_codes < -14'sd4095) ? 12'd4095
                             : (drift_codes < 0) ? 12'(-drift_codes) : 12'(drift_codes);
-        d.phase          = LOAD;
-        d.band_from      = q.band_code;
-        d.load_step      = 2'd0;
-        d.search_timer   = 11'd0;
-        d.arith_acc      = 21'd0;
-        d.arith_count    = 5'd0;
-        d.gate           = 1'b1;
-        d.align          = 1'b0;
-        d.en_dist        = 1'b0;
-        d.tag_now        = TAG_NONE;
-        d.fine_track     = 1'b0;
-        d.dist_track     = 1'b0;
-        d.relock_pending = 1'b0;
-        d.lock           = 1'b0;
+        d.phase           = LOAD;
+        d.band_from       = q.band_code;
+        d.load_step       = 2'd0;
+        d.search_timer    = 11'd0;
+        d.arith_acc       = 21'd0;
+        d.arith_count     = 5'd0;
       end
 
       // Tracking dither
