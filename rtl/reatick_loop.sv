@@ -180,8 +180,8 @@ module reatick_loop #(
 
   // A flop toggled by REF falling is watched from ring_half. The period of
   // the toggle in ring_half cycles is measured all the time, and a gap of
-  // twice the last period plus two sets LOR, two to four reference periods
-  // after the last REF fall. The ring stands still while the EIL waits
+  // twice the last period plus two sets LOR, three to four reference periods
+  // after the last REF fall with the ring running free. The ring stands still while the EIL waits
   // for REF, which slows that count, so in tracking two missed windows in a
   // row also set LOR. MISS is sampled one ring_half cycle after CLK_DIV
   // falls, while the EIL latch holds it. A gated window neither waits nor

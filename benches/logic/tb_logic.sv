@@ -737,6 +737,29 @@ module tb_logic;
       .lost_window(0), `CASE_PORTS(INDEX));
   end
 
+  // FIRST MISSING EDGE
+  // Known answers on the start-up case's grid, REF rising at 1 ns and every
+  // 20 ns after, for each level stopped in each half of the period
+  int edge_failures = 0;
+
+  task automatic expect_missing(input real stop_at, input bit level, input real answer);
+    real found;
+    found = startup.missing_edge(stop_at, level);
+    if (found != answer) begin
+      edge_failures++;
+      $display("FAIL first missing edge after a stop %0d at %.2f ns: %.2f ns, expected %.2f ns",
+               level, stop_at, found, answer);
+    end
+  endtask
+
+  initial begin
+    #2;
+    expect_missing(11.37, 1'b0, 21.0);
+    expect_missing(11.37, 1'b1, 31.0);
+    expect_missing(21.37, 1'b1, 31.0);
+    expect_missing(21.37, 1'b0, 41.0);
+  end
+
   // SUMMARY
   // A case that has not finished by the limit counts as a failure.
   localparam int LIMIT_CYCLES = 160000;
@@ -777,7 +800,7 @@ module tb_logic;
     $display("relock_cycles_max = %0d", steps_worst);
     $display("lor_delay_ns_max = %0.2f", latency_worst / 1000.0);
     $display("lor_clear_ns_max = %0.2f", clear_worst / 1000.0);
-    $display("failures = %0d", total + unfinished);
+    $display("failures = %0d", total + unfinished + edge_failures);
     $finish;
   end
 

@@ -46,7 +46,7 @@ The figures come from the whole `.ci/run` of commit c30870c in a clean clone wit
 | loop_power | at most 12 mW | 1.27 mW | 1.19 mW | 1.41 mW | as above, analog supply only |
 | model_jitter | at most 8 ps (6 stretch) | 3.93 ps | 3.37 ps | 2.79 ps | model estimate, `signoff sim` on dba036e |
 | model_relock | at most 4 us | 2.42 us | 3.14 us | 2.42 us | model, following the logic's own sequence, same runs |
-| model_lor | at most 4 periods | 3.50 | 3.50 | 3.50 | model; typ from `signoff sim` on a524845, slow and fast from the model's gated-window rule, which does not depend on the corner |
+| model_lor | at most 4 periods | 3.50 | 3.50 | 3.50 | model; typ from `signoff sim` on 1867075, slow and fast from the model's gated-window rule, which does not depend on the corner |
 | model_hp_corner | at most 10 % | 5.2 % | 5.2 % | 5.2 % | model, same runs |
 | model_tracking_bw | at most 1 MHz | 0.31 MHz | 0.29 MHz | 0.55 MHz | model, same runs |
 | logic_bench | 0 failures | 0 | | | logic bench, Icarus |
@@ -103,7 +103,7 @@ The drawn flops remove most of the mismatch, because their dynamic node n2 carri
 
 ## Logic, sequences and registers
 
-The loop logic on REF holds the start-up sequencer, the code table, the DVFS sequencer, the FINE and DIST loops, LOCK, CAL_FAIL, the loss-of-reference watchdog and the register block. Its ports, register map, start-up, DVFS and loss-of-reference sequences with their timing in reference cycles are in `doc/logic.md`. In the logic bench (Icarus, plant with the DAC settling measured on the transistors) a step of N locks 63 to 81 cycles after the write from the entries the start-up stored and at most 143 cycles from an entry 16 fine codes off, and LOR is raised at most 66.8 ns after the first missing REF edge, also with REF stopped in the calibration slot or in a DVFS load (`signoff sim` on a524845). Start-up to READY takes 55,464 reference cycles (1.11 ms) in the logic bench of the same CI run.
+The loop logic on REF holds the start-up sequencer, the code table, the DVFS sequencer, the FINE and DIST loops, LOCK, CAL_FAIL, the loss-of-reference watchdog and the register block. Its ports, register map, start-up, DVFS and loss-of-reference sequences with their timing in reference cycles are in `doc/logic.md`. In the logic bench (Icarus, plant with the DAC settling measured on the transistors) a step of N locks 63 to 81 cycles after the write from the entries the start-up stored and at most 143 cycles from an entry 16 fine codes off, and LOR is raised at most 66.8 ns after the first missing REF edge, also with REF stopped in the calibration slot or in a DVFS load (`signoff sim` on 1867075). Start-up to READY takes 55,464 reference cycles (1.11 ms) in the logic bench of the same CI run.
 
 ## Routed logic
 

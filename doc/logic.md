@@ -181,9 +181,9 @@ The plant's DAC follows a code change in two parts, taken from the worst corner 
 | frequency trim unreachable (right code 150) | START 1 | 1 |
 | preload 1.56 % slow and 2.6 % fast, just beyond each end of the capture range | START 1 | 2 |
 
-Every step of N is checked against 200 cycles (4 us). Every case that stops REF checks that LOR rises once, within four periods of the first missing edge (the first edge that would have taken REF off the level it stopped at), that no code moves while REF is gone, that no stored entry moves while LOR is high, that LOR clears and that LOCK returns. The cases in a DVFS load also check that register 0 then reads the new N with N_ERROR low, or the old N with N_ERROR high, and that no entry but the target's has changed. The swept phases, levels and frequency errors go to each case through localparams, because Icarus 13 evaluates a genvar expression on a port at the sweep's first value. The smoke bench passes its 181 checks on the same plant, and a copy of the logic that uses the decision of the realigned window fails 3 of them. The case that misses an edge checks that LOCK falls once, that only the one window misses, that no count search follows and that FINE ends within two codes of where it was.
+Every step of N is checked against 200 cycles (4 us). Every case that stops REF checks that LOR rises once, within four periods of the first missing edge (the first edge that would have taken REF off the level it stopped at), that no code moves while REF is gone, that no stored entry moves while LOR is high, that LOR clears and that LOCK returns. The cases in a DVFS load also check that register 0 then reads the new N with N_ERROR low, or the old N with N_ERROR high, and that no entry but the target's has changed. The swept phases, levels and frequency errors go to each case through localparams, because Icarus 13 evaluates a genvar expression on a port at the sweep's first value. The bench also checks its first-missing-edge function against known answers for each level stopped in each half of the period. The smoke bench passes its 181 checks on the same plant, and a copy of the logic that uses the decision of the realigned window fails 3 of them. The case that misses an edge checks that LOCK falls once, that only the one window misses, that no count search follows and that FINE ends within two codes of where it was.
 
-Results of `signoff sim signoff/reatick.toml logic` on commit a524845 (Icarus, behavioural plant, 215 s on one core beside other runs):
+Results of `signoff sim signoff/reatick.toml logic` on commit 1867075 (Icarus, behavioural plant, 192 s on one core beside other runs):
 
 | figure | value | requirement |
 |---|---|---|
