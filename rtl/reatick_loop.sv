@@ -181,11 +181,11 @@ module reatick_loop #(
   // A flop toggled by REF falling is watched from ring_half. The period of
   // the toggle in ring_half cycles is measured all the time, and a gap of
   // twice the last period plus two sets LOR, three to four reference periods
-  // after the last REF fall with the ring running free. The ring stands still while the EIL waits
-  // for REF, which slows that count, so in tracking two missed windows in a
-  // row also set LOR. MISS is sampled one ring_half cycle after CLK_DIV
-  // falls, while the EIL latch holds it. A gated window neither waits nor
-  // misses, and there the gap count alone finds a lost reference.
+  // after the last REF fall with the ring running free. The EIL's waits for
+  // REF stop the ring and hold that count back, so in tracking two missed
+  // windows in a row also set LOR, with MISS sampled one ring_half cycle
+  // after CLK_DIV falls while the EIL latch holds it. A gated window neither
+  // waits nor misses, and there the gap count alone finds a lost reference.
   logic       ref_toggle;
   logic [2:0] toggle_sync;
   logic [3:0] win_sync;
@@ -562,19 +562,6 @@ module reatick_loop #(
     trial = partial[29:20];
     if (trial >= {2'b00, divisor}) divide_step = {9'(trial - {2'b00, divisor}), partial[19:0], 1'b1};
     else                           divide_step = {trial[8:0], partial[19:0], 1'b0};
-  endfunction
-
-  // Injection gated and both loops stopped, for a DVFS load and in loss of reference
-  function automatic loop_state_t gated(input loop_state_t state);
-    gated                = state;
-    gated.gate           = 1'b1;
-    gated.align          = 1'b0;
-    gated.en_dist        = 1'b0;
-    gated.tag_now        = TAG_NONE;
-    gated.fine_track     = 1'b0;
-    gated.dist_track     = 1'b0;
-    gated.relock_pending = 1'b0;
-    gated.lock           = 1'b0;
   endfunction
 
   // NEXT STATE AND REGISTERS, ALL ON REF FALLING
@@ -1359,13 +1346,21 @@ module reatick_loop #(
       // The step is dropped, so no code or entry moves once the REF domain
       // sees LOR, and a DVFS load under way is kept for when it clears.
       if (lor_sync[1]) begin
-        d             = gated(q);
-        d.tag_1       = q.tag_now;
-        d.tag_2       = q.tag_1;
-        d.load_held   = q.load_held || q.phase == LOAD;
-        d.phase       = HOLD;
-        row_write     = 1'b0;
-        row_write_all = 1'b0;
+        d                = q;
+        d.tag_1          = q.tag_now;
+        d.tag_2          = q.tag_1;
+        d.load_held      = q.load_held || q.phase == LOAD;
+        d.phase          = HOLD;
+        d.gate           = 1'b1;
+        d.align          = 1'b0;
+        d.en_dist        = 1'b0;
+        d.tag_now        = TAG_NONE;
+        d.fine_track     = 1'b0;
+        d.dist_track     = 1'b0;
+        d.relock_pending = 1'b0;
+        d.lock           = 1'b0;
+        row_write        = 1'b0;
+        row_write_all    = 1'b0;
       end
 
       // REGISTER WRITES
@@ -1406,17 +1401,24 @@ module reatick_loop #(
 
       // DVFS
       if (start_load) begin
-        d                 = gated(d);
         drift_codes       = $signed({4'd0, q.fine_code}) - $signed({{2{row_fine[11]}}, row_fine});
         d.drift_negative  = drift_codes < 0;
         d.drift_magnitude = (drift_codes > 14'sd4095 || drift_codes < -14'sd4095) ? 12'd4095
                             : (drift_codes < 0) ? 12'(-drift_codes) : 12'(drift_codes);
-        d.phase           = LOAD;
-        d.band_from       = q.band_code;
-        d.load_step       = 2'd0;
-        d.search_timer    = 11'd0;
-        d.arith_acc       = 21'd0;
-        d.arith_count     = 5'd0;
+        d.phase          = LOAD;
+        d.band_from      = q.band_code;
+        d.load_step      = 2'd0;
+        d.search_timer   = 11'd0;
+        d.arith_acc      = 21'd0;
+        d.arith_count    = 5'd0;
+        d.gate           = 1'b1;
+        d.align          = 1'b0;
+        d.en_dist        = 1'b0;
+        d.tag_now        = TAG_NONE;
+        d.fine_track     = 1'b0;
+        d.dist_track     = 1'b0;
+        d.relock_pending = 1'b0;
+        d.lock           = 1'b0;
       end
 
       // Tracking dither

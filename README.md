@@ -46,7 +46,7 @@ The figures come from the whole `.ci/run` of commit c30870c in a clean clone wit
 | loop_power | at most 12 mW | 1.27 mW | 1.19 mW | 1.41 mW | as above, analog supply only |
 | model_jitter | at most 8 ps (6 stretch) | 3.93 ps | 3.37 ps | 2.79 ps | model estimate, `signoff sim` on dba036e |
 | model_relock | at most 4 us | 2.42 us | 3.14 us | 2.42 us | model, following the logic's own sequence, same runs |
-| model_lor | at most 4 periods | 3.50 | 3.50 | 3.50 | model; typ from `signoff sim` on 1867075, slow and fast from the model's gated-window rule, which does not depend on the corner |
+| model_lor | at most 4 periods | 3.50 | 3.50 | 3.50 | model, model bench in the whole CI run of a9fda9e, set by a gated window at N = 6 and 7 |
 | model_hp_corner | at most 10 % | 5.2 % | 5.2 % | 5.2 % | model, same runs |
 | model_tracking_bw | at most 1 MHz | 0.31 MHz | 0.29 MHz | 0.55 MHz | model, same runs |
 | logic_bench | 0 failures | 0 | | | logic bench, Icarus |

@@ -229,7 +229,7 @@ The logic sees LOR through two flops, so the first two REF falls after REF retur
 |---|---|---|
 | first missing REF edge to LOR, REF stopped high and low in tracking, in the calibration slot and in every cycle of a DVFS load, N = 12 and 6 | at most 66.8 ns (3.34 periods) | logic bench, `signoff sim` on 1867075, Icarus |
 | REF back to LOR low | at most 117.7 ns | logic bench, `signoff sim` on 1867075, Icarus |
-| loss of reference flagged (model_lor) | 3.50 periods at typ, slow and fast, set by a gated window at N = 6 and 7 | typ from the model bench, `signoff sim` on 1867075; slow and fast from the model's gated-window rule, which does not depend on the corner |
+| loss of reference flagged (model_lor) | 3.50 periods at typ, slow and fast, set by a gated window at N = 6 and 7 | model bench in the whole CI run of a9fda9e, model on schematic block runs |
 
 ## Stored codes
 

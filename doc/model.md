@@ -131,7 +131,7 @@ From `signoff sim signoff/reatick.toml model`, one corner after another (slow, f
 | tracking_bw_mhz | 0.31 | 0.30 | 0.58 | 1 |
 | bench wall time, from the bench (s) | 329 | 204 | 227 | 600 (time-out) |
 
-The lor_periods row follows the present watchdog, whose gap count also runs in tracking. At typ it comes from the model bench in `signoff sim` on commit 1867075, which gave jitter 3.93 ps, relock 2.42 us, corner error 5.18 % and bandwidth 0.305 MHz in the same run. At slow and fast it comes from the model's gated-window rule alone, which sets the figure and does not depend on the corner. With the slow corner's time-out the ungated windows stay at or under 3.17 periods for any late end up to half a ring period. The relock rows above were made again by the model alone on the block figures of those runs, with the logic of commit 833f06a, which realigns once when its step-1 walk after a load ends more than two codes from the loaded code. The worst case at every corner is the entry 16 codes off. At slow an early REF is pulled only 6.3 ps a window, so the phase that stays behind carries that walk about four codes past the right code. Before the realignment was added, every step of that entry into N = 6 with a band step of 4 or more went through the count search (62.94 us at slow, notes on the slow pull and on relock with a weak pull). With it the case locks in 171 cycles (3.42 us) at slow and 121 cycles (2.42 us) at typ and fast. A sweep of the slow pull from 4 to 10 ps keeps the worst case between 135 and 171 cycles. The bench also failed once at slow before these runs, on the operating point of its first deck (note model-slow-operating-point).
+The lor_periods row follows the present watchdog, whose gap count also runs in tracking, and comes from the model bench in the whole CI run of commit a9fda9e. The same runs gave jitter 3.93, 3.37 and 2.79 ps, relock 2.42, 3.14 and 2.42 us, corner error 5.18 % and bandwidth 0.305, 0.291 and 0.553 MHz (typ, slow, fast). The gated window sets lor_periods at every corner, and with the slow corner's time-out the ungated windows stay at or under 3.17 periods for any late end up to half a ring period. The relock rows above were made again by the model alone on the block figures of those runs, with the logic of commit 833f06a, which realigns once when its step-1 walk after a load ends more than two codes from the loaded code. The worst case at every corner is the entry 16 codes off. At slow an early REF is pulled only 6.3 ps a window, so the phase that stays behind carries that walk about four codes past the right code. Before the realignment was added, every step of that entry into N = 6 with a band step of 4 or more went through the count search (62.94 us at slow, notes on the slow pull and on relock with a weak pull). With it the case locks in 171 cycles (3.42 us) at slow and 121 cycles (2.42 us) at typ and fast. A sweep of the slow pull from 4 to 10 ps keeps the worst case between 135 and 171 cycles. The bench also failed once at slow before these runs, on the operating point of its first deck (note model-slow-operating-point).
 
 The model's relock agrees with the logic bench's write-to-LOCK figures where both have the same case. With the plant's figures the model gives 63 to 67 cycles for a fresh entry and 107 to 111 for 16 codes off, against 63 to 81 and 106 to 124 on the logic bench before the realigning walk (up to 143 with it) (section Against the logic bench). On the block figures of typ and fast the model's 16-code case takes 121 cycles with the realigning walk, inside the logic bench's range.
 

@@ -35,4 +35,4 @@ Logic bench (Icarus, behavioural plant). The first column is the logic of 2b05b7
 | lor_delay_ns_max | 66.8 ns | 66.8 ns |
 | lor_clear_ns_max | 117.7 ns | 117.7 ns |
 
-The model's loss of reference was brought to the same rules. Its gated window gives 3.5 reference periods at N = 6 and 7, counted from the first missing edge as in the logic bench, and model_lor reads 3.50 at typ in `signoff sim` on 1867075.
+The model's loss of reference was brought to the same rules. Its gated window gives 3.5 reference periods at N = 6 and 7, counted from the first missing edge as in the logic bench, and model_lor read 3.50 at typ, slow and fast in the whole CI run of a9fda9e.
