@@ -12,4 +12,17 @@ In the whole CI run of a9fda9e the flow bench stopped in detailed routing. The r
 
 The function was taken out again, and the logic is that of a524845 again. The flow bench on a working tree with that logic (`signoff sim signoff/reatick.toml flow`) routed with no violation: 10,533 cells, setup slack -0.610 ns at slow and 1.163 ns at fast, hold slack 0.188 and 0.048 ns.
 
-The order of the fillers is unchanged, so another change of the logic can meet the same stop. A trial took the logic of a9fda9e through `flow/run.sh` with `PRE_DETAIL_ROUTE_TCL` removed from a copy of `flow/config.mk`, so that the flow's own fill step places the fillers after routing. The repair then placed its diodes, the router ended with no DRC violation, the antenna check found none, and the slack was -0.618 ns setup and 0.210 ns hold at slow, 1.160 ns and 0.057 ns at fast. Its routing step took 70 minutes, against 55 in the stopped run, because the router ran again after the repair. That change is the fix we propose, and it has not been run through the flow bench.
+## Fix
+
+The fillers now go in at the flow's own fill step after routing, and `flow/fill.tcl` is gone. The same change came with a looser floorplan to shorten the router (note on the router's time). Six runs of `flow/run.sh` on the logic of b3b4385, one thread each and six side by side, all routed with no DRC or antenna violation:
+
+| run | fillers | utilization, density | clock buffer | router | flow | setup slow | hold slow | setup fast | hold fast |
+|---|---|---|---|---|---|---|---|---|---|
+| as before | before routing | 45%, 0.60 | buf_16 | 55.3 min | 69.9 min | -0.610 | 0.188 | 1.163 | 0.048 |
+| A | after | 45%, 0.60 | buf_16 | 47.9 | 62.5 | -0.614 | 0.188 | 1.163 | 0.048 |
+| B | after | 35%, 0.50 | buf_16 | 37.7 | 52.9 | -0.695 | 0.198 | 1.154 | 0.048 |
+| C | after | 45%, 0.60 | buf_8 | 49.3 | 63.8 | -0.622 | 0.209 | 1.183 | 0.058 |
+| D, taken | after | 35%, 0.50 | buf_8 | 38.3 | 52.6 | -0.642 | 0.191 | 1.169 | 0.050 |
+| E | before | 35%, 0.50 | buf_16 | 38.4 | 53.2 | -0.690 | 0.198 | 1.154 | 0.048 |
+
+Slacks are in ns with the 5% derate. Run D has 10,649 cells and 141,543 um2 of cells. The flow bench has not yet been run on this configuration inside a whole CI run.

@@ -14,3 +14,5 @@ Not fixed. The routed result is clean, so the figures stand, but the bench stays
 
 - clocking the REF registers on the rising edge of an inverted REF taken once at the port would remove the 875 inverters;
 - of the 873 registers, 399 are the code table (seven entries of BAND, FINE, DIST, both trims, fine step, band spacing and fraction) and 334 the sequencer's state, so a smaller table entry shrinks the block most.
+
+A looser floorplan (35% utilization, placement density 0.50), 8x clock buffers and the fillers after routing brought the whole flow on the logic of b3b4385 from 69.9 to 52.6 minutes on one thread and the router from 55.3 to 38.3 minutes (runs in the note on antenna diodes after the fillers). The bench is still over its budget.
