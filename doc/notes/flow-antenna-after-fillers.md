@@ -6,7 +6,7 @@ In the whole CI run of a9fda9e the flow bench stopped in detailed routing. The r
 
 ## Cause
 
-`flow/fill.tcl` places the fillers before detailed routing, so every free site is taken when the repair after routing wants one. The runs before this one had no antenna fault after routing, so that repair never ran.
+`flow/fill.tcl` placed the fillers before detailed routing, so every free site was taken when the repair after routing wanted one. The runs before this one had no antenna fault after routing, so that repair never ran.
 
 ## What we did
 
