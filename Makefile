@@ -54,12 +54,13 @@ codes: netlists
 	signoff sim benches/codes.toml codes --corner typ,slow,fast
 	python3 scripts/code_table.py build/signoff/codes.sim.codes > benches/lib/codes.tcl
 
-# The ESED bench runs its design figures in its first sample, on the plain
-# models, and signoff takes no fewer than two samples.
+# The ESED design figures run on the plain models; the path mismatch takes
+# no fewer than two samples in signoff.
 CROSSINGS = slow_cold,fast_hot,slow_rc_fast,fast_rc_slow
 crossings: netlists
 	status=0; \
 	signoff sim benches/crossings.toml dco --corner $(CROSSINGS) --samples 0 || status=1; \
+	signoff sim benches/crossings.toml esed_design --corner $(CROSSINGS) --samples 0 || status=1; \
 	signoff sim benches/crossings.toml esed --corner $(CROSSINGS) --samples 2 || status=1; \
 	exit $$status
 

@@ -3,6 +3,7 @@
 
 set started [clock milliseconds]
 source [file join [pwd] benches lib core.tcl]
+source [file join [pwd] benches lib codes.tcl]
 
 set n 12
 set nsel [expr {$n - 1}]
@@ -87,8 +88,17 @@ proc closed_loop {band fine trim_freq trim_dist} {
 
 # RUN
 
-# The preset is tuned at the closed loop's maximum step
-lassign [tune_core $n [expr {$tref / $n / 50}]] band fine rate
+# The preset is tuned at the closed loop's maximum step, from the code
+# table's band where the table has this corner
+set table_band {}
+if {[dict exists $codes $corner]} {
+    foreach {size code_band code_fine} [dict get $codes $corner] {
+        if {$size == $n} {
+            set table_band $code_band
+        }
+    }
+}
+lassign [tune_core $n [expr {$tref / $n / 50}] $table_band] band fine rate
 puts "band = $band"
 puts "fine_preset = $fine"
 puts "preset_mhz = [format %.3f [expr {$rate / 1e6}]]"

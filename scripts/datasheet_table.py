@@ -17,6 +17,7 @@ CODES_END = "<!-- end of stored codes -->"
 SOURCES = {
     "dco": "DCO bench",
     "esed": "ESED bench",
+    "esed_design": "ESED design bench",
     "loop": "loop bench",
     "model": "model bench",
     "logic": "logic bench, RTL in Icarus",
@@ -37,16 +38,18 @@ def read_text(path):
 
 # LIMITS
 
-def read_limits(path):
-    try:
-        rows = tomllib.loads(read_text(path)).get("spec", [])
-    except tomllib.TOMLDecodeError as error:
-        raise SheetError(f"{path}: {error}") from None
-    if not rows:
-        raise SheetError(f"{path}: no [[spec]] rows")
+def read_limits(paths):
+    """The specification's rows, then the project's own from its configuration."""
     limits = {}
-    for row in rows:
-        limits[row.get("about", row["name"])] = row
+    for path in paths:
+        try:
+            rows = tomllib.loads(read_text(path)).get("spec", [])
+        except tomllib.TOMLDecodeError as error:
+            raise SheetError(f"{path}: {error}") from None
+        if not rows and not limits:
+            raise SheetError(f"{path}: no [[spec]] rows")
+        for row in rows:
+            limits[row.get("about", row["name"])] = row
     return limits
 
 
@@ -222,7 +225,7 @@ def stored_codes(spec, code_file, run):
     lines += [
         "",
         "Whole-core search from `benches/lib/codes.tcl`, with the frequency error and balance trims "
-        f"of the ESED bench's first sample, {run}, schematic:",
+        f"of the ESED design bench, {run}, schematic:",
         "",
         "| corner | N | BAND | FINE | frequency error (%) | frequency trim | distortion trim |",
         "|---|---|---|---|---|---|---|",
@@ -230,7 +233,7 @@ def stored_codes(spec, code_file, run):
     for corner in CORNERS:
         for n in sorted(whole_core[corner], reverse=True):
             band, fine = whole_core[corner][n]
-            esed = figures(spec / "esed" / f"{corner}_sample_1" / "command.log",
+            esed = figures(spec / "esed_design" / corner / "command.log",
                            [f"code_error_n{n}_pct", f"balance_freq_n{n}", f"balance_dist_n{n}"])
             lines.append(f"| {corner} | {n} | {band} | {fine} | {esed[f'code_error_n{n}_pct']:+.3f} | "
                          f"{esed[f'balance_freq_n{n}']:.0f} | {esed[f'balance_dist_n{n}']:.0f} |")
@@ -254,7 +257,8 @@ def main(argv=None):
         description="results table and stored-code table of the datasheet, from a signoff run")
     parser.add_argument("spec", help="spec folder of a signoff run, e.g. build/signoff/reatick/spec")
     parser.add_argument("--run", required=True, help="name of the run, e.g. 'whole CI run of commit 2ff5774'")
-    parser.add_argument("--limits", default="signoff/reatick.limits.toml")
+    parser.add_argument("--limits", nargs="+", default=["signoff/reatick.limits.toml", "signoff/reatick.toml"],
+                        help="the specification's limits, then files with the project's own rows")
     parser.add_argument("--codes", default="benches/lib/codes.tcl")
     parser.add_argument("--results", help="file for the results table, standard output without it")
     parser.add_argument("--datasheet", help="datasheet whose stored-code table is rewritten")

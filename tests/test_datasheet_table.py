@@ -132,7 +132,7 @@ def test_missing_code_figure_fails(case, capsys):
 
 
 def test_missing_trim_fails(case, capsys):
-    log = case / "spec" / "esed" / "fast_sample_1" / "command.log"
+    log = case / "spec" / "esed_design" / "fast" / "command.log"
     log.write_text(log.read_text().replace("balance_dist_n6 = 56\n", ""))
     status, error = run(case, capsys)
     assert status == 1 and "balance_dist_n6 is missing" in error
@@ -148,3 +148,24 @@ def test_datasheet_without_markers_fails(case, capsys):
 def test_run_name_is_required(case):
     with pytest.raises(SystemExit):
         datasheet_table.main([str(case / "spec")])
+
+
+# THE PROJECT'S OWN ROWS
+
+def test_project_rows_follow_the_specification(tmp_path):
+    spec = tmp_path / "spec.toml"
+    spec.write_text('[[spec]]\nname = "a"\nfigure = "dco.a"\nmax = 1\nabout = "row a"\n')
+    own = tmp_path / "own.toml"
+    own.write_text('[[spec]]\nname = "b"\nfigure = "esed_design.b"\nmin = -0.2\nmax = 0.2\n'
+                   'stretch = true\nabout = "row b"\n')
+    limits = datasheet_table.read_limits([spec, own])
+    assert [row["name"] for row in limits.values()] == ["a", "b"]
+    assert datasheet_table.source_text(limits["row b"], {}) == "ESED design bench"
+    assert datasheet_table.limit_text(limits["row b"]) == "-0.200 to 0.200"
+
+
+def test_specification_without_rows_fails(tmp_path):
+    empty = tmp_path / "spec.toml"
+    empty.write_text('kind = "models"\n')
+    with pytest.raises(datasheet_table.SheetError, match="no \\[\\[spec\\]\\] rows"):
+        datasheet_table.read_limits([empty])

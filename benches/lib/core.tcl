@@ -261,14 +261,35 @@ proc core_frequency {band fine nsel {step 40e-12}} {
 # Codes for N x 50 MHz by the sequencer's rule, all on the whole core: BAND
 # with FINE at a quarter of its span, then FINE by secant steps to within
 # 0.1%, moving one band if FINE ends outside a quarter of either end.
-proc tune_core {n {step 40e-12}} {
+# A run already made at the same codes and step gives the same deck and the
+# same figure, so it is read back and not run again.
+set core_rates [dict create]
+proc core_rate_once {band fine nsel step} {
+    global core_rates
+    set key [list $band $fine $nsel $step]
+    if {![dict exists $core_rates $key]} {
+        dict set core_rates $key [core_frequency $band $fine $nsel $step]
+    }
+    return [dict get $core_rates $key]
+}
+
+# The band is the highest whose FINE 256 runs at or below the target. A
+# start band, from the code table, is taken when it and the band above it
+# bracket the target, which is the band the search would find, in two runs
+# in place of five. Otherwise the whole search runs.
+proc tune_core {n {step 40e-12} {start {}}} {
     set nsel [expr {$n - 1}]
     set target [expr {$n * 50e6}]
     set low 0
     set high 31
+    if {$start ne "" && [core_rate_once $start 256 $nsel $step] <= $target
+            && ($start == 31 || [core_rate_once [expr {$start + 1}] 256 $nsel $step] > $target)} {
+        set low $start
+        set high $start
+    }
     while {$low < $high} {
         set middle [expr {($low + $high + 1) / 2}]
-        if {[core_frequency $middle 256 $nsel $step] <= $target} {
+        if {[core_rate_once $middle 256 $nsel $step] <= $target} {
             set low $middle
         } else {
             set high [expr {$middle - 1}]
@@ -277,7 +298,7 @@ proc tune_core {n {step 40e-12}} {
     set band $low
     for {set move 0} {$move < 2} {incr move} {
         set codes [list 256 768]
-        set rates [list [core_frequency $band 256 $nsel $step] [core_frequency $band 768 $nsel $step]]
+        set rates [list [core_rate_once $band 256 $nsel $step] [core_rate_once $band 768 $nsel $step]]
         for {set pass 0} {$pass < 4} {incr pass} {
             lassign [lrange $codes end-1 end] code_a code_b
             lassign [lrange $rates end-1 end] rate_a rate_b
@@ -290,7 +311,7 @@ proc tune_core {n {step 40e-12}} {
                 break
             }
             lappend codes $fine
-            lappend rates [core_frequency $band $fine $nsel $step]
+            lappend rates [core_rate_once $band $fine $nsel $step]
             if {abs([lindex $rates end] / $target - 1) < 0.001} {
                 break
             }

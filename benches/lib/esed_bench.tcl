@@ -1,6 +1,6 @@
 # CODES
 
-# The code table comes from benches/lib/codes.tcl. The first sample checks
+# The code table comes from benches/lib/codes.tcl. The design bench checks
 # each entry by one gated run and searches a stale one again from a map of
 # the DAC. The map gives the current of a replica of the ring's NMOS starve
 # device from operating points of the bias and DAC alone. The ring frequency
@@ -188,7 +188,7 @@ proc find_codes {map n} {
 }
 
 # The crossings have no table entries of their own. They take the entry
-# of their process corner, which the first sample checks and searches again.
+# of their process corner, which the design bench checks and searches again.
 proc table_corner {table} {
     global corner
     if {[dict exists $table $corner]} {
@@ -356,7 +356,7 @@ proc trim_range {n} {
 }
 
 # E2D after E1D where the sense amplifier's decision flips, ps, for each
-# mode and N, from the first sample's balance at each corner. Only the first
+# mode and N, from the design bench's balance at each corner. Only the first
 # decisions depend on it. In the frequency mode it is 3 to 15 ps larger at
 # N = 6, where E1D has a slower edge.
 set sa_offset {

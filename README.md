@@ -63,7 +63,7 @@ The two-run loop bench (`benches/loop_two_run.tcl`, not yet in CI) fits a stand-
 
 The DCO bench measures the whole loaded core with injection gated: a DC table of the starve DAC over every band, whole-core transients at anchors across the range, the codes the sequencer's rule picks for every N, and the steps at the fine carries. The fine DAC is a binary array of matched units steered between the sum and a dump node held at the sum's voltage, so every carry step lies within 0.94 to 1.06 mean steps and a FINE step settles to 0.1% within 35 ns (note on the DAC's settling). The injection cases stop REF high and low and toggle GATE and LOR. After a window without a REF edge the EIL now takes the next REF edge only after the ring's own edge has passed, so a returning reference realigns the ring with one long half-period instead of being injected early (note on the realignment after a miss).
 
-The ESED bench feeds the DCDL from the IP's own bias and DAC at the codes of `benches/lib/codes.tcl`. Its first sample checks those codes with one gated run, places both balance codes from the trim line and ends with the logic's last search steps. With the re-centred DCDL and the buffered sense-amplifier latch the balance codes lie between 47 and 76 at N = 6 and 12 and every corner, and the trim step at 600 MHz is 0.90 to 1.40 ps (notes on the DCDL balance and the sense amplifier's hysteresis). E1 to E1D moves by 0.20 ps at most between injected and gated windows.
+The ESED bench feeds the DCDL from the IP's own bias and DAC at the codes of `benches/lib/codes.tcl`. Every mismatch sample takes the untrimmed path mismatch. The design bench, `benches/esed_design.tcl`, runs once a corner on the plain models: it checks those codes with one gated run, places both balance codes from the trim line and ends with the logic's last search steps. With the re-centred DCDL and the buffered sense-amplifier latch the balance codes lie between 47 and 76 at N = 6 and 12 and every corner, and the trim step at 600 MHz is 0.90 to 1.40 ps (notes on the DCDL balance and the sense amplifier's hysteresis). E1 to E1D moves by 0.20 ps at most between injected and gated windows.
 
 ![Tuning curves at three corners, DCO bench on commit fbeccf6, schematic: lines from the DAC's DC table, dots from whole-core transients](doc/img/tuning.png)
 
@@ -146,7 +146,7 @@ These figures come from the flow bench in `signoff sim signoff/reatick.toml flow
 |---|---|
 | `cells/` | xschem leaf cells, drawn by hand with wires and the reason for each size beside the device |
 | `spice/` | hand-written levels above the leaves: `dco.spice`, `esed.spice`, `reatick.spice` |
-| `benches/` | command benches in Tcl: `dco.tcl` (with `dco_tuning.tcl` and `dco_injection.tcl`), `esed.tcl`, `loop.tcl`, `model.tcl`, `logic.tcl` (with its SystemVerilog benches in `logic/`), `flow.tcl`, the shared deck pieces in `lib/core.tcl`, the code table `lib/codes.tcl` that `make codes` writes, and `crossings.toml` for `make crossings` |
+| `benches/` | command benches in Tcl: `dco.tcl` (with `dco_tuning.tcl` and `dco_injection.tcl`), `esed.tcl` and `esed_design.tcl`, `loop.tcl`, `model.tcl`, `logic.tcl` (with its SystemVerilog benches in `logic/`), `flow.tcl`, the shared deck pieces in `lib/core.tcl`, the code table `lib/codes.tcl` that `make codes` writes, and `crossings.toml` for `make crossings` |
 | `rtl/` | loop logic in SystemVerilog, and its d_cosim wrapper |
 | `model/` | phase-domain model in NumPy and SciPy |
 | `measure/` | measurements of edge times, tuning tables, half-periods, impulse sensitivity and ring noise, with tests in `tests/` |
