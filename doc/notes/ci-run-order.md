@@ -16,3 +16,7 @@ The whole `.ci/run` of the commit that mended loss of reference in the calibrati
 - The esed_design bench at typ took 283.5 s and gave code error 0.016%, balance codes 57/56 at N = 12 and 49/48 at N = 6 (`signoff sim ... esed_design --corner typ`, schematic).
 
 The DCO bench's two rounds in the faults check are not changed.
+
+## Whole run after the fix
+
+The whole `.ci/run` of commit 27e738a, in a clean clone with an empty HOME on 8 cores, took 61 minutes and ended SIGNOFF OPEN, failing only the listed rows loop_distortion (9.14 ps at slow), model_agreement and flow_setup_slow (-0.642 ns); the front end's configuration ended SIGNOFF PASS. The spec check took 2537 s against 5625 s before, and the faults check 1040 s, with all three faults caught. The loop runs started about two minutes in, the flow about eight. Every bench ran faster than in the run before, not only the loop: the loop took 37.0, 32.5 and 40.2 minutes (typ, slow, fast) against 72.2, 63.2 and 79.3, the flow 30.7 against 56.6, the DCO bench 10.7, 9.4 and 14.4 against 21.2, 19.2 and 28.0. The figures of every row were the same as before. Fewer whole-core runs side by side in the first half hour is the likely cause of that speed-up; it was not measured on its own.
