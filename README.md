@@ -57,7 +57,7 @@ The figures come from the whole `.ci/run` of commit c30870c in a clean clone wit
 
 In the CI run of c30870c the model bench stopped at slow, because its capture run's early window (200 ps ahead of the ring's own edge) was refused after the EIL's faster close, and the last window fell out of the run. The early window now asks for 120 ps, and the model rows above come from `signoff sim` of the model bench on dba036e at each corner; at typ and fast they agree with the CI run within one unit of the last digit printed. model_agreement has no bench yet. It and every missed row, the slow corner's distortion and the flow's setup slack at slow among them, are listed in `signoff/pending` with their reasons. The crossings of process, supply, temperature and passives are in `doc/crossings.md`.
 
-The loop bench searches BAND and FINE for 600 MHz on the whole core with injection gated, to within 0.1% at the loop's own maximum step, finds both DCDL trims by a gated binary search at that step, and runs the whole loop on transistors with the logic in d_cosim, from those codes and a phase error larger than the window. The deck feeds the core's TIMEOUT and CLKO (the watchdog's ring clock) to the logic, and the logic's LOR drives the EIL. In the CI run of c30870c the loop held 12 edges in every period with LOR low at every corner. FINE walked 14 to 22 codes down from its preset (520 to 506 at typ, 655 to 633 at slow, 381 to 366 at fast) and LOCK rose at about cycle 66, 80 and 77, so the bench runs 105 cycles (note on the long walk at typ). Two faults had kept the loop from locking: a one-code step across the FINE MSB carry dropped the ring current by 17% for 40 ns (note on the FINE MSB carry), and at slow the EIL returned SEL so late after injection that the period after injection was 30 ps short, beyond the distortion DAC's span (note on the EIL's close after injection). At slow DIST settles at 15 and 16 where the open-loop balance of the period lies near 8, so the distortion is 9.14 ps against 8. The loop bench took 65, 60 and 67 minutes (typ, slow, fast) beside the other benches, far over its budget of 15 minutes, because the two-run fallback is not in CI yet.
+The loop bench searches BAND and FINE for 600 MHz on the whole core with injection gated, to within 0.1% at the loop's own maximum step, finds both DCDL trims by a gated binary search at that step, and runs the whole loop on transistors with the logic in d_cosim, from those codes and a phase error larger than the window. The deck feeds the core's TIMEOUT and CLKO (the watchdog's ring clock) to the logic, and the logic's LOR drives the EIL. In the CI run of c30870c the loop held 12 edges in every period with LOR low at every corner. FINE walked 14 to 22 codes down from its preset (520 to 506 at typ, 655 to 633 at slow, 381 to 366 at fast) and LOCK rose at about cycle 66, 80 and 77, so the bench runs 105 cycles (note on the long walk at typ). Two faults had kept the loop from locking: a one-code step across the FINE MSB carry dropped the ring current by 17% for 40 ns (note on the FINE MSB carry), and at slow the EIL returned SEL so late after injection that the period after injection was 30 ps short, beyond the distortion DAC's span (note on the EIL's close after injection). At slow DIST settles at 15 and 16 where the open-loop balance of the period lies near 8, so the distortion is 9.14 ps against 8. In the whole CI run of 27e738a the loop bench took 37, 33 and 40 minutes (typ, slow, fast) beside the other benches, far over its budget of 15 minutes, because the two-run fallback is not in CI yet.
 
 The two-run loop bench (`benches/loop_two_run.tcl`, not yet in CI) fits a stand-in ring, DAC and divider at the corner, runs the loop through lock and a step of N from 11 to 12 with every other block on transistors, and then runs every block on transistors for ten reference cycles from the settled codes. Its settling runs have not locked at any corner yet. The first runs raised LOR at the start, because RST was released before the first injection (note on LOR at the start). Without that, the typ settling run tracks FINE but its distortion decisions are one-sided and DIST rails, because the stand-in ring's period after injection is 22 ps long (note on the two-run bench). A settling run that reaches its 260-cycle bound takes 52 to 56 minutes. The bench's fit takes about 20 minutes at slow, 14 of them in the seven gated trim runs. The reference spur at fast comes from the injected period, which is 46 ps short on average while the free-running periods follow the FINE dither (note on the spur pattern).
 
