@@ -258,9 +258,6 @@ proc core_frequency {band fine nsel {step 40e-12}} {
     error "core at band $band fine $fine made fewer than 22 rising edges in [expr {4 * 24.0 / $target + 6e-9}] s"
 }
 
-# Codes for N x 50 MHz by the sequencer's rule, all on the whole core: BAND
-# with FINE at a quarter of its span, then FINE by secant steps to within
-# 0.1%, moving one band if FINE ends outside a quarter of either end.
 # A run already made at the same codes and step gives the same deck and the
 # same figure, so it is read back and not run again.
 set core_rates [dict create]
@@ -273,6 +270,9 @@ proc core_rate_once {band fine nsel step} {
     return [dict get $core_rates $key]
 }
 
+# Codes for N x 50 MHz by the sequencer's rule, all on the whole core: BAND
+# with FINE at a quarter of its span, then FINE by secant steps to within
+# 0.1%, moving one band if FINE ends outside a quarter of either end.
 # The band is the highest whose FINE 256 runs at or below the target. A
 # start band, from the code table, is taken when it and the band above it
 # bracket the target, which is the band the search would find, in two runs
