@@ -74,13 +74,39 @@ proc isf_deck {band fine period} {
 
 # STAGE NOISE AND STARVE CURRENT
 
+# Noise vectors of the stage's own transistors, named as ngspice names the
+# kit's device inside each instance
+proc stage_noise_vectors {} {
+    set handle [open $::netlist]
+    set lines [split [read $handle] "\n"]
+    close $handle
+    set inside 0
+    set vectors {}
+    foreach line $lines {
+        set fields [string tolower $line]
+        if {[lrange $fields 0 1] eq {.subckt ring_stage}} {
+            set inside 1
+        } elseif {$inside && [lindex $fields 0] eq ".ends"} {
+            break
+        } elseif {$inside && [string match x* [lindex $fields 0]] && [string match sg13_lv_?mos [lindex $fields 5]]} {
+            lappend vectors "onoise_n.xstage.[lindex $fields 0].n[lindex $fields 5]"
+        }
+    }
+    if {[llength $vectors] == 0} {
+        error "no transistors in ring_stage"
+    }
+    return $vectors
+}
+
 # One ring stage on the DAC's bias at the code, loaded by the next stage,
 # with its input and output held by sources at one bias point of the cycle.
 # The output source's current, copied to a voltage by a unity CCVS, is the
 # stage's short-circuit current noise in A/sqrt(Hz). A resistor in its place
-# would add its own thermal noise, far above the stage's.
+# would add its own thermal noise, far above the stage's. Each of the stage's
+# own transistors is written beside it, and the rest comes from the bias lines.
 proc noise_deck {band fine points} {
     global vdd dir
+    set own [stage_noise_vectors]
     set lines [list \
         "reatick ring stage noise at the cycle's bias points, band $band fine $fine" \
         ".include \"$::header\"" ".include \"$::netlist\"" \
@@ -94,7 +120,9 @@ proc noise_deck {band fine points} {
         "vhold out 0 dc [expr {$vdd / 2}]" \
         "hsense sense 0 vhold 1" \
         ".control" \
-        "set num_threads=1"]
+        "set num_threads=1" \
+        "set wr_singlescale" \
+        "set wr_vecnames"]
 
     # noise at every bias point of the cycle
     set index 0
@@ -103,9 +131,9 @@ proc noise_deck {band fine points} {
         lappend lines \
             "alter vin dc = $vin" \
             "alter vhold dc = $vout" \
-            "noise v(sense) vin dec 2 1e3 1e10" \
+            "noise v(sense) vin dec 2 1e3 1e10 1" \
             "setplot noise[expr {2 * $index + 1}]" \
-            "wrdata [file join $dir noise_$index.txt] onoise_spectrum"
+            "wrdata [file join $dir noise_$index.txt] onoise_spectrum $own"
         incr index
     }
     lappend lines ".endc" ".end"

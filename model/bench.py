@@ -152,7 +152,7 @@ def ring_noise_figures(folder, points):
     bias = ring_noise.read_bias_points(Path(folder) / "bias.txt")
     if bias.size != points:
         raise MeasureError(f"{bias.size} bias points, expected {points}")
-    spectra = [ring_noise.read_spectrum(Path(folder) / f"noise_{index}.txt") for index in range(points)]
+    spectra = [ring_noise.read_stage_noise(Path(folder) / f"noise_{index}.txt") for index in range(points)]
     return ring_noise.combine(phase, shift, period, bias, spectra), period
 
 
@@ -244,7 +244,7 @@ def plot(run, path):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    labels = {"ring_white": "ring, white", "ring_flicker": "ring, flicker and bias lines, untracked",
+    labels = {"ring_white": "ring, white", "ring_flicker": "ring, slow noise of bias lines and devices, untracked",
               "reference": "reference, 1 ps budget", "codes": "FINE and DIST codes, tracking and dither"}
     figure, axes = plt.subplots(figsize=(6, 3.6), dpi=100)
     for name, label in labels.items():
@@ -295,7 +295,8 @@ def main(argv=None):
     print(f"ring_mhz = {1e-6 / period:.2f}")
     print(f"ring_white_fs_per_cycle = {np.sqrt(ring.white_variance) * 1e15:.1f}")
     at = np.argmin(np.abs(ring.frequency - 1e5))
-    print(f"ring_flicker_s2_per_hz_at_100khz = {ring.colored[at]:.3e}")
+    print(f"ring_slow_s2_per_hz_at_100khz = {ring.colored[at]:.3e}")
+    print(f"ring_slow_bias_lines_pct_at_100khz = {ring.bias_lines[at] / ring.colored[at] * 100:.1f}")
     print(f"fine_step_ppm = {sense['step12'] * 1e6:.1f}")
     print(f"fine_step_current_ppm = {sense['current_step12'] * 1e6:.1f}")
     print(f"fine_step_n6_ppm = {sense['step6'] * 1e6:.1f}")
