@@ -21,7 +21,7 @@ for a 1:1 copy at 0.3 V drop} 450 -330 0 0 0.2 0.2 {}
 T {diode of the mirror} 650 -330 0 0 0.2 0.2 {}
 T {150 fF from VDD keeps nx
 quiet against supply steps} 730 -140 0 0 0.2 0.2 {}
-T {IREF leg, 1:1 of the core,
+T {IREF leg, 4:1 of the core,
 into the dac_starve diode} 850 -330 0 0 0.2 0.2 {}
 T {IFIX leg, 1:1: own output, so
 IREF is the same as without it} 1050 -330 0 0 0.2 0.2 {}
@@ -119,7 +119,7 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 600 -260 0 0 {name=M3 l=2u w=4u ng=1 m=1 model=sg
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 100 0 0 {name=M2 l=1u w=20u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/rsil.sym} 620 200 0 0 {name=R1 w=0.5e-6 l=50e-6 model=rsil body=VSS spiceprefix=X b=20 m=1}
 C {sg13g2_pr/cap_cmim.sym} 720 -230 0 0 {name=C1 model=cap_cmim w=10u l=10u m=1 spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -260 0 0 {name=M5 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -260 0 0 {name=M5 l=2u w=4u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -260 0 0 {name=M9 l=2u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {opin.sym} 900 -100 0 0 {name=p1 lab=IREF}
 C {opin.sym} 1100 -60 0 0 {name=p2 lab=IFIX}

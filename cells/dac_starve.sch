@@ -4,6 +4,9 @@ K {}
 V {}
 S {}
 E {}
+T {CHAIN CURRENT: the sum carries twice the ring leg's current, and IREF and every unit up to it are sized for that
+at one density. Every node settles as in a chain at a quarter of the current, and the chain's relative noise, which all five
+ring stages share on VBP and VBN, falls as its current rises: a quarter in power against a sum of half the ring leg's} 40 570 0 0 0.2 0.2 {}
 T {BAND[1:0]: (13 + j)/14. A switched unit gives about 0.8 of its share,
 so the steps are 6.3, 5.8 and 5.5% in current (DC, every corner)} 40 440 0 0 0.25 0.25 {}
 T {NMOS units 1/8 um: at 2/2 um a copy gained 1.2 at 0.9 V drain} 40 500 0 0 0.2 0.2 {}
@@ -16,31 +19,31 @@ sits at 2.50, a carry of 7% in current (DC, every corner).
 M2 and M8 at 13 units put band 0 at fast near 195 MHz on the core,
 and this ratio holds the top of the slow range above 640 MHz} 1790 -560 0 0 0.2 0.2 {}
 T {SPLIT: band share 34/36 to the sum} 2490 -520 0 0 0.25 0.25 {}
-T {FINE REFERENCE: M25 takes 4/17 of the band current into
-1500 units of the array's size, so full scale is 16% of the sum at every band.
+T {FINE REFERENCE: M25 takes 16/68 of the band current into
+6000 units of the array's size, so full scale is 16% of the sum at every band.
 Four times the current on a tenth of the gate area a unit cut the vf line's
 tail after a band step from 410 ns to under 40 ns (typ)} 3200 -560 0 0 0.2 0.2 {}
 T {M28 as M27, so nd carries the sum's band current} 3060 -180 0 0 0.2 0.2 {}
 T {SUM: 40/1 um ng=4, weak inversion, 0.26 V at band 31 slow, so the fine units stay saturated} 3440 460 0 0 0.25 0.25 {}
 T {M32 stacked on the sum diode gives the cascode gate} 3440 500 0 0 0.2 0.2 {}
 T {FINE inverters} 4240 -100 0 0 0.25 0.25 {}
-T {FINE ARRAY: binary, 0.3/1.2 um PMOS units with m = 2^k, the W/L of the first 1/4 um unit on a tenth of its area.
+T {FINE ARRAY: binary, 0.3/1.2 um PMOS units with m = 4 x 2^k, the W/L of the first 1/4 um unit on a tenth of its area.
 Each bit has one pair of 0.15/0.13 um switches, the smallest, and bits 7, 8 and 9 have 2, 4 and 8:
 the charge a switch dumps into ns at a code change grows with its area, and 512 switches at the
 MSB carry dropped the ring current by 17% for 40 ns. A bit's current then crosses fewer switches, but
 the 1.2 um units hardly see the drop: the MSB carry step is 0.99 to 1.04 mean steps (settling runs).
 Dumped units go to nd, held at the sum voltage, so a unit's drain stays put when it is switched. 3840 430 0 0 0.2 0.2 {}
 T {DUMP: M34 as M33, so nd sits at the sum voltage at every code} 3780 170 0 0 0.2 0.2 {}
-T {wire estimate, 50 um of Metal2
+T {wire estimate, 100 um of Metal2
 from the ten dump switches} 3990 280 0 0 0.2 0.2 {}
-T {RING LEG: copy of the sum, cascoded so its drain sits at the sum voltage} 4600 -520 0 0 0.25 0.25 {}
+T {RING LEG: half the sum, cascoded so its drain sits at the sum voltage} 4600 -520 0 0 0.25 0.25 {}
 T {M47, M48 16/0.5 um ng=4, half the ring's 32 um starve:
 the first cut's 8 um diode left 0.14 V across the cascode
 at band 31, slow; 16 um leaves 0.26 V} 4600 -480 0 0 0.2 0.2 {}
 T {M49 half the ring's 16 um NMOS starve} 4600 340 0 0 0.2 0.2 {}
 T {decoupling, 0.6 pF} 5000 180 0 0 0.2 0.2 {}
 T {DCDL LEG: its own copy, 16 um and 8 um diodes as on the ring leg, so the dcdl starve devices scale as the ring's} 5400 -520 0 0 0.25 0.25 {}
-T {wire estimate, 50 um of Metal2
+T {wire estimate, 100 um of Metal2
 from the ten sum switches} 3620 280 0 0 0.2 0.2 {}
 N 40 400 640 400 {lab=VSS}
 N 120 330 120 400 {lab=VSS}
@@ -261,12 +264,12 @@ C {lab_pin.sym} 4650 -280 0 0 {name=l7 lab=VDD}
 C {lab_pin.sym} 4650 300 0 0 {name=l8 lab=VSS}
 C {lab_pin.sym} 5450 -280 0 0 {name=l9 lab=VDD}
 C {lab_pin.sym} 5450 300 0 0 {name=l10 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 300 0 0 {name=M1 l=8u w=1u ng=1 m=14 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 250 300 0 0 {name=M2 l=8u w=1u ng=1 m=13 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 300 0 0 {name=M3 l=8u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 550 300 0 0 {name=M4 l=8u w=1u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 200 0 0 {name=M5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 550 200 0 0 {name=M6 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 300 0 0 {name=M1 l=8u w=1u ng=1 m=56 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 250 300 0 0 {name=M2 l=8u w=1u ng=1 m=52 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 300 0 0 {name=M3 l=8u w=1u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 550 300 0 0 {name=M4 l=8u w=1u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 200 0 0 {name=M5 l=0.13u w=1u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 550 200 0 0 {name=M6 l=0.13u w=1u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 300 0 1 {name=l11 lab=VSS}
 C {lab_pin.sym} 270 300 0 1 {name=l12 lab=VSS}
 C {lab_pin.sym} 420 300 0 1 {name=l13 lab=VSS}
@@ -276,10 +279,10 @@ C {lab_pin.sym} 570 200 0 1 {name=l16 lab=VSS}
 C {lab_pin.sym} 380 200 0 0 {name=l17 lab=BAND[0]}
 C {lab_pin.sym} 530 200 0 0 {name=l18 lab=BAND[1]}
 C {lab_pin.sym} 570 120 0 1 {name=l19 lab=p1}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 -300 0 0 {name=M7 l=2u w=4u ng=1 m=14 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 850 -300 0 0 {name=M8 l=2u w=4u ng=1 m=13 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -300 0 0 {name=M9 l=2u w=4u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -200 0 0 {name=M10 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 -300 0 0 {name=M7 l=2u w=4u ng=1 m=56 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 850 -300 0 0 {name=M8 l=2u w=4u ng=1 m=52 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -300 0 0 {name=M9 l=2u w=4u ng=1 m=16 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -200 0 0 {name=M10 l=0.13u w=2u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1150 -200 0 0 {name=M11 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1150 -100 0 0 {name=M12 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 720 -300 0 1 {name=l20 lab=VDD}
@@ -294,20 +297,20 @@ C {lab_pin.sym} 1130 -150 0 0 {name=l28 lab=BAND[2]}
 C {lab_pin.sym} 1170 -150 0 1 {name=l29 lab=b2n}
 C {lab_pin.sym} 980 -200 0 0 {name=l30 lab=b2n}
 C {lab_pin.sym} 1020 -140 0 1 {name=l31 lab=n2}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 300 0 0 {name=M13 l=8u w=1u ng=1 m=30 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1550 300 0 0 {name=M14 l=8u w=1u ng=1 m=30 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 300 0 0 {name=M15 l=8u w=1u ng=1 m=20 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1700 200 0 0 {name=M16 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 300 0 0 {name=M13 l=8u w=1u ng=1 m=120 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1550 300 0 0 {name=M14 l=8u w=1u ng=1 m=120 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 300 0 0 {name=M15 l=8u w=1u ng=1 m=80 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1700 200 0 0 {name=M16 l=0.13u w=1u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 300 0 1 {name=l32 lab=VSS}
 C {lab_pin.sym} 1570 300 0 1 {name=l33 lab=VSS}
 C {lab_pin.sym} 1720 300 0 1 {name=l34 lab=VSS}
 C {lab_pin.sym} 1720 200 0 1 {name=l35 lab=VSS}
 C {lab_pin.sym} 1680 200 0 0 {name=l36 lab=BAND[3]}
 C {lab_pin.sym} 1720 120 0 1 {name=l37 lab=p3}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1850 -300 0 0 {name=M17 l=2u w=4u ng=1 m=14 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -300 0 0 {name=M18 l=2u w=4u ng=1 m=14 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2150 -300 0 0 {name=M19 l=2u w=4u ng=1 m=24 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2150 -200 0 0 {name=M20 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1850 -300 0 0 {name=M17 l=2u w=4u ng=1 m=56 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -300 0 0 {name=M18 l=2u w=4u ng=1 m=56 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2150 -300 0 0 {name=M19 l=2u w=4u ng=1 m=96 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2150 -200 0 0 {name=M20 l=0.13u w=4u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2300 -200 0 0 {name=M21 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2300 -100 0 0 {name=M22 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1870 -300 0 1 {name=l38 lab=VDD}
@@ -322,12 +325,12 @@ C {lab_pin.sym} 2280 -150 0 0 {name=l46 lab=BAND[4]}
 C {lab_pin.sym} 2320 -150 0 1 {name=l47 lab=b4n}
 C {lab_pin.sym} 2130 -200 0 0 {name=l48 lab=b4n}
 C {lab_pin.sym} 2170 -140 0 1 {name=l49 lab=n4}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2550 300 0 0 {name=M23 l=8u w=1u ng=1 m=17 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2700 300 0 0 {name=M24 l=8u w=1u ng=1 m=17 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3300 300 0 0 {name=M25 l=8u w=1u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2850 -300 0 0 {name=M26 l=2u w=4u ng=1 m=36 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3000 -300 0 0 {name=M27 l=2u w=4u ng=1 m=34 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3300 -300 0 0 {name=M31 l=1.2u w=0.3u ng=1 m=1500 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2550 300 0 0 {name=M23 l=8u w=1u ng=1 m=68 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2700 300 0 0 {name=M24 l=8u w=1u ng=1 m=68 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3300 300 0 0 {name=M25 l=8u w=1u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2850 -300 0 0 {name=M26 l=2u w=4u ng=1 m=144 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 -300 0 0 {name=M27 l=2u w=4u ng=1 m=136 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3300 -300 0 0 {name=M31 l=1.2u w=0.3u ng=1 m=6000 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2570 300 0 1 {name=l50 lab=VSS}
 C {lab_pin.sym} 2720 300 0 1 {name=l51 lab=VSS}
 C {lab_pin.sym} 3320 300 0 1 {name=l52 lab=VSS}
@@ -339,21 +342,21 @@ C {lab_pin.sym} 3320 -300 0 1 {name=l58 lab=VDD}
 C {lab_pin.sym} 2720 -200 0 0 {name=l60 lab=p5}
 C {lab_pin.sym} 3020 -240 0 1 {name=l61 lab=nc}
 C {lab_pin.sym} 3320 -250 0 1 {name=l63 lab=vf}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3550 200 0 0 {name=M32 l=1u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3550 300 0 0 {name=M33 l=1u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {capa.sym} 3700 300 0 0 {name=Cw1 m=1 value=5f}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3550 200 0 0 {name=M32 l=1u w=40u ng=4 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3550 300 0 0 {name=M33 l=1u w=40u ng=4 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {capa.sym} 3700 300 0 0 {name=Cw1 m=1 value=10f}
 C {lab_pin.sym} 3570 200 0 1 {name=l65 lab=VSS}
 C {lab_pin.sym} 3570 300 0 1 {name=l66 lab=VSS}
 C {lab_pin.sym} 3570 140 0 1 {name=l67 lab=nc}
 C {lab_pin.sym} 3570 250 0 1 {name=l68 lab=ns}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3150 -300 0 0 {name=M28 l=2u w=4u ng=1 m=34 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3150 -300 0 0 {name=M28 l=2u w=4u ng=1 m=136 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3130 -300 0 0 {name=l114 lab=p5}
 C {lab_pin.sym} 3170 -300 0 1 {name=l115 lab=VDD}
 C {lab_pin.sym} 3170 -240 0 1 {name=l116 lab=nd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 3850 300 0 0 {name=M34 l=1u w=40u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3850 300 0 0 {name=M34 l=1u w=40u ng=4 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3870 300 0 1 {name=l117 lab=VSS}
 C {lab_pin.sym} 3870 250 0 1 {name=l118 lab=nd}
-C {capa.sym} 3960 300 0 0 {name=Cw2 m=1 value=5f}
+C {capa.sym} 3960 300 0 0 {name=Cw2 m=1 value=10f}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4300 -20 0 0 {name=M39[9:0] l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4300 80 0 0 {name=M40[9:0] l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 3860 560 6600 560 {lab=VDD}
@@ -366,7 +369,7 @@ N 3880 700 3880 730 {lab=d[9]}
 N 3880 700 4020 700 {lab=d[9]}
 N 4020 700 4020 730 {lab=d[9]}
 N 3880 790 3880 840 {lab=ns}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3860 640 0 0 {name=MU9 l=1.2u w=0.3u ng=1 m=512 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3860 640 0 0 {name=MU9 l=1.2u w=0.3u ng=1 m=2048 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3860 760 0 0 {name=MS9 l=0.13u w=0.15u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4000 760 0 0 {name=MD9 l=0.13u w=0.15u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3840 640 0 0 {name=lu9 lab=vf}
@@ -383,7 +386,7 @@ N 4180 700 4180 730 {lab=d[8]}
 N 4180 700 4320 700 {lab=d[8]}
 N 4320 700 4320 730 {lab=d[8]}
 N 4180 790 4180 840 {lab=ns}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4160 640 0 0 {name=MU8 l=1.2u w=0.3u ng=1 m=256 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4160 640 0 0 {name=MU8 l=1.2u w=0.3u ng=1 m=1024 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4160 760 0 0 {name=MS8 l=0.13u w=0.15u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4300 760 0 0 {name=MD8 l=0.13u w=0.15u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4140 640 0 0 {name=lu8 lab=vf}
@@ -400,7 +403,7 @@ N 4480 700 4480 730 {lab=d[7]}
 N 4480 700 4620 700 {lab=d[7]}
 N 4620 700 4620 730 {lab=d[7]}
 N 4480 790 4480 840 {lab=ns}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4460 640 0 0 {name=MU7 l=1.2u w=0.3u ng=1 m=128 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4460 640 0 0 {name=MU7 l=1.2u w=0.3u ng=1 m=512 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4460 760 0 0 {name=MS7 l=0.13u w=0.15u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4600 760 0 0 {name=MD7 l=0.13u w=0.15u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4440 640 0 0 {name=lu7 lab=vf}
@@ -417,7 +420,7 @@ N 4780 700 4780 730 {lab=d[6]}
 N 4780 700 4920 700 {lab=d[6]}
 N 4920 700 4920 730 {lab=d[6]}
 N 4780 790 4780 840 {lab=ns}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4760 640 0 0 {name=MU6 l=1.2u w=0.3u ng=1 m=64 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4760 640 0 0 {name=MU6 l=1.2u w=0.3u ng=1 m=256 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4760 760 0 0 {name=MS6 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4900 760 0 0 {name=MD6 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4740 640 0 0 {name=lu6 lab=vf}
@@ -434,7 +437,7 @@ N 5080 700 5080 730 {lab=d[5]}
 N 5080 700 5220 700 {lab=d[5]}
 N 5220 700 5220 730 {lab=d[5]}
 N 5080 790 5080 840 {lab=ns}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5060 640 0 0 {name=MU5 l=1.2u w=0.3u ng=1 m=32 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5060 640 0 0 {name=MU5 l=1.2u w=0.3u ng=1 m=128 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 5060 760 0 0 {name=MS5 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 5200 760 0 0 {name=MD5 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 5040 640 0 0 {name=lu5 lab=vf}
@@ -451,7 +454,7 @@ N 5380 700 5380 730 {lab=d[4]}
 N 5380 700 5520 700 {lab=d[4]}
 N 5520 700 5520 730 {lab=d[4]}
 N 5380 790 5380 840 {lab=ns}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5360 640 0 0 {name=MU4 l=1.2u w=0.3u ng=1 m=16 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5360 640 0 0 {name=MU4 l=1.2u w=0.3u ng=1 m=64 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 5360 760 0 0 {name=MS4 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 5500 760 0 0 {name=MD4 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 5340 640 0 0 {name=lu4 lab=vf}
@@ -468,7 +471,7 @@ N 5680 700 5680 730 {lab=d[3]}
 N 5680 700 5820 700 {lab=d[3]}
 N 5820 700 5820 730 {lab=d[3]}
 N 5680 790 5680 840 {lab=ns}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5660 640 0 0 {name=MU3 l=1.2u w=0.3u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5660 640 0 0 {name=MU3 l=1.2u w=0.3u ng=1 m=32 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 5660 760 0 0 {name=MS3 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 5800 760 0 0 {name=MD3 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 5640 640 0 0 {name=lu3 lab=vf}
@@ -485,7 +488,7 @@ N 5980 700 5980 730 {lab=d[2]}
 N 5980 700 6120 700 {lab=d[2]}
 N 6120 700 6120 730 {lab=d[2]}
 N 5980 790 5980 840 {lab=ns}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5960 640 0 0 {name=MU2 l=1.2u w=0.3u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5960 640 0 0 {name=MU2 l=1.2u w=0.3u ng=1 m=16 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 5960 760 0 0 {name=MS2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 6100 760 0 0 {name=MD2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 5940 640 0 0 {name=lu2 lab=vf}
@@ -502,7 +505,7 @@ N 6280 700 6280 730 {lab=d[1]}
 N 6280 700 6420 700 {lab=d[1]}
 N 6420 700 6420 730 {lab=d[1]}
 N 6280 790 6280 840 {lab=ns}
-C {sg13g2_pr/sg13_lv_pmos.sym} 6260 640 0 0 {name=MU1 l=1.2u w=0.3u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 6260 640 0 0 {name=MU1 l=1.2u w=0.3u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 6260 760 0 0 {name=MS1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 6400 760 0 0 {name=MD1 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 6240 640 0 0 {name=lu1 lab=vf}
@@ -519,7 +522,7 @@ N 6580 700 6580 730 {lab=d[0]}
 N 6580 700 6720 700 {lab=d[0]}
 N 6720 700 6720 730 {lab=d[0]}
 N 6580 790 6580 840 {lab=ns}
-C {sg13g2_pr/sg13_lv_pmos.sym} 6560 640 0 0 {name=MU0 l=1.2u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 6560 640 0 0 {name=MU0 l=1.2u w=0.3u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 6560 760 0 0 {name=MS0 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 6700 760 0 0 {name=MD0 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 6540 640 0 0 {name=lu0 lab=vf}
