@@ -2,7 +2,7 @@ Design review
 =============
 
 The plan was reviewed before design by reading and arithmetic only, with every fault backed by a failing case.
-A second reading of the plan against the specification added cases S1 to S5. The review of the first closed loop added L0 to L12, and a review of the plan as changed after it added P1 to P5.
+A second reading of the plan against the specification added cases S1 to S5. The review of the first closed loop added L0 to L12, and a review of the plan as changed after it added P1 to P5. T2 came from a review of the model.
 The table keeps each case, its severity, the fix now in the design, and the test or run that covers it.
 "Not built yet" marks a covering test whose part does not exist yet. Each of those parts is on ``signoff/pending``.
 
@@ -180,3 +180,8 @@ The table keeps each case, its severity, the fix now in the design, and the test
      - serious
      - A fixed-time offset section of the DCDL, biased from the constant-gm bias, cancels the offset at every N.
      - ESED bench balance codes at N = 6 and 12 at every corner.
+   * - T2
+     - The ring's slow noise let bias-line flicker cancel between the ISF's lobes: 3.93 ps at typ, 8.82 ps when correlated.
+     - serious
+     - Correlated sum; starve DAC chain at twice the ring leg's current.
+     - Model test with common-mode noise; model bench.

@@ -44,18 +44,18 @@ The figures come from the whole `.ci/run` of commit c30870c in a clean clone wit
 | loop_distortion | at most 8 ps | 4.78 ps | 9.14 ps | 0.67 ps | as above |
 | loop_spur | at most -35 dBc | -53.4 dBc | -64.6 dBc | -47.6 dBc | as above, edge times of a noiseless run |
 | loop_power | at most 12 mW | 1.27 mW | 1.19 mW | 1.41 mW | as above, analog supply only |
-| model_jitter | at most 8 ps (6 stretch) | 3.93 ps | 3.37 ps | 2.79 ps | model estimate, `signoff sim` on dba036e |
-| model_relock | at most 4 us | 2.42 us | 3.14 us | 2.42 us | model, following the logic's own sequence, same runs |
-| model_lor | at most 4 periods | 3.50 | 3.50 | 3.50 | model, model bench in the whole CI run of a9fda9e, set by a gated window at N = 6 and 7 |
+| model_jitter | at most 8 ps (6 stretch) | 6.20 ps | 5.15 ps | 6.42 ps | model estimate, `signoff sim` on 4caedea |
+| model_relock | at most 4 us | 2.42 us | 3.34 us | 2.42 us | model, following the logic's own sequence, same runs |
+| model_lor | at most 4 periods | 3.50 | 3.50 | 3.50 | model, same runs, set by a gated window at N = 6 and 7 |
 | model_hp_corner | at most 10 % | 5.2 % | 5.2 % | 5.2 % | model, same runs |
-| model_tracking_bw | at most 1 MHz | 0.31 MHz | 0.29 MHz | 0.55 MHz | model, same runs |
+| model_tracking_bw | at most 1 MHz | 0.19 MHz | 0.18 MHz | 0.23 MHz | model, same runs |
 | logic_bench | 0 failures | 0 | | | logic bench, Icarus |
 | logic_reset | 0 unknown outputs | 0 | | | logic bench, Icarus |
 | flow_routed | 0 violations | 0 | | | flow bench |
 | flow_setup_slow, flow_hold_slow | at least 0 ns | | -0.628 ns, 0.202 ns | | flow bench, slow Liberty alone |
 | flow_setup_fast, flow_hold_fast | at least 0 ns | | | 1.157 ns, 0.054 ns | flow bench, fast Liberty alone |
 
-In the CI run of c30870c the model bench stopped at slow, because its capture run's early window (200 ps ahead of the ring's own edge) was refused after the EIL's faster close, and the last window fell out of the run. The early window now asks for 120 ps, and the model rows above come from `signoff sim` of the model bench on dba036e at each corner; at typ and fast they agree with the CI run within one unit of the last digit printed. model_agreement has no bench yet. It and every missed row, the slow corner's distortion and the flow's setup slack at slow among them, are listed in `signoff/pending` with their reasons. The crossings of process, supply, temperature and passives are in `doc/crossings.md`.
+The model rows come from `signoff sim` of the model bench on 4caedea at each corner. model_agreement has no bench yet. It and every missed row, the slow corner's distortion and the flow's setup slack at slow among them, are listed in `signoff/pending` with their reasons. The crossings of process, supply, temperature and passives are in `doc/crossings.md`.
 
 The loop bench searches BAND and FINE for 600 MHz on the whole core with injection gated, to within 0.1% at the loop's own maximum step, finds both DCDL trims by a gated binary search at that step, and runs the whole loop on transistors with the logic in d_cosim, from those codes and a phase error larger than the window. The deck feeds the core's TIMEOUT and CLKO (the watchdog's ring clock) to the logic, and the logic's LOR drives the EIL. In the CI run of c30870c the loop held 12 edges in every period with LOR low at every corner. FINE walked 14 to 22 codes down from its preset (520 to 506 at typ, 655 to 633 at slow, 381 to 366 at fast) and LOCK rose at about cycle 66, 80 and 77, so the bench runs 105 cycles (note on the long walk at typ). Two faults had kept the loop from locking: a one-code step across the FINE MSB carry dropped the ring current by 17% for 40 ns (note on the FINE MSB carry), and at slow the EIL returned SEL so late after injection that the period after injection was 30 ps short, beyond the distortion DAC's span (note on the EIL's close after injection). At slow DIST settles at 15 and 16 where the open-loop balance of the period lies near 8, so the distortion is 9.14 ps against 8. In the whole CI run of 27e738a the loop bench took 37, 33 and 40 minutes (typ, slow, fast) beside the other benches, far over its budget of 15 minutes, because the two-run fallback is not in CI yet.
 
@@ -136,9 +136,9 @@ These figures come from the flow bench in `signoff sim signoff/reatick.toml flow
 
 ## Phase-domain model
 
-`model/` follows the output edge by edge: the reference edge at every injection, the ring's noise accumulated over the N - 1 free-running edges, the gated calibration cycle, the FINE and DIST bang-bang loops, and residual distortion and frequency error as deterministic terms. The model bench feeds it with the ring's impulse sensitivity (30 charge kicks in one transient of the loaded core), `.noise` of a stage at ten phases of the cycle, and whole-core fine steps and drift sensitivities of the same corner. Its equations and inputs are in `doc/model.md`.
+`model/` follows the output edge by edge: the reference edge at every injection, the ring's noise accumulated over the N - 1 free-running edges, the gated calibration cycle, the FINE and DIST bang-bang loops, and residual distortion and frequency error as deterministic terms. The model bench feeds it with the ring's impulse sensitivity (30 charge kicks in one transient of the loaded core), `.noise` of a stage at ten phases of the cycle, and whole-core fine steps and drift sensitivities of the same corner. The stage's own transistors' slow noise adds in power through the signed sensitivity, and the bias lines' noise, which speeds both transitions of every stage alike, in amplitude through its magnitude. Its equations and inputs are in `doc/model.md`.
 
-![Phase noise by source at typ, model bench on commit e0ab746, model estimate from simulated sensitivities and device noise](doc/img/phase_noise.png)
+![Phase noise by source at typ, model bench on commit 4caedea, model estimate from simulated sensitivities and device noise](doc/img/phase_noise.png)
 
 ## Layout of the repository
 

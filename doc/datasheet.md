@@ -200,7 +200,7 @@ A write of N to register 0 is accepted only with READY set and the sequencer in 
 | realignment with the new N | 3 |
 | acquisition from the loaded code at step 1, and lock | 25 to 40 for a fresh entry |
 
-The load takes 32 to 40 cycles from the write to the realignment, by the band step between the two entries (read from the RTL by `model/rtl.py`). The wait covers the starve DAC, which settled a BAND step to 0.1% within 315 ns and a FINE step within 35 ns at every corner (DAC settling bench on commit f3a78b6, schematic). After the load FINE walks from the loaded code at step 1, and its first reversal brackets the right code. A walk whose first reversal lies more than two codes from the loaded code realigns once, which clears a standing phase error left by a stale entry.
+The load takes 32 to 40 cycles from the write to the realignment, by the band step between the two entries (read from the RTL by `model/rtl.py`). The wait covers the starve DAC, which settled a BAND step to 0.1% within 305 ns and a FINE step within 25 ns at every corner (DAC settling bench on commit 4caedea, schematic). After the load FINE walks from the loaded code at step 1, and its first reversal brackets the right code. A walk whose first reversal lies more than two codes from the loaded code realigns once, which clears a standing phase error left by a stale entry.
 
 If both loops are not tracking 128 cycles after the realignment, or LOCK has not returned after 256, the sequencer runs a FINE count search from the loaded band and sets RELOCK_SEARCH (STATUS bit 6).
 
@@ -279,8 +279,8 @@ In the runs above the DCO bench's rule and the whole-core search agree within 12
 | period after injection less the mean period (loop_distortion) | 4.78 ps | 9.14 ps | 0.67 ps | loop bench, whole CI run of c30870c, schematic |
 | reference spur at 600 MHz (loop_spur) | -53.4 dBc | -64.6 dBc | -47.6 dBc | loop bench, whole CI run of c30870c, schematic, edge times of a noiseless run |
 | power at 600 MHz, analog supply only | 1.27 mW | 1.19 mW | 1.41 mW | loop bench, whole CI run of c30870c, schematic |
-| integrated jitter 10 kHz to 25 MHz at 600 MHz | 3.93 ps | 3.37 ps | 2.79 ps | model bench, `signoff sim` on dba036e, model estimate on schematic block runs |
-| tracking bandwidth | 0.31 MHz | 0.29 MHz | 0.55 MHz | model bench, `signoff sim` on dba036e, model on schematic block runs |
+| integrated jitter 10 kHz to 25 MHz at 600 MHz | 6.20 ps | 5.15 ps | 6.42 ps | model bench, `signoff sim` on 4caedea, model estimate on schematic block runs |
+| tracking bandwidth | 0.19 MHz | 0.18 MHz | 0.23 MHz | model bench, `signoff sim` on 4caedea, model on schematic block runs |
 
 Jitter and phase noise are estimates of the phase-domain model from simulated sensitivities (impulse sensitivity from charge kicks on the whole core) and device noise (`.noise` of a stage at ten phases of the cycle), because ngspice devices are silent in transient. The spur is taken from the edge times of a noiseless transient. Power is that of the analog supply in the loop bench, without the logic.
 
@@ -290,7 +290,7 @@ The lock plot comes from the whole run of commit 1ac071f, before the DCDL, sense
 
 ![Loop at typ, loop bench of the whole CI run of commit c30870c, schematic: FINE, CLKO fall after REF, and LOCK](img/lock_typ.png)
 
-![Phase noise by source at typ, model bench on commit e0ab746, model estimate from simulated sensitivities and device noise](img/phase_noise.png)
+![Phase noise by source at typ, model bench on commit 4caedea, model estimate from simulated sensitivities and device noise](img/phase_noise.png)
 
 ## Limitations
 

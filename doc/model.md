@@ -25,12 +25,15 @@ The ring's noise comes from two runs at the 600 MHz code (N = 12) of the corner'
 - Impulse sensitivity. Thirty kicks of 3 fC, each a 20 ps triangle, are put onto R1 of the whole loaded core with injection gated, 2 + 1/30 ring cycles apart, so that they sweep one cycle. Every crossing of the five ring nodes is fitted to its own offset, a common period, a cubic drift and the shifts of the kicks before it. The shift per coulomb h(phi), with phi counted from R1's rising crossing, is Hajimiri's Gamma(phi) / (omega0 q_max).
 - Stage noise. One ring stage on the DAC's bias at the same code (bias and dac_starve in transistors) is held at the input and output voltages of ten phases of the cycle, read from the kick run before the first kick, and loaded by the next stage. `.noise` from 1 kHz to 10 GHz gives the output short-circuit current noise S(f, phi), which includes the noise of the bias lines.
 
-With S_w(phi) the flat level above 100 MHz and S_x(f, phi) = S(f, phi) - S_w(phi) the slow excess (flicker of the stage and the bias lines), the ring's increment z has
+The `.noise` run also writes the part of S that each of the stage's own four transistors makes, S_d(f, phi). The rest comes from the bias and the starve DAC through VBP and VBN. With a subscript w for the flat level above 100 MHz and x for the slow excess below it (S_x = S - S_w), and S_b = S_x - sum_d S_dx the bias lines' part, the ring's increment z has
 
-    var(z) = 5 T mean( h^2 S_w / 2 )                      white, per cycle
-    S_z(f) = ( 5 T mean( h sqrt(S_x(f)) ) )^2             slow part, one-sided
+    var(z) = 5 T mean( h^2 S_w / 2 )                          white, per cycle
+    S_z(f) = ( 5 T mean( |h| sqrt(S_b(f)) ) )^2               bias lines, one-sided
+           + 5 sum_d ( T mean( h sqrt(S_dx(f)) ) )^2          the stage's own transistors
 
-where the mean is over one cycle. The first line is Hajimiri's white result in terms of Gamma_rms weighted by the cyclostationary noise, the second his upconversion through Gamma_dc. The five stages are taken to have R1's sensitivity and noise. The white parts add as uncorrelated. The slow parts add in amplitude, which is right for the shared bias lines and pessimistic by up to five in power for each transistor's own flicker.
+where the mean is over one cycle. The first line is Hajimiri's white result in terms of Gamma_rms weighted by the cyclostationary noise, and the others are his upconversion through Gamma_dc. The five stages are taken to have R1's sensitivity and noise, and the white parts add as uncorrelated.
+
+The slow parts are added by their correlation. A transistor of the stage drives the node with one sign over the cycle, so its noise goes through the signed h, and transistors and stages add in power. Noise on the bias lines raises the charging and the discharging current of every stage together. That speeds the rising and the falling transition alike, while h has opposite signs on the two, so the bias lines go through |h| and the five stages add in amplitude. For a stage whose transitions are ramps at the starve current this gives S_z = T^2 S_i, with S_i the PSD of the starve current's relative noise, which a model test checks. Where a bias transistor reaches only one of the two lines, taking |h| over the sum of the bias lines' noise overstates its part by up to two in power. At every corner the bias lines make 99% of the slow noise at 100 kHz.
 
 ## Spectrum and corner
 
@@ -94,15 +97,16 @@ The tracking bandwidth is that of each decimated loop linearised by its decision
 |---|---|---|---|---|
 | BAND, FINE for 600 MHz | 23, 527 | 28, 664 | 18, 389 | `benches/lib/codes.tcl`, written by `make codes` |
 | ring frequency in the kick run | 601.0 MHz | 600.8 MHz | 601.4 MHz | kick run |
-| white ring jitter per cycle | 0.81 ps | 0.82 ps | 0.82 ps | kick run and `.noise` |
-| fine step at N = 12 | 103 ppm | 84 ppm | 127 ppm | whole core, injection gated, at FINE plus and minus 32, eight periods each |
-| fine step at N = 6 | 104 ppm | 87 ppm | 124 ppm | the N = 12 step, scaled by the stage currents' ratio between the two codes |
+| white ring jitter per cycle | 0.81 ps | 0.81 ps | 0.83 ps | kick run and `.noise` |
+| slow ring noise at 100 kHz, of it the bias lines | 4.6e-31 s^2/Hz, 99% | 3.6e-31 s^2/Hz, 99% | 4.5e-31 s^2/Hz, 99% | kick run and `.noise` |
+| fine step at N = 12 | 107 ppm | 85 ppm | 132 ppm | whole core, injection gated, at FINE plus and minus 32, eight periods each |
+| fine step at N = 6 | 109 ppm | 88 ppm | 129 ppm | the N = 12 step, scaled by the stage currents' ratio between the two codes |
 | supply, +3% | +0.04% | -0.27% | +0.18% | stage currents, frequency as current over supply |
 | temperature, +10 K | +0.39% | +1.09% | -0.27% | stage currents |
-| earliest REF that injects | 215 ps | 191 ps | 226 ps | capture run, lower bound (no early window was refused) |
-| pull, furthest an early REF moves the injected edge ahead of the ring's own | 75 ps | 6.3 ps | 125 ps | capture run |
-| latest REF that injects | 34.2% of T | 32.8% of T | 36.3% of T | capture run, lower bound (no late window was refused) |
-| DIST step, period after injection | 0.87 ps | 0.82 ps | 1.05 ps | capture run, late windows at DIST 0 and 23 |
+| earliest REF that injects | 143 ps | 145 ps | 152 ps | capture run, lower bound (no early window was refused) |
+| pull, furthest an early REF moves the injected edge ahead of the ring's own | 72 ps | 3.4 ps | 126 ps | capture run |
+| latest REF that injects | 32.2% of T | 28.1% of T | 34.9% of T | capture run, lower bound (no late window was refused) |
+| DIST step, period after injection | 0.87 ps | 0.71 ps | 1.00 ps | capture run, late windows at DIST 0 and 23 |
 | DCDL trim step at 600 MHz | 1.12 ps | 0.89 ps | 1.38 ps | DCDL run, TRIM 0 and 127 |
 | reference jitter | 1 ps rms | 1 ps rms | 1 ps rms | the jitter budget's share for the reference, white; no reference oscillator is simulated |
 | logic counts | load 32 to 38 by band step, realignment 3, time-out 128, decimation 4 | load 32 to 40 | load 32 to 38 | `rtl/reatick_loop.sv`, bands of the code table |
@@ -111,33 +115,39 @@ The drift sensitivities, the DAC's curve over 154 codes and the step at N = 6 co
 
 The capture run is an open-loop transient of the whole core at N = 12 and the 600 MHz code. ALIGN holds over the REF edges at 5 and 25 ns, and three test windows follow, each REF edge placed against the edge the ring would make on its own after the injection before it: 0.1 T late at DIST 0, 200 ps early at DIST 12 and 0.38 T late at DIST 23 (note model-capture-run). The offsets that count are measured in the run, the ring's own edge being the last free MX edge plus the median of the four periods before it, and the latency that of the aligning edge, where the ring waits for REF. A window injects when REFG fires and MISS is low after WIN falls. The pull is how far ahead of the ring's own edge the injected MX edge came, exact where that edge fell more than 15 ps behind REF plus the latency. The DIST step is the change of the first CLK_OUT period after injection between the two late windows, whose REF holds the ring until it comes, and is good to about 10% because the two are not held equally long. `measure/capture.py` makes these figures and prints every window. The DCDL run puts the DCDL on the DAC's own leg at the same code, fed from the bias and loaded by the sense amplifier, and steps TRIM from 0 to 127 between two E1 edges.
 
-With one window on each side the capture limits are lower bounds. The exact, drift and aged cases ask a few picoseconds a period of them, and an early REF is pulled only 6 to 125 ps ahead of the ring's own edge, so the pull is the figure that bounds acquisition from a slow ring. At slow a REF 191 ps early fires REFG and is injected only 6.3 ps ahead of the ring's own edge.
+With one window on each side the capture limits are lower bounds. The exact, drift and aged cases ask a few picoseconds a period of them, and an early REF is pulled only 3 to 126 ps ahead of the ring's own edge, so the pull is the figure that bounds acquisition from a slow ring. At slow a REF 145 ps early fires REFG and is injected only 3.4 ps ahead of the ring's own edge.
 
 ## Results
 
-From `signoff sim signoff/reatick.toml model`, one corner after another (slow, fast, typ) on commit 4a9e8bb, which holds the present RTL. The block figures come from schematic runs at the codes of `benches/lib/codes.tcl`, and the model runs on them.
+From `signoff sim signoff/reatick.toml model --corner C`, the three corners side by side on commit 4caedea. The block figures come from schematic runs at the codes of `benches/lib/codes.tcl`, and the model runs on them.
 
 | figure | typ | slow | fast | limit |
 |---|---|---|---|---|
-| jitter_ps, 10 kHz to 25 MHz | 3.92 | 3.34 | 2.76 | 8 at typ (6 stretch) |
-| relock_us | 2.42 | 3.42 | 2.42 | 4 |
-| relock of an entry 16 codes off (cycles) | 121 | 171 | 121 | |
+| jitter_ps, 10 kHz to 25 MHz | 6.20 | 5.15 | 6.42 | 8 at typ (6 stretch) |
+| of it the ring's slow noise, untracked | 5.99 | 4.91 | 6.18 | |
+| of it the ring's white noise | 1.47 | 1.46 | 1.50 | |
+| of it the FINE and DIST codes | 2.48 | 2.13 | 2.58 | |
+| of it the reference | 0.88 | 0.88 | 0.88 | |
+| relock_us | 2.42 | 3.34 | 2.42 | 4 |
+| relock of an entry 16 codes off (cycles) | 121 | 167 | 121 | |
 | relock after the drift of 154 codes, converted (cycles) | 79 | 81 | 79 | |
 | relock after the aged drift, converted (cycles) | 71 | 73 | 71 | |
 | relock of an exact entry (cycles) | 67 | 69 | 67 | |
-| relock after the aged drift taken whole (us) | 59.04 | 60.36 | 59.04 | information |
+| relock after the aged drift taken whole (us) | 59.04 | 59.50 | 59.04 | information |
 | lor_periods | 3.50 | 3.50 | 3.50 | 4 |
 | hp_corner_error_pct | 5.2 | 5.2 | 5.2 | 10 |
-| tracking_bw_mhz | 0.31 | 0.30 | 0.58 | 1 |
-| bench wall time, from the bench (s) | 329 | 204 | 227 | 600 (time-out) |
+| tracking_bw_mhz | 0.19 | 0.18 | 0.23 | 1 |
+| bench wall time, from the bench (s) | 219 | 168 | 280 | 600 (time-out) |
 
-The lor_periods row follows the present watchdog, whose gap count also runs in tracking, and comes from the model bench in the whole CI run of commit a9fda9e. The same runs gave jitter 3.93, 3.37 and 2.79 ps, relock 2.42, 3.14 and 2.42 us, corner error 5.18 % and bandwidth 0.305, 0.291 and 0.553 MHz (typ, slow, fast). The gated window sets lor_periods at every corner, and with the slow corner's time-out the ungated windows stay at or under 3.17 periods for any late end up to half a ring period. The relock rows above were made again by the model alone on the block figures of those runs, with the logic of commit 833f06a, which realigns once when its step-1 walk after a load ends more than two codes from the loaded code. The worst case at every corner is the entry 16 codes off. At slow an early REF is pulled only 6.3 ps a window, so the phase that stays behind carries that walk about four codes past the right code. Before the realignment was added, every step of that entry into N = 6 with a band step of 4 or more went through the count search (62.94 us at slow, notes on the slow pull and on relock with a weak pull). With it the case locks in 171 cycles (3.42 us) at slow and 121 cycles (2.42 us) at typ and fast. A sweep of the slow pull from 4 to 10 ps keeps the worst case between 135 and 171 cycles. The bench also failed once at slow before these runs, on the operating point of its first deck (note model-slow-operating-point).
+The parts are each integrated alone, and the codes carry part of the ring's slow noise with the opposite sign, so they do not add in power to the total. The bias lines make 99% of the ring's slow noise at 100 kHz at every corner. That is why the starve DAC's chain from IREF to the sum runs at twice the ring leg's current, which lowers its part of the starve current's relative noise (note on the ring noise's two lobes).
+
+The gated window sets lor_periods at every corner, and with the slow corner's time-out the ungated windows stay at or under 3.17 periods for any late end up to half a ring period. The worst relock case at every corner is the entry 16 codes off. At slow an early REF is pulled only 3.4 ps a window, so the phase that stays behind carries the walk after the load past the right code. The logic realigns once when its step-1 walk ends more than two codes from the loaded code, and without that every step of this entry into N = 6 with a band step of 4 or more went through the count search (notes on the slow pull and on relock with a weak pull).
 
 The model's relock agrees with the logic bench's write-to-LOCK figures where both have the same case. With the plant's figures the model gives 63 to 67 cycles for a fresh entry and 107 to 111 for 16 codes off, against 63 to 81 and 106 to 124 on the logic bench before the realigning walk (up to 143 with it) (section Against the logic bench). On the block figures of typ and fast the model's 16-code case takes 121 cycles with the realigning walk, inside the logic bench's range.
 
 The corner error is the same at every corner because the white ring sequence is the same random sequence scaled, and the corner does not depend on the scale. Simulations of other blocks shared the machine's eight cores during these runs. The plot below was drawn afterwards from the typ run's outputs by the model alone (5 s).
 
-![Phase noise by source at typ, model bench on commit 4a9e8bb, model on schematic block runs](img/phase_noise.png)
+![Phase noise by source at typ, model bench on commit 4caedea, model estimate on schematic block runs](img/phase_noise.png)
 
 The ring's slow noise, untracked, lies above the total below about 300 kHz. The FINE loop follows it there, so the codes' own contribution carries the same noise with the opposite sign, and the parts do not add in power. The lines at 50 MHz and its multiples are the deterministic pattern of the residual frequency error and distortion.
 
