@@ -1,6 +1,6 @@
 # Crossings
 
-The DCO and ESED benches were run once, outside CI, at the four crossings of `benches/crossings.toml` with `make crossings` (one `signoff sim` per bench). All figures are from the schematic with estimated wire loads. The slow_cold and fast_hot DCO runs and every ESED run used the circuits of commit 651b64c. The slow_rc_fast and fast_rc_slow DCO runs used those of commit 38d7e2f, which differ only in esed_xor's input buffer, a load on CLK_OUT that moved the ring by under 0.1 % at the sign-off corners. The corners of the sign-off configuration run at 1.14 V and 125 C for slow and 1.26 V and -40 C for fast, so the crossings below take the other ends.
+The DCO and ESED benches were run once, outside CI, at the four crossings of `benches/crossings.toml` with `make crossings` (one `signoff sim` per bench). All figures are from the schematic with estimated wire loads. Every ESED run used the circuits of commit 651b64c. The DCO runs were made again on commit 4caedea (`signoff sim benches/crossings.toml dco --corner ... --samples 0`, four runs side by side), after the starve DAC's chain current was raised, and the range spare, fine step and half-period moved by less than 0.1 points from the runs before and the fine spare by up to 0.3. The capture figures also follow the circuits changed since 651b64c. The corners of the sign-off configuration run at 1.14 V and 125 C for slow and 1.26 V and -40 C for fast, so the crossings below take the other ends.
 
 | crossing | process | supply | temperature | resistors and capacitors |
 |---|---|---|---|---|
@@ -13,19 +13,19 @@ The DCO and ESED benches were run once, outside CI, at the four crossings of `be
 
 | figure | limit | slow_cold | fast_hot | slow_rc_fast | fast_rc_slow |
 |---|---|---|---|---|---|
-| range spare (dco_range) | at least 10 % | **-1.65 %** | **9.92 %** | 19.2 % | 17.3 % |
-| fine spare (dco_fine_spare) | at least 10 % | **0 %** | 27.3 % | 27.0 % | 25.2 % |
-| fine step (dco_fine_step) | at most 3 ps | 1.91 ps | 2.46 ps | 1.67 ps | 2.60 ps |
-| shortest half-period (dco_half_period) | at least 40 % | 46.1 % | 45.0 % | 46.0 % | 44.4 % |
-| lowest and highest frequency | | 125 to 592 MHz | 214 to 1080 MHz | 190 to 764 MHz | 161 to 963 MHz |
-| widest band spacing | | 5.6 % | 6.5 % | 5.8 % | 6.7 % |
-| carry steps, in mean steps | | 0.95 to 1.05 | 0.93 to 1.07 | 0.93 to 1.07 | 0.94 to 1.05 |
-| earliest REF that injects, N = 12 / N = 6 | | 9 / 91 ps | 29 / 96 ps | 0.4 / 90 ps | 41 / 114 ps |
-| latest REF that injects, N = 12 / N = 6 | | 46.7 / 48.3 % T | 45.8 / 48.8 % T | 46.9 / 48.7 % T | 45.1 / 48.5 % T |
-| bench wall time | | 19.4 min | 13.0 min | 10.8 min | 13.2 min |
+| range spare (dco_range) | at least 10 % | **-1.66 %** | **9.95 %** | 19.2 % | 17.4 % |
+| fine spare (dco_fine_spare) | at least 10 % | **0 %** | 27.6 % | 27.3 % | 25.5 % |
+| fine step (dco_fine_step) | at most 3 ps | 1.92 ps | 2.46 ps | 1.67 ps | 2.59 ps |
+| shortest half-period (dco_half_period) | at least 40 % | 46.1 % | 45.1 % | 46.0 % | 44.4 % |
+| lowest and highest frequency | | 126 to 592 MHz | 214 to 1080 MHz | 189 to 764 MHz | 161 to 962 MHz |
+| widest band spacing | | 5.7 % | 6.5 % | 5.8 % | 6.7 % |
+| carry steps, in mean steps | | 0.94 to 1.04 | 0.92 to 1.07 | 0.92 to 1.06 | 0.94 to 1.05 |
+| earliest REF that injects, N = 12 / N = 6 | | 0 / 86 ps | 36 / 107 ps | 0 / 92 ps | 45 / 112 ps |
+| latest REF that injects, N = 12 / N = 6 | | 45.0 / 48.5 % T | 45.5 / 32.5 % T | 45.3 / 48.5 % T | 44.9 / 33.0 % T |
+| bench wall time | | 10.9 min | 6.9 min | 6.9 min | 8.7 min |
 
-- At slow_cold the DCO cannot reach 600 MHz. Band 31 at FINE 1023 gives 592.3 MHz on the whole core, so N = 12 runs on the top code, 1.2 % slow, and its fine spare is zero. At this process and supply the core is slower cold than hot (592 MHz at the top code against 682 MHz at the slow corner, which is hot), and the band chain's top ratio was set at the sign-off corners. The band chain needs more range at its top end. This is listed in `signoff/pending` (dco-range-slow-cold).
-- At fast_hot the range spare is 9.92 %, just under the 10 % floor. Its lower end comes from band 0, as at the fast corner, where the spare is 10.3 %. Listed in `signoff/pending` (dco-range-fast-hot).
+- At slow_cold the DCO cannot reach 600 MHz. Band 31 at FINE 1023 gives 592.2 MHz on the whole core, so N = 12 runs on the top code, 1.3 % slow, and its fine spare is zero. At this process and supply the core is slower cold than hot (592 MHz at the top code against 682 MHz at the slow corner, which is hot), and the band chain's top ratio was set at the sign-off corners. The band chain needs more range at its top end. This is listed in `signoff/pending` (dco-range-slow-cold).
+- At fast_hot the range spare is 9.95 %, just under the 10 % floor. Its lower end comes from band 0, as at the fast corner, where the spare is 10.3 %. Listed in `signoff/pending` (dco-range-fast-hot).
 - The half-period floor holds at every crossing with the EIL that realigns after a missed window.
 
 ## ESED bench

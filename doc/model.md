@@ -139,7 +139,7 @@ From `signoff sim signoff/reatick.toml model --corner C`, the three corners side
 | tracking_bw_mhz | 0.19 | 0.18 | 0.23 | 1 |
 | bench wall time, from the bench (s) | 219 | 168 | 280 | 600 (time-out) |
 
-The parts are each integrated alone, and the codes carry part of the ring's slow noise with the opposite sign, so they do not add in power to the total. The bias lines make 99% of the ring's slow noise at 100 kHz at every corner. That is why the starve DAC's chain from IREF to the sum runs at twice the ring leg's current, which lowers its part of the starve current's relative noise (note on the ring noise's two lobes).
+The kick run's time step (25 ps) was halved twice on a copy of the typ run, with the same stage noise. The jitter came out at 6.06 ps at 12.5 ps and 6.21 ps at 6.25 ps, against 6.20 ps, and the ring's frequency moved by 0.1%, so the step is converged for this figure. The parts are each integrated alone, and the codes carry part of the ring's slow noise with the opposite sign, so they do not add in power to the total. The bias lines make 99% of the ring's slow noise at 100 kHz at every corner. That is why the starve DAC's chain from IREF to the sum runs at twice the ring leg's current, which lowers its part of the starve current's relative noise (note on the ring noise's two lobes).
 
 The gated window sets lor_periods at every corner, and with the slow corner's time-out the ungated windows stay at or under 3.17 periods for any late end up to half a ring period. The worst relock case at every corner is the entry 16 codes off. At slow an early REF is pulled only 3.4 ps a window, so the phase that stays behind carries the walk after the load past the right code. The logic realigns once when its step-1 walk ends more than two codes from the loaded code, and without that every step of this entry into N = 6 with a band step of 4 or more went through the count search (notes on the slow pull and on relock with a weak pull).
 
