@@ -31,33 +31,33 @@ Two commands do all the set-up on a machine with the IHP PDK in `$PDK_ROOT`:
 
 ## Results
 
-The figures come from the whole `.ci/run` of commit c30870c in a clean clone with an empty HOME, unless a row names another run. DCO, ESED and loop figures come from the schematic: leaf cells with estimated wire loads and the kit's default junction areas. Model figures come from the phase-domain model fed by schematic block runs of the same corner, and jitter is an estimate from simulated sensitivities and device noise, because ngspice devices are silent in transient. Logic figures come from Icarus, and flow figures from the routed layout with the flow's own extraction.
+The figures come from the whole `.ci/run` of commit 689a30a in a clean clone with an empty HOME, unless a row names another run. DCO, ESED and loop figures come from the schematic: leaf cells with estimated wire loads and the kit's default junction areas. Model figures come from the phase-domain model fed by schematic block runs of the same corner, and jitter is an estimate from simulated sensitivities and device noise, because ngspice devices are silent in transient. Logic figures come from Icarus, and flow figures from the routed layout with the flow's own extraction.
 
 | row | limit | typ | slow | fast | run |
 |---|---|---|---|---|---|
 | dco_range | at least 10 % | 18.6 % | 15.5 % | 10.3 % | DCO bench |
-| dco_fine_spare | at least 10 % | 29.0 % | 29.0 % | 25.5 % | DCO bench |
+| dco_fine_spare | at least 10 % | 29.2 % | 28.9 % | 25.8 % | DCO bench |
 | dco_fine_step | at most 3 ps | 2.16 ps | 1.71 ps | 2.57 ps | DCO bench |
-| dco_half_period | at least 40 % | 45.2 % | 46.1 % | 44.4 % | DCO bench, stops at two phases; fast from `signoff sim` on b2f315b, because the CI run's injection cases at fast stopped on a time step too small |
-| esed_mismatch | at most 3 ps | 1.94 ps | 1.35 ps | 2.14 ps | ESED bench, worst of 10 fixed-seed mismatch samples |
-| loop_lock_typ, loop_lock | 1 | 1 (39 periods) | 1 (25 periods) | 1 (28 periods) | loop bench, all transistors, 105 cycles |
-| loop_distortion | at most 8 ps | 4.78 ps | 9.14 ps | 0.67 ps | as above |
-| loop_spur | at most -35 dBc | -53.4 dBc | -64.6 dBc | -47.6 dBc | as above, edge times of a noiseless run |
-| loop_power | at most 12 mW | 1.27 mW | 1.19 mW | 1.41 mW | as above, analog supply only |
-| model_jitter | at most 8 ps (6 stretch) | 6.20 ps | 5.15 ps | 6.42 ps | model estimate, `signoff sim` on 4caedea |
-| model_relock | at most 4 us | 2.42 us | 3.34 us | 2.42 us | model, following the logic's own sequence, same runs |
-| model_lor | at most 4 periods | 3.50 | 3.50 | 3.50 | model, same runs, set by a gated window at N = 6 and 7 |
-| model_hp_corner | at most 10 % | 5.2 % | 5.2 % | 5.2 % | model, same runs |
-| model_tracking_bw | at most 1 MHz | 0.19 MHz | 0.18 MHz | 0.23 MHz | model, same runs |
+| dco_half_period | at least 40 % | 45.2 % | 46.1 % | 44.3 % | DCO bench, stops at two phases |
+| esed_mismatch | at most 3 ps | 1.92 ps | 1.29 ps | 2.09 ps | ESED bench, worst of 10 fixed-seed mismatch samples |
+| loop_lock_typ, loop_lock | 1 | 1 (35 periods) | 1 (24 periods) | 1 (40 periods) | loop bench, all transistors, 105 cycles |
+| loop_distortion | at most 8 ps | 4.40 ps | 10.52 ps | 3.73 ps | as above |
+| loop_spur | at most -35 dBc | -48.6 dBc | -62.8 dBc | -48.5 dBc | as above, edge times of a noiseless run |
+| loop_power | at most 12 mW | 1.78 mW | 1.70 mW | 1.94 mW | as above, analog supply only |
+| model_jitter | at most 8 ps (6 stretch) | 6.20 ps | 5.15 ps | 6.42 ps | model estimate |
+| model_relock | at most 4 us | 2.42 us | 3.34 us | 2.42 us | model, following the logic's own sequence |
+| model_lor | at most 4 periods | 3.50 | 3.50 | 3.50 | model, set by a gated window at N = 6 and 7 |
+| model_hp_corner | at most 10 % | 5.2 % | 5.2 % | 5.2 % | model |
+| model_tracking_bw | at most 1 MHz | 0.19 MHz | 0.18 MHz | 0.23 MHz | model |
 | logic_bench | 0 failures | 0 | | | logic bench, Icarus |
 | logic_reset | 0 unknown outputs | 0 | | | logic bench, Icarus |
 | flow_routed | 0 violations | 0 | | | flow bench |
-| flow_setup_slow, flow_hold_slow | at least 0 ns | | -0.628 ns, 0.202 ns | | flow bench, slow Liberty alone |
-| flow_setup_fast, flow_hold_fast | at least 0 ns | | | 1.157 ns, 0.054 ns | flow bench, fast Liberty alone |
+| flow_setup_slow, flow_hold_slow | at least 0 ns | | -0.642 ns, 0.191 ns | | flow bench, slow Liberty alone |
+| flow_setup_fast, flow_hold_fast | at least 0 ns | | | 1.169 ns, 0.050 ns | flow bench, fast Liberty alone |
 
-The model rows come from `signoff sim` of the model bench on 4caedea at each corner. model_agreement has no bench yet. It and every missed row, the slow corner's distortion and the flow's setup slack at slow among them, are listed in `signoff/pending` with their reasons. The crossings of process, supply, temperature and passives are in `doc/crossings.md`.
+`signoff sim` of the model bench on 4caedea gave the same model figures. model_agreement has no bench yet. It and every missed row, the slow corner's distortion and the flow's setup slack at slow among them, are listed in `signoff/pending` with their reasons. The crossings of process, supply, temperature and passives are in `doc/crossings.md`.
 
-The loop bench searches BAND and FINE for 600 MHz on the whole core with injection gated, to within 0.1% at the loop's own maximum step, finds both DCDL trims by a gated binary search at that step, and runs the whole loop on transistors with the logic in d_cosim, from those codes and a phase error larger than the window. The deck feeds the core's TIMEOUT and CLKO (the watchdog's ring clock) to the logic, and the logic's LOR drives the EIL. In the CI run of c30870c the loop held 12 edges in every period with LOR low at every corner. FINE walked 14 to 22 codes down from its preset (520 to 506 at typ, 655 to 633 at slow, 381 to 366 at fast) and LOCK rose at about cycle 66, 80 and 77, so the bench runs 105 cycles (note on the long walk at typ). Two faults had kept the loop from locking: a one-code step across the FINE MSB carry dropped the ring current by 17% for 40 ns (note on the FINE MSB carry), and at slow the EIL returned SEL so late after injection that the period after injection was 30 ps short, beyond the distortion DAC's span (note on the EIL's close after injection). At slow DIST settles at 15 and 16 where the open-loop balance of the period lies near 8, so the distortion is 9.14 ps against 8. In the whole CI run of 27e738a the loop bench took 37, 33 and 40 minutes (typ, slow, fast) beside the other benches, far over its budget of 15 minutes, because the two-run fallback is not in CI yet.
+The loop bench searches BAND and FINE for 600 MHz on the whole core with injection gated, to within 0.1% at the loop's own maximum step, finds both DCDL trims by a gated binary search at that step, and runs the whole loop on transistors with the logic in d_cosim, from those codes and a phase error larger than the window. The deck feeds the core's TIMEOUT and CLKO (the watchdog's ring clock) to the logic, and the logic's LOR drives the EIL. In the CI run of 689a30a the loop held 12 edges in every period with LOR low at every corner. FINE walked 15 to 21 codes down from its preset (520 to 502 at typ, 654 to 633 at slow, 381 to 366 at fast) and LOCK rose at about cycle 69, 80 and 64, so the bench runs 105 cycles (note on the long walk at typ). Two faults had kept the loop from locking: a one-code step across the FINE MSB carry dropped the ring current by 17% for 40 ns (note on the FINE MSB carry), and at slow the EIL returned SEL so late after injection that the period after injection was 30 ps short, beyond the distortion DAC's span (note on the EIL's close after injection). At slow DIST settles at 16 and 17, and the distortion is 10.52 ps against 8. In the whole CI run of 27e738a the loop bench took 37, 33 and 40 minutes (typ, slow, fast) beside the other benches, far over its budget of 15 minutes, because the two-run fallback is not in CI yet.
 
 The two-run loop bench (`benches/loop_two_run.tcl`, not yet in CI) fits a stand-in ring, DAC and divider at the corner, runs the loop through lock and a step of N from 11 to 12 with every other block on transistors, and then runs every block on transistors for ten reference cycles from the settled codes. Its settling runs have not locked at any corner yet. The first runs raised LOR at the start, because RST was released before the first injection (note on LOR at the start). Without that, the typ settling run tracks FINE but its distortion decisions are one-sided and DIST rails, because the stand-in ring's period after injection is 22 ps long (note on the two-run bench). A settling run that reaches its 260-cycle bound takes 52 to 56 minutes. The bench's fit takes about 20 minutes at slow, 14 of them in the seven gated trim runs. The reference spur at fast comes from the injected period, which is 46 ps short on average while the free-running periods follow the FINE dither (note on the spur pattern).
 
@@ -67,7 +67,7 @@ The ESED bench feeds the DCDL from the IP's own bias and DAC at the codes of `be
 
 ![Tuning curves at three corners, DCO bench on commit fbeccf6, schematic: lines from the DAC's DC table, dots from whole-core transients](doc/img/tuning.png)
 
-![Loop at typ, loop bench of the whole CI run of commit c30870c, schematic: FINE, CLKO fall after REF, and LOCK](doc/img/lock_typ.png)
+![Loop at typ, loop bench of the whole CI run of commit 689a30a, schematic: FINE, CLKO fall after REF, and LOCK](doc/img/lock_typ.png)
 
 ## ESED front end layout
 

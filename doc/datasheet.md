@@ -68,7 +68,7 @@ Figures are given at the sign-off corners:
 | slow | ss | 1.14 V | 125 °C | worst (wcs) |
 | fast | ff | 1.26 V | -40 °C | best (bcs) |
 
-The logic figures and the stored-code tables come from the whole CI run of commit 2ff5774. The DCO, loop and model figures of the results table come from the whole CI run of commit c30870c, after the starve DAC's switch change and the EIL's faster close; the stored codes have not been taken again on that run.
+The results table and the stored-code tables come from the whole CI run of commit 689a30a.
 
 ## Pins
 
@@ -239,28 +239,28 @@ The tables below show the codes that the entries are expected to take at each co
 
 <!-- stored codes: written by scripts/datasheet_table.py, do not edit -->
 
-Start-up rule on the DAC's DC table, DCO bench, whole CI run of commit 2ff5774, schematic:
+Start-up rule on the DAC's DC table, DCO bench, whole CI run of commit 689a30a, schematic:
 
 | N | output (MHz) | typ BAND | typ FINE | slow BAND | slow FINE | fast BAND | fast FINE |
 |---|---|---|---|---|---|---|---|
-| 6 | 300 | 9 | 415 | 12 | 472 | 5 | 534 |
-| 7 | 350 | 12 | 441 | 15 | 584 | 8 | 467 |
-| 8 | 400 | 15 | 298 | 18 | 485 | 10 | 580 |
-| 9 | 450 | 17 | 380 | 21 | 397 | 13 | 260 |
-| 10 | 500 | 19 | 496 | 24 | 297 | 15 | 273 |
-| 11 | 550 | 21 | 513 | 26 | 471 | 16 | 529 |
-| 12 | 600 | 23 | 523 | 28 | 676 | 18 | 391 |
+| 6 | 300 | 9 | 415 | 12 | 469 | 5 | 529 |
+| 7 | 350 | 12 | 441 | 15 | 582 | 8 | 465 |
+| 8 | 400 | 15 | 299 | 18 | 485 | 10 | 582 |
+| 9 | 450 | 17 | 381 | 21 | 397 | 13 | 264 |
+| 10 | 500 | 19 | 498 | 24 | 296 | 15 | 276 |
+| 11 | 550 | 21 | 514 | 26 | 471 | 16 | 530 |
+| 12 | 600 | 23 | 524 | 28 | 676 | 18 | 391 |
 
-Whole-core search from `benches/lib/codes.tcl`, with the frequency error and balance trims of the ESED bench's first sample, whole CI run of commit 2ff5774, schematic:
+Whole-core search from `benches/lib/codes.tcl`, with the frequency error and balance trims of the ESED design bench, whole CI run of commit 689a30a, schematic:
 
 | corner | N | BAND | FINE | frequency error (%) | frequency trim | distortion trim |
 |---|---|---|---|---|---|---|
-| typ | 12 | 23 | 527 | +0.012 | 57 | 56 |
-| typ | 6 | 9 | 385 | -0.034 | 49 | 48 |
-| slow | 12 | 28 | 664 | -0.018 | 78 | 76 |
-| slow | 6 | 12 | 440 | -0.021 | 63 | 60 |
-| fast | 12 | 18 | 389 | -0.041 | 61 | 58 |
-| fast | 6 | 5 | 496 | -0.089 | 58 | 56 |
+| typ | 12 | 23 | 527 | +0.035 | 57 | 56 |
+| typ | 6 | 9 | 385 | -0.033 | 49 | 47 |
+| slow | 12 | 28 | 664 | -0.011 | 78 | 76 |
+| slow | 6 | 12 | 440 | -0.023 | 63 | 60 |
+| fast | 12 | 18 | 389 | -0.013 | 61 | 59 |
+| fast | 6 | 5 | 496 | -0.093 | 58 | 56 |
 
 <!-- end of stored codes -->
 
@@ -272,23 +272,21 @@ In the runs above the DCO bench's rule and the whole-core search agree within 12
 
 | figure | typ | slow | fast | run |
 |---|---|---|---|---|
-| lowest and highest frequency over every code | 171.7 to 861.8 MHz | 153.5 to 681.9 MHz | 204.3 to 1131.9 MHz | DCO bench, whole CI run of c30870c, schematic |
-| fine step at the 600 MHz code | 107.9 ppm | 85.5 ppm | 128.6 ppm | DCO bench, whole CI run of c30870c, schematic |
-| widest band spacing | 6.4% | 6.0% | 6.8% | DCO bench, whole CI run of c30870c, schematic |
-| loop lock on transistors | locked for the last 39 periods | locked for the last 25 periods | locked for the last 28 periods | loop bench, 105 cycles, whole CI run of c30870c, schematic |
-| period after injection less the mean period (loop_distortion) | 4.78 ps | 9.14 ps | 0.67 ps | loop bench, whole CI run of c30870c, schematic |
-| reference spur at 600 MHz (loop_spur) | -53.4 dBc | -64.6 dBc | -47.6 dBc | loop bench, whole CI run of c30870c, schematic, edge times of a noiseless run |
-| power at 600 MHz, analog supply only | 1.27 mW | 1.19 mW | 1.41 mW | loop bench, whole CI run of c30870c, schematic |
+| lowest and highest frequency over every code | 171.7 to 861.8 MHz | 153.5 to 681.9 MHz | 204.6 to 1131.9 MHz | DCO bench, whole CI run of 689a30a, schematic |
+| fine step at the 600 MHz code | 107.8 ppm | 85.5 ppm | 128.7 ppm | DCO bench, whole CI run of 689a30a, schematic |
+| widest band spacing | 6.4% | 6.0% | 6.7% | DCO bench, whole CI run of 689a30a, schematic |
+| loop lock on transistors | locked for the last 35 periods | locked for the last 24 periods | locked for the last 40 periods | loop bench, 105 cycles, whole CI run of 689a30a, schematic |
+| period after injection less the mean period (loop_distortion) | 4.40 ps | 10.52 ps | 3.73 ps | loop bench, whole CI run of 689a30a, schematic |
+| reference spur at 600 MHz (loop_spur) | -48.6 dBc | -62.8 dBc | -48.5 dBc | loop bench, whole CI run of 689a30a, schematic, edge times of a noiseless run |
+| power at 600 MHz, analog supply only | 1.78 mW | 1.70 mW | 1.94 mW | loop bench, whole CI run of 689a30a, schematic |
 | integrated jitter 10 kHz to 25 MHz at 600 MHz | 6.20 ps | 5.15 ps | 6.42 ps | model bench, `signoff sim` on 4caedea, model estimate on schematic block runs |
 | tracking bandwidth | 0.19 MHz | 0.18 MHz | 0.23 MHz | model bench, `signoff sim` on 4caedea, model on schematic block runs |
 
 Jitter and phase noise are estimates of the phase-domain model from simulated sensitivities (impulse sensitivity from charge kicks on the whole core) and device noise (`.noise` of a stage at ten phases of the cycle), because ngspice devices are silent in transient. The spur is taken from the edge times of a noiseless transient. Power is that of the analog supply in the loop bench, without the logic.
 
-The lock plot comes from the whole run of commit 1ac071f, before the DCDL, sense-amplifier, XOR and DAC changes, when the loop at typ locked at cycle 46.
-
 ![Tuning curves at three corners, DCO bench on commit fbeccf6, schematic: lines from the DAC's DC table, dots from whole-core transients](img/tuning.png)
 
-![Loop at typ, loop bench of the whole CI run of commit c30870c, schematic: FINE, CLKO fall after REF, and LOCK](img/lock_typ.png)
+![Loop at typ, loop bench of the whole CI run of commit 689a30a, schematic: FINE, CLKO fall after REF, and LOCK](img/lock_typ.png)
 
 ![Phase noise by source at typ, model bench on commit 4caedea, model estimate from simulated sensitivities and device noise](img/phase_noise.png)
 
@@ -296,9 +294,9 @@ The lock plot comes from the whole run of commit 1ac071f, before the DCDL, sense
 
 Every figure here comes from the schematic with estimated wire loads, the phase-domain model, the RTL or the routed logic. These items are open, each with its reason in `signoff/pending`:
 
-- The closed loop on transistors locks at every corner, but at slow DIST settles about seven codes above the open-loop balance of the period after injection, and the distortion is 9.14 ps against 8 ps (loop bench, whole CI run of c30870c, schematic).
-- The routed logic misses setup at the slow corner by 0.628 ns in the loss-of-reference watchdog (flow bench, whole CI run of c30870c), and the loop still runs on the ESED front end's schematics, because the drawn sense amplifier decides too late for the DCDL trim (see the README's layout section).
-- At the slow_cold crossing (ss, 1.14 V, -40 °C) the top code reaches only 592.3 MHz, so N = 12 cannot be met there (`make crossings` on commit 651b64c, schematic, `doc/crossings.md`).
+- The closed loop on transistors locks at every corner, but at slow DIST settles at 16 and 17, and the distortion is 10.52 ps against 8 ps (loop bench, whole CI run of 689a30a, schematic).
+- The routed logic misses setup at the slow corner by 0.642 ns in the loss-of-reference watchdog (flow bench, whole CI run of 689a30a), and the loop still runs on the ESED front end's schematics, because the drawn sense amplifier decides too late for the DCDL trim (see the README's layout section).
+- At the slow_cold crossing (ss, 1.14 V, -40 °C) the top code reaches only 592.2 MHz, so N = 12 cannot be met there (DCO bench at the crossings on commit 4caedea, schematic, `doc/crossings.md`).
 - An early REF beyond about 0.04 T leaves CLKO under 40% of the period at N = 6 at every corner and at N = 12 at fast. At slow and N = 12 an early REF moves the injected edge at most 5.5 ps ahead of the ring's own (capture sweeps of the DCO bench's injection cases outside CI, schematic).
 - The fine step at the 600 MHz code (85.5 ppm at slow, 128.6 ppm at fast) lies outside the plan's 100 to 120 ppm, and the widest band spacing (6.0 to 6.8%) exceeds its 5% (whole CI run of c30870c).
 - The two-run loop bench has not locked at any corner yet, and the model has not been compared with a transistor run on a step of N (model_agreement).
