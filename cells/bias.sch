@@ -21,8 +21,8 @@ for a 1:1 copy at 0.3 V drop} 450 -330 0 0 0.2 0.2 {}
 T {diode of the mirror} 650 -330 0 0 0.2 0.2 {}
 T {150 fF from VDD keeps nx
 quiet against supply steps} 730 -140 0 0 0.2 0.2 {}
-T {IREF leg, 4:1 of the core,
-into the dac_starve diode} 850 -330 0 0 0.2 0.2 {}
+T {IREF leg, 4:1 of the core, into the dac_starve
+diode: its chain runs at four times the current for noise} 850 -330 0 0 0.2 0.2 {}
 T {IFIX leg, 1:1: own output, so
 IREF is the same as without it} 1050 -330 0 0 0.2 0.2 {}
 T {wire estimate, about 60 um

@@ -16,7 +16,7 @@ T {PMOS units 4/2 um: a 2/2 um PMOS copy moved under 2% from 0.3 to 0.9 V drain}
 T {BAND[3]: 50/30, band 8 at 1.57 of band 0, the eighth power of the mean step} 1340 460 0 0 0.25 0.25 {}
 T {BAND[4]: 38/14. The chain below ends at 2.34 of band 0 and band 16
 sits at 2.50, a carry of 7% in current (DC, every corner).
-M2 and M8 at 13 units put band 0 at fast near 195 MHz on the core,
+M2 and M8 at 13 of 14 units put band 0 at fast near 205 MHz on the core,
 and this ratio holds the top of the slow range above 640 MHz} 1790 -560 0 0 0.2 0.2 {}
 T {SPLIT: band share 34/36 to the sum} 2490 -520 0 0 0.25 0.25 {}
 T {FINE REFERENCE: M25 takes 16/68 of the band current into
@@ -31,7 +31,7 @@ T {FINE ARRAY: binary, 0.3/1.2 um PMOS units with m = 4 x 2^k, the W/L of the fi
 Each bit has one pair of 0.15/0.13 um switches, the smallest, and bits 7, 8 and 9 have 2, 4 and 8:
 the charge a switch dumps into ns at a code change grows with its area, and 512 switches at the
 MSB carry dropped the ring current by 17% for 40 ns. A bit's current then crosses fewer switches, but
-the 1.2 um units hardly see the drop: the MSB carry step is 0.99 to 1.04 mean steps (settling runs).
+the 1.2 um units hardly see the drop: the MSB carry step is 0.99 to 1.00 mean steps (DCO bench's DC table, every corner).
 Dumped units go to nd, held at the sum voltage, so a unit's drain stays put when it is switched. 3840 430 0 0 0.2 0.2 {}
 T {DUMP: M34 as M33, so nd sits at the sum voltage at every code} 3780 170 0 0 0.2 0.2 {}
 T {wire estimate, 100 um of Metal2

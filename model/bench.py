@@ -295,6 +295,9 @@ def main(argv=None):
     print(f"ring_mhz = {1e-6 / period:.2f}")
     print(f"ring_white_fs_per_cycle = {np.sqrt(ring.white_variance) * 1e15:.1f}")
     at = np.argmin(np.abs(ring.frequency - 1e5))
+    if ring.colored[at] <= 0:
+        print("error: the ring has no slow noise at 100 kHz", file=sys.stderr)
+        return 1
     print(f"ring_slow_s2_per_hz_at_100khz = {ring.colored[at]:.3e}")
     print(f"ring_slow_bias_lines_pct_at_100khz = {ring.bias_lines[at] / ring.colored[at] * 100:.1f}")
     print(f"fine_step_ppm = {sense['step12'] * 1e6:.1f}")
