@@ -10,6 +10,14 @@ two against one 0.5 um NMOS} 20 130 0 0 0.2 0.2 {}
 T {precharge of n2, 1 um} 340 -230 0 0 0.2 0.2 {}
 T {evaluate, 2 um: n2 must fall
 before qb dips with D low} 250 130 0 0 0.2 0.2 {}
+T {y precharge, 0.5 um: y is charged
+with n2 while CLK is low, so the
+charge it takes from n2 at the edge
+does not follow the phase in which
+D last changed} 830 100 0 0 0.2 0.2 {}
+T {qb keeper, 0.3/0.3 um: holds a
+high qb at VDD while CLK is low, for
+the same reason} 830 -250 0 0 0.2 0.2 {}
 T {output stage, 3/1.5 um, n2 above
 the clocked device so z stays charged
 and the qb glitch halves} 470 130 0 0 0.2 0.2 {}
@@ -65,6 +73,8 @@ N 680 -95 680 -65 {lab=qb}
 N 720 -95 800 -95 {lab=Q}
 N 720 -125 740 -125 {lab=VDD}
 N 720 -65 740 -65 {lab=VSS}
+N 900 20 920 20 {lab=VDD}
+N 900 -150 920 -150 {lab=VDD}
 C {ipin.sym} 20 -150 0 0 {name=p1 lab=D}
 C {ipin.sym} 20 -260 0 0 {name=p2 lab=CLK}
 C {opin.sym} 800 -95 0 0 {name=p3 lab=Q}
@@ -114,3 +124,13 @@ C {lab_pin.sym} 720 -155 0 1 {name=l28 lab=VDD}
 C {lab_pin.sym} 740 -125 0 1 {name=l29 lab=VDD}
 C {lab_pin.sym} 720 -35 0 1 {name=l30 lab=VSS}
 C {lab_pin.sym} 740 -65 0 1 {name=l31 lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 880 20 0 0 {name=M12 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 860 20 0 0 {name=l32 lab=CLK}
+C {lab_pin.sym} 900 -10 0 1 {name=l33 lab=n2}
+C {lab_pin.sym} 900 50 0 1 {name=l34 lab=y}
+C {lab_pin.sym} 920 20 0 1 {name=l35 lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 880 -150 0 0 {name=M13 l=0.3u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 860 -150 0 0 {name=l36 lab=Q}
+C {lab_pin.sym} 900 -180 0 1 {name=l37 lab=VDD}
+C {lab_pin.sym} 900 -120 0 1 {name=l38 lab=qb}
+C {lab_pin.sym} 920 -150 0 1 {name=l39 lab=VDD}

@@ -223,10 +223,12 @@ mos n 3.6 2 0.13 y n1 n2
 mos p 4.8 3 0.13 VDD n2 qb
 mos n 4.8 1.5 0.13 z n2 qb
 mos n 6.0 1.5 0.13 z CLK VSS
+mos p 6.0 0.5 0.13 n2 CLK y
 mos p 7.2 4 0.13 VDD qb Q
 mos n 7.2 2 0.13 VSS qb Q
-well -0.6 8.0 4
-finish_cell {D left CLK left Q right VDD both VSS both} -0.6 8.0
+mos p 8.4 0.3 0.3 VDD Q qb
+well -0.6 9.2 4
+finish_cell {D left CLK left Q right VDD both VSS both} -0.6 9.2
 
 # SENSE AMPLIFIER
 # The D side (M2, M4, M6, M8, M10 and buffer M20 to M23) mirrors the
@@ -323,12 +325,18 @@ proc pin {name layer x y} {
 }
 
 load esed_front
+
+# The window XOR (WIN to WIND, EN_DIST on VSS) stands on the edge select
+# XOR, as drawn. Its 4 um NMOS gate pad clears the other's 8 um PMOS pad
+# by 0.54 um on Metal2.
 set xor_y 0
+set window_y 20.0
 set dff1_x 14.6
 set dff1_y [expr {$port_y(esed_xor.CLKX) + 7.1 - $port_y(esed_dff.CLK)}]
 set dff2_y [expr {$port_y(esed_xor.CLKX) - 7.1 - $port_y(esed_dff.CLK)}]
 set sa_y -23.3
 place esed_xor 0 $xor_y
+place esed_xor 0 $window_y
 place esed_dff $dff1_x $dff1_y
 place esed_dff $dff1_x $dff2_y
 place esed_sa 0 $sa_y
@@ -348,9 +356,9 @@ line3 $trunk [expr {$dff1_y + $port_y(esed_dff.CLK)}] [expr {$dff2_y + $port_y(e
 set e1 [expr {$dff1_y + $port_y(esed_dff.Q)}]
 set d2 [expr {$dff2_y + $port_y(esed_dff.D)}]
 set gap 7.1 ;# between the second flop's N-well and the first flop's taps
-set column 23.0
+set column 24.2
 set link 13.6
-line2 22.6 $column $e1
+line2 23.8 $column $e1
 square via2 $column $e1 0.1
 line3 $column $e1 $gap
 square via2 $column $gap 0.1
@@ -361,16 +369,26 @@ square via2 $link $d2 0.1
 line2 $link 14.0 $d2
 pin E1 metal2 $column $e1
 
+# WIND to the first flop
+# The drop stays left of the CLKX trunk, whose top via sits one pitch below
+# the D track.
+set wind [expr {$window_y + $port_y(esed_xor.CLKX)}]
+set d1 [expr {$dff1_y + $port_y(esed_dff.D)}]
+set window_column 12.4
+line2 11.855 $window_column $wind
+square via2 $window_column $wind 0.1
+line3 $window_column $wind $d1
+square via2 $window_column $d1 0.1
+line2 $window_column 14.0 $d1
+
 # Flop ports
-set win [expr {$dff1_y + $port_y(esed_dff.D)}]
-line2 12.2 14.0 $win
-pin WIN metal2 12.2 $win
 set e2 [expr {$dff2_y + $port_y(esed_dff.Q)}]
-line2 22.6 25.2 $e2
-pin E2 metal2 25.2 $e2
+line2 23.8 26.4 $e2
+pin E2 metal2 26.4 $e2
 
 # XOR and sense amplifier ports, carried out past the supply rails
-foreach {cell y net name} [list esed_xor $xor_y CLK CLK esed_xor $xor_y EN_DIST EN_DIST \
+foreach {cell y net name} [list esed_xor $window_y CLK WIN esed_xor $xor_y CLK CLK \
+        esed_xor $xor_y EN_DIST EN_DIST \
         esed_sa $sa_y CK E1D esed_sa $sa_y D E2D esed_sa $sa_y DEC DEC] {
     set at [expr {$y + $port_y($cell.$net)}]
     line2 -3.6 -0.6 $at
@@ -381,27 +399,33 @@ foreach {cell y net name} [list esed_xor $xor_y CLK CLK esed_xor $xor_y EN_DIST 
 # Metal3 rails left of the XOR and sense amplifier and right of the flops
 set left_vss -2.0
 set left_vdd -2.8
-set right_vss 23.6
-set right_vdd 24.4
+set right_vss 24.8
+set right_vdd 25.6
 set strap_vss -7.3
 set strap_vdd -8.0
-foreach {cell y} [list esed_xor $xor_y esed_sa $sa_y] {
+foreach {cell y} [list esed_xor $window_y esed_xor $xor_y esed_sa $sa_y] {
     foreach {net x} [list VSS $left_vss VDD $left_vdd] {
         set at [expr {$y + $port_y($cell.$net)}]
         line2 $x -0.6 $at
         square via2 $x $at 0.1
     }
 }
+
+# Window XOR held in the rising mode
+set at [expr {$window_y + $port_y(esed_xor.EN_DIST)}]
+line2 $left_vss -0.6 $at
+square via2 $left_vss $at 0.1
+
 foreach y [list $dff1_y $dff2_y] {
     foreach {net x} [list VSS $right_vss VDD $right_vdd] {
         set at [expr {$y + $port_y(esed_dff.$net)}]
-        line2 22.6 $x $at
+        line2 23.8 $x $at
         square via2 $x $at 0.1
     }
 }
 set vss_low [expr {$sa_y + $port_y(esed_sa.VSS)}]
-set vdd_high [expr {$xor_y + $port_y(esed_xor.VDD)}]
-line3 $left_vss $vss_low [expr {$xor_y + $port_y(esed_xor.VSS)}] 0.2
+set vdd_high [expr {$window_y + $port_y(esed_xor.VDD)}]
+line3 $left_vss $vss_low [expr {$window_y + $port_y(esed_xor.EN_DIST)}] 0.2
 line3 $left_vdd [expr {$sa_y + $port_y(esed_sa.VDD)}] $vdd_high 0.2
 line3 $left_vss $vss_low $strap_vss 0.2
 line3 $left_vdd $strap_vdd $vdd_high 0.2

@@ -4,7 +4,10 @@
 xxor CLK EN_DIST CLKX VDD VSS esed_xor
 
 * EDGE FLOPS
-xdff1 WIN CLKX E1 VDD VSS esed_dff
+* WIN reaches the first flop through an XOR held in the rising mode, so it
+* keeps the same distance from CLKX as the divider gives it from CLK.
+xwin WIN VSS WIND VDD VSS esed_xor
+xdff1 WIND CLKX E1 VDD VSS esed_dff
 xdff2 E1 CLKX E2 VDD VSS esed_dff
 
 * ONE-PERIOD DELAY
@@ -17,6 +20,7 @@ xsa E1D E2D DEC VDD VSS esed_sa
 
 * WIRE ESTIMATES
 CwCLKX CLKX VSS 3f $ wire estimate, 15 um of Metal2 to both flop clocks
+CwWIND WIND VSS 3f $ wire estimate, 15 um of Metal3 from the window XOR to the first flop
 CwE1 E1 VSS 4f $ wire estimate, 20 um to the second flop and the dcdl
 CwE1D E1D VSS 3f $ wire estimate, 15 um from the dcdl to the sense amplifier
 CwE2 E2 VSS 2f $ wire estimate, 10 um to the dcdl fixed section

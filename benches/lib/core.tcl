@@ -62,12 +62,17 @@ proc core_line {} {
     return "xcore ref [nodes band 5] [nodes fine 10] [nodes dist 5] [nodes trim 7] en_dist gate align lor [nodes nsel 4] clko dec miss win timeout vdda 0 reatick_core"
 }
 
+# A configuration that lists only some cells names the rest, which stay
+# schematic, in fixture_cells.
+set fixture_cells {}
+
 proc preamble {title} {
-    global header netlist root vdd
+    global header netlist root vdd fixture_cells
     return [join [list \
         $title \
         ".include \"$header\"" \
         ".include \"$netlist\"" \
+        {*}[lmap cell $fixture_cells {format {.include "%s"} [file join $root build netlist $cell.spice]}] \
         ".include \"$root/spice/dco.spice\"" \
         ".include \"$root/spice/esed.spice\"" \
         ".include \"$root/spice/reatick.spice\"" \

@@ -306,29 +306,91 @@ proc window_end {n k} {
 
 # MISMATCH
 
-# Each offset is E2 - E1 less the interval of the two CLK edges that made them.
-# The DCDL and the sense amplifier see the same E1 and E2 edges in both modes,
-# so their offsets are common and drop out of the difference.
+# The ESED as the core drives it: the whole core, gated at the table's N = 12
+# code, TRIM 64 and DIST 12, so CLK_OUT comes from the ring, WIN from the
+# divider and the DCDL's lines from the starve DAC. The first window comes
+# before the bias lines have settled from the ring's start (E1 to E1D still
+# 1.9 ps short at typ), so EN_DIST is low for the second and high for the
+# third. Each offset is E2D - E1D at the sense amplifier's inputs less the
+# interval of the two CLK_OUT edges that launched E1 and E2: rising edges
+# with EN_DIST low, falling edges with it high. Its change between the modes
+# is the untrimmed mismatch of the whole detection path. The parts of it are
+# E2 - E1 less the CLK_OUT interval (XOR and flops), E1 to E1D (DCDL) and
+# E2 to E2D (fixed section).
+# A mismatch sample moves the ring by a few percent at the table's code
+# (2.4% slow in sample 5 at typ), so the third window can end after 64 ns.
+set mismatch_settle 30e-9
+set mismatch_switch 50e-9
+set mismatch_stop 67e-9
+
 proc mismatch {} {
-    global vdd
+    global vdd mismatch_settle mismatch_switch mismatch_stop
     set half [expr {$vdd / 2}]
+    lassign [codes_for 12] band fine
     set measures {}
-    foreach {mode edge k} {rise rise 1 fall fall 2} {
-        set from [window_start 12 $k]
+    foreach {mode edge from} [list rise rise $mismatch_settle fall fall [expr {$mismatch_switch + 0.5e-9}]] {
         lappend measures \
             "meas tran win_$mode when v(win)=$half rise=1 from=$from" \
-            "meas tran clk_${mode}_a when v(clk)=$half $edge=1 td=win_$mode" \
-            "meas tran clk_${mode}_b when v(clk)=$half $edge=2 td=win_$mode" \
-            "meas tran e1_$mode when v(e1)=$half rise=1 td=win_$mode" \
-            "meas tran e2_$mode when v(e2)=$half rise=1 td=win_$mode"
+            "meas tran clk_${mode}_a when v(xcore.clk_out)=$half $edge=1 td=win_$mode" \
+            "meas tran clk_${mode}_b when v(xcore.clk_out)=$half $edge=2 td=win_$mode" \
+            "meas tran e1_$mode when v(xcore.e1)=$half rise=1 td=win_$mode" \
+            "meas tran e2_$mode when v(xcore.e2)=$half rise=1 td=e1_$mode" \
+            "meas tran e1d_$mode when v(xcore.e1d)=$half rise=1 td=e1_$mode" \
+            "meas tran e2d_$mode when v(xcore.xesed.e2d)=$half rise=1 td=e2_$mode" \
+            "let interval_$mode = clk_${mode}_b - clk_${mode}_a" \
+            "let flops_$mode = ((e2_$mode - e1_$mode) - interval_$mode) * 1e12" \
+            "let dcdl_$mode = (e1d_$mode - e1_$mode) * 1e12" \
+            "let fixed_$mode = (e2d_$mode - e2_$mode) * 1e12" \
+            "let offset_$mode = ((e2d_$mode - e1d_$mode) - interval_$mode) * 1e12" \
+            "print win_$mode e2d_$mode flops_$mode dcdl_$mode fixed_$mode offset_$mode"
     }
-    lappend measures \
-        "let offset_rise = ((e2_rise - e1_rise) - (clk_rise_b - clk_rise_a)) * 1e12" \
-        "let offset_fall = ((e2_fall - e1_fall) - (clk_fall_b - clk_fall_a)) * 1e12" \
-        "let mismatch = abs(offset_rise - offset_fall)" \
-        "print offset_rise offset_fall mismatch"
-    set log [run_ngspice mismatch [detector_deck "ESED path mismatch" 12 2 {0 1} {64 64} $measures 5p 2.6]]
-    return [list [value $log offset_rise] [value $log offset_fall] [value $log mismatch]]
+    # The changes are taken in ngspice, because print keeps six figures of
+    # an offset of some 1500 ps.
+    foreach part {flops dcdl fixed offset} {
+        lappend measures "let ${part}_change = ${part}_fall - ${part}_rise" "print ${part}_change"
+    }
+    set deck [join [list \
+        [preamble "ESED path mismatch, driven by the core"] \
+        [code_sources band 5 $band] [code_sources fine 10 $fine] [code_sources dist 5 12] \
+        [code_sources trim 7 64] [code_sources nsel 4 11] \
+        "ven_dist en_dist 0 pwl(0 0 $mismatch_switch 0 [expr {$mismatch_switch + 40e-12}] $vdd)" \
+        "vgate gate 0 $vdd" "valign align 0 0" "vlor lor 0 0" \
+        [reference_source 5n] \
+        [core_line] \
+        [ring_start] \
+        ".option method=trap" \
+        ".control" \
+        "set num_threads=1" \
+        "tran 5p $mismatch_stop" \
+        [join $measures "\n"] \
+        ".endc" \
+        ".end"] "\n"]
+    set log [run_ngspice mismatch $deck]
+
+    # Each window must lie wholly in its mode.
+    if {[value $log e2d_rise] > $mismatch_switch - 0.5e-9} {
+        error "the EN_DIST low window ends at [value $log e2d_rise] s, after EN_DIST rises"
+    }
+    if {[value $log win_fall] > $mismatch_switch + 12e-9} {
+        error "no window within 12 ns of EN_DIST rising"
+    }
+    set figures {}
+    foreach part {flops dcdl fixed offset} {
+        foreach kind {rise fall change} {
+            dict set figures ${part}_$kind [value $log ${part}_$kind]
+        }
+    }
+    return $figures
+}
+
+proc print_mismatch {} {
+    set figures [mismatch]
+    foreach part {flops dcdl fixed} {
+        puts "${part}_change_ps = [format %.3f [dict get $figures ${part}_change]]"
+    }
+    puts "offset_rise_ps = [format %.3f [dict get $figures offset_rise]]"
+    puts "offset_fall_ps = [format %.3f [dict get $figures offset_fall]]"
+    puts "mismatch_ps = [format %.3f [expr {abs([dict get $figures offset_change])}]]"
 }
 
 # DCDL TRIM
