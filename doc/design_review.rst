@@ -2,7 +2,7 @@ Design review
 =============
 
 The plan was reviewed before design by reading and arithmetic only, with every fault backed by a failing case.
-A second reading of the plan against the specification added cases S1 to S5. The review of the first closed loop added L0 to L12, and a review of the plan as changed after it added P1 to P5. T2 came from a review of the model.
+A second reading of the plan against the specification added cases S1 to S5. The review of the first closed loop added L0 to L12, and a review of the plan as changed after it added P1 to P5. T2 came from a review of the model, and D1 from driving the ESED as the core drives it.
 The table keeps each case, its severity, the fix now in the design, and the test or run that covers it.
 "Not built yet" marks a covering test whose part does not exist yet. Each of those parts is on ``signoff/pending``.
 
@@ -185,3 +185,8 @@ The table keeps each case, its severity, the fix now in the design, and the test
      - serious
      - Correlated sum; starve DAC chain at twice the ring leg's current.
      - Model test with common-mode noise; model bench.
+   * - D1
+     - Driven by the core, the drawn mismatch reached 3.3 ps at slow. WIN met the sampling CLKX edge, and floating flop nodes kept the mode.
+     - serious
+     - WIN through a second XOR. y precharged, qb kept.
+     - ESED benches, row esed_mismatch.

@@ -9,8 +9,8 @@ reatick is a per-tile clock multiplier for IHP SG13G2 at 1.2 V. It multiplies a 
       tspc_div (clock MX) ◄──────────────────────────────────────────┤
           │ WIN = CLK_DIV      dac_starve ◄── bias   dac_dist ◄── pulse_gen
           ▼                       │ VBP/VBN, VBPD/VBND
-  esed_xor(EN_DIST) ─► esed_dff x2 ─E1─► dcdl(TRIM) ─E1D─► esed_sa ◄─E2D─ dcdl fixed section ◄─E2
-          │                                   ▲ VBPD/VBND            ▲ IFIX (bias)   │ DEC
+  esed_xor(EN_DIST), esed_xor(WIN) ─► esed_dff x2 ─E1─► dcdl(TRIM) ─E1D─► esed_sa ◄─E2D─ dcdl fixed section ◄─E2
+          │                                                  ▲ VBPD/VBND            ▲ IFIX (bias)   │ DEC
   loop logic on REF: count search on WIN, DCDL calibration, realignment, FINE and DIST loops, LOCK, CAL_FAIL
 ```
 
@@ -39,7 +39,7 @@ The figures come from the whole `.ci/run` of commit 689a30a in a clean clone wit
 | dco_fine_spare | at least 10 % | 29.2 % | 28.9 % | 25.8 % | DCO bench |
 | dco_fine_step | at most 3 ps | 2.16 ps | 1.71 ps | 2.57 ps | DCO bench |
 | dco_half_period | at least 40 % | 45.2 % | 46.1 % | 44.3 % | DCO bench, stops at two phases |
-| esed_mismatch | at most 3 ps | 1.92 ps | 1.29 ps | 2.09 ps | ESED bench, worst of 10 fixed-seed mismatch samples |
+| esed_mismatch | at most 3 ps | 0.68 ps | 0.86 ps | 0.36 ps | ESED bench driven by the whole core, worst of 10 fixed-seed mismatch samples, `signoff sim` on the circuits of 49f5620 (fast sample 5 run again with the 67 ns stop) |
 | loop_lock_typ, loop_lock | 1 | 1 (35 periods) | 1 (24 periods) | 1 (40 periods) | loop bench, all transistors, 105 cycles |
 | loop_distortion | at most 8 ps | 4.40 ps | 10.52 ps | 3.73 ps | as above |
 | loop_spur | at most -35 dBc | -48.6 dBc | -62.8 dBc | -48.5 dBc | as above, edge times of a noiseless run |
@@ -63,7 +63,7 @@ The two-run loop bench (`benches/loop_two_run.tcl`, not yet in CI) fits a stand-
 
 The DCO bench measures the whole loaded core with injection gated: a DC table of the starve DAC over every band, whole-core transients at anchors across the range, the codes the sequencer's rule picks for every N, and the steps at the fine carries. The fine DAC is a binary array of matched units steered between the sum and a dump node held at the sum's voltage, so every carry step lies within 0.94 to 1.06 mean steps and a FINE step settles to 0.1% within 35 ns (note on the DAC's settling). The injection cases stop REF high and low and toggle GATE and LOR. After a window without a REF edge the EIL now takes the next REF edge only after the ring's own edge has passed, so a returning reference realigns the ring with one long half-period instead of being injected early (note on the realignment after a miss).
 
-The ESED bench feeds the DCDL from the IP's own bias and DAC at the codes of `benches/lib/codes.tcl`. Every mismatch sample takes the untrimmed path mismatch. The design bench, `benches/esed_design.tcl`, runs once a corner on the plain models: it checks those codes with one gated run, places both balance codes from the trim line and ends with the logic's last search steps. With the re-centred DCDL and the buffered sense-amplifier latch the balance codes lie between 47 and 76 at N = 6 and 12 and every corner, and the trim step at 600 MHz is 0.90 to 1.40 ps (notes on the DCDL balance and the sense amplifier's hysteresis). E1 to E1D moves by 0.20 ps at most between injected and gated windows.
+The ESED bench drives the detector from the whole core, gated at the N = 12 code of `benches/lib/codes.tcl` with TRIM 64 and DIST 12, so CLK_OUT comes from the ring, WIN from the divider and the DCDL's lines from the starve DAC. Every mismatch sample takes E2D - E1D at the sense amplifier's inputs, less the interval of the two CLK_OUT edges that launched E1 and E2, with EN_DIST low in the second window and high in the third, and prints its change as the untrimmed path mismatch. The first window is left out because the bias lines are still settling from the ring's start. WIN reaches the first flop through a second XOR held in the rising mode, and the flop precharges its y node and keeps a high qb while CLK is low, so neither flop remembers in which phase of CLKX its input last changed (note on the mismatch as the core drives it). The design bench, `benches/esed_design.tcl`, runs once a corner on the plain models: it checks those codes with one gated run, places both balance codes from the trim line and ends with the logic's last search steps. With the re-centred DCDL and the buffered sense-amplifier latch the balance codes lie between 47 and 76 at N = 6 and 12 and every corner, and the trim step at 600 MHz is 0.90 to 1.40 ps (notes on the DCDL balance and the sense amplifier's hysteresis). E1 to E1D moves by 0.20 ps at most between injected and gated windows.
 
 ![Tuning curves at three corners, DCO bench on commit fbeccf6, schematic: lines from the DAC's DC table, dots from whole-core transients](doc/img/tuning.png)
 
@@ -71,35 +71,33 @@ The ESED bench feeds the DCDL from the IP's own bias and DAC at the codes of `be
 
 ## ESED front end layout
 
-The XOR, the edge flop and the sense amplifier are drawn by `layout/esed_front.tcl`, a short Magic script that `make gds` runs into `build/gds/`. The kit's generator draws each transistor. Every cell has an NMOS row, a channel of Metal2 tracks with one net each, and a PMOS row. Gate contacts face outward, so sources and drains drop into the channel on Metal1 and gates on Metal3. The XOR's two paths sit mirrored about the n1 driver. Both flops are the same cell, placed one above the other without a mirror, with their CLK tracks 7.1 um above and below CLKX. The sense amplifier is mirrored about its tail, with the 8 um MIM to its right.
+The XOR, the edge flop and the sense amplifier are drawn by `layout/esed_front.tcl`, a short Magic script that `make gds` runs into `build/gds/`. The kit's generator draws each transistor. Every cell has an NMOS row, a channel of Metal2 tracks with one net each, and a PMOS row. Gate contacts face outward, so sources and drains drop into the channel on Metal1 and gates on Metal3. The XOR's two paths sit mirrored about the n1 driver. Both flops are the same cell, placed one above the other without a mirror, with their CLK tracks 7.1 um above and below CLKX. The window XOR stands on top of the edge-select XOR and drops WIND to the first flop on Metal3. The sense amplifier is mirrored about its tail, with the 8 um MIM to its right.
 
 | cell | size | area |
 |---|---|---|
 | esed_xor | 12.46 x 19.59 um | 244.0 um2 |
-| esed_dff | 8.65 x 13.07 um | 113.1 um2 |
+| esed_dff | 9.80 x 13.07 um | 128.1 um2 |
 | esed_sa | 35.80 x 17.75 um | 635.5 um2 |
-| esed_front, the wired top cell | 38.95 x 46.59 um | 1815 um2 |
+| esed_front, the wired top cell | 38.95 x 60.89 um | 2372 um2 |
 
-`signoff/esed_front.toml` (kind analog) checks the three cells with the kit's KLayout DRC deck, with LVS against their xschem netlists less the wire estimates, and with the untrimmed mismatch of `benches/esed_front.tcl`, which clocks the extracted XOR and flops from a starved ring stage on the IP's bias. Its planted fault (`tests/faults/esed_dff_precharge_gate.patch`) lands the gate of the flop's precharge PMOS on the n1 track, and LVS reports it. `signoff run signoff/esed_front.toml -j 2` passed on commit 549faf3 and again in a clean clone of a18c304, with no DRC error, all three cells matched and the same figures:
+`signoff/esed_front.toml` (kind analog) checks the three cells with the kit's KLayout DRC deck, with LVS against their xschem netlists less the wire estimates, and with the untrimmed mismatch of `benches/esed_front.tcl`, which runs the ESED bench's deck with the extracted XOR, flops and sense amplifier in the whole core. Its planted fault (`tests/faults/esed_dff_precharge_gate.patch`) lands the gate of the flop's precharge PMOS on the n1 track, and LVS reports it. Driven by the whole core, the front-end bench gave these figures (`signoff sim signoff/esed_front.toml front`, samples 1 to 10, on the circuits of commit 49f5620; sample 5 at typ ran again after the bench's stop moved from 63.5 to 67 ns, which its slower ring needed):
 
 | row | limit | typ | slow | fast | run |
 |---|---|---|---|---|---|
-| esed_mismatch | at most 3 ps | 0.208 ps | 1.266 ps | 0.835 ps | front-end bench, extracted, worst of 10 fixed-seed mismatch samples |
+| esed_mismatch | at most 3 ps | 0.60 ps | 0.47 ps | 0.36 ps | front-end bench, extracted, worst of 10 fixed-seed mismatch samples |
 
-The bench took 472 s of core time over the 30 samples (246 s on two cores).
+A sample takes about 3.5 minutes beside seven other runs. The bench's 5 ps step was halved for sample 1 at typ and slow, which moved the mismatch by 0.01 ps at typ and left it unchanged at slow (0.01 ps is the resolution of the measured edge times). The top cell, which signoff does not list, has no error in the kit's KLayout deck, and its Magic extraction matches a netlist of its five instances in netgen.
 
-Extraction moves the ESED bench's figures at typ as follows (ESED bench, sample 1, layout of d3f50f1, the other blocks schematic):
+Extraction moved these figures at typ (the ESED bench of that layout, sample 1, layout of d3f50f1, the other blocks schematic):
 
 | figure | schematic | extracted |
 |---|---|---|
-| mismatch | 1.730 ps | 0.035 ps |
-| offset, rising and falling path | -14.10 and -15.83 ps | -16.38 and -16.41 ps |
 | sense amplifier decision offset, N = 12 | 150.6 ps | over 207.3 ps |
 | gated ring at the table's N = 12 code | +0.017 % | -0.490 % |
 
-The drawn flops remove most of the mismatch, because their dynamic node n2 carries 3.5 fF against the schematic's 0.5 fF estimate. The drawn sense amplifier decides so late that the DCDL's trim no longer reaches the balance, and the drawn XOR's CLK input slows the ring. With only the XOR and flops extracted the same bench balances at codes 63 and 63 (N = 12) and 55 and 56 (N = 6), with a mismatch of 0.043 ps. The loop stays on the schematics for now (notes on the front end's extraction, the sense amplifier's layout offset and the XOR's ring load).
+The drawn sense amplifier decides so late that the DCDL's trim no longer reaches the balance, and the drawn XOR's CLK input slows the ring. With only the XOR and flops extracted the same bench balanced at codes 63 and 63 (N = 12) and 55 and 56 (N = 6). The loop stays on the schematics for now (notes on the front end's extraction, the sense amplifier's layout offset and the XOR's ring load).
 
-![ESED front end drawn in Magic, layout of commit 549faf3: XOR top left, the two flops right of it, sense amplifier and its MIM below](doc/img/esed_front.png)
+![ESED front end drawn in Magic, layout of commit 49f5620: window XOR top left, the edge-select XOR below it, the two flops right of them, sense amplifier and its MIM at the bottom](doc/img/esed_front.png)
 
 ## Logic, sequences and registers
 

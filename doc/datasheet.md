@@ -34,14 +34,14 @@ Inside the core:
       tspc_div (clock MX) ◄──────────────────────────────────────────┤
           │ WIN = CLK_DIV      dac_starve ◄── bias   dac_dist ◄── pulse_gen
           ▼                       │ VBP/VBN, VBPD/VBND
-  esed_xor(EN_DIST) ─► esed_dff x2 ─E1─► dcdl(TRIM) ─E1D─► esed_sa ◄─E2D─ dcdl fixed section ◄─E2
-          │                                   ▲ VBPD/VBND            ▲ IFIX (bias)   │ DEC
+  esed_xor(EN_DIST), esed_xor(WIN) ─► esed_dff x2 ─E1─► dcdl(TRIM) ─E1D─► esed_sa ◄─E2D─ dcdl fixed section ◄─E2
+          │                                                  ▲ VBPD/VBND            ▲ IFIX (bias)   │ DEC
   loop logic on REF: count search on WIN, DCDL calibration, realignment, FINE and DIST loops, LOCK, CAL_FAIL
 ```
 
 In every window that is not gated the EIL moves the mux to the reference path while both of its inputs are low and holds the ring's edge until REF fires the injection latch, so a fast ring is retimed as well as a slow one. A window with no REF edge closes on a self-timed replica delay and only lengthens one half-period. The divider is clocked on MX, half a period ahead of the injected edge, and its window (WIN, also CLK_DIV) arms the EIL.
 
-The ESED takes two CLK_OUT edges around each injection (E1 and E2) on one shared path and compares their distance with a DCDL delay of one ring period. With EN_DIST low E1 and E2 are the rising edges half a period before and after injection, whose distance equals the ring period only when N periods fill the reference period (frequency). With EN_DIST high they bound the period after injection (distortion). The DCDL is a replica of the ring's starved stages on its own leg of the starve DAC. Its trim is calibrated in gated windows, where the distance is exactly one ring period, with one trim for each EN_DIST setting, so any static offset of the shared path drops out of both loops.
+The ESED takes two CLK_OUT edges around each injection (E1 and E2) on one shared path and compares their distance with a DCDL delay of one ring period. With EN_DIST low E1 and E2 are the rising edges half a period before and after injection, whose distance equals the ring period only when N periods fill the reference period (frequency). With EN_DIST high they bound the period after injection (distortion). The XOR passes CLK_OUT to the edge flops as CLKX, and WIN reaches the first flop through a second XOR held in the rising mode, so WIN keeps a quarter period from the sampling CLKX edge in both modes. The DCDL is a replica of the ring's starved stages on its own leg of the starve DAC. Its trim is calibrated in gated windows, where the distance is exactly one ring period, with one trim for each EN_DIST setting, so any static offset of the shared path drops out of both loops.
 
 ## Operation
 
