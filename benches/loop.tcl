@@ -7,9 +7,10 @@ source [file join [pwd] benches lib codes.tcl]
 
 set n 12
 set nsel [expr {$n - 1}]
-# FINE walks 14 to 22 codes from the gated preset, LOCK rose at cycle 66 at
-# typ and 78 at slow, and the lock figure needs 20 periods held
-set cycles 105
+# FINE walks 14 to 23 codes from the gated preset, LOCK rose at cycle 92 at
+# slow in the whole CI run of 1ad0502, and the lock figure needs 20 periods
+# held
+set cycles 125
 
 # CLOSED LOOP
 

@@ -1,6 +1,6 @@
 # Crossings
 
-The DCO and ESED benches were run once, outside CI, at the four crossings of `benches/crossings.toml` with `make crossings` (one `signoff sim` per bench). All figures are from the schematic with estimated wire loads. Every ESED run used the circuits of commit 651b64c. The DCO runs were made again on commit 4caedea (`signoff sim benches/crossings.toml dco --corner ... --samples 0`, four runs side by side), after the starve DAC's chain current was raised, and the range spare, fine step and half-period moved by less than 0.1 points from the runs before and the fine spare by up to 0.3. The capture figures also follow the circuits changed since 651b64c. The corners of the sign-off configuration run at 1.14 V and 125 C for slow and 1.26 V and -40 C for fast, so the crossings below take the other ends.
+The DCO and ESED benches were run once, outside CI, at the four crossings of `benches/crossings.toml` with `make crossings` (one `signoff sim` per bench). All figures are from the schematic with estimated wire loads. Every ESED design run used the circuits of commit 651b64c, and the path mismatch was measured again on those of commit 49f5620, driven by the whole core (`signoff sim benches/crossings.toml esed --corner ... --samples 2`). The DCO runs were made again on commit 4caedea (`signoff sim benches/crossings.toml dco --corner ... --samples 0`, four runs side by side), after the starve DAC's chain current was raised, and the range spare, fine step and half-period moved by less than 0.1 points from the runs before and the fine spare by up to 0.3. The capture figures also follow the circuits changed since 651b64c. The corners of the sign-off configuration run at 1.14 V and 125 C for slow and 1.26 V and -40 C for fast, so the crossings below take the other ends.
 
 | crossing | process | supply | temperature | resistors and capacitors |
 |---|---|---|---|---|
@@ -30,18 +30,19 @@ The DCO and ESED benches were run once, outside CI, at the four crossings of `be
 
 ## ESED bench
 
-First sample, which runs the design figures on the plain models, and the path mismatch of the second sample (the fewest `signoff sim` allows). Both samples measure the path mismatch at the codes of the process corner's table entry, before the first sample searches its own codes, so the ring then runs off its 600 MHz by the figure in the second row.
+The design figures come from the first sample on the plain models, measured at the codes of the process corner's table entry before the sample searched its own codes, so the ring then ran off its 600 MHz by the figure in the first row. The path mismatch row comes from samples 1 and 2 of the ESED bench as it now stands, which runs the whole core at the table entry's code.
 
 | figure | limit | slow_cold | fast_hot | slow_rc_fast | fast_rc_slow |
 |---|---|---|---|---|---|
 | table entry's error at N = 12 | | -15.7 % | +3.2 % | +13.9 % | -18.9 % |
 | codes found, N = 12 / N = 6 (band, FINE) | | none at N = 12 | 17, 518 / 5, 262 | 24, 665 / 8, 445 | 22, 432 / 9, 561 |
-| path mismatch, plain models / second sample | at most 3 ps | 1.86 / 11.1 ps | 1.30 / 1.31 ps | 0.76 / 0.99 ps | 2.78 / 2.58 ps |
+| path mismatch, samples 1 / 2 | at most 3 ps | not measured | 0.25 / 0.29 ps | not measured | not measured |
 | trim step at 600 MHz | at most 1.5 ps | | 1.35 ps | 0.90 ps | 1.40 ps |
 | balance codes N = 12, frequency / distortion | 10 to 117 | | 70 / 70 | 77 / 77 | 59 / 57 |
 | balance codes N = 6, frequency / distortion | 10 to 117 | | 52 / 50 | 66 / 65 | 54 / 53 |
 | injected against gated, worst | at most 0.3 ps | | 0.19 ps | 0.06 ps | 0.10 ps |
 | first sample wall time | | stopped | 15.5 min | 13.0 min | 12.6 min |
 
-- At slow_cold the bench stopped, because no code gives 600 MHz (the DCO limit above). Its second sample's 11.1 ps was taken with the ring 15.7 % slow, so it is not a figure of the detector at its operating point.
-- At the other three crossings every figure holds. The mismatch at fast_rc_slow (2.78 ps) is the closest to its limit, and it was measured with the ring 18.9 % slow, so it is not the figure at 600 MHz either. The bench would need a code table entry for each crossing to measure it there.
+- At slow_cold the design bench stopped, because no code gives 600 MHz (the DCO limit above).
+- The path mismatch was measured at fast_hot alone. At slow_cold and fast_rc_slow the table's code runs the ring 16 to 19 % slow, so the EN_DIST low window ended after EN_DIST rose (50.1 to 52.4 ns against 49.5 ns) and the bench stopped. At slow_rc_fast, with the ring 13.9 % fast, no window came after 30 ns in either sample, which was not looked into further. The bench would need a code table entry for each crossing to measure it there.
+- The design figures hold at the three crossings where they were measured.

@@ -11,3 +11,7 @@ With the new distortion DAC the preset DIST of 12 lies three to four codes above
 ## Fix
 
 The closed-loop run lasts 80 reference cycles. The same deck, run by hand for 80 cycles at the presets and trims of the CI run, held LOCK over the last 33 periods at typ and fast, with distortion 3.56 and 5.57 ps and spur -35.1 and -32.1 dBc.
+
+## After the ESED's mismatch fix
+
+In the whole CI run of commit 1ad0502, the first with the window XOR and the flop keepers, the slow loop took its gated trims at 68 and 72 instead of 68 and 82, and DIST walked from its preset of 12 down to 7, where it stayed. LOCK rose at cycle 92 and held to the end of the 105-cycle run, 12 periods against 20, so that run reported `lock = 0` at slow (typ locked with 26 periods). The run now lasts 125 reference cycles.
