@@ -57,7 +57,7 @@ The figures come from the whole `.ci/run` of commit 689a30a in a clean clone wit
 
 `signoff sim` of the model bench on 4caedea gave the same model figures. model_agreement has no bench yet. It and every missed row, the slow corner's distortion and the flow's setup slack at slow among them, are listed in `signoff/pending` with their reasons. The crossings of process, supply, temperature and passives are in `doc/crossings.md`.
 
-The loop bench searches BAND and FINE for 600 MHz on the whole core with injection gated, to within 0.1% at the loop's own maximum step, finds both DCDL trims by a gated binary search at that step, and runs the whole loop on transistors with the logic in d_cosim, from those codes and a phase error larger than the window. The deck feeds the core's TIMEOUT and CLKO (the watchdog's ring clock) to the logic, and the logic's LOR drives the EIL. In the CI run of 689a30a the loop held 12 edges in every period with LOR low at every corner. FINE walked 15 to 21 codes down from its preset (520 to 502 at typ, 654 to 633 at slow, 381 to 366 at fast) and LOCK rose at about cycle 69, 80 and 64, so the bench runs 105 cycles (note on the long walk at typ). Two faults had kept the loop from locking: a one-code step across the FINE MSB carry dropped the ring current by 17% for 40 ns (note on the FINE MSB carry), and at slow the EIL returned SEL so late after injection that the period after injection was 30 ps short, beyond the distortion DAC's span (note on the EIL's close after injection). At slow DIST settles at 16 and 17, and the distortion is 10.52 ps against 8. In the whole CI run of 27e738a the loop bench took 37, 33 and 40 minutes (typ, slow, fast) beside the other benches, far over its budget of 15 minutes, because the two-run fallback is not in CI yet.
+The loop bench searches BAND and FINE for 600 MHz on the whole core with injection gated, to within 0.1% at the loop's own maximum step, finds both DCDL trims by a gated binary search at that step, and runs the whole loop on transistors with the logic in d_cosim, from those codes and a phase error larger than the window. The deck feeds the core's TIMEOUT and CLKO (the watchdog's ring clock) to the logic, and the logic's LOR drives the EIL. In the CI run of 689a30a the loop held 12 edges in every period with LOR low at every corner. FINE walked 15 to 21 codes down from its preset (520 to 502 at typ, 654 to 633 at slow, 381 to 366 at fast) and LOCK rose at about cycle 69, 80 and 64 in that 105-cycle run (note on the long walk at typ). After the ESED's mismatch fix LOCK rose at slow only at cycle 92, so the bench now runs 125 cycles (note on the loop's run length). Two faults had kept the loop from locking: a one-code step across the FINE MSB carry dropped the ring current by 17% for 40 ns (note on the FINE MSB carry), and at slow the EIL returned SEL so late after injection that the period after injection was 30 ps short, beyond the distortion DAC's span (note on the EIL's close after injection). With the fix DIST settles at 7 at slow instead of 16 and 17, and in the whole CI run of 9caf464 the loop held lock for the last 46 and 32 periods at typ and slow, with distortion 6.00 and 4.41 ps against 8 and spur -51.2 and -52.9 dBc. In the whole CI run of 27e738a the loop bench took 37, 33 and 40 minutes (typ, slow, fast) beside the other benches, far over its budget of 15 minutes, because the two-run fallback is not in CI yet.
 
 The two-run loop bench (`benches/loop_two_run.tcl`, not yet in CI) fits a stand-in ring, DAC and divider at the corner, runs the loop through lock and a step of N from 11 to 12 with every other block on transistors, and then runs every block on transistors for ten reference cycles from the settled codes. Its settling runs have not locked at any corner yet. The first runs raised LOR at the start, because RST was released before the first injection (note on LOR at the start). Without that, the typ settling run tracks FINE but its distortion decisions are one-sided and DIST rails, because the stand-in ring's period after injection is 22 ps long (note on the two-run bench). A settling run that reaches its 260-cycle bound takes 52 to 56 minutes. The bench's fit takes about 20 minutes at slow, 14 of them in the seven gated trim runs. The reference spur at fast comes from the injected period, which is 46 ps short on average while the free-running periods follow the FINE dither (note on the spur pattern).
 

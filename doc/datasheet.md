@@ -277,6 +277,7 @@ In the runs above the DCO bench's rule and the whole-core search agree within 12
 | widest band spacing | 6.4% | 6.0% | 6.7% | DCO bench, whole CI run of 689a30a, schematic |
 | loop lock on transistors | locked for the last 35 periods | locked for the last 24 periods | locked for the last 40 periods | loop bench, 105 cycles, whole CI run of 689a30a, schematic |
 | period after injection less the mean period (loop_distortion) | 4.40 ps | 10.52 ps | 3.73 ps | loop bench, whole CI run of 689a30a, schematic |
+| loop_distortion after the ESED's mismatch fix | 6.00 ps | 4.41 ps | | loop bench, 125 cycles, whole CI run of 9caf464, schematic |
 | reference spur at 600 MHz (loop_spur) | -48.6 dBc | -62.8 dBc | -48.5 dBc | loop bench, whole CI run of 689a30a, schematic, edge times of a noiseless run |
 | power at 600 MHz, analog supply only | 1.78 mW | 1.70 mW | 1.94 mW | loop bench, whole CI run of 689a30a, schematic |
 | integrated jitter 10 kHz to 25 MHz at 600 MHz | 6.20 ps | 5.15 ps | 6.42 ps | model bench, `signoff sim` on 4caedea, model estimate on schematic block runs |
@@ -294,7 +295,6 @@ Jitter and phase noise are estimates of the phase-domain model from simulated se
 
 Every figure here comes from the schematic with estimated wire loads, the phase-domain model, the RTL or the routed logic. These items are open, each with its reason in `signoff/pending`:
 
-- The closed loop on transistors locks at every corner, but at slow DIST settles at 16 and 17, and the distortion is 10.52 ps against 8 ps (loop bench, whole CI run of 689a30a, schematic).
 - The routed logic misses setup at the slow corner by 0.642 ns in the loss-of-reference watchdog (flow bench, whole CI run of 689a30a), and the loop still runs on the ESED front end's schematics, because the drawn sense amplifier decides too late for the DCDL trim (see the README's layout section).
 - At the slow_cold crossing (ss, 1.14 V, -40 °C) the top code reaches only 592.2 MHz, so N = 12 cannot be met there (DCO bench at the crossings on commit 4caedea, schematic, `doc/crossings.md`).
 - An early REF beyond about 0.04 T leaves CLKO under 40% of the period at N = 6 at every corner and at N = 12 at fast. At slow and N = 12 an early REF moves the injected edge at most 5.5 ps ahead of the ring's own (capture sweeps of the DCO bench's injection cases outside CI, schematic).

@@ -13,7 +13,7 @@ First runs of the new bench on the design of commit 2dd8512 (`signoff sim ... --
 
 Nearly all of it was E2 - E1 less the CLK_OUT interval, the part of the XOR and flops. The DCDL moved by 0.05 to 0.32 ps between the modes and the fixed section by 0.15 ps at most.
 
-Two things differ in the bench. The first window after the ring starts still has E1 to E1D 1.9 ps short at typ, because the bias lines settle from the ring's start, so the bench compares the second and third windows (the second and third agree within 0.06 ps with EN_DIST held low). At the loop's 33.3 ps step the flop part of the same windows read 4.5 ps against 2.3 ps at 5 ps, so the bench runs at 5 ps.
+Two choices of the bench matter. The first window after the ring starts still has E1 to E1D 1.9 ps short at typ, because the bias lines settle from the ring's start, so the bench compares the second and third windows (the second and third agree within 0.06 ps with EN_DIST held low). At the loop's 33.3 ps step the flop part of the same windows read 4.5 ps against 2.3 ps at 5 ps, so the bench runs at 5 ps.
 
 ## Cause
 
@@ -29,8 +29,10 @@ Two things differ in the bench. The first window after the ring starts still has
 
 Drawn front end, `signoff sim` with samples 1 to 3, except where a hand deck is named:
 
-1. The window XOR alone: 1.94 to 2.36 ps at typ, 2.78 to 3.24 ps at slow, 1.28 to 1.29 ps at fast. The schematic fell to 0.40 to 0.49 ps at every corner.
+1. The window XOR alone: 1.94 to 2.36 ps at typ, 2.78 to 3.24 ps at slow, 1.28 to 1.29 ps at fast. The schematic fell to 0.13 to 0.49 ps.
 2. With the y precharge as well: 1.77 to 1.90 ps at typ, 2.64 to 2.72 ps at slow, 1.39 to 1.49 ps at fast, with the sign reversed (the flop part -1.7 to -2.8 ps). The floating qb (1.230 V against 1.257 V at the edge) now set the sign.
 3. With the qb keeper as well: the design now, figures in the README.
 
-Hand decks on the plain models at typ and slow, with the window XOR and the y precharge as above where they apply, that did not serve: a first stage of twice the width (2.12 to 1.80 ps at typ), M5 and M6 swapped so that the clocked device sits on top (-2.76 and -4.67 ps), M8 of twice the width (1.53 and 1.98 ps), and a keeper with an NMOS as well, which moved E1 to E1D by 0.7 ps between the modes.
+Hand decks on the plain models at typ and slow, with the window XOR in place, that did not serve: a first stage of twice the width (2.12 to 1.80 ps at typ), M5 and M6 swapped so that the clocked device sits on top (-2.76 and -4.67 ps), M8 of twice the width (1.53 and 1.98 ps), and, with the y precharge, a keeper with an NMOS as well, which moved E1 to E1D by 0.7 ps between the modes.
+
+In the loop the fix brought the slow corner's two gated trims to 68 and 72 (68 and 82 before), and DIST settled at 7 instead of 16 and 17 (note on the loop's run length).
