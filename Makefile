@@ -95,9 +95,14 @@ logic:
 	bash tests/logic_smoke/run_cosim.sh
 	yosys -q -c scripts/synth_check.tcl
 
+# The front end's configuration runs beside the main one on a quarter of the
+# cores. Its 30 whole-core samples would otherwise share the machine with the
+# main configuration's DCO and ESED runs, which all start before its loop runs.
+FRONT_JOBS := $(shell n=$$(nproc); echo $$(( n >= 8 ? n / 4 : 1 )))
+
 signoff: netlists gds build/lvs/esed_xor.spice build/lvs/esed_dff.spice build/lvs/esed_sa.spice
 	status=0; \
-	signoff run signoff/esed_front.toml > build/esed_front.log 2>&1 & front=$$!; \
+	signoff run signoff/esed_front.toml -j $(FRONT_JOBS) > build/esed_front.log 2>&1 & front=$$!; \
 	signoff run signoff/reatick.toml || status=1; \
 	wait $$front || status=1; \
 	cat build/esed_front.log; \

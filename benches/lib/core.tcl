@@ -109,8 +109,14 @@ proc bounded_optran {deck} {
     return [string map [list "\n.control\n" "\n.control\noptran 1 $gmin 1 10p 1n 0\n"] $deck]
 }
 
-# One ngspice run of a deck, after every file it appends to is cut back
+# Messages of an operating point that failed; ngspice writes them on stderr
+# before the analysis starts.
+set op_failure {operating point could not be simulated|Transient op (started|failed)}
+
+# One ngspice run of a deck, after every file it appends to is cut back. An
+# attempt whose operating point fails is stopped there, before its analysis.
 proc ngspice_attempt {deck path log_path appended failed_name} {
+    global op_failure
     upvar $failed_name failed
     dict for {file size} $appended {
         if {[file exists $file]} {
@@ -122,7 +128,18 @@ proc ngspice_attempt {deck path log_path appended failed_name} {
     set handle [open $path w]
     puts $handle [bounded_optran $deck]
     close $handle
-    set failed [catch {exec ngspice -b $path >& $log_path}]
+    set output [open $log_path w]
+    set run [open |[list ngspice -b $path 2>@1] r]
+    set stopped 0
+    while {[gets $run line] >= 0} {
+        puts $output $line
+        if {!$stopped && [regexp $op_failure $line]} {
+            exec kill {*}[pid $run]
+            set stopped 1
+        }
+    }
+    close $output
+    set failed [expr {[catch {close $run}] || $stopped}]
     set handle [open $log_path]
     set log [read $handle]
     close $handle
@@ -132,7 +149,7 @@ proc ngspice_attempt {deck path log_path appended failed_name} {
 # A measure named in may_fail may fail without failing the run; the deck
 # must then test for its value itself.
 proc run_ngspice {name deck {may_fail {}}} {
-    global dir run_minutes
+    global dir run_minutes op_failure
     set started [clock milliseconds]
 
     # 1 TOhm a node lets source stepping finish on most whole-core decks; it
@@ -158,8 +175,8 @@ proc run_ngspice {name deck {may_fail {}}} {
             lappend attempts [string map [list "\n.control\n" "\n.option rshunt=$shunt\n.control\n"] $deck]
         }
     }
-    # A failed attempt still runs its analysis and appends its figures, so
-    # every file the deck appends to is cut back before the next attempt.
+    # A failed attempt may have appended figures before it stopped, so every
+    # file the deck appends to is cut back before the next attempt.
     set appended [dict create]
     foreach {match file} [regexp -all -inline {>>\s*(\S+)} $deck] {
         dict set appended $file [expr {[file exists $file] ? [file size $file] : 0}]
@@ -167,14 +184,13 @@ proc run_ngspice {name deck {may_fail {}}} {
 
     set path [file join $dir $name.sp]
     set log_path [file join $dir $name.log]
-    set pattern {operating point could not be simulated|Transient op (started|failed)}
     foreach attempt $attempts {
         set log [ngspice_attempt $attempt $path $log_path $appended failed]
-        if {![regexp $pattern $log]} {
+        if {![regexp $op_failure $log]} {
             break
         }
     }
-    if {[regexp $pattern $log]} {
+    if {[regexp $op_failure $log]} {
         error "no operating point for $name in [llength $attempts] attempts: see $log_path"
     }
 
@@ -190,7 +206,7 @@ proc run_ngspice {name deck {may_fail {}}} {
         lappend retries [regsub -line {^(\.option .*)$} $attempt {\1 abstol=1e-11}]
         foreach retry $retries {
             set log [ngspice_attempt $retry $path $log_path $appended failed]
-            if {![regexp -nocase {timestep too small} $log] && ![regexp $pattern $log]} {
+            if {![regexp -nocase {timestep too small} $log] && ![regexp $op_failure $log]} {
                 break
             }
         }

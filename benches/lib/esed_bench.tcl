@@ -319,6 +319,9 @@ proc window_end {n k} {
 # E2 to E2D (fixed section).
 # A mismatch sample moves the ring by a few percent at the table's code
 # (2.4% slow in sample 5 at typ), so the third window can end after 64 ns.
+# The step stays at 5 ps: at 10 ps sample 1 at typ read 0.16 ps against
+# 0.48 ps. KLU and saving only the probed nets took that sample from 171 s
+# to 147 s of CPU with the same figures.
 set mismatch_settle 30e-9
 set mismatch_switch 50e-9
 set mismatch_stop 67e-9
@@ -358,9 +361,10 @@ proc mismatch {} {
         [reference_source 5n] \
         [core_line] \
         [ring_start] \
-        ".option method=trap" \
+        ".option method=trap klu" \
         ".control" \
         "set num_threads=1" \
+        "save win xcore.clk_out xcore.e1 xcore.e2 xcore.e1d xcore.xesed.e2d" \
         "tran 5p $mismatch_stop" \
         [join $measures "\n"] \
         ".endc" \
