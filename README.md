@@ -42,7 +42,7 @@ The figures come from the whole `.ci/run` of commit 689a30a in a clean clone wit
 | esed_mismatch | at most 3 ps | 0.68 ps | 0.86 ps | 0.36 ps | ESED bench driven by the whole core, worst of 10 fixed-seed mismatch samples, `signoff sim` on the circuits of 49f5620 (fast sample 5 run again with the 67 ns stop) |
 | loop_lock_typ, loop_lock | 1 | 1 (35 periods) | 1 (24 periods) | 1 (40 periods) | loop bench, all transistors, 105 cycles |
 | loop_distortion | at most 8 ps | 4.40 ps | 10.52 ps | 3.73 ps | as above |
-| loop_spur | at most -35 dBc | -48.6 dBc | -62.8 dBc | -48.5 dBc | as above, edge times of a noiseless run |
+| loop_spur | at most -35 dBc | -48.6 dBc | -62.8 dBc | -48.5 dBc | as above, rising-edge times of a noiseless run. The falling edges, which carry the distortion, are left out, and the waveform's own sideband is higher |
 | loop_power | at most 12 mW | 1.78 mW | 1.70 mW | 1.94 mW | as above, analog supply only |
 | model_jitter | at most 8 ps (6 stretch) | 6.20 ps | 5.15 ps | 6.42 ps | model estimate |
 | model_relock | at most 4 us | 2.42 us | 3.34 us | 2.42 us | model, following the logic's own sequence |
@@ -95,7 +95,7 @@ Extraction moved these figures at typ (the ESED bench of that layout, sample 1, 
 | sense amplifier decision offset, N = 12 | 150.6 ps | over 207.3 ps |
 | gated ring at the table's N = 12 code | +0.017 % | -0.490 % |
 
-The drawn sense amplifier decides so late that the DCDL's trim no longer reaches the balance, and the drawn XOR's CLK input slows the ring. With only the XOR and flops extracted the same bench balanced at codes 63 and 63 (N = 12) and 55 and 56 (N = 6). The loop stays on the schematics for now (notes on the front end's extraction, the sense amplifier's layout offset and the XOR's ring load).
+The drawn sense amplifier decides so late that the DCDL's trim no longer reaches the balance, and the drawn XOR's CLK input slows the ring. With only the XOR and flops extracted the same bench balanced at codes 63 and 63 (N = 12) and 55 and 56 (N = 6). The loop does not lock with the drawn front end (calibration at TRIM 0, CAL_FAIL set), so the loop bench runs on the front end's schematics (notes on the front end's extraction, the sense amplifier's layout offset and the XOR's ring load).
 
 ![ESED front end drawn in Magic, layout of commit 49f5620: window XOR top left, the edge-select XOR below it, the two flops right of them, sense amplifier and its MIM at the bottom](doc/img/esed_front.png)
 

@@ -275,15 +275,15 @@ In the runs above the DCO bench's rule and the whole-core search agree within 12
 | lowest and highest frequency over every code | 171.7 to 861.8 MHz | 153.5 to 681.9 MHz | 204.6 to 1131.9 MHz | DCO bench, whole CI run of 689a30a, schematic |
 | fine step at the 600 MHz code | 107.8 ppm | 85.5 ppm | 128.7 ppm | DCO bench, whole CI run of 689a30a, schematic |
 | widest band spacing | 6.4% | 6.0% | 6.7% | DCO bench, whole CI run of 689a30a, schematic |
-| loop lock on transistors | locked for the last 35 periods | locked for the last 24 periods | locked for the last 40 periods | loop bench, 105 cycles, whole CI run of 689a30a, schematic |
-| period after injection less the mean period (loop_distortion) | 4.40 ps | 10.52 ps | 3.73 ps | loop bench, whole CI run of 689a30a, schematic |
-| loop_distortion after the ESED's mismatch fix | 6.00 ps | 4.41 ps | | loop bench, 125 cycles, whole CI run of 9caf464, schematic |
-| reference spur at 600 MHz (loop_spur) | -48.6 dBc | -62.8 dBc | -48.5 dBc | loop bench, whole CI run of 689a30a, schematic, edge times of a noiseless run |
+| loop lock on transistors | locked for the last 35 periods | locked for the last 24 periods | locked for the last 40 periods | loop bench, 105 cycles, whole CI run of 689a30a, schematic ESED front end |
+| period after injection less the mean period (loop_distortion) | 4.40 ps | 10.52 ps | 3.73 ps | loop bench, whole CI run of 689a30a, schematic ESED front end |
+| loop_distortion after the ESED's mismatch fix | 6.00 ps | 4.41 ps | | loop bench, 125 cycles, whole CI run of 9caf464, schematic ESED front end |
+| reference spur at 600 MHz (loop_spur) | -48.6 dBc | -62.8 dBc | -48.5 dBc | loop bench, whole CI run of 689a30a, schematic ESED front end, rising-edge times of a noiseless run. The falling edges, which carry the distortion, are left out, and the waveform's own sideband is higher |
 | power at 600 MHz, analog supply only | 1.78 mW | 1.70 mW | 1.94 mW | loop bench, whole CI run of 689a30a, schematic |
 | integrated jitter 10 kHz to 25 MHz at 600 MHz | 6.20 ps | 5.15 ps | 6.42 ps | model bench, `signoff sim` on 4caedea, model estimate on schematic block runs |
 | tracking bandwidth | 0.19 MHz | 0.18 MHz | 0.23 MHz | model bench, `signoff sim` on 4caedea, model on schematic block runs |
 
-Jitter and phase noise are estimates of the phase-domain model from simulated sensitivities (impulse sensitivity from charge kicks on the whole core) and device noise (`.noise` of a stage at ten phases of the cycle), because ngspice devices are silent in transient. The spur is taken from the edge times of a noiseless transient. Power is that of the analog supply in the loop bench, without the logic.
+Jitter and phase noise are estimates of the phase-domain model from simulated sensitivities (impulse sensitivity from charge kicks on the whole core) and device noise (`.noise` of a stage at ten phases of the cycle), because ngspice devices are silent in transient. Power is that of the analog supply in the loop bench, without the logic.
 
 ![Tuning curves at three corners, DCO bench on commit fbeccf6, schematic: lines from the DAC's DC table, dots from whole-core transients](img/tuning.png)
 
@@ -295,7 +295,7 @@ Jitter and phase noise are estimates of the phase-domain model from simulated se
 
 Every figure here comes from the schematic with estimated wire loads, the phase-domain model, the RTL or the routed logic. These items are open, each with its reason in `signoff/pending`:
 
-- The routed logic misses setup at the slow corner by 0.642 ns in the loss-of-reference watchdog (flow bench, whole CI run of 689a30a), and the loop still runs on the ESED front end's schematics, because the drawn sense amplifier decides too late for the DCDL trim (see the README's layout section).
+- The routed logic misses setup at the slow corner by 0.642 ns in the loss-of-reference watchdog (flow bench, whole CI run of 689a30a), and the loop still runs on the ESED front end's schematics, because the drawn sense amplifier decides too late for the DCDL trim (see the README's layout section). With the drawn front end the DCDL calibration ends at TRIM 0 with CAL_FAIL set, and the loop does not lock at typ, slow or fast. The loop's figures hold for the schematic front end alone.
 - At the slow_cold crossing (ss, 1.14 V, -40 °C) the top code reaches only 592.2 MHz, so N = 12 cannot be met there (DCO bench at the crossings on commit 4caedea, schematic, `doc/crossings.md`).
 - An early REF beyond about 0.04 T leaves CLKO under 40% of the period at N = 6 at every corner and at N = 12 at fast. At slow and N = 12 an early REF moves the injected edge at most 5.5 ps ahead of the ring's own (capture sweeps of the DCO bench's injection cases outside CI, schematic).
 - The fine step at the 600 MHz code (85.5 ppm at slow, 128.6 ppm at fast) lies outside the plan's 100 to 120 ppm, and the widest band spacing (6.0 to 6.8%) exceeds its 5% (whole CI run of c30870c).
