@@ -308,10 +308,11 @@ proc window_end {n k} {
 
 # The ESED as the core drives it: the whole core, gated at the table's N = 12
 # code, TRIM 64 and DIST 12, so CLK_OUT comes from the ring, WIN from the
-# divider and the DCDL's lines from the starve DAC. The first window comes
-# before the bias lines have settled from the ring's start (E1 to E1D still
-# 1.9 ps short at typ), so EN_DIST is low for the second and high for the
-# third. Each offset is E2D - E1D at the sense amplifier's inputs less the
+# divider and the DCDL's lines from the starve DAC. Each window kicks the
+# DCDL's bias lines, which take most of the next 20 ns to recover, so in the
+# loop every window starts on the tail of the one before. The first window
+# has none (E1 to E1D 1.9 ps short at typ), so EN_DIST is low for the second
+# and high for the third. Each offset is E2D - E1D at the sense amplifier's inputs less the
 # interval of the two CLK_OUT edges that launched E1 and E2: rising edges
 # with EN_DIST low, falling edges with it high. Its change between the modes
 # is the untrimmed mismatch of the whole detection path. The parts of it are
@@ -321,7 +322,8 @@ proc window_end {n k} {
 # (2.4% slow in sample 5 at typ), so the third window can end after 64 ns.
 # The step stays at 5 ps: at 10 ps sample 1 at typ read 0.16 ps against
 # 0.48 ps. KLU and saving only the probed nets took that sample from 171 s
-# to 147 s of CPU with the same figures.
+# to 147 s of CPU; KLU, and halving the step, move single samples by up to
+# 0.13 and 0.06 ps.
 set mismatch_settle 30e-9
 set mismatch_switch 50e-9
 set mismatch_stop 67e-9

@@ -31,33 +31,33 @@ Two commands do all the set-up on a machine with the IHP PDK in `$PDK_ROOT`:
 
 ## Results
 
-The figures come from the whole `.ci/run` of commit 689a30a in a clean clone with an empty HOME, unless a row names another run. DCO, ESED and loop figures come from the schematic: leaf cells with estimated wire loads and the kit's default junction areas. Model figures come from the phase-domain model fed by schematic block runs of the same corner, and jitter is an estimate from simulated sensitivities and device noise, because ngspice devices are silent in transient. Logic figures come from Icarus, and flow figures from the routed layout with the flow's own extraction.
+The figures come from the whole `.ci/run` of commit 21c4a2b in a clean clone with an empty HOME, unless a row names another run. DCO, ESED and loop figures come from the schematic: leaf cells with estimated wire loads and the kit's default junction areas. Model figures come from the phase-domain model fed by schematic block runs of the same corner, and jitter is an estimate from simulated sensitivities and device noise, because ngspice devices are silent in transient. Logic figures come from Icarus, and flow figures from the routed layout with the flow's own extraction.
 
 | row | limit | typ | slow | fast | run |
 |---|---|---|---|---|---|
 | dco_range | at least 10 % | 18.6 % | 15.5 % | 10.3 % | DCO bench |
-| dco_fine_spare | at least 10 % | 29.2 % | 28.9 % | 25.8 % | DCO bench |
+| dco_fine_spare | at least 10 % | 29.0 % | 28.9 % | 25.7 % | DCO bench |
 | dco_fine_step | at most 3 ps | 2.16 ps | 1.71 ps | 2.57 ps | DCO bench |
-| dco_half_period | at least 40 % | 45.2 % | 46.1 % | 44.3 % | DCO bench, stops at two phases |
-| esed_mismatch | at most 3 ps | 0.68 ps | 0.86 ps | 0.36 ps | ESED bench driven by the whole core, worst of 10 fixed-seed mismatch samples, `signoff sim` on the circuits of 49f5620 (fast sample 5 run again with the 67 ns stop) |
-| loop_lock_typ, loop_lock | 1 | 1 (35 periods) | 1 (24 periods) | 1 (40 periods) | loop bench, all transistors, 105 cycles |
-| loop_distortion | at most 8 ps | 4.40 ps | 10.52 ps | 3.73 ps | as above |
-| loop_spur | at most -35 dBc | -48.6 dBc | -62.8 dBc | -48.5 dBc | as above, rising-edge times of a noiseless run. The falling edges, which carry the distortion, are left out, and the waveform's own sideband is higher |
-| loop_power | at most 12 mW | 1.78 mW | 1.70 mW | 1.94 mW | as above, analog supply only |
-| model_jitter | at most 8 ps (6 stretch) | 6.20 ps | 5.15 ps | 6.42 ps | model estimate |
-| model_relock | at most 4 us | 2.42 us | 3.34 us | 2.42 us | model, following the logic's own sequence |
+| dco_half_period | at least 40 % | 45.2 % | 46.1 % | 44.0 % | DCO bench, stops at two phases |
+| esed_mismatch | at most 3 ps | 0.58 ps | 0.87 ps | 0.37 ps | ESED bench driven by the whole core, worst of 10 fixed-seed mismatch samples |
+| loop_lock_typ, loop_lock | 1 | 1 (46 periods) | 1 (32 periods) | 1 (57 periods) | loop bench, all transistors, schematic ESED front end, 125 cycles |
+| loop_distortion | at most 8 ps | 6.00 ps | 4.41 ps | 2.57 ps | as above |
+| loop_spur | at most -35 dBc | -51.2 dBc | -52.9 dBc | -51.8 dBc | as above, rising-edge times of a noiseless run. The falling edges, which carry the distortion, are left out, and the waveform's own sideband is higher |
+| loop_power | at most 12 mW | 1.80 mW | 1.72 mW | 1.96 mW | as above, analog supply only |
+| model_jitter | at most 8 ps (6 stretch) | 6.20 ps | 5.28 ps | 6.51 ps | model estimate |
+| model_relock | at most 4 us | 2.42 us | 3.14 us | 2.42 us | model, following the logic's own sequence |
 | model_lor | at most 4 periods | 3.50 | 3.50 | 3.50 | model, set by a gated window at N = 6 and 7 |
 | model_hp_corner | at most 10 % | 5.2 % | 5.2 % | 5.2 % | model |
-| model_tracking_bw | at most 1 MHz | 0.19 MHz | 0.18 MHz | 0.23 MHz | model |
+| model_tracking_bw | at most 1 MHz | 0.20 MHz | 0.17 MHz | 0.23 MHz | model |
 | logic_bench | 0 failures | 0 | | | logic bench, Icarus |
 | logic_reset | 0 unknown outputs | 0 | | | logic bench, Icarus |
 | flow_routed | 0 violations | 0 | | | flow bench |
 | flow_setup_slow, flow_hold_slow | at least 0 ns | | -0.642 ns, 0.191 ns | | flow bench, slow Liberty alone |
 | flow_setup_fast, flow_hold_fast | at least 0 ns | | | 1.169 ns, 0.050 ns | flow bench, fast Liberty alone |
 
-`signoff sim` of the model bench on 4caedea gave the same model figures. model_agreement has no bench yet. It and every missed row, the slow corner's distortion and the flow's setup slack at slow among them, are listed in `signoff/pending` with their reasons. The crossings of process, supply, temperature and passives are in `doc/crossings.md`.
+model_agreement has no bench yet. It and every missed row, the flow's setup slack at slow among them, are listed in `signoff/pending` with their reasons. The crossings of process, supply, temperature and passives are in `doc/crossings.md`.
 
-The loop bench searches BAND and FINE for 600 MHz on the whole core with injection gated, to within 0.1% at the loop's own maximum step, finds both DCDL trims by a gated binary search at that step, and runs the whole loop on transistors with the logic in d_cosim, from those codes and a phase error larger than the window. The deck feeds the core's TIMEOUT and CLKO (the watchdog's ring clock) to the logic, and the logic's LOR drives the EIL. In the CI run of 689a30a the loop held 12 edges in every period with LOR low at every corner. FINE walked 15 to 21 codes down from its preset (520 to 502 at typ, 654 to 633 at slow, 381 to 366 at fast) and LOCK rose at about cycle 69, 80 and 64 in that 105-cycle run (note on the long walk at typ). After the ESED's mismatch fix LOCK rose at slow only at cycle 92, so the bench now runs 125 cycles (note on the loop's run length). Two faults had kept the loop from locking: a one-code step across the FINE MSB carry dropped the ring current by 17% for 40 ns (note on the FINE MSB carry), and at slow the EIL returned SEL so late after injection that the period after injection was 30 ps short, beyond the distortion DAC's span (note on the EIL's close after injection). With the fix DIST settles at 7 at slow instead of 16 and 17, and in the whole CI run of 9caf464 the loop held lock for the last 46 and 32 periods at typ and slow, with distortion 6.00 and 4.41 ps against 8 and spur -51.2 and -52.9 dBc. In the whole CI run of 27e738a the loop bench took 37, 33 and 40 minutes (typ, slow, fast) beside the other benches, far over its budget of 15 minutes, because the two-run fallback is not in CI yet.
+The loop bench searches BAND and FINE for 600 MHz on the whole core with injection gated, to within 0.1% at the loop's own maximum step, finds both DCDL trims by a gated binary search at that step, and runs the whole loop on transistors with the logic in d_cosim, from those codes and a phase error larger than the window. The deck feeds the core's TIMEOUT and CLKO (the watchdog's ring clock) to the logic, and the logic's LOR drives the EIL. In the CI run of 689a30a the loop held 12 edges in every period with LOR low at every corner. FINE walked 15 to 21 codes down from its preset (520 to 502 at typ, 654 to 633 at slow, 381 to 366 at fast) and LOCK rose at about cycle 69, 80 and 64 in that 105-cycle run (note on the long walk at typ). After the ESED's mismatch fix LOCK rose at slow only at cycle 92, so the bench now runs 125 cycles (note on the loop's run length). Two faults had kept the loop from locking: a one-code step across the FINE MSB carry dropped the ring current by 17% for 40 ns (note on the FINE MSB carry), and at slow the EIL returned SEL so late after injection that the period after injection was 30 ps short, beyond the distortion DAC's span (note on the EIL's close after injection). With the fix DIST settles at 7 at slow instead of 16 and 17. In the whole CI run of 21c4a2b the loop bench took 39.9, 33.6 and 44.6 minutes (typ, slow, fast) beside the other benches, far over the plan's 24 minutes a corner, because the two-run fallback is not in CI yet.
 
 The two-run loop bench (`benches/loop_two_run.tcl`, not yet in CI) fits a stand-in ring, DAC and divider at the corner, runs the loop through lock and a step of N from 11 to 12 with every other block on transistors, and then runs every block on transistors for ten reference cycles from the settled codes. Its settling runs have not locked at any corner yet. The first runs raised LOR at the start, because RST was released before the first injection (note on LOR at the start). Without that, the typ settling run tracks FINE but its distortion decisions are one-sided and DIST rails, because the stand-in ring's period after injection is 22 ps long (note on the two-run bench). A settling run that reaches its 260-cycle bound takes 52 to 56 minutes. The bench's fit takes about 20 minutes at slow, 14 of them in the seven gated trim runs. The reference spur at fast comes from the injected period, which is 46 ps short on average while the free-running periods follow the FINE dither (note on the spur pattern).
 
@@ -80,13 +80,13 @@ The XOR, the edge flop and the sense amplifier are drawn by `layout/esed_front.t
 | esed_sa | 35.80 x 17.75 um | 635.5 um2 |
 | esed_front, the wired top cell | 38.95 x 60.89 um | 2372 um2 |
 
-`signoff/esed_front.toml` (kind analog) checks the three cells with the kit's KLayout DRC deck, with LVS against their xschem netlists less the wire estimates, and with the untrimmed mismatch of `benches/esed_front.tcl`, which runs the ESED bench's deck with the extracted XOR, flops and sense amplifier in the whole core. Its planted fault (`tests/faults/esed_dff_precharge_gate.patch`) lands the gate of the flop's precharge PMOS on the n1 track, and LVS reports it. Driven by the whole core, the front-end bench gave these figures (`signoff sim signoff/esed_front.toml front`, samples 1 to 10, on the circuits of commit 49f5620; sample 5 at typ ran again after the bench's stop moved from 63.5 to 67 ns, which its slower ring needed):
+`signoff/esed_front.toml` (kind analog) checks the three cells with the kit's KLayout DRC deck, with LVS against their xschem netlists less the wire estimates, and with the untrimmed mismatch of `benches/esed_front.tcl`, which runs the ESED bench's deck with the extracted XOR, flops and sense amplifier in the whole core. Its planted fault (`tests/faults/esed_dff_precharge_gate.patch`) lands the gate of the flop's precharge PMOS on the n1 track, and LVS reports it. Driven by the whole core, the front-end bench gave these figures in the whole CI run of commit 21c4a2b:
 
 | row | limit | typ | slow | fast | run |
 |---|---|---|---|---|---|
-| esed_mismatch | at most 3 ps | 0.60 ps | 0.47 ps | 0.36 ps | front-end bench, extracted, worst of 10 fixed-seed mismatch samples |
+| esed_mismatch | at most 3 ps | 0.60 ps | 0.45 ps | 0.36 ps | front-end bench, extracted, worst of 10 fixed-seed mismatch samples |
 
-A sample takes about 3.5 minutes beside seven other runs. The bench's 5 ps step was halved for sample 1 at typ and slow, which moved the mismatch by 0.01 ps at typ and left it unchanged at slow (0.01 ps is the resolution of the measured edge times). The top cell, which signoff does not list, has no error in the kit's KLayout deck, and its Magic extraction matches a netlist of its five instances in netgen.
+In that run a sample took 2.4 minutes on average and 3.6 at most, with the front end's configuration on two workers beside the main one. KLU in place of the sparse solver moved single samples by up to 0.07 ps here and 0.13 ps on the schematic (typ sample 8, 0.68 to 0.55 ps). With KLU, halving the 5 ps step moved schematic sample 1 from 0.48 to 0.44 ps at typ and from 0.51 to 0.57 ps at slow, and sample 8 at typ from 0.55 to 0.59 ps (hand decks of the CI run's samples). These figures therefore resolve about 0.1 ps, against the 3 ps limit. The top cell, which signoff does not list, has no error in the kit's KLayout deck, and its Magic extraction matches a netlist of its five instances in netgen.
 
 Extraction moved these figures at typ (the ESED bench of that layout, sample 1, layout of d3f50f1, the other blocks schematic):
 

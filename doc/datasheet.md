@@ -68,7 +68,7 @@ Figures are given at the sign-off corners:
 | slow | ss | 1.14 V | 125 °C | worst (wcs) |
 | fast | ff | 1.26 V | -40 °C | best (bcs) |
 
-The results table and the stored-code tables come from the whole CI run of commit 689a30a.
+The results table and the stored-code tables come from the whole CI run of commit 21c4a2b.
 
 ## Pins
 
@@ -239,32 +239,32 @@ The tables below show the codes that the entries are expected to take at each co
 
 <!-- stored codes: written by scripts/datasheet_table.py, do not edit -->
 
-Start-up rule on the DAC's DC table, DCO bench, whole CI run of commit 689a30a, schematic:
+Start-up rule on the DAC's DC table, DCO bench, whole CI run of commit 21c4a2b, schematic:
 
 | N | output (MHz) | typ BAND | typ FINE | slow BAND | slow FINE | fast BAND | fast FINE |
 |---|---|---|---|---|---|---|---|
-| 6 | 300 | 9 | 415 | 12 | 469 | 5 | 529 |
-| 7 | 350 | 12 | 441 | 15 | 582 | 8 | 465 |
-| 8 | 400 | 15 | 299 | 18 | 485 | 10 | 582 |
-| 9 | 450 | 17 | 381 | 21 | 397 | 13 | 264 |
-| 10 | 500 | 19 | 498 | 24 | 296 | 15 | 276 |
-| 11 | 550 | 21 | 514 | 26 | 471 | 16 | 530 |
-| 12 | 600 | 23 | 524 | 28 | 676 | 18 | 391 |
+| 6 | 300 | 9 | 410 | 12 | 468 | 5 | 524 |
+| 7 | 350 | 12 | 439 | 15 | 582 | 8 | 461 |
+| 8 | 400 | 15 | 297 | 18 | 485 | 10 | 580 |
+| 9 | 450 | 17 | 380 | 21 | 397 | 13 | 263 |
+| 10 | 500 | 19 | 497 | 24 | 296 | 15 | 276 |
+| 11 | 550 | 21 | 513 | 26 | 471 | 16 | 531 |
+| 12 | 600 | 23 | 522 | 28 | 676 | 18 | 391 |
 
-Whole-core search from `benches/lib/codes.tcl`, with the frequency error and balance trims of the ESED design bench, whole CI run of commit 689a30a, schematic:
+Whole-core search from `benches/lib/codes.tcl`, with the frequency error and balance trims of the ESED design bench, whole CI run of commit 21c4a2b, schematic:
 
 | corner | N | BAND | FINE | frequency error (%) | frequency trim | distortion trim |
 |---|---|---|---|---|---|---|
-| typ | 12 | 23 | 527 | +0.035 | 57 | 56 |
-| typ | 6 | 9 | 385 | -0.033 | 49 | 47 |
-| slow | 12 | 28 | 664 | -0.011 | 78 | 76 |
-| slow | 6 | 12 | 440 | -0.023 | 63 | 60 |
+| typ | 12 | 23 | 527 | +0.018 | 57 | 56 |
+| typ | 6 | 9 | 385 | -0.034 | 49 | 49 |
+| slow | 12 | 28 | 664 | -0.009 | 77 | 76 |
+| slow | 6 | 12 | 440 | -0.021 | 63 | 60 |
 | fast | 12 | 18 | 389 | -0.013 | 61 | 59 |
-| fast | 6 | 5 | 496 | -0.093 | 58 | 56 |
+| fast | 6 | 5 | 496 | -0.089 | 58 | 56 |
 
 <!-- end of stored codes -->
 
-In the runs above the DCO bench's rule and the whole-core search agree within 12 codes at N = 12 and differ by 30 to 38 codes at N = 6. A whole-core transient of the same DCO bench at its own codes ran 0.17, 0.16 and 0.25% fast at N = 6 and 0.05, 0.19 and 0.10% fast at N = 12 (typ, slow, fast). The logic writes an entry at LOCK, from the code that the FINE loop tracked to, so a die's entries can differ from both tables by the error of either search. No run has yet given the DIST that each entry settles to on transistors.
+In the runs above the DCO bench's rule and the whole-core search agree within 12 codes at N = 12 and differ by 25 to 28 codes at N = 6. A whole-core transient of the same DCO bench at its own codes ran 0.12, 0.11 and 0.12% fast at N = 6 and 0.04, 0.19 and 0.11% fast at N = 12 (typ, slow, fast). The logic writes an entry at LOCK, from the code that the FINE loop tracked to, so a die's entries can differ from both tables by the error of either search. No run has yet given the DIST that each entry settles to on transistors.
 
 ## Results
 
@@ -272,16 +272,15 @@ In the runs above the DCO bench's rule and the whole-core search agree within 12
 
 | figure | typ | slow | fast | run |
 |---|---|---|---|---|
-| lowest and highest frequency over every code | 171.7 to 861.8 MHz | 153.5 to 681.9 MHz | 204.6 to 1131.9 MHz | DCO bench, whole CI run of 689a30a, schematic |
-| fine step at the 600 MHz code | 107.8 ppm | 85.5 ppm | 128.7 ppm | DCO bench, whole CI run of 689a30a, schematic |
-| widest band spacing | 6.4% | 6.0% | 6.7% | DCO bench, whole CI run of 689a30a, schematic |
-| loop lock on transistors | locked for the last 35 periods | locked for the last 24 periods | locked for the last 40 periods | loop bench, 105 cycles, whole CI run of 689a30a, schematic ESED front end |
-| period after injection less the mean period (loop_distortion) | 4.40 ps | 10.52 ps | 3.73 ps | loop bench, whole CI run of 689a30a, schematic ESED front end |
-| loop_distortion after the ESED's mismatch fix | 6.00 ps | 4.41 ps | | loop bench, 125 cycles, whole CI run of 9caf464, schematic ESED front end |
-| reference spur at 600 MHz (loop_spur) | -48.6 dBc | -62.8 dBc | -48.5 dBc | loop bench, whole CI run of 689a30a, schematic ESED front end, rising-edge times of a noiseless run. The falling edges, which carry the distortion, are left out, and the waveform's own sideband is higher |
-| power at 600 MHz, analog supply only | 1.78 mW | 1.70 mW | 1.94 mW | loop bench, whole CI run of 689a30a, schematic |
-| integrated jitter 10 kHz to 25 MHz at 600 MHz | 6.20 ps | 5.15 ps | 6.42 ps | model bench, `signoff sim` on 4caedea, model estimate on schematic block runs |
-| tracking bandwidth | 0.19 MHz | 0.18 MHz | 0.23 MHz | model bench, `signoff sim` on 4caedea, model on schematic block runs |
+| lowest and highest frequency over every code | 171.7 to 861.8 MHz | 153.5 to 681.9 MHz | 204.5 to 1132.0 MHz | DCO bench, whole CI run of 21c4a2b, schematic |
+| fine step at the 600 MHz code | 107.8 ppm | 85.5 ppm | 128.7 ppm | DCO bench, whole CI run of 21c4a2b, schematic |
+| widest band spacing | 6.4% | 6.0% | 6.8% | DCO bench, whole CI run of 21c4a2b, schematic |
+| loop lock on transistors | locked for the last 46 periods | locked for the last 32 periods | locked for the last 57 periods | loop bench, 125 cycles, whole CI run of 21c4a2b, schematic ESED front end |
+| period after injection less the mean period (loop_distortion) | 6.00 ps | 4.41 ps | 2.57 ps | loop bench, whole CI run of 21c4a2b, schematic ESED front end |
+| reference spur at 600 MHz (loop_spur) | -51.2 dBc | -52.9 dBc | -51.8 dBc | loop bench, whole CI run of 21c4a2b, schematic ESED front end, rising-edge times of a noiseless run. The falling edges, which carry the distortion, are left out, and the waveform's own sideband is higher |
+| power at 600 MHz, analog supply only | 1.80 mW | 1.72 mW | 1.96 mW | loop bench, whole CI run of 21c4a2b, schematic |
+| integrated jitter 10 kHz to 25 MHz at 600 MHz | 6.20 ps | 5.28 ps | 6.51 ps | model bench, whole CI run of 21c4a2b, model estimate on schematic block runs |
+| tracking bandwidth | 0.20 MHz | 0.17 MHz | 0.23 MHz | model bench, whole CI run of 21c4a2b, model on schematic block runs |
 
 Jitter and phase noise are estimates of the phase-domain model from simulated sensitivities (impulse sensitivity from charge kicks on the whole core) and device noise (`.noise` of a stage at ten phases of the cycle), because ngspice devices are silent in transient. Power is that of the analog supply in the loop bench, without the logic.
 
@@ -295,7 +294,7 @@ Jitter and phase noise are estimates of the phase-domain model from simulated se
 
 Every figure here comes from the schematic with estimated wire loads, the phase-domain model, the RTL or the routed logic. These items are open, each with its reason in `signoff/pending`:
 
-- The routed logic misses setup at the slow corner by 0.642 ns in the loss-of-reference watchdog (flow bench, whole CI run of 689a30a), and the loop still runs on the ESED front end's schematics, because the drawn sense amplifier decides too late for the DCDL trim (see the README's layout section). With the drawn front end the DCDL calibration ends at TRIM 0 with CAL_FAIL set, and the loop does not lock at typ, slow or fast. The loop's figures hold for the schematic front end alone.
+- The routed logic misses setup at the slow corner by 0.642 ns in the loss-of-reference watchdog (flow bench, whole CI run of 21c4a2b), and the loop still runs on the ESED front end's schematics, because the drawn sense amplifier decides too late for the DCDL trim (see the README's layout section). With the drawn front end the DCDL calibration ends at TRIM 0 with CAL_FAIL set, and the loop does not lock at typ, slow or fast. The loop's figures hold for the schematic front end alone.
 - At the slow_cold crossing (ss, 1.14 V, -40 °C) the top code reaches only 592.2 MHz, so N = 12 cannot be met there (DCO bench at the crossings on commit 4caedea, schematic, `doc/crossings.md`).
 - An early REF beyond about 0.04 T leaves CLKO under 40% of the period at N = 6 at every corner and at N = 12 at fast. At slow and N = 12 an early REF moves the injected edge at most 5.5 ps ahead of the ring's own (capture sweeps of the DCO bench's injection cases outside CI, schematic).
 - The fine step at the 600 MHz code (85.5 ppm at slow, 128.6 ppm at fast) lies outside the plan's 100 to 120 ppm, and the widest band spacing (6.0 to 6.8%) exceeds its 5% (whole CI run of c30870c).

@@ -13,7 +13,7 @@ First runs of the new bench on the design of commit 2dd8512 (`signoff sim ... --
 
 Nearly all of it was E2 - E1 less the CLK_OUT interval, the part of the XOR and flops. The DCDL moved by 0.05 to 0.32 ps between the modes and the fixed section by 0.15 ps at most.
 
-Two choices of the bench matter. The first window after the ring starts still has E1 to E1D 1.9 ps short at typ, because the bias lines settle from the ring's start, so the bench compares the second and third windows (the second and third agree within 0.06 ps with EN_DIST held low). At the loop's 33.3 ps step the flop part of the same windows read 4.5 ps against 2.3 ps at 5 ps, so the bench runs at 5 ps.
+Two choices of the bench matter. The first window after the ring starts has E1 to E1D 1.9 ps short at typ, so the bench compares the second and third windows (with EN_DIST held low the second, third and fourth agree within 0.06 ps). The DCDL's bias line VBPD stays at 0.6412 V until the first window, which moves its average by 4.4 mV during the window; about 5, 10 and 15 ns after it VBPD is still 1.5, 0.7 and 0.3 mV high (hand deck of typ sample 1 at a 10 ps step, circuits of 49f5620). Every window after the first therefore starts on the tail of the one before, as it does in the loop. At the loop's 33.3 ps step the flop part of the same windows read 4.5 ps against 2.3 ps at 5 ps, so the bench runs at 5 ps.
 
 ## Cause
 

@@ -10,7 +10,7 @@ With the new distortion DAC the preset DIST of 12 lies three to four codes above
 
 ## Fix
 
-The closed-loop run lasts 80 reference cycles. The same deck, run by hand for 80 cycles at the presets and trims of the CI run, held LOCK over the last 33 periods at typ and fast, with distortion 3.56 and 5.57 ps and spur -35.1 and -32.1 dBc.
+The closed-loop run was set to 80 reference cycles (105 later, as the walk from the preset grew). The same deck, run by hand for 80 cycles at the presets and trims of the CI run, held LOCK over the last 33 periods at typ and fast, with distortion 3.56 and 5.57 ps and spur -35.1 and -32.1 dBc.
 
 ## After the ESED's mismatch fix
 
