@@ -11,7 +11,7 @@ The whole `.ci/run` of the commit that mended loss of reference in the calibrati
 
 ## Fix
 
-- The design figures are a bench of their own, `benches/esed_design.tcl`, one run a corner on the corner's plain models. Its row, `esed_code_error` (the code table's 600 MHz entry within 0.2%, the threshold at which the bench searches the code again), is the project's own stretch row in `signoff/reatick.toml`, so it follows the specification's rows and its runs start after the loop, model, logic and flow runs. The mismatch samples now take about 12 s each unloaded.
+- The design figures are a bench of their own, `benches/esed_design.tcl`, one run a corner on the corner's plain models. Its row, `esed_code_error` (the code table's 600 MHz entry within 0.2%, the threshold at which the bench searches the code again), is the project's own stretch row in `signoff/reatick.toml`, so it follows the specification's rows and its runs start after the loop, model, logic and flow runs. The mismatch samples then took about 12 s each unloaded (they run the whole core since; note on the fast loop's failed operating points).
 - `tune_core` takes the code table's band when that band and the one above it bracket the target, which is the band the full search finds, and reads back a run it has already made. At fast the loop bench chose band 18, FINE 381 and trims 50 and 50 as before, and its closed-loop deck was the same file; the preset and trims took 7.2 minutes against 12.1 (`signoff sim` of the loop bench at fast on this machine, two or three other runs beside it).
 - The esed_design bench at typ took 283.5 s and gave code error 0.016%, balance codes 57/56 at N = 12 and 49/48 at N = 6 (`signoff sim ... esed_design --corner typ`, schematic).
 
