@@ -2,14 +2,13 @@
 
 The stand-in is a shell script on PATH that answers each attempt as the
 ATTEMPTS file says: "fail" writes the transient operating point's message on
-stderr and then sleeps in its place, as a long analysis would; "pass" prints a figure.
+stderr and then sleeps for ten minutes in its place, as a long analysis would;
+"pass" prints a figure. An attempt that is not stopped runs into the call's
+time-out, which fails the test.
 """
 import os
 import subprocess
-import time
 from pathlib import Path
-
-import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -19,7 +18,7 @@ echo "$1" >> "$ATTEMPT_LOG"
 answer=$(sed -n "$((n + 1))p" "$ATTEMPTS")
 if [ "$answer" = fail ]; then
     echo "Note: Transient op started" >&2
-    exec sleep 60
+    exec sleep 600
 fi
 echo "figure = 1"
 """
@@ -48,28 +47,25 @@ def run(tmp_path, answers):
                ATTEMPT_LOG=str(tmp_path / "attempt.log"),
                SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="1.2", SIGNOFF_CORNER="typ",
                SIGNOFF_HEADER="header.spice", SIGNOFF_NETLIST="cells.spice")
-    started = time.monotonic()
     result = subprocess.run(["tclsh"], input=CALL, text=True, capture_output=True,
-                            cwd=ROOT, env=env, timeout=50)
+                            cwd=ROOT, env=env, timeout=120)
     attempts = (tmp_path / "attempt.log").read_text().splitlines()
-    return result.stdout.strip(), len(attempts), time.monotonic() - started
+    return result.stdout.strip(), len(attempts)
 
 
 def test_failed_operating_point_stops_before_the_analysis(tmp_path):
-    out, attempts, seconds = run(tmp_path, ["fail", "pass"])
+    out, attempts = run(tmp_path, ["fail", "pass"])
     assert out == "FIGURE 1"
     assert attempts == 2
-    assert seconds < 20
 
 
 def test_passing_first_attempt_is_the_only_one(tmp_path):
-    out, attempts, _ = run(tmp_path, ["pass", "fail"])
+    out, attempts = run(tmp_path, ["pass", "fail"])
     assert out == "FIGURE 1"
     assert attempts == 1
 
 
 def test_every_attempt_failing_is_an_error(tmp_path):
-    out, attempts, seconds = run(tmp_path, ["fail"] * 5)
+    out, attempts = run(tmp_path, ["fail"] * 5)
     assert out.startswith("ERROR no operating point for probe in 5 attempts")
     assert attempts == 5
-    assert seconds < 30

@@ -312,12 +312,12 @@ proc window_end {n k} {
 # DCDL's bias lines, which take most of the next 20 ns to recover, so in the
 # loop every window starts on the tail of the one before. The first window
 # has none (E1 to E1D 1.9 ps short at typ), so EN_DIST is low for the second
-# and high for the third. Each offset is E2D - E1D at the sense amplifier's inputs less the
-# interval of the two CLK_OUT edges that launched E1 and E2: rising edges
-# with EN_DIST low, falling edges with it high. Its change between the modes
-# is the untrimmed mismatch of the whole detection path. The parts of it are
-# E2 - E1 less the CLK_OUT interval (XOR and flops), E1 to E1D (DCDL) and
-# E2 to E2D (fixed section).
+# and high for the third. Each offset is E2D - E1D at the sense amplifier's
+# inputs less the interval of the two CLK_OUT edges that launched E1 and E2:
+# rising edges with EN_DIST low, falling edges with it high. Its change
+# between the modes is the untrimmed mismatch of the whole detection path.
+# The parts of it are E2 - E1 less the CLK_OUT interval (XOR and flops), E1
+# to E1D (DCDL) and E2 to E2D (fixed section).
 # A mismatch sample moves the ring by a few percent at the table's code
 # (2.4% slow in sample 5 at typ), so the third window can end after 64 ns.
 # The step stays at 5 ps: at 10 ps sample 1 at typ read 0.16 ps against
